@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------------------------------------------
+# Makefile  arkquadpll benches, tests and sign-off
+# ------------------------------------------------------------------------------------------------------------
+CORNER  ?= tt
+CONFIG  := signoff/arkquadpll.toml
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+BENCHES := ring
+
+.PHONY: all venv loop benches test signoff pending lock-plot clean
+
+all: test
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# whole transistor loop at one corner
+loop: venv
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# block decks at one corner
+benches: venv
+	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
+
+# unit tests, then the whole sign-off
+test: venv
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+
+signoff: venv
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# lock transient picture from the last tt loop run
+lock-plot: venv
+	$(PYTHON) doc/plot_lock.py build/signoff/arkquadpll/spec/loop/tt/errors.csv doc/lock_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+* arkquadpll preset search on the ring, loaded as in the loop
+* ------------------------------------------------------------------------------------------------------------
+* preset.sp  Ring frequency against band code and VI offset
+* ------------------------------------------------------------------------------------------------------------
+* benches/loop.py runs this body with the corner's header and cells to find the band code and VI that the
+* loop starts from. VI is set as an offset from the bias cell's own VMID, so the loop can preset it exactly.
+
+.param code=8 dvi=0
+
+Vdd   vdd  0 {vdd}
+Vpd   pd   0 0
+Vb0   b0   0 {vdd*(code-2*floor(code/2))}
+Vb1   b1   0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vb2   b2   0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vb3   b3   0 {vdd*floor(code/8)}
+Vccm  ccm  0 {vdd}
+
+xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+Voff   vi vmid {dvi}
+Vvp    vp vmid 0
+xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn vco
+xdiv2  vdd 0 ckp ckn ccm ibd ip in qp qn div2
+
+* the loop's six buffers on the divider
+xbuf0   vdd 0 ip in ibb ck0   cml2cmos
+xbuf180 vdd 0 in ip ibb ck180 cml2cmos
+xbuf90  vdd 0 qp qn ibb ck90  cml2cmos
+xbuf270 vdd 0 qn qp ibb ck270 cml2cmos
+xbuffb  vdd 0 ip in ibb ckfb  cml2cmos
+xbufdum vdd 0 qp qn ibb ckdum cml2cmos
+Cl0   ck0   0 {10*cwire}
+Cl90  ck90  0 {10*cwire}
+Cl180 ck180 0 {10*cwire}
+Cl270 ck270 0 {10*cwire}
+Clfb  ckfb  0 {cwire}
+Cldum ckdum 0 {cwire}
+Cmid  vmid  0 {10p*cscale}

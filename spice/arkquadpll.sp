@@ -1,0 +1,78 @@
+* ------------------------------------------------------------------------------------------------------------
+* arkquadpll.sp  Quadrature receive-clock PLL, analog top level
+* ------------------------------------------------------------------------------------------------------------
+* The cells come from their own files (spice/<cell>.sp); this file only connects them and carries the wire
+* loads between blocks. Samplers sit on the lanes' supply VDDS, apart from the IP's VDD.
+
+.subckt arkquadpll VDD VDDS VSS REF PD B0 B1 B2 B3 MOD CCM HOLD0 HOLD1 GEAR RSTB DP DN CK0 CK90 CK180 CK270 FB
+
+* bias and loop filter path
+xbias   VDD VSS PD IBV IBP IBD IBB VMID                                   bias
+xpfd    VDD VSS REF FB UP UPB DN DNB                                      pfd
+xpump   VDD VSS UP UPB DN DNB B0 B1 B2 B3 GEAR HOLD0 HOLD1 IBP VMID VP VI pump
+xfilter VP VI VMID VSS                                                    filter
+
+* oscillator and divide-by-2
+xvco    VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN                        vco
+xdiv2   VDD VSS CKP CKN CCM IBD IP IN QP QN                               div2
+
+* phase buffers
+xbuf0   VDD VSS IP IN IBB CK0                                             cml2cmos
+xbuf180 VDD VSS IN IP IBB CK180                                           cml2cmos
+xbuf90  VDD VSS QP QN IBB CK90                                            cml2cmos
+xbuf270 VDD VSS QN QP IBB CK270                                           cml2cmos
+xbuffb  VDD VSS IP IN IBB CKFB                                            cml2cmos
+xbufdum VDD VSS QP QN IBB CKDUM                                           cml2cmos
+
+* feedback divider
+xdiv78  VDD VSS CKFB MOD RSTB FB                                          div78
+
+* lane samplers, four on each phase
+xs0a    VDDS VSS CK0 DP DN S0AP S0AN                                      sampler
+xs0b    VDDS VSS CK0 DP DN S0BP S0BN                                      sampler
+xs0c    VDDS VSS CK0 DP DN S0CP S0CN                                      sampler
+xs0d    VDDS VSS CK0 DP DN S0DP S0DN                                      sampler
+xs90a   VDDS VSS CK90 DP DN S90AP S90AN                                   sampler
+xs90b   VDDS VSS CK90 DP DN S90BP S90BN                                   sampler
+xs90c   VDDS VSS CK90 DP DN S90CP S90CN                                   sampler
+xs90d   VDDS VSS CK90 DP DN S90DP S90DN                                   sampler
+xs180a  VDDS VSS CK180 DP DN S180AP S180AN                                sampler
+xs180b  VDDS VSS CK180 DP DN S180BP S180BN                                sampler
+xs180c  VDDS VSS CK180 DP DN S180CP S180CN                                sampler
+xs180d  VDDS VSS CK180 DP DN S180DP S180DN                                sampler
+xs270a  VDDS VSS CK270 DP DN S270AP S270AN                                sampler
+xs270b  VDDS VSS CK270 DP DN S270BP S270BN                                sampler
+xs270c  VDDS VSS CK270 DP DN S270CP S270CN                                sampler
+xs270d  VDDS VSS CK270 DP DN S270DP S270DN                                sampler
+
+* wire loads between blocks
+Cw_ibv   IBV   VSS {cwire}
+Cw_ibp   IBP   VSS {cwire}
+Cw_ibd   IBD   VSS {cwire}
+Cw_ibb   IBB   VSS {6*cwire}
+Cw_vmid  VMID  VSS {3*cwire}
+Cw_up    UP    VSS {cwire}
+Cw_upb   UPB   VSS {cwire}
+Cw_dn    DN    VSS {cwire}
+Cw_dnb   DNB   VSS {cwire}
+Cw_vp    VP    VSS {cwire}
+Cw_vi    VI    VSS {cwire}
+Cw_ckp   CKP   VSS {cwire}
+Cw_ckn   CKN   VSS {cwire}
+Cw_ip    IP    VSS {3*cwire}
+Cw_in    IN    VSS {3*cwire}
+Cw_qp    QP    VSS {3*cwire}
+Cw_qn    QN    VSS {3*cwire}
+Cw_ckfb  CKFB  VSS {cwire}
+Cw_fb    FB    VSS {cwire}
+Cw_ref   REF   VSS {cwire}
+
+* Each phase clock runs to four lanes, so its wire is taken as ten local nets long.
+Cw_ck0   CK0   VSS {10*cwire}
+Cw_ck90  CK90  VSS {10*cwire}
+Cw_ck180 CK180 VSS {10*cwire}
+Cw_ck270 CK270 VSS {10*cwire}
+
+* The dummy buffer gets the divide-by-7/8 clock input's load, so Q sees what I sees.
+Cw_ckdum CKDUM VSS {cwire}
+.ends arkquadpll
