@@ -5,7 +5,7 @@ CORNER  ?= tt
 CONFIG  := signoff/arkquadpll.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := ring
+BENCHES := ring divider bias pfd pump div78 buffer
 
 .PHONY: all venv loop benches test signoff pending lock-plot clean
 
@@ -37,9 +37,10 @@ signoff: venv
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# lock transient picture from the last tt loop run
+# lock transient picture from the last make loop run at tt
+LOCKRUN ?= build/signoff/arkquadpll.sim.loop/spec/loop/tt
 lock-plot: venv
-	$(PYTHON) doc/plot_lock.py build/signoff/arkquadpll/spec/loop/tt/errors.csv doc/lock_tt.png
+	$(PYTHON) doc/plot_lock.py $(LOCKRUN)/errors.csv doc/lock_tt.png
 
 clean:
 	rm -rf build

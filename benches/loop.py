@@ -16,13 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4.8e9
 TREF = 1 / 300e6
 HOLD_CYCLES = 20
-RUN_CYCLES = 90
+RUN_CYCLES = 30
 TIME_STEP = "2p"
 START_ERROR = 50e-12
 PRESET_STEPS = 5
-PRESET_PPM = 300
-# The ring is started off its metastable point by one node's initial voltage.
-KICK = ".ic v({prefix}xvco.ringp1)=0"
+PRESET_PPM = 100
+RING_NODES = ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
 
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
 
@@ -57,7 +56,8 @@ def deck(title, parts, body, params, control, extra=()):
     lines = [f"* {title}", *(f".include {part}" for part in parts), Path(body).read_text()]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += list(extra)
-    lines += [".control", *control, ".endc", ".end", ""]
+    # Batch ngspice runs the last analysis again after the control block unless told to quit.
+    lines += [".control", *control, "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -67,30 +67,34 @@ def ring_runs(folder, name, parts, half, points):
     """Ring frequency and VMID for each (code, VI offset from VMID), in one ngspice run."""
     control = ["set wr_singlescale"]
     for code, offset in points:
-        control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset", f"tran 1p 6n 0 {TIME_STEP}",
-                    f"meas tran t1 when v(ckp)={half} rise=8", f"meas tran t2 when v(ckp)={half} rise=24",
-                    "meas tran vmid_v avg v(vmid) from=2n to=6n", "echo ring_point = $&t1 $&t2 $&vmid_v"]
-    text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control, [KICK.format(prefix="")]))
+        control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset", f"tran 1p 7n 0 {TIME_STEP}", "let t1 = 0", "let t2 = 0",
+                    f"meas tran t1 when v(ckp)={half} rise=6", f"meas tran t2 when v(ckp)={half} rise=14",
+                    "meas tran vmid_v avg v(vmid) from=2n to=7n", "echo ring_point = $&t1 $&t2 $&vmid_v",
+                    *(f"meas tran ring_{node} find v(xvco.{node}) at=6.9n" for node in RING_NODES),
+                    "echo ring_state = " + " ".join(f"$&ring_{node}" for node in RING_NODES)]
+    text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control))
     found = re.findall(r"(?m)^ring_point = (\S+) (\S+) (\S+)", text)
-    if len(found) != len(points):
+    states = re.findall(r"(?m)^ring_state = (.*)$", text)
+    if len(found) != len(points) or len(states) != len(points):
         raise BenchError(f"{name} gave {len(found)} ring frequencies for {len(points)} runs")
     try:
-        return [(16 / (float(last) - float(first)), float(vmid)) for first, last, vmid in found]
+        return [(8 / (float(last) - float(first)), float(vmid), [float(volts) for volts in state.split()])
+                for (first, last, vmid), state in zip(found, states)]
     except (ValueError, ZeroDivisionError):
         raise BenchError(f"{name} gave a ring period that is not a number") from None
 
 
 def preset(folder, parts, half):
     """The band nearest the target at VMID, then VI by secant steps until the ring is within PRESET_PPM of it."""
-    bands = [frequency for frequency, _ in ring_runs(folder, "preset_bands", parts, half, [(code, 0) for code in range(16)])]
+    bands = [frequency for frequency, _, _ in ring_runs(folder, "preset_bands", parts, half, [(code, 0) for code in range(16)])]
     code = min(range(16), key=lambda one: abs(bands[one] - TARGET_HZ))
     points = [(0.0, bands[code])]
     offset = -0.03 if bands[code] > TARGET_HZ else 0.03
     for step in range(PRESET_STEPS):
-        (frequency, vmid), = ring_runs(folder, f"preset_vi{step}", parts, half, [(code, offset)])
+        (frequency, vmid, state), = ring_runs(folder, f"preset_vi{step}", parts, half, [(code, offset)])
         points.append((offset, frequency))
         if abs(frequency / TARGET_HZ - 1) * 1e6 <= PRESET_PPM:
-            return code, offset, vmid, bands
+            return code, offset, vmid, bands, state
         (low, f_low), (high, f_high) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
         if f_high == f_low:
             break
@@ -98,6 +102,27 @@ def preset(folder, parts, half):
         if not -0.25 < offset < 0.25:
             raise BenchError(f"band {code} can't reach {TARGET_HZ / 1e9} GHz with VI inside its range")
     raise BenchError(f"VI did not converge in band {code}: {points}")
+
+
+def reference(edges, vdd, edge=25e-12):
+    """The reference source: a rising edge at each time given, falling halfway to the next."""
+    points = [(0.0, 0.0)]
+    falls = [(rise + later) / 2 for rise, later in zip(edges, edges[1:] + [edges[-1] + TREF])]
+    for rise, fall in zip(edges, falls):
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return "Vref refsrc 0 PWL(" + " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points) + ")"
+
+
+def first_edges(folder, name, parts, code, start, edges, stop, vdd):
+    """Feedback rising edges of a short run of the loop deck, with the reference edges given so far."""
+    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {TIME_STEP}", f"wrdata {name}.txt v(fb) v(xpll.ckp)"]
+    source = reference(edges, vdd) if edges else "Vref refsrc 0 0"
+    simulate(folder, name, deck(name, parts, ROOT / "benches/loop.sp", {"code": code}, control, start + [source]))
+    wave = measure.read_wrdata(folder / f"{name}.txt", 2)
+    ring = measure.rising_edges(wave[:, 0], wave[:, 2], vdd / 2)
+    if ring.size < 4 or not 0.5 < 1 / np.median(np.diff(ring)) / TARGET_HZ < 1.5:
+        raise BenchError(f"the ring does not run near {TARGET_HZ / 1e9} GHz in {name}")
+    return measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2)
 
 
 def main():
@@ -110,22 +135,24 @@ def main():
     top = str(ROOT / "spice/arkquadpll.sp")
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    code, offset, vmid, bands = preset(folder, parts, vdd / 2)
+    code, offset, vmid, bands, state = preset(folder, parts, vdd / 2)
     vi0 = vmid + offset
     print(f"preset: band {code}, VI {vi0:.4f} V (VMID {vmid:.4f} V + {offset * 1e3:.1f} mV), band {code} at VMID "
           f"{bands[code] / 1e9:.4f} GHz")
 
-    # first feedback edge, with the reference held back
-    start = [KICK.format(prefix="xpll."), f".ic v(xpll.vi)={vi0:.6f}"]
-    probe = ["set wr_singlescale", f"tran 1p 6n 0 {TIME_STEP}", "wrdata probe.txt v(fb)"]
-    simulate(folder, "probe", deck("loop probe", parts + [top], ROOT / "benches/loop.sp",
-                                   {"code": code, "tref0": "1"}, probe, start))
-    wave = measure.read_wrdata(folder / "probe.txt", 1)
-    first = measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2)
-    if first.size == 0:
-        raise BenchError("the divider gave no feedback edge in the first 6 ns")
-    tref0 = first[0] + START_ERROR
-    stop = tref0 + RUN_CYCLES * TREF + TREF / 2
+    # The divider's reset makes one feedback edge, and the first count after its release makes the next. The
+    # reference's first two edges follow each of them by the start error, then it runs at its own period.
+    start = [f".ic v(xpll.vi)={vi0:.6f}", ".ic " + " ".join(f"v(xpll.xvco.{node})={volts:.5f}" for node, volts in zip(RING_NODES, state))]
+    early = first_edges(folder, "probe_reset", parts + [top], code, start, [], 1.4e-9, vdd)
+    if early.size != 1:
+        raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one")
+    second = first_edges(folder, "probe_count", parts + [top], code, start, [early[0] + START_ERROR], 6e-9, vdd)
+    if second.size != 2 or not TREF / 2 < second[1] - second[0] < 1.5 * TREF:
+        raise BenchError(f"the divider's first count did not give one feedback edge: {second}")
+    edges = [second[0] + START_ERROR, second[1] + START_ERROR]
+    stop = edges[1] + RUN_CYCLES * TREF + TREF / 2
+    while edges[-1] + TREF < stop:
+        edges.append(edges[-1] + TREF)
     window = (stop - TREF / 2 - HOLD_CYCLES * TREF, stop - TREF / 2)
 
     control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {TIME_STEP}",
@@ -133,16 +160,16 @@ def main():
                "echo supply_current = $&ivdd",
                "wrdata edges.txt v(ref) v(fb)"]
     text = simulate(folder, "lock", deck("loop lock", parts + [top], ROOT / "benches/loop.sp",
-                                         {"code": code, "tref0": f"{tref0:.6e}"}, control, start))
+                                         {"code": code}, control, start + [reference(edges, vdd)]))
 
     wave = measure.read_wrdata(folder / "edges.txt", 2)
-    reference = measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2)
-    feedback = measure.rising_edges(wave[:, 0], wave[:, 2], vdd / 2)
-    figures = measure.lock_figures(reference, feedback, TREF, HOLD_CYCLES)
+    ref_edges = measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2)
+    fb_edges = measure.rising_edges(wave[:, 0], wave[:, 2], vdd / 2)
+    figures = measure.lock_figures(ref_edges, fb_edges, TREF, HOLD_CYCLES)
     current = values(text, "supply_current")
     if len(current) != 1:
         raise BenchError("the run gave no supply current")
-    np.savetxt(folder / "errors.csv", np.column_stack([reference - reference[0], figures["errors"]]),
+    np.savetxt(folder / "errors.csv", np.column_stack([ref_edges - ref_edges[0], figures["errors"]]),
                delimiter=",", header="time_s,edge_error_s", comments="")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

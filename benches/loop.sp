@@ -5,9 +5,13 @@
 * benches/loop.py puts the corner's header, the cells and spice/arkquadpll.sp ahead of this body, and the run's
 * preset code, VI, reference delay and stop time after it.
 
-.param tref=3.3333333333n tedge=25p tref0=10n
-.param code=8
+.param tedge=25p
+.param code=8 trst=1.5n
 .param dp=0.40 dn=0.35
+
+* The TSPC, latch and flip-flop nodes float at DC, so the operating point needs a path to ground and more
+* gmin steps than the default to converge.
+.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
 
 * supplies
 Vdd   vdd  0 {vdd}
@@ -24,10 +28,12 @@ Vccm   ccm   0 {vdd}
 Vhold0 hold0 0 0
 Vhold1 hold1 0 0
 Vgear  gear  0 0
-Vrstb  rstb  0 {vdd}
+* The logic releases the divider's reset after the ring has run a few cycles, so the first feedback edge
+* comes from a known divider state.
+Vrstb  rstb  0 PWL(0 0 {trst} 0 {trst+tedge} {vdd})
 
 * reference through its source impedance
-Vref  refsrc 0 PULSE(0 {vdd} {tref0-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref})
+* benches/loop.py writes the source Vref on refsrc, with its edges placed against the divider's first edges.
 Rref  refsrc ref 200
 
 * lane data inputs

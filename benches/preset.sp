@@ -6,6 +6,7 @@
 * loop starts from. VI is set as an offset from the bias cell's own VMID, so the loop can preset it exactly.
 
 .param code=8 dvi=0
+.option rshunt=1e9
 
 Vdd   vdd  0 {vdd}
 Vpd   pd   0 0

@@ -26,7 +26,6 @@ Cmid   vmid 0 {10p*cscale}
 Vvi    vi 0 {vin}
 Vvp    vp vmid {vpoff}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn vco
-.ic v(xvco.ringp1)=0
 
 * divider and its six buffers
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
@@ -44,11 +43,13 @@ Clfb  ckfb  0 {cwire}
 Cldum ckdum 0 {cwire}
 
 * Every run uses the loop deck's maximum time step (2 ps), chosen by the convergence check in the datasheet.
-.tran 1p 6n 0 2p
-.meas tran t_first when v(ckp)='vdd/2' rise=8
-.meas tran t_last  when v(ckp)='vdd/2' rise=24
+.tran 1p 7n 0 2p
+.meas tran t_first when v(ckp)='vdd/2' rise=6
+.meas tran t_last  when v(ckp)='vdd/2' rise=14
 
 .control
+* A failed measure keeps its old value, so each is cleared before it runs. Vectors die with their plot at the
+* next run, so the bottom frequency is kept in a variable.
 let half = @vdd[dc] / 2
 let vtop = @vdd[dc] - 0.2
 let vrail = @vdd[dc]
@@ -57,16 +58,21 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam vin = 0.2
   reset
   run
-  meas tran t1 when v(ckp)=$&half rise=8
-  meas tran t2 when v(ckp)=$&half rise=24
-  let bottom = 16 / (t2 - t1) / 1e9
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(ckp)=$&half rise=6
+  meas tran t2 when v(ckp)=$&half rise=14
+  let bottom = 8 / (t2 - t1) / 1e9
+  set fbottom = "$&bottom"
   alterparam vin = $&vtop
   reset
   run
-  meas tran t1 when v(ckp)=$&half rise=8
-  meas tran t2 when v(ckp)=$&half rise=24
-  let top = 16 / (t2 - t1) / 1e9
-  echo band $band f_bottom = $&bottom f_top = $&top
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(ckp)=$&half rise=6
+  meas tran t2 when v(ckp)=$&half rise=14
+  let top = 8 / (t2 - t1) / 1e9
+  echo band $band f_bottom = $fbottom f_top = $&top
 end
 
 * clamps: top band, VI at the rail, VP past its clamp
@@ -75,9 +81,14 @@ alterparam vin = $&vrail
 alterparam vpoff = 0.2
 reset
 run
-meas tran t1 when v(ckp)=$&half rise=8
-meas tran t2 when v(ckp)=$&half rise=24
-let fastest = 16 / (t2 - t1) / 1e9
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(ckp)=$&half rise=6
+meas tran t2 when v(ckp)=$&half rise=14
+let fastest = 8 / (t2 - t1) / 1e9
 echo clamped f_max = $&fastest
+
+* Batch ngspice runs the last analysis again after the control block unless told to quit.
+quit
 .endc
 .end

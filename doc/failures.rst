@@ -1,0 +1,169 @@
+.. ----------------------------------------------------------------------------------------------------------
+.. failures.rst  Design failures met on the way, with cause and fix
+.. ----------------------------------------------------------------------------------------------------------
+
+===============================
+arkquadpll design failure notes
+===============================
+
+Each note gives what failed, its cause and the fix now in the netlist or bench. The runs are the block
+benches at the corner named, on schematics.
+
+1. Bias
+=======
+
+1.1 Start-up never released
+   The first start-up pull-up was a long PMOS gated by PD, which drives about 15 uA. It overpowered the sense
+   device and kept injecting into the core (15.3 uA instead of 10 uA, with the wrong temperature slope). The
+   pull-up is now starved by its gate on the divider midpoint (about 1.2 uA) behind a PD-gated series device.
+
+1.2 VMID low by 10 to 13 mV
+   A series PMOS power-down switch dropped 12 to 14 mV at the divider's 7 uA. The upper divider diode now takes
+   its gate from the inverted PD, which leaves an error of 1 to 6 mV.
+
+1.3 Flat reference missed the corner spread
+   A beta multiplier in moderate inversion was flat with temperature but spread 1.72:1 over the corners, because
+   ss is hot at low supply and ff cold at high supply. The pair now runs in weak inversion at 8:1, which gives a
+   PTAT current and a 1.44:1 spread, and the same slope helps hold a band code over temperature.
+
+2. PFD and divide-by-7/8
+========================
+
+2.1 No operating point at -40 C
+   One flip-flop of the PFD fails to converge at -40 C with every model set, although smaller circuits converge.
+   The PFD bench ramps its supplies from 0 over 0.5 ns. The divide-by-7/8 has floating TSPC nodes at DC, so its
+   bench and the loop decks set ``rshunt=1e9``.
+
+2.2 TSPC output sagged
+   With the clocked NMOS at the bottom of the output stack the high output fell to about 0.5 V each time the clock
+   fell. The clocked NMOS now sits next to the output.
+
+2.3 Divider counted 5 and 6 instead of 8 and 7
+   With the clocked PMOS at the supply end of a first stage, its charge leaked onto the stage output while the
+   clock was high, so the next stage half discharged. The clocked PMOS now sits next to the stage output.
+
+2.4 Reset pulse too short
+   One l=42n delay inverter gave a 38 ps reset pulse at tt. Three give 56 ps at tt, 77 ps at ss and 43 ps at ff.
+
+2.5 UPB lagged UP by 4 ps
+   The one-fin inverter in the UPB path was slower than the pass gate in the UP path. It is now two fins, and the
+   outputs align within 1.5 ps.
+
+2.6 Time step too small at a clock breakpoint
+   A 2 ps maximum step aborted the ss divider run at 1 GHz. Both block benches use 1.9 ps.
+
+3. Charge pumps
+===============
+
+3.1 Plain mirrors mismatched at the ends of VI's range
+   The kit's output conductance hardly improves with length, so plain mirrors gave 10 to 20 % up and down
+   mismatch at VI = 0.2 V and vdd - 0.2 V at ss. Replica loops now set the down currents.
+
+3.2 Replica amplifier out of saturation near the top of VI
+   Driving the down-current diode directly put the amplifier's output-side device into triode, with 20 %
+   mismatch at ss. The amplifier now only trims a diode that carries a fixed copy of the reference.
+
+3.3 Replica loop oscillated
+   The voltage-mode replica loop had two high-impedance nodes and a gain of about 2000, so the bias swung by
+   50 mV in transient although the operating point was right. The loop now has one high-impedance node with a
+   MOS capacitor as its dominant pole.
+
+3.4 Diode-made down bias for the proportional pump
+   The diode's Vds differs from the sink's, which gave 5 % mismatch at VMID at tt and 9.5 % at ss. An
+   eighth-scale replica held at VMID now sets it.
+
+3.5 Operating point failed at -40 C
+   Nodes between two off series switches in the hold path floated on femtoamp leakage. Every node now has a
+   conducting path, and the hold-level divider stays on (4 uW at most).
+
+3.6 GEAR current collapsed at ss
+   Eight-fin proportional switches dropped 0.17 V at four times the current. They are sixteen fins now, and the
+   gear ratio is still limited by headroom (3.27 at tt, 2.44 at ss). This stays open.
+
+4. Phase buffer and sampler
+===========================
+
+4.1 PMOS names not parsed
+   ngspice reported "Unable to find definition of model" for instances named P. The kit's devices are OSDI
+   models, whose instance names must start with N.
+
+4.2 Input pair too large
+   An eight-fin input pair gave headroom at a 0.45 V common mode but twice the load that div2 was designed for. It
+   is four fins now, and its tail leaves saturation at a low common mode without harm to the duty cycle.
+
+4.3 Duty cycle at 50.5 %
+   Rise and fall delays differed by about 2 ps. The first inverter's PMOS is one fin larger (4 against 3).
+
+5. Ring oscillator
+==================
+
+5.1 Latch on the stage's starved rails
+   With each cross-coupled latch on its stage's own header and footer, the frequency at a fixed current spread
+   1.56:1 between ss and ff. Each latch now has its own header and footer at a third of the stage current, which
+   cuts the spread to about 1.1:1.
+
+5.2 ss is the fastest corner at a fixed current
+   The lower supply and the ss models make the starved ring faster, not slower, at the same reference current.
+   The clamped maximum at ss (about 6.4 GHz with a flat 10 uA reference) can't be pulled under 5.2 GHz while ff
+   still reaches 4.9 GHz. div2 divides past 8 GHz in both modes at ss, so the divider still outruns the ring.
+
+5.3 PMOS input pair of the VI transconductor collapsed at 0.665 V
+   The VMID-side device's source-gate voltage and the tail's headroom exceeded the supply. The VMID-side devices
+   are twenty fins and run in weak inversion.
+
+5.4 Latch strength window
+   A latch at half the stage current or more stalled the ring at low current (ff, code 0). A weaker latch, or a
+   single ring node held at a rail by an initial condition, left the ring in the latched state where both sides
+   are equal. The latch runs at a third of the stage current.
+
+5.5 Feed-forward cross-coupling dropped
+   It was meant to remove the latched state, but it ran in two modes depending on start-up (8.0 and 5.0 GHz at the
+   same point).
+
+5.6 Frequency compression at ss
+   The frequency rose less than the current at high current, so band 15 could only tune +-3.5 % at ss. Larger
+   ring devices, 50 uA VI tails and a fold gain of 1.5 bring it to -5.8 and +7.2 %.
+
+5.7 Output buffer too weak
+   A one-fin output stage gave a 31 ps rise at tt and did not reach the rail at ss. Both stages are two fins now.
+
+5.8 Fast mode from the loop's operating point
+   In the whole loop the operating point found by source stepping left the ring in a mode near 22 GHz that div2
+   can't follow, so the feedback divider counted nothing useful. The loop bench now starts the eight ring nodes
+   from a snapshot of the ring running in its own preset run at the same corner.
+
+6. Divide-by-2
+==============
+
+6.1 No division at first
+   With loads of eight fins, sense six and hold four, the hold pair's loop gain was below one in the tail-less
+   latch, and the outputs stayed at the symmetric point. The pairs are now stronger than the loads (6:8:8), which
+   lowers the output common mode and lifts the loop gain.
+
+6.2 Outputs near rail to rail
+   With the load gate at 0.18 V the loads acted as current sources and the outputs swung 0.1 to 0.7 V. The load
+   gate is pulled to about 30 mV, so the loads stay in triode and the outputs swing 0.25 to 0.70 V.
+
+6.3 Operating point fails at ff and -40 C
+   The latches' source nodes sit on off devices. The decks that hold div2 set ``rshunt``. A bleed transistor in
+   the cell did not help.
+
+7. Loop and benches
+===================
+
+7.1 Batch ngspice ran every deck twice
+   In batch mode ngspice runs the last analysis again after a control block that has already run it, which
+   doubled every bench's time. Every control block now ends with ``quit``.
+
+7.2 Operating point of the whole loop
+   Gmin and source stepping failed on the pumps' MOS capacitors with the default options. The loop deck sets
+   ``rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50``, after which source stepping converges at tt.
+
+7.3 Stale measures in a sweep
+   A failed measure keeps its old value, so a band whose ring did not reach the measured edge count could have
+   been given its neighbour's frequency. Each measure is now cleared before it runs, and a missing edge fails the
+   run.
+
+7.4 First frequency window too short
+   The preset and ring runs first measured sixteen periods from the eighth edge in 6 ns, which code 0 at tt
+   doesn't reach. They now measure eight periods from the sixth edge in 7 ns.

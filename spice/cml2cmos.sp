@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* cml2cmos.sp  CML to full-swing CMOS clock buffer
+* ---------------------------------------------------------------------------
+.subckt cml2cmos VDD VSS INP INN IBB OUT
+
+* ports
+Cw_inp INP VSS {cwire}
+Cw_inn INN VSS {cwire}
+Cw_ibb IBB VSS {cwire}
+Cw_out OUT VSS {cwire}
+
+* tail mirror
+* At 0.45 V input common mode the tail sits near 70 mV and leaves saturation,
+* so it carries about 60 uA instead of 100 uA. The pair still switches fully.
+Ntail     tail IBB  VSS  VSS nmos_lvt l=42n nfin=20 $ 10x the reference, 100 uA
+
+* input pair
+Ninp      mir  INP  tail VSS nmos_lvt l=21n nfin=4  $ light load on div2, steers fully on 0.1 V
+Ninn      amp  INN  tail VSS nmos_lvt l=21n nfin=4  $ matched to Ninp
+
+* mirror load
+Npdiode   mir  mir  VDD  VDD pmos_lvt l=21n nfin=6  $ 1:1 so amp slews equally both ways
+Npmirror  amp  mir  VDD  VDD pmos_lvt l=21n nfin=6  $ matched to Npdiode
+
+* output inverters
+Npinv1    mid  amp  VDD  VDD pmos_lvt l=21n nfin=4  $ skewed up, evens rise and fall delay
+Ninv1     mid  amp  VSS  VSS nmos_lvt l=21n nfin=3  $ fanout about 4 from amp
+Npinv2    OUT  mid  VDD  VDD pmos_lvt l=21n nfin=12 $ four samplers and 2 fF of wire
+Ninv2     OUT  mid  VSS  VSS nmos_lvt l=21n nfin=12 $ four samplers and 2 fF of wire
+
+* local wire
+Cw_tail tail VSS {cwire}
+Cw_mir  mir  VSS {cwire}
+Cw_amp  amp  VSS {cwire}
+Cw_mid  mid  VSS {cwire}
+.ends cml2cmos

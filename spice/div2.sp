@@ -1,0 +1,79 @@
+* ---------------------------------------------------------------------------
+* div2.sp  Tail-less SCL divide-by-2 with clock-controlled output switches
+* ---------------------------------------------------------------------------
+.subckt div2 VDD VSS CKP CKN CCM IBD IP IN QP QN
+
+Cw_CKP  CKP  VSS {cwire}
+Cw_CKN  CKN  VSS {cwire}
+Cw_CCM  CCM  VSS {cwire}
+Cw_IBD  IBD  VSS {cwire}
+Cw_IP   IP   VSS {cwire}
+Cw_IN   IN   VSS {cwire}
+Cw_QP   QP   VSS {cwire}
+Cw_QN   QN   VSS {cwire}
+
+* ---------------------------------------------------------------------------
+* Load gate bias
+* ---------------------------------------------------------------------------
+* The loads' gate sits near VSS while the bias runs. When the bias cell is
+* powered down IBD falls, the weak pull-up lifts VBP and the latches stop.
+Nbiasdn VBP  IBD  VSS  VSS  nmos_lvt l=42n nfin=8  $ 40 uA capacity, VBP near 30 mV
+Nbiasup VBP  VSS  VDD  VDD  pmos_lvt l=84n nfin=1  $ weak pull-up for power-down
+
+* ---------------------------------------------------------------------------
+* Switch enable
+* ---------------------------------------------------------------------------
+Nenp    CCMB CCM  VDD  VDD  pmos_lvt l=21n nfin=1  $ static inverter
+Nenn    CCMB CCM  VSS  VSS  nmos_lvt l=21n nfin=1  $ static inverter
+
+* ---------------------------------------------------------------------------
+* Master latch, I phase, senses while CKP is high
+* ---------------------------------------------------------------------------
+* The operating point is the symmetric metastable state. The hold loop gain is
+* high enough that rounding in the solver starts division within one output
+* cycle, so no .ic is needed.
+Nloadip IP   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ triode load, sets low level near 0.23 V
+Nloadin IN   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ matched to Nloadip
+Nsenip  IP   QP   SENI VSS  nmos_lvt l=21n nfin=8  $ pulls below the load for 0.4 V swing
+Nsenin  IN   QN   SENI VSS  nmos_lvt l=21n nfin=8  $ matched to Nsenip
+Nholdip IP   IN   HLDI VSS  nmos_lvt l=21n nfin=8  $ loop gain well above one in hold
+Nholdin IN   IP   HLDI VSS  nmos_lvt l=21n nfin=8  $ matched to Nholdip
+Nclksi  SENI CKP  VSS  VSS  nmos_lvt l=21n nfin=12 $ clock switch, no tail below
+Nclkhi  HLDI CKN  VSS  VSS  nmos_lvt l=21n nfin=12 $ clock switch, no tail below
+
+* output switch, on while the latch senses
+Nswip   IP   CKN  SWAI VDD  pmos_lvt l=21n nfin=4  $ most of the gain in speed, light clock load
+Nswei   SWAI CCMB SWBI VDD  pmos_lvt l=21n nfin=4  $ CCM enable, between the clocked pair
+Nswin   IN   CKN  SWBI VDD  pmos_lvt l=21n nfin=4  $ matched to Nswip
+
+* ---------------------------------------------------------------------------
+* Slave latch, Q phase, senses while CKN is high
+* ---------------------------------------------------------------------------
+Nloadqp QP   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ as the master
+Nloadqn QN   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ as the master
+Nsenqp  QP   IN   SENQ VSS  nmos_lvt l=21n nfin=8  $ as the master
+Nsenqn  QN   IP   SENQ VSS  nmos_lvt l=21n nfin=8  $ as the master
+Nholdqp QP   QN   HLDQ VSS  nmos_lvt l=21n nfin=8  $ as the master
+Nholdqn QN   QP   HLDQ VSS  nmos_lvt l=21n nfin=8  $ as the master
+Nclksq  SENQ CKN  VSS  VSS  nmos_lvt l=21n nfin=12 $ as the master
+Nclkhq  HLDQ CKP  VSS  VSS  nmos_lvt l=21n nfin=12 $ as the master
+
+* output switch, on while the latch senses
+Nswqp   QP   CKP  SWAQ VDD  pmos_lvt l=21n nfin=4  $ as the master
+Nsweq   SWAQ CCMB SWBQ VDD  pmos_lvt l=21n nfin=4  $ as the master
+Nswqn   QN   CKP  SWBQ VDD  pmos_lvt l=21n nfin=4  $ as the master
+
+* ---------------------------------------------------------------------------
+* Local wire load
+* ---------------------------------------------------------------------------
+Cw_VBP  VBP  VSS {cwire}
+Cw_CCMB CCMB VSS {cwire}
+Cw_SENI SENI VSS {cwire}
+Cw_HLDI HLDI VSS {cwire}
+Cw_SWAI SWAI VSS {cwire}
+Cw_SWBI SWBI VSS {cwire}
+Cw_SENQ SENQ VSS {cwire}
+Cw_HLDQ HLDQ VSS {cwire}
+Cw_SWAQ SWAQ VSS {cwire}
+Cw_SWBQ SWBQ VSS {cwire}
+.ends div2
