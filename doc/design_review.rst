@@ -106,8 +106,10 @@ Two further cases were worked through the plan by reading it and the specificati
      - high
      - Fixed-code drift budget over temperature, IBV given a temperature slope in the bias cell, VI's reach
        sized to what is left.
-     - See section 4 of the datasheet for the measured drift; the locking row at each extreme is on the
-       pending list.
+     - Still open and on the pending list. The ring runs faster hot at a fixed current (+6.3 % at ss, +9.2 % at
+       ff from -40 to 125 C with a flat 10 uA reference), and the present PTAT bias adds about 16 %. A bias
+       variant with a falling IBV held the drift within 1.1 % but left 41 MHz of band coverage at ss and a
+       1.96:1 corner spread, so it is not adopted yet.
    * - SR-2
      - Pump currents scaled by 1/N give beta_p = k c R_P / N, 14 % higher at ratio 7 than at 8, on top of the
        budgeted gain spread.

@@ -73,6 +73,55 @@ Cw_ck90  CK90  VSS {10*cwire}
 Cw_ck180 CK180 VSS {10*cwire}
 Cw_ck270 CK270 VSS {10*cwire}
 
-* The dummy buffer gets the divide-by-7/8 clock input's load, so Q sees what I sees.
-Cw_ckdum CKDUM VSS {cwire}
+* The dummy buffer gets the divide-by-7/8 clock input's load (about 1.1 fF at tt), so Q sees what I sees.
+Cw_ckdum CKDUM VSS {cwire+1.1f}
+
+* control levels and lane data
+Cw_pd     PD     VSS {cwire}
+Cw_b0     B0     VSS {cwire}
+Cw_b1     B1     VSS {cwire}
+Cw_b2     B2     VSS {cwire}
+Cw_b3     B3     VSS {cwire}
+Cw_mod    MOD    VSS {cwire}
+Cw_ccm    CCM    VSS {cwire}
+Cw_hold0  HOLD0  VSS {cwire}
+Cw_hold1  HOLD1  VSS {cwire}
+Cw_gear   GEAR   VSS {cwire}
+Cw_rstb   RSTB   VSS {cwire}
+Cw_dp     DP     VSS {cwire}
+Cw_dn     DN     VSS {cwire}
+
+* sampler outputs
+Cw_s0ap    S0AP    VSS {cwire}
+Cw_s0an    S0AN    VSS {cwire}
+Cw_s0bp    S0BP    VSS {cwire}
+Cw_s0bn    S0BN    VSS {cwire}
+Cw_s0cp    S0CP    VSS {cwire}
+Cw_s0cn    S0CN    VSS {cwire}
+Cw_s0dp    S0DP    VSS {cwire}
+Cw_s0dn    S0DN    VSS {cwire}
+Cw_s90ap   S90AP   VSS {cwire}
+Cw_s90an   S90AN   VSS {cwire}
+Cw_s90bp   S90BP   VSS {cwire}
+Cw_s90bn   S90BN   VSS {cwire}
+Cw_s90cp   S90CP   VSS {cwire}
+Cw_s90cn   S90CN   VSS {cwire}
+Cw_s90dp   S90DP   VSS {cwire}
+Cw_s90dn   S90DN   VSS {cwire}
+Cw_s180ap  S180AP  VSS {cwire}
+Cw_s180an  S180AN  VSS {cwire}
+Cw_s180bp  S180BP  VSS {cwire}
+Cw_s180bn  S180BN  VSS {cwire}
+Cw_s180cp  S180CP  VSS {cwire}
+Cw_s180cn  S180CN  VSS {cwire}
+Cw_s180dp  S180DP  VSS {cwire}
+Cw_s180dn  S180DN  VSS {cwire}
+Cw_s270ap  S270AP  VSS {cwire}
+Cw_s270an  S270AN  VSS {cwire}
+Cw_s270bp  S270BP  VSS {cwire}
+Cw_s270bn  S270BN  VSS {cwire}
+Cw_s270cp  S270CP  VSS {cwire}
+Cw_s270cn  S270CN  VSS {cwire}
+Cw_s270dp  S270DP  VSS {cwire}
+Cw_s270dn  S270DN  VSS {cwire}
 .ends arkquadpll

@@ -3,13 +3,6 @@
 * ---------------------------------------------------------------------------
 .subckt bias VDD VSS PD IBV IBP IBD IBB VMID
 
-Cw_VDD  VDD  VSS {cwire}
-Cw_PD   PD   VSS {cwire}
-Cw_IBV  IBV  VSS {cwire}
-Cw_IBP  IBP  VSS {cwire}
-Cw_IBD  IBD  VSS {cwire}
-Cw_IBB  IBB  VSS {cwire}
-Cw_VMID VMID VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * Power-down control

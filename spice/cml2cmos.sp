@@ -4,10 +4,6 @@
 .subckt cml2cmos VDD VSS INP INN IBB OUT
 
 * ports
-Cw_inp INP VSS {cwire}
-Cw_inn INN VSS {cwire}
-Cw_ibb IBB VSS {cwire}
-Cw_out OUT VSS {cwire}
 
 * tail mirror
 * At 0.45 V input common mode the tail sits near 70 mV and leaves saturation,

@@ -3,14 +3,6 @@
 * ---------------------------------------------------------------------------
 .subckt div2 VDD VSS CKP CKN CCM IBD IP IN QP QN
 
-Cw_CKP  CKP  VSS {cwire}
-Cw_CKN  CKN  VSS {cwire}
-Cw_CCM  CCM  VSS {cwire}
-Cw_IBD  IBD  VSS {cwire}
-Cw_IP   IP   VSS {cwire}
-Cw_IN   IN   VSS {cwire}
-Cw_QP   QP   VSS {cwire}
-Cw_QN   QN   VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * Load gate bias

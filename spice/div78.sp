@@ -16,10 +16,6 @@
 
 .subckt div78 VDD VSS CK MOD RSTB FB
 
-Cw_ck   CK   VSS {cwire}
-Cw_mod  MOD  VSS {cwire}
-Cw_rstb RSTB VSS {cwire}
-Cw_fb   FB   VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * Flip-flop 1, modulus control

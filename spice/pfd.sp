@@ -4,12 +4,6 @@
 
 .subckt pfd VDD VSS REF FB UP UPB DN DNB
 
-Cw_ref  REF  VSS {cwire}
-Cw_fb   FB   VSS {cwire}
-Cw_up   UP   VSS {cwire}
-Cw_upb  UPB  VSS {cwire}
-Cw_dn   DN   VSS {cwire}
-Cw_dnb  DNB  VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * Input inverters

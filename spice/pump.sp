@@ -8,21 +8,6 @@
 * kI = ifin/48). Keep both divisible by 8, the replicas are scaled copies.
 .param pfin=64 ifin=16
 
-Cw_up    UP    VSS {cwire}
-Cw_upb   UPB   VSS {cwire}
-Cw_dn    DN    VSS {cwire}
-Cw_dnb   DNB   VSS {cwire}
-Cw_b0    B0    VSS {cwire}
-Cw_b1    B1    VSS {cwire}
-Cw_b2    B2    VSS {cwire}
-Cw_b3    B3    VSS {cwire}
-Cw_gear  GEAR  VSS {cwire}
-Cw_hold0 HOLD0 VSS {cwire}
-Cw_hold1 HOLD1 VSS {cwire}
-Cw_ibp   IBP   VSS {cwire}
-Cw_vmid  VMID  VSS {cwire}
-Cw_vp    VP    VSS {cwire}
-Cw_vi    VI    VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * Unit current

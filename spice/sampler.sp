@@ -4,11 +4,6 @@
 .subckt sampler VDD VSS CK DP DN OP ON
 
 * ports
-Cw_ck CK VSS {cwire}
-Cw_dp DP VSS {cwire}
-Cw_dn DN VSS {cwire}
-Cw_op OP VSS {cwire}
-Cw_on ON VSS {cwire}
 
 * clock foot
 Nfoot     tail CK   VSS  VSS nmos_lvt l=21n nfin=6  $ low drop under the input pair
