@@ -20,6 +20,8 @@ RUN_CYCLES = 30
 TIME_STEP = "2p"
 START_ERROR = 50e-12
 PRESET_STEPS = 5
+# the divider reset release in benches/loop.sp (trst)
+RESET_RELEASE = 1.5e-9
 PRESET_PPM = 100
 RING_NODES = ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
 
@@ -140,17 +142,19 @@ def main():
     print(f"preset: band {code}, VI {vi0:.4f} V (VMID {vmid:.4f} V + {offset * 1e3:.1f} mV), band {code} at VMID "
           f"{bands[code] / 1e9:.4f} GHz")
 
-    # The divider's reset makes one feedback edge, and the first count after its release makes the next. The
-    # reference's first two edges follow each of them by the start error, then it runs at its own period.
+    # The divider's reset can make one feedback edge, and the first count after its release makes the next. The
+    # reference follows each of them by the start error, so the detector starts clear, then runs at its own period.
     start = [f".ic v(xpll.vi)={vi0:.6f}", ".ic " + " ".join(f"v(xpll.xvco.{node})={volts:.5f}" for node, volts in zip(RING_NODES, state))]
-    early = first_edges(folder, "probe_reset", parts + [top], code, start, [], 1.4e-9, vdd)
-    if early.size != 1:
-        raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one")
-    second = first_edges(folder, "probe_count", parts + [top], code, start, [early[0] + START_ERROR], 6e-9, vdd)
-    if second.size != 2 or not TREF / 2 < second[1] - second[0] < 1.5 * TREF:
-        raise BenchError(f"the divider's first count did not give one feedback edge: {second}")
-    edges = [second[0] + START_ERROR, second[1] + START_ERROR]
-    stop = edges[1] + RUN_CYCLES * TREF + TREF / 2
+    early = first_edges(folder, "probe_reset", parts + [top], code, start, [], RESET_RELEASE - 0.1e-9, vdd)
+    if early.size > 1:
+        raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one or none")
+    edges = [edge + START_ERROR for edge in early]
+    counted = first_edges(folder, "probe_count", parts + [top], code, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
+    counted = counted[counted > RESET_RELEASE]
+    if counted.size == 0:
+        raise BenchError("the divider's first count after its reset gave no feedback edge")
+    edges.append(counted[0] + START_ERROR)
+    stop = edges[-1] + RUN_CYCLES * TREF + TREF / 2
     while edges[-1] + TREF < stop:
         edges.append(edges[-1] + TREF)
     window = (stop - TREF / 2 - HOLD_CYCLES * TREF, stop - TREF / 2)

@@ -20,6 +20,9 @@ xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
 Voff   vi vmid {dvi}
 Vvp    vp vmid 0
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn vco
+* The ring can latch at its operating point in some bands, so it starts from a state of its running cycle.
+.ic v(xvco.p1)=0 v(xvco.p2)={vdd} v(xvco.p3)=0 v(xvco.p4)={vdd/2}
+.ic v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)={vdd/2}
 xdiv2  vdd 0 ckp ckn ccm ibd ip in qp qn div2
 
 * the loop's six buffers on the divider

@@ -11,6 +11,9 @@
 .param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
 .param code=0 vin=0.2 vpoff=0
 
+* Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
+.option rshunt=1e9
+
 * supplies and control levels
 Vdd   vdd  0 {vdd}
 Vpd   pd   0 0
@@ -26,6 +29,9 @@ Cmid   vmid 0 {10p*cscale}
 Vvi    vi 0 {vin}
 Vvp    vp vmid {vpoff}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn vco
+* The ring can latch at its operating point in some bands, so it starts from a state of its running cycle.
+.ic v(xvco.p1)=0 v(xvco.p2)={vdd} v(xvco.p3)=0 v(xvco.p4)={vdd/2}
+.ic v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)={vdd/2}
 
 * divider and its six buffers
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2

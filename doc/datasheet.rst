@@ -61,7 +61,7 @@ The top level, spice/arkquadpll.sp, has the ports below.
    * - RSTB
      - in
      - divide-by-7/8 reset, active low
-   * - DP, DN
+   * - DATAP, DATAN
      - in
      - lane data inputs of the samplers
    * - CK0, CK90, CK180, CK270

@@ -167,3 +167,18 @@ benches at the corner named, on schematics.
 7.4 First frequency window too short
    The preset and ring runs first measured sixteen periods from the eighth edge in 6 ns, which code 0 at tt
    doesn't reach. They now measure eight periods from the sixth edge in 7 ns.
+
+7.5 Lane data input shorted to the pump's DN
+   The top level named the samplers' data input DN, the same name as the PFD's down output, so the down line was
+   tied to the 0.35 V data source. The data inputs are DATAP and DATAN.
+
+7.6 Ring latched at its operating point in one band
+   In the ring bench at tt, band 7 with VI at 0.2 V and CCM = 1 sat in the latched state and gave no edge, while
+   the same point with CCM = 0 oscillated. The ring and preset benches now start the ring from a state of its
+   running cycle. A start-up circuit that makes the ring leave the latched state by itself is not built yet.
+
+7.7 First feedback edges are not periodic
+   The divide-by-7/8 leaves its operating-point state within a few clocks, so the first feedback edge falls at
+   an arbitrary time and the next one early. A reference edge after that first edge left DN asserted for
+   nearly a reference period and pulled VI by 5 mV. The loop bench now holds the divider in reset for 1.5 ns
+   and gives the reference an edge 50 ps after the reset's edge and after the first counted edge.

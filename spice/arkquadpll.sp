@@ -4,7 +4,7 @@
 * The cells come from their own files (spice/<cell>.sp); this file only connects them and carries the wire
 * loads between blocks. Samplers sit on the lanes' supply VDDS, apart from the IP's VDD.
 
-.subckt arkquadpll VDD VDDS VSS REF PD B0 B1 B2 B3 MOD CCM HOLD0 HOLD1 GEAR RSTB DP DN CK0 CK90 CK180 CK270 FB
+.subckt arkquadpll VDD VDDS VSS REF PD B0 B1 B2 B3 MOD CCM HOLD0 HOLD1 GEAR RSTB DATAP DATAN CK0 CK90 CK180 CK270 FB
 
 * bias and loop filter path
 xbias   VDD VSS PD IBV IBP IBD IBB VMID                                   bias
@@ -28,22 +28,22 @@ xbufdum VDD VSS QP QN IBB CKDUM                                           cml2cm
 xdiv78  VDD VSS CKFB MOD RSTB FB                                          div78
 
 * lane samplers, four on each phase
-xs0a    VDDS VSS CK0 DP DN S0AP S0AN                                      sampler
-xs0b    VDDS VSS CK0 DP DN S0BP S0BN                                      sampler
-xs0c    VDDS VSS CK0 DP DN S0CP S0CN                                      sampler
-xs0d    VDDS VSS CK0 DP DN S0DP S0DN                                      sampler
-xs90a   VDDS VSS CK90 DP DN S90AP S90AN                                   sampler
-xs90b   VDDS VSS CK90 DP DN S90BP S90BN                                   sampler
-xs90c   VDDS VSS CK90 DP DN S90CP S90CN                                   sampler
-xs90d   VDDS VSS CK90 DP DN S90DP S90DN                                   sampler
-xs180a  VDDS VSS CK180 DP DN S180AP S180AN                                sampler
-xs180b  VDDS VSS CK180 DP DN S180BP S180BN                                sampler
-xs180c  VDDS VSS CK180 DP DN S180CP S180CN                                sampler
-xs180d  VDDS VSS CK180 DP DN S180DP S180DN                                sampler
-xs270a  VDDS VSS CK270 DP DN S270AP S270AN                                sampler
-xs270b  VDDS VSS CK270 DP DN S270BP S270BN                                sampler
-xs270c  VDDS VSS CK270 DP DN S270CP S270CN                                sampler
-xs270d  VDDS VSS CK270 DP DN S270DP S270DN                                sampler
+xs0a    VDDS VSS CK0 DATAP DATAN S0AP S0AN                                      sampler
+xs0b    VDDS VSS CK0 DATAP DATAN S0BP S0BN                                      sampler
+xs0c    VDDS VSS CK0 DATAP DATAN S0CP S0CN                                      sampler
+xs0d    VDDS VSS CK0 DATAP DATAN S0DP S0DN                                      sampler
+xs90a   VDDS VSS CK90 DATAP DATAN S90AP S90AN                                   sampler
+xs90b   VDDS VSS CK90 DATAP DATAN S90BP S90BN                                   sampler
+xs90c   VDDS VSS CK90 DATAP DATAN S90CP S90CN                                   sampler
+xs90d   VDDS VSS CK90 DATAP DATAN S90DP S90DN                                   sampler
+xs180a  VDDS VSS CK180 DATAP DATAN S180AP S180AN                                sampler
+xs180b  VDDS VSS CK180 DATAP DATAN S180BP S180BN                                sampler
+xs180c  VDDS VSS CK180 DATAP DATAN S180CP S180CN                                sampler
+xs180d  VDDS VSS CK180 DATAP DATAN S180DP S180DN                                sampler
+xs270a  VDDS VSS CK270 DATAP DATAN S270AP S270AN                                sampler
+xs270b  VDDS VSS CK270 DATAP DATAN S270BP S270BN                                sampler
+xs270c  VDDS VSS CK270 DATAP DATAN S270CP S270CN                                sampler
+xs270d  VDDS VSS CK270 DATAP DATAN S270DP S270DN                                sampler
 
 * wire loads between blocks
 Cw_ibv   IBV   VSS {cwire}
@@ -88,8 +88,8 @@ Cw_hold0  HOLD0  VSS {cwire}
 Cw_hold1  HOLD1  VSS {cwire}
 Cw_gear   GEAR   VSS {cwire}
 Cw_rstb   RSTB   VSS {cwire}
-Cw_dp     DP     VSS {cwire}
-Cw_dn     DN     VSS {cwire}
+Cw_datap  DATAP  VSS {cwire}
+Cw_datan  DATAN  VSS {cwire}
 
 * sampler outputs
 Cw_s0ap    S0AP    VSS {cwire}
