@@ -144,7 +144,11 @@ def main():
 
     # The divider's reset can make one feedback edge, and the first count after its release makes the next. The
     # reference follows each of them by the start error, so the detector starts clear, then runs at its own period.
-    start = [f".ic v(xpll.vi)={vi0:.6f}", ".ic " + " ".join(f"v(xpll.xvco.{node})={volts:.5f}" for node, volts in zip(RING_NODES, state))]
+    # The detector starts idle and VP at VMID. Left to the operating point, a flip-flop can sit with UP or DN on,
+    # which rails VP and pulls VMID by 10 mV, and VMID takes 20 ns to come back.
+    start = [f".ic v(xpll.vi)={vi0:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
+             f".ic v(xpll.xpfd.au)={vdd} v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)={vdd} v(xpll.xpfd.bd)={vdd}",
+             ".ic " + " ".join(f"v(xpll.xvco.{node})={volts:.5f}" for node, volts in zip(RING_NODES, state))]
     early = first_edges(folder, "probe_reset", parts + [top], code, start, [], RESET_RELEASE - 0.1e-9, vdd)
     if early.size > 1:
         raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one or none")

@@ -182,3 +182,10 @@ benches at the corner named, on schematics.
    an arbitrary time and the next one early. A reference edge after that first edge left DN asserted for
    nearly a reference period and pulled VI by 5 mV. The loop bench now holds the divider in reset for 1.5 ns
    and gives the reference an edge 50 ps after the reset's edge and after the first counted edge.
+
+7.8 Detector started with UP or DN on
+   The whole loop's operating point left one PFD flip-flop set, so VP sat at a rail (0.67 V at tt, 0.03 V at ss)
+   and its current through R_P pulled VMID by 9 to 11 mV. VMID took about 20 ns to return, and the integral path
+   stored that error, so the first tt run ended with 31 ps of error after 32 cycles (35.7 ps at ss). The loop
+   bench now starts the detector idle and VP at VMID. The same initial conditions let the ff operating point
+   converge, which it did not before.
