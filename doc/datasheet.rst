@@ -108,7 +108,59 @@ and 4 ps does not at ss (0.16 %).
 5. Results
 ==========
 
-RESULTS_TABLE
+The table below gives the figures of the sign-off run of this release. All come from schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - lock_tt and lock
+     - 10 ps
+     - 5.48 ps
+     - 10.51 ps
+     - 20.19 ps
+     - loop bench, CCM = 1, ratio 8
+   * - power_loop
+     - 26 mW
+     - 0.98 mW
+     -
+     -
+     - loop bench, IP supply, samplers apart
+   * - band_low
+     - 4.1 GHz max
+     - 2.99 GHz
+     - 3.09 GHz
+     - 2.79 GHz
+     - ring bench, both modes
+   * - band_high
+     - 4.9 GHz min
+     - 6.22 GHz
+     - 5.52 GHz
+     - 6.57 GHz
+     - ring bench, both modes
+   * - band_overlap
+     - 2 % min
+     - 26.0 %
+     - 15.6 %
+     - 36.5 %
+     - ring bench, both modes
+   * - div_fmax_cc and div_fmax_fallback
+     - 5.9 and 5.0 GHz min
+     -
+     - 8 GHz or more
+     -
+     - divider bench, sweep ends at 8 GHz
+
+The loop bench found band 9 and VI = 0.346 V at tt. The ring's clamped maximum is 6.68 GHz at tt,
+5.92 GHz at ss and 6.97 GHz at ff.
+
+The lock transient of the tt run is drawn in doc/lock_tt.png by doc/plot_lock.py (``make lock-plot``) from the
+edge errors that the loop bench writes. The bench took 2260 s of CPU at tt, 2174 s at ss and 2357 s at ff.
 
 6. Open items
 =============

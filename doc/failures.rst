@@ -189,3 +189,12 @@ benches at the corner named, on schematics.
    stored that error, so the first tt run ended with 31 ps of error after 32 cycles (35.7 ps at ss). The loop
    bench now starts the detector idle and VP at VMID. The same initial conditions let the ff operating point
    converge, which it did not before.
+
+7.9 Loop bench past 30 minutes a corner
+   With the detector started idle, the whole transistor loop locks at tt (5.48 ps over the last 20 of 32 cycles)
+   but ends at 10.51 ps at ss and 20.19 ps at ff, where the integral path has not settled the start within the
+   run. One loop bench run took 2260 s of CPU at tt, 2174 s at ss and 2357 s at ff in the sign-off run (the
+   preset search, two short probes and a 107 ns lock run at a 2 ps maximum step, about 640 devices), so every
+   corner passes 30 minutes. A longer run at ss and ff would pass it further, so the next stage needs the
+   specification's two-run form: a settling run with a behavioural ring and dividers fitted to their benches,
+   and ten reference cycles on transistors alone.

@@ -32,7 +32,26 @@ loads. The control levels are static inputs in this release. The logic that will
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the figures of the sign-off run of this release (`make test`). Every figure comes from
+a schematic simulation in ngspice on the kit's lvt models, with 0.15 fF on every local net. Corners are tt
+(0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %).
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lock_tt, largest edge error over the last 20 cycles | 10 ps | 5.48 ps | | | loop bench, CCM = 1, ratio 8 |
+| lock, the same at every corner (not met at ss and ff) | 10 ps | 5.48 ps | 10.51 ps | 20.19 ps | loop bench |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 0.98 mW | | | loop bench |
+| band_low, lowest band at VI = 0.2 V (both modes) | 4.1 GHz max | 2.99 GHz | 3.09 GHz | 2.79 GHz | ring bench |
+| band_high, highest band at VI = vdd - 0.2 V (both modes) | 4.9 GHz min | 6.22 GHz | 5.52 GHz | 6.57 GHz | ring bench |
+| band_overlap, least overlap of neighbours (both modes) | 2 % min | 26.0 % | 15.6 % | 36.5 % | ring bench |
+| div_fmax_cc, CCM = 1 | 5.9 GHz min | | 8 GHz or more | | divider bench, sweep ends at 8 GHz |
+| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 8 GHz or more | | divider bench, sweep ends at 8 GHz |
+
+The ring's clamped maximum (band 15, VI at the rail, VP 0.2 V above VMID) is 6.68 GHz at tt, 5.92 GHz at ss and
+6.97 GHz at ff, below the divider's range at ss in both modes. The loop bench finds its own band code and VI at
+each corner from short ring runs, holds the divide-by-7/8 in reset for 1.5 ns, and places the reference 50 ps
+after the first feedback edges. Its loop runs take about 38 minutes of CPU at tt. The lock transient at tt is drawn in doc/lock_tt.png by doc/plot_lock.py. Every
+other row of the specification is on the pending list (signoff/pending) with its reason.
 
 ## 3. Set-up and use
 
