@@ -3,7 +3,7 @@
 * loop.sp  Closed-loop lock testbench on transistors
 * ------------------------------------------------------------------------------------------------------------
 * benches/loop.py puts the corner's header, the cells and spice/arkquadpll.sp ahead of this body, and the run's
-* preset code, VI, reference delay and stop time after it.
+* band code, initial conditions, reference source and analysis after it.
 
 .param tedge=25p
 .param code=8 trst=1.5n
