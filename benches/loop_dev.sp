@@ -12,7 +12,7 @@
 
 .param vdd=0.7 cwire=0.15f rscale=1 cscale=1
 .param code=8 tref=3.3333333333n tedge=25p tref0=3.35n
-.param f0=4.8 vi0=0.35 kvi=3.0 kvp=1.5
+.param f0=4.8 vi0=0.35 kvi=3.0 kvp=1.5 ictl=168u
 
 Vdd   vdd  0 {vdd}
 Vpd   pd   0 0
@@ -29,7 +29,13 @@ Rref  refsrc ref 200
 
 xbias   vdd 0 pd ibv ibp ibd ibb vmid bias
 xpfd    vdd 0 ref fb up upb dn dnb pfd
-xpump   vdd 0 up upb dn dnb b0 b1 b2 b3 gear hold0 hold1 ibp vmid vp vi pump
+xpump   vdd 0 up upb dn dnb gear hold0 hold1 ictl ibp vmid vp vi pump
+
+* control current from a copy of the ring's ctl diode and its pump output
+Ictl    ringctl 0       {ictl}
+Nctl    ringctl ringctl vdd vdd pmos_lvt l=21n nfin=32
+Nictl   ictl    ringctl vdd vdd pmos_lvt l=21n nfin=4
+
 xfilter vp vi vmid 0 filter
 
 * behavioural ring: frequency in GHz from VI and VP, then divide by 16

@@ -10,7 +10,7 @@ pump testbench
 
 * Each run sets the pulse widths and enables below, and the VI and VP points.
 .param enu=1 end=0 wup=1.6667n wdn=1.6667n
-.param vsel=0 gear=0 code=8
+.param vsel=0 gear=0 ictl=168u
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
@@ -23,10 +23,6 @@ Nibp  ibp  ibp 0 0 nmos_lvt l=42n nfin=2
 * ---------------------------------------------------------------------------
 * Static controls
 * ---------------------------------------------------------------------------
-Vb0    b0    0 {vdd*(code-2*floor(code/2))}
-Vb1    b1    0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vb2    b2    0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vb3    b3    0 {vdd*floor(code/8)}
 Vgear  gearn 0 {vdd*gear}
 Vhold0 hold0 0 0
 Vhold1 hold1 0 0
@@ -47,7 +43,12 @@ Rdnb  dnbs dnb {rsrc}
 * ---------------------------------------------------------------------------
 * Pump and held outputs
 * ---------------------------------------------------------------------------
-xpump vdd 0 up upb dn dnb b0 b1 b2 b3 gearn hold0 hold1 ibp vmid vp vi pump
+xpump vdd 0 up upb dn dnb gearn hold0 hold1 ictl ibp vmid vp vi pump
+
+* ring's control diode and its pump output stage
+Ictl  ringctl 0       {ictl}
+Nctl  ringctl ringctl vdd vdd pmos_lvt l=21n nfin=32
+Nictl ictl    ringctl vdd vdd pmos_lvt l=21n nfin=4
 Vvi   vi 0    {vdd/2+vsel*(vdd/2-0.2)}
 Vvp   vp vmid {vsel*0.1}
 

@@ -29,7 +29,8 @@ NREF  ibv  ibv 0 0 nmos_lvt l=42n nfin=2
 * VCO and div2 clock-input stand-in
 * ---------------------------------------------------------------------------
 
-X1 vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn vco
+X1 vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
+NICTL ictl ictl 0 0 nmos_lvt l=42n nfin=8
 
 NLP1 0 ckp 0 0 nmos_lvt l=21n nfin=4
 NLP2 0 ckp 0 0 nmos_lvt l=21n nfin=4

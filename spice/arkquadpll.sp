@@ -9,11 +9,11 @@
 * bias and loop filter path
 xbias   VDD VSS PD IBV IBP IBD IBB VMID                                   bias
 xpfd    VDD VSS REF FB UP UPB DN DNB                                      pfd
-xpump   VDD VSS UP UPB DN DNB B0 B1 B2 B3 GEAR HOLD0 HOLD1 IBP VMID VP VI pump
+xpump   VDD VSS UP UPB DN DNB GEAR HOLD0 HOLD1 ICTL IBP VMID VP VI       pump
 xfilter VP VI VMID VSS                                                    filter
 
 * oscillator and divide-by-2
-xvco    VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN                        vco
+xvco    VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN ICTL                   vco
 xdiv2   VDD VSS CKP CKN CCM IBD IP IN QP QN                               div2
 
 * phase buffers
@@ -57,6 +57,7 @@ Cw_dn    DN    VSS {cwire}
 Cw_dnb   DNB   VSS {cwire}
 Cw_vp    VP    VSS {cwire}
 Cw_vi    VI    VSS {cwire}
+Cw_ictl  ICTL  VSS {cwire}
 Cw_ckp   CKP   VSS {cwire}
 Cw_ckn   CKN   VSS {cwire}
 Cw_ip    IP    VSS {3*cwire}

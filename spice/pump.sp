@@ -2,7 +2,7 @@
 * pump.sp  Proportional and integral current-steering charge pumps
 * ---------------------------------------------------------------------------
 
-.subckt pump VDD VSS UP UPB DN DNB B0 B1 B2 B3 GEAR HOLD0 HOLD1 IBP VMID VP VI
+.subckt pump VDD VSS UP UPB DN DNB GEAR HOLD0 HOLD1 ICTL IBP VMID VP VI
 
 * Pump strengths in fins against the 48-fin reference diode (kP = pfin/48,
 * kI = ifin/48). Keep both divisible by 8, the replicas are scaled copies.
@@ -10,37 +10,11 @@
 
 
 * ---------------------------------------------------------------------------
-* Unit current
+* Control current copy
 * ---------------------------------------------------------------------------
-* IBP is divided by eight to a 1.25 uA unit, so the band replica costs 30 uA
-* at code 8 instead of 120 uA.
-Nibp   pdiv  IBP   VSS  VSS nmos_lvt l=42n nfin=1    $ half the 10 uA reference
-Npdiv  pdiv  pdiv  VDD  VDD pmos_lvt l=42n nfin=4    $ divide by four
-Npunit nunit pdiv  VDD  VDD pmos_lvt l=42n nfin=1    $ 1.25 uA unit
-Nnunit nunit nunit VSS  VSS nmos_lvt l=42n nfin=1    $ unit diode for the band DAC
-
-Cw_pdiv  pdiv  VSS {cwire}
-Cw_nunit nunit VSS {cwire}
-
-* ---------------------------------------------------------------------------
-* Band replica, I_ref = (16 + code) units
-* ---------------------------------------------------------------------------
-Nd16  d16  nunit VSS VSS nmos_lvt l=42n nfin=16   $ fixed 16 units
-Nd8   d8   nunit VSS VSS nmos_lvt l=42n nfin=8    $ B3
-Nd4   d4   nunit VSS VSS nmos_lvt l=42n nfin=4    $ B2
-Nd2   d2   nunit VSS VSS nmos_lvt l=42n nfin=2    $ B1
-Nd1   d1   nunit VSS VSS nmos_lvt l=42n nfin=1    $ B0
-Ns16  pref VDD   d16 VSS nmos_lvt l=21n nfin=4    $ always on, matches the bit drops
-Ns8   pref B3    d8  VSS nmos_lvt l=21n nfin=2    $ fins follow the bit current
-Ns4   pref B2    d4  VSS nmos_lvt l=21n nfin=1
-Ns2   pref B1    d2  VSS nmos_lvt l=21n nfin=1
-Ns1   pref B0    d1  VSS nmos_lvt l=21n nfin=1
-
-Cw_d16 d16 VSS {cwire}
-Cw_d8  d8  VSS {cwire}
-Cw_d4  d4  VSS {cwire}
-Cw_d2  d2  VSS {cwire}
-Cw_d1  d1  VSS {cwire}
+Nctld  ICTL  ICTL  VSS  VSS nmos_lvt l=42n nfin=8    $ sinks the ring's copy
+Nctlm  pref  ICTL  VSS  VSS nmos_lvt l=42n nfin=8    $ matched to Nctld
+Nibp   IBP   IBP   VSS  VSS nmos_lvt l=42n nfin=1    $ spare reference load
 
 * reference diode, 48 fins, 12 with GEAR
 * Opening the 36-fin section with GEAR leaves 12 fins on I_ref, so every

@@ -6,7 +6,7 @@
 * at about a third of the stage current, because a stronger latch stalls the
 * ring at low current and a weaker one lets the latched state win.
 
-.subckt vco VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN
+.subckt vco VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN ICTL
 
 * ---------------------------------------------------------------------------
 * Control current sum
@@ -16,6 +16,9 @@
 Nctl      ctl      ctl  VDD      VDD pmos_lvt l=21n nfin=32  $ sums band and gm currents
 Nvbnsrc   vbn      ctl  VDD      VDD pmos_lvt l=21n nfin=8   $ 1/4 of control current
 Nvbn      vbn      vbn  VSS      VSS nmos_lvt l=21n nfin=8   $ footer reference
+
+* pump copy of the control current
+Nictl     ICTL     ctl  VDD      VDD pmos_lvt l=21n nfin=4   $ 1/8 of control current
 
 * band current, (16 + code) units
 Nsw_fix   ctl      VDD  band_fix VSS nmos_lvt l=21n nfin=16  $ always-on switch matches the coded legs
