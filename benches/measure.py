@@ -126,3 +126,71 @@ def clamped_max(text):
     if not math.isfinite(value) or value <= 0:
         raise MeasureError("the clamped maximum is not a frequency")
     return value
+
+
+# first cycles on transistors
+
+def cycle_counts(reference, feedback, cycles=10):
+    """Feedback rising edges in each of the first cycles reference cycles.
+
+    A cycle spans its reference edge from the midpoint with the edge before to the midpoint with the edge after,
+    and the first one reaches back by half its own spacing.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size < cycles + 1:
+        raise MeasureError(f"only {reference.size} reference edges, fewer than {cycles + 1}")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasureError("an edge time is not a number")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) < 0):
+        raise MeasureError("the edges are not in time order")
+    middles = (reference[:cycles] + reference[1:cycles + 1]) / 2
+    bounds = np.concatenate([[reference[0] - (reference[1] - reference[0]) / 2], middles])
+    return np.diff(np.searchsorted(feedback, bounds, side="left"))
+
+
+def count_slips(reference, feedback, cycles=10):
+    """Reference cycles among the first cycles in which the feedback gives other than exactly one rising edge."""
+    return int(np.count_nonzero(cycle_counts(reference, feedback, cycles) != 1))
+
+
+def correction_pct(errors, cycles=10, least_start=20e-12):
+    """Share of the start error removed after cycles reference cycles, in %.
+
+    The figure is 100 (1 - |e[cycles]| / |e[0]|), so an error that has grown, the mark of a correction of the
+    wrong sign, reads negative, and so does an overshoot past the start error.
+    """
+    errors = np.asarray(errors, float)
+    if errors.size < cycles + 1:
+        raise MeasureError(f"only {errors.size} edge errors, fewer than {cycles + 1}")
+    if not np.all(np.isfinite(errors[:cycles + 1])):
+        raise MeasureError("an edge error is not a number")
+    if abs(errors[0]) < least_start:
+        raise MeasureError(f"the start error is {errors[0] * 1e12:.2f} ps, less than {least_start * 1e12:.0f} ps")
+    return float(100 * (1 - abs(errors[cycles]) / abs(errors[0])))
+
+
+# ring frequency and model agreement
+
+def frequency_offset(edges, target_hz, start, stop, least_edges=4):
+    """The ring's fractional frequency offset from target_hz, from its rising edges between start and stop."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least_edges:
+        raise MeasureError(f"{inside.size} ring edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                           f"fewer than {least_edges}")
+    if np.any(np.diff(inside) <= 0):
+        raise MeasureError("the ring edges are not in time order")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return float(frequency / target_hz - 1)
+
+
+def step_error_pct(transistor, model, step=50e-12, least_cycles=30):
+    """Largest difference of the model's edge errors from the transistor run's, cycle by cycle, in % of step."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        raise MeasureError(f"the transistor run gives {transistor.size} edge errors and the model {model.size}")
+    if transistor.size < least_cycles:
+        raise MeasureError(f"only {transistor.size} reference cycles, fewer than {least_cycles}")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("an edge error is not a number")
+    return float(100 * np.max(np.abs(transistor - model)) / step)

@@ -207,3 +207,127 @@ def test_clamped_max_read_and_garbled():
         measure.clamped_max(band_log(even_bands()))
     with pytest.raises(measure.MeasureError):
         measure.clamped_max("clamped f_max = failed\n")
+
+
+# first cycles on transistors
+
+def test_count_slips_clean_run_is_zero():
+    reference, feedback = train([-50e-12 * 0.8 ** k for k in range(12)])
+    assert measure.count_slips(reference, feedback) == 0
+
+
+def test_count_slips_missing_and_extra_edges():
+    reference, feedback = train([-50e-12] * 12)
+    assert measure.count_slips(reference, np.delete(feedback, 3)) == 1
+    extra = np.sort(np.append(feedback, [feedback[2] + PERIOD / 4, feedback[6] - PERIOD / 4]))
+    assert measure.count_slips(reference, extra) == 2
+
+
+def test_count_slips_looks_at_the_first_ten_cycles_only():
+    reference, feedback = train([0] * 14)
+    assert measure.count_slips(reference, np.delete(feedback, 12)) == 0
+    assert measure.count_slips(reference, np.delete(feedback, 9)) == 1
+
+
+def test_count_slips_keeps_edges_near_their_own_reference():
+    reference, feedback = train([0.4 * PERIOD] * 12)
+    assert measure.count_slips(reference, feedback) == 0
+    assert list(measure.cycle_counts(reference, feedback - 0.2 * PERIOD)) == [1] * 10
+
+
+def test_count_slips_too_few_cycles_fails():
+    reference, feedback = train([0] * 10)
+    with pytest.raises(measure.MeasureError):
+        measure.count_slips(reference, feedback)
+
+
+def test_count_slips_garbled_edges_fail():
+    reference, feedback = train([0] * 12)
+    with pytest.raises(measure.MeasureError):
+        measure.count_slips(reference[::-1], feedback)
+    with pytest.raises(measure.MeasureError):
+        measure.count_slips(reference, np.append(feedback[:-1], math.nan))
+
+
+def test_correction_known_answer_and_factor_of_two():
+    errors = [-50e-12] + [-20e-12] * 10
+    assert measure.correction_pct(errors) == pytest.approx(60.0)
+    assert measure.correction_pct([-50e-12] + [-10e-12] * 10) == pytest.approx(80.0)
+    assert measure.correction_pct([-25e-12] + [-20e-12] * 10) == pytest.approx(20.0)
+
+
+def test_correction_of_the_wrong_sign_reads_negative():
+    assert measure.correction_pct([50e-12] + [70e-12] * 10) == pytest.approx(-40.0)
+    assert measure.correction_pct([-50e-12] + [-70e-12] * 10) == pytest.approx(-40.0)
+
+
+def test_correction_reads_the_tenth_cycle_and_counts_overshoot():
+    errors = [50e-12] + [0.0] * 9 + [-15e-12, 40e-12]
+    assert measure.correction_pct(errors) == pytest.approx(70.0)
+    assert measure.correction_pct([50e-12] + [-75e-12] * 10) == pytest.approx(-50.0)
+
+
+def test_correction_small_start_and_short_run_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.correction_pct([15e-12] + [5e-12] * 10)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_pct([50e-12] + [5e-12] * 9)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_pct([50e-12] + [math.nan] * 10)
+
+
+# ring frequency and model agreement
+
+def test_frequency_offset_known_answer():
+    edges = 1e-9 + np.arange(20) / (4.8e9 * 1.002)
+    assert measure.frequency_offset(edges, 4.8e9, 1e-9, 5e-9) == pytest.approx(0.002, abs=1e-9)
+    slow = 1e-9 + np.arange(20) / (4.8e9 * 0.996)
+    assert measure.frequency_offset(slow, 4.8e9, 1e-9, 5e-9) == pytest.approx(-0.004, abs=1e-9)
+
+
+def test_frequency_offset_uses_only_its_window():
+    early = np.arange(10) / 2.4e9
+    late = early[-1] + (1 + np.arange(10)) / 4.8e9
+    assert measure.frequency_offset(np.concatenate([early, late]), 4.8e9, late[0], late[-1]) == pytest.approx(0, abs=1e-9)
+
+
+def test_frequency_offset_without_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_offset([1e-9, 1.2e-9, 1.4e-9], 4.8e9, 0, 2e-9)
+
+
+def test_step_error_known_answer_and_factor_of_two():
+    transistor = -50e-12 * 0.9 ** np.arange(31)
+    model = transistor.copy()
+    model[7] += 5e-12
+    assert measure.step_error_pct(transistor, model) == pytest.approx(10.0)
+    model[12] -= 10e-12
+    assert measure.step_error_pct(transistor, model) == pytest.approx(20.0)
+
+
+def test_step_error_takes_the_largest_in_either_order():
+    transistor = np.zeros(30)
+    model = np.zeros(30)
+    model[3], model[20] = 4e-12, -6e-12
+    assert measure.step_error_pct(transistor, model) == pytest.approx(12.0)
+    assert measure.step_error_pct(model, transistor) == pytest.approx(12.0)
+    model[3], model[20] = 6e-12, -4e-12
+    assert measure.step_error_pct(transistor, model) == pytest.approx(12.0)
+
+
+def test_step_error_swapped_sign_shows():
+    transistor = -50e-12 * 0.8 ** np.arange(30)
+    assert measure.step_error_pct(transistor, -transistor) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("length", [29, 31])
+def test_step_error_unequal_or_short_runs_fail(length):
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(np.zeros(length), np.zeros(30) if length == 31 else np.zeros(length))
+
+
+def test_step_error_garbled_fails():
+    model = np.zeros(30)
+    model[5] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(np.zeros(30), model)
