@@ -1,0 +1,406 @@
+# ------------------------------------------------------------------------------------------------------------
+# loop.py  Loop transfer, figures and time-domain runs
+# ------------------------------------------------------------------------------------------------------------
+import math
+
+import numpy as np
+from scipy.optimize import brentq, minimize_scalar
+
+from model.params import BANDS, validate
+from model.ring import Ring
+from model.sampled import HOLD_CLOSED, HOLD_HIGH, HOLD_LOW, HOLD_PARK, SampledLoop
+
+RATIOS = (7, 8)
+SETTLE_BAND_S = 10e-12
+
+# start-up sequence
+BIAS_CYCLES  = 32
+COUNT_CYCLES = 64
+COUNT_GAP    = 2      # synchroniser and band update between counts
+LOCK_LIMIT_S = 4e-6
+
+# time-domain runs
+CONFIRM_CYCLES   = 300
+PRELOCK_CYCLES   = 300
+RELOCK_LIMIT_S   = 10e-6
+GEAR_COUNTS      = tuple(range(0, 129, 8))
+START_PHASES     = (0.0, 0.25, 0.5, 0.75)
+
+
+class ModelError(ValueError):
+    """A run that the model can't make with these arguments."""
+
+
+def target_hz(params, ratio):
+    return 2 * ratio / params["tref_s"]
+
+
+def _check_ratio(ratio):
+    if ratio not in RATIOS:
+        raise ModelError(f"ratio must be 7 or 8, not {ratio!r}")
+
+
+def _check_band(band):
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise ModelError(f"band must be a code from 0 to {BANDS - 1}, not {band!r}")
+
+
+# ============================================================================================================
+# linear loop about an operating point
+# ============================================================================================================
+
+def operating_point(params, band, ratio, ring=None):
+    """Loop constants where a band meets the ratio's frequency with VP at VMID, or None outside VI's range."""
+    params = validate(params)
+    _check_ratio(ratio)
+    _check_band(band)
+    ring = ring or Ring(params)
+    f_vco = target_hz(params, ratio)
+    vi = ring.solve(band, f_vco)
+    if vi is None:
+        return None
+
+    tref = params["tref_s"]
+    rp, cp, ci = (params["filter"][key] for key in ("rp_ohm", "cp_f", "ci_f"))
+    kvco_i = ring.frequency(band, vi)[1]
+    kvco_p = ring.kvco_p(band, vi)
+    ictl = ring.ictl(band, vi)
+    ip = params["pump"]["kp"][0] * ictl
+    ii = params["pump"]["ki"][0] * ictl
+    return {
+        "band": band, "ratio": ratio, "vi_v": vi, "f_vco_hz": f_vco, "tref_s": tref,
+        "kvco_i_hz_per_v": kvco_i, "kvco_p_hz_per_v": kvco_p, "ip_a": ip, "ii_a": ii,
+        "beta_p": kvco_p * ip * rp / f_vco,
+        "beta_i": kvco_i * ii * tref / (ci * f_vco),
+        "pole": math.exp(-tref / (rp * cp)),
+    }
+
+
+def phase_transfer(beta_p, beta_i, pole, tref, frequency_hz):
+    """Closed-loop transfer from reference edge time to feedback edge time at the given frequencies.
+
+    Each PFD sample e_k delivers its charge as a pulse short against Tref, so one cycle's error moves the next
+    cycle's feedback edge by the open-loop response
+        H(z) = beta_p (1 - a) / (1 - a z^-1) + beta_i / (1 - z^-1),   a = exp(-Tref / R_P C_P),
+    where beta_p (1 - a) a^n is the share of the proportional kick that the ring integrates in cycle n, and
+    beta_i is the integral path's frequency step times Tref. The closed loop is H / (z - 1 + H).
+    """
+    z = np.exp(2j * np.pi * np.asarray(frequency_hz, float) * tref)
+    open_loop = beta_p * (1 - pole) / (1 - pole / z) + beta_i / (1 - 1 / z)
+    return open_loop / (z - 1 + open_loop)
+
+
+def closed_loop_poles(beta_p, beta_i, pole):
+    """Roots of (z - 1)^2 (z - a) + beta_p (1 - a) z (z - 1) + beta_i z (z - a)."""
+    a = pole
+    cubic = np.polymul([1, -2, 1], [1, -a])
+    cubic = np.polyadd(cubic, beta_p * (1 - a) * np.array([1, -1, 0]))
+    cubic = np.polyadd(cubic, beta_i * np.array([1, -a, 0]))
+    return np.roots(cubic)
+
+
+def transfer_figures(beta_p, beta_i, pole, tref):
+    """-3 dB bandwidth in Hz and peaking in dB of the phase transfer.
+
+    An unstable loop gives infinity for both. A loop that stays above -3 dB up to half the reference
+    frequency gives an infinite bandwidth.
+    """
+    if np.max(np.abs(closed_loop_poles(beta_p, beta_i, pole))) >= 1.0:
+        return math.inf, math.inf
+    nyquist = 0.5 / tref
+
+    def gain(f):
+        return float(np.abs(phase_transfer(beta_p, beta_i, pole, tref, f)))
+
+    grid = np.geomspace(nyquist * 1e-5, nyquist, 3000)
+    magnitude = np.abs(phase_transfer(beta_p, beta_i, pole, tref, grid))
+    top = int(np.argmax(magnitude))
+    low, high = grid[max(top - 1, 0)], grid[min(top + 1, grid.size - 1)]
+    best = minimize_scalar(lambda f: -gain(f), bounds=(low, high), method="bounded",
+                           options={"xatol": low * 1e-9})
+    peak = max(magnitude[top], -best.fun, 1.0)
+
+    below = np.nonzero(magnitude[top:] < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        return math.inf, 20 * math.log10(peak)
+    index = top + int(below[0])
+    bandwidth = brentq(lambda f: gain(f) - 1 / math.sqrt(2), grid[index - 1], grid[index], xtol=1e-6)
+    return bandwidth, 20 * math.log10(peak)
+
+
+def bandwidth_peaking(params, band, ratio):
+    """(bandwidth in Hz, peaking in dB) at a band's operating point, or None where the band can't reach."""
+    point = operating_point(params, band, ratio)
+    if point is None:
+        return None
+    return transfer_figures(point["beta_p"], point["beta_i"], point["pole"], point["tref_s"])
+
+
+def loop_figures(params):
+    """Least and greatest bandwidth and worst peaking over every band that reaches each ratio."""
+    params = validate(params)
+    ring = Ring(params)
+    rows = []
+    bands = {}
+    for ratio in RATIOS:
+        bands[ratio] = []
+        for band in range(BANDS):
+            point = operating_point(params, band, ratio, ring)
+            if point is None:
+                continue
+            bandwidth, peaking = transfer_figures(point["beta_p"], point["beta_i"], point["pole"], point["tref_s"])
+            bands[ratio].append(band)
+            rows.append((ratio, band, bandwidth, peaking, point["beta_p"]))
+        if not bands[ratio]:
+            raise ModelError(f"no band reaches {target_hz(params, ratio) / 1e9:.2f} GHz with VI inside its range")
+
+    low = min(rows, key=lambda row: row[2])
+    high = max(rows, key=lambda row: row[2])
+    worst = max(rows, key=lambda row: row[3])
+    return {
+        "bw_min_mhz": low[2] / 1e6, "bw_min_at": (low[0], low[1]),
+        "bw_max_mhz": high[2] / 1e6, "bw_max_at": (high[0], high[1]),
+        "peaking_db": worst[3], "peaking_at": (worst[0], worst[1]),
+        "bands": bands,
+        "rows": [{"ratio": r, "band": b, "bw_mhz": w / 1e6, "peaking_db": p, "beta_p": g}
+                 for r, b, w, p, g in rows],
+    }
+
+
+# ============================================================================================================
+# edge errors
+# ============================================================================================================
+
+def edge_errors(edges, tref, cycles, first=0):
+    """For reference edges first .. first + cycles - 1 (at k Tref), the nearest feedback edge's error."""
+    edges = np.asarray(edges, float)
+    if edges.size == 0:
+        raise ModelError("the feedback gave no edge")
+    reference = tref * np.arange(first, first + cycles)
+    place = np.clip(np.searchsorted(edges, reference), 1, max(1, edges.size - 1))
+    before = edges[place - 1]
+    after = edges[np.minimum(place, edges.size - 1)]
+    nearest = np.where(np.abs(after - reference) < np.abs(before - reference), after, before)
+    return nearest - reference
+
+
+def _run_cycles(loop, first, count):
+    tref = loop.tref
+    for k in range(first, first + count):
+        loop.reference_edge()
+        loop.run_until((k + 1) * tref)
+
+
+def step_errors(params, band, ratio, start_error_s, freq_offset, cycles):
+    """Edge errors of the closed loop from a phase error and a fractional frequency offset, one per cycle."""
+    params = validate(params)
+    _check_ratio(ratio)
+    _check_band(band)
+    tref = params["tref_s"]
+    for name, value in (("start_error_s", start_error_s), ("freq_offset", freq_offset)):
+        if not math.isfinite(value):
+            raise ModelError(f"{name} must be finite")
+    if abs(start_error_s) >= tref / 2:
+        raise ModelError(f"start_error_s {start_error_s:g} s is not within half a reference period")
+    if int(cycles) != cycles or cycles < 1:
+        raise ModelError(f"cycles must be a positive whole number, not {cycles!r}")
+
+    ring = Ring(params)
+    vi = ring.solve(band, target_hz(params, ratio) * (1 + freq_offset))
+    if vi is None:
+        raise ModelError(f"band {band} can't run at {1 + freq_offset:.5f} times the target with VI in range")
+    loop = SampledLoop(params, ring, ratio, band, vi)
+    loop.start_with_edge_at(start_error_s)
+    loop.run_until(0.0)
+    _run_cycles(loop, 0, int(cycles))
+    return edge_errors(loop.edges, tref, int(cycles))
+
+
+def _settle_time(errors, tref):
+    """Time from the first error listed until the error stays within the settle band, or None."""
+    outside = np.nonzero(np.abs(errors) > SETTLE_BAND_S)[0]
+    last = int(outside[-1]) if outside.size else -1
+    if errors.size - 1 - last < CONFIRM_CYCLES:
+        return None
+    return (last + 1) * tref
+
+
+def _run_to_settle(loop, first, limit_cycles):
+    """Run the closed loop from reference edge first until it holds the settle band for CONFIRM_CYCLES."""
+    tref = loop.tref
+    done = 0
+    while done < limit_cycles:
+        chunk = min(50, limit_cycles - done)
+        _run_cycles(loop, first + done, chunk)
+        done += chunk
+        if done > CONFIRM_CYCLES:
+            settled = _settle_time(edge_errors(loop.edges, tref, done - 1, first), tref)
+            if settled is not None:
+                return settled
+    return None
+
+
+# ============================================================================================================
+# start-up sequence
+# ============================================================================================================
+
+def _count(loop, cycle, band, hold):
+    """One 64-cycle count of feedback edges in a window that opens and closes on REF's falling edges."""
+    tref = loop.tref
+    loop.set_controls(band=band, hold=hold)
+    start = len(loop.edges)
+    _run_cycles(loop, cycle, COUNT_CYCLES + 1 + COUNT_GAP)
+    opens = (cycle + 0.5) * tref
+    closes = opens + COUNT_CYCLES * tref
+    count = sum(1 for t in loop.edges[start:] if opens <= t < closes)
+    return count, cycle + COUNT_CYCLES + 1 + COUNT_GAP
+
+
+def start_up(params, ratio, start_phase=0.0, ring=None):
+    """The logic's start-up as the model runs it, up to the loop closing.
+
+    Bias for 32 cycles, then a binary search of four counts with VI parked at VMID (a bit is kept while the
+    count is at most the expected one), a fifth count that keeps the nearer of the code and its upper
+    neighbour, and, where the search ends at code 0 or 15, a count with VI at the far end of its range. Returns
+    the chosen band, the counts, cal_fail and the loop state with the cycle at which the loop closes.
+    """
+    ring = ring or Ring(params)
+    loop = SampledLoop(params, ring, ratio, 0, params["vmid_v"])
+    loop.theta = start_phase * 2 * ratio
+    loop.set_controls(hold=HOLD_PARK, gear=0, pd=0)
+    expected = COUNT_CYCLES
+    _run_cycles(loop, 0, BIAS_CYCLES)
+    cycle = BIAS_CYCLES
+
+    # binary search
+    code = 0
+    counts = []
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        count, cycle = _count(loop, cycle, trial, HOLD_PARK)
+        counts.append((trial, "vmid", count))
+        if count <= expected:
+            code = trial
+    count_code = next(count for trial, _, count in reversed(counts) if trial == code) if code else None
+
+    # nearer neighbour
+    if code < BANDS - 1:
+        upper, cycle = _count(loop, cycle, code + 1, HOLD_PARK)
+        counts.append((code + 1, "vmid", upper))
+        if count_code is None:
+            count_code, cycle = _count(loop, cycle, code, HOLD_PARK)
+            counts.append((code, "vmid", count_code))
+        if abs(upper - expected) < abs(count_code - expected):
+            code = code + 1
+
+    # far end of VI at the ends of the band range
+    cal_fail = False
+    hold = HOLD_PARK
+    if code in (0, BANDS - 1):
+        hold = HOLD_HIGH if code == BANDS - 1 else HOLD_LOW
+        count, cycle = _count(loop, cycle, code, hold)
+        counts.append((code, "high" if hold == HOLD_HIGH else "low", count))
+        cal_fail = count < expected if hold == HOLD_HIGH else count > expected
+
+    loop.set_controls(band=code)
+    return {"band": code, "counts": counts, "cal_fail": cal_fail, "loop": loop, "cycle": cycle}
+
+
+def band_search(params, ratio):
+    """The band code that the start-up search stores for a ratio, and whether it failed."""
+    params = validate(params)
+    _check_ratio(ratio)
+    result = start_up(params, ratio)
+    return {"band": result["band"], "cal_fail": result["cal_fail"], "counts": result["counts"]}
+
+
+def coldstart_us(params, ratios=RATIOS, phases=START_PHASES):
+    """Worst time from reset to the phase error staying within 10 ps, over both ratios and start phases."""
+    params = validate(params)
+    ring = Ring(params)
+    tref = params["tref_s"]
+    runs = []
+    for ratio in ratios:
+        _check_ratio(ratio)
+        for phase in phases:
+            result = start_up(params, ratio, phase, ring)
+            time_us = math.inf
+            if not result["cal_fail"]:
+                loop, cycle = result["loop"], result["cycle"]
+                loop.set_controls(hold=HOLD_CLOSED)
+                settled = _run_to_settle(loop, cycle, int(LOCK_LIMIT_S / tref))
+                if settled is not None:
+                    time_us = (cycle * tref + settled) * 1e6
+            runs.append({"ratio": ratio, "start_phase": phase, "band": result["band"],
+                         "cal_fail": result["cal_fail"], "coldstart_us": time_us})
+    worst = max(runs, key=lambda run: run["coldstart_us"])
+    return {"coldstart_us": worst["coldstart_us"], "worst": worst, "runs": runs}
+
+
+# ============================================================================================================
+# ratio switch
+# ============================================================================================================
+
+def _locked(params, ring, ratio, band):
+    point = operating_point(params, band, ratio, ring)
+    if point is None:
+        raise ModelError(f"stored band {band} can't reach ratio {ratio}'s frequency with VI inside its range")
+    loop = SampledLoop(params, ring, ratio, band, point["vi_v"])
+    loop.start_with_edge_at(0.0)
+    loop.run_until(0.0)
+    _run_cycles(loop, 0, PRELOCK_CYCLES)
+    return loop
+
+
+def relock(params, bands=None, park_vi=False, gear_counts=GEAR_COUNTS):
+    """Worst relock time of 7 to 8 and 8 to 7, at the GEAR count that makes it least.
+
+    The loop is locked at one ratio with its stored band. At a reference edge the ratio is switched, the
+    other ratio's stored band is loaded, GEAR is raised for the given count of cycles, and VI is either kept or
+    parked at VMID. The time runs from the switch until the error stays within 10 ps.
+    """
+    params = validate(params)
+    ring = Ring(params)
+    tref = params["tref_s"]
+    if bands is None:
+        bands = {}
+        for ratio in RATIOS:
+            search = band_search(params, ratio)
+            if search["cal_fail"]:
+                raise ModelError(f"the band search fails at ratio {ratio}, so there is no stored band")
+            bands[ratio] = search["band"]
+    for ratio in RATIOS:
+        _check_band(bands[ratio])
+
+    limit = int(RELOCK_LIMIT_S / tref)
+    locked = {ratio: _locked(params, ring, ratio, bands[ratio]) for ratio in RATIOS}
+    table = {}
+    for gear_cycles in gear_counts:
+        times = {}
+        for old, new in ((7, 8), (8, 7)):
+            loop = locked[old].copy()
+            loop.set_controls(band=bands[new], ratio=new, gear=1 if gear_cycles else 0)
+            if park_vi:
+                loop.vi = params["vmid_v"]
+            first = PRELOCK_CYCLES
+            if gear_cycles:
+                _run_cycles(loop, first, gear_cycles)
+                loop.set_controls(gear=0)
+            rest = _run_to_settle(loop, first + gear_cycles, limit - gear_cycles)
+            if rest is None:
+                times[(old, new)] = math.inf
+            else:
+                errors = edge_errors(loop.edges, tref, gear_cycles + int(round(rest / tref)) + CONFIRM_CYCLES, first)
+                settled = _settle_time(errors, tref)
+                times[(old, new)] = math.inf if settled is None else settled * 1e9
+        table[gear_cycles] = times
+
+    best = min(table, key=lambda g: (max(table[g].values()), g))
+    return {
+        "relock_ns": max(table[best].values()),
+        "gear_cycles": best,
+        "by_direction": {f"{old}to{new}": value for (old, new), value in table[best].items()},
+        "bands": dict(bands),
+        "park_vi": park_vi,
+        "by_gear": {g: max(times.values()) for g, times in table.items()},
+    }

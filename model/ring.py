@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------------------------------------
+# ring.py  Ring frequency and control current by band
+# ------------------------------------------------------------------------------------------------------------
+from bisect import bisect_right
+
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+
+class Ring:
+    """The measured ring table of one parameter set, read at any band and VI.
+
+    f(VI) is a monotone cubic (PCHIP) through the measured points, so Kvco_I = df/dVI is continuous. ICTL and
+    Kvco_P are interpolated linearly. Every call is plain float arithmetic, because the loop calls them a few
+    times an edge.
+    """
+
+    def __init__(self, params):
+        self.vi_points = list(params["ring"]["vi_v"])
+        self.vi_min = params["vi_min_v"]
+        self.vi_max = params["vi_max_v"]
+        self.vmid = params["vmid_v"]
+        self.cubics = []
+        self.ictl_points = []
+        self.kvco_p_points = []
+        for entry in params["ring"]["bands"]:
+            spline = PchipInterpolator(self.vi_points, entry["f_hz"])
+            self.cubics.append([tuple(column) for column in spline.c.T.tolist()])
+            self.ictl_points.append(list(entry["ictl_a"]))
+            self.kvco_p_points.append(list(entry["kvco_p_hz_per_v"]))
+        self.last = len(self.vi_points) - 2
+
+    def _interval(self, vi):
+        index = bisect_right(self.vi_points, vi) - 1
+        return min(max(index, 0), self.last)
+
+    def frequency(self, band, vi):
+        """Ring frequency with VP at VMID, and its slope Kvco_I, at one VI."""
+        index = self._interval(vi)
+        c3, c2, c1, c0 = self.cubics[band][index]
+        d = vi - self.vi_points[index]
+        return ((c3 * d + c2) * d + c1) * d + c0, (3 * c3 * d + 2 * c2) * d + c1
+
+    def _linear(self, table, vi):
+        if vi <= self.vi_points[0]:
+            return table[0]
+        if vi >= self.vi_points[-1]:
+            return table[-1]
+        index = self._interval(vi)
+        low, high = self.vi_points[index], self.vi_points[index + 1]
+        share = (vi - low) / (high - low)
+        return table[index] + share * (table[index + 1] - table[index])
+
+    def ictl(self, band, vi):
+        return self._linear(self.ictl_points[band], vi)
+
+    def kvco_p(self, band, vi):
+        return self._linear(self.kvco_p_points[band], vi)
+
+    def reach(self, band):
+        """Lowest and highest frequency of a band over VI's range, VP at VMID."""
+        return self.frequency(band, self.vi_min)[0], self.frequency(band, self.vi_max)[0]
+
+    def solve(self, band, frequency_hz):
+        """VI at which a band runs at frequency_hz with VP at VMID, or None outside VI's range."""
+        low, high = self.reach(band)
+        if not low <= frequency_hz <= high:
+            return None
+        if frequency_hz == low:
+            return self.vi_min
+        if frequency_hz == high:
+            return self.vi_max
+        return brentq(lambda vi: self.frequency(band, vi)[0] - frequency_hz, self.vi_min, self.vi_max,
+                      xtol=1e-12, rtol=1e-12)
