@@ -13,17 +13,20 @@ from model.sampled import HOLD_CLOSED, HOLD_HIGH, HOLD_LOW, HOLD_PARK, SampledLo
 RATIOS = (7, 8)
 SETTLE_BAND_S = 10e-12
 
-# start-up sequence
-BIAS_CYCLES  = 32
-COUNT_CYCLES = 64
-COUNT_GAP    = 2      # synchroniser and band update between counts
-LOCK_LIMIT_S = 4e-6
+# start-up sequence, as the logic runs it
+BIAS_CYCLES       = 32
+SETTLE_CYCLES     = 16
+END_SETTLE_CYCLES = 32
+COUNT_CYCLES      = 64
+RESULT_CYCLES     = 4      # marker and echo through the two synchronisers
+PARK_CYCLES       = 4
+LOCK_LIMIT_S      = 4e-6
 
 # time-domain runs
 CONFIRM_CYCLES   = 300
 PRELOCK_CYCLES   = 300
 RELOCK_LIMIT_S   = 10e-6
-GEAR_COUNTS      = tuple(range(0, 129, 8))
+GEAR_COUNTS      = tuple(range(0, 256, 8))
 START_PHASES     = (0.0, 0.25, 0.5, 0.75)
 
 
@@ -244,25 +247,27 @@ def _run_to_settle(loop, first, limit_cycles):
 # start-up sequence
 # ============================================================================================================
 
-def _count(loop, cycle, band, hold):
-    """One 64-cycle count of feedback edges in a window that opens and closes on REF's falling edges."""
+def _count(loop, cycle, band, hold, settle=SETTLE_CYCLES):
+    """Settle, then count feedback edges over 64 cycles in a window that opens and closes on REF's falling edge."""
     tref = loop.tref
     loop.set_controls(band=band, hold=hold)
     start = len(loop.edges)
-    _run_cycles(loop, cycle, COUNT_CYCLES + 1 + COUNT_GAP)
-    opens = (cycle + 0.5) * tref
+    _run_cycles(loop, cycle, settle + COUNT_CYCLES + RESULT_CYCLES)
+    opens = (cycle + settle + 0.5) * tref
     closes = opens + COUNT_CYCLES * tref
     count = sum(1 for t in loop.edges[start:] if opens <= t < closes)
-    return count, cycle + COUNT_CYCLES + 1 + COUNT_GAP
+    return count, cycle + settle + COUNT_CYCLES + RESULT_CYCLES
 
 
 def start_up(params, ratio, start_phase=0.0, ring=None):
     """The logic's start-up as the model runs it, up to the loop closing.
 
-    Bias for 32 cycles, then a binary search of four counts with VI parked at VMID (a bit is kept while the
-    count is at most the expected one), a fifth count that keeps the nearer of the code and its upper
-    neighbour, and, where the search ends at code 0 or 15, a count with VI at the far end of its range. Returns
-    the chosen band, the counts, cal_fail and the loop state with the cycle at which the loop closes.
+    Bias for 32 cycles, then a binary search of four counts with VI parked at VMID, where a bit is kept
+    while the count is at most the expected 64. The trials have already counted the final code and its upper
+    neighbour, so the nearer of the two is kept without a new count, except at code 0, which gets a fifth count.
+    A search that ends at code 0 too fast or at code 15 too slow counts again with VI at the far end of its
+    range, and fails if that count is still on the wrong side. Returns the band, the counts, cal_fail, and the
+    loop with the cycle at which it closes.
     """
     ring = ring or Ring(params)
     loop = SampledLoop(params, ring, ratio, 0, params["vmid_v"])
@@ -271,39 +276,41 @@ def start_up(params, ratio, start_phase=0.0, ring=None):
     expected = COUNT_CYCLES
     _run_cycles(loop, 0, BIAS_CYCLES)
     cycle = BIAS_CYCLES
+    counts = {}
+    record = []
+
+    def count(band, hold=HOLD_PARK, settle=SETTLE_CYCLES):
+        nonlocal cycle
+        value, cycle = _count(loop, cycle, band, hold, settle)
+        record.append((band, {HOLD_PARK: "vmid", HOLD_LOW: "low", HOLD_HIGH: "high"}[hold], value))
+        return value
+
+    def nearer(lower):
+        return lower + 1 if counts[lower + 1] - expected < expected - counts[lower] else lower
 
     # binary search
     code = 0
-    counts = []
     for bit in (8, 4, 2, 1):
-        trial = code | bit
-        count, cycle = _count(loop, cycle, trial, HOLD_PARK)
-        counts.append((trial, "vmid", count))
-        if count <= expected:
-            code = trial
-    count_code = next(count for trial, _, count in reversed(counts) if trial == code) if code else None
+        counts[code | bit] = count(code | bit)
+        if counts[code | bit] <= expected:
+            code |= bit
 
-    # nearer neighbour
-    if code < BANDS - 1:
-        upper, cycle = _count(loop, cycle, code + 1, HOLD_PARK)
-        counts.append((code + 1, "vmid", upper))
-        if count_code is None:
-            count_code, cycle = _count(loop, cycle, code, HOLD_PARK)
-            counts.append((code, "vmid", count_code))
-        if abs(upper - expected) < abs(count_code - expected):
-            code = code + 1
-
-    # far end of VI at the ends of the band range
+    # nearer neighbour, and the far end of VI at either end of the bands
     cal_fail = False
-    hold = HOLD_PARK
-    if code in (0, BANDS - 1):
-        hold = HOLD_HIGH if code == BANDS - 1 else HOLD_LOW
-        count, cycle = _count(loop, cycle, code, hold)
-        counts.append((code, "high" if hold == HOLD_HIGH else "low", count))
-        cal_fail = count < expected if hold == HOLD_HIGH else count > expected
+    if code == 0:
+        counts[0] = count(0)
+        if counts[0] > expected:
+            cal_fail = count(0, HOLD_LOW, END_SETTLE_CYCLES) > expected
+        else:
+            code = nearer(0)
+    elif code == BANDS - 1:
+        if counts[code] < expected:
+            cal_fail = count(code, HOLD_HIGH, END_SETTLE_CYCLES) < expected
+    else:
+        code = nearer(code)
 
     loop.set_controls(band=code)
-    return {"band": code, "counts": counts, "cal_fail": cal_fail, "loop": loop, "cycle": cycle}
+    return {"band": code, "counts": record, "cal_fail": cal_fail, "loop": loop, "cycle": cycle}
 
 
 def band_search(params, ratio):
@@ -352,12 +359,14 @@ def _locked(params, ring, ratio, band):
     return loop
 
 
-def relock(params, bands=None, park_vi=False, gear_counts=GEAR_COUNTS):
+def relock(params, bands=None, park_cycles=PARK_CYCLES, gear_counts=GEAR_COUNTS):
     """Worst relock time of 7 to 8 and 8 to 7, at the GEAR count that makes it least.
 
-    The loop is locked at one ratio with its stored band. At a reference edge the ratio is switched, the
-    other ratio's stored band is loaded, GEAR is raised for the given count of cycles, and VI is either kept or
-    parked at VMID. The time runs from the switch until the error stays within 10 ps.
+    The loop is locked at one ratio with its stored band. At a reference edge the divider switches to the
+    other ratio. With park_cycles set, the pumps stop and VI is parked at VMID for that many cycles on the old
+    band, as the logic does, and with park_cycles None VI is kept. The loop then closes on the other ratio's
+    stored band with GEAR raised for the given count of cycles. The time runs from the switch until the error
+    stays within 10 ps. Stored bands come from the start-up search unless given.
     """
     params = validate(params)
     ring = Ring(params)
@@ -365,12 +374,13 @@ def relock(params, bands=None, park_vi=False, gear_counts=GEAR_COUNTS):
     if bands is None:
         bands = {}
         for ratio in RATIOS:
-            search = band_search(params, ratio)
-            if search["cal_fail"]:
+            result = start_up(params, ratio, ring=ring)
+            if result["cal_fail"]:
                 raise ModelError(f"the band search fails at ratio {ratio}, so there is no stored band")
-            bands[ratio] = search["band"]
+            bands[ratio] = result["band"]
     for ratio in RATIOS:
         _check_band(bands[ratio])
+    park = park_cycles or 0
 
     limit = int(RELOCK_LIMIT_S / tref)
     locked = {ratio: _locked(params, ring, ratio, bands[ratio]) for ratio in RATIOS}
@@ -379,20 +389,24 @@ def relock(params, bands=None, park_vi=False, gear_counts=GEAR_COUNTS):
         times = {}
         for old, new in ((7, 8), (8, 7)):
             loop = locked[old].copy()
-            loop.set_controls(band=bands[new], ratio=new, gear=1 if gear_cycles else 0)
-            if park_vi:
-                loop.vi = params["vmid_v"]
             first = PRELOCK_CYCLES
-            if gear_cycles:
-                _run_cycles(loop, first, gear_cycles)
-                loop.set_controls(gear=0)
-            rest = _run_to_settle(loop, first + gear_cycles, limit - gear_cycles)
-            if rest is None:
-                times[(old, new)] = math.inf
-            else:
-                errors = edge_errors(loop.edges, tref, gear_cycles + int(round(rest / tref)) + CONFIRM_CYCLES, first)
+            loop.set_controls(ratio=new)
+            if park_cycles is not None:
+                loop.set_controls(hold=HOLD_PARK)
+                _run_cycles(loop, first, park)
+                loop.set_controls(hold=HOLD_CLOSED)
+            loop.set_controls(band=bands[new], gear=1 if gear_cycles else 0)
+            _run_cycles(loop, first + park, gear_cycles)
+            loop.set_controls(gear=0)
+
+            done = park + gear_cycles
+            rest = _run_to_settle(loop, first + done, limit - done)
+            times[(old, new)] = math.inf
+            if rest is not None:
+                errors = edge_errors(loop.edges, tref, done + int(round(rest / tref)) + CONFIRM_CYCLES, first)
                 settled = _settle_time(errors, tref)
-                times[(old, new)] = math.inf if settled is None else settled * 1e9
+                if settled is not None:
+                    times[(old, new)] = settled * 1e9
         table[gear_cycles] = times
 
     best = min(table, key=lambda g: (max(table[g].values()), g))
@@ -401,6 +415,6 @@ def relock(params, bands=None, park_vi=False, gear_counts=GEAR_COUNTS):
         "gear_cycles": best,
         "by_direction": {f"{old}to{new}": value for (old, new), value in table[best].items()},
         "bands": dict(bands),
-        "park_vi": park_vi,
+        "park_cycles": park_cycles,
         "by_gear": {g: max(times.values()) for g, times in table.items()},
     }

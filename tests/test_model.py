@@ -1,0 +1,356 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_model.py  Known answers for the sampled loop model
+# ------------------------------------------------------------------------------------------------------------
+import copy
+import json
+import math
+import pathlib
+import time
+
+import numpy as np
+import pytest
+
+from model import loop, params
+from model.params import ParamError
+from model.ring import Ring
+from model.sampled import SampledLoop
+
+CASES = pathlib.Path(__file__).parent / "cases"
+TREF = 3.3333333e-9
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return params.load(CASES / "model_tt.json")
+
+
+def raw(name="model_tt"):
+    return json.loads((CASES / f"{name}.json").read_text())
+
+
+def linear_set(kvco_i=5e9, kvco_p=1.6e9, ictl=100e-6, rp=20e3, cp=80e-15, ci=5e-12, clamp=0.1, ideal=True):
+    """The typical set with straight-line bands, flat ICTL and Kvco_P, so every gain is known exactly."""
+    data = raw()
+    vi = data["ring"]["vi_v"]
+    vmid = data["vmid_v"]
+    for entry in data["ring"]["bands"]:
+        centre = 3.3e9 * 1.033 ** entry["band"]
+        entry["f_hz"] = [centre + kvco_i * (v - vmid) for v in vi]
+        entry["ictl_a"] = [ictl] * len(vi)
+        entry["kvco_p_hz_per_v"] = [kvco_p] * len(vi)
+    data["filter"].update(rp_ohm=rp, cp_f=cp, ci_f=ci)
+    data["vp_clamp_v"] = clamp
+    if ideal:
+        data["pump"].update(mismatch_p=0.0, mismatch_i=0.0)
+        data["pfd"]["reset_overlap_s"] = 0.0
+    return data
+
+
+# ============================================================================================================
+# parameter checks
+# ============================================================================================================
+
+def test_load_gives_floats_and_bands_in_code_order(tmp_path):
+    data = raw()
+    data["ring"]["bands"].reverse()
+    data["filter"]["rp_ohm"] = 20000
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    loaded = params.load(path)
+    assert [entry["band"] for entry in loaded["ring"]["bands"]] == list(range(16))
+    assert isinstance(loaded["filter"]["rp_ohm"], float)
+
+
+def garble(change):
+    data = raw()
+    change(data)
+    return data
+
+
+BAD_SETS = {
+    "missing filter value": lambda d: d["filter"].pop("cp_f"),
+    "missing top key": lambda d: d.pop("vp_clamp_v"),
+    "unknown key": lambda d: d["pump"].update(kp_trim=1.0),
+    "number as text": lambda d: d.update(tref_s="3.33e-9"),
+    "flag as bool": lambda d: d.update(ccm=True),
+    "negative resistor": lambda d: d["filter"].update(rp_ohm=-20e3),
+    "fifteen bands": lambda d: d["ring"]["bands"].pop(),
+    "band twice": lambda d: d["ring"]["bands"][3].update(band=4),
+    "falling band": lambda d: d["ring"]["bands"][5]["f_hz"].reverse(),
+    "short ICTL list": lambda d: d["ring"]["bands"][2]["ictl_a"].pop(),
+    "VI table off range": lambda d: d["ring"]["vi_v"].__setitem__(0, 0.15),
+    "one gear only": lambda d: d["pump"].update(ki=[0.1]),
+    "VMID outside VI": lambda d: d.update(vmid_v=0.6),
+    "empty source": lambda d: d.update(source=" "),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD_SETS))
+def test_garbled_set_raises(name, tmp_path):
+    data = garble(BAD_SETS[name])
+    with pytest.raises(ParamError):
+        params.validate(data)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamError):
+        params.load(path)
+
+
+@pytest.mark.parametrize("word", ["NaN", "Infinity", "-Infinity"])
+def test_non_finite_value_raises(word, tmp_path):
+    text = json.dumps(raw()).replace('"vp_clamp_v": 0.1', f'"vp_clamp_v": {word}')
+    path = tmp_path / "params.json"
+    path.write_text(text)
+    with pytest.raises(ParamError, match="finite"):
+        params.load(path)
+    data = raw()
+    data["vp_clamp_v"] = float(word.replace("Infinity", "inf"))
+    with pytest.raises(ParamError, match="finite"):
+        params.validate(data)
+
+
+def test_missing_or_broken_file_raises(tmp_path):
+    with pytest.raises(ParamError):
+        params.load(tmp_path / "absent.json")
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(raw())[:-20])
+    with pytest.raises(ParamError):
+        params.load(path)
+
+
+def test_model_functions_check_their_parameters():
+    data = garble(BAD_SETS["missing filter value"])
+    with pytest.raises(ParamError):
+        loop.step_errors(data, 12, 8, 50e-12, 0.0, 10)
+    with pytest.raises(ParamError):
+        loop.loop_figures(data)
+    with pytest.raises(ParamError):
+        loop.operating_point(data, 12, 8)
+
+
+# ============================================================================================================
+# linear loop
+# ============================================================================================================
+
+def test_operating_point_gains_from_the_table():
+    point = loop.operating_point(linear_set(), 12, 8)
+    assert point["vi_v"] == pytest.approx(0.35 + (16 / TREF - 3.3e9 * 1.033 ** 12) / 5e9, abs=1e-9)
+    assert point["kvco_i_hz_per_v"] == pytest.approx(5e9, rel=1e-9)
+    assert point["ip_a"] == pytest.approx(40e-6) and point["ii_a"] == pytest.approx(10e-6)
+    assert point["beta_p"] == pytest.approx(1.6e9 * 40e-6 * 20e3 / 4.8e9, rel=1e-6)
+    assert point["beta_i"] == pytest.approx(5e9 * 10e-6 * TREF / (5e-12 * 4.8e9), rel=1e-6)
+    assert point["pole"] == pytest.approx(math.exp(-TREF / 1.6e-9), rel=1e-9)
+
+
+def test_first_order_sampled_loop_matches_its_exact_bandwidth():
+    # C_P tiny puts the whole kick in its own cycle, and C_I large leaves beta_i near 3.5e-5.
+    data = linear_set(cp=1e-16, ci=1e-9)
+    beta = 1.6e9 * 40e-6 * 20e3 / 4.8e9
+    theta = math.acos(1 - beta ** 2 / (2 * (1 - beta)))
+    bandwidth, peaking = loop.bandwidth_peaking(data, 12, 8)
+    assert bandwidth == pytest.approx(theta / (2 * math.pi * TREF), rel=3e-3)
+    assert 0 <= peaking < 0.02
+
+
+@pytest.mark.parametrize("zeta", [0.7, 1.0, 2.0])
+def test_continuous_type_two_limit(zeta):
+    beta_p = 0.004
+    wn = beta_p / (2 * zeta * TREF)
+    beta_i = (wn * TREF) ** 2
+    bandwidth, peaking = loop.transfer_figures(beta_p, beta_i, 0.0, TREF)
+
+    x = 1 + 2 * zeta ** 2
+    w3 = wn * math.sqrt(x + math.sqrt(x ** 2 + 1))
+    assert bandwidth == pytest.approx(w3 / (2 * math.pi), rel=0.01)
+
+    wpk = wn * math.sqrt((math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2))
+    s = 1j * wpk
+    peak = abs((2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2))
+    assert peaking == pytest.approx(20 * math.log10(peak), abs=0.01)
+
+
+def test_unstable_loop_reads_infinite():
+    assert loop.transfer_figures(2.5, 0.01, 0.0, TREF) == (math.inf, math.inf)
+
+
+def test_time_steps_follow_the_linear_transfer(typical):
+    data = copy.deepcopy(typical)
+    data["pump"].update(mismatch_p=0.0, mismatch_i=0.0)
+    data["pfd"]["reset_overlap_s"] = 0.0
+    point = loop.operating_point(data, 12, 8)
+    bp, bi, a = point["beta_p"], point["beta_i"], point["pole"]
+    start = 0.5e-12
+    errors = loop.step_errors(data, 12, 8, start, 0.0, 60)
+    expected = [start]
+    for k in range(59):
+        kick = sum(expected[j] * (bp * (1 - a) * a ** (k - j) + bi) for j in range(k + 1))
+        expected.append(expected[-1] - kick)
+    assert np.max(np.abs(errors - expected)) < 1e-3 * start
+
+
+# ============================================================================================================
+# time steps
+# ============================================================================================================
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pure_proportional_step_shrinks_by_one_less_beta(sign):
+    # R_P C_P of 100 ps is long against the pulse and short against Tref
+    data = linear_set(rp=5e3, cp=20e-15, ci=1e-9, clamp=0.5)
+    beta = 1.6e9 * 40e-6 * 5e3 / 4.8e9
+    errors = loop.step_errors(data, 12, 8, sign * 0.5e-12, 0.0, 8)
+    assert errors[0] == sign * 0.5e-12
+    assert errors[1:] / errors[:-1] == pytest.approx([1 - beta] * 7, abs=5e-4)
+
+
+def test_wide_pulse_moves_its_own_feedback_edge():
+    # With R_P C_P at 0.5 ps a late edge's UP pulse speeds the ring before that edge arrives, so e_k (1 + beta)
+    # = e_(k-1), while an early edge's DN pulse acts after it and gives e_k = e_(k-1) (1 - beta).
+    data = linear_set(rp=5e3, cp=1e-16, ci=1e-9, clamp=0.5)
+    beta = 1.6e9 * 40e-6 * 5e3 / 4.8e9
+    late = loop.step_errors(data, 12, 8, 50e-12, 0.0, 5)
+    early = loop.step_errors(data, 12, 8, -50e-12, 0.0, 5)
+    assert late[1:] / late[:-1] == pytest.approx([1 / (1 + beta)] * 4, abs=3e-4)
+    assert early[1:] / early[:-1] == pytest.approx([1 - beta] * 4, abs=3e-4)
+
+
+def test_clamps_hold_vp_and_vi(typical):
+    ring = Ring(typical)
+    for up, vp, vi in ((True, 0.1, typical["vi_max_v"]), (False, -0.1, typical["vi_min_v"])):
+        state = SampledLoop(typical, ring, 8, 12, typical["vmid_v"])
+        state.start_with_edge_at(1.0)
+        state.up, state.dn = up, not up
+        state.run_until(200e-9)
+        assert state.vp == vp and state.vi == vi
+        f_end = ring.frequency(12, vi)[0] + ring.kvco_p(12, vi) * vp
+        assert state.frequency() == pytest.approx(f_end, rel=1e-12)
+
+
+def test_clamp_limits_the_first_correction(typical):
+    start = 1.5e-9
+    errors = loop.step_errors(typical, 12, 8, start, 0.0, 3)
+    point = loop.operating_point(typical, 12, 8)
+    # 0.1 V on VP, and VI's 3 mV rise over the pulse, for one whole cycle at most
+    most = (point["kvco_p_hz_per_v"] * 0.1 + point["kvco_i_hz_per_v"] * 3.1e-3) * TREF / 4.8e9
+    assert 0 < start - errors[1] <= most
+    assert most < 0.5 * point["beta_p"] * start
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_has_the_right_sign(typical, sign):
+    errors = loop.step_errors(typical, 12, 8, sign * 50e-12, 0.0, 4)
+    assert np.all(np.abs(errors[1:]) < np.abs(errors[:-1]))
+    assert np.all(np.sign(errors) == sign)
+    fast = loop.step_errors(typical, 12, 8, 0.0, sign * 2e-3, 3)
+    assert np.sign(fast[1]) == -sign
+
+
+def test_step_errors_refuses_bad_arguments(typical):
+    with pytest.raises(loop.ModelError):
+        loop.step_errors(typical, 12, 8, TREF / 2, 0.0, 10)
+    with pytest.raises(loop.ModelError):
+        loop.step_errors(typical, 12, 9, 0.0, 0.0, 10)
+    with pytest.raises(loop.ModelError):
+        loop.step_errors(typical, 16, 8, 0.0, 0.0, 10)
+    with pytest.raises(loop.ModelError):
+        loop.step_errors(typical, 0, 8, 0.0, 0.0, 10)
+
+
+# ============================================================================================================
+# figures over bands and ratios
+# ============================================================================================================
+
+def skewed(low_band, high_band):
+    data = raw()
+    for entry in data["ring"]["bands"]:
+        scale = {low_band: 0.6, high_band: 1.4}.get(entry["band"], 1.0)
+        entry["kvco_p_hz_per_v"] = [k * scale for k in entry["kvco_p_hz_per_v"]]
+    return data
+
+
+@pytest.mark.parametrize("low_band, high_band", [(4, 15), (15, 4)])
+def test_figures_pick_the_worst_band_in_both_orders(low_band, high_band):
+    data = skewed(low_band, high_band)
+    figures = loop.loop_figures(data)
+    ratio_of = {4: 7, 15: 8}
+    low_bw, low_peak = loop.bandwidth_peaking(data, low_band, ratio_of[low_band])
+    high_bw, _ = loop.bandwidth_peaking(data, high_band, ratio_of[high_band])
+    assert figures["bw_min_at"] == (ratio_of[low_band], low_band)
+    assert figures["bw_max_at"] == (ratio_of[high_band], high_band)
+    assert figures["peaking_at"] == (ratio_of[low_band], low_band)
+    assert figures["bw_min_mhz"] == pytest.approx(low_bw / 1e6)
+    assert figures["bw_max_mhz"] == pytest.approx(high_bw / 1e6)
+    assert figures["peaking_db"] == pytest.approx(low_peak)
+    assert figures["bands"] == {7: list(range(4, 13)), 8: list(range(8, 16))}
+
+
+def test_unreachable_bands():
+    data = params.load(CASES / "model_unreachable.json")
+    assert loop.operating_point(data, 15, 7) is None
+    assert loop.bandwidth_peaking(data, 15, 8) is None
+    with pytest.raises(loop.ModelError, match="no band reaches"):
+        loop.loop_figures(data)
+    result = loop.coldstart_us(data, phases=(0.0,))
+    assert result["coldstart_us"] == math.inf
+    assert all(run["cal_fail"] for run in result["runs"])
+
+
+# ============================================================================================================
+# start-up and ratio switch
+# ============================================================================================================
+
+@pytest.mark.parametrize("ratio", [7, 8])
+def test_band_search_lands_near_the_target(typical, ratio):
+    result = loop.band_search(typical, ratio)
+    ring = Ring(typical)
+    at_vmid = ring.frequency(result["band"], typical["vmid_v"])[0]
+    target = ratio * 2 / TREF
+    assert not result["cal_fail"] and len(result["counts"]) == 4
+    assert abs(at_vmid / target - 1) < 0.033 / 2 + 1 / 64
+
+
+def test_end_count_keeps_a_target_inside_the_top_band():
+    data = raw()
+    for entry in data["ring"]["bands"]:
+        entry["f_hz"] = [f * 0.98 * 4.8e9 / (3.3e9 * 1.033 ** 15) for f in entry["f_hz"]]
+    result = loop.band_search(data, 8)
+    assert result["band"] == 15 and not result["cal_fail"]
+    assert result["counts"][-1][:2] == (15, "high") and result["counts"][-1][2] > 64
+
+
+def test_end_count_flags_an_unreachable_target():
+    result = loop.band_search(params.load(CASES / "model_unreachable.json"), 8)
+    assert result["cal_fail"] and result["band"] == 15
+    assert result["counts"][-1][:2] == (15, "high") and result["counts"][-1][2] < 64
+
+
+def test_coldstart_locks_on_the_searched_band(typical):
+    result = loop.coldstart_us(typical)
+    assert 0.5 < result["coldstart_us"] < 4.0
+    assert result["coldstart_us"] == max(run["coldstart_us"] for run in result["runs"])
+    for run in result["runs"]:
+        assert not run["cal_fail"] and loop.operating_point(typical, run["band"], run["ratio"]) is not None
+
+
+def test_relock_picks_the_worse_direction_in_both_orders(typical):
+    kept = loop.relock(typical, park_cycles=None)
+    parked = loop.relock(typical)
+    for result in (kept, parked):
+        assert result["relock_ns"] == max(result["by_direction"].values())
+        assert result["relock_ns"] == min(result["by_gear"].values())
+        assert result["by_gear"][result["gear_cycles"]] == result["relock_ns"]
+    worst = {max(result["by_direction"], key=result["by_direction"].get) for result in (kept, parked)}
+    assert worst == {"7to8", "8to7"}
+
+
+def test_gear_shortens_relock(typical):
+    result = loop.relock(typical, park_cycles=None)
+    assert result["gear_cycles"] > 0
+    assert result["relock_ns"] < 0.8 * result["by_gear"][0]
+
+
+def test_model_part_of_a_bench_run_is_fast(typical):
+    start = time.process_time()
+    loop.loop_figures(typical)
+    loop.relock(typical)
+    loop.coldstart_us(typical)
+    assert time.process_time() - start < 20
