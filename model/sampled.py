@@ -144,7 +144,11 @@ class SampledLoop:
             return
 
     def _currents(self):
-        """Proportional and integral pump currents now, positive into VP and VI."""
+        """Proportional and integral pump currents now, positive into VP and VI.
+
+        ICTL is read at the segment's starting VI. During the reset overlap both pumps are on and only their
+        mismatch flows.
+        """
         if self.pd or self.hold or not (self.up or self.dn):
             return 0.0, 0.0
         ictl = self.ring.ictl(self.band, self.vi)
@@ -187,7 +191,7 @@ class SampledLoop:
                 if reach < end:
                     end, vp_end, vi_end = reach, None, (self.vi_max if ii > 0 else self.vi_min)
 
-            # ring frequency over the segment
+            # ring frequency, tangent to f(VI) at the segment's starting VI
             if self.pd:
                 f0 = slope = kvp = 0.0
             elif self.pin is not None:
@@ -213,7 +217,7 @@ class SampledLoop:
                         low = middle
                     else:
                         high = middle
-                end, vp_end, vi_end = high, None, None
+                end, vp_end, vi_end = max(high, min(end, 1e-16)), None, None
 
             # feedback edge inside the segment
             if counting and self.forced_edge is None:

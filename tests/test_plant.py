@@ -106,3 +106,18 @@ def test_garbled_parameters_raise(typical):
     data["ring"]["bands"][0]["f_hz"][2] = None
     with pytest.raises(ParamError):
         Plant(data)
+
+
+def test_divider_drops_edges_above_its_maximum():
+    data = json.loads((CASES / "model_tt.json").read_text())
+    data["div2"]["fmax_hz"] = 5.0e9
+    plant = Plant(data)
+    assert all(cycle == [] for cycle in run(plant, 20, 15, hold=HIGH))
+    assert all(cycle == [] for cycle in run(plant, 20, 15, hold=PARK))
+    assert sum(len(cycle) for cycle in run(plant, 20, 12, hold=PARK)) >= 18
+
+    # closed above the maximum, the stalled feedback keeps UP on and the loop rails
+    stuck = Plant(data)
+    run(stuck, 20, 15, hold=PARK)
+    assert all(cycle == [] for cycle in run(stuck, 200, 15))
+    assert stuck.loop.vi == data["vi_max_v"] and stuck.loop.vp == data["vp_clamp_v"]
