@@ -198,3 +198,19 @@ benches at the corner named, on schematics.
    corner passes 30 minutes. A longer run at ss and ff would pass it further, so the next stage needs the
    specification's two-run form: a settling run with a behavioural ring and dividers fitted to their benches,
    and ten reference cycles on transistors alone.
+
+10. Loop model
+==============
+
+10.1 Late edges corrected faster than the linear loop
+   A pure proportional step on a test set with R_P C_P at 0.5 ps shrank a late edge's error by 1 / (1 + beta_p)
+   a cycle instead of 1 - beta_p, while early edges followed 1 - beta_p. An UP pulse starts at the reference
+   edge, so when R_P C_P is short against the pulse the ring speeds up before the late feedback edge itself
+   arrives. The model keeps this, because it delivers each pulse at its real width. The linear transfer holds
+   for pulses short against R_P C_P, and its known-answer test uses 100 ps with a 0.5 ps step.
+
+10.2 Search sequence apart from the logic's
+   The model's first start-up sequence spent a fifth count on every code and had no settling time before a
+   count, so its counts and cold start time did not follow the logic. The model now settles 16 cycles before
+   each count (32 before an end count), waits 4 cycles for the result, keeps the nearer neighbour from the
+   trial counts, and spends a fifth count only at code 0, as the logic does.
