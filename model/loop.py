@@ -359,7 +359,7 @@ def _locked(params, ring, ratio, band):
     return loop
 
 
-def relock(params, bands=None, park_cycles=PARK_CYCLES, gear_counts=GEAR_COUNTS):
+def relock_ns(params, bands=None, park_cycles=PARK_CYCLES, gear_counts=GEAR_COUNTS):
     """Worst relock time of 7 to 8 and 8 to 7, at the GEAR count that makes it least.
 
     The loop is locked at one ratio with its stored band. At a reference edge the divider switches to the

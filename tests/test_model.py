@@ -332,8 +332,8 @@ def test_coldstart_locks_on_the_searched_band(typical):
 
 
 def test_relock_picks_the_worse_direction_in_both_orders(typical):
-    kept = loop.relock(typical, park_cycles=None)
-    parked = loop.relock(typical)
+    kept = loop.relock_ns(typical, park_cycles=None)
+    parked = loop.relock_ns(typical)
     for result in (kept, parked):
         assert result["relock_ns"] == max(result["by_direction"].values())
         assert result["relock_ns"] == min(result["by_gear"].values())
@@ -343,7 +343,7 @@ def test_relock_picks_the_worse_direction_in_both_orders(typical):
 
 
 def test_gear_shortens_relock(typical):
-    result = loop.relock(typical, park_cycles=None)
+    result = loop.relock_ns(typical, park_cycles=None)
     assert result["gear_cycles"] > 0
     assert result["relock_ns"] < 0.8 * result["by_gear"][0]
 
@@ -351,6 +351,6 @@ def test_gear_shortens_relock(typical):
 def test_model_part_of_a_bench_run_is_fast(typical):
     start = time.process_time()
     loop.loop_figures(typical)
-    loop.relock(typical)
+    loop.relock_ns(typical)
     loop.coldstart_us(typical)
     assert time.process_time() - start < 20
