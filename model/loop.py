@@ -86,7 +86,9 @@ def phase_transfer(beta_p, beta_i, pole, tref, frequency_hz):
     cycle's feedback edge by the open-loop response
         H(z) = beta_p (1 - a) / (1 - a z^-1) + beta_i / (1 - z^-1),   a = exp(-Tref / R_P C_P),
     where beta_p (1 - a) a^n is the share of the proportional kick that the ring integrates in cycle n, and
-    beta_i is the integral path's frequency step times Tref. The closed loop is H / (z - 1 + H).
+    beta_i is the integral path's frequency step times Tref. The closed loop is H / (z - 1 + H). The pulse is
+    taken as short against R_P C_P. A pulse much wider than R_P C_P moves its own late feedback edge, which
+    the edge-to-edge loop keeps and this transfer does not.
     """
     z = np.exp(2j * np.pi * np.asarray(frequency_hz, float) * tref)
     open_loop = beta_p * (1 - pole) / (1 - pole / z) + beta_i / (1 - 1 / z)
