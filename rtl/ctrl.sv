@@ -10,7 +10,7 @@ module ctrl #(
   parameter int LOCK_WINDOWS     = 8,
   parameter int LOCK_TIMEOUT     = 1200,
   parameter int PARK_CYCLES      = 4,
-  parameter int GEAR_CYCLES      = 60,
+  parameter int GEAR_CYCLES      = 192,
   parameter int RELOCK_CYCLES    = 120
 ) (
   input  logic       clk_ref,
@@ -149,6 +149,7 @@ module ctrl #(
   logic       meter_done;
   logic       meter_good;
   logic [7:0] meter_count;
+  logic       meter_slip;
 
   edge_meter #(.WIDTH(8)) meter (
     .clk_ref,
@@ -158,13 +159,13 @@ module ctrl #(
     .busy  (meter_busy),
     .done  (meter_done),
     .good  (meter_good),
-    .count (meter_count)
+    .count (meter_count),
+    .slip  (meter_slip)
   );
 
   // A missing count means the ring gave no usable edges, so it reads as zero (too slow)
   wire [7:0] measured  = meter_good ? meter_count : 8'd0;
   wire       too_fast  = measured > TARGET;
-  wire       exact     = meter_good && meter_count == TARGET;
 
   // ==========================================================================================================
   // Search decisions
@@ -236,6 +237,8 @@ module ctrl #(
   logic        discard;
   logic        window_masked;
   logic        closing_masked;
+  logic        window_slipped;
+  logic        closing_slipped;
   logic        lock_timing;
   logic [3:0]  lock_run;
   logic [5:0]  window_timer;
@@ -248,6 +251,7 @@ module ctrl #(
   wire       stored_valid = ratio_in_use ? code8_valid : code7_valid;
   wire       ratio_change = ctrl_ratio8 != ratio_in_use;
   wire       mask_active  = mask_timer != 0;
+  wire       exact        = meter_good && meter_count == TARGET && !closing_slipped;
   wire       parked_ready = (state == ST_BIAS || state == ST_PARK) && step_timer == 0 && !meter_busy;
   wire       use_stored   = ctrl_override || (!force_search && stored_valid);
   wire       restart      = state != ST_OFF && state != ST_BIAS && (ratio_change || cal_request);
@@ -286,6 +290,8 @@ module ctrl #(
       discard        <= 1'b0;
       window_masked  <= 1'b0;
       closing_masked <= 1'b0;
+      window_slipped <= 1'b0;
+      closing_slipped <= 1'b0;
       lock_timing    <= 1'b0;
       window_timer   <= '0;
       step_timer     <= '0;
@@ -327,6 +333,7 @@ module ctrl #(
         from_switch  <= ratio_change && !cal_request;
         if (ratio_change && !cal_request) mask_timer <= 8'(RELOCK_CYCLES);
         else                              lock       <= 1'b0;
+        if (cal_request)                  cal_done   <= 1'b0;
 
       // search start
       end else if (parked_ready && !use_stored) begin
@@ -377,12 +384,15 @@ module ctrl #(
 
       // closed loop and lock detector
       end else if (state == ST_TRACK) begin
-        window_masked <= window_masked || mask_active;
+        window_masked  <= window_masked || mask_active;
+        window_slipped <= window_slipped || meter_slip;
         if (window_end) begin
-          boundary       <= 1'b1;
-          window_timer   <= 6'(WINDOW_CYCLES - 1);
-          closing_masked <= window_masked || mask_active;
-          window_masked  <= mask_active;
+          boundary        <= 1'b1;
+          window_timer    <= 6'(WINDOW_CYCLES - 1);
+          closing_masked  <= window_masked || mask_active;
+          closing_slipped <= window_slipped || meter_slip;
+          window_masked   <= mask_active;
+          window_slipped  <= 1'b0;
         end else begin
           window_timer <= window_timer - 1'b1;
         end
@@ -430,6 +440,7 @@ module ctrl #(
         discard        <= 1'b1;
         window_masked  <= mask_active;
         closing_masked <= 1'b1;
+        window_slipped <= 1'b0;
         from_switch    <= 1'b0;
         if (parked_ready && from_switch) gear_timer <= 8'(GEAR_CYCLES);
         if (!lock) begin

@@ -12,7 +12,8 @@ module edge_meter #(
   output logic             busy,
   output logic             done,
   output logic             good,
-  output logic [WIDTH-1:0] count
+  output logic [WIDTH-1:0] count,
+  output logic             slip
 );
 
   // ==========================================================================================================
@@ -52,6 +53,46 @@ module edge_meter #(
       marker_seen <= marker_fb;
       edges       <= edges + WIDTH'(1);
       if (marker_fb != marker_seen) snapshot <= edges;
+    end
+
+  // ==========================================================================================================
+  // Edge-by-edge slip detector
+  // ==========================================================================================================
+  // REF/2 toggles on REF's falling edge, and in lock every fb edge must find it flipped since the last fb
+  // edge. A repeat means a REF edge or an fb edge went missing, so the running count of REF edges minus fb
+  // edges has moved. Repeats are counted in Gray code so that the count can cross with a synchroniser a bit.
+  logic       ref_half;
+  logic       half_fb;
+  logic       half_seen;
+  logic [1:0] repeats;
+  logic [1:0] repeats_ref;
+  logic [1:0] repeats_last;
+
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) ref_half <= 1'b0;
+    else        ref_half <= ~ref_half;
+
+  sync2 half_sync (.clk(fb), .rst_n, .d(ref_half), .q(half_fb));
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      half_seen <= 1'b0;
+      repeats   <= 2'b00;
+    end else begin
+      half_seen <= half_fb;
+      if (half_fb == half_seen) repeats <= {repeats[0], ~repeats[1]};
+    end
+
+  sync2 repeats_sync0 (.clk(clk_ref), .rst_n, .d(repeats[0]), .q(repeats_ref[0]));
+  sync2 repeats_sync1 (.clk(clk_ref), .rst_n, .d(repeats[1]), .q(repeats_ref[1]));
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      repeats_last <= 2'b00;
+      slip         <= 1'b0;
+    end else begin
+      repeats_last <= repeats_ref;
+      slip         <= repeats_ref != repeats_last;
     end
 
   // ==========================================================================================================
