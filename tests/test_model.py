@@ -244,6 +244,17 @@ def test_correction_has_the_right_sign(typical, sign):
     assert np.sign(fast[1]) == -sign
 
 
+@pytest.mark.parametrize("mismatch_i, mismatch_p", [(0.04, 0.0), (-0.04, 0.0), (0.04, 0.05), (0.0, 0.05)])
+def test_integral_pump_mismatch_sets_the_static_error(mismatch_i, mismatch_p):
+    # the integral path's charge must net to zero, so the wider pulse's extra current cancels the overlap's
+    data = linear_set()
+    data["pump"].update(mismatch_i=mismatch_i, mismatch_p=mismatch_p)
+    data["pfd"]["reset_overlap_s"] = 50e-12
+    errors = loop.step_errors(data, 12, 8, 20e-12, 0.0, 1500)
+    expected = -mismatch_i * 50e-12 / (1 - abs(mismatch_i) / 2)
+    assert errors[-1] == pytest.approx(expected, abs=0.01e-12)
+
+
 def test_step_errors_refuses_bad_arguments(typical):
     with pytest.raises(loop.ModelError):
         loop.step_errors(typical, 12, 8, TREF / 2, 0.0, 10)
