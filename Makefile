@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := ring divider bias pfd pump div78 buffer
 
-.PHONY: all venv loop benches test signoff pending lock-plot clean
+.PHONY: all venv loop benches test signoff pending lock-plot rtl-lint cocotb clean
 
 all: test
 
@@ -41,6 +41,15 @@ pending:
 LOCKRUN ?= build/signoff/arkquadpll.sim.loop/spec/loop/tt
 lock-plot: venv
 	$(PYTHON) doc/plot_lock.py $(LOCKRUN)/errors.csv doc/lock_tt.png
+
+# control logic: lint and synthesis check, then the cocotb bench around the model
+RTL := rtl/sync2.sv rtl/edge_meter.sv rtl/ctrl.sv
+rtl-lint:
+	verilator --lint-only -Wall --top-module ctrl $(RTL)
+	yosys -q -p "read_slang $(RTL) --top ctrl; synth -top ctrl"
+
+cocotb: venv
+	signoff sim $(CONFIG) logic --corner tt -j 1
 
 clean:
 	rm -rf build
