@@ -214,3 +214,19 @@ benches at the corner named, on schematics.
    count, so its counts and cold start time did not follow the logic. The model now settles 16 cycles before
    each count (32 before an end count), waits 4 cycles for the result, keeps the nearer neighbour from the
    trial counts, and spends a fifth count only at code 0, as the logic does.
+
+13. Control logic
+=================
+
+13.1 A missing reference edge went unseen
+   The first lock detector compared only whole 64-cycle window counts. With a reference edge dropped while
+   locked, the model's plant on a made-up parameter set slipped the ring back by one feedback cycle within
+   about 20 cycles, so the window still held 64 feedback edges and lock stayed set. The edge meter now also
+   checks the running count of REF edges minus fb edges at every fb edge (REF/2 must have flipped since the
+   previous fb edge), and a window with a repeat is not exact.
+
+13.2 End-band case at the bottom counted nothing
+   The bench's case with band 0 reaching the target only near the bottom of VI scales the ring's frequencies up
+   by 1.72 on the model's tt test set. The model's divide-by-2 counts nothing above its own limit, so every
+   trial read zero and the search ran to code 15. The scaled set now moves the divider's limit by the same
+   factor.

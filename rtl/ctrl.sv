@@ -8,9 +8,12 @@ module ctrl #(
   parameter int WINDOW_CYCLES    = 64,
   parameter int TARGET_COUNT     = 64,
   parameter int LOCK_WINDOWS     = 8,
-  parameter int LOCK_TIMEOUT     = 1200,
+  parameter int LOCK_TIMEOUT     = 1200,    // 4 us of REF
   parameter int PARK_CYCLES      = 4,
+  // The least count at which model.loop.relock reaches its shortest relock is 88 at tt and 192 at ss on the
+  // model's test sets. The relock time stays flat above that count, so the larger one serves both.
   parameter int GEAR_CYCLES      = 192,
+  // 400 ns of REF, the relock time of the specification
   parameter int RELOCK_CYCLES    = 120
 ) (
   input  logic       clk_ref,
@@ -126,7 +129,7 @@ module ctrl #(
       else if (store && ratio_in_use)       {code8_valid, code8} <= {1'b1, code};
 
       // sticky loss of lock, cleared by writing 1
-      if (lol_event)                        lol <= 1'b1;
+      if (lol_event)                         lol <= 1'b1;
       else if (write_status && reg_wdata[3]) lol <= 1'b0;
     end
 
@@ -164,8 +167,8 @@ module ctrl #(
   );
 
   // A missing count means the ring gave no usable edges, so it reads as zero (too slow)
-  wire [7:0] measured  = meter_good ? meter_count : 8'd0;
-  wire       too_fast  = measured > TARGET;
+  wire [7:0] measured = meter_good ? meter_count : 8'd0;
+  wire       too_fast = measured > TARGET;
 
   // ==========================================================================================================
   // Search decisions
@@ -204,8 +207,8 @@ module ctrl #(
         STEP_TRIAL: begin
           decide_code[bit_index] = !too_fast;
           if (bit_index != 0) begin
-            decide_next                    = 1'b1;
-            decide_code[bit_index - 2'd1]  = 1'b1;
+            decide_next                   = 1'b1;
+            decide_code[bit_index - 2'd1] = 1'b1;
           end else if (decide_code == 4'd0) begin
             decide_fifth = 1'b1;
           end else if (decide_code == 4'd15) begin
@@ -259,49 +262,62 @@ module ctrl #(
   wire       lost         = state == ST_TRACK && meter_done && !discard && !exact && !closing_masked && lock;
   wire       enter_track  = ctrl_en && !restart && ((parked_ready && use_stored) || decide_close);
 
-  assign band = ctrl_override ? band_ovr : code;
-  assign ccm  = ctrl_ccm;
-  assign mod  = ratio_in_use;
-  assign pd   = state == ST_OFF;
-  assign gear = gear_timer != 0;
+  logic [1:0] hold_next;
 
   always_comb
     case (state)
-      ST_TRACK:                       hold = HOLD_CLOSED;
-      ST_SETTLE, ST_COUNT, ST_RESULT: hold = step != STEP_END ? HOLD_PARK : code == 4'd0 ? HOLD_LOW : HOLD_HIGH;
-      default:                        hold = HOLD_PARK;
+      ST_TRACK:                       hold_next = HOLD_CLOSED;
+      ST_SETTLE, ST_COUNT, ST_RESULT: hold_next = step != STEP_END ? HOLD_PARK : code == 4'd0 ? HOLD_LOW : HOLD_HIGH;
+      default:                        hold_next = HOLD_PARK;
     endcase
+
+  // The analog control levels come straight from flops so that no decode glitch reaches the pumps or the ring
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      band <= 4'd0;
+      hold <= HOLD_PARK;
+      pd   <= 1'b1;
+      gear <= 1'b0;
+    end else begin
+      band <= ctrl_override ? band_ovr : code;
+      hold <= hold_next;
+      pd   <= state == ST_OFF;
+      gear <= gear_timer != 0;
+    end
+
+  assign ccm = ctrl_ccm;
+  assign mod = ratio_in_use;
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      state          <= ST_OFF;
-      step           <= STEP_TRIAL;
-      bit_index      <= 2'd0;
-      code           <= 4'd0;
-      count_at_code  <= 8'd0;
-      count_above    <= 8'd0;
-      ratio_in_use   <= 1'b1;
-      force_search   <= 1'b0;
-      from_switch    <= 1'b0;
-      lock           <= 1'b0;
-      cal_done       <= 1'b0;
-      cal_fail       <= 1'b0;
-      lock_run       <= 4'd0;
-      discard        <= 1'b0;
-      window_masked  <= 1'b0;
-      closing_masked <= 1'b0;
-      window_slipped <= 1'b0;
+      state           <= ST_OFF;
+      step            <= STEP_TRIAL;
+      bit_index       <= 2'd0;
+      code            <= 4'd0;
+      count_at_code   <= 8'd0;
+      count_above     <= 8'd0;
+      ratio_in_use    <= 1'b1;
+      force_search    <= 1'b0;
+      from_switch     <= 1'b0;
+      lock            <= 1'b0;
+      cal_done        <= 1'b0;
+      cal_fail        <= 1'b0;
+      lock_run        <= 4'd0;
+      discard         <= 1'b0;
+      window_masked   <= 1'b0;
+      closing_masked  <= 1'b0;
+      window_slipped  <= 1'b0;
       closing_slipped <= 1'b0;
-      lock_timing    <= 1'b0;
-      window_timer   <= '0;
-      step_timer     <= '0;
-      gear_timer     <= '0;
-      mask_timer     <= '0;
-      lock_timer     <= '0;
-      last_count     <= 8'd0;
-      boundary       <= 1'b0;
-      store          <= 1'b0;
-      lol_event      <= 1'b0;
+      lock_timing     <= 1'b0;
+      window_timer    <= '0;
+      step_timer      <= '0;
+      gear_timer      <= '0;
+      mask_timer      <= '0;
+      lock_timer      <= '0;
+      last_count      <= 8'd0;
+      boundary        <= 1'b0;
+      store           <= 1'b0;
+      lol_event       <= 1'b0;
     end else begin
       boundary  <= 1'b0;
       store     <= 1'b0;
@@ -337,17 +353,17 @@ module ctrl #(
 
       // search start
       end else if (parked_ready && !use_stored) begin
-        state         <= ST_SETTLE;
-        step          <= STEP_TRIAL;
-        step_timer    <= 7'(SETTLE_CYCLES);
-        bit_index     <= 2'd3;
-        code          <= 4'b1000;
-        force_search  <= 1'b0;
-        from_switch   <= 1'b0;
-        cal_done      <= 1'b0;
-        cal_fail      <= 1'b0;
-        lock          <= 1'b0;
-        mask_timer    <= '0;
+        state        <= ST_SETTLE;
+        step         <= STEP_TRIAL;
+        step_timer   <= 7'(SETTLE_CYCLES);
+        bit_index    <= 2'd3;
+        code         <= 4'b1000;
+        force_search <= 1'b0;
+        from_switch  <= 1'b0;
+        cal_done     <= 1'b0;
+        cal_fail     <= 1'b0;
+        lock         <= 1'b0;
+        mask_timer   <= '0;
 
       // one count: settle, then a window between two boundaries
       end else if (state == ST_SETTLE) begin
