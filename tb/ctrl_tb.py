@@ -156,6 +156,7 @@ async def search_ratio7_ff(dut):
 async def unreachable(dut):
     """The typical set slowed until band 15 at the top of VI is 3 % short of the target."""
     failures = []
+    record("unreachable_flagged", 0)
     base = params_of("tt")
     params = expect.scaled(base, expect.top_band_factor(base, 8, -0.03))
     loop = Loop(dut, params, ratio=8)

@@ -47,6 +47,9 @@ def record(name, value):
             json.dump(figures, file)
 
 
+record("unknown_outputs", 0)
+
+
 def unknown_bits(value):
     return sum(1 for bit in str(value) if bit not in "01")
 
