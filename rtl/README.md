@@ -54,14 +54,14 @@ The ports of `ctrl` are listed below.
 The register map is given below. Bits not listed read 0. The reset values select CCM = 1 and ratio 8, and the
 start-up sequence begins as soon as reset is released.
 
-| address | name     | bits                                                              | access | reset |
-|---------|----------|----------------------------------------------------------------------------|--------|-------|
-| 0       | CTRL     | 0 en, 1 ratio8, 2 ccm, 3 cal_start, 4 band_override, 5 auto_recal          | RW     | 0x07  |
-| 1       | BAND_OVR | 3:0 band code used while band_override is set                              | RW     | 0x00  |
-| 2       | CODE7    | 3:0 stored code for ratio 7, 7 valid                                       | RW     | 0x00  |
-| 3       | CODE8    | 3:0 stored code for ratio 8, 7 valid                                       | RW     | 0x00  |
-| 4       | STATUS   | 0 lock, 1 cal_done, 2 cal_fail, 3 lol (sticky), 7:4 band in use            | RO, W1C on lol | 0x00 |
-| 5       | COUNT    | fb edges in the last counted window                                        | RO     | 0x00  |
+| address | name     | bits                                                              | access      | reset |
+|---------|----------|-------------------------------------------------------------------|-------------|-------|
+| 0       | CTRL     | 0 en, 1 ratio8, 2 ccm, 3 cal_start, 4 band_override, 5 auto_recal | RW          | 0x07  |
+| 1       | BAND_OVR | 3:0 band code used while band_override is set                     | RW          | 0x00  |
+| 2       | CODE7    | 3:0 stored code for ratio 7, 7 valid                              | RW          | 0x00  |
+| 3       | CODE8    | 3:0 stored code for ratio 8, 7 valid                              | RW          | 0x00  |
+| 4       | STATUS   | 0 lock, 1 cal_done, 2 cal_fail, 3 lol (sticky), 7:4 band in use   | RO, lol W1C | 0x00  |
+| 5       | COUNT    | fb edges in the last counted window                               | RO          | 0x00  |
 
 Writing 1 to cal_start requests a new band search. The bit reads 0. A search that succeeds writes its code and
 sets the valid bit of the register of its ratio. Software can write a stored code in the same way.
