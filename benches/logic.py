@@ -16,6 +16,7 @@ CASES = [
     "reset",
     "search_ratio8_tt", "search_ratio8_ss", "search_ratio8_ff",
     "search_ratio7_tt", "search_ratio7_ss", "search_ratio7_ff",
+    "between_bands_lower", "between_bands_upper",
     "unreachable", "end_band", "end_band_low",
     "ratio_switch", "slipping_loop", "missing_ref_edge", "missing_ref_edge_recal",
     "registers",

@@ -150,6 +150,34 @@ async def search_ratio7_ff(dut):
 
 
 # ============================================================================================================
+# Target between two bands
+# ============================================================================================================
+async def between_case(dut, fraction, expected):
+    """The typical set shifted so that the target lies a fraction of a step above band 8 at VMID."""
+    failures = []
+    base = params_of("tt")
+    params = expect.scaled(base, expect.between_factor(base, 8, 8, fraction))
+    loop = Loop(dut, params, ratio=8)
+    good = expect.acceptable_bands(params, 8, loop.plant.band_reach)
+    check(good == [expected], f"the model accepts {good}, not band {expected} alone", failures)
+    await cold_start(loop, 8)
+
+    check(await lock_up(loop) is not None, "no lock", failures)
+    check(loop.output("band") == expected, f"band {loop.output('band')} in use, not {expected}", failures)
+    finish(dut, failures)
+
+
+@cocotb.test()
+async def between_bands_lower(dut):
+    await between_case(dut, 0.2, 8)
+
+
+@cocotb.test()
+async def between_bands_upper(dut):
+    await between_case(dut, 0.8, 9)
+
+
+# ============================================================================================================
 # Ends of the band range
 # ============================================================================================================
 @cocotb.test()

@@ -74,3 +74,9 @@ def bottom_band_factor(params, ratio, margin):
     ring = params["ring"]
     bottom = np.interp(params["vi_min_v"], ring["vi_v"], ring["bands"][0]["f_hz"])
     return target_hz(params, ratio) * (1 - margin) / bottom
+
+
+def between_factor(params, ratio, band, fraction):
+    """Scale factor that puts the target a fraction of the way from a band to its upper neighbour at VMID."""
+    vmid = vmid_frequencies(params)
+    return target_hz(params, ratio) / (vmid[band] * (vmid[band + 1] / vmid[band]) ** fraction)

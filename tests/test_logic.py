@@ -136,3 +136,10 @@ def test_missing_plant_set_fails(tmp_path):
     assert expect.plant_file("tt", folder=tmp_path).name == "model_tt.json"
     (tmp_path / "plant_tt.json").write_text("{}")
     assert expect.plant_file("tt", folder=tmp_path).name == "plant_tt.json"
+
+
+def test_between_factor_places_the_target():
+    params = plant_set([4.0e9 * 1.04 ** b for b in range(16)])
+    shifted = expect.scaled(params, expect.between_factor(params, 8, 3, 0.25))
+    vmid = expect.vmid_frequencies(shifted)
+    assert expect.target_hz(params, 8) / vmid[3] == pytest.approx(1.04 ** 0.25)
