@@ -267,7 +267,8 @@ module ctrl #(
   always_comb
     case (state)
       ST_TRACK:                       hold_next = HOLD_CLOSED;
-      ST_SETTLE, ST_COUNT, ST_RESULT: hold_next = step != STEP_END ? HOLD_PARK : code == 4'd0 ? HOLD_LOW : HOLD_HIGH;
+      ST_SETTLE, ST_COUNT, ST_RESULT:
+        hold_next = step != STEP_END ? HOLD_PARK : code == 4'd0 ? HOLD_LOW : HOLD_HIGH;
       default:                        hold_next = HOLD_PARK;
     endcase
 
@@ -340,7 +341,7 @@ module ctrl #(
         ratio_in_use <= ctrl_ratio8;
         from_switch  <= 1'b0;
 
-      // ratio switch keeps lock through the relock time; a requested calibration drops it
+      // ratio switch or calibration request, with a short park at VMID
       end else if (restart) begin
         state        <= ST_PARK;
         step_timer   <= 7'(PARK_CYCLES);
@@ -365,7 +366,7 @@ module ctrl #(
         lock         <= 1'b0;
         mask_timer   <= '0;
 
-      // one count: settle, then a window between two boundaries
+      // settle, then count one window
       end else if (state == ST_SETTLE) begin
         if (ctrl_override) begin
           state      <= ST_PARK;

@@ -338,7 +338,8 @@ async def registers(dut):
     await loop.start()
     check(await lock_up(loop) is not None, "no lock", failures)
 
-    for address, value in ((ADDR_BAND_OVR, 0x05), (ADDR_BAND_OVR, 0x0A), (ADDR_CODE7, 0x83), (ADDR_CODE7, 0x0C)):
+    patterns = ((ADDR_BAND_OVR, 0x05), (ADDR_BAND_OVR, 0x0A), (ADDR_CODE7, 0x83), (ADDR_CODE7, 0x0C))
+    for address, value in patterns:
         await loop.write(address, value)
         read = await loop.read(address)
         check(read == value, f"register {address} reads {read} after writing {value}", failures)
