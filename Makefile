@@ -37,10 +37,11 @@ signoff: venv
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# lock transient picture from the last make loop run at tt
+# lock transient and step pictures from the last make loop run at tt
 LOCKRUN ?= build/signoff/arkquadpll.sim.loop/spec/loop/tt
 lock-plot: venv
 	$(PYTHON) doc/plot_lock.py $(LOCKRUN)/errors.csv doc/lock_tt.png
+	$(PYTHON) doc/plot_step.py $(LOCKRUN)/step.csv doc/step_tt.png tt
 
 # control logic: lint and synthesis check, then the cocotb bench around the model
 RTL := rtl/sync2.sv rtl/edge_meter.sv rtl/ctrl.sv

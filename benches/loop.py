@@ -15,15 +15,18 @@ from benches import measure
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4.8e9
 TREF = 1 / 300e6
+RATIO = 8
 HOLD_CYCLES = 20
 RUN_CYCLES = 30
-TIME_STEP = "2p"
+FIRST_CYCLES = 10
+TIME_STEP = "3p"
 START_ERROR = 50e-12
 PRESET_STEPS = 5
-# the divider reset release in benches/loop.sp (trst)
-RESET_RELEASE = 1.5e-9
 PRESET_PPM = 100
-RING_NODES = ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
+RESET_RELEASE = 5e-9
+OFFSET_WINDOW = 1.5e-9
+RING_START = 3e-9
+LOOP_TRIMS = 2
 
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
 
@@ -69,37 +72,56 @@ def ring_runs(folder, name, parts, half, points):
     """Ring frequency and VMID for each (code, VI offset from VMID), in one ngspice run."""
     control = ["set wr_singlescale"]
     for code, offset in points:
-        control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset", f"tran 1p 7n 0 {TIME_STEP}", "let t1 = 0", "let t2 = 0",
-                    f"meas tran t1 when v(ckp)={half} rise=6", f"meas tran t2 when v(ckp)={half} rise=14",
-                    "meas tran vmid_v avg v(vmid) from=2n to=7n", "echo ring_point = $&t1 $&t2 $&vmid_v",
-                    *(f"meas tran ring_{node} find v(xvco.{node}) at=6.9n" for node in RING_NODES),
-                    "echo ring_state = " + " ".join(f"$&ring_{node}" for node in RING_NODES)]
+        control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset", f"tran 1p 7n 0 {TIME_STEP}",
+                    "let t1 = 0", "let t2 = 0",
+                    f"meas tran t1 when v(ckp)={half} rise=1 td={RING_START:.3e}",
+                    f"meas tran t2 when v(ckp)={half} rise=9 td={RING_START:.3e}",
+                    "meas tran vmid_v avg v(vmid) from=2n to=7n", "echo ring_point = $&t1 $&t2 $&vmid_v"]
     text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control))
     found = re.findall(r"(?m)^ring_point = (\S+) (\S+) (\S+)", text)
-    states = re.findall(r"(?m)^ring_state = (.*)$", text)
-    if len(found) != len(points) or len(states) != len(points):
+    if len(found) != len(points):
         raise BenchError(f"{name} gave {len(found)} ring frequencies for {len(points)} runs")
     try:
-        return [(8 / (float(last) - float(first)), float(vmid), [float(volts) for volts in state.split()])
-                for (first, last, vmid), state in zip(found, states)]
+        return [(8 / (float(last) - float(first)), float(vmid)) for first, last, vmid in found]
     except (ValueError, ZeroDivisionError):
         raise BenchError(f"{name} gave a ring period that is not a number") from None
 
 
+def nearest_band(folder, parts, half):
+    """The band nearest the target at VMID, by a binary search on the codes and a look at the lower neighbour."""
+    bands = {}
+
+    def frequency(code):
+        if code not in bands:
+            (bands[code], _), = ring_runs(folder, f"preset_band{code}", parts, half, [(code, 0)])
+        return bands[code]
+
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle) < TARGET_HZ:
+            low = middle + 1
+        else:
+            high = middle
+    if low > 0 and abs(frequency(low - 1) - TARGET_HZ) < abs(frequency(low) - TARGET_HZ):
+        low -= 1
+    return low, bands
+
+
 def preset(folder, parts, half):
     """The band nearest the target at VMID, then VI by secant steps until the ring is within PRESET_PPM of it."""
-    bands = [frequency for frequency, _, _ in ring_runs(folder, "preset_bands", parts, half, [(code, 0) for code in range(16)])]
-    code = min(range(16), key=lambda one: abs(bands[one] - TARGET_HZ))
+    code, bands = nearest_band(folder, parts, half)
     points = [(0.0, bands[code])]
     offset = -0.03 if bands[code] > TARGET_HZ else 0.03
     for step in range(PRESET_STEPS):
-        (frequency, vmid, state), = ring_runs(folder, f"preset_vi{step}", parts, half, [(code, offset)])
+        (frequency, vmid), = ring_runs(folder, f"preset_vi{step}", parts, half, [(code, offset)])
         points.append((offset, frequency))
-        if abs(frequency / TARGET_HZ - 1) * 1e6 <= PRESET_PPM:
-            return code, offset, vmid, bands, state
         (low, f_low), (high, f_high) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
         if f_high == f_low:
             break
+        slope = (f_high - f_low) / (high - low)
+        if abs(frequency / TARGET_HZ - 1) * 1e6 <= PRESET_PPM:
+            return code, offset, vmid, slope
         offset = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
         if not -0.25 < offset < 0.25:
             raise BenchError(f"band {code} can't reach {TARGET_HZ / 1e9} GHz with VI inside its range")
@@ -115,16 +137,58 @@ def reference(edges, vdd, edge=25e-12):
     return "Vref refsrc 0 PWL(" + " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points) + ")"
 
 
-def first_edges(folder, name, parts, code, start, edges, stop, vdd):
-    """Feedback rising edges of a short run of the loop deck, with the reference edges given so far."""
+def first_edges(folder, name, parts, params, start, edges, stop, vdd):
+    """Feedback and ring rising edges of a short run of the loop deck, with the reference edges given so far."""
     control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {TIME_STEP}", f"wrdata {name}.txt v(fb) v(xpll.ckp)"]
     source = reference(edges, vdd) if edges else "Vref refsrc 0 0"
-    simulate(folder, name, deck(name, parts, ROOT / "benches/loop.sp", {"code": code}, control, start + [source]))
+    simulate(folder, name, deck(name, parts, ROOT / "benches/loop.sp", params, control, start + [source]))
     wave = measure.read_wrdata(folder / f"{name}.txt", 2)
     ring = measure.rising_edges(wave[:, 0], wave[:, 2], vdd / 2)
-    if ring.size < 4 or not 0.5 < 1 / np.median(np.diff(ring)) / TARGET_HZ < 1.5:
+    late = ring[ring > stop / 2]
+    if late.size < 4 or not 0.5 < 1 / np.median(np.diff(late)) / TARGET_HZ < 1.5:
         raise BenchError(f"the ring does not run near {TARGET_HZ / 1e9} GHz in {name}")
-    return measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2)
+    return measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2), ring
+
+
+def start_edges(folder, parts, params, start, vdd):
+    """Reference edges for the divider's first feedback edges, and the ring's offset at the end of the reset hold."""
+    early, _ = first_edges(folder, "probe_reset", parts, params, start, [], RESET_RELEASE - 0.1e-9, vdd)
+    if early.size > 1:
+        raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one or none")
+    if early.size and early[0] > RESET_RELEASE - OFFSET_WINDOW - TREF / 2:
+        raise BenchError(f"the reset's feedback edge at {early[0] * 1e9:.3f} ns leaves VP no time to settle")
+    edges = [edge + START_ERROR for edge in early]
+    counted, ring = first_edges(folder, "probe_count", parts, params, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
+    counted = counted[counted > RESET_RELEASE]
+    if counted.size == 0:
+        raise BenchError("the divider's first count after its reset gave no feedback edge")
+    edges.append(counted[0] + START_ERROR)
+    return edges, measure.frequency_offset(ring, TARGET_HZ, RESET_RELEASE - OFFSET_WINDOW, RESET_RELEASE)
+
+
+def compare(params, code, run_errors, offset):
+    """The model's edge errors from the run's own start and ring offset, and their largest difference in % of 50 ps."""
+    from model import loop as model_loop
+
+    run_errors = np.asarray(run_errors, float)
+    try:
+        modelled = np.asarray(model_loop.step_errors(params, code, RATIO, float(run_errors[0]), offset,
+                                                     run_errors.size), float)
+    except (ValueError, ArithmeticError) as error:
+        raise BenchError(f"the model can't run the step: {error}") from None
+    return modelled, measure.step_error_pct(run_errors, modelled, START_ERROR)
+
+
+def block_params(folder):
+    """The model's parameters from this corner's block benches, in the clock-controlled mode."""
+    try:
+        from benches.model import measure_blocks
+    except ImportError as error:
+        raise BenchError(f"the model bench can't be loaded: {error}") from None
+    try:
+        return measure_blocks(folder / "model", ccm=1)
+    except (ValueError, ArithmeticError, OSError) as error:
+        raise BenchError(f"the block measurements for the model failed: {error}") from None
 
 
 def main():
@@ -137,39 +201,41 @@ def main():
     top = str(ROOT / "spice/arkquadpll.sp")
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    code, offset, vmid, bands, state = preset(folder, parts, vdd / 2)
+    # preset band and VI
+    code, offset, vmid, slope = preset(folder, parts, vdd / 2)
     vi0 = vmid + offset
-    print(f"preset: band {code}, VI {vi0:.4f} V (VMID {vmid:.4f} V + {offset * 1e3:.1f} mV), band {code} at VMID "
-          f"{bands[code] / 1e9:.4f} GHz")
+    print(f"preset: band {code}, VI {vi0:.4f} V (VMID {vmid:.4f} V + {offset * 1e3:.1f} mV), "
+          f"{slope / 1e9:.2f} GHz/V")
 
-    # The divider's reset can make one feedback edge, and the first count after its release makes the next. The
-    # reference follows each of them by the start error, so the detector starts clear, then runs at its own period.
-    # The detector starts idle and VP at VMID. Left to the operating point, a flip-flop can sit with UP or DN on,
-    # which rails VP and pulls VMID by 10 mV, and VMID takes 20 ns to come back.
-    start = [f".ic v(xpll.vi)={vi0:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
-             f".ic v(xpll.xpfd.au)={vdd} v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)={vdd} v(xpll.xpfd.bd)={vdd}",
-             ".ic " + " ".join(f"v(xpll.xvco.{node})={volts:.5f}" for node, volts in zip(RING_NODES, state))]
-    early = first_edges(folder, "probe_reset", parts + [top], code, start, [], RESET_RELEASE - 0.1e-9, vdd)
-    if early.size > 1:
-        raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one or none")
-    edges = [edge + START_ERROR for edge in early]
-    counted = first_edges(folder, "probe_count", parts + [top], code, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
-    counted = counted[counted > RESET_RELEASE]
-    if counted.size == 0:
-        raise BenchError("the divider's first count after its reset gave no feedback edge")
-    edges.append(counted[0] + START_ERROR)
+    # The ring starts by itself while the divide-by-7/8 is held in reset. The reset can make one feedback edge,
+    # and the first count after its release makes the next, so the reference follows each of them by the start
+    # error and the detector starts clear. Left to the operating point, a detector flip-flop can sit with UP or
+    # DN on, which rails VP and pulls VMID by 10 mV for 20 ns. Both first stages therefore start cleared, as
+    # after a reset, since FB can sit high at the operating point and a set first stage would then turn DN on.
+    params = {"code": code, "trst": f"{RESET_RELEASE:.4e}"}
+    for trim in range(LOOP_TRIMS + 1):
+        start = [f".ic v(xpll.vi)={vi0:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
+                 f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
+        edges, ring_offset = start_edges(folder, parts + [top], params, start, vdd)
+        print(f"loop deck: VI {vi0:.5f} V, ring {ring_offset * 1e6:+.0f} ppm at the end of the reset hold")
+        if abs(ring_offset) * 1e6 <= PRESET_PPM or trim == LOOP_TRIMS:
+            break
+        # The loop's own loads move the ring from the preset deck's frequency, so VI is trimmed on this deck.
+        vi0 -= ring_offset * TARGET_HZ / slope
+
+    # lock run
     stop = edges[-1] + RUN_CYCLES * TREF + TREF / 2
     while edges[-1] + TREF < stop:
         edges.append(edges[-1] + TREF)
     window = (stop - TREF / 2 - HOLD_CYCLES * TREF, stop - TREF / 2)
-
     control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {TIME_STEP}",
                f"meas tran ivdd avg i(vdd) from={window[0]:.6e} to={window[1]:.6e}",
                "echo supply_current = $&ivdd",
                "wrdata edges.txt v(ref) v(fb)"]
     text = simulate(folder, "lock", deck("loop lock", parts + [top], ROOT / "benches/loop.sp",
-                                         {"code": code}, control, start + [reference(edges, vdd)]))
+                                         params, control, start + [reference(edges, vdd)]))
 
+    # transistor figures
     wave = measure.read_wrdata(folder / "edges.txt", 2)
     ref_edges = measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2)
     fb_edges = measure.rising_edges(wave[:, 0], wave[:, 2], vdd / 2)
@@ -179,15 +245,30 @@ def main():
         raise BenchError("the run gave no supply current")
     np.savetxt(folder / "errors.csv", np.column_stack([ref_edges - ref_edges[0], figures["errors"]]),
                delimiter=",", header="time_s,edge_error_s", comments="")
+    first = int(np.searchsorted(ref_edges, RESET_RELEASE))
+    run_edges, run_errors = ref_edges[first:], figures["errors"][first:]
+    slips = measure.count_slips(run_edges, fb_edges, FIRST_CYCLES)
+    correction = measure.correction_pct(run_errors, FIRST_CYCLES)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"hold_err_ps = {figures['hold_err'] * 1e12:.3f}")
     print(f"power_mw = {-current[0] * vdd * 1e3:.4f}")
     print(f"settle_ns = {figures['settle'] * 1e9:.2f}")
-    print(f"first_err_ps = {figures['first_err'] * 1e12:.2f}")
+    print(f"first_err_ps = {run_errors[0] * 1e12:.2f}")
+    print(f"tr_count_slips = {slips}")
+    print(f"tr_correction_pct = {correction:.2f}")
+    print(f"start_offset_ppm = {ring_offset * 1e6:.1f}")
     print(f"preset_code = {code}")
     print(f"preset_vi_v = {vi0:.4f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    sys.stdout.flush()
+
+    # model against transistors
+    modelled, step = compare(block_params(folder), code, run_errors, ring_offset)
+    np.savetxt(folder / "step.csv", np.column_stack([run_edges - run_edges[0], run_errors, modelled]),
+               delimiter=",", header="time_s,transistor_error_s,model_error_s", comments="")
+    print(f"step_err_pct = {step:.2f}")
+
+    spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in spent):.0f}")
 
 
 if __name__ == "__main__":

@@ -3,11 +3,11 @@
 * loop.sp  Closed-loop lock testbench on transistors
 * ------------------------------------------------------------------------------------------------------------
 * benches/loop.py puts the corner's header, the cells and spice/arkquadpll.sp ahead of this body, and the run's
-* band code, initial conditions, reference source and analysis after it.
+* band code, reset release (trst), initial conditions, reference source and analysis after it.
 
 .param tedge=25p
-.param code=8 trst=1.5n
-.param dp=0.40 dn=0.35
+.param code=8
+.param dp=0.40 dn=0.35 tbit=5n
 
 * The TSPC, latch and flip-flop nodes float at DC, so the operating point needs a path to ground and more
 * gmin steps than the default to converge.
@@ -28,16 +28,18 @@ Vccm   ccm   0 {vdd}
 Vhold0 hold0 0 0
 Vhold1 hold1 0 0
 Vgear  gear  0 0
-* The logic releases the divider's reset after the ring has run a few cycles, so the first feedback edge
-* comes from a known divider state.
+* The ring starts by itself while the divider is held in reset, so the first count after the release comes
+* from a known divider state.
 Vrstb  rstb  0 PWL(0 0 {trst} 0 {trst+tedge} {vdd})
 
 * reference through its source impedance
 * benches/loop.py writes the source Vref on refsrc, with its edges placed against the divider's first edges.
 Rref  refsrc ref 200
 
-* lane data inputs
-Vdp   dp 0 {dp}
-Vdn   dn 0 {dn}
+* lane data through its source impedance
+Vdp   dpsrc 0 PULSE({dn} {dp} {tbit/2} {tedge} {tedge} {tbit-tedge} {2*tbit})
+Vdn   dnsrc 0 PULSE({dp} {dn} {tbit/2} {tedge} {tedge} {tbit-tedge} {2*tbit})
+Rdp   dpsrc dp 200
+Rdn   dnsrc dn 200
 
 xpll vdd vdds 0 ref pd b0 b1 b2 b3 mod ccm hold0 hold1 gear rstb dp dn ck0 ck90 ck180 ck270 fb arkquadpll

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------------------------------------
-# test_loop.py  Reference stimulus of the loop bench
+# test_loop.py  Loop bench stimulus and model comparison
 # ------------------------------------------------------------------------------------------------------------
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import loop, measure
+from model import params
 
 
 def source_wave(line):
@@ -33,3 +35,49 @@ def test_reference_short_first_cycle_keeps_order():
     edges = [0.7e-9, 3.9e-9]
     time, _ = source_wave(loop.reference(edges, 0.7))
     assert np.all(np.diff(time) > 0)
+
+
+# model against transistors
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return params.load(CASES / "model_tt.json")
+
+
+def test_compare_gives_the_model_the_runs_own_start(typical):
+    run = -47e-12 * 0.8 ** np.arange(31)
+    modelled, _ = loop.compare(typical, 10, run, 0.0)
+    assert modelled.shape == (31,)
+    assert modelled[0] == pytest.approx(-47e-12, abs=1e-15)
+
+
+def test_compare_known_difference_and_factor_of_two(typical):
+    modelled, _ = loop.compare(typical, 10, -50e-12 * np.ones(31), 0.0)
+    run = modelled.copy()
+    run[9] += 5e-12
+    assert loop.compare(typical, 10, run, 0.0)[1] == pytest.approx(10.0, abs=1e-6)
+    run[9] += 5e-12
+    assert loop.compare(typical, 10, run, 0.0)[1] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_compare_takes_the_frequency_offset(typical):
+    still, _ = loop.compare(typical, 10, -50e-12 * np.ones(31), 0.0)
+    fast, _ = loop.compare(typical, 10, -50e-12 * np.ones(31), 0.002)
+    assert np.max(np.abs(fast - still)) > 1e-12
+
+
+def test_compare_swapped_start_sign_shows(typical):
+    modelled, _ = loop.compare(typical, 10, -50e-12 * np.ones(31), 0.0)
+    run = modelled.copy()
+    run[0] = 50e-12
+    assert loop.compare(typical, 10, run, 0.0)[1] > 100
+
+
+def test_compare_short_run_or_band_out_of_reach_fails(typical):
+    with pytest.raises(measure.MeasureError):
+        loop.compare(typical, 10, -50e-12 * np.ones(29), 0.0)
+    with pytest.raises(loop.BenchError):
+        loop.compare(typical, 0, -50e-12 * np.ones(31), 0.0)
