@@ -1,116 +1,90 @@
 bias testbench
-* ---------------------------------------------------------------------------
-* bias.sp  Bias cell currents, VMID, start-up and temperature
-* ---------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/bias.sp
+* ------------------------------------------------------------------------------------------------------------
+* bias.sp  Bias start-up, power-down current and VMID
+* ------------------------------------------------------------------------------------------------------------
+.param tstep=50p tstop=130n tpd=5n vmeter=0.35
 
-.param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
+* ------------------------------------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------------------------------------
+* The ramped copy starts from a supply that rises in 1 ns with PD low. The stepped copy starts powered down
+* from its operating point, and PD falls at tpd.
+Vramp   vdd_r  0 pwl(0 0 1n {vdd})
+Vstep   vdd_s  0 {vdd}
+Vpd     pd_s   0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
+Vmeter  meter  0 {vmeter}
+Vtstep  ntstep 0 {tstep*1e12}
+Rtstep  ntstep 0 1k
+Vtstop  ntstop 0 {tstop*1e9}
+Rtstop  ntstop 0 1k
 
-* ---------------------------------------------------------------------------
-* Running copy, PD tied low from the DC operating point
-* ---------------------------------------------------------------------------
-Vsup_run vdd_run 0 {vdd}
-Xrun vdd_run 0 0 ibv_run ibp_run ibd_run ibb_run vmid_run bias
-Cm_run vmid_run 0 10p
+* ------------------------------------------------------------------------------------------------------------
+* Devices under test
+* ------------------------------------------------------------------------------------------------------------
+Xramp   vdd_r 0 0    ibv_r ibp_r ibd_r ibb_r vmid_r bias
+Xstep   vdd_s 0 pd_s ibv_s ibp_s ibd_s ibb_s vmid_s bias
 
-* consumer mirrors
-Nmv_run dv_run ibv_run 0 0 nmos_lvt l=42n nfin=2
-Nmp_run dp_run ibp_run 0 0 nmos_lvt l=42n nfin=2
-Nmd_run dd_run ibd_run 0 0 nmos_lvt l=42n nfin=2
-Nmb_run db_run ibb_run 0 0 nmos_lvt l=42n nfin=2
-Vmv_run dv_run 0 0.35
-Vmp_run dp_run 0 0.35
-Vmd_run dd_run 0 0.35
-Vmb_run db_run 0 0.35
+* ------------------------------------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------------------------------------
+* Each output carries a 2-fin copy of its diode, whose drain current is read at MV to MB, and the gates of the
+* mirrors it feeds: 46 fins in the vco, 1 in the pump, 8 in div2 and 6 x 20 in the phase buffers. VMID carries the
+* filter, with VI held so that its capacitor has a DC path.
+.subckt biasload IBV IBP IBD IBB VMID METER VI MV MP MD MB
+Nmv   MV   IBV 0 0 nmos_lvt l=42n nfin=2
+Nmp   MP   IBP 0 0 nmos_lvt l=42n nfin=2
+Nmd   MD   IBD 0 0 nmos_lvt l=42n nfin=2
+Nmb   MB   IBB 0 0 nmos_lvt l=42n nfin=2
+Nlv   METER IBV 0 0 nmos_lvt l=42n nfin=46
+Nlp   METER IBP 0 0 nmos_lvt l=42n nfin=1
+Nld   METER IBD 0 0 nmos_lvt l=42n nfin=8
+Nlb   METER IBB 0 0 nmos_lvt l=42n nfin=120
+Xfilter VP VI VMID 0 filter
+Cw_ibv  IBV  0 {cwire}
+Cw_ibp  IBP  0 {cwire}
+Cw_ibd  IBD  0 {cwire}
+Cw_ibb  IBB  0 {6*cwire}
+Cw_vmid VMID 0 {3*cwire}
+.ends biasload
 
-* Zero-average square current into VMID once settled, a stand-in for the
-* proportional pump's pulses through R_P.
-Ipump_run 0 vmid_run PULSE(0 20u 100n 30p 30p 1.64n 3.33n 9)
-Ipumn_run vmid_run 0 PULSE(0 20u 101.67n 30p 30p 1.64n 3.33n 9)
-
-* ---------------------------------------------------------------------------
-* Stepped copy, PD falls at 5 ns
-* ---------------------------------------------------------------------------
-Vsup_step vdd_step 0 {vdd}
-Vpd pd_step 0 PULSE({vdd} 0 5n 50p 50p 1 2)
-Xstep vdd_step 0 pd_step ibv_step ibp_step ibd_step ibb_step vmid_step bias
-Cm_step vmid_step 0 10p
-
-Nmv_step dv_step ibv_step 0 0 nmos_lvt l=42n nfin=2
-Nmp_step dp_step ibp_step 0 0 nmos_lvt l=42n nfin=2
-Nmd_step dd_step ibd_step 0 0 nmos_lvt l=42n nfin=2
-Nmb_step db_step ibb_step 0 0 nmos_lvt l=42n nfin=2
-Vmv_step dv_step 0 0.35
-Vmp_step dp_step 0 0.35
-Vmd_step dd_step 0 0.35
-Vmb_step db_step 0 0.35
-
-.tran 2p 135n
+Vvi_r   vi_r   0 {vdd/2}
+Vvi_s   vi_s   0 {vdd/2}
+Xlr     ibv_r ibp_r ibd_r ibb_r vmid_r meter vi_r mv_r mp_r md_r mb_r biasload
+Xls     ibv_s ibp_s ibd_s ibb_s vmid_s meter vi_s mv_s mp_s md_s mb_s biasload
+Vmv_r   meter  mv_r 0
+Vmp_r   meter  mp_r 0
+Vmd_r   meter  md_r 0
+Vmb_r   meter  mb_r 0
+Vmv_s   meter  mv_s 0
+Vmp_s   meter  mp_s 0
+Vmd_s   meter  md_s 0
+Vmb_s   meter  mb_s 0
 
 .control
-run
+set noaskquit
+op
+setplot const
+let tstop = op1.v(ntstop) * 1e-9
 
-* running copy at the DC point and after 95 ns
-meas tran ibv_dc find i(Vmv_run) at=0
-meas tran ibv_a  avg  i(Vmv_run) from=90n to=95n
-meas tran ibp_a  avg  i(Vmp_run) from=90n to=95n
-meas tran ibd_a  avg  i(Vmd_run) from=90n to=95n
-meas tran ibb_a  avg  i(Vmb_run) from=90n to=95n
-meas tran vmid_a avg  v(vmid_run) from=90n to=95n
-meas tran isup_a avg  i(Vsup_run) from=90n to=95n
-let ibv_dc_ua = -ibv_dc * 1e6
-let ibv_ua  = -ibv_a * 1e6
-let ibp_ua  = -ibp_a * 1e6
-let ibd_ua  = -ibd_a * 1e6
-let ibb_ua  = -ibb_a * 1e6
-let vmid_v  = vmid_a
-let isup_ua = -isup_a * 1e6
-let iout_ua = ibv_ua + ibp_ua + ibd_ua + ibb_ua
-let power_uw      = isup_ua * v(vdd_run)[0]
-let power_core_uw = (isup_ua - iout_ua) * v(vdd_run)[0]
+* The step is kept just off a divisor of the PD edge times, because time points that land on the source
+* breakpoints abort the run with a time step too small.
+let tstep = 0.99 * op1.v(ntstep) * 1e-12
+tran $&tstep $&tstop 0 $&tstep
+rusage time
 
-* VMID under pump pulses
-meas tran vmid_hi max v(vmid_run) from=100n to=130n
-meas tran vmid_lo min v(vmid_run) from=100n to=130n
-let vmid_ripple_mv = (vmid_hi - vmid_lo) * 1e3
-
-* start-up after PD falls
-meas tran isup_off avg i(Vsup_step) from=1n to=4n
-let isup_pd_na = -isup_off * 1e9
-meas tran ibv_end  avg i(Vmv_step) from=90n to=95n
-meas tran vmid_end avg v(vmid_step) from=90n to=95n
-let pd_fall = 5n
-let ibv_step = i(Vmv_step)
-let vmid_step_v = v(vmid_step)
-let late = (abs(ibv_step - ibv_end) gt 0.02 * abs(ibv_end)) or (abs(vmid_step_v - vmid_end) gt 5m)
-let before = time le 95n
-let last_late = vecmax(late * before * time)
-let settle_ns = (last_late - pd_fall - 25p) * 1e9
-
-echo "ibv_dc_ua = $&ibv_dc_ua"
-echo "ibv_ua = $&ibv_ua"
-echo "ibp_ua = $&ibp_ua"
-echo "ibd_ua = $&ibd_ua"
-echo "ibb_ua = $&ibb_ua"
-echo "vmid_v = $&vmid_v"
-echo "vmid_ripple_mv = $&vmid_ripple_mv"
-echo "settle_ns = $&settle_ns"
+* power-down current before PD falls
+meas tran isup_pd avg i(Vstep) from=2n to=4.5n
+let isup_pd_na = -isup_pd * 1e9
 echo "isup_pd_na = $&isup_pd_na"
-echo "isup_ua = $&isup_ua"
-echo "power_uw = $&power_uw"
-echo "power_core_uw = $&power_core_uw"
 
-* IBV against temperature at this corner's models and supply
-dc temp -40 125 15
-let ibv_t = -i(Vmv_run) * 1e6
-print ibv_t
-meas dc ibv_cold find ibv_t at=-40
-meas dc ibv_hot  find ibv_t at=125
-let ibv_rise_pct = (ibv_hot / ibv_cold - 1) * 100
-echo "ibv_cold_ua = $&ibv_cold"
-echo "ibv_hot_ua = $&ibv_hot"
-echo "ibv_rise_pct = $&ibv_rise_pct"
-quit
+* running supply over the last 10 ns
+let tfrom = tstop - 10n
+meas tran isup avg i(Vramp) from=$&tfrom to=$&tstop
+let power_uw = -isup * 1e6 * v(vdd_r)[length(time) - 1]
+echo "power_uw = $&power_uw"
+
+set wr_singlescale
+wrdata bias_wave.txt v(pd_s) v(vmid_r) i(Vmv_r) i(Vmp_r) i(Vmd_r) i(Vmb_r) v(vmid_s) i(Vmv_s) i(Vmp_s) i(Vmd_s) i(Vmb_s)
 .endc
+
 .end

@@ -1,95 +1,129 @@
-buffer bench: cml2cmos into four lane samplers
-* ---------------------------------------------------------------------------
-* buffer.sp  Phase buffer driving four samplers
-* ---------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/cml2cmos.sp
-.include ../spice/sampler.sp
+buffer testbench
+* ------------------------------------------------------------------------------------------------------------
+* buffer.sp  Phase buffers from div2 into four samplers each
+* ------------------------------------------------------------------------------------------------------------
+.param fin=4.8g tper={1/fin} rsrc=200 steps=50 cycles=24
+.param tedge={0.21*tper} dpv=0.40 dnv=0.35 ccm=1
 
-.param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
-.param fclk=2.4g tper={1/fclk} tedge=30p
-.param vcm=0.45 vswing=0.15 rsrc={200*rscale}
-.param dpv=0.40 dnv=0.35
+* The latches' source nodes float on off devices at the operating point, and without a shunt the solver fails
+* there at ff and at -40 C.
+.option rshunt=1e9
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------------------------------------
 * Supplies and bias
-* ---------------------------------------------------------------------------
-Vdd   vdd  0 {vdd}
-Vdds  vdds 0 {vdd}
-Iref  vdd  ibb 10u
-Nref  ibb  ibb 0 0 nmos_lvt l=42n nfin=2
+* ------------------------------------------------------------------------------------------------------------
+* The buffers have their own supply, and the samplers sit on the lanes' supply as in the IP.
+Vdd     vdd    0 {vdd}
+Vddb    vddb   0 {vdd}
+Vdds    vdds   0 {vdd}
+Vccm    ccm    0 {ccm*vdd}
+Vsteps  nsteps 0 {steps}
+Rsteps  nsteps 0 1k
+Vtstop  ntstop 0 {cycles*tper*1e9}
+Rtstop  ntstop 0 1k
+Vtper   ntper  0 {tper*1e12}
+Rtper   ntper  0 1k
+Iref    vdd    ibd 10u
+Nref    ibd    ibd 0 0 nmos_lvt l=42n nfin=2    $ matched to the bias cell's IBD diode
+Ibb     vddb   ibb 10u
+Nrefb   ibb    ibb 0 0 nmos_lvt l=42n nfin=2    $ matched to the bias cell's IBB diode
 
-* ---------------------------------------------------------------------------
-* CML clock from the divider
-* ---------------------------------------------------------------------------
-Vinp  srcp 0 pulse({vcm-vswing} {vcm+vswing} 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Vinn  srcn 0 pulse({vcm+vswing} {vcm-vswing} 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Rinp  srcp inp {rsrc}
-Rinn  srcn inn {rsrc}
-Cinp  inp  0 {cwire*cscale}
-Cinn  inn  0 {cwire*cscale}
-Ediff vid  0 inp inn 1
+* ------------------------------------------------------------------------------------------------------------
+* Ring nodes and a copy of the vco output stage
+* ------------------------------------------------------------------------------------------------------------
+* Ring nodes swing rail to rail with 20 to 80 % edges of 0.12 to 0.13 of the period, as on the divider bench.
+Vp4     srcp   0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+Vn4     srcn   0 pulse({vdd} 0 {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+Rp4     srcp   p4 {rsrc}
+Rn4     srcn   n4 {rsrc}
+Cw_p4   p4     0 {cwire}
+Cw_n4   n4     0 {cwire}
+Nbufp1_p4 bp4  p4  vdd vdd pmos_lvt l=21n nfin=1  $ matched to the vco's Nbufp1_p4
+Nbufn1_p4 bp4  p4  0   0   nmos_lvt l=21n nfin=1  $ matched to the vco's Nbufn1_p4
+Nbufp2_p4 ckp  bp4 vdd vdd pmos_lvt l=21n nfin=2  $ matched to the vco's Nbufp2_p4
+Nbufn2_p4 ckp  bp4 0   0   nmos_lvt l=21n nfin=2  $ matched to the vco's Nbufn2_p4
+Nbufp1_n4 bn4  n4  vdd vdd pmos_lvt l=21n nfin=1  $ matched to the vco's Nbufp1_n4
+Nbufn1_n4 bn4  n4  0   0   nmos_lvt l=21n nfin=1  $ matched to the vco's Nbufn1_n4
+Nbufp2_n4 ckn  bn4 vdd vdd pmos_lvt l=21n nfin=2  $ matched to the vco's Nbufp2_n4
+Nbufn2_n4 ckn  bn4 0   0   nmos_lvt l=21n nfin=2  $ matched to the vco's Nbufn2_n4
+Cw_bp4  bp4    0 {cwire}
+Cw_bn4  bn4    0 {cwire}
+Cw_ckp  ckp    0 {cwire}
+Cw_ckn  ckn    0 {cwire}
 
-* ---------------------------------------------------------------------------
-* Device under test and its load
-* ---------------------------------------------------------------------------
-Xbuf  vdd 0 inp inn ibb ck cml2cmos
-Cwire ck  0 {2f*cscale}
+* ------------------------------------------------------------------------------------------------------------
+* div2 as the driver
+* ------------------------------------------------------------------------------------------------------------
+Xdiv    vdd 0 ckp ckn ccm ibd ip in qp qn div2
+Cw_ip   ip     0 {3*cwire}
+Cw_in   in     0 {3*cwire}
+Cw_qp   qp     0 {3*cwire}
+Cw_qn   qn     0 {3*cwire}
 
-Vdp   dp 0 {dpv}
-Vdn   dn 0 {dnv}
-Xs1   vdds 0 ck dp dn op1 on1 sampler
-Xs2   vdds 0 ck dp dn op2 on2 sampler
-Xs3   vdds 0 ck dp dn op3 on3 sampler
-Xs4   vdds 0 ck dp dn op4 on4 sampler
-Eres1 res1 0 op1 on1 1
-Eres2 res2 0 op2 on2 1
-Eres3 res3 0 op3 on3 1
-Eres4 res4 0 op4 on4 1
+* ------------------------------------------------------------------------------------------------------------
+* Devices under test
+* ------------------------------------------------------------------------------------------------------------
+Xbuf0   vddb 0 ip in ibb ck0   cml2cmos
+Xbuf180 vddb 0 in ip ibb ck180 cml2cmos
+Xbuf90  vddb 0 qp qn ibb ck90  cml2cmos
+Xbuf270 vddb 0 qn qp ibb ck270 cml2cmos
+Xbuffb  vddb 0 ip in ibb ckfb  cml2cmos
+Xbufdum vddb 0 qp qn ibb ckdum cml2cmos
+Cw_ck0    ck0   0 {10*cwire}
+Cw_ck180  ck180 0 {10*cwire}
+Cw_ck90   ck90  0 {10*cwire}
+Cw_ck270  ck270 0 {10*cwire}
+Cw_ckfb   ckfb  0 {cwire+1.1f}
+Cw_ckdum  ckdum 0 {cwire+1.1f}
 
-.tran 1p 6n
+* ------------------------------------------------------------------------------------------------------------
+* Samplers, four on each phase
+* ------------------------------------------------------------------------------------------------------------
+Vdp     dp     0 {dpv}
+Vdn     dn     0 {dnv}
+Xs0a    vdds 0 ck0   dp dn s0ap   s0an   sampler
+Xs0b    vdds 0 ck0   dp dn s0bp   s0bn   sampler
+Xs0c    vdds 0 ck0   dp dn s0cp   s0cn   sampler
+Xs0d    vdds 0 ck0   dp dn s0dp   s0dn   sampler
+Xs90a   vdds 0 ck90  dp dn s90ap  s90an  sampler
+Xs90b   vdds 0 ck90  dp dn s90bp  s90bn  sampler
+Xs90c   vdds 0 ck90  dp dn s90cp  s90cn  sampler
+Xs90d   vdds 0 ck90  dp dn s90dp  s90dn  sampler
+Xs180a  vdds 0 ck180 dp dn s180ap s180an sampler
+Xs180b  vdds 0 ck180 dp dn s180bp s180bn sampler
+Xs180c  vdds 0 ck180 dp dn s180cp s180cn sampler
+Xs180d  vdds 0 ck180 dp dn s180dp s180dn sampler
+Xs270a  vdds 0 ck270 dp dn s270ap s270an sampler
+Xs270b  vdds 0 ck270 dp dn s270bp s270bn sampler
+Xs270c  vdds 0 ck270 dp dn s270cp s270cn sampler
+Xs270d  vdds 0 ck270 dp dn s270dp s270dn sampler
 
-* ---------------------------------------------------------------------------
-* Measurements, cycles 10 and 11 after start-up
-* ---------------------------------------------------------------------------
-.meas tran tper_out  TRIG v(ck) VAL={vdd/2} RISE=10 TARG v(ck) VAL={vdd/2} RISE=11
-.meas tran thigh     TRIG v(ck) VAL={vdd/2} RISE=10 TARG v(ck) VAL={vdd/2} FALL=10
-.meas tran duty_pct  PARAM='100*thigh/tper_out'
-.meas tran tdr       TRIG v(vid) VAL=0 RISE=10 TARG v(ck) VAL={vdd/2} RISE=10
-.meas tran tdf       TRIG v(vid) VAL=0 FALL=10 TARG v(ck) VAL={vdd/2} FALL=10
-.meas tran delay_ps  PARAM='tdr*1e12'
-.meas tran fdelay_ps PARAM='tdf*1e12'
-.meas tran trise     TRIG v(ck) VAL={0.2*vdd} RISE=10 TARG v(ck) VAL={0.8*vdd} RISE=10
-.meas tran tfall     TRIG v(ck) VAL={0.8*vdd} FALL=10 TARG v(ck) VAL={0.2*vdd} FALL=10
-.meas tran trise_ps  PARAM='trise*1e12'
-.meas tran tfall_ps  PARAM='tfall*1e12'
-.meas tran ckmin     MIN v(ck) FROM=4n TO=6n
-.meas tran ckmax     MAX v(ck) FROM=4n TO=6n
+.control
+set noaskquit
+op
+setplot const
+let nsteps = op1.v(nsteps)
+let tstop  = op1.v(ntstop) * 1e-9
+let tper   = op1.v(ntper) * 1e-12
 
-* supply current over four whole periods
-.meas tran ibuf      AVG i(Vdd)  FROM={2*tper} TO={6*tper}
-.meas tran ibuf_ua   PARAM='-1e6*ibuf'
-.meas tran isamp     AVG i(Vdds) FROM={2*tper} TO={6*tper}
-.meas tran isamp_ua  PARAM='-1e6*isamp'
+* The step is kept just off a divisor of the input period, because time points that land on the source
+* breakpoints can abort a run with a time step too small.
+let tmax   = 0.99 * tper / nsteps
+tran $&tmax $&tstop 0 $&tmax
+rusage time
 
-* input charge over each pin's rising half period, as a capacitance
-.meas tran qinp      INTEG i(Vinp) FROM={10*tper} TO={10.5*tper}
-.meas tran qinn      INTEG i(Vinn) FROM={10.5*tper} TO={11*tper}
-.meas tran cinp_ff   PARAM='1e15*abs(qinp)/(2*vswing)'
-.meas tran cinn_ff   PARAM='1e15*abs(qinn)/(2*vswing)'
+* input swing and buffer supply over the last four output cycles
+let tfrom = tstop - 8 * tper
+meas tran vhigh max v(ip) from=$&tfrom to=$&tstop
+meas tran vlow  min v(ip) from=$&tfrom to=$&tstop
+meas tran ibuf  avg i(Vddb) from=$&tfrom to=$&tstop
+let power_uw = -ibuf * 1e6 * v(vddb)[length(time) - 1] / 6
+echo "vhigh_in_v = $&vhigh"
+echo "vlow_in_v = $&vlow"
+echo "power_each_uw = $&power_uw"
 
-* sampler decisions as CK falls, regeneration time, precharge level
-.meas tran res1      FIND v(res1) WHEN v(ck)={vdd/2} FALL=10
-.meas tran res2      FIND v(res2) WHEN v(ck)={vdd/2} FALL=10
-.meas tran res3      FIND v(res3) WHEN v(ck)={vdd/2} FALL=10
-.meas tran res4      FIND v(res4) WHEN v(ck)={vdd/2} FALL=10
-.meas tran res1_mv   PARAM='1e3*res1'
-.meas tran res2_mv   PARAM='1e3*res2'
-.meas tran res3_mv   PARAM='1e3*res3'
-.meas tran res4_mv   PARAM='1e3*res4'
-.meas tran resmin_mv PARAM='1e3*min(min(res1,res2),min(res3,res4))'
-.meas tran tres      TRIG v(ck) VAL={vdd/2} RISE=10 TARG v(on1) VAL={vdd/2} FALL=10
-.meas tran tres_ps   PARAM='tres*1e12'
-.meas tran oppre_v   FIND v(op1) WHEN v(ck)={vdd/2} RISE=11
+set wr_singlescale
+wrdata buffer_wave.txt v(ck0) v(ck90) v(ck180) v(ck270)
+.endc
 
 .end

@@ -194,3 +194,178 @@ def step_error_pct(transistor, model, step=50e-12, least_cycles=30):
     if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
         raise MeasureError("an edge error is not a number")
     return float(100 * np.max(np.abs(transistor - model)) / step)
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Block benches
+# ------------------------------------------------------------------------------------------------------------
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.M)
+
+
+def analysis_seconds(text):
+    """Sum of ngspice's CPU analysis times (rusage time) in a run log, one line for each circuit run."""
+    found = ANALYSIS.findall(text)
+    if not found:
+        raise MeasureError("the log gives no analysis time")
+    try:
+        seconds = [float(value) for value in found]
+    except ValueError:
+        raise MeasureError("an analysis time is not a number") from None
+    if not all(math.isfinite(value) and value >= 0 for value in seconds):
+        raise MeasureError("an analysis time is not a duration")
+    return sum(seconds)
+
+
+def falling_edges(time, volts, level):
+    """Times at which volts crosses level going down, by linear interpolation between samples."""
+    return rising_edges(time, -np.asarray(volts, float), -level)
+
+
+def pulses(time, volts, level):
+    """(rise, fall) times of every whole high pulse of a waveform."""
+    rises, falls = rising_edges(time, volts, level), falling_edges(time, volts, level)
+    pairs = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            pairs.append((rise, after[0]))
+    return np.array(pairs, float).reshape(-1, 2)
+
+
+def pulse_near(pairs, when, window):
+    """The pulse whose rise lies nearest to when, within window either side."""
+    if len(pairs) == 0:
+        raise MeasureError("the waveform has no pulse")
+    distance = np.abs(pairs[:, 0] - when)
+    index = int(np.argmin(distance))
+    if distance[index] > window:
+        raise MeasureError(f"no pulse rises within {window * 1e12:.0f} ps of {when * 1e9:.3f} ns")
+    return pairs[index]
+
+
+def modulus_slips(clock, output, switches, first_modulus, start, settle=2, least=4):
+    """Wrong output periods of a divider whose modulus input toggles between 8 and 7 at each switch time.
+
+    clock and output hold rising-edge times, switches the times at which the modulus input changes, and
+    first_modulus is in force before the first switch. Every output period, from one output edge to the next,
+    must span exactly the modulus in clock edges. Periods that begin before start are skipped. The settle
+    periods that end first after a switch may span 7 or 8, because the divider reads its modulus once a cycle.
+    Returns the wrong periods at 8, the wrong periods at 7, and those around the switches that span neither.
+    """
+    if first_modulus not in (7, 8):
+        raise MeasureError(f"modulus {first_modulus} is neither 7 nor 8")
+    clock = np.asarray(clock, float)
+    output = np.asarray(output, float)
+    switches = np.sort(np.asarray(switches, float))
+    output = output[output >= start]
+    if output.size < 2:
+        raise MeasureError("the divider output has fewer than two edges after its start")
+    if clock.size == 0 or clock[0] > output[0] or clock[-1] < output[-1]:
+        raise MeasureError("the clock edges do not span the output edges")
+    counts = np.diff(np.searchsorted(clock, output))
+    begins, ends = output[:-1], output[1:]
+    stretch = np.searchsorted(switches, begins)
+    modulus = np.where(stretch % 2 == 0, first_modulus, 15 - first_modulus)
+    around = np.zeros(counts.size, bool)
+    for switch in switches:
+        first = int(np.searchsorted(ends, switch))
+        around[first:first + settle] = True
+    for number in range(switches.size + 1):
+        judged = int(np.sum(~around & (stretch == number)))
+        if judged < least:
+            raise MeasureError(f"stretch {number} holds {judged} whole periods, fewer than {least}")
+    wrong = ~around & (counts != modulus)
+    return (int(np.sum(wrong & (modulus == 8))), int(np.sum(wrong & (modulus == 7))),
+            int(np.sum(around & (counts != 7) & (counts != 8))))
+
+
+def settle_time(time, volts, start, tolerance, final_from):
+    """Time from start until volts last leaves final +- tolerance, the final value being its mean from final_from on.
+
+    The final stretch must lie inside the band itself, else the waveform has not settled and no figure is given.
+    """
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    tail = time >= final_from
+    if np.sum(tail) < 2 or time[0] > start:
+        raise MeasureError("the waveform does not cover its start and final stretch")
+    final = float(np.mean(volts[tail]))
+    outside = np.abs(volts - final) > tolerance
+    if np.any(outside & tail):
+        raise MeasureError("the waveform is still moving in its final stretch")
+    late = np.nonzero(outside & (time >= start))[0]
+    if late.size == 0:
+        return 0.0, final
+    last = late[-1]
+    return float(time[min(last + 1, time.size - 1)] - start), final
+
+
+def duty_cycles(time, volts, level, cycles):
+    """High time over period, in %, of each of the last whole cycles of a clock, rising edge to rising edge."""
+    rises, falls = rising_edges(time, volts, level), falling_edges(time, volts, level)
+    if rises.size < cycles + 1:
+        raise MeasureError(f"the clock has {rises.size} rising edges, fewer than {cycles + 1}")
+    duties = []
+    for begin, end in zip(rises[-cycles - 1:-1], rises[-cycles:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"the cycle from {begin * 1e9:.3f} ns has {inside.size} falling edges")
+        duties.append(100 * (inside[0] - begin) / (end - begin))
+    return np.array(duties)
+
+
+def pfd_cycles(time, waves, level, window=150e-12):
+    """Each reference cycle of a PFD bench: edge error, UP and DN widths, their overlap, and the output skews.
+
+    waves holds ref, fb, up, upb, dn and dnb. UP is taken as the pulse rising nearest each REF edge and DN the
+    pulse nearest each FB edge, and UPB and DNB as the low pulses nearest those. A skew is the complementary
+    output's edge less the true output's (UPB fall less UP rise, and so on), so a late UPB reads positive.
+    """
+    ref_edges = rising_edges(time, waves["ref"], level)
+    fb_edges = rising_edges(time, waves["fb"], level)
+    if ref_edges.size == 0 or ref_edges.size != fb_edges.size:
+        raise MeasureError(f"{ref_edges.size} REF edges against {fb_edges.size} FB edges")
+    up = pulses(time, waves["up"], level)
+    dn = pulses(time, waves["dn"], level)
+    upb = pulses(time, -np.asarray(waves["upb"], float), -level)
+    dnb = pulses(time, -np.asarray(waves["dnb"], float), -level)
+    rows = []
+    for ref_edge, fb_edge in zip(ref_edges, fb_edges):
+        up_rise, up_fall = pulse_near(up, ref_edge, window)
+        dn_rise, dn_fall = pulse_near(dn, fb_edge, window)
+        upb_fall, upb_rise = pulse_near(upb, up_rise, window)
+        dnb_fall, dnb_rise = pulse_near(dnb, dn_rise, window)
+        rows.append({
+            "error": fb_edge - ref_edge,
+            "up": up_fall - up_rise,
+            "dn": dn_fall - dn_rise,
+            "overlap": min(up_fall, dn_fall) - max(up_rise, dn_rise),
+            "skews": (upb_fall - up_rise, upb_rise - up_fall, dnb_fall - dn_rise, dnb_rise - dn_fall),
+        })
+    return rows
+
+
+def pfd_figures(rows, aligned, late, early, small_late, small_early):
+    """Reset width and offset at zero error, small-error gain of either sign, and the worst output skew, in ps.
+
+    The gain is the change of the net pulse (UP width less DN width) over the change of edge error from the
+    aligned cycle, so 1 means no dead zone and a static offset drops out. UP's skews are read on the late
+    cycle and DN's on the early one, where each pulse is wide.
+    """
+    def net(row):
+        return row["up"] - row["dn"]
+
+    def gain(row):
+        step = row["error"] - rows[aligned]["error"]
+        if abs(step) < 0.2e-12:
+            raise MeasureError("a small-error cycle has no edge error against the aligned cycle")
+        return (net(row) - net(rows[aligned])) / step
+
+    skews = rows[late]["skews"][:2] + rows[early]["skews"][2:]
+    return {
+        "reset_ps": rows[aligned]["overlap"] * 1e12,
+        "offset_ps": net(rows[aligned]) * 1e12,
+        "gain_late": gain(rows[small_late]),
+        "gain_early": gain(rows[small_early]),
+        "skew_ps": max(abs(skew) for skew in skews) * 1e12,
+    }

@@ -1,145 +1,102 @@
 pfd testbench
-* ---------------------------------------------------------------------------
-* pfd.sp  PFD pulse widths at 300 MHz, FB late, early and aligned
-* ---------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/pfd.sp
+* ------------------------------------------------------------------------------------------------------------
+* pfd.sp  PFD reset width, small-error gain and output skew
+* ------------------------------------------------------------------------------------------------------------
+.param tper=3.3333n tedge=30p rsrc=200 tstep=1p
+.param t0=1n late=50p small=2p
+.param tstop={t0+6*tper}
 
-.param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
-.param tper=3.3333n tedge=30p rsrc=200
-.param toff=50p
-
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------------------------------------
 * Supplies
-* ---------------------------------------------------------------------------
-* Each detector has its own supply so its current can be read alone. The
-* supplies ramp up from zero because the operating point at -40 C does not
-* converge with this model set.
-Vss   vss   0    0
-Vlate vdd_l 0    pwl(0 0 0.5n {vdd})
-Vearl vdd_e 0    pwl(0 0 0.5n {vdd})
-Vzero vdd_z 0    pwl(0 0 0.5n {vdd})
-Vmid  vmid  0    {vdd/2}
-Vlo   vlo   0    {0.2*vdd}
-Vhi   vhi   0    {0.8*vdd}
+* ------------------------------------------------------------------------------------------------------------
+* The supplies ramp up from zero because the operating point at -40 C does not converge with this model set.
+Vdd     vdd    0 pwl(0 0 0.5n {vdd})
+Vddp    vddp   0 pwl(0 0 0.5n {vdd})
+Vmid    vmid   0 {vdd/2}
+Vtstep  ntstep 0 {tstep*1e12}
+Rtstep  ntstep 0 1k
+Vtstop  ntstop 0 {tstop*1e9}
+Rtstop  ntstop 0 1k
 
-* ---------------------------------------------------------------------------
-* Reference and feedback sources
-* ---------------------------------------------------------------------------
-* FB is late by toff on the first detector, early by toff on the second and
-* aligned on the third.
-Vref  refs  0 pulse(0 {vdd} {1n}        {tedge} {tedge} {tper/2-tedge} {tper})
-Vfbl  fbls  0 pulse(0 {vdd} {1n+toff}   {tedge} {tedge} {tper/2-tedge} {tper})
-Vfbe  fbes  0 pulse(0 {vdd} {1n-toff}   {tedge} {tedge} {tper/2-tedge} {tper})
+* ------------------------------------------------------------------------------------------------------------
+* Reference and feedback
+* ------------------------------------------------------------------------------------------------------------
+* One reference cycle a case: FB aligned, late by 50 ps, early by 50 ps, aligned, late by 2 ps, early by 2 ps.
+* Each reference edge meets a FB edge within a few tens of ps, so every cycle starts from the reset state.
+Vref    refs   0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
+Vfb     fbs    0 pwl(0 0
++ {t0}                 0 {t0+tedge}                 {vdd}
++ {t0+tper/2}      {vdd} {t0+tper/2+tedge}          0
++ {t0+tper+late}       0 {t0+tper+late+tedge}       {vdd}
++ {t0+1.5*tper+late} {vdd} {t0+1.5*tper+late+tedge} 0
++ {t0+2*tper-late}     0 {t0+2*tper-late+tedge}     {vdd}
++ {t0+2.5*tper-late} {vdd} {t0+2.5*tper-late+tedge} 0
++ {t0+3*tper}          0 {t0+3*tper+tedge}          {vdd}
++ {t0+3.5*tper}    {vdd} {t0+3.5*tper+tedge}        0
++ {t0+4*tper+small}    0 {t0+4*tper+small+tedge}    {vdd}
++ {t0+4.5*tper+small} {vdd} {t0+4.5*tper+small+tedge} 0
++ {t0+5*tper-small}    0 {t0+5*tper-small+tedge}    {vdd}
++ {t0+5.5*tper-small} {vdd} {t0+5.5*tper-small+tedge} 0)
+Rref    refs   ref {rsrc}
+Rfb     fbs    fb  {rsrc}
+Cw_ref  ref    0 {cwire}
+Cw_fb   fb     0 {cwire}
 
-Rrefl refs  ref_l {rsrc}
-Rrefe refs  ref_e {rsrc}
-Rrefz refs  ref_z {rsrc}
-Rfbl  fbls  fb_l  {rsrc}
-Rfbe  fbes  fb_e  {rsrc}
-Rfbz  refs  fb_z  {rsrc}
+* ------------------------------------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------------------------------------
+Xpfd    vdd 0 ref fb up upb dn dnb pfd
+Cw_up   up     0 {cwire}
+Cw_upb  upb    0 {cwire}
+Cw_dn   dn     0 {cwire}
+Cw_dnb  dnb    0 {cwire}
 
-* ---------------------------------------------------------------------------
-* Detectors under test
-* ---------------------------------------------------------------------------
-Xlate vdd_l vss ref_l fb_l up_l upb_l dn_l dnb_l pfd
-Xearl vdd_e vss ref_e fb_e up_e upb_e dn_e dnb_e pfd
-Xzero vdd_z vss ref_z fb_z up_z upb_z dn_z dnb_z pfd
+* ------------------------------------------------------------------------------------------------------------
+* Copy of the pump's steering switches
+* ------------------------------------------------------------------------------------------------------------
+* The switches steer mirrored copies of 40 and 10 uA, the proportional and integral currents at tt, between
+* VP or VI and the dummy nodes. Every drain is held at VMID, where the loop sits in lock.
+Ipref   pref   0    10u
+Npref   pref   pref vddp vddp pmos_lvt l=42n nfin=2
+Nsupe   supe   pref vddp vddp pmos_lvt l=42n nfin=8   $ 40 uA, proportional
+Nsuie   suie   pref vddp vddp pmos_lvt l=42n nfin=2   $ 10 uA, integral
+Inref   vddp   nref 10u
+Nnref   nref   nref 0    0    nmos_lvt l=42n nfin=2
+Nsdpe   sdpe   nref 0    0    nmos_lvt l=42n nfin=8   $ 40 uA, proportional
+Nsdie   sdie   nref 0    0    nmos_lvt l=42n nfin=2   $ 10 uA, integral
 
-* ---------------------------------------------------------------------------
-* Pump switch loads
-* ---------------------------------------------------------------------------
-* Every output sees the gates of one nmos_lvt and one pmos_lvt switch of
-* nfin=2, plus 1 fF. The switch channels sit between mid-rail and the pump
-* source nodes. Never short a load device's drain to its source here, because
-* the operating point then fails to converge at ff.
-.subckt swload out vss vdd vmid vlo vhi
-Nswn vmid out vlo vss nmos_lvt l=21n nfin=2
-Nswp vmid out vhi vdd pmos_lvt l=21n nfin=2
-Cl   out  vss 1f
-.ends swload
-
-Xlup  up_l   vss vdd_l vmid vlo vhi swload
-Xlupb upb_l  vss vdd_l vmid vlo vhi swload
-Xldn  dn_l   vss vdd_l vmid vlo vhi swload
-Xldnb dnb_l  vss vdd_l vmid vlo vhi swload
-Xeup  up_e   vss vdd_e vmid vlo vhi swload
-Xeupb upb_e  vss vdd_e vmid vlo vhi swload
-Xedn  dn_e   vss vdd_e vmid vlo vhi swload
-Xednb dnb_e  vss vdd_e vmid vlo vhi swload
-Xzup  up_z   vss vdd_z vmid vlo vhi swload
-Xzupb upb_z  vss vdd_z vmid vlo vhi swload
-Xzdn  dn_z   vss vdd_z vmid vlo vhi swload
-Xzdnb dnb_z  vss vdd_z vmid vlo vhi swload
-
-* ---------------------------------------------------------------------------
-* Measurements
-* ---------------------------------------------------------------------------
-* Edges are taken on the fourth reference cycle at half supply. UPB is checked
-* on the late detector and DNB on the early one, where each pulse is wide.
-* The 1.9 ps step limit keeps the time points off the source breakpoints.
-.tran 2p 17.8n 0 1.9p
+Npuo    vmid   upb  supe vddp pmos_lvt l=21n nfin=16  $ matched to the pump's Npuo
+Npud    vmid   up   supe vddp pmos_lvt l=21n nfin=16  $ matched to the pump's Npud
+Npdo    vmid   dn   sdpe 0    nmos_lvt l=21n nfin=16  $ matched to the pump's Npdo
+Npdd    vmid   dnb  sdpe 0    nmos_lvt l=21n nfin=16  $ matched to the pump's Npdd
+Niuo    vmid   upb  suie vddp pmos_lvt l=21n nfin=4   $ matched to the pump's Niuo
+Niud    vmid   up   suie vddp pmos_lvt l=21n nfin=4   $ matched to the pump's Niud
+Nido    vmid   dn   sdie 0    nmos_lvt l=21n nfin=4   $ matched to the pump's Nido
+Nidd    vmid   dnb  sdie 0    nmos_lvt l=21n nfin=4   $ matched to the pump's Nidd
+Cw_supe supe   0 {cwire}
+Cw_suie suie   0 {cwire}
+Cw_sdpe sdpe   0 {cwire}
+Cw_sdie sdie   0 {cwire}
 
 .control
-run
-meas tran vsup find v(vdd_l) at=5n
-let vh = vsup/2
-let tm = 10.5n
-meas tran up_l_w trig v(up_l) val=vh rise=1 td=tm targ v(up_l) val=vh fall=1 td=tm
-meas tran dn_l_w trig v(dn_l) val=vh rise=1 td=tm targ v(dn_l) val=vh fall=1 td=tm
-meas tran up_e_w trig v(up_e) val=vh rise=1 td=tm targ v(up_e) val=vh fall=1 td=tm
-meas tran dn_e_w trig v(dn_e) val=vh rise=1 td=tm targ v(dn_e) val=vh fall=1 td=tm
-meas tran t_upr  when v(up_z)=vh  rise=1 td=tm
-meas tran t_upf  when v(up_z)=vh  fall=1 td=tm
-meas tran t_dnr  when v(dn_z)=vh  rise=1 td=tm
-meas tran t_dnf  when v(dn_z)=vh  fall=1 td=tm
-meas tran t_uplr when v(up_l)=vh  rise=1 td=tm
-meas tran t_uplf when v(up_l)=vh  fall=1 td=tm
-meas tran t_upbf when v(upb_l)=vh fall=1 td=tm
-meas tran t_upbr when v(upb_l)=vh rise=1 td=tm
-meas tran t_dner when v(dn_e)=vh  rise=1 td=tm
-meas tran t_dnef when v(dn_e)=vh  fall=1 td=tm
-meas tran t_dnbf when v(dnb_e)=vh fall=1 td=tm
-meas tran t_dnbr when v(dnb_e)=vh rise=1 td=tm
-meas tran i_late avg i(Vlate) from=7.6667n to=17.6667n
-meas tran i_zero avg i(Vzero) from=7.6667n to=17.6667n
+set noaskquit
+op
+setplot const
+let tstep = op1.v(ntstep) * 1e-12
+let tstop = op1.v(ntstop) * 1e-9
+tran $&tstep $&tstop 0 $&tstep
+rusage time
 
-let up_ps      = up_l_w*1e12
-let dn_ps      = dn_l_w*1e12
-let diff_late  = (up_l_w - dn_l_w)*1e12
-let diff_early = (dn_e_w - up_e_w)*1e12
-let skew_up_r  = (t_upbf - t_uplr)*1e12
-let skew_up_f  = (t_upbr - t_uplf)*1e12
-let skew_dn_r  = (t_dnbf - t_dner)*1e12
-let skew_dn_f  = (t_dnbr - t_dnef)*1e12
-let idd_ua     = -i_late*1e6
-let idd_zero   = -i_zero*1e6
-let power_uw   = -i_late*1e6*vsup
-
-* overlap of the aligned pair, from the later rise to the earlier fall
-let t_on  = t_upr
-let t_off = t_upf
-if t_dnr > t_upr
-  let t_on = t_dnr
-end
-if t_dnf < t_upf
-  let t_off = t_dnf
-end
-let reset_ps = (t_off - t_on)*1e12
-
-echo "up_ps = $&up_ps"
-echo "dn_ps = $&dn_ps"
-echo "reset_ps = $&reset_ps"
-echo "diff_late_ps = $&diff_late"
-echo "diff_early_ps = $&diff_early"
-echo "skew_up_rise_ps = $&skew_up_r"
-echo "skew_up_fall_ps = $&skew_up_f"
-echo "skew_dn_rise_ps = $&skew_dn_r"
-echo "skew_dn_fall_ps = $&skew_dn_f"
+* supply over the last three cycles, aligned and both small errors
+let tfrom = tstop - 3 * 3.3333e-9
+meas tran idd avg i(Vdd) from=$&tfrom to=$&tstop
+let idd_ua   = -idd * 1e6
+let power_uw = idd_ua * v(vdd)[length(time) - 1]
 echo "idd_ua = $&idd_ua"
-echo "idd_zero_ua = $&idd_zero"
 echo "power_uw = $&power_uw"
-quit
+
+set wr_singlescale
+wrdata pfd_edges.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)
 .endc
 
 .end
