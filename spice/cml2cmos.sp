@@ -3,7 +3,6 @@
 * ---------------------------------------------------------------------------
 .subckt cml2cmos VDD VSS INP INN IBB OUT
 
-* ports
 
 * tail mirror
 * At 0.45 V input common mode the tail sits near 70 mV and leaves saturation,

@@ -9,13 +9,13 @@
 * Input inverters
 * ---------------------------------------------------------------------------
 Nrefbn refb REF  VSS VSS nmos_lvt l=21n nfin=1    $ light load on the source
-Nrefbp refb REF  VDD VDD pmos_lvt l=21n nfin=1
+Nrefbp refb REF  VDD VDD pmos_lvt l=21n nfin=1    $ matched to Nrefbn
 Nckrn  ckr  refb VSS VSS nmos_lvt l=21n nfin=2    $ drives four clock gates
-Nckrp  ckr  refb VDD VDD pmos_lvt l=21n nfin=2
-Nfbbn  fbb  FB   VSS VSS nmos_lvt l=21n nfin=1
-Nfbbp  fbb  FB   VDD VDD pmos_lvt l=21n nfin=1
-Nckfn  ckf  fbb  VSS VSS nmos_lvt l=21n nfin=2
-Nckfp  ckf  fbb  VDD VDD pmos_lvt l=21n nfin=2
+Nckrp  ckr  refb VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nckrn
+Nfbbn  fbb  FB   VSS VSS nmos_lvt l=21n nfin=1    $ light load on the divider
+Nfbbp  fbb  FB   VDD VDD pmos_lvt l=21n nfin=1    $ matched to Nfbbn
+Nckfn  ckf  fbb  VSS VSS nmos_lvt l=21n nfin=2    $ matched to Nckrn
+Nckfp  ckf  fbb  VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nckrp
 
 Cw_refb refb VSS {cwire}
 Cw_ckr  ckr  VSS {cwire}
@@ -31,33 +31,33 @@ Cw_ckf  ckf  VSS {cwire}
 
 * first stage: au = !rst & (!ckr | au)
 Nauph1 aup  rst  VDD VDD pmos_lvt l=21n nfin=1    $ minimum, not timing critical
-Nauph2 au   ckr  aup VDD pmos_lvt l=21n nfin=1
+Nauph2 au   ckr  aup VDD pmos_lvt l=21n nfin=1    $ minimum, in the recovery stack
 Nauph3 au   auk  aup VDD pmos_lvt l=21n nfin=1    $ holds au high
 Naurn  au   rst  VSS VSS nmos_lvt l=21n nfin=2    $ fast clear sets the reset width
 Naukn1 au   ckr  aun VSS nmos_lvt l=21n nfin=1    $ holds au low while ckr is high
-Naukn2 aun  auk  VSS VSS nmos_lvt l=21n nfin=1
-Naukin auk  au   VSS VSS nmos_lvt l=21n nfin=1
-Naukip auk  au   VDD VDD pmos_lvt l=21n nfin=1
+Naukn2 aun  auk  VSS VSS nmos_lvt l=21n nfin=1    $ minimum, keeper only
+Naukin auk  au   VSS VSS nmos_lvt l=21n nfin=1    $ minimum keeper inverter
+Naukip auk  au   VDD VDD pmos_lvt l=21n nfin=1    $ minimum keeper inverter
 
 * second stage: bu = !au | (!ckr & bu)
 Nbun1  bu   au   bun VSS nmos_lvt l=21n nfin=2    $ stacked edge path, doubled
-Nbun2  bun  ckr  VSS VSS nmos_lvt l=21n nfin=2
+Nbun2  bun  ckr  VSS VSS nmos_lvt l=21n nfin=2    $ matched to Nbun1
 Nbun3  bun  xu   VSS VSS nmos_lvt l=21n nfin=1    $ holds bu low
 Nbup1  bu   au   VDD VDD pmos_lvt l=21n nfin=2    $ fast release on reset
-Nbup2  bup  ckr  VDD VDD pmos_lvt l=21n nfin=1
+Nbup2  bup  ckr  VDD VDD pmos_lvt l=21n nfin=1    $ minimum, keeper only
 Nbup3  bu   xu   bup VDD pmos_lvt l=21n nfin=1    $ holds bu high
 
 * complementary outputs
 * The pass gate in the UP path matches the inverter in the UPB path, so the
 * two outputs switch together.
 Nxun   xu   bu   VSS VSS nmos_lvt l=21n nfin=2    $ matched to the pass gate
-Nxup   xu   bu   VDD VDD pmos_lvt l=21n nfin=2
+Nxup   xu   bu   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nxun
 Nyun   yu   VDD  bu  VSS nmos_lvt l=21n nfin=1    $ always-on pass gate
-Nyup   yu   VSS  bu  VDD pmos_lvt l=21n nfin=1
+Nyup   yu   VSS  bu  VDD pmos_lvt l=21n nfin=1    $ matched to Nyun
 Nupn   UP   yu   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
-Nupp   UP   yu   VDD VDD pmos_lvt l=21n nfin=2
+Nupp   UP   yu   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupn
 Nupbn  UPB  xu   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
-Nupbp  UPB  xu   VDD VDD pmos_lvt l=21n nfin=2
+Nupbp  UPB  xu   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupbn
 
 Cw_aup  aup  VSS {cwire}
 Cw_au   au   VSS {cwire}
@@ -73,29 +73,29 @@ Cw_yu   yu   VSS {cwire}
 * DN flip-flop
 * ---------------------------------------------------------------------------
 Nadph1 adp  rst  VDD VDD pmos_lvt l=21n nfin=1    $ minimum, not timing critical
-Nadph2 ad   ckf  adp VDD pmos_lvt l=21n nfin=1
+Nadph2 ad   ckf  adp VDD pmos_lvt l=21n nfin=1    $ matched to Nauph2
 Nadph3 ad   adk  adp VDD pmos_lvt l=21n nfin=1    $ holds ad high
 Nadrn  ad   rst  VSS VSS nmos_lvt l=21n nfin=2    $ fast clear sets the reset width
 Nadkn1 ad   ckf  adn VSS nmos_lvt l=21n nfin=1    $ holds ad low while ckf is high
-Nadkn2 adn  adk  VSS VSS nmos_lvt l=21n nfin=1
-Nadkin adk  ad   VSS VSS nmos_lvt l=21n nfin=1
-Nadkip adk  ad   VDD VDD pmos_lvt l=21n nfin=1
+Nadkn2 adn  adk  VSS VSS nmos_lvt l=21n nfin=1    $ matched to Naukn2
+Nadkin adk  ad   VSS VSS nmos_lvt l=21n nfin=1    $ matched to Naukin
+Nadkip adk  ad   VDD VDD pmos_lvt l=21n nfin=1    $ matched to Naukip
 
 Nbdn1  bd   ad   bdn VSS nmos_lvt l=21n nfin=2    $ stacked edge path, doubled
-Nbdn2  bdn  ckf  VSS VSS nmos_lvt l=21n nfin=2
+Nbdn2  bdn  ckf  VSS VSS nmos_lvt l=21n nfin=2    $ matched to Nbun2
 Nbdn3  bdn  xd   VSS VSS nmos_lvt l=21n nfin=1    $ holds bd low
 Nbdp1  bd   ad   VDD VDD pmos_lvt l=21n nfin=2    $ fast release on reset
-Nbdp2  bdp  ckf  VDD VDD pmos_lvt l=21n nfin=1
+Nbdp2  bdp  ckf  VDD VDD pmos_lvt l=21n nfin=1    $ matched to Nbup2
 Nbdp3  bd   xd   bdp VDD pmos_lvt l=21n nfin=1    $ holds bd high
 
 Nxdn   xd   bd   VSS VSS nmos_lvt l=21n nfin=2    $ matched to the pass gate
-Nxdp   xd   bd   VDD VDD pmos_lvt l=21n nfin=2
+Nxdp   xd   bd   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nxup
 Nydn   yd   VDD  bd  VSS nmos_lvt l=21n nfin=1    $ always-on pass gate
-Nydp   yd   VSS  bd  VDD pmos_lvt l=21n nfin=1
+Nydp   yd   VSS  bd  VDD pmos_lvt l=21n nfin=1    $ matched to Nyup
 Ndnn   DN   yd   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
-Ndnp   DN   yd   VDD VDD pmos_lvt l=21n nfin=2
+Ndnp   DN   yd   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupp
 Ndnbn  DNB  xd   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
-Ndnbp  DNB  xd   VDD VDD pmos_lvt l=21n nfin=2
+Ndnbp  DNB  xd   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupbp
 
 Cw_adp  adp  VSS {cwire}
 Cw_ad   ad   VSS {cwire}
@@ -112,10 +112,10 @@ Cw_yd   yd   VSS {cwire}
 * ---------------------------------------------------------------------------
 * The NOR fires when both active-low nodes are low. The inverters after it
 * stretch the overlap so the pumps switch fully on, which removes the dead zone.
-Nrsan  rsa  bu   VSS VSS nmos_lvt l=21n nfin=1
-Nrsbn  rsa  bd   VSS VSS nmos_lvt l=21n nfin=1
-Nrsap  rsm  bu   VDD VDD pmos_lvt l=21n nfin=1
-Nrsbp  rsa  bd   rsm VDD pmos_lvt l=21n nfin=1
+Nrsan  rsa  bu   VSS VSS nmos_lvt l=21n nfin=1    $ minimum, its delay is part of the reset
+Nrsbn  rsa  bd   VSS VSS nmos_lvt l=21n nfin=1    $ matched to Nrsan
+Nrsap  rsm  bu   VDD VDD pmos_lvt l=21n nfin=1    $ minimum, its delay is part of the reset
+Nrsbp  rsa  bd   rsm VDD pmos_lvt l=21n nfin=1    $ matched to Nrsap
 Nrs1n  rs1  rsa  VSS VSS nmos_lvt l=42n nfin=1    $ delay stage
 Nrs1p  rs1  rsa  VDD VDD pmos_lvt l=42n nfin=1    $ delay stage
 Nrs2n  rs2  rs1  VSS VSS nmos_lvt l=42n nfin=1    $ delay stage
@@ -123,7 +123,7 @@ Nrs2p  rs2  rs1  VDD VDD pmos_lvt l=42n nfin=1    $ delay stage
 Nrsdn  rsd  rs2  VSS VSS nmos_lvt l=42n nfin=1    $ delay stage
 Nrsdp  rsd  rs2  VDD VDD pmos_lvt l=42n nfin=1    $ delay stage
 Nrstn  rst  rsd  VSS VSS nmos_lvt l=21n nfin=2    $ drives both clear paths
-Nrstp  rst  rsd  VDD VDD pmos_lvt l=21n nfin=2
+Nrstp  rst  rsd  VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nrstn
 
 Cw_rsa  rsa  VSS {cwire}
 Cw_rsm  rsm  VSS {cwire}

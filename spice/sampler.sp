@@ -3,7 +3,6 @@
 * ---------------------------------------------------------------------------
 .subckt sampler VDD VSS CK DP DN OP ON
 
-* ports
 
 * clock foot
 Nfoot     tail CK   VSS  VSS nmos_lvt l=21n nfin=6  $ low drop under the input pair
