@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := ring divider bias pfd pump div78 buffer
 
-.PHONY: all venv loop benches test signoff pending lock-plot rtl-lint cocotb clean
+.PHONY: all venv loop model plant-cases benches test signoff pending lock-plot rtl-lint cocotb clean
 
 all: test
 
@@ -21,6 +21,23 @@ $(VENV)/.done: requirements.txt
 # whole transistor loop at one corner
 loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# model bench at one corner and divider mode (cc or fallback), with the figures of one ratio
+MODE     ?= cc
+RATIO    ?= 8
+MODELCCM  = $(if $(filter fallback,$(MODE)),0,$(if $(filter cc,$(MODE)),1,$(error MODE must be cc or fallback)))
+MODELRUN  = build/signoff/model-$(CORNER)-$(MODE)
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER) --at ccm=$(MODELCCM) -j 1 --out $(MODELRUN)
+	@echo "ratio $(RATIO):"; grep -h "_r$(RATIO)_\|^ratio $(RATIO) " $(MODELRUN)/spec/model/*/command.log
+
+# the model's parameters at each corner with CCM = 1, for the logic's cocotb bench
+plant-cases: venv
+	@set -e; for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner --at ccm=1 -j 1 --out build/signoff/plant-$$corner; \
+	  $(PYTHON) -m benches.model --case build/signoff/plant-$$corner/spec/model/*/params.json \
+	    tests/cases/plant_$$corner.json make plant-cases; \
+	done
 
 # block decks at one corner
 benches: venv

@@ -369,3 +369,148 @@ def pfd_figures(rows, aligned, late, early, small_late, small_early):
         "gain_early": gain(rows[small_early]),
         "skew_ps": max(abs(skew) for skew in skews) * 1e12,
     }
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Model bench: ring windows, pump currents, filter values, power
+# ------------------------------------------------------------------------------------------------------------
+
+def crossings(time, volts, level=0.0):
+    """Times at which volts crosses level either way, in order."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    return np.sort(np.concatenate([rising_edges(time, volts, level), rising_edges(time, -volts, -level)]))
+
+
+def window_frequency(time, differential, start, stop, least=2):
+    """Frequency of a differential clock from its zero crossings inside [start, stop]."""
+    found = crossings(time, differential)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < least:
+        raise MeasureError(f"{found.size} crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, fewer than {least}")
+    return (found.size - 1) / (2 * (found[-1] - found[0]))
+
+
+def divides_by_two(time, ring, output, start, stop, tolerance=0.1):
+    """Whether every half-period of the divider's output inside [start, stop] is one ring period.
+
+    None when the window holds under four ring periods, too short to judge. Otherwise at least three output
+    crossings must fall inside it, so a stalled divider never passes.
+    """
+    period = 1 / window_frequency(time, ring, start, stop)
+    if stop - start < 4 * period:
+        return None
+    found = crossings(time, output)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 3:
+        return False
+    return bool(np.all(np.abs(np.diff(found) / period - 1) <= tolerance))
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a sampled signal over [start, stop], trapezoidal between samples."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    # A run's last time point can fall a rounding error short of its stop time.
+    slack = 1e-15
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise MeasureError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def pulse_overlap(time, up, down, level, start, stop):
+    """Time within [start, stop] during which both pulses are above level."""
+    time = np.asarray(time, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the overlap window holds no samples")
+    both = np.minimum(np.asarray(up, float), np.asarray(down, float))[inside] - level
+    rises = rising_edges(time[inside], both, 0.0)
+    falls = rising_edges(time[inside], -both, 0.0)
+    if both[0] > 0 or both[-1] > 0:
+        raise MeasureError("UP and DN are both high at an end of the overlap window")
+    if rises.size != falls.size:
+        raise MeasureError("the overlap pulses do not pair up")
+    return float(np.sum(falls - rises))
+
+
+# filter values from the netlist
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (21.6k, 77f, 1meg)."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise MeasureError(f"'{text}' is not a SPICE number")
+    return float(found[1]) * SUFFIX.get((found[2] or "").lower(), 1.0)
+
+
+def scaled_value(text, scales):
+    """A part value written as NUMBER, {NUMBER} or {NUMBER*scale}, with the scale's value applied."""
+    value = text.strip()
+    if value.startswith("{") and value.endswith("}"):
+        value = value[1:-1]
+    factors = [factor.strip() for factor in value.split("*")]
+    if not 1 <= len(factors) <= 2:
+        raise MeasureError(f"the value '{text}' is not a number times a scale")
+    result = spice_number(factors[0])
+    if len(factors) == 2:
+        if factors[1].lower() not in scales:
+            raise MeasureError(f"the value '{text}' uses '{factors[1]}', which is not {' or '.join(scales)}")
+        result *= scales[factors[1].lower()]
+    return result
+
+
+def filter_values(netlist, rscale, cscale):
+    """R_P, C_P, C_I and C_M of the filter subcircuit, found by the nets that each part joins."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+filter\s+(.*?)$(.*?)^\s*\.ends\b", netlist)
+    if not found:
+        raise MeasureError("the netlist holds no filter subcircuit")
+    ports = [port.lower() for port in found[1].split()]
+    if ports[:4] != ["vp", "vi", "vmid", "vss"]:
+        raise MeasureError(f"the filter's ports are {' '.join(ports)}, not VP VI VMID VSS")
+    wanted = {("r", frozenset(["vp", "vmid"])): "rp_ohm", ("c", frozenset(["vp", "vmid"])): "cp_f",
+              ("c", frozenset(["vi", "vss"])): "ci_f", ("c", frozenset(["vmid", "vss"])): "cm_f"}
+    scales = {"rscale": rscale, "cscale": cscale}
+    values = {}
+    for line in found[2].splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0].lower() not in "rc":
+            raise MeasureError(f"the filter line '{line}' is not a resistor or capacitor")
+        key = wanted.get((fields[0][0].lower(), frozenset(node.lower() for node in fields[1:3])))
+        if key is None:
+            raise MeasureError(f"the filter line '{line}' joins nets that the loop model does not know")
+        if key in values:
+            raise MeasureError(f"the filter has two parts for {key}")
+        value = scaled_value(" ".join(fields[3:]), scales)
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the filter line '{line}' has no positive value")
+        values[key] = value
+    missing = sorted(set(wanted.values()) - set(values))
+    if missing:
+        raise MeasureError(f"the filter has no part for {', '.join(missing)}")
+    return values
+
+
+# power
+
+def block_power(currents, vdd, blocks):
+    """Each block's supply power from its supply source's current (ngspice's sign: negative when sourcing)."""
+    missing = [block for block in blocks if block not in currents]
+    if missing:
+        raise MeasureError(f"no supply current for {', '.join(missing)}")
+    power = {}
+    for block in blocks:
+        current = currents[block]
+        if not math.isfinite(current) or current > 1e-9:
+            raise MeasureError(f"the {block} supply sinks current ({current:.3g} A)")
+        power[block] = -current * vdd
+    return power

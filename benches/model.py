@@ -1,0 +1,462 @@
+# ------------------------------------------------------------------------------------------------------------
+# model.py  Model bench: block parameters and loop figures
+# ------------------------------------------------------------------------------------------------------------
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TREF = 1 / 300e6
+TIME_STEP = "2p"
+PUMP_STEP = "5p"
+JOBS = 2
+
+# ring schedule
+VI_POINTS = 5
+VI_MARGIN = 0.2
+VP_CLAMP = 0.1
+VP_DITHER = 0.03
+RING_START = 1.0e-9
+SETTLE = 0.1e-9
+WINDOW = 0.35e-9
+CLAMP_WINDOW = 1.0e-9
+EDGE = 10e-12
+
+# pump schedule
+PUMP_LEAD = 1.0e-9
+PULSE_WIDTH = 0.8e-9
+PUMP_CYCLES = 8
+
+# power run
+POWER_HZ = 4.8e9
+POWER_START = 1.5e-9
+
+BLOCKS = ["bias", "pfd", "pump", "vco", "div2", "buffers", "div78", "samplers"]
+FAST_BLOCKS = ["bias", "vco", "div2", "buffers", "div78", "samplers"]
+SUPPLIES = {"bias": "vbias", "vco": "vvco", "div2": "vdiv2", "buffers": "vbuf", "div78": "vdiv78",
+            "samplers": "vsamp", "pfd": "vpfd", "pump": "vpump"}
+
+FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------------------------------------
+
+def simulate(folder, name, body):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(body)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    found = FATAL.search(text)
+    if done.returncode != 0 or found:
+        reason = f", {found[0].strip()}" if found else ""
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}{reason}); see {log}")
+    return text
+
+
+def deck(title, parts, body, params, lines, control):
+    text = [f"* {title}", *(f".include {part}" for part in parts), (ROOT / "benches" / body).read_text()]
+    text += [f".param {name}={value}" for name, value in params.items()]
+    text += list(lines)
+    # Batch ngspice runs the last analysis again after the control block unless told to quit.
+    text += [".control", "set wr_singlescale", *control, "quit", ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def pwl(name, plus, minus, points):
+    return f"{name} {plus} {minus} PWL(" + " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points) + ")"
+
+
+def corner_values(environment):
+    """The corner's settings from signoff's variables."""
+    def number(name, default=None):
+        text = environment.get(f"SIGNOFF_{name.upper()}", environment.get(f"SIGNOFF_{name}"))
+        if text is None:
+            if default is None:
+                raise BenchError(f"SIGNOFF_{name.upper()} is not set: run this bench through signoff")
+            return default
+        try:
+            return float(text)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} is '{text}', not a number") from None
+
+    corner = environment.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set: run this bench through signoff")
+    ccm = number("ccm", 1.0)
+    if ccm not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_CCM is {ccm}, not 0 or 1")
+    return {"corner": corner, "vdd": number("vdd"), "temp": number("temp"), "rscale": number("rscale"),
+            "cscale": number("cscale"), "ccm": int(ccm)}
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Ring: frequency, ICTL and VP gain over VI, every band
+# ------------------------------------------------------------------------------------------------------------
+
+def ring_schedule(vi_points, clamp_vp):
+    """VI and VP steps, and the windows that follow them: (point, VP offset, start, stop) for each window."""
+    vi_steps, vp_steps, windows = [(0.0, vi_points[0])], [(0.0, VP_DITHER)], []
+    time = RING_START
+    for index, vi in enumerate(vi_points):
+        for offset in (VP_DITHER, -VP_DITHER):
+            if time > RING_START or offset < 0:
+                vi_steps += [(time, vi_steps[-1][1]), (time + EDGE, vi)]
+                vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, offset)]
+            windows.append((index, offset, time + SETTLE, time + SETTLE + WINDOW))
+            time += SETTLE + WINDOW
+    normal_stop = time
+    vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, clamp_vp)]
+    clamp = (time + SETTLE, time + SETTLE + CLAMP_WINDOW)
+    return vi_steps, vp_steps, windows, normal_stop, clamp
+
+
+def ring_runs(folder, parts, ccm, codes, vi_points, name):
+    vi_steps, vp_steps, _, normal_stop, clamp = ring_schedule(vi_points, VP_CLAMP)
+    control = []
+    for code in codes:
+        stop = clamp[1] if code == 15 else normal_stop
+        control += [f"alterparam code={code}", "reset", f"tran 1p {stop:.7e} 0 {TIME_STEP}",
+                    f"wrdata ring_{code}.txt v(ckp) v(ckn) v(ip) v(in) i(victl) v(vmid)"]
+    lines = [pwl("Vvi", "vi", "0", vi_steps), pwl("Vvp", "vp", "vmid", vp_steps)]
+    simulate(folder, name, deck(name, parts, "model_ring.sp", {"ccm": ccm}, lines, control))
+
+
+def ring_band(path, vi_points):
+    """One band's table from its run, and the divider's verdict (ring frequency, divided) where it can be judged."""
+    _, _, windows, _, clamp = ring_schedule(vi_points, VP_CLAMP)
+    wave = measure.read_wrdata(path, 6)
+    time, ring, output = wave[:, 0], wave[:, 1] - wave[:, 2], wave[:, 3] - wave[:, 4]
+    frequency = {}
+    current = {}
+    vmid = []
+    verdicts = []
+    for index, offset, start, stop in windows:
+        frequency[index, offset] = measure.window_frequency(time, ring, start, stop)
+        current.setdefault(index, []).append(measure.window_mean(time, wave[:, 5], start, stop))
+        vmid.append(measure.window_mean(time, wave[:, 6], start, stop))
+    for index in range(len(vi_points)):
+        spans = [(start, stop) for point, _, start, stop in windows if point == index]
+        start, stop = spans[0][0], spans[-1][1]
+        verdicts.append((measure.window_frequency(time, ring, start, stop),
+                         measure.divides_by_two(time, ring, output, start, stop)))
+    if time[-1] >= clamp[1] - 1e-13:
+        verdicts.append((measure.window_frequency(time, ring, *clamp), measure.divides_by_two(time, ring, output, *clamp)))
+    verdicts = [(frequency, divided) for frequency, divided in verdicts if divided is not None]
+    f_hz = [(frequency[index, VP_DITHER] + frequency[index, -VP_DITHER]) / 2 for index in range(len(vi_points))]
+    kvco = [(frequency[index, VP_DITHER] - frequency[index, -VP_DITHER]) / (2 * VP_DITHER) for index in range(len(vi_points))]
+    ictl = [float(np.mean(current[index])) for index in range(len(vi_points))]
+    return {"f_hz": f_hz, "ictl_a": ictl, "kvco_p_hz_per_v": kvco}, verdicts, float(np.mean(vmid))
+
+
+def divider_reach(verdicts):
+    """Highest ring frequency below which the divider divided at every point shown to it."""
+    reach = 0.0
+    for frequency, divided in sorted(verdicts):
+        if not divided:
+            break
+        reach = frequency
+    if reach <= 0:
+        raise BenchError("the divider did not divide at the slowest ring point")
+    return reach
+
+
+def vi_for(band, vi_points, target):
+    """VI at which a band's ring runs at the target, by linear interpolation between measured points."""
+    f_hz = band["f_hz"]
+    for index in range(len(vi_points) - 1):
+        low, high = f_hz[index], f_hz[index + 1]
+        if min(low, high) <= target <= max(low, high) and high != low:
+            return vi_points[index] + (target - low) * (vi_points[index + 1] - vi_points[index]) / (high - low)
+    return None
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Pump and PFD: gains against ICTL, match, reset overlap
+# ------------------------------------------------------------------------------------------------------------
+
+def ictl_copy(netlist):
+    """A subcircuit holding the vco's ICTL output device and the control diode that feeds it, as netlisted."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+vco\s+(.*?)$(.*?)^\s*\.ends\b", netlist)
+    if not found:
+        raise BenchError("the netlist holds no vco subcircuit")
+    devices = [line.split("$")[0].split() for line in found[2].splitlines()
+               if line.strip()[:1].lower() == "n"]
+    outputs = [fields for fields in devices if fields[1].lower() == "ictl"]
+    if len(outputs) != 1:
+        raise BenchError(f"the vco has {len(outputs)} devices driving ICTL, not one")
+    gate = outputs[0][2]
+    diodes = [fields for fields in devices if fields[1] == gate and fields[2] == gate]
+    if not diodes:
+        raise BenchError(f"the vco has no diode on {gate}, the gate of its ICTL device")
+
+    def fins(fields):
+        for field in fields:
+            if field.lower().startswith("nfin="):
+                return float(field.split("=")[1])
+        raise BenchError(f"the vco device {fields[0]} gives no fin count")
+
+    ratio = fins(outputs[0]) / sum(fins(fields) for fields in diodes)
+    body = [f".subckt ictlcopy VDD VSS ICTL {gate}", *(" ".join(fields) for fields in diodes + outputs), ".ends ictlcopy"]
+    return "\n".join(body), ratio
+
+
+def pump_schedule(vdd):
+    """REF and FB edges cycle by cycle: two aligned, FB late, FB early, then GEAR and the same again."""
+    offsets = [0.0, 0.0, PUMP_LEAD, -PUMP_LEAD, 0.0, 0.0, PUMP_LEAD, -PUMP_LEAD]
+    first = 1.5e-9
+    cycles = [first + cycle * TREF for cycle in range(PUMP_CYCLES)]
+
+    def train(edges):
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge - EDGE, 0.0), (edge, vdd), (edge + PULSE_WIDTH, vdd), (edge + PULSE_WIDTH + EDGE, 0.0)]
+        return points
+
+    gear_on = cycles[3] + 1.5e-9
+    gear = [(0.0, 0.0), (gear_on, 0.0), (gear_on + EDGE, vdd)]
+    windows = {"overlap": (cycles[1] - 0.5e-9, cycles[1] + 0.5e-9), "power": (cycles[1] - 0.3e-9, cycles[2] - 0.3e-9)}
+    for gear_state, base in ((0, 2), (1, 6)):
+        up_edge, down_edge = cycles[base], cycles[base + 1]
+        windows[f"up{gear_state}"] = (up_edge + 0.4e-9, up_edge + PUMP_LEAD - 0.1e-9)
+        windows[f"down{gear_state}"] = (down_edge - PUMP_LEAD + 0.4e-9, down_edge - 0.1e-9)
+    stop = cycles[-1] + 1.0e-9
+    fb_edges = [cycle + offset for cycle, offset in zip(cycles, offsets)]
+    return train(cycles), train(fb_edges), gear, windows, stop
+
+
+def pump_run(folder, parts, netlist, vdd, ictl_target):
+    copy, ratio = ictl_copy(netlist)
+    ref, fb, gear, windows, stop = pump_schedule(vdd)
+    lines = [copy, pwl("Vref", "refsrc", "0", ref), pwl("Vfb", "fbsrc", "0", fb), pwl("Vgear", "gear", "0", gear)]
+    control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}", "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)"]
+    simulate(folder, "pump", deck("pump", parts, "model_pump.sp", {"ictl_drive": f"{ictl_target / ratio:.6e}"},
+                                  lines, control))
+    return pump_figures(measure.read_wrdata(folder / "pump.txt", 7), windows, vdd)
+
+
+def pump_figures(wave, windows, vdd):
+    """Pump gains and match from the held outputs' currents, the detector's reset overlap, and both supplies."""
+    time = wave[:, 0]
+    mean = {key: [measure.window_mean(time, wave[:, column], *windows[key]) for column in (1, 2, 3)]
+            for key in windows if key.startswith(("up", "down"))}
+    figures = {"kp": [], "ki": [], "mismatch_p": None, "mismatch_i": None}
+    for gear_state in (0, 1):
+        up, down = mean[f"up{gear_state}"], mean[f"down{gear_state}"]
+        for path, column in (("p", 0), ("i", 1)):
+            source, sink = up[column], -down[column]
+            if source <= 0 or sink <= 0:
+                raise BenchError(f"the {path} pump gives {source:.3g} A up and {sink:.3g} A down with GEAR {gear_state}")
+            ictl = (up[2] + down[2]) / 2
+            if ictl <= 0:
+                raise BenchError("ICTL does not flow into the pump")
+            figures[f"k{path}"].append((source + sink) / 2 / ictl)
+            if gear_state == 0:
+                figures[f"mismatch_{path}"] = (source - sink) / ((source + sink) / 2)
+    overlap = measure.pulse_overlap(time, wave[:, 4], wave[:, 5], vdd / 2, *windows["overlap"])
+    currents = {block: measure.window_mean(time, wave[:, column], *windows["power"])
+                for block, column in (("pfd", 6), ("pump", 7))}
+    return figures, overlap, measure.block_power(currents, vdd, ["pfd", "pump"])
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Power: the 2.4 GHz blocks, ratio 8
+# ------------------------------------------------------------------------------------------------------------
+
+def power_run(folder, parts, ccm, vdd, code, vi):
+    stop = POWER_START + TREF
+    names = " ".join(f"i({SUPPLIES[block]})" for block in FAST_BLOCKS)
+    control = [f"tran 1p {stop:.7e} 0 {TIME_STEP}", f"wrdata power.txt v(ckp) v(ckn) v(fb) {names}"]
+    simulate(folder, "power", deck("power", parts, "model_power.sp", {"ccm": ccm, "code": code, "vin": f"{vi:.5f}"},
+                                   [], control))
+    wave = measure.read_wrdata(folder / "power.txt", 3 + len(FAST_BLOCKS))
+    time = wave[:, 0]
+    ring = measure.window_frequency(time, wave[:, 1] - wave[:, 2], POWER_START, stop)
+    if abs(ring / POWER_HZ - 1) > 0.05:
+        raise BenchError(f"the ring runs at {ring / 1e9:.3f} GHz in the power run, not {POWER_HZ / 1e9} GHz")
+    if measure.rising_edges(time, wave[:, 3], vdd / 2).size == 0:
+        raise BenchError("the divide-by-7/8 gave no feedback edge in the power run")
+    currents = {block: measure.window_mean(time, wave[:, 4 + index], POWER_START, stop)
+                for index, block in enumerate(FAST_BLOCKS)}
+    return measure.block_power(currents, vdd, FAST_BLOCKS), ring
+
+
+# ------------------------------------------------------------------------------------------------------------
+# All blocks
+# ------------------------------------------------------------------------------------------------------------
+
+def measure_blocks(folder, parts, corner_env):
+    """Measure every block at the corner and mode in corner_env (signoff's variables), return the parameters.
+
+    parts are the files every deck includes first ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), the netlist last.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = corner_values(corner_env)
+    vdd, ccm = corner["vdd"], corner["ccm"]
+    try:
+        netlist = Path(parts[-1]).read_text()
+    except OSError as error:
+        raise BenchError(f"can't read the netlist {parts[-1]}: {error}") from None
+    filter_values = measure.filter_values(netlist, corner["rscale"], corner["cscale"])
+    vi_min, vi_max = VI_MARGIN, vdd - VI_MARGIN
+    vi_points = [float(value) for value in np.linspace(vi_min, vi_max, VI_POINTS)]
+
+    # ring, bands split over two runs
+    groups = [list(range(0, 16, 2)), list(range(1, 16, 2))]
+    with ThreadPoolExecutor(JOBS) as pool:
+        for job in [pool.submit(ring_runs, folder, parts, ccm, codes, vi_points, f"ring{index}")
+                    for index, codes in enumerate(groups)]:
+            job.result()
+    bands, verdicts, vmids = [], [], []
+    for code in range(16):
+        table, band_verdicts, vmid = ring_band(folder / f"ring_{code}.txt", vi_points)
+        bands.append({"band": code, **table})
+        verdicts += band_verdicts
+        vmids.append(vmid)
+    vmid = float(np.mean(vmids))
+
+    # band and VI at 4.8 GHz
+    reaching = [(abs(np.interp(vmid, vi_points, band["f_hz"]) - POWER_HZ), band["band"]) for band in bands
+                if vi_for(band, vi_points, POWER_HZ) is not None]
+    if not reaching:
+        raise BenchError(f"no band reaches {POWER_HZ / 1e9} GHz with VI inside its range")
+    code = min(reaching)[1]
+    vi = vi_for(bands[code], vi_points, POWER_HZ)
+    ictl = float(np.interp(vi, vi_points, bands[code]["ictl_a"]))
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        pump_job = pool.submit(pump_run, folder, parts, netlist, vdd, ictl)
+        power_job = pool.submit(power_run, folder, parts, ccm, vdd, code, vi)
+        pump, overlap, slow_power = pump_job.result()
+        power, _ = power_job.result()
+
+    return {
+        "corner": corner["corner"], "ccm": ccm, "vdd_v": vdd, "temp_c": corner["temp"], "tref_s": TREF,
+        "source": f"model bench, corner {corner['corner']}, ccm {ccm}: ring runs of every band, pump through the "
+                  f"PFD at band {code}, filter read from the netlist, power at {POWER_HZ / 1e9} GHz",
+        "filter": filter_values,
+        "vmid_v": vmid, "vi_min_v": vi_min, "vi_max_v": vi_max, "vp_clamp_v": VP_CLAMP,
+        "ring": {"vi_v": vi_points, "bands": bands},
+        "pump": pump,
+        "pfd": {"reset_overlap_s": overlap},
+        "div2": {"fmax_hz": divider_reach(verdicts)},
+        "power_w": {block: {**power, **slow_power}[block] for block in BLOCKS},
+    }
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------------------------------------
+
+def finite_or_bound(value, bound):
+    """A figure for printing: the value, or the model's run limit where it found no settling."""
+    return (value, "") if math.isfinite(value) else (bound, f" (no settling within the model's {bound:g} limit)")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    try:
+        parts = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+    params = measure_blocks(folder, parts, os.environ)
+    path = folder / "params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+
+    sys.path.insert(0, str(ROOT))
+    from model import loop
+    from model.params import ParamError, load
+    try:
+        params = load(path)
+        figures = loop.loop_figures(params)
+        relock = loop.relock_ns(params)
+        start = loop.coldstart_us(params)
+    except (ParamError, loop.ModelError) as error:
+        raise BenchError(f"the model refuses the measured parameters: {error}") from None
+
+    # loop figures, every band and both ratios, then each ratio alone
+    for row in figures["rows"]:
+        print(f"ratio {row['ratio']} band {row['band']:2d}: bandwidth {row['bw_mhz']:.2f} MHz, peaking "
+              f"{row['peaking_db']:.2f} dB, beta_p {row['beta_p']:.3f}")
+    print(f"bw_min_mhz = {figures['bw_min_mhz']:.3f}")
+    print(f"bw_max_mhz = {figures['bw_max_mhz']:.3f}")
+    print(f"peaking_db = {figures['peaking_db']:.3f}")
+    for ratio in loop.RATIOS:
+        rows = [row for row in figures["rows"] if row["ratio"] == ratio]
+        print(f"bw_min_r{ratio}_mhz = {min(row['bw_mhz'] for row in rows):.3f}")
+        print(f"bw_max_r{ratio}_mhz = {max(row['bw_mhz'] for row in rows):.3f}")
+        print(f"peaking_r{ratio}_db = {max(row['peaking_db'] for row in rows):.3f}")
+
+    # relock and cold start
+    bound = loop.RELOCK_LIMIT_S * 1e9
+    for direction, value in relock["by_direction"].items():
+        value, note = finite_or_bound(value, bound)
+        print(f"relock_{direction}_ns = {value:.1f}{note}")
+    value, note = finite_or_bound(relock["relock_ns"], bound)
+    print(f"relock_ns = {value:.1f}{note}")
+    print(f"relock_gear_cycles = {relock['gear_cycles']}")
+    print(f"stored_band_r7 = {relock['bands'][7]}")
+    print(f"stored_band_r8 = {relock['bands'][8]}")
+    value, note = finite_or_bound(start["coldstart_us"], loop.LOCK_LIMIT_S * 1e6)
+    print(f"coldstart_us = {value:.3f}{note}")
+
+    # power and the key parameters
+    for block in BLOCKS:
+        print(f"power_{block}_mw = {params['power_w'][block] * 1e3:.4f}")
+    print(f"power_mw = {sum(params['power_w'].values()) * 1e3:.3f}")
+    pump = params["pump"]
+    print(f"vmid_v = {params['vmid_v']:.4f}")
+    print(f"kp = {pump['kp'][0]:.4f}")
+    print(f"ki = {pump['ki'][0]:.4f}")
+    print(f"kp_gear = {pump['kp'][1]:.4f}")
+    print(f"ki_gear = {pump['ki'][1]:.4f}")
+    print(f"mismatch_p_pct = {pump['mismatch_p'] * 100:.2f}")
+    print(f"mismatch_i_pct = {pump['mismatch_i'] * 100:.2f}")
+    print(f"reset_overlap_ps = {params['pfd']['reset_overlap_s'] * 1e12:.2f}")
+    print(f"div2_fmax_ghz = {params['div2']['fmax_hz'] / 1e9:.3f}")
+    print(f"rp_kohm = {params['filter']['rp_ohm'] / 1e3:.3f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.0f}")
+
+
+def write_case(source, target, command):
+    """Copy a run's params.json to a test case, its source naming the command that made it."""
+    sys.path.insert(0, str(ROOT))
+    from model.params import ParamError, load
+    try:
+        params = load(source)
+    except ParamError as error:
+        raise BenchError(f"{source} is not a parameter set: {error}") from None
+    params["source"] = f"{command}: {params['source']}"
+    Path(target).write_text(json.dumps(params, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["--case"]:
+            write_case(*sys.argv[2:4], " ".join(sys.argv[4:]) or "make plant-cases")
+        else:
+            main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,45 @@
+* arkquadpll model bench, pump currents through the PFD
+* ------------------------------------------------------------------------------------------------------------
+* model_pump.sp  Pump gain against ICTL, up and down match, PFD overlap
+* ------------------------------------------------------------------------------------------------------------
+* benches/model.py puts the corner's header and cells ahead of this body, and after it the copy of the vco's
+* ICTL output stage (subcircuit ictlcopy), the REF, FB and GEAR sources and the analysis.
+
+.param ictl_drive=100u
+
+* The flip-flop nodes float at DC, so the operating point needs a path to ground.
+.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
+
+* supplies and control levels, the detector and pump on their own
+Vdd    vdd   0 {vdd}
+Vpfd   vdd_pfd  0 {vdd}
+Vpump  vdd_pump 0 {vdd}
+Vpd    pd    0 0
+Vhold0 hold0 0 0
+Vhold1 hold1 0 0
+
+* bias
+xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+Cmid   vmid 0 {10p*cscale}
+
+* ICTL from the ring's own output stage, fed the control current at the chosen band
+Ictl   ctl   0 {ictl_drive}
+xcopy  vdd 0 ictl ctl ictlcopy
+Victl  ictl ictlp 0
+Cw_ictl ictlp 0 {cwire}
+
+* reference and feedback through their source impedance
+Rref   refsrc ref 200
+Rfb    fbsrc  fb  200
+Cw_ref ref 0 {cwire}
+Cw_fb  fb  0 {cwire}
+
+* detector and pump, outputs held at VMID
+xpfd   vdd_pfd 0 ref fb up upb dn dnb pfd
+xpump  vdd_pump 0 up upb dn dnb gear hold0 hold1 ictlp ibp vmid vp vi pump
+Vmp    vp vmid 0
+Vmi    vi vmid 0
+Cw_up  up  0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn  dn  0 {cwire}
+Cw_dnb dnb 0 {cwire}

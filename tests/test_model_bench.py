@@ -1,0 +1,245 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_model_bench.py  Known answers for the model bench's measurements
+# ------------------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import measure, model
+
+VDD = 0.7
+
+
+def clock(frequency, stop, step=2e-12, phase=0.0):
+    """A differential clock (p - n) with sharpened sine edges, sampled on a slightly uneven grid."""
+    time = np.arange(0, stop, step)
+    time[1:-1] += step * 0.3 * np.sin(np.arange(1, time.size - 1))
+    return time, VDD * np.tanh(3 * np.sin(2 * np.pi * (frequency * time + phase)))
+
+
+# ring windows
+
+def test_window_frequency_known_clock():
+    time, volts = clock(4.8e9, 3e-9)
+    assert model.measure.window_frequency(time, volts, 0.5e-9, 2.5e-9) == pytest.approx(4.8e9, rel=1e-4)
+
+
+def test_window_frequency_tells_two_clocks_apart():
+    time, fast = clock(6.0e9, 2e-9)
+    _, slow = clock(3.0e9, 2e-9)
+    assert measure.window_frequency(time, fast, 0.2e-9, 1.8e-9) == pytest.approx(6.0e9, rel=1e-4)
+    assert measure.window_frequency(time, slow, 0.2e-9, 1.8e-9) == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_window_frequency_needs_crossings():
+    time = np.linspace(0, 1e-9, 500)
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequency(time, np.full_like(time, 0.3), 0.1e-9, 0.9e-9)
+
+
+def test_divides_by_two():
+    time, ring = clock(5e9, 3e-9)
+    _, halved = clock(2.5e9, 3e-9, phase=0.1)
+    _, equal = clock(5e9, 3e-9, phase=0.1)
+    assert measure.divides_by_two(time, ring, halved, 0.5e-9, 2.5e-9)
+    assert not measure.divides_by_two(time, ring, equal, 0.5e-9, 2.5e-9)
+    assert not measure.divides_by_two(time, ring, np.full_like(time, 0.2), 0.5e-9, 2.5e-9)
+    assert measure.divides_by_two(time, ring, halved, 0.5e-9, 1.2e-9) is None
+
+
+def test_divider_reach_takes_the_unbroken_range_in_either_order():
+    verdicts = [(5.0e9, True), (6.0e9, True), (6.5e9, False), (6.8e9, True)]
+    assert model.divider_reach(verdicts) == 6.0e9
+    assert model.divider_reach(verdicts[::-1]) == 6.0e9
+    with pytest.raises(model.BenchError):
+        model.divider_reach([(4.0e9, False), (5.0e9, True)])
+
+
+def test_vi_for_interpolates_and_refuses_out_of_reach():
+    band = {"f_hz": [4.0e9, 4.4e9, 4.8e9, 5.2e9, 5.6e9]}
+    points = [0.2, 0.275, 0.35, 0.425, 0.5]
+    assert model.vi_for(band, points, 4.6e9) == pytest.approx(0.3125)
+    assert model.vi_for(band, points, 5.7e9) is None
+
+
+def test_ring_schedule_windows_follow_steps():
+    points = [0.2, 0.275, 0.35, 0.425, 0.5]
+    vi_steps, vp_steps, windows, stop, clamp = model.ring_schedule(points, 0.1)
+    assert len(windows) == 2 * len(points)
+    assert [offset for _, offset, _, _ in windows[:2]] == [model.VP_DITHER, -model.VP_DITHER]
+    for index, offset, start, end in windows:
+        assert np.interp(start, *zip(*vi_steps)) == pytest.approx(points[index])
+        assert np.interp(start, *zip(*vp_steps)) == pytest.approx(offset)
+        assert np.interp(end, *zip(*vp_steps)) == pytest.approx(offset)
+    assert np.interp(clamp[0], *zip(*vp_steps)) == pytest.approx(0.1)
+    assert windows[-1][3] <= stop < clamp[0]
+
+
+# means and overlaps
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1e-9, 101)
+    assert measure.window_mean(time, time * 1e9, 0.2e-9, 0.6e-9) == pytest.approx(0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.5e-9, 1.5e-9)
+
+
+def pulse(time, start, stop):
+    return VDD * np.clip(np.minimum(time - start, stop - time) / 10e-12 + 0.5, 0, 1)
+
+
+def test_pulse_overlap_either_order():
+    time = np.arange(0, 1e-9, 1e-12)
+    early, late = pulse(time, 0.30e-9, 0.40e-9), pulse(time, 0.35e-9, 0.45e-9)
+    assert measure.pulse_overlap(time, early, late, VDD / 2, 0.1e-9, 0.9e-9) == pytest.approx(50e-12, abs=0.5e-12)
+    assert measure.pulse_overlap(time, late, early, VDD / 2, 0.1e-9, 0.9e-9) == pytest.approx(50e-12, abs=0.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_overlap(time, early, late, VDD / 2, 0.1e-9, 0.38e-9)
+
+
+# pump
+
+def pump_wave(up_p, down_p, up_i, down_i, ictl, gear_factor=4.0):
+    _, _, _, windows, stop = model.pump_schedule(VDD)
+    time = np.arange(0, stop, 5e-12)
+    columns = np.zeros((time.size, 8))
+    columns[:, 0] = time
+    columns[:, 3] = ictl
+    for key, (current_p, current_i) in {"up0": (up_p, up_i), "down0": (-down_p, -down_i),
+                                        "up1": (up_p * gear_factor, up_i * gear_factor),
+                                        "down1": (-down_p * gear_factor, -down_i * gear_factor)}.items():
+        inside = (time >= windows[key][0] - 0.1e-9) & (time <= windows[key][1] + 0.05e-9)
+        columns[inside, 1] = current_p
+        columns[inside, 2] = current_i
+    start, stop_overlap = windows["overlap"]
+    middle = (start + stop_overlap) / 2
+    columns[:, 4] = pulse(time, middle, middle + 60e-12)
+    columns[:, 5] = pulse(time, middle + 20e-12, middle + 60e-12)
+    columns[:, 6] = -2e-6
+    columns[:, 7] = -80e-6
+    return columns, windows
+
+
+def test_pump_figures_known_currents():
+    wave, windows = pump_wave(44e-6, 40e-6, 11e-6, 10e-6, 30e-6)
+    figures, overlap, power = model.pump_figures(wave, windows, VDD)
+    assert figures["kp"] == pytest.approx([1.4, 5.6])
+    assert figures["ki"] == pytest.approx([0.35, 1.4])
+    assert figures["mismatch_p"] == pytest.approx(4 / 42)
+    assert figures["mismatch_i"] == pytest.approx(1 / 10.5)
+    assert overlap == pytest.approx(40e-12, abs=1e-12)
+    assert power == pytest.approx({"pfd": 1.4e-6, "pump": 56e-6})
+
+
+def test_pump_figures_mismatch_sign_follows_the_stronger_side():
+    wave, windows = pump_wave(40e-6, 44e-6, 10e-6, 11e-6, 30e-6)
+    figures, _, _ = model.pump_figures(wave, windows, VDD)
+    assert figures["mismatch_p"] == pytest.approx(-4 / 42)
+    assert figures["mismatch_i"] == pytest.approx(-1 / 10.5)
+
+
+def test_pump_figures_refuse_a_dead_path():
+    wave, windows = pump_wave(44e-6, 0.0, 11e-6, 10e-6, 30e-6)
+    with pytest.raises(model.BenchError):
+        model.pump_figures(wave, windows, VDD)
+
+
+VCO = """
+.subckt vco VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN ICTL
+Nctl ctl ctl VDD VDD pmos_lvt l=21n nfin=32
+Nvbnsrc vbn ctl VDD VDD pmos_lvt l=21n nfin=8
+Nictl ICTL ctl VDD VDD pmos_lvt l=21n nfin=4
+.ends vco
+"""
+
+
+def test_ictl_copy_takes_the_output_device_and_its_diode():
+    text, ratio = model.ictl_copy(VCO)
+    assert ratio == pytest.approx(4 / 32)
+    assert "Nctl ctl ctl VDD VDD pmos_lvt l=21n nfin=32" in text
+    assert "Nictl ICTL ctl VDD VDD" in text
+    assert "Nvbnsrc" not in text
+
+
+def test_ictl_copy_fails_without_an_output():
+    with pytest.raises(model.BenchError):
+        model.ictl_copy(VCO.replace("Nictl ICTL", "Nictl other"))
+    with pytest.raises(model.BenchError):
+        model.ictl_copy("* no vco here\n")
+
+
+# filter values
+
+FILTER = """
+* filter
+.subckt filter VP VI VMID VSS
+Rp   VP   VMID {21.6k*rscale}
+Cp   VP   VMID {77f*cscale}
+Ci   VI   VSS  {5p*cscale}
+Cm   VMID VSS  {10p*cscale}
+.ends filter
+"""
+
+
+def test_filter_values_scaled():
+    values = measure.filter_values(FILTER, 1.2, 0.8)
+    assert values == pytest.approx({"rp_ohm": 25.92e3, "cp_f": 61.6e-15, "ci_f": 4e-12, "cm_f": 8e-12})
+
+
+def test_filter_values_by_nets_not_names():
+    text = FILTER.replace("Ci   VI   VSS", "Cx   VSS  VI").replace("Rp ", "Rz ")
+    assert measure.filter_values(text, 1.0, 1.0)["ci_f"] == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("garble", [
+    ("Cm   VMID VSS  {10p*cscale}\n", ""),
+    ("{21.6k*rscale}", "{21.6k*rscale*2}"),
+    ("{77f*cscale}", "{77f*wscale}"),
+    ("{5p*cscale}", "{five*cscale}"),
+    ("Rp   VP   VMID", "Rp   VP   VI"),
+    ("Ci   VI   VSS  {5p*cscale}", "Ci   VI   VSS  {5p*cscale}\nCi2  VI   VSS  1p"),
+    (".subckt filter", ".subckt filter2"),
+])
+def test_filter_values_garbled(garble):
+    with pytest.raises(measure.MeasureError):
+        measure.filter_values(FILTER.replace(*garble), 1.0, 1.0)
+
+
+def test_spice_numbers():
+    assert measure.spice_number("21.6k") == pytest.approx(21.6e3)
+    assert measure.spice_number("1meg") == pytest.approx(1e6)
+    assert measure.spice_number("3m") == pytest.approx(3e-3)
+    assert measure.spice_number("77fF") == pytest.approx(77e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number("k21")
+
+
+# power
+
+def test_block_power_sum():
+    power = measure.block_power({"vco": -2e-3, "div2": -1e-3}, VDD, ["vco", "div2"])
+    assert power == pytest.approx({"vco": 1.4e-3, "div2": 0.7e-3})
+
+
+def test_block_power_missing_or_reversed_supply_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.block_power({"vco": -2e-3}, VDD, ["vco", "div2"])
+    with pytest.raises(measure.MeasureError):
+        measure.block_power({"vco": -2e-3, "div2": 1e-3}, VDD, ["vco", "div2"])
+
+
+# inputs
+
+def test_corner_values_need_signoff():
+    with pytest.raises(model.BenchError):
+        model.corner_values({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7"})
+    with pytest.raises(model.BenchError):
+        model.corner_values({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
+                             "SIGNOFF_RSCALE": "1", "SIGNOFF_CSCALE": "1", "SIGNOFF_CCM": "2"})
+    values = model.corner_values({"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125",
+                                  "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2", "SIGNOFF_CCM": "0"})
+    assert values["ccm"] == 0 and values["rscale"] == 1.2
+
+
+def test_ring_band_missing_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.ring_band(tmp_path / "ring_3.txt", [0.2, 0.275, 0.35, 0.425, 0.5])
