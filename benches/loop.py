@@ -11,25 +11,33 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
+from model import loop as model_loop
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET_HZ = 4.8e9
-TREF = 1 / 300e6
-RATIO = 8
-HOLD_CYCLES = 20
-RUN_CYCLES = 30
-FIRST_CYCLES = 10
-TIME_STEP = "3p"
-START_ERROR = 50e-12
-PRESET_STEPS = 5
-PRESET_PPM = 100
+TARGET_HZ     = 4.8e9
+TREF          = 1 / 300e6
+RATIO         = 8
+HOLD_CYCLES   = 20
+RUN_CYCLES    = 30
+FIRST_CYCLES  = 10
+# Convergence check on the preset deck's ring against a 1 ps step: at 3 ps it reads 0.047 % low at tt (band 10)
+# and 0.058 % low at ss (band 8). A 4 ps step stops at tt with "Timestep too small" in the bias cell and reads
+# 0.11 % low at ss, so 3 ps is the coarsest step allowed. The loop deck uses the same step.
+TIME_STEP     = "3p"
+START_ERROR   = 50e-12
+PRESET_STEPS  = 5
+PRESET_PPM    = 100
 RESET_RELEASE = 5e-9
 OFFSET_WINDOW = 1.5e-9
-RING_START = 3e-9
-LOOP_TRIMS = 2
+RING_START    = 3e-9
+LOOP_TRIMS    = 2
 
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
 
+
+# ------------------------------------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------------------------------------
 
 class BenchError(Exception):
     pass
@@ -66,7 +74,9 @@ def deck(title, parts, body, params, control, extra=()):
     return "\n".join(lines)
 
 
-# preset: band code and VI from the ring at this corner
+# ------------------------------------------------------------------------------------------------------------
+# Preset: band code and VI from the ring at this corner
+# ------------------------------------------------------------------------------------------------------------
 
 def ring_runs(folder, name, parts, half, points):
     """Ring frequency and VMID for each (code, VI offset from VMID), in one ngspice run."""
@@ -128,6 +138,10 @@ def preset(folder, parts, half):
     raise BenchError(f"VI did not converge in band {code}: {points}")
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Loop deck
+# ------------------------------------------------------------------------------------------------------------
+
 def reference(edges, vdd, edge=25e-12):
     """The reference source: a rising edge at each time given, falling halfway to the next."""
     points = [(0.0, 0.0)]
@@ -166,10 +180,12 @@ def start_edges(folder, parts, params, start, vdd):
     return edges, measure.frequency_offset(ring, TARGET_HZ, RESET_RELEASE - OFFSET_WINDOW, RESET_RELEASE)
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------------------------------------
+
 def compare(params, code, run_errors, offset):
     """The model's edge errors from the run's own start and ring offset, and their largest difference in % of 50 ps."""
-    from model import loop as model_loop
-
     run_errors = np.asarray(run_errors, float)
     try:
         modelled = np.asarray(model_loop.step_errors(params, code, RATIO, float(run_errors[0]), offset,
@@ -179,17 +195,21 @@ def compare(params, code, run_errors, offset):
     return modelled, measure.step_error_pct(run_errors, modelled, START_ERROR)
 
 
-def block_params(folder):
+def block_params(folder, parts):
     """The model's parameters from this corner's block benches, in the clock-controlled mode."""
     try:
-        from benches.model import measure_blocks
+        from benches import model as model_bench
     except ImportError as error:
         raise BenchError(f"the model bench can't be loaded: {error}") from None
     try:
-        return measure_blocks(folder / "model", ccm=1)
-    except (ValueError, ArithmeticError, OSError) as error:
+        return model_bench.measure_blocks(folder / "model", parts, dict(os.environ, SIGNOFF_CCM="1"))
+    except (model_bench.BenchError, ValueError, ArithmeticError, OSError) as error:
         raise BenchError(f"the block measurements for the model failed: {error}") from None
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------------------------------------
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
@@ -220,7 +240,7 @@ def main():
         print(f"loop deck: VI {vi0:.5f} V, ring {ring_offset * 1e6:+.0f} ppm at the end of the reset hold")
         if abs(ring_offset) * 1e6 <= PRESET_PPM or trim == LOOP_TRIMS:
             break
-        # The loop's own loads move the ring from the preset deck's frequency, so VI is trimmed on this deck.
+        # The loop deck's ring runs several hundred ppm apart from the preset deck's, so VI is trimmed here.
         vi0 -= ring_offset * TARGET_HZ / slope
 
     # lock run
@@ -262,13 +282,14 @@ def main():
     sys.stdout.flush()
 
     # model against transistors
-    modelled, step = compare(block_params(folder), code, run_errors, ring_offset)
-    np.savetxt(folder / "step.csv", np.column_stack([run_edges - run_edges[0], run_errors, modelled]),
-               delimiter=",", header="time_s,transistor_error_s,model_error_s", comments="")
-    print(f"step_err_pct = {step:.2f}")
-
-    spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in spent):.0f}")
+    try:
+        modelled, step = compare(block_params(folder, parts), code, run_errors, ring_offset)
+        np.savetxt(folder / "step.csv", np.column_stack([run_edges - run_edges[0], run_errors, modelled]),
+                   delimiter=",", header="time_s,transistor_error_s,model_error_s", comments="")
+        print(f"step_err_pct = {step:.2f}")
+    finally:
+        spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in spent):.0f}")
 
 
 if __name__ == "__main__":

@@ -230,3 +230,25 @@ benches at the corner named, on schematics.
    by 1.72 on the model's tt test set. The model's divide-by-2 counts nothing above its own limit, so every
    trial read zero and the search ran to code 15. The scaled set now moves the divider's limit by the same
    factor.
+
+12. Loop bench
+==============
+
+12.1 A 4 ps step stopped at tt
+   The convergence check ran the preset deck (bias, ring, div2 and the six buffers) for 7 ns at maximum steps of
+   4, 3, 2 and 1 ps. At tt a 4 ps step stopped with "Timestep too small" on the bias cell's pdb node near
+   0.25 ns, with or without initial conditions on the ring and with reltol 1e-4 or gmin 1e-13. At ss it ran but
+   read the ring 0.11 % below the 1 ps result. The preset and loop decks now share a 3 ps step, which reads the
+   ring 0.047 % (tt) and 0.058 % (ss) low.
+
+12.2 DN on from the first picosecond
+   With the ring started by its own start-up, FB sits high at the operating point. The detector's initial
+   conditions held both first stages high, so the DN latch was transparent from t = 0 and DN stayed on until
+   the first reference edge. VP fell to 0.13 V and the ring ran 4 % slow for 7 ns. Both first stages now start
+   cleared, as after a reset, and the ring runs within 0.02 % of its settled frequency from 1 ns on.
+
+12.3 Loop deck faster than the preset deck
+   At the VI that set the preset deck's ring to 4.7996 GHz (tt, band 10) the loop deck's ring ran 562 ppm fast,
+   and 906 ppm fast at ss (band 14). The two decks differ in the loads on the buffers, the divide-by-7/8 and
+   ICTL, and the cause was not isolated further. VI is now trimmed on the loop deck itself, from the ring's frequency over the last 1.5 ns of the
+   divider's 5 ns reset hold, which brought it to +3 ppm at tt and +39 ppm at ss.
