@@ -514,3 +514,131 @@ def block_power(currents, vdd, blocks):
             raise MeasureError(f"the {block} supply sinks current ({current:.3g} A)")
         power[block] = -current * vdd
     return power
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Ring start-up bench
+# ------------------------------------------------------------------------------------------------------------
+
+START = re.compile(r"^startcase\s+band\s+(\d+)\s+vi\s+(\w+)\s+ramp\s+([01])\s+start_ns\s+(\S+)\s+window_ns\s+(\S+)\s*$", re.M)
+
+
+def start_cases(text, bands=(0, 7, 8, 15), levels=("low", "mid", "top")):
+    """{(band, level, ramp): (start time, window)} in ns, from the start-up bench's case lines.
+
+    A start time of zero or less means that the fifth rise was not found inside the window.
+    """
+    cases = {}
+    for band, level, ramp, start, window in START.findall(text):
+        key = (int(band), level, int(ramp))
+        try:
+            values = (float(start), float(window))
+        except ValueError:
+            raise MeasureError(f"case {key} has a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values) or values[1] <= 0:
+            raise MeasureError(f"case {key} has no window")
+        if key in cases:
+            raise MeasureError(f"case {key} is given twice")
+        cases[key] = values
+    wanted = {(band, level, ramp) for band in bands for level in levels for ramp in (0, 1)}
+    missing = sorted(wanted - set(cases))
+    if missing:
+        raise MeasureError(f"the log has no line for {len(missing)} cases, first {missing[0]}")
+    extra = sorted(set(cases) - wanted)
+    if extra:
+        raise MeasureError(f"the log has cases outside the set, first {extra[0]}")
+    return cases
+
+
+def start_worst(cases):
+    """Latest start over the cases in ns. A ring that never starts counts as its window plus 1 ns."""
+    if not cases:
+        raise MeasureError("no start-up case")
+    worst = 0.0
+    for start, window in cases.values():
+        late = start if 0 < start <= window else window + 1
+        worst = max(worst, late)
+    return worst
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Ring bench staircase
+# ------------------------------------------------------------------------------------------------------------
+
+SCHEDULE = re.compile(r"^ring_schedule\s+vdd\s+(\S+)\s+tlead\s+(\S+)\s+tlevel\s+(\S+)\s+tsettle\s+(\S+)\s+vpstep\s+(\S+)\s*$",
+                      re.M)
+RING_LEVELS = 6
+
+
+def ring_schedule(text):
+    """Supply, lead time, level time, settling time and VP step from the ring bench's schedule line."""
+    found = SCHEDULE.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"the log gives {len(found)} ring schedules, not one")
+    try:
+        values = [float(value) for value in found[0]]
+    except ValueError:
+        raise MeasureError("a ring schedule value is not a number") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("a ring schedule value is not positive")
+    schedule = dict(zip(("vdd", "tlead", "tlevel", "tsettle", "vpstep"), values))
+    if schedule["tsettle"] >= schedule["tlevel"]:
+        raise MeasureError("the settling time fills the whole level")
+    return schedule
+
+
+def ring_control_levels(vdd):
+    """VI of the five staircase levels, from 0.2 V to vdd - 0.2 V in equal steps."""
+    return [0.2 + step * (vdd - 0.4) / 4 for step in range(5)]
+
+
+def ring_windows(schedule, levels=RING_LEVELS):
+    """Measuring window of each level: the level's time less its settling time at the start."""
+    windows = []
+    for level in range(levels):
+        start = schedule["tlead"] + level * schedule["tlevel"]
+        windows.append((start + schedule["tsettle"], start + schedule["tlevel"]))
+    return windows
+
+
+def ring_frequencies(time, differential, windows, least=3):
+    """Frequency in each window from the differential clock's zero crossings, in Hz."""
+    found = np.sort(np.concatenate([rising_edges(time, differential, 0.0), rising_edges(time, -np.asarray(differential, float), 0.0)]))
+    result = []
+    for start, stop in windows:
+        inside = found[(found >= start) & (found <= stop)]
+        if inside.size < least:
+            raise MeasureError(f"{inside.size} crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, fewer than {least}")
+        result.append((inside.size - 1) / (2 * (inside[-1] - inside[0])))
+    return result
+
+
+def kvco_at_target(volts, freqs, target):
+    """Slope of frequency over control voltage on the segment where the band meets target, or None if it never does."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    if volts.size != freqs.size or volts.size < 2:
+        raise MeasureError("the control levels and frequencies do not pair up")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("the control levels are not in rising order")
+    for index in range(volts.size - 1):
+        low, high = sorted((freqs[index], freqs[index + 1]))
+        if low <= target <= high:
+            return float((freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index]))
+    return None
+
+
+def kvco_floor(table, volts, targets):
+    """Least Kvco_I over every band and target that the band reaches, with the band and target that set it."""
+    worst = None
+    for target in targets:
+        reached = False
+        for band, freqs in sorted(table.items()):
+            slope = kvco_at_target(volts, freqs, target)
+            if slope is None:
+                continue
+            reached = True
+            if worst is None or slope < worst[0]:
+                worst = (slope, band, target)
+        if not reached:
+            raise MeasureError(f"no band reaches {target:g}")
+    return worst

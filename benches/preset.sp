@@ -23,9 +23,6 @@ xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 * pump's control current diode
 Nictl  ictl ictl 0 0 nmos_lvt l=42n nfin=8
 Cictl  ictl 0 {cwire}
-* The ring can latch at its operating point in some bands, so it starts from a state of its running cycle.
-.ic v(xvco.p1)=0 v(xvco.p2)={vdd} v(xvco.p3)=0 v(xvco.p4)={vdd/2}
-.ic v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)={vdd/2}
 xdiv2  vdd 0 ckp ckn ccm ibd ip in qp qn div2
 
 * the loop's six buffers on the divider

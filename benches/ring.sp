@@ -1,20 +1,37 @@
-* arkquadpll ring bench, bands at the ends of VI's range, loaded by div2
+* arkquadpll ring bench, bands over VI's range, loaded by div2
 * ------------------------------------------------------------------------------------------------------------
-* ring.sp  Band coverage, overlap and clamped maximum
+* ring.sp  Band coverage, tuning gains and clamped maximum
 * ------------------------------------------------------------------------------------------------------------
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/bias.sp
 .include ../spice/vco.sp
 .include ../spice/div2.sp
-.include ../spice/cml2cmos.sp
 
 .param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
-.param code=0 vin=0.2 vpoff=0
+.param code=0 clamp=0
+
+* ------------------------------------------------------------------------------------------------------------
+* Control staircase
+* ------------------------------------------------------------------------------------------------------------
+
+* One run a band. VI steps through five levels from 0.2 V to vdd - 0.2 V, then VP steps 50 mV above VMID at
+* the middle level. The clamp run holds VI at the rail and VP 0.3 V above VMID, past the pairs' full steer.
+.param tlead=1.5n tlevel=0.7n tsettle=0.15n tedge=20p vpstep=0.05
+.param vspan={(vdd-0.4)/4}
+.param vi0={(1-clamp)*0.2+clamp*vdd}
+.param vi1={(1-clamp)*(0.2+vspan)+clamp*vdd}
+.param vi2={(1-clamp)*(0.2+2*vspan)+clamp*vdd}
+.param vi3={(1-clamp)*(0.2+3*vspan)+clamp*vdd}
+.param vi4={(1-clamp)*(vdd-0.2)+clamp*vdd}
+.param vp5={(1-clamp)*vpstep+clamp*0.3}
+.param t1={tlead+tlevel} t2={tlead+2*tlevel} t3={tlead+3*tlevel} t4={tlead+4*tlevel} t5={tlead+5*tlevel}
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
 .option rshunt=1e9
 
-* supplies and control levels
+* ------------------------------------------------------------------------------------------------------------
+* Supplies and control levels
+* ------------------------------------------------------------------------------------------------------------
 Vdd   vdd  0 {vdd}
 Vpd   pd   0 0
 Vb0   b0   0 {vdd*(code-2*floor(code/2))}
@@ -22,80 +39,79 @@ Vb1   b1   0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vb2   b2   0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb3   b3   0 {vdd*floor(code/8)}
 Vccm  ccm  0 {vdd*ccm}
+Vvi   vi   0 pwl(0 {vi0} {t1} {vi0} {t1+tedge} {vi1} {t2} {vi1} {t2+tedge} {vi2}
++                {t3} {vi2} {t3+tedge} {vi3} {t4} {vi3} {t4+tedge} {vi4} {t5} {vi4} {t5+tedge} {vi2})
+Vvp   vp   vmid pwl(0 {clamp*0.3} {t5} {clamp*0.3} {t5+tedge} {vp5})
 
-* oscillator under test with its real bias
+* ------------------------------------------------------------------------------------------------------------
+* Oscillator with its real bias, and the pump's control current diode
+* ------------------------------------------------------------------------------------------------------------
 xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
-Vvi    vi 0 {vin}
-Vvp    vp vmid {vpoff}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
-* pump's control current diode
-Nictl  ictl ictl 0 0 nmos_lvt l=42n nfin=8
+Victl  ictl ictld 0
+Nictl  ictld ictld 0 0 nmos_lvt l=42n nfin=8
 Cictl  ictl 0 {cwire}
-* The ring can latch at its operating point in some bands, so it starts from a state of its running cycle.
-.ic v(xvco.p1)=0 v(xvco.p2)={vdd} v(xvco.p3)=0 v(xvco.p4)={vdd/2}
-.ic v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)={vdd/2}
 
-* divider and its six buffers
+* ------------------------------------------------------------------------------------------------------------
+* Divider and its load
+* ------------------------------------------------------------------------------------------------------------
+
+* Each of the six buffers loads div2 with its input pair's gates (4 fins a side), placed here without the rest
+* of the buffer. The whole buffers cost a quarter of the run time and add nothing to the ring's own load.
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
-xbuf0   vdd 0 ip in ibb ck0   cml2cmos
-xbuf180 vdd 0 in ip ibb ck180 cml2cmos
-xbuf90  vdd 0 qp qn ibb ck90  cml2cmos
-xbuf270 vdd 0 qn qp ibb ck270 cml2cmos
-xbuffb  vdd 0 ip in ibb ckfb  cml2cmos
-xbufdum vdd 0 qp qn ibb ckdum cml2cmos
-Cl0   ck0   0 {10*cwire}
-Cl90  ck90  0 {10*cwire}
-Cl180 ck180 0 {10*cwire}
-Cl270 ck270 0 {10*cwire}
-Clfb  ckfb  0 {cwire}
-Cldum ckdum 0 {cwire}
+Nlip1 0 ip 0 0 nmos_lvt l=21n nfin=4
+Nlip2 0 ip 0 0 nmos_lvt l=21n nfin=4
+Nlip3 0 ip 0 0 nmos_lvt l=21n nfin=4
+Nlin1 0 in 0 0 nmos_lvt l=21n nfin=4
+Nlin2 0 in 0 0 nmos_lvt l=21n nfin=4
+Nlin3 0 in 0 0 nmos_lvt l=21n nfin=4
+Nlqp1 0 qp 0 0 nmos_lvt l=21n nfin=4
+Nlqp2 0 qp 0 0 nmos_lvt l=21n nfin=4
+Nlqp3 0 qp 0 0 nmos_lvt l=21n nfin=4
+Nlqn1 0 qn 0 0 nmos_lvt l=21n nfin=4
+Nlqn2 0 qn 0 0 nmos_lvt l=21n nfin=4
+Nlqn3 0 qn 0 0 nmos_lvt l=21n nfin=4
+Cip   ip    0 {3*cwire}
+Cin   in    0 {3*cwire}
+Cqp   qp    0 {3*cwire}
+Cqn   qn    0 {3*cwire}
 
-* Every run uses the loop deck's maximum time step (2 ps), chosen by the convergence check in the datasheet.
-.tran 1p 7n 0 2p
-.meas tran t_first when v(ckp)='vdd/2' rise=6
-.meas tran t_last  when v(ckp)='vdd/2' rise=14
+* ------------------------------------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------------------------------------
+
+* Maximum step 4 ps, 50 a cycle at 4.8 GHz. Band 8 at VI = vdd/2 ran 4.5506, 4.5539 and 4.5545 GHz at 4, 2
+* and 1 ps at tt, and 4.3003, 4.3042 and 4.3051 GHz at ss.
+.csparam vsupply={vdd}
+.csparam tlead={tlead}
+.csparam tlevel={tlevel}
+.csparam tsettle={tsettle}
+.csparam vpstep={vpstep}
+.tran 4p 5.7n 0 4p
+.meas tran t_last when v(ckp)='vdd/2' rise=1 td=5n
 
 .control
-* A failed measure keeps its old value, so each is cleared before it runs. Vectors die with their plot at the
-* next run, so the bottom frequency is kept in a variable.
-let half = @vdd[dc] / 2
-let vtop = @vdd[dc] - 0.2
-let vrail = @vdd[dc]
+set wr_singlescale
+let tstop = tlead + 6 * tlevel
+echo ring_schedule vdd $&vsupply tlead $&tlead tlevel $&tlevel tsettle $&tsettle vpstep $&vpstep
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $band
-  alterparam vin = 0.2
+  alterparam clamp = 0
   reset
-  run
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(ckp)=$&half rise=6
-  meas tran t2 when v(ckp)=$&half rise=14
-  let bottom = 8 / (t2 - t1) / 1e9
-  set fbottom = "$&bottom"
-  alterparam vin = $&vtop
-  reset
-  run
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(ckp)=$&half rise=6
-  meas tran t2 when v(ckp)=$&half rise=14
-  let top = 8 / (t2 - t1) / 1e9
-  echo band $band f_bottom = $fbottom f_top = $&top
+  tran 4p $&tstop 0 4p
+  rusage time
+  set file = ring_band{$band}.txt
+  wrdata $file v(ckp) v(ckn) i(victl)
 end
 
-* clamps: top band, VI at the rail, VP past its clamp
 alterparam code = 15
-alterparam vin = $&vrail
-alterparam vpoff = 0.2
+alterparam clamp = 1
 reset
-run
-let t1 = 0
-let t2 = 0
-meas tran t1 when v(ckp)=$&half rise=6
-meas tran t2 when v(ckp)=$&half rise=14
-let fastest = 8 / (t2 - t1) / 1e9
-echo clamped f_max = $&fastest
+let tclamp = tlead + tlevel
+tran 4p $&tclamp 0 4p
+rusage time
+wrdata ring_clamp.txt v(ckp) v(ckn) i(victl)
 
 * Batch ngspice runs the last analysis again after the control block unless told to quit.
 quit

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------------------
-# ringpost.py  Ring bench figures from its run log
+# ringpost.py  Ring bench figures from its staircase runs
 # ------------------------------------------------------------------------------------------------------------
 import os
 import sys
@@ -7,14 +7,49 @@ from pathlib import Path
 
 from benches import measure
 
+BANDS = range(16)
+TARGETS = (4.8, 4.2)
+
+# The ring copies an eighth of its control current to ICTL (4 of the ctl diode's 32 fins).
+ICTL_RATIO = 8
+
 
 def main():
-    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    text = log.read_text(errors="replace")
-    figures = measure.band_figures(measure.band_table(text))
-    for name, value in figures.items():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log = (folder / "run.log").read_text(errors="replace")
+    schedule = measure.ring_schedule(log)
+    volts = measure.ring_control_levels(schedule["vdd"])
+    windows = measure.ring_windows(schedule)
+
+    # per band
+    table, bands, rows = {}, {}, []
+    for band in BANDS:
+        data = measure.read_wrdata(folder / f"ring_band{band}.txt", 3)
+        freqs = [value / 1e9 for value in measure.ring_frequencies(data[:, 0], data[:, 1] - data[:, 2], windows)]
+        currents = [ICTL_RATIO * 1e6 * measure.window_mean(data[:, 0], data[:, 3], start, stop) for start, stop in windows]
+        table[band] = freqs[:5]
+        bands[band] = (freqs[0], freqs[4])
+        kvco_p = (freqs[5] - freqs[2]) / schedule["vpstep"]
+        reach = [measure.kvco_at_target(volts, freqs[:5], target) for target in TARGETS]
+        rows.append(f"band {band:2d} f_ghz " + " ".join(f"{value:.4f}" for value in freqs[:5])
+                    + f" kvco_p {kvco_p:.3f} ictl_ua {currents[2]:.1f}"
+                    + "".join(f" kvco_i_{target:g} " + ("-" if slope is None else f"{slope:.3f}")
+                              for target, slope in zip(TARGETS, reach)))
+
+    # clamp
+    data = measure.read_wrdata(folder / "ring_clamp.txt", 3)
+    clamp = measure.ring_frequencies(data[:, 0], data[:, 1] - data[:, 2], windows[:1])[0] / 1e9
+
+    print("ring levels VI " + " ".join(f"{value:.4f}" for value in volts))
+    for row in rows:
+        print(row)
+    for name, value in measure.band_figures(bands).items():
         print(f"{name} = {value:.4f}")
-    print(f"f_clamp_ghz = {measure.clamped_max(text):.4f}")
+    print(f"f_clamp_ghz = {clamp:.4f}")
+    slope, band, target = measure.kvco_floor(table, volts, TARGETS)
+    print(f"least Kvco_I in band {band} at {target:g} GHz")
+    print(f"kvco_i_min_ghz_v = {slope:.4f}")
+    print(f"cpu_s = {measure.analysis_seconds(log):.1f}")
 
 
 if __name__ == "__main__":

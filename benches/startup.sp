@@ -1,0 +1,130 @@
+* arkquadpll ring start-up from a supply ramp and from power-down, no initial condition
+* ------------------------------------------------------------------------------------------------------------
+* startup.sp  Ring start time in the corner bands and control ends
+* ------------------------------------------------------------------------------------------------------------
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../spice/bias.sp
+.include ../spice/vco.sp
+.include ../spice/div2.sp
+
+.param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
+.param code=0 vin=0.2 ramp=1 tpd=1.5n
+
+* Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
+.option rshunt=1e9
+
+* ------------------------------------------------------------------------------------------------------------
+* Supplies and control levels
+* ------------------------------------------------------------------------------------------------------------
+
+* The supply has 1 ohm of source resistance, because an ideal ramp aborts on the bias cell's pdb node at tt
+* ("timestep too small"). The supply and VI rise from zero in 1 ns in every case. With ramp = 0 PD is held high through the ramp and
+* falls at tpd, because the operating point of the powered-down cell does not converge.
+Vdd   vsup 0 pwl(0 0 1n {vdd})
+Rsup  vsup vdd 1
+Vpd   pd   0 pwl(0 0 1n {vdd*(1-ramp)} {tpd} {vdd*(1-ramp)} {tpd+20p} 0)
+Vvi   vi   0 pwl(0 0 1n {vin})
+Vb0   b0   0 pwl(0 0 1n {vdd*(code-2*floor(code/2))})
+Vb1   b1   0 pwl(0 0 1n {vdd*(floor(code/2)-2*floor(code/4))})
+Vb2   b2   0 pwl(0 0 1n {vdd*(floor(code/4)-2*floor(code/8))})
+Vb3   b3   0 pwl(0 0 1n {vdd*floor(code/8)})
+Vccm  ccm  0 pwl(0 0 1n {vdd*ccm})
+
+* ------------------------------------------------------------------------------------------------------------
+* Bias, ring and the pump's control current diode
+* ------------------------------------------------------------------------------------------------------------
+xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+Cmid   vmid 0 {10p*cscale}
+Vvp    vp vmid 0
+xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
+Nictl  ictl ictl 0 0 nmos_lvt l=42n nfin=8
+Cictl  ictl 0 {cwire}
+
+* ------------------------------------------------------------------------------------------------------------
+* Divider and its load
+* ------------------------------------------------------------------------------------------------------------
+
+* Each of the six buffers loads div2 with its input pair's gates (4 fins a side), placed here without the rest
+* of the buffer. With the whole buffers in the deck, ngspice aborts a random half of the start-up cases with
+* "timestep too small" on the supply node, at every corner, with either integration method and at a 1 ps step.
+xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
+Nlip1 0 ip 0 0 nmos_lvt l=21n nfin=4
+Nlip2 0 ip 0 0 nmos_lvt l=21n nfin=4
+Nlip3 0 ip 0 0 nmos_lvt l=21n nfin=4
+Nlin1 0 in 0 0 nmos_lvt l=21n nfin=4
+Nlin2 0 in 0 0 nmos_lvt l=21n nfin=4
+Nlin3 0 in 0 0 nmos_lvt l=21n nfin=4
+Nlqp1 0 qp 0 0 nmos_lvt l=21n nfin=4
+Nlqp2 0 qp 0 0 nmos_lvt l=21n nfin=4
+Nlqp3 0 qp 0 0 nmos_lvt l=21n nfin=4
+Nlqn1 0 qn 0 0 nmos_lvt l=21n nfin=4
+Nlqn2 0 qn 0 0 nmos_lvt l=21n nfin=4
+Nlqn3 0 qn 0 0 nmos_lvt l=21n nfin=4
+Cip   ip    0 {3*cwire}
+Cin   in    0 {3*cwire}
+Cqp   qp    0 {3*cwire}
+Cqn   qn    0 {3*cwire}
+
+* ------------------------------------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------------------------------------
+
+* Start time runs from the event (ramp start or PD edge) to the fifth CKP rise. Each case runs a short window
+* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap.
+.csparam vsupply={vdd}
+.tran 4p 5n 0 4p
+.meas tran t_fifth when v(ckp)='vdd/2' rise=5
+
+.control
+let half = vsupply / 2
+let vtop = vsupply - 0.2
+let tpd = 1.5e-9
+foreach band 0 7 8 15
+  alterparam code = $band
+  foreach level 1 2 3
+    if $level = 1
+      alterparam vin = 0.2
+      set name = low
+    end
+    if $level = 2
+      alterparam vin = $&half
+      set name = mid
+    end
+    if $level = 3
+      alterparam vin = $&vtop
+      set name = top
+    end
+    foreach ramp 1 0
+      alterparam ramp = $ramp
+      let tevent = 0
+      if $ramp = 0
+        let tevent = tpd
+      end
+      let tshort = tevent + 3.5e-9
+      let tlong = tevent + 21e-9
+      reset
+      tran 4p $&tshort 0 4p
+      rusage time
+      let t5 = 0
+      meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent
+      let window = tshort - tevent
+      if t5 = 0
+        reset
+        tran 4p $&tlong 0 4p
+        rusage time
+        let t5 = 0
+        meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent
+        let window = tlong - tevent
+      end
+      let start = 0
+      if t5 > 0
+        let start = (t5 - tevent) * 1e9
+      end
+      let window_ns = window * 1e9
+      echo startcase band $band vi $name ramp $ramp start_ns $&start window_ns $&window_ns
+    end
+  end
+end
+quit
+.endc
+.end
