@@ -9,10 +9,11 @@ from benches import measure
 
 OUTPUTS = ("ibv", "ibp", "ibd", "ibb")
 
-# settled: every unit current within 2 % of its final value and VMID within 5 mV
+# settled: every unit current, averaged over 1 ns, within 2 % of its final value and VMID within 5 mV
 CURRENT_SHARE = 0.02
 VMID_BAND = 5e-3
 FINAL_SPAN = 10e-9
+AVERAGE = 1e-9
 
 
 def settle(time, vmid, currents, start):
@@ -20,10 +21,11 @@ def settle(time, vmid, currents, start):
     worst, vmid_final = measure.settle_time(time, vmid, start, VMID_BAND, final_from)
     finals = {}
     for name, current in zip(OUTPUTS, currents):
-        final = abs(float(current[time >= final_from].mean()))
+        grid, mean = measure.running_mean(time, current, AVERAGE)
+        final = abs(float(mean[grid >= final_from].mean()))
         if final == 0:
             raise measure.MeasureError(f"{name} carries no current")
-        taken, finals[name] = measure.settle_time(time, current, start, CURRENT_SHARE * final, final_from)
+        taken, finals[name] = measure.settle_time(grid, mean, start, CURRENT_SHARE * final, final_from)
         worst = max(worst, taken)
     return worst, vmid_final, finals
 

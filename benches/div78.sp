@@ -3,7 +3,7 @@ div78 testbench
 * div78.sp  Divide-by-7/8 edge count and modulus switch at 3 GHz
 * ------------------------------------------------------------------------------------------------------------
 .param fck=3g tck={1/fck} rsrc=200 steps=100
-.param vlow=0.25 tedge={0.25*tck}
+.param vlow=0.25
 .param trelease={6.37*tck} tto7={70.37*tck} tto8={134.37*tck} tstop={200*tck}
 
 * Shunt every node with 1 Gohm, because the TSPC internal nodes float at DC and the operating point otherwise
@@ -34,9 +34,10 @@ Cw_rstb rstb   0 {cwire}
 * ------------------------------------------------------------------------------------------------------------
 * div2 output swing into a copy of buffb
 * ------------------------------------------------------------------------------------------------------------
-* div2's outputs swing from about 0.25 V to the supply, with slow edges at this rate.
-Vip     ips    0 pulse({vlow} {vdd} {tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
-Vin     ins    0 pulse({vdd} {vlow} {tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
+* div2's outputs swing from about 0.25 V to the supply and are close to sine waves at this rate. Pulse
+* sources in their place abort the run at ff with a time step too small near the first clock edge.
+Vip     ips    0 sin({(vdd+vlow)/2} {(vdd-vlow)/2}  {fck} {tck/4})
+Vin     ins    0 sin({(vdd+vlow)/2} {-(vdd-vlow)/2} {fck} {tck/4})
 Rip     ips    ip {rsrc}
 Rin     ins    in {rsrc}
 Cw_ip   ip     0 {3*cwire}

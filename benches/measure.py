@@ -642,3 +642,21 @@ def kvco_floor(table, volts, targets):
         if not reached:
             raise MeasureError(f"no band reaches {target:g}")
     return worst
+
+
+def running_mean(time, values, window, points=20):
+    """A waveform resampled on an even grid of window / points and averaged over window, centred.
+
+    The first value is held for the first half window, and the last half window is dropped.
+
+    Trapezoidal integration leaves a step-to-step ringing on the current through a meter source, which this
+    removes while keeping anything slower than the window.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.size < 2 or time[-1] - time[0] < window:
+        raise MeasureError("the waveform is shorter than the averaging window")
+    grid = np.arange(time[0], time[-1], window / points)
+    even = np.interp(grid, time, values)
+    padded = np.pad(even, (points // 2, 0), mode="edge")
+    mean = np.convolve(padded, np.ones(points) / points, mode="valid")
+    return grid[:mean.size], mean

@@ -157,6 +157,22 @@ def test_settle_time_still_moving_fails():
         measure.settle_time(time[:1], volts[:1], 0.0, 5e-3, 90e-9)
 
 
+def test_running_mean_removes_step_ringing():
+    time = np.arange(0, 100e-9, 20e-12)
+    clean = 10e-6 * (1 - np.exp(-time / 5e-9))
+    ringing = clean + 0.5e-6 * (-1) ** np.arange(time.size)
+    grid, mean = measure.running_mean(time, ringing, 1e-9)
+    assert np.max(np.abs(mean - np.interp(grid, time, clean))[grid > 10e-9]) < 0.02e-6
+    taken, final = measure.settle_time(grid, mean, 0.0, 0.2e-6, 90e-9)
+    assert final == pytest.approx(10e-6, rel=1e-3)
+    assert taken == pytest.approx(5e-9 * np.log(50), abs=1e-9)
+
+
+def test_running_mean_short_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.running_mean([0.0, 0.5e-9], [1.0, 1.0], 1e-9)
+
+
 # duty cycle
 
 def test_duty_cycles_known_answer():
