@@ -28,13 +28,15 @@ RATIO    ?= 8
 MODELCCM  = $(if $(filter fallback,$(MODE)),0,$(if $(filter cc,$(MODE)),1,$(error MODE must be cc or fallback)))
 MODELRUN  = build/signoff/model-$(CORNER)-$(MODE)
 model: venv
-	signoff sim $(CONFIG) model --corner $(CORNER) --at ccm=$(MODELCCM) -j 1 --out $(MODELRUN)
-	@echo "ratio $(RATIO):"; grep -h "_r$(RATIO)_\|^ratio $(RATIO) " $(MODELRUN)/spec/model/*/command.log
+	@signoff sim $(CONFIG) model --corner $(CORNER) --at ccm=$(MODELCCM) -j 1 --out $(MODELRUN); status=$$?; \
+	echo "ratio $(RATIO):"; grep -h "_r$(RATIO)_\|^ratio $(RATIO) " $(MODELRUN)/spec/model/*/command.log; exit $$status
 
 # the model's parameters at each corner with CCM = 1, for the logic's cocotb bench
+# signoff sim exits non-zero on a missed row too, so the copy itself fails when the run wrote no parameters.
 plant-cases: venv
 	@set -e; for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) model --corner $$corner --at ccm=1 -j 1 --out build/signoff/plant-$$corner; \
+	  rm -rf build/signoff/plant-$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --at ccm=1 -j 1 --out build/signoff/plant-$$corner || true; \
 	  $(PYTHON) -m benches.model --case build/signoff/plant-$$corner/spec/model/*/params.json \
 	    tests/cases/plant_$$corner.json make plant-cases; \
 	done

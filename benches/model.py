@@ -17,7 +17,7 @@ from benches import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 1 / 300e6
-TIME_STEP = "2p"
+TIME_STEP = "3p"
 PUMP_STEP = "5p"
 JOBS = 2
 

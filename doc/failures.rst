@@ -252,3 +252,27 @@ benches at the corner named, on schematics.
    and 906 ppm fast at ss (band 14). The two decks differ in the loads on the buffers, the divide-by-7/8 and
    ICTL, and the cause was not isolated further. VI is now trimmed on the loop deck itself, from the ring's frequency over the last 1.5 ns of the
    divider's 5 ns reset hold, which brought it to +3 ppm at tt and +39 ppm at ss.
+
+11. Model bench
+===============
+
+11.1 Ring runs stopped at a 4 ps step
+   The model bench's ring run (bias, ring, div2 and the six buffers) stopped with "Timestep too small" on the
+   bias cell's pdb node at a 4 ps maximum step, near 1.8 ns at tt. It ran at 2 ps, and a 4 ps run that got as
+   far as 4.8 ns had saved only a fifth of the CPU time a nanosecond. The bench now uses the loop deck's 3 ps
+   step.
+
+11.2 The idle pump as ICTL load cost a third of the ring runs
+   With the whole pump cell idle on ICTL, band 0 took 28 s against 20 s with a copy of the pump's input diode
+   and mirror gate, and the two gave the same frequencies and ICTL within 0.01 %. The ring runs now load ICTL
+   with that copy.
+
+11.3 Slow bands read as divider failures
+   div2 was judged on each VI point of every band, and at about 3 GHz a point held fewer than four output
+   crossings, which read as a failure and ended the divider's range at the slowest point. A point shorter than
+   four ring periods is now left unjudged, and the clamped point of band 15 (1 ns) is always judged.
+
+11.4 Power window past the end of the run
+   The power run's stop time was written with four digits, so the last time point fell 0.03 ps short of the
+   averaging window and the bench stopped. Stop times are now written with seven digits, and a window may end
+   1 fs past the last point.
