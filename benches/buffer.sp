@@ -2,7 +2,7 @@ buffer testbench
 * ------------------------------------------------------------------------------------------------------------
 * buffer.sp  Phase buffers from div2 into four samplers each
 * ------------------------------------------------------------------------------------------------------------
-.param fin=4.8g tper={1/fin} rsrc=200 steps=50 cycles=24
+.param fin=4.8g tper={1/fin} rsrc=200 steps=100 cycles=24
 .param tedge={0.21*tper} dpv=0.40 dnv=0.35 ccm=1
 
 * The latches' source nodes float on off devices at the operating point, and without a shunt the solver fails
@@ -106,8 +106,9 @@ let nsteps = op1.v(nsteps)
 let tstop  = op1.v(ntstop) * 1e-9
 let tper   = op1.v(ntper) * 1e-12
 
-* The step is kept just off a divisor of the input period, because time points that land on the source
-* breakpoints can abort a run with a time step too small.
+* At 50 steps an input cycle the run aborts at ff with a time step too small near the first edges, so the
+* bench takes 100. The step is also kept just off a divisor of the input period, because time points that land
+* on the source breakpoints can abort a run.
 let tmax   = 0.99 * tper / nsteps
 tran $&tmax $&tstop 0 $&tmax
 rusage time

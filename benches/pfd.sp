@@ -25,18 +25,18 @@ Rtstop  ntstop 0 1k
 * Each reference edge meets a FB edge within a few tens of ps, so every cycle starts from the reset state.
 Vref    refs   0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
 Vfb     fbs    0 pwl(0 0
-+ {t0}                 0 {t0+tedge}                 {vdd}
-+ {t0+tper/2}      {vdd} {t0+tper/2+tedge}          0
-+ {t0+tper+late}       0 {t0+tper+late+tedge}       {vdd}
-+ {t0+1.5*tper+late} {vdd} {t0+1.5*tper+late+tedge} 0
-+ {t0+2*tper-late}     0 {t0+2*tper-late+tedge}     {vdd}
-+ {t0+2.5*tper-late} {vdd} {t0+2.5*tper-late+tedge} 0
-+ {t0+3*tper}          0 {t0+3*tper+tedge}          {vdd}
-+ {t0+3.5*tper}    {vdd} {t0+3.5*tper+tedge}        0
-+ {t0+4*tper+small}    0 {t0+4*tper+small+tedge}    {vdd}
-+ {t0+4.5*tper+small} {vdd} {t0+4.5*tper+small+tedge} 0
-+ {t0+5*tper-small}    0 {t0+5*tper-small+tedge}    {vdd}
-+ {t0+5.5*tper-small} {vdd} {t0+5.5*tper-small+tedge} 0)
++ {t0}                     0     {t0+tedge}                     {vdd}
++ {t0+0.5*tper}            {vdd} {t0+0.5*tper+tedge}            0
++ {t0+1.0*tper+late}       0     {t0+1.0*tper+late+tedge}       {vdd}
++ {t0+1.5*tper+late}       {vdd} {t0+1.5*tper+late+tedge}       0
++ {t0+2.0*tper-late}       0     {t0+2.0*tper-late+tedge}       {vdd}
++ {t0+2.5*tper-late}       {vdd} {t0+2.5*tper-late+tedge}       0
++ {t0+3.0*tper}            0     {t0+3.0*tper+tedge}            {vdd}
++ {t0+3.5*tper}            {vdd} {t0+3.5*tper+tedge}            0
++ {t0+4.0*tper+small}      0     {t0+4.0*tper+small+tedge}      {vdd}
++ {t0+4.5*tper+small}      {vdd} {t0+4.5*tper+small+tedge}      0
++ {t0+5.0*tper-small}      0     {t0+5.0*tper-small+tedge}      {vdd}
++ {t0+5.5*tper-small}      {vdd} {t0+5.5*tper-small+tedge}      0)
 Rref    refs   ref {rsrc}
 Rfb     fbs    fb  {rsrc}
 Cw_ref  ref    0 {cwire}

@@ -276,3 +276,43 @@ benches at the corner named, on schematics.
    The power run's stop time was written with four digits, so the last time point fell 0.03 ps short of the
    averaging window and the bench stopped. Stop times are now written with seven digits, and a window may end
    1 fs past the last point.
+
+9. Block benches
+================
+
+9.1 div78 bench stopped at its first clock edge
+   With pulse sources for div2's outputs and a maximum step of 50 points a clock cycle, ngspice stopped with a
+   time step too small near the first edge into buffb (tt, 3 GHz, node ibb). At ff it stopped the same way at
+   100 points a cycle. The div2 outputs are now sine waves between 0.25 V and the supply, which is close to
+   their shape at this rate, and the step is 100 points a cycle. The counts at 200 points a cycle are the same
+   at ss.
+
+9.2 bias bench stopped at the PD edge
+   A maximum step of exactly 50 ps put time points on the breakpoints of the PD source, and the run stopped
+   with a time step too small at 5.1 ns. The step is now 0.99 of its nominal value.
+
+9.3 Bias meter currents rang after the PD step
+   At ff the unit currents of the stepped copy carried a step-to-step ripple of up to 4 % through their
+   meter sources, left by trapezoidal integration after the PD edge, so the settling check never found them
+   settled. The node voltages were quiet. The currents are now averaged over 1 ns before the check.
+
+9.4 pfd bench read a 15 ps offset
+   The first FB source centred its edges on their nominal times, while the REF pulse source starts its edges
+   there, so the aligned cycle had FB 15 ps early and the small-error cycles sat at -13 and -17 ps. FB's edges
+   now start at their nominal times, and the post script reads the edge errors from the waveforms.
+
+9.5 buffer bench stopped at ff
+   The buffer bench, driven by div2 from the ring's output stage, stopped at ff with a time step too small on
+   node ibd at 50 points an input cycle. It runs at 100 points a cycle, and its duty cycles at ss move by
+   0.03 % between 50 and 100 points.
+
+9.6 Top of the divider range depends on the time step
+   With the ring's output stage as the driver, div2 at ss divided from 4.1 GHz to 27.2 GHz with CCM = 1 at
+   50 points an input cycle, and to 32.0 GHz at 100 points. Every frequency that passed at 50 points also
+   passed at 100. The row limits of 5.9 and 5.0 GHz are met by a wide margin at either step, so the bench keeps
+   50 points a cycle, and its fmax figure is the top of the range at that step.
+
+9.7 Quarter-size div2 fails in the clock-controlled mode
+   The size study scaled div2's latch, clock and switch devices to a quarter (fins 2/2/2/3/1 for load, sense,
+   hold, clock and switch). At ss with CCM = 1 it did not divide at 4.1 GHz, while with CCM = 0 it divided from
+   4.1 to 5.86 GHz. The cause was not analysed. The present size is kept.
