@@ -164,16 +164,24 @@ def first_edges(folder, name, parts, params, start, edges, stop, vdd):
     return measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2), ring
 
 
-def start_edges(folder, parts, params, start, vdd):
-    """Reference edges for the divider's first feedback edges, and the ring's offset at the end of the reset hold."""
+def reset_edges(folder, parts, params, start, vdd):
+    """Feedback edges that the divider's reset makes before its release: one or none."""
     early, _ = first_edges(folder, "probe_reset", parts, params, start, [], RESET_RELEASE - 0.1e-9, vdd)
     if early.size > 1:
         raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one or none")
     if early.size and early[0] > RESET_RELEASE - OFFSET_WINDOW - TREF / 2:
         raise BenchError(f"the reset's feedback edge at {early[0] * 1e9:.3f} ns leaves VP no time to settle")
+    return early
+
+
+def count_edges(folder, name, parts, params, start, early, vdd):
+    """Reference edges for the reset's edge and the first count, and the ring's offset at the end of the hold."""
     edges = [edge + START_ERROR for edge in early]
-    counted, ring = first_edges(folder, "probe_count", parts, params, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
-    counted = counted[counted > RESET_RELEASE]
+    feedback, ring = first_edges(folder, name, parts, params, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
+    held = feedback[feedback < RESET_RELEASE]
+    if held.size != early.size or np.any(np.abs(held - early) > 10e-12):
+        raise BenchError(f"the reset's feedback edges moved in {name}: {held} against {early}")
+    counted = feedback[feedback > RESET_RELEASE]
     if counted.size == 0:
         raise BenchError("the divider's first count after its reset gave no feedback edge")
     edges.append(counted[0] + START_ERROR)
@@ -227,20 +235,30 @@ def main():
     print(f"preset: band {code}, VI {vi0:.4f} V (VMID {vmid:.4f} V + {offset * 1e3:.1f} mV), "
           f"{slope / 1e9:.2f} GHz/V")
 
+    params = {"code": code, "trst": f"{RESET_RELEASE:.4e}"}
+
     # The ring starts by itself while the divide-by-7/8 is held in reset. The reset can make one feedback edge,
     # and the first count after its release makes the next, so the reference follows each of them by the start
     # error and the detector starts clear. Left to the operating point, a detector flip-flop can sit with UP or
     # DN on, which rails VP and pulls VMID by 10 mV for 20 ns. Both first stages therefore start cleared, as
     # after a reset, since FB can sit high at the operating point and a set first stage would then turn DN on.
-    params = {"code": code, "trst": f"{RESET_RELEASE:.4e}"}
+    def start_lines(vi):
+        return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
+                f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
+
+    # The loop deck's ring runs several hundred ppm apart from the preset deck's, so VI is trimmed on this deck,
+    # by secant steps once two points are known.
+    early = reset_edges(folder, parts + [top], params, start_lines(vi0), vdd)
+    trims = []
     for trim in range(LOOP_TRIMS + 1):
-        start = [f".ic v(xpll.vi)={vi0:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
-                 f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
-        edges, ring_offset = start_edges(folder, parts + [top], params, start, vdd)
+        start = start_lines(vi0)
+        edges, ring_offset = count_edges(folder, f"probe_count{trim}", parts + [top], params, start, early, vdd)
         print(f"loop deck: VI {vi0:.5f} V, ring {ring_offset * 1e6:+.0f} ppm at the end of the reset hold")
+        trims.append((vi0, ring_offset))
         if abs(ring_offset) * 1e6 <= PRESET_PPM or trim == LOOP_TRIMS:
             break
-        # The loop deck's ring runs several hundred ppm apart from the preset deck's, so VI is trimmed here.
+        if len(trims) > 1 and trims[-1][1] != trims[-2][1]:
+            slope = (trims[-1][1] - trims[-2][1]) * TARGET_HZ / (trims[-1][0] - trims[-2][0])
         vi0 -= ring_offset * TARGET_HZ / slope
 
     # lock run
