@@ -17,7 +17,7 @@ from benches import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 1 / 300e6
-TIME_STEP = "3p"
+TIME_STEP = "2p"
 PUMP_STEP = "5p"
 JOBS = 2
 
@@ -306,16 +306,23 @@ def power_run(folder, parts, ccm, vdd, code, vi):
 def measure_blocks(folder, parts, corner_env):
     """Measure every block at the corner and mode in corner_env (signoff's variables), return the parameters.
 
-    parts are the files every deck includes first ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), the netlist last.
+    parts are the files every deck includes first ($SIGNOFF_HEADER and $SIGNOFF_NETLIST). Raises BenchError.
     """
+    try:
+        return block_parameters(folder, parts, corner_env)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def block_parameters(folder, parts, corner_env):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_values(corner_env)
     vdd, ccm = corner["vdd"], corner["ccm"]
     try:
-        netlist = Path(parts[-1]).read_text()
+        netlist = "\n".join(Path(part).read_text() for part in parts)
     except OSError as error:
-        raise BenchError(f"can't read the netlist {parts[-1]}: {error}") from None
+        raise BenchError(f"can't read a part of the decks: {error}") from None
     filter_values = measure.filter_values(netlist, corner["rscale"], corner["cscale"])
     vi_min, vi_max = VI_MARGIN, vdd - VI_MARGIN
     vi_points = [float(value) for value in np.linspace(vi_min, vi_max, VI_POINTS)]

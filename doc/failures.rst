@@ -259,8 +259,8 @@ benches at the corner named, on schematics.
 11.1 Ring runs stopped at a 4 ps step
    The model bench's ring run (bias, ring, div2 and the six buffers) stopped with "Timestep too small" on the
    bias cell's pdb node at a 4 ps maximum step, near 1.8 ns at tt. It ran at 2 ps, and a 4 ps run that got as
-   far as 4.8 ns had saved only a fifth of the CPU time a nanosecond. The bench now uses the loop deck's 3 ps
-   step.
+   far as 4.8 ns had saved only a fifth of the CPU time a nanosecond. The loop deck's 3 ps step ran at tt and ss
+   but stopped the same way at ff in 15 of the 16 bands, so the bench runs at 2 ps.
 
 11.2 The idle pump as ICTL load cost a third of the ring runs
    With the whole pump cell idle on ICTL, band 0 took 28 s against 20 s with a copy of the pump's input diode

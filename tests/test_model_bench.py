@@ -243,3 +243,12 @@ def test_corner_values_need_signoff():
 def test_ring_band_missing_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         model.ring_band(tmp_path / "ring_3.txt", [0.2, 0.275, 0.35, 0.425, 0.5])
+
+
+def test_write_case_refuses_a_garbled_set(tmp_path):
+    source = tmp_path / "params.json"
+    source.write_text('{"corner": "tt", "ccm": 1}\n')
+    with pytest.raises(model.BenchError):
+        model.write_case(source, tmp_path / "plant_tt.json", "make plant-cases")
+    assert not (tmp_path / "plant_tt.json").exists()
+
