@@ -63,15 +63,14 @@ setplot const
 let nsteps = op1.v(nsteps)
 let tstop  = op1.v(ntstop) * 1e-9
 let tck    = tstop / 200
+
 * At 50 steps a clock cycle the first clock edge aborts the run with a time step too small, so the bench
 * takes 100.
 let tmax   = tck / nsteps
 tran $&tmax $&tstop 0 $&tmax
 rusage time
 
-* ------------------------------------------------------------------------------------------------------------
-* Supply current over the last eight output cycles at 8
-* ------------------------------------------------------------------------------------------------------------
+* supply over the last eight output cycles at 8
 let tfrom = tstop - 64 * tck
 meas tran idd avg i(Vdd) from=$&tfrom to=$&tstop
 let idd_ua   = -idd * 1e6
