@@ -660,3 +660,77 @@ def running_mean(time, values, window, points=20):
     padded = np.pad(even, (points // 2, 0), mode="edge")
     mean = np.convolve(padded, np.ones(points) / points, mode="valid")
     return grid[:mean.size], mean
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Pump bench
+# ------------------------------------------------------------------------------------------------------------
+
+PUMP_CASE = re.compile(r"^pumpcase\s+gear\s+([01])\s+vp\s+(-?1|0)\s+point\s+(-?1|0)\s+vi\s+(\S+)\s+ii_up_ua\s+(\S+)"
+                       r"\s+ii_dn_ua\s+(\S+)\s+ip_up_ua\s+(\S+)\s+ip_dn_ua\s+(\S+)\s*$", re.M)
+PUMP_CASES = [(gear, vp, point) for gear in (0, 1) for vp, point in ((0, -1), (0, 0), (0, 1), (-1, 0), (1, 0))]
+HOLD_CASE = re.compile(r"^holdcase\s+hold0\s+([01])\s+vi\s+(\S+)\s+vdd\s+(\S+)\s*$", re.M)
+
+
+def pump_cases(text):
+    """{(gear, vp, point): {ii_up, ii_dn, ip_up, ip_dn}} in uA from the pump bench's case lines.
+
+    VI's points -1, 0 and 1 (0.2 V, vdd/2, vdd - 0.2 V) are run with VP at VMID, and VP's steps -1 and 1
+    (0.1 V below and above VMID) with VI at vdd/2, each with GEAR off and on.
+    """
+    cases = {}
+    for gear, vp, point, _, *values in PUMP_CASE.findall(text):
+        key = (int(gear), int(vp), int(point))
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise MeasureError(f"pump case {key} has a value that is not a number") from None
+        if not all(math.isfinite(value) and value > 0 for value in numbers):
+            raise MeasureError(f"pump case {key} has a current that is not positive")
+        if key in cases:
+            raise MeasureError(f"pump case {key} is given twice")
+        cases[key] = dict(zip(("ii_up", "ii_dn", "ip_up", "ip_dn"), numbers))
+    if sorted(cases) != sorted(PUMP_CASES):
+        raise MeasureError(f"the log gives pump cases {sorted(cases)}, not {sorted(PUMP_CASES)}")
+    return cases
+
+
+def mismatch_pct(up, down):
+    """Difference of the up and down currents in % of their mean."""
+    return 200 * abs(up - down) / (up + down)
+
+
+def pump_figures(cases):
+    """Worst mismatch of each path over VI's range with GEAR off and on, the same for VP's steps, the currents at
+    mid-range, and the gear ratios."""
+    figures = {}
+    for gear, name in ((0, "off"), (1, "gear")):
+        for path in ("p", "i"):
+            figures[f"mis_{path}_{name}_pct"] = max(
+                mismatch_pct(cases[(gear, 0, point)][f"i{path}_up"], cases[(gear, 0, point)][f"i{path}_dn"])
+                for point in (-1, 0, 1))
+        figures[f"mis_p_vp_{name}_pct"] = max(
+            mismatch_pct(cases[(gear, vp, 0)]["ip_up"], cases[(gear, vp, 0)]["ip_dn"]) for vp in (-1, 1))
+    middle, geared = cases[(0, 0, 0)], cases[(1, 0, 0)]
+    for path in ("p", "i"):
+        figures[f"i{path}_ua"] = (middle[f"i{path}_up"] + middle[f"i{path}_dn"]) / 2
+        figures[f"gear_ratio_{path}"] = (geared[f"i{path}_up"] + geared[f"i{path}_dn"]) / 2 / figures[f"i{path}_ua"]
+    figures["gear_square_err_pct"] = 100 * abs(figures["gear_ratio_i"] / figures["gear_ratio_p"] ** 2 - 1)
+    return figures
+
+
+def hold_levels(text):
+    """VI with hold[1:0] = 10 and 11, and each one's error from 0.2 V and vdd - 0.2 V in mV."""
+    found = {}
+    for level, volts, supply in HOLD_CASE.findall(text):
+        try:
+            found[int(level)] = (float(volts), float(supply))
+        except ValueError:
+            raise MeasureError(f"hold case {level} has a value that is not a number") from None
+    if sorted(found) != [0, 1] or len(HOLD_CASE.findall(text)) != 2:
+        raise MeasureError("the log does not give exactly one bottom and one top hold level")
+    (low, vdd), (high, _) = found[0], found[1]
+    if not all(math.isfinite(value) for value in (low, high, vdd)) or vdd <= 0:
+        raise MeasureError("a hold level is not a voltage")
+    return {"hold_lo_v": low, "hold_hi_v": high,
+            "hold_lo_err_mv": 1e3 * abs(low - 0.2), "hold_hi_err_mv": 1e3 * abs(high - (vdd - 0.2))}

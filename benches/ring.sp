@@ -89,7 +89,7 @@ Cqn   qn    0 {3*cwire}
 .csparam tsettle={tsettle}
 .csparam vpstep={vpstep}
 .tran 4p 5.7n 0 4p
-.meas tran t_last when v(ckp)='vdd/2' rise=1 td=5n
+.meas tran t_last when v(ckp)='vdd/2' rise=1 td=1.6n
 
 .control
 set wr_singlescale

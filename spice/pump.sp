@@ -4,47 +4,70 @@
 
 .subckt pump VDD VSS UP UPB DN DNB GEAR HOLD0 HOLD1 ICTL IBP VMID VP VI
 
-* Pump strengths in fins against the 48-fin reference diode (kP = pfin/48,
-* kI = ifin/48). Keep both divisible by 8, the replicas are scaled copies.
-.param pfin=64 ifin=16
-
+* Pump strengths in fins against each path's 36-fin reference diode
+* (Ip = pfin/36 x ICTL, Ii = ifin/36 x ICTL). Keep pfin divisible by 8 and
+* ifin by 4, because the replicas are scaled copies.
+.param pfin=64 ifin=8
 
 * ---------------------------------------------------------------------------
 * Control current copy
 * ---------------------------------------------------------------------------
-Nctld  ICTL  ICTL  VSS  VSS nmos_lvt l=42n nfin=8    $ sinks the ring's copy
-Nctlm  pref  ICTL  VSS  VSS nmos_lvt l=42n nfin=8    $ matched to Nctld
-Nibp   IBP   IBP   VSS  VSS nmos_lvt l=42n nfin=1    $ spare reference load
 
-* reference diode, 48 fins, 12 with GEAR
-* Opening the 36-fin section with GEAR leaves 12 fins on I_ref, so every
-* mirror of pref carries four times its current.
-Nref   pref pref VDD  VDD pmos_lvt l=42n nfin=12   $ always on
-Nrefg  prg  pref VDD  VDD pmos_lvt l=42n nfin=36   $ off with GEAR
-Nrefs  pref GEAR prg  VDD pmos_lvt l=21n nfin=8    $ 22 uA with a small drop
-Ncpref VDD  pref VDD  VDD pmos_lvt l=84n nfin=8    $ gate cap to VDD
+* ICTL is an eighth of the ring's control current, so both pumps follow the
+* ring's gain over bands, VI and corners.
+Nctld   ICTL  ICTL  VSS  VSS nmos_lvt l=42n nfin=8    $ sinks the ring's copy
+Nctlp   prefp ICTL  VSS  VSS nmos_lvt l=42n nfin=8    $ matched to Nctld
+Nctli   prefi ICTL  VSS  VSS nmos_lvt l=42n nfin=8    $ matched to Nctld
 
-* NMOS tail bias that follows code and gear
-Ntlp   ntail pref  VDD VDD pmos_lvt l=42n nfin=2
-Ntln   ntail ntail VSS VSS nmos_lvt l=42n nfin=4    $ sink density
+* GEAR switches the gates of each reference's gear section, because a series
+* switch in the diode drops too much at ss and takes the gear ratio with it.
+Ngrbn   gearb GEAR  VSS  VSS nmos_lvt l=21n nfin=1    $ minimum inverter
+Ngrbp   gearb GEAR  VDD  VDD pmos_lvt l=21n nfin=1    $ minimum inverter
 
-Cw_pref pref VSS {cwire}
-Cw_prg  prg  VSS {cwire}
-Cw_ntail ntail VSS {cwire}
+* proportional reference, 36 fins, 16 with GEAR (Ip x 2.25)
+Nrefp   prefp prefp VDD  VDD pmos_lvt l=42n nfin=16   $ always on
+Nrefgp  prefp gp    VDD  VDD pmos_lvt l=42n nfin=20   $ off with GEAR
+Npgn    gp    gearb prefp VSS nmos_lvt l=21n nfin=1   $ gate to the diode
+Npgp    gp    GEAR  prefp VDD pmos_lvt l=21n nfin=1   $ gate to the diode
+Npgu    gp    gearb VDD  VDD pmos_lvt l=21n nfin=1    $ gate to VDD with GEAR
+Ncprefp VDD   prefp VDD  VDD pmos_lvt l=84n nfin=8    $ gate cap to VDD
+
+* integral reference, 36 fins, 8 with GEAR (Ii x 4.5, near the square of
+* the proportional ratio once both compress at ss)
+Nrefi   prefi prefi VDD  VDD pmos_lvt l=42n nfin=8    $ always on
+Nrefgi  prefi gi    VDD  VDD pmos_lvt l=42n nfin=28   $ off with GEAR
+Nign    gi    gearb prefi VSS nmos_lvt l=21n nfin=1   $ gate to the diode
+Nigp    gi    GEAR  prefi VDD pmos_lvt l=21n nfin=1   $ gate to the diode
+Nigu    gi    gearb VDD  VDD pmos_lvt l=21n nfin=1    $ gate to VDD with GEAR
+Ncprefi VDD   prefi VDD  VDD pmos_lvt l=84n nfin=8    $ gate cap to VDD
+
+* NMOS tail biases that follow the control current and gear
+Ntlpp   ntailp prefp VDD VDD pmos_lvt l=42n nfin=2    $ Ip/32
+Ntlnp   ntailp ntailp VSS VSS nmos_lvt l=42n nfin=4   $ sink density
+Ntlpi   ntaili prefi VDD VDD pmos_lvt l=42n nfin=2    $ Ii/4
+Ntlni   ntaili ntaili VSS VSS nmos_lvt l=42n nfin=4   $ sink density
+
+Cw_gearb  gearb  VSS {cwire}
+Cw_prefp  prefp  VSS {cwire}
+Cw_gp     gp     VSS {cwire}
+Cw_prefi  prefi  VSS {cwire}
+Cw_gi     gi     VSS {cwire}
+Cw_ntailp ntailp VSS {cwire}
+Cw_ntaili ntaili VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * Hold decode
 * ---------------------------------------------------------------------------
-Nh0bn  h0b   HOLD0 VSS  VSS nmos_lvt l=21n nfin=1
-Nh0bp  h0b   HOLD0 VDD  VDD pmos_lvt l=21n nfin=1
-Nh1bn  h1b   HOLD1 VSS  VSS nmos_lvt l=21n nfin=1
-Nh1bp  h1b   HOLD1 VDD  VDD pmos_lvt l=21n nfin=1
-Nrunn1 run   HOLD0 VSS  VSS nmos_lvt l=21n nfin=1
-Nrunn2 run   HOLD1 VSS  VSS nmos_lvt l=21n nfin=1
+Nh0bn  h0b   HOLD0 VSS  VSS nmos_lvt l=21n nfin=1    $ minimum inverter
+Nh0bp  h0b   HOLD0 VDD  VDD pmos_lvt l=21n nfin=1    $ minimum inverter
+Nh1bn  h1b   HOLD1 VSS  VSS nmos_lvt l=21n nfin=1    $ minimum inverter
+Nh1bp  h1b   HOLD1 VDD  VDD pmos_lvt l=21n nfin=1    $ minimum inverter
+Nrunn1 run   HOLD0 VSS  VSS nmos_lvt l=21n nfin=1    $ NOR of the hold bits
+Nrunn2 run   HOLD1 VSS  VSS nmos_lvt l=21n nfin=1    $ matched to Nrunn1
 Nrunp1 runp  HOLD0 VDD  VDD pmos_lvt l=21n nfin=2    $ stacked pull-up
-Nrunp2 run   HOLD1 runp VDD pmos_lvt l=21n nfin=2
-Nstopn stop  run   VSS  VSS nmos_lvt l=21n nfin=1
-Nstopp stop  run   VDD  VDD pmos_lvt l=21n nfin=1
+Nrunp2 run   HOLD1 runp VDD pmos_lvt l=21n nfin=2    $ stacked pull-up
+Nstopn stop  run   VSS  VSS nmos_lvt l=21n nfin=1    $ minimum inverter
+Nstopp stop  run   VDD  VDD pmos_lvt l=21n nfin=1    $ minimum inverter
 
 Cw_h0b  h0b  VSS {cwire}
 Cw_h1b  h1b  VSS {cwire}
@@ -55,40 +78,41 @@ Cw_stop stop VSS {cwire}
 * ---------------------------------------------------------------------------
 * Proportional pump
 * ---------------------------------------------------------------------------
+
 * current sources, low density for headroom
-Npup   sup   pref  VDD  VDD pmos_lvt l=42n nfin={pfin}     $ kP x I_ref
-Npdn   sdp   nbp   VSS  VSS nmos_lvt l=42n nfin={pfin}     $ matches the up fins
+Npup   sup   prefp VDD  VDD pmos_lvt l=42n nfin={pfin}     $ Ip
+Npdn   sdp   nbp   VSS  VSS nmos_lvt l=42n nfin={pfin}     $ matched to Npup
 
 * down bias from an eighth-scale replica held at VMID
 * VP spends the locked cycle within a few mV of VMID, so the match is made
-* there. Most of the diode current is a fixed copy of pref, and the pair only
+* there. Most of the diode current is a fixed copy of prefp, and the pair only
 * trims it, so the loop has one high-impedance node (repp) and stays stable.
-Nqup   qsu   pref  VDD  VDD pmos_lvt l=42n nfin={pfin/8}   $ Ip/8
+Nqup   qsu   prefp VDD  VDD pmos_lvt l=42n nfin={pfin/8}   $ Ip/8
 Nque   qsue  VSS   qsu  VDD pmos_lvt l=21n nfin=2          $ enable, always on
 Nquo   repp  VSS   qsue VDD pmos_lvt l=21n nfin=2          $ steering, always on
-Nqdo   repp  VDD   qsde VSS nmos_lvt l=21n nfin=2
-Nqde   qsde  VDD   qsd  VSS nmos_lvt l=21n nfin=2
-Nqdn   qsd   nbp   VSS  VSS nmos_lvt l=42n nfin={pfin/8}
+Nqdo   repp  VDD   qsde VSS nmos_lvt l=21n nfin=2          $ steering, always on
+Nqde   qsde  VDD   qsd  VSS nmos_lvt l=21n nfin=2          $ enable, always on
+Nqdn   qsd   nbp   VSS  VSS nmos_lvt l=42n nfin={pfin/8}   $ Ip/8, matched to Npdn
 Nnbp   nbp   nbp   VSS  VSS nmos_lvt l=42n nfin={pfin/8}   $ diode at sink density
-Npfx   nbp   pref  VDD  VDD pmos_lvt l=42n nfin={pfin/8-1} $ all but the trim
-Npan1  VDD   VMID  ptn  VSS nmos_lvt l=21n nfin=4
-Npan2  pa    repp  ptn  VSS nmos_lvt l=21n nfin=4
-Npal1  pa    pa    VDD  VDD pmos_lvt l=42n nfin=1
+Npfx   nbp   prefp VDD  VDD pmos_lvt l=42n nfin={pfin/8-2} $ all but the trim
+Npan1  VDD   VMID  ptn  VSS nmos_lvt l=21n nfin=4          $ trim pair
+Npan2  pa    repp  ptn  VSS nmos_lvt l=21n nfin=4          $ matched to Npan1
+Npal1  pa    pa    VDD  VDD pmos_lvt l=42n nfin=1          $ trim mirror
 Npal2  nbp   pa    VDD  VDD pmos_lvt l=42n nfin=1          $ trim into the diode
-Npat   ptn   ntail VSS  VSS nmos_lvt l=42n nfin=2          $ Ip/32, trim range follows gear
+Npat   ptn   ntailp VSS VSS nmos_lvt l=42n nfin=8          $ Ip/16, trim range follows gear
 Ncrpn  VSS   repp  VSS  VSS nmos_lvt l=84n nfin=16         $ dominant pole
 
 * enables
-Npue   supe  stop  sup  VDD pmos_lvt l=21n nfin=16   $ sized for 160 uA in gear
+Npue   supe  stop  sup  VDD pmos_lvt l=21n nfin=16   $ sized for 90 uA in gear
 Npub   dump  run   sup  VDD pmos_lvt l=21n nfin=4    $ hold path to the dummy
-Npde   sdp   run   sdpe VSS nmos_lvt l=21n nfin=16
-Npdb   sdp   stop  dump VSS nmos_lvt l=21n nfin=4
+Npde   sdp   run   sdpe VSS nmos_lvt l=21n nfin=16   $ sized for 90 uA in gear
+Npdb   sdp   stop  dump VSS nmos_lvt l=21n nfin=4    $ hold path to the dummy
 
 * steering
-Npuo   VP    UPB   supe VDD pmos_lvt l=21n nfin=16   $ sized for 160 uA in gear
-Npud   dump  UP    supe VDD pmos_lvt l=21n nfin=16
+Npuo   VP    UPB   supe VDD pmos_lvt l=21n nfin=16   $ sized for 90 uA in gear
+Npud   dump  UP    supe VDD pmos_lvt l=21n nfin=16   $ matched to Npuo
 Npdo   VP    DN    sdpe VSS nmos_lvt l=21n nfin=16   $ same gate charge as the PMOS
-Npdd   dump  DNB   sdpe VSS nmos_lvt l=21n nfin=16
+Npdd   dump  DNB   sdpe VSS nmos_lvt l=21n nfin=16   $ matched to Npdo
 
 Cw_sup  sup  VSS {cwire}
 Cw_sdp  sdp  VSS {cwire}
@@ -106,20 +130,20 @@ Cw_sdpe sdpe VSS {cwire}
 * ---------------------------------------------------------------------------
 * Integral pump
 * ---------------------------------------------------------------------------
-Niup   sui   pref  VDD  VDD pmos_lvt l=42n nfin={ifin}     $ kI x I_ref
+Niup   sui   prefi VDD  VDD pmos_lvt l=42n nfin={ifin}     $ Ii
 Nidn   sdi   nbi   VSS  VSS nmos_lvt l=42n nfin={ifin}     $ set by the replica loop
 
 * enables
-Niue   suie  stop  sui  VDD pmos_lvt l=21n nfin=4    $ small drop near the rails
-Niub   dumi  run   sui  VDD pmos_lvt l=21n nfin=2
-Nide   sdi   run   sdie VSS nmos_lvt l=21n nfin=4
-Nidb   sdi   stop  dumi VSS nmos_lvt l=21n nfin=2
+Niue   suie  stop  sui  VDD pmos_lvt l=21n nfin=8    $ small drop at 5 Ii near the rails
+Niub   dumi  run   sui  VDD pmos_lvt l=21n nfin=2    $ hold path to the dummy
+Nide   sdi   run   sdie VSS nmos_lvt l=21n nfin=8    $ small drop at 5 Ii near the rails
+Nidb   sdi   stop  dumi VSS nmos_lvt l=21n nfin=2    $ hold path to the dummy
 
 * steering
-Niuo   VI    UPB   suie VDD pmos_lvt l=21n nfin=4    $ small drop near the rails
-Niud   dumi  UP    suie VDD pmos_lvt l=21n nfin=4
-Nido   VI    DN    sdie VSS nmos_lvt l=21n nfin=4
-Nidd   dumi  DNB   sdie VSS nmos_lvt l=21n nfin=4
+Niuo   VI    UPB   suie VDD pmos_lvt l=21n nfin=8    $ small drop at 5 Ii near the rails
+Niud   dumi  UP    suie VDD pmos_lvt l=21n nfin=8    $ matched to Niuo
+Nido   VI    DN    sdie VSS nmos_lvt l=21n nfin=8    $ small drop at 5 Ii near the rails
+Nidd   dumi  DNB   sdie VSS nmos_lvt l=21n nfin=8    $ matched to Nido
 
 Cw_sui  sui  VSS {cwire}
 Cw_sdi  sdi  VSS {cwire}
@@ -129,31 +153,42 @@ Cw_sdie sdie VSS {cwire}
 * ---------------------------------------------------------------------------
 * Integral current match
 * ---------------------------------------------------------------------------
+
 * A quarter-scale replica of the integral path, switches included, is held at
 * VI by adjusting nbi, so the down current equals the up current at whatever
 * voltage VI sits.
-Nrup   rsu   pref  VDD  VDD pmos_lvt l=42n nfin={ifin/4}   $ quarter of Ii
-Nrue   rsue  VSS   rsu  VDD pmos_lvt l=21n nfin=1          $ enable, always on
-Nruo   rep   VSS   rsue VDD pmos_lvt l=21n nfin=1          $ steering, always on
-Nrdo   rep   VDD   rsde VSS nmos_lvt l=21n nfin=1
-Nrde   rsde  VDD   rsd  VSS nmos_lvt l=21n nfin=1
-Nrdn   rsd   nbi   VSS  VSS nmos_lvt l=42n nfin={ifin/4}
+Nrup   rsu   prefi VDD  VDD pmos_lvt l=42n nfin={ifin/4}   $ Ii/4
+Nrue   rsue  VSS   rsu  VDD pmos_lvt l=21n nfin=2          $ enable, always on
+Nruo   rep   VSS   rsue VDD pmos_lvt l=21n nfin=2          $ steering, always on
+Nrdo   rep   VDD   rsde VSS nmos_lvt l=21n nfin=2          $ steering, always on
+Nrde   rsde  VDD   rsd  VSS nmos_lvt l=21n nfin=2          $ enable, always on
+Nrdn   rsd   nbi   VSS  VSS nmos_lvt l=42n nfin={ifin/4}   $ Ii/4, matched to Nidn
 
-* The diode takes a fixed copy of pref, and each input pair steers half its
-* tail through a mirror into or out of it. Both pairs run in parallel, so
-* the loop works with VI near either rail at 0.665 V.
+* The diode takes a fixed copy of prefi, and each input pair steers its tail
+* into or out of it through mirrors on both of its drains, so either pair
+* alone covers the whole trim range. The mirrors' gain of 4 keeps the replica
+* within a few mV of VI where the up source leaves saturation. Both pairs run in parallel, so the loop
+* works with VI near either rail at 0.665 V while the other pair is off.
 Nnbi   nbi   nbi   VSS  VSS nmos_lvt l=42n nfin=4          $ sink density
-Nifx   nbi   pref  VDD  VDD pmos_lvt l=42n nfin=4          $ fixed part, follows code and gear
-Nman1  VDD   VI    mtn  VSS nmos_lvt l=21n nfin=4          $ wide for low Vgs
-Nman2  ma    rep   mtn  VSS nmos_lvt l=21n nfin=4
-Nmal1  ma    ma    VDD  VDD pmos_lvt l=42n nfin=1
-Nmal2  nbi   ma    VDD  VDD pmos_lvt l=42n nfin=1          $ trim into the diode
-Nmat   mtn   ntail VSS  VSS nmos_lvt l=42n nfin=2          $ Ii/8, trim range follows gear
-Nmap1  VSS   VI    mtp  VDD pmos_lvt l=21n nfin=4
-Nmap2  mb    rep   mtp  VDD pmos_lvt l=21n nfin=4
-Nmbl1  mb    mb    VSS  VSS nmos_lvt l=42n nfin=1
-Nmbl2  nbi   mb    VSS  VSS nmos_lvt l=42n nfin=1          $ trim out of the diode
-Nmbt   mtp   pref  VDD  VDD pmos_lvt l=42n nfin=2          $ Ii/8
+Nifx   nbi   prefi VDD  VDD pmos_lvt l=42n nfin=4          $ fixed part, Ii/2
+Nman1  mc    VI    mtn  VSS nmos_lvt l=21n nfin=4          $ wide for low Vgs
+Nman2  ma    rep   mtn  VSS nmos_lvt l=21n nfin=4          $ matched to Nman1
+Nmal1  ma    ma    VDD  VDD pmos_lvt l=42n nfin=1          $ trim mirror
+Nmal2  nbi   ma    VDD  VDD pmos_lvt l=42n nfin=4          $ trim into the diode, gain 4
+Nmcl1  mc    mc    VDD  VDD pmos_lvt l=42n nfin=1          $ matched to Nmal1
+Nmcl2  md    mc    VDD  VDD pmos_lvt l=42n nfin=1          $ matched to Nmcl1
+Nmdl1  md    md    VSS  VSS nmos_lvt l=42n nfin=1          $ turns the trim around
+Nmdl2  nbi   md    VSS  VSS nmos_lvt l=42n nfin=4          $ trim out of the diode, gain 4
+Nmat   mtn   ntaili VSS VSS nmos_lvt l=42n nfin=4          $ Ii/4, half the diode current
+Nmap1  me    VI    mtp  VDD pmos_lvt l=21n nfin=4          $ wide for low Vsg
+Nmap2  mb    rep   mtp  VDD pmos_lvt l=21n nfin=4          $ matched to Nmap1
+Nmbl1  mb    mb    VSS  VSS nmos_lvt l=42n nfin=1          $ trim mirror
+Nmbl2  nbi   mb    VSS  VSS nmos_lvt l=42n nfin=4          $ trim out of the diode, gain 4
+Nmel1  me    me    VSS  VSS nmos_lvt l=42n nfin=1          $ matched to Nmbl1
+Nmel2  mf    me    VSS  VSS nmos_lvt l=42n nfin=1          $ matched to Nmel1
+Nmfl1  mf    mf    VDD  VDD pmos_lvt l=42n nfin=1          $ turns the trim around
+Nmfl2  nbi   mf    VDD  VDD pmos_lvt l=42n nfin=4          $ trim into the diode, gain 4
+Nmbt   mtp   prefi VDD  VDD pmos_lvt l=42n nfin=2          $ Ii/4, half the diode current
 Ncrep  VSS   rep   VSS  VSS nmos_lvt l=84n nfin=16         $ dominant pole
 
 Cw_rsu  rsu  VSS {cwire}
@@ -166,24 +201,29 @@ Cw_ma   ma   VSS {cwire}
 Cw_mtn  mtn  VSS {cwire}
 Cw_mb   mb   VSS {cwire}
 Cw_mtp  mtp  VSS {cwire}
+Cw_mc   mc   VSS {cwire}
+Cw_md   md   VSS {cwire}
+Cw_me   me   VSS {cwire}
+Cw_mf   mf   VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * Dummy buffers
 * ---------------------------------------------------------------------------
+
 * Unity-gain followers with both input pairs. Their tails copy the pump
 * current, so each can carry its whole pump current while one switch is off.
 
 * integral dummy at VI
-Nbin1  bia   VI    bitn VSS nmos_lvt l=21n nfin=4
-Nbin2  dumi  dumi  bitn VSS nmos_lvt l=21n nfin=4
-Nbil1  bia   bia   VDD  VDD pmos_lvt l=42n nfin=4
-Nbil2  dumi  bia   VDD  VDD pmos_lvt l=42n nfin=4
-Nbit   bitn  nbp   VSS  VSS nmos_lvt l=42n nfin={ifin}     $ Ii
-Nbip1  bib   VI    bitp VDD pmos_lvt l=21n nfin=4
-Nbip2  dumi  dumi  bitp VDD pmos_lvt l=21n nfin=4
-Nbim1  bib   bib   VSS  VSS nmos_lvt l=42n nfin=4
-Nbim2  dumi  bib   VSS  VSS nmos_lvt l=42n nfin=4
-Nbipt  bitp  pref  VDD  VDD pmos_lvt l=42n nfin={ifin}     $ Ii
+Nbin1  bia   VI    bitn VSS nmos_lvt l=21n nfin=4          $ follower pair
+Nbin2  dumi  dumi  bitn VSS nmos_lvt l=21n nfin=4          $ matched to Nbin1
+Nbil1  bia   bia   VDD  VDD pmos_lvt l=42n nfin=4          $ mirror load
+Nbil2  dumi  bia   VDD  VDD pmos_lvt l=42n nfin=4          $ matched to Nbil1
+Nbit   bitn  nbi   VSS  VSS nmos_lvt l=42n nfin={ifin}     $ Ii
+Nbip1  bib   VI    bitp VDD pmos_lvt l=21n nfin=4          $ follower pair
+Nbip2  dumi  dumi  bitp VDD pmos_lvt l=21n nfin=4          $ matched to Nbip1
+Nbim1  bib   bib   VSS  VSS nmos_lvt l=42n nfin=4          $ mirror load
+Nbim2  dumi  bib   VSS  VSS nmos_lvt l=42n nfin=4          $ matched to Nbim1
+Nbipt  bitp  prefi VDD  VDD pmos_lvt l=42n nfin={ifin}     $ Ii
 Ncdumi VSS   dumi  VSS  VSS nmos_lvt l=84n nfin=16         $ holds the dummy over a pulse
 
 Cw_dumi dumi VSS {cwire}
@@ -193,16 +233,16 @@ Cw_bib  bib  VSS {cwire}
 Cw_bitp bitp VSS {cwire}
 
 * proportional dummy at VP
-Nbpn1  bpa   VP    bptn VSS nmos_lvt l=21n nfin=8
-Nbpn2  dump  dump  bptn VSS nmos_lvt l=21n nfin=8
-Nbpl1  bpa   bpa   VDD  VDD pmos_lvt l=42n nfin=8
-Nbpl2  dump  bpa   VDD  VDD pmos_lvt l=42n nfin=8
+Nbpn1  bpa   VP    bptn VSS nmos_lvt l=21n nfin=8          $ follower pair
+Nbpn2  dump  dump  bptn VSS nmos_lvt l=21n nfin=8          $ matched to Nbpn1
+Nbpl1  bpa   bpa   VDD  VDD pmos_lvt l=42n nfin=8          $ mirror load
+Nbpl2  dump  bpa   VDD  VDD pmos_lvt l=42n nfin=8          $ matched to Nbpl1
 Nbpt   bptn  nbp   VSS  VSS nmos_lvt l=42n nfin={pfin/2}   $ Ip/2
-Nbpp1  bpb   VP    bptp VDD pmos_lvt l=21n nfin=8
-Nbpp2  dump  dump  bptp VDD pmos_lvt l=21n nfin=8
-Nbpm1  bpb   bpb   VSS  VSS nmos_lvt l=42n nfin=8
-Nbpm2  dump  bpb   VSS  VSS nmos_lvt l=42n nfin=8
-Nbppt  bptp  pref  VDD  VDD pmos_lvt l=42n nfin={pfin/2}   $ Ip/2
+Nbpp1  bpb   VP    bptp VDD pmos_lvt l=21n nfin=8          $ follower pair
+Nbpp2  dump  dump  bptp VDD pmos_lvt l=21n nfin=8          $ matched to Nbpp1
+Nbpm1  bpb   bpb   VSS  VSS nmos_lvt l=42n nfin=8          $ mirror load
+Nbpm2  dump  bpb   VSS  VSS nmos_lvt l=42n nfin=8          $ matched to Nbpm1
+Nbppt  bptp  prefp VDD  VDD pmos_lvt l=42n nfin={pfin/2}   $ Ip/2
 Ncdump VSS   dump  VSS  VSS nmos_lvt l=84n nfin=32         $ holds the dummy over a pulse
 
 Cw_dump dump VSS {cwire}
@@ -214,26 +254,39 @@ Cw_bptp bptp VSS {cwire}
 * ---------------------------------------------------------------------------
 * VI hold levels
 * ---------------------------------------------------------------------------
-* Three equal diodes split VDD in thirds (0.23 V and 0.47 V at 0.7 V). The
-* stack is left on, so that no node of the hold path floats while cold.
-Nlv3   VDD   VDD   tph  VSS nmos_lvt l=42n nfin=4    $ about 1 uA at tt
-Nlv2   tph   tph   tpl  VSS nmos_lvt l=42n nfin=4
-Nlv1   tpl   tpl   VSS  VSS nmos_lvt l=42n nfin=4
 
-* level select, HOLD0 picks the third
-Nselp  tap   h0b   tph  VDD pmos_lvt l=21n nfin=1
-Nseln  tap   h0b   tpl  VSS nmos_lvt l=21n nfin=1
+* The ends of VI's range are taken from diodes at 10 uA a fin, where the
+* bias cell's PTAT current cancels the threshold drift (0.394 to 0.397 V
+* over the three corners). Resistor ratios scale each drop to 0.2 V, and the
+* ratio holds over the resistor spread.
+Nhref  hpb   IBP   VSS  VSS nmos_lvt l=42n nfin=2          $ 10 uA from IBP
+Nhrefp hpb   hpb   VDD  VDD pmos_lvt l=42n nfin=2          $ mirror diode
+Nlos   lod   hpb   VDD  VDD pmos_lvt l=42n nfin=6          $ 30 uA into the low diode
+Nlod   lod   lod   VSS  VSS nmos_lvt l=21n nfin=2          $ 10 uA a fin
+Rlo1   lod   tpl   {19.5k*rscale}
+Rlo2   tpl   VSS   {20.5k*rscale}
+Nhis   hid   IBP   VSS  VSS nmos_lvt l=42n nfin=6          $ 30 uA out of the high diode
+Nhid   hid   hid   VDD  VDD pmos_lvt l=21n nfin=2          $ 10 uA a fin
+Rhi1   VDD   tph   {18.9k*rscale}
+Rhi2   tph   hid   {21.1k*rscale}
+
+* level select, HOLD0 picks the top
+Nselp  tap   h0b   tph  VDD pmos_lvt l=21n nfin=1    $ passes the top level
+Nseln  tap   h0b   tpl  VSS nmos_lvt l=21n nfin=1    $ passes the bottom level
 
 * target, VMID while HOLD1 is low
-Nmidn  tgt   h1b   VMID VSS nmos_lvt l=21n nfin=2
-Nmidp  tgt   HOLD1 VMID VDD pmos_lvt l=21n nfin=2
-Ntapn  tgt   HOLD1 tap  VSS nmos_lvt l=21n nfin=1
-Ntapp  tgt   h1b   tap  VDD pmos_lvt l=21n nfin=1
+Nmidn  tgt   h1b   VMID VSS nmos_lvt l=21n nfin=2    $ transmission gate
+Nmidp  tgt   HOLD1 VMID VDD pmos_lvt l=21n nfin=2    $ transmission gate
+Ntapn  tgt   HOLD1 tap  VSS nmos_lvt l=21n nfin=1    $ transmission gate
+Ntapp  tgt   h1b   tap  VDD pmos_lvt l=21n nfin=1    $ transmission gate
 
 * onto VI whenever the pumps stop
-Nvin   VI    stop  tgt  VSS nmos_lvt l=21n nfin=2
-Nvip   VI    run   tgt  VDD pmos_lvt l=21n nfin=2
+Nvin   VI    stop  tgt  VSS nmos_lvt l=21n nfin=2    $ transmission gate
+Nvip   VI    run   tgt  VDD pmos_lvt l=21n nfin=2    $ transmission gate
 
+Cw_hpb hpb VSS {cwire}
+Cw_lod lod VSS {cwire}
+Cw_hid hid VSS {cwire}
 Cw_tph tph VSS {cwire}
 Cw_tpl tpl VSS {cwire}
 Cw_tap tap VSS {cwire}
