@@ -14,9 +14,9 @@
 * Control staircase
 * ------------------------------------------------------------------------------------------------------------
 
-* One run a band. VI steps through five levels from 0.2 V to vdd - 0.2 V, then VP steps 50 mV above VMID at
+* One run a band. VI steps through five levels from 0.2 V to vdd - 0.2 V, then VP steps 0.1 V above VMID at
 * the middle level. The clamp run holds VI at the rail and VP 0.3 V above VMID, past the pairs' full steer.
-.param tlead=1.5n tlevel=0.7n tsettle=0.15n tedge=20p vpstep=0.05
+.param tlead=1.5n tlevel=0.7n tsettle=0.15n tedge=20p vpstep=0.1
 .param vspan={(vdd-0.4)/4}
 .param vi0={(1-clamp)*0.2+clamp*vdd}
 .param vi1={(1-clamp)*(0.2+vspan)+clamp*vdd}
@@ -81,14 +81,15 @@ Cqn   qn    0 {3*cwire}
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Maximum step 4 ps, 50 a cycle at 4.8 GHz. Band 8 at VI = vdd/2 ran 4.5506, 4.5539 and 4.5545 GHz at 4, 2
-* and 1 ps at tt, and 4.3003, 4.3042 and 4.3051 GHz at ss.
+* Maximum step 2 ps. Band 8 at VI = vdd/2 ran 4.5506, 4.5539 and 4.5545 GHz at 4, 2 and 1 ps at tt, and
+* 4.3003, 4.3042 and 4.3051 GHz at ss, so 4 ps (50 steps a cycle at 4.8 GHz) would serve for frequency. At 4 ps
+* band 15 at ff with CCM = 0 aborted 0.11 ns into its start ("timestep too small" on vp), and at 2 ps it ran.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}
 .csparam tsettle={tsettle}
 .csparam vpstep={vpstep}
-.tran 4p 5.7n 0 4p
+.tran 2p 5.7n 0 2p
 .meas tran t_last when v(ckp)='vdd/2' rise=1 td=1.6n
 
 .control
@@ -99,7 +100,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $band
   alterparam clamp = 0
   reset
-  tran 4p $&tstop 0 4p
+  tran 2p $&tstop 0 2p
   rusage time
   set file = ring_band{$band}.txt
   wrdata $file v(ckp) v(ckn) i(victl)
@@ -109,7 +110,7 @@ alterparam code = 15
 alterparam clamp = 1
 reset
 let tclamp = tlead + tlevel
-tran 4p $&tclamp 0 4p
+tran 2p $&tclamp 0 2p
 rusage time
 wrdata ring_clamp.txt v(ckp) v(ckn) i(victl)
 

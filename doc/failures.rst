@@ -316,3 +316,36 @@ benches at the corner named, on schematics.
    The size study scaled div2's latch, clock and switch devices to a quarter (fins 2/2/2/3/1 for load, sense,
    hold, clock and switch). At ss with CCM = 1 it did not divide at 4.1 GHz, while with CCM = 0 it divided from
    4.1 to 5.86 GHz. The cause was not analysed. The present size is kept.
+
+
+8. Ring and pump repairs
+========================
+
+8.1 Ring latched after a supply ramp
+   Without an initial condition the ring sat with each stage's two sides equal after a 1 ns supply ramp (tt,
+   band 0, VI 0.2 V), which the old decks hid with .ic on the ring nodes. The vco cell now senses the state
+   where both sides of stage 1 or 2 are low, and a filtered detector pulls p1 and p2 high until the ring runs.
+   With the kickers' gates tied off, the same deck stays latched.
+
+8.2 Supply-ramp runs aborted with the phase buffers in the deck
+   The start-up deck with bias, ring, div2 and the six whole buffers aborted with "timestep too small" on
+   pd, pdb, vdd or vp in about half the cases at tt and ff, with either integration method and at 1, 2 and
+   4 ps. Without the buffers, or with only div2, every case ran. The ring and start-up benches load div2 with
+   the buffers' input gates instead. An ideal supply ramp also aborted on the bias cell's pdb node, so the
+   start-up bench feeds the supply through 1 ohm.
+
+8.3 Pump gear ratio lost at the range ends
+   With GEAR taken from the reference diode alone (x3 and x9), up and down currents at VI = vdd - 0.2 V
+   differed by 17 % at tt and 28 % at ss. The integral replica loop had no range there, because its PMOS trim
+   pair is off at high VI and the NMOS pair could only add. Each trim pair now drives the diode from both
+   drains with a gain of 4, and the gear is x2.25 and x4.5, so the integral mismatch stays under 3.5 %.
+
+8.4 Proportional gear compresses at ss
+   With GEAR on, the proportional up current at VP = VMID reached only 1.9 times its normal value at ss
+   (2.1 at tt), against 2.25 from the reference fins, and the proportional trim pair at VMID has about 30 mV
+   of tail headroom at 0.665 V. Up and down still agree within 9.4 % at VMID, but 0.1 V either side of VMID
+   they differ by up to 33 % at ss. Not fixed.
+
+8.5 Triode degeneration broke gm_P R_P tracking
+   gm_P of the VP transconductor times the resistor scale ran 48 uS at ss, 69 uS at tt and 87 uS at ff. The
+   triode devices are replaced by 16 kOhm resistors scaled by rscale, which bring it to 29, 35 and 38 uS.
