@@ -2,7 +2,6 @@
 # divider_sizes.py  div2 range against size in both modes at ss
 # ------------------------------------------------------------------------------------------------------------
 import argparse
-import math
 import re
 import shutil
 import subprocess
@@ -12,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = Path("build/divider-sizes")
-SCALES = (1.0, 0.5, 0.25)
+SCALES = (1.0, 0.5, 0.375, 0.25)
 MODES = (1, 0)
 ROW = {1: 5.9, 0: 5.0}
 
@@ -63,55 +62,66 @@ def prepare(scale):
     return config
 
 
-def run(scale, mode):
+def run(scale, mode, reuse):
     config = WORK / f"x{scale:g}" / "divider.toml"
     out = WORK / f"x{scale:g}-ccm{mode}"
     command = ["signoff", "sim", str(config), "divider", "--corner", "ss", "--at", f"ccm={mode}", "-j", "1",
                "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = sorted(out.glob("spec/divider/*/run.log"))
-    if done.returncode != 0 or len(logs) != 1:
-        raise RuntimeError(f"x{scale:g} ccm={mode}: signoff sim failed\n{done.stdout}{done.stderr}")
+    if not (reuse and len(logs) == 1 and "fmax_ghz" in logs[0].read_text(errors="replace")):
+        # signoff sim exits non-zero on a missed row too, so the run is judged by its log
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        logs = sorted(out.glob("spec/divider/*/run.log"))
+        if len(logs) != 1:
+            raise RuntimeError(f"x{scale:g} ccm={mode}: signoff sim failed\n{done.stdout}{done.stderr}")
     figures = {name: float(value) for name, value in FIGURE.findall(logs[0].read_text(errors="replace"))}
-    if set(figures) != {"fmax_ghz", "supply_ma", "sweep_capped"} or figures["sweep_capped"] != 0:
+    if set(figures) != {"fmax_ghz", "supply_ma", "sweep_capped"}:
         raise RuntimeError(f"x{scale:g} ccm={mode}: the log gives {figures}")
     post = (logs[0].parent / "post.log").read_text(errors="replace")
     figures["cpu_s"] = float(re.search(r"cpu_s\s*=\s*(\S+)", post).group(1))
     return figures
 
 
-def current_at(points, target):
-    """Supply current at which fmax reaches target, by log-log interpolation between sizes, or None outside them."""
-    points = sorted(points)
-    for (current_a, fmax_a), (current_b, fmax_b) in zip(points, points[1:]):
-        if min(fmax_a, fmax_b) <= target <= max(fmax_a, fmax_b) and fmax_a != fmax_b:
-            share = math.log(target / fmax_a) / math.log(fmax_b / fmax_a)
-            return math.exp(math.log(current_a) + share * math.log(current_b / current_a))
-    return None
+def fins(text):
+    """Fin counts of the master latch's load, sense, hold, clock and switch devices."""
+    count = {found.group(1): int(found.group(3)) for found in map(DEVICE.match, text.splitlines()) if found}
+    return "/".join(str(count[name]) for name in ("Nloadip", "Nsenip", "Nholdip", "Nclksi", "Nswip"))
+
+
+def top(figures):
+    """fmax as printed, marked where the search stopped at its 40 GHz cap."""
+    return f"{figures['fmax_ghz']:.2f}" + (" or more (cap)" if figures["sweep_capped"] else "")
 
 
 def main():
     parser = argparse.ArgumentParser(description="div2 range against size in both modes at ss")
     parser.add_argument("-j", "--jobs", type=int, default=1)
-    jobs = parser.parse_args().jobs
+    parser.add_argument("--reuse", action="store_true", help="keep runs already in build/divider-sizes")
+    arguments = parser.parse_args()
     for scale in SCALES:
         prepare(scale)
     cases = [(scale, mode) for scale in SCALES for mode in MODES]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(zip(cases, pool.map(lambda case: run(*case), cases)))
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = dict(zip(cases, pool.map(lambda case: run(*case, arguments.reuse), cases)))
 
-    print("| size | fmax CCM = 1 (GHz) | fmax CCM = 0 (GHz) | ratio | current CCM = 1 (mA) | current CCM = 0 (mA) | cpu (s) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| size | fins load/sense/hold/clock/switch | fmax CCM = 1 (GHz) | fmax CCM = 0 (GHz) | ratio "
+          "| current at 4.8 GHz, CCM = 1 (mA) | current at 4.8 GHz, CCM = 0 (mA) | cpu (s) |")
+    print("|---|---|---|---|---|---|---|---|")
     for scale in SCALES:
         on, off = results[(scale, 1)], results[(scale, 0)]
-        print(f"| {scale:g} | {on['fmax_ghz']:.2f} | {off['fmax_ghz']:.2f} | {on['fmax_ghz'] / off['fmax_ghz']:.3f} "
+        ratio = f"{on['fmax_ghz'] / off['fmax_ghz']:.3f}" if off["fmax_ghz"] > 0 else "-"
+        netlist = (WORK / f"x{scale:g}" / "div2.sp").read_text()
+        print(f"| {scale:g} | {fins(netlist)} | {top(on)} | {top(off)} | {ratio} "
               f"| {on['supply_ma']:.3f} | {off['supply_ma']:.3f} | {on['cpu_s'] + off['cpu_s']:.0f} |")
-    for mode in MODES:
-        points = [(results[(scale, mode)]["supply_ma"], results[(scale, mode)]["fmax_ghz"]) for scale in SCALES]
-        current = current_at(points, ROW[mode])
-        where = f"{current:.3f} mA" if current else "outside the sizes run"
-        print(f"CCM = {mode} reaches {ROW[mode]} GHz at {where}")
 
+    # least current that meets each mode's row, and the most that misses it
+    for mode in MODES:
+        runs = sorted((results[(scale, mode)]["supply_ma"], results[(scale, mode)]["fmax_ghz"]) for scale in SCALES)
+        meets = [current for current, fmax in runs if fmax >= ROW[mode]]
+        misses = [current for current, fmax in runs if fmax < ROW[mode]]
+        least = f"{min(meets):.3f} mA" if meets else "none of the sizes"
+        most = f"{max(misses):.3f} mA" if misses else "none of the sizes"
+        print(f"CCM = {mode}, {ROW[mode]} GHz: met down to {least}, missed at {most}")
 
 if __name__ == "__main__":
     try:
