@@ -28,7 +28,7 @@ VP_CLAMP = 0.1
 VP_DITHER = 0.03
 RING_START = 1.0e-9
 SETTLE = 0.1e-9
-WINDOW = 0.35e-9
+WINDOW = 0.4e-9
 CLAMP_WINDOW = 1.0e-9
 EDGE = 10e-12
 
@@ -374,9 +374,12 @@ def block_parameters(folder, parts, corner_env):
 # Bench
 # ------------------------------------------------------------------------------------------------------------
 
-def finite_or_bound(value, bound):
-    """A figure for printing: the value, or the model's run limit where it found no settling."""
-    return (value, "") if math.isfinite(value) else (bound, f" (no settling within the model's {bound:g} limit)")
+def figure(name, value, bound, unit):
+    """Print a figure, or its bound with a note where the model found none within that bound."""
+    if not math.isfinite(value):
+        print(f"note: the model found no {name} within {bound:g} {unit}, so the bound is printed")
+        value = bound
+    print(f"{name} = {value:.3f}")
 
 
 def main():
@@ -404,27 +407,28 @@ def main():
     for row in figures["rows"]:
         print(f"ratio {row['ratio']} band {row['band']:2d}: bandwidth {row['bw_mhz']:.2f} MHz, peaking "
               f"{row['peaking_db']:.2f} dB, beta_p {row['beta_p']:.3f}")
-    print(f"bw_min_mhz = {figures['bw_min_mhz']:.3f}")
-    print(f"bw_max_mhz = {figures['bw_max_mhz']:.3f}")
-    print(f"peaking_db = {figures['peaking_db']:.3f}")
+    # A loop whose gain stays above -3 dB up to half the reference frequency has no bandwidth to give, so
+    # that frequency is printed as a bound.
+    nyquist = 0.5e-6 / params["tref_s"]
+    lines = [("bw_min_mhz", figures["bw_min_mhz"]), ("bw_max_mhz", figures["bw_max_mhz"])]
     for ratio in loop.RATIOS:
         rows = [row for row in figures["rows"] if row["ratio"] == ratio]
-        print(f"bw_min_r{ratio}_mhz = {min(row['bw_mhz'] for row in rows):.3f}")
-        print(f"bw_max_r{ratio}_mhz = {max(row['bw_mhz'] for row in rows):.3f}")
+        lines += [(f"bw_min_r{ratio}_mhz", min(row["bw_mhz"] for row in rows)),
+                  (f"bw_max_r{ratio}_mhz", max(row["bw_mhz"] for row in rows))]
         print(f"peaking_r{ratio}_db = {max(row['peaking_db'] for row in rows):.3f}")
+    for name, value in lines:
+        figure(name, value, nyquist, "MHz")
+    print(f"peaking_db = {figures['peaking_db']:.3f}")
 
     # relock and cold start
     bound = loop.RELOCK_LIMIT_S * 1e9
     for direction, value in relock["by_direction"].items():
-        value, note = finite_or_bound(value, bound)
-        print(f"relock_{direction}_ns = {value:.1f}{note}")
-    value, note = finite_or_bound(relock["relock_ns"], bound)
-    print(f"relock_ns = {value:.1f}{note}")
+        figure(f"relock_{direction}_ns", value, bound, "ns")
+    figure("relock_ns", relock["relock_ns"], bound, "ns")
     print(f"relock_gear_cycles = {relock['gear_cycles']}")
     print(f"stored_band_r7 = {relock['bands'][7]}")
     print(f"stored_band_r8 = {relock['bands'][8]}")
-    value, note = finite_or_bound(start["coldstart_us"], loop.LOCK_LIMIT_S * 1e6)
-    print(f"coldstart_us = {value:.3f}{note}")
+    figure("coldstart_us", start["coldstart_us"], loop.LOCK_LIMIT_S * 1e6, "us")
 
     # power and the key parameters
     for block in BLOCKS:

@@ -349,3 +349,12 @@ benches at the corner named, on schematics.
 8.5 Triode degeneration broke gm_P R_P tracking
    gm_P of the VP transconductor times the resistor scale ran 48 uS at ss, 69 uS at tt and 87 uS at ff. The
    triode devices are replaced by 16 kOhm resistors scaled by rscale, which bring it to 29, 35 and 38 uS.
+
+11.5 One crossing in a window at ff
+   Band 0 runs at 2.7 GHz at ff with VI at 0.2 V, so its half period is 185 ps, and a 0.35 ns window held a
+   single crossing of CKP and CKN. Every window is now 0.4 ns, which holds two crossings down to 2.5 GHz.
+
+8.6 Ring bench aborted at 4 ps
+   A convergence check at tt and ss put band 8's frequency within 0.1 % at 4, 2 and 1 ps, but at 4 ps the
+   ring bench aborted band 15 and the clamp run at ff with CCM = 0, 0.11 ns into the ring's start ("timestep
+   too small" on vp). Both ran at 2 ps, and the bench now uses 2 ps for every run.
