@@ -256,9 +256,9 @@ Cw_bptp bptp VSS {cwire}
 * ---------------------------------------------------------------------------
 
 * The ends of VI's range are taken from diodes at 10 uA a fin, where the
-* bias cell's PTAT current cancels the threshold drift (0.394 to 0.397 V
-* over the three corners). Resistor ratios scale each drop to 0.2 V, and the
-* ratio holds over the resistor spread.
+* bias cell's PTAT current cancels most of the threshold drift (the low
+* diode sits at 0.382 to 0.390 V over the three corners). Resistor ratios
+* scale each drop to 0.2 V, and the ratio holds over the resistor spread.
 Nhref  hpb   IBP   VSS  VSS nmos_lvt l=42n nfin=2          $ 10 uA from IBP
 Nhrefp hpb   hpb   VDD  VDD pmos_lvt l=42n nfin=2          $ mirror diode
 Nlos   lod   hpb   VDD  VDD pmos_lvt l=42n nfin=6          $ 30 uA into the low diode
