@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------------------------------------
 
 * One run a band. VI steps through five levels from 0.2 V to vdd - 0.2 V, then VP steps 0.1 V above VMID at
-* the middle level. The clamp run holds VI at the rail and VP 0.3 V above VMID, past the pairs' full steer.
+* the middle level. The clamp run holds VI and VP at the rail, past both pairs' full steer.
 .param tlead=1.5n tlevel=0.7n tsettle=0.15n tedge=20p vpstep=0.1
 .param vspan={(vdd-0.4)/4}
 .param vi0={(1-clamp)*0.2+clamp*vdd}
@@ -23,7 +23,7 @@
 .param vi2={(1-clamp)*(0.2+2*vspan)+clamp*vdd}
 .param vi3={(1-clamp)*(0.2+3*vspan)+clamp*vdd}
 .param vi4={(1-clamp)*(vdd-0.2)+clamp*vdd}
-.param vp5={(1-clamp)*vpstep+clamp*0.3}
+.param vp5={(1-clamp)*vpstep+clamp*vdd/2}
 .param t1={tlead+tlevel} t2={tlead+2*tlevel} t3={tlead+3*tlevel} t4={tlead+4*tlevel} t5={tlead+5*tlevel}
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
@@ -41,7 +41,7 @@ Vb3   b3   0 {vdd*floor(code/8)}
 Vccm  ccm  0 {vdd*ccm}
 Vvi   vi   0 pwl(0 {vi0} {t1} {vi0} {t1+tedge} {vi1} {t2} {vi1} {t2+tedge} {vi2}
 +                {t3} {vi2} {t3+tedge} {vi3} {t4} {vi3} {t4+tedge} {vi4} {t5} {vi4} {t5+tedge} {vi2})
-Vvp   vp   vmid pwl(0 {clamp*0.3} {t5} {clamp*0.3} {t5+tedge} {vp5})
+Vvp   vp   vmid pwl(0 {clamp*vdd/2} {t5} {clamp*vdd/2} {t5+tedge} {vp5})
 
 * ------------------------------------------------------------------------------------------------------------
 * Oscillator with its real bias, and the pump's control current diode

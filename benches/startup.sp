@@ -18,8 +18,9 @@
 * ------------------------------------------------------------------------------------------------------------
 
 * The supply has 1 ohm of source resistance, because an ideal ramp aborts on the bias cell's pdb node at tt
-* ("timestep too small"). The supply and VI rise from zero in 1 ns in every case. With ramp = 0 PD is held high through the ramp and
-* falls at tpd, because the operating point of the powered-down cell does not converge.
+* ("timestep too small"). The supply and VI rise from zero in 1 ns in every case. With ramp = 0, PD is held
+* high through the ramp and falls at tpd, because the operating point of the powered-down cell does not
+* converge.
 Vdd   vsup 0 pwl(0 0 1n {vdd})
 Rsup  vsup vdd 1
 Vpd   pd   0 pwl(0 0 1n {vdd*(1-ramp)} {tpd} {vdd*(1-ramp)} {tpd+20p} 0)

@@ -358,3 +358,8 @@ benches at the corner named, on schematics.
    A convergence check at tt and ss put band 8's frequency within 0.1 % at 4, 2 and 1 ps, but at 4 ps the
    ring bench aborted band 15 and the clamp run at ff with CCM = 0, 0.11 ns into the ring's start ("timestep
    too small" on vp). Both ran at 2 ps, and the bench now uses 2 ps for every run.
+
+8.7 beta_p spread just past 25 % with 16 kOhm degeneration
+   With 16 kOhm in the VP pairs, beta_p from the ring bench's Kvco_P and the pump bench's Ip/I_ctl ran from
+   0.221 (ss, band 15 at 4.8 GHz) to 0.371 (ff), 25.3 % either side of its middle. gm_P times the resistor
+   scale then moved 1.31:1 from ss to ff. The degeneration is now 24 kOhm (1.26:1), with R_P raised to match.
