@@ -18,7 +18,7 @@ TARGET_HZ     = 4.8e9
 TREF          = 1 / 300e6
 RATIO         = 8
 HOLD_CYCLES   = 20
-RUN_CYCLES    = 30
+RUN_CYCLES    = 40
 FIRST_CYCLES  = 10
 # Convergence check on the preset deck's ring against a 1 ps step: at 3 ps it reads 0.047 % low at tt (band 10)
 # and 0.058 % low at ss (band 8). A 4 ps step stops at tt with "Timestep too small" in the bias cell and reads
