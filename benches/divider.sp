@@ -2,7 +2,7 @@ arkquadpll divider bench, top of the unbroken div2 range from 4.1 GHz
 * ------------------------------------------------------------------------------------------------------------
 * divider.sp  Divide-by-2 range from the ring's output stage
 * ------------------------------------------------------------------------------------------------------------
-.param fin=4.8g tper={1/fin} rsrc=200 steps=50
+.param fin=4.8g tper={1/fin} rsrc=200 steps=100
 
 * The ring nodes swing rail to rail, and their 20 to 80 % edges take 0.12 to 0.13 of the period at tt and ss
 * (vco cell, band 7, VI at vdd - 0.2 V). A linear ramp over 0.21 of the period gives the same 20 to 80 % time,
@@ -150,8 +150,11 @@ echo "ck_to_i_ps = $&ck_to_i_ps"
 * ------------------------------------------------------------------------------------------------------------
 * Each run lasts 44 input cycles from the operating point. The first 8 output cycles are left for start-up,
 * then 12 output periods must each equal two input periods within 2 % and the I swing must pass 0.1 V both
-* ways. Steps of 10 % from 4.1 GHz find the first failure, then steps of 0.5 and 0.1 GHz from the last pass
+* ways. Steps of 15 % from 4.1 GHz find the first failure, then steps of 0.5 and 0.1 GHz from the last pass
 * find the top of the range. The search gives up at 40 GHz, which no ring of this kit reaches.
+*
+* The top of the range in the clock-controlled mode moves from 27.2 GHz at 50 points an input cycle to
+* 32.0 GHz at 100, while the fallback mode stays at 27.0 GHz, so the sweep takes 100 points a cycle.
 setplot const
 let fmax   = 0
 let ffail  = 1e12
@@ -208,7 +211,7 @@ while going gt 0
   let stepping = going
   while stepping gt 0
     if level eq 1
-      let fnext = f * 1.1
+      let fnext = f * 1.15
     end
     if level eq 2
       let fnext = f + 0.5e9

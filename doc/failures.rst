@@ -363,3 +363,11 @@ benches at the corner named, on schematics.
    With 16 kOhm in the VP pairs, beta_p from the ring bench's Kvco_P and the pump bench's Ip/I_ctl ran from
    0.221 (ss, band 15 at 4.8 GHz) to 0.371 (ff), 25.3 % either side of its middle. gm_P times the resistor
    scale then moved 1.31:1 from ss to ff. The degeneration is now 24 kOhm (1.26:1), with R_P raised to match.
+
+9.8 Divider sweep moved to 100 points a cycle
+   A check of the top of the range at ss found the clock-controlled mode at 27.2, 32.0 and 32.1 GHz with 50,
+   100 and 200 points an input cycle, and the fallback mode at 27.0 GHz with both 50 and 100 points. The sweep
+   now takes 100 points a cycle, which supersedes the step kept in 9.6, and its coarse steps are 15 % to keep
+   each mode under 5 CPU-minutes. A shorter run of 36 input cycles with 6 cycles for start-up put the fallback
+   mode's top at 21.1 GHz, since the divider needs more cycles to lock near the top of its range, so the runs
+   stay at 44 cycles. The size study of 9.7 was run again at 100 points.
