@@ -22,8 +22,10 @@ RUN_CYCLES    = 40
 FIRST_CYCLES  = 10
 # Convergence check on the preset deck's ring against a 1 ps step: at 3 ps it reads 0.047 % low at tt (band 10)
 # and 0.058 % low at ss (band 8). A 4 ps step stops at tt with "Timestep too small" in the bias cell and reads
-# 0.11 % low at ss, so 3 ps is the coarsest step allowed. The loop deck uses the same step.
-TIME_STEP     = "3p"
+# 0.11 % low at ss, so 3 ps is the coarsest step allowed. At ff 3 ps stops the same way in band 7, so ff runs
+# at 2 ps. The loop deck uses its corner's step.
+TIME_STEPS    = {"tt": "3p", "ss": "3p", "ff": "2p"}
+TIME_STEP     = TIME_STEPS.get(os.environ.get("SIGNOFF_CORNER"), "2p")
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
 PRESET_PPM    = 100
