@@ -371,3 +371,10 @@ benches at the corner named, on schematics.
    each mode under 5 CPU-minutes. A shorter run of 36 input cycles with 6 cycles for start-up put the fallback
    mode's top at 21.1 GHz, since the divider needs more cycles to lock near the top of its range, so the runs
    stay at 44 cycles. The size study of 9.7 was run again at 100 points.
+
+9.9 Narrow failing spots above the first failure
+   At ss and 100 points a cycle the fallback mode fails at 21.9 GHz but divides at 22.8 and 25.1 GHz, and the
+   clock-controlled mode fails at 27.2 and 29.0 GHz but divides at 27.6 and 30.3 GHz. Near the top of its range
+   the divider locks to its clock within the 44-cycle run at some frequencies and not at others. The sweep
+   reports the last pass below the first failure on its own grid (27.1 GHz with CCM = 1 and 21.7 GHz with
+   CCM = 0), and a 10 % grid that steps over those spots reads 32.0 and 27.0 GHz.
