@@ -7,7 +7,7 @@
 
 .param tedge=25p
 .param code=8
-.param dp=0.40 dn=0.35 tbit=5n
+.param dp=0.40 dn=0.35 tbit=20n
 
 * The TSPC, latch and flip-flop nodes float at DC, so the operating point needs a path to ground and more
 * gmin steps than the default to converge.
