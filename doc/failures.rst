@@ -378,3 +378,10 @@ benches at the corner named, on schematics.
    the divider locks to its clock within the 44-cycle run at some frequencies and not at others. The sweep
    reports the last pass below the first failure on its own grid (27.1 GHz with CCM = 1 and 21.7 GHz with
    CCM = 0), and a 10 % grid that steps over those spots reads 32.0 and 27.0 GHz.
+
+9.10 Size study at 100 points a cycle
+   Run again at 100 points a cycle, the quarter-size div2 divides from 4.1 to 5.21 GHz with CCM = 1 and to
+   5.32 GHz with CCM = 0, so the failure at 4.1 GHz in 9.7 came from the 50-point step. At half size the tops
+   of the range moved from 22.3 and 22.5 GHz at 50 points to 38.3 and 36.9 GHz at 100 points. Above about
+   20 GHz the tops depend on the step and on the sweep's grid, and only the quarter size, whose range ends near
+   the rows, tells the two modes apart at equal current.
