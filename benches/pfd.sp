@@ -69,10 +69,10 @@ Npuo    vmid   upb  supe vddp pmos_lvt l=21n nfin=16  $ matched to the pump's Np
 Npud    vmid   up   supe vddp pmos_lvt l=21n nfin=16  $ matched to the pump's Npud
 Npdo    vmid   dn   sdpe 0    nmos_lvt l=21n nfin=16  $ matched to the pump's Npdo
 Npdd    vmid   dnb  sdpe 0    nmos_lvt l=21n nfin=16  $ matched to the pump's Npdd
-Niuo    vmid   upb  suie vddp pmos_lvt l=21n nfin=4   $ matched to the pump's Niuo
-Niud    vmid   up   suie vddp pmos_lvt l=21n nfin=4   $ matched to the pump's Niud
-Nido    vmid   dn   sdie 0    nmos_lvt l=21n nfin=4   $ matched to the pump's Nido
-Nidd    vmid   dnb  sdie 0    nmos_lvt l=21n nfin=4   $ matched to the pump's Nidd
+Niuo    vmid   upb  suie vddp pmos_lvt l=21n nfin=8   $ matched to the pump's Niuo
+Niud    vmid   up   suie vddp pmos_lvt l=21n nfin=8   $ matched to the pump's Niud
+Nido    vmid   dn   sdie 0    nmos_lvt l=21n nfin=8   $ matched to the pump's Nido
+Nidd    vmid   dnb  sdie 0    nmos_lvt l=21n nfin=8   $ matched to the pump's Nidd
 Cw_supe supe   0 {cwire}
 Cw_suie suie   0 {cwire}
 Cw_sdpe sdpe   0 {cwire}

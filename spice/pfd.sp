@@ -54,9 +54,9 @@ Nxun   xu   bu   VSS VSS nmos_lvt l=21n nfin=2    $ matched to the pass gate
 Nxup   xu   bu   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nxun
 Nyun   yu   VDD  bu  VSS nmos_lvt l=21n nfin=1    $ always-on pass gate
 Nyup   yu   VSS  bu  VDD pmos_lvt l=21n nfin=1    $ matched to Nyun
-Nupn   UP   yu   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
+Nupn   UP   yu   VSS VSS nmos_lvt l=21n nfin=2    $ drives 24 fins of pump switch gates
 Nupp   UP   yu   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupn
-Nupbn  UPB  xu   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
+Nupbn  UPB  xu   VSS VSS nmos_lvt l=21n nfin=2    $ drives 24 fins of pump switch gates
 Nupbp  UPB  xu   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupbn
 
 Cw_aup  aup  VSS {cwire}
@@ -92,9 +92,9 @@ Nxdn   xd   bd   VSS VSS nmos_lvt l=21n nfin=2    $ matched to the pass gate
 Nxdp   xd   bd   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nxup
 Nydn   yd   VDD  bd  VSS nmos_lvt l=21n nfin=1    $ always-on pass gate
 Nydp   yd   VSS  bd  VDD pmos_lvt l=21n nfin=1    $ matched to Nyup
-Ndnn   DN   yd   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
+Ndnn   DN   yd   VSS VSS nmos_lvt l=21n nfin=2    $ drives 24 fins of pump switch gates
 Ndnp   DN   yd   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupp
-Ndnbn  DNB  xd   VSS VSS nmos_lvt l=21n nfin=2    $ pump switch pair plus 1 fF
+Ndnbn  DNB  xd   VSS VSS nmos_lvt l=21n nfin=2    $ drives 24 fins of pump switch gates
 Ndnbp  DNB  xd   VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nupbp
 
 Cw_adp  adp  VSS {cwire}
