@@ -15,31 +15,31 @@ import numpy as np
 
 from benches import measure
 
-ROOT = Path(__file__).resolve().parent.parent
-TREF = 1 / 300e6
-TIME_STEP = "2p"
-PUMP_STEP = "5p"
-JOBS = 2
+ROOT         = Path(__file__).resolve().parent.parent
+TREF         = 1 / 300e6
+TIME_STEP    = "2p"
+PUMP_STEP    = "5p"
+JOBS         = 2
 
 # ring schedule
-VI_POINTS = 5
-VI_MARGIN = 0.2
-VP_CLAMP = 0.1
-VP_DITHER = 0.03
-RING_START = 1.0e-9
-SETTLE = 0.1e-9
-WINDOW = 0.4e-9
+VI_POINTS    = 5
+VI_MARGIN    = 0.2
+VP_CLAMP     = 0.1
+VP_DITHER    = 0.03
+RING_START   = 1.0e-9
+SETTLE       = 0.1e-9
+WINDOW       = 0.4e-9
 CLAMP_WINDOW = 1.0e-9
-EDGE = 10e-12
+EDGE         = 10e-12
 
 # pump schedule
-PUMP_LEAD = 1.0e-9
-PULSE_WIDTH = 0.8e-9
-PUMP_CYCLES = 8
+PUMP_LEAD    = 1.0e-9
+PULSE_WIDTH  = 0.8e-9
+PUMP_CYCLES  = 8
 
 # power run
-POWER_HZ = 4.8e9
-POWER_START = 1.5e-9
+POWER_HZ     = 4.8e9
+POWER_START  = 1.5e-9
 
 BLOCKS = ["bias", "pfd", "pump", "vco", "div2", "buffers", "div78", "samplers"]
 FAST_BLOCKS = ["bias", "vco", "div2", "buffers", "div78", "samplers"]
