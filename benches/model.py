@@ -306,12 +306,17 @@ def power_run(folder, parts, ccm, vdd, code, vi):
 def measure_blocks(folder, parts, corner_env):
     """Measure every block at the corner and mode in corner_env (signoff's variables), return the parameters.
 
-    parts are the files every deck includes first ($SIGNOFF_HEADER and $SIGNOFF_NETLIST). Raises BenchError.
+    parts are the files every deck includes first ($SIGNOFF_HEADER and $SIGNOFF_NETLIST). The set is checked by
+    the model's own reader. Raises BenchError.
     """
+    sys.path.insert(0, str(ROOT))
+    from model.params import ParamError, validate
     try:
-        return block_parameters(folder, parts, corner_env)
+        return validate(block_parameters(folder, parts, corner_env), "measured parameters")
     except measure.MeasureError as error:
         raise BenchError(str(error)) from None
+    except ParamError as error:
+        raise BenchError(f"the model refuses the measured parameters: {error}") from None
 
 
 def block_parameters(folder, parts, corner_env):
