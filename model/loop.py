@@ -19,7 +19,7 @@ SETTLE_CYCLES     = 16
 END_SETTLE_CYCLES = 32
 COUNT_CYCLES      = 64
 RESULT_CYCLES     = 4      # marker and echo through the two synchronisers
-PARK_CYCLES       = 4
+GEAR_CYCLES       = 96
 LOCK_LIMIT_S      = 4e-6
 
 # time-domain runs
@@ -361,14 +361,15 @@ def _locked(params, ring, ratio, band):
     return loop
 
 
-def relock_ns(params, bands=None, park_cycles=PARK_CYCLES, gear_counts=GEAR_COUNTS):
+def relock_ns(params, bands=None, park_cycles=None, gear_counts=(GEAR_CYCLES,)):
     """Worst relock time of 7 to 8 and 8 to 7, at the GEAR count that makes it least.
 
-    The loop is locked at one ratio with its stored band. At a reference edge the divider switches to the
-    other ratio. With park_cycles set, the pumps stop and VI is parked at VMID for that many cycles on the old
-    band, as the logic does, and with park_cycles None VI is kept. The loop then closes on the other ratio's
-    stored band with GEAR raised for the given count of cycles. The time runs from the switch until the error
-    stays within 10 ps. Stored bands come from the start-up search unless given.
+    The loop is locked at one ratio with its stored band. At one reference edge the divider takes the other
+    ratio, the band takes that ratio's stored code and GEAR is raised for the given count of cycles, while
+    the loop stays closed and VI is kept. This is the logic's switch, and its one GEAR count is the default.
+    With park_cycles set, the pumps stop instead and VI is parked at VMID on the old band for that many
+    cycles before the loop closes on the new band. The time runs from the switch until the error stays within
+    10 ps. Stored bands come from the start-up search unless given.
     """
     params = validate(params)
     ring = Ring(params)

@@ -10,9 +10,9 @@ module ctrl #(
   parameter int LOCK_WINDOWS     = 8,
   parameter int LOCK_TIMEOUT     = 1200,    // 4 us of REF
   parameter int PARK_CYCLES      = 4,
-  // The least count at which model.loop.relock reaches its shortest relock is 88 at tt and 192 at ss on the
-  // model's test sets. The relock time stays flat above that count, so the larger one serves both.
-  parameter int GEAR_CYCLES      = 192,
+  // model.loop.relock_ns with the loop kept closed, on the plant sets at tt, ss and ff, relocks in the same
+  // 87 ns (tt, ss) and 0 ns (ff) for every count from 48 cycles up. Twice that knee leaves margin.
+  parameter int GEAR_CYCLES      = 96,
   // 400 ns of REF, the relock time of the specification
   parameter int RELOCK_CYCLES    = 120
 ) (
@@ -258,6 +258,10 @@ module ctrl #(
   wire       parked_ready = (state == ST_BIAS || state == ST_PARK) && step_timer == 0 && !meter_busy;
   wire       use_stored   = ctrl_override || (!force_search && stored_valid);
   wire       restart      = state != ST_OFF && state != ST_BIAS && (ratio_change || cal_request);
+  wire       next_valid   = ctrl_ratio8 ? code8_valid : code7_valid;
+  wire [3:0] next_code    = ctrl_ratio8 ? code8 : code7;
+  wire       switch_track = state == ST_TRACK && ratio_change && !cal_request &&
+                            (ctrl_override || (!force_search && next_valid));
   wire       window_end   = state == ST_TRACK && window_timer == 0;
   wire       lost         = state == ST_TRACK && meter_done && !discard && !exact && !closing_masked && lock;
   wire       enter_track  = ctrl_en && !restart && ((parked_ready && use_stored) || decide_close);
@@ -276,18 +280,19 @@ module ctrl #(
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       band <= 4'd0;
+      mod  <= 1'b1;
       hold <= HOLD_PARK;
       pd   <= 1'b1;
       gear <= 1'b0;
     end else begin
       band <= ctrl_override ? band_ovr : code;
+      mod  <= ratio_in_use;
       hold <= hold_next;
       pd   <= state == ST_OFF;
       gear <= gear_timer != 0;
     end
 
   assign ccm = ctrl_ccm;
-  assign mod = ratio_in_use;
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
@@ -341,8 +346,8 @@ module ctrl #(
         ratio_in_use <= ctrl_ratio8;
         from_switch  <= 1'b0;
 
-      // ratio switch or calibration request, with a short park at VMID
-      end else if (restart) begin
+      // other ratio switches and calibration requests, with a short park at VMID
+      end else if (restart && !switch_track) begin
         state        <= ST_PARK;
         step_timer   <= 7'(PARK_CYCLES);
         ratio_in_use <= ctrl_ratio8;
@@ -443,6 +448,21 @@ module ctrl #(
           state        <= ST_PARK;
           step_timer   <= 7'(PARK_CYCLES);
           force_search <= 1'b1;
+
+        // ratio switch onto a stored code
+        // The loop stays closed and the windows run on. A park here would let the phase run while the ring
+        // sits off the new target, and the loop would then have to pull in the larger error.
+        end else if (switch_track) begin
+          ratio_in_use <= ctrl_ratio8;
+          code         <= ctrl_override ? code : next_code;
+          gear_timer   <= 8'(GEAR_CYCLES);
+          mask_timer   <= 8'(RELOCK_CYCLES);
+          if (!lock) begin
+            lock_run    <= 4'd0;
+            lock_timing <= 1'b1;
+            lock_timer  <= '0;
+            cal_fail    <= 1'b0;
+          end
         end
       end
 

@@ -343,8 +343,8 @@ def test_coldstart_locks_on_the_searched_band(typical):
 
 
 def test_relock_picks_the_worse_direction_in_both_orders(typical):
-    kept = loop.relock_ns(typical, park_cycles=None)
-    parked = loop.relock_ns(typical)
+    kept = loop.relock_ns(typical, gear_counts=loop.GEAR_COUNTS)
+    parked = loop.relock_ns(typical, park_cycles=4, gear_counts=loop.GEAR_COUNTS)
     for result in (kept, parked):
         assert result["relock_ns"] == max(result["by_direction"].values())
         assert result["relock_ns"] == min(result["by_gear"].values())
@@ -353,9 +353,21 @@ def test_relock_picks_the_worse_direction_in_both_orders(typical):
     assert worst == {"7to8", "8to7"}
 
 
+def test_relock_follows_the_logic_by_default(typical):
+    result = loop.relock_ns(typical)
+    assert result["park_cycles"] is None
+    assert result["gear_cycles"] == loop.GEAR_CYCLES and list(result["by_gear"]) == [loop.GEAR_CYCLES]
+
+
+def test_closed_switch_beats_a_park(typical):
+    kept = loop.relock_ns(typical)
+    parked = loop.relock_ns(typical, park_cycles=4)
+    assert kept["relock_ns"] < 0.5 * parked["relock_ns"]
+
+
 def test_gear_shortens_relock(typical):
-    result = loop.relock_ns(typical, park_cycles=None)
-    assert result["gear_cycles"] > 0
+    result = loop.relock_ns(typical, gear_counts=(0, loop.GEAR_CYCLES))
+    assert result["gear_cycles"] == loop.GEAR_CYCLES
     assert result["relock_ns"] < 0.8 * result["by_gear"][0]
 
 
