@@ -385,3 +385,24 @@ benches at the corner named, on schematics.
    of the range moved from 22.3 and 22.5 GHz at 50 points to 38.3 and 36.9 GHz at 100 points. Above about
    20 GHz the tops depend on the step and on the sweep's grid, and only the quarter size, whose range ends near
    the rows, tells the two modes apart at equal current.
+
+12.4 A 3 ps step stopped at ff
+   At ff the preset deck stopped with "Timestep too small" on the bias cell's pdb node at 2.41 ns in band 7
+   with a 3 ps step. The loop bench now runs ff at 2 ps, in the preset deck and the loop deck alike, and keeps
+   3 ps at tt and ss.
+
+12.5 Lane data edge on the first count
+   At ff with a 2 ps step the loop deck stopped with "Timestep too small" at exactly 7.5 ns, where an edge of
+   the 5 ns lane data pattern met the divider's first count after its release. The data pattern now has 20 ns
+   bits, so its first edge comes at 10 ns.
+
+12.6 The new pumps settle the start more slowly
+   With the pumps that copy ICTL and the filter sized for them, the tt run's edge error was still 11.0 ps at
+   the start of the last 20 of 30 cycles (hold_err_ps 10.955) and the ss run's 20.9 ps. The run now lasts 40
+   reference cycles. At ss the error still falls by only about 1 ps a cycle after the first five cycles.
+
+12.7 The model corrects the start about twice as fast as the transistors
+   On the same start and ring offset, the model removes 18 % of the start error in the first cycle at ss and
+   26 % at tt, against 7 % and 13 % for the transistor loop, so step_err_pct reads 44 % at ss and 37 % at tt
+   against a limit of 20 %. The cause was not found in the time available. The pump's charge for a 50 ps
+   pulse and the ring's VP gain in the loop deck are the first parts to measure.
