@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------------------------------------
 import cocotb
 
+from model import loop as model_loop
 from model.params import load
 from tb import expect
 from tb.harness import (ADDR_BAND_OVR, ADDR_CODE7, ADDR_CODE8, ADDR_COUNT, ADDR_CTRL, ADDR_STATUS,
@@ -12,8 +13,10 @@ from tb.harness import (ADDR_BAND_OVR, ADDR_CODE7, ADDR_CODE8, ADDR_COUNT, ADDR_
 BIAS_CYCLES    = 32
 LOCK_TIMEOUT   = 1200
 RELOCK_CYCLES  = 120
+GEAR_CYCLES    = 96
 SEARCH_LIMIT   = 3000
 RELOCK_LIMIT   = 3000
+MODEL_SLACK    = 10
 HOLD_ERROR_S   = 10e-12
 STAY_CYCLES    = 256
 
@@ -250,9 +253,10 @@ async def end_band_low(dut):
 # ============================================================================================================
 @cocotb.test()
 async def ratio_switch(dut):
-    """8 to 7 and back, each time with the code stored by an earlier search."""
+    """8 to 7 and back, each time with the code stored by an earlier search, against the model's relock."""
     failures = []
     params = params_of("tt")
+    tref = params["tref_s"]
     loop = Loop(dut, params, ratio=8)
     await cold_start(loop, 8)
     check(await lock_up(loop) is not None, "no lock at ratio 8", failures)
@@ -263,20 +267,38 @@ async def ratio_switch(dut):
     check(await lock_up(loop) is not None, "no lock after the first search at ratio 7", failures)
     await loop.write(ADDR_STATUS, STATUS_LOL)
 
+    # the model's relock on the same stored codes
+    stored = {7: await loop.read(ADDR_CODE7), 8: await loop.read(ADDR_CODE8)}
+    check(all(code is not None and code & 0x80 for code in stored.values()), f"stored codes read {stored}",
+          failures)
+    bands = {ratio: (code or 0) & 0x0F for ratio, code in stored.items()}
+    model = model_loop.relock_ns(params, bands=bands)
+    check(model["gear_cycles"] == GEAR_CYCLES, f"the model's GEAR count is {model['gear_cycles']}", failures)
+
+    previous = 7
     for ratio in (8, 7, 8):
         await loop.write(ADDR_CTRL, ctrl_word(ratio))
-        switched = loop.cycle
+        switched = len(loop.history)
         await loop.cycles(RELOCK_CYCLES + STAY_CYCLES)
-        errors = [abs(entry[1]) for entry in loop.history[switched:]]
-        late = [index for index, error in enumerate(errors) if error > HOLD_ERROR_S]
+        after = loop.history[switched:]
+        late = [index for index, entry in enumerate(after) if abs(entry[1]) > HOLD_ERROR_S]
         settled = late[-1] + 1 if late else 0
-        dut._log.info(f"switch to {ratio}: edge error within 10 ps after {settled} cycles, "
-                      f"gear high for {sum(entry[0]['gear'] for entry in loop.history[switched:])} cycles")
+        expected = model["by_direction"][f"{previous}to{ratio}"]
+        geared = sum(entry[0]["gear"] for entry in after)
+        dut._log.info(f"switch to {ratio}: edge error within 10 ps after {settled} cycles "
+                      f"({settled * tref * 1e9:.0f} ns), model {expected:.0f} ns, gear high for {geared} cycles")
         check(settled <= RELOCK_CYCLES, f"switch to {ratio} settles after {settled} cycles", failures)
-        check(loop.output("lock") == 1, f"lock is not held after the switch to {ratio}", failures)
+        check(abs(settled * tref * 1e9 - expected) <= MODEL_SLACK * tref * 1e9,
+              f"switch to {ratio} settles after {settled * tref * 1e9:.0f} ns, the model after {expected:.0f} ns",
+              failures)
+        check(all(entry[0]["hold"] == 0 for entry in after), f"the loop is opened at the switch to {ratio}",
+              failures)
+        check(geared == GEAR_CYCLES, f"GEAR is high for {geared} cycles, not {GEAR_CYCLES}", failures)
+        check(all(entry[0]["lock"] for entry in after), f"lock drops at the switch to {ratio}", failures)
         status = await loop.read(ADDR_STATUS)
         check(status is not None and not status & STATUS_LOL, f"switch to {ratio} sets loss of lock", failures)
-        check(any(entry[0]["gear"] for entry in loop.history[switched:]), "GEAR is never raised", failures)
+        check(loop.output("band") == bands[ratio], f"band {loop.output('band')} in use at ratio {ratio}", failures)
+        previous = ratio
     finish(dut, failures)
 
 

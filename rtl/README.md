@@ -94,10 +94,27 @@ row. If the loop does not lock within 4 us (1200 cycles) of closing, cal_fail is
 While locked, any window that is not exact clears lock and sets the sticky lol bit. With auto_recal set, loss of
 lock also parks VI and runs the band search again.
 
-A write of ratio8 that changes the ratio parks VI at VMID for 4 cycles, loads the stored code of the new ratio,
-closes the loop and raises GEAR for 192 cycles. Lock is kept through the switch, and windows that overlap the
-first 400 ns (120 cycles) after it do not count as loss of lock. A ratio without a valid stored code is
-searched.
+A write of ratio8 that changes the ratio while the loop is closed loads the new ratio and its stored code with
+the loop kept closed (hold stays 00), and raises GEAR for 96 cycles. The modulus (mod), the band and GEAR change
+on the same REF edge, one cycle after the write is sampled. Lock is kept through the switch, and windows that
+overlap the first 400 ns (120 cycles) after it do not count as loss of lock. The windows run on without a
+break. The stored code is not parked first because its reach does not depend on where VI starts. The closed
+loop integrates VI to the same operating point either way, while a park would let the phase run off the new
+target for the whole park.
+
+VI is parked at VMID for 4 cycles only where a search follows or the loop is open: a calibration request, loss
+of lock with auto_recal, a new ratio without a valid stored code, and a switch made during a search or after
+cal_fail. In the last case a valid stored code then closes the loop with GEAR raised, and otherwise the search
+runs.
+
+The model (model.loop.relock_ns) runs the same switch. On the plant sets at tt, ss and ff with CCM = 1 it
+relocks within 10 ps in the relock times listed below, which are flat for every GEAR count from 48 cycles up.
+
+| corner | stored bands (ratio 7, 8) | relock, model |
+|--------|---------------------------|---------------|
+| tt     | 5, 10                     | 87 ns         |
+| ss     | 7, 14                     | 87 ns         |
+| ff     | 5, 10                     | 0 ns          |
 
 The constants are parameters of `ctrl`, listed below.
 
@@ -110,8 +127,8 @@ The constants are parameters of `ctrl`, listed below.
 | TARGET_COUNT  | 64    | fb edges in a window at the target |
 | LOCK_WINDOWS  | 8     | exact windows before lock |
 | LOCK_TIMEOUT  | 1200  | cycles from closing to cal_fail without lock |
-| PARK_CYCLES   | 4     | VI park before closing at a ratio switch |
-| GEAR_CYCLES   | 192   | GEAR after a ratio switch, from the model's relock optimum |
+| PARK_CYCLES   | 4     | VI park before a search |
+| GEAR_CYCLES   | 96    | GEAR after a ratio switch, twice the model's 48-cycle knee |
 | RELOCK_CYCLES | 120   | loss-of-lock mask after a ratio switch |
 
 ## 6. Verification
@@ -132,7 +149,7 @@ outside the bands scale the frequency table of the tt set, and the divider's lim
 | unreachable                    | band 15 short of the target by 3 % at the top of VI: cal_fail set, no lock, no stored code |
 | end_band                       | band 15 reaches the target 1 % inside the top of VI: end count taken, lock, no flag |
 | end_band_low                   | band 0 reaches the target 1 % inside the bottom of VI: end count taken, lock, no flag |
-| ratio_switch                   | 8 to 7 and back with stored codes: edge error within 10 ps in 400 ns, lock held, lol clear, GEAR raised |
+| ratio_switch                   | 8 to 7 and back with stored codes: loop never opened, edge error within 10 ps in 400 ns and within 10 cycles of the model's relock, lock held, lol clear, GEAR high for 96 cycles |
 | slipping_loop                  | ring pinned 0.4 % slow: lock never declared, cal_fail set |
 | missing_ref_edge               | one REF edge dropped in lock: lock cleared, lol set and sticky, relock |
 | missing_ref_edge_recal         | the same with auto_recal: the search runs again before relock |
