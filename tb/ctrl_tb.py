@@ -155,14 +155,16 @@ async def search_ratio7_ff(dut):
 # ============================================================================================================
 # Target between two bands
 # ============================================================================================================
-async def between_case(dut, fraction, expected):
-    """The typical set shifted so that the target lies a fraction of a step above band 8 at VMID."""
+async def between_case(dut, band, fraction, expected):
+    """The typical set shifted so that the target lies a fraction of a step above a band at VMID."""
     failures = []
     base = params_of("tt")
-    params = expect.scaled(base, expect.between_factor(base, 8, 8, fraction))
+    params = expect.scaled(base, expect.between_factor(base, 8, band, fraction))
     loop = Loop(dut, params, ratio=8)
     good = expect.acceptable_bands(params, 8, loop.plant.band_reach)
     check(good == [expected], f"the model accepts {good}, not band {expected} alone", failures)
+    certain = expect.certain_choice(params, 8, band)
+    check(certain == expected, f"the two counts' rounding leaves {certain}, not band {expected}", failures)
     await cold_start(loop, 8)
 
     check(await lock_up(loop) is not None, "no lock", failures)
@@ -170,14 +172,16 @@ async def between_case(dut, fraction, expected):
     finish(dut, failures)
 
 
+# Each count can round either way, so the nearer band is certain only where the two bands' distances differ by
+# more than two counts. On the tt plant set that needs a step above 3.1 %, which only the lowest bands have.
 @cocotb.test()
 async def between_bands_lower(dut):
-    await between_case(dut, 0.2, 8)
+    await between_case(dut, 8, 0.1, 8)
 
 
 @cocotb.test()
 async def between_bands_upper(dut):
-    await between_case(dut, 0.8, 9)
+    await between_case(dut, 1, 0.98, 2)
 
 
 # ============================================================================================================

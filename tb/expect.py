@@ -49,6 +49,23 @@ def acceptable_bands(params, ratio, reach):
     return good
 
 
+def certain_choice(params, ratio, band):
+    """The band of two neighbours that the search keeps whatever way each window's count rounds, or None.
+
+    The logic keeps the upper band only if its count is nearer the target count than the lower band's, so a
+    tie keeps the lower one. A count of a ring at x windows' worth of edges reads floor(x) or ceil(x).
+    """
+    expected = WINDOW_CYCLES * vmid_frequencies(params)[band:band + 2] / target_hz(params, ratio)
+    lower, upper = expected
+    if not lower <= WINDOW_CYCLES < upper:
+        return None
+    if np.floor(upper) - WINDOW_CYCLES >= WINDOW_CYCLES - np.floor(lower):
+        return band
+    if np.ceil(upper) - WINDOW_CYCLES < WINDOW_CYCLES - np.ceil(lower):
+        return band + 1
+    return None
+
+
 def scaled(params, factor):
     """A copy of a set with every band's frequency and gain, and the divider's limit, scaled by one factor.
 

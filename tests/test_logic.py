@@ -143,3 +143,20 @@ def test_between_factor_places_the_target():
     shifted = expect.scaled(params, expect.between_factor(params, 8, 3, 0.25))
     vmid = expect.vmid_frequencies(shifted)
     assert expect.target_hz(params, 8) / vmid[3] == pytest.approx(1.04 ** 0.25)
+
+
+def counts_set(lower, upper):
+    """A set whose bands 5 and 6 give the listed counts of a 4.8 GHz window at VMID."""
+    step = 4.8e9 / 64
+    return plant_set([4.0e9] * 5 + [lower * step, upper * step] + [5.6e9] * 9)
+
+
+@pytest.mark.parametrize("lower, upper, expected", [
+    (63.5, 66.5, 5),
+    (61.5, 64.5, 6),
+    (62.5, 64.5, None),
+    (62.5, 65.5, None),
+    (64.5, 66.5, None),
+])
+def test_certain_choice_allows_for_rounding(lower, upper, expected):
+    assert expect.certain_choice(counts_set(lower, upper), 8, 5) == expected
