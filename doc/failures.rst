@@ -406,3 +406,36 @@ benches at the corner named, on schematics.
    26 % at tt, against 7 % and 13 % for the transistor loop, so step_err_pct reads 44 % at ss and 37 % at tt
    against a limit of 20 %. The cause was not found in the time available. The pump's charge for a 50 ps
    pulse and the ring's VP gain in the loop deck are the first parts to measure.
+
+
+14. Relock
+==========
+
+14.1 A 4-cycle park at the ratio switch
+   The logic parked VI at VMID with the pumps stopped for 4 cycles at a ratio switch, then closed the loop on
+   the stored code with GEAR raised. With the model on the plant sets at tt, ss and ff (CCM = 1) and its best
+   GEAR count, relock took 417 ns at tt (136 cycles), 500 ns at ss (168) and 387 ns at ff (120), against the
+   specification's 400 ns. The ring runs up to about 1.6 % off the new target during the park, so the phase
+   runs for the whole park and the loop then has to pull in a large phase error.
+
+14.2 A 16-cycle park
+   A longer park, to let VI reach VMID before the loop closed, gave 143 ns at tt, 307 ns at ss and 237 ns at
+   ff in the same model runs. It is shorter than 14.1 but still costs far more than it saves, because the park
+   only bounds the first frequency error.
+
+14.3 Loop kept closed
+   With the loop kept closed through the switch (the other ratio's stored code loaded, GEAR raised), the
+   model's best counts gave 87 ns at tt (GEAR 40 cycles), 87 ns at ss (32) and 0 ns at ff (8). With one fixed
+   count the relock stays at 87 ns at tt and ss for every count from 48 to 192 cycles and at 0 ns at ff from
+   16 cycles up, while no GEAR gives 270, 293 and 33 ns. The reach of the stored code does not depend on where
+   VI starts, because the closed loop integrates VI to the same operating point. The logic now keeps the loop
+   closed at a switch onto a stored code, with GEAR for 96 cycles, and parks VI only where a search follows or
+   the loop is open. The model bench at ss (build/signoff/relock-model-ss) gives relock_ns = 86.7 ns with
+   CCM = 1 (409 CPU-s) and with CCM = 0 (256 CPU-s), with GEAR for 96 cycles and stored bands 7 and 14.
+
+14.4 Between-bands cases on the plant set
+   With the tt plant set in place of the model's test set, the logic bench's cases with the target 0.2 and 0.8
+   of a step above band 8 failed their own check, because the model accepted both bands 8 and 9 (a 2.54 %
+   step against one count, 1.56 %). Each count can round either way, so the nearer band is certain only where
+   the two bands' distances differ by more than two counts. The cases now place the target 0.1 of a step above
+   band 8 and 0.98 of a step above band 1 (a 3.33 % step), and check that placement before the run.
