@@ -9,7 +9,7 @@
 The control logic (top module `ctrl`) powers up the loop, searches for the ring's band, closes the loop, and
 watches lock. It is synthesisable SystemVerilog clocked by the reference (clk_ref), with an asynchronous
 active-low reset. The feedback clock (fb) clocks only a small part of the edge meter. Every analog control
-level (band, hold, gear, pd) comes from a flop, so no decode glitch reaches the pumps or the ring.
+level (band, mod, hold, gear, pd) comes from a flop, so no decode glitch reaches the pumps or the ring.
 
 The edge meter counts fb edges between boundaries that the sequencer places on REF's falling edge. A
 free-running 8-bit counter on fb is never cleared, so every fb edge falls in exactly one interval. Each
@@ -96,7 +96,7 @@ lock also parks VI and runs the band search again.
 
 A write of ratio8 that changes the ratio while the loop is closed loads the new ratio and its stored code with
 the loop kept closed (hold stays 00), and raises GEAR for 96 cycles. The modulus (mod), the band and GEAR change
-on the same REF edge, one cycle after the write is sampled. Lock is kept through the switch, and windows that
+on the same REF edge, two cycles after the write is sampled. Lock is kept through the switch, and windows that
 overlap the first 400 ns (120 cycles) after it do not count as loss of lock. The windows run on without a
 break. The stored code is not parked first because its reach does not depend on where VI starts. The closed
 loop integrates VI to the same operating point either way, while a park would let the phase run off the new
