@@ -145,7 +145,7 @@ outside the bands scale the frequency table of the tt set, and the divider's lim
 | reset                          | reset values, no unknown output bit after reset, bias wait, reset during a search |
 | search_ratio8_tt, _ss, _ff     | lock, band among the model's best at VMID (within one count) and reaching the target, stored code, 10 ps held |
 | search_ratio7_tt, _ss, _ff     | the same at ratio 7 |
-| between_bands_lower, _upper    | target 0.2 and 0.8 of a step above band 8: the nearer band, 8 or 9, is kept |
+| between_bands_lower, _upper    | target 0.1 of a step above band 8 and 0.98 of a step above band 1, placed so that the nearer band wins whatever way the counts round: band 8, then band 2, is kept |
 | unreachable                    | band 15 short of the target by 3 % at the top of VI: cal_fail set, no lock, no stored code |
 | end_band                       | band 15 reaches the target 1 % inside the top of VI: end count taken, lock, no flag |
 | end_band_low                   | band 0 reaches the target 1 % inside the bottom of VI: end count taken, lock, no flag |
