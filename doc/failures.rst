@@ -399,11 +399,12 @@ benches at the corner named, on schematics.
 12.6 The new pumps settle the start more slowly
    With the pumps that copy ICTL and the filter sized for them, the tt run's edge error was still 11.0 ps at
    the start of the last 20 of 30 cycles (hold_err_ps 10.955) and the ss run's 20.9 ps. The run now lasts 40
-   reference cycles. At ss the error still falls by only about 1 ps a cycle after the first five cycles.
+   reference cycles. At ss the error still falls by only about 1 ps a cycle after the first five cycles. At tt
+   the 40-cycle run reads 9.02 ps, but its error is still rising by about 0.25 ps a cycle at the end.
 
 12.7 The model corrects the start about twice as fast as the transistors
    On the same start and ring offset, the model removes 18 % of the start error in the first cycle at ss and
-   26 % at tt, against 7 % and 13 % for the transistor loop, so step_err_pct reads 44 % at ss and 37 % at tt
+   26 % at tt, against 7 % and 12 % for the transistor loop, so step_err_pct reads 44 % at ss and 37 % at tt
    against a limit of 20 %. The cause was not found in the time available. The pump's charge for a 50 ps
    pulse and the ring's VP gain in the loop deck are the first parts to measure.
 

@@ -23,9 +23,10 @@ def main(source, target):
     axes.set_xlabel("time from the first reference edge (ns)")
     axes.set_ylabel("FB minus REF edge (ps)")
     axes.set_title("Transistor loop at tt, ratio 8, CCM = 1 (schematic)")
-    axes.legend(loc="upper right", fontsize=8)
+    axes.legend(loc="lower right", fontsize=8)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, "Drawn by doc/plot_lock.py from the loop bench's errors.csv.", fontsize=7)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(target)
 
 
