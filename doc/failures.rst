@@ -175,7 +175,7 @@ benches at the corner named, on schematics.
 7.6 Ring latched at its operating point in one band
    In the ring bench at tt, band 7 with VI at 0.2 V and CCM = 1 sat in the latched state and gave no edge, while
    the same point with CCM = 0 oscillated. The ring and preset benches now start the ring from a state of its
-   running cycle. A start-up circuit that makes the ring leave the latched state by itself is not built yet.
+   running cycle. The vco cell now carries its own start-up (8.1), and no deck sets a ring node.
 
 7.7 First feedback edges are not periodic
    The divide-by-7/8 leaves its operating-point state within a few clocks, so the first feedback edge falls at
@@ -199,83 +199,47 @@ benches at the corner named, on schematics.
    specification's two-run form: a settling run with a behavioural ring and dividers fitted to their benches,
    and ten reference cycles on transistors alone.
 
-10. Loop model
-==============
+8. Ring and pump repairs
+========================
 
-10.1 Late edges corrected faster than the linear loop
-   A pure proportional step on a test set with R_P C_P at 0.5 ps shrank a late edge's error by 1 / (1 + beta_p)
-   a cycle instead of 1 - beta_p, while early edges followed 1 - beta_p. An UP pulse starts at the reference
-   edge, so when R_P C_P is short against the pulse the ring speeds up before the late feedback edge itself
-   arrives. The model keeps this, because it delivers each pulse at its real width. The linear transfer holds
-   for pulses short against R_P C_P, and its known-answer test uses 100 ps with a 0.5 ps step.
+8.1 Ring latched after a supply ramp
+   Without an initial condition the ring sat with each stage's two sides equal after a 1 ns supply ramp (tt,
+   band 0, VI 0.2 V), which the old decks hid with .ic on the ring nodes. The vco cell now senses the state
+   where both sides of stage 1 or 2 are low, and a filtered detector pulls p1 and p2 high until the ring runs.
+   With the kickers' gates tied off, the same deck stays latched.
 
-10.2 Search sequence apart from the logic's
-   The model's first start-up sequence spent a fifth count on every code and had no settling time before a
-   count, so its counts and cold start time did not follow the logic. The model now settles 16 cycles before
-   each count (32 before an end count), waits 4 cycles for the result, keeps the nearer neighbour from the
-   trial counts, and spends a fifth count only at code 0, as the logic does.
+8.2 Supply-ramp runs aborted with the phase buffers in the deck
+   The start-up deck with bias, ring, div2 and the six whole buffers aborted with "timestep too small" on
+   pd, pdb, vdd or vp in about half the cases at tt and ff, with either integration method and at 1, 2 and
+   4 ps. Without the buffers, or with only div2, every case ran. The ring and start-up benches load div2 with
+   the buffers' input gates instead. An ideal supply ramp also aborted on the bias cell's pdb node, so the
+   start-up bench feeds the supply through 1 ohm.
 
-13. Control logic
-=================
+8.3 Pump gear ratio lost at the range ends
+   With GEAR taken from the reference diode alone (x3 and x9), up and down currents at VI = vdd - 0.2 V
+   differed by 17 % at tt and 28 % at ss. The integral replica loop had no range there, because its PMOS trim
+   pair is off at high VI and the NMOS pair could only add. Each trim pair now drives the diode from both
+   drains with a gain of 4, and the gear is x2.25 and x4.5, so the integral mismatch stays under 3.5 %.
 
-13.1 A missing reference edge went unseen
-   The first lock detector compared only whole 64-cycle window counts. With a reference edge dropped while
-   locked, the model's plant on a made-up parameter set slipped the ring back by one feedback cycle within
-   about 20 cycles, so the window still held 64 feedback edges and lock stayed set. The edge meter now also
-   checks the running count of REF edges minus fb edges at every fb edge (REF/2 must have flipped since the
-   previous fb edge), and a window with a repeat is not exact.
+8.4 Proportional gear compresses at ss
+   With GEAR on, the proportional up current at VP = VMID reached only 1.9 times its normal value at ss
+   (2.1 at tt), against 2.25 from the reference fins, and the proportional trim pair at VMID has about 30 mV
+   of tail headroom at 0.665 V. Up and down still agree within 9.4 % at VMID, but 0.1 V either side of VMID
+   they differ by up to 33 % at ss. Not fixed.
 
-13.2 End-band case at the bottom counted nothing
-   The bench's case with band 0 reaching the target only near the bottom of VI scales the ring's frequencies up
-   by 1.72 on the model's tt test set. The model's divide-by-2 counts nothing above its own limit, so every
-   trial read zero and the search ran to code 15. The scaled set now moves the divider's limit by the same
-   factor.
+8.5 Triode degeneration broke gm_P R_P tracking
+   gm_P of the VP transconductor times the resistor scale ran 48 uS at ss, 69 uS at tt and 87 uS at ff. The
+   triode devices are replaced by 16 kOhm resistors scaled by rscale, which bring it to 29, 35 and 38 uS.
 
-12. Loop bench
-==============
+8.6 Ring bench aborted at 4 ps
+   A convergence check at tt and ss put band 8's frequency within 0.1 % at 4, 2 and 1 ps, but at 4 ps the
+   ring bench aborted band 15 and the clamp run at ff with CCM = 0, 0.11 ns into the ring's start ("timestep
+   too small" on vp). Both ran at 2 ps, and the bench now uses 2 ps for every run.
 
-12.1 A 4 ps step stopped at tt
-   The convergence check ran the preset deck (bias, ring, div2 and the six buffers) for 7 ns at maximum steps of
-   4, 3, 2 and 1 ps. At tt a 4 ps step stopped with "Timestep too small" on the bias cell's pdb node near
-   0.25 ns, with or without initial conditions on the ring and with reltol 1e-4 or gmin 1e-13. At ss it ran but
-   read the ring 0.11 % below the 1 ps result. The preset and loop decks now share a 3 ps step, which reads the
-   ring 0.047 % (tt) and 0.058 % (ss) low.
-
-12.2 DN on from the first picosecond
-   With the ring started by its own start-up, FB sits high at the operating point. The detector's initial
-   conditions held both first stages high, so the DN latch was transparent from t = 0 and DN stayed on until
-   the first reference edge. VP fell to 0.13 V and the ring ran 4 % slow for 7 ns. Both first stages now start
-   cleared, as after a reset, and the ring runs within 0.02 % of its settled frequency from 1 ns on.
-
-12.3 Loop deck faster than the preset deck
-   At the VI that set the preset deck's ring to 4.7996 GHz (tt, band 10) the loop deck's ring ran 562 ppm fast,
-   and 906 ppm fast at ss (band 14). The two decks differ in the loads on the buffers, the divide-by-7/8 and
-   ICTL, and the cause was not isolated further. VI is now trimmed on the loop deck itself, from the ring's frequency over the last 1.5 ns of the
-   divider's 5 ns reset hold, which brought it to +3 ppm at tt and +39 ppm at ss.
-
-11. Model bench
-===============
-
-11.1 Ring runs stopped at a 4 ps step
-   The model bench's ring run (bias, ring, div2 and the six buffers) stopped with "Timestep too small" on the
-   bias cell's pdb node at a 4 ps maximum step, near 1.8 ns at tt. It ran at 2 ps, and a 4 ps run that got as
-   far as 4.8 ns had saved only a fifth of the CPU time a nanosecond. The loop deck's 3 ps step ran at tt and ss
-   but stopped the same way at ff in 15 of the 16 bands, so the bench runs at 2 ps.
-
-11.2 The idle pump as ICTL load cost a third of the ring runs
-   With the whole pump cell idle on ICTL, band 0 took 28 s against 20 s with a copy of the pump's input diode
-   and mirror gate, and the two gave the same frequencies and ICTL within 0.01 %. The ring runs now load ICTL
-   with that copy.
-
-11.3 Slow bands read as divider failures
-   div2 was judged on each VI point of every band, and at about 3 GHz a point held fewer than four output
-   crossings, which read as a failure and ended the divider's range at the slowest point. A point shorter than
-   four ring periods is now left unjudged, and the clamped point of band 15 (1 ns) is always judged.
-
-11.4 Power window past the end of the run
-   The power run's stop time was written with four digits, so the last time point fell 0.03 ps short of the
-   averaging window and the bench stopped. Stop times are now written with seven digits, and a window may end
-   1 fs past the last point.
+8.7 beta_p spread just past 25 % with 16 kOhm degeneration
+   With 16 kOhm in the VP pairs, beta_p from the ring bench's Kvco_P and the pump bench's Ip/I_ctl ran from
+   0.221 (ss, band 15 at 4.8 GHz) to 0.371 (ff), 25.3 % either side of its middle. gm_P times the resistor
+   scale then moved 1.31:1 from ss to ff. The degeneration is now 24 kOhm (1.26:1), with R_P raised to match.
 
 9. Block benches
 ================
@@ -317,53 +281,6 @@ benches at the corner named, on schematics.
    hold, clock and switch). At ss with CCM = 1 it did not divide at 4.1 GHz, while with CCM = 0 it divided from
    4.1 to 5.86 GHz. The cause was not analysed. The present size is kept.
 
-
-8. Ring and pump repairs
-========================
-
-8.1 Ring latched after a supply ramp
-   Without an initial condition the ring sat with each stage's two sides equal after a 1 ns supply ramp (tt,
-   band 0, VI 0.2 V), which the old decks hid with .ic on the ring nodes. The vco cell now senses the state
-   where both sides of stage 1 or 2 are low, and a filtered detector pulls p1 and p2 high until the ring runs.
-   With the kickers' gates tied off, the same deck stays latched.
-
-8.2 Supply-ramp runs aborted with the phase buffers in the deck
-   The start-up deck with bias, ring, div2 and the six whole buffers aborted with "timestep too small" on
-   pd, pdb, vdd or vp in about half the cases at tt and ff, with either integration method and at 1, 2 and
-   4 ps. Without the buffers, or with only div2, every case ran. The ring and start-up benches load div2 with
-   the buffers' input gates instead. An ideal supply ramp also aborted on the bias cell's pdb node, so the
-   start-up bench feeds the supply through 1 ohm.
-
-8.3 Pump gear ratio lost at the range ends
-   With GEAR taken from the reference diode alone (x3 and x9), up and down currents at VI = vdd - 0.2 V
-   differed by 17 % at tt and 28 % at ss. The integral replica loop had no range there, because its PMOS trim
-   pair is off at high VI and the NMOS pair could only add. Each trim pair now drives the diode from both
-   drains with a gain of 4, and the gear is x2.25 and x4.5, so the integral mismatch stays under 3.5 %.
-
-8.4 Proportional gear compresses at ss
-   With GEAR on, the proportional up current at VP = VMID reached only 1.9 times its normal value at ss
-   (2.1 at tt), against 2.25 from the reference fins, and the proportional trim pair at VMID has about 30 mV
-   of tail headroom at 0.665 V. Up and down still agree within 9.4 % at VMID, but 0.1 V either side of VMID
-   they differ by up to 33 % at ss. Not fixed.
-
-8.5 Triode degeneration broke gm_P R_P tracking
-   gm_P of the VP transconductor times the resistor scale ran 48 uS at ss, 69 uS at tt and 87 uS at ff. The
-   triode devices are replaced by 16 kOhm resistors scaled by rscale, which bring it to 29, 35 and 38 uS.
-
-11.5 One crossing in a window at ff
-   Band 0 runs at 2.7 GHz at ff with VI at 0.2 V, so its half period is 185 ps, and a 0.35 ns window held a
-   single crossing of CKP and CKN. Every window is now 0.4 ns, which holds two crossings down to 2.5 GHz.
-
-8.6 Ring bench aborted at 4 ps
-   A convergence check at tt and ss put band 8's frequency within 0.1 % at 4, 2 and 1 ps, but at 4 ps the
-   ring bench aborted band 15 and the clamp run at ff with CCM = 0, 0.11 ns into the ring's start ("timestep
-   too small" on vp). Both ran at 2 ps, and the bench now uses 2 ps for every run.
-
-8.7 beta_p spread just past 25 % with 16 kOhm degeneration
-   With 16 kOhm in the VP pairs, beta_p from the ring bench's Kvco_P and the pump bench's Ip/I_ctl ran from
-   0.221 (ss, band 15 at 4.8 GHz) to 0.371 (ff), 25.3 % either side of its middle. gm_P times the resistor
-   scale then moved 1.31:1 from ss to ff. The degeneration is now 24 kOhm (1.26:1), with R_P raised to match.
-
 9.8 Divider sweep moved to 100 points a cycle
    A check of the top of the range at ss found the clock-controlled mode at 27.2, 32.0 and 32.1 GHz with 50,
    100 and 200 points an input cycle, and the fallback mode at 27.0 GHz with both 50 and 100 points. The sweep
@@ -385,6 +302,72 @@ benches at the corner named, on schematics.
    of the range moved from 22.3 and 22.5 GHz at 50 points to 38.3 and 36.9 GHz at 100 points. Above about
    20 GHz the tops depend on the step and on the sweep's grid, and only the quarter size, whose range ends near
    the rows, tells the two modes apart at equal current.
+
+10. Loop model
+==============
+
+10.1 Late edges corrected faster than the linear loop
+   A pure proportional step on a test set with R_P C_P at 0.5 ps shrank a late edge's error by 1 / (1 + beta_p)
+   a cycle instead of 1 - beta_p, while early edges followed 1 - beta_p. An UP pulse starts at the reference
+   edge, so when R_P C_P is short against the pulse the ring speeds up before the late feedback edge itself
+   arrives. The model keeps this, because it delivers each pulse at its real width. The linear transfer holds
+   for pulses short against R_P C_P, and its known-answer test uses 100 ps with a 0.5 ps step.
+
+10.2 Search sequence apart from the logic's
+   The model's first start-up sequence spent a fifth count on every code and had no settling time before a
+   count, so its counts and cold start time did not follow the logic. The model now settles 16 cycles before
+   each count (32 before an end count), waits 4 cycles for the result, keeps the nearer neighbour from the
+   trial counts, and spends a fifth count only at code 0, as the logic does.
+
+11. Model bench
+===============
+
+11.1 Ring runs stopped at a 4 ps step
+   The model bench's ring run (bias, ring, div2 and the six buffers) stopped with "Timestep too small" on the
+   bias cell's pdb node at a 4 ps maximum step, near 1.8 ns at tt. It ran at 2 ps, and a 4 ps run that got as
+   far as 4.8 ns had saved only a fifth of the CPU time a nanosecond. The loop deck's 3 ps step ran at tt and ss
+   but stopped the same way at ff in 15 of the 16 bands, so the bench runs at 2 ps.
+
+11.2 The idle pump as ICTL load cost a third of the ring runs
+   With the whole pump cell idle on ICTL, band 0 took 28 s against 20 s with a copy of the pump's input diode
+   and mirror gate, and the two gave the same frequencies and ICTL within 0.01 %. The ring runs now load ICTL
+   with that copy.
+
+11.3 Slow bands read as divider failures
+   div2 was judged on each VI point of every band, and at about 3 GHz a point held fewer than four output
+   crossings, which read as a failure and ended the divider's range at the slowest point. A point shorter than
+   four ring periods is now left unjudged, and the clamped point of band 15 (1 ns) is always judged.
+
+11.4 Power window past the end of the run
+   The power run's stop time was written with four digits, so the last time point fell 0.03 ps short of the
+   averaging window and the bench stopped. Stop times are now written with seven digits, and a window may end
+   1 fs past the last point.
+
+11.5 One crossing in a window at ff
+   Band 0 runs at 2.7 GHz at ff with VI at 0.2 V, so its half period is 185 ps, and a 0.35 ns window held a
+   single crossing of CKP and CKN. Every window is now 0.4 ns, which holds two crossings down to 2.5 GHz.
+
+12. Loop bench
+==============
+
+12.1 A 4 ps step stopped at tt
+   The convergence check ran the preset deck (bias, ring, div2 and the six buffers) for 7 ns at maximum steps of
+   4, 3, 2 and 1 ps. At tt a 4 ps step stopped with "Timestep too small" on the bias cell's pdb node near
+   0.25 ns, with or without initial conditions on the ring and with reltol 1e-4 or gmin 1e-13. At ss it ran but
+   read the ring 0.11 % below the 1 ps result. The preset and loop decks now share a 3 ps step, which reads the
+   ring 0.047 % (tt) and 0.058 % (ss) low.
+
+12.2 DN on from the first picosecond
+   With the ring started by its own start-up, FB sits high at the operating point. The detector's initial
+   conditions held both first stages high, so the DN latch was transparent from t = 0 and DN stayed on until
+   the first reference edge. VP fell to 0.13 V and the ring ran 4 % slow for 7 ns. Both first stages now start
+   cleared, as after a reset, and the ring runs within 0.02 % of its settled frequency from 1 ns on.
+
+12.3 Loop deck faster than the preset deck
+   At the VI that set the preset deck's ring to 4.7996 GHz (tt, band 10) the loop deck's ring ran 562 ppm fast,
+   and 906 ppm fast at ss (band 14). The two decks differ in the loads on the buffers, the divide-by-7/8 and
+   ICTL, and the cause was not isolated further. VI is now trimmed on the loop deck itself, from the ring's frequency over the last 1.5 ns of the
+   divider's 5 ns reset hold, which brought it to +3 ppm at tt and +39 ppm at ss.
 
 12.4 A 3 ps step stopped at ff
    At ff the preset deck stopped with "Timestep too small" on the bias cell's pdb node at 2.41 ns in band 7
@@ -408,6 +391,21 @@ benches at the corner named, on schematics.
    against a limit of 20 %. The cause was not found in the time available. The pump's charge for a 50 ps
    pulse and the ring's VP gain in the loop deck are the first parts to measure.
 
+13. Control logic
+=================
+
+13.1 A missing reference edge went unseen
+   The first lock detector compared only whole 64-cycle window counts. With a reference edge dropped while
+   locked, the model's plant on a made-up parameter set slipped the ring back by one feedback cycle within
+   about 20 cycles, so the window still held 64 feedback edges and lock stayed set. The edge meter now also
+   checks the running count of REF edges minus fb edges at every fb edge (REF/2 must have flipped since the
+   previous fb edge), and a window with a repeat is not exact.
+
+13.2 End-band case at the bottom counted nothing
+   The bench's case with band 0 reaching the target only near the bottom of VI scales the ring's frequencies up
+   by 1.72 on the model's tt test set. The model's divide-by-2 counts nothing above its own limit, so every
+   trial read zero and the search ran to code 15. The scaled set now moves the divider's limit by the same
+   factor.
 
 14. Relock
 ==========
