@@ -391,6 +391,17 @@ benches at the corner named, on schematics.
    against a limit of 20 %. The cause was not found in the time available. The pump's charge for a 50 ps
    pulse and the ring's VP gain in the loop deck are the first parts to measure.
 
+12.8 Short pulses deliver less charge than the static pump current
+   A deck of bias, pfd, pump, filter and vco at tt (band 10, VI 0.337 V, 2 ps step) was given one REF and FB
+   edge pair through 200 ohm, and the charge into R_P was taken as the integral of VP - VMID over R_P. FB late
+   by 20, 50 and 100 ps gave 0.48, 1.29 and 2.80 fC, and FB early by 50 ps gave -1.47 fC. The slope is about
+   28 uA, 0.7 of the 39.6 uA that the static current gives, with an offset near 0.1 fC. VP decayed with
+   1.67 ns, so the VP node's own capacitance is small beside C_P. The model bench takes Ip from long pulses, so
+   the model overstates beta_p by about 1.4 for the small errors of a locked loop, which explains part of
+   step_agree's factor of 2 but not all of it. The fix is to take the pump's gain from short pulses in the model
+   bench and to raise Ip or R_P until the bandwidth rows hold on that gain. Neither is done yet, and the model's
+   bandwidth figures are therefore likely to be high by up to that factor.
+
 13. Control logic
 =================
 
