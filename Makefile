@@ -5,7 +5,7 @@ CORNER  ?= tt
 CONFIG  := signoff/arkquadpll.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-BENCHES := ring divider bias pfd pump div78 buffer
+BENCHES := ring startup divider bias pfd pump div78 buffer
 
 .PHONY: all venv loop model plant-cases benches test signoff pending lock-plot rtl-lint cocotb clean
 

@@ -9,49 +9,73 @@ built on ASAP7 low-threshold FinFETs as a pre-layout design. A 300 MHz reference
 by a pseudo-differential current-starved ring, and a source-coupled-logic divide-by-2 gives four phases (0, 90,
 180 and 270 degrees) at 2.1 or 2.4 GHz. Each phase drives one StrongARM sampler in each lane. The divide-by-2 has
 an inverted-clock-controlled transistor on each latch output, which shortens the output time constant while the
-latch senses. One control bit (CCM) turns them off and leaves a conventional SCL divider as the fallback.
+latch senses. One control bit (CCM) turns them off and leaves a conventional SCL divider as the fallback. A
+SystemVerilog control block on the reference clock starts the loop, searches the band, detects lock and switches
+the ratio.
 
 ## 1. Block diagram
 
 ```
-REF ─► pfd ─UP/DN─► pump (P and I, band-replica currents) ─► VP, VI
-        ▲                                                     │  filter: R_P‖C_P to VMID, C_I, C_M on VMID
-        │                                                     ▼
-        │           vco: 4-stage pseudo-differential current-starved ring, 4-bit band current
-        │                                                     │  CKP, CKN at 4.2 or 4.8 GHz
-        │                                                     ▼
+REF ─► pfd ─UP/DN─► pump (P and I, copies of ICTL, GEAR) ─► VP, VI
+        ▲                                                  │  filter: R_P‖C_P to VMID, C_I, C_M on VMID
+        │                                                  ▼
+        │           vco: 4-stage pseudo-differential current-starved ring, 4-bit band current,
+        │                own start-up, ICTL = 1/8 of its control current
+        │                                                  │  CKP, CKN at 4.2 or 4.8 GHz
+        │                                                  ▼
         │           div2: SCL latch pair, clock-controlled output transistors when CCM = 1
         │               IP IN QP QN ─► buf0 buf90 buf180 buf270 ─► 4 samplers each
         │                          ─► buffb (on I), bufdum (on Q, equal load)
         └── FB ◄── div78 (TSPC divide by 7 or 8) ◄── buffb
-bias with start-up ─► unit currents and VMID        control levels ─► band, MOD, CCM, HOLD, GEAR, PD
+bias with start-up ─► unit currents and VMID     ctrl (rtl/, on REF) ─► band, MOD, CCM, HOLD, GEAR, PD
 ```
 
-Every block is one hand-written subcircuit in spice/, and spice/arkquadpll.sp connects them with their wire
-loads. The control levels are static inputs in this release. The logic that will drive them is not built yet.
+Every analog block is one hand-written subcircuit in spice/, and spice/arkquadpll.sp connects them with their
+wire loads. The control logic is in rtl/ (its datasheet is rtl/README.md), and the sampled loop model in model/.
+The design is described in doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run of this release (`make test`). Every figure comes from
-a schematic simulation in ngspice on the kit's lvt models, with 0.15 fF on every local net. Corners are tt
-(0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %).
+The table below gives the figures of the sign-off run of this release (`make test` in a clean clone with an empty
+HOME, commit 2b9e6e1). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
+0.15 fF on every local net, or from the sampled loop model fed by block simulations at the same corner, as the
+run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and
+C -20 %). Where a row is held in both divider modes, the worse of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt, largest edge error over the last 20 cycles | 10 ps | 5.48 ps | | | loop bench, CCM = 1, ratio 8 |
-| lock, the same at every corner (not met at ss and ff) | 10 ps | 5.48 ps | 10.51 ps | 20.19 ps | loop bench |
-| power_loop, IP supply in lock, samplers apart | 26 mW | 0.98 mW | | | loop bench |
-| band_low, lowest band at VI = 0.2 V (both modes) | 4.1 GHz max | 2.99 GHz | 3.09 GHz | 2.79 GHz | ring bench |
-| band_high, highest band at VI = vdd - 0.2 V (both modes) | 4.9 GHz min | 6.22 GHz | 5.52 GHz | 6.57 GHz | ring bench |
-| band_overlap, least overlap of neighbours (both modes) | 2 % min | 26.0 % | 15.6 % | 36.5 % | ring bench |
-| div_fmax_cc, CCM = 1 | 5.9 GHz min | | 8 GHz or more | | divider bench, sweep ends at 8 GHz |
-| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 8 GHz or more | | divider bench, sweep ends at 8 GHz |
+| lock_tt and lock, largest edge error over the last 20 of 40 cycles | 10 ps | 9.02 ps | 11.99 ps (not met) | 17.73 ps (not met) | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 74.2 % | 55.4 % | 86.8 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 37.2 % (not met) | 44.2 % (not met) | 29.6 % (not met) | loop bench, model and transistors |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 1.03 mW | | | loop bench, transistors |
+| band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 2.84 GHz | 2.97 GHz | 2.63 GHz | ring bench |
+| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.02 GHz | 5.36 GHz | 6.35 GHz | ring bench |
+| band_overlap, least overlap of neighbours | 2 % min | 26.7 % | 16.0 % | 37.5 % | ring bench |
+| div_fmax_cc, CCM = 1 | 5.9 GHz min | | 27.1 GHz | | divider bench, driven by the ring's output stage |
+| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 21.7 GHz | | divider bench |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 18.96 MHz | 14.73 MHz | 22.06 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 20.89 MHz | 17.31 MHz | 24.25 MHz | model bench |
+| peaking | 1.5 dB max | 0.60 dB | 0.46 dB | 0.87 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 86.7 ns | 86.7 ns | 0 ns (never left 10 ps) | model bench |
+| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 1.05 mW | | | model bench, block runs |
+| cold_start (stretch) | 2.5 us | 1.79 us | 2.18 us | 1.80 us | model bench |
+| logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
 
-The ring's clamped maximum (band 15, VI at the rail, VP 0.2 V above VMID) is 6.68 GHz at tt, 5.92 GHz at ss and
-6.97 GHz at ff, below the divider's range at ss in both modes. The loop bench finds its own band code and VI at
-each corner from short ring runs, holds the divide-by-7/8 in reset for 1.5 ns, and places the reference 50 ps
-after the first feedback edges. Its loop runs take about 38 minutes of CPU at tt. The lock transient at tt is drawn in doc/lock_tt.png by doc/plot_lock.py. Every
-other row of the specification is on the pending list (signoff/pending) with its reason.
+The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well: the
+ring starts within 2.05 ns of a supply ramp or PD falling (limit 20 ns), the least Kvco_I is 2.82 GHz/V at ss
+(limit 2.7), pump mismatch is at most 2.4 % (9.4 % with GEAR, ss; limit 10 %), the GEAR ratios follow G squared
+within 9.2 % and the VI hold levels lie within 4.3 mV of the range ends, the bias settles within 39.1 ns and
+draws 184 nA in power-down at ss, the PFD's reset pulse is 42.2 to 76.4 ps with a gain of 1.00 to 1.03 on both
+sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus with no lost edge, and the buffers' duty cycle is
+49.7 to 50.1 %. The datasheet gives each figure.
+
+Quadrature, jitter, spur and the logic's flow are not built yet. They and every other open row stand on the
+pending list (signoff/pending) with their reasons, and the sign-off ends `SIGNOFF OPEN`. The sign-off run took
+49 minutes of wall time and 237 CPU-minutes on this 8-core machine, over the 200 CPU-minute budget (the loop
+bench 100, the model bench and its planted fault 83, the ring and start-up benches 38), so a 2-core machine
+would need about two hours. The ring, model and loop benches run at a 2 or 3 ps step because a coarser one stops
+on the bias cell's pdb node, not for accuracy.
 
 ## 3. Set-up and use
 
@@ -63,14 +87,23 @@ make loop CORNER=tt
 make test
 ```
 
-`make benches CORNER=ss` runs the block benches at one corner, and `make lock-plot` draws the lock transient of
-the last typical run into doc/lock_tt.png.
+Other targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make benches CORNER=ss` | every block bench at one corner |
+| `make model CORNER=tt RATIO=7 MODE=fallback` | the model bench at one corner and divider mode (cc or fallback), with one ratio's figures |
+| `make cocotb` | the logic's cocotb bench on Icarus, its loops closed around the model |
+| `make rtl-lint` | Verilator lint and a Yosys synthesis of the logic |
+| `make plant-cases` | model bench runs at tt, ss and ff, copied into tests/cases/plant_*.json for the cocotb bench |
+| `make lock-plot` | the lock transient and the model against the transistors from the last `make loop` at tt |
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, the ASAP7 kit under
-`$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command. `make test` ends with `signoff run
+`$PDK_ROOT`, Python 3 with venv, Icarus Verilog and Verilator (.ci/run installs them from Debian when missing),
+Yosys with read_slang, and `signoff`, the sign-off command. `make test` ends with `signoff run
 signoff/arkquadpll.toml` and prints signoff/pending, the list of rows and parts not yet met. Only `SIGNOFF PASS` on
-the last line of its output means signed off. This release ends `SIGNOFF OPEN`, because the rows on the pending list
-are not met yet. numpy, scipy, matplotlib and pytest are installed from PyPI into build/venv.
+the last line of its output means signed off. This release ends `SIGNOFF OPEN`, because the rows on the pending
+list are not met yet. numpy, scipy, matplotlib, pytest and cocotb are installed from PyPI into build/venv.
 
 ## 4. Files
 
@@ -79,7 +112,10 @@ The table below lists where each part lives.
 | path | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level arkquadpll.sp |
-| benches/ | block testbenches, the ring bench, the loop bench and its measurements |
+| benches/ | block testbenches, the ring and start-up benches, the model bench, the loop bench and their measurements |
+| model/ | the sampled loop model and the plant that the logic bench closes its loops around |
+| rtl/ | the control logic and its datasheet |
+| tb/ | the logic's cocotb bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests, parameter sets (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | datasheet, design review, design failure notes and plots |
