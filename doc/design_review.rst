@@ -246,7 +246,6 @@ are rows.
        limit.
      - medium
      - The ring bench runs one transient a band as a staircase of VI and VP levels (about 3.5 CPU-minutes a
-       corner and mode, from 13), and each bench's limit is at least three times its CPU time, up to the loop
-       bench's 90 minutes.
+       corner and mode, from 13), and each bench's limit is at least three times its CPU time.
      - CI's own time on a clean clone: 49 minutes and 237 CPU-minutes, over the 200 CPU-minute budget, because
        the model bench, its planted fault and the loop's 40 cycles came in. Listed as pending.
