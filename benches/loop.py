@@ -4,13 +4,14 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import measure
+from benches import model as model_bench
+from benches.model import BenchError, simulate
 from model import loop as model_loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,30 +35,10 @@ OFFSET_WINDOW = 1.5e-9
 RING_START    = 3e-9
 LOOP_TRIMS    = 2
 
-FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
-
 
 # ------------------------------------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------------------------------------
-
-class BenchError(Exception):
-    pass
-
-
-def simulate(folder, name, body):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(body)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or FATAL.search(text):
-        found = FATAL.search(text)
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}{', ' + found[0].strip() if found else ''}); see {log}")
-    return text
-
 
 def values(text, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
@@ -208,12 +189,8 @@ def compare(params, code, run_errors, offset):
 def block_params(folder, parts):
     """The model's parameters from this corner's block benches, in the clock-controlled mode."""
     try:
-        from benches import model as model_bench
-    except ImportError as error:
-        raise BenchError(f"the model bench can't be loaded: {error}") from None
-    try:
         return model_bench.measure_blocks(folder / "model", parts, dict(os.environ, SIGNOFF_CCM="1"))
-    except (model_bench.BenchError, ValueError, ArithmeticError, OSError) as error:
+    except (BenchError, ValueError, ArithmeticError, OSError) as error:
         raise BenchError(f"the block measurements for the model failed: {error}") from None
 
 
