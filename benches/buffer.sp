@@ -3,7 +3,7 @@ buffer testbench
 * buffer.sp  Phase buffers from div2 into four samplers each
 * ------------------------------------------------------------------------------------------------------------
 .param fin=4.8g tper={1/fin} rsrc=200 steps=100 cycles=24
-.param tedge={0.21*tper} dpv=0.40 dnv=0.35 ccm=1
+.param tedge={0.21*tper} dpv=0.40 dnv=0.35
 
 * The latches' source nodes float on off devices at the operating point, and without a shunt the solver fails
 * there at ff and at -40 C.

@@ -2,11 +2,7 @@ pump testbench
 * ---------------------------------------------------------------------------
 * pump.sp  Pump currents, matching, gear ratios and hold levels
 * ---------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/pump.sp
-.include ../spice/bias.sp
 
-.param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
 .param tper=3.3333n tedge=25p rsrc=200 t0=0.5n
 .param vsel=0 vpsel=0 gear=0 hold0=0 hold1=0 rvi=1
 

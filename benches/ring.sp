@@ -2,12 +2,7 @@
 * ------------------------------------------------------------------------------------------------------------
 * ring.sp  Band coverage, tuning gains and clamped maximum
 * ------------------------------------------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/bias.sp
-.include ../spice/vco.sp
-.include ../spice/div2.sp
 
-.param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
 .param code=0 clamp=0
 
 * ------------------------------------------------------------------------------------------------------------

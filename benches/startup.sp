@@ -2,12 +2,7 @@
 * ------------------------------------------------------------------------------------------------------------
 * startup.sp  Ring start time in the corner bands and control ends
 * ------------------------------------------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/bias.sp
-.include ../spice/vco.sp
-.include ../spice/div2.sp
 
-.param vdd=0.7 cwire=0.15f rscale=1 cscale=1 ccm=1
 .param code=0 vin=0.2 ramp=1 tpd=1.5n
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
