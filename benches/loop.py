@@ -21,12 +21,9 @@ RATIO         = 8
 HOLD_CYCLES   = 20
 RUN_CYCLES    = 40
 FIRST_CYCLES  = 10
-# Convergence check on the preset deck's ring against a 1 ps step: at 3 ps it reads 0.047 % low at tt (band 10)
-# and 0.058 % low at ss (band 8). A 4 ps step stops at tt with "Timestep too small" in the bias cell and reads
-# 0.11 % low at ss, so 3 ps is the coarsest step allowed. At ff 3 ps stops the same way in band 7, so ff runs
-# at 2 ps. The loop deck uses its corner's step.
-TIME_STEPS    = {"tt": "3p", "ss": "3p", "ff": "2p"}
-TIME_STEP     = TIME_STEPS.get(os.environ.get("SIGNOFF_CORNER"), "2p")
+# Convergence check on the preset deck's ring against a 1 ps step (bands 0, 7, 15 and the loop's band at tt,
+# ss and ff): 3 ps reads at most 0.081 % low, 4 ps up to 0.155 % low, past the 0.1 % allowed.
+TIME_STEP     = "3p"
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
 PRESET_PPM    = 100
@@ -147,9 +144,13 @@ def first_edges(folder, name, parts, params, start, edges, stop, vdd):
     return measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2), ring
 
 
-def reset_edges(folder, parts, params, start, vdd):
+class ResetMoved(BenchError):
+    pass
+
+
+def reset_edges(folder, name, parts, params, start, vdd):
     """Feedback edges that the divider's reset makes before its release: one or none."""
-    early, _ = first_edges(folder, "probe_reset", parts, params, start, [], RESET_RELEASE - 0.1e-9, vdd)
+    early, _ = first_edges(folder, name, parts, params, start, [], RESET_RELEASE - 0.1e-9, vdd)
     if early.size > 1:
         raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one or none")
     if early.size and early[0] > RESET_RELEASE - OFFSET_WINDOW - TREF / 2:
@@ -163,7 +164,7 @@ def count_edges(folder, name, parts, params, start, early, vdd):
     feedback, ring = first_edges(folder, name, parts, params, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
     held = feedback[feedback < RESET_RELEASE]
     if held.size != early.size or np.any(np.abs(held - early) > 10e-12):
-        raise BenchError(f"the reset's feedback edges moved in {name}: {held} against {early}")
+        raise ResetMoved(f"the reset's feedback edges moved in {name}: {held} against {early}")
     counted = feedback[feedback > RESET_RELEASE]
     if counted.size == 0:
         raise BenchError("the divider's first count after its reset gave no feedback edge")
@@ -227,11 +228,18 @@ def main():
 
     # The loop deck's ring runs several hundred ppm apart from the preset deck's, so VI is trimmed on this deck,
     # by secant steps once two points are known.
-    early = reset_edges(folder, parts + [top], params, start_lines(vi0), vdd)
+    # The ring's first cycles and the divider's phase at the reset depend on VI, so a trim can move the
+    # reset's feedback edge by a ring cycle (seen at ff). The reset is then probed again at the new VI.
+    early = reset_edges(folder, "probe_reset", parts + [top], params, start_lines(vi0), vdd)
     trims = []
     for trim in range(LOOP_TRIMS + 1):
         start = start_lines(vi0)
-        edges, ring_offset = count_edges(folder, f"probe_count{trim}", parts + [top], params, start, early, vdd)
+        try:
+            edges, ring_offset = count_edges(folder, f"probe_count{trim}", parts + [top], params, start, early, vdd)
+        except ResetMoved as moved:
+            print(f"loop deck: {moved}, probing the reset again")
+            early = reset_edges(folder, f"probe_reset{trim}", parts + [top], params, start, vdd)
+            edges, ring_offset = count_edges(folder, f"probe_count{trim}b", parts + [top], params, start, early, vdd)
         print(f"loop deck: VI {vi0:.5f} V, ring {ring_offset * 1e6:+.0f} ppm at the end of the reset hold")
         trims.append((vi0, ring_offset))
         if abs(ring_offset) * 1e6 <= PRESET_PPM or trim == LOOP_TRIMS:

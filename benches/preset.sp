@@ -32,10 +32,24 @@ xbuf90  vdd 0 qp qn ibb ck90  cml2cmos
 xbuf270 vdd 0 qn qp ibb ck270 cml2cmos
 xbuffb  vdd 0 ip in ibb ckfb  cml2cmos
 xbufdum vdd 0 qp qn ibb ckdum cml2cmos
+
+* Each buffer drives its next stage's clock gates, as in the loop. A buffer output left with wire alone
+* switches within a fraction of a picosecond, and trapezoidal integration at a 4 ps step rings on it until a
+* time step fails.
+Nl0n    0   ck0   0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
+Nl0p    vdd ck0   vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
+Nl90n   0   ck90  0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
+Nl90p   vdd ck90  vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
+Nl180n  0   ck180 0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
+Nl180p  vdd ck180 vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
+Nl270n  0   ck270 0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
+Nl270p  vdd ck270 vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
+Nlfbn   0   ckfb  0   0   nmos_lvt l=21n nfin=12  $ div78's clocked NMOS fins
+Nlfbp   vdd ckfb  vdd vdd pmos_lvt l=21n nfin=10  $ div78's clocked PMOS fins
 Cl0   ck0   0 {10*cwire}
 Cl90  ck90  0 {10*cwire}
 Cl180 ck180 0 {10*cwire}
 Cl270 ck270 0 {10*cwire}
 Clfb  ckfb  0 {cwire}
-Cldum ckdum 0 {cwire}
+Cldum ckdum 0 {cwire+1.1f}
 Cmid  vmid  0 {10p*cscale}

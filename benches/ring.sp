@@ -15,8 +15,9 @@
 * ------------------------------------------------------------------------------------------------------------
 
 * One run a band. VI steps through five levels from 0.2 V to vdd - 0.2 V, then VP steps 0.1 V above VMID at
-* the middle level. The clamp run holds VI and VP at the rail, past both pairs' full steer.
-.param tlead=1.5n tlevel=0.7n tsettle=0.15n tedge=20p vpstep=0.1
+* the middle level. The clamp run holds VI and VP at the rail, past both pairs' full steer. A level's 0.6 ns
+* window holds three crossings of the slowest band down to 2.5 GHz, whatever the ring's phase.
+.param tlead=1.5n tlevel=0.75n tsettle=0.15n tedge=20p vpstep=0.1
 .param vspan={(vdd-0.4)/4}
 .param vi0={(1-clamp)*0.2+clamp*vdd}
 .param vi1={(1-clamp)*(0.2+vspan)+clamp*vdd}
@@ -72,6 +73,10 @@ Nlqp3 0 qp 0 0 nmos_lvt l=21n nfin=4
 Nlqn1 0 qn 0 0 nmos_lvt l=21n nfin=4
 Nlqn2 0 qn 0 0 nmos_lvt l=21n nfin=4
 Nlqn3 0 qn 0 0 nmos_lvt l=21n nfin=4
+
+* wire as in the top level
+Cckp  ckp   0 {cwire}
+Cckn  ckn   0 {cwire}
 Cip   ip    0 {3*cwire}
 Cin   in    0 {3*cwire}
 Cqp   qp    0 {3*cwire}
@@ -81,15 +86,15 @@ Cqn   qn    0 {3*cwire}
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Maximum step 2 ps. Band 8 at VI = vdd/2 ran 4.5506, 4.5539 and 4.5545 GHz at 4, 2 and 1 ps at tt, and
-* 4.3003, 4.3042 and 4.3051 GHz at ss, so 4 ps (50 steps a cycle at 4.8 GHz) would serve for frequency. At 4 ps
-* band 15 at ff with CCM = 0 aborted 0.11 ns into its start ("timestep too small" on vp), and at 2 ps it ran.
+* Maximum step 3 ps, as in the preset and loop decks. Against a 1 ps step the preset deck's ring reads at
+* most 0.087 % low at 3 ps over bands 0, 7, 15 and the loop's band at tt, ss and ff, and up to 0.161 % low at
+* 4 ps, where 0.1 % is allowed.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}
 .csparam tsettle={tsettle}
 .csparam vpstep={vpstep}
-.tran 2p 5.7n 0 2p
+.tran 3p 6n 0 3p
 .meas tran t_last when v(ckp)='vdd/2' rise=1 td=1.6n
 
 .control
@@ -100,7 +105,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $band
   alterparam clamp = 0
   reset
-  tran 2p $&tstop 0 2p
+  tran 3p $&tstop 0 3p
   rusage time
   set file = ring_band{$band}.txt
   wrdata $file v(ckp) v(ckn) i(victl)
@@ -110,7 +115,7 @@ alterparam code = 15
 alterparam clamp = 1
 reset
 let tclamp = tlead + tlevel
-tran 2p $&tclamp 0 2p
+tran 3p $&tclamp 0 3p
 rusage time
 wrdata ring_clamp.txt v(ckp) v(ckn) i(victl)
 

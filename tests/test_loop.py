@@ -81,3 +81,30 @@ def test_compare_short_run_or_band_out_of_reach_fails(typical):
         loop.compare(typical, 10, -50e-12 * np.ones(29), 0.0)
     with pytest.raises(loop.BenchError):
         loop.compare(typical, 0, -50e-12 * np.ones(31), 0.0)
+
+
+# count probe against the reset probe
+
+def fake_probe(monkeypatch, feedback):
+    ring = np.arange(0, loop.RESET_RELEASE + 1.5 * loop.TREF, 1 / loop.TARGET_HZ)
+    monkeypatch.setattr(loop, "first_edges", lambda *args: (np.asarray(feedback), ring))
+
+
+def test_count_places_the_reference_after_each_feedback_edge(monkeypatch):
+    fake_probe(monkeypatch, [0.47e-9, 7.135e-9])
+    edges, offset = loop.count_edges(None, "count", [], {}, [], np.array([0.47e-9]), 0.7)
+    assert edges == pytest.approx([0.52e-9, 7.185e-9], abs=1e-15)
+    assert abs(offset) < 1e-9
+
+
+@pytest.mark.parametrize("feedback", [[0.72e-9, 7.336e-9], [7.135e-9], [0.47e-9, 0.9e-9, 7.135e-9]])
+def test_count_flags_a_moved_reset_edge(monkeypatch, feedback):
+    fake_probe(monkeypatch, feedback)
+    with pytest.raises(loop.ResetMoved):
+        loop.count_edges(None, "count", [], {}, [], np.array([0.47e-9]), 0.7)
+
+
+def test_count_without_a_counted_edge_fails(monkeypatch):
+    fake_probe(monkeypatch, [0.47e-9])
+    with pytest.raises(loop.BenchError, match="no feedback edge"):
+        loop.count_edges(None, "count", [], {}, [], np.array([0.47e-9]), 0.7)
