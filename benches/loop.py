@@ -22,7 +22,7 @@ HOLD_CYCLES   = 20
 RUN_CYCLES    = 40
 FIRST_CYCLES  = 10
 # Convergence check on the preset deck's ring against a 1 ps step (bands 0, 7, 15 and the loop's band at tt,
-# ss and ff): 3 ps reads at most 0.081 % low, 4 ps up to 0.155 % low, past the 0.1 % allowed.
+# ss and ff): 3 ps reads at most 0.087 % low, and 4 ps up to 0.161 % low, past the 0.1 % allowed.
 TIME_STEP     = "3p"
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
@@ -227,9 +227,8 @@ def main():
                 f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
 
     # The loop deck's ring runs several hundred ppm apart from the preset deck's, so VI is trimmed on this deck,
-    # by secant steps once two points are known.
-    # The ring's first cycles and the divider's phase at the reset depend on VI, so a trim can move the
-    # reset's feedback edge by a ring cycle (seen at ff). The reset is then probed again at the new VI.
+    # by secant steps once two points are known. A trim can move the reset's feedback edge by a ring cycle,
+    # because the ring's first cycles and the divider's phase depend on VI, so the reset is then probed again.
     early = reset_edges(folder, "probe_reset", parts + [top], params, start_lines(vi0), vdd)
     trims = []
     for trim in range(LOOP_TRIMS + 1):

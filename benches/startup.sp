@@ -17,10 +17,9 @@
 * Supplies and control levels
 * ------------------------------------------------------------------------------------------------------------
 
-* The supply has 1 ohm of source resistance, because an ideal ramp aborts on the bias cell's pdb node at tt
-* ("timestep too small"). The supply and VI rise from zero in 1 ns in every case. With ramp = 0, PD is held
-* high through the ramp and falls at tpd, because the operating point of the powered-down cell does not
-* converge.
+* The supply has 1 ohm of source resistance, because an ideal ramp stopped the tt runs with "timestep too
+* small". The supply and VI rise from zero in 1 ns in every case. With ramp = 0, PD is held high through the
+* ramp and falls at tpd, because the operating point of the powered-down cell does not converge.
 Vdd   vsup 0 pwl(0 0 1n {vdd})
 Rsup  vsup vdd 1
 Vpd   pd   0 pwl(0 0 1n {vdd*(1-ramp)} {tpd} {vdd*(1-ramp)} {tpd+20p} 0)
@@ -47,7 +46,7 @@ Cictl  ictl 0 {cwire}
 
 * Each of the six buffers loads div2 with its input pair's gates (4 fins a side), placed here without the rest
 * of the buffer. With the whole buffers in the deck, ngspice aborts a random half of the start-up cases with
-* "timestep too small" on the supply node, at every corner, with either integration method and at a 1 ps step.
+* "timestep too small" at every corner, with either integration method and at a 1 ps step.
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
 Nlip1 0 ip 0 0 nmos_lvt l=21n nfin=4
 Nlip2 0 ip 0 0 nmos_lvt l=21n nfin=4
@@ -61,6 +60,10 @@ Nlqp3 0 qp 0 0 nmos_lvt l=21n nfin=4
 Nlqn1 0 qn 0 0 nmos_lvt l=21n nfin=4
 Nlqn2 0 qn 0 0 nmos_lvt l=21n nfin=4
 Nlqn3 0 qn 0 0 nmos_lvt l=21n nfin=4
+
+* wire as in the top level
+Cckp  ckp   0 {cwire}
+Cckn  ckn   0 {cwire}
 Cip   ip    0 {3*cwire}
 Cin   in    0 {3*cwire}
 Cqp   qp    0 {3*cwire}
@@ -71,9 +74,10 @@ Cqn   qn    0 {3*cwire}
 * ------------------------------------------------------------------------------------------------------------
 
 * Start time runs from the event (ramp start or PD edge) to the fifth CKP rise. Each case runs a short window
-* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap.
+* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap. The maximum
+* step is 3 ps, as in the ring bench.
 .csparam vsupply={vdd}
-.tran 4p 5n 0 4p
+.tran 3p 5n 0 3p
 .meas tran t_fifth when v(ckp)='vdd/2' rise=5
 
 .control
@@ -104,14 +108,14 @@ foreach band 0 7 8 15
       let tshort = tevent + 3.5e-9
       let tlong = tevent + 21e-9
       reset
-      tran 4p $&tshort 0 4p
+      tran 3p $&tshort 0 3p
       rusage time
       let t5 = 0
       meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent
       let window = tshort - tevent
       if t5 = 0
         reset
-        tran 4p $&tlong 0 4p
+        tran 3p $&tlong 0 3p
         rusage time
         let t5 = 0
         meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent
