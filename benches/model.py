@@ -17,7 +17,7 @@ from benches import measure
 
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
-# Same maximum step as the preset and loop decks (3 ps), from the convergence check in benches/loop.py.
+# Same maximum step as the preset and loop decks, where its convergence check is noted.
 TIME_STEP    = "3p"
 PUMP_STEP    = "5p"
 JOBS         = 2
