@@ -26,6 +26,15 @@ benches at the corner named, on schematics.
    ss is hot at low supply and ff cold at high supply. The pair now runs in weak inversion at 8:1, which gives a
    PTAT current and a 1.44:1 spread, and the same slope helps hold a band code over temperature.
 
+1.4 The pdb node named in each "Timestep too small" was not the cause
+   The preset deck at tt, band 10, stopped at a 4 ps step with "Timestep too small" on xbias.pdb at 0.461 ns.
+   With pdb tied to VDD by an ideal source in a diagnostic copy, the run stopped at the same time and again
+   named pdb. More capacitance on pdb (1 fF and 10 fF), a four-fin driver, or VDD in place of pdb on the gate
+   of any one of its loads left the stop where it was or only moved it. ngspice names the first node in its
+   list that fails the Newton test, and pdb is the first node that no source sets in every deck that places the
+   bias cell first. Once the step has collapsed every free node fails, so the name does not locate the fault.
+   The bias cell is unchanged (note 12.9 gives the cause).
+
 2. PFD and divide-by-7/8
 ========================
 
@@ -131,6 +140,19 @@ benches at the corner named, on schematics.
    In the whole loop the operating point found by source stepping left the ring in a mode near 22 GHz that div2
    can't follow, so the feedback divider counted nothing useful. The loop bench now starts the eight ring nodes
    from a snapshot of the ring running in its own preset run at the same corner.
+
+5.9 Half-latched start at a 3 ps step without wire on CKP and CKN
+   The ring bench at ff with CCM = 0, band 0 and VI at 0.2 V, at a 3 ps step, sat with the n side of the ring
+   held (n1 near 0 V, n4 near 0.73 V) while the start-up kicker pulsed p1 every 200 ps, and CKP flickered with
+   a 15 ps period until 3.1 ns. The same case started at once at 1 and 2 ps, and at 3 ps with {cwire} on CKP
+   and CKN, which the top level has and the ring and start-up benches lacked. Both benches now carry that
+   wire. The start from the operating point sits close to the latched state, so its timing depends on small
+   numerical differences.
+
+5.10 Two crossings in a ring bench window at ff
+   Band 0 runs at 2.63 GHz at ff with VI at 0.2 V, so the ring bench's 0.55 ns window held two or three
+   crossings depending on the ring's phase, and at a 3 ps step it held two and the post script stopped. Each
+   VI level now lasts 0.75 ns, and its 0.6 ns window holds three crossings down to 2.5 GHz.
 
 6. Divide-by-2
 ==============
@@ -401,6 +423,31 @@ benches at the corner named, on schematics.
    step_agree's factor of 2 but not all of it. The fix is to take the pump's gain from short pulses in the model
    bench and to raise Ip or R_P until the bandwidth rows hold on that gain. Neither is done yet, and the model's
    bandwidth figures are therefore likely to be high by up to that factor.
+
+12.9 Phase buffers loaded by wire alone stopped the 4 ps step
+   In the preset deck and the model bench's ring deck the phase buffers drove 1.5 fF of wire (ck0 to ck270)
+   and 0.15 fF (ckfb, ckdum), where the loop gives them four samplers, div78's clock input and 1.1 fF. Their
+   12-fin output stages then switched in well under a picosecond, ckfb rang by 5 mV either way from step to
+   step at a 4 ps step, and the run stopped as ckdum switched. With ckdum at cwire + 1.1 fF and ckfb on
+   div78's clock gates the tt case ran. Both decks now load each buffer with its next stage's clock gates, as
+   in the loop. At 4 ps, ff band 15 still stops on the ring's first edge, on div2's clock-switch nodes.
+   The new loads did not close the gap of note 12.3 (the loop deck's first count still read +629 ppm at tt
+   and +1021 ppm at ff), so that gap comes from ICTL's load, div78 or VP rather than the buffers.
+
+12.10 Step convergence on the preset deck
+   The preset deck, as the loop bench runs it with VI at VMID, was run at maximum steps of 1, 2, 3 and 4 ps at
+   tt (bands 0, 7, 11, 15), ss (0, 7, 14, 15) and ff (0, 7, 10, 15), with the new buffer loads. Against 1 ps,
+   3 ps reads the ring between +36 and -870 ppm (worst ss, band 15) and 4 ps between +100 and -1610 ppm, with
+   ff band 15 stopped at 4 ps. Because the loop trims VI on its own deck at its own step, the criterion is the
+   ring frequency within 0.1 % of the 1 ps result, which 3 ps meets at every corner. The preset, loop, model,
+   ring and start-up decks now share a 3 ps step at every corner (ff ran at 2 ps before, the start-up deck at
+   4 ps). The ring and start-up figures moved by at most 0.0044 GHz and 0.001 ns.
+
+12.11 The reset's feedback edge moved with a VI trim at ff
+   At ff and a 3 ps step, the second count (VI 0.8 mV below the first) placed the reset's feedback edge at
+   0.722 ns against 0.470 ns in the reset probe, because the ring's second edge came 48 ps later and the
+   divider's phase at the reset flipped, so the bench stopped. The bench now probes the reset again at the
+   trimmed VI and repeats the count when the reset's edge has moved.
 
 13. Control logic
 =================
