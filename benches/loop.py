@@ -13,6 +13,7 @@ from benches import measure
 from benches import model as model_bench
 from benches.model import BenchError, simulate
 from model import loop as model_loop
+from model.ring import Ring
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ     = 4.8e9
@@ -132,16 +133,18 @@ def reference(edges, vdd, edge=25e-12):
 
 
 def first_edges(folder, name, parts, params, start, edges, stop, vdd):
-    """Feedback and ring rising edges of a short run of the loop deck, with the reference edges given so far."""
-    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {TIME_STEP}", f"wrdata {name}.txt v(fb) v(xpll.ckp)"]
+    """Feedback and ring rising edges of a short run of the loop deck, with the reference edges given so far,
+    and the run's time points with VP - VMID."""
+    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {TIME_STEP}",
+               f"wrdata {name}.txt v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid)"]
     source = reference(edges, vdd) if edges else "Vref refsrc 0 0"
     simulate(folder, name, deck(name, parts, ROOT / "benches/loop.sp", params, control, start + [source]))
-    wave = measure.read_wrdata(folder / f"{name}.txt", 2)
+    wave = measure.read_wrdata(folder / f"{name}.txt", 3)
     ring = measure.rising_edges(wave[:, 0], wave[:, 2], vdd / 2)
     late = ring[ring > stop / 2]
     if late.size < 4 or not 0.5 < 1 / np.median(np.diff(late)) / TARGET_HZ < 1.5:
         raise BenchError(f"the ring does not run near {TARGET_HZ / 1e9} GHz in {name}")
-    return measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2), ring
+    return measure.rising_edges(wave[:, 0], wave[:, 1], vdd / 2), ring, wave[:, [0, 3]]
 
 
 class ResetMoved(BenchError):
@@ -150,7 +153,7 @@ class ResetMoved(BenchError):
 
 def reset_edges(folder, name, parts, params, start, vdd):
     """Feedback edges that the divider's reset makes before its release: one or none."""
-    early, _ = first_edges(folder, name, parts, params, start, [], RESET_RELEASE - 0.1e-9, vdd)
+    early, _, _ = first_edges(folder, name, parts, params, start, [], RESET_RELEASE - 0.1e-9, vdd)
     if early.size > 1:
         raise BenchError(f"the divider's reset gave {early.size} feedback edges before its release, not one or none")
     if early.size and early[0] > RESET_RELEASE - OFFSET_WINDOW - TREF / 2:
@@ -158,10 +161,15 @@ def reset_edges(folder, name, parts, params, start, vdd):
     return early
 
 
-def count_edges(folder, name, parts, params, start, early, vdd):
-    """Reference edges for the reset's edge and the first count, and the ring's offset at the end of the hold."""
+def count_edges(folder, name, parts, params, start, early, vdd, kvco_p):
+    """Reference edges for the reset's edge and the first count, the ring's offset at the end of the hold with VP
+    at VMID, and the mean of VP - VMID over that window.
+
+    The reference edge that follows the reset's feedback edge gives a DN pulse, and VP is still recovering from
+    it during the window, so the ring's offset is taken back to VP at VMID through kvco_p (Hz/V).
+    """
     edges = [edge + START_ERROR for edge in early]
-    feedback, ring = first_edges(folder, name, parts, params, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
+    feedback, ring, vp = first_edges(folder, name, parts, params, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
     held = feedback[feedback < RESET_RELEASE]
     if held.size != early.size or np.any(np.abs(held - early) > 10e-12):
         raise ResetMoved(f"the reset's feedback edges moved in {name}: {held} against {early}")
@@ -169,7 +177,10 @@ def count_edges(folder, name, parts, params, start, early, vdd):
     if counted.size == 0:
         raise BenchError("the divider's first count after its reset gave no feedback edge")
     edges.append(counted[0] + START_ERROR)
-    return edges, measure.frequency_offset(ring, TARGET_HZ, RESET_RELEASE - OFFSET_WINDOW, RESET_RELEASE)
+    window = (RESET_RELEASE - OFFSET_WINDOW, RESET_RELEASE)
+    vp_mean = measure.window_mean(vp[:, 0], vp[:, 1], *window)
+    offset = measure.frequency_offset(ring, TARGET_HZ, *window) - kvco_p * vp_mean / TARGET_HZ
+    return edges, offset, vp_mean
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -217,6 +228,10 @@ def main():
 
     params = {"code": code, "trst": f"{RESET_RELEASE:.4e}"}
 
+    # block parameters for the model, and the ring's VP gain for the offset
+    blocks = block_params(folder, parts)
+    ring_table = Ring(blocks)
+
     # The ring starts by itself while the divide-by-7/8 is held in reset. The reset can make one feedback edge,
     # and the first count after its release makes the next, so the reference follows each of them by the start
     # error and the detector starts clear. Left to the operating point, a detector flip-flop can sit with UP or
@@ -233,13 +248,17 @@ def main():
     trims = []
     for trim in range(LOOP_TRIMS + 1):
         start = start_lines(vi0)
+        kvco_p = ring_table.kvco_p(code, vi0)
         try:
-            edges, ring_offset = count_edges(folder, f"probe_count{trim}", parts + [top], params, start, early, vdd)
+            edges, ring_offset, vp_mean = count_edges(folder, f"probe_count{trim}", parts + [top], params, start,
+                                                      early, vdd, kvco_p)
         except ResetMoved as moved:
             print(f"loop deck: {moved}, probing the reset again")
             early = reset_edges(folder, f"probe_reset{trim}", parts + [top], params, start, vdd)
-            edges, ring_offset = count_edges(folder, f"probe_count{trim}b", parts + [top], params, start, early, vdd)
-        print(f"loop deck: VI {vi0:.5f} V, ring {ring_offset * 1e6:+.0f} ppm at the end of the reset hold")
+            edges, ring_offset, vp_mean = count_edges(folder, f"probe_count{trim}b", parts + [top], params, start,
+                                                      early, vdd, kvco_p)
+        print(f"loop deck: VI {vi0:.5f} V, ring {ring_offset * 1e6:+.0f} ppm with VP at VMID at the end of the "
+              f"reset hold (VP - VMID {vp_mean * 1e3:+.2f} mV, Kvco_P {kvco_p / 1e9:.3f} GHz/V)")
         trims.append((vi0, ring_offset))
         if abs(ring_offset) * 1e6 <= PRESET_PPM or trim == LOOP_TRIMS:
             break
@@ -287,7 +306,7 @@ def main():
 
     # model against transistors
     try:
-        modelled, step = compare(block_params(folder, parts), code, run_errors, ring_offset)
+        modelled, step = compare(blocks, code, run_errors, ring_offset)
         np.savetxt(folder / "step.csv", np.column_stack([run_edges - run_edges[0], run_errors, modelled]),
                    delimiter=",", header="time_s,transistor_error_s,model_error_s", comments="")
         print(f"step_err_pct = {step:.2f}")

@@ -85,26 +85,44 @@ def test_compare_short_run_or_band_out_of_reach_fails(typical):
 
 # count probe against the reset probe
 
-def fake_probe(monkeypatch, feedback):
-    ring = np.arange(0, loop.RESET_RELEASE + 1.5 * loop.TREF, 1 / loop.TARGET_HZ)
-    monkeypatch.setattr(loop, "first_edges", lambda *args: (np.asarray(feedback), ring))
+def fake_probe(monkeypatch, feedback, ring_ratio=1.0, vp=0.0):
+    stop = loop.RESET_RELEASE + 1.5 * loop.TREF
+    ring = np.arange(0, stop, 1 / (ring_ratio * loop.TARGET_HZ))
+    time = np.linspace(0, stop, 2001)
+    wave = np.column_stack([time, vp * np.ones_like(time)])
+    monkeypatch.setattr(loop, "first_edges", lambda *args: (np.asarray(feedback), ring, wave))
+
+
+def count(kvco_p=0.6e9):
+    return loop.count_edges(None, "count", [], {}, [], np.array([0.47e-9]), 0.7, kvco_p)
 
 
 def test_count_places_the_reference_after_each_feedback_edge(monkeypatch):
     fake_probe(monkeypatch, [0.47e-9, 7.135e-9])
-    edges, offset = loop.count_edges(None, "count", [], {}, [], np.array([0.47e-9]), 0.7)
+    edges, offset, vp_mean = count()
     assert edges == pytest.approx([0.52e-9, 7.185e-9], abs=1e-15)
     assert abs(offset) < 1e-9
+    assert vp_mean == 0.0
+
+
+@pytest.mark.parametrize("ring_ratio, vp, expected", [(1.001, 0.0, 1000e-6), (1.0, -0.010, 1250e-6),
+                                                      (1.0, 0.010, -1250e-6), (1.001, 0.008, 0.0)])
+def test_count_takes_the_offset_back_to_vp_at_vmid(monkeypatch, ring_ratio, vp, expected):
+    # VP 10 mV below VMID slows a 0.6 GHz/V ring by 6 MHz, 1250 ppm of 4.8 GHz
+    fake_probe(monkeypatch, [0.47e-9, 7.135e-9], ring_ratio, vp)
+    _, offset, vp_mean = count()
+    assert vp_mean == pytest.approx(vp, abs=1e-12)
+    assert offset == pytest.approx(expected, abs=2e-6)
 
 
 @pytest.mark.parametrize("feedback", [[0.72e-9, 7.336e-9], [7.135e-9], [0.47e-9, 0.9e-9, 7.135e-9]])
 def test_count_flags_a_moved_reset_edge(monkeypatch, feedback):
     fake_probe(monkeypatch, feedback)
     with pytest.raises(loop.ResetMoved):
-        loop.count_edges(None, "count", [], {}, [], np.array([0.47e-9]), 0.7)
+        count()
 
 
 def test_count_without_a_counted_edge_fails(monkeypatch):
     fake_probe(monkeypatch, [0.47e-9])
     with pytest.raises(loop.BenchError, match="no feedback edge"):
-        loop.count_edges(None, "count", [], {}, [], np.array([0.47e-9]), 0.7)
+        count()
