@@ -33,9 +33,12 @@ CLAMP_WINDOW = 1.0e-9
 EDGE         = 10e-12
 
 # pump schedule
-PUMP_LEAD    = 1.0e-9
+PUMP_FIRST   = 1.5e-9
+PUMP_LEAD    = 0.5e-9
 PULSE_WIDTH  = 0.8e-9
-PUMP_CYCLES  = 8
+PULSE_ERRORS = (20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12)
+SETTLE_CYCLES = 3
+PULSE_MISFIT = 0.25
 
 # power run
 POWER_HZ     = 4.8e9
@@ -220,10 +223,15 @@ def ictl_copy(netlist):
 
 
 def pump_schedule(vdd):
-    """REF and FB edges cycle by cycle: two aligned, FB late, FB early, then GEAR and the same again."""
-    offsets = [0.0, 0.0, PUMP_LEAD, -PUMP_LEAD, 0.0, 0.0, PUMP_LEAD, -PUMP_LEAD]
-    first = 1.5e-9
-    cycles = [first + cycle * TREF for cycle in range(PUMP_CYCLES)]
+    """REF and FB edges cycle by cycle: aligned cycles, then each PULSE_ERRORS error with GEAR off and on.
+
+    Returns the two edge trains, the GEAR steps, the windows (overlap, power, and one a pulse, keyed by gear and
+    error) and the stop time.
+    """
+    errors = [0.0] * SETTLE_CYCLES
+    for _ in (0, 1):
+        errors += list(PULSE_ERRORS) + [0.0] * SETTLE_CYCLES
+    cycles = [PUMP_FIRST + cycle * TREF for cycle in range(len(errors))]
 
     def train(edges):
         points = [(0.0, 0.0)]
@@ -231,46 +239,92 @@ def pump_schedule(vdd):
             points += [(edge - EDGE, 0.0), (edge, vdd), (edge + PULSE_WIDTH, vdd), (edge + PULSE_WIDTH + EDGE, 0.0)]
         return points
 
-    gear_on = cycles[3] + 1.5e-9
+    # GEAR rises in the middle of the aligned cycles between the two sets. Each set's zero-error charge comes
+    # from an aligned cycle clear of the GEAR step.
+    first = {0: SETTLE_CYCLES, 1: 2 * SETTLE_CYCLES + len(PULSE_ERRORS)}
+    gear_on = cycles[first[0] + len(PULSE_ERRORS)] + TREF / 2
     gear = [(0.0, 0.0), (gear_on, 0.0), (gear_on + EDGE, vdd)]
     windows = {"overlap": (cycles[1] - 0.5e-9, cycles[1] + 0.5e-9), "power": (cycles[1] - 0.3e-9, cycles[2] - 0.3e-9)}
-    for gear_state, base in ((0, 2), (1, 6)):
-        up_edge, down_edge = cycles[base], cycles[base + 1]
-        windows[f"up{gear_state}"] = (up_edge + 0.4e-9, up_edge + PUMP_LEAD - 0.1e-9)
-        windows[f"down{gear_state}"] = (down_edge - PUMP_LEAD + 0.4e-9, down_edge - 0.1e-9)
-    stop = cycles[-1] + 1.0e-9
-    fb_edges = [cycle + offset for cycle, offset in zip(cycles, offsets)]
-    return train(cycles), train(fb_edges), gear, windows, stop
+    for gear_state, zero in ((0, SETTLE_CYCLES - 1), (1, len(errors) - 1)):
+        chosen = [zero] + list(range(first[gear_state], first[gear_state] + len(PULSE_ERRORS)))
+        for cycle in chosen:
+            windows[(gear_state, errors[cycle])] = (cycles[cycle] - PUMP_LEAD, cycles[cycle] + TREF - PUMP_LEAD)
+    stop = cycles[-1] + TREF - PUMP_LEAD + EDGE
+    ref_edges = [cycle - min(error, 0.0) for cycle, error in zip(cycles, errors)]
+    fb_edges = [cycle + max(error, 0.0) for cycle, error in zip(cycles, errors)]
+    return train(ref_edges), train(fb_edges), gear, windows, stop
 
 
-def pump_run(folder, parts, netlist, vdd, ictl_target):
+def pump_run(folder, parts, netlist, vdd, ictl_target, vi, vmid):
     copy, ratio = ictl_copy(netlist)
     ref, fb, gear, windows, stop = pump_schedule(vdd)
-    lines = [copy, pwl("Vref", "refsrc", "0", ref), pwl("Vfb", "fbsrc", "0", fb), pwl("Vgear", "gear", "0", gear)]
+    lines = [copy, pwl("Vref", "refsrc", "0", ref), pwl("Vfb", "fbsrc", "0", fb), pwl("Vgear", "gear", "0", gear),
+             f".ic v(vi)={vi:.6f} v(vp)={vmid:.6f} v(vmid)={vmid:.6f}"]
     control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}", "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)"]
     simulate(folder, "pump", deck("pump", parts, "model_pump.sp", {"ictl_drive": f"{ictl_target / ratio:.6e}"},
                                   lines, control))
     return pump_figures(measure.read_wrdata(folder / "pump.txt", 7), windows, vdd)
 
 
+def pulse_fit(errors, charges, zero):
+    """Slopes of charge against error for each sign, through the zero-error charge, and the worst misfit.
+
+    errors and charges are matched lists (error > 0: feedback late, UP first). Returns (up slope, down slope,
+    largest distance of a charge from its fit in parts of that pulse's charge less the zero-error charge).
+    """
+    slopes = {}
+    for sign in (1, -1):
+        pairs = [(error, charge - zero) for error, charge in zip(errors, charges) if error * sign > 0]
+        if len(pairs) < 2:
+            raise BenchError("the pump fit needs two errors of each sign")
+        slopes[sign] = sum(e * q for e, q in pairs) / sum(e * e for e, _ in pairs)
+        if slopes[sign] <= 0:
+            side = "late" if sign > 0 else "early"
+            raise BenchError(f"the pump moves {slopes[sign]:.3g} A of charge a second of error with feedback {side}")
+    misfit = max(abs((charge - zero) / (slopes[1 if error > 0 else -1] * error) - 1)
+                 for error, charge in zip(errors, charges))
+    return slopes[1], slopes[-1], misfit
+
+
 def pump_figures(wave, windows, vdd):
-    """Pump gains and match from the held outputs' currents, the detector's reset overlap, and both supplies."""
+    """Pump gains, match and zero-error charge from short pulses, the detector's reset overlap, and both supplies.
+
+    Each pulse's charge is the integral of a pump's output current over its own reference cycle. The gains are
+    the fitted slopes against the error over ICTL, the mismatch is the two slopes' difference, and the
+    zero-error charge of the aligned cycles is given as a time at the mean slope.
+    """
     time = wave[:, 0]
-    mean = {key: [measure.window_mean(time, wave[:, column], *windows[key]) for column in (1, 2, 3)]
-            for key in windows if key.startswith(("up", "down"))}
-    figures = {"kp": [], "ki": [], "mismatch_p": None, "mismatch_i": None}
+    figures = {"kp": [], "ki": [], "mismatch_p": None, "mismatch_i": None, "offset_p_s": None, "offset_i_s": None}
     for gear_state in (0, 1):
-        up, down = mean[f"up{gear_state}"], mean[f"down{gear_state}"]
-        for path, column in (("p", 0), ("i", 1)):
-            source, sink = up[column], -down[column]
-            if source <= 0 or sink <= 0:
-                raise BenchError(f"the {path} pump gives {source:.3g} A up and {sink:.3g} A down with GEAR {gear_state}")
-            ictl = (up[2] + down[2]) / 2
-            if ictl <= 0:
-                raise BenchError("ICTL does not flow into the pump")
-            figures[f"k{path}"].append((source + sink) / 2 / ictl)
+        keys = sorted(key for key in windows if isinstance(key, tuple) and key[0] == gear_state)
+        errors = [error for _, error in keys if error]
+        charges = {path: {} for path in ("p", "i")}
+        ictl = []
+        for key in keys:
+            start, stop = windows[key]
+            for path, column in (("p", 1), ("i", 2)):
+                charges[path].setdefault(key[1], []).append(measure.window_mean(time, wave[:, column], start, stop)
+                                                            * (stop - start))
+            ictl.append(measure.window_mean(time, wave[:, 3], start, stop))
+        if not errors or 0.0 not in charges["p"]:
+            raise BenchError(f"the pump run holds no pulses or no aligned cycle with GEAR {gear_state}")
+        ictl = float(np.mean(ictl))
+        if ictl <= 0:
+            raise BenchError("ICTL does not flow into the pump")
+        for path in ("p", "i"):
+            zero = float(np.mean(charges[path][0.0]))
+            try:
+                up, down, misfit = pulse_fit(errors, [charges[path][error][0] for error in errors], zero)
+            except BenchError as error:
+                raise BenchError(f"{error}, {path} path with GEAR {gear_state}") from None
+            if misfit > PULSE_MISFIT:
+                raise BenchError(f"a pulse of the {path} pump misses its line by {misfit * 100:.0f} % with GEAR "
+                                 f"{gear_state}")
+            mean = (up + down) / 2
+            figures[f"k{path}"].append(mean / ictl)
             if gear_state == 0:
-                figures[f"mismatch_{path}"] = (source - sink) / ((source + sink) / 2)
+                figures[f"mismatch_{path}"] = (up - down) / mean
+                figures[f"offset_{path}_s"] = zero / mean
     overlap = measure.pulse_overlap(time, wave[:, 4], wave[:, 5], vdd / 2, *windows["overlap"])
     currents = {block: measure.window_mean(time, wave[:, column], *windows["power"])
                 for block, column in (("pfd", 6), ("pump", 7))}
@@ -356,7 +410,7 @@ def block_parameters(folder, parts, corner_env):
     ictl = float(np.interp(vi, vi_points, bands[code]["ictl_a"]))
 
     with ThreadPoolExecutor(JOBS) as pool:
-        pump_job = pool.submit(pump_run, folder, parts, netlist, vdd, ictl)
+        pump_job = pool.submit(pump_run, folder, parts, netlist, vdd, ictl, vi, vmid)
         power_job = pool.submit(power_run, folder, parts, ccm, vdd, code, vi)
         pump, overlap, slow_power = pump_job.result()
         power, _ = power_job.result()
@@ -447,6 +501,8 @@ def main():
     print(f"ki_gear = {pump['ki'][1]:.4f}")
     print(f"mismatch_p_pct = {pump['mismatch_p'] * 100:.2f}")
     print(f"mismatch_i_pct = {pump['mismatch_i'] * 100:.2f}")
+    print(f"offset_p_ps = {pump['offset_p_s'] * 1e12:.2f}")
+    print(f"offset_i_ps = {pump['offset_i_s'] * 1e12:.2f}")
     print(f"reset_overlap_ps = {params['pfd']['reset_overlap_s'] * 1e12:.2f}")
     print(f"div2_fmax_ghz = {params['div2']['fmax_hz'] / 1e9:.3f}")
     print(f"rp_kohm = {params['filter']['rp_ohm'] / 1e3:.3f}")

@@ -1,9 +1,9 @@
 * arkquadpll model bench, pump currents through the PFD
 * ------------------------------------------------------------------------------------------------------------
-* model_pump.sp  Pump gain against ICTL, up and down match, PFD overlap
+* model_pump.sp  Pump charge against PFD error, up and down match, PFD overlap
 * ------------------------------------------------------------------------------------------------------------
 * benches/model.py puts the corner's header and cells ahead of this body, and after it the copy of the vco's
-* ICTL output stage (subcircuit ictlcopy), the REF, FB and GEAR sources and the analysis.
+* ICTL output stage (subcircuit ictlcopy), the REF, FB and GEAR sources, the starting VI and the analysis.
 
 .param ictl_drive=100u
 
@@ -20,7 +20,6 @@ Vhold1 hold1 0 0
 
 * bias
 xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
-Cmid   vmid 0 {10p*cscale}
 
 * ICTL from the ring's own output stage, fed the control current at the chosen band
 Ictl   ctl   0 {ictl_drive}
@@ -34,11 +33,17 @@ Rfb    fbsrc  fb  200
 Cw_ref ref 0 {cwire}
 Cw_fb  fb  0 {cwire}
 
-* detector and pump, outputs held at VMID
-xpfd   vdd_pfd 0 ref fb up upb dn dnb pfd
-xpump  vdd_pump 0 up upb dn dnb gear hold0 hold1 ictlp ibp vmid vp vi pump
-Vmp    vp vmid 0
-Vmi    vi vmid 0
+* detector, pump and filter
+* The outputs reach the filter through zero-volt sources, so each pulse's charge is read while VP and VI move
+* as they do in the loop.
+xpfd    vdd_pfd 0 ref fb up upb dn dnb pfd
+xpump   vdd_pump 0 up upb dn dnb gear hold0 hold1 ictlp ibp vmid vpo vio pump
+Vmp     vpo vp 0
+Vmi     vio vi 0
+xfilter vp vi vmid 0 filter
+Cw_vp   vp   0 {cwire}
+Cw_vi   vi   0 {cwire}
+Cw_vmid vmid 0 {3*cwire}
 Cw_up  up  0 {cwire}
 Cw_upb upb 0 {cwire}
 Cw_dn  dn  0 {cwire}

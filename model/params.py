@@ -11,7 +11,7 @@ TOP_KEYS = ("corner", "ccm", "vdd_v", "temp_c", "tref_s", "source", "filter", "v
             "vp_clamp_v", "ring", "pump", "pfd", "div2", "power_w")
 FILTER_KEYS = ("rp_ohm", "cp_f", "ci_f", "cm_f")
 BAND_KEYS = ("band", "f_hz", "ictl_a", "kvco_p_hz_per_v")
-PUMP_KEYS = ("kp", "ki", "mismatch_p", "mismatch_i")
+PUMP_KEYS = ("kp", "ki", "mismatch_p", "mismatch_i", "offset_p_s", "offset_i_s")
 
 # Table ends may sit this far inside or outside VI's range, because the ring bench rounds its sweep points.
 VI_END_TOLERANCE = 1e-3
@@ -84,6 +84,8 @@ def validate(data, where="parameters"):
         "ki": _pair(node["ki"], f"{where}: pump.ki", 1e-4, 100.0),
         "mismatch_p": _number(node["mismatch_p"], f"{where}: pump.mismatch_p", -0.5, 0.5),
         "mismatch_i": _number(node["mismatch_i"], f"{where}: pump.mismatch_i", -0.5, 0.5),
+        "offset_p_s": _number(node["offset_p_s"], f"{where}: pump.offset_p_s", -1e-9, 1e-9),
+        "offset_i_s": _number(node["offset_i_s"], f"{where}: pump.offset_i_s", -1e-9, 1e-9),
     }
     node = _keys(data["pfd"], ("reset_overlap_s",), f"{where}: pfd")
     out["pfd"] = {"reset_overlap_s": _number(node["reset_overlap_s"], f"{where}: pfd.reset_overlap_s", 0.0, 1e-9)}

@@ -14,6 +14,10 @@ class SampledLoop:
 
     Events are reference edges (placed by the caller), feedback edges (the ring's counted phase reaching
     2 * ratio cycles) and the PFD reset, which ends UP and DN reset_overlap_s after the later of the two rises.
+    A pulse of error e (feedback late, UP first) moves Ip (1 + mismatch_p / 2) e into VP, and one of feedback
+    early moves Ip (1 - mismatch_p / 2) e, where Ip and the mismatch are the pump bench's fit over short pulses
+    through the PFD. The charge that each PFD cycle moves at zero error (reset overlap, switching and leakage)
+    is Ip offset_p_s, delivered at the reset. The integral path is alike.
     Between events the pump currents are constant, so VP relaxes to VMID + Ip R_P with the time constant
     R_P C_P, VI ramps by Ii / C_I, and the ring's phase is the closed-form integral of
     f(VI) + Kvco_P (VP - VMID). A segment ends early where VP or VI meets its clamp or the ring crosses div2's
@@ -23,7 +27,8 @@ class SampledLoop:
       - f(VI) is taken as its tangent at the segment's starting VI, and ICTL and Kvco_P at that VI too. VI moves
         at most Ii Tref / C_I (under 10 mV) a cycle, and segments end at every event.
       - VMID is ideal (C_M is not modelled), clamps are hard limits that sink the excess pump current, and pump
-        switching and the PFD's edges are instant apart from the reset overlap.
+        switching and the PFD's edges are instant apart from the reset overlap. The zero-error charge is an
+        impulse at the reset.
       - HOLD levels and power-down act at once. Above div2's fmax_hz the divider is taken to count nothing, so
         the feedback stalls.
     """
@@ -33,7 +38,8 @@ class SampledLoop:
         self.tref = params["tref_s"]
         self.rp = params["filter"]["rp_ohm"]
         self.ci = params["filter"]["ci_f"]
-        self.taup = self.rp * params["filter"]["cp_f"]
+        self.cp = params["filter"]["cp_f"]
+        self.taup = self.rp * self.cp
         self.vmid = params["vmid_v"]
         self.vi_min = params["vi_min_v"]
         self.vi_max = params["vi_max_v"]
@@ -42,6 +48,8 @@ class SampledLoop:
         self.ki = tuple(params["pump"]["ki"])
         self.mismatch_p = params["pump"]["mismatch_p"]
         self.mismatch_i = params["pump"]["mismatch_i"]
+        self.offset_p = params["pump"]["offset_p_s"]
+        self.offset_i = params["pump"]["offset_i_s"]
         self.overlap = params["pfd"]["reset_overlap_s"]
         self.fmax = params["div2"]["fmax_hz"]
         self.pin = frequency_pin
@@ -138,24 +146,33 @@ class SampledLoop:
                 self._feedback_edge()
                 continue
             if self.reset_at is not None and self.t >= self.reset_at:
+                self._offset_charge()
                 self.up = self.dn = False
                 self.reset_at = None
                 continue
             return
 
+    def _offset_charge(self):
+        """The zero-error charge of one PFD cycle, into C_P and C_I at the reset, within the clamps."""
+        if self.pd or self.hold:
+            return
+        ictl = self.ring.ictl(self.band, self.vi)
+        vp = self.vp + self.offset_p * self.kp[self.gear] * ictl / self.cp
+        vi = self.vi + self.offset_i * self.ki[self.gear] * ictl / self.ci
+        self.vp = min(max(vp, -self.clamp), self.clamp)
+        self.vi = min(max(vi, self.vi_min), self.vi_max)
+
     def _currents(self):
         """Proportional and integral pump currents now, positive into VP and VI.
 
-        ICTL is read at the segment's starting VI. During the reset overlap both pumps are on and only their
-        mismatch flows.
+        ICTL is read at the segment's starting VI. During the reset overlap both pumps are on, and their net
+        charge is part of the zero-error charge given at the reset.
         """
-        if self.pd or self.hold or not (self.up or self.dn):
+        if self.pd or self.hold or not (self.up or self.dn) or (self.up and self.dn):
             return 0.0, 0.0
         ictl = self.ring.ictl(self.band, self.vi)
         ip = self.kp[self.gear] * ictl
         ii = self.ki[self.gear] * ictl
-        if self.up and self.dn:
-            return ip * self.mismatch_p, ii * self.mismatch_i
         if self.up:
             return ip * (1 + self.mismatch_p / 2), ii * (1 + self.mismatch_i / 2)
         return -ip * (1 - self.mismatch_p / 2), -ii * (1 - self.mismatch_i / 2)

@@ -98,18 +98,25 @@ def test_pulse_overlap_either_order():
 
 # pump
 
-def pump_wave(up_p, down_p, up_i, down_i, ictl, gear_factor=4.0):
+def pump_wave(slopes_p, slopes_i, zeros, ictl, gear_factor=4.0, misfit=None):
+    """Pump outputs whose pulse in each window carries slope * error + zero-error charge, 100 ps wide."""
     _, _, _, windows, stop = model.pump_schedule(VDD)
     time = np.arange(0, stop, 5e-12)
     columns = np.zeros((time.size, 8))
     columns[:, 0] = time
     columns[:, 3] = ictl
-    for key, (current_p, current_i) in {"up0": (up_p, up_i), "down0": (-down_p, -down_i),
-                                        "up1": (up_p * gear_factor, up_i * gear_factor),
-                                        "down1": (-down_p * gear_factor, -down_i * gear_factor)}.items():
-        inside = (time >= windows[key][0] - 0.1e-9) & (time <= windows[key][1] + 0.05e-9)
-        columns[inside, 1] = current_p
-        columns[inside, 2] = current_i
+    for key, (start, _) in windows.items():
+        if not isinstance(key, tuple):
+            continue
+        gear, error = key
+        scale = gear_factor if gear else 1.0
+        shape = pulse(time, start + 0.4e-9, start + 0.5e-9) / (VDD * 100e-12)
+        for column, (up, down), zero in ((1, slopes_p, zeros[0]), (2, slopes_i, zeros[1])):
+            slope = up if error > 0 else down
+            charge = scale * (slope * error + zero)
+            if misfit and error == misfit[0] and column == misfit[1]:
+                charge *= 1.5
+            columns[:, column] += charge * shape
     start, stop_overlap = windows["overlap"]
     middle = (start + stop_overlap) / 2
     columns[:, 4] = pulse(time, middle, middle + 60e-12)
@@ -119,26 +126,57 @@ def pump_wave(up_p, down_p, up_i, down_i, ictl, gear_factor=4.0):
     return columns, windows
 
 
-def test_pump_figures_known_currents():
-    wave, windows = pump_wave(44e-6, 40e-6, 11e-6, 10e-6, 30e-6)
+def test_pump_schedule_pulses_each_error_in_both_gears():
+    ref, fb, gear, windows, stop = model.pump_schedule(VDD)
+    errors = sorted(model.PULSE_ERRORS + (0.0,))
+    for state in (0, 1):
+        assert sorted(key[1] for key in windows if isinstance(key, tuple) and key[0] == state) == errors
+    for (state, error), (start, end) in ((key, span) for key, span in windows.items() if isinstance(key, tuple)):
+        rises = {name: [t for t, v in points if start < t < end and v == VDD] for name, points in (("ref", ref),
+                                                                                                  ("fb", fb))}
+        assert rises["fb"][0] - rises["ref"][0] == pytest.approx(error, abs=1e-15)
+        assert np.interp(end, *zip(*gear)) == pytest.approx(VDD * state)
+        assert np.interp(start, *zip(*gear)) == pytest.approx(VDD * state)
+        assert end <= stop
+
+
+def test_pulse_fit_known_slopes_in_either_order():
+    errors = [20e-12, -20e-12, 50e-12, -50e-12]
+    charges = [30e-6 * e + 1e-16 if e > 0 else 25e-6 * e + 1e-16 for e in errors]
+    assert model.pulse_fit(errors, charges, 1e-16) == pytest.approx((30e-6, 25e-6, 0.0), abs=1e-12)
+    assert model.pulse_fit(errors[::-1], charges[::-1], 1e-16) == pytest.approx((30e-6, 25e-6, 0.0), abs=1e-12)
+    with pytest.raises(model.BenchError):
+        model.pulse_fit(errors[:3], charges[:3], 1e-16)
+
+
+def test_pump_figures_known_charges():
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.1e-15, -0.06e-15), 25e-6)
     figures, overlap, power = model.pump_figures(wave, windows, VDD)
-    assert figures["kp"] == pytest.approx([1.4, 5.6])
-    assert figures["ki"] == pytest.approx([0.35, 1.4])
-    assert figures["mismatch_p"] == pytest.approx(4 / 42)
-    assert figures["mismatch_i"] == pytest.approx(1 / 10.5)
+    assert figures["kp"] == pytest.approx([1.26, 5.04], rel=1e-3)
+    assert figures["ki"] == pytest.approx([0.21, 0.84], rel=1e-3)
+    assert figures["mismatch_p"] == pytest.approx(3 / 31.5, rel=1e-3)
+    assert figures["mismatch_i"] == pytest.approx(0.5 / 5.25, rel=1e-3)
+    assert figures["offset_p_s"] == pytest.approx(0.1e-15 / 31.5e-6, rel=1e-3)
+    assert figures["offset_i_s"] == pytest.approx(-0.06e-15 / 5.25e-6, rel=1e-3)
     assert overlap == pytest.approx(40e-12, abs=1e-12)
     assert power == pytest.approx({"pfd": 1.4e-6, "pump": 56e-6})
 
 
 def test_pump_figures_mismatch_sign_follows_the_stronger_side():
-    wave, windows = pump_wave(40e-6, 44e-6, 10e-6, 11e-6, 30e-6)
+    wave, windows = pump_wave((30e-6, 33e-6), (5e-6, 5.5e-6), (0.0, 0.0), 25e-6)
     figures, _, _ = model.pump_figures(wave, windows, VDD)
-    assert figures["mismatch_p"] == pytest.approx(-4 / 42)
-    assert figures["mismatch_i"] == pytest.approx(-1 / 10.5)
+    assert figures["mismatch_p"] == pytest.approx(-3 / 31.5, rel=1e-3)
+    assert figures["mismatch_i"] == pytest.approx(-0.5 / 5.25, rel=1e-3)
 
 
 def test_pump_figures_refuse_a_dead_path():
-    wave, windows = pump_wave(44e-6, 0.0, 11e-6, 10e-6, 30e-6)
+    wave, windows = pump_wave((33e-6, 0.0), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6)
+    with pytest.raises(model.BenchError):
+        model.pump_figures(wave, windows, VDD)
+
+
+def test_pump_figures_refuse_a_pulse_off_its_line():
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(-50e-12, 2))
     with pytest.raises(model.BenchError):
         model.pump_figures(wave, windows, VDD)
 
