@@ -18,7 +18,7 @@ from benches import measure
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
 TIME_STEP    = "2p"
-PUMP_STEP    = "5p"
+PUMP_STEP    = "2p"
 JOBS         = 2
 
 # ring schedule
@@ -259,7 +259,8 @@ def pump_run(folder, parts, netlist, vdd, ictl_target, vi, vmid):
     copy, ratio = ictl_copy(netlist)
     ref, fb, gear, windows, stop = pump_schedule(vdd)
     lines = [copy, pwl("Vref", "refsrc", "0", ref), pwl("Vfb", "fbsrc", "0", fb), pwl("Vgear", "gear", "0", gear),
-             f".ic v(vi)={vi:.6f} v(vp)={vmid:.6f} v(vmid)={vmid:.6f}"]
+             f".ic v(vi)={vi:.6f} v(vp)={vmid:.6f} v(vmid)={vmid:.6f}",
+             f".ic v(xpfd.au)=0 v(xpfd.bu)={vdd} v(xpfd.ad)=0 v(xpfd.bd)={vdd}"]
     control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}", "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)"]
     simulate(folder, "pump", deck("pump", parts, "model_pump.sp", {"ictl_drive": f"{ictl_target / ratio:.6e}"},
                                   lines, control))
@@ -294,7 +295,7 @@ def pump_figures(wave, windows, vdd):
     zero-error charge of the aligned cycles is given as a time at the mean slope.
     """
     time = wave[:, 0]
-    figures = {"kp": [], "ki": [], "mismatch_p": None, "mismatch_i": None, "offset_p_s": None, "offset_i_s": None}
+    figures = {"kp": [], "ki": [], "mismatch_p": None, "mismatch_i": None, "offset_p_s": [], "offset_i_s": []}
     for gear_state in (0, 1):
         keys = sorted(key for key in windows if isinstance(key, tuple) and key[0] == gear_state)
         errors = [error for _, error in keys if error]
@@ -322,9 +323,9 @@ def pump_figures(wave, windows, vdd):
                                  f"{gear_state}")
             mean = (up + down) / 2
             figures[f"k{path}"].append(mean / ictl)
+            figures[f"offset_{path}_s"].append(zero / mean)
             if gear_state == 0:
                 figures[f"mismatch_{path}"] = (up - down) / mean
-                figures[f"offset_{path}_s"] = zero / mean
     overlap = measure.pulse_overlap(time, wave[:, 4], wave[:, 5], vdd / 2, *windows["overlap"])
     currents = {block: measure.window_mean(time, wave[:, column], *windows["power"])
                 for block, column in (("pfd", 6), ("pump", 7))}
@@ -501,8 +502,10 @@ def main():
     print(f"ki_gear = {pump['ki'][1]:.4f}")
     print(f"mismatch_p_pct = {pump['mismatch_p'] * 100:.2f}")
     print(f"mismatch_i_pct = {pump['mismatch_i'] * 100:.2f}")
-    print(f"offset_p_ps = {pump['offset_p_s'] * 1e12:.2f}")
-    print(f"offset_i_ps = {pump['offset_i_s'] * 1e12:.2f}")
+    print(f"offset_p_ps = {pump['offset_p_s'][0] * 1e12:.2f}")
+    print(f"offset_i_ps = {pump['offset_i_s'][0] * 1e12:.2f}")
+    print(f"offset_p_gear_ps = {pump['offset_p_s'][1] * 1e12:.2f}")
+    print(f"offset_i_gear_ps = {pump['offset_i_s'][1] * 1e12:.2f}")
     print(f"reset_overlap_ps = {params['pfd']['reset_overlap_s'] * 1e12:.2f}")
     print(f"div2_fmax_ghz = {params['div2']['fmax_hz'] / 1e9:.3f}")
     print(f"rp_kohm = {params['filter']['rp_ohm'] / 1e3:.3f}")

@@ -84,8 +84,8 @@ def validate(data, where="parameters"):
         "ki": _pair(node["ki"], f"{where}: pump.ki", 1e-4, 100.0),
         "mismatch_p": _number(node["mismatch_p"], f"{where}: pump.mismatch_p", -0.5, 0.5),
         "mismatch_i": _number(node["mismatch_i"], f"{where}: pump.mismatch_i", -0.5, 0.5),
-        "offset_p_s": _number(node["offset_p_s"], f"{where}: pump.offset_p_s", -1e-9, 1e-9),
-        "offset_i_s": _number(node["offset_i_s"], f"{where}: pump.offset_i_s", -1e-9, 1e-9),
+        "offset_p_s": _pair(node["offset_p_s"], f"{where}: pump.offset_p_s", -1e-9, 1e-9),
+        "offset_i_s": _pair(node["offset_i_s"], f"{where}: pump.offset_i_s", -1e-9, 1e-9),
     }
     node = _keys(data["pfd"], ("reset_overlap_s",), f"{where}: pfd")
     out["pfd"] = {"reset_overlap_s": _number(node["reset_overlap_s"], f"{where}: pfd.reset_overlap_s", 0.0, 1e-9)}

@@ -17,7 +17,8 @@ class SampledLoop:
     A pulse of error e (feedback late, UP first) moves Ip (1 + mismatch_p / 2) e into VP, and one of feedback
     early moves Ip (1 - mismatch_p / 2) e, where Ip and the mismatch are the pump bench's fit over short pulses
     through the PFD. The charge that each PFD cycle moves at zero error (reset overlap, switching and leakage)
-    is Ip offset_p_s, delivered at the reset. The integral path is alike.
+    is Ip offset_p_s, delivered at the reset. The integral path is alike, and each figure has a value with
+    GEAR off and one with GEAR on.
     Between events the pump currents are constant, so VP relaxes to VMID + Ip R_P with the time constant
     R_P C_P, VI ramps by Ii / C_I, and the ring's phase is the closed-form integral of
     f(VI) + Kvco_P (VP - VMID). A segment ends early where VP or VI meets its clamp or the ring crosses div2's
@@ -48,8 +49,8 @@ class SampledLoop:
         self.ki = tuple(params["pump"]["ki"])
         self.mismatch_p = params["pump"]["mismatch_p"]
         self.mismatch_i = params["pump"]["mismatch_i"]
-        self.offset_p = params["pump"]["offset_p_s"]
-        self.offset_i = params["pump"]["offset_i_s"]
+        self.offset_p = tuple(params["pump"]["offset_p_s"])
+        self.offset_i = tuple(params["pump"]["offset_i_s"])
         self.overlap = params["pfd"]["reset_overlap_s"]
         self.fmax = params["div2"]["fmax_hz"]
         self.pin = frequency_pin
@@ -157,8 +158,8 @@ class SampledLoop:
         if self.pd or self.hold:
             return
         ictl = self.ring.ictl(self.band, self.vi)
-        vp = self.vp + self.offset_p * self.kp[self.gear] * ictl / self.cp
-        vi = self.vi + self.offset_i * self.ki[self.gear] * ictl / self.ci
+        vp = self.vp + self.offset_p[self.gear] * self.kp[self.gear] * ictl / self.cp
+        vi = self.vi + self.offset_i[self.gear] * self.ki[self.gear] * ictl / self.ci
         self.vp = min(max(vp, -self.clamp), self.clamp)
         self.vi = min(max(vi, self.vi_min), self.vi_max)
 

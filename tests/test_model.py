@@ -41,7 +41,7 @@ def linear_set(kvco_i=5e9, kvco_p=1.6e9, ictl=100e-6, rp=20e3, cp=80e-15, ci=5e-
     data["filter"].update(rp_ohm=rp, cp_f=cp, ci_f=ci)
     data["vp_clamp_v"] = clamp
     if ideal:
-        data["pump"].update(mismatch_p=0.0, mismatch_i=0.0, offset_p_s=0.0, offset_i_s=0.0)
+        data["pump"].update(mismatch_p=0.0, mismatch_i=0.0, offset_p_s=[0.0, 0.0], offset_i_s=[0.0, 0.0])
         data["pfd"]["reset_overlap_s"] = 0.0
     return data
 
@@ -175,7 +175,7 @@ def test_unstable_loop_reads_infinite():
 
 def test_time_steps_follow_the_linear_transfer(typical):
     data = copy.deepcopy(typical)
-    data["pump"].update(mismatch_p=0.0, mismatch_i=0.0, offset_p_s=0.0, offset_i_s=0.0)
+    data["pump"].update(mismatch_p=0.0, mismatch_i=0.0, offset_p_s=[0.0, 0.0], offset_i_s=[0.0, 0.0])
     data["pfd"]["reset_overlap_s"] = 0.0
     point = loop.operating_point(data, 12, 8)
     bp, bi, a = point["beta_p"], point["beta_i"], point["pole"]
@@ -250,18 +250,20 @@ def test_correction_has_the_right_sign(typical, sign):
 def test_integral_zero_error_charge_sets_the_static_error(offset_i, mismatch_i, offset_p):
     # the integral path's charge must net to zero, so the static pulse's charge cancels the zero-error charge
     data = linear_set()
-    data["pump"].update(offset_i_s=offset_i, mismatch_i=mismatch_i, offset_p_s=offset_p)
+    data["pump"].update(offset_i_s=[offset_i, 0.0], mismatch_i=mismatch_i, offset_p_s=[offset_p, 0.0])
     data["pfd"]["reset_overlap_s"] = 50e-12
     errors = loop.step_errors(data, 12, 8, 20e-12, 0.0, 1500)
     side = 1 + mismatch_i / 2 if offset_i < 0 else 1 - mismatch_i / 2
     assert errors[-1] == pytest.approx(-offset_i / side, abs=0.01e-12)
 
 
-def test_zero_error_charge_moves_vp_and_vi_by_its_charge(typical):
+@pytest.mark.parametrize("gear", [0, 1])
+def test_zero_error_charge_moves_vp_and_vi_by_its_charge(typical, gear):
     data = copy.deepcopy(typical)
-    data["pump"].update(offset_p_s=4e-12, offset_i_s=-6e-12)
+    data["pump"].update(offset_p_s=[4e-12, 9e-12], offset_i_s=[-6e-12, 7e-12])
     ring = Ring(data)
     state = SampledLoop(data, ring, 8, 12, data["vmid_v"])
+    state.set_controls(gear=gear)
     state.start_with_edge_at(1.0)
     state.reference_edge()
     state.dn = True
@@ -269,8 +271,10 @@ def test_zero_error_charge_moves_vp_and_vi_by_its_charge(typical):
     vi = state.vi
     state.run_until(state.reset_at)
     ictl = ring.ictl(12, vi)
-    assert state.vp == pytest.approx(4e-12 * data["pump"]["kp"][0] * ictl / data["filter"]["cp_f"], rel=1e-9)
-    assert state.vi - vi == pytest.approx(-6e-12 * data["pump"]["ki"][0] * ictl / data["filter"]["ci_f"], rel=1e-6)
+    offset_p, offset_i = data["pump"]["offset_p_s"][gear], data["pump"]["offset_i_s"][gear]
+    assert state.vp == pytest.approx(offset_p * data["pump"]["kp"][gear] * ictl / data["filter"]["cp_f"], rel=1e-9)
+    assert state.vi - vi == pytest.approx(offset_i * data["pump"]["ki"][gear] * ictl / data["filter"]["ci_f"],
+                                          rel=1e-6)
 
 
 def test_step_errors_refuses_bad_arguments(typical):

@@ -156,8 +156,8 @@ def test_pump_figures_known_charges():
     assert figures["ki"] == pytest.approx([0.21, 0.84], rel=1e-3)
     assert figures["mismatch_p"] == pytest.approx(3 / 31.5, rel=1e-3)
     assert figures["mismatch_i"] == pytest.approx(0.5 / 5.25, rel=1e-3)
-    assert figures["offset_p_s"] == pytest.approx(0.1e-15 / 31.5e-6, rel=1e-3)
-    assert figures["offset_i_s"] == pytest.approx(-0.06e-15 / 5.25e-6, rel=1e-3)
+    assert figures["offset_p_s"] == pytest.approx([0.1e-15 / 31.5e-6] * 2, rel=1e-3)
+    assert figures["offset_i_s"] == pytest.approx([-0.06e-15 / 5.25e-6] * 2, rel=1e-3)
     assert overlap == pytest.approx(40e-12, abs=1e-12)
     assert power == pytest.approx({"pfd": 1.4e-6, "pump": 56e-6})
 

@@ -39,7 +39,7 @@ def case(corner, vdd, temp, rscale, cscale, f_mid, step, gain, source):
         "vmid_v": vmid, "vi_min_v": vi_min, "vi_max_v": vi_max, "vp_clamp_v": 0.1,
         "ring": ring(vi, vmid, f_mid, step, gain),
         "pump": {"kp": [0.4, 0.8], "ki": [0.1, 0.4], "mismatch_p": 0.04, "mismatch_i": -0.03,
-                 "offset_p_s": 2.0e-12, "offset_i_s": -1.5e-12},
+                 "offset_p_s": [2.0e-12, 1.0e-12], "offset_i_s": [-1.5e-12, -0.5e-12]},
         "pfd": {"reset_overlap_s": 50e-12},
         "div2": {"fmax_hz": 6.5e9},
         "power_w": POWER,
