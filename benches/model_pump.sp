@@ -8,9 +8,10 @@
 .param ictl_drive=100u
 
 * The flip-flop nodes float at DC, so the operating point needs a path to ground.
-* Keep rshunt at 1e10 or above. At 1e8 the shunts' currents reach the pump outputs as about 18 nA out of VI
-* at tt, which the loop cancels with a static phase offset of about 12 ps (32 ps at ff).
-.option rshunt=1e10 gmin=1e-9 itl1=1000 gminsteps=50
+* Keep rshunt at 1e9, the largest value at which the operating point converges at tt and ff. At 1e8 the
+* shunts' currents reach the pump outputs as about 18 nA out of VI at tt (3 nA at 1e9), which the loop
+* cancels with a static phase offset of about 12 ps (32 ps at ff).
+.option rshunt=1e9 gmin=1e-9 itl1=1000 gminsteps=50
 
 * supplies and control levels, the detector and pump on their own
 Vdd    vdd   0 {vdd}
