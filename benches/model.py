@@ -39,6 +39,9 @@ PULSE_WIDTH  = 0.8e-9
 PULSE_ERRORS = (20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12)
 SETTLE_CYCLES = 3
 PULSE_MISFIT = 0.25
+# With GEAR a 100 ps pulse swings VP by about 0.3 V at ff, where the proportional pump's charge compresses, so
+# the GEAR fit stops at 50 ps. The model's VP clamp acts well before that swing.
+GEAR_FIT_MAX = 50e-12
 
 # power run
 POWER_HZ     = 4.8e9
@@ -297,7 +300,9 @@ def pump_figures(wave, windows, vdd):
     time = wave[:, 0]
     figures = {"kp": [], "ki": [], "mismatch_p": None, "mismatch_i": None, "offset_p_s": [], "offset_i_s": []}
     for gear_state in (0, 1):
-        keys = sorted(key for key in windows if isinstance(key, tuple) and key[0] == gear_state)
+        widest = GEAR_FIT_MAX if gear_state else math.inf
+        keys = sorted(key for key in windows if isinstance(key, tuple) and key[0] == gear_state
+                      and abs(key[1]) <= widest)
         errors = [error for _, error in keys if error]
         charges = {path: {} for path in ("p", "i")}
         ictl = []

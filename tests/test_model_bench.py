@@ -114,7 +114,7 @@ def pump_wave(slopes_p, slopes_i, zeros, ictl, gear_factor=4.0, misfit=None):
         for column, (up, down), zero in ((1, slopes_p, zeros[0]), (2, slopes_i, zeros[1])):
             slope = up if error > 0 else down
             charge = scale * (slope * error + zero)
-            if misfit and error == misfit[0] and column == misfit[1]:
+            if misfit and (gear, error, column) == misfit:
                 charge *= 1.5
             columns[:, column] += charge * shape
     start, stop_overlap = windows["overlap"]
@@ -176,7 +176,19 @@ def test_pump_figures_refuse_a_dead_path():
 
 
 def test_pump_figures_refuse_a_pulse_off_its_line():
-    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(-50e-12, 2))
+    for gear in (0, 1):
+        wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(gear, -50e-12, 2))
+        with pytest.raises(model.BenchError):
+            model.pump_figures(wave, windows, VDD)
+
+
+def test_gear_fit_leaves_out_the_widest_pulses():
+    wide = max(model.PULSE_ERRORS)
+    assert wide > model.GEAR_FIT_MAX
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(1, wide, 1))
+    figures, _, _ = model.pump_figures(wave, windows, VDD)
+    assert figures["kp"] == pytest.approx([1.26, 5.04], rel=1e-3)
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(0, wide, 1))
     with pytest.raises(model.BenchError):
         model.pump_figures(wave, windows, VDD)
 
