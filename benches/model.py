@@ -18,7 +18,6 @@ from benches import measure
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
 TIME_STEP    = "2p"
-PUMP_STEP    = "2p"
 JOBS         = 2
 
 # ring schedule
@@ -33,6 +32,8 @@ CLAMP_WINDOW = 1.0e-9
 EDGE         = 10e-12
 
 # pump schedule
+# A 5 ps step stops at ff on the bias cell's pdb node once the pump deck carries the filter.
+PUMP_STEP    = "2p"
 PUMP_FIRST   = 1.5e-9
 PUMP_LEAD    = 0.5e-9
 PULSE_WIDTH  = 0.8e-9
