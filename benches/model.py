@@ -41,7 +41,8 @@ PULSE_ERRORS = (20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12)
 SETTLE_CYCLES = 3
 PULSE_MISFIT = 0.25
 # With GEAR a 100 ps pulse swings VP by about 0.3 V at ff, where the proportional pump's charge compresses, so
-# the GEAR fit stops at 50 ps. The model's VP clamp acts well before that swing.
+# the GEAR fit stops at 50 ps. The model's VP clamp acts well before that swing. Only the fit without GEAR,
+# which sets the locked loop, is held to PULSE_MISFIT, because a stronger pump compresses even at 50 ps.
 GEAR_FIT_MAX = 50e-12
 
 # power run
@@ -324,7 +325,7 @@ def pump_figures(wave, windows, vdd):
                 up, down, misfit = pulse_fit(errors, [charges[path][error][0] for error in errors], zero)
             except BenchError as error:
                 raise BenchError(f"{error}, {path} path with GEAR {gear_state}") from None
-            if misfit > PULSE_MISFIT:
+            if gear_state == 0 and misfit > PULSE_MISFIT:
                 raise BenchError(f"a pulse of the {path} pump misses its line by {misfit * 100:.0f} % with GEAR "
                                  f"{gear_state}")
             mean = (up + down) / 2

@@ -175,11 +175,13 @@ def test_pump_figures_refuse_a_dead_path():
         model.pump_figures(wave, windows, VDD)
 
 
-def test_pump_figures_refuse_a_pulse_off_its_line():
-    for gear in (0, 1):
-        wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(gear, -50e-12, 2))
-        with pytest.raises(model.BenchError):
-            model.pump_figures(wave, windows, VDD)
+def test_pump_figures_refuse_a_pulse_off_its_line_without_gear():
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(0, -50e-12, 2))
+    with pytest.raises(model.BenchError):
+        model.pump_figures(wave, windows, VDD)
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(1, -50e-12, 2))
+    figures, _, _ = model.pump_figures(wave, windows, VDD)
+    assert figures["ki"][1] > figures["ki"][0] * 4
 
 
 def test_gear_fit_leaves_out_the_widest_pulses():
