@@ -74,12 +74,12 @@ def kick_deck(header, code, vi, vmid, vdd, delay, step, edges=True):
     return "\n".join(text)
 
 
-def run(folder, header, start, code, vi, vmid, vdd, delay, step, reuse=False):
+def run(folder, header, start, code, vi, vmid, vdd, delay, step, reuse=False, edges=True):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(start)
     if reuse and (folder / "kick.txt").exists():
         return measure.read_wrdata(folder / "kick.txt", 9)
-    simulate(folder, "kick", kick_deck(header, code, vi, vmid, vdd, delay, step))
+    simulate(folder, "kick", kick_deck(header, code, vi, vmid, vdd, delay, step, edges))
     return measure.read_wrdata(folder / "kick.txt", 9)
 
 
@@ -144,6 +144,7 @@ def main():
     parser.add_argument("--out", default="build/dev/kick")
     parser.add_argument("--reuse", action="store_true")
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--idle", action="store_true", help="also run with no REF or FB edge at all")
     args = parser.parse_args()
     out = ROOT / args.out / args.corner
     header, vdd, start = corner_files(out, args.corner)
@@ -151,7 +152,11 @@ def main():
     with ThreadPoolExecutor(args.jobs) as pool:
         jobs = {delay: pool.submit(run, out / f"d{delay * 1e12:+.0f}", header, start, args.code, args.vi, args.vmid,
                                    vdd, delay, args.step, args.reuse) for delay in delays}
+        idle = pool.submit(run, out / "idle", header, start, args.code, args.vi, args.vmid, vdd, 0.0, args.step,
+                           args.reuse, False) if args.idle else None
         waves = {delay: job.result() for delay, job in jobs.items()}
+        if idle:
+            idle.result()
     base = waves[0.0]
     results = {}
     for delay in delays:
