@@ -449,6 +449,54 @@ benches at the corner named, on schematics.
    divider's phase at the reset flipped, so the bench stopped. The bench now probes the reset again at the
    trimmed VI and repeats the count when the reset's edge has moved.
 
+12.12 Short pump pulses carry 0.73 of the static current
+   An open-loop deck of bias, pfd, pump, filter, vco, div2 and the six buffers at tt (benches/kick.py, band 11,
+   VI 0.3368 V, 3 ps step, REF late or early by 20, 50 and 100 ps in one cycle, FB from a source) gave the
+   ring's extra delay cycle by cycle against a run with no error. The proportional pump moved 28 to 30 uA of
+   charge per second of error against 39.4 uA of static current, and the integral pump 4.4 to 5.2 uA against
+   4.9 uA. The VP area equalled the charge times R_P within 0.1 %, and the ring's delay after 13 cycles
+   matched Kvco_P and Kvco_I from the ring bench within 3 %, so the ring's gains were right. The model bench
+   took Ip from 0.8 ns pulses and so overstated beta_p by 1.36. It now fits each path's charge over pulses of
+   20, 50 and 100 ps of each sign through the PFD, with the real filter on the outputs, and carries the charge
+   at zero error as its own term. On the first sign-off's transistor runs this model gave step_err_pct 28.7 %
+   at tt, 40.3 % at ss and 22.9 % at ff (first attempt on the row).
+
+12.13 The deck's shunt resistors set a static phase offset
+   Between pulses the pump outputs drew 11 nA from VP and 18.5 nA from VI at tt, in every cycle and also with
+   no PFD edges. A transient of bias, pfd and pump with VP and VI held gave the same currents with
+   rshunt=1e8 and 11 pA without it, so the currents came from the simulator's shunts and not from the circuit.
+   The loop cancelled the integral leak with a static error of about +12 ps at tt and +32 ps at ff, which is
+   the offset seen at the end of the first sign-off's tt and ff runs. The loop deck and the model's pump deck
+   now use rshunt=1e9 (3.0 nA from VI at tt). At 1e10 the loop deck's operating point failed at tt and ff,
+   on a node inside the pump's MOS capacitor.
+
+12.14 The faithful model lost bandwidth
+   With the short-pulse fit and the old shunts, the model bench at tt gave bw_min 13.58 MHz against 14, and
+   no relock or cold start within 10 ps, because the zero-error charge held the loop 12 ps off. With the
+   shunts at 1e9 the offset fell to -4.4 ps at tt. R_P went from 56.4k to 80.6k (bw_min 14.92 MHz at ss, too
+   little margin) and then to 85k, with C_P from 29.6f to 19.6f, which restores beta_p and keeps R_P C_P at
+   half a reference period. A GEAR offset scaled from the one without GEAR made relock 467 ns at ss, so the
+   bench measures the zero-error charge with GEAR too, and relock is 263 ns at ss. With these changes the loop
+   bench gave step_err_pct 23.4 % at tt and 27.9 % at ss (second attempt), and stopped in its probe at ff.
+
+12.15 The start offset was read while VP still recovered
+   A 52 ns copy of each corner's lock deck with VP, VMID and VI written showed that the reference edge 50 ps
+   after the divider reset's feedback edge gives a DN pulse that pulls VP about 49 mV below VMID. VP recovers
+   with R_P C_P, so over the 3.5 to 5 ns window in which the loop bench read the ring's offset, VP - VMID
+   averaged -7.3 mV at tt, -8.2 mV at ss and -3.5 mV at ff. The ring then ran 960, 800 and 540 ppm slower
+   than with VP at VMID, the VI trim aimed at that slow reading, and the model started from it. The probe runs
+   now write VP - VMID, and the bench takes the offset back to VP at VMID with Kvco_P from the model's ring
+   table, for the trim and for the model's start alike (third attempt). The loop deck's ring then sits within
+   40 ppm of the target with VP at VMID at every corner, and most of the gap of note 12.3 was this reading.
+   The loop bench (build/signoff/int-loop-tt, -ss, -ff) gave step_err_pct 7.88 % at tt, 2.56 % at ss and
+   9.95 % at ff, and hold_err_ps 6.36, 2.78 and 10.35 ps.
+
+12.16 The ff loop deck at 2 ps with the new shunts
+   With rshunt at 1e9, the ff lock run stopped at 110.6 ns with "Timestep too small" at a 2 ps step, and
+   finished at 1.5 ps in a run outside the bench. The bench now runs ff at the 3 ps step of note 12.10, where
+   the lock run finished. Before the re-probe of note 12.11, the ff probe had also stopped on a reset edge that
+   moved 12 ps against the 10 ps allowed.
+
 13. Control logic
 =================
 
