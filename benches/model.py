@@ -33,8 +33,9 @@ CLAMP_WINDOW = 1.0e-9
 EDGE         = 10e-12
 
 # pump schedule
-# A 5 ps step stops at ff on the bias cell's pdb node once the pump deck carries the filter.
-PUMP_STEP    = "2p"
+# A 5 ps step stops at ff once the pump deck carries the filter. Against 2 ps, 3 ps moves the fitted gains by
+# under 1 % at tt and ff.
+PUMP_STEP    = "3p"
 PUMP_FIRST   = 1.5e-9
 PUMP_LEAD    = 0.5e-9
 PULSE_WIDTH  = 0.8e-9

@@ -30,28 +30,23 @@ Victl  ictl ictlp 0
 Nctld  ictlp ictlp 0 0 nmos_lvt l=42n nfin=8
 Nctlm  vdd   ictlp 0 0 nmos_lvt l=42n nfin=8
 
-* divider and its six buffers
+* divider and its load
+* Each of the six buffers loads div2 with its input pair's gates (4 fins a side), placed here without the rest
+* of the buffer, as on the ring bench. The whole buffers and their loads cost about a third of the run time and
+* add nothing to the ring's own load. Their power is measured in the power run.
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
-xbuf0   vdd 0 ip in ibb ck0   cml2cmos
-xbuf180 vdd 0 in ip ibb ck180 cml2cmos
-xbuf90  vdd 0 qp qn ibb ck90  cml2cmos
-xbuf270 vdd 0 qn qp ibb ck270 cml2cmos
-xbuffb  vdd 0 ip in ibb ckfb  cml2cmos
-xbufdum vdd 0 qp qn ibb ckdum cml2cmos
-
-* Each buffer drives its next stage's clock gates, as in the top level. A buffer output left with wire alone
-* switches within a fraction of a picosecond, and trapezoidal integration at a 3 ps step rings on it until a
-* time step fails.
-Nl0n    0   ck0   0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
-Nl0p    vdd ck0   vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
-Nl90n   0   ck90  0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
-Nl90p   vdd ck90  vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
-Nl180n  0   ck180 0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
-Nl180p  vdd ck180 vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
-Nl270n  0   ck270 0   0   nmos_lvt l=21n nfin=24  $ four samplers' clock feet
-Nl270p  vdd ck270 vdd vdd pmos_lvt l=21n nfin=16  $ four samplers' precharge gates
-Nlfbn   0   ckfb  0   0   nmos_lvt l=21n nfin=12  $ div78's clocked NMOS fins
-Nlfbp   vdd ckfb  vdd vdd pmos_lvt l=21n nfin=10  $ div78's clocked PMOS fins
+Nlip1   0 ip 0 0 nmos_lvt l=21n nfin=4  $ buf0 input gate
+Nlip2   0 ip 0 0 nmos_lvt l=21n nfin=4  $ buf180 input gate
+Nlip3   0 ip 0 0 nmos_lvt l=21n nfin=4  $ buffb input gate
+Nlin1   0 in 0 0 nmos_lvt l=21n nfin=4  $ buf0 input gate
+Nlin2   0 in 0 0 nmos_lvt l=21n nfin=4  $ buf180 input gate
+Nlin3   0 in 0 0 nmos_lvt l=21n nfin=4  $ buffb input gate
+Nlqp1   0 qp 0 0 nmos_lvt l=21n nfin=4  $ buf90 input gate
+Nlqp2   0 qp 0 0 nmos_lvt l=21n nfin=4  $ buf270 input gate
+Nlqp3   0 qp 0 0 nmos_lvt l=21n nfin=4  $ bufdum input gate
+Nlqn1   0 qn 0 0 nmos_lvt l=21n nfin=4  $ buf90 input gate
+Nlqn2   0 qn 0 0 nmos_lvt l=21n nfin=4  $ buf270 input gate
+Nlqn3   0 qn 0 0 nmos_lvt l=21n nfin=4  $ bufdum input gate
 
 * wire loads as in the top level
 Cw_ckp  ckp   0 {cwire}
@@ -61,9 +56,3 @@ Cw_in   in    0 {3*cwire}
 Cw_qp   qp    0 {3*cwire}
 Cw_qn   qn    0 {3*cwire}
 Cw_ictl ictlp 0 {cwire}
-Cl0     ck0   0 {10*cwire}
-Cl90    ck90  0 {10*cwire}
-Cl180   ck180 0 {10*cwire}
-Cl270   ck270 0 {10*cwire}
-Clfb    ckfb  0 {cwire}
-Cldum   ckdum 0 {cwire+1.1f}
