@@ -369,6 +369,14 @@ benches at the corner named, on schematics.
    Band 0 runs at 2.7 GHz at ff with VI at 0.2 V, so its half period is 185 ps, and a 0.35 ns window held a
    single crossing of CKP and CKN. Every window is now 0.4 ns, which holds two crossings down to 2.5 GHz.
 
+11.6 The model's ring runs carried the whole buffers
+   With the six buffers and their loads in the model bench's ring deck, each ring run of eight bands took about
+   120 CPU-s at a 3 ps step, and the model bench about 390 CPU-s a corner and mode, twelve times in a sign-off
+   with its planted fault. The ring deck now loads div2 with the buffers' input gates, as the ring bench does,
+   and the buffers' power is still taken from the power run. At tt (CCM = 1) bw_min moved from 19.72 to
+   19.63 MHz and bw_max from 21.93 to 21.88 MHz, and the bench took 307 CPU-s. The pump fit runs at 3 ps
+   instead of 2 ps, which moved the fitted gains by under 1 % at tt and ff.
+
 12. Loop bench
 ==============
 
