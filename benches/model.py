@@ -19,7 +19,8 @@ ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
 # Same maximum step as the preset and loop decks, where its convergence check is noted.
 TIME_STEP    = "3p"
-JOBS         = 2
+# One ngspice run at a time, since signoff already runs a bench a core and more runs only contend for it.
+JOBS         = 1
 
 # ring schedule
 VI_POINTS    = 5
