@@ -377,6 +377,15 @@ benches at the corner named, on schematics.
    19.63 MHz and bw_max from 21.93 to 21.88 MHz, and the bench took 307 CPU-s. The pump fit runs at 3 ps
    instead of 2 ps, which moved the fitted gains by under 1 % at tt and ff.
 
+11.7 The pump deck's operating point at ff hung on 30 ppm of ICTL
+   With the pump outputs held by sources and rshunt at 1e8, the model bench at ff with CCM = 1 stopped in the
+   pump run ("gmin stepping failed", singular internal drain nodes of the MOS capacitors Ncdumi and Ncrpn, then
+   "Timestep too small" at the first time point). The deck converged with ictl_drive at 2.0899e-04 and
+   2.089941e-04 and failed at 2.089911e-04, and gmin stepping failed at every value, so the -40 C operating
+   point was found only by the solver's fallback. The pump deck now carries the real filter on its outputs
+   and rshunt at 1e9, and it converged in every run of the sign-off since. The cause inside the pump's MOS
+   capacitors was not isolated further.
+
 12. Loop bench
 ==============
 

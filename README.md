@@ -37,29 +37,29 @@ The design is described in doc/datasheet.rst.
 ## 2. Results
 
 The table below gives the figures of the sign-off run of this release (`make test` in a clean clone with an empty
-HOME, commit 2b9e6e1). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
+HOME, commit c617560). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
 0.15 fF on every local net, or from the sampled loop model fed by block simulations at the same corner, as the
 run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and
 C -20 %). Where a row is held in both divider modes, the worse of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 40 cycles | 10 ps | 9.02 ps | 11.99 ps (not met) | 17.73 ps (not met) | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_tt and lock, largest edge error over the last 20 of 40 cycles | 10 ps | 6.42 ps | 2.74 ps | 10.35 ps (not met) | loop bench, transistors, CCM = 1, ratio 8 |
 | lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 74.2 % | 55.4 % | 86.8 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 37.2 % (not met) | 44.2 % (not met) | 29.6 % (not met) | loop bench, model and transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 91.3 % | 97.8 % | 84.2 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 8.79 % | 2.57 % | 9.57 % | loop bench, model and transistors |
 | power_loop, IP supply in lock, samplers apart | 26 mW | 1.03 mW | | | loop bench, transistors |
 | band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 2.84 GHz | 2.97 GHz | 2.63 GHz | ring bench |
-| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.02 GHz | 5.36 GHz | 6.35 GHz | ring bench |
-| band_overlap, least overlap of neighbours | 2 % min | 26.7 % | 16.0 % | 37.5 % | ring bench |
+| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.02 GHz | 5.36 GHz | 6.34 GHz | ring bench |
+| band_overlap, least overlap of neighbours | 2 % min | 26.6 % | 15.9 % | 37.5 % | ring bench |
 | div_fmax_cc, CCM = 1 | 5.9 GHz min | | 27.1 GHz | | divider bench, driven by the ring's output stage |
 | div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 21.7 GHz | | divider bench |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 18.96 MHz | 14.73 MHz | 22.06 MHz | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 20.89 MHz | 17.31 MHz | 24.25 MHz | model bench |
-| peaking | 1.5 dB max | 0.60 dB | 0.46 dB | 0.87 dB | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 86.7 ns | 86.7 ns | 0 ns (never left 10 ps) | model bench |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.63 MHz | 15.60 MHz | 21.97 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 21.88 MHz | 18.54 MHz | 24.37 MHz | model bench |
+| peaking | 1.5 dB max | 0.53 dB | 0.40 dB | 0.82 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 123.3 ns | 260.0 ns | 140.0 ns | model bench |
 | power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 1.05 mW | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.79 us | 2.18 us | 1.80 us | model bench |
+| cold_start (stretch) | 2.5 us | 1.92 us | 2.30 us | 1.84 us | model bench |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
 
 The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well: the
