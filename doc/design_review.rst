@@ -245,7 +245,9 @@ are rows.
      - The sign-off took 164 CPU-minutes, and on a loaded machine all six ring runs passed their 20-minute
        limit.
      - medium
-     - The ring bench runs one transient a band as a staircase of VI and VP levels (about 3.5 CPU-minutes a
-       corner and mode, from 13), and each bench's limit is at least three times its CPU time.
-     - CI's own time on a clean clone: 49 minutes and 237 CPU-minutes, over the 200 CPU-minute budget, because
-       the model bench, its planted fault and the loop's 40 cycles came in. Listed as pending.
+     - The ring bench runs one transient a band as a staircase of VI and VP levels. The ring, start-up, model
+       and loop decks run at 3 ps, the coarsest step the convergence check allows, once the phase buffers in the
+       preset and model decks carry their real loads. The model's ring runs load div2 with the buffers' input
+       gates, and each bench's limit is at least three times its CPU time.
+     - CI's own time on a clean clone: 40 minutes and 208 CPU-minutes, from 49 minutes and 237. Still over the
+       200 CPU-minute budget, and listed as pending.

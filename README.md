@@ -70,12 +70,12 @@ draws 184 nA in power-down at ss, the PFD's reset pulse is 42.2 to 76.4 ps with 
 sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus with no lost edge, and the buffers' duty cycle is
 49.7 to 50.1 %. The datasheet gives each figure.
 
-Quadrature, jitter, spur and the logic's flow are not built yet. They and every other open row stand on the
-pending list (signoff/pending) with their reasons, and the sign-off ends `SIGNOFF OPEN`. The sign-off run took
-49 minutes of wall time and 237 CPU-minutes on this 8-core machine, over the 200 CPU-minute budget (the loop
-bench 100, the model bench and its planted fault 83, the ring and start-up benches 38), so a 2-core machine
-would need about two hours. The ring, model and loop benches run at a 2 or 3 ps step because a coarser one stops
-on the bias cell's pdb node, not for accuracy.
+Quadrature, jitter, spur and the logic's flow are not built yet, and lock at ff misses its limit by 0.35 ps. They
+and every other open row stand on the pending list (signoff/pending) with their reasons, and the sign-off ends
+`SIGNOFF OPEN`. The sign-off run took 40 minutes of wall time and 208 CPU-minutes on this 8-core machine, still
+over the 200 CPU-minute budget (the loop bench 87, the model bench and its planted fault 67, the ring and
+start-up benches 35). The ring, start-up, model and loop decks run at a 3 ps maximum step, the coarsest that
+reads the ring within 0.1 % of a 1 ps run at every corner.
 
 ## 3. Set-up and use
 
