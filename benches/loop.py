@@ -241,7 +241,7 @@ def main():
         return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
                 f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
 
-    # The loop deck's ring runs several hundred ppm apart from the preset deck's, so VI is trimmed on this deck,
+    # The loop deck's ring runs up to about 200 ppm apart from the preset deck's, so VI is trimmed on this deck,
     # by secant steps once two points are known. A trim can move the reset's feedback edge by a ring cycle,
     # because the ring's first cycles and the divider's phase depend on VI, so the reset is then probed again.
     early = reset_edges(folder, "probe_reset", parts + [top], params, start_lines(vi0), vdd)
