@@ -9,6 +9,7 @@ div78 testbench
 * Shunt every node with 1 Gohm, because the TSPC internal nodes float at DC and the operating point otherwise
 * fails to converge.
 .option rshunt=1e9
+* The default solver stays here, because KLU's operating point fails at ff and -40 C.
 
 * ------------------------------------------------------------------------------------------------------------
 * Supplies and controls

@@ -12,6 +12,8 @@ arkquadpll divider bench, top of the unbroken div2 range from 4.1 GHz
 * The latches' source nodes float on off devices at the operating point, and without a shunt the solver fails
 * there at ff and at -40 C.
 .option rshunt=1e9
+* The default solver stays here. With KLU the fallback mode's top reading at ss moved from 21.7 to 32.6 GHz,
+* where the figure hangs on numerical detail.
 
 * ------------------------------------------------------------------------------------------------------------
 * Supplies and bias

@@ -198,10 +198,11 @@ def compare(params, code, run_errors, offset):
     return modelled, measure.step_error_pct(run_errors, modelled, START_ERROR)
 
 
-def block_params(folder, parts):
-    """The model's parameters from this corner's block benches, in the clock-controlled mode."""
+def block_params(folder, parts, code):
+    """The model's parameters for the step from this corner's block benches, in the clock-controlled mode: the
+    ring in the preset band alone, the pumps, the detector and the filter."""
     try:
-        return model_bench.measure_blocks(folder / "model", parts, dict(os.environ, SIGNOFF_CCM="1"))
+        return model_bench.measure_blocks(folder / "model", parts, dict(os.environ, SIGNOFF_CCM="1"), [code])
     except (BenchError, ValueError, ArithmeticError, OSError) as error:
         raise BenchError(f"the block measurements for the model failed: {error}") from None
 
@@ -229,7 +230,7 @@ def main():
     params = {"code": code, "trst": f"{RESET_RELEASE:.4e}"}
 
     # block parameters for the model, and the ring's VP gain for the offset
-    blocks = block_params(folder, parts)
+    blocks = block_params(folder, parts, code)
     ring_table = Ring(blocks)
 
     # The ring starts by itself while the divide-by-7/8 is held in reset. The reset can make one feedback edge,

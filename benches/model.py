@@ -8,7 +8,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +18,7 @@ ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
 # Same maximum step as the preset and loop decks, where its convergence check is noted.
 TIME_STEP    = "3p"
-# One ngspice run at a time, since signoff already runs a bench a core and more runs only contend for it.
-JOBS         = 1
+# The ngspice runs go one at a time, since signoff already runs a bench a core and more runs only contend for it.
 
 # ring schedule
 VI_POINTS    = 5
@@ -368,23 +366,25 @@ def power_run(folder, parts, ccm, vdd, code, vi):
 # All blocks
 # ------------------------------------------------------------------------------------------------------------
 
-def measure_blocks(folder, parts, corner_env):
+def measure_blocks(folder, parts, corner_env, codes=None):
     """Measure every block at the corner and mode in corner_env (signoff's variables), return the parameters.
 
-    parts are the files every deck includes first ($SIGNOFF_HEADER and $SIGNOFF_NETLIST). The set is checked by
-    the model's own reader. Raises BenchError.
+    parts are the files every deck includes first ($SIGNOFF_HEADER and $SIGNOFF_NETLIST). With codes given, the
+    ring is measured in those bands alone and the power run is left out, which is a set for the step alone. The
+    set is checked by the model's own reader. Raises BenchError.
     """
     sys.path.insert(0, str(ROOT))
     from model.params import ParamError, validate
     try:
-        return validate(block_parameters(folder, parts, corner_env), "measured parameters")
+        return validate(block_parameters(folder, parts, corner_env, codes), "measured parameters",
+                        step_only=codes is not None)
     except measure.MeasureError as error:
         raise BenchError(str(error)) from None
     except ParamError as error:
         raise BenchError(f"the model refuses the measured parameters: {error}") from None
 
 
-def block_parameters(folder, parts, corner_env):
+def block_parameters(folder, parts, corner_env, codes=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_values(corner_env)
@@ -397,14 +397,11 @@ def block_parameters(folder, parts, corner_env):
     vi_min, vi_max = VI_MARGIN, vdd - VI_MARGIN
     vi_points = [float(value) for value in np.linspace(vi_min, vi_max, VI_POINTS)]
 
-    # ring, bands split over two runs
-    groups = [list(range(0, 16, 2)), list(range(1, 16, 2))]
-    with ThreadPoolExecutor(JOBS) as pool:
-        for job in [pool.submit(ring_runs, folder, parts, ccm, codes, vi_points, f"ring{index}")
-                    for index, codes in enumerate(groups)]:
-            job.result()
+    # ring: every band, or the bands asked for, in one run
+    measured = list(range(16)) if codes is None else sorted(set(codes))
+    ring_runs(folder, parts, ccm, measured, vi_points, "ring")
     bands, verdicts, vmids = [], [], []
-    for code in range(16):
+    for code in measured:
         table, band_verdicts, vmid = ring_band(folder / f"ring_{code}.txt", vi_points)
         bands.append({"band": code, **table})
         verdicts += band_verdicts
@@ -417,27 +414,28 @@ def block_parameters(folder, parts, corner_env):
     if not reaching:
         raise BenchError(f"no band reaches {POWER_HZ / 1e9} GHz with VI inside its range")
     code = min(reaching)[1]
-    vi = vi_for(bands[code], vi_points, POWER_HZ)
-    ictl = float(np.interp(vi, vi_points, bands[code]["ictl_a"]))
+    band = next(entry for entry in bands if entry["band"] == code)
+    vi = vi_for(band, vi_points, POWER_HZ)
+    ictl = float(np.interp(vi, vi_points, band["ictl_a"]))
 
-    with ThreadPoolExecutor(JOBS) as pool:
-        pump_job = pool.submit(pump_run, folder, parts, netlist, vdd, ictl, vi, vmid)
-        power_job = pool.submit(power_run, folder, parts, ccm, vdd, code, vi)
-        pump, overlap, slow_power = pump_job.result()
-        power, _ = power_job.result()
-
-    return {
+    pump, overlap, slow_power = pump_run(folder, parts, netlist, vdd, ictl, vi, vmid)
+    ring_text = "ring runs of every band" if codes is None else f"ring runs of band {', '.join(map(str, measured))}"
+    params = {
         "corner": corner["corner"], "ccm": ccm, "vdd_v": vdd, "temp_c": corner["temp"], "tref_s": TREF,
-        "source": f"model bench, corner {corner['corner']}, ccm {ccm}: ring runs of every band, pump through the "
-                  f"PFD at band {code}, filter read from the netlist, power at {POWER_HZ / 1e9} GHz",
+        "source": f"model bench, corner {corner['corner']}, ccm {ccm}: {ring_text}, pump through the PFD at band "
+                  f"{code}, filter read from the netlist",
         "filter": filter_values,
         "vmid_v": vmid, "vi_min_v": vi_min, "vi_max_v": vi_max, "vp_clamp_v": VP_CLAMP,
         "ring": {"vi_v": vi_points, "bands": bands},
         "pump": pump,
         "pfd": {"reset_overlap_s": overlap},
         "div2": {"fmax_hz": divider_reach(verdicts)},
-        "power_w": {block: {**power, **slow_power}[block] for block in BLOCKS},
     }
+    if codes is None:
+        power, _ = power_run(folder, parts, ccm, vdd, code, vi)
+        params["source"] += f", power at {POWER_HZ / 1e9} GHz"
+        params["power_w"] = {block: {**power, **slow_power}[block] for block in BLOCKS}
+    return params
 
 
 # ------------------------------------------------------------------------------------------------------------

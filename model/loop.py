@@ -197,8 +197,10 @@ def _run_cycles(loop, first, count):
 
 
 def step_errors(params, band, ratio, start_error_s, freq_offset, cycles):
-    """Edge errors of the closed loop from a phase error and a fractional frequency offset, one per cycle."""
-    params = validate(params)
+    """Edge errors of the closed loop from a phase error and a fractional frequency offset, one per cycle.
+
+    params may be a set for the step alone, holding the band's ring table and no power."""
+    params = validate(params, step_only=True)
     _check_ratio(ratio)
     _check_band(band)
     tref = params["tref_s"]

@@ -37,9 +37,14 @@ def load(path):
     return validate(data, str(path))
 
 
-def validate(data, where="parameters"):
-    """Check every key of a parameter set and return a clean copy with floats and bands in code order."""
-    _keys(data, TOP_KEYS, where)
+def validate(data, where="parameters", step_only=False):
+    """Check every key of a parameter set and return a clean copy with floats and bands in code order.
+
+    A set for the step alone (step_only, as the loop bench measures it) may hold any bands that the step needs
+    and no power; every other set holds all the bands and the power.
+    """
+    _keys(data, tuple(key for key in TOP_KEYS if key != "power_w") if step_only else TOP_KEYS, where,
+          optional=("power_w",) if step_only else ())
 
     out = {}
     corner = data["corner"]
@@ -75,7 +80,7 @@ def validate(data, where="parameters"):
     out["vmid_v"] = _number(data["vmid_v"], f"{where}: vmid_v", out["vi_min_v"], out["vi_max_v"])
     out["vp_clamp_v"] = _number(data["vp_clamp_v"], f"{where}: vp_clamp_v", 1e-3, 0.5)
 
-    out["ring"] = _ring(data["ring"], out, f"{where}: ring")
+    out["ring"] = _ring(data["ring"], out, f"{where}: ring", step_only)
 
     # pumps, detector and divider
     node = _keys(data["pump"], PUMP_KEYS, f"{where}: pump")
@@ -92,8 +97,9 @@ def validate(data, where="parameters"):
     node = _keys(data["div2"], ("fmax_hz",), f"{where}: div2")
     out["div2"] = {"fmax_hz": _number(node["fmax_hz"], f"{where}: div2.fmax_hz", 1e8, 1e11)}
 
-    node = _keys(data["power_w"], POWER_KEYS, f"{where}: power_w")
-    out["power_w"] = {key: _number(node[key], f"{where}: power_w.{key}", 0.0, 1.0) for key in POWER_KEYS}
+    if "power_w" in data:
+        node = _keys(data["power_w"], POWER_KEYS, f"{where}: power_w")
+        out["power_w"] = {key: _number(node[key], f"{where}: power_w.{key}", 0.0, 1.0) for key in POWER_KEYS}
     return out
 
 
@@ -101,7 +107,7 @@ def validate(data, where="parameters"):
 # ring table
 # ------------------------------------------------------------------------------------------------------------
 
-def _ring(node, out, where):
+def _ring(node, out, where, step_only=False):
     node = _keys(node, ("vi_v", "bands"), where)
     vi = _list(node["vi_v"], f"{where}.vi_v", 0.0, out["vdd_v"], least=5)
     if any(b <= a for a, b in zip(vi, vi[1:])):
@@ -111,7 +117,10 @@ def _ring(node, out, where):
                          f"({out['vi_min_v']} to {out['vi_max_v']} V)")
 
     bands = node["bands"]
-    if not isinstance(bands, list) or len(bands) != BANDS:
+    if step_only:
+        if not isinstance(bands, list) or not 1 <= len(bands) <= BANDS:
+            raise ParamError(f"{where}.bands must list from 1 to {BANDS} bands")
+    elif not isinstance(bands, list) or len(bands) != BANDS:
         raise ParamError(f"{where}.bands must list {BANDS} bands")
     table = [None] * BANDS
     for index, entry in enumerate(bands):
@@ -130,20 +139,20 @@ def _ring(node, out, where):
             "kvco_p_hz_per_v": _list(entry["kvco_p_hz_per_v"], f"{here}.kvco_p_hz_per_v", 1e6, 1e11,
                                      exactly=len(vi)),
         }
-    return {"vi_v": vi, "bands": table}
+    return {"vi_v": vi, "bands": [entry for entry in table if entry is not None]}
 
 
 # ------------------------------------------------------------------------------------------------------------
 # value checks
 # ------------------------------------------------------------------------------------------------------------
 
-def _keys(node, keys, where):
+def _keys(node, keys, where, optional=()):
     if not isinstance(node, dict):
         raise ParamError(f"{where} must be an object with keys {', '.join(keys)}")
     missing = [key for key in keys if key not in node]
     if missing:
         raise ParamError(f"{where} is missing {', '.join(missing)}")
-    extra = sorted(set(node) - set(keys))
+    extra = sorted(set(node) - set(keys) - set(optional))
     if extra:
         raise ParamError(f"{where} has unknown keys {', '.join(extra)}")
     return node

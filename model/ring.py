@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 
 
 class Ring:
-    """The measured ring table of one parameter set, read at any band and VI.
+    """The measured ring table of one parameter set, read at any of its bands and any VI.
 
     f(VI) is a monotone cubic (PCHIP) through the measured points, so Kvco_I = df/dVI is continuous. ICTL and
     Kvco_P are interpolated linearly. Every call is plain float arithmetic, because the loop calls them a few
@@ -20,15 +20,22 @@ class Ring:
         self.vi_min = params["vi_min_v"]
         self.vi_max = params["vi_max_v"]
         self.vmid = params["vmid_v"]
-        self.cubics = []
-        self.ictl_points = []
-        self.kvco_p_points = []
+        self.cubics = {}
+        self.ictl_points = {}
+        self.kvco_p_points = {}
         for entry in params["ring"]["bands"]:
+            band = entry["band"]
             spline = PchipInterpolator(self.vi_points, entry["f_hz"])
-            self.cubics.append([tuple(column) for column in spline.c.T.tolist()])
-            self.ictl_points.append(list(entry["ictl_a"]))
-            self.kvco_p_points.append(list(entry["kvco_p_hz_per_v"]))
+            self.cubics[band] = [tuple(column) for column in spline.c.T.tolist()]
+            self.ictl_points[band] = list(entry["ictl_a"])
+            self.kvco_p_points[band] = list(entry["kvco_p_hz_per_v"])
         self.last = len(self.vi_points) - 2
+
+    def _table(self, table, band):
+        try:
+            return table[band]
+        except KeyError:
+            raise ValueError(f"band {band} is not in the ring table") from None
 
     def _interval(self, vi):
         index = bisect_right(self.vi_points, vi) - 1
@@ -37,7 +44,7 @@ class Ring:
     def frequency(self, band, vi):
         """Ring frequency with VP at VMID, and its slope Kvco_I, at one VI."""
         index = self._interval(vi)
-        c3, c2, c1, c0 = self.cubics[band][index]
+        c3, c2, c1, c0 = self._table(self.cubics, band)[index]
         d = vi - self.vi_points[index]
         return ((c3 * d + c2) * d + c1) * d + c0, (3 * c3 * d + 2 * c2) * d + c1
 
@@ -52,10 +59,10 @@ class Ring:
         return table[index] + share * (table[index + 1] - table[index])
 
     def ictl(self, band, vi):
-        return self._linear(self.ictl_points[band], vi)
+        return self._linear(self._table(self.ictl_points, band), vi)
 
     def kvco_p(self, band, vi):
-        return self._linear(self.kvco_p_points[band], vi)
+        return self._linear(self._table(self.kvco_p_points, band), vi)
 
     def reach(self, band):
         """Lowest and highest frequency of a band over VI's range, VP at VMID."""

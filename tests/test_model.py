@@ -96,6 +96,49 @@ def test_garbled_set_raises(name, tmp_path):
         params.load(path)
 
 
+def step_set(codes=(12,)):
+    """The typical set cut to what the loop bench measures for the step: some bands and no power."""
+    data = raw()
+    data["ring"]["bands"] = [entry for entry in data["ring"]["bands"] if entry["band"] in codes]
+    data.pop("power_w")
+    return data
+
+
+def test_step_set_gives_the_full_sets_step():
+    full = loop.step_errors(raw(), 12, 8, 50e-12, 1e-4, 12)
+    assert loop.step_errors(step_set(), 12, 8, 50e-12, 1e-4, 12) == pytest.approx(full, rel=0, abs=1e-18)
+    assert loop.step_errors(step_set((14, 12)), 12, 8, 50e-12, 1e-4, 12) == pytest.approx(full, rel=0, abs=1e-18)
+
+
+def test_step_set_serves_the_step_alone():
+    with pytest.raises(ParamError, match="power_w"):
+        params.validate(step_set())
+    with pytest.raises(ParamError, match="power_w"):
+        loop.loop_figures(step_set())
+    one_band = step_set()
+    one_band["power_w"] = raw()["power_w"]
+    with pytest.raises(ParamError, match="16 bands"):
+        loop.loop_figures(one_band)
+    with pytest.raises(ValueError, match="band 11 is not in the ring table"):
+        loop.step_errors(step_set(), 11, 8, 50e-12, 0.0, 4)
+
+
+STEP_BAD_SETS = {
+    "no band": lambda d: d["ring"]["bands"].clear(),
+    "band twice": lambda d: d["ring"]["bands"].append(copy.deepcopy(d["ring"]["bands"][0])),
+    "garbled power": lambda d: d.update(power_w={"vco": 1e-3}),
+    "missing pump": lambda d: d.pop("pump"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(STEP_BAD_SETS))
+def test_garbled_step_set_raises(name):
+    data = step_set()
+    STEP_BAD_SETS[name](data)
+    with pytest.raises(ParamError):
+        params.validate(data, step_only=True)
+
+
 @pytest.mark.parametrize("word", ["NaN", "Infinity", "-Infinity"])
 def test_non_finite_value_raises(word, tmp_path):
     text = json.dumps(raw()).replace('"vp_clamp_v": 0.1', f'"vp_clamp_v": {word}')
