@@ -561,3 +561,26 @@ benches at the corner named, on schematics.
    step against one count, 1.56 %). Each count can round either way, so the nearer band is certain only where
    the two bands' distances differ by more than two counts. The cases now place the target 0.1 of a step above
    band 8 and 0.98 of a step above band 1 (a 3.33 % step), and check that placement before the run.
+
+15. Sign-off run time
+=====================
+
+15.1 KLU's operating point fails at -40 C in some decks
+   KLU ran the ring deck at tt in three quarters of the default solver's time (10.3 to 7.7 s for 6 ns) and the
+   loop deck's 5 ns reset probe in 25.2 s against 36.2 s, with the ring edges within 0.3 ps and VP within
+   0.6 mV. At ff (-40 C) its operating point failed in the model bench's ring deck (9 of 16 bands, with the
+   shunts at 1e8 or 1e9), in its power deck and in the div78 deck, each time naming a weakly held bias node
+   (xbias.pdb, xbias.nbias, ibb). Those three decks keep the default solver. The ring, start-up, pump, buffer,
+   preset, model pump and loop decks run with KLU, and each was run at ff to show that its operating point
+   holds there. The ff loop bench took 1068 CPU-s against 1808 s before, with hold_err_ps 10.36 against 10.35.
+
+15.2 The divider's top reading moved with the solver
+   With KLU the divider bench read the fallback mode's top at ss as 32.6 GHz, where the default solver reads
+   21.7 GHz. The reading lies far above the specification's 5 GHz and hangs on numerical detail up there (section
+   9 of the datasheet), so the divider deck keeps the default solver and its figure stays comparable.
+
+15.3 The loop bench measured every band for a step in one
+   The loop bench measured the model's whole parameter set at its corner, 16 bands of ring runs and a power run,
+   though the step runs in the preset band alone. It now measures the ring in that band, the pumps, the detector
+   and the filter, as a set the model's reader accepts for the step alone. That took the block runs from about
+   300 to 100 CPU-s a corner.
