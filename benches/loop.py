@@ -20,7 +20,9 @@ TARGET_HZ     = 4.8e9
 TREF          = 1 / 300e6
 RATIO         = 8
 HOLD_CYCLES   = 20
-RUN_CYCLES    = 40
+# At ff the integral path is still taking up the start at cycle 40, with VI rising 0.01 mV a cycle, so the
+# run lasts 50 cycles to settle before its last 20.
+RUN_CYCLES    = 50
 FIRST_CYCLES  = 10
 # Convergence check on the preset deck's ring against a 1 ps step (bands 0, 7, 15 and the loop's band at tt,
 # ss and ff): 3 ps reads at most 0.087 % low, and 4 ps up to 0.161 % low, past the 0.1 % allowed.

@@ -29,6 +29,7 @@ RING_START   = 1.0e-9
 SETTLE       = 0.1e-9
 WINDOW       = 0.4e-9
 CLAMP_WINDOW = 1.0e-9
+BAND_SETTLE  = 0.3e-9
 EDGE         = 10e-12
 
 # pump schedule
@@ -56,6 +57,8 @@ SUPPLIES = {"bias": "vbias", "vco": "vvco", "div2": "vdiv2", "buffers": "vbuf", 
             "samplers": "vsamp", "pfd": "vpfd", "pump": "vpump"}
 
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
+SHUNT = re.compile(r"(?m)^\.option\s+rshunt=(\S+)")
 
 
 class BenchError(Exception):
@@ -66,18 +69,31 @@ class BenchError(Exception):
 # ngspice runs
 # ------------------------------------------------------------------------------------------------------------
 
-def simulate(folder, name, body):
+def run_deck(folder, name, body):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(body)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
+    return done.returncode, log.read_text(errors="replace"), log
+
+
+def simulate(folder, name, body):
+    code, text, log = run_deck(folder, name, body)
+    # The operating point at -40 C hangs on numerical detail in the bias core: one deck converged with 1e7 and
+    # 1e9 shunts and failed with 1e8. A run whose operating point fails is run once more with shunts ten times
+    # weaker, and says so.
+    shunt = SHUNT.search(body)
+    if OP_FAILED.search(text) and shunt:
+        weaker = f"{float(shunt[1]) * 10:g}"
+        print(f"note: the operating point of {name} failed with rshunt={shunt[1]}, so it was run with {weaker}")
+        body = body[:shunt.start(1)] + weaker + body[shunt.end(1):]
+        code, text, log = run_deck(folder, f"{name}_shunt", body)
     found = FATAL.search(text)
-    if done.returncode != 0 or found:
+    if code != 0 or found:
         reason = f", {found[0].strip()}" if found else ""
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}{reason}); see {log}")
+        raise BenchError(f"ngspice failed in {name} (exit {code}{reason}); see {log}")
     return text
 
 
@@ -121,59 +137,72 @@ def corner_values(environment):
 # Ring: frequency, ICTL and VP gain over VI, every band
 # ------------------------------------------------------------------------------------------------------------
 
-def ring_schedule(vi_points, clamp_vp):
-    """VI and VP steps, and the windows that follow them: (point, VP offset, start, stop) for each window."""
-    vi_steps, vp_steps, windows = [(0.0, vi_points[0])], [(0.0, VP_DITHER)], []
-    time = RING_START
-    for index, vi in enumerate(vi_points):
-        for offset in (VP_DITHER, -VP_DITHER):
-            if time > RING_START or offset < 0:
-                vi_steps += [(time, vi_steps[-1][1]), (time + EDGE, vi)]
-                vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, offset)]
-            windows.append((index, offset, time + SETTLE, time + SETTLE + WINDOW))
-            time += SETTLE + WINDOW
-    normal_stop = time
-    vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, clamp_vp)]
-    clamp = (time + SETTLE, time + SETTLE + CLAMP_WINDOW)
-    return vi_steps, vp_steps, windows, normal_stop, clamp
+def ring_schedule(vi_points, clamp_vp, codes):
+    """VI, VP and band steps of one run through the bands in order, each band's windows (point, VP offset,
+    start, stop), the clamp window where band 15 comes last, and the stop time."""
+    vi_steps, vp_steps, code_steps = [(0.0, vi_points[0])], [(0.0, VP_DITHER)], [(0.0, codes[0])]
+    windows, time = {}, RING_START
+    for position, code in enumerate(codes):
+        if position:
+            for steps, value in ((code_steps, code), (vi_steps, vi_points[0]), (vp_steps, VP_DITHER)):
+                steps += [(time, steps[-1][1]), (time + EDGE, value)]
+            time += BAND_SETTLE
+        band = windows[code] = []
+        for index, vi in enumerate(vi_points):
+            for offset in (VP_DITHER, -VP_DITHER):
+                if band:
+                    vi_steps += [(time, vi_steps[-1][1]), (time + EDGE, vi)]
+                    vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, offset)]
+                band.append((index, offset, time + SETTLE, time + SETTLE + WINDOW))
+                time += SETTLE + WINDOW
+    clamp = None
+    if codes[-1] == 15:
+        vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, clamp_vp)]
+        clamp = (time + SETTLE, time + SETTLE + CLAMP_WINDOW)
+        time = clamp[1]
+    return vi_steps, vp_steps, code_steps, windows, clamp, time
 
 
-def ring_runs(folder, parts, ccm, codes, vi_points, name):
-    vi_steps, vp_steps, _, normal_stop, clamp = ring_schedule(vi_points, VP_CLAMP)
-    control = []
-    for code in codes:
-        stop = clamp[1] if code == 15 else normal_stop
-        control += [f"alterparam code={code}", "reset", f"tran 1p {stop:.7e} 0 {TIME_STEP}",
-                    f"wrdata ring_{code}.txt v(ckp) v(ckn) v(ip) v(in) i(victl) v(vmid)"]
+def ring_run(folder, parts, ccm, vdd, codes, vi_points):
+    vi_steps, vp_steps, code_steps, _, _, stop = ring_schedule(vi_points, VP_CLAMP, codes)
     lines = [pwl("Vvi", "vi", "0", vi_steps), pwl("Vvp", "vp", "vmid", vp_steps)]
-    simulate(folder, name, deck(name, parts, "model_ring.sp", {"ccm": ccm}, lines, control))
+    for bit in range(4):
+        lines.append(pwl(f"Vb{bit}", f"b{bit}", "0", [(time, vdd * ((code >> bit) & 1)) for time, code in code_steps]))
+    control = [f"tran 1p {stop:.7e} 0 {TIME_STEP}", "wrdata ring.txt v(ckp) v(ckn) v(ip) v(in) i(victl) v(vmid)"]
+    simulate(folder, "ring", deck("ring", parts, "model_ring.sp", {"ccm": ccm}, lines, control))
 
 
-def ring_band(path, vi_points):
-    """One band's table from its run, and the divider's verdict (ring frequency, divided) where it can be judged."""
-    _, _, windows, _, clamp = ring_schedule(vi_points, VP_CLAMP)
+def ring_bands(path, vi_points, codes):
+    """Each band's table from the run, the divider's verdicts (ring frequency, divided) where they can be
+    judged, and VMID."""
+    _, _, _, windows, clamp, _ = ring_schedule(vi_points, VP_CLAMP, codes)
     wave = measure.read_wrdata(path, 6)
     time, ring, output = wave[:, 0], wave[:, 1] - wave[:, 2], wave[:, 3] - wave[:, 4]
-    frequency = {}
-    current = {}
-    vmid = []
-    verdicts = []
-    for index, offset, start, stop in windows:
-        frequency[index, offset] = measure.window_frequency(time, ring, start, stop)
-        current.setdefault(index, []).append(measure.window_mean(time, wave[:, 5], start, stop))
-        vmid.append(measure.window_mean(time, wave[:, 6], start, stop))
-    for index in range(len(vi_points)):
-        spans = [(start, stop) for point, _, start, stop in windows if point == index]
-        start, stop = spans[0][0], spans[-1][1]
-        verdicts.append((measure.window_frequency(time, ring, start, stop),
-                         measure.divides_by_two(time, ring, output, start, stop)))
-    if time[-1] >= clamp[1] - 1e-13:
+    if time[-1] < max(stop for *_, stop in windows[codes[-1]]) - 1e-13:
+        raise BenchError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before the last band's windows")
+    tables, verdicts, vmid = [], [], []
+    for code in codes:
+        frequency, current = {}, {}
+        for index, offset, start, stop in windows[code]:
+            frequency[index, offset] = measure.window_frequency(time, ring, start, stop)
+            current.setdefault(index, []).append(measure.window_mean(time, wave[:, 5], start, stop))
+            vmid.append(measure.window_mean(time, wave[:, 6], start, stop))
+        for index in range(len(vi_points)):
+            spans = [(start, stop) for point, _, start, stop in windows[code] if point == index]
+            start, stop = spans[0][0], spans[-1][1]
+            verdicts.append((measure.window_frequency(time, ring, start, stop),
+                             measure.divides_by_two(time, ring, output, start, stop)))
+        tables.append({
+            "band": code,
+            "f_hz": [(frequency[index, VP_DITHER] + frequency[index, -VP_DITHER]) / 2 for index in range(len(vi_points))],
+            "ictl_a": [float(np.mean(current[index])) for index in range(len(vi_points))],
+            "kvco_p_hz_per_v": [(frequency[index, VP_DITHER] - frequency[index, -VP_DITHER]) / (2 * VP_DITHER)
+                                for index in range(len(vi_points))],
+        })
+    if clamp:
         verdicts.append((measure.window_frequency(time, ring, *clamp), measure.divides_by_two(time, ring, output, *clamp)))
     verdicts = [(frequency, divided) for frequency, divided in verdicts if divided is not None]
-    f_hz = [(frequency[index, VP_DITHER] + frequency[index, -VP_DITHER]) / 2 for index in range(len(vi_points))]
-    kvco = [(frequency[index, VP_DITHER] - frequency[index, -VP_DITHER]) / (2 * VP_DITHER) for index in range(len(vi_points))]
-    ictl = [float(np.mean(current[index])) for index in range(len(vi_points))]
-    return {"f_hz": f_hz, "ictl_a": ictl, "kvco_p_hz_per_v": kvco}, verdicts, float(np.mean(vmid))
+    return tables, verdicts, float(np.mean(vmid))
 
 
 def divider_reach(verdicts):
@@ -399,14 +428,8 @@ def block_parameters(folder, parts, corner_env, codes=None):
 
     # ring: every band, or the bands asked for, in one run
     measured = list(range(16)) if codes is None else sorted(set(codes))
-    ring_runs(folder, parts, ccm, measured, vi_points, "ring")
-    bands, verdicts, vmids = [], [], []
-    for code in measured:
-        table, band_verdicts, vmid = ring_band(folder / f"ring_{code}.txt", vi_points)
-        bands.append({"band": code, **table})
-        verdicts += band_verdicts
-        vmids.append(vmid)
-    vmid = float(np.mean(vmids))
+    ring_run(folder, parts, ccm, vdd, measured, vi_points)
+    bands, verdicts, vmid = ring_bands(folder / "ring.txt", vi_points, measured)
 
     # band and VI at 4.8 GHz
     reaching = [(abs(np.interp(vmid, vi_points, band["f_hz"]) - POWER_HZ), band["band"]) for band in bands

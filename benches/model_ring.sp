@@ -2,10 +2,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * model_ring.sp  Ring frequency, ICTL and VP gain over VI
 * ------------------------------------------------------------------------------------------------------------
-* benches/model.py puts the corner's header and cells ahead of this body, and the VI and VP sources, the band
-* code and the analysis after it.
-
-.param code=8
+* benches/model.py puts the corner's header and cells ahead of this body, and the VI, VP and band code sources
+* and the analysis after it. One run steps through the bands.
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
 .option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
@@ -14,10 +12,6 @@
 * supplies and control levels
 Vdd    vdd   0 {vdd}
 Vpd    pd    0 0
-Vb0    b0    0 {vdd*(code-2*floor(code/2))}
-Vb1    b1    0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vb2    b2    0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vb3    b3    0 {vdd*floor(code/8)}
 Vccm   ccm   0 {vdd*ccm}
 
 * bias and ring

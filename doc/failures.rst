@@ -514,6 +514,20 @@ benches at the corner named, on schematics.
    the lock run finished. Before the re-probe of note 12.11, the ff probe had also stopped on a reset edge that
    moved 12 ps against the 10 ps allowed.
 
+12.17 The ff run ended before the loop settled
+   In the sign-off runs of 40 cycles the ff loop read 10.35 and 10.36 ps over its last 20 cycles. The ff lock deck of
+   40 cycles, run again outside the bench with VP, VI, VMID, UP and DN written out, showed why. The 50 ps start drives
+   VI 0.69 mV down in its first seven cycles, and the integral path then takes it back at about 0.01 mV a cycle,
+   still rising at cycle 41. The error that drives it back peaks at 10.6 ps near cycle 18 and falls to 6.4 ps
+   by cycle 41. In that last cycle UP led DN by 3.6 ps and ran 2.7 ps longer, and the reference's 25 ps edge
+   reached UP 2.8 ps later than the divider's sharper edge reached DN, so about 6 ps of the error was still the
+   integral path's recovery and the detector's own skew. VMID stayed within 0.05 mV. The model took VI back far
+   more slowly (0.05 mV in 30 cycles), because its integral path balances at +4.95 ps, where the pump deck's
+   zero-error charge puts it. The run now lasts 50 cycles, as the specification's "run until settled" asks, and
+   the ff loop bench then read 7.14 ps over cycles 31 to 50 (1617 CPU-s on a loaded machine), with
+   step_err_pct 9.45 %. The detector's input skew against a slow reference edge and the model's slower
+   integral recovery stay as they are.
+
 13. Control logic
 =================
 
@@ -584,3 +598,17 @@ benches at the corner named, on schematics.
    though the step runs in the preset band alone. It now measures the ring in that band, the pumps, the detector
    and the filter, as a set the model's reader accepts for the step alone. That took the block runs from about
    300 to 100 CPU-s a corner.
+
+15.4 The model's ring runs reset the circuit for every band
+   The model bench ran the ring once a band, each from its own operating point and a 1 ns start, which cost 16
+   operating points and 16 starts a corner and mode. One run now steps the band code through every band, with
+   0.3 ns to settle after each change. At tt (CCM = 1) the band frequencies moved by -112 to +233 ppm against
+   the separate runs and Kvco_P by up to 4.7 %, about the windows' own resolution, and the model's figures
+   moved by under 2 % (bw_min 19.63 to 19.96 MHz). The ring runs took 119 CPU-s against 185 s.
+
+15.5 The model's power deck lost its operating point at ff with the new table
+   With the ring table of 15.4 the power deck's VI moved slightly, and its operating point at ff (CCM = 0)
+   failed with 1e8 shunts while 1e7 and 1e9 both converged. No gmin, iteration or source-stepping setting
+   helped, because the bias core's zero-current state sits close to its working one at -40 C. The model and
+   loop benches now run a deck whose operating point fails once more with shunts ten times weaker, and print a
+   note line when they do. A second failure fails the bench.

@@ -63,15 +63,28 @@ def test_vi_for_interpolates_and_refuses_out_of_reach():
 
 def test_ring_schedule_windows_follow_steps():
     points = [0.2, 0.275, 0.35, 0.425, 0.5]
-    vi_steps, vp_steps, windows, stop, clamp = model.ring_schedule(points, 0.1)
-    assert len(windows) == 2 * len(points)
-    assert [offset for _, offset, _, _ in windows[:2]] == [model.VP_DITHER, -model.VP_DITHER]
-    for index, offset, start, end in windows:
-        assert np.interp(start, *zip(*vi_steps)) == pytest.approx(points[index])
-        assert np.interp(start, *zip(*vp_steps)) == pytest.approx(offset)
-        assert np.interp(end, *zip(*vp_steps)) == pytest.approx(offset)
+    codes = [3, 8, 15]
+    vi_steps, vp_steps, code_steps, windows, clamp, stop = model.ring_schedule(points, 0.1, codes)
+    assert sorted(windows) == codes
+    last = 0.0
+    for code in codes:
+        assert len(windows[code]) == 2 * len(points)
+        assert [offset for _, offset, _, _ in windows[code][:2]] == [model.VP_DITHER, -model.VP_DITHER]
+        for index, offset, start, end in windows[code]:
+            assert start > last
+            last = end
+            assert np.interp(start, *zip(*vi_steps)) == pytest.approx(points[index])
+            assert np.interp(start, *zip(*vp_steps)) == pytest.approx(offset)
+            assert np.interp(end, *zip(*vp_steps)) == pytest.approx(offset)
+            assert np.interp(start, *zip(*code_steps)) == code
+            assert np.interp(end, *zip(*code_steps)) == code
     assert np.interp(clamp[0], *zip(*vp_steps)) == pytest.approx(0.1)
-    assert windows[-1][3] <= stop < clamp[0]
+    assert last < clamp[0] < clamp[1] == stop
+
+
+def test_ring_schedule_without_band_15_has_no_clamp():
+    *_, windows, clamp, stop = model.ring_schedule([0.2, 0.35, 0.5], 0.1, [10])
+    assert clamp is None and windows[10][-1][3] == pytest.approx(stop)
 
 
 # means and overlaps
@@ -292,9 +305,15 @@ def test_corner_values_need_signoff():
     assert values["ccm"] == 0 and values["rscale"] == 1.2
 
 
-def test_ring_band_missing_run_fails(tmp_path):
+def test_ring_bands_missing_or_short_run_fails(tmp_path):
+    points = [0.2, 0.275, 0.35, 0.425, 0.5]
     with pytest.raises(measure.MeasureError):
-        model.ring_band(tmp_path / "ring_3.txt", [0.2, 0.275, 0.35, 0.425, 0.5])
+        model.ring_bands(tmp_path / "ring.txt", points, [3])
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = np.column_stack([time] + [np.sin(2 * np.pi * 4.8e9 * time)] * 6)
+    np.savetxt(tmp_path / "ring.txt", wave)
+    with pytest.raises(model.BenchError, match="before the last band"):
+        model.ring_bands(tmp_path / "ring.txt", points, [3])
 
 
 def test_write_case_refuses_a_garbled_set(tmp_path):
@@ -304,3 +323,47 @@ def test_write_case_refuses_a_garbled_set(tmp_path):
         model.write_case(source, tmp_path / "plant_tt.json", "make plant-cases")
     assert not (tmp_path / "plant_tt.json").exists()
 
+
+
+def test_ring_bands_read_a_known_ring(tmp_path):
+    points = [0.2, 0.275, 0.35, 0.425, 0.5]
+    codes = [4, 15]
+    vi_steps, vp_steps, code_steps, *_, stop = model.ring_schedule(points, 0.1, codes)
+    time = np.arange(0, stop + 2e-12, 0.5e-12)
+    vi, vp = np.interp(time, *zip(*vi_steps)), np.interp(time, *zip(*vp_steps))
+    code = np.interp(time, *zip(*code_steps))
+    frequency = 4.0e9 + 0.1e9 * code + 5e9 * (vi - 0.35) + 0.8e9 * vp
+    phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
+    ring, output = np.sin(phase), np.sin(phase / 2)
+    wave = np.column_stack([time, ring / 2, -ring / 2, output / 2, -output / 2, 1e-6 * (1 + code), 0.35 + 0 * time])
+    np.savetxt(tmp_path / "ring.txt", wave)
+    tables, verdicts, vmid = model.ring_bands(tmp_path / "ring.txt", points, codes)
+    assert [table["band"] for table in tables] == codes
+    for table, band in zip(tables, codes):
+        expected = [4.0e9 + 0.1e9 * band + 5e9 * (v - 0.35) for v in points]
+        assert table["f_hz"] == pytest.approx(expected, rel=2e-3)
+        assert table["kvco_p_hz_per_v"] == pytest.approx([0.8e9] * len(points), rel=0.1)
+        assert table["ictl_a"] == pytest.approx([1e-6 * (1 + band)] * len(points), rel=1e-3)
+    assert vmid == pytest.approx(0.35)
+    assert all(divided for _, divided in verdicts)
+
+
+def test_failed_operating_point_is_run_once_with_weaker_shunts(tmp_path, monkeypatch, capsys):
+    bodies = []
+
+    def fake(folder, name, body, answers=["Error: The operating point could not be simulated successfully.", "ok"]):
+        bodies.append((name, body))
+        return 0, answers[len(bodies) - 1], tmp_path / f"{name}.log"
+
+    monkeypatch.setattr(model, "run_deck", fake)
+    assert model.simulate(tmp_path, "power", "* t\n.option rshunt=1e8 gmin=1e-9\n") == "ok"
+    assert [name for name, _ in bodies] == ["power", "power_shunt"]
+    assert ".option rshunt=1e+09 gmin=1e-9" in bodies[1][1]
+    assert "rshunt=1e8, so it was run with 1e+09" in capsys.readouterr().out
+
+
+def test_operating_point_failing_twice_fails(tmp_path, monkeypatch):
+    failed = "Error: Transient op failed, timestep too small"
+    monkeypatch.setattr(model, "run_deck", lambda folder, name, body: (0, failed, tmp_path / f"{name}.log"))
+    with pytest.raises(model.BenchError, match="power"):
+        model.simulate(tmp_path, "power", "* t\n.option rshunt=1e8\n")
