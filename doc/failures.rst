@@ -515,18 +515,18 @@ benches at the corner named, on schematics.
    moved 12 ps against the 10 ps allowed.
 
 12.17 The ff run ended before the loop settled
-   In the sign-off runs of 40 cycles the ff loop read 10.35 and 10.36 ps over its last 20 cycles. The ff lock deck of
-   40 cycles, run again outside the bench with VP, VI, VMID, UP and DN written out, showed why. The 50 ps start drives
-   VI 0.69 mV down in its first seven cycles, and the integral path then takes it back at about 0.01 mV a cycle,
-   still rising at cycle 41. The error that drives it back peaks at 10.6 ps near cycle 18 and falls to 6.4 ps
-   by cycle 41. In that last cycle UP led DN by 3.6 ps and ran 2.7 ps longer, and the reference's 25 ps edge
-   reached UP 2.8 ps later than the divider's sharper edge reached DN, so about 6 ps of the error was still the
-   integral path's recovery and the detector's own skew. VMID stayed within 0.05 mV. The model took VI back far
-   more slowly (0.05 mV in 30 cycles), because its integral path balances at +4.95 ps, where the pump deck's
+   In the sign-off runs of 40 cycles the ff loop read 10.35 and 10.36 ps over its last 20 cycles. The ff lock
+   deck of 40 cycles, run again outside the bench with VP, VI, VMID, UP and DN written out, showed why. The 50 ps
+   start drives VI 0.69 mV down in its first seven cycles, and the integral path then takes it back at about 0.01
+   mV a cycle, still rising at cycle 41. The error that drives it back peaks at 10.6 ps near cycle 18 and falls
+   to 6.4 ps by cycle 41. In that last cycle UP led DN by 3.6 ps and ran 2.7 ps longer, and the reference's 25 ps
+   edge reached UP 2.8 ps later than the divider's sharper edge reached DN, so about 6 ps of the error was still
+   the integral path's recovery and the detector's own skew. VMID stayed within 0.05 mV. The model took VI back
+   far more slowly (0.05 mV in 30 cycles), because its integral path balances at +4.95 ps, where the pump deck's
    zero-error charge puts it. The run now lasts 50 cycles, as the specification's "run until settled" asks, and
-   the ff loop bench then read 7.14 ps over cycles 31 to 50 (1617 CPU-s on a loaded machine), with
-   step_err_pct 9.45 %. The detector's input skew against a slow reference edge and the model's slower
-   integral recovery stay as they are.
+   the ff loop bench then read 7.14 ps over cycles 31 to 50 (1617 CPU-s on a loaded machine), with step_err_pct
+   9.45 %. The detector's input skew against a slow reference edge and the model's slower integral recovery stay
+   as they are.
 
 13. Control logic
 =================
