@@ -7,7 +7,7 @@
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
 .option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
-* The default solver stays here, because KLU's operating point fails in most bands at -40 C.
+* The default solver stays here, because KLU's operating point failed at tt (CCM = 0) and, band by band, at -40 C.
 
 * supplies and control levels
 Vdd    vdd   0 {vdd}
