@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := ring startup divider bias pfd pump div78 buffer
 
-.PHONY: all venv loop model plant-cases benches test signoff pending lock-plot rtl-lint cocotb clean
+.PHONY: all venv loop model plant-cases benches crossings test signoff pending lock-plot rtl-lint cocotb clean
 
 all: test
 
@@ -44,6 +44,11 @@ plant-cases: venv
 # block decks at one corner
 benches: venv
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER); done
+
+# block benches at the corner crossings, outside CI; the table goes into the datasheet
+CROSS_JOBS ?= 3
+crossings: venv
+	$(PYTHON) -m benches.crossings doc/crossings_table.rst $(CROSS_JOBS)
 
 # unit tests, then the whole sign-off
 test: venv

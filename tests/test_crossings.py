@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_crossings.py  Row lines of the crossing runs
+# ------------------------------------------------------------------------------------------------------------
+import pytest
+
+from benches import crossings
+
+OUTPUT = """ring ss ccm=1.0: f_lo_ghz=2.97, cpu_s=150
+row band_low, met on the schematic: 2.97 GHz (at most 4.1) at ss ccm=1.0
+row band_high, missed on the schematic: 4.85 GHz (at least 4.9) at ss ccm=0.0
+row ring_kvco_i, not measured: 1 of 1 runs gave no value: at ss ccm=1.0, ngspice: Error
+Not a sign-off. Schematic of bias, vco, div2
+"""
+
+
+def test_rows_read_each_verdict():
+    assert crossings.rows(OUTPUT) == [
+        ("band_low", "met", "2.97 GHz (at most 4.1) at ss ccm=1.0"),
+        ("band_high", "missed", "4.85 GHz (at least 4.9) at ss ccm=0.0"),
+        ("ring_kvco_i", "not measured", "1 of 1 runs gave no value: at ss ccm=1.0, ngspice: Error"),
+    ]
+
+
+@pytest.mark.parametrize("text", ["", "Not a sign-off.\n", "rows band_low, met: 1\n"])
+def test_output_without_a_row_fails(text):
+    with pytest.raises(crossings.CrossingError):
+        crossings.rows(text)
+
+
+def test_table_lists_every_row_with_its_crossing():
+    found = crossings.rows(OUTPUT)
+    text = crossings.table([(crossings.CROSSINGS[0], "ring", found)])
+    assert text.count("   * - ss, -40 C, 0.665 V") == 3
+    assert "     - missed" in text and "     - not measured" in text
