@@ -9,8 +9,8 @@
 .param code=8 vin=0.35
 .param dp=0.40 dn=0.35
 
-* KLU gives the same edges within 0.3 ps as the default solver, at about three quarters of the run time.
-.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu
+* The default solver stays here, because KLU's operating point fails at ss (125 C) in this deck.
+.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
 
 * supplies, one a block
 Vbias  vdd_bias  0 {vdd}
