@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := ring startup divider bias pfd pump div78 buffer
 
-.PHONY: all venv loop model plant-cases benches test signoff pending lock-plot rtl-lint cocotb clean
+.PHONY: all venv loop model plant-cases benches test signoff pending lock-plot noise-plot rtl-lint cocotb clean
 
 all: test
 
@@ -61,6 +61,12 @@ LOCKRUN ?= build/signoff/arkquadpll.sim.loop/spec/loop/tt
 lock-plot: venv
 	$(PYTHON) doc/plot_lock.py $(LOCKRUN)/errors.csv doc/lock_tt.png
 	$(PYTHON) doc/plot_step.py $(LOCKRUN)/step.csv doc/step_tt.png tt
+
+# phase noise by source from the last make model at ss
+NOISEMODE ?= cc
+NOISERUN  ?= build/signoff/model-ss-$(NOISEMODE)/spec/model/ss_ccm_$(if $(filter fallback,$(NOISEMODE)),0,1).0
+noise-plot: venv
+	$(PYTHON) doc/plot_noise.py $(NOISERUN)/noise.json doc/noise_ss_$(NOISEMODE).png "ss, $(NOISEMODE) mode, make model"
 
 # control logic: lint and synthesis check, then the cocotb bench around the model
 RTL := rtl/sync2.sv rtl/edge_meter.sv rtl/ctrl.sv

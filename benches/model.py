@@ -46,6 +46,9 @@ PULSE_MISFIT = 0.25
 # which sets the locked loop, is held to PULSE_MISFIT, because a stronger pump compresses even at 50 ps.
 GEAR_FIT_MAX = 50e-12
 
+# jitter and spur, at the corner where the specification sets them
+NOISE_CORNER = "ss"
+
 # power run
 POWER_HZ     = 4.8e9
 POWER_START  = 1.5e-9
@@ -267,7 +270,8 @@ def pump_run(folder, parts, netlist, vdd, ictl_target, vi, vmid):
     lines = [copy, pwl("Vref", "refsrc", "0", ref), pwl("Vfb", "fbsrc", "0", fb), pwl("Vgear", "gear", "0", gear),
              f".ic v(vi)={vi:.6f} v(vp)={vmid:.6f} v(vmid)={vmid:.6f}",
              f".ic v(xpfd.au)=0 v(xpfd.bu)={vdd} v(xpfd.ad)=0 v(xpfd.bd)={vdd}"]
-    control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}", "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)"]
+    control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}", "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)",
+               "wrdata pfdinput.txt v(ref)"]
     simulate(folder, "pump", deck("pump", parts, "model_pump.sp", {"ictl_drive": f"{ictl_target / ratio:.6e}"},
                                   lines, control))
     return pump_figures(measure.read_wrdata(folder / "pump.txt", 7), windows, vdd)
@@ -450,6 +454,47 @@ def figure(name, value, bound, unit):
     print(f"{name} = {value:.3f}")
 
 
+def noise_figures(folder, parts, params):
+    """Print the random jitter and reference spur estimates and their parts, and keep the inputs in noise.json."""
+    from benches import noise as bench
+    from model import noise
+    from model.loop import operating_point
+    netlist = "\n".join(Path(part).read_text() for part in parts)
+    inputs, ripple = bench.noise_inputs(folder, parts, netlist, params)
+    point = operating_point(params, inputs["band"], 8)
+    if point is None:
+        raise BenchError(f"band {inputs['band']} has no operating point at ratio 8")
+    try:
+        budget = noise.jitter_budget(inputs, point, params["filter"], params["temp_c"])
+        spur = noise.spur_dbc(ripple, point, params["filter"])
+    except noise.NoiseError as error:
+        raise BenchError(f"the noise model refuses the measured inputs: {error}") from None
+    record = {"source": f"model bench, corner {params['corner']}, ccm {params['ccm']}, band {inputs['band']} at "
+                        f"{noise.JITTER_BAND[0] / 1e6:g} to {noise.JITTER_BAND[1] / 1e6:g} MHz",
+              "inputs": inputs, "ripple": ripple, "point": point,
+              "rj_s": budget["rj_s"], "share": budget["share"], "f_hz": budget["f_hz"].tolist(),
+              "density": {name: values.tolist() for name, values in budget["density"].items()},
+              "spur": spur}
+    (folder / "noise.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    print("note: rj_ps is an estimate from the ring's simulated impulse sensitivity and the devices' .noise "
+          "densities through the model's loop transfers, not a noise simulation; the reference is assumed at "
+          f"{noise.REFERENCE_FLOOR_DBC:g} dBc/Hz")
+    print(f"rj_ps = {budget['rj_s'] * 1e12:.3f}")
+    for name in noise.SOURCES:
+        print(f"rj_{name}_pct = {budget['share'][name] * 100:.2f}")
+        print(f"rj_{name}_ps = {budget['rms_s'][name] * 1e12:.3f}")
+    worst = spur["worst"]
+    print(f"spur_dbc = {spur['spur_dbc']:.2f}")
+    print(f"spur_vi_v = {worst['vi_v']:.3f}")
+    print(f"spur_mismatch_i_pct = {worst['mismatch_i'] * 100:.3f}")
+    print(f"spur_mismatch_p_pct = {worst['mismatch_p'] * 100:.3f}")
+    print(f"spur_idle_i_na = {worst['idle_i_a'] * 1e9:.3f}")
+    print(f"spur_idle_p_na = {worst['idle_p_a'] * 1e9:.3f}")
+    print(f"spur_offset_ps = {worst['offset_s'] * 1e12:.3f}")
+    print(f"spur_overlap_ps = {ripple['overlap_s'] * 1e12:.2f}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     try:
@@ -497,6 +542,13 @@ def main():
     print(f"stored_band_r7 = {relock['bands'][7]}")
     print(f"stored_band_r8 = {relock['bands'][8]}")
     figure("coldstart_us", start["coldstart_us"], loop.LOCK_LIMIT_S * 1e6, "us")
+
+    # random jitter and reference spur
+    if params["corner"] == NOISE_CORNER:
+        noise_figures(folder, parts, params)
+    else:
+        print(f"note: jitter and spur are computed at {NOISE_CORNER} alone, where the specification sets them, "
+              "because their kick and noise runs cost about two CPU-minutes")
 
     # power and the key parameters
     for block in BLOCKS:

@@ -3,7 +3,7 @@
 * ring.sp  Band coverage, tuning gains and clamped maximum
 * ------------------------------------------------------------------------------------------------------------
 
-.param code=0 clamp=0
+.param code=0 clamp=0 hold=0 vhold=0.3 dsup=0
 
 * ------------------------------------------------------------------------------------------------------------
 * Control staircase
@@ -14,11 +14,11 @@
 * window holds three crossings of the slowest band down to 2.5 GHz, whatever the ring's phase.
 .param tlead=1.5n tlevel=0.75n tsettle=0.15n tedge=20p vpstep=0.1
 .param vspan={(vdd-0.4)/4}
-.param vi0={(1-clamp)*0.2+clamp*vdd}
-.param vi1={(1-clamp)*(0.2+vspan)+clamp*vdd}
-.param vi2={(1-clamp)*(0.2+2*vspan)+clamp*vdd}
-.param vi3={(1-clamp)*(0.2+3*vspan)+clamp*vdd}
-.param vi4={(1-clamp)*(vdd-0.2)+clamp*vdd}
+.param vi0={hold*vhold+(1-hold)*((1-clamp)*0.2+clamp*vdd)}
+.param vi1={hold*vhold+(1-hold)*((1-clamp)*(0.2+vspan)+clamp*vdd)}
+.param vi2={hold*vhold+(1-hold)*((1-clamp)*(0.2+2*vspan)+clamp*vdd)}
+.param vi3={hold*vhold+(1-hold)*((1-clamp)*(0.2+3*vspan)+clamp*vdd)}
+.param vi4={hold*vhold+(1-hold)*((1-clamp)*(vdd-0.2)+clamp*vdd)}
 .param vp5={(1-clamp)*vpstep+clamp*vdd/2}
 .param t1={tlead+tlevel} t2={tlead+2*tlevel} t3={tlead+3*tlevel} t4={tlead+4*tlevel} t5={tlead+5*tlevel}
 
@@ -29,7 +29,7 @@
 * ------------------------------------------------------------------------------------------------------------
 * Supplies and control levels
 * ------------------------------------------------------------------------------------------------------------
-Vdd   vdd  0 {vdd}
+Vdd   vdd  0 {vdd+dsup}
 Vpd   pd   0 0
 Vb0   b0   0 {vdd*(code-2*floor(code/2))}
 Vb1   b1   0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -95,8 +95,17 @@ Cqn   qn    0 {3*cwire}
 
 .control
 set wr_singlescale
+* Vectors made before the first analysis are seen by every later plot.
 let tstop = tlead + 6 * tlevel
+let tsupply = tlead + tlevel
 echo ring_schedule vdd $&vsupply tlead $&tlead tlevel $&tlevel tsettle $&tsettle vpstep $&vpstep
+
+* One period at each of the middle three levels gives each band's rough frequencies, from which the supply
+* runs below pick the band nearest the 4.8 GHz target and its VI.
+let vhalf = vsupply / 2
+let fsub = vector(16)
+let fmid = vector(16)
+let fsup = vector(16)
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $band
   alterparam clamp = 0
@@ -105,7 +114,58 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   rusage time
   set file = ring_band{$band}.txt
   wrdata $file v(ckp) v(ckn) i(victl)
+  let level = 1
+  foreach name fsub fmid fsup
+    let tfrom = tlead + level * tlevel + tsettle
+    meas tran edge1 when v(ckp)=$&vhalf rise=1 td=$&tfrom
+    meas tran edge2 when v(ckp)=$&vhalf rise=2 td=$&tfrom
+    let {$name}[$band] = 1 / (edge2 - edge1)
+    let level = level + 1
+  end
 end
+
+* supply sensitivity
+let target = 4.8e9
+let best = 0
+let band = 0
+while band < 16
+  if abs(fmid[band] - target) < abs(fmid[best] - target)
+    let best = band
+  end
+  let band = band + 1
+end
+let vspan = (vsupply - 0.4) / 4
+let vmid = 0.2 + 2 * vspan
+let f0 = fsub[best]
+let f1 = fmid[best]
+let f2 = fsup[best]
+if target < f1
+  let vhold = vmid - vspan + vspan * (target - f0) / (f1 - f0)
+else
+  let vhold = vmid + vspan * (target - f1) / (f2 - f1)
+end
+if vhold < vmid - vspan
+  let vhold = vmid - vspan
+end
+if vhold > vmid + vspan
+  let vhold = vmid + vspan
+end
+echo ring_supply band $&best vi $&vhold step 0.01
+alterparam code = $&best
+alterparam hold = 1
+alterparam vhold = $&vhold
+alterparam dsup = -0.01
+reset
+tran 3p $&tsupply 0 3p
+rusage time
+wrdata ring_supply_lo.txt v(ckp) v(ckn)
+alterparam dsup = 0.01
+reset
+tran 3p $&tsupply 0 3p
+rusage time
+wrdata ring_supply_hi.txt v(ckp) v(ckn)
+alterparam hold = 0
+alterparam dsup = 0
 
 alterparam code = 15
 alterparam clamp = 1

@@ -2,6 +2,7 @@
 # ringpost.py  Ring bench figures from its staircase runs
 # ------------------------------------------------------------------------------------------------------------
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,29 @@ TARGETS = (4.8, 4.2)
 
 # The ring copies an eighth of its control current to ICTL (4 of the ctl diode's 32 fins).
 ICTL_RATIO = 8
+
+SUPPLY = re.compile(r"^ring_supply\s+band\s+(\S+)\s+vi\s+(\S+)\s+step\s+(\S+)\s*$", re.M)
+
+
+def supply_run(text):
+    """Band, VI and supply step of the supply runs, from their line in the log."""
+    found = SUPPLY.findall(text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the log gives {len(found)} supply run lines, not one")
+    try:
+        band, vi, step = (float(value) for value in found[0])
+    except ValueError:
+        raise measure.MeasureError("a supply run value is not a number") from None
+    if band != int(band) or not 0 <= band <= 15 or not 0 < vi < 1 or not step > 0:
+        raise measure.MeasureError(f"the supply runs' band {band}, VI {vi} or step {step} is out of range")
+    return int(band), vi, step
+
+
+def supply_sensitivity(low, high, step):
+    """Ring frequency change over supply (Hz/V) from the runs at vdd - step and vdd + step, and their mean."""
+    if not low > 0 or not high > 0:
+        raise measure.MeasureError("a supply run gave no frequency")
+    return (high - low) / (2 * step), (high + low) / 2
 
 
 def main():
@@ -49,6 +73,18 @@ def main():
     slope, band, target = measure.kvco_floor(table, volts, TARGETS)
     print(f"least Kvco_I in band {band} at {target:g} GHz")
     print(f"kvco_i_min_ghz_v = {slope:.4f}")
+
+    # supply sensitivity near 4.8 GHz, VI held against VSS
+    band, vi, step = supply_run(log)
+    found = []
+    for side in ("lo", "hi"):
+        data = measure.read_wrdata(folder / f"ring_supply_{side}.txt", 2)
+        found.append(measure.ring_frequencies(data[:, 0], data[:, 1] - data[:, 2], windows[:1])[0])
+    sensitivity, frequency = supply_sensitivity(*found, step)
+    print(f"supply_band = {band}")
+    print(f"supply_vi_v = {vi:.4f}")
+    print(f"supply_f_ghz = {frequency / 1e9:.4f}")
+    print(f"supply_ghz_per_v = {sensitivity / 1e9:.4f}")
     print(f"cpu_s = {measure.analysis_seconds(log):.1f}")
 
 

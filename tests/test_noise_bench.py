@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_noise_bench.py  Known answers for the kick, noise and ripple measurements
+# ------------------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import noise
+from benches.model import BenchError
+
+PERIOD = 1 / 4.8e9
+
+VCO = """* cells
+.subckt vco VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN ICTL
+Nctl ctl ctl VDD VDD pmos_lvt l=21n nfin=32  $ sums
+Nvbn vbn vbn VSS VSS nmos_lvt l=21n nfin=8
+Ninv_p1 p1 n4 tp1 VDD pmos_lvt l=21n nfin=6
+Ninv_p2 p2 p1 tp2 VDD pmos_lvt l=21n nfin=6
+Ninv_p3 p3 p2 tp3 VDD pmos_lvt l=21n nfin=6
+Ninv_p4 p4 p3 tp4 VDD pmos_lvt l=21n nfin=6
+Ninv_n1 n1 p4 tn1 VDD pmos_lvt l=21n nfin=6
+Ninv_n2 n2 n1 tn2 VDD pmos_lvt l=21n nfin=6
+Ninv_n3 n3 n2 tn3 VDD pmos_lvt l=21n nfin=6
+Ninv_n4 n4 n3 tn4 VDD pmos_lvt l=21n nfin=6
+.ends vco
+"""
+
+PFD = """.subckt pfd VDD VSS REF FB UP UPB DN DNB
+Nrefbn refb REF VSS VSS nmos_lvt l=21n nfin=1
+Nrefbp refb REF VDD VDD pmos_lvt l=21n nfin=1
+Nckrn ckr refb VSS VSS nmos_lvt l=21n nfin=2
+Nckrp ckr refb VDD VDD pmos_lvt l=21n nfin=2
+Nauph2 au ckr aup VDD pmos_lvt l=21n nfin=1
+Naukn1 au ckr aun VSS nmos_lvt l=21n nfin=1
+.ends pfd
+"""
+
+
+# kicks
+
+def edges_with_kicks(delays, kick_cycles, count=60, drift=0.0):
+    index = np.arange(count, dtype=float)
+    edges = 1e-9 + index * PERIOD + drift * index ** 2
+    kicks = []
+    for delay, cycle in zip(delays, kick_cycles):
+        kick = 1e-9 + (cycle + 0.3) * PERIOD
+        kicks.append(kick)
+        edges[edges > kick] += delay
+    return edges, np.array(kicks)
+
+
+def test_fit_kicks_finds_each_delay_in_order():
+    edges, kicks = edges_with_kicks([0.3e-12, -0.2e-12, 0.05e-12], [10, 20, 30], drift=2e-17)
+    assert noise.fit_kicks(edges, kicks, PERIOD) == pytest.approx([0.3e-12, -0.2e-12, 0.05e-12], abs=1e-16)
+    edges, kicks = edges_with_kicks([-0.2e-12, 0.3e-12, 0.05e-12], [10, 20, 30])
+    assert noise.fit_kicks(edges, kicks, PERIOD) == pytest.approx([-0.2e-12, 0.3e-12, 0.05e-12], abs=1e-16)
+
+
+def test_fit_kicks_needs_edges():
+    edges, kicks = edges_with_kicks([0.3e-12] * 4, [1, 2, 3, 4], count=8)
+    with pytest.raises(BenchError):
+        noise.fit_kicks(edges, kicks, PERIOD)
+
+
+def test_kick_phases():
+    edges = 1e-9 + np.arange(10) * PERIOD
+    phases = noise.kick_phases(edges, [1e-9 + 2.25 * PERIOD, 1e-9 + 5.75 * PERIOD], PERIOD)
+    assert phases == pytest.approx([0.25, 0.75])
+    with pytest.raises(BenchError):
+        noise.kick_phases(edges, [0.5e-9], PERIOD)
+
+
+def test_kick_schedule_steps_through_the_cycle():
+    kicks, stop = noise.kick_schedule(PERIOD)
+    assert len(kicks) == sum(noise.KICKS.values())
+    ring = [time for net, time in kicks if net == "p1"]
+    offsets = [((time - ring[0]) / PERIOD) % 1 for time in ring]
+    assert sorted(offsets) == pytest.approx(np.arange(noise.KICKS["p1"]) / noise.KICKS["p1"], abs=1e-9)
+    assert min(np.diff(sorted(time for _, time in kicks))) >= noise.KICK_SPACING * PERIOD * 0.99
+    assert stop > max(time for _, time in kicks) + PERIOD
+
+
+# decks
+
+def test_probe_vco_brings_out_the_nets():
+    text = noise.probe_vco(VCO)
+    assert text.splitlines()[0].split()[-10:] == list(noise.PROBE_NETS)
+    assert text.splitlines()[0].startswith(".subckt vcoprobe VDD VSS VI")
+    with pytest.raises(BenchError):
+        noise.probe_vco(VCO.replace("vbn", "vbx"))
+    with pytest.raises(BenchError):
+        noise.probe_vco("* no vco here")
+
+
+def test_probe_instance_swaps_one_vco():
+    body = "Vdd vdd 0 1\nxvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco\nxdiv2 a b div2\n"
+    swapped = noise.probe_instance(body, ["pr_a", "pr_b"])
+    assert "xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl pr_a pr_b vcoprobe" in swapped
+    with pytest.raises(BenchError):
+        noise.probe_instance("Vdd vdd 0 1\n", ["pr_a"])
+
+
+def test_pfd_input_copy_keeps_the_clock_loads():
+    text = noise.pfd_input_copy(PFD)
+    assert "Nckrn ckr refb VSS VSS" in text
+    assert "Nauph2_load VDD ckr VDD VDD pmos_lvt" in text
+    assert "Naukn1_load VSS ckr VSS VSS nmos_lvt" in text
+    with pytest.raises(BenchError):
+        noise.pfd_input_copy(PFD.replace("Nckrp ckr", "Nckrp ckx"))
+
+
+# readers
+
+def test_read_print(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("i(vvp) = 3.449e-05\ni(vvi) = -4.57e-06\n")
+    assert noise.read_print(path, ("i(vvp)", "i(vvi)")) == {"i(vvp)": 3.449e-05, "i(vvi)": -4.57e-06}
+    with pytest.raises(BenchError):
+        noise.read_print(path, ("v(vp)",))
+    path.write_text("i(vvp) = nothing\n")
+    with pytest.raises(BenchError):
+        noise.read_print(path, ("i(vvp)",))
+    with pytest.raises(BenchError):
+        noise.read_print(tmp_path / "missing.txt", ("i(vvp)",))
+
+
+def test_rising_slew():
+    time = np.linspace(0, 100e-12, 101)
+    volts = np.clip((time - 20e-12) * 6.65e10, 0, 0.665)
+    assert noise.rising_slew(time, volts, 0.33) == pytest.approx(6.65e10, rel=1e-6)
+    assert noise.rising_slew(time, volts / 2, 0.1) == pytest.approx(3.325e10, rel=1e-6)
+    with pytest.raises(BenchError):
+        noise.rising_slew(time, volts[::-1], 0.33)
+    with pytest.raises(BenchError):
+        noise.rising_slew(time, np.zeros_like(time), 0.33)
+
+
+def test_spectrum_rows_squares_the_density(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" 1e6 2e-12\n 1e7 1e-12\n")
+    frequency, density = noise.spectrum_rows(path)
+    assert frequency.tolist() == [1e6, 1e7]
+    assert density == pytest.approx([4e-24, 1e-24])
+    path.write_text(" 1e6 2e-12\n")
+    with pytest.raises(Exception):
+        noise.spectrum_rows(path)

@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_ring_supply.py  Known answers for the ring bench's supply sensitivity
+# ------------------------------------------------------------------------------------------------------------
+import pytest
+
+from benches import measure, ringpost
+
+
+def test_supply_line_is_read():
+    text = "ring_schedule vdd 0.665 tlead 1.5e-09\nring_supply band 14 vi 0.3178 step 0.01\n"
+    assert ringpost.supply_run(text) == (14, pytest.approx(0.3178), pytest.approx(0.01))
+
+
+@pytest.mark.parametrize("text", ["", "ring_supply band 14 vi 0.3 step 0.01\n" * 2,
+                                  "ring_supply band 14 vi high step 0.01\n",
+                                  "ring_supply band 16 vi 0.3 step 0.01\n",
+                                  "ring_supply band 14 vi 0.3 step 0\n"])
+def test_supply_line_refuses_missing_or_garbled(text):
+    with pytest.raises(measure.MeasureError):
+        ringpost.supply_run(text)
+
+
+def test_supply_sensitivity_sign_and_size():
+    # 4.767 GHz at vdd - 10 mV and 4.833 GHz at vdd + 10 mV: 3.3 GHz/V
+    slope, mean = ringpost.supply_sensitivity(4.767e9, 4.833e9, 0.01)
+    assert slope == pytest.approx(3.3e9)
+    assert mean == pytest.approx(4.8e9)
+    assert ringpost.supply_sensitivity(4.833e9, 4.767e9, 0.01)[0] == pytest.approx(-3.3e9)
+    assert ringpost.supply_sensitivity(4.767e9, 4.833e9, 0.02)[0] == pytest.approx(1.65e9)
+    with pytest.raises(measure.MeasureError):
+        ringpost.supply_sensitivity(0.0, 4.8e9, 0.01)
