@@ -477,9 +477,10 @@ def noise_figures(folder, parts, params):
               "spur": spur}
     (folder / "noise.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    print("note: rj_ps is an estimate from the ring's simulated impulse sensitivity and the devices' .noise "
-          "densities through the model's loop transfers, not a noise simulation; the reference is assumed at "
-          f"{noise.REFERENCE_FLOOR_DBC:g} dBc/Hz")
+    print("note: rj_ps is an estimate from simulated sensitivities and device noise (the ring's kick sensitivity "
+          "and .noise densities at its bias points) through the model's loop transfers, not a noise simulation. "
+          "div2 and the phase buffers are not in it, and the reference is assumed at "
+          f"{noise.REFERENCE_FLOOR_DBC:g} dBc/Hz at 300 MHz")
     print(f"rj_ps = {budget['rj_s'] * 1e12:.3f}")
     for name in noise.SOURCES:
         print(f"rj_{name}_pct = {budget['share'][name] * 100:.2f}")

@@ -221,7 +221,8 @@ def ring_noise_run(folder, parts, netlist, code, vi, isf):
              "xbias vdd 0 pd ibv ibp ibd ibb vmid bias", "Cmid vmid 0 {10p*cscale}",
              f"Vvi vi 0 {vi:.6f}", "Vvp vp vmid 0",
              f"xvco vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl {' '.join(nets)} vcoprobe",
-             "Nctld ictl ictl 0 0 nmos_lvt l=42n nfin=8", "Nctlm vdd ictl 0 0 nmos_lvt l=42n nfin=8"]
+             "Nctld ictl ictl 0 0 nmos_lvt l=42n nfin=8", "Nctlm vdd ictl 0 0 nmos_lvt l=42n nfin=8",
+             "Cw_ictl ictl 0 {cwire}", "Cw_vmid vmid 0 {3*cwire}"]
     first = isf["bias_points"][0]
     for net in PROBE_NETS:
         level = isf["control_v"][net] if net in CONTROL_NODES else first[net]
@@ -275,6 +276,7 @@ def pump_point_run(folder, parts, netlist, vdd, ictl_target, vmid_guess):
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
              "xpump vdd 0 up upb dn dnb gear hold0 hold1 ictl ibp vmid vp vi pump",
              "xfilter vp vi vmid 0 filter",
+             "Cw_ictl ictl 0 {cwire}", "Cw_vmid vmid 0 {3*cwire}", "Cw_ctl ctl 0 {cwire}",
              "Vvp vp vmid 0", f"Vvi vi 0 {levels[0]:.6f}",
              "Hs_p s_p 0 Vvp 1", "Hs_i s_i 0 Vvi 1"]
     states = {"up": ("vdd", 0, 0, "vdd"), "down": (0, "vdd", "vdd", 0), "idle": (0, "vdd", 0, "vdd")}
