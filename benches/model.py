@@ -479,7 +479,8 @@ def noise_figures(folder, parts, params):
 
     print("note: rj_ps is an estimate from simulated sensitivities and device noise (the ring's kick sensitivity "
           "and .noise densities at its bias points) through the model's loop transfers, not a noise simulation. "
-          "div2 and the phase buffers are not in it, and the reference is assumed at "
+          "div2, the ring's clock buffers and the feedback path (buffb, div78) are not in it, and the reference is "
+          "assumed at "
           f"{noise.REFERENCE_FLOOR_DBC:g} dBc/Hz at 300 MHz")
     print(f"rj_ps = {budget['rj_s'] * 1e12:.3f}")
     for name in noise.SOURCES:

@@ -108,10 +108,10 @@ def isf_run(folder, parts, netlist, ccm, code, vi, frequency):
         lines.append(kick_source(net, [time for name, time in kicks if name == net], KICK_CHARGE[net]))
     step = period / ISF_STEPS
     nodes = " ".join(f"v(pr_{net})" for net in PROBE_NETS)
-    control = [f"tran {step:.4e} {stop:.7e} 0 {step:.4e}", f"wrdata isf.txt v(ckp) v(ckn) {nodes}"]
+    control = [f"tran {step:.4e} {stop:.7e} 0 {step:.4e}", f"wrdata isf.txt v(ckp) v(ckn) {nodes} v(ip) v(in)"]
     text = assemble("isf", parts, body, {"ccm": ccm, "code": code}, lines, control)
     simulate(folder, "isf", text)
-    wave = measure.read_wrdata(folder / "isf.txt", 2 + len(PROBE_NETS))
+    wave = measure.read_wrdata(folder / "isf.txt", 4 + len(PROBE_NETS))
     return isf_figures(wave, kicks, period)
 
 
@@ -183,7 +183,14 @@ def isf_figures(wave, kicks, period):
                      **{net: float(np.interp(when, time, wave[:, 3 + n])) for n, net in enumerate(PROBE_NETS)}})
     control = {net: measure.window_mean(time, wave[:, 3 + PROBE_NETS.index(net)], reference[0], reference[-1])
                for net in CONTROL_NODES}
-    return {"period_s": measured, "sensitivity": sensitivity, "bias_points": bias, "control_v": control}
+
+    # div2's output into the phase buffers, before the first kick
+    inside = (time >= reference[0]) & (time <= reference[-1])
+    plus, minus = wave[inside, -2], wave[inside, -1]
+    divider = {"common_v": float(np.mean((plus + minus) / 2)),
+               "slew_v_per_s": rising_slew(time[inside], plus - minus, 0.0)}
+    return {"period_s": measured, "sensitivity": sensitivity, "bias_points": bias, "control_v": control,
+            "divider": divider}
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -379,16 +386,54 @@ def pfd_noise_run(folder, parts, netlist, vdd):
     control = [f"noise v(ckr) vref {PFD_SWEEP}", "setplot previous",
                "wrdata pfd_noise.txt inoise_spectrum onoise_spectrum"]
     simulate(folder, "pfdnoise", assemble("pfdnoise", parts, "", {}, lines, control))
-    data = measure.read_wrdata(folder / "pfd_noise.txt", 2)
+    return referred_noise(folder / "pfd_noise.txt", "detector's input") | {"trip_v": float(level[0])}
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Phase buffer: input stage at its switching point
+# ------------------------------------------------------------------------------------------------------------
+
+def buffer_noise_run(folder, parts, vdd, common):
+    """Noise of one phase buffer at its switching point, referred to its differential input.
+
+    The buffer takes its IBB from the bias cell and drives four samplers and their wire, as on the power deck.
+    Its input sits at div2's common level, and the differential input that puts OUT at vdd/2 comes from a
+    sweep in a first run. Returns the input-referred density and the frequency where the gain falls to 1.
+    """
+    lines = [".option rshunt=1e9 gmin=1e-9 itl1=1000 gminsteps=50", "Vdd vdd 0 {vdd}", "Vsamp vdd_samp 0 {vdd}",
+             "Vpd pd 0 0", "Vdp datap 0 0.40", "Vdn datan 0 0.35",
+             "xbias vdd 0 pd ibv ibp ibd ibb vmid bias", "Cmid vmid 0 {10p*cscale}",
+             f"Vcm cm 0 {common:.6f}", "Vdiff inp cm 0",
+             "xbuf vdd 0 inp cm ibb out cml2cmos",
+             *(f"xs{name} vdd_samp 0 out datap datan s{name}p s{name}n sampler" for name in "abcd"),
+             "Cw_ibb ibb 0 {6*cwire}", "Cw_vmid vmid 0 {3*cwire}", "Cw_inp inp 0 {3*cwire}", "Cw_cm cm 0 {3*cwire}",
+             "Cw_out out 0 {10*cwire}",
+             *(f"Cw_s{name}{side} s{name}{side} 0 {{cwire}}" for name in "abcd" for side in "pn")]
+    control = ["dc vdiff -0.1 0.1 0.0002", "wrdata buffer_dc.txt v(out)"]
+    simulate(folder, "bufferdc", assemble("bufferdc", parts, "", {}, lines, control))
+    sweep = measure.read_wrdata(folder / "buffer_dc.txt", 1)
+    level = measure.rising_edges(sweep[:, 0], sweep[:, 1], vdd / 2)
+    if level.size != 1:
+        raise BenchError(f"the phase buffer's output crosses vdd/2 {level.size} times over the input sweep")
+
+    lines[9] = f"Vdiff inp cm dc {level[0]:.6f} ac 1"
+    control = [f"noise v(out) vdiff {PFD_SWEEP}", "setplot previous",
+               "wrdata buffer_noise.txt inoise_spectrum onoise_spectrum"]
+    simulate(folder, "buffernoise", assemble("buffernoise", parts, "", {}, lines, control))
+    return referred_noise(folder / "buffer_noise.txt", "phase buffer") | {"offset_v": float(level[0])}
+
+
+def referred_noise(path, name):
+    """Input-referred density of a noise run, and the frequency where its gain falls to 1."""
+    data = measure.read_wrdata(path, 2)
     frequency, referred, output = data[:, 0], data[:, 1] ** 2, data[:, 2] ** 2
     gain = output / np.maximum(referred, 1e-300)
     falling = np.nonzero(gain < 1)[0]
     if falling.size == 0 or falling[0] == 0:
-        raise BenchError("the detector's input gain does not fall to 1 within the noise sweep")
+        raise BenchError(f"the {name}'s gain does not fall to 1 within the noise sweep")
     edge = falling[0]
     bandwidth = float(np.exp(np.interp(0.0, np.log(gain[[edge, edge - 1]]), np.log(frequency[[edge, edge - 1]]))))
-    return {"trip_v": float(level[0]), "f_hz": frequency.tolist(), "v2_per_hz": referred.tolist(),
-            "bandwidth_hz": bandwidth}
+    return {"f_hz": frequency.tolist(), "v2_per_hz": referred.tolist(), "bandwidth_hz": bandwidth}
 
 
 def rising_slew(time, volts, level):
@@ -429,6 +474,9 @@ def noise_inputs(folder, parts, netlist, params):
     ring = ring_noise_run(folder, parts, netlist, band, vi, isf)
     pump = pump_point_run(folder, parts, netlist, vdd, ictl, params["vmid_v"])
     pfd = pfd_noise_run(folder, parts, netlist, vdd)
+    buffer = buffer_noise_run(folder, parts, vdd, isf["divider"]["common_v"])
+    buffer["slew_v_per_s"] = isf["divider"]["slew_v_per_s"]
+    buffer["edge_hz"] = TARGET_HZ / 2
     wave = measure.read_wrdata(folder / "pfdinput.txt", 1)
     pfd["slew_v_per_s"] = rising_slew(wave[:, 0], wave[:, 1], pfd["trip_v"])
     overlap = params["pfd"]["reset_overlap_s"]
@@ -438,6 +486,7 @@ def noise_inputs(folder, parts, netlist, params):
                  "noise_ctl": ring["ctl"], "noise_vbn": ring["vbn"]},
         "pump": {"on_s": overlap, **pump["noise"]},
         "pfd": pfd,
+        "buffer": buffer,
         "reference_dbc_hz": REFERENCE_FLOOR_DBC,
     }
     return noise, {"overlap_s": overlap, "levels": pump["currents"]}

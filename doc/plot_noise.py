@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 OUTPUT_HZ = 2.4e9
-SOURCES   = ("ring", "control", "bias", "filter", "pump", "pfd", "reference")
+SOURCES   = ("ring", "control", "bias", "filter", "pump", "pfd", "buffer", "reference")
 
 
 def phase_noise_dbc(density):

@@ -8,7 +8,7 @@ import numpy as np
 BOLTZMANN   = 1.380649e-23
 JITTER_BAND = (1e6, 150e6)
 GRID_POINTS = 600
-SOURCES     = ("ring", "control", "bias", "filter", "pump", "pfd", "reference")
+SOURCES     = ("ring", "control", "bias", "filter", "pump", "pfd", "buffer", "reference")
 
 # The specification gives no reference noise. A flat floor of -150 dBc/Hz at 300 MHz is assumed, which a
 # good crystal oscillator and its buffer meet from 1 to 150 MHz offset.
@@ -148,8 +148,8 @@ def integrate_rms(frequency, density, band=JITTER_BAND):
 def source_densities(noise, point, filter_values, temp_c, frequency):
     """Output excess-time density (s^2/Hz) of each source at the given offsets, before the loop acts.
 
-    Ring-side sources are given as the ring's excess time, and loop-side sources as an equivalent edge time at
-    the PFD. noise holds the bench's measurements (see benches/noise.py), point the loop's operating point.
+    Ring-side sources are given as the ring's excess time, loop-side sources as an equivalent edge time at the
+    PFD, and the phase buffer as the output edge time. noise holds the bench's measurements (see benches/noise.py), point the loop's operating point.
     """
     frequency = np.asarray(frequency, float)
     tref, f_vco = point["tref_s"], point["f_vco_hz"]
@@ -214,6 +214,21 @@ def source_densities(noise, point, filter_values, temp_c, frequency):
     edge = math.sqrt(float(np.trapezoid(volts[inside], f_pfd[inside]))) / slew
     out["pfd"] = np.full_like(frequency, 4 * edge ** 2 * tref)
 
+    # phase buffer, outside the loop: its slow noise at each offset, and the rest folded flat by the edge rate
+    buffer = _node(noise, "buffer", "noise")
+    f_buffer, volts = _spectrum(buffer, "noise.buffer", "v2_per_hz")
+    slew = _number(buffer, "slew_v_per_s", "noise.buffer", 1e6)
+    edge_hz = _number(buffer, "edge_hz", "noise.buffer", 1e8, 1e11)
+    reach = _number(buffer, "bandwidth_hz", "noise.buffer", edge_hz / 2, f_buffer[-1])
+    if frequency.min() < f_buffer[0] or frequency.max() > edge_hz / 2:
+        raise NoiseError("the phase buffer's noise does not span the offsets asked for")
+    fast = (f_buffer >= edge_hz / 2) & (f_buffer <= reach)
+    if np.count_nonzero(fast) < 2:
+        raise NoiseError("the phase buffer's noise holds under two points above half its edge rate")
+    folded = 2 * float(np.trapezoid(volts[fast], f_buffer[fast])) / edge_hz
+    slow = np.interp(np.log(frequency), np.log(f_buffer), volts)
+    out["buffer"] = (slow + folded) / slew ** 2
+
     # reference floor, as edge time
     floor = _number(noise, "reference_dbc_hz", "noise", -250, -60)
     out["reference"] = np.full_like(frequency, 2 * 10 ** (floor / 10) / (2 * np.pi / tref) ** 2)
@@ -234,8 +249,9 @@ def jitter_budget(noise, point, filter_values, temp_c, band=JITTER_BAND, points=
     frequency = np.geomspace(band[0], band[1], points)
     raw = source_densities(noise, point, filter_values, temp_c, frequency)
     transfer = loop_transfers(point["beta_p"], point["beta_i"], point["pole"], point["tref_s"], frequency)
+    transfer["output"] = np.ones_like(frequency)
     paths = {"ring": "ring", "control": "ring", "bias": "ring", "filter": "ring", "pump_p": "pump_p",
-             "pump_i": "pump_i", "pfd": "reference", "reference": "reference"}
+             "pump_i": "pump_i", "pfd": "reference", "buffer": "output", "reference": "reference"}
     closed = {name: raw[name] * np.abs(transfer[paths[name]]) ** 2 for name in paths}
     closed["pump"] = closed.pop("pump_p") + closed.pop("pump_i")
     variance = {name: integrate_rms(frequency, closed[name], band) ** 2 for name in SOURCES}

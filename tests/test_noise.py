@@ -22,15 +22,15 @@ def grid(points=2000):
 def test_flat_density_integrates_to_its_band():
     frequency = grid()
     rms = noise.integrate_rms(frequency, np.full_like(frequency, 1e-30))
-    assert rms == pytest.approx(math.sqrt(1e-30 * (BAND[1] - BAND[0])), rel=1e-9)
-    assert noise.integrate_rms(frequency, np.full_like(frequency, 2e-30)) == pytest.approx(rms * math.sqrt(2))
+    assert rms == pytest.approx(math.sqrt(1e-30 * (BAND[1] - BAND[0])), rel=1e-9, abs=0)
+    assert noise.integrate_rms(frequency, np.full_like(frequency, 2e-30)) == pytest.approx(rms * math.sqrt(2), rel=1e-9, abs=0)
 
 
 def test_white_rate_gives_the_random_walk_integral():
     frequency = grid(20000)
     density = noise.excess_time_psd(frequency, np.full_like(frequency, 4e-15))
     expected = math.sqrt(4e-15 / (4 * math.pi ** 2) * (1 / BAND[0] - 1 / BAND[1]))
-    assert noise.integrate_rms(frequency, density) == pytest.approx(expected, rel=1e-3)
+    assert noise.integrate_rms(frequency, density) == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_density_must_span_the_band():
@@ -52,8 +52,8 @@ def test_reference_and_ring_transfers_add_to_one():
 def test_proportional_loop_at_half_the_reference():
     # No integral path and no filter pole: H = beta_p, and z = -1 at half the reference frequency.
     paths = noise.loop_transfers(0.3, 0.0, 0.0, TREF, [0.5 / TREF])
-    assert paths["reference"][0] == pytest.approx(0.3 / (0.3 - 2))
-    assert paths["ring"][0] == pytest.approx(-2 / (0.3 - 2))
+    assert paths["reference"][0] == pytest.approx(0.3 / (0.3 - 2), rel=1e-9, abs=0)
+    assert paths["ring"][0] == pytest.approx(-2 / (0.3 - 2), rel=1e-9, abs=0)
 
 
 # spectra and sensitivities
@@ -62,8 +62,8 @@ def test_split_spectrum_floor_and_excess():
     frequency = np.geomspace(1e5, 1e10, 51)
     density = 1e-24 + 1e-18 / frequency
     floor, excess = noise.split_spectrum(frequency, density, [1e6, 1e7])
-    assert floor == pytest.approx(1e-24 + 1e-28)
-    assert excess == pytest.approx([1e-24 - 1e-28, 1e-25 - 1e-28], rel=1e-6)
+    assert floor == pytest.approx(1e-24 + 1e-28, rel=1e-9, abs=0)
+    assert excess == pytest.approx([1e-24 - 1e-28, 1e-25 - 1e-28], rel=1e-6, abs=0)
 
 
 def test_split_spectrum_refuses_offsets_outside_it():
@@ -77,7 +77,7 @@ def test_split_spectrum_refuses_offsets_outside_it():
 def test_cycle_rate_of_steady_sensitivity():
     phases = np.linspace(0, 1, 8, endpoint=False)
     rate = noise.cycle_rate(phases, np.full(8, 2e4), phases, np.full(8, 3e-24), np.full((8, 2), 5e-23))
-    assert rate == pytest.approx([4e8 * 3e-24 + 4e8 * 5e-23] * 2)
+    assert rate == pytest.approx([4e8 * 3e-24 + 4e8 * 5e-23] * 2, rel=1e-9, abs=0)
 
 
 def test_cycle_rate_slow_part_cancels_over_an_odd_sensitivity():
@@ -92,7 +92,7 @@ def test_cycle_rate_slow_part_cancels_over_an_odd_sensitivity():
     first = noise.cycle_rate(phases, odd, phases, np.zeros(64), high)[0]
     second = noise.cycle_rate(phases, odd, phases, np.zeros(64), low)[0]
     assert first > 0
-    assert first == pytest.approx(second, rel=1e-6)
+    assert first == pytest.approx(second, rel=1e-6, abs=0)
 
 
 # the whole budget
@@ -114,6 +114,8 @@ def inputs():
         "pump": {"on_s": 50e-12, "p": {"f_hz": frequency, "a2_per_hz": [1e-24] * 26},
                  "i": {"f_hz": frequency, "a2_per_hz": [1e-25] * 26}},
         "pfd": {"f_hz": frequency, "v2_per_hz": [1e-16] * 26, "slew_v_per_s": 6e10, "bandwidth_hz": 1e9},
+        "buffer": {"f_hz": frequency, "v2_per_hz": [1e-16] * 26, "slew_v_per_s": 5e10, "bandwidth_hz": 1e10,
+                   "edge_hz": 2.4e9},
         "reference_dbc_hz": -150.0,
     }
 
@@ -127,39 +129,50 @@ def test_ring_source_is_eight_nodes_of_white_noise():
     frequency = np.array([1e6, 1e7])
     out = noise.source_densities(inputs(), POINT, FILTER, 125.0, frequency)
     expected = 8 * 1e8 * 1e-24 / (2 * np.pi * frequency) ** 2
-    assert out["ring"] == pytest.approx(expected, rel=1e-9)
+    assert out["ring"] == pytest.approx(expected, rel=1e-9, abs=0)
     # half of ctl's noise belongs to the bias cell
-    assert out["bias"] == pytest.approx(0.5 * 25e6 * 1e-24 / (2 * np.pi * frequency) ** 2, rel=1e-9)
+    assert out["bias"] == pytest.approx(0.5 * 25e6 * 1e-24 / (2 * np.pi * frequency) ** 2, rel=1e-9, abs=0)
 
 
 def test_pump_noise_scales_with_its_duty_and_current():
     frequency = np.array([1e7])
     base = noise.source_densities(inputs(), POINT, FILTER, 125.0, frequency)
     expected = (50e-12 / TREF) * 1e-24 * (TREF / 25e-6) ** 2
-    assert base["pump_p"][0] == pytest.approx(expected, rel=1e-9)
+    assert base["pump_p"][0] == pytest.approx(expected, rel=1e-9, abs=0)
     doubled = inputs()
     doubled["pump"]["on_s"] = 100e-12
     assert noise.source_densities(doubled, POINT, FILTER, 125.0, frequency)["pump_p"][0] == \
-        pytest.approx(2 * expected, rel=1e-9)
+        pytest.approx(2 * expected, rel=1e-9, abs=0)
+
+
+def test_buffer_noise_as_output_edge_time():
+    out = noise.source_densities(inputs(), POINT, FILTER, 125.0, np.array([1e7]))
+    # flat 1e-16 V^2/Hz from the first point above 1.2 GHz (10^9.2 Hz) to 10 GHz, folded flat over 1.2 GHz
+    folded = 2 * 1e-16 * (1e10 - 10 ** 9.2) / 2.4e9
+    assert out["buffer"][0] == pytest.approx((1e-16 + folded) / 5e10 ** 2, rel=1e-6, abs=0)
+    slower = inputs()
+    slower["buffer"]["slew_v_per_s"] = 2.5e10
+    assert noise.source_densities(slower, POINT, FILTER, 125.0, np.array([1e7]))["buffer"][0] == \
+        pytest.approx(4 * out["buffer"][0], rel=1e-9, abs=0)
 
 
 def test_reference_floor_as_edge_time():
     out = noise.source_densities(inputs(), POINT, FILTER, 125.0, np.array([1e7]))
-    assert out["reference"][0] == pytest.approx(2e-15 / (2 * math.pi * 300e6) ** 2, rel=1e-9)
+    assert out["reference"][0] == pytest.approx(2e-15 / (2 * math.pi * 300e6) ** 2, rel=1e-9, abs=0)
 
 
 def test_budget_shares_add_up_and_ring_doubles():
     budget = noise.jitter_budget(inputs(), POINT, FILTER, 125.0)
-    assert sum(budget["share"].values()) == pytest.approx(1)
-    assert budget["rj_s"] ** 2 == pytest.approx(sum(value ** 2 for value in budget["rms_s"].values()))
+    assert sum(budget["share"].values()) == pytest.approx(1, rel=1e-9, abs=0)
+    assert budget["rj_s"] ** 2 == pytest.approx(sum(value ** 2 for value in budget["rms_s"].values()), rel=1e-9, abs=0)
     louder = inputs()
     for entry in louder["ring"]["noise_p1"]:
         entry["a2_per_hz"] = [2 * value for value in entry["a2_per_hz"]]
     assert noise.jitter_budget(louder, POINT, FILTER, 125.0)["rms_s"]["ring"] == \
-        pytest.approx(math.sqrt(2) * budget["rms_s"]["ring"], rel=1e-6)
+        pytest.approx(math.sqrt(2) * budget["rms_s"]["ring"], rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("path", [("pump",), ("pfd", "slew_v_per_s"), ("ring", "noise_ctl"),
+@pytest.mark.parametrize("path", [("pump",), ("pfd", "slew_v_per_s"), ("ring", "noise_ctl"), ("buffer", "edge_hz"),
                                   ("ring", "sensitivity", "p1"), ("reference_dbc_hz",)])
 def test_budget_fails_on_a_missing_input(path):
     broken = copy.deepcopy(inputs())
@@ -185,23 +198,23 @@ def test_budget_fails_on_garbled_input():
 # spur
 
 def test_locked_pulses_balance_the_integral_charge():
-    assert noise.locked_pulses(4e-6, 4e-6, 0.0, 50e-12, TREF) == pytest.approx((50e-12, 50e-12))
+    assert noise.locked_pulses(4e-6, 4e-6, 0.0, 50e-12, TREF) == pytest.approx((50e-12, 50e-12), rel=1e-9, abs=0)
 
     # up 10 % strong: DN stays on longer
     up, down = noise.locked_pulses(4.4e-6, 4e-6, 0.0, 50e-12, TREF)
-    assert up == pytest.approx(50e-12)
-    assert down == pytest.approx(50e-12 + 0.4e-6 * 50e-12 / 4e-6)
+    assert up == pytest.approx(50e-12, rel=1e-9, abs=0)
+    assert down == pytest.approx(50e-12 + 0.4e-6 * 50e-12 / 4e-6, rel=1e-9, abs=0)
 
     # down strong, and then a leak out of VI: UP stays on longer
     up, down = noise.locked_pulses(4e-6, 4.4e-6, 0.0, 50e-12, TREF)
-    assert (up, down) == pytest.approx((50e-12 + 0.4e-6 * 50e-12 / 4e-6, 50e-12))
+    assert (up, down) == pytest.approx((50e-12 + 0.4e-6 * 50e-12 / 4e-6, 50e-12), rel=1e-9, abs=0)
     up, down = noise.locked_pulses(4e-6, 4e-6, -2e-9, 50e-12, TREF)
-    assert up - down == pytest.approx(2e-9 * TREF / 4e-6)
+    assert up - down == pytest.approx(2e-9 * TREF / 4e-6, rel=1e-9, abs=0)
 
 
 def test_fundamental_of_a_short_pulse():
     c1 = noise.fundamental(10e-6, 10e-6, 20e-12, 0.0, TREF)
-    assert abs(c1) == pytest.approx(2 * 10e-6 * 20e-12 / TREF, rel=1e-3)
+    assert abs(c1) == pytest.approx(2 * 10e-6 * 20e-12 / TREF, rel=1e-3, abs=0)
     assert abs(noise.fundamental(10e-6, 10e-6, 20e-12, 20e-12, TREF)) == pytest.approx(0, abs=1e-15)
 
 
@@ -233,8 +246,8 @@ def test_spur_takes_the_worst_level_in_either_order():
     both["levels"][1]["idle"]["i"] = -6e-9
     worst = noise.spur_dbc(both, POINT, FILTER)
     both["levels"].reverse()
-    assert noise.spur_dbc(both, POINT, FILTER)["spur_dbc"] == pytest.approx(worst["spur_dbc"])
-    assert worst["worst"]["idle_i_a"] == pytest.approx(-6e-9)
+    assert noise.spur_dbc(both, POINT, FILTER)["spur_dbc"] == pytest.approx(worst["spur_dbc"], rel=1e-9, abs=0)
+    assert worst["worst"]["idle_i_a"] == pytest.approx(-6e-9, rel=1e-9, abs=0)
 
 
 def test_spur_fails_on_a_missing_current():

@@ -64,7 +64,7 @@ def test_fit_kicks_needs_edges():
 def test_kick_phases():
     edges = 1e-9 + np.arange(10) * PERIOD
     phases = noise.kick_phases(edges, [1e-9 + 2.25 * PERIOD, 1e-9 + 5.75 * PERIOD], PERIOD)
-    assert phases == pytest.approx([0.25, 0.75])
+    assert phases == pytest.approx([0.25, 0.75], rel=1e-9, abs=0)
     with pytest.raises(BenchError):
         noise.kick_phases(edges, [0.5e-9], PERIOD)
 
@@ -126,8 +126,8 @@ def test_read_print(tmp_path):
 def test_rising_slew():
     time = np.linspace(0, 100e-12, 101)
     volts = np.clip((time - 20e-12) * 6.65e10, 0, 0.665)
-    assert noise.rising_slew(time, volts, 0.33) == pytest.approx(6.65e10, rel=1e-6)
-    assert noise.rising_slew(time, volts / 2, 0.1) == pytest.approx(3.325e10, rel=1e-6)
+    assert noise.rising_slew(time, volts, 0.33) == pytest.approx(6.65e10, rel=1e-6, abs=0)
+    assert noise.rising_slew(time, volts / 2, 0.1) == pytest.approx(3.325e10, rel=1e-6, abs=0)
     with pytest.raises(BenchError):
         noise.rising_slew(time, volts[::-1], 0.33)
     with pytest.raises(BenchError):
@@ -139,7 +139,7 @@ def test_spectrum_rows_squares_the_density(tmp_path):
     path.write_text(" 1e6 2e-12\n 1e7 1e-12\n")
     frequency, density = noise.spectrum_rows(path)
     assert frequency.tolist() == [1e6, 1e7]
-    assert density == pytest.approx([4e-24, 1e-24])
+    assert density == pytest.approx([4e-24, 1e-24], rel=1e-9, abs=0)
     path.write_text(" 1e6 2e-12\n")
     with pytest.raises(Exception):
         noise.spectrum_rows(path)
