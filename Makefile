@@ -66,7 +66,7 @@ lock-plot: venv
 NOISEMODE ?= cc
 NOISERUN  ?= build/signoff/model-ss-$(NOISEMODE)/spec/model/ss_ccm_$(if $(filter fallback,$(NOISEMODE)),0,1).0
 noise-plot: venv
-	$(PYTHON) doc/plot_noise.py $(NOISERUN)/noise.json doc/noise_ss_$(NOISEMODE).png "ss, $(NOISEMODE) mode, make model"
+	$(PYTHON) doc/plot_noise.py $(NOISERUN)/noise.json doc/noise_ss_$(NOISEMODE).png "make model CORNER=ss MODE=$(NOISEMODE)"
 
 # control logic: lint and synthesis check, then the cocotb bench around the model
 RTL := rtl/sync2.sv rtl/edge_meter.sv rtl/ctrl.sv
