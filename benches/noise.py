@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from benches import measure
-from benches.model import ROOT, BenchError, ictl_copy, pwl, simulate
+from benches.model import ROOT, BenchError, ictl_copy, simulate
 from model.noise import REFERENCE_FLOOR_DBC
 
 # nets of the vco brought out for kicks and forced bias points
@@ -95,7 +95,7 @@ def kick_source(net, times, charge):
     for time in times:
         points += [(time, 0.0), (time + KICK_RISE, amplitude), (time + KICK_RISE + KICK_FLAT, amplitude),
                    (time + 2 * KICK_RISE + KICK_FLAT, 0.0)]
-    return pwl(f"Ikick_{net}", "0", f"pr_{net}", points)
+    return f"Ikick_{net} 0 pr_{net} PWL(" + " ".join(f"{time:.6e} {amps:.6e}" for time, amps in points) + ")"
 
 
 def isf_run(folder, parts, netlist, ccm, code, vi, frequency):
@@ -267,7 +267,7 @@ def ring_noise_run(folder, parts, netlist, code, vi, isf):
 # Pump: static currents over VI's range and noise with both pumps on
 # ------------------------------------------------------------------------------------------------------------
 
-def pump_point_run(folder, parts, netlist, vdd, ictl_target, vmid_guess):
+def pump_point_run(folder, parts, netlist, vdd, ictl_target):
     """Up, down and idle currents of both pumps at VI's ends and middle, and their noise with both on.
 
     The switch gates sit at static levels, because these are operating points. VP is held at VMID and VI at
@@ -304,7 +304,7 @@ def pump_point_run(folder, parts, netlist, vdd, ictl_target, vmid_guess):
                     f"wrdata noise_pump_{path}.txt onoise_spectrum"]
     simulate(folder, "pumpnoise", assemble("pumpnoise", parts, "", {}, lines, control))
 
-    # Each held net loses v / RSHUNT to the simulator's shunt, which is no part of the pump.
+    # Each held net loses v / PUMP_SHUNT to the simulator's shunt, which is no part of the pump.
     currents = []
     for point, level in enumerate(levels):
         row = {"vi_v": level}
@@ -472,7 +472,7 @@ def noise_inputs(folder, parts, netlist, params):
     vdd = params["vdd_v"]
     isf = isf_run(folder, parts, netlist, params["ccm"], band, vi, TARGET_HZ)
     ring = ring_noise_run(folder, parts, netlist, band, vi, isf)
-    pump = pump_point_run(folder, parts, netlist, vdd, ictl, params["vmid_v"])
+    pump = pump_point_run(folder, parts, netlist, vdd, ictl)
     pfd = pfd_noise_run(folder, parts, netlist, vdd)
     buffer = buffer_noise_run(folder, parts, vdd, isf["divider"]["common_v"])
     buffer["slew_v_per_s"] = isf["divider"]["slew_v_per_s"]

@@ -79,6 +79,16 @@ def test_kick_schedule_steps_through_the_cycle():
     assert stop > max(time for _, time in kicks) + PERIOD
 
 
+def test_kick_source_keeps_small_currents():
+    line = noise.kick_source("p1", [2e-9], 35e-18)
+    assert line.startswith("Ikick_p1 0 pr_p1 PWL(")
+    values = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    amps = values[1::2]
+    assert max(amps) == pytest.approx(35e-18 / 1.5e-12, rel=1e-6, abs=0)
+    charge = np.trapezoid(amps, values[0::2])
+    assert charge == pytest.approx(35e-18, rel=1e-6, abs=0)
+
+
 # decks
 
 def test_probe_vco_brings_out_the_nets():
