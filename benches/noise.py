@@ -77,22 +77,37 @@ def assemble(title, parts, body, params, lines, control):
 # ------------------------------------------------------------------------------------------------------------
 
 def kick_schedule(period):
-    """Kick times and nets, one kick every KICK_SPACING cycles, stepping evenly through the cycle on each net."""
-    kicks = []
+    """Kick times, nets and charges, one kick every KICK_SPACING cycles or a little more.
+
+    The control nets' kicks are spread evenly among p1's and alternate in sign, because a run of like kicks at
+    one end of the transient can pass for the fit's slow frequency drift. p1's kicks step evenly through the
+    cycle, and each control kick takes the place in the cycle of the kick before it, so no gap is shorter than
+    KICK_SPACING cycles. Returns [(net, time, charge)] in time order and the stop time.
+    """
+    total = sum(KICKS.values())
+    controls = [net for net in KICKS if net != "p1"]
+    sequence = [controls[index % len(controls)] for index in range(total - KICKS["p1"])]
+    slots = {int((index + 0.5) * total / len(sequence)): net for index, net in enumerate(sequence)}
     start = ISF_SETTLE + ISF_REFERENCE
-    # One spare cycle at each change of net keeps every gap at least KICK_SPACING cycles long.
-    for spare, (net, count) in enumerate(KICKS.items()):
-        for index in range(count):
-            slot = len(kicks)
-            kicks.append((net, start + (slot * KICK_SPACING + spare + index / count) * period))
-    stop = start + (len(kicks) * KICK_SPACING + len(KICKS) + 2) * period
+    kicks, share, counts = [], 0.0, {net: 0 for net in KICKS}
+    for slot in range(total):
+        net = slots.get(slot, "p1")
+        if net == "p1":
+            share = counts["p1"] / KICKS["p1"]
+        sign = 1 if counts[net] % 2 == 0 else -1
+        counts[net] += 1
+        kicks.append((net, start + (slot * KICK_SPACING + share) * period, sign * KICK_CHARGE[net]))
+    if counts != KICKS:
+        raise BenchError(f"the kick schedule holds {counts}, not {KICKS}")
+    stop = start + (total * KICK_SPACING + 3) * period
     return kicks, stop
 
 
-def kick_source(net, times, charge):
-    amplitude = charge / (KICK_RISE + KICK_FLAT)
+def kick_source(net, kicks):
+    """A current source into one net's probe port, one pulse a (time, charge)."""
     points = [(0.0, 0.0)]
-    for time in times:
+    for time, charge in kicks:
+        amplitude = charge / (KICK_RISE + KICK_FLAT)
         points += [(time, 0.0), (time + KICK_RISE, amplitude), (time + KICK_RISE + KICK_FLAT, amplitude),
                    (time + 2 * KICK_RISE + KICK_FLAT, 0.0)]
     return f"Ikick_{net} 0 pr_{net} PWL(" + " ".join(f"{time:.6e} {amps:.6e}" for time, amps in points) + ")"
@@ -105,7 +120,7 @@ def isf_run(folder, parts, netlist, ccm, code, vi, frequency):
     body = probe_instance((ROOT / "benches" / "model_ring.sp").read_text(), [f"pr_{net}" for net in PROBE_NETS])
     lines = [probe_vco(netlist), f"Vvi vi 0 {vi:.6f}", "Vvp vp vmid 0"]
     for net in KICKS:
-        lines.append(kick_source(net, [time for name, time in kicks if name == net], KICK_CHARGE[net]))
+        lines.append(kick_source(net, [(time, charge) for name, time, charge in kicks if name == net]))
     step = period / ISF_STEPS
     nodes = " ".join(f"v(pr_{net})" for net in PROBE_NETS)
     control = [f"tran {step:.4e} {stop:.7e} 0 {step:.4e}", f"wrdata isf.txt v(ckp) v(ckn) {nodes} v(ip) v(in)"]
@@ -154,7 +169,7 @@ def isf_figures(wave, kicks, period):
     time = wave[:, 0]
     differential = wave[:, 1] - wave[:, 2]
     edges = measure.rising_edges(time, differential, 0.0)
-    first_kick = min(when for _, when in kicks)
+    first_kick = min(when for _, when, _ in kicks)
     reference = edges[(edges >= ISF_SETTLE) & (edges < first_kick)]
     if reference.size < 3:
         raise BenchError("the kick run holds under three edges before the first kick")
@@ -164,15 +179,15 @@ def isf_figures(wave, kicks, period):
 
     # kicks, centred on their charge
     centre = KICK_RISE + KICK_FLAT / 2
-    times = np.array([when + centre for _, when in kicks])
+    times = np.array([when + centre for _, when, _ in kicks])
     delays = fit_kicks(edges[edges >= ISF_SETTLE], times, measured)
     phases = kick_phases(edges, times, measured)
     sensitivity = {}
     for net in KICKS:
-        chosen = [k for k, (name, _) in enumerate(kicks) if name == net]
+        chosen = [k for k, (name, _, _) in enumerate(kicks) if name == net]
         order = sorted(chosen, key=lambda k: phases[k])
         sensitivity[net] = {"phase": [float(phases[k]) for k in order],
-                            "s_per_c": [float(delays[k] / KICK_CHARGE[net]) for k in order]}
+                            "s_per_c": [float(delays[k] / kicks[k][2]) for k in order]}
 
     # bias points over the last clean cycle before the first kick
     start = reference[-2]

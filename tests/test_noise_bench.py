@@ -71,16 +71,28 @@ def test_kick_phases():
 
 def test_kick_schedule_steps_through_the_cycle():
     kicks, stop = noise.kick_schedule(PERIOD)
-    assert len(kicks) == sum(noise.KICKS.values())
-    ring = [time for net, time in kicks if net == "p1"]
+    assert [sum(1 for net, _, _ in kicks if net == name) for name in noise.KICKS] == list(noise.KICKS.values())
+    ring = [time for net, time, _ in kicks if net == "p1"]
     offsets = [((time - ring[0]) / PERIOD) % 1 for time in ring]
-    assert sorted(offsets) == pytest.approx(np.arange(noise.KICKS["p1"]) / noise.KICKS["p1"], abs=1e-9)
-    assert min(np.diff(sorted(time for _, time in kicks))) >= noise.KICK_SPACING * PERIOD * 0.99
-    assert stop > max(time for _, time in kicks) + PERIOD
+    assert sorted(offsets) == pytest.approx(np.arange(noise.KICKS["p1"]) / noise.KICKS["p1"], rel=1e-9, abs=1e-9)
+    times = [time for _, time, _ in kicks]
+    assert times == sorted(times)
+    assert min(np.diff(times)) >= noise.KICK_SPACING * PERIOD * (1 - 1e-9)
+    assert stop > times[-1] + 2 * PERIOD
+
+
+def test_kick_schedule_spreads_and_alternates_the_control_kicks():
+    kicks, _ = noise.kick_schedule(PERIOD)
+    places = [index for index, (net, _, _) in enumerate(kicks) if net != "p1"]
+    assert min(places) < len(kicks) / 4 and max(places) > 3 * len(kicks) / 4
+    for name in ("ctl", "vbn"):
+        signs = [np.sign(charge) for net, _, charge in kicks if net == name]
+        assert signs == [1, -1] * (len(signs) // 2)
+        assert all(abs(charge) == noise.KICK_CHARGE[name] for net, _, charge in kicks if net == name)
 
 
 def test_kick_source_keeps_small_currents():
-    line = noise.kick_source("p1", [2e-9], 35e-18)
+    line = noise.kick_source("p1", [(2e-9, 35e-18)])
     assert line.startswith("Ikick_p1 0 pr_p1 PWL(")
     values = [float(value) for value in line[line.index("(") + 1:-1].split()]
     amps = values[1::2]
