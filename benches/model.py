@@ -460,7 +460,9 @@ def noise_figures(folder, parts, params):
     from model import noise
     from model.loop import operating_point
     netlist = "\n".join(Path(part).read_text() for part in parts)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     inputs, ripple = bench.noise_inputs(folder, parts, netlist, params)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     point = operating_point(params, inputs["band"], 8)
     if point is None:
         raise BenchError(f"band {inputs['band']} has no operating point at ratio 8")
@@ -495,6 +497,7 @@ def noise_figures(folder, parts, params):
     print(f"spur_idle_p_na = {worst['idle_p_a'] * 1e9:.3f}")
     print(f"spur_offset_ps = {worst['offset_s'] * 1e12:.3f}")
     print(f"spur_overlap_ps = {ripple['overlap_s'] * 1e12:.2f}")
+    print(f"noise_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
 
 
 def main():
