@@ -10,8 +10,7 @@ JITTER_BAND = (1e6, 150e6)
 GRID_POINTS = 600
 SOURCES     = ("ring", "control", "bias", "filter", "pump", "pfd", "buffer", "reference")
 
-# The specification gives no reference noise. A flat floor of -150 dBc/Hz at 300 MHz is assumed, which a
-# good crystal oscillator and its buffer meet from 1 to 150 MHz offset.
+# The specification gives no reference noise, so a flat floor of -150 dBc/Hz at 300 MHz is assumed.
 REFERENCE_FLOOR_DBC = -150.0
 
 

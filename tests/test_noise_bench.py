@@ -165,3 +165,52 @@ def test_spectrum_rows_squares_the_density(tmp_path):
     path.write_text(" 1e6 2e-12\n")
     with pytest.raises(Exception):
         noise.spectrum_rows(path)
+
+
+# whole kick run
+
+def kicked_wave(sensitivity, step=1e-12):
+    """A kick run's waveform file: the clock delayed by sensitivity[net] times each kick's charge."""
+    kicks, stop = noise.kick_schedule(PERIOD)
+    centre = noise.KICK_RISE + noise.KICK_FLAT / 2
+    time = np.arange(0, stop, step)
+    delay = np.zeros_like(time)
+    for net, when, charge in kicks:
+        delay += np.where(time > when + centre, sensitivity[net] * charge, 0.0)
+    clock = 0.3 * np.sin(2 * np.pi * (time - delay) / PERIOD)
+    nets = [np.full_like(time, 0.3 + 0.01 * index) for index in range(len(noise.PROBE_NETS))]
+    divider = 0.2 * np.sin(np.pi * time / PERIOD)
+    wave = np.stack([time, 0.35 + clock, 0.35 - clock, *nets, 0.45 + divider, 0.45 - divider], axis=1)
+    return wave, kicks
+
+
+def test_isf_figures_read_known_sensitivities():
+    known = {"p1": 1.2e4, "ctl": 4.5e3, "vbn": -9e3}
+    wave, kicks = kicked_wave(known)
+    found = noise.isf_figures(wave, kicks, PERIOD)
+    for net, value in known.items():
+        assert found["sensitivity"][net]["s_per_c"] == pytest.approx([value] * noise.KICKS[net], rel=0.02, abs=0)
+    assert found["period_s"] == pytest.approx(PERIOD, rel=1e-4, abs=0)
+    assert len(found["bias_points"]) == noise.BIAS_POINTS
+    assert found["control_v"]["ctl"] == pytest.approx(0.3 + 0.01 * noise.PROBE_NETS.index("ctl"), rel=1e-9, abs=0)
+    assert found["divider"]["common_v"] == pytest.approx(0.45, rel=1e-3, abs=0)
+    assert found["divider"]["slew_v_per_s"] > 0
+
+
+def test_isf_figures_refuse_a_ring_at_the_wrong_frequency():
+    wave, kicks = kicked_wave({"p1": 1e4, "ctl": 1e4, "vbn": 1e4})
+    with pytest.raises(BenchError):
+        noise.isf_figures(wave, kicks, PERIOD * 1.2)
+
+
+def test_operating_band_meets_the_target():
+    from model.params import load
+    from model.ring import Ring
+    params = load("tests/cases/plant_ss.json")
+    band, vi, ictl = noise.operating_band(params)
+    assert Ring(params).frequency(band, vi)[0] == pytest.approx(4.8e9, rel=1e-6, abs=0)
+    assert ictl > 0
+    spread = [abs(np.interp(params["vmid_v"], params["ring"]["vi_v"], entry["f_hz"]) - 4.8e9)
+              for entry in params["ring"]["bands"] if Ring(params).solve(entry["band"], 4.8e9) is not None]
+    chosen = next(entry for entry in params["ring"]["bands"] if entry["band"] == band)
+    assert abs(np.interp(params["vmid_v"], params["ring"]["vi_v"], chosen["f_hz"]) - 4.8e9) == min(spread)
