@@ -270,7 +270,8 @@ def pump_run(folder, parts, netlist, vdd, ictl_target, vi, vmid):
     lines = [copy, pwl("Vref", "refsrc", "0", ref), pwl("Vfb", "fbsrc", "0", fb), pwl("Vgear", "gear", "0", gear),
              f".ic v(vi)={vi:.6f} v(vp)={vmid:.6f} v(vmid)={vmid:.6f}",
              f".ic v(xpfd.au)=0 v(xpfd.bu)={vdd} v(xpfd.ad)=0 v(xpfd.bd)={vdd}"]
-    control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}", "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)",
+    control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}",
+               "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)",
                "wrdata pfdinput.txt v(ref)"]
     simulate(folder, "pump", deck("pump", parts, "model_pump.sp", {"ictl_drive": f"{ictl_target / ratio:.6e}"},
                                   lines, control))

@@ -148,7 +148,8 @@ def source_densities(noise, point, filter_values, temp_c, frequency):
     """Output excess-time density (s^2/Hz) of each source at the given offsets, before the loop acts.
 
     Ring-side sources are given as the ring's excess time, loop-side sources as an equivalent edge time at the
-    PFD, and the phase buffer as the output edge time. noise holds the bench's measurements (see benches/noise.py), point the loop's operating point.
+    PFD, and the phase buffer as the output edge time. noise holds the bench's measurements (see
+    benches/noise.py), and point the loop's operating point.
     """
     frequency = np.asarray(frequency, float)
     tref, f_vco = point["tref_s"], point["f_vco_hz"]
@@ -165,7 +166,8 @@ def source_densities(noise, point, filter_values, temp_c, frequency):
     points = ring.get("noise_p1")
     if not isinstance(points, list) or len(points) < 4:
         raise NoiseError("noise.ring.noise_p1 must list four or more bias points")
-    parts = [split_spectrum(*_spectrum(entry, f"noise.ring.noise_p1[{n}]"), frequency) for n, entry in enumerate(points)]
+    parts = [split_spectrum(*_spectrum(entry, f"noise.ring.noise_p1[{n}]"), frequency)
+             for n, entry in enumerate(points)]
     noise_phases = [_number(entry, "phase", f"noise.ring.noise_p1[{n}]", 0, 1) for n, entry in enumerate(points)]
     rate = cycle_rate(phases, sensitivity, noise_phases, [floor for floor, _ in parts],
                       np.array([excess for _, excess in parts]))

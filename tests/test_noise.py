@@ -23,7 +23,8 @@ def test_flat_density_integrates_to_its_band():
     frequency = grid()
     rms = noise.integrate_rms(frequency, np.full_like(frequency, 1e-30))
     assert rms == pytest.approx(math.sqrt(1e-30 * (BAND[1] - BAND[0])), rel=1e-9, abs=0)
-    assert noise.integrate_rms(frequency, np.full_like(frequency, 2e-30)) == pytest.approx(rms * math.sqrt(2), rel=1e-9, abs=0)
+    doubled = noise.integrate_rms(frequency, np.full_like(frequency, 2e-30))
+    assert doubled == pytest.approx(rms * math.sqrt(2), rel=1e-9, abs=0)
 
 
 def test_white_rate_gives_the_random_walk_integral():

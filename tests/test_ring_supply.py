@@ -8,7 +8,10 @@ from benches import measure, ringpost
 
 def test_supply_line_is_read():
     text = "ring_schedule vdd 0.665 tlead 1.5e-09\nring_supply band 14 vi 0.3178 step 0.01\n"
-    assert ringpost.supply_run(text) == (14, pytest.approx(0.3178, rel=1e-9, abs=0), pytest.approx(0.01, rel=1e-9, abs=0))
+    band, vi, step = ringpost.supply_run(text)
+    assert band == 14
+    assert vi == pytest.approx(0.3178, rel=1e-9, abs=0)
+    assert step == pytest.approx(0.01, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "ring_supply band 14 vi 0.3 step 0.01\n" * 2,
