@@ -10,7 +10,7 @@
 .param dp=0.40 dn=0.35
 
 .option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
-* The default solver stays here, because KLU's operating point fails at ff and -40 C.
+* The default solver stays here, because KLU's operating point failed at ss (125 C) and at ff (-40 C).
 
 * supplies, one a block
 Vbias  vdd_bias  0 {vdd}
