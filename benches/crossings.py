@@ -10,14 +10,15 @@ from pathlib import Path
 CONFIG = "signoff/arkquadpll.toml"
 BENCHES = ["bias", "pfd", "pump", "div78", "buffer", "startup", "ring", "divider"]
 
-# R and C reach only the decks that hold them, and signoff refuses a parameter that a deck never uses.
-RC_BENCHES = {"ring", "startup", "pump"}
+# signoff sim sets a parameter only on a deck that names it, so each bench crosses the scale that its own deck
+# holds. The vco's resistors follow rscale inside the cell, which the ring and start-up decks don't name.
+RC_SCALES = {"ring": ["cscale"], "startup": ["cscale"], "pump": ["rscale"]}
 
 CROSSINGS = [
-    ("slow-cold", "ss, -40 C, 0.665 V", "ss", ["temp=-40"], False),
-    ("fast-hot-low", "ff, 125 C, 0.665 V", "ff", ["temp=125", "vdd=0.665"], False),
-    ("slow-rc-low", "ss, R and C -20 %", "ss", ["rscale=0.8", "cscale=0.8"], True),
-    ("fast-rc-high", "ff, R and C +20 %", "ff", ["rscale=1.2", "cscale=1.2"], True),
+    ("slow-cold", "ss, -40 C, 0.665 V", "ss", ["temp=-40"], None),
+    ("fast-hot-low", "ff, 125 C, 0.665 V", "ff", ["temp=125", "vdd=0.665"], None),
+    ("slow-rc-low", "ss, R and C -20 %", "ss", [], 0.8),
+    ("fast-rc-high", "ff, R and C +20 %", "ff", [], 1.2),
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
@@ -59,10 +60,20 @@ def table(results):
     return "\n".join(lines) + "\n"
 
 
+def settings(crossing, bench):
+    """The --at settings of one bench at one crossing, or None where the crossing doesn't reach its deck."""
+    _, _, _, fixed, scale = crossing
+    if scale is None:
+        return list(fixed)
+    if bench not in RC_SCALES:
+        return None
+    return list(fixed) + [f"{name}={scale}" for name in RC_SCALES[bench]]
+
+
 def main(target, jobs):
-    work = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES if bench in RC_BENCHES or not crossing[4]]
+    work = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES if settings(crossing, bench) is not None]
     with ThreadPoolExecutor(jobs) as pool:
-        found = list(pool.map(lambda item: run(item[0][0], item[0][2], item[0][3], item[1]), work))
+        found = list(pool.map(lambda item: run(item[0][0], item[0][2], settings(*item), item[1]), work))
     Path(target).write_text(table([(crossing, bench, rows_found) for (crossing, bench), rows_found in zip(work, found)]))
     missed = sum(verdict != "met" for rows_found in found for _, verdict, _ in rows_found)
     print(f"{len(work)} runs, {missed} rows not met; table in {target}")

@@ -612,3 +612,28 @@ benches at the corner named, on schematics.
    helped, because the bias core's zero-current state sits close to its working one at -40 C. The model and
    loop benches now run a deck whose operating point fails once more with shunts ten times weaker, and print a
    note line when they do. A second failure fails the bench.
+
+16. Random jitter and spur
+==========================
+
+16.1 Jitter at ss is 14.2 ps against 4 ps
+   The model bench's estimate at ss (ring kick sensitivity, .noise at the ring's bias points, pump, PFD, buffer
+   and reference sources through the model's loop transfers, 1 to 150 MHz at 2.4 GHz) reads 14.15 ps in both
+   modes. 85 % of it comes from the bias cell: the ring's 154 uA control current carries the 10 uA PTAT core's
+   current noise at full relative size (7.6e-14 /Hz, about -90 dBc/Hz in band). The ring stages alone give
+   4.3 ps and the vco's control mirrors 3.4 ps, because the ring draws 0.23 mW of the 1.5 mW that the
+   architecture budgets for it. From the same run's densities through the model, with no new simulation, the
+   estimate falls to 5.5 ps with the bias noise removed and to 4.4 ps with the control mirrors' noise removed as
+   well. The fix needs a pole well under 1 MHz on the band mirrors' gate line in the vco (with a bypass at
+   start-up, so that cold start and bias settling hold) and about twice the ring's stage current. The row stays
+   on the pending list with its figure.
+
+16.2 The first kick schedule under-read the control nets
+   With every control kick at the end of the run and all of one sign, the fit's drift term took up part of their
+   delays, and runs of 24 and 40 kicks disagreed by 8 to 16 % on ctl and vbn. The control kicks are now spread
+   among the p1 kicks with alternating sign, and the two runs agree within 1 %. The estimate moved from 13.45 to
+   14.15 ps.
+
+16.3 The model's power deck failed at ss with KLU
+   The power deck gained KLU with the other decks, and its operating point failed at ss (125 C) as well as at
+   ff, so the model bench gave no figure at ss. It keeps the default solver (15.1).

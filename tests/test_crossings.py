@@ -32,3 +32,12 @@ def test_table_lists_every_row_with_its_crossing():
     text = crossings.table([(crossings.CROSSINGS[0], "ring", found)])
     assert text.count("   * - ss, -40 C, 0.665 V") == 3
     assert "     - missed" in text and "     - not measured" in text
+
+
+def test_settings_cross_only_what_a_deck_names():
+    slow_cold, fast_hot, rc_low, rc_high = crossings.CROSSINGS
+    assert crossings.settings(slow_cold, "pfd") == ["temp=-40"]
+    assert crossings.settings(fast_hot, "ring") == ["temp=125", "vdd=0.665"]
+    assert crossings.settings(rc_low, "ring") == ["cscale=0.8"]
+    assert crossings.settings(rc_high, "pump") == ["rscale=1.2"]
+    assert crossings.settings(rc_high, "pfd") is None
