@@ -180,8 +180,7 @@ given only the specification and the changed plan worked cases through it with a
 
 The landed netlists and benches of the first loop were read device by device, its edge errors read at each
 corner, and single benches run at single corners. The cases below were repaired in the netlists, benches, logic
-and model. RR-7, RR-8, RR-9, RR-11 and RR-12 belong to the corners work and are on the pending list where they
-are rows.
+and model. RR-9, RR-11 and RR-12 belong to the corners work and are on the pending list where they are rows.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +240,22 @@ are rows.
      - Every device of vco, pump, pfd and div78 has a reason or a matched-to label, the decks include no model
        file, and the loop bench passes the reset release to its deck.
      - Reading of the netlists.
+   * - RR-7
+     - From the 50 ps start, ss fell to -15 ps and crept back over about 19 cycles, and ff climbed to +20.2 ps at
+       cycle 12 and decayed over about 56.
+     - medium-high
+     - The deck's shunts had set a static offset, and the preset deck's ring ran apart from the loop's, so the
+       loop deck now trims VI itself and its offset is read with VP taken back to VMID (design failure notes,
+       12.13 to 12.15). The ff run's VI was still recovering from the start at cycle 41, with the detector's own
+       input skew against a slow reference edge adding a few ps, so the run lasts 50 cycles (12.17).
+     - lock and lock_tt over the last 20 of 50 cycles at every corner, lock_count, lock_sign and step_agree on
+       the loop bench.
+   * - RR-8
+     - The ring's supply sensitivity (about 3.3 GHz/V at tt) was in no budget.
+     - medium
+     - The ring bench prints it near 4.8 GHz at every corner (supply_ghz_per_v, VI held against VSS), and the
+       datasheet states what 5 mV of ripple does. Supply ripple is deterministic and stays out of rj_ps.
+     - Ring bench figure supply_ghz_per_v, printed and not judged.
    * - RR-10
      - The sign-off took 164 CPU-minutes, and on a loaded machine all six ring runs passed their 20-minute
        limit.

@@ -97,6 +97,8 @@ Other targets are listed below.
 | `make rtl-lint` | Verilator lint and a Yosys synthesis of the logic |
 | `make plant-cases` | model bench runs at tt, ss and ff, copied into tests/cases/plant_*.json for the cocotb bench |
 | `make lock-plot` | the lock transient and the model against the transistors from the last `make loop` at tt |
+| `make noise-plot` | the phase noise by source (a model estimate) from the last `make model CORNER=ss MODE=cc` |
+| `make crossings` | the block benches at the corner crossings, outside CI, into doc/crossings_table.rst |
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, the ASAP7 kit under
 `$PDK_ROOT`, Python 3 with venv, Icarus Verilog and Verilator (.ci/run installs them from Debian when missing),
