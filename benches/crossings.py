@@ -11,8 +11,8 @@ CONFIG = "signoff/arkquadpll.toml"
 BENCHES = ["bias", "pfd", "pump", "div78", "buffer", "startup", "ring", "divider"]
 
 # signoff sim sets a parameter only on a deck that names it, so each bench crosses the scale that its own deck
-# holds. The vco's resistors follow rscale inside the cell, which the ring and start-up decks don't name.
-RC_SCALES = {"ring": ["cscale"], "startup": ["cscale"], "pump": ["rscale"]}
+# holds. The vco's and the pump's resistors follow rscale inside their cells, which no block deck names.
+RC_SCALES = {"ring": ["cscale"], "startup": ["cscale"]}
 
 CROSSINGS = [
     ("slow-cold", "ss, -40 C, 0.665 V", "ss", ["temp=-40"], None),

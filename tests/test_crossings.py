@@ -39,5 +39,6 @@ def test_settings_cross_only_what_a_deck_names():
     assert crossings.settings(slow_cold, "pfd") == ["temp=-40"]
     assert crossings.settings(fast_hot, "ring") == ["temp=125", "vdd=0.665"]
     assert crossings.settings(rc_low, "ring") == ["cscale=0.8"]
-    assert crossings.settings(rc_high, "pump") == ["rscale=1.2"]
+    assert crossings.settings(rc_high, "startup") == ["cscale=1.2"]
+    assert crossings.settings(rc_high, "pump") is None
     assert crossings.settings(rc_high, "pfd") is None
