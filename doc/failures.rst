@@ -637,3 +637,19 @@ benches at the corner named, on schematics.
 16.3 The model's power deck failed at ss with KLU
    The power deck gained KLU with the other decks, and its operating point failed at ss (125 C) as well as at
    ff, so the model bench gave no figure at ss. It keeps the default solver (15.1).
+
+17. Corner crossings
+====================
+
+17.1 No band reaches 4.8 GHz at slow-cold
+   make crossings ran the ring bench at ss, -40 C and 0.665 V, and band 15 reached 4.777 GHz at VI = vdd - 0.2 V
+   in both modes (4.163 GHz at VMID), where the first loop's ring had reached 4.929 GHz. The ring is slower cold
+   at this supply, and the loop-gain repair (the ring's whole control current copied to the pumps) left the top
+   band with less reach. The ring bench's post stops with no band at 4.8 GHz. Not fixed yet: the top band's
+   reach must rise at slow-cold, for example by a wider band step or more stage current, which the jitter repair
+   (16.1) asks for as well.
+
+17.2 A crossing's R or C reaches only a deck that names it
+   signoff sim refused rscale on the ring, start-up and pump decks, whose resistors sit inside the vco and pump
+   cells, with "the deck of bench ring never uses {rscale}". The crossings therefore cross the VMID capacitor on
+   the ring and start-up decks, and the cells' resistors keep their corner's scale.
