@@ -61,7 +61,9 @@ SUPPLIES = {"bias": "vbias", "vco": "vvco", "div2": "vdiv2", "buffers": "vbuf", 
 
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
+OPTION = re.compile(r"(?m)^\.option\s.*$")
 SHUNT = re.compile(r"(?m)^\.option\s+rshunt=(\S+)")
+KLU = re.compile(r"\s+klu\b")
 
 
 class BenchError(Exception):
@@ -82,17 +84,29 @@ def run_deck(folder, name, body):
     return done.returncode, log.read_text(errors="replace"), log
 
 
-def simulate(folder, name, body):
-    code, text, log = run_deck(folder, name, body)
-    # The operating point at -40 C hangs on numerical detail in the bias core: one deck converged with 1e7 and
-    # 1e9 shunts and failed with 1e8. A run whose operating point fails is run once more with shunts ten times
-    # weaker, and says so.
+def fallbacks(body):
+    """Each change that the operating point may need, in turn: the default solver in place of KLU, then shunts
+    ten times weaker. Yields (what changed, new body)."""
+    option = OPTION.search(body)
+    if option and KLU.search(option[0]):
+        body = body[:option.start()] + KLU.sub("", option[0]) + body[option.end():]
+        yield "the default solver in place of KLU", body
     shunt = SHUNT.search(body)
-    if OP_FAILED.search(text) and shunt:
+    if shunt:
         weaker = f"{float(shunt[1]) * 10:g}"
-        print(f"note: the operating point of {name} failed with rshunt={shunt[1]}, so it was run with {weaker}")
-        body = body[:shunt.start(1)] + weaker + body[shunt.end(1):]
-        code, text, log = run_deck(folder, f"{name}_shunt", body)
+        yield f"rshunt={weaker} in place of {shunt[1]}", body[:shunt.start(1)] + weaker + body[shunt.end(1):]
+
+
+def simulate(folder, name, body):
+    # The operating point hangs on numerical detail in the bias core and at the MOS capacitors' inner nodes: one
+    # deck converged with 1e7 and 1e9 shunts and failed with 1e8, and KLU fails on some decks where the default
+    # solver converges. A run whose operating point fails is run again with each fallback in turn, and says so.
+    code, text, log = run_deck(folder, name, body)
+    for step, (change, changed) in enumerate(fallbacks(body)):
+        if not OP_FAILED.search(text):
+            break
+        print(f"note: the operating point of {name} failed, so it was run with {change}")
+        code, text, log = run_deck(folder, f"{name}_retry{step + 1}", changed)
     found = FATAL.search(text)
     if code != 0 or found:
         reason = f", {found[0].strip()}" if found else ""

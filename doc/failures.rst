@@ -653,3 +653,53 @@ benches at the corner named, on schematics.
    signoff sim refused rscale on the ring, start-up and pump decks, whose resistors sit inside the vco and pump
    cells, with "the deck of bench ring never uses {rscale}". The crossings therefore cross the VMID capacitor on
    the ring and start-up decks, and the cells' resistors keep their corner's scale.
+
+18. Quadrature
+==============
+
+The quad bench (bias, ring, div2, six phase buffers and sixteen samplers at ss, 30 seeds numbered 7001 to 7030,
+each device with its own delvtrand of 15 mV over the root of its fin count) was built on a side line of the
+design with the attempts below. Neither the bench nor the cells of attempt 4 are in this release, for the reason
+in 18.6, so quad_error and the bench stay on the pending list.
+
+18.1 Attempt 0: the ring stayed latched under mismatch
+   With the first cells the ring of seed 7004 (CCM = 1) and seed 7005 (CCM = 0) stayed latched from the
+   operating point in band 15, stages 2 to 4 equal on both sides. The start-up kick was only half on, because
+   the 1-fin bleeder carried a 12 mV offset and the 2-fin kickers held p1 at 0.22 V. With 4-fin kickers the
+   10-seed split by block gave the vco 6.11 ps, the buffers 3.25, div2 1.46 and the bias 0.31 ps. One detector
+   for both kicks still let a kick on p2 hold stage 2, so each of stages 1 and 2 now has its own detector and
+   kicker.
+
+18.2 Attempt 2: shared stage rails
+   Each ring stage's header and footer shared by both sides, with the ring's output buffers at 4 and 8 fins,
+   gave 3.01 ps for the vco alone (8 seeds), of which the output buffers 2.84 ps, and 4.66 ps in all (11 seeds).
+   A latch at a third or half of the stage current let one seed start with CKP and CKN a quarter period apart,
+   so the latch runs at two thirds of it.
+
+18.3 Attempt 3: the ring doubled with separate rails
+   6.29 ps with CCM = 1 and 6.32 ps with CCM = 0 (10 seeds). Abandoned.
+
+18.4 Attempt 4: the ring doubled with shared rails, div2 and the buffers' front ends doubled
+   The ring's output buffers at 8 and 16 fins, the VP degeneration resistors at 12k to keep Kvco_P, and div2 and
+   the buffers' input pair, mirror and tail doubled. Over 30 seeds it gave 2.389 ps with CCM = 0 and 2.546 ps
+   with CCM = 1 (659 and 624 CPU-s), under the 3 ps limit. The split gave the vco 1.81 ps, the buffers 1.92,
+   div2 0.70 and the bias 0.57 ps. The quad bench's blocks drew 1.66 mW at tt against 0.87 mW before. At ss the
+   ring, start-up, divider and buffer rows held.
+
+18.5 Attempt 5: the ring at its first size
+   With the rest as in attempt 4, 3.45 ps with CCM = 1 (14 seeds) and 3.28 ps with CCM = 0 (13 seeds).
+   Abandoned.
+
+18.6 The cells of attempt 4 stop the ring bench at tt and ff
+   At the 3 ps step the ring bench stopped with "Timestep too small" (trouble at vp, 0.16 to 0.9 ns into the
+   run) in every band at ff and in bands 12 and 15 at tt, and the start-up bench stopped the same way at ff. The
+   per-stage start-up of 18.1 alone, on the first ring, already stops the ring bench's operating point at ff in
+   band 0. Band 0 at ff runs at a 1 ps step, and at 3 ps with the kickers' gates tied off. Kicker sizes from 2
+   to 16 fins, a 4-fin detector inverter, a larger detector capacitor and the first single detector all still
+   stopped. The loop and model benches were not run with these cells. The cause is not found, so the cells and
+   the bench wait for it.
+
+18.7 Three seeds without a band at 4.8 GHz
+   With the attempt-4 cells three seeds reach only 4.15, 4.40 and 4.71 GHz in band 15 at the top of VI, because
+   the bias mismatch alone spreads the ring's frequency by about 17 % either way. The bias and band current
+   matching is not repaired yet.

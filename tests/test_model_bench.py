@@ -348,18 +348,43 @@ def test_ring_bands_read_a_known_ring(tmp_path):
     assert all(divided for _, divided in verdicts)
 
 
-def test_failed_operating_point_is_run_once_with_weaker_shunts(tmp_path, monkeypatch, capsys):
+def fake_runs(tmp_path, answers):
     bodies = []
 
-    def fake(folder, name, body, answers=["Error: The operating point could not be simulated successfully.", "ok"]):
+    def run(folder, name, body):
         bodies.append((name, body))
         return 0, answers[len(bodies) - 1], tmp_path / f"{name}.log"
+    return bodies, run
 
-    monkeypatch.setattr(model, "run_deck", fake)
+
+FAILED_OP = "Error: The operating point could not be simulated successfully."
+
+
+def test_failed_operating_point_is_run_with_weaker_shunts(tmp_path, monkeypatch, capsys):
+    bodies, run = fake_runs(tmp_path, [FAILED_OP, "ok"])
+    monkeypatch.setattr(model, "run_deck", run)
     assert model.simulate(tmp_path, "power", "* t\n.option rshunt=1e8 gmin=1e-9\n") == "ok"
-    assert [name for name, _ in bodies] == ["power", "power_shunt"]
+    assert [name for name, _ in bodies] == ["power", "power_retry1"]
     assert ".option rshunt=1e+09 gmin=1e-9" in bodies[1][1]
-    assert "rshunt=1e8, so it was run with 1e+09" in capsys.readouterr().out
+    assert "rshunt=1e+09 in place of 1e8" in capsys.readouterr().out
+
+
+def test_failed_operating_point_drops_klu_first(tmp_path, monkeypatch, capsys):
+    bodies, run = fake_runs(tmp_path, [FAILED_OP, FAILED_OP, "ok"])
+    monkeypatch.setattr(model, "run_deck", run)
+    assert model.simulate(tmp_path, "lock", "* t\n.option rshunt=1e9 gmin=1e-9 klu\nR1 a 0 1k\n") == "ok"
+    assert [name for name, _ in bodies] == ["lock", "lock_retry1", "lock_retry2"]
+    assert ".option rshunt=1e9 gmin=1e-9\n" in bodies[1][1]
+    assert ".option rshunt=1e+10 gmin=1e-9\n" in bodies[2][1]
+    out = capsys.readouterr().out
+    assert "default solver in place of KLU" in out and "rshunt=1e+10 in place of 1e9" in out
+
+
+def test_converged_run_is_not_repeated(tmp_path, monkeypatch):
+    bodies, run = fake_runs(tmp_path, ["ok"])
+    monkeypatch.setattr(model, "run_deck", run)
+    assert model.simulate(tmp_path, "ring", "* t\n.option rshunt=1e8 klu\n") == "ok"
+    assert len(bodies) == 1
 
 
 def test_operating_point_failing_twice_fails(tmp_path, monkeypatch):
