@@ -77,7 +77,7 @@ gives the fix and the test or run that now covers each fault, or says that the c
      - The quadrature statistic reads about 3.5 sigma, and the clocked transistors were missing from the split.
      - medium
      - Spacing's own 3 sigma budgeted at 1.6 ps with the clocked transistors.
-     - quad_error (quad bench not built yet).
+     - quad_error. The quad bench is not in this release (design failure notes, section 18).
    * - DR-11
      - Kvco follows f / I only for a fully starved ring, so beta_p moves 1.3 to 1.6:1 over corners.
      - medium
@@ -264,5 +264,6 @@ and model. RR-9, RR-11 and RR-12 belong to the corners work and are on the pendi
        and loop decks run at 3 ps, the coarsest step the convergence check allows, once the phase buffers in the
        preset and model decks carry their real loads. The model's ring runs load div2 with the buffers' input
        gates, and each bench's limit is at least three times its CPU time.
-     - CI's own time on a clean clone: 40 minutes and 208 CPU-minutes, from 49 minutes and 237. Still over the
-       200 CPU-minute budget, and listed as pending.
+     - CI's own time on a clean clone: 31 minutes and 140 CPU-minutes, from 40 minutes and 208, after KLU on the
+       decks whose operating point holds with it, one model ring run through every band, and the loop's step
+       parameters measured in its preset band alone.

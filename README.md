@@ -37,29 +37,31 @@ The design is described in doc/datasheet.rst.
 ## 2. Results
 
 The table below gives the figures of the sign-off run of this release (`make test` in a clean clone with an empty
-HOME, commit c617560). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
+HOME, commit ba19cbb). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
 0.15 fF on every local net, or from the sampled loop model fed by block simulations at the same corner, as the
 run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and
 C -20 %). Where a row is held in both divider modes, the worse of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 40 cycles | 10 ps | 6.42 ps | 2.74 ps | 10.35 ps (not met) | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.12 ps | 2.81 ps | 7.14 ps | loop bench, transistors, CCM = 1, ratio 8 |
 | lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 91.3 % | 97.8 % | 84.2 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 8.79 % | 2.57 % | 9.57 % | loop bench, model and transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 92.2 % | 97.6 % | 84.2 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 8.68 % | 2.43 % | 9.45 % | loop bench, model and transistors |
 | power_loop, IP supply in lock, samplers apart | 26 mW | 1.03 mW | | | loop bench, transistors |
 | band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 2.84 GHz | 2.97 GHz | 2.63 GHz | ring bench |
 | band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.02 GHz | 5.36 GHz | 6.34 GHz | ring bench |
 | band_overlap, least overlap of neighbours | 2 % min | 26.6 % | 15.9 % | 37.5 % | ring bench |
 | div_fmax_cc, CCM = 1 | 5.9 GHz min | | 27.1 GHz | | divider bench, driven by the ring's output stage |
 | div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 21.7 GHz | | divider bench |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.63 MHz | 15.60 MHz | 21.97 MHz | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 21.88 MHz | 18.54 MHz | 24.37 MHz | model bench |
-| peaking | 1.5 dB max | 0.53 dB | 0.40 dB | 0.82 dB | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 123.3 ns | 260.0 ns | 140.0 ns | model bench |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.94 MHz | 15.48 MHz | 21.45 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 21.96 MHz | 18.18 MHz | 24.47 MHz | model bench |
+| peaking | 1.5 dB max | 0.52 dB | 0.40 dB | 0.83 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 113.3 ns | 240.0 ns | 136.7 ns | model bench |
 | power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 1.05 mW | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.92 us | 2.30 us | 1.84 us | model bench |
+| cold_start (stretch) | 2.5 us | 1.92 us | 2.40 us | 1.84 us | model bench |
+| jitter, random jitter 1 to 150 MHz at the outputs | 4 ps | | 13.85 ps (not met) | | model bench, an estimate from simulated sensitivities and device noise |
+| spur, reference spur at the outputs | -35 dBc | | -73.9 dBc | | model bench, from the pumps' locked currents |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
 
 The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well: the
@@ -70,11 +72,14 @@ draws 184 nA in power-down at ss, the PFD's reset pulse is 42.2 to 76.4 ps with 
 sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus with no lost edge, and the buffers' duty cycle is
 49.7 to 50.1 %. The datasheet gives each figure.
 
-Quadrature, jitter, spur and the logic's flow are not built yet, and lock at ff misses its limit by 0.35 ps. They
-and every other open row stand on the pending list (signoff/pending) with their reasons, and the sign-off ends
-`SIGNOFF OPEN`. The sign-off run took 40 minutes of wall time and 208 CPU-minutes on this 8-core machine, still
-over the 200 CPU-minute budget (the loop bench 87, the model bench and its planted fault 67, the ring and
-start-up benches 35). The ring, start-up, model and loop decks run at a 3 ps maximum step, the coarsest that
+Random jitter at ss is estimated at 13.85 ps against the 4 ps limit, 85 % of it from the bias cell's current
+noise on the ring's control current, and stands on the pending list with its figure. Quadrature is judged by a
+quad bench that meets its limit only with ring, div2 and buffer cells that stop the ring bench at tt and ff, so
+neither is in this release. At ss, -40 C and 0.665 V (`make crossings`) no band reaches 4.8 GHz. These, the
+logic's flow and every other open row stand on the pending list (signoff/pending) with their reasons, and the
+sign-off ends `SIGNOFF OPEN`. The sign-off run took 31 minutes of wall time and 140 CPU-minutes on this 8-core
+machine, within the 200 CPU-minute budget: the loop bench 56, the model bench 23 and its planted fault 22, the ring
+and start-up benches 25. The ring, start-up, model and loop decks run at a 3 ps maximum step, the coarsest that
 reads the ring within 0.1 % of a 1 ps run at every corner.
 
 ## 3. Set-up and use
