@@ -395,18 +395,9 @@ def pfd_noise_run(folder, parts, netlist, vdd):
     lines = [".option rshunt=1e9 gmin=1e-9 itl1=1000 gminsteps=50", "Vdd vdd 0 {vdd}",
              pfd_input_copy(netlist), "Vref refsrc 0 0", "Rref refsrc ref 200", "Cw_ref ref 0 {cwire}",
              "xinput vdd 0 ref ckr pfdinput"]
-    control = [f"dc vref 0 {vdd:.4f} 0.0005", "wrdata pfd_dc.txt v(ckr)"]
-    simulate(folder, "pfddc", assemble("pfddc", parts, "", {}, lines, control))
-    sweep = measure.read_wrdata(folder / "pfd_dc.txt", 1)
-    level = measure.rising_edges(sweep[:, 0], sweep[:, 1], vdd / 2)
-    if level.size != 1:
-        raise BenchError(f"the detector's clock node crosses vdd/2 {level.size} times over the REF sweep")
-
-    lines[3] = f"Vref refsrc 0 dc {level[0]:.6f} ac 1"
-    control = [f"noise v(ckr) vref {PFD_SWEEP}", "setplot previous",
-               "wrdata pfd_noise.txt inoise_spectrum onoise_spectrum"]
-    simulate(folder, "pfdnoise", assemble("pfdnoise", parts, "", {}, lines, control))
-    return referred_noise(folder / "pfd_noise.txt", "detector's input") | {"trip_v": float(level[0])}
+    density, level = switching_noise(folder, parts, vdd, "pfd", lines, 3, f"vref 0 {vdd:.4f} 0.0005", "v(ckr)",
+                                     "detector's input")
+    return density | {"trip_v": level}
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -429,18 +420,30 @@ def buffer_noise_run(folder, parts, vdd, common):
              "Cw_ibb ibb 0 {6*cwire}", "Cw_vmid vmid 0 {3*cwire}", "Cw_inp inp 0 {3*cwire}", "Cw_cm cm 0 {3*cwire}",
              "Cw_out out 0 {10*cwire}",
              *(f"Cw_s{name}{side} s{name}{side} 0 {{cwire}}" for name in "abcd" for side in "pn")]
-    control = ["dc vdiff -0.1 0.1 0.0002", "wrdata buffer_dc.txt v(out)"]
-    simulate(folder, "bufferdc", assemble("bufferdc", parts, "", {}, lines, control))
-    sweep = measure.read_wrdata(folder / "buffer_dc.txt", 1)
-    level = measure.rising_edges(sweep[:, 0], sweep[:, 1], vdd / 2)
-    if level.size != 1:
-        raise BenchError(f"the phase buffer's output crosses vdd/2 {level.size} times over the input sweep")
+    density, level = switching_noise(folder, parts, vdd, "buffer", lines, 9, "vdiff -0.1 0.1 0.0002", "v(out)",
+                                     "phase buffer")
+    return density | {"offset_v": level}
 
-    lines[9] = f"Vdiff inp cm dc {level[0]:.6f} ac 1"
-    control = [f"noise v(out) vdiff {PFD_SWEEP}", "setplot previous",
-               "wrdata buffer_noise.txt inoise_spectrum onoise_spectrum"]
-    simulate(folder, "buffernoise", assemble("buffernoise", parts, "", {}, lines, control))
-    return referred_noise(folder / "buffer_noise.txt", "phase buffer") | {"offset_v": float(level[0])}
+
+def switching_noise(folder, parts, vdd, stem, lines, source, sweep, output, name):
+    """Input-referred noise of a stage at the input level that puts its output at vdd/2.
+
+    A DC sweep of the source on lines[source] finds that level, and the source is then set there with an AC
+    drive for the .noise run. Returns the density from referred_noise and the level.
+    """
+    words = lines[source].split()
+    control = [f"dc {sweep}", f"wrdata {stem}_dc.txt {output}"]
+    simulate(folder, f"{stem}dc", assemble(f"{stem}dc", parts, "", {}, lines, control))
+    data = measure.read_wrdata(folder / f"{stem}_dc.txt", 1)
+    level = measure.rising_edges(data[:, 0], data[:, 1], vdd / 2)
+    if level.size != 1:
+        raise BenchError(f"{output} crosses vdd/2 {level.size} times over the {name} sweep")
+
+    lines = lines[:source] + [" ".join(words[:3]) + f" dc {level[0]:.6f} ac 1"] + lines[source + 1:]
+    control = [f"noise {output} {words[0].lower()} {PFD_SWEEP}", "setplot previous",
+               f"wrdata {stem}_noise.txt inoise_spectrum onoise_spectrum"]
+    simulate(folder, f"{stem}noise", assemble(f"{stem}noise", parts, "", {}, lines, control))
+    return referred_noise(folder / f"{stem}_noise.txt", name), float(level[0])
 
 
 def referred_noise(path, name):
