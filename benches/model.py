@@ -18,7 +18,6 @@ ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
 # Same maximum step as the preset and loop decks, where its convergence check is noted.
 TIME_STEP    = "3p"
-# The ngspice runs go one at a time, since signoff already runs a bench a core and more runs only contend for it.
 
 # ring schedule
 VI_POINTS    = 5
@@ -98,6 +97,7 @@ def fallbacks(body):
 
 
 def simulate(folder, name, body):
+    # Runs go one at a time, since signoff already runs a bench a core and more runs only contend for it.
     # The operating point hangs on numerical detail in the bias core and at the MOS capacitors' inner nodes: one
     # deck converged with 1e7 and 1e9 shunts and failed with 1e8, and KLU fails on some decks where the default
     # solver converges. A run whose operating point fails is run again with each fallback in turn, and says so.
