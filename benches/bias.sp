@@ -21,8 +21,8 @@ Rtstop  ntstop 0 1k
 * ------------------------------------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------------------------------------
-Xramp   vdd_r 0 0    ibv_r ibp_r ibd_r ibb_r vmid_r bias
-Xstep   vdd_s 0 pd_s ibv_s ibp_s ibd_s ibb_s vmid_s bias
+Xramp   vdd_r 0 0 0  ibv_r ibp_r ibd_r ibb_r vmid_r bias
+Xstep   vdd_s 0 pd_s 0 ibv_s ibp_s ibd_s ibb_s vmid_s bias
 
 * ------------------------------------------------------------------------------------------------------------
 * Loads

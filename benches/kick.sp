@@ -29,7 +29,7 @@ Rfb    fbsrc  fb  200
 
 * bias, detector, pumps and filter as in the top level
 * The two pump outputs reach the filter through zero-volt sources, so their currents can be read.
-xbias   vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias   vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 xpfd    vdd 0 ref fb up upb dn dnb pfd
 xpump   vdd 0 up upb dn dnb gear hold0 hold1 ictl ibp vmid vpo vio pump
 Vmp     vpo vp 0

@@ -46,4 +46,4 @@ Vdn   dnsrc 0 PULSE({dp} {dn} {tbit/2} {tedge} {tedge} {tbit-tedge} {2*tbit})
 Rdp   dpsrc dp 200
 Rdn   dnsrc dn 200
 
-xpll vdd vdds 0 ref pd b0 b1 b2 b3 mod ccm hold0 hold1 gear rstb dp dn ck0 ck90 ck180 ck270 fb arkquadpll
+xpll vdd vdds 0 ref pd 0 b0 b1 b2 b3 mod ccm hold0 hold1 gear rstb dp dn ck0 ck90 ck180 ck270 fb arkquadpll

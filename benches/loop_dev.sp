@@ -27,7 +27,7 @@ Vgear  gear  0 0
 Vref  refsrc 0 PULSE(0 {vdd} {tref0-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref})
 Rref  refsrc ref 200
 
-xbias   vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias   vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 xpfd    vdd 0 ref fb up upb dn dnb pfd
 xpump   vdd 0 up upb dn dnb gear hold0 hold1 ictl ibp vmid vp vi pump
 

@@ -34,7 +34,7 @@ Vdp    datap 0 {dp}
 Vdn    datan 0 {dn}
 
 * bias, ring and divide-by-2
-xbias  vdd_bias 0 pd ibv ibp ibd ibb vmid bias
+xbias  vdd_bias 0 pd 0 ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 Vvi    vi 0 {vin}
 xvco   vdd_vco 0 vi vmid vmid b0 b1 b2 b3 ibv ckp ckn ictl vco

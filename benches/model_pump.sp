@@ -23,7 +23,7 @@ Vhold0 hold0 0 0
 Vhold1 hold1 0 0
 
 * bias
-xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias  vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 
 * ICTL from the ring's own output stage, fed the control current at the chosen band
 Ictl   ctl   0 {ictl_drive}

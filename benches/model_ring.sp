@@ -15,7 +15,7 @@ Vpd    pd    0 0
 Vccm   ccm   0 {vdd*ccm}
 
 * bias and ring
-xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias  vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 

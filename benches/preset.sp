@@ -17,7 +17,7 @@ Vb2   b2   0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb3   b3   0 {vdd*floor(code/8)}
 Vccm  ccm  0 {vdd}
 
-xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias  vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 Voff   vi vmid {dvi}
 Vvp    vp vmid 0
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco

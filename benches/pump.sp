@@ -19,7 +19,7 @@ pump testbench
 * ---------------------------------------------------------------------------
 Vdd   vdd  0 {vdd}
 Vpd   pd   0 0
-xbias vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 
 * ---------------------------------------------------------------------------
 * Static controls

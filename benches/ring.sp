@@ -43,7 +43,7 @@ Vvp   vp   vmid pwl(0 {clamp*vdd/2} {t5} {clamp*vdd/2} {t5+tedge} {vp5})
 * ------------------------------------------------------------------------------------------------------------
 * Oscillator with its real bias, and the pump's control current diode
 * ------------------------------------------------------------------------------------------------------------
-xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias  vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 Victl  ictl ictld 0

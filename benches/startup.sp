@@ -29,7 +29,7 @@ Vccm  ccm  0 pwl(0 0 1n {vdd*ccm})
 * ------------------------------------------------------------------------------------------------------------
 * Bias, ring and the pump's control current diode
 * ------------------------------------------------------------------------------------------------------------
-xbias  vdd 0 pd ibv ibp ibd ibb vmid bias
+xbias  vdd 0 pd 0 ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 Vvp    vp vmid 0
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco

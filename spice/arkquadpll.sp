@@ -4,10 +4,10 @@
 * The cells come from their own files (spice/<cell>.sp); this file only connects them and carries the wire
 * loads between blocks. Samplers sit on the lanes' supply VDDS, apart from the IP's VDD.
 
-.subckt arkquadpll VDD VDDS VSS REF PD B0 B1 B2 B3 MOD CCM HOLD0 HOLD1 GEAR RSTB DATAP DATAN CK0 CK90 CK180 CK270 FB
+.subckt arkquadpll VDD VDDS VSS REF PD SETTLE B0 B1 B2 B3 MOD CCM HOLD0 HOLD1 GEAR RSTB DATAP DATAN CK0 CK90 CK180 CK270 FB
 
 * bias and loop filter path
-xbias   VDD VSS PD IBV IBP IBD IBB VMID                                   bias
+xbias   VDD VSS PD SETTLE IBV IBP IBD IBB VMID                             bias
 xpfd    VDD VSS REF FB UP UPB DN DNB                                      pfd
 xpump   VDD VSS UP UPB DN DNB GEAR HOLD0 HOLD1 ICTL IBP VMID VP VI       pump
 xfilter VP VI VMID VSS                                                    filter
@@ -79,6 +79,7 @@ Cw_ckdum CKDUM VSS {cwire+1.1f}
 
 * control levels and lane data
 Cw_pd     PD     VSS {cwire}
+Cw_settle SETTLE VSS {cwire}
 Cw_b0     B0     VSS {cwire}
 Cw_b1     B1     VSS {cwire}
 Cw_b2     B2     VSS {cwire}

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * bias.sp  Self-biased PTAT current reference with VMID buffer
 * ---------------------------------------------------------------------------
-.subckt bias VDD VSS PD IBV IBP IBD IBB VMID
+.subckt bias VDD VSS PD SETTLE IBV IBP IBD IBB VMID
 
 
 * ---------------------------------------------------------------------------
