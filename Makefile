@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := ring startup divider bias pfd pump div78 buffer
 
-.PHONY: all venv loop model plant-cases benches crossings test signoff pending lock-plot noise-plot rtl-lint cocotb clean
+.PHONY: all venv loop model plant-cases benches crossings quad-split test signoff pending lock-plot noise-plot rtl-lint cocotb clean
 
 all: test
 
@@ -49,6 +49,19 @@ benches: venv
 CROSS_JOBS ?= 3
 crossings: venv
 	$(PYTHON) -m benches.crossings doc/crossings_table.rst $(CROSS_JOBS)
+
+# quad bench split by block at ss, outside CI; the table in doc/quad_split.rst holds every mode run so far
+# signoff sim exits non-zero on a missed row too, so the table itself fails when the run wrote no split.
+SPLITRUN = build/signoff/quad-split-$(MODE)
+quad-split: venv
+	@QUAD_SPLIT=1 signoff sim $(CONFIG) quad --corner ss --at ccm=$(MODELCCM) -j 1 --out $(SPLITRUN) || true
+	@head=$$(git rev-parse --short HEAD); set -- ; \
+	for mode in cc fallback; do \
+	  for csv in build/signoff/quad-split-$$mode/spec/quad/*/quad_split.csv; do \
+	    [ -f $$csv ] && set -- "$$@" "$$mode=$$csv:the quad bench with QUAD_SPLIT=1 at ss, $$mode mode, commit $$head"; \
+	  done; \
+	done; \
+	$(PYTHON) -m benches.quad --table doc/quad_split.rst "$$@"
 
 # unit tests, then the whole sign-off
 test: venv

@@ -1,0 +1,286 @@
+# ------------------------------------------------------------------------------------------------------------
+# test_quad.py  Known answers for the quad bench's offsets and statistic
+# ------------------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import measure, quad
+from benches.model import BenchError
+
+PERIOD = 1 / 2.4e9
+VDD = 0.665
+
+CELL_TEXT = """* cells
+.subckt pair VDD VSS A B
+Nwide  a A VSS VSS nmos_lvt l=21n nfin=16
+Nnarrow b B VSS VSS nmos_lvt l=21n nfin=1
+Cw_a a VSS {cwire}
+.ends pair
+"""
+
+
+# spread over seeds
+
+def seeded(means, sigmas, seeds=quad.SEEDS, seed=5):
+    """Spacings with exactly the given mean and sample sigma over the seeds, one column a spacing."""
+    noise = np.random.default_rng(seed).standard_normal((len(seeds), 4))
+    noise = (noise - noise.mean(axis=0)) / noise.std(axis=0, ddof=1)
+    rows = np.asarray(means) + noise * np.asarray(sigmas)
+    return {seed: row for seed, row in zip(seeds, rows)}
+
+
+def test_spread_reads_back_mean_and_sigma():
+    means = [1e-12, -2e-12, 0.5e-12, 0.0]
+    sigmas = [0.5e-12, 0.3e-12, 1e-12, 0.2e-12]
+    worst, name, each, mean, sigma = quad.spread_figure(seeded(means, sigmas))
+    assert each == pytest.approx([2.5e-12, 2.9e-12, 3.5e-12, 0.6e-12], rel=1e-9)
+    assert mean == pytest.approx(means, abs=1e-18)
+    assert sigma == pytest.approx(sigmas, rel=1e-9)
+    assert worst == pytest.approx(3.5e-12, rel=1e-9)
+    assert name == "180-270"
+
+
+def test_spread_counts_a_negative_mean_by_its_size():
+    worst, name, *_ = quad.spread_figure(seeded([-3e-12, 1e-12, 0, 0], [0.1e-12] * 4))
+    assert worst == pytest.approx(3.3e-12, rel=1e-9)
+    assert name == "0-90"
+
+
+def test_spread_picks_the_worst_in_either_order():
+    low, high = seeded([0.5e-12, 0, 0, 2e-12], [0.1e-12] * 4), seeded([2e-12, 0, 0, 0.5e-12], [0.1e-12] * 4)
+    assert quad.spread_figure(low)[:2] == (pytest.approx(2.3e-12, rel=1e-9), "270-0")
+    assert quad.spread_figure(high)[:2] == (pytest.approx(2.3e-12, rel=1e-9), "0-90")
+
+
+def test_spread_fails_on_a_missing_seed():
+    spacings = seeded([0] * 4, [1e-12] * 4)
+    del spacings[7017]
+    with pytest.raises(BenchError, match="7017"):
+        quad.spread_figure(spacings)
+
+
+def test_spread_fails_on_a_short_or_unfinished_seed():
+    spacings = seeded([0] * 4, [1e-12] * 4)
+    spacings[7003] = spacings[7003][:3]
+    with pytest.raises(BenchError):
+        quad.spread_figure(spacings)
+    spacings = seeded([0] * 4, [1e-12] * 4)
+    spacings[7004] = np.array([0, np.nan, 0, 0])
+    with pytest.raises(BenchError):
+        quad.spread_figure(spacings)
+
+
+# spacing of one seed
+
+def phase_edges(errors, cycles=8, start=0.1e-9):
+    """Rising edges of CK0, CK90, CK180 and CK270, each phase late by its error (s)."""
+    base = start + PERIOD * np.arange(cycles)
+    return [base + index * PERIOD / 4 + error for index, error in enumerate(errors)]
+
+
+def test_spacing_of_a_late_phase():
+    spacing, period = quad.cycle_spacings(phase_edges([0, 2e-12, 0, 0]), 0.0, 5)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert spacing == pytest.approx([2e-12, -2e-12, 0, 0], abs=1e-16)
+
+
+def test_spacing_of_an_early_phase():
+    spacing, _ = quad.cycle_spacings(phase_edges([0, 0, 0, -3e-12]), 0.0, 5)
+    assert spacing == pytest.approx([0, 0, -3e-12, 3e-12], abs=1e-16)
+
+
+def test_spacing_fails_on_a_missing_edge():
+    edges = phase_edges([0, 0, 0, 0])
+    edges[2] = np.delete(edges[2], 2)
+    with pytest.raises(BenchError, match="CK180"):
+        quad.cycle_spacings(edges, 0.0, 5)
+
+
+def test_spacing_fails_when_the_phases_run_backwards():
+    edges = phase_edges([0, 0, 0, 0])
+    edges[1], edges[3] = edges[3], edges[1]
+    with pytest.raises(BenchError):
+        quad.cycle_spacings(edges, 0.0, 5)
+
+
+def test_spacing_fails_without_enough_cycles():
+    with pytest.raises(BenchError, match="does not divide"):
+        quad.cycle_spacings(phase_edges([0, 0, 0, 0], cycles=3), 0.0, 5)
+
+
+def write_run(path, late=0.0, divide=2):
+    """A quad run's wrdata file: four phase clocks at 2.4 GHz, CK90 late by late, and the ring clock."""
+    time = np.arange(0, quad.quad_stop() + 20e-12, 1e-12)
+    columns = [time]
+    for index in range(4):
+        shift = index * PERIOD / 4 + (late if index == 1 else 0.0)
+        columns.append(VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * (time - shift) / PERIOD))))
+    ring = np.sin(2 * np.pi * divide * time / PERIOD)
+    columns += [VDD / 2 * (1 + ring), VDD / 2 * (1 - ring)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_run_file_gives_the_late_phase(tmp_path):
+    write_run(tmp_path / "quad.txt", late=1.5e-12)
+    spacing, period, ring = quad.quad_spacings(tmp_path / "quad.txt", VDD)
+    assert spacing == pytest.approx([1.5e-12, -1.5e-12, 0, 0], abs=0.05e-12)
+    assert 1 / period == pytest.approx(2.4e9, rel=1e-4)
+    assert ring == pytest.approx(4.8e9, rel=1e-3)
+
+
+def test_run_file_fails_when_the_chain_does_not_divide(tmp_path):
+    write_run(tmp_path / "quad.txt", divide=3)
+    with pytest.raises(BenchError, match="divide"):
+        quad.quad_spacings(tmp_path / "quad.txt", VDD)
+
+
+def test_run_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        quad.quad_spacings(tmp_path / "none.txt", VDD)
+    write_run(tmp_path / "quad.txt")
+    lines = (tmp_path / "quad.txt").read_text().splitlines()
+    garbled = list(lines)
+    garbled[40] = garbled[40].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(garbled) + "\n")
+    with pytest.raises(measure.MeasureError):
+        quad.quad_spacings(tmp_path / "garbled.txt", VDD)
+    (tmp_path / "short.txt").write_text("\n".join(lines[:2000]) + "\n")
+    with pytest.raises(BenchError):
+        quad.quad_spacings(tmp_path / "short.txt", VDD)
+
+
+# threshold offsets
+
+def test_offset_sigma_follows_the_fin_count():
+    cells = quad.parse_cells(CELL_TEXT)
+    instances = [(f"x{index}", "pair") for index in range(3000)]
+    drawn = quad.draw_offsets(cells, 11, instances)
+    offsets = np.array([drawn[name] for name, _ in instances])
+    assert offsets[:, 1].std() == pytest.approx(15e-3, rel=0.05)
+    assert offsets[:, 0].std() == pytest.approx(15e-3 / 4, rel=0.05)
+    assert abs(offsets.mean()) < 1e-3
+
+
+def test_offsets_differ_by_instance_and_repeat_by_seed():
+    cells = quad.parse_cells(CELL_TEXT)
+    instances = [("xa", "pair"), ("xb", "pair")]
+    first = quad.draw_offsets(cells, 7001, instances)
+    assert not np.allclose(first["xa"], first["xb"])
+    again = quad.draw_offsets(cells, 7001, instances)
+    assert all(np.array_equal(first[name], again[name]) for name in first)
+    other = quad.draw_offsets(cells, 7002, instances)
+    assert not np.allclose(first["xa"], other["xa"])
+
+
+def test_offset_netlist_gives_each_instance_its_own_copy():
+    cells = quad.parse_cells(CELL_TEXT)
+    instances = [("xa", "pair"), ("xb", "pair")]
+    offsets = {"xa": np.array([1e-3, -2e-3]), "xb": np.array([3e-3, 4e-3])}
+    copies = quad.parse_cells(quad.offset_netlist(cells, offsets, instances))
+    assert set(copies) == {"pair_xa", "pair_xb"}
+    devices = [line for line in copies["pair_xb"][1] if quad.is_device(line)]
+    assert [line.split("delvtrand=")[1] for line in devices] == ["3.000000e-03", "4.000000e-03"]
+    assert "delvtrand" not in "".join(line for line in copies["pair_xa"][1] if not quad.is_device(line))
+
+
+def test_offset_netlist_keeps_one_block(monkeypatch):
+    monkeypatch.setitem(quad.BLOCKS, "left", ("xa",))
+    cells = quad.parse_cells(CELL_TEXT)
+    instances = [("xa", "pair"), ("xb", "pair")]
+    offsets = {"xa": np.array([1e-3, -2e-3]), "xb": np.array([3e-3, 4e-3])}
+    copies = quad.parse_cells(quad.offset_netlist(cells, offsets, instances, blocks=["left"]))
+    kept = [float(line.split("delvtrand=")[1]) for line in copies["pair_xa"][1] if quad.is_device(line)]
+    zeroed = [float(line.split("delvtrand=")[1]) for line in copies["pair_xb"][1] if quad.is_device(line)]
+    assert kept == [1e-3, -2e-3] and zeroed == [0.0, 0.0]
+
+
+def test_cells_without_fins_or_ends_fail():
+    with pytest.raises(BenchError):
+        quad.parse_cells(".subckt pair A B\nNa a A 0 0 nmos_lvt l=21n nfin=2\n")
+    cells = quad.parse_cells(".subckt pair A B\nNa a A 0 0 nmos_lvt l=21n\n.ends pair\n")
+    with pytest.raises(BenchError, match="fin"):
+        quad.draw_offsets(cells, 1, [("xa", "pair")])
+    with pytest.raises(BenchError, match="sampler"):
+        quad.draw_offsets(cells, 1, [("xs", "sampler")])
+
+
+# band search
+
+def bands(step=0.1e9, low=4.0e9):
+    return [low + step * code for code in range(16)]
+
+
+def test_band_search_keeps_the_nearer_neighbour():
+    assert quad.band_search(bands(), 4.52e9) == 5
+    assert quad.band_search(bands(), 4.58e9) == 6
+    assert quad.band_search(bands(), 3.0e9) == 0
+    assert quad.band_search(bands(), 9.0e9) == 15
+
+
+def test_band_choice_and_reach():
+    volts = [0.2, 0.3325, 0.465]
+    table = {code: [4.3e9 + 0.05e9 * code, 4.5e9 + 0.05e9 * code, 4.7e9 + 0.05e9 * code] for code in range(16)}
+    code, vi, reach = quad.band_choice(table, volts, 0.3325, 4.8e9)
+    assert code == 6 and reach
+    assert quad.frequency_at(volts, table[code], vi) == pytest.approx(4.8e9, rel=1e-9)
+    code, vi, reach = quad.band_choice(table, volts, 0.3325, 4.2e9)
+    assert code == 0 and vi == 0.2 and not reach
+    code, vi, reach = quad.band_choice(table, volts, 0.3325, 5.5e9)
+    assert code == 15 and vi == 0.465 and not reach
+
+
+def test_ring_schedule_windows_follow_each_other():
+    _, _, windows, stop = quad.ring_schedule(VDD)
+    spans = sorted(windows.values())
+    assert len(spans) == 48
+    assert all(later[0] > earlier[1] for earlier, later in zip(spans, spans[1:]))
+    assert spans[-1][1] <= stop
+
+
+def test_slow_window_reads_its_bound():
+    time = np.arange(0, 2e-9, 1e-12)
+    slow = np.sin(2 * np.pi * 2.0e9 * time + 0.3)
+    fast = np.sin(2 * np.pi * 4.8e9 * time + 0.3)
+    assert quad.window_rate(time, fast, 0.5e-9, 0.8e-9) == pytest.approx(4.8e9, rel=1e-3)
+    bound = quad.window_rate(time, slow, 0.56e-9, 0.86e-9)
+    assert bound == pytest.approx(1 / 0.3e-9) and bound > 2.0e9 and bound < 4.2e9
+
+
+# split table
+
+def write_split(path, sigma3):
+    """A quad_split.csv with the given worst 3 sigma (ps) for each block."""
+    lines = ["block,err3s_ps,worst," + ",".join(f"sigma3_{name}_ps" for name in quad.SPACINGS) + ","
+             + ",".join(f"mean_{name}_ps" for name in quad.SPACINGS)]
+    for block, value in sigma3.items():
+        lines.append(f"{block},{value + 0.1:.3f},0-90,{value:.3f},{value / 2:.3f},0.1,0.1,0.1,0,0,0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_split_table_flags_a_block_over_its_share(tmp_path):
+    write_split(tmp_path / "split.csv", {"bias": 0.5, "vco": 0.7, "div2": 1.2, "buffers": 1.0, "samplers": 0.1})
+    text = quad.split_table({"cc": (tmp_path / "split.csv", "a test run")}, "a test")
+    rows = text.split("   * - ")[2:]
+    over = {row.split()[0]: "(over)" in row for row in rows}
+    assert over == {"bias": False, "vco": False, "div2": True, "buffers": False, "samplers": False}
+    write_split(tmp_path / "split.csv", {"bias": 0.5, "vco": 0.9, "div2": 0.8, "buffers": 1.2, "samplers": 0.1})
+    text = quad.split_table({"cc": (tmp_path / "split.csv", "a test run")}, "a test")
+    over = {row.split()[0]: "(over)" in row for row in text.split("   * - ")[2:]}
+    assert over == {"bias": False, "vco": True, "div2": False, "buffers": True, "samplers": False}
+
+
+def test_split_table_fails_on_a_missing_block(tmp_path):
+    write_split(tmp_path / "split.csv", {"bias": 0.5, "vco": 0.7, "div2": 1.2, "buffers": 1.0})
+    with pytest.raises(BenchError, match="samplers"):
+        quad.split_table({"cc": (tmp_path / "split.csv", "a test run")}, "a test")
+    with pytest.raises(BenchError):
+        quad.split_table({"cc": (tmp_path / "none.csv", "a test run")}, "a test")
+
+
+def test_run_file_fails_when_the_ring_stalls(tmp_path):
+    write_run(tmp_path / "quad.txt")
+    data = np.loadtxt(tmp_path / "quad.txt")
+    data[:, 5] = data[:, 6] = VDD
+    np.savetxt(tmp_path / "stalled.txt", data)
+    with pytest.raises(BenchError, match="ring does not run"):
+        quad.quad_spacings(tmp_path / "stalled.txt", VDD)
