@@ -703,3 +703,51 @@ in 18.6, so quad_error and the bench stay on the pending list.
    With the attempt-4 cells three seeds reach only 4.15, 4.40 and 4.71 GHz in band 15 at the top of VI, because
    the bias mismatch alone spreads the ring's frequency by about 17 % either way. The bias and band current
    matching is not repaired yet.
+
+19. Quadrature bench on the release's cells
+===========================================
+
+The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss, connected and
+wire-loaded as the top level connects them, over seeds 7001 to 7030. Every device instance carries its own
+delvtrand of 15 mV over the root of its fin count. One ring scan a seed (16 bands at VI of 0.2 V, vdd/2 and
+vdd - 0.2 V) feeds the architecture's band search, VI is set within the chosen band for 4.8 GHz, and one run of
+the whole chain from its operating point gives the four spacings over three output cycles after 2 ns.
+
+19.1 The bench fails at seed 7018: the ring stays latched
+   In both modes (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1` and `ccm=0`, schematic,
+   cells of commit 49a012b) the ring of seed 7018 in band 15 at VI = vdd - 0.2 V stays latched from the
+   operating point, with CKP and CKN both high for the whole 4 ns run, while it runs in every band of its own
+   scan, which starts from band 0. This is the latched state of 18.1, where the start-up kick does not act
+   under mismatch. The bench stops there with the reason, so quad_error and band_reach_fail have no figure for
+   this release. The start-up of the ring under mismatch is not repaired yet.
+
+19.2 Figures over the seeds that ran
+   The table below gives the spacing figures of seeds 7001 to 7017, the seeds before the one that stopped each
+   run. They are not the row's figure, which needs all 30 seeds.
+
+   ==========  ==============  ==============  ====================  ==================
+   mode        worst spacing   abs(mean) + 3σ  σ of the four         Q against I, σ
+   ==========  ==============  ==============  ====================  ==================
+   CCM = 1     180-270         7.64 ps         1.87 to 2.34 ps       2.06 ps
+   CCM = 0     180-270         7.55 ps         1.86 to 2.33 ps       2.03 ps
+   ==========  ==============  ==============  ====================  ==================
+
+   Q moves early or late against I by the same amount on every edge, so the spacings alternate in sign within
+   a seed (seed 7006: +3.1, -3.4, +3.6, -3.3 ps with CCM = 1). In seeds 7001 to 7018 the scan finds band 15
+   short of 4.8 GHz at the top of VI in seeds 7003, 7008, 7012 and 7018 (4.23 to 4.75 GHz), and the quad run
+   of each of them runs at the top of VI. The scan reads each point from two to four crossings and can read
+   about 1 % low (seed 7008 ran at 4.812 GHz in its quad run where its scan gave 4.718 GHz).
+
+19.3 Operating points that fail
+   The operating point of seed 7008's ring scan and of seed 7010's chain failed with rshunt=1e9 and KLU.
+   Each run whose operating point fails is run again with rshunt=1e8 and the model bench's gmin steps, with
+   KLU and then without, and then with rshunt=1e7, and the bench says which it took. Only a failed operating
+   point is retried. A ring that stays latched from the operating point found fails the bench. The first
+   version of the bench took rshunt=1e8 and gmin steps for every run, and with them the default solver's
+   operating point left the ring of seed 7004 latched, where rshunt=1e9 with KLU started it.
+
+19.4 Run time
+   A seed takes about 30 CPU-seconds for its ring scan (23 ns at a 4 ps step, about 165 devices) and about 21
+   for its chain (4 ns at a 2 ps step, about 420 devices) on an idle core, so 30 seeds take about 26
+   CPU-minutes a mode, against the 10 that were aimed at. The bench's minutes is 90, three times that figure,
+   since a loaded machine ran a seed in up to 90 s of wall time.
