@@ -37,12 +37,13 @@ RING_STEP      = "4p"
 RING_START     = 1.5e-9
 BAND_SETTLE    = 0.12e-9
 LEVEL_SETTLE   = 0.08e-9
-# The window at VI = 0.2 V holds two crossings of band 0 down to 2.4 GHz, the others two down to 3.3 GHz.
+# A window that holds under two crossings reads as a bound (window_rate).
 LEVEL_WINDOWS  = (0.42e-9, 0.3e-9, 0.3e-9)
 EDGE           = 10e-12
 
 # quad run, one a seed
-# Against a 1 ps step the 2 ps step moved err3s_ps by the amount recorded in the failure notes (section 19).
+# Against a 1 ps step, err3s_ps over seeds 7001, 7006, 7013 and 7016 (CCM = 1) read 9.577 ps at 2 ps and 9.594
+# ps at 1 ps, and no spacing moved by more than 0.029 ps.
 QUAD_STEP      = "2p"
 # From the operating point the ring starts within about 1.1 ns, and the spacings of seed 7001 moved by under
 # 0.02 ps between a start at 1.5 ns and one at 3 ns.
@@ -231,10 +232,26 @@ def band_choice(table, volts, vmid, target):
     return code, vi, reaches(table, volts, target)
 
 
-def window_rate(time, ring, start, stop):
-    """Ring frequency in a window. A window with fewer than two crossings holds a ring slower than one over its
-    length, and that bound stands in for the frequency, because it lies well under both targets."""
-    found = measure.crossings(time, ring)
+def swing_crossings(time, volts, level):
+    """Zero crossings of a differential clock that swings past +-level on each side, so that the small
+    chatter of a ring that has not started yet counts as none."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    beyond = np.nonzero(np.abs(volts) >= level)[0]
+    if beyond.size < 2:
+        return np.array([])
+    signs = np.sign(volts[beyond])
+    zeros = measure.crossings(time, volts)
+    found = []
+    for index in np.nonzero(signs[1:] != signs[:-1])[0]:
+        inside = zeros[(zeros >= time[beyond[index]]) & (zeros <= time[beyond[index + 1]])]
+        found.append(inside[-1])
+    return np.array(found)
+
+
+def window_rate(time, ring, start, stop, level):
+    """Ring frequency in a window. A window with fewer than two full-swing crossings holds a ring slower than
+    one over its length, and that bound stands in for the frequency, because it lies well under both targets."""
+    found = swing_crossings(time, ring, level)
     found = found[(found >= start) & (found <= stop)]
     if found.size < 2:
         return 1 / (stop - start)
@@ -254,11 +271,10 @@ def ring_table(path, vdd):
         start, end = windows[code, 0][0], windows[code, levels - 1][1]
         inside = (time >= start) & (time <= end)
         swing = ring[inside]
-        if swing.size == 0 or swing.max() < vdd / 2 or swing.min() > -vdd / 2 or \
-                measure.crossings(time[inside], swing).size < 2:
+        if swing.size == 0 or swing_crossings(time[inside], swing, vdd / 2).size < 2:
             raise BenchError(f"the ring does not run in band {code} ({start * 1e9:.3f} to {end * 1e9:.3f} ns)")
         for index in range(levels):
-            table[code][index] = window_rate(time, ring, *windows[code, index])
+            table[code][index] = window_rate(time, ring, *windows[code, index], vdd / 4)
     vmid = measure.window_mean(time, wave[:, 3], RING_START, stop)
     return table, vmid
 
@@ -454,10 +470,16 @@ def full_run(folder, header, cells, corner, filter_values):
     return chosen, spacings, misses
 
 
+SPLIT_ORDER = ("buffers", "div2", "vco", "bias", "samplers")
+SPLIT_FIELDS = ["block", "err3s_ps", "worst", *(f"sigma3_{name}_ps" for name in SPACINGS),
+                *(f"mean_{name}_ps" for name in SPACINGS)]
+
+
 def split_run(folder, header, cells, corner, filter_values, chosen):
-    """Each block's figures with mismatch on that block alone, at each seed's band and VI."""
+    """Each block's figures with mismatch on that block alone, at each seed's band and VI. The table is written
+    again after each block, so that a run stopped early keeps the blocks it finished."""
     rows = []
-    for block in BLOCKS:
+    for block in SPLIT_ORDER:
         alone = {}
         for seed in SEEDS:
             parts = [header, str(seed_cells(folder, cells, seed, blocks=[block], tag=f"_{block}"))]
@@ -468,11 +490,10 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
         print(f"sigma3_{block}_ps = {3 * sigma.max() * 1e12:.3f}")
         rows.append([block, f"{worst * 1e12:.3f}", name, *(f"{value * 1e12:.3f}" for value in 3 * sigma),
                      *(f"{value * 1e12:.3f}" for value in mean)])
-    with open(folder / "quad_split.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["block", "err3s_ps", "worst", *(f"sigma3_{name}_ps" for name in SPACINGS),
-                         *(f"mean_{name}_ps" for name in SPACINGS)])
-        writer.writerows(rows)
+        with open(folder / "quad_split.csv", "w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(SPLIT_FIELDS)
+            writer.writerows(rows)
 
 
 def report(spacings):
@@ -526,18 +547,21 @@ MODES = {"cc": "CCM = 1", "fallback": "CCM = 0"}
 
 
 def read_split(path):
+    """Each block's worst figure, worst spacing and worst 3 sigma (ps) from a quad_split.csv, None for a block
+    that the run did not reach."""
     try:
         with open(path, newline="") as stream:
             rows = {row["block"]: row for row in csv.DictReader(stream)}
     except (OSError, KeyError) as error:
         raise BenchError(f"can't read the split table {path}: {error}") from None
-    missing = [block for block in BLOCKS if block not in rows]
-    if missing:
-        raise BenchError(f"{path} has no row for {', '.join(missing)}")
+    unknown = sorted(set(rows) - set(BLOCKS))
+    if unknown or not rows:
+        raise BenchError(f"{path} holds no block rows, or rows for {', '.join(unknown)}")
     try:
         return {block: (float(rows[block]["err3s_ps"]), rows[block]["worst"],
-                        max(float(rows[block][f"sigma3_{name}_ps"]) for name in SPACINGS)) for block in BLOCKS}
-    except (KeyError, ValueError):
+                        max(float(rows[block][f"sigma3_{name}_ps"]) for name in SPACINGS))
+                if block in rows else None for block in BLOCKS}
+    except (KeyError, TypeError, ValueError):
         raise BenchError(f"{path} holds a block row without its figures") from None
 
 
@@ -558,6 +582,9 @@ def split_table(runs, command):
                   "   * - block", "     - worst spacing", "     - abs(mean) + 3 sigma (ps)", "     - 3 sigma (ps)",
                   "     - share (ps)"]
         for block in BLOCKS:
+            if figures[block] is None:
+                lines += [f"   * - {block}", "     - not run", "     -", "     -", "     -"]
+                continue
             worst, name, sigma3 = figures[block]
             share = SHARES.get(block)
             lines += [f"   * - {block}", f"     - {name}", f"     - {worst:.3f}", f"     - {sigma3:.3f}",

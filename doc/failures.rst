@@ -725,20 +725,29 @@ the whole chain from its operating point gives the four spacings over three outp
    The table below gives the spacing figures of seeds 7001 to 7017, the seeds before the one that stopped each
    run. They are not the row's figure, which needs all 30 seeds.
 
-   ==========  ==============  ==============  ====================  ==================
-   mode        worst spacing   abs(mean) + 3σ  σ of the four         Q against I, σ
-   ==========  ==============  ==============  ====================  ==================
-   CCM = 1     180-270         7.64 ps         1.87 to 2.34 ps       2.06 ps
-   CCM = 0     180-270         7.55 ps         1.86 to 2.33 ps       2.03 ps
-   ==========  ==============  ==============  ====================  ==================
+   =======  =============  ===================  =================  ==================
+   mode     worst spacing  abs(mean) + 3 sigma  sigma of the four  Q against I, sigma
+   =======  =============  ===================  =================  ==================
+   CCM = 1  180-270        7.64 ps              1.87 to 2.34 ps    2.06 ps
+   CCM = 0  180-270        7.55 ps              1.86 to 2.33 ps    2.03 ps
+   =======  =============  ===================  =================  ==================
 
    Q moves early or late against I by the same amount on every edge, so the spacings alternate in sign within
    a seed (seed 7006: +3.1, -3.4, +3.6, -3.3 ps with CCM = 1). In seeds 7001 to 7018 the scan finds band 15
    short of 4.8 GHz at the top of VI in seeds 7003, 7008, 7012 and 7018 (4.23 to 4.75 GHz), and the quad run
    of each of them runs at the top of VI. The scan reads each point from two to four crossings and can read
-   about 1 % low (seed 7008 ran at 4.812 GHz in its quad run where its scan gave 4.718 GHz).
+   about 2 % low (seed 7008 ran at 4.812 GHz in its quad run where its scan gave 4.718 GHz). The scan of
+   seed 7012 counted the small chatter of its ring before it started as 29 GHz in band 0, which its search
+   never reached. The scan now counts only crossings that swing past a quarter of vdd on each side.
 
-19.3 Operating points that fail
+19.3 Time step
+   The chain runs at a 2 ps maximum step, 208 steps an output cycle. Seeds 7001, 7006, 7013 and 7016 of the
+   CCM = 1 run were run again at 1 ps at the same band and VI. Over those four seeds the worst spacing's
+   abs(mean) + 3 sigma read 9.577 ps at 2 ps and 9.594 ps at 1 ps, and no spacing of any seed moved by more
+   than 0.029 ps. Seed 7005's ring did not start within the 4 ns run at 1 ps, where it started at 2 ps, so
+   whether a ring leaves its operating point also hangs on the time step.
+
+19.4 Operating points that fail
    The operating point of seed 7008's ring scan and of seed 7010's chain failed with rshunt=1e9 and KLU.
    Each run whose operating point fails is run again with rshunt=1e8 and the model bench's gmin steps, with
    KLU and then without, and then with rshunt=1e7, and the bench says which it took. Only a failed operating
@@ -746,7 +755,7 @@ the whole chain from its operating point gives the four spacings over three outp
    version of the bench took rshunt=1e8 and gmin steps for every run, and with them the default solver's
    operating point left the ring of seed 7004 latched, where rshunt=1e9 with KLU started it.
 
-19.4 Run time
+19.5 Run time
    A seed takes about 30 CPU-seconds for its ring scan (23 ns at a 4 ps step, about 165 devices) and about 21
    for its chain (4 ns at a 2 ps step, about 420 devices) on an idle core, so 30 seeds take about 26
    CPU-minutes a mode, against the 10 that were aimed at. The bench's minutes is 90, three times that figure,

@@ -241,9 +241,19 @@ def test_slow_window_reads_its_bound():
     time = np.arange(0, 2e-9, 1e-12)
     slow = np.sin(2 * np.pi * 2.0e9 * time + 0.3)
     fast = np.sin(2 * np.pi * 4.8e9 * time + 0.3)
-    assert quad.window_rate(time, fast, 0.5e-9, 0.8e-9) == pytest.approx(4.8e9, rel=1e-3)
-    bound = quad.window_rate(time, slow, 0.56e-9, 0.86e-9)
+    assert quad.window_rate(time, fast, 0.5e-9, 0.8e-9, 0.25) == pytest.approx(4.8e9, rel=1e-3)
+    bound = quad.window_rate(time, slow, 0.56e-9, 0.86e-9, 0.25)
     assert bound == pytest.approx(1 / 0.3e-9) and bound > 2.0e9 and bound < 4.2e9
+
+
+def test_chatter_of_a_ring_not_started_reads_no_crossings():
+    time = np.arange(0, 2e-9, 1e-12)
+    chatter = 0.005 * np.sin(2 * np.pi * 40e9 * time)
+    assert quad.swing_crossings(time, chatter, 0.16).size == 0
+    assert quad.window_rate(time, chatter, 0.5e-9, 0.8e-9, 0.16) == pytest.approx(1 / 0.3e-9)
+    started = np.where(time < 1e-9, chatter, 0.6 * np.sin(2 * np.pi * 4.8e9 * time))
+    found = quad.swing_crossings(time, started, 0.16)
+    assert found.min() > 1e-9 and np.diff(found) == pytest.approx(1 / 9.6e9, rel=1e-3)
 
 
 # split table
@@ -269,10 +279,21 @@ def test_split_table_flags_a_block_over_its_share(tmp_path):
     assert over == {"bias": False, "vco": True, "div2": False, "buffers": True, "samplers": False}
 
 
-def test_split_table_fails_on_a_missing_block(tmp_path):
+def test_split_table_names_a_block_not_run(tmp_path):
     write_split(tmp_path / "split.csv", {"bias": 0.5, "vco": 0.7, "div2": 1.2, "buffers": 1.0})
-    with pytest.raises(BenchError, match="samplers"):
-        quad.split_table({"cc": (tmp_path / "split.csv", "a test run")}, "a test")
+    text = quad.split_table({"cc": (tmp_path / "split.csv", "a test run")}, "a test")
+    assert "   * - samplers\n     - not run" in text
+
+
+def test_split_table_fails_on_a_garbled_or_missing_file(tmp_path):
+    write_split(tmp_path / "split.csv", {"bias": 0.5, "vco": 0.7})
+    text = (tmp_path / "split.csv").read_text().replace("0.700", "seven")
+    (tmp_path / "garbled.csv").write_text(text)
+    with pytest.raises(BenchError):
+        quad.split_table({"cc": (tmp_path / "garbled.csv", "a test run")}, "a test")
+    (tmp_path / "other.csv").write_text((tmp_path / "split.csv").read_text().replace("bias,", "pump,"))
+    with pytest.raises(BenchError, match="pump"):
+        quad.split_table({"cc": (tmp_path / "other.csv", "a test run")}, "a test")
     with pytest.raises(BenchError):
         quad.split_table({"cc": (tmp_path / "none.csv", "a test run")}, "a test")
 
