@@ -5,11 +5,12 @@
 
 Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1`). Environment:
 
-    QUAD_SPLIT=1      after the full run, run every seed again once for each block (bias, vco, div2, buffers,
-                      samplers) with mismatch on that block alone, at the band and VI of the full run, print
-                      err3s_BLOCK_ps and sigma3_BLOCK_ps and write quad_split.csv (make quad-split)
-    QUAD_BANDS=FILE   with QUAD_SPLIT=1, take each seed's band, VI and spacings from a full run's quad_seeds.csv
-                      and skip the full run
+    QUAD_SPLIT=1      in place of the full run, search each seed's band and VI as the full run does, then run
+                      every seed once for each block (buffers, div2, vco, bias, samplers) with mismatch on that
+                      block alone, print err3s_BLOCK_ps and sigma3_BLOCK_ps and write quad_split.csv after each
+                      block (make quad-split). A seed whose chain stalls is named in the table with the reason,
+                      and the block's figures are over the other seeds.
+    QUAD_BANDS=FILE   with QUAD_SPLIT=1, take each seed's band and VI from a quad_seeds.csv or quad_bands.csv
 
     python -m benches.quad --table OUT.rst cc=CSV:RUN [fallback=CSV:RUN]   writes the split table
 """
@@ -428,24 +429,38 @@ def write_table(path, rows):
 
 
 def read_seeds(path):
-    """Each seed's band, VI and four spacings (s) from a full run's quad_seeds.csv."""
+    """Each seed's band and VI from a quad_seeds.csv or quad_bands.csv."""
     try:
         with open(path, newline="") as stream:
             rows = list(csv.DictReader(stream))
     except OSError as error:
         raise BenchError(f"can't read {path}: {error}") from None
-    chosen, spacings = {}, {}
+    chosen = {}
     for row in rows:
         try:
-            seed = int(row["seed"])
-            chosen[seed] = (int(row["band"]), float(row["vi_v"]))
-            spacings[seed] = np.array([float(row[f"spacing_{name}_ps"]) for name in SPACINGS]) * 1e-12
+            chosen[int(row["seed"])] = (int(row["band"]), float(row["vi_v"]))
         except (KeyError, TypeError, ValueError):
-            raise BenchError(f"{path} holds a row that is not a seed's band, VI and four spacings: {row}") from None
+            raise BenchError(f"{path} holds a row that is not a seed's band and VI: {row}") from None
     missing = [seed for seed in SEEDS if seed not in chosen]
     if missing:
         raise BenchError(f"{path} has no row for seeds {', '.join(map(str, missing))}")
-    return chosen, spacings
+    return chosen
+
+
+def search_bands(folder, header, cells, corner, filter_values):
+    """Each seed's band and VI from its own ring scan, written to quad_bands.csv."""
+    volts = list(vi_levels(corner["vdd"]))
+    chosen = {}
+    for seed in SEEDS:
+        parts = [header, str(seed_cells(folder, cells, seed))]
+        table, vmid = ring_run(folder, parts, corner, filter_values, seed)
+        chosen[seed] = band_choice(table, volts, vmid, TARGET_HZ)[:2]
+        print(f"seed {seed}: band {chosen[seed][0]}, VI {chosen[seed][1]:.4f} V")
+    with open(folder / "quad_bands.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["seed", "band", "vi_v"])
+        writer.writerows([seed, code, f"{vi:.5f}"] for seed, (code, vi) in chosen.items())
+    return chosen
 
 
 def full_run(folder, header, cells, corner, filter_values):
@@ -472,7 +487,7 @@ def full_run(folder, header, cells, corner, filter_values):
 
 SPLIT_ORDER = ("buffers", "div2", "vco", "bias", "samplers")
 SPLIT_FIELDS = ["block", "err3s_ps", "worst", *(f"sigma3_{name}_ps" for name in SPACINGS),
-                *(f"mean_{name}_ps" for name in SPACINGS)]
+                *(f"mean_{name}_ps" for name in SPACINGS), "seeds", "stalled"]
 
 
 def split_run(folder, header, cells, corner, filter_values, chosen):
@@ -480,16 +495,21 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
     again after each block, so that a run stopped early keeps the blocks it finished."""
     rows = []
     for block in SPLIT_ORDER:
-        alone = {}
+        alone, stalled = {}, []
         for seed in SEEDS:
             parts = [header, str(seed_cells(folder, cells, seed, blocks=[block], tag=f"_{block}"))]
             code, vi = chosen[seed]
-            alone[seed] = quad_run(folder, parts, corner, filter_values, seed, code, vi, tag=f"_{block}")[0]
-        worst, name, each, mean, sigma = spread_figure(alone)
+            try:
+                alone[seed] = quad_run(folder, parts, corner, filter_values, seed, code, vi, tag=f"_{block}")[0]
+            except (BenchError, measure.MeasureError) as error:
+                print(f"note: seed {seed} with {block} mismatch alone: {error}")
+                stalled.append(seed)
+        kept = [seed for seed in SEEDS if seed in alone]
+        worst, name, each, mean, sigma = spread_figure(alone, kept)
         print(f"err3s_{block}_ps = {worst * 1e12:.3f}")
         print(f"sigma3_{block}_ps = {3 * sigma.max() * 1e12:.3f}")
         rows.append([block, f"{worst * 1e12:.3f}", name, *(f"{value * 1e12:.3f}" for value in 3 * sigma),
-                     *(f"{value * 1e12:.3f}" for value in mean)])
+                     *(f"{value * 1e12:.3f}" for value in mean), len(kept), " ".join(map(str, stalled))])
         with open(folder / "quad_split.csv", "w", newline="") as stream:
             writer = csv.writer(stream)
             writer.writerow(SPLIT_FIELDS)
@@ -521,16 +541,17 @@ def main():
     split = os.environ.get("QUAD_SPLIT", "") == "1"
     bands = os.environ.get("QUAD_BANDS")
 
-    if split and bands:
-        chosen, spacings = read_seeds(bands)
-        print(f"note: bands, VI and full-run spacings from {bands}; the full run was skipped")
+    if split:
+        if bands:
+            chosen = read_seeds(bands)
+            print(f"note: bands and VI from {bands}")
+        else:
+            chosen = search_bands(folder, header, cells, corner, filter_values)
+        split_run(folder, header, cells, corner, filter_values, chosen)
     else:
         chosen, spacings, misses = full_run(folder, header, cells, corner, filter_values)
-    print(f"err3s_ps = {report(spacings) * 1e12:.3f}")
-    if not (split and bands):
+        print(f"err3s_ps = {report(spacings) * 1e12:.3f}")
         print(f"band_reach_fail = {misses}")
-    if split:
-        split_run(folder, header, cells, corner, filter_values, chosen)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -559,9 +580,10 @@ def read_split(path):
         raise BenchError(f"{path} holds no block rows, or rows for {', '.join(unknown)}")
     try:
         return {block: (float(rows[block]["err3s_ps"]), rows[block]["worst"],
-                        max(float(rows[block][f"sigma3_{name}_ps"]) for name in SPACINGS))
+                        max(float(rows[block][f"sigma3_{name}_ps"]) for name in SPACINGS),
+                        int(rows[block]["seeds"]), rows[block]["stalled"].split())
                 if block in rows else None for block in BLOCKS}
-    except (KeyError, TypeError, ValueError):
+    except (KeyError, TypeError, ValueError, AttributeError):
         raise BenchError(f"{path} holds a block row without its figures") from None
 
 
@@ -580,15 +602,16 @@ def split_table(runs, command):
         lines += [title, "-" * len(title), "", f"The table below gives the split of {run}.", "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - block", "     - worst spacing", "     - abs(mean) + 3 sigma (ps)", "     - 3 sigma (ps)",
-                  "     - share (ps)"]
+                  "     - share (ps)", "     - seeds"]
         for block in BLOCKS:
             if figures[block] is None:
-                lines += [f"   * - {block}", "     - not run", "     -", "     -", "     -"]
+                lines += [f"   * - {block}", "     - not run", "     -", "     -", "     -", "     -"]
                 continue
-            worst, name, sigma3 = figures[block]
+            worst, name, sigma3, seeds, stalled = figures[block]
             share = SHARES.get(block)
             lines += [f"   * - {block}", f"     - {name}", f"     - {worst:.3f}", f"     - {sigma3:.3f}",
-                      f"     - {share:.1f}" + (" (over)" if sigma3 > share else "") if share else "     - none"]
+                      f"     - {share:.1f}" + (" (over)" if sigma3 > share else "") if share else "     - none",
+                      f"     - {seeds}" + (f" ({', '.join(stalled)} stalled)" if stalled else "")]
         lines.append("")
     return "\n".join(lines)
 

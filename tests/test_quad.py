@@ -261,9 +261,9 @@ def test_chatter_of_a_ring_not_started_reads_no_crossings():
 def write_split(path, sigma3):
     """A quad_split.csv with the given worst 3 sigma (ps) for each block."""
     lines = ["block,err3s_ps,worst," + ",".join(f"sigma3_{name}_ps" for name in quad.SPACINGS) + ","
-             + ",".join(f"mean_{name}_ps" for name in quad.SPACINGS)]
+             + ",".join(f"mean_{name}_ps" for name in quad.SPACINGS) + ",seeds,stalled"]
     for block, value in sigma3.items():
-        lines.append(f"{block},{value + 0.1:.3f},0-90,{value:.3f},{value / 2:.3f},0.1,0.1,0.1,0,0,0")
+        lines.append(f"{block},{value + 0.1:.3f},0-90,{value:.3f},{value / 2:.3f},0.1,0.1,0.1,0,0,0,30,")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -271,6 +271,7 @@ def test_split_table_flags_a_block_over_its_share(tmp_path):
     write_split(tmp_path / "split.csv", {"bias": 0.5, "vco": 0.7, "div2": 1.2, "buffers": 1.0, "samplers": 0.1})
     text = quad.split_table({"cc": (tmp_path / "split.csv", "a test run")}, "a test")
     rows = text.split("   * - ")[2:]
+    assert all("- 30\n" in row or row.endswith("- 30") for row in rows)
     over = {row.split()[0]: "(over)" in row for row in rows}
     assert over == {"bias": False, "vco": False, "div2": True, "buffers": False, "samplers": False}
     write_split(tmp_path / "split.csv", {"bias": 0.5, "vco": 0.9, "div2": 0.8, "buffers": 1.2, "samplers": 0.1})
