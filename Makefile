@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := ring startup divider bias pfd pump div78 buffer
 
-.PHONY: all venv loop model plant-cases benches crossings quad-split test signoff pending lock-plot noise-plot rtl-lint cocotb clean
+.PHONY: all venv loop model plant-cases benches crossings quad-split supply-step test signoff pending lock-plot noise-plot rtl-lint cocotb clean
 
 all: test
 
@@ -62,6 +62,16 @@ quad-split: venv
 	  done; \
 	done; \
 	$(PYTHON) -m benches.quad --table doc/quad_split.rst "$$@"
+
+# locked transistor loop at tt with VDD stepped up, against the model, outside CI
+# signoff sim exits non-zero because this run prints none of the loop bench's rows, so the table and the plot
+# fail instead when the run wrote no edge errors.
+STEPRUN := build/signoff/supply-step/spec/loop/tt
+supply-step: venv
+	@rm -rf build/signoff/supply-step
+	-ARKQUADPLL_LOOP_RUN=supply-step signoff sim $(CONFIG) loop --corner tt -j 1 --out build/signoff/supply-step
+	$(PYTHON) doc/plot_supply_step.py $(STEPRUN) doc/supply_step.rst doc/supply_step_tt.png \
+	  "make supply-step at commit $$(git rev-parse --short HEAD)"
 
 # unit tests, then the whole sign-off
 test: venv

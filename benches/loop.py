@@ -35,6 +35,16 @@ OFFSET_WINDOW = 1.5e-9
 RING_START    = 3e-9
 LOOP_TRIMS    = 2
 
+# supply step, outside CI
+SUPPLY_STEP   = 0.035
+SUPPLY_EDGE   = 100e-12
+SUPPLY_AFTER  = 0.3e-9
+STEP_BEFORE   = 10
+STEP_AFTER    = 32
+QUIET_START   = 0.6e-9
+QUIET_END     = 0.05e-9
+OLD_VP_CLAMP  = 0.1
+
 
 # ------------------------------------------------------------------------------------------------------------
 # ngspice runs
@@ -62,9 +72,11 @@ def deck(title, parts, body, params, control, extra=()):
 # ------------------------------------------------------------------------------------------------------------
 
 def ring_runs(folder, name, parts, half, points):
-    """Ring frequency and VMID for each (code, VI offset from VMID), in one ngspice run."""
+    """Ring frequency and VMID for each (code, VI offset from VMID) or (code, VI offset, supply), in one ngspice
+    run."""
     control = ["set wr_singlescale"]
-    for code, offset in points:
+    for code, offset, *supply in points:
+        control += [f"alterparam vdd={value:.5f}" for value in supply]
         control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset", f"tran 1p 7n 0 {TIME_STEP}",
                     "let t1 = 0", "let t2 = 0",
                     f"meas tran t1 when v(ckp)={half} rise=1 td={RING_START:.3e}",
@@ -163,14 +175,14 @@ def reset_edges(folder, name, parts, params, start, vdd):
     return early
 
 
-def count_edges(folder, name, parts, params, start, early, vdd, kvco_p):
+def count_edges(folder, name, parts, params, start, early, vdd, kvco_p, start_error=START_ERROR):
     """Reference edges for the reset's edge and the first count, the ring's offset at the end of the hold with VP
     at VMID, and the mean of VP - VMID over that window.
 
     The reference edge that follows the reset's feedback edge gives a DN pulse, and VP is still recovering from
     it during the window, so the ring's offset is taken back to VP at VMID through kvco_p (Hz/V).
     """
-    edges = [edge + START_ERROR for edge in early]
+    edges = [edge + start_error for edge in early]
     feedback, ring, vp = first_edges(folder, name, parts, params, start, edges, RESET_RELEASE + 1.5 * TREF, vdd)
     held = feedback[feedback < RESET_RELEASE]
     if held.size != early.size or np.any(np.abs(held - early) > 10e-12):
@@ -178,7 +190,7 @@ def count_edges(folder, name, parts, params, start, early, vdd, kvco_p):
     counted = feedback[feedback > RESET_RELEASE]
     if counted.size == 0:
         raise BenchError("the divider's first count after its reset gave no feedback edge")
-    edges.append(counted[0] + START_ERROR)
+    edges.append(counted[0] + start_error)
     window = (RESET_RELEASE - OFFSET_WINDOW, RESET_RELEASE)
     vp_mean = measure.window_mean(vp[:, 0], vp[:, 1], *window)
     offset = measure.frequency_offset(ring, TARGET_HZ, *window) - kvco_p * vp_mean / TARGET_HZ
@@ -213,15 +225,9 @@ def block_params(folder, parts, code):
 # Bench
 # ------------------------------------------------------------------------------------------------------------
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        parts = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-    top = str(ROOT / "spice/arkquadpll.sp")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def settle_start(folder, parts, top, vdd, start_error=START_ERROR):
+    """Preset band and VI, the model's block parameters, and the loop deck's reference edges for the reset's
+    feedback edge and the first count, with VI trimmed on the loop deck. Returns them as a dictionary."""
 
     # preset band and VI
     code, offset, vmid, slope = preset(folder, parts, vdd / 2)
@@ -254,12 +260,12 @@ def main():
         kvco_p = ring_table.kvco_p(code, vi0)
         try:
             edges, ring_offset, vp_mean = count_edges(folder, f"probe_count{trim}", parts + [top], params, start,
-                                                      early, vdd, kvco_p)
+                                                      early, vdd, kvco_p, start_error)
         except ResetMoved as moved:
             print(f"loop deck: {moved}, probing the reset again")
             early = reset_edges(folder, f"probe_reset{trim}", parts + [top], params, start, vdd)
             edges, ring_offset, vp_mean = count_edges(folder, f"probe_count{trim}b", parts + [top], params, start,
-                                                      early, vdd, kvco_p)
+                                                      early, vdd, kvco_p, start_error)
         print(f"loop deck: VI {vi0:.5f} V, ring {ring_offset * 1e6:+.0f} ppm with VP at VMID at the end of the "
               f"reset hold (VP - VMID {vp_mean * 1e3:+.2f} mV, Kvco_P {kvco_p / 1e9:.3f} GHz/V)")
         trims.append((vi0, ring_offset))
@@ -268,6 +274,25 @@ def main():
         if len(trims) > 1 and trims[-1][1] != trims[-2][1]:
             slope = (trims[-1][1] - trims[-2][1]) * TARGET_HZ / (trims[-1][0] - trims[-2][0])
         vi0 -= ring_offset * TARGET_HZ / slope
+    return {"code": code, "vi": vi0, "vmid": vmid, "params": params, "blocks": blocks, "start": start,
+            "edges": edges, "ring_offset": ring_offset}
+
+
+def corner_parts():
+    try:
+        parts = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+    return parts, str(ROOT / "spice/arkquadpll.sp"), float(os.environ["SIGNOFF_VDD"])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parts, top, vdd = corner_parts()
+    begun = settle_start(folder, parts, top, vdd)
+    code, vi0, params, blocks = begun["code"], begun["vi"], begun["params"], begun["blocks"]
+    start, edges, ring_offset = begun["start"], begun["edges"], begun["ring_offset"]
 
     # lock run
     stop = edges[-1] + RUN_CYCLES * TREF + TREF / 2
@@ -318,9 +343,125 @@ def main():
         print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in spent):.0f}")
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Supply step, outside CI
+# ------------------------------------------------------------------------------------------------------------
+
+def stepped_body(folder, vdd, when):
+    """The loop deck's body with VDD stepped up by SUPPLY_STEP over SUPPLY_EDGE from the time given."""
+    text = (ROOT / "benches/loop.sp").read_text()
+    source = (f"Vdd   vdd  0 PWL(0 {vdd:.5f} {when:.6e} {vdd:.5f} {when + SUPPLY_EDGE:.6e} "
+              f"{vdd + SUPPLY_STEP:.5f})")
+    text, found = re.subn(r"(?m)^Vdd\s+vdd\s+0\s+\{vdd\}\s*$", source, text)
+    if found != 1:
+        raise BenchError(f"the loop deck has {found} lines 'Vdd vdd 0 {{vdd}}' to step, not one")
+    body = folder / "loop_step.sp"
+    body.write_text(text)
+    return body
+
+
+def supply_offset(folder, parts, vdd, code, vi, vmid):
+    """The ring's settled fractional frequency change with VDD up by SUPPLY_STEP, VI held at its level against
+    VSS and VP at VMID, from the preset deck at each supply.
+
+    VI is set as an offset from VMID in that deck, so the raised supply is run twice, the second time with the
+    offset taken from the VMID of the first."""
+    (low, vmid_low), = ring_runs(folder, "supply_low", parts, vdd / 2, [(code, vi - vmid, vdd)])
+    raised = vdd + SUPPLY_STEP
+    (_, vmid_high), = ring_runs(folder, "supply_high0", parts, raised / 2, [(code, vi - vmid_low, raised)])
+    (high, _), = ring_runs(folder, "supply_high", parts, raised / 2, [(code, vi - vmid_high, raised)])
+    return high / low - 1
+
+
+def excursion(errors, before):
+    """Edge errors less their mean over the cycles before the step, from the step's cycle on."""
+    errors = np.asarray(errors, float)
+    return errors[before:] - np.mean(errors[:before])
+
+
+def supply_step():
+    """The locked loop at one corner with VDD stepped up, on transistors and on the model from the same ring
+    frequency step, written to supply_step.csv."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/supply_step")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parts, top, vdd = corner_parts()
+    begun = settle_start(folder, parts, top, vdd, start_error=0.0)
+    code, params, blocks = begun["code"], begun["params"], begun["blocks"]
+    start, edges = begun["start"], begun["edges"]
+    settled = supply_offset(folder, parts, vdd, code, begun["vi"], begun["vmid"])
+
+    # reference edges through the lock and the step
+    first = len(edges) - 1
+    while len(edges) < first + STEP_BEFORE + STEP_AFTER + 1:
+        edges.append(edges[-1] + TREF)
+    step_edge = edges[first + STEP_BEFORE]
+    when = step_edge + SUPPLY_AFTER
+    stop = edges[-1] + TREF / 2
+    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {TIME_STEP}",
+               "wrdata step.txt v(ref) v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid) v(xpll.vi)"]
+    simulate(folder, "step", deck("loop supply step", parts + [top], stepped_body(folder, vdd, when), params,
+                                  control, start + [reference(edges, vdd)]))
+
+    # transistor errors and the ring's own step between the pump pulses
+    wave = measure.read_wrdata(folder / "step.txt", 5)
+    time = wave[:, 0]
+    ref_edges = measure.rising_edges(time, wave[:, 1], vdd / 2)
+    fb_edges = measure.rising_edges(time, wave[:, 2], vdd / 2)
+    ring = measure.rising_edges(time, wave[:, 3], vdd / 2)
+    errors = measure.edge_errors(ref_edges, fb_edges)
+    counted = ref_edges >= edges[first] - TREF / 4
+    ref_edges, errors = ref_edges[counted], errors[counted]
+    if ref_edges.size < STEP_BEFORE + STEP_AFTER:
+        raise BenchError(f"the step run gave {ref_edges.size} reference edges after its first count")
+    before = measure.frequency_offset(ring, TARGET_HZ, step_edge - TREF + QUIET_START, step_edge - QUIET_END)
+    after = measure.frequency_offset(ring, TARGET_HZ, step_edge + QUIET_START, step_edge + TREF - QUIET_END)
+    jump = (1 + after) / (1 + before) - 1
+    transistor = excursion(errors, STEP_BEFORE)
+    vp = wave[:, 4][time >= when]
+
+    # The ring runs about twice its settled step in the first cycle after the step, while the bias settles. The
+    # model takes one constant step, so it is given the settled one.
+    cycles = transistor.size
+    clamped = dict(blocks, vp_min_v=blocks["vmid_v"] - OLD_VP_CLAMP, vp_max_v=blocks["vmid_v"] + OLD_VP_CLAMP)
+    clamped["ring"] = dict(blocks["ring"], bands=[dict(entry, vp_curve_v=list(blocks["ring"]["vp_v"]))
+                                                  for entry in blocks["ring"]["bands"]])
+    modelled = {}
+    for name, chosen in (("model", blocks), ("clamped", clamped)):
+        try:
+            moved = model_loop.step_errors(chosen, code, RATIO, 0.0, settled, cycles)
+            still = model_loop.step_errors(chosen, code, RATIO, 0.0, 0.0, cycles)
+        except (ValueError, ArithmeticError) as error:
+            raise BenchError(f"the model can't run the supply step: {error}") from None
+        modelled[name] = np.asarray(moved) - np.asarray(still)
+
+    np.savetxt(folder / "supply_step.csv",
+               np.column_stack([ref_edges[STEP_BEFORE:] - step_edge, transistor, modelled["model"],
+                                modelled["clamped"]]),
+               delimiter=",", header="time_s,transistor_error_s,model_error_s,clamped_model_error_s", comments="")
+    print(f"step_band = {code}")
+    print(f"step_vdd_mv = {SUPPLY_STEP * 1e3:.1f}")
+    print(f"step_ring_ppm = {jump * 1e6:.0f}")
+    print(f"step_ring_ghz_per_v = {jump * TARGET_HZ / SUPPLY_STEP / 1e9:.3f}")
+    print(f"step_settled_ppm = {settled * 1e6:.0f}")
+    print(f"step_settled_ghz_per_v = {settled * TARGET_HZ / SUPPLY_STEP / 1e9:.3f}")
+    for name, values in (("transistor", transistor), ("model", modelled["model"]),
+                         ("clamped", modelled["clamped"])):
+        peak = int(np.argmax(np.abs(values)))
+        print(f"step_{name}_peak_ps = {values[peak] * 1e12:.1f}")
+        print(f"step_{name}_peak_ns = {peak * TREF * 1e9:.1f}")
+        print(f"step_{name}_end_ps = {values[-1] * 1e12:.1f}")
+    print(f"step_vp_low_mv = {np.min(vp) * 1e3:.1f}")
+    print(f"step_vp_high_mv = {np.max(vp) * 1e3:.1f}")
+    spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in spent):.0f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if os.environ.get("ARKQUADPLL_LOOP_RUN") == "supply-step":
+            supply_step()
+        else:
+            main()
     except (BenchError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

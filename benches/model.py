@@ -22,10 +22,12 @@ TIME_STEP    = "3p"
 # ring schedule
 VI_POINTS    = 5
 VI_MARGIN    = 0.2
-VP_CLAMP     = 0.1
 VP_DITHER    = 0.03
+# The VP sweep runs at the middle VI point out to both rails, where the pump's own range ends.
+VP_STEPS     = (0.15,)
 RING_START   = 1.0e-9
 SETTLE       = 0.1e-9
+VP_SETTLE    = 0.2e-9
 WINDOW       = 0.4e-9
 CLAMP_WINDOW = 1.0e-9
 BAND_SETTLE  = 0.3e-9
@@ -42,9 +44,12 @@ PULSE_ERRORS = (20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12)
 SETTLE_CYCLES = 3
 PULSE_MISFIT = 0.25
 # With GEAR a 100 ps pulse swings VP by about 0.3 V at ff, where the proportional pump's charge compresses, so
-# the GEAR fit stops at 50 ps. The model's VP clamp acts well before that swing. Only the fit without GEAR,
-# which sets the locked loop, is held to PULSE_MISFIT, because a stronger pump compresses even at 50 ps.
+# the GEAR fit stops at 50 ps. Only the fit without GEAR, which sets the locked loop, is held to PULSE_MISFIT,
+# because a stronger pump compresses even at 50 ps.
 GEAR_FIT_MAX = 50e-12
+# VP reaches either end of its range within 0.01 mV 0.5 ns after UP or DN is held at tt.
+PUMP_HOLD    = 1.0e-9
+HOLD_WINDOW  = 0.25e-9
 
 # jitter and spur, at the corner where the specification sets them
 NOISE_CORNER = "ss"
@@ -151,12 +156,25 @@ def corner_values(environment):
 
 
 # ------------------------------------------------------------------------------------------------------------
-# Ring: frequency, ICTL and VP gain over VI, every band
+# Ring: frequency, ICTL and VP gain over VI, and the VP path over its swing, every band
 # ------------------------------------------------------------------------------------------------------------
 
-def ring_schedule(vi_points, clamp_vp, codes):
+def vp_sweep(vdd):
+    """VP offsets from VMID of the sweep, from rail to rail, without the dither points."""
+    ends = (vdd / 2,)
+    return sorted([-value for value in VP_STEPS + ends] + list(VP_STEPS + ends))
+
+
+def ring_schedule(vi_points, sweep, codes):
     """VI, VP and band steps of one run through the bands in order, each band's windows (point, VP offset,
-    start, stop), the clamp window where band 15 comes last, and the stop time."""
+    start, stop), the clamp window where band 15 comes last, and the stop time.
+
+    Every VI point has the two dither windows. The middle point also has the sweep, highest offset first and
+    the negative ones after the dithers, so that no VP step crosses the whole swing. The clamp window holds VI
+    and VP at the top of their ranges."""
+    middle = len(vi_points) // 2
+    around = ([offset for offset in sorted(sweep, reverse=True) if offset > 0] + [VP_DITHER, -VP_DITHER]
+              + [offset for offset in sorted(sweep, reverse=True) if offset < 0])
     vi_steps, vp_steps, code_steps = [(0.0, vi_points[0])], [(0.0, VP_DITHER)], [(0.0, codes[0])]
     windows, time = {}, RING_START
     for position, code in enumerate(codes):
@@ -166,22 +184,23 @@ def ring_schedule(vi_points, clamp_vp, codes):
             time += BAND_SETTLE
         band = windows[code] = []
         for index, vi in enumerate(vi_points):
-            for offset in (VP_DITHER, -VP_DITHER):
+            for offset in around if index == middle else (VP_DITHER, -VP_DITHER):
                 if band:
                     vi_steps += [(time, vi_steps[-1][1]), (time + EDGE, vi)]
                     vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, offset)]
-                band.append((index, offset, time + SETTLE, time + SETTLE + WINDOW))
-                time += SETTLE + WINDOW
+                settle = SETTLE if abs(offset) == VP_DITHER else VP_SETTLE
+                band.append((index, offset, time + settle, time + settle + WINDOW))
+                time += settle + WINDOW
     clamp = None
     if codes[-1] == 15:
-        vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, clamp_vp)]
-        clamp = (time + SETTLE, time + SETTLE + CLAMP_WINDOW)
+        vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, max(sweep))]
+        clamp = (time + VP_SETTLE, time + VP_SETTLE + CLAMP_WINDOW)
         time = clamp[1]
     return vi_steps, vp_steps, code_steps, windows, clamp, time
 
 
 def ring_run(folder, parts, ccm, vdd, codes, vi_points):
-    vi_steps, vp_steps, code_steps, _, _, stop = ring_schedule(vi_points, VP_CLAMP, codes)
+    vi_steps, vp_steps, code_steps, _, _, stop = ring_schedule(vi_points, vp_sweep(vdd), codes)
     lines = [pwl("Vvi", "vi", "0", vi_steps), pwl("Vvp", "vp", "vmid", vp_steps)]
     for bit in range(4):
         lines.append(pwl(f"Vb{bit}", f"b{bit}", "0", [(time, vdd * ((code >> bit) & 1)) for time, code in code_steps]))
@@ -189,10 +208,16 @@ def ring_run(folder, parts, ccm, vdd, codes, vi_points):
     simulate(folder, "ring", deck("ring", parts, "model_ring.sp", {"ccm": ccm}, lines, control))
 
 
-def ring_bands(path, vi_points, codes):
-    """Each band's table from the run, the divider's verdicts (ring frequency, divided) where they can be
-    judged, and VMID."""
-    _, _, _, windows, clamp, _ = ring_schedule(vi_points, VP_CLAMP, codes)
+def ring_bands(path, vi_points, codes, vdd):
+    """Each band's table from the run, the VP offsets of its VP curve, the divider's verdicts (ring frequency,
+    divided) where they can be judged, and VMID.
+
+    The VP curve is u = (f - f(VI)) / Kvco_P at the middle VI point, where f(VI) and Kvco_P are the mean and the
+    slope of the two dither points, so u passes exactly through them."""
+    sweep = vp_sweep(vdd)
+    _, _, _, windows, clamp, _ = ring_schedule(vi_points, sweep, codes)
+    middle = len(vi_points) // 2
+    offsets = sorted(sweep + [VP_DITHER, -VP_DITHER])
     wave = measure.read_wrdata(path, 6)
     time, ring, output = wave[:, 0], wave[:, 1] - wave[:, 2], wave[:, 3] - wave[:, 4]
     if time[-1] < max(stop for *_, stop in windows[codes[-1]]) - 1e-13:
@@ -202,24 +227,31 @@ def ring_bands(path, vi_points, codes):
         frequency, current = {}, {}
         for index, offset, start, stop in windows[code]:
             frequency[index, offset] = measure.window_frequency(time, ring, start, stop)
-            current.setdefault(index, []).append(measure.window_mean(time, wave[:, 5], start, stop))
             vmid.append(measure.window_mean(time, wave[:, 6], start, stop))
+            if abs(offset) == VP_DITHER:
+                current.setdefault(index, []).append(measure.window_mean(time, wave[:, 5], start, stop))
+            else:
+                verdicts.append((frequency[index, offset], measure.divides_by_two(time, ring, output, start, stop)))
         for index in range(len(vi_points)):
-            spans = [(start, stop) for point, _, start, stop in windows[code] if point == index]
+            spans = [(start, stop) for point, offset, start, stop in windows[code]
+                     if point == index and abs(offset) == VP_DITHER]
             start, stop = spans[0][0], spans[-1][1]
             verdicts.append((measure.window_frequency(time, ring, start, stop),
                              measure.divides_by_two(time, ring, output, start, stop)))
+        f_hz = [(frequency[index, VP_DITHER] + frequency[index, -VP_DITHER]) / 2 for index in range(len(vi_points))]
+        kvco_p = [(frequency[index, VP_DITHER] - frequency[index, -VP_DITHER]) / (2 * VP_DITHER)
+                  for index in range(len(vi_points))]
         tables.append({
             "band": code,
-            "f_hz": [(frequency[index, VP_DITHER] + frequency[index, -VP_DITHER]) / 2 for index in range(len(vi_points))],
+            "f_hz": f_hz,
             "ictl_a": [float(np.mean(current[index])) for index in range(len(vi_points))],
-            "kvco_p_hz_per_v": [(frequency[index, VP_DITHER] - frequency[index, -VP_DITHER]) / (2 * VP_DITHER)
-                                for index in range(len(vi_points))],
+            "kvco_p_hz_per_v": kvco_p,
+            "vp_curve_v": [(frequency[middle, offset] - f_hz[middle]) / kvco_p[middle] for offset in offsets],
         })
     if clamp:
         verdicts.append((measure.window_frequency(time, ring, *clamp), measure.divides_by_two(time, ring, output, *clamp)))
     verdicts = [(frequency, divided) for frequency, divided in verdicts if divided is not None]
-    return tables, verdicts, float(np.mean(vmid))
+    return tables, offsets, verdicts, float(np.mean(vmid))
 
 
 def divider_reach(verdicts):
@@ -275,14 +307,16 @@ def ictl_copy(netlist):
 
 
 def pump_schedule(vdd):
-    """REF and FB edges cycle by cycle: aligned cycles, then each PULSE_ERRORS error with GEAR off and on.
+    """REF and FB edges cycle by cycle: aligned cycles, then each PULSE_ERRORS error with GEAR off and those up
+    to GEAR_FIT_MAX with GEAR on, then UP held and DN held for PUMP_HOLD each.
 
-    Returns the two edge trains, the GEAR steps, the windows (overlap, power, and one a pulse, keyed by gear and
-    error) and the stop time.
+    Returns the two edge trains, the GEAR steps, the windows (overlap, power, the ends of VP's range, and one a
+    pulse, keyed by gear and error) and the stop time.
     """
+    pulses = {0: list(PULSE_ERRORS), 1: [error for error in PULSE_ERRORS if abs(error) <= GEAR_FIT_MAX]}
     errors = [0.0] * SETTLE_CYCLES
-    for _ in (0, 1):
-        errors += list(PULSE_ERRORS) + [0.0] * SETTLE_CYCLES
+    for gear_state in (0, 1):
+        errors += pulses[gear_state] + [0.0] * SETTLE_CYCLES
     cycles = [PUMP_FIRST + cycle * TREF for cycle in range(len(errors))]
 
     def train(edges):
@@ -293,17 +327,25 @@ def pump_schedule(vdd):
 
     # GEAR rises in the middle of the aligned cycles between the two sets. Each set's zero-error charge comes
     # from an aligned cycle clear of the GEAR step.
-    first = {0: SETTLE_CYCLES, 1: 2 * SETTLE_CYCLES + len(PULSE_ERRORS)}
-    gear_on = cycles[first[0] + len(PULSE_ERRORS)] + TREF / 2
+    first = {0: SETTLE_CYCLES, 1: 2 * SETTLE_CYCLES + len(pulses[0])}
+    gear_on = cycles[first[0] + len(pulses[0])] + TREF / 2
     gear = [(0.0, 0.0), (gear_on, 0.0), (gear_on + EDGE, vdd)]
     windows = {"overlap": (cycles[1] - 0.5e-9, cycles[1] + 0.5e-9), "power": (cycles[1] - 0.3e-9, cycles[2] - 0.3e-9)}
     for gear_state, zero in ((0, SETTLE_CYCLES - 1), (1, len(errors) - 1)):
-        chosen = [zero] + list(range(first[gear_state], first[gear_state] + len(PULSE_ERRORS)))
+        chosen = [zero] + list(range(first[gear_state], first[gear_state] + len(pulses[gear_state])))
         for cycle in chosen:
             windows[(gear_state, errors[cycle])] = (cycles[cycle] - PUMP_LEAD, cycles[cycle] + TREF - PUMP_LEAD)
-    stop = cycles[-1] + TREF - PUMP_LEAD + EDGE
     ref_edges = [cycle - min(error, 0.0) for cycle, error in zip(cycles, errors)]
     fb_edges = [cycle + max(error, 0.0) for cycle, error in zip(cycles, errors)]
+
+    # VP's range: a REF edge with no FB holds UP until the next FB edge, which resets the detector, and a second
+    # FB edge then holds DN. GEAR is still on, so the stronger pump reaches the range's ends.
+    hold = cycles[-1] + TREF
+    ref_edges.append(hold)
+    fb_edges += [hold + PUMP_HOLD, hold + 2 * PUMP_HOLD]
+    windows["vp_max"] = (hold + PUMP_HOLD - HOLD_WINDOW, hold + PUMP_HOLD - EDGE)
+    stop = hold + 3 * PUMP_HOLD
+    windows["vp_min"] = (stop - HOLD_WINDOW, stop - EDGE)
     return train(ref_edges), train(fb_edges), gear, windows, stop
 
 
@@ -314,11 +356,11 @@ def pump_run(folder, parts, netlist, vdd, ictl_target, vi, vmid):
              f".ic v(vi)={vi:.6f} v(vp)={vmid:.6f} v(vmid)={vmid:.6f}",
              f".ic v(xpfd.au)=0 v(xpfd.bu)={vdd} v(xpfd.ad)=0 v(xpfd.bd)={vdd}"]
     control = [f"tran 1p {stop:.7e} 0 {PUMP_STEP}",
-               "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump)",
+               "wrdata pump.txt i(vmp) i(vmi) i(victl) v(up) v(dn) i(vpfd) i(vpump) v(vp)",
                "wrdata pfdinput.txt v(ref)"]
     simulate(folder, "pump", deck("pump", parts, "model_pump.sp", {"ictl_drive": f"{ictl_target / ratio:.6e}"},
                                   lines, control))
-    return pump_figures(measure.read_wrdata(folder / "pump.txt", 7), windows, vdd)
+    return pump_figures(measure.read_wrdata(folder / "pump.txt", 8), windows, vdd)
 
 
 def pulse_fit(errors, charges, zero):
@@ -342,11 +384,13 @@ def pulse_fit(errors, charges, zero):
 
 
 def pump_figures(wave, windows, vdd):
-    """Pump gains, match and zero-error charge from short pulses, the detector's reset overlap, and both supplies.
+    """Pump gains, match and zero-error charge from short pulses, the detector's reset overlap, both supplies,
+    and the ends of VP's range.
 
     Each pulse's charge is the integral of a pump's output current over its own reference cycle. The gains are
     the fitted slopes against the error over ICTL, the mismatch is the two slopes' difference, and the
-    zero-error charge of the aligned cycles is given as a time at the mean slope.
+    zero-error charge of the aligned cycles is given as a time at the mean slope. VP's range ends where the
+    held pump's current meets the current that R_P draws back to VMID.
     """
     time = wave[:, 0]
     figures = {"kp": [], "ki": [], "mismatch_p": None, "mismatch_i": None, "offset_p_s": [], "offset_i_s": []}
@@ -385,7 +429,10 @@ def pump_figures(wave, windows, vdd):
     overlap = measure.pulse_overlap(time, wave[:, 4], wave[:, 5], vdd / 2, *windows["overlap"])
     currents = {block: measure.window_mean(time, wave[:, column], *windows["power"])
                 for block, column in (("pfd", 6), ("pump", 7))}
-    return figures, overlap, measure.block_power(currents, vdd, ["pfd", "pump"])
+    ends = tuple(measure.window_mean(time, wave[:, 8], *windows[name]) for name in ("vp_min", "vp_max"))
+    if not 0.0 <= ends[0] < ends[1] <= vdd:
+        raise BenchError(f"the held pump puts VP at {ends[0]:.4f} V with DN and {ends[1]:.4f} V with UP")
+    return figures, overlap, measure.block_power(currents, vdd, ["pfd", "pump"]), ends
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -448,7 +495,7 @@ def block_parameters(folder, parts, corner_env, codes=None):
     # ring: every band, or the bands asked for, in one run
     measured = list(range(16)) if codes is None else sorted(set(codes))
     ring_run(folder, parts, ccm, vdd, measured, vi_points)
-    bands, verdicts, vmid = ring_bands(folder / "ring.txt", vi_points, measured)
+    bands, vp_points, verdicts, vmid = ring_bands(folder / "ring.txt", vi_points, measured, vdd)
 
     # band and VI at 4.8 GHz
     reaching = [(abs(np.interp(vmid, vi_points, band["f_hz"]) - POWER_HZ), band["band"]) for band in bands
@@ -460,15 +507,15 @@ def block_parameters(folder, parts, corner_env, codes=None):
     vi = vi_for(band, vi_points, POWER_HZ)
     ictl = float(np.interp(vi, vi_points, band["ictl_a"]))
 
-    pump, overlap, slow_power = pump_run(folder, parts, netlist, vdd, ictl, vi, vmid)
+    pump, overlap, slow_power, vp_range = pump_run(folder, parts, netlist, vdd, ictl, vi, vmid)
     ring_text = "ring runs of every band" if codes is None else f"ring runs of band {', '.join(map(str, measured))}"
     params = {
         "corner": corner["corner"], "ccm": ccm, "vdd_v": vdd, "temp_c": corner["temp"], "tref_s": TREF,
         "source": f"model bench, corner {corner['corner']}, ccm {ccm}: {ring_text}, pump through the PFD at band "
                   f"{code}, filter read from the netlist",
         "filter": filter_values,
-        "vmid_v": vmid, "vi_min_v": vi_min, "vi_max_v": vi_max, "vp_clamp_v": VP_CLAMP,
-        "ring": {"vi_v": vi_points, "bands": bands},
+        "vmid_v": vmid, "vi_min_v": vi_min, "vi_max_v": vi_max, "vp_min_v": vp_range[0], "vp_max_v": vp_range[1],
+        "ring": {"vi_v": vi_points, "vp_v": vp_points, "bands": bands},
         "pump": pump,
         "pfd": {"reset_overlap_s": overlap},
         "div2": {"fmax_hz": divider_reach(verdicts)},
@@ -599,6 +646,8 @@ def main():
     print(f"power_mw = {sum(params['power_w'].values()) * 1e3:.3f}")
     pump = params["pump"]
     print(f"vmid_v = {params['vmid_v']:.4f}")
+    print(f"vp_min_v = {params['vp_min_v']:.4f}")
+    print(f"vp_max_v = {params['vp_max_v']:.4f}")
     print(f"kp = {pump['kp'][0]:.4f}")
     print(f"ki = {pump['ki'][0]:.4f}")
     print(f"kp_gear = {pump['kp'][1]:.4f}")

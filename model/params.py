@@ -8,9 +8,9 @@ BANDS = 16
 POWER_KEYS = ("bias", "pfd", "pump", "vco", "div2", "buffers", "div78", "samplers")
 
 TOP_KEYS = ("corner", "ccm", "vdd_v", "temp_c", "tref_s", "source", "filter", "vmid_v", "vi_min_v", "vi_max_v",
-            "vp_clamp_v", "ring", "pump", "pfd", "div2", "power_w")
+            "vp_min_v", "vp_max_v", "ring", "pump", "pfd", "div2", "power_w")
 FILTER_KEYS = ("rp_ohm", "cp_f", "ci_f", "cm_f")
-BAND_KEYS = ("band", "f_hz", "ictl_a", "kvco_p_hz_per_v")
+BAND_KEYS = ("band", "f_hz", "ictl_a", "kvco_p_hz_per_v", "vp_curve_v")
 PUMP_KEYS = ("kp", "ki", "mismatch_p", "mismatch_i", "offset_p_s", "offset_i_s")
 
 # Table ends may sit this far inside or outside VI's range, because the ring bench rounds its sweep points.
@@ -78,7 +78,8 @@ def validate(data, where="parameters", step_only=False):
     if out["vi_max_v"] - out["vi_min_v"] < 0.05:
         raise ParamError(f"{where}: VI's range {out['vi_min_v']} to {out['vi_max_v']} V is under 50 mV")
     out["vmid_v"] = _number(data["vmid_v"], f"{where}: vmid_v", out["vi_min_v"], out["vi_max_v"])
-    out["vp_clamp_v"] = _number(data["vp_clamp_v"], f"{where}: vp_clamp_v", 1e-3, 0.5)
+    out["vp_min_v"] = _number(data["vp_min_v"], f"{where}: vp_min_v", 0.0, out["vmid_v"] - 0.01)
+    out["vp_max_v"] = _number(data["vp_max_v"], f"{where}: vp_max_v", out["vmid_v"] + 0.01, vdd)
 
     out["ring"] = _ring(data["ring"], out, f"{where}: ring", step_only)
 
@@ -108,10 +109,13 @@ def validate(data, where="parameters", step_only=False):
 # ------------------------------------------------------------------------------------------------------------
 
 def _ring(node, out, where, step_only=False):
-    node = _keys(node, ("vi_v", "bands"), where)
+    node = _keys(node, ("vi_v", "vp_v", "bands"), where)
     vi = _list(node["vi_v"], f"{where}.vi_v", 0.0, out["vdd_v"], least=5)
     if any(b <= a for a, b in zip(vi, vi[1:])):
         raise ParamError(f"{where}.vi_v must rise point by point")
+    vp = _list(node["vp_v"], f"{where}.vp_v", -out["vdd_v"], out["vdd_v"], least=3)
+    if any(b <= a for a, b in zip(vp, vp[1:])) or not vp[0] < 0 < vp[-1]:
+        raise ParamError(f"{where}.vp_v must rise point by point from below VMID to above it")
     if abs(vi[0] - out["vi_min_v"]) > VI_END_TOLERANCE or abs(vi[-1] - out["vi_max_v"]) > VI_END_TOLERANCE:
         raise ParamError(f"{where}.vi_v runs {vi[0]} to {vi[-1]} V, not from vi_min_v to vi_max_v "
                          f"({out['vi_min_v']} to {out['vi_max_v']} V)")
@@ -132,14 +136,18 @@ def _ring(node, out, where, step_only=False):
         f_hz = _list(entry["f_hz"], f"{here}.f_hz", 1e8, 2e10, exactly=len(vi))
         if any(b <= a for a, b in zip(f_hz, f_hz[1:])):
             raise ParamError(f"{here}.f_hz must rise with VI, or the band has no single operating point")
+        curve = _list(entry["vp_curve_v"], f"{here}.vp_curve_v", -2.0, 2.0, exactly=len(vp))
+        if any(b <= a for a, b in zip(curve, curve[1:])):
+            raise ParamError(f"{here}.vp_curve_v must rise with VP")
         table[code] = {
             "band": code,
             "f_hz": f_hz,
             "ictl_a": _list(entry["ictl_a"], f"{here}.ictl_a", 1e-9, 1e-2, exactly=len(vi)),
             "kvco_p_hz_per_v": _list(entry["kvco_p_hz_per_v"], f"{here}.kvco_p_hz_per_v", 1e6, 1e11,
                                      exactly=len(vi)),
+            "vp_curve_v": curve,
         }
-    return {"vi_v": vi, "bands": [entry for entry in table if entry is not None]}
+    return {"vi_v": vi, "vp_v": vp, "bands": [entry for entry in table if entry is not None]}
 
 
 # ------------------------------------------------------------------------------------------------------------

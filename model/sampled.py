@@ -21,15 +21,18 @@ class SampledLoop:
     GEAR off and one with GEAR on.
     Between events the pump currents are constant, so VP relaxes to VMID + Ip R_P with the time constant
     R_P C_P, VI ramps by Ii / C_I, and the ring's phase is the closed-form integral of
-    f(VI) + Kvco_P (VP - VMID). A segment ends early where VP or VI meets its clamp or the ring crosses div2's
-    maximum, and the feedback edge is found inside its segment by Newton steps.
+    f(VI) + Kvco_P u(VP - VMID), where u is the VP path's measured transfer, straight between its points. A
+    segment ends early where VP meets a point of u or an end of its range, where VI meets an end of its range,
+    or where the ring crosses div2's maximum, and the feedback edge is found inside its segment by Newton steps.
 
     Approximations:
       - f(VI) is taken as its tangent at the segment's starting VI, and ICTL and Kvco_P at that VI too. VI moves
         at most Ii Tref / C_I (under 10 mV) a cycle, and segments end at every event.
-      - VMID is ideal (C_M is not modelled), clamps are hard limits that sink the excess pump current, and pump
-        switching and the PFD's edges are instant apart from the reset overlap. The zero-error charge is an
-        impulse at the reset.
+      - u is measured at one VI in each band and scaled by Kvco_P at the VI in use.
+      - VMID is ideal (C_M is not modelled). VP's range ends where the pump's output devices leave saturation
+        (vp_min_v and vp_max_v), and VI's at the hold levels. Both ends are hard limits that sink the excess
+        pump current, while the pump's current compresses gradually near them. Pump switching and the PFD's
+        edges are instant apart from the reset overlap. The zero-error charge is an impulse at the reset.
       - HOLD levels and power-down act at once. Above div2's fmax_hz the divider is taken to count nothing, so
         the feedback stalls.
     """
@@ -44,7 +47,8 @@ class SampledLoop:
         self.vmid = params["vmid_v"]
         self.vi_min = params["vi_min_v"]
         self.vi_max = params["vi_max_v"]
-        self.clamp = params["vp_clamp_v"]
+        self.vp_low = params["vp_min_v"] - self.vmid
+        self.vp_high = params["vp_max_v"] - self.vmid
         self.kp = tuple(params["pump"]["kp"])
         self.ki = tuple(params["pump"]["ki"])
         self.mismatch_p = params["pump"]["mismatch_p"]
@@ -125,7 +129,7 @@ class SampledLoop:
         if self.pin is not None:
             return self.pin
         f0 = self.ring.frequency(self.band, self.vi)[0]
-        return f0 + self.ring.kvco_p(self.band, self.vi) * self.vp
+        return f0 + self.ring.kvco_p(self.band, self.vi) * self.ring.vp_drive(self.band, self.vp)
 
     # ========================================================================================================
     # event loop
@@ -154,13 +158,13 @@ class SampledLoop:
             return
 
     def _offset_charge(self):
-        """The zero-error charge of one PFD cycle, into C_P and C_I at the reset, within the clamps."""
+        """The zero-error charge of one PFD cycle, into C_P and C_I at the reset, within their ranges."""
         if self.pd or self.hold:
             return
         ictl = self.ring.ictl(self.band, self.vi)
         vp = self.vp + self.offset_p[self.gear] * self.kp[self.gear] * ictl / self.cp
         vi = self.vi + self.offset_i[self.gear] * self.ki[self.gear] * ictl / self.ci
-        self.vp = min(max(vp, -self.clamp), self.clamp)
+        self.vp = min(max(vp, self.vp_low), self.vp_high)
         self.vi = min(max(vi, self.vi_min), self.vi_max)
 
     def _currents(self):
@@ -187,23 +191,22 @@ class SampledLoop:
             if self.hold or (ii > 0 and vi0 >= self.vi_max) or (ii < 0 and vi0 <= self.vi_min):
                 ii = 0.0
             vinf = ip * self.rp
-            clamp = self.clamp
+            low, high = self.vp_low, self.vp_high
             taup = self.taup
 
-            # VP held at a clamp while the current pushes it outwards
-            if (vp0 >= clamp and vinf >= clamp) or (vp0 <= -clamp and vinf <= -clamp):
+            # VP held at an end of its range while the current pushes it outwards
+            if (vp0 >= high and vinf >= high) or (vp0 <= low and vinf <= low):
                 vinf = vp0
 
-            # segment end at a clamp
+            # segment end at a point of u or an end of VP's range
             end, vp_end, vi_end = span, None, None
-            if vinf > clamp > vp0:
-                reach = taup * math.log((vinf - vp0) / (vinf - clamp))
+            rising = vinf > vp0
+            (drive, gain), corner = self.ring.vp_piece(self.band, vp0, rising)
+            bound = min(corner, high) if rising else max(corner, low)
+            if (rising and vinf > bound) or (vinf < vp0 and vinf < bound):
+                reach = taup * math.log((vinf - vp0) / (vinf - bound))
                 if reach < end:
-                    end, vp_end = reach, clamp
-            elif vinf < -clamp < vp0:
-                reach = taup * math.log((vinf - vp0) / (vinf + clamp))
-                if reach < end:
-                    end, vp_end = reach, -clamp
+                    end, vp_end = reach, bound
             if ii != 0.0:
                 reach = ((self.vi_max if ii > 0 else self.vi_min) - vi0) * self.ci / ii
                 if reach < end:
@@ -219,11 +222,13 @@ class SampledLoop:
                 kvp = self.ring.kvco_p(self.band, vi0)
             ramp = slope * ii / self.ci
 
+            # u = drive + gain VP on this piece
             def rate(t):
-                return f0 + ramp * t + kvp * (vinf + (vp0 - vinf) * math.exp(-t / taup))
+                return f0 + ramp * t + kvp * (drive + gain * (vinf + (vp0 - vinf) * math.exp(-t / taup)))
 
             def phase(t):
-                return f0 * t + ramp * t * t / 2 + kvp * (vinf * t + (vp0 - vinf) * taup * -math.expm1(-t / taup))
+                return (f0 * t + ramp * t * t / 2
+                        + kvp * (drive * t + gain * (vinf * t + (vp0 - vinf) * taup * -math.expm1(-t / taup))))
 
             # divider regime, split where the ring crosses div2's maximum
             counting = not self.pd and rate(0.0) <= self.fmax

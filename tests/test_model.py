@@ -28,8 +28,9 @@ def raw(name="model_tt"):
     return json.loads((CASES / f"{name}.json").read_text())
 
 
-def linear_set(kvco_i=5e9, kvco_p=1.6e9, ictl=100e-6, rp=20e3, cp=80e-15, ci=5e-12, clamp=0.1, ideal=True):
-    """The typical set with straight-line bands, flat ICTL and Kvco_P, so every gain is known exactly."""
+def linear_set(kvco_i=5e9, kvco_p=1.6e9, ictl=100e-6, rp=20e3, cp=80e-15, ci=5e-12, swing=0.34, ideal=True):
+    """The typical set with straight-line bands, flat ICTL and Kvco_P and a linear VP path, so every gain is
+    known exactly."""
     data = raw()
     vi = data["ring"]["vi_v"]
     vmid = data["vmid_v"]
@@ -38,8 +39,9 @@ def linear_set(kvco_i=5e9, kvco_p=1.6e9, ictl=100e-6, rp=20e3, cp=80e-15, ci=5e-
         entry["f_hz"] = [centre + kvco_i * (v - vmid) for v in vi]
         entry["ictl_a"] = [ictl] * len(vi)
         entry["kvco_p_hz_per_v"] = [kvco_p] * len(vi)
+        entry["vp_curve_v"] = list(data["ring"]["vp_v"])
     data["filter"].update(rp_ohm=rp, cp_f=cp, ci_f=ci)
-    data["vp_clamp_v"] = clamp
+    data.update(vp_min_v=vmid - swing, vp_max_v=vmid + swing)
     if ideal:
         data["pump"].update(mismatch_p=0.0, mismatch_i=0.0, offset_p_s=[0.0, 0.0], offset_i_s=[0.0, 0.0])
         data["pfd"]["reset_overlap_s"] = 0.0
@@ -69,7 +71,14 @@ def garble(change):
 
 BAD_SETS = {
     "missing filter value": lambda d: d["filter"].pop("cp_f"),
-    "missing top key": lambda d: d.pop("vp_clamp_v"),
+    "missing top key": lambda d: d.pop("vp_max_v"),
+    "missing VP curve": lambda d: d["ring"]["bands"][6].pop("vp_curve_v"),
+    "missing VP points": lambda d: d["ring"]["vp_v"].clear(),
+    "short VP curve": lambda d: d["ring"]["bands"][6]["vp_curve_v"].pop(),
+    "falling VP curve": lambda d: d["ring"]["bands"][6]["vp_curve_v"].reverse(),
+    "VP curve as text": lambda d: d["ring"]["bands"][6]["vp_curve_v"].__setitem__(2, "-0.1"),
+    "VP points on one side": lambda d: d["ring"]["vp_v"].__setitem__(0, 0.01),
+    "VP range end past VMID": lambda d: d.update(vp_min_v=0.4),
     "unknown key": lambda d: d["pump"].update(kp_trim=1.0),
     "number as text": lambda d: d.update(tref_s="3.33e-9"),
     "flag as bool": lambda d: d.update(ccm=True),
@@ -141,13 +150,13 @@ def test_garbled_step_set_raises(name):
 
 @pytest.mark.parametrize("word", ["NaN", "Infinity", "-Infinity"])
 def test_non_finite_value_raises(word, tmp_path):
-    text = json.dumps(raw()).replace('"vp_clamp_v": 0.1', f'"vp_clamp_v": {word}')
+    text = json.dumps(raw()).replace('"vp_min_v": 0.01', f'"vp_min_v": {word}')
     path = tmp_path / "params.json"
     path.write_text(text)
     with pytest.raises(ParamError, match="finite"):
         params.load(path)
     data = raw()
-    data["vp_clamp_v"] = float(word.replace("Infinity", "inf"))
+    data["vp_min_v"] = float(word.replace("Infinity", "inf"))
     with pytest.raises(ParamError, match="finite"):
         params.validate(data)
 
@@ -238,7 +247,7 @@ def test_time_steps_follow_the_linear_transfer(typical):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_pure_proportional_step_shrinks_by_one_less_beta(sign):
     # R_P C_P of 100 ps is long against the pulse and short against Tref
-    data = linear_set(rp=5e3, cp=20e-15, ci=1e-9, clamp=0.5)
+    data = linear_set(rp=5e3, cp=20e-15, ci=1e-9)
     beta = 1.6e9 * 40e-6 * 5e3 / 4.8e9
     errors = loop.step_errors(data, 12, 8, sign * 0.5e-12, 0.0, 8)
     assert errors[0] == sign * 0.5e-12
@@ -248,7 +257,7 @@ def test_pure_proportional_step_shrinks_by_one_less_beta(sign):
 def test_wide_pulse_moves_its_own_feedback_edge():
     # With R_P C_P at 0.5 ps a late edge's UP pulse speeds the ring before that edge arrives, so e_k (1 + beta)
     # = e_(k-1), while an early edge's DN pulse acts after it and gives e_k = e_(k-1) (1 - beta).
-    data = linear_set(rp=5e3, cp=1e-16, ci=1e-9, clamp=0.5)
+    data = linear_set(rp=5e3, cp=1e-16, ci=1e-9)
     beta = 1.6e9 * 40e-6 * 5e3 / 4.8e9
     late = loop.step_errors(data, 12, 8, 50e-12, 0.0, 5)
     early = loop.step_errors(data, 12, 8, -50e-12, 0.0, 5)
@@ -256,26 +265,65 @@ def test_wide_pulse_moves_its_own_feedback_edge():
     assert early[1:] / early[:-1] == pytest.approx([1 - beta] * 4, abs=3e-4)
 
 
-def test_clamps_hold_vp_and_vi(typical):
+def test_range_ends_hold_vp_and_vi(typical):
     ring = Ring(typical)
-    for up, vp, vi in ((True, 0.1, typical["vi_max_v"]), (False, -0.1, typical["vi_min_v"])):
-        state = SampledLoop(typical, ring, 8, 12, typical["vmid_v"])
+    vmid = typical["vmid_v"]
+    for up, vp, vi in ((True, typical["vp_max_v"] - vmid, typical["vi_max_v"]),
+                       (False, typical["vp_min_v"] - vmid, typical["vi_min_v"])):
+        state = SampledLoop(typical, ring, 8, 12, vmid)
         state.start_with_edge_at(1.0)
         state.up, state.dn = up, not up
         state.run_until(200e-9)
         assert state.vp == vp and state.vi == vi
-        f_end = ring.frequency(12, vi)[0] + ring.kvco_p(12, vi) * vp
+        f_end = ring.frequency(12, vi)[0] + ring.kvco_p(12, vi) * ring.vp_drive(12, vp)
         assert state.frequency() == pytest.approx(f_end, rel=1e-12)
 
 
-def test_clamp_limits_the_first_correction(typical):
+def test_vp_curve_read_back(typical):
+    # tests/cases/model_cases.py: u(x) = x (1 - 0.6 (|x| - 0.03)^2) at its points, straight between them
+    ring = Ring(typical)
+    assert typical["ring"]["vp_v"] == [-0.35, -0.2, -0.1, -0.03, 0.03, 0.1, 0.2, 0.35]
+    assert ring.vp_drive(12, 0.35) == pytest.approx(0.35 * (1 - 0.6 * 0.32 ** 2), abs=1e-6)
+    assert ring.vp_drive(12, -0.2) == pytest.approx(-0.2 * (1 - 0.6 * 0.17 ** 2), abs=1e-6)
+    assert ring.vp_drive(12, 0.01) == pytest.approx(0.01, rel=1e-9)
+    assert ring.vp_slope(12, 0.0) == pytest.approx(1.0, rel=1e-9)
+    low, high = ring.vp_drive(12, 0.1), ring.vp_drive(12, 0.2)
+    assert ring.vp_drive(12, 0.15) == pytest.approx((low + high) / 2, rel=1e-12)
+    # the end pieces go on past the last points
+    slope = (ring.vp_drive(12, 0.35) - high) / 0.15
+    assert ring.vp_drive(12, 0.4) == pytest.approx(ring.vp_drive(12, 0.35) + 0.05 * slope, rel=1e-12)
+
+
+def test_vp_curve_sets_the_frequency_at_large_vp(typical):
+    # the sampled loop's closed-form phase on a bent curve against a fine numerical integral of the same
+    ring = Ring(typical)
+    vmid = typical["vmid_v"]
+    state = SampledLoop(typical, ring, 8, 12, vmid)
+    state.vp = -0.33
+    tau = state.taup
+    span = tau
+    times = np.linspace(0.0, span, 200001)
+    vp = -0.33 * np.exp(-times / tau)
+    f0 = ring.frequency(12, vmid)[0]
+    rate = f0 + ring.kvco_p(12, vmid) * np.array([ring.vp_drive(12, v) for v in vp])
+    expected = np.sum((rate[1:] + rate[:-1]) / 2 * np.diff(times))
+    state.run_until(span)
+    assert state.edges == [] and state.theta == pytest.approx(expected, rel=1e-7)
+    assert state.vp == pytest.approx(-0.33 / math.e, rel=1e-12)
+
+
+def test_vp_range_limits_the_first_correction(typical):
     start = 1.5e-9
     errors = loop.step_errors(typical, 12, 8, start, 0.0, 3)
     point = loop.operating_point(typical, 12, 8)
-    # 0.1 V on VP, and VI's 3 mV rise over the pulse, for one whole cycle at most
-    most = (point["kvco_p_hz_per_v"] * 0.1 + point["kvco_i_hz_per_v"] * 3.1e-3) * TREF / 4.8e9
+    ring = Ring(typical)
+    # VP at the top of its range, and VI's 3 mV rise over the pulse, for one whole cycle at most
+    top = ring.vp_drive(12, typical["vp_max_v"] - typical["vmid_v"])
+    most = (point["kvco_p_hz_per_v"] * top + point["kvco_i_hz_per_v"] * 3.1e-3) * TREF / 4.8e9
     assert 0 < start - errors[1] <= most
-    assert most < 0.5 * point["beta_p"] * start
+    # a 0.1 V clamp would allow under a third of that
+    clamped = (point["kvco_p_hz_per_v"] * 0.1 + point["kvco_i_hz_per_v"] * 3.1e-3) * TREF / 4.8e9
+    assert start - errors[1] > 2 * clamped
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -408,13 +456,15 @@ def test_coldstart_locks_on_the_searched_band(typical):
 
 
 def test_relock_picks_the_worse_direction_in_both_orders(typical):
+    # VP's full range makes 8 to 7 the slower switch, and a range of VMID +- 0.1 V makes it 7 to 8
+    narrow = dict(typical, vp_min_v=typical["vmid_v"] - 0.1, vp_max_v=typical["vmid_v"] + 0.1)
     kept = loop.relock_ns(typical, gear_counts=loop.GEAR_COUNTS)
-    parked = loop.relock_ns(typical, park_cycles=4, gear_counts=loop.GEAR_COUNTS)
-    for result in (kept, parked):
+    held = loop.relock_ns(narrow, gear_counts=loop.GEAR_COUNTS)
+    for result in (kept, held):
         assert result["relock_ns"] == max(result["by_direction"].values())
         assert result["relock_ns"] == min(result["by_gear"].values())
         assert result["by_gear"][result["gear_cycles"]] == result["relock_ns"]
-    worst = {max(result["by_direction"], key=result["by_direction"].get) for result in (kept, parked)}
+    worst = {max(result["by_direction"], key=result["by_direction"].get) for result in (kept, held)}
     assert worst == {"7to8", "8to7"}
 
 
@@ -442,3 +492,48 @@ def test_model_part_of_a_bench_run_is_fast(typical):
     loop.relock_ns(typical)
     loop.coldstart_us(typical)
     assert time.process_time() - start < 20
+
+
+# ============================================================================================================
+# VP path against the linear gain and 0.1 V clamp it replaces
+# ============================================================================================================
+
+# The figures and the first errors of a 2 ps step that the model gave on these sets with Kvco_P (VP - VMID)
+# held within VMID +- 0.1 V, before the VP curve and range were added to them.
+LINEAR_FIGURES = {"model_tt": (16.34352480339883, 17.626218670535746, 0.7258369137606514,
+                               [2e-12, 1.0559304196695251e-12, 2.2045891509287016e-13, -3.939673108295623e-13]),
+                  "model_ss": (20.55923279836061, 21.59078120409938, 0.2895062967164161,
+                               [2e-12, 1.0132465053600027e-12, 3.9515708589322876e-14, -6.828156178161016e-13])}
+
+
+@pytest.mark.parametrize("name", sorted(LINEAR_FIGURES))
+def test_small_signal_figures_stay_as_with_the_linear_path(name):
+    low, high, peaking, first = LINEAR_FIGURES[name]
+    data = params.load(CASES / f"{name}.json")
+    figures = loop.loop_figures(data)
+    assert figures["bw_min_mhz"] == pytest.approx(low, rel=1e-6)
+    assert figures["bw_max_mhz"] == pytest.approx(high, rel=1e-6)
+    assert figures["peaking_db"] == pytest.approx(peaking, abs=1e-6)
+    assert loop.step_errors(data, 12, 8, 2e-12, 0.0, 4) == pytest.approx(first, rel=0, abs=1e-18)
+
+
+def test_large_step_drives_vp_past_the_old_clamp(typical):
+    ring = Ring(typical)
+    vmid = typical["vmid_v"]
+    lowest = []
+    for wide in (False, True):
+        data = dict(typical)
+        if not wide:
+            data.update(vp_min_v=vmid - 0.1, vp_max_v=vmid + 0.1)
+        state = SampledLoop(data, ring, 8, 12, loop.operating_point(data, 12, 8)["vi_v"])
+        state.start_with_edge_at(-1.2e-9)
+        state.run_until(0.0)
+        deepest = 0.0
+        for k in range(6):
+            state.reference_edge()
+            while state.t < (k + 1) * TREF:
+                state.run_until(min(state.t + 20e-12, (k + 1) * TREF))
+                deepest = min(deepest, state.vp)
+        lowest.append(deepest)
+    assert lowest[0] == pytest.approx(-0.1, abs=1e-12)
+    assert lowest[1] < -0.25

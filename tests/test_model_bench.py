@@ -61,15 +61,23 @@ def test_vi_for_interpolates_and_refuses_out_of_reach():
     assert model.vi_for(band, points, 5.7e9) is None
 
 
+def test_vp_sweep_reaches_both_rails():
+    assert model.vp_sweep(VDD) == pytest.approx([-0.35, -0.15, 0.15, 0.35])
+    assert model.vp_sweep(0.665) == pytest.approx([-0.3325, -0.15, 0.15, 0.3325])
+
+
 def test_ring_schedule_windows_follow_steps():
     points = [0.2, 0.275, 0.35, 0.425, 0.5]
     codes = [3, 8, 15]
-    vi_steps, vp_steps, code_steps, windows, clamp, stop = model.ring_schedule(points, 0.1, codes)
+    sweep = model.vp_sweep(VDD)
+    vi_steps, vp_steps, code_steps, windows, clamp, stop = model.ring_schedule(points, sweep, codes)
     assert sorted(windows) == codes
     last = 0.0
     for code in codes:
-        assert len(windows[code]) == 2 * len(points)
+        assert len(windows[code]) == 2 * len(points) + len(sweep)
         assert [offset for _, offset, _, _ in windows[code][:2]] == [model.VP_DITHER, -model.VP_DITHER]
+        middle = [offset for index, offset, _, _ in windows[code] if index == 2]
+        assert middle == pytest.approx([0.35, 0.15, model.VP_DITHER, -model.VP_DITHER, -0.15, -0.35])
         for index, offset, start, end in windows[code]:
             assert start > last
             last = end
@@ -78,12 +86,13 @@ def test_ring_schedule_windows_follow_steps():
             assert np.interp(end, *zip(*vp_steps)) == pytest.approx(offset)
             assert np.interp(start, *zip(*code_steps)) == code
             assert np.interp(end, *zip(*code_steps)) == code
-    assert np.interp(clamp[0], *zip(*vp_steps)) == pytest.approx(0.1)
+    assert np.interp(clamp[0], *zip(*vp_steps)) == pytest.approx(0.35)
+    assert np.interp(clamp[0], *zip(*vi_steps)) == pytest.approx(0.5)
     assert last < clamp[0] < clamp[1] == stop
 
 
 def test_ring_schedule_without_band_15_has_no_clamp():
-    *_, windows, clamp, stop = model.ring_schedule([0.2, 0.35, 0.5], 0.1, [10])
+    *_, windows, clamp, stop = model.ring_schedule([0.2, 0.35, 0.5], model.vp_sweep(VDD), [10])
     assert clamp is None and windows[10][-1][3] == pytest.approx(stop)
 
 
@@ -111,13 +120,18 @@ def test_pulse_overlap_either_order():
 
 # pump
 
-def pump_wave(slopes_p, slopes_i, zeros, ictl, gear_factor=4.0, misfit=None):
-    """Pump outputs whose pulse in each window carries slope * error + zero-error charge, 100 ps wide."""
+def pump_wave(slopes_p, slopes_i, zeros, ictl, gear_factor=4.0, misfit=None, ends=(0.012, 0.688)):
+    """Pump outputs whose pulse in each window carries slope * error + zero-error charge, 100 ps wide, and VP at
+    the given ends of its range while UP or DN is held."""
     _, _, _, windows, stop = model.pump_schedule(VDD)
     time = np.arange(0, stop, 5e-12)
-    columns = np.zeros((time.size, 8))
+    columns = np.zeros((time.size, 9))
     columns[:, 0] = time
     columns[:, 3] = ictl
+    columns[:, 8] = VDD / 2
+    for name, level in (("vp_min", ends[0]), ("vp_max", ends[1])):
+        start, end = windows[name]
+        columns[(time >= start - 0.2e-9) & (time <= end + 10e-12), 8] = level
     for key, (start, _) in windows.items():
         if not isinstance(key, tuple):
             continue
@@ -142,8 +156,10 @@ def pump_wave(slopes_p, slopes_i, zeros, ictl, gear_factor=4.0, misfit=None):
 def test_pump_schedule_pulses_each_error_in_both_gears():
     ref, fb, gear, windows, stop = model.pump_schedule(VDD)
     errors = sorted(model.PULSE_ERRORS + (0.0,))
-    for state in (0, 1):
-        assert sorted(key[1] for key in windows if isinstance(key, tuple) and key[0] == state) == errors
+    fitted = [error for error in errors if abs(error) <= model.GEAR_FIT_MAX]
+    assert len(fitted) == len(errors) - 2
+    for state, expected in ((0, errors), (1, fitted)):
+        assert sorted(key[1] for key in windows if isinstance(key, tuple) and key[0] == state) == expected
     for (state, error), (start, end) in ((key, span) for key, span in windows.items() if isinstance(key, tuple)):
         rises = {name: [t for t, v in points if start < t < end and v == VDD] for name, points in (("ref", ref),
                                                                                                   ("fb", fb))}
@@ -164,7 +180,7 @@ def test_pulse_fit_known_slopes_in_either_order():
 
 def test_pump_figures_known_charges():
     wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.1e-15, -0.06e-15), 25e-6)
-    figures, overlap, power = model.pump_figures(wave, windows, VDD)
+    figures, overlap, power, ends = model.pump_figures(wave, windows, VDD)
     assert figures["kp"] == pytest.approx([1.26, 5.04], rel=1e-3)
     assert figures["ki"] == pytest.approx([0.21, 0.84], rel=1e-3)
     assert figures["mismatch_p"] == pytest.approx(3 / 31.5, rel=1e-3)
@@ -173,11 +189,37 @@ def test_pump_figures_known_charges():
     assert figures["offset_i_s"] == pytest.approx([-0.06e-15 / 5.25e-6] * 2, rel=1e-3)
     assert overlap == pytest.approx(40e-12, abs=1e-12)
     assert power == pytest.approx({"pfd": 1.4e-6, "pump": 56e-6})
+    assert ends == pytest.approx((0.012, 0.688))
+
+
+def rising(points):
+    return [t for (_, before), (t, after) in zip(points, points[1:]) if before == 0.0 and after == VDD]
+
+
+def test_pump_schedule_holds_up_then_dn_for_the_vp_range():
+    ref, fb, gear, windows, stop = model.pump_schedule(VDD)
+    (low_start, low_end), (high_start, high_end) = windows["vp_min"], windows["vp_max"]
+    assert high_end < low_start and low_end < stop
+    # UP from the last REF edge, with no FB edge until the window has passed
+    up = rising(ref)[-1]
+    assert up < high_start and up > max(edge for edge in rising(fb) if edge < high_start)
+    # the next FB edge resets the detector, and the one after it holds DN through the second window
+    later = [edge for edge in rising(fb) if edge > up]
+    assert len(later) == 2 and high_end < later[0] < later[1] < low_start
+    assert low_start - later[1] >= 0.5e-9
+    assert np.interp(low_end, *zip(*gear)) == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("ends", [(0.3, 0.2), (-0.01, 0.6), (0.05, 0.75)])
+def test_pump_figures_refuse_a_vp_range_out_of_order(ends):
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, ends=ends)
+    with pytest.raises(model.BenchError):
+        model.pump_figures(wave, windows, VDD)
 
 
 def test_pump_figures_mismatch_sign_follows_the_stronger_side():
     wave, windows = pump_wave((30e-6, 33e-6), (5e-6, 5.5e-6), (0.0, 0.0), 25e-6)
-    figures, _, _ = model.pump_figures(wave, windows, VDD)
+    figures, _, _, _ = model.pump_figures(wave, windows, VDD)
     assert figures["mismatch_p"] == pytest.approx(-3 / 31.5, rel=1e-3)
     assert figures["mismatch_i"] == pytest.approx(-0.5 / 5.25, rel=1e-3)
 
@@ -193,15 +235,18 @@ def test_pump_figures_refuse_a_pulse_off_its_line_without_gear():
     with pytest.raises(model.BenchError):
         model.pump_figures(wave, windows, VDD)
     wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(1, -50e-12, 2))
-    figures, _, _ = model.pump_figures(wave, windows, VDD)
+    figures, _, _, _ = model.pump_figures(wave, windows, VDD)
     assert figures["ki"][1] > figures["ki"][0] * 4
 
 
 def test_gear_fit_leaves_out_the_widest_pulses():
     wide = max(model.PULSE_ERRORS)
     assert wide > model.GEAR_FIT_MAX
-    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(1, wide, 1))
-    figures, _, _ = model.pump_figures(wave, windows, VDD)
+    wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6)
+    assert (1, wide) not in windows
+    # a GEAR window on a pulse of a quarter of the charge the set's slope gives
+    windows[(1, wide)] = windows[(0, wide)]
+    figures, _, _, _ = model.pump_figures(wave, windows, VDD)
     assert figures["kp"] == pytest.approx([1.26, 5.04], rel=1e-3)
     wave, windows = pump_wave((33e-6, 30e-6), (5.5e-6, 5e-6), (0.0, 0.0), 25e-6, misfit=(0, wide, 1))
     with pytest.raises(model.BenchError):
@@ -308,12 +353,12 @@ def test_corner_values_need_signoff():
 def test_ring_bands_missing_or_short_run_fails(tmp_path):
     points = [0.2, 0.275, 0.35, 0.425, 0.5]
     with pytest.raises(measure.MeasureError):
-        model.ring_bands(tmp_path / "ring.txt", points, [3])
+        model.ring_bands(tmp_path / "ring.txt", points, [3], VDD)
     time = np.arange(0, 2e-9, 1e-12)
     wave = np.column_stack([time] + [np.sin(2 * np.pi * 4.8e9 * time)] * 6)
     np.savetxt(tmp_path / "ring.txt", wave)
     with pytest.raises(model.BenchError, match="before the last band"):
-        model.ring_bands(tmp_path / "ring.txt", points, [3])
+        model.ring_bands(tmp_path / "ring.txt", points, [3], VDD)
 
 
 def test_write_case_refuses_a_garbled_set(tmp_path):
@@ -328,22 +373,30 @@ def test_write_case_refuses_a_garbled_set(tmp_path):
 def test_ring_bands_read_a_known_ring(tmp_path):
     points = [0.2, 0.275, 0.35, 0.425, 0.5]
     codes = [4, 15]
-    vi_steps, vp_steps, code_steps, *_, stop = model.ring_schedule(points, 0.1, codes)
+    vi_steps, vp_steps, code_steps, *_, stop = model.ring_schedule(points, model.vp_sweep(VDD), codes)
     time = np.arange(0, stop + 2e-12, 0.5e-12)
     vi, vp = np.interp(time, *zip(*vi_steps)), np.interp(time, *zip(*vp_steps))
     code = np.interp(time, *zip(*code_steps))
-    frequency = 4.0e9 + 0.1e9 * code + 5e9 * (vi - 0.35) + 0.8e9 * vp
+    # a VP path that compresses by 12 % at 0.35 V, and twice as much in band 15
+    bend = 1 + (code == 15)
+    frequency = 4.0e9 + 0.1e9 * code + 5e9 * (vi - 0.35) + 0.8e9 * (vp - bend * vp ** 3)
     phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
     ring, output = np.sin(phase), np.sin(phase / 2)
     wave = np.column_stack([time, ring / 2, -ring / 2, output / 2, -output / 2, 1e-6 * (1 + code), 0.35 + 0 * time])
     np.savetxt(tmp_path / "ring.txt", wave)
-    tables, verdicts, vmid = model.ring_bands(tmp_path / "ring.txt", points, codes)
+    tables, offsets, verdicts, vmid = model.ring_bands(tmp_path / "ring.txt", points, codes, VDD)
+    assert offsets == pytest.approx([-0.35, -0.15, -model.VP_DITHER, model.VP_DITHER, 0.15, 0.35])
     assert [table["band"] for table in tables] == codes
     for table, band in zip(tables, codes):
+        bend = 2 if band == 15 else 1
         expected = [4.0e9 + 0.1e9 * band + 5e9 * (v - 0.35) for v in points]
         assert table["f_hz"] == pytest.approx(expected, rel=2e-3)
         assert table["kvco_p_hz_per_v"] == pytest.approx([0.8e9] * len(points), rel=0.1)
         assert table["ictl_a"] == pytest.approx([1e-6 * (1 + band)] * len(points), rel=1e-3)
+        curve = table["vp_curve_v"]
+        assert curve[2:4] == pytest.approx([-model.VP_DITHER, model.VP_DITHER], rel=1e-9)
+        for offset, value in zip(offsets, curve):
+            assert value == pytest.approx(offset - bend * offset ** 3, abs=0.01)
     assert vmid == pytest.approx(0.35)
     assert all(divided for _, divided in verdicts)
 

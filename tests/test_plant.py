@@ -120,4 +120,4 @@ def test_divider_drops_edges_above_its_maximum():
     stuck = Plant(data)
     run(stuck, 20, 15, hold=PARK)
     assert all(cycle == [] for cycle in run(stuck, 200, 15))
-    assert stuck.loop.vi == data["vi_max_v"] and stuck.loop.vp == data["vp_clamp_v"]
+    assert stuck.loop.vi == data["vi_max_v"] and stuck.loop.vp == data["vp_max_v"] - data["vmid_v"]

@@ -12,6 +12,14 @@ POWER = {"bias": 1.0e-4, "pfd": 5.0e-5, "pump": 1.0e-4, "vco": 1.5e-3, "div2": 1
          "div78": 2.0e-4, "samplers": 1.0e-3}
 
 
+VP = [-0.35, -0.2, -0.1, -0.03, 0.03, 0.1, 0.2, 0.35]
+
+
+def vp_curve(offset):
+    """A VP path that is linear within 30 mV of VMID and compresses by about 6 % at 0.35 V."""
+    return round(offset * (1 - 0.6 * max(abs(offset) - 0.03, 0.0) ** 2), 6)
+
+
 def ring(vi, vmid, f_mid, step, gain, bands=16):
     """Geometric bands with a slightly compressing VI gain, ICTL following f, Kvco_P near 1.6 GHz/V."""
     table = []
@@ -23,8 +31,9 @@ def ring(vi, vmid, f_mid, step, gain, bands=16):
             "f_hz": [round(f, 1) for f in f_hz],
             "ictl_a": [round(100e-6 * f / 4.8e9, 12) for f in f_hz],
             "kvco_p_hz_per_v": [round(1.6e9 * (1 + 0.2 * (f / 4.8e9 - 1)), 1) for f in f_hz],
+            "vp_curve_v": [vp_curve(offset) for offset in VP],
         })
-    return {"vi_v": vi, "bands": table}
+    return {"vi_v": vi, "vp_v": VP, "bands": table}
 
 
 def case(corner, vdd, temp, rscale, cscale, f_mid, step, gain, source):
@@ -36,7 +45,8 @@ def case(corner, vdd, temp, rscale, cscale, f_mid, step, gain, source):
         "source": source,
         "filter": {"rp_ohm": 20e3 * rscale, "cp_f": 80e-15 * cscale, "ci_f": 5e-12 * cscale,
                    "cm_f": 10e-12 * cscale},
-        "vmid_v": vmid, "vi_min_v": vi_min, "vi_max_v": vi_max, "vp_clamp_v": 0.1,
+        "vmid_v": vmid, "vi_min_v": vi_min, "vi_max_v": vi_max,
+        "vp_min_v": 0.01, "vp_max_v": round(vdd - 0.01, 4),
         "ring": ring(vi, vmid, f_mid, step, gain),
         "pump": {"kp": [0.4, 0.8], "ki": [0.1, 0.4], "mismatch_p": 0.04, "mismatch_i": -0.03,
                  "offset_p_s": [2.0e-12, 1.0e-12], "offset_i_s": [-1.5e-12, -0.5e-12]},
