@@ -66,12 +66,13 @@ quad-split: venv
 # locked transistor loop at tt with VDD stepped up, against the model, outside CI
 # signoff sim exits non-zero because this run prints none of the loop bench's rows, so the table and the plot
 # fail instead when the run wrote no edge errors.
-STEPRUN := build/signoff/supply-step/spec/loop/tt
+STEPRUN    := build/signoff/supply-step/spec/loop/tt
+STEPCOMMIT := $(shell git rev-parse --short HEAD)
 supply-step: venv
 	@rm -rf build/signoff/supply-step
 	-ARKQUADPLL_LOOP_RUN=supply-step signoff sim $(CONFIG) loop --corner tt -j 1 --out build/signoff/supply-step
 	$(PYTHON) doc/plot_supply_step.py $(STEPRUN) doc/supply_step.rst doc/supply_step_tt.png \
-	  "make supply-step at commit $$(git rev-parse --short HEAD)"
+	  "make supply-step at commit $(STEPCOMMIT)"
 
 # unit tests, then the whole sign-off
 test: venv

@@ -1,6 +1,6 @@
 * arkquadpll model bench, ring against VI and VP in one band
 * ------------------------------------------------------------------------------------------------------------
-* model_ring.sp  Ring frequency, ICTL and VP gain over VI
+* model_ring.sp  Ring frequency, ICTL and the VP path over VI
 * ------------------------------------------------------------------------------------------------------------
 * benches/model.py puts the corner's header and cells ahead of this body, and the VI, VP and band code sources
 * and the analysis after it. One run steps through the bands.

@@ -53,6 +53,7 @@ def peaks(data):
 def table(data, figures, run):
     found = peaks(data)
     transistor = found["transistor"][0]
+    model, clamped = found["model"][0] / transistor, found["clamped"][0] / transistor
     lines = [
         ".. ------------------------------------------------------------------------------------------------------------",
         ".. supply_step.rst  Locked loop against a supply step, transistors and model",
@@ -101,7 +102,9 @@ def table(data, figures, run):
         "",
         f"The output clocks' phase excursion for this step is {abs(transistor) * 1e12:.0f} ps on transistors, which is",
         f"{abs(transistor) * OUTPUT_HZ * 360:.0f} degrees of the 2.4 GHz clock. VP ran from "
-        f"{figures['step_vp_low_mv']:.0f} to {figures['step_vp_high_mv']:.0f} mV about VMID after the step.",
+        f"{figures['step_vp_low_mv']:.0f} to {figures['step_vp_high_mv']:.0f} mV about VMID after the step. The model's",
+        f"peak is {model:.2f} times the transistors' with its measured VP path and was {clamped:.2f} times with VP",
+        "held within 0.1 V.",
         "",
         "The edge error of every cycle from the step on is given in the table below.",
         "",
@@ -143,12 +146,17 @@ def rewrap(text):
             current.append(line)
             continue
         if current:
-            blocks.append(textwrap.fill(" ".join(current), width=111))
+            blocks.append(fill(current))
             current = []
         blocks.append(line)
     if current:
-        blocks.append(textwrap.fill(" ".join(current), width=111))
+        blocks.append(fill(current))
     return "\n".join(blocks)
+
+
+def fill(lines):
+    # A unit sign stays on the line of its number.
+    return textwrap.fill(" ".join(lines).replace(" %", "\0%"), width=111).replace("\0%", " %")
 
 
 def main(folder, rst, png, run):

@@ -29,9 +29,10 @@ class SampledLoop:
       - f(VI) is taken as its tangent at the segment's starting VI, and ICTL and Kvco_P at that VI too. VI moves
         at most Ii Tref / C_I (under 10 mV) a cycle, and segments end at every event.
       - u is measured at one VI in each band and scaled by Kvco_P at the VI in use.
-      - VMID is ideal (C_M is not modelled). VP's range ends where the pump's output devices leave saturation
-        (vp_min_v and vp_max_v), and VI's at the hold levels. Both ends are hard limits that sink the excess
-        pump current, while the pump's current compresses gradually near them. Pump switching and the PFD's
+      - VMID is ideal (C_M is not modelled). VP's range ends where the held pump's current meets the current
+        through R_P (vp_min_v and vp_max_v, a few mV inside the rails), and VI's at the hold levels. Both ends
+        are hard limits that sink the excess pump current, while the pump's own current falls gradually as VP
+        nears them. Pump switching and the PFD's
         edges are instant apart from the reset overlap. The zero-error charge is an impulse at the reset.
       - HOLD levels and power-down act at once. Above div2's fmax_hz the divider is taken to count nothing, so
         the feedback stalls.
