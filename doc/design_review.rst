@@ -267,3 +267,32 @@ and model. RR-9, RR-11 and RR-12 belong to the corners work and are on the pendi
      - CI's own time on a clean clone: 31 minutes and 140 CPU-minutes, from 40 minutes and 208, after KLU on the
        decks whose operating point holds with it, one model ring run through every band, and the loop's step
        parameters measured in its preset band alone.
+
+5. Review of the ring and bias revision
+=======================================
+
+The landed files and runs were read after the corner sign-off, and the cases below were repaired in the benches
+and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-22
+     - The model held VP within VMID +- 0.1 V by a constant of the model bench, while the transistor loop at tt,
+       locked and with VDD stepped up by 35 mV in 100 ps, drove VP 339 mV below VMID. Given the same frequency
+       step the model peaked at 599 ps against 276 ps on transistors.
+     - medium
+     - The model bench measures the ring's frequency against VP from rail to rail in every band and the ends of
+       VP's range with the pump held on, and the model integrates the ring's phase over that VP curve with VP
+       limited to those ends. On the supply step at tt the transistors peak at 289 ps, the model at 242 ps, and
+       the model with the old clamp at 503 ps. With the whole range, relock at ss reads 403.3 ns against 400 ns
+       (design failure notes, section 22).
+     - The model bench's VP curve and range in its parameters (vp_v, vp_curve_v, vp_min_v, vp_max_v) at every
+       corner and mode, the model's unit tests, and the recorded comparison on the supply step
+       (`make supply-step` at tt, the arkquadpll supply step record, section 2).

@@ -760,3 +760,77 @@ the whole chain from its operating point gives the four spacings over three outp
    for its chain (4 ns at a 2 ps step, about 420 devices) on an idle core, so 30 seeds take about 26
    CPU-minutes a mode, against the 10 that were aimed at. The bench's minutes is 90, three times that figure,
    since a loaded machine ran a seed in up to 90 s of wall time.
+
+22. The model's VP path
+=======================
+
+22.1 VP held within 0.1 V by a constant
+   The model bench gave the model a VP clamp of 0.1 V, and the model held VP within VMID +- 0.1 V, while the
+   locked transistor loop at tt with VDD stepped up by 35 mV drove VP 339 mV below VMID (design review, RR-22).
+   Given the ring bench's frequency step the model peaked at about twice the transistors' edge error. The model
+   bench now steps VP to +-0.15 V and to both rails (vdd/2 from VMID) at the middle VI point of every band, in
+   the ring run that measures the table, and ends the pump run with UP and then DN held for 1 ns, where VP
+   settles at the ends of the pump's range (5.0 and 693.3 mV at tt, 5.6 and 656.8 mV at ss, 4.9 and 729.0 mV at
+   ff, GEAR on). The model takes the ring's frequency as f(VI) + Kvco_P(VI) u(VP - VMID), with u straight
+   between the measured points, integrates the phase in closed form piece by piece, and limits VP to the pump's
+   range. On the same parameters the bandwidth and peaking are unchanged to the last printed digit, because u
+   has exactly the slope 1 between the two dither points that give Kvco_P.
+
+22.2 The VP path compresses well inside its swing
+   The VP transconductor's tails over its degeneration were expected to keep the VP path linear to about 0.36
+   V. The model bench (CCM = 1) found the ring's frequency change at VMID - 0.15 V to be 81 to 84 % of the
+   small-signal gain times 0.15 V at tt over the 16 bands, and at VMID - 0.35 V 52 to 54 %. Above VMID it is
+   linear to 0.15 V and gives 67 to 75 % at VMID + 0.35 V. The ss figures are within 5 points of these. The
+   cause inside the vco was not looked at, and the model takes the measured curve.
+
+22.3 Relock at ss past its limit once VP has its whole range
+   With the measured VP path and range the model bench at ss gave relock_ns 403.3 ns against the
+   specification's 400 ns with CCM = 1 (make plant-cases at commit 8d9f446) and with CCM = 0 (the model bench
+   alone at commit 8d9f446), where the same parameters with VP held within VMID +- 0.1 V give 246.7 ns. With
+   the clamp the proportional path saturated after the 7 to 8 switch, the edge error swung to -286 ps, and VI
+   slewed to the new band's operating point within about 30 cycles. With the whole range VP takes up most of
+   the frequency step (down to 288 mV below VMID), the error swings only to -111 ps, and VI moves at the pace
+   of the integral path, so it is still 1.3 mV short when GEAR falls after 96 cycles, and the rest settles
+   without GEAR. With GEAR held for 128 cycles the model relocks in 266.7 ns at ss and 106.7 ns at tt. The GEAR
+   count is the logic's, so the row stays missed at ss until the logic and the model's GEAR_CYCLES change
+   together. The figure hangs on how far VP swings. With the ends of VP's range put at VMID +- 0.25 V it is 390
+   ns, and at +- 0.2 V 266.7 ns, so the fall of the pump's current near the ends, which the model leaves out,
+   can move it either way. That fall is large. In the pump run at ss (GEAR on) the proportional pump's DN
+   current, read as VP slews down after DN is held, is 58 uA at VMID - 0.05 V, 45 uA at - 0.2 V, 32 uA at
+   - 0.25 V and 21 uA at - 0.28 V, and the UP current falls alike above VMID. The next step is to take that
+   current against VP from the same holds into the model, which keeps its closed form because each piece of a
+   straight-line current only changes VP's time constant and end value. This is the first attempt on the row
+   since it moved.
+
+22.4 Relock and cold start move with VP's range
+   Against the same parameters with VP held within 0.1 V, relock went from 120.0 to 106.7 ns at tt and from
+   136.7 to 76.7 ns at ff, and cold start from 1.92 to 1.75 us at tt, 2.35 to 2.03 us at ss and 1.84 to 1.57 us
+   at ff. The wider range corrects the frequency faster through the proportional path while the search's first
+   lock is pulled in, and after the 7 to 8 switch at tt and ff, where the frequency step is within VP's reach.
+
+22.5 The supply step against the model
+   The locked transistor loop at tt (make supply-step, commit 8d9f446, 2004 CPU-s on a loaded machine) peaked
+   at -289.0 ps 26.7 ns after VDD rose by 35 mV and was -66.9 ps 100 ns after it, with VP down to 354 mV below
+   VMID. In the first cycle after the step the ring ran 41027 ppm fast, about twice the 19284 ppm that it runs
+   with the bias settled at each supply, so the supply's own pull on the ring fades over the run. Given the
+   settled step, the model with its measured VP path peaked at -241.9 ps at 40 ns and was -119.1 ps at 100 ns,
+   and with VP held within 0.1 V it peaked at -502.5 ps. The model now peaks within 16 % of the transistors,
+   later and with a slower recovery, because it takes a constant step and leaves out the first cycles' larger
+   pull. The phase excursion of the clocks for a 5 % supply step is therefore about 290 ps at tt, 250 degrees
+   of the 2.4 GHz clock.
+
+22.6 Run time of the model bench
+   The model bench's CPU time is nearly all ngspice, because the model's own figures take under a second. From
+   the run folders' file times at tt (CCM = 1), the ring run took 141 s before and 201 s with the VP steps (38
+   ns of its 125 ns), the pump run 89 s and the power run 30 s. The pump run pulsed the 100 ps errors with
+   GEAR, which the GEAR fit leaves out, so those two cycles were removed. Against the full run from the same
+   inputs the GEAR offsets moved by at most 0.0013 ps at tt and 0.0005 ps at ff, and the gains by under 1e-10,
+   all below their printed precision, and the pump run took 11.4 CPU-s less at tt and 6.3 CPU-s less at ff. VP
+   was within 0.01 mV of either end 0.5 ns into a hold, so the UP and DN holds add 3 ns in all. A model bench
+   run still costs about 50 CPU-s more than before, about 10 CPU-minutes over the twelve runs of a sign-off
+   with the planted fault's six. The bandwidth figures moved by up to 3.6 % between the sign-off run of commit
+   ba19cbb and these runs, while the model gives the same figures from the same parameters with either VP path.
+   The measured ring tables moved them, because the cells changed at commit 4b17b09 and the ring run's windows
+   moved with the VP steps, and single Kvco_P points of the plant sets differ by up to 5 % from the earlier
+   ones. A shorter ring window would move them the same way, far past their printed 0.001 MHz, so none was
+   tried.
