@@ -785,17 +785,17 @@ the whole chain from its operating point gives the four spacings over three outp
 
 22.3 Relock at ss past its limit once VP has its whole range
    With the measured VP path and range the model bench at ss gave relock_ns 403.3 ns against the
-   specification's 400 ns with CCM = 1 (make plant-cases at commit 8d9f446) and with CCM = 0 (the model bench
-   alone at commit 8d9f446), where the same parameters with VP held within VMID +- 0.1 V give 246.7 ns. With
-   the clamp the proportional path saturated after the 7 to 8 switch, the edge error swung to -286 ps, and VI
-   slewed to the new band's operating point within about 30 cycles. With the whole range VP takes up most of
-   the frequency step (down to 288 mV below VMID), the error swings only to -111 ps, and VI moves at the pace
-   of the integral path, so it is still 1.3 mV short when GEAR falls after 96 cycles, and the rest settles
-   without GEAR. With GEAR held for 128 cycles the model relocks in 266.7 ns at ss and 106.7 ns at tt. The GEAR
-   count is the logic's, so the row stays missed at ss until the logic and the model's GEAR_CYCLES change
-   together. The figure hangs on how far VP swings. With the ends of VP's range put at VMID +- 0.25 V it is 390
-   ns, and at +- 0.2 V 266.7 ns, so the fall of the pump's current near the ends, which the model leaves out,
-   can move it either way. That fall is large. In the pump run at ss (GEAR on) the proportional pump's DN
+   specification's 400 ns with CCM = 1 (make plant-cases at commit 8d9f446, rebased as 2f3e25d) and with CCM =
+   0 (the model bench alone at the same commit), where the same parameters with VP held within VMID +- 0.1 V
+   give 246.7 ns. With the clamp the proportional path saturated after the 7 to 8 switch, the edge error swung
+   to -286 ps, and VI slewed to the new band's operating point within about 30 cycles. With the whole range VP
+   takes up most of the frequency step (down to 288 mV below VMID), the error swings only to -111 ps, and VI
+   moves at the pace of the integral path, so it is still 1.3 mV short when GEAR falls after 96 cycles, and the
+   rest settles without GEAR. With GEAR held for 128 cycles the model relocks in 266.7 ns at ss and 106.7 ns at
+   tt. The GEAR count is the logic's, so the row stays missed at ss until the logic and the model's GEAR_CYCLES
+   change together. The figure hangs on how far VP swings. With the ends of VP's range put at VMID +- 0.25 V it
+   is 390 ns, and at +- 0.2 V 266.7 ns, so the fall of the pump's current near the ends, which the model leaves
+   out, can move it either way. That fall is large. In the pump run at ss (GEAR on) the proportional pump's DN
    current, read as VP slews down after DN is held, is 58 uA at VMID - 0.05 V, 45 uA at - 0.2 V, 32 uA at
    - 0.25 V and 21 uA at - 0.28 V, and the UP current falls alike above VMID. The next step is to take that
    current against VP from the same holds into the model, which keeps its closed form because each piece of a
@@ -809,15 +809,15 @@ the whole chain from its operating point gives the four spacings over three outp
    lock is pulled in, and after the 7 to 8 switch at tt and ff, where the frequency step is within VP's reach.
 
 22.5 The supply step against the model
-   The locked transistor loop at tt (make supply-step, commit 8d9f446, 2004 CPU-s on a loaded machine) peaked
-   at -289.0 ps 26.7 ns after VDD rose by 35 mV and was -66.9 ps 100 ns after it, with VP down to 354 mV below
-   VMID. In the first cycle after the step the ring ran 41027 ppm fast, about twice the 19284 ppm that it runs
-   with the bias settled at each supply, so the supply's own pull on the ring fades over the run. Given the
-   settled step, the model with its measured VP path peaked at -241.9 ps at 40 ns and was -119.1 ps at 100 ns,
-   and with VP held within 0.1 V it peaked at -502.5 ps. The model now peaks within 16 % of the transistors,
-   later and with a slower recovery, because it takes a constant step and leaves out the first cycles' larger
-   pull. The phase excursion of the clocks for a 5 % supply step is therefore about 290 ps at tt, 250 degrees
-   of the 2.4 GHz clock.
+   The locked transistor loop at tt (make supply-step, commit 8d9f446, rebased as 2f3e25d, 2004 CPU-s on a
+   loaded machine) peaked at -289.0 ps 26.7 ns after VDD rose by 35 mV and was -66.9 ps 100 ns after it, with
+   VP down to 354 mV below VMID. In the first cycle after the step the ring ran 41027 ppm fast, about twice the
+   19284 ppm that it runs with the bias settled at each supply, so the supply's own pull on the ring fades over
+   the run. Given the settled step, the model with its measured VP path peaked at -241.9 ps at 40 ns and was
+   -119.1 ps at 100 ns, and with VP held within 0.1 V it peaked at -502.5 ps. The model now peaks within 16 %
+   of the transistors, later and with a slower recovery, because it takes a constant step and leaves out the
+   first cycles' larger pull. The phase excursion of the clocks for a 5 % supply step is therefore about 290 ps
+   at tt, 250 degrees of the 2.4 GHz clock.
 
 22.6 Run time of the model bench
    The model bench's CPU time is nearly all ngspice, because the model's own figures take under a second. From

@@ -6,8 +6,9 @@
 arkquadpll supply step, tt
 ==========================
 
-This file is written by doc/plot_supply_step.py from make supply-step at commit 8d9f446. Its figures come from
-one schematic run of the loop bench's lock deck and from the sampled model fed by the same bench's block runs.
+This file is written by doc/plot_supply_step.py from make supply-step at commit 8d9f446 (rebased onto main as
+2f3e25d). Its figures come from one schematic run of the loop bench's lock deck and from the sampled model fed
+by the same bench's block runs.
 
 1. Run
 ======
