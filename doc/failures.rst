@@ -797,7 +797,9 @@ the whole chain from its operating point gives the four spacings over three outp
    is 390 ns, and at +- 0.2 V 266.7 ns, so the fall of the pump's current near the ends, which the model leaves
    out, can move it either way. That fall is large. In the pump run at ss (GEAR on) the proportional pump's DN
    current, read as VP slews down after DN is held, is 58 uA at VMID - 0.05 V, 45 uA at - 0.2 V, 32 uA at
-   - 0.25 V and 21 uA at - 0.28 V, and the UP current falls alike above VMID. The next step is to take that
+   - 0.25 V and 21 uA at - 0.28 V, and the UP current falls alike above VMID. A trial outside the model, which
+   scaled the proportional current by that fall (the tt and ss readings) every 10 ps of the relock runs, gave
+   376.7 ns at ss and 110.0 ns at tt, and 403.3 ns at ss without the scaling. The next step is to take that
    current against VP from the same holds into the model, which keeps its closed form because each piece of a
    straight-line current only changes VP's time constant and end value. This is the first attempt on the row
    since it moved.
