@@ -33,6 +33,7 @@ module ctrl #(
   output logic [1:0] hold,
   output logic       gear,
   output logic       pd,
+  output logic       settle,
   output logic       lock,
   output logic       cal_fail
 );
@@ -291,6 +292,11 @@ module ctrl #(
       pd   <= state == ST_OFF;
       gear <= gear_timer != 0;
     end
+
+  // The bias filter's bypass opens on the same edge that ends the bias wait, BIAS_CYCLES after pd falls
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) settle <= 1'b1;
+    else        settle <= state == ST_OFF || (state == ST_BIAS && step_timer != 0);
 
   assign ccm = ctrl_ccm;
 

@@ -76,11 +76,23 @@ async def reset(dut):
         parked += loop.output("pd") == 0 and loop.output("hold") == 1
     check(parked == BIAS_CYCLES - 8, "the bias wait is not spent with pd low and VI parked", failures)
 
-    # reset in the middle of a search
+    # settle from reset to the end of the bias wait
     await loop.cycles(300)
+    pd_levels = [out["pd"] for out, _ in loop.history]
+    settle_levels = [out["settle"] for out, _ in loop.history]
+    if 0 in pd_levels and 0 in settle_levels:
+        pd_fall, settle_fall = pd_levels.index(0), settle_levels.index(0)
+        check(settle_fall - pd_fall == BIAS_CYCLES,
+              f"settle falls {settle_fall - pd_fall} cycles after pd, not {BIAS_CYCLES}", failures)
+        check(1 not in settle_levels[settle_fall:], "settle rises again during the search", failures)
+    else:
+        failures.append("pd or settle never falls after reset")
+
+    # reset in the middle of a search
     dut.rst_n.value = 0
     await loop.cycles(3)
-    check(loop.output("pd") == 1 and loop.output("lock") == 0 and loop.output("cal_fail") == 0,
+    check(loop.output("pd") == 1 and loop.output("settle") == 1 and loop.output("lock") == 0 and
+          loop.output("cal_fail") == 0,
           "reset asserted mid-search does not return the outputs to their reset values", failures)
     dut.rst_n.value = 1
     await loop.cycles(200)

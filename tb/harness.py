@@ -12,7 +12,7 @@ from cocotb.triggers import Event, FallingEdge, Timer
 from model.plant import Plant
 
 FB_PULSE_PS = 1000
-OUTPUTS = ("band", "mod", "ccm", "hold", "gear", "pd", "lock", "cal_fail", "reg_rdata")
+OUTPUTS = ("band", "mod", "ccm", "hold", "gear", "pd", "settle", "lock", "cal_fail", "reg_rdata")
 
 ADDR_CTRL     = 0
 ADDR_BAND_OVR = 1

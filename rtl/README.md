@@ -9,7 +9,7 @@
 The control logic (top module `ctrl`) powers up the loop, searches for the ring's band, closes the loop, and
 watches lock. It is synthesisable SystemVerilog clocked by the reference (clk_ref), with an asynchronous
 active-low reset. The feedback clock (fb) clocks only a small part of the edge meter. Every analog control
-level (band, mod, hold, gear, pd) comes from a flop, so no decode glitch reaches the pumps or the ring.
+level (band, mod, hold, gear, pd, settle) comes from a flop, so no decode glitch reaches the pumps or the ring.
 
 The edge meter counts fb edges between boundaries that the sequencer places on REF's falling edge. A
 free-running 8-bit counter on fb is never cleared, so every fb edge falls in exactly one interval. Each
@@ -46,6 +46,7 @@ The ports of `ctrl` are listed below.
 | hold[1:0]      | out       | 00 closed, 01 pumps stopped and VI at VMID, 10 VI at its bottom, 11 VI at its top |
 | gear           | out       | raised pump currents for relock |
 | pd             | out       | power-down of the analog blocks |
+| settle         | out       | closes the bypass of the bias cell's IBV filter, high from reset to the end of the bias wait |
 | lock           | out       | lock detected |
 | cal_fail       | out       | calibration failed |
 
@@ -68,7 +69,10 @@ sets the valid bit of the register of its ratio. Software can write a stored cod
 
 ## 4. Start-up and band search
 
-After reset, or when en is set, the bias is switched on (pd low) and 32 cycles pass with VI parked. If
+After reset, or when en is set, the bias is switched on (pd low) and 32 cycles pass with VI parked. Settle is
+high from reset and while pd is high, and falls on the clock edge that ends those 32 cycles, exactly 32 cycles
+after pd falls (106.7 ns at 300 MHz), so the bias filter is bypassed until the first count begins. It rises
+again only when the sequencer powers the bias down (en cleared). If
 band_override is set, the override code is used and the loop is closed. If the selected ratio has a valid stored
 code (and no calibration was requested), that code is loaded and the loop is closed. Otherwise the band search
 runs.
@@ -142,7 +146,7 @@ outside the bands scale the frequency table of the tt set, and the divider's lim
 
 | case                           | check |
 |--------------------------------|-------|
-| reset                          | reset values, no unknown output bit after reset, bias wait, reset during a search |
+| reset                          | reset values, no unknown output bit after reset, bias wait, settle falling exactly 32 cycles after pd, reset during a search |
 | search_ratio8_tt, _ss, _ff     | lock, band among the model's best at VMID (within one count) and reaching the target, stored code, 10 ps held |
 | search_ratio7_tt, _ss, _ff     | the same at ratio 7 |
 | between_bands_lower, _upper    | target 0.1 of a step above band 8 and 0.98 of a step above band 1, placed so that the nearer band wins whatever way the counts round: band 8, then band 2, is kept |
