@@ -72,7 +72,7 @@ sets the valid bit of the register of its ratio. Software can write a stored cod
 After reset, or when en is set, the bias is switched on (pd low) and 32 cycles pass with VI parked. Settle is
 high from reset and while pd is high, and falls on the clock edge that ends those 32 cycles, exactly 32 cycles
 after pd falls (106.7 ns at 300 MHz), so the bias filter is bypassed until the first count begins. It rises
-again only when the sequencer powers the bias down (en cleared). If
+again whenever the bias is powered down, by reset or by clearing en. If
 band_override is set, the override code is used and the loop is closed. If the selected ratio has a valid stored
 code (and no calibration was requested), that code is loaded and the loop is closed. Otherwise the band search
 runs.
