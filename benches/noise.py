@@ -230,7 +230,7 @@ def device_names(netlist, cell):
     found = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\s+[^\n]*\n(.*?)^\s*\.ends\b", netlist)
     if not found:
         raise BenchError(f"the netlist holds no {cell} subcircuit")
-    return [line.split()[0].lower() for line in found[1].splitlines() if line.strip()[:1].lower() == "n"]
+    return [line.split()[0].lower() for line in found[1].splitlines() if line.strip()[:1].lower() in ("n", "r")]
 
 
 def ring_noise_run(folder, parts, netlist, code, vi, isf):
@@ -256,7 +256,7 @@ def ring_noise_run(folder, parts, netlist, code, vi, isf):
         lines += [f"Vf_{net} f_{net} 0 {level:.6f}", f"Hs_{net} s_{net} 0 Vf_{net} 1"]
 
     bias_devices = device_names(netlist, "bias")
-    share = " + ".join(f"onoise_n.xbias.{name}^2" for name in bias_devices)
+    share = " + ".join(f"onoise_{name[0]}.xbias.{name}^2" for name in bias_devices)
     control = []
     for net in CONTROL_NODES:
         # The last argument (points a summary) makes ngspice keep each device's density.

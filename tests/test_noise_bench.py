@@ -220,3 +220,24 @@ def test_band_levels_set_the_code_bits():
     from benches import noise as bench
     assert bench.band_levels(10) == [(0, "0"), (1, "{vdd}"), (2, "0"), (3, "{vdd}")]
     assert bench.band_levels(5) == [(0, "{vdd}"), (1, "0"), (2, "{vdd}"), (3, "0")]
+
+
+BIAS = """.subckt bias VDD VSS PD SETTLE IBV IBP IBD IBB VMID
+Nset ampout vref VSS VSS nmos_lvt l=21n nfin=5
+Rref vref VSS {15.5k*rscale}
+* filter
+Rfilt ibvd IBV {10k*rscale}
+Cfilt IBV VSS {5p*cscale}
+.ends bias
+"""
+
+
+def test_bias_devices_include_resistors_and_skip_capacitors():
+    assert noise.device_names(BIAS, "bias") == ["nset", "rref", "rfilt"]
+
+
+def test_bias_devices_need_the_subcircuit():
+    with pytest.raises(BenchError):
+        noise.device_names(BIAS.replace(".subckt bias", ".subckt biasx"), "bias")
+    with pytest.raises(BenchError):
+        noise.device_names(BIAS.replace(".ends bias", ""), "bias")
