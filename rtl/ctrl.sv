@@ -10,9 +10,9 @@ module ctrl #(
   parameter int LOCK_WINDOWS     = 8,
   parameter int LOCK_TIMEOUT     = 1200,    // 4 us of REF
   parameter int PARK_CYCLES      = 4,
-  // model.loop.relock_ns with the loop kept closed, on the plant sets at tt, ss and ff, relocks in the same
-  // 87 ns (tt, ss) and 0 ns (ff) for every count from 48 cycles up. Twice that knee leaves margin.
-  parameter int GEAR_CYCLES      = 96,
+  // With VP free over the pump's range the integral path still trails when a 96-cycle GEAR ends at ss, and the
+  // model's relock reads 403 ns there. 128 cycles brings it back inside 400 ns.
+  parameter int GEAR_CYCLES      = 128,
   // 400 ns of REF, the relock time of the specification
   parameter int RELOCK_CYCLES    = 120
 ) (
