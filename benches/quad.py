@@ -11,6 +11,7 @@ Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at 
                       block (make quad-split). A seed whose chain stalls is named in the table with the reason,
                       and the block's figures are over the other seeds.
     QUAD_BANDS=FILE   with QUAD_SPLIT=1, take each seed's band and VI from a quad_seeds.csv or quad_bands.csv
+    QUAD_SPLIT_BLOCKS=LIST   with QUAD_SPLIT=1, the blocks to run, comma-separated, in place of all five
 
     python -m benches.quad --table OUT.rst cc=CSV:RUN [fallback=CSV:RUN]   writes the split table
 """
@@ -35,7 +36,8 @@ VI_MARGIN      = 0.2
 
 # ring scan, one run a seed
 RING_STEP      = "4p"
-RING_START     = 1.5e-9
+# Seed 7021's ring sat at its operating point for 2.7 ns in band 0 before it started.
+RING_START     = 3.5e-9
 BAND_SETTLE    = 0.12e-9
 LEVEL_SETTLE   = 0.08e-9
 # A window that holds under two crossings reads as a bound (window_rate).
@@ -429,7 +431,7 @@ def write_table(path, rows):
 
 
 def read_seeds(path):
-    """Each seed's band and VI from a quad_seeds.csv or quad_bands.csv."""
+    """Each seed's band and VI from a quad_seeds.csv or quad_bands.csv, None for a seed whose band reads none."""
     try:
         with open(path, newline="") as stream:
             rows = list(csv.DictReader(stream))
@@ -438,6 +440,9 @@ def read_seeds(path):
     chosen = {}
     for row in rows:
         try:
+            if row["band"] == "none":
+                chosen[int(row["seed"])] = None
+                continue
             chosen[int(row["seed"])] = (int(row["band"]), float(row["vi_v"]))
         except (KeyError, TypeError, ValueError):
             raise BenchError(f"{path} holds a row that is not a seed's band and VI: {row}") from None
@@ -494,9 +499,17 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
     """Each block's figures with mismatch on that block alone, at each seed's band and VI. The table is written
     again after each block, so that a run stopped early keeps the blocks it finished."""
     rows = []
-    for block in SPLIT_ORDER:
+    blocks = os.environ.get("QUAD_SPLIT_BLOCKS", ",".join(SPLIT_ORDER)).split(",")
+    unknown = [block for block in blocks if block not in BLOCKS]
+    if unknown:
+        raise BenchError(f"QUAD_SPLIT_BLOCKS names {', '.join(unknown)}, not one of {', '.join(BLOCKS)}")
+    for block in blocks:
         alone, stalled = {}, []
         for seed in SEEDS:
+            if chosen[seed] is None:
+                print(f"note: seed {seed} has no band, so its runs are left out of the split")
+                stalled.append(seed)
+                continue
             parts = [header, str(seed_cells(folder, cells, seed, blocks=[block], tag=f"_{block}"))]
             code, vi = chosen[seed]
             try:

@@ -306,3 +306,22 @@ def test_run_file_fails_when_the_ring_stalls(tmp_path):
     np.savetxt(tmp_path / "stalled.txt", data)
     with pytest.raises(BenchError, match="ring does not run"):
         quad.quad_spacings(tmp_path / "stalled.txt", VDD)
+
+
+def test_band_file_reads_a_seed_without_band(tmp_path):
+    rows = ["seed,band,vi_v"] + [f"{seed},{seed % 16},0.33" for seed in quad.SEEDS if seed != 7022] + ["7022,none,"]
+    (tmp_path / "bands.csv").write_text("\n".join(rows) + "\n")
+    chosen = quad.read_seeds(tmp_path / "bands.csv")
+    assert chosen[7022] is None and chosen[7001] == (7001 % 16, 0.33)
+    (tmp_path / "short.csv").write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(BenchError, match="7022"):
+        quad.read_seeds(tmp_path / "short.csv")
+    (tmp_path / "garbled.csv").write_text("\n".join(rows).replace("0.33", "x", 1) + "\n")
+    with pytest.raises(BenchError):
+        quad.read_seeds(tmp_path / "garbled.csv")
+
+
+def test_split_names_unknown_blocks(monkeypatch, tmp_path):
+    monkeypatch.setenv("QUAD_SPLIT_BLOCKS", "buffers,pump")
+    with pytest.raises(BenchError, match="pump"):
+        quad.split_run(tmp_path, "header", {}, {}, {}, {})
