@@ -761,6 +761,39 @@ the whole chain from its operating point gives the four spacings over three outp
    CPU-minutes a mode, against the 10 that were aimed at. The bench's minutes is 90, three times that figure,
    since a loaded machine ran a seed in up to 90 s of wall time.
 
+19.6 Drawable devices in div2 and the phase buffers
+   div2's load gate pull-down (l=42n, 8 fins) is now a two-high stack of l=21n devices of 8 fins, its weak
+   pull-up (l=84n) a four-high stack of 1-fin l=21n devices, and the buffers' tail (l=42n, 20 fins) a two-high
+   stack of 20-fin l=21n devices. Each copies a two-high 2-fin diode, as the IBD and IBB outputs of the bias
+   at its budget (section 20) are, and the divider and buffer benches' reference diodes took that form. These
+   cells are not in this release, because they copy that bias's diodes and the bias is not in it either. At ss the divider bench reads
+   31.2 GHz with CCM = 1 and 27.4 GHz with CCM = 0 against 27.1 and 21.7 GHz before (limits 5.9 and 5.0 GHz).
+   Above about 20 GHz that top reading hangs on numerical detail (9.9 and 15.2), so the move says nothing about
+   the range that the loop uses. The buffers' duty cycle is 49.80 to 49.88 % at ss, 49.91 to 50.01 % at tt and
+   50.07 to 50.17 % at ff (CCM = 1), against 49.7 to 50.1 % before.
+
+19.7 Rings that start late or not at all
+   From its operating point the ring of seed 7021 sat with CKP less CKN within 10 mV for 2.7 ns in band 0 at
+   VI = 0.2 V before it started, past the first window of the scan, so the scan now gives the ring 3.5 ns to
+   start. The ring of seed 7022 did not start in any band or at any VI over its whole 25 ns scan (CCM = 1). With
+   seed 7018 (19.1), three of the first 22 seeds show that the ring's start-up does not hold under mismatch.
+
+19.8 Split by block, CCM = 1
+   The split (Quadrature split by block, section 1, cells of commit 4b17b09, ss) puts the worst spacing's
+   own 3 sigma at 7.04 ps for the ring, 2.71 ps for the buffers and 0.95 ps for div2, against shares of 0.8,
+   1.1 and 0.9 ps. The bias and the samplers were not run for lack of time, and CCM = 0 was not split. With
+   the ring's mismatch alone seeds 7012, 7018 and 7021 stall from the operating point, and seed 7022 has no
+   band (19.7). The div2 part took 998 CPU-s.
+
+19.9 Attempt 1: the buffers' front end doubled
+   The buffers' input pair at 8 fins, their mirror at 12 and their tail stack at 40 fins (200 uA), with the
+   drawable div2 and buffers of 19.6, were split with the buffers' mismatch alone at the same bands and VI
+   (QUAD_SPLIT_BLOCKS=buffers, CCM = 1, ss, 1051 CPU-s). The buffers' 3 sigma fell from 2.71 to 2.30 ps, still
+   over the 1.1 ps share, and seed 7011's chain gave only three CK0 edges after 2 ns, so it did not divide
+   within the run. The doubled buffers are not kept. div2 at 0.95 ps sits just over its 0.9 ps share, and was
+   not doubled because the ring's 7.04 ps, far over its own share, sets the figure until the ring is
+   redesigned. The whole quad bench was not run with changed cells.
+
 22. The model's VP path
 =======================
 
