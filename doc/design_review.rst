@@ -271,8 +271,11 @@ and model. RR-9, RR-11 and RR-12 belong to the corners work and are on the pendi
 5. Review of the ring and bias revision
 =======================================
 
-The landed files and runs were read after the corner sign-off, and the cases below were repaired in the benches
-and the model.
+The revision of the ring and its bias (architecture rules 9 to 12) was given to a reviewer who had no part in
+it, with the specification, the limits and the netlists of the first loop (RR-13 to RR-17). RR-18 to RR-22 come
+from reading the landed files and runs. The ring and bias cells that answer RR-13 to RR-16, RR-19 and RR-21 were
+built and run but are not in this release, because together they miss rows that the release meets (design
+failure notes, section 23). Their runs are given as attempts.
 
 .. list-table::
    :header-rows: 1
@@ -283,6 +286,67 @@ and the model.
      - Severity
      - Fix
      - Covered by
+   * - RR-13
+     - Anti-parallel devices across the filter's resistor leave the band current 46 % low at the first count
+       (107 ns) and 27 % low on average over it, so the search ends about 10 % high.
+     - high
+     - A transmission gate across the filter's resistor, closed by the logic's settle output from reset, and
+       from every PD fall, until the 32 bias cycles end. The logic's settle output is in this release.
+     - The logic bench's reset case checks settle (falls exactly 32 cycles after pd). The settle bench's row
+       (band current within 0.5 % of its final value at 107 ns) read 0.0025 % at tt and 0.194 % at ss on the
+       bias attempt, which is not in this release (notes 20 and 23). Pending.
+   * - RR-14
+     - The ring's tails and pb copy IBV ahead of a filter at the band legs, a 1 MHz pole removes too little of
+       the bias's noise, and the ring draws 0.23 mW against about 2 mW planned.
+     - high
+     - IBV filtered once in the bias cell, the core at 40 uA a branch in strong inversion, and the ring at
+       about eight times its stage current with stacked current sources.
+     - jitter on the model bench at ss. This release reads 13.85 ps. The attempt read 2.48 ps (ring stages
+       1.63, control mirrors 1.32, bias 1.11 ps) at ss with CCM = 1 (note 23.1). Pending.
+   * - RR-15
+     - More control current with fixed transconductors cuts Kvco_I and each band's reach below the band step.
+     - high
+     - Both transconductors scale with the control current and ICTL falls from 1/8 to 1/64 of it.
+     - ring_kvco_i and band_overlap held at every corner on the attempt, but bw_min at ss read 12.57 MHz
+       against 14 MHz there and beta_p spreads about 2.6:1 from ss to ff (notes 21.10 and 23.1). Not in this
+       release.
+   * - RR-16
+     - The PTAT pair's 4 mV offset against 46 mV at -40 C moves every copied current 8.7 % at 1 sigma.
+     - high
+     - A reference set by Nset's gate-source voltage (0.31 V at tt) across a resistor.
+     - A 30-seed run of the bias attempt outside CI at tt: 2.5 % (1 sigma) on the reference current and 4.9 % on
+       IBV (note 20.6). band_reach_fail on the quad bench, which has no figure on this release's cells.
+       Pending.
+   * - RR-17
+     - Stacks push the sign-off past its CPU budget.
+     - medium
+     - MOS capacitors as single devices with more fins, stacks only where length matters.
+     - The ring attempt has 153 devices against 97, its ring bench ran 1.8 to 2.7 times longer, and its loop
+       run at ff had not ended after 32 CPU-minutes (note 23.3). Not in this release.
+   * - RR-18
+     - No bench in the release measured quadrature, and the pending figure belonged to cells not in it.
+     - medium
+     - The quad bench runs in CI on the release's cells (30 seeds at ss, both modes).
+     - quad_error and band_reach_fail. The bench stops at seed 7018, whose ring stays latched, so both rows are
+       pending with the figure of seeds 7001 to 7017 (7.64 and 7.55 ps).
+   * - RR-19
+     - The cells of the quadrature attempts stopped the ring bench with "Timestep too small", cause unknown.
+     - medium
+     - Each stop was rerun on the default solver and at 1 ps. The weakly held nodes were the start-up
+       detector's inverter output and div2's clock-switch nodes on the ring's first edges (notes 21.2 to 21.6).
+     - The ring bench on the attempt at tt, ss and ff in both modes. Not in this release.
+   * - RR-20
+     - Files the release carries but never runs, and an import circle between two benches.
+     - style
+     - Left for the drawable-device work.
+     - Open.
+   * - RR-21
+     - The ring's supply sensitivity (3.1 GHz/V at tt near 4.8 GHz) is held by nothing, and the datasheet gave
+       no phase excursion for a supply step.
+     - medium
+     - The transistor loop at tt, locked, with VDD stepped up by 35 mV, gives the clock's phase excursion.
+     - make supply-step at tt: 289 ps (datasheet, section 8.8). The ring attempt read -1.58 GHz/V at tt on the
+       ring bench (note 21.10).
    * - RR-22
      - The model held VP within VMID +- 0.1 V by a constant of the model bench, while the transistor loop at tt,
        locked and with VDD stepped up by 35 mV in 100 ps, drove VP 339 mV below VMID. Given the same frequency
@@ -290,9 +354,52 @@ and the model.
      - medium
      - The model bench measures the ring's frequency against VP from rail to rail in every band and the ends of
        VP's range with the pump held on, and the model integrates the ring's phase over that VP curve with VP
-       limited to those ends. On the supply step at tt the transistors peak at 289 ps, the model at 242 ps, and
-       the model with the old clamp at 503 ps. With the whole range, relock at ss reads 403.3 ns against 400 ns
-       (design failure notes, section 22).
-     - The model bench's VP curve and range in its parameters (vp_v, vp_curve_v, vp_min_v, vp_max_v) at every
-       corner and mode, the model's unit tests, and the recorded comparison on the supply step
-       (`make supply-step` at tt, the arkquadpll supply step record, section 2).
+       limited to those ends. With the whole range relock at ss read 403.3 ns, so GEAR is held for 128 cycles
+       in place of 96 (notes 22.3 and 22.7).
+     - The model bench's VP curve and range at every corner and mode, relock on the model bench, the model's
+       unit tests, the logic bench's ratio_switch case, and the supply step record (make supply-step at tt:
+       transistors 289 ps, model 242 ps, model with the old clamp 503 ps).
+
+6. Review of the IBV filter change
+==================================
+
+The bias attempt set the IBV filter's resistor large, so that the pole is set by R C rather than by C alone,
+against the plan's rule that the resistor's own noise stay under the diode's above the pole. That change was
+given to a reviewer who had no part in it, with the specification and the plan, and worked with arithmetic and
+short operating-point runs of the kit. It is part of the bias attempt and is not in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR-1
+     - Above the pole the phase noise of the filtered resistor falls as 1/f^4 while the loop's high-pass is of
+       first order above its zero, so the jitter gathers at 1 to 5 MHz. With R = 400 kOhm and C = 2.5 pF the
+       resistor alone takes 0.19 to 0.64 ps at ss and up to 1.24 ps at the passives-low crossing.
+     - medium
+     - The noise goes as 1/(R C^2), so C is raised with R (5 pF with 400 kOhm on the attempt).
+     - rj_bias_ps on the model bench at ss: 1.11 ps on the attempt (note 23.1), over its 0.5 ps share. Open.
+   * - FR-2
+     - A PD that stops the diode but leaves IBV on C keeps the ring running, and a PD fall without a reset that
+       raises no SETTLE leaves IBV charging through R at the first count.
+     - high
+     - The bias clamps IBV and the diode gate in PD, and the logic raises settle again whenever the bias is
+       restarted from power-down.
+     - The logic bench's reset case (settle in this release). The bias attempt clamps IBV (not in this
+       release).
+   * - FR-3
+     - Gate leakage of the ring's mirrors through a large R moves the band current after SETTLE opens.
+     - medium
+     - Keep leakage times R under about 0.7 mV (0.5 % of band current).
+     - An operating point of the preset deck at ss on the attempt showed IBV 1.75 mV below its diode across
+       400 kOhm (about 4.4 nA), 1.2 % of band current, so R must come down to about 100 kOhm (note 23.2). Open.
+   * - FR-4
+     - Band legs switched at their gates would dump charge onto C at each code change.
+     - low
+     - The legs are switched at their drains, and every gate stays on IBV.
+     - The vco netlist (switches in series with each leg).

@@ -794,6 +794,228 @@ the whole chain from its operating point gives the four spacings over three outp
    not doubled because the ring's 7.04 ps, far over its own share, sets the figure until the ring is
    redesigned. The whole quad bench was not run with changed cells.
 
+20. Bias at its budget
+======================
+
+The bias cell was rebuilt as a resistor-set reference (Nset's gate-source voltage across Rref) with a filtered
+IBV and a SETTLE bypass. This cell is not in this release (23). The runs are the bias bench at the corner
+named, on schematics, unless a note says otherwise.
+
+20.1 The reference loop rang at about 0.8 GHz
+   The first core carried a 16-fin MOS capacitor on the amplifier's output for its dominant pole. Started from
+   a supply ramp at tt, vref, pbias and the amplifier output swung by 0.2 to 0.4 V with a period of 1.2 ns and
+   never settled, because 16 fins of gate on this kit give only femtofarads, far too little to make the
+   amplifier's output the dominant pole. That pole is now an ideal capacitor (Ccomp, 0.5 pF), and the core no
+   longer rings.
+
+20.2 The bias bench stopped at the end of the ramp and at the PD edge
+   At the bench's 49.5 ps step the ramped copy stopped with "Timestep too small" at 1.12 ns (tt), and at 19.8 ps
+   the stepped copy stopped at the PD edge (5.03 ns, ff). The ff operating point also failed with every node at
+   NaN, because the stack midpoints of the unpowered copy have no path to ground. The bench now carries
+   rshunt = 1e9 like every other bench, and runs at a 9.9 ps step (about 65 CPU-s a corner).
+
+20.3 IBV settled in 68 ns at ss
+   With SETTLE high the filter capacitor still charges through the diode's own 1/gm and the bypass. A 16 pF
+   capacitor behind a 4-fin bypass left IBV rising at 60 ns at tt, and 8 pF behind a 24-fin bypass settled in
+   68 ns at ss against the 50 ns of bias_settle. The filter is now 10 kOhm and 5 pF (pole about 3 MHz), and
+   bias_settle reads 47.65 ns at ss, 29.8 ns at tt and 17.65 ns at ff, IBV being the last output to settle.
+
+20.4 VMID settled in 64 ns at ss
+   With the follower's output pair at 24 fins (6:1 on the level-shift diodes) VMID took 64 ns to come within
+   5 mV at ss. The pair is back at 48 fins (12:1), and VMID settles in 31 ns.
+
+20.5 The pump's hold levels moved 24 mV at tt
+   The pump's two copies of IBP (Nhref and Nhis) were single l=42n devices, and with the IBP diode now a two-high
+   stack of l=21n devices they no longer copied it at their fin ratio, so pump_hold read 24.4 mV at tt against
+   10 mV. Both are now two-high l=21n stacks of their fin counts, and pump_hold reads 2.8 mV at tt.
+
+20.6 The reference moved 3.6 % under mismatch
+   A 30-seed run outside CI at tt (15 mV over the root of the fin count on every device of the cell, each seed
+   its own copy, meters free of mismatch) gave 3.6 % (1 sigma) on the reference current and 6.7 % on IBV with
+   the core at 20 uA a branch, 4-fin rails and a 5-fin Nset. The rail diode's offset reaches every output. The
+   core now runs 40 uA a branch with 8-fin rails and a 10-fin Nset, and the same seeds give 2.5 % on the
+   reference, 4.9 % on IBV and 11 % on IBP, whose 2-fin source and diode are set by their consumers. The IBV
+   diode was cut from 32 to 28 fins (1.5 % offset) to keep the cell at 0.30 mW at tt.
+
+20.7 The settle bench stopped at 4, 5 and 8 ps steps
+   The bias and vco ran at a 4 ps step at tt and ss, but stopped with "Timestep too small" at 8 ps (9.6 ns) and
+   at 5 ps (44 ns) at tt, and at 4 ps at ff (7.05 ns from the ramp, 12.13 ns from PD, both on node vdd). The
+   bench runs at 3 ps, as the ring and start-up benches do.
+
+20.8 The model bench refuses the first vco on the new IBV
+   The model bench at ss (CCM = 1) stopped with "no band reaches 4.20 GHz with VI inside its range". The first
+   vco's band legs, tails and pb are single l=42n devices sized for 5 uA a fin from a 2-fin l=42n diode, and now
+   copy a two-high l=21n diode at 8 uA a fin. The jitter estimate and its split by source wait for the ring
+   that is sized for the new IBV. Not fixed in the bias cell.
+
+20.9 The bias share of the jitter is about 1.3 ps against 0.5 ps
+   With the model bench unable to run (20.8), the bias share was estimated outside CI at ss from .noise runs of
+   the bias cell alone: the bias cell's noise in a copy of IBV, relative to its current, was taken through the
+   ring-side transfer of the sampled loop at the planned constants (beta_p 0.30, integral zero at 1.6 MHz,
+   R_P C_P of 0.72 Tref), assuming the ring's frequency follows its current one to one. The same estimate on the
+   first bias cell read 19.4 ps, where the model bench gave the bias 85 % of the variance of 13.85 ps (12.8 ps),
+   so every figure here is scaled by 12.8 / 19.4. These are estimates from simulated device noise, not a
+   model-bench run. The first bias cell's relative noise in band is 1.1e-13 /Hz at ss, and this cell's is
+   1.7e-14 /Hz at 1 MHz and 2.0e-16 /Hz at 20 MHz, which estimates the share at 1.30 ps. Rfilt gives 60 to 70 %
+   of the cell's noise from 1 to 100 MHz, so with the 40 uA core its noise is above the diode gate's, not under
+   it. With Cfilt held at 5 pF the share reads 1.62 ps at 4.7 kOhm (Rfilt under the gate's noise), 0.73 ps at
+   40 kOhm and 0.52 ps at 80 kOhm, and with a larger capacitor 0.48 ps at 2.5 kOhm and 40 pF and 0.32 ps at
+   5 kOhm and 40 pF. A capacitor of about 40 pF is therefore needed, and with it IBV can't settle within
+   bias_settle's 50 ns or let the ring start within 20 ns, because the diode's own 220 uA charges the capacitor
+   (5 pF already takes the ring's start at ss from about 2 ns to 16 to 18 ns). Not fixed. The cell keeps
+   10 kOhm and 5 pF, and the jitter row stays pending.
+
+20.10 A start-up boost at the diode's density, first try
+   While SETTLE is high a second source and diode, twelve times the main pair at the same density, were switched
+   in by their gates (so no switch drop moves the diode's voltage), with Rfilt at 3 kOhm and Cfilt at 40 pF. At
+   ss the bias bench read 112.75 ns for bias_settle and 1535 nA in power-down. The boost sat on the diode's node,
+   so Cfilt still charged through the 24-fin bypass (about 500 Ohm, a 25 ns time constant), and the 528-fin
+   boost source leaked at 125 C. The next try places the boost on IBV itself and needs the core's own start,
+   about 12 ns at ss, to be faster as well, so that the ring still starts within 20 ns. Withdrawn, so the cell
+   is as in 20.9.
+
+20.11 The reference falls 14 % from -40 to 125 C
+   IBV's current (its 28-fin copy at 0.35 V) falls from 187.5 to 160.1 uA at ss and from 279.9 to 241.9 uA at
+   ff between -40 and 125 C, about -14 %, where the ring at a fixed current runs 6.3 % (ss) and 9.2 % (ff)
+   faster hot. The slope comes from Nset's density, amplified by the loop (the current moves by the Vgs drift
+   over Vgs - I/gm). At 6 fins (6.7 uA a fin) it falls 10.5 % (ss) and 9.1 % (ff), but the reference's spread
+   under mismatch rises to 3.2 % over the 30 seeds of 20.6. The cell keeps 10 fins and the steeper slope, and a
+   band's drift over temperature is not checked here (the band_temperature_hold item).
+
+20.12 The ring's start now waits for the bias, and the start-up bench runs past its limit
+   With the first bias cell the ring's fifth CKP rise came about 2 ns after the ramp or the PD edge. With this
+   cell it comes 15.2 to 17.8 ns after it at ss in both modes (17.78 ns from the ramp, 17.06 ns from PD),
+   under the 20 ns of ring_startup, because the core needs about 10 ns to leave its start-up state and the
+   diode's 160 uA then charges Cfilt through the bypass. Each case therefore misses the bench's short 3.5 ns
+   window and reruns to 21 ns. Under signoff sim the ccm = 0 run at ss passed the bench's 10-minute limit after
+   14 of its 24 cases, and the same decks run directly in ngspice took 1229 and 1213 CPU-s (ccm = 0 and 1).
+   Not fixed. The core's start and the charge of Cfilt (20.10) both need to be faster, or the bench's limit
+   and windows must follow the new start time.
+
+20.13 A 10 kOhm filter left the bias about 1.3 ps of jitter
+   With Rfilt at 10 kOhm and Cfilt at 5 pF the pole sat near 3 MHz, and an estimate from .noise on the bias
+   cell alone, scaled by the first cell's model split, gave the bias about 1.3 ps against its 0.5 ps share,
+   60 to 70 % of it from Rfilt. Above the pole the filtered noise of the resistor and the diode is about
+   4kT / (R (2 pi f C)^2), which falls as R rises at a fixed C, and a larger C would slow the ring's start.
+   Rfilt is now 400 kOhm (pole near 80 kHz at tt, R C = 2 us). The bypass keeps the settling through the
+   diode's 1/gm, and the gate leakage of the ring's mirrors (about 0.1 nA at ss) drops about 48 uV across
+   Rfilt, 0.03 % of the band current. The bias bench still meets its rows (bias_settle 48.25 ns at ss, 30.1 ns
+   at tt, schematic). The model's figure waits for the ring at its budget.
+
+21. Ring at its budget
+======================
+
+The ring was raised to about eight times its first stage current (control diode 256 fins, stage headers and
+footers two-high stacks, ICTL 1/64 of the control current), with the band legs, transconductor tails and pb
+source as two-high stacks at the bias cell's 8 uA a fin, and every device at l=21n. The attempts below ran on
+the ring bench and the start-up bench at tt unless a note says otherwise, at first on an ideal current into a
+two-high IBV diode of the same density (a scratch copy of the decks), and from attempt 5 on the resistor-set
+bias cell. This cell is not in this release (23).
+
+21.1 Attempt 1: operating point lost in band 13
+   With the first cell's start-up scaled as it stood (1-fin sense and bleed devices at l=21n, a 1-fin detector
+   inverter, 16-fin kickers) the ring bench found no operating point in band 13 in either mode ("Transient op
+   failed, timestep too small"), with KLU and with the default solver. With the kickers' gates tied off it
+   converged at the symmetric point (p1 = n1 = 0.336 V), where det sat at 0.387 V, so the kick was half on.
+   The l=21n sense stack is twice as strong against its bleeder as the first cell's l=42n one. The bleeder is
+   now a two-high stack of 2 fins, which leaves det near 0.1 V at the symmetric point and above 0.45 V in the
+   latched state at every corner. The start-up bench met its row in 1.75 ns (207 and 188 CPU-s).
+
+21.2 Attempt 2: "Timestep too small" at vp about 1 ns into three bands
+   Bands 11, 14 and 15 stopped with "Timestep too small", trouble with node vp, near 1 ns. Band 11 stopped at
+   the same time on the default solver at 3 ps and ran on KLU at 1 ps, and ran at 3 ps with the kickers' gates
+   tied off. The weakly held node was detb, a 1-fin inverter driving 32 fins of kicker gates while the kicked
+   nodes swing their drains. A 4-fin inverter ran band 11 at 3 ps, and so did a four times larger detector
+   capacitor.
+
+21.3 Attempt 3: one side of the ring held while the kick pulsed the other
+   With the 4-fin inverter the operating point in band 3 was a latched state with the kick partly on, and the
+   ring left it with the n side held (n1 low, n2 high, n3 low, n4 high) while each kick only pulsed the p side.
+   The bench read 36.6 GHz at VI = 0.2 V from CKP and CKN hovering near one level. A kick that pulls p1 and p2
+   up removes its own detection before the n side has flipped, and a latch cancels a one-sided kick. A 1-fin
+   bleeder again lost the operating point (5 of 16 bands), and kicking p3 and p4 held the ring latched with the
+   kick fully on.
+
+21.4 Attempt 4: differential kick
+   The kick now pulls p1 and p2 up and n1 and n2 down, from a second 4-fin inverter, so each stage's latch
+   regenerates the kick instead of cancelling it. All 16 bands started from the operating point and settled
+   within 1.5 ns at tt and ff, and in the six bands tried at ss (scratch runs on the default solver at 3 ps).
+   The ring bench met its rows at tt (band_low 2.89 GHz, band_high 5.93 GHz, overlap 23.2 %, least Kvco_I
+   3.61 GHz/V, 282 and 278 CPU-s), and the start-up bench gave 1.79 ns (259 and 272 CPU-s), both on the
+   ideal IBV.
+
+21.5 Attempt 5: top band short at ss on the resistor-set bias
+   On the bias cell of commit 52373b1 the tt figures hardly moved (supply sensitivity -0.49 GHz/V), but at ss
+   the control current is about 0.77 of tt where the first reference's rose hot, and band 15 reached only
+   4.777 GHz at VI = vdd - 0.2 V, with Kvco_I between 2.2 and 2.7 GHz/V near the top of the range. The stage
+   headers and footers went from 48 to 56 fins (latch 16 to 19) with the inverters left at 48, so the stage
+   current at a given control current rose by a sixth and the frequency plan moved up about 15 % at every
+   corner. Because the pumps copy the control current and the band that meets the target now carries less of
+   it, beta_p and the integral zero stay where they were to first order, and Kvco_I at the target rises.
+
+21.6 Attempt 6: least Kvco_I at ss and stops at ff
+   With the 56-fin rails the ring bench at ss (commit f3d24fb's bias) met band_high at 5.44 GHz but read a
+   least Kvco_I of 2.62 GHz/V, in band 15 where it meets 4.8 GHz near VI = 0.2 V, and at ff band 1 and band 7
+   stopped with "Timestep too small" about 0.1 to 0.3 ns into the run. The fold output went from 24 to 28 fins
+   (gain 1.75), which lifts the low-VI slope, and the least Kvco_I at ss rose to 3.00 GHz/V. The ff stops and a
+   KLU operating point that failed at ss with CCM = 0 in band 13 (the default solver found it) moved from band
+   to band with any change of the start-up's sizes, so scratch runs of all 16 bands in both modes at tt, ss and
+   ff followed each change. A 1 ps run at ff showed div2's clock-switch nodes (HLDI, SENQ) switching at
+   0.2 V/ps on the ring's first edges, the fastest nodes in the deck. With the output stage at a fan-out of
+   four (2 and 4 fins, 1-fin couplers) one case of 96 still stopped at 3 ps, and every ff case ran at 2 ps, so
+   the ring and start-up decks run at 2 ps at the fast supply, as the loop deck does at ff.
+
+21.7 Bandwidth at ss below its row
+   The model bench at ss with CCM = 1 (cell of attempt 6 before the output stage change, bias of commit
+   f3d24fb) read bw_min 12.53 MHz against 14 MHz, with bw_max 16.65 MHz, peaking 0.43 dB and relock 223 ns, in
+   724 CPU-s. The first release read 15.48 MHz there. The band that meets 4.8 GHz at ss now carries less
+   control current on the resistor-set bias, and its Kvco_P (0.50 GHz/V in band 10) does not rise in
+   proportion, so beta_p fell by about a fifth. A larger R_P (about 1.2 times, with C_P scaled to keep R_P C_P)
+   would restore it, but the model bench at ff, which bounds bw_max, stopped in its power run (21.9), so the
+   filter was left as it is and bw_min stays on the pending list with its figure. The same run estimated
+   2.74 ps of random jitter (ring stages 1.58 ps, control mirrors 1.70 ps, bias 1.27 ps, pump 0.62 ps), under
+   the 4 ps limit, and 2.10 mW for the blocks at ss.
+
+21.8 No start within 21 ns on the resistor-set bias
+   On the bias cell of commit 52373b1, with SETTLE tied low in the start-up deck, no case started within its
+   21 ns window at tt. IBV rose through the cell's 10 kohm and 5 pF filter to 0.13 V at 20 ns, and with SETTLE
+   held high for the first 10 ns (a scratch copy of the deck) VMID reached only 0.31 V at 8 ns and IBV 0.33 V at
+   20 ns, when the ring ran. The ring's own start-up is not the limit here (21.4 gives 1.79 ns on an ideal
+   IBV). The start-up deck now drives SETTLE as the logic does, and the bias cell's own notes (20.12) give the
+   first ring a start of 15.2 to 17.8 ns at ss in that deck. The start-up bench was not run on this ring with
+   that deck or with the bias cell's 400 kOhm filter, so ring_startup stays on the pending list.
+
+21.9 The model's power run lost its operating point at ff
+   The model bench at ff with CCM = 1 stopped in its power run with "Transient op failed" at rshunt 1e8 and
+   again at 1e9. The same deck at 1e9 converged with the first release's bias cell and the new vco, and failed
+   with the new bias cell and either vco, so the cause lies in the bias cell's operating point at -40 C
+   (compare 15.5). bw_max, peaking and relock at ff were therefore not measured with the new ring.
+
+21.10 Figures of the committed cell
+   On commit 75c083b with the bias cell of commit f3d24fb the ring bench met every row, in both modes at ss and
+   ff and with CCM = 1 at tt: band_low 3.37, 3.30 and 3.32 GHz, band_high 6.90, 5.56 and 8.02 GHz,
+   band_overlap 24.4, 14.1 and 36.3 % and the least Kvco_I 5.37, 3.02 and 5.92 GHz/V at tt, ss and ff. At ss,
+   -40 C and 0.665 V band 15 reached 6.28 GHz.
+   The supply sensitivity near 4.8 GHz read -1.58 GHz/V at tt, 2.76 at ss and -4.24 at ff. A run took 409
+   CPU-s a mode at tt, 376 at ss and 549 to 559 at ff (2 ps), against about 210 for the first ring, with other
+   runs sharing the machine. The model bench at tt with CCM = 1 read bw_min 19.47 MHz, bw_max 21.35 MHz,
+   peaking 0.52 dB and relock 213 ns (first release 19.94, 21.96, 0.52 and 113 ns), so the loop gain held at
+   tt, and the blocks drew 2.69 mW, of which the vco 1.68 mW (532 CPU-s). Cold start, a stretch row, read
+   2.76 us against 2.5 us.
+
+   The move of the bands has a cost that no run here closes. At ff, 4.8 GHz now falls in the lowest bands,
+   where the VI and VP transconductors carry a large share of the control current: band 0 spans 3.32 to
+   5.97 GHz with Kvco_P 1.00 GHz/V and ICTL x 64 of 1.24 mA, against Kvco_P 0.50 GHz/V and 0.95 mA in band 10 at
+   ss, so beta_p spreads about 2.6:1 from ss to ff, where the first release spread about 1.6:1, and bw_max at
+   ff is likely over its row. The bottom of band 0 still lies 21 % below 4.2 GHz at ff and 25 % at ss and
+   -40 C, so a seed whose current runs high still finds a band there. The gain spread points to a smaller corner
+   spread of the control current rather than a larger shift of the bands. The quad bench's seeds were not run
+   on this cell.
+
+   The loop bench at tt found band 3 with VI at 0.3556 V and trimmed the loop deck's ring to +25 ppm (Kvco_P
+   0.809 GHz/V), but its lock run had not ended after 23 minutes of wall time on a shared machine and was
+   stopped, so lock_tt, lock_count, lock_sign, step_agree and power_loop have no figure on this ring.
+
 22. The model's VP path
 =======================
 
@@ -817,25 +1039,24 @@ the whole chain from its operating point gives the four spacings over three outp
    cause inside the vco was not looked at, and the model takes the measured curve.
 
 22.3 Relock at ss past its limit once VP has its whole range
-   With the measured VP path and range the model bench at ss gave relock_ns 403.3 ns against the
-   specification's 400 ns with CCM = 1 (make plant-cases at commit 8d9f446, rebased as 2f3e25d) and with CCM =
-   0 (the model bench alone at the same commit), where the same parameters with VP held within VMID +- 0.1 V
-   give 246.7 ns. With the clamp the proportional path saturated after the 7 to 8 switch, the edge error swung
-   to -286 ps, and VI slewed to the new band's operating point within about 30 cycles. With the whole range VP
-   takes up most of the frequency step (down to 288 mV below VMID), the error swings only to -111 ps, and VI
-   moves at the pace of the integral path, so it is still 1.3 mV short when GEAR falls after 96 cycles, and the
-   rest settles without GEAR. With GEAR held for 128 cycles the model relocks in 266.7 ns at ss and 106.7 ns at
-   tt. The GEAR count is the logic's, so the row stays missed at ss until the logic and the model's GEAR_CYCLES
-   change together. The figure hangs on how far VP swings. With the ends of VP's range put at VMID +- 0.25 V it
-   is 390 ns, and at +- 0.2 V 266.7 ns, so the fall of the pump's current near the ends, which the model leaves
-   out, can move it either way. That fall is large. In the pump run at ss (GEAR on) the proportional pump's DN
-   current, read as VP slews down after DN is held, is 58 uA at VMID - 0.05 V, 45 uA at - 0.2 V, 32 uA at
-   - 0.25 V and 21 uA at - 0.28 V, and the UP current falls alike above VMID. A trial outside the model, which
-   scaled the proportional current by that fall (the tt and ss readings) every 10 ps of the relock runs, gave
-   376.7 ns at ss and 110.0 ns at tt, and 403.3 ns at ss without the scaling. The next step is to take that
-   current against VP from the same holds into the model, which keeps its closed form because each piece of a
-   straight-line current only changes VP's time constant and end value. This is the first attempt on the row
-   since it moved.
+   With the measured VP path and range the model bench at ss gave relock_ns 403.3 ns against the specification's
+   400 ns with CCM = 1 (make plant-cases at commit 8d9f446, rebased as 2f3e25d) and with CCM = 0 (the model bench
+   alone at the same commit), where the same parameters with VP held within VMID +- 0.1 V give 246.7 ns. With the
+   clamp the proportional path saturated after the 7 to 8 switch, the edge error swung to -286 ps, and VI slewed
+   to the new band's operating point within about 30 cycles. With the whole range VP takes up most of the
+   frequency step (down to 288 mV below VMID), the error swings only to -111 ps, and VI moves at the pace of the
+   integral path, so it is still 1.3 mV short when GEAR falls after 96 cycles, and the rest settles without GEAR.
+   With GEAR held for 128 cycles the model relocks in 266.7 ns at ss and 106.7 ns at tt. The GEAR count is the
+   logic's, so the logic and the model's GEAR_CYCLES changed together (22.7). The figure hangs on how far VP
+   swings. With the ends of VP's range put at VMID +- 0.25 V it is 390 ns, and at +- 0.2 V 266.7 ns, so the fall
+   of the pump's current near the ends, which the model leaves out, can move it either way. That fall is large. In
+   the pump run at ss (GEAR on) the proportional pump's DN current, read as VP slews down after DN is held, is 58
+   uA at VMID - 0.05 V, 45 uA at - 0.2 V, 32 uA at - 0.25 V and 21 uA at - 0.28 V, and the UP current falls alike
+   above VMID. A trial outside the model, which scaled the proportional current by that fall (the tt and ss
+   readings) every 10 ps of the relock runs, gave 376.7 ns at ss and 110.0 ns at tt, and 403.3 ns at ss without
+   the scaling. The next step is to take that current against VP from the same holds into the model, which keeps
+   its closed form because each piece of a straight-line current only changes VP's time constant and end value.
+   This is the first attempt on the row since it moved.
 
 22.4 Relock and cold start move with VP's range
    Against the same parameters with VP held within 0.1 V, relock went from 120.0 to 106.7 ns at tt and from
@@ -865,7 +1086,60 @@ the whole chain from its operating point gives the four spacings over three outp
    run still costs about 50 CPU-s more than before, about 10 CPU-minutes over the twelve runs of a sign-off
    with the planted fault's six. The bandwidth figures moved by up to 3.6 % between the sign-off run of commit
    ba19cbb and these runs, while the model gives the same figures from the same parameters with either VP path.
-   The measured ring tables moved them, because the cells changed at commit 4b17b09 and the ring run's windows
-   moved with the VP steps, and single Kvco_P points of the plant sets differ by up to 5 % from the earlier
-   ones. A shorter ring window would move them the same way, far past their printed 0.001 MHz, so none was
+   The measured ring tables moved them, because the ring run's windows moved with the VP steps, and single
+   Kvco_P points of the plant sets differ by up to 5 % from the earlier ones. A shorter ring window would move them the same way, far past their printed 0.001 MHz, so none was
    tried.
+
+22.7 GEAR held for 128 cycles
+   The logic's GEAR_CYCLES and the model's count went from 96 to 128 reference cycles together, so that VI
+   reaches the new band's operating point at ss before GEAR falls (22.3). The logic bench still meets every
+   case with the new count, and the model bench's relock figures at each corner are those of the sign-off run
+   in the datasheet. The loss-of-lock mask stays at 120 cycles. The logic bench's ratio_switch case, which
+   checks that lock is held and lol stays clear through each switch, passes with the new count.
+
+23. The ring and bias at their budget, put together
+===================================================
+
+The bias of section 20 (with the 400 kOhm filter of 20.13), the ring of section 21 and the model's VP path of
+section 22 were put together on one line and run at single corners. The line missed rows that this release
+meets, so neither cell is in this release, and the notes below record what was run. The cells, for the next
+attempt, are as follows. The bias sets 40 uA a branch by a 10-fin Nset's gate-source voltage across Rref
+(7.75 kOhm) with 8-fin stacked rails and a 0.5 pF compensation capacitor, and feeds IBV from a two-high 28-fin
+diode at about 220 uA through Rfilt (400 kOhm) onto Cfilt (5 pF), with a 24 + 24-fin bypass closed by SETTLE.
+The ring has a two-high 256-fin control diode, two-high stage rails at 7/32 of the control current (56 fins),
+48-fin inverters, a 24-fin latch on its own rails, 50-fin VI tails, 3 kOhm VP degeneration, ICTL at 1/64, a
+differential start-up kick from two 4-fin inverters into 16-fin kickers with a 32-fin detector capacitor, and
+2- and 4-fin output stages with 1-fin cross coupling, 153 devices in all.
+
+23.1 Jitter met, bandwidth at ss missed
+   The model bench at ss with CCM = 1 (schematic, 930 CPU-s) estimated rj_ps at 2.476 ps, under the 4 ps limit
+   and the 3.5 ps stretch, an estimate from simulated sensitivities and device noise. The split gives the ring
+   stages 1.63 ps, the control mirrors 1.32 ps, the bias 1.11 ps, the pump 0.62 ps, the filter 0.33 ps and the
+   reference 0.10 ps, so the bias is still over its 0.5 ps share. The same run read bw_min 12.57 MHz at ratio
+   8 (16.19 MHz at ratio 7) against 14 MHz, bw_max 16.82 MHz, peaking 0.42 dB, relock 226.7 ns with the
+   96-cycle GEAR, spur -78.7 dBc, 2.07 mW for the blocks at ss and a cold start of 2.37 us. 21.7 gives the
+   cause of the low bandwidth, and 21.10 the spread of beta_p from ss to ff that a larger R_P would push over
+   bw_max.
+
+23.2 The preset's operating point at ss, and leakage through Rfilt
+   The loop bench at ss stopped in its preset run for band 11 with "Transient op failed" (trouble at the bias
+   cell's pdb) on KLU, on the default solver and with 1e10 shunts. Scratch operating points of that deck at
+   ss converged at codes 0 and 15 and failed at codes 7 and 11 for every Rfilt from 100 to 400 kOhm, and
+   converged at code 11 with 10 kOhm. A gmin of 1e-9 with 1e8 shunts converged at 400 kOhm but pulled IBV
+   9 mV down through Rfilt, about 6 % of the band current, so that fallback would move the preset itself. The
+   operating points that converged put IBV 1.75 mV below its diode across 400 kOhm at ss, about 4.4 nA of gate
+   leakage into the ring's mirrors at 125 C. Once SETTLE opens that moves the band current by about 1.2 % with
+   R C of 2.4 us, through the search. Rfilt must therefore come down to about 100 kOhm, with Cfilt raised to
+   keep the noise, which goes as 1/(R C^2), and the bias's start made faster to charge it (20.10, 20.12).
+
+23.3 The loop's run time
+   The loop bench at ff found band 1 with VI at 0.3739 V, Kvco_P 0.963 GHz/V and the loop deck's ring 58 ppm
+   slow, but its lock run had not ended after 32 CPU-minutes and was stopped. The first release's loop bench
+   took about 19 CPU-minutes a corner on this machine, and the tt run of 21.10 did not end either, so the loop
+   rows have no figure on these cells.
+
+23.4 What stands between these cells and a release
+   Each of the following would fail a row that this release meets: bw_min at ss (23.1), the preset's
+   operating point at ss (23.2), the model's power deck at ff (21.9), ring_startup within the start-up bench's
+   time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
+   jitter row, met on these cells, stays on the pending list with this release's figure.
