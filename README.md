@@ -37,31 +37,33 @@ The design is described in doc/datasheet.rst.
 ## 2. Results
 
 The table below gives the figures of the sign-off run of this release (`make test` in a clean clone with an empty
-HOME, commit ba19cbb). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
+HOME, commit aa647da). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
 0.15 fF on every local net, or from the sampled loop model fed by block simulations at the same corner, as the
 run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and
 C -20 %). Where a row is held in both divider modes, the worse of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.12 ps | 2.81 ps | 7.14 ps | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.39 ps | 2.79 ps | 7.14 ps | loop bench, transistors, CCM = 1, ratio 8 |
 | lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 92.2 % | 97.6 % | 84.2 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 8.68 % | 2.43 % | 9.45 % | loop bench, model and transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 90.9 % | 97.5 % | 84.2 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 7.52 % | 2.39 % | 9.17 % | loop bench, model and transistors |
 | power_loop, IP supply in lock, samplers apart | 26 mW | 1.03 mW | | | loop bench, transistors |
 | band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 2.84 GHz | 2.97 GHz | 2.63 GHz | ring bench |
 | band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.02 GHz | 5.36 GHz | 6.34 GHz | ring bench |
-| band_overlap, least overlap of neighbours | 2 % min | 26.6 % | 15.9 % | 37.5 % | ring bench |
+| band_overlap, least overlap of neighbours | 2 % min | 26.7 % | 15.9 % | 37.5 % | ring bench |
 | div_fmax_cc, CCM = 1 | 5.9 GHz min | | 27.1 GHz | | divider bench, driven by the ring's output stage |
 | div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 21.7 GHz | | divider bench |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.94 MHz | 15.48 MHz | 21.45 MHz | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 21.96 MHz | 18.18 MHz | 24.47 MHz | model bench |
-| peaking | 1.5 dB max | 0.52 dB | 0.40 dB | 0.83 dB | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 113.3 ns | 240.0 ns | 136.7 ns | model bench |
+| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | no figure (not met) | | quad bench, transistors with mismatch, stops at seed 7018 |
+| band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | no figure (not met) | | quad bench, as above |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.88 MHz | 15.74 MHz | 22.23 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 22.03 MHz | 18.48 MHz | 24.45 MHz | model bench |
+| peaking | 1.5 dB max | 0.52 dB | 0.39 dB | 0.83 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 106.7 ns | 266.7 ns | 76.7 ns | model bench |
 | power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 1.05 mW | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.92 us | 2.40 us | 1.84 us | model bench |
-| jitter, random jitter 1 to 150 MHz at the outputs | 4 ps | | 13.85 ps (not met) | | model bench, an estimate from simulated sensitivities and device noise |
-| spur, reference spur at the outputs | -35 dBc | | -73.9 dBc | | model bench, from the pumps' locked currents |
+| cold_start (stretch) | 2.5 us | 1.75 us | 2.03 us | 1.57 us | model bench |
+| jitter, random jitter 1 to 150 MHz at the outputs | 4 ps | | 13.92 ps (not met) | | model bench, an estimate from simulated sensitivities and device noise |
+| spur, reference spur at the outputs | -35 dBc | | -74.0 dBc | | model bench, from the pumps' locked currents |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
 
 The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well: the
@@ -72,15 +74,25 @@ draws 184 nA in power-down at ss, the PFD's reset pulse is 42.2 to 76.4 ps with 
 sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus with no lost edge, and the buffers' duty cycle is
 49.7 to 50.1 %. The datasheet gives each figure.
 
-Random jitter at ss is estimated at 13.85 ps against the 4 ps limit, 85 % of it from the bias cell's current
-noise on the ring's control current, and stands on the pending list with its figure. Quadrature is judged by a
-quad bench that meets its limit only with ring, div2 and buffer cells that stop the ring bench at tt and ff, so
-neither is in this release. At ss, -40 C and 0.665 V (`make crossings`) no band reaches 4.8 GHz. These, the
-logic's flow and every other open row stand on the pending list (signoff/pending) with their reasons, and the
-sign-off ends `SIGNOFF OPEN`. The sign-off run took 31 minutes of wall time and 140 CPU-minutes on this 8-core
-machine, within the 200 CPU-minute budget: the loop bench 56, the model bench 23 and its planted fault 22, the ring
-and start-up benches 25. The ring, start-up, model and loop decks run at a 3 ps maximum step, the coarsest that
-reads the ring within 0.1 % of a 1 ps run at every corner.
+The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss over 30 fixed
+mismatch seeds in both modes. On this release's cells it stops at seed 7018, whose ring stays latched from its
+operating point, so quad_error and band_reach_fail have no figure. Over seeds 7001 to 7017 the worst spacing reads
+7.64 ps with CCM = 1 and 7.55 ps with CCM = 0, and the split by block puts 7.0 ps of it in the ring. Random jitter
+at ss is estimated at 13.92 ps, 85 % of it from the bias cell's current noise on the ring's control current. A
+ring at about eight times its stage current and a resistor-set bias with a filtered IBV were built and run
+together: the model estimated 2.48 ps of jitter at ss, but the same cells missed bw_min at ss, lost the loop's
+preset operating point at ss and ran the loop past its time, so neither is in this release (design failure
+notes, sections 20, 21 and 23). The model now takes the ring's measured response to VP over the pump's whole
+range in place of a 0.1 V clamp, and GEAR is held for 128 cycles after a ratio switch, which keeps relock at ss
+within 400 ns. At ss, -40 C and 0.665 V (`make crossings`) no band reaches 4.8 GHz. These, the logic's flow and
+every other open row stand on the pending list (signoff/pending) with their reasons, and the sign-off ends
+`SIGNOFF OPEN`. The sign-off run took 67 minutes of wall time and 351 CPU-minutes on this 8-core machine. The last
+release took 62 minutes and 287 CPU-minutes on a machine of about the same speed, judged by its loop runs (36 to
+40 CPU-minutes each there, 35 to 40 here). The quad bench (25 minutes of wall time a mode before it stops at seed
+7018) and the model bench's VP steps (about 50 CPU-s a run, twelve runs with the planted fault) make most of the
+difference, and no saving elsewhere pays for them yet, so the budget stands on the pending list. The ring,
+start-up, model and loop decks run at a 3 ps maximum step, the coarsest that reads the ring within 0.1 % of a 1 ps
+run at every corner.
 
 ## 3. Set-up and use
 
@@ -104,6 +116,8 @@ Other targets are listed below.
 | `make lock-plot` | the lock transient and the model against the transistors from the last `make loop` at tt |
 | `make noise-plot` | the phase noise by source (a model estimate) from the last `make model CORNER=ss MODE=cc` |
 | `make crossings` | the block benches at the corner crossings, outside CI, into doc/crossings_table.rst |
+| `make quad-split MODE=cc` | the quad bench with mismatch on one block at a time, outside CI, into doc/quad_split.rst |
+| `make supply-step` | the locked transistor loop at tt through a 35 mV supply step against the model, outside CI, into doc/supply_step.rst |
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, the ASAP7 kit under
 `$PDK_ROOT`, Python 3 with venv, Icarus Verilog and Verilator (.ci/run installs them from Debian when missing),
@@ -119,7 +133,7 @@ The table below lists where each part lives.
 | path | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level arkquadpll.sp |
-| benches/ | block testbenches, the ring and start-up benches, the model bench, the loop bench and their measurements |
+| benches/ | block testbenches, the ring and start-up benches, the quad bench, the model bench, the loop bench and their measurements |
 | model/ | the sampled loop model and the plant that the logic bench closes its loops around |
 | rtl/ | the control logic and its datasheet |
 | tb/ | the logic's cocotb bench |
