@@ -88,7 +88,7 @@ within 400 ns. At ss, -40 C and 0.665 V (`make crossings`) no band reaches 4.8 G
 every other open row stand on the pending list (signoff/pending) with their reasons, and the sign-off ends
 `SIGNOFF OPEN`. The sign-off run took 67 minutes of wall time and 351 CPU-minutes on this 8-core machine. The last
 release took 62 minutes and 287 CPU-minutes on a machine of about the same speed, judged by its loop runs (36 to
-40 CPU-minutes each there, 35 to 40 here). The quad bench (25 minutes of wall time a mode before it stops at seed
+40 CPU-minutes each there, 37 to 39 here). The quad bench (25 minutes of wall time a mode before it stops at seed
 7018) and the model bench's VP steps (about 50 CPU-s a run, twelve runs with the planted fault) make most of the
 difference, and no saving elsewhere pays for them yet, so the budget stands on the pending list. The ring,
 start-up, model and loop decks run at a 3 ps maximum step, the coarsest that reads the ring within 0.1 % of a 1 ps
