@@ -101,13 +101,14 @@ def fallbacks(body):
         yield f"rshunt={weaker} in place of {shunt[1]}", body[:shunt.start(1)] + weaker + body[shunt.end(1):]
 
 
-def simulate(folder, name, body):
+def simulate(folder, name, body, ladder=fallbacks):
     # Runs go one at a time, since signoff already runs a bench a core and more runs only contend for it.
     # The operating point hangs on numerical detail in the bias core and at the MOS capacitors' inner nodes: one
     # deck converged with 1e7 and 1e9 shunts and failed with 1e8, and KLU fails on some decks where the default
-    # solver converges. A run whose operating point fails is run again with each fallback in turn, and says so.
+    # solver converges. A run whose operating point fails is run again with each of the ladder's changes in
+    # turn, and says so.
     code, text, log = run_deck(folder, name, body)
-    for step, (change, changed) in enumerate(fallbacks(body)):
+    for step, (change, changed) in enumerate(ladder(body)):
         if not OP_FAILED.search(text):
             break
         print(f"note: the operating point of {name} failed, so it was run with {change}")

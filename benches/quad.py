@@ -26,7 +26,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.model import FATAL, OP_FAILED, OPTION, BenchError, corner_values, deck, pwl, run_deck
+from benches.model import OPTION, BenchError, corner_values, deck, pwl
+from benches.model import simulate as model_simulate, vi_for as model_vi_for
 
 SEEDS          = tuple(range(7001, 7031))
 SIGMA_ONE_FIN  = 15e-3
@@ -213,11 +214,7 @@ def frequency_at(volts, frequencies, vi):
 
 def vi_for(volts, frequencies, target):
     """VI at which a band runs at the target, or None where its VI range misses it."""
-    for index in range(len(volts) - 1):
-        low, high = frequencies[index], frequencies[index + 1]
-        if min(low, high) <= target <= max(low, high) and high != low:
-            return volts[index] + (target - low) * (volts[index + 1] - volts[index]) / (high - low)
-    return None
+    return model_vi_for({"f_hz": frequencies}, volts, target)
 
 
 def reaches(table, volts, target):
@@ -366,19 +363,15 @@ def quad_stop():
 # Runs
 # ------------------------------------------------------------------------------------------------------------
 
+def option_ladder(body):
+    """The deck with its option line replaced by each of FALLBACK_OPTIONS in turn, as the model bench's
+    simulate takes its ladder."""
+    for option in FALLBACK_OPTIONS:
+        yield f"'{option}'", OPTION.sub(option, body, count=1)
+
+
 def simulate(folder, name, body):
-    code, text, log = run_deck(folder, name, body)
-    for step, option in enumerate(FALLBACK_OPTIONS):
-        if not OP_FAILED.search(text):
-            break
-        print(f"note: the operating point of {name} failed, so it was run with '{option}'")
-        changed = OPTION.sub(option, body, count=1)
-        code, text, log = run_deck(folder, f"{name}_retry{step + 1}", changed)
-    found = FATAL.search(text)
-    if code != 0 or found:
-        reason = f", {found[0].strip()}" if found else ""
-        raise BenchError(f"ngspice failed in {name} (exit {code}{reason}); see {log}")
-    return text
+    return model_simulate(folder, name, body, ladder=option_ladder)
 
 
 def filter_parts(netlist, corner):
