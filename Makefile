@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 BENCHES := ring startup divider bias pfd pump div78 buffer
 
-.PHONY: all venv loop model plant-cases benches crossings quad-split supply-step test signoff pending lock-plot noise-plot rtl-lint cocotb clean
+.PHONY: all venv loop model plant-cases benches crossings quad-split supply-step test signoff pending lock-plot noise-plot rtl-lint cocotb flow clean
 
 all: test
 
@@ -105,6 +105,11 @@ rtl-lint:
 
 cocotb: venv
 	signoff sim $(CONFIG) logic --corner tt -j 1
+
+# logic through the stock OpenROAD flow, its figures, and the routed picture from its GDS
+flow: venv
+	$(PYTHON) -m benches.flow
+	$${PYTHON_EXE:-python3} flow/picture.py build/flow/results/asap7/arkquadpll_ctrl/base/6_final.gds doc/flow_layout.png
 
 clean:
 	rm -rf build
