@@ -1143,3 +1143,28 @@ differential start-up kick from two 4-fin inverters into 16-fin kickers with a 3
    operating point at ss (23.2), the model's power deck at ff (21.9), ring_startup within the start-up bench's
    time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
    jitter row, met on these cells, stays on the pending list with this release's figure.
+
+27. The logic's flow
+====================
+
+27.1 A failed report step was skipped on the next run
+   A hook at the end of the flow stopped the final report step with an error (STA-0564). Run again in the same
+   work folder, the flow took that step as done, because its log file was left behind, and went on to write
+   the final GDS. flow/flow.sh now empties its work folder before every run, so the bench never reads a report
+   of an earlier run.
+
+27.2 The final reports give one slack over both corners
+   With CORNERS = slow fast the stock report_worst_slack takes the worst over both corners, so a corner's own
+   slack cannot be read from it. flow/corners.tcl writes a report_checks report in json for each corner and
+   check after the final report, and the bench reads those.
+
+27.3 Run time of the flow
+   The first whole run took 498 CPU-s on two cores, 314 CPU-s of it in detailed routing, which left 292, 24 and
+   14 violations after its first three passes and none after the fourth. With CORE_UTILIZATION at 30 % and
+   PLACE_DENSITY at 0.45 the router took 298 CPU-s, so the larger core bought nothing and 40 % was kept.
+
+27.4 Choice of the layout fault
+   With the reference period typed in ns (3.333) the flow ran to the end with setup slack of -1.141 ns at the
+   slow corner, but repair at the tree and after global routing chased 184 registers, and the run took 886
+   CPU-s. The same slip on the feedback clock's period (2.0) touches only the fb domain, gives -0.474 ns at the
+   slow corner and took 396 CPU-s, so that one is the fault.

@@ -9,6 +9,7 @@ import pytest
 
 from benches import flow
 
+# flow_slow_hold.json and flow_final.sdc are cut down from the reports of a routed run of flow/flow.sh.
 CASES = Path(__file__).resolve().parent / "cases"
 
 
