@@ -59,13 +59,15 @@ table below.
    * - fb
      - fb
      - 2000 ps (500 MHz)
-     - above the fastest feedback of any band at ratio 7
+     - the feedback from div78, asynchronous to clk_ref
 
-The two clocks are declared asynchronous. The fb domain meets the reference domain only through the two-flop
-synchronisers and the count snapshot, which is static whenever the reference domain reads it (rtl/README.md,
-section 1). Every clock carries 20 ps of uncertainty. A derate of 5 % applies early (0.95) and late (1.05) to
-every cell and net delay, on clock and data paths alike. The register inputs and rst_n arrive, and every output
-is required, at 20 % of the reference period, with a BUFx2 driving each input and 2 fF on each output.
+The fb period covers band 15 at the top of VI in the model's plant set at ff (6.35 GHz), divided by 2 and by
+7, which gives 454 MHz. The two clocks are declared asynchronous. The fb domain meets the reference domain only through the two-flop
+synchronisers and the count snapshot, which is static whenever the reference domain reads it (arkquadpll
+control logic, section 1). Every clock carries 20 ps of uncertainty. A derate of 5 % applies early (0.95) and
+late (1.05) to every cell and net delay, on clock and data paths alike. The register inputs and rst_n arrive,
+and every output is required, at 20 % of the reference period, with a BUFx2 driving each input and 2 fF on each
+output.
 
 3. Results
 ==========

@@ -14,7 +14,7 @@ set io_share   0.2
 
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 
-# fb is timed at 500 MHz, above the fastest feedback that a band reaches at the fast corner with ratio 7.
+# fb is timed at 500 MHz, above the 454 MHz of band 15 at the top of VI at ff with ratio 7 (6.35 GHz ring).
 create_clock -name fb -period $fb_period [get_ports fb]
 
 # The fb domain meets the REF domain only through the two-flop synchronisers and the snapshot, which is static
