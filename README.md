@@ -112,6 +112,7 @@ Other targets are listed below.
 | `make model CORNER=tt RATIO=7 MODE=fallback` | the model bench at one corner and divider mode (cc or fallback), with one ratio's figures |
 | `make cocotb` | the logic's cocotb bench on Icarus, its loops closed around the model |
 | `make rtl-lint` | Verilator lint and a Yosys synthesis of the logic |
+| `make flow` | the logic through the kit's OpenROAD flow at the slow and fast corners, with its routed picture in doc/flow_layout.png |
 | `make plant-cases` | model bench runs at tt, ss and ff, copied into tests/cases/plant_*.json for the cocotb bench |
 | `make lock-plot` | the lock transient and the model against the transistors from the last `make loop` at tt |
 | `make noise-plot` | the phase noise by source (a model estimate) from the last `make model CORNER=ss MODE=cc` |
@@ -121,7 +122,8 @@ Other targets are listed below.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, the ASAP7 kit under
 `$PDK_ROOT`, Python 3 with venv, Icarus Verilog and Verilator (.ci/run installs them from Debian when missing),
-Yosys with read_slang, and `signoff`, the sign-off command. `make test` ends with `signoff run
+Yosys with read_slang, OpenROAD-flow-scripts for asap7 under `$FLOW_HOME` with OpenROAD, the klayout Python module
+in `$PYTHON_EXE` for the routed picture, and `signoff`, the sign-off command. `make test` ends with `signoff run
 signoff/arkquadpll.toml` and prints signoff/pending, the list of rows and parts not yet met. Only `SIGNOFF PASS` on
 the last line of its output means signed off. This release ends `SIGNOFF OPEN`, because the rows on the pending
 list are not met yet. numpy, scipy, matplotlib, pytest and cocotb are installed from PyPI into build/venv.
