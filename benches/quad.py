@@ -20,14 +20,15 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import measure
-from benches.model import OPTION, BenchError, corner_values, deck, pwl
-from benches.model import simulate as model_simulate, vi_for as model_vi_for
+from benches.model import FATAL, OP_FAILED, OPTION, ROOT, BenchError, corner_values
+from benches.model import vi_for as model_vi_for
 
 SEEDS          = tuple(range(7001, 7031))
 SIGMA_ONE_FIN  = 15e-3
@@ -35,24 +36,30 @@ TARGET_HZ      = 4.8e9
 LOW_TARGET_HZ  = 4.2e9
 VI_MARGIN      = 0.2
 
-# ring scan, one run a seed
+# ring scan, one ngspice session a seed
 RING_STEP      = "4p"
-# Seed 7021's ring sat at its operating point for 2.7 ns in band 0 before it started.
-RING_START     = 3.5e-9
+# The ring starts in band 0 at the bottom of VI. The scan goes on once the ring has swung fully for
+# START_MARGIN, and at RING_START whether it has or not. Seed 7021's ring sat at its operating point for 2.7 ns
+# on the first cells, and seed 7001's for 4.0 ns on the drawable div2 and buffers.
+RING_START     = 6.0e-9
+START_POLL     = 0.25e-9
+START_MARGIN   = 0.3e-9
+START_CROSSINGS = 3
 BAND_SETTLE    = 0.12e-9
 LEVEL_SETTLE   = 0.08e-9
 # A window that holds under two crossings reads as a bound (window_rate).
 LEVEL_WINDOWS  = (0.42e-9, 0.3e-9, 0.3e-9)
-EDGE           = 10e-12
 
-# quad run, one a seed
+# quad run, one ngspice session a seed
 # Against a 1 ps step, err3s_ps over seeds 7001, 7006, 7013 and 7016 (CCM = 1) read 9.577 ps at 2 ps and 9.594
 # ps at 1 ps, and no spacing moved by more than 0.029 ps.
 QUAD_STEP      = "2p"
-# From the operating point the ring starts within about 1.1 ns, and the spacings of seed 7001 moved by under
-# 0.02 ps between a start at 1.5 ns and one at 3 ns.
-QUAD_SETTLE    = 2.0e-9
+# The spacings are read from QUAD_SETTLE after the ring's third full swing, or from RING_START where it has not
+# swung by then. Read from 1 ns on, seeds 7002 and 7003 gave spacings within 0.005 ps of those read from 2 ns
+# after the operating point, where their rings had started at 0.45 and 0.69 ns.
+QUAD_SETTLE    = 1.0e-9
 QUAD_CYCLES    = 3
+QUAD_WINDOW    = (QUAD_CYCLES + 1.5) / (TARGET_HZ / 2 * 0.95)
 DIVIDE_TOLERANCE = 0.05
 # The quad run's ring against the scan's figure at the same band and VI, which reads from a few crossings.
 RING_TOLERANCE = 0.1
@@ -175,24 +182,6 @@ def vi_levels(vdd):
     return (VI_MARGIN, vdd / 2, vdd - VI_MARGIN)
 
 
-def ring_schedule(vdd, codes=range(16)):
-    """Band and VI steps of the seed's ring scan, the window of each (code, level) and the stop time."""
-    levels = vi_levels(vdd)
-    code_steps, vi_steps = [(0.0, codes[0])], [(0.0, levels[0])]
-    windows, time = {}, RING_START
-    for position, code in enumerate(codes):
-        if position:
-            for steps, value in ((code_steps, code), (vi_steps, levels[0])):
-                steps += [(time, steps[-1][1]), (time + EDGE, value)]
-            time += BAND_SETTLE
-        for index, level in enumerate(levels):
-            if index:
-                vi_steps += [(time, vi_steps[-1][1]), (time + EDGE, level)]
-            windows[code, index] = (time + LEVEL_SETTLE, time + LEVEL_SETTLE + LEVEL_WINDOWS[index])
-            time += LEVEL_SETTLE + LEVEL_WINDOWS[index]
-    return code_steps, vi_steps, windows, time
-
-
 def band_search(at_vmid, target):
     """The band the loop's search chooses: four binary trials at VI = VMID, then the code or its upper
     neighbour, whichever is nearer the target."""
@@ -217,19 +206,61 @@ def vi_for(volts, frequencies, target):
     return model_vi_for({"f_hz": frequencies}, volts, target)
 
 
-def reaches(table, volts, target):
-    """Whether any band holds the target with VI inside its range."""
-    return any(vi_for(volts, table[code], target) is not None for code in range(16))
+class Bands:
+    """Each band's ring frequencies at the VI levels, read through read(code) the first time a band is asked for,
+    so that a scan reads only the bands that the search and the reach verdicts need."""
+
+    def __init__(self, read):
+        self.read, self.known = read, {}
+
+    def __getitem__(self, code):
+        if code not in range(16):
+            raise BenchError(f"there is no band {code}")
+        if code not in self.known:
+            self.known[code] = list(self.read(code))
+        return self.known[code]
+
+
+class AtVmid:
+    """The bands' frequencies at VI = VMID, by interpolation over each band's levels, as the search reads them.
+    vmid may be a number or a function that gives the latest mean."""
+
+    def __init__(self, table, volts, vmid):
+        self.table, self.volts, self.vmid = table, volts, vmid
+
+    def __len__(self):
+        return 16
+
+    def __getitem__(self, code):
+        readings = self.table[code]
+        vmid = self.vmid() if callable(self.vmid) else self.vmid
+        return frequency_at(self.volts, readings, vmid)
+
+
+def known_bands(table):
+    return list(table.known) if isinstance(table, Bands) else list(table)
+
+
+def reaches(table, volts, target, vmid):
+    """Whether any band holds the target with VI inside its range. The bands already read are tried first, then
+    the band that a search for the target ends at, then the rest outward from it, and the first band that holds
+    the target ends the check."""
+    def holds(code):
+        return vi_for(volts, table[code], target) is not None
+
+    if any(holds(code) for code in known_bands(table)):
+        return True
+    nearest = band_search(AtVmid(table, volts, vmid), target)
+    return any(holds(code) for code in sorted(range(16), key=lambda code: (abs(code - nearest), code)))
 
 
 def band_choice(table, volts, vmid, target):
     """The searched band, its VI for the target (clamped to the range ends) and whether any band reaches it."""
-    at_vmid = [frequency_at(volts, table[code], vmid) for code in range(16)]
-    code = band_search(at_vmid, target)
+    code = band_search(AtVmid(table, volts, vmid), target)
     vi = vi_for(volts, table[code], target)
     if vi is None:
         vi = volts[-1] if table[code][-1] < target else volts[0]
-    return code, vi, reaches(table, volts, target)
+    return code, vi, reaches(table, volts, target, vmid)
 
 
 def swing_crossings(time, volts, level):
@@ -258,25 +289,10 @@ def window_rate(time, ring, start, stop, level):
     return (found.size - 1) / (2 * (found[-1] - found[0]))
 
 
-def ring_table(path, vdd):
-    """Each band's ring frequency at the scan's VI levels, and the mean VMID over the scan."""
-    _, _, windows, stop = ring_schedule(vdd)
-    wave = measure.read_wrdata(path, 3)
-    time, ring = wave[:, 0], wave[:, 1] - wave[:, 2]
-    if time[-1] < stop - 1e-13:
-        raise BenchError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before the scan's last window")
-    levels = len(vi_levels(vdd))
-    table = {code: [0.0] * levels for code in range(16)}
-    for code in range(16):
-        start, end = windows[code, 0][0], windows[code, levels - 1][1]
-        inside = (time >= start) & (time <= end)
-        swing = ring[inside]
-        if swing.size == 0 or swing_crossings(time[inside], swing, vdd / 2).size < 2:
-            raise BenchError(f"the ring does not run in band {code} ({start * 1e9:.3f} to {end * 1e9:.3f} ns)")
-        for index in range(levels):
-            table[code][index] = window_rate(time, ring, *windows[code, index], vdd / 4)
-    vmid = measure.window_mean(time, wave[:, 3], RING_START, stop)
-    return table, vmid
+def running_since(time, ring, vdd, least=START_CROSSINGS):
+    """Time of the crossing from which the ring has swung past vdd/2 on each side at least least times, or None."""
+    found = swing_crossings(time, ring, vdd / 2)
+    return float(found[least - 1]) if found.size >= least else None
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -334,29 +350,26 @@ def spread_figure(spacings, seeds=SEEDS):
     return float(each[worst]), SPACINGS[worst], each, rows.mean(axis=0), rows.std(axis=0, ddof=1)
 
 
-def quad_spacings(path, vdd):
-    """The seed's four spacing errors, its output period and its ring frequency from the quad run's file."""
+def quad_spacings(path, vdd, start):
+    """The seed's four spacing errors, its output period and its ring frequency from the quad run's file (CKP,
+    CKN, then CK0, CK90, CK180 and CK270), read from start (s)."""
     wave = measure.read_wrdata(path, 6)
     time = wave[:, 0]
-    if time[-1] < quad_stop() - 1e-13:
+    if time[-1] < start + QUAD_WINDOW - 1e-13:
         raise BenchError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before the run's stop")
-    edges = [measure.rising_edges(time, wave[:, 1 + phase], vdd / 2) for phase in range(4)]
-    differential = wave[:, 5] - wave[:, 6]
-    inside = time >= QUAD_SETTLE
+    differential = wave[:, 1] - wave[:, 2]
+    edges = [measure.rising_edges(time, wave[:, 3 + phase], vdd / 2) for phase in range(4)]
+    inside = time >= start
     if differential[inside].max() < vdd / 2 or differential[inside].min() > -vdd / 2:
-        raise BenchError(f"the ring does not run after {QUAD_SETTLE * 1e9:.1f} ns (CKP less CKN from "
+        raise BenchError(f"the ring does not run after {start * 1e9:.2f} ns (CKP less CKN from "
                          f"{differential[inside].min():.3f} to {differential[inside].max():.3f} V)")
-    spacing, period = cycle_spacings(edges, QUAD_SETTLE, QUAD_CYCLES)
-    end = QUAD_SETTLE + QUAD_CYCLES * period
-    ring = measure.window_frequency(time, differential, QUAD_SETTLE, end)
+    spacing, period = cycle_spacings(edges, start, QUAD_CYCLES)
+    end = start + QUAD_CYCLES * period
+    ring = measure.window_frequency(time, differential, start, end)
     if abs(period * ring / 2 - 1) > DIVIDE_TOLERANCE:
         raise BenchError(f"the outputs run at {1e-9 / period:.3f} GHz with the ring at {ring / 1e9:.3f} GHz: "
                          "the chain does not divide by 2")
     return spacing, period, ring
-
-
-def quad_stop():
-    return QUAD_SETTLE + (QUAD_CYCLES + 1.5) / (TARGET_HZ / 2 * 0.95)
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -370,36 +383,220 @@ def option_ladder(body):
         yield f"'{option}'", OPTION.sub(option, body, count=1)
 
 
-def simulate(folder, name, body):
-    return model_simulate(folder, name, body, ladder=option_ladder)
-
-
 def filter_parts(netlist, corner):
     values = measure.filter_values(netlist, corner["rscale"], corner["cscale"])
     return {"rp": f"{values['rp_ohm']:.6e}", "cp": f"{values['cp_f']:.6e}", "cm": f"{values['cm_f']:.6e}"}
 
 
-def ring_run(folder, parts, corner, filter_values, seed):
-    code_steps, vi_steps, _, stop = ring_schedule(corner["vdd"])
-    lines = [pwl("Vvi", "vi", "0", vi_steps)]
-    for bit in range(4):
-        lines.append(pwl(f"Vb{bit}", f"b{bit}", "0",
-                         [(time, corner["vdd"] * ((code >> bit) & 1)) for time, code in code_steps]))
-    name = f"ring_{seed}"
-    control = [f"tran 1p {stop:.7e} 0 {RING_STEP}", f"wrdata {name}.txt v(ckp) v(ckn) v(vmid)"]
-    simulate(folder, name, deck(f"quad ring, seed {seed}", parts, "quad_ring.sp",
-                                {"ccm": corner["ccm"], **filter_values}, lines, control))
-    return ring_table(folder / f"{name}.txt", corner["vdd"])
+class OperatingPointFailed(BenchError):
+    pass
+
+
+# A stop prints "doAnalyses:" with the last message that the solver left, which may be an old convergence note
+# from the operating point, so that line is not read as a failure.
+PAUSED = re.compile(r"condition met: stop[^\n]*\n\s*doAnalyses: [^\n]*")
+READY = "quad-session-ready"
+
+
+class Session:
+    """ngspice in pipe mode, whose transient runs on to one stop at a time. The transcript goes to NAME.log."""
+
+    def __init__(self, folder, name, body):
+        self.folder, self.name = folder, name
+        (folder / f"{name}.sp").write_text(body)
+        self.log_path = folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.running = False
+        self.command("set noaskquit")
+        self.command("set wr_singlescale")
+
+    def command(self, text):
+        try:
+            self.process.stdin.write(f"{text}\necho {READY}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise BenchError(f"ngspice has ended before '{text}' in {self.name}; see {self.log_path}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == READY:
+                return "".join(lines)
+            lines.append(line)
+        raise BenchError(f"ngspice ended during '{text}' in {self.name}; see {self.log_path}")
+
+    def checked(self, text):
+        """A command whose output must hold no error."""
+        output = self.command(text)
+        found = FATAL.search(output)
+        if found:
+            raise BenchError(f"ngspice refused '{text}' in {self.name} ({found[0].strip()}); see {self.log_path}")
+        return output
+
+    def run_to(self, when, step, stop):
+        """Run the transient (maximum step, stop time) on to the first time point past when (s)."""
+        # A stop at an exact time holds only where a time point lands on it, which it seldom does once the run
+        # has started, and a stop past a time holds from then on, so each stop replaces the last.
+        self.command("delete all")
+        self.command(f"stop when time gt {when:.7e}")
+        text = self.command("resume" if self.running else f"tran 1p {stop:.7e} 0 {step}")
+        if not self.running and OP_FAILED.search(text):
+            raise OperatingPointFailed(f"the operating point of {self.name} failed; see {self.log_path}")
+        self.running = True
+        found = FATAL.search(PAUSED.sub("", text))
+        if found:
+            raise BenchError(f"ngspice failed in {self.name} ({found[0].strip()}); see {self.log_path}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+class Run:
+    """A session's transient with its vectors read back after every stop."""
+
+    def __init__(self, session, vectors, step, stop):
+        self.session, self.vectors, self.step, self.stop = session, vectors, step, stop
+        self.path = session.folder / f"{session.name}.txt"
+        self.wave = None
+
+    def advance(self, when):
+        self.session.run_to(when, self.step, self.stop)
+        self.session.checked(f"wrdata {self.path.name} {' '.join(self.vectors)}")
+        self.wave = measure.read_wrdata(self.path, len(self.vectors))
+        if self.wave[-1, 0] < when - 1e-13:
+            raise BenchError(f"{self.path} ends at {self.wave[-1, 0] * 1e9:.3f} ns, before the stop at "
+                             f"{when * 1e9:.3f} ns")
+
+    def ring(self):
+        """CKP less CKN, which every run names first."""
+        return self.wave[:, 0], self.wave[:, 1] - self.wave[:, 2]
+
+    def wait_for_ring(self, vdd, margin):
+        """Run on until the ring has swung fully for margin, or to RING_START if it does not start, and give
+        the time reached."""
+        while True:
+            time, ring = self.ring()
+            since = running_since(time, ring, vdd)
+            ready = RING_START if since is None else min(since + margin, RING_START)
+            if time[-1] >= ready - 1e-13:
+                return float(time[-1])
+            self.advance(min(ready, time[-1] + START_POLL))
+
+
+def started_run(folder, name, body, vectors, step, stop):
+    """A Run past its operating point and first stop. An operating point that fails is tried again with each of
+    FALLBACK_OPTIONS in turn, and the run says which one it took."""
+    attempts = [(None, body), *option_ladder(body)]
+    for index, (change, text) in enumerate(attempts):
+        if change:
+            print(f"note: the operating point of {name} failed, so it was run with {change}")
+        session = Session(folder, f"{name}_retry{index}" if index else name, text)
+        try:
+            run = Run(session, vectors, step, stop)
+            run.advance(START_POLL)
+            return run
+        except OperatingPointFailed:
+            session.close()
+            if index + 1 == len(attempts):
+                raise
+        except BaseException:
+            session.close()
+            raise
+
+
+def session_deck(title, parts, body, params, lines):
+    text = [f"* {title}", *(f".include {part}" for part in parts), (ROOT / "benches" / body).read_text()]
+    text += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join([*text, *lines, ".end", ""])
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Ring scan and quad run
+# ------------------------------------------------------------------------------------------------------------
+
+def scan_stop():
+    """End of a scan that reads all 16 bands."""
+    band = BAND_SETTLE + len(LEVEL_WINDOWS) * LEVEL_SETTLE + sum(LEVEL_WINDOWS)
+    return RING_START + 16 * band + START_POLL
+
+
+class RingScan:
+    """One seed's ring, started in band 0 at the bottom of VI. Each band is then read at the three VI levels
+    when the search asks for it."""
+
+    def __init__(self, run, vdd):
+        self.run, self.vdd = run, vdd
+        self.levels = vi_levels(vdd)
+        self.begin = run.wait_for_ring(vdd, START_MARGIN)
+
+    def vmid(self):
+        wave = self.run.wave
+        return measure.window_mean(wave[:, 0], wave[:, 3], self.begin, wave[-1, 0])
+
+    def band(self, code):
+        session = self.run.session
+        for bit in range(4):
+            session.checked(f"alter vb{bit} {self.vdd * ((code >> bit) & 1):.5f}")
+        windows, settle = [], BAND_SETTLE
+        for level, length in zip(self.levels, LEVEL_WINDOWS):
+            session.checked(f"alter vvi {level:.5f}")
+            begin = self.run.wave[-1, 0] + settle + LEVEL_SETTLE
+            self.run.advance(begin + length)
+            windows.append((begin, begin + length))
+            settle = 0.0
+        time, ring = self.run.ring()
+        inside = (time >= windows[0][0]) & (time <= windows[-1][1])
+        if swing_crossings(time[inside], ring[inside], self.vdd / 2).size < 2:
+            raise BenchError(f"the ring does not run in band {code} ({windows[0][0] * 1e9:.3f} to "
+                             f"{windows[-1][1] * 1e9:.3f} ns)")
+        return [window_rate(time, ring, *window, self.vdd / 4) for window in windows]
+
+
+def ring_run(folder, parts, corner, filter_values, seed, reach=True):
+    """The seed's band and VI for the target from its own ring scan, the scan's frequency there, whether any
+    band holds 4.8 GHz and 4.2 GHz (None with reach False) and the bands read."""
+    vdd = corner["vdd"]
+    volts = list(vi_levels(vdd))
+    lines = [f"Vvi vi 0 {volts[0]:.5f}", *(f"Vb{bit} b{bit} 0 0" for bit in range(4))]
+    body = session_deck(f"quad ring, seed {seed}", parts, "quad_ring.sp", {"ccm": corner["ccm"], **filter_values},
+                        lines)
+    run = started_run(folder, f"ring_{seed}", body, ("v(ckp)", "v(ckn)", "v(vmid)"), RING_STEP, scan_stop())
+    try:
+        scan = RingScan(run, vdd)
+        table = Bands(scan.band)
+        code, vi, reach_high = band_choice(table, volts, scan.vmid, TARGET_HZ)
+        reach_low = reaches(table, volts, LOW_TARGET_HZ, scan.vmid) if reach else None
+        expected = frequency_at(volts, table[code], vi)
+    finally:
+        run.session.close()
+    return code, vi, expected, reach_high if reach else None, reach_low, dict(table.known)
 
 
 def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expected=None):
-    name = f"quad_{seed}{tag}"
-    control = [f"tran 1p {quad_stop():.7e} 0 {QUAD_STEP}",
-               f"wrdata {name}.txt v(ck0) v(ck90) v(ck180) v(ck270) v(ckp) v(ckn)"]
-    simulate(folder, name, deck(f"quad chain, seed {seed}{tag}", parts, "quad.sp",
-                                {"ccm": corner["ccm"], "code": code, "vin": f"{vi:.6f}", **filter_values},
-                                [], control))
-    spacing, period, ring = quad_spacings(folder / f"{name}.txt", corner["vdd"])
+    vdd = corner["vdd"]
+    body = session_deck(f"quad chain, seed {seed}{tag}", parts, "quad.sp",
+                        {"ccm": corner["ccm"], "code": code, "vin": f"{vi:.6f}", **filter_values}, [])
+    vectors = ("v(ckp)", "v(ckn)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
+    run = started_run(folder, f"quad_{seed}{tag}", body, vectors, QUAD_STEP, RING_START + QUAD_WINDOW + START_POLL)
+    try:
+        start = run.wait_for_ring(vdd, QUAD_SETTLE)
+        run.advance(start + QUAD_WINDOW)
+    finally:
+        run.session.close()
+    spacing, period, ring = quad_spacings(run.path, vdd, start)
     if expected and abs(ring / expected - 1) > RING_TOLERANCE:
         raise BenchError(f"the ring of seed {seed}{tag} runs at {ring / 1e9:.3f} GHz in its quad run, where its "
                          f"scan gave {expected / 1e9:.3f} GHz")
@@ -447,13 +644,12 @@ def read_seeds(path):
 
 def search_bands(folder, header, cells, corner, filter_values):
     """Each seed's band and VI from its own ring scan, written to quad_bands.csv."""
-    volts = list(vi_levels(corner["vdd"]))
     chosen = {}
     for seed in SEEDS:
         parts = [header, str(seed_cells(folder, cells, seed))]
-        table, vmid = ring_run(folder, parts, corner, filter_values, seed)
-        chosen[seed] = band_choice(table, volts, vmid, TARGET_HZ)[:2]
-        print(f"seed {seed}: band {chosen[seed][0]}, VI {chosen[seed][1]:.4f} V")
+        code, vi, *_, read = ring_run(folder, parts, corner, filter_values, seed, reach=False)
+        chosen[seed] = (code, vi)
+        print(f"seed {seed}: band {code}, VI {vi:.4f} V, {len(read)} bands read")
     with open(folder / "quad_bands.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["seed", "band", "vi_v"])
@@ -463,22 +659,18 @@ def search_bands(folder, header, cells, corner, filter_values):
 
 def full_run(folder, header, cells, corner, filter_values):
     """Every seed's band search and quad run: the band and VI chosen, the spacings, and the seeds that miss."""
-    volts = list(vi_levels(corner["vdd"]))
     rows, spacings, chosen, misses = [], {}, {}, 0
     for seed in SEEDS:
         parts = [header, str(seed_cells(folder, cells, seed))]
-        table, vmid = ring_run(folder, parts, corner, filter_values, seed)
-        code, vi, reach_high = band_choice(table, volts, vmid, TARGET_HZ)
-        _, _, reach_low = band_choice(table, volts, vmid, LOW_TARGET_HZ)
+        code, vi, expected, reach_high, reach_low, read = ring_run(folder, parts, corner, filter_values, seed)
         if not (reach_high and reach_low):
             misses += 1
-        expected = frequency_at(volts, table[code], vi)
         spacing, period, ring = quad_run(folder, parts, corner, filter_values, seed, code, vi, expected=expected)
         spacings[seed], chosen[seed] = spacing, (code, vi)
         rows.append([seed, code, f"{vi:.5f}", f"{ring / 1e9:.4f}", f"{1e-9 / period:.4f}", int(reach_low),
                      int(reach_high), *(f"{value * 1e12:.4f}" for value in spacing)])
-        print(f"seed {seed}: band {code}, VI {vi:.4f} V, ring {ring / 1e9:.4f} GHz, spacings "
-              + " ".join(f"{value * 1e12:+.3f}" for value in spacing) + " ps")
+        print(f"seed {seed}: band {code}, VI {vi:.4f} V, ring {ring / 1e9:.4f} GHz, {len(read)} bands read, "
+              "spacings " + " ".join(f"{value * 1e12:+.3f}" for value in spacing) + " ps")
     write_table(folder / "quad_seeds.csv", rows)
     return chosen, spacings, misses
 

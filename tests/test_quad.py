@@ -108,45 +108,53 @@ def test_spacing_fails_without_enough_cycles():
         quad.cycle_spacings(phase_edges([0, 0, 0, 0], cycles=3), 0.0, 5)
 
 
+START = 1.2e-9
+
+
 def write_run(path, late=0.0, divide=2):
-    """A quad run's wrdata file: four phase clocks at 2.4 GHz, CK90 late by late, and the ring clock."""
-    time = np.arange(0, quad.quad_stop() + 20e-12, 1e-12)
-    columns = [time]
+    """A quad run's wrdata file: the ring clock, then four phase clocks at 2.4 GHz with CK90 late by late."""
+    time = np.arange(0, START + quad.QUAD_WINDOW + 20e-12, 1e-12)
+    ring = np.sin(2 * np.pi * divide * time / PERIOD)
+    columns = [time, VDD / 2 * (1 + ring), VDD / 2 * (1 - ring)]
     for index in range(4):
         shift = index * PERIOD / 4 + (late if index == 1 else 0.0)
         columns.append(VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * (time - shift) / PERIOD))))
-    ring = np.sin(2 * np.pi * divide * time / PERIOD)
-    columns += [VDD / 2 * (1 + ring), VDD / 2 * (1 - ring)]
     np.savetxt(path, np.column_stack(columns))
 
 
 def test_run_file_gives_the_late_phase(tmp_path):
     write_run(tmp_path / "quad.txt", late=1.5e-12)
-    spacing, period, ring = quad.quad_spacings(tmp_path / "quad.txt", VDD)
+    spacing, period, ring = quad.quad_spacings(tmp_path / "quad.txt", VDD, START)
     assert spacing == pytest.approx([1.5e-12, -1.5e-12, 0, 0], abs=0.05e-12)
     assert 1 / period == pytest.approx(2.4e9, rel=1e-4)
     assert ring == pytest.approx(4.8e9, rel=1e-3)
 
 
+def test_run_file_read_from_a_later_start_fails_short(tmp_path):
+    write_run(tmp_path / "quad.txt")
+    with pytest.raises(BenchError, match="before the run's stop"):
+        quad.quad_spacings(tmp_path / "quad.txt", VDD, START + 0.1e-9)
+
+
 def test_run_file_fails_when_the_chain_does_not_divide(tmp_path):
     write_run(tmp_path / "quad.txt", divide=3)
     with pytest.raises(BenchError, match="divide"):
-        quad.quad_spacings(tmp_path / "quad.txt", VDD)
+        quad.quad_spacings(tmp_path / "quad.txt", VDD, START)
 
 
 def test_run_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        quad.quad_spacings(tmp_path / "none.txt", VDD)
+        quad.quad_spacings(tmp_path / "none.txt", VDD, START)
     write_run(tmp_path / "quad.txt")
     lines = (tmp_path / "quad.txt").read_text().splitlines()
     garbled = list(lines)
     garbled[40] = garbled[40].replace("e", "x", 1)
     (tmp_path / "garbled.txt").write_text("\n".join(garbled) + "\n")
     with pytest.raises(measure.MeasureError):
-        quad.quad_spacings(tmp_path / "garbled.txt", VDD)
+        quad.quad_spacings(tmp_path / "garbled.txt", VDD, START)
     (tmp_path / "short.txt").write_text("\n".join(lines[:2000]) + "\n")
     with pytest.raises(BenchError):
-        quad.quad_spacings(tmp_path / "short.txt", VDD)
+        quad.quad_spacings(tmp_path / "short.txt", VDD, START)
 
 
 # threshold offsets
@@ -229,12 +237,80 @@ def test_band_choice_and_reach():
     assert code == 15 and vi == 0.465 and not reach
 
 
-def test_ring_schedule_windows_follow_each_other():
-    _, _, windows, stop = quad.ring_schedule(VDD)
-    spans = sorted(windows.values())
-    assert len(spans) == 48
-    assert all(later[0] > earlier[1] for earlier, later in zip(spans, spans[1:]))
-    assert spans[-1][1] <= stop
+def ramp_table(low=4.3e9, step=0.05e9):
+    return {code: [low + step * code, low + 0.2e9 + step * code, low + 0.4e9 + step * code] for code in range(16)}
+
+
+def lazy(table):
+    return quad.Bands(lambda code: table[code])
+
+
+def test_lazy_search_gives_the_full_answer_from_fewer_bands():
+    volts = [0.2, 0.3325, 0.465]
+    table = ramp_table()
+    for target in (4.8e9, 4.2e9, 5.5e9, 4.62e9):
+        bands = lazy(table)
+        assert quad.band_choice(bands, volts, 0.3325, target) == quad.band_choice(table, volts, 0.3325, target)
+    bands = lazy(table)
+    quad.band_choice(bands, volts, 0.3325, 4.8e9)
+    assert len(bands.known) <= 6
+
+
+def test_reach_reads_every_band_before_it_says_no():
+    volts = [0.2, 0.3325, 0.465]
+    bands = lazy(ramp_table())
+    assert not quad.reaches(bands, volts, 6.0e9, 0.3325)
+    assert sorted(bands.known) == list(range(16))
+    bands = lazy(ramp_table())
+    assert quad.reaches(bands, volts, 4.5e9, 0.3325)
+    assert len(bands.known) < 16
+
+
+def test_reach_finds_a_band_out_of_order():
+    volts = [0.2, 0.3325, 0.465]
+    table = {code: [3.0e9, 3.1e9, 3.2e9] for code in range(16)}
+    for odd in (0, 15):
+        table = {code: [3.0e9, 3.1e9, 3.2e9] for code in range(16)}
+        table[odd] = [4.1e9, 4.3e9, 4.5e9]
+        bands = lazy(table)
+        assert quad.reaches(bands, volts, 4.2e9, 0.3325)
+        assert quad.reaches(table, volts, 4.2e9, 0.3325)
+
+
+def test_lazy_bands_read_once_and_refuse_a_code_out_of_range():
+    reads = []
+    bands = quad.Bands(lambda code: reads.append(code) or [1.0, 2.0, 3.0])
+    assert bands[3] == [1.0, 2.0, 3.0] and bands[3] == [1.0, 2.0, 3.0]
+    assert reads == [3]
+    with pytest.raises(BenchError):
+        bands[16]
+
+
+def test_vmid_reading_takes_the_latest_mean():
+    volts = [0.2, 0.3, 0.4]
+    bands = lazy({code: [4.0e9, 4.5e9, 5.0e9] for code in range(16)})
+    means = iter([0.3, 0.35])
+    at_vmid = quad.AtVmid(bands, volts, lambda: next(means))
+    assert at_vmid[0] == pytest.approx(4.5e9)
+    assert at_vmid[1] == pytest.approx(4.75e9)
+    assert len(at_vmid) == 16
+
+
+def test_ring_runs_from_its_third_full_swing():
+    time = np.arange(0, 3e-9, 1e-12)
+    wave = np.where(time < 1e-9, 0.004 * np.sin(2 * np.pi * 30e9 * time), 0.6 * np.sin(2 * np.pi * 4.8e9 * time))
+    since = quad.running_since(time, wave, VDD)
+    assert since == pytest.approx(12 / 9.6e9, abs=2e-12)
+    assert quad.running_since(time[time < 1e-9], wave[time < 1e-9], VDD) is None
+
+
+def test_a_stop_is_not_read_as_a_failure():
+    stopped = ("1 : condition met: stop  when time > 2.5e-10\n"
+               "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+    assert not quad.FATAL.search(quad.PAUSED.sub("", stopped))
+    failed = "doAnalyses: TRAN:  Timestep too small; initial timepoint\n"
+    assert quad.FATAL.search(quad.PAUSED.sub("", failed))
+    assert quad.FATAL.search(quad.PAUSED.sub("", stopped + failed))
 
 
 def test_slow_window_reads_its_bound():
@@ -302,10 +378,10 @@ def test_split_table_fails_on_a_garbled_or_missing_file(tmp_path):
 def test_run_file_fails_when_the_ring_stalls(tmp_path):
     write_run(tmp_path / "quad.txt")
     data = np.loadtxt(tmp_path / "quad.txt")
-    data[:, 5] = data[:, 6] = VDD
+    data[:, 1] = data[:, 2] = VDD
     np.savetxt(tmp_path / "stalled.txt", data)
     with pytest.raises(BenchError, match="ring does not run"):
-        quad.quad_spacings(tmp_path / "stalled.txt", VDD)
+        quad.quad_spacings(tmp_path / "stalled.txt", VDD, START)
 
 
 def test_band_file_reads_a_seed_without_band(tmp_path):
@@ -325,3 +401,39 @@ def test_split_names_unknown_blocks(monkeypatch, tmp_path):
     monkeypatch.setenv("QUAD_SPLIT_BLOCKS", "buffers,pump")
     with pytest.raises(BenchError, match="pump"):
         quad.split_run(tmp_path, "header", {}, {}, {}, {})
+
+
+# ngspice session
+
+RC_DECK = """* rc under a stepped source
+Vin in 0 0
+R1 in out 1k
+C1 out 0 1p
+.end
+"""
+
+
+def test_session_stops_past_each_time_and_takes_an_alter(tmp_path):
+    session = quad.Session(tmp_path, "rc", RC_DECK)
+    try:
+        run = quad.Run(session, ("v(in)", "v(out)"), "10p", 10e-9)
+        run.advance(1e-9)
+        assert 1e-9 <= run.wave[-1, 0] < 1.02e-9
+        session.command("alter vin 1")
+        run.advance(8e-9)
+        assert 8e-9 <= run.wave[-1, 0] < 8.02e-9
+        assert run.wave[-1, 2] == pytest.approx(1 - np.exp(-7), abs=0.01)
+        assert run.wave[run.wave[:, 0] < 1e-9, 2].max() < 1e-6
+    finally:
+        session.close()
+
+
+def test_session_on_a_broken_deck_fails(tmp_path):
+    session = quad.Session(tmp_path, "broken", "* broken\nR1 a\n.end\n")
+    try:
+        with pytest.raises(BenchError, match="refused"):
+            quad.Run(session, ("v(a)",), "10p", 1e-9).advance(0.5e-9)
+        with pytest.raises(BenchError, match="refused"):
+            session.checked("alter vnone 1")
+    finally:
+        session.close()
