@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------------------------------------
 * quad.sp  Bias, ring, div2, phase buffers and samplers of one seed
 * ------------------------------------------------------------------------------------------------------------
-* benches/quad.py puts the corner's header and the seed's cells ahead of this body, and the analysis after it.
+* benches/quad.py puts the corner's header and the seed's cells ahead of this body and runs the transient.
 * Every instance names its own copy of its cell, which carries that instance's threshold offsets.
 
 .param code=8 vin=0.33 dp=0.40 dn=0.35

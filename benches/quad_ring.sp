@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * quad_ring.sp  Ring frequency of one mismatch seed, every band
 * ------------------------------------------------------------------------------------------------------------
-* benches/quad.py puts the corner's header and the seed's cells ahead of this body, and the band code and VI
-* sources and the analysis after it.
+* benches/quad.py puts the corner's header and the seed's cells ahead of this body and the band code and VI
+* sources after it, then steps those sources between stops of the transient.
 
 * Latch and divider nodes float at DC.
 .option rshunt=1e9 klu

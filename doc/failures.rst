@@ -1143,3 +1143,113 @@ differential start-up kick from two 4-fin inverters into 16-fin kickers with a 3
    operating point at ss (23.2), the model's power deck at ff (21.9), ring_startup within the start-up bench's
    time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
    jitter row, met on these cells, stays on the pending list with this release's figure.
+
+
+26. div2, buffers and the quad bench, second build
+==================================================
+
+div2's load gate pull-down is now a two-high stack of 8-fin l=21n devices, its weak pull-up a four-high stack of
+1-fin devices, and the buffers' tail a two-high stack of 20-fin devices, the sizes of 19.6. Each copies a
+two-high 2-fin diode, which the IBD and IBB outputs of the bias cell and the reference diodes of the divider and
+buffer benches now are, so no device in div2 or the buffers is longer than l=21n. The quad bench's ring scan and
+chain run were then reworked for run time. The runs are schematic runs at ss unless a corner is named.
+
+26.1 Divider and buffer benches on the drawable cells
+   The divider bench read 31.2 GHz with CCM = 1 and 27.4 GHz with CCM = 0 (limits 5.9 and 5.0 GHz, 249 and 243
+   CPU-s), as in 19.6. The buffer bench gave the duty cycles in the table below, all inside 45 to 55 %.
+
+   ======  ===  ==============  =================  ===================  =====
+   corner  CCM  least duty (%)  greatest duty (%)  power a buffer (uW)  CPU-s
+   ======  ===  ==============  =================  ===================  =====
+   tt      1    49.910          50.006             41.3                 19.2
+   tt      0    49.913          49.994             38.7                 20.6
+   ss      1    49.796          49.884             30.5                 19.6
+   ss      0    49.830          49.904             29.0                 15.9
+   ff      1    50.065          50.173             56.0                 18.8
+   ff      0    50.040          50.124             51.4                 13.2
+   ======  ===  ==============  =================  ===================  =====
+
+   With its inputs steered to 0.55 and 0.35 V at tt the buffer's tail stack sits at 80 mV and carries 64 uA, and
+   div2's VBP sits at 25 mV.
+
+26.2 Stops in ngspice's pipe mode
+   The scan and the chain now run ngspice in pipe mode and stop the transient after each window, so that the
+   bench reads the ring before it chooses the next step. A stop set as "stop when time = T" once the run had
+   started was never met, because no time point fell exactly on T, and the run went on to its end. Each stop is
+   now "time gt T" and replaces the one before. The first stop of a run whose operating point took gmin steps
+   printed "doAnalyses: Too many iterations without convergence", the solver's last message, in place of "pause
+   requested", so the line that follows a met stop is no longer read as a failure.
+
+26.3 Rings that start late or stay latched
+   The new devices in the bias, div2 and the buffers move the offsets that a seed gives every later instance, so
+   the seeds no longer carry the offsets of section 19. Seed 7001's ring sat at its operating point for 4.0 ns
+   in band 0 at VI = 0.2 V, past the scan's 3.5 ns, so the scan now waits up to 6 ns and goes on 0.3 ns after
+   the ring's third full swing. Seed 7002's chain did not start within 2 ns at VI = 0.3431 V, and at 0.3428 V it
+   started at 0.45 ns, so the chain too now waits for its ring, up to 6 ns.
+
+   The rings of seeds 7008 and 7010 stay latched, CKP and CKN both near VDD, in band 0 and then in band 8 over
+   7.4 ns, and the chain of seed 7014 (band 15, VI = 0.4090 V) did not start within 6 ns. The bench stops at
+   seed 7008 in both modes (signoff sim of the quad bench at ss with CCM = 1 and 0), so quad_error and
+   band_reach_fail have no figure on these cells. This is the start-up under mismatch of 19.1 and 19.7, which
+   the ring must carry.
+
+26.4 What the scan and the chain measure now
+   The scan keeps its VI levels, windows, settling times, step and frequency reading, and reads a band only when
+   the band search or a reach verdict asks for it. These are the four binary trials and the upper neighbour for
+   4.8 GHz and then, while no band read so far holds 4.2 or 4.8 GHz, the band that a search for that target ends
+   at and the others outward from it. A seed reads 4 to 7 bands, and all 16 only where no band reaches a target.
+   The bands are visited in the search's order, the band code and VI step at once where they ramped over 10 ps,
+   and VMID is the mean from the ring's start to the latest stop.
+
+   On seeds 7002 and 7004 the bands read by both scans agree within 1.9 % (0.5 % for most readings), the spread
+   of a window of two to four crossings (19.2), and the same bands were chosen, with VI at 0.3428 against 0.3431
+   V and 0.4399 against 0.4286 V. Seed 7003 reaches only 4.0 GHz, so the new scan read all 16 bands, and both
+   found no band at 4.2 or 4.8 GHz. The chain reads its three cycles from 1 ns after its ring's third full swing
+   in place of from 2 ns. Read from the same waveforms both ways, seeds 7002 and 7003 moved by at most 0.005 ps,
+   and seed 7002's chain at one band and VI gave spacings within 0.007 ps of the old chain's.
+
+26.5 Run time
+   The table below gives the CPU seconds of seeds 7002 to 7004 with CCM = 1. The old and new scans ran side by
+   side, and seed 7002's chain ran twice each way back to back.
+
+   ====  ===========  ==========  ==========  ============  ===========
+   seed  scan before  scan after  bands read  chain before  chain after
+   ====  ===========  ==========  ==========  ============  ===========
+   7002  31.0         9.6         4           23.9, 23.7    21.0, 19.8
+   7003  29.8         25.1        16
+   7004  24.6         8.4         4
+   ====  ===========  ==========  ==========  ============  ===========
+
+   Over all 30 seeds with CCM = 1, run one seed after another through the bench's own functions so that the
+   latched seeds did not stop the run, the scans took 307 CPU-s (10.2 a seed) and the 28 chains 402 CPU-s (14.4
+   a chain, 31.5 for the one that did not start), 11.8 CPU-minutes in all against about 26 in 19.5. Other runs
+   shared the machine, which moves a run's CPU time by about 20 %. With CCM = 0 the scans took 223 CPU-s and the
+   29 chains 403 CPU-s, 10.4 CPU-minutes. There only seed 7008's ring stays latched, and seed 7014's chain again
+   did not start.
+
+   Over the seeds whose chain ran (27 with CCM = 1, 28 with CCM = 0), the worst spacing is 180-270 in both
+   modes, at 5.34 and 5.30 ps abs(mean) + 3 sigma with a 3 sigma of 5.01 and 5.04 ps. These are not the row's
+   figure, which needs all 30 seeds.
+
+26.6 Split by block, CCM = 1
+   The split (Quadrature split by block, section 1), with each seed's band and VI from the scans of 26.5, puts
+   div2's own 3 sigma at 0.96 ps against its 0.9 ps share and the buffers' at 2.60 ps against 1.1 ps, over 28
+   seeds (331 and 280 CPU-s). Both are over their shares. The ring, the bias and the samplers were not run, and
+   CCM = 0 was not split.
+
+   A sensitivity run on the buffer bench, with 10 mV on one device of the CK90 buffer at a time, predicts 2.65
+   ps for the buffers. Of one buffer's 0.63 ps sigma, the mirror gives 0.42 ps, the input pair 0.36 ps, the
+   first inverter's NMOS 0.27 ps and the output PMOS 0.09 ps. The pair's part is set by div2's output slope, so
+   a larger pair also loads div2 and gains less than its offset falls.
+
+26.7 Attempt 1: the buffers' front end at four times its size
+   Scaled where the sensitivity run points, the input pair went to 16 fins, the mirror to 24, the first inverter
+   to 16 and 12 fins and the tail stack to 80 fins a device. The sensitivity run predicted 1.63 ps, where twice
+   the pair and mirror fins with four times the tail predicted 2.08 ps and four times the fins with eight times
+   the tail 1.68 ps, because more current alone does not steepen the edges that set the parts. The split gave
+   the buffers a 3 sigma of 1.60 ps, still over 1.1 ps, and an abs(mean) + 3 sigma of 2.07 ps (304 CPU-s). On
+   average over the seeds CK180 and CK270, whose buffers take their inputs swapped, led CK0 and CK90 by about
+   0.5 ps (spacing means of +0.09, -0.52, -0.11 and +0.54 ps), so the larger front end leaves its rising and
+   falling input edges about 0.5 ps apart. A buffer drew 105 uW at ss against 30.5, the duty cycle at ss read
+   49.56 to 49.80 %, and the divider bench read 21.8 GHz with CCM = 1. The buffers are not kept at this size,
+   and their skew was not retuned.
