@@ -9,8 +9,8 @@
 * ---------------------------------------------------------------------------
 Npdn    pdb   PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ static inverter
 Npdp    pdb   PD     VDD   VDD  pmos_lvt l=21n nfin=1   $ static inverter
-Nstln   settleb SETTLE VSS VSS  nmos_lvt l=21n nfin=2   $ drives 24-fin bypass gate
-Nstlp   settleb SETTLE VDD VDD  pmos_lvt l=21n nfin=2   $ drives 24-fin bypass gate
+Nstln   settleb SETTLE VSS VSS  nmos_lvt l=21n nfin=8   $ drives bypass and boost gates
+Nstlp   settleb SETTLE VDD VDD  pmos_lvt l=21n nfin=8   $ drives bypass and boost gates
 
 * ---------------------------------------------------------------------------
 * Reference core
@@ -28,7 +28,7 @@ Nset    amp   vref   VSS   VSS  nmos_lvt l=21n nfin=10  $ 4 uA a fin, strong inv
 Nrr1    rrm   pbias  VDD   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref
 Nrr2    vref  pbias  rrm   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref
 Rref    vref  VSS    {7.75k*rscale}
-Ccomp   amp   VSS    0.5p
+Ccomp   amp   VSS    {0.5p*cscale}
 
 * power-down clamps
 Nclp    pbias pdb    VDD   VDD  pmos_lvt l=21n nfin=2   $ rail gates to VDD
@@ -37,16 +37,18 @@ Ncla    amp   PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ Namp off
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* A starved pull-up raises start while the core is off, and the injector
-* then pulls the rail gates low. The sense device reads vref, which rises
-* with the rail current even when the kick overdrives the core, so start
-* falls and the injector lets go once the core carries current.
+* A starved pull-up raises start while the core is off, and the kick then
+* charges Ccomp directly, which is the loop's slow node. The sense device
+* reads vref, which rises with the rail current, so start falls and the kick
+* lets go once the core carries current.
 Nsup1   sup1  PD     VDD   VDD  pmos_lvt l=21n nfin=1   $ PD gate
 Nsup2   sup2  mid    sup1  VDD  pmos_lvt l=21n nfin=1   $ starved, about 1 uA
 Nsup3   start mid    sup2  VDD  pmos_lvt l=21n nfin=1   $ starved, about 1 uA
 Nsense  start vref   VSS   VSS  nmos_lvt l=21n nfin=4   $ wins once core runs
-Ninject pbias start  VSS   VSS  nmos_lvt l=21n nfin=2   $ kicks rail gates low
-Nsclr   start PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ holds injector off in PD
+Nsclr   start PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ holds kick off in PD
+Nskn    startb start VSS   VSS  nmos_lvt l=21n nfin=1   $ start inverter
+Nskp    startb start VDD   VDD  pmos_lvt l=21n nfin=1   $ start inverter
+Nkick   amp   startb VDD   VDD  pmos_lvt l=21n nfin=4   $ charges Ccomp in about 1 ns
 
 * ---------------------------------------------------------------------------
 * IBV reference and filter
@@ -57,12 +59,44 @@ Nsv1    svm   pbias  VDD   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
 Nsv2    ibvd  pbias  svm   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
 Ndv1    ibvd  ibvd   dvm   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
 Ndv2    dvm   ibvd   VSS   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
-Rfilt   ibvd  IBV    400k
-Cfilt   IBV   VSS    5p
+Rfilt   ibvd  IBV    {100k*rscale}
+Cfilt   IBV   VSS    {20p*cscale}
 Nbyn    ibvd  SETTLE IBV   VSS  nmos_lvt l=21n nfin=24  $ bypass, low drop
 Nbyp    ibvd  settleb IBV  VDD  pmos_lvt l=21n nfin=24  $ bypass, low drop
 Nofvd   ibvd  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ diode off in PD
-Nofv    IBV   PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ ring off in PD
+Nofv1   IBV   PD     ofvm  VSS  nmos_lvt l=21n nfin=1   $ ring off in PD, stacked for leakage
+Nofv2   ofvm  PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ ring off in PD, stacked for leakage
+Nofvt   ofvm  PD     ibvd  VDD  pmos_lvt l=21n nfin=1   $ holds the clamp at no drop outside PD
+
+* ---------------------------------------------------------------------------
+* IBV start-up boost
+* ---------------------------------------------------------------------------
+* While SETTLE is high a pair eight times the main one, at the same density,
+* drives IBV through a wide switch, so Cfilt charges from a low impedance at
+* the diode's own voltage. The pair is switched at its gates, because a
+* series device would move its density against the main pair. Once SETTLE
+* falls, ibvb is tied to ibvd, so the open switch has no voltage across it
+* and the pair's leakage at 125 C goes to the diode, not through Rfilt.
+Nbs1    bsm   pbst   VDD   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
+Nbs2    ibvb  pbst   bsm   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
+Nbd1    ibvb  nbst   bdm   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
+Nbd2    bdm   nbst   VSS   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
+Nbwn    ibvb  SETTLE IBV   VSS  nmos_lvt l=21n nfin=64  $ boost switch, carries it near 0 V
+Nbwp    ibvb  settleb IBV  VDD  pmos_lvt l=21n nfin=256 $ boost switch, carries it near IBV's level
+Nbtn    ibvb  settleb ibvd VSS  nmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
+Nbtp    ibvb  SETTLE ibvd  VDD  pmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
+Ntpn    pbias SETTLE pbst  VSS  nmos_lvt l=21n nfin=8   $ passes rail gate
+Ntpp    pbias settleb pbst VDD  pmos_lvt l=21n nfin=8   $ passes rail gate
+Npbof   pbst  SETTLE VDD   VDD  pmos_lvt l=21n nfin=4   $ boost source off
+Ntnn    ibvb  SETTLE nbst  VSS  nmos_lvt l=21n nfin=8   $ closes boost diode
+Ntnp    ibvb  settleb nbst VDD  pmos_lvt l=21n nfin=8   $ closes boost diode
+Nnbof   nbst  settleb VSS  VSS  nmos_lvt l=21n nfin=4   $ boost diode off
+
+* The boost stacks and the IBV clamp are off in normal operation, and their
+* midpoints would float on leakage alone, so each is tied to a rail or to
+* ibvd while it is off. The ties carry leakage only.
+Nbsmt   bsm   SETTLE VDD   VDD  pmos_lvt l=21n nfin=1   $ source stack midpoint
+Nbdmt   bdm   settleb VSS  VSS  nmos_lvt l=21n nfin=1   $ diode stack midpoint
 
 * ---------------------------------------------------------------------------
 * Unit references
@@ -129,7 +163,11 @@ Cw_pbias   pbias   VSS {cwire}
 Cw_amp     amp     VSS {cwire}
 Cw_vref    vref    VSS {cwire}
 Cw_start   start   VSS {cwire}
+Cw_startb  startb  VSS {cwire}
 Cw_ibvd    ibvd    VSS {cwire}
+Cw_pbst    pbst    VSS {cwire}
+Cw_nbst    nbst    VSS {cwire}
+Cw_ibvb    ibvb    VSS {cwire}
 Cw_mid     mid     VSS {cwire}
 Cw_shiftn  shiftn  VSS {cwire}
 Cw_shiftp  shiftp  VSS {cwire}
