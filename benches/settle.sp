@@ -7,8 +7,9 @@ bias band settle testbench
 .param tbias=106.67n
 .param tstop={tpd+130n}
 * Every device terminal on IBV takes V/rshunt through Rfilt, and at 1e9 the handful on it would move the band
-* current by about 0.2 %. The shunts are therefore kept at 1e12.
-.option rshunt=1e12
+* current by about 0.2 %. At 1e10 that falls to about 0.02 %, and the powered-down copy still finds its
+* operating point at ff, where it does not at 1e11.
+.option rshunt=1e10
 
 * ------------------------------------------------------------------------------------------------------------
 * Supplies

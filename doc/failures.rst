@@ -1143,3 +1143,138 @@ differential start-up kick from two 4-fin inverters into 16-fin kickers with a 3
    operating point at ss (23.2), the model's power deck at ff (21.9), ring_startup within the start-up bench's
    time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
    jitter row, met on these cells, stays on the pending list with this release's figure.
+
+24. Bias at its budget, second build
+====================================
+
+The bias cell was built again from the sizes of section 23. Nset (10 fins) sets about 40 uA a branch across
+Rref (7.75 kOhm times rscale) on two-high 8-fin rails, with Ccomp (0.5 pF) on Nset's drain. IBV comes from a
+two-high 28-fin diode at about 220 uA through Rfilt (100 kOhm) onto Cfilt (20 pF), with a 24 + 24-fin bypass
+and an eight-times boost pair that SETTLE switches in. IBP, IBD and IBB come from two-high 2-fin diodes at
+10 uA, and the pump's Nhref and Nhis are two-high stacks of their fin counts. The runs are signoff sim of the
+bias, settle and pump benches on schematics, with the ring's IBV consumers taken as the gates of two-high
+stacks of 600 fins, because the ring at this density was not available.
+
+24.1 The kick held the core in an overdriven state
+   The first build sensed Namp's gate to release the injector on the rail gates. Kicked hard, the core went to
+   a state with vref high, Nset holding Namp's gate low and the injector still on, and VMID read 87 mV high at
+   tt. The sense device now reads vref, which rises with the rail current in every state.
+
+24.2 VMID 12.6 mV low at ss
+   The two level-shift currents differed by 1.3 uA at ss and 125 C (the pmos copy near triode, the nmos copy
+   taken from Namp's gate while Namp's drain sits at 0.19 V), and the difference flowed into the divider. Both
+   currents now come from pmos copies with low drains, the divider stacks have 8 fins, and the shift diodes
+   and followers have 24 and 144 fins at the same 6:1 ratio. bias_vmid reads -3.69 mV at ss.
+
+24.3 A boost pair on IBV leaked 45 mV through Rfilt at 125 C
+   A pair eight times the main one, switched at its gates, was first placed on IBV itself. Switched off at ss
+   and 125 C its source still leaked 0.66 uA into IBV, which put IBV 45 mV above the diode. The pair now sits
+   on its own node (ibvb) and reaches IBV through a wide switch. Once SETTLE falls, ibvb is tied to ibvd, so
+   the open switch has no voltage across it and the pair's leakage goes to the diode. IBV then sits 0.36 mV
+   below the diode at ss (rshunt 1e9).
+
+24.4 Core and boost both slow at ss
+   The core spent about 10 ns half kicked, because the sense device throttled the injector as soon as vref
+   moved. The kick now charges Ccomp directly from an inverter on start, and the core runs about 4 ns after
+   the ramp at ss. The boost switch, 64 + 64 fins, was mostly its nmos half with 0.2 V of gate drive at
+   0.665 V. Its pmos half now has 256 fins.
+
+24.5 Shunts at 1e9 move the band current by 0.22 %
+   ngspice adds rshunt at the devices' inner nodes as well, so each device terminal on IBV draws about
+   V/rshunt through Rfilt. At 1e9 that put IBV 0.29 mV under the diode at tt, and the band copy 0.22 % under
+   its value with SETTLE high. The settle bench runs at 1e10. At 1e11 and 1e12 its powered-down copy found no
+   operating point at ff. Part of the 4.4 nA that 23.2 read into the ring's mirrors at 1e9 may be this effect,
+   since the ring's mirror gates themselves draw about 0.13 pA a fin at ss and 125 C.
+
+24.6 A tie on the boost source's midpoint doubled its leakage
+   The boost stacks' midpoints float on leakage while the pair is off. With the source stack's midpoint tied to
+   VDD the leakage into ibvd grew, and the band error at ss rose from 0.11 to 0.32 %. Only the diode stack's
+   midpoint is tied (to VSS), because its leakage out of ibvd offsets the source's. The band copy then moves by
+   -0.11 % at ss and -0.12 % at ff and 125 C when SETTLE falls, from a DC comparison of the two states.
+
+24.7 The bias share of the jitter
+   The share was estimated as in 20.9, at ss from .noise of the bias cell with SETTLE low, the relative noise of
+   a noiseless copy of IBV through the ring-side transfer at the planned constants, scaled by 12.8 / 19.27 ps.
+   The same method gives 19.27 ps on the first bias cell. These are estimates from simulated device noise, not
+   a model-bench run. The table below gives them for this cell.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rfilt, Cfilt
+        - Relative noise at 1 MHz (/Hz)
+        - Estimated share (ps)
+      * - 10 kOhm, 5 pF
+        - 4.1e-15
+        - 0.79
+      * - 400 kOhm, 5 pF
+        - 8.3e-16
+        - 0.17
+      * - 100 kOhm, 10 pF
+        - 8.1e-16
+        - 0.17
+      * - 100 kOhm, 20 pF (this cell)
+        - 2.1e-16
+        - 0.085
+
+   At rscale and cscale 0.8 the estimate is 0.108 ps. The attempt of 20.13 read 1.11 ps for the bias on the
+   model bench (23.1) at 400 kOhm and 5 pF, where this method gives its cell about a quarter of that, so the
+   model bench may read up to about 0.4 ps on this cell. Cfilt was set with that margin.
+
+24.8 Mismatch
+   A 30-seed run outside CI at tt (15 mV over the root of the fin count on every device of the cell, meters
+   free of mismatch) gave 2.08 % (1 sigma) on the reference current, 3.2 % on a copy of IBV, 8.5 % on a copy of
+   IBP and 4.9 mV on VMID. The boost pair sets IBV while SETTLE is high, so under mismatch the band current can
+   step by about the two pairs' offset difference when SETTLE falls. The settle row is judged without mismatch.
+
+24.9 Operating point in the large decks
+   Scratch copies of the preset deck with the released vco (whose IBV density differs) converged at ss and
+   125 C for codes 0, 3, 7, 8, 11 and 15, at ff and -40 C for codes 0, 7, 11 and 15, and at tt for the same
+   four. The model's power deck converged at ss and tt, but at ff and -40 C it failed at its 1e8 shunts for
+   every one of codes 0, 8 and 15 with VI at 0.2, 0.35 and 0.5 V, and at 1e9 (the bench's retry) in four of
+   those nine. Source stepping fails there. The deck converged with the vco or div2 left out, and removing
+   the cell's start-up, boost, follower or level shifts one at a time did not help. Not fixed. It needs a rerun
+   with the ring sized for this IBV.
+
+24.10 Start of the band current
+   In the settle bench at ss the band copy reaches 50 % of its final value 10.9 ns after the ramp and 10.3 ns
+   after PD falls, and 90 % at 17.0 and 16.4 ns (ff 6.9 and 6.1 ns). ring_startup was not run, since the ring
+   was not available, so whether the ring starts within 20 ns at ss is open. Cfilt at 15 pF or a larger boost
+   would start it sooner, at the cost of noise or of power-down current.
+
+24.11 Figures of the committed cell
+   The benches were run with ``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` at tt, ss and ff on
+   schematics. The table below gives their figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - tt
+        - ss
+        - ff
+      * - bias_settle
+        - 16.96 ns
+        - 32.77 ns
+        - 8.95 ns
+      * - bias_pd_current
+        - 78 nA
+        - 1487 nA
+        - 32 nA
+      * - bias_vmid
+        - -2.30 mV
+        - -3.69 mV
+        - -1.05 mV
+      * - bias_band_settle
+        - 0.074 %
+        - 0.087 %
+        - 0.110 %
+      * - pump_hold
+        - 1.90 mV
+        - 8.08 mV
+        - 5.72 mV
+
+   The cell draws 303 uW at tt. Of the power-down current at ss, 0.79 uA is the boost source's leakage. VMID
+   settles last in bias_settle at ss. pump_hold rose from 4.3 to 8.08 mV at ss and from 1.8 to 5.72 mV at ff,
+   because the hold diodes relied on the first reference's rise with temperature, and IBP now falls hot. A
+   bias run takes about 20 CPU-s, a settle run about 30 CPU-s and a pump run 56 to 75 CPU-s.

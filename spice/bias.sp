@@ -92,10 +92,9 @@ Ntnn    ibvb  SETTLE nbst  VSS  nmos_lvt l=21n nfin=8   $ closes boost diode
 Ntnp    ibvb  settleb nbst VDD  pmos_lvt l=21n nfin=8   $ closes boost diode
 Nnbof   nbst  settleb VSS  VSS  nmos_lvt l=21n nfin=4   $ boost diode off
 
-* The boost stacks and the IBV clamp are off in normal operation, and their
-* midpoints would float on leakage alone, so each is tied to a rail or to
-* ibvd while it is off. The ties carry leakage only.
-Nbsmt   bsm   SETTLE VDD   VDD  pmos_lvt l=21n nfin=1   $ source stack midpoint
+* The boost diode's midpoint is tied low while the boost is off, so that its
+* leakage out of ibvd at 125 C offsets the source stack's leakage into it.
+* A tie on the source stack's midpoint would double that leakage instead.
 Nbdmt   bdm   settleb VSS  VSS  nmos_lvt l=21n nfin=1   $ diode stack midpoint
 
 * ---------------------------------------------------------------------------
