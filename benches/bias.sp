@@ -34,7 +34,8 @@ Xstep   vdd_s 0 pd_s st_s ibv_s ibp_s ibd_s ibb_s vmid_s bias
 * ------------------------------------------------------------------------------------------------------------
 * Each output carries a two-high 2-fin copy of its diode, whose drain current is read at MV to MB, and the gates
 * of the mirrors it feeds: 1 fin in the pump, 8 in div2 and 6 x 20 in the phase buffers. The ring's IBV mirrors
-* stand in as two-high stacks of 600 fins in all.
+* stand in as two-high stacks of 600 fins in all. VMID carries the filter, with VI held so that its capacitor has
+* a DC path.
 .subckt biasload IBV IBP IBD IBB VMID METER VI MV MP MD MB
 Nmv1  MV   IBV mvm 0 nmos_lvt l=21n nfin=2
 Nmv2  mvm  IBV 0   0 nmos_lvt l=21n nfin=2

@@ -27,8 +27,8 @@ Nra2    amp   pbias  ram   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Nset
 Nset    amp   vref   VSS   VSS  nmos_lvt l=21n nfin=10  $ 4 uA a fin, strong inversion
 Nrr1    rrm   pbias  VDD   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref
 Nrr2    vref  pbias  rrm   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref
-Rref    vref  VSS    {7.75k*rscale}
-Ccomp   amp   VSS    {0.5p*cscale}
+Rref    vref  VSS    {7.75k*rscale}              $ Nset's Vgs over about 40 uA
+Ccomp   amp   VSS    {0.5p*cscale}               $ dominant pole, a MOS gate is far too small
 
 * power-down clamps
 Nclp    pbias pdb    VDD   VDD  pmos_lvt l=21n nfin=2   $ rail gates to VDD
@@ -59,14 +59,14 @@ Nsv1    svm   pbias  VDD   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
 Nsv2    ibvd  pbias  svm   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
 Ndv1    ibvd  ibvd   dvm   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
 Ndv2    dvm   ibvd   VSS   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
-Rfilt   ibvd  IBV    {100k*rscale}
-Cfilt   IBV   VSS    {20p*cscale}
+Rfilt   ibvd  IBV    {100k*rscale}               $ leakage drop under 0.3 % of the band current
+Cfilt   IBV   VSS    {20p*cscale}                $ filter noise goes as 1/(R C^2)
 Nbyn    ibvd  SETTLE IBV   VSS  nmos_lvt l=21n nfin=24  $ bypass, low drop
 Nbyp    ibvd  settleb IBV  VDD  pmos_lvt l=21n nfin=24  $ bypass, low drop
 Nofvd   ibvd  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ diode off in PD
 Nofv1   IBV   PD     ofvm  VSS  nmos_lvt l=21n nfin=1   $ ring off in PD, stacked for leakage
 Nofv2   ofvm  PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ ring off in PD, stacked for leakage
-Nofvt   ofvm  PD     ibvd  VDD  pmos_lvt l=21n nfin=1   $ holds the clamp at no drop outside PD
+Nofvt   ofvm  PD     ibvd  VDD  pmos_lvt l=21n nfin=1   $ clamp midpoint at ibvd outside PD
 
 * ---------------------------------------------------------------------------
 * IBV start-up boost
@@ -81,8 +81,8 @@ Nbs1    bsm   pbst   VDD   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
 Nbs2    ibvb  pbst   bsm   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
 Nbd1    ibvb  nbst   bdm   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
 Nbd2    bdm   nbst   VSS   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
-Nbwn    ibvb  SETTLE IBV   VSS  nmos_lvt l=21n nfin=64  $ boost switch, carries it near 0 V
-Nbwp    ibvb  settleb IBV  VDD  pmos_lvt l=21n nfin=256 $ boost switch, carries it near IBV's level
+Nbwn    ibvb  SETTLE IBV   VSS  nmos_lvt l=21n nfin=64  $ boost switch, while IBV is low
+Nbwp    ibvb  settleb IBV  VDD  pmos_lvt l=21n nfin=256 $ boost switch, near IBV's final level
 Nbtn    ibvb  settleb ibvd VSS  nmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
 Nbtp    ibvb  SETTLE ibvd  VDD  pmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
 Ntpn    pbias SETTLE pbst  VSS  nmos_lvt l=21n nfin=8   $ passes rail gate
@@ -133,8 +133,8 @@ Ndivl2  dlm   mid    VSS   VSS  nmos_lvt l=21n nfin=8   $ lower half
 * The level-shift diodes hang on the divider midpoint, and the output pair
 * copies them 6:1 for about 30 uA of class-AB quiescent current. That much is
 * needed to slew and settle the 10 pF filter capacitor within 50 ns. Both
-* shift currents come from pmos copies with their drains low on the supply,
-* because any difference between them lands on mid and moves VMID.
+* shift currents come from pmos copies of the rail, because any difference
+* between them lands on mid and moves VMID.
 Npcs1   pcm   pbias  VDD   VDD  pmos_lvt l=21n nfin=1   $ 5 uA from core
 Npcs2   shiftn pbias pcm   VDD  pmos_lvt l=21n nfin=1   $ 5 uA from core
 Nshn    shiftn shiftn mid  VSS  nmos_lvt l=21n nfin=24  $ weak inversion, headroom
