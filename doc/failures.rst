@@ -1233,8 +1233,10 @@ stacks of 600 fins, because the ring at this density was not available.
    four. The model's power deck converged at ss and tt, but at ff and -40 C it failed at its 1e8 shunts for
    every one of codes 0, 8 and 15 with VI at 0.2, 0.35 and 0.5 V, and at 1e9 (the bench's retry) in four of
    those nine. Source stepping fails there. The deck converged with the vco or div2 left out, and removing
-   the cell's start-up, boost, follower or level shifts one at a time did not help. Not fixed. It needs a rerun
-   with the ring sized for this IBV.
+   the cell's start-up, boost, follower or level shifts one at a time did not help. With the vco's IBV taken
+   from an ideal source instead of the cell, the deck converged at the first reference's 0.368 V and failed at
+   this cell's 0.417 V, so the failure follows the released vco run at several times its design current, not
+   the cell. Not fixed. It needs a rerun with the ring sized for this IBV.
 
 24.10 Start of the band current
    In the settle bench at ss the band copy reaches 50 % of its final value 10.9 ns after the ramp and 10.3 ns
