@@ -11,8 +11,8 @@ from benches import measure
 BANDS = range(16)
 TARGETS = (4.8, 4.2)
 
-# The ring copies an eighth of its control current to ICTL (4 of the ctl diode's 32 fins).
-ICTL_RATIO = 8
+# The ring copies 1/64 of its control current to ICTL (4 of the ctl diode's 256 fins).
+ICTL_RATIO = 64
 
 SUPPLY = re.compile(r"^ring_supply\s+band\s+(\S+)\s+vi\s+(\S+)\s+step\s+(\S+)\s*$", re.M)
 

@@ -40,11 +40,9 @@ Nsclr   start PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ holds injector off in P
 * ---------------------------------------------------------------------------
 * Output references
 * ---------------------------------------------------------------------------
-Nsrcv   IBV   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
 Nsrcp   IBP   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
 Nsrcd   IBD   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
 Nsrcb   IBB   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
-Ndiov   IBV   IBV   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
 Ndiop   IBP   IBP   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
 Ndiod   IBD   IBD   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
 Ndiob   IBB   IBB   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
@@ -52,6 +50,21 @@ Nofv    IBV   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
 Nofp    IBP   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
 Nofd    IBD   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
 Nofb    IBB   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
+
+* ---------------------------------------------------------------------------
+* IBV stand-in
+* ---------------------------------------------------------------------------
+* An ideal resistor-set reference stands in for the rebuilt cell: 40 uA a
+* branch from a 10-fin diode's gate-source voltage across 7.75 kOhm, copied
+* 5.5 times into a two-high 28-fin diode at 8 uA a fin. Below 0.15 V the
+* branch is held at its 0.15 V current, so no zero-current solution exists.
+Nset    nset  nset  VSS   VSS  nmos_lvt l=21n nfin=10  $ 4 uA a fin, strong inversion
+Bset    VDD   nset  I = {max(V(nset,VSS),0.15)/(7.75k*rscale)*min(max(V(pdb,VSS)/max(V(VDD,VSS),0.1),0),1)}
+Bsrcv   VDD   IBV   I = {5.5*max(V(nset,VSS),0.15)/(7.75k*rscale)*min(max(V(pdb,VSS)/max(V(VDD,VSS),0.1),0),1)}
+Ndiova  ibvm  IBV   VSS   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin
+Ndiovb  IBV   IBV   ibvm  VSS  nmos_lvt l=21n nfin=28  $ matched to Ndiova
+Cw_nset nset  VSS {cwire}
+Cw_ibvm ibvm  VSS {cwire}
 
 * ---------------------------------------------------------------------------
 * VMID divider
