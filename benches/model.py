@@ -296,6 +296,16 @@ def ictl_copy(netlist):
     if not diodes:
         raise BenchError(f"the vco has no diode on {gate}, the gate of its ICTL device")
 
+    def stack(top):
+        """The device and those stacked under it on the same gate, each drain on the last one's source."""
+        chain = [top]
+        while True:
+            below = [fields for fields in devices
+                     if fields[1] == chain[-1][3] and fields[2] == gate and fields not in chain]
+            if len(below) != 1:
+                return chain
+            chain.append(below[0])
+
     def fins(fields):
         for field in fields:
             if field.lower().startswith("nfin="):
@@ -303,7 +313,8 @@ def ictl_copy(netlist):
         raise BenchError(f"the vco device {fields[0]} gives no fin count")
 
     ratio = fins(outputs[0]) / sum(fins(fields) for fields in diodes)
-    body = [f".subckt ictlcopy VDD VSS ICTL {gate}", *(" ".join(fields) for fields in diodes + outputs), ".ends ictlcopy"]
+    kept = [fields for top in diodes + outputs for fields in stack(top)]
+    body = [f".subckt ictlcopy VDD VSS ICTL {gate}", *(" ".join(fields) for fields in kept), ".ends ictlcopy"]
     return "\n".join(body), ratio
 
 

@@ -1143,3 +1143,133 @@ differential start-up kick from two 4-fin inverters into 16-fin kickers with a 3
    operating point at ss (23.2), the model's power deck at ff (21.9), ring_startup within the start-up bench's
    time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
    jitter row, met on these cells, stays on the pending list with this release's figure.
+
+25. Ring at its budget, second build
+====================================
+
+The ring of section 21 was rebuilt from its notes (first build, commit b332341), then changed as below. Until
+the bias cell of commit 2c16449 (section 20 with the 400 kOhm filter) was taken in, IBV came from an ideal
+resistor-set stand-in in the worktree's bias cell: 40 uA a branch from a 10-fin diode's gate-source voltage
+across 7.75 kOhm, copied 5.5 times into a two-high 28-fin diode. The runs are the ring bench with CCM = 1 and
+scratch decks of the ring, the bias and div2 loaded as in the ring bench, at the corner named.
+
+25.1 The first build on the stand-in
+   The rebuilt cell met every ring row at tt (band_low 3.40 GHz, band_high 6.85 GHz, overlap 20.9 %, least Kvco_I
+   4.24 GHz/V, supply sensitivity -2.39 GHz/V, 196 CPU-s) and missed the least Kvco_I at ss (2.18 GHz/V against
+   2.7), with band_high 5.53 GHz.
+
+25.2 The VP transconductor's tails had no headroom
+   The proportional gain was read as Kvco_P times the control current over the frequency, in the band that meets
+   4.8 GHz, at VI = 0.2 V, vdd/2 and vdd - 0.2 V with VP stepped by 50 mV either way. Times rscale it read 0.12 mS
+   at ss, 0.19 mS at tt and 0.23 mS at ff (1.9:1). Each 3 kOhm degeneration resistor sat in series with its source
+   and dropped 0.18 V at the design current, so at ss the NMOS pair's sources sat at 45 mV and the PMOS pair's
+   97 mV below VDD. Both tails ran in triode near 30 uA against 120 uA, and gm_P was set by the triode tails
+   rather than by the resistors. The ring's own share moved as well: with the control diode at 4 uA a fin, ctl sat
+   at 0.23 V at ss, the band legs and stage rails left saturation, and the frequency followed the control current
+   by only 0.75 to 0.83 of f / I at ss against 0.97 to 1.0 at ff.
+
+25.3 Fix: one resistor between the sources, rails at 1 uA a fin
+   The VP path is now one PMOS pair at 0.5 uA a fin, with a single resistor between its sources (36 kOhm times
+   rscale at first, 30 kOhm now) and a 32 uA tail on each side from its own 0.5 uA-a-fin diode, so no DC current
+   crosses the resistor. Its output is folded into ctl with a gain of 8. The NMOS pair was removed. The control
+   diode, the stage and latch rails and the footer reference run at about 1 uA a fin (1024, 224, 76 and 128 fins),
+   which lifts ctl to 0.38 V at every corner. The inverters went from 48 to 72 fins and the latch from 24 to 36,
+   so 4.8 GHz falls in band 7 near VMID at tt. On the stand-in the figure of 25.2 times rscale read 0.15 to
+   0.19 mS over bands 0, 7 and 15 and the whole VI range at tt, ss and ff, and the ring followed its current to
+   0.93 to 1.04 of f / I. 25.11 gives the figures on the rebuilt bias.
+
+25.4 Supply sensitivity of -5.7 GHz/V at tt
+   With the rails in saturation the ring's swing follows the supply, and VMID moves by half of a supply step
+   against VI, which is held to VSS. The ring bench read -5.68 GHz/V at tt and -4.54 GHz/V at ss. The fixed 16
+   units of band current are now a kit resistor from ctl (500 Ohm times rscale) behind a 160-fin switch gated by
+   IBV, so that the current rises with the supply. The bench then read -1.47 GHz/V at tt and -1.32 GHz/V at ss.
+
+25.5 Least Kvco_I at ss of 2.62 GHz/V
+   The lowest slope sat at the bottom of VI, where the PMOS pair works alone. The fold went from 28 to 36 fins
+   (gain 2.25), and the slope of band 12 at ss between the two lowest VI levels rose from 2.6 to 3.3 GHz/V.
+
+25.6 The latched state was not detected at ss
+   In a scratch run at ss the operating point of band 15 at VI = 0.2 V was the latched state, and det stood at
+   0.29 V against the detector inverter's threshold near vdd/2, because the 1-fin sense stacks carry only about
+   the bleeder's 10 uA when fully on. A weaker bleeder turned the kick half on at the operating point, which then
+   failed in most bands, as in 21.1. The sense stacks are now 2-fin stacks hung below a 4-fin PMOS diode, so they
+   need both gates within about two gate-source drops of VSS. At the symmetric point (both near vdd/2) they stay
+   off, and det stays at 5 to 60 mV in the running ring.
+
+25.7 Operating points lost with the rebuilt bias
+   On the bias cell of commit 2c16449 with SETTLE low, the ring bench's operating point failed on KLU in band 7 at
+   tt and in bands 3 and 8 at ss, and on the default solver in band 8 at ss ("Transient op failed", trouble at
+   vp). Scratch operating points of band 8 at ss converged with SETTLE high, with Rfilt at 100 kOhm, or with the
+   kickers' gates tied off. The ring bench now holds SETTLE high, so IBV sits at its diode, and the ring and
+   start-up benches stay on KLU. With SETTLE high the ring bench still lost the operating point in band 7 at ss.
+   The kick and its detector close a loop at DC, and every weaker kick tried to ease that loop failed. Driving the
+   NMOS kickers from det itself (second inverter removed), a 3- or 4-fin bleeder, and a PMOS kick mirrored from
+   det each left latched states at tt, ss and ff in band 15 that no longer started, or operating points with the
+   kick half on that held the ring in bands 8 to 15 of the ring bench. A detector inverter skewed to trip near
+   0.3 V, with or without larger sense stacks, lost more operating points (5 and 12 of 96). The cell keeps the two
+   4-fin inverters. Not fixed.
+
+25.8 ff needs a 2 ps step
+   At ff the first edges after the operating point stopped bands 4 and 5 of the ring bench at 3 ps with "Timestep
+   too small" (0.45 to 0.54 ns into the run). The fastest nodes were div2's SENQ and HLDI at 0.155 V/ps and CKN at
+   0.12 V/ps. The same deck on the default solver at 3 ps stopped in one band, and on KLU at 2 ps ran every band
+   (214 CPU-s), so the ring and start-up decks take 2 ps above 0.72 V.
+
+25.9 Band 14 at ff falls into the latched state from the operating point
+   In the ring bench at ff the operating point of band 14 at VI = 0.2 V was the symmetric point, and within 0.2 ns
+   the ring fell into the latched state (p1 and n1 high, p2 to n4 low). det then hovered at 0.30 to 0.37 V, at the
+   detector inverter's threshold near vdd/2, so the kick came in short, partial pulses that raised p2 only to 0.17
+   to 0.31 V, and CKP and CKN stayed low through both windows. At -40 C the sense stack below its diode needs two
+   gate-source drops of the cold devices, so its latched current barely exceeds the bleeder's. In scratch copies
+   of that run, 4-fin sense stacks below an 8-fin diode with a detector skewed to trip near 0.3 V, and an 8-fin
+   diode alone, each left the latched state within 0.1 ns, but stage 3 then sat near the middle of the supply (p3
+   0.23 to 0.30 V, n3 0.41 to 0.47 V) with CKP and CKN static for about 1.6 ns. The operating points of the skewed
+   detector failed more often (25.7), and the 8-fin diode was not run over the bands. Not fixed.
+
+25.10 Start under mismatch
+   On the stand-in bias and the cell of 25.5, seeds 7001, 7004, 7005, 7008, 7012, 7018, 7021 and 7022 (the quad
+   bench's draws, 15 mV over the root of the fin count on every device of the bias, ring and div2) started from
+   the operating point in bands 0, 7 and 15 at VI = 0.2 V and vdd - 0.2 V at ss, 48 of 48 cases, within 0.9 ns.
+   These runs were not repeated on the rebuilt bias. On the rebuilt bias with SETTLE low and no mismatch, the
+   latched state forced at the start (an initial condition in a scratch deck) was left within 0.2 ns in bands 0
+   and 15 at both VI ends at tt, ss and ff, so the kick works where it trips (25.9).
+
+25.11 Figures of the committed cell
+   The cell of commit b5ee391 runs on the bias cell of commit 2c16449 and holds 159 devices and two resistors. Its
+   proportional gain (Kvco_P times the control current over the frequency, times rscale), read by the ring bench
+   at VMID with VP stepped by 0.1 V in the band nearest 4.8 GHz, is given below. The ss and ff figures come from
+   the band files of runs whose post stopped (25.7, 25.9), read with the same functions.
+
+   ======  ====  =======  ==========  ==============  ========================
+   corner  band  f (GHz)  I_ctl (mA)  Kvco_P (GHz/V)  gain x rscale (mS)
+   ======  ====  =======  ==========  ==============  ========================
+   tt      7     4.844    1.499       0.618           0.192
+   ss      10    4.820    1.272       0.634           0.201
+   ff      5     4.840    1.851       0.613           0.188
+   ======  ====  =======  ==========  ==============  ========================
+
+   Over every band at the three corners the figure lies between 0.178 and 0.210 mS, and ICTL at 4.8 GHz is 23.4 uA
+   at tt, 19.9 uA at ss and 28.9 uA at ff. At ss, -40 C and 0.665 V the same figure fell to 0.121 mS (0.101 mS
+   before rscale) in band 13, so the pair loses its headroom cold at the slow supply.
+
+   The ring bench runs (CCM = 1 unless named) are listed below.
+
+   ====================  ==========================================================  =====
+   run                   figures                                                     CPU-s
+   ====================  ==========================================================  =====
+   tt                    band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        157
+                         least Kvco_I 4.28 GHz/V, supply -0.53 GHz/V
+   tt, CCM = 0           band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        139
+                         least Kvco_I 4.28 GHz/V, supply -0.54 GHz/V
+   ss                    stopped at the operating point of band 7 (25.7), and the    143
+                         other bands read 3.448 GHz (band 0) to 5.747 GHz
+                         (band 15), least Kvco_I 3.28 GHz/V
+   ff, 2 ps              post stopped at band 14 (25.9), and the other bands read    220
+                         3.343 GHz (band 0) to 6.990 GHz (band 15), least
+                         Kvco_I 4.19 GHz/V
+   ss, -40 C, 0.665 V    band_low 2.877, band_high 5.656 GHz, overlap 23.1 %,        142
+                         least Kvco_I 3.36 GHz/V, supply +3.53 GHz/V
+   ====================  ==========================================================  =====
+
+   The start-up bench, the model and loop benches, CCM = 0 at ss and ff, and the quad bench were not run on
+   this cell, except as listed in the notes above.

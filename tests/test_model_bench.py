@@ -270,6 +270,24 @@ def test_ictl_copy_takes_the_output_device_and_its_diode():
     assert "Nvbnsrc" not in text
 
 
+def test_ictl_copy_keeps_two_high_stacks():
+    stacked = """
+.subckt vco VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN ICTL
+Nctla ctlm ctl VDD VDD pmos_lvt l=21n nfin=1024
+Nctlb ctl ctl ctlm VDD pmos_lvt l=21n nfin=1024
+Nvbnsrca vbnm ctl VDD VDD pmos_lvt l=21n nfin=128
+Nvbnsrcb vbn ctl vbnm VDD pmos_lvt l=21n nfin=128
+Nictla ictlm ctl VDD VDD pmos_lvt l=21n nfin=16
+Nictlb ICTL ctl ictlm VDD pmos_lvt l=21n nfin=16
+.ends vco
+"""
+    text, ratio = model.ictl_copy(stacked)
+    assert ratio == pytest.approx(1 / 64)
+    for name in ("Nctla ctlm", "Nctlb ctl", "Nictla ictlm", "Nictlb ICTL"):
+        assert name in text
+    assert "Nvbnsrc" not in text
+
+
 def test_ictl_copy_fails_without_an_output():
     with pytest.raises(model.BenchError):
         model.ictl_copy(VCO.replace("Nictl ICTL", "Nictl other"))
