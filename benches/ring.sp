@@ -23,8 +23,9 @@
 .param t1={tlead+tlevel} t2={tlead+2*tlevel} t3={tlead+3*tlevel} t4={tlead+4*tlevel} t5={tlead+5*tlevel}
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
-* KLU gives the same edges within 0.3 ps as the default solver, at about three quarters of the run time.
-.option rshunt=1e9 klu
+* The default solver is used, because KLU lost the operating point of band 7 at ss. KLU gave the same edges
+* within 0.3 ps at about three quarters of the run time.
+.option rshunt=1e9
 
 * ------------------------------------------------------------------------------------------------------------
 * Supplies and control levels

@@ -72,8 +72,9 @@ Cqn   qn    0 {3*cwire}
 * ------------------------------------------------------------------------------------------------------------
 
 * Start time runs from the event (ramp start or PD edge) to the fifth CKP rise. Each case runs a short window
-* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap. The maximum
-* step is 3 ps, and 2 ps above 0.72 V, as in the ring bench.
+* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap. The short
+* window is 16 ns, because the bias takes about 9 to 14 ns to start and a shorter one made every case run twice.
+* The maximum step is 3 ps, and 2 ps above 0.72 V, as in the ring bench.
 .csparam vsupply={vdd}
 .tran 3p 5n 0 3p
 .meas tran t_fifth when v(ckp)='vdd/2' rise=5
@@ -107,7 +108,7 @@ foreach band 0 7 8 15
       if $ramp = 0
         let tevent = tpd
       end
-      let tshort = tevent + 3.5e-9
+      let tshort = tevent + 16e-9
       let tlong = tevent + 21e-9
       reset
       tran $&tstep $&tshort 0 $&tstep
