@@ -1200,14 +1200,16 @@ scratch decks of the ring, the bias and div2 loaded as in the ring bench, at the
    On the bias cell of commit 2c16449 with SETTLE low, the ring bench's operating point failed on KLU in band 7 at
    tt and in bands 3 and 8 at ss, and on the default solver in band 8 at ss ("Transient op failed", trouble at
    vp). Scratch operating points of band 8 at ss converged with SETTLE high, with Rfilt at 100 kOhm, or with the
-   kickers' gates tied off. The ring bench now holds SETTLE high, so IBV sits at its diode, and the ring and
-   start-up benches stay on KLU. With SETTLE high the ring bench still lost the operating point in band 7 at ss.
+   kickers' gates tied off. The ring bench now holds SETTLE high, so IBV sits at its diode. With SETTLE high KLU
+   still lost the operating point of band 7 at ss, which the default solver found, so the ring bench runs on
+   the default solver (about a third more run time).
    The kick and its detector close a loop at DC, and every weaker kick tried to ease that loop failed. Driving the
    NMOS kickers from det itself (second inverter removed), a 3- or 4-fin bleeder, and a PMOS kick mirrored from
    det each left latched states at tt, ss and ff in band 15 that no longer started, or operating points with the
    kick half on that held the ring in bands 8 to 15 of the ring bench. A detector inverter skewed to trip near
    0.3 V, with or without larger sense stacks, lost more operating points (5 and 12 of 96). The cell keeps the two
-   4-fin inverters. Not fixed.
+   4-fin inverters, and the loop at DC is not fixed, so a deck on KLU or with SETTLE low can still lose its
+   operating point.
 
 25.8 ff needs a 2 ps step
    At ff the first edges after the operating point stopped bands 4 and 5 of the ring bench at 3 ps with "Timestep
@@ -1224,52 +1226,68 @@ scratch decks of the ring, the bias and div2 loaded as in the ring bench, at the
    of that run, 4-fin sense stacks below an 8-fin diode with a detector skewed to trip near 0.3 V, and an 8-fin
    diode alone, each left the latched state within 0.1 ns, but stage 3 then sat near the middle of the supply (p3
    0.23 to 0.30 V, n3 0.41 to 0.47 V) with CKP and CKN static for about 1.6 ns. The operating points of the skewed
-   detector failed more often (25.7), and the 8-fin diode was not run over the bands. Not fixed.
+   detector failed more often (25.7), and the 8-fin diode was not run over the bands. On the default solver the
+   same band left its operating point into the oscillation, so the ring bench at ff met its rows, but the
+   detector's margin at -40 C is not fixed.
 
 25.10 Start under mismatch
    On the stand-in bias and the cell of 25.5, seeds 7001, 7004, 7005, 7008, 7012, 7018, 7021 and 7022 (the quad
    bench's draws, 15 mV over the root of the fin count on every device of the bias, ring and div2) started from
-   the operating point in bands 0, 7 and 15 at VI = 0.2 V and vdd - 0.2 V at ss, 48 of 48 cases, within 0.9 ns.
-   These runs were not repeated on the rebuilt bias. On the rebuilt bias with SETTLE low and no mismatch, the
-   latched state forced at the start (an initial condition in a scratch deck) was left within 0.2 ns in bands 0
-   and 15 at both VI ends at tt, ss and ff, so the kick works where it trips (25.9).
+   the operating point in bands 0, 7 and 15 at VI = 0.2 V and vdd - 0.2 V at ss, 48 of 48 cases, within 0.9 ns. On
+   the rebuilt bias, with SETTLE high and the default solver as in the ring bench, the same 48 cases started
+   within 0.95 ns, det staying under 75 mV once the ring ran. On the rebuilt bias with SETTLE low and no mismatch,
+   the latched state forced at the start (an initial condition in a scratch deck) was left within 0.2 ns in bands
+   0 and 15 at both VI ends at tt, ss and ff, so the kick works where it trips (25.9).
 
 25.11 Figures of the committed cell
-   The cell of commit b5ee391 runs on the bias cell of commit 2c16449 and holds 159 devices and two resistors. Its
-   proportional gain (Kvco_P times the control current over the frequency, times rscale), read by the ring bench
-   at VMID with VP stepped by 0.1 V in the band nearest 4.8 GHz, is given below. The ss and ff figures come from
-   the band files of runs whose post stopped (25.7, 25.9), read with the same functions.
+   The cell of commit b5ee391 runs on the bias cell of commit 2c16449 and holds 159 devices and two resistors. The
+   ring bench of commit 801b6cb (default solver, SETTLE high, 2 ps at ff) gives the proportional gain (Kvco_P
+   times the control current over the frequency, times rscale) at VMID, with VP stepped by 0.1 V, in the band
+   nearest 4.8 GHz as below.
 
-   ======  ====  =======  ==========  ==============  ========================
-   corner  band  f (GHz)  I_ctl (mA)  Kvco_P (GHz/V)  gain x rscale (mS)
-   ======  ====  =======  ==========  ==============  ========================
-   tt      7     4.844    1.499       0.618           0.192
-   ss      10    4.820    1.272       0.634           0.201
-   ff      5     4.840    1.851       0.613           0.188
-   ======  ====  =======  ==========  ==============  ========================
+   ======  ====  ==========  ==========  ==================
+   corner  band  gm_p (mS)   rscale      gm_p x rscale (mS)
+   ======  ====  ==========  ==========  ==================
+   tt      7     0.1885      1.0         0.189
+   ss      10    0.1657      1.2         0.199
+   ff      5     0.2403      0.8         0.192
+   ======  ====  ==========  ==========  ==================
 
-   Over every band at the three corners the figure lies between 0.178 and 0.210 mS, and ICTL at 4.8 GHz is 23.4 uA
-   at tt, 19.9 uA at ss and 28.9 uA at ff. At ss, -40 C and 0.665 V the same figure fell to 0.121 mS (0.101 mS
-   before rscale) in band 13, so the pair loses its headroom cold at the slow supply.
+   Over every band at the three corners the figure lies between 0.178 and 0.210 mS (runs of 25.7 and 25.9, read
+   from their band files), and ICTL at 4.8 GHz is 23.4 uA at tt, 19.9 uA at ss and 28.9 uA at ff. At ss, -40 C
+   and 0.665 V the figure fell to 0.121 mS in band 13, so the pair loses its headroom cold at the slow supply.
 
    The ring bench runs (CCM = 1 unless named) are listed below.
 
    ====================  ==========================================================  =====
    run                   figures                                                     CPU-s
    ====================  ==========================================================  =====
-   tt                    band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        157
-                         least Kvco_I 4.28 GHz/V, supply -0.53 GHz/V
-   tt, CCM = 0           band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        139
+   tt                    band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        165
+                         least Kvco_I 4.29 GHz/V, supply -0.52 GHz/V
+   ss                    band_low 3.448, band_high 5.749 GHz, overlap 17.9 %,        162
+                         least Kvco_I 3.26 GHz/V, supply +0.68 GHz/V
+   ff, 2 ps              band_low 3.343, band_high 6.991 GHz, overlap 34.7 %,        232
+                         least Kvco_I 4.20 GHz/V, supply -1.04 GHz/V
+   tt, CCM = 0, KLU      band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        139
                          least Kvco_I 4.28 GHz/V, supply -0.54 GHz/V
-   ss                    stopped at the operating point of band 7 (25.7), and the    143
-                         other bands read 3.448 GHz (band 0) to 5.747 GHz
-                         (band 15), least Kvco_I 3.28 GHz/V
-   ff, 2 ps              post stopped at band 14 (25.9), and the other bands read    220
-                         3.343 GHz (band 0) to 6.990 GHz (band 15), least
-                         Kvco_I 4.19 GHz/V
-   ss, -40 C, 0.665 V    band_low 2.877, band_high 5.656 GHz, overlap 23.1 %,        142
-                         least Kvco_I 3.36 GHz/V, supply +3.53 GHz/V
+   ss, -40 C, 0.665 V,   band_low 2.877, band_high 5.656 GHz, overlap 23.1 %,        142
+   KLU                   least Kvco_I 3.36 GHz/V, supply +3.53 GHz/V
    ====================  ==========================================================  =====
 
-   The start-up bench, the model and loop benches, CCM = 0 at ss and ff, and the quad bench were not run on
-   this cell, except as listed in the notes above.
+   CCM = 0 at ss and ff, the model and loop benches and the quad bench were not run on this cell.
+
+25.12 Start-up bench
+   With the rebuilt bias every case started, but the bench ran past its 10 minutes at tt, ss and ff, because the
+   bias takes about 9 to 14 ns to start (20.12) and every case missed the 3.5 ns first window and ran again to
+   21 ns. The first window is now 16 ns. The runs (CCM = 1) are given below.
+
+   ======  ===============================  ========  =======================================
+   corner  latest fifth CKP rise (ns)       CPU-s     note
+   ======  ===============================  ========  =======================================
+   tt      11.50 (ramp), 10.83 (PD)         428       met
+   ss      13.92 (ramp), 13.30 (PD)         371       met
+   ff      9.82 in the 21 cases run         590       past 10 minutes at 2 ps, 21 of 24
+   ======  ===============================  ========  =======================================
+
+   CCM = 0 was not run.
+
