@@ -26,8 +26,9 @@ VP_DITHER    = 0.03
 # The VP sweep runs at the middle VI point out to both rails, where the pump's own range ends.
 VP_STEPS     = (0.15,)
 RING_START   = 1.0e-9
-SETTLE       = 0.1e-9
-VP_SETTLE    = 0.2e-9
+# The ring follows a VI, VP or band step to within a dither's resolution only after about 0.3 ns at ss. With
+# 0.1 ns every first window after a step read low, and Kvco_P came out up to a third low or negative.
+SETTLE       = 0.3e-9
 WINDOW       = 0.4e-9
 CLAMP_WINDOW = 1.0e-9
 BAND_SETTLE  = 0.3e-9
@@ -189,13 +190,12 @@ def ring_schedule(vi_points, sweep, codes):
                 if band:
                     vi_steps += [(time, vi_steps[-1][1]), (time + EDGE, vi)]
                     vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, offset)]
-                settle = SETTLE if abs(offset) == VP_DITHER else VP_SETTLE
-                band.append((index, offset, time + settle, time + settle + WINDOW))
-                time += settle + WINDOW
+                band.append((index, offset, time + SETTLE, time + SETTLE + WINDOW))
+                time += SETTLE + WINDOW
     clamp = None
     if codes[-1] == 15:
         vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, max(sweep))]
-        clamp = (time + VP_SETTLE, time + VP_SETTLE + CLAMP_WINDOW)
+        clamp = (time + SETTLE, time + SETTLE + CLAMP_WINDOW)
         time = clamp[1]
     return vi_steps, vp_steps, code_steps, windows, clamp, time
 
