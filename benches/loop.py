@@ -246,8 +246,10 @@ def settle_start(folder, parts, top, vdd, start_error=START_ERROR):
     # error and the detector starts clear. Left to the operating point, a detector flip-flop can sit with UP or
     # DN on, which rails VP and pulls VMID by 10 mV for 20 ns. Both first stages therefore start cleared, as
     # after a reset, since FB can sit high at the operating point and a set first stage would then turn DN on.
+    # The ring's latch detector starts low, as in a running ring. Left free, the kick and its detector close a
+    # loop at DC, and the whole deck's operating point failed at ss with every solver and 1e10 shunts.
     def start_lines(vi):
-        return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
+        return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f} v(xpll.xvco.det)=0",
                 f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
 
     # The loop deck's ring runs up to about 200 ppm apart from the preset deck's, so VI is trimmed on this deck,
