@@ -1561,3 +1561,80 @@ chain run were then reworked for run time. The runs are schematic runs at ss unl
    slow corner, but repair at the tree and after global routing chased 184 registers, and the run took 886
    CPU-s. The same slip on the feedback clock's period (2.0) touches only the fb domain, gives -0.474 ns at the
    slow corner and took 396 CPU-s, so that one is the fault.
+
+28. The second build put together
+=================================
+
+The bias of section 24 and the ring of section 25 were taken through the model bench and the loop bench's
+preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner named, one ngspice process a run.
+
+28.1 Kvco_P read across a step at ss
+   The model bench at ss stopped because band 6's Kvco_P at VI = 0.4325 V read -0.16 GHz/V. Every window began
+   0.1 ns after its VI, VP or band step, but the ring needs about 0.3 ns to follow a step to within 0.1 %. After
+   VP came back from VMID - 0.33 V in band 6 its half periods read 4.634, 4.706 and 4.723 GHz, so the first
+   window at that VI point, which follows the sweep's largest step, read 4.687 GHz against about 4.72 GHz
+   settled. That point's Kvco_P read 0 to 0.27 GHz/V in every band against about 0.6 GHz/V at the others, and
+   the other points read up to a third low as well when the same run was read again with the windows started
+   0.1 ns later. Every window now starts 0.3 ns after its step, which takes the ring run from 125 to 164 ns. A
+   unit test with a ring that lags its control by 60 ps reads Kvco_P within 5 % on the new schedule and fails
+   on the old one.
+
+28.2 The VP path went flat at the top of its swing
+   At ff the model bench refused band 15's VP curve, which read 6.030 GHz at VMID + 0.15 V and 6.027 GHz at VDD.
+   A DC sweep of VP on the bias and the vco's control part alone (ring stages removed, band 10, VI at vdd/2)
+   gave an ICTL slope of 4.05 uA/V near VMID at ff, and above about 0.55 V (VMID + 0.18 V) ICTL moved by only
+   0.01 uA up to VDD. At ss the path flattened above about 0.6 V. The VP side of the pair sits a gate-source
+   drop above VP, so its tail stack runs out of headroom and the side cuts off, and after that no device in the
+   path sees VP. The pump takes VP to within 6 mV of either rail (0.729 V at ff), so the loop's proportional
+   path had no gain there. A PMOS pair can't follow VP up to VDD, so two 8-fin NMOS devices in series, one
+   gated by VP and one a diode, now sink current from ctl once VP passes about two thresholds. In the same
+   sweep the slope at VDD is 1.7 uA/V at ff and 1.1 uA/V at ss, about 0.4 of the slope at VMID, and the slope
+   at VMID rose by 1 % at ff and 8 % at ss, where the pair already conducts a little at 125 C. The cell now
+   holds 161 devices. On the model bench at ff the VP curve reads 0.24 to 0.29 V at VDD against 0.11 to 0.14 V
+   at VMID + 0.15 V.
+
+   In band 15 at the top VI point at ff the ring still drifted by about 0.5 % for 0.5 ns after a dither step,
+   so Kvco_P there read 0.29 GHz/V against about 0.68 GHz/V in the other bands. That point lies near 6.9 GHz,
+   far from both targets, and was not looked at further.
+
+28.3 The loop deck's operating point at ss
+   The loop bench's preset at ss found band 10 with VI at 0.3252 V (VMID 0.3288 V less 3.6 mV, 3.78 GHz/V). One
+   of its runs found its operating point only on the default solver, which the bench's fallback then used.
+   The loop deck's first run, the reset probe, found no operating point on KLU, on the default solver or with
+   1e10 shunts ("Transient op failed"). Scratch copies of that deck at 1e9 converged with the kickers removed,
+   with 3e8 shunts, or with the ring's latch detector (det) held at 0 V by an initial condition. Holding SETTLE
+   high, removing the new VP devices or dropping the deck's other initial conditions did not help. As in 25.7,
+   the kick and its detector close a loop at DC. The loop bench now starts det at 0 V, its level in a running
+   ring, along with VI, VP, VMID and the detector's flip-flops.
+
+28.4 Model bench figures
+   With the changes of 28.1 and 28.2 the model bench ran to its end at ss, tt and ff with CCM = 1 and met every
+   row that it judges there, with the figures below. Jitter and spur are computed at ss alone, and rj_ps is an
+   estimate from simulated sensitivities and device noise through the model, not a noise simulation.
+
+   ======================  ============  ============  ============
+   figure                  ss            tt            ff
+   ======================  ============  ============  ============
+   bw_min (MHz)            21.75         21.77         20.48
+   bw_max (MHz)            24.41         22.93         24.08
+   peaking (dB)            0.27          0.47          0.92
+   relock (ns)             183.3         153.3         90.0
+   cold start (us)         2.37          1.72          2.25
+   power (mW)              2.37          3.09          4.21
+   rj_ps (ps)              2.59
+   spur (dBc)              -71.5
+   stored bands, 7 and 8   3, 10         1, 7          0, 5
+   CPU-s                   438           358           345
+   ======================  ============  ============  ============
+
+   Of the jitter estimate at ss the control mirrors give 1.87 ps, the ring stages 1.49 ps, the pump 0.72 ps, the
+   bias 0.61 ps and the filter 0.31 ps, so the bias is over its 0.5 ps share and over the 0.4 ps that 24.7
+   allowed for on this bench. The first build read bw_min 12.57 MHz at ss (23.1) on other cells, and the runs
+   here do not separate how much of the rise comes from the rebuilt VP path and how much from the corrected
+   windows. The power run at ff found its operating point only with 1e9 shunts, the bench's own fallback.
+
+28.5 Ring bench on the changed cell
+   The ring bench at ss gave band_low 3.452 GHz, band_high 5.753 GHz, overlap 17.9 %, least Kvco_I
+   3.25 GHz/V and a supply sensitivity of +0.70 GHz/V (159 CPU-s), against 3.448, 5.749, 17.9, 3.26 and +0.68
+   in 25.11. Its proportional gain in band 10 reads 0.181 mS, 0.217 mS times rscale, against 0.199 mS in 25.11.
+   That rise of 9 % is close to the 8 % of the DC sweep in 28.2.
