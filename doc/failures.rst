@@ -1637,4 +1637,6 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    The ring bench at ss gave band_low 3.452 GHz, band_high 5.753 GHz, overlap 17.9 %, least Kvco_I
    3.25 GHz/V and a supply sensitivity of +0.70 GHz/V (159 CPU-s), against 3.448, 5.749, 17.9, 3.26 and +0.68
    in 25.11. Its proportional gain in band 10 reads 0.181 mS, 0.217 mS times rscale, against 0.199 mS in 25.11.
-   That rise of 9 % is close to the 8 % of the DC sweep in 28.2.
+   That rise of 9 % is close to the 8 % of the DC sweep in 28.2. At ff (2 ps) the bench gave band_low
+   3.343 GHz, band_high 6.989 GHz, overlap 34.7 %, least Kvco_I 4.20 GHz/V and -1.02 GHz/V (236 CPU-s), and the
+   proportional gain in band 5 reads 0.197 mS times rscale against 0.192 mS, so the two new NMOS devices add about 3 % there.
