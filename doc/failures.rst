@@ -1607,6 +1607,21 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    the kick and its detector close a loop at DC. The loop bench now starts det at 0 V, its level in a running
    ring, along with VI, VP, VMID and the detector's flip-flops.
 
+   With that start the loop bench at ss ran to its end in 938 CPU-s. The loop deck's ring ran 29 ppm slow at
+   the preset VI, so no trim was needed, and the lock run met every row, with the figures below.
+
+   ====================================  ==========
+   figure                                ss
+   ====================================  ==========
+   held edge error (ps)                  2.688
+   settling (ns)                         20.43
+   first edge error (ps)                 -50.11
+   count slips in the ten cycles         0
+   correction of the right sign (%)      97.58
+   agreement with the model's step (%)   3.48
+   power in the loop (mW)                2.352
+   ====================================  ==========
+
 28.4 Model bench figures
    With the changes of 28.1 and 28.2 the model bench ran to its end at ss, tt and ff with CCM = 1 and met every
    row that it judges there, with the figures below. Jitter and spur are computed at ss alone, and rj_ps is an
