@@ -1610,17 +1610,17 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    With that start the loop bench at ss ran to its end in 938 CPU-s. The loop deck's ring ran 29 ppm slow at
    the preset VI, so no trim was needed, and the lock run met every row, with the figures below.
 
-   ====================================  ==========
-   figure                                ss
-   ====================================  ==========
-   held edge error (ps)                  2.688
-   settling (ns)                         20.43
-   first edge error (ps)                 -50.11
-   count slips in the ten cycles         0
-   correction of the right sign (%)      97.58
-   agreement with the model's step (%)   3.48
-   power in the loop (mW)                2.352
-   ====================================  ==========
+   ========================================  ========
+   figure                                    ss
+   ========================================  ========
+   held edge error (ps)                      2.688
+   settling (ns)                             20.43
+   first edge error (ps)                     -50.11
+   cycles without exactly one edge           0
+   start error removed in ten cycles (%)     97.58
+   model against transistors (% of 50 ps)    3.48
+   power in the loop (mW)                    2.352
+   ========================================  ========
 
 28.4 Model bench figures
    With the changes of 28.1 and 28.2 the model bench ran to its end at ss, tt and ff with CCM = 1 and met every
@@ -1647,6 +1647,9 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    allowed for on this bench. The first build read bw_min 12.57 MHz at ss (23.1) on other cells, and the runs
    here do not separate how much of the rise comes from the rebuilt VP path and how much from the corrected
    windows. The power run at ff found its operating point only with 1e9 shunts, the bench's own fallback.
+   With CCM = 0 at ss the bench gave bw_min 21.79 MHz, bw_max 24.41 MHz, peaking 0.27 dB, relock 183.3 ns,
+   rj_ps 2.59 ps, spur -71.5 dBc, 2.35 mW and a cold start of 2.37 us (448 CPU-s). CCM = 0 was not run at tt
+   or ff.
 
 28.5 Ring bench on the changed cell
    The ring bench at ss gave band_low 3.452 GHz, band_high 5.753 GHz, overlap 17.9 %, least Kvco_I
