@@ -46,10 +46,8 @@ Nsrcd   IBD   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
 Nsrcb   IBB   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
 Ndiov   IBV   IBV   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
 Ndiop   IBP   IBP   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
-Ndiod1  IBD   IBD   ibds  VSS  nmos_lvt l=21n nfin=2   $ two-high shared reference
-Ndiod2  ibds  IBD   VSS   VSS  nmos_lvt l=21n nfin=2   $ lower half of the stack
-Ndiob1  IBB   IBB   ibbs  VSS  nmos_lvt l=21n nfin=2   $ two-high shared reference
-Ndiob2  ibbs  IBB   VSS   VSS  nmos_lvt l=21n nfin=2   $ lower half of the stack
+Ndiod   IBD   IBD   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
+Ndiob   IBB   IBB   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
 Nofv    IBV   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
 Nofp    IBP   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
 Nofd    IBD   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
