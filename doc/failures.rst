@@ -1151,7 +1151,8 @@ div2's load gate pull-down is now a two-high stack of 8-fin l=21n devices, its w
 1-fin devices, and the buffers' tail a two-high stack of 20-fin devices, the sizes of 19.6. Each copies a
 two-high 2-fin diode, which the IBD and IBB outputs of the bias cell and the reference diodes of the divider and
 buffer benches now are, so no device in div2 or the buffers is longer than l=21n. The quad bench's ring scan and
-chain run were then reworked for run time. The runs are schematic runs at ss unless a corner is named.
+chain run were then reworked for run time. The runs are schematic runs at ss unless a corner is named. The drawable
+div2 and buffers are not in this release (26.8), and the quad bench's rework is.
 
 26.1 Divider and buffer benches on the drawable cells
    The divider bench read 31.2 GHz with CCM = 1 and 27.4 GHz with CCM = 0 (limits 5.9 and 5.0 GHz, 249 and 243
@@ -1252,6 +1253,16 @@ chain run were then reworked for run time. The runs are schematic runs at ss unl
    falling input edges about 0.5 ps apart. A buffer drew 105 uW at ss against 30.5, the duty cycle at ss read
    49.56 to 49.80 %, and the divider bench read 21.8 GHz with CCM = 1. The buffers are not kept at this size,
    and their skew was not retuned.
+
+26.8 The loop deck loses its operating point with the drawable cells
+   A sign-off run on a clean clone of commit 4ca1b99, which carried the drawable div2 and buffers and the
+   two-high IBD and IBB diodes, stopped the loop bench at ss and ff and the model bench at ss in both modes.
+   At ss the loop's reset probe found no operating point ("Transient op failed", trouble at node ref) on KLU,
+   on the default solver and with 1e10 shunts, and the model's power deck failed likewise at 1e8 and 1e9. At
+   ff the reset probe stopped with "Timestep too small" 0.215 ns into its run, at the sampler input dp. The
+   divider and buffer benches had met their rows on these cells (26.1), but neither holds the loop deck's
+   whole chain. The cells were taken back out, so div2 and the buffers keep their l=42n and l=84n devices
+   in this release. The operating points were not looked into further.
 
 
 27. The logic's flow
