@@ -1589,9 +1589,8 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    path had no gain there. A PMOS pair can't follow VP up to VDD, so two 8-fin NMOS devices in series, one
    gated by VP and one a diode, now sink current from ctl once VP passes about two thresholds. In the same
    sweep the slope at VDD is 1.7 uA/V at ff and 1.1 uA/V at ss, about 0.4 of the slope at VMID, and the slope
-   at VMID rose by 1 % at ff and 8 % at ss, where the pair already conducts a little at 125 C. The cell now
-   holds 161 devices. On the model bench at ff the VP curve reads 0.24 to 0.29 V at VDD against 0.11 to 0.14 V
-   at VMID + 0.15 V.
+   at VMID rose by 1 % at ff and 8 % at ss, where the pair already conducts a little at 125 C. On the model
+   bench at ff the VP curve reads 0.24 to 0.29 V at VDD against 0.11 to 0.14 V at VMID + 0.15 V.
 
    In band 15 at the top VI point at ff the ring still drifted by about 0.5 % for 0.5 ns after a dither step,
    so Kvco_P there read 0.29 GHz/V against about 0.68 GHz/V in the other bands. That point lies near 6.9 GHz,
@@ -1623,38 +1622,94 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    ========================================  ========
 
 28.4 Model bench figures
-   With the changes of 28.1 and 28.2 the model bench ran to its end at ss, tt and ff with CCM = 1 and met every
-   row that it judges there, with the figures below. Jitter and spur are computed at ss alone, and rj_ps is an
-   estimate from simulated sensitivities and device noise through the model, not a noise simulation.
+   With the changes of 28.1 and 28.2 alone the model bench ran to its end at ss, tt and ff with CCM = 1 and met
+   every row that it judges there (bw_min 21.75, 21.77 and 20.48 MHz, bw_max 24.41, 22.93 and 24.08 MHz,
+   relock 183.3, 153.3 and 90.0 ns, rj_ps 2.59 ps at ss, 438, 358 and 345 CPU-s), and so did ss with CCM = 0
+   (bw_min 21.79 MHz, relock 183.3 ns, rj_ps 2.59 ps, 448 CPU-s). The table below gives the runs on the cell
+   of 28.5, with the power deck's start of 28.8 at ff. Jitter and spur are computed at ss alone, and rj_ps is
+   an estimate from simulated sensitivities and device noise through the model, not a noise simulation.
 
    ======================  ============  ============  ============
    figure                  ss            tt            ff
    ======================  ============  ============  ============
-   bw_min (MHz)            21.75         21.77         20.48
-   bw_max (MHz)            24.41         22.93         24.08
-   peaking (dB)            0.27          0.47          0.92
-   relock (ns)             183.3         153.3         90.0
-   cold start (us)         2.37          1.72          2.25
-   power (mW)              2.37          3.09          4.21
-   rj_ps (ps)              2.59
-   spur (dBc)              -71.5
-   stored bands, 7 and 8   3, 10         1, 7          0, 5
-   CPU-s                   438           358           345
+   bw_min (MHz)            21.89         21.93         21.66
+   bw_max (MHz)            24.56         23.02         23.89
+   peaking (dB)            0.28          0.48          0.89
+   relock (ns)             503.3         150.0         90.0
+   cold start (us)         2.35          1.69          2.20
+   power (mW)              2.37          3.09          4.22
+   rj_ps (ps)              2.50
+   spur (dBc)              -71.4
+   stored bands, 7 and 8   3, 11         1, 7          0, 5
+   CPU-s                   442           334           355
    ======================  ============  ============  ============
 
-   Of the jitter estimate at ss the control mirrors give 1.87 ps, the ring stages 1.49 ps, the pump 0.72 ps, the
-   bias 0.61 ps and the filter 0.31 ps, so the bias is over its 0.5 ps share and over the 0.4 ps that 24.7
+   Relock at ss misses its 400 ns limit (7 to 8 at 503.3 ns, 8 to 7 at 343.3 ns) where the run before the
+   sense change read 183.3 ns. The ring table moved by about 0.2 % (band 10 at the middle VI point from 4.795
+   to 4.787 GHz), and the search now stores band 11 for ratio 8 in place of band 10. With every band's
+   frequencies scaled in the model alone, relock reads 503.3 ns at 1.000, 180.0 ns at 1.001, 183.3 ns at 1.002
+   and 510.0 ns at 1.003, and 303.3 ns at 0.999 and 0.998, where ratio 7 stores band 4. The row therefore
+   hangs on which band the search stores, and a shift of 0.1 % in the ring moves it across the limit. Not
+   fixed.
+
+   Of the jitter estimate at ss the control mirrors give 1.84 ps, the ring stages 1.37 ps, the pump 0.72 ps, the
+   bias 0.60 ps and the filter 0.31 ps, so the bias is over its 0.5 ps share and over the 0.4 ps that 24.7
    allowed for on this bench. The first build read bw_min 12.57 MHz at ss (23.1) on other cells, and the runs
    here do not separate how much of the rise comes from the rebuilt VP path and how much from the corrected
-   windows. The power run at ff found its operating point only with 1e9 shunts, the bench's own fallback.
-   With CCM = 0 at ss the bench gave bw_min 21.79 MHz, bw_max 24.41 MHz, peaking 0.27 dB, relock 183.3 ns,
-   rj_ps 2.59 ps, spur -71.5 dBc, 2.35 mW and a cold start of 2.37 us (448 CPU-s). CCM = 0 was not run at tt
-   or ff.
+   windows.
 
-28.5 Ring bench on the changed cell
-   The ring bench at ss gave band_low 3.452 GHz, band_high 5.753 GHz, overlap 17.9 %, least Kvco_I
-   3.25 GHz/V and a supply sensitivity of +0.70 GHz/V (159 CPU-s), against 3.448, 5.749, 17.9, 3.26 and +0.68
-   in 25.11. Its proportional gain in band 10 reads 0.181 mS, 0.217 mS times rscale, against 0.199 mS in 25.11.
-   That rise of 9 % is close to the 8 % of the DC sweep in 28.2. At ff (2 ps) the bench gave band_low
-   3.343 GHz, band_high 6.989 GHz, overlap 34.7 %, least Kvco_I 4.20 GHz/V and -1.02 GHz/V (236 CPU-s), and the
-   proportional gain in band 5 reads 0.197 mS times rscale against 0.192 mS, so the two new NMOS devices add about 3 % there.
+28.5 Band 12 of the ring bench at tt stayed stopped
+   With the devices of 28.2 the ring bench at tt failed because band 12 read 12.6, 8.4 and 7.5 GHz at the lower
+   VI levels, which the post-processing refused as a band that runs backwards over VI (168 CPU-s). CKP and CKN
+   sat low for 3.5 ns, toggled for about a nanosecond and then stayed latched with CKN high. A scratch copy of
+   that band (SETTLE high, default solver, 3 ps) started from the same operating point with the cell of 25.11
+   and with the changed cell. There stage 3 has both outputs high and stage 4 both low (p3 = n3 = 0.68 V,
+   p4 = n4 = 0.01 V), with p1 at 0.70 V, n1 at 0.32 V and stage 2 low on both sides (0.03 and 0.12 V). That
+   is the ring's even mode, in which each side's four inverters hold a static state against the stage
+   latches. Only stages 1 and 2 were sensed, and n2 at 0.12 V left their stack half on, so det sat at 0.337 V
+   on the detector's threshold and the kick was half on, as in 25.9. With the cell of 25.11 the kick's pulses
+   broke the state after about 0.8 ns, and with the changed cell they were still pulsing at 2 ns. The new VP
+   devices do not make this state, but they moved the transient enough to tip it.
+
+   In the even mode every other stage has both outputs low, so stages 3 and 4 now have sense stacks as well
+   (four 2-fin devices, which also load every stage alike). The scratch copy of band 12 then started within
+   0.3 ns, with det at 7 to 32 mV in the running ring. The operating point itself is unchanged (det again at
+   0.337 V), so the kick and its detector still close a loop at DC (25.7). The cell now holds 165 devices.
+
+28.6 Ring bench on the changed cell
+   The ring bench (CCM = 1) met its rows at tt, ss and ff on the cell with both changes, with the figures
+   below. The proportional gain is that of 25.11 (gm_p times rscale in the band nearest 4.8 GHz, VP stepped
+   by 0.1 V), which rose by 8 to 12 % because the upper step reaches the new VP devices. Kvco_I is the least
+   over the bands.
+
+   ======  ====  =========  =========  =======  =======  =======  ===========  =====
+   corner  band  band_low   band_high  overlap  Kvco_I   supply   gm_p x       CPU-s
+                 (GHz)      (GHz)      (%)      (GHz/V)  (GHz/V)  rscale (mS)
+   ======  ====  =========  =========  =======  =======  =======  ===========  =====
+   tt      7     3.360      6.433      27.3     4.29     -0.51    0.208        163
+   ss      10    3.446      5.742      17.9     3.26     +0.70    0.223        154
+   ff      5     3.338      6.978      34.7     4.19     -1.02    0.206        243
+   ======  ====  =========  =========  =======  =======  =======  ===========  =====
+
+   With the VP devices alone (before the sense change) the bench met its rows at ss and ff as well (band_high
+   5.753 and 6.989 GHz, least Kvco_I 3.25 and 4.20 GHz/V, 159 and 236 CPU-s).
+
+28.7 The loop bench's preset at ff did not converge
+   The loop bench at ff on the cell of 28.2 chose band 5 (4.834 GHz at VMID) and stopped after its five VI
+   steps. The last four read 4.79918, 4.80083, 4.79944 and 4.80094 GHz at VMID less 4.830, 4.718, 4.775 and
+   4.655 mV, each 116 to 196 ppm from 4.8 GHz against the preset's 100 ppm. Between neighbouring readings the
+   slope swings from 1.7 to 24 GHz/V around a band slope of about 7 GHz/V, so the preset's reading (eight ring
+   periods at a 3 ps step) scatters by about 100 ppm at ff. Not fixed. A reading over more periods, or the
+   2 ps step that the ring and start-up decks take at ff, would need a preset run at every corner to check.
+
+28.8 The model's power deck at ff
+   With every stage sensed, the model bench at ff stopped in its power run, whose operating point failed at
+   its 1e8 shunts and again at 1e9 ("Transient op failed", trouble at the bias cell's pdb), as in 21.9 and
+   24.9. A scratch copy with det held at 0 V by an initial condition converged at 1e9 and 3e8 and still
+   failed at 1e8. The power deck now starts det at 0 V as the loop deck does (28.3), and the bench's own
+   fallback to 1e9 shunts carries the run.
+
+28.9 Not run
+   The ring bench with CCM = 0, the start-up, settle, quad, divider and buffer benches, the model bench with
+   CCM = 0 at tt and ff (and at ss on the cell of 28.5), the loop bench at tt, the loop bench at ff on the cell
+   of 28.5 and the model fault's reruns were not run on these cells.
