@@ -1606,20 +1606,23 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    the kick and its detector close a loop at DC. The loop bench now starts det at 0 V, its level in a running
    ring, along with VI, VP, VMID and the detector's flip-flops.
 
-   With that start the loop bench at ss ran to its end in 938 CPU-s. The loop deck's ring ran 29 ppm slow at
-   the preset VI, so no trim was needed, and the lock run met every row, with the figures below.
+   With that start the loop bench at ss ran to its end on the cell of 28.2 and again on the cell of 28.5. On
+   the latter the preset found band 10 with VI at 0.3276 V (VMID 0.3288 V less 1.2 mV, 3.66 GHz/V) with every
+   operating point on KLU, and the loop deck's ring ran 14 ppm slow there (29 ppm on the cell of 28.2), so no
+   trim was needed. Both lock runs met every row, with the figures below.
 
-   ========================================  ========
-   figure                                    ss
-   ========================================  ========
-   held edge error (ps)                      2.688
-   settling (ns)                             20.43
-   first edge error (ps)                     -50.11
-   cycles without exactly one edge           0
-   start error removed in ten cycles (%)     97.58
-   model against transistors (% of 50 ps)    3.48
-   power in the loop (mW)                    2.352
-   ========================================  ========
+   ========================================  ============  ============
+   figure                                    cell of 28.2  cell of 28.5
+   ========================================  ============  ============
+   held edge error (ps)                      2.688         2.473
+   settling (ns)                             20.43         20.43
+   first edge error (ps)                     -50.11        -50.11
+   cycles without exactly one edge           0             0
+   start error removed in ten cycles (%)     97.58         98.32
+   model against transistors (% of 50 ps)    3.48          3.03
+   power in the loop (mW)                    2.352         2.354
+   CPU-s                                     938           904
+   ========================================  ============  ============
 
 28.4 Model bench figures
    With the changes of 28.1 and 28.2 alone the model bench ran to its end at ss, tt and ff with CCM = 1 and met
@@ -1627,7 +1630,9 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
    relock 183.3, 153.3 and 90.0 ns, rj_ps 2.59 ps at ss, 438, 358 and 345 CPU-s), and so did ss with CCM = 0
    (bw_min 21.79 MHz, relock 183.3 ns, rj_ps 2.59 ps, 448 CPU-s). The table below gives the runs on the cell
    of 28.5, with the power deck's start of 28.8 at ff. Jitter and spur are computed at ss alone, and rj_ps is
-   an estimate from simulated sensitivities and device noise through the model, not a noise simulation.
+   an estimate from simulated sensitivities and device noise through the model, not a noise simulation. With
+   CCM = 0 at ss that cell gave bw_min 21.90 MHz, bw_max 24.58 MHz, peaking 0.28 dB, relock 503.3 ns, rj_ps
+   2.51 ps, spur -71.4 dBc, 2.35 mW and a cold start of 2.35 us (437 CPU-s).
 
    ======================  ============  ============  ============
    figure                  ss            tt            ff
@@ -1711,5 +1716,5 @@ preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner na
 
 28.9 Not run
    The ring bench with CCM = 0, the start-up, settle, quad, divider and buffer benches, the model bench with
-   CCM = 0 at tt and ff (and at ss on the cell of 28.5), the loop bench at tt, the loop bench at ff on the cell
-   of 28.5 and the model fault's reruns were not run on these cells.
+   CCM = 0 at tt and ff, the loop bench at tt, the loop bench at ff on the cell of 28.5 and the model fault's
+   reruns were not run on these cells.
