@@ -1144,6 +1144,290 @@ differential start-up kick from two 4-fin inverters into 16-fin kickers with a 3
    time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
    jitter row, met on these cells, stays on the pending list with this release's figure.
 
+24. Bias at its budget, second build
+====================================
+
+The bias cell was built again from the sizes of section 23. Nset (10 fins) sets about 40 uA a branch across
+Rref (7.75 kOhm times rscale) on two-high 8-fin rails, with Ccomp (0.5 pF) on Nset's drain. IBV comes from a
+two-high 28-fin diode at about 220 uA through Rfilt (100 kOhm) onto Cfilt (20 pF), with a 24 + 24-fin bypass
+and an eight-times boost pair that SETTLE switches in. IBP, IBD and IBB come from two-high 2-fin diodes at
+10 uA, and the pump's Nhref and Nhis are two-high stacks of their fin counts. The runs are signoff sim of the
+bias, settle and pump benches on schematics, with the ring's IBV consumers taken as the gates of two-high
+stacks of 600 fins, because the ring at this density was not available.
+
+24.1 The kick held the core in an overdriven state
+   The first build sensed Namp's gate to release the injector on the rail gates. Kicked hard, the core went to
+   a state with vref high, Nset holding Namp's gate low and the injector still on, and VMID read 87 mV high at
+   tt. The sense device now reads vref, which rises with the rail current in every state.
+
+24.2 VMID 12.6 mV low at ss
+   The two level-shift currents differed by 1.3 uA at ss and 125 C (the pmos copy near triode, the nmos copy
+   taken from Namp's gate while Namp's drain sits at 0.19 V), and the difference flowed into the divider. Both
+   currents now come from pmos copies with low drains, the divider stacks have 8 fins, and the shift diodes
+   and followers have 24 and 144 fins at the same 6:1 ratio. bias_vmid reads -3.69 mV at ss.
+
+24.3 A boost pair on IBV leaked 45 mV through Rfilt at 125 C
+   A pair eight times the main one, switched at its gates, was first placed on IBV itself. Switched off at ss
+   and 125 C its source still leaked 0.66 uA into IBV, which put IBV 45 mV above the diode. The pair now sits
+   on its own node (ibvb) and reaches IBV through a wide switch. Once SETTLE falls, ibvb is tied to ibvd, so
+   the open switch has no voltage across it and the pair's leakage goes to the diode. IBV then sits 0.36 mV
+   below the diode at ss (rshunt 1e9).
+
+24.4 Core and boost both slow at ss
+   The core spent about 10 ns half kicked, because the sense device throttled the injector as soon as vref
+   moved. The kick now charges Ccomp directly from an inverter on start, and the core runs about 4 ns after
+   the ramp at ss. The boost switch, 64 + 64 fins, was mostly its nmos half with 0.2 V of gate drive at
+   0.665 V. Its pmos half now has 256 fins.
+
+24.5 Shunts at 1e9 move the band current by 0.22 %
+   ngspice adds rshunt at the devices' inner nodes as well, so each device terminal on IBV draws about
+   V/rshunt through Rfilt. At 1e9 that put IBV 0.29 mV under the diode at tt, and the band copy 0.22 % under
+   its value with SETTLE high. The settle bench runs at 1e10. At 1e11 and 1e12 its powered-down copy found no
+   operating point at ff. Part of the 4.4 nA that 23.2 read into the ring's mirrors at 1e9 may be this effect,
+   since the ring's mirror gates themselves draw about 0.13 pA a fin at ss and 125 C.
+
+24.6 A tie on the boost source's midpoint doubled its leakage
+   The boost stacks' midpoints float on leakage while the pair is off. With the source stack's midpoint tied to
+   VDD the leakage into ibvd grew, and the band error at ss rose from 0.11 to 0.32 %. Only the diode stack's
+   midpoint is tied (to VSS), because its leakage out of ibvd offsets the source's. The band copy then moves by
+   -0.11 % at ss and -0.12 % at ff and 125 C when SETTLE falls, from a DC comparison of the two states.
+
+24.7 The bias share of the jitter
+   The share was estimated as in 20.9, at ss from .noise of the bias cell with SETTLE low, the relative noise of
+   a noiseless copy of IBV through the ring-side transfer at the planned constants, scaled by 12.8 / 19.27 ps.
+   The same method gives 19.27 ps on the first bias cell. These are estimates from simulated device noise, not
+   a model-bench run. The table below gives them for this cell.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rfilt, Cfilt
+        - Relative noise at 1 MHz (/Hz)
+        - Estimated share (ps)
+      * - 10 kOhm, 5 pF
+        - 4.1e-15
+        - 0.79
+      * - 400 kOhm, 5 pF
+        - 8.3e-16
+        - 0.17
+      * - 100 kOhm, 10 pF
+        - 8.1e-16
+        - 0.17
+      * - 100 kOhm, 20 pF (this cell)
+        - 2.1e-16
+        - 0.085
+
+   At rscale and cscale 0.8 the estimate is 0.108 ps. The attempt of 20.13 read 1.11 ps for the bias on the
+   model bench (23.1) at 400 kOhm and 5 pF, where this method gives its cell about a quarter of that, so the
+   model bench may read up to about 0.4 ps on this cell. Cfilt was set with that margin.
+
+24.8 Mismatch
+   A 30-seed run outside CI at tt (15 mV over the root of the fin count on every device of the cell, meters
+   free of mismatch) gave 2.08 % (1 sigma) on the reference current, 3.2 % on a copy of IBV, 8.5 % on a copy of
+   IBP and 4.9 mV on VMID. The boost pair sets IBV while SETTLE is high, so under mismatch the band current can
+   step by about the two pairs' offset difference when SETTLE falls. The settle row is judged without mismatch.
+
+24.9 Operating point in the large decks
+   Scratch copies of the preset deck with the released vco (whose IBV density differs) converged at ss and
+   125 C for codes 0, 3, 7, 8, 11 and 15, at ff and -40 C for codes 0, 7, 11 and 15, and at tt for the same
+   four. The model's power deck converged at ss and tt, but at ff and -40 C it failed at its 1e8 shunts for
+   every one of codes 0, 8 and 15 with VI at 0.2, 0.35 and 0.5 V, and at 1e9 (the bench's retry) in four of
+   those nine. Source stepping fails there. The deck converged with the vco or div2 left out, and removing
+   the cell's start-up, boost, follower or level shifts one at a time did not help. With the vco's IBV taken
+   from an ideal source instead of the cell, the deck converged at the first reference's 0.368 V and failed at
+   this cell's 0.417 V, so the failure follows the released vco run at several times its design current, not
+   the cell. Not fixed. It needs a rerun with the ring sized for this IBV.
+
+24.10 Start of the band current
+   In the settle bench at ss the band copy reaches 50 % of its final value 10.9 ns after the ramp and 10.3 ns
+   after PD falls, and 90 % at 17.0 and 16.4 ns (ff 6.9 and 6.1 ns). ring_startup was not run, since the ring
+   was not available, so whether the ring starts within 20 ns at ss is open. Cfilt at 15 pF or a larger boost
+   would start it sooner, at the cost of noise or of power-down current.
+
+24.11 Figures of the committed cell
+   The benches were run with ``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` at tt, ss and ff on
+   schematics. The table below gives their figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - tt
+        - ss
+        - ff
+      * - bias_settle
+        - 16.96 ns
+        - 32.77 ns
+        - 8.95 ns
+      * - bias_pd_current
+        - 78 nA
+        - 1487 nA
+        - 32 nA
+      * - bias_vmid
+        - -2.30 mV
+        - -3.69 mV
+        - -1.05 mV
+      * - bias_band_settle
+        - 0.074 %
+        - 0.087 %
+        - 0.110 %
+      * - pump_hold
+        - 1.90 mV
+        - 8.08 mV
+        - 5.72 mV
+
+   The cell draws 303 uW at tt. Of the power-down current at ss, 0.79 uA is the boost source's leakage. VMID
+   settles last in bias_settle at ss. pump_hold rose from 4.3 to 8.08 mV at ss and from 1.8 to 5.72 mV at ff,
+   because the hold diodes relied on the first reference's rise with temperature, and IBP now falls hot. A
+   bias run takes about 20 CPU-s, a settle run about 30 CPU-s and a pump run 56 to 75 CPU-s.
+
+25. Ring at its budget, second build
+====================================
+
+The ring of section 21 was rebuilt from its notes (first build, commit b332341), then changed as below. Until
+the bias cell of commit 2c16449 (section 20 with the 400 kOhm filter) was taken in, IBV came from an ideal
+resistor-set stand-in in the worktree's bias cell: 40 uA a branch from a 10-fin diode's gate-source voltage
+across 7.75 kOhm, copied 5.5 times into a two-high 28-fin diode. The runs are the ring bench with CCM = 1 and
+scratch decks of the ring, the bias and div2 loaded as in the ring bench, at the corner named.
+
+25.1 The first build on the stand-in
+   The rebuilt cell met every ring row at tt (band_low 3.40 GHz, band_high 6.85 GHz, overlap 20.9 %, least Kvco_I
+   4.24 GHz/V, supply sensitivity -2.39 GHz/V, 196 CPU-s) and missed the least Kvco_I at ss (2.18 GHz/V against
+   2.7), with band_high 5.53 GHz.
+
+25.2 The VP transconductor's tails had no headroom
+   The proportional gain was read as Kvco_P times the control current over the frequency, in the band that meets
+   4.8 GHz, at VI = 0.2 V, vdd/2 and vdd - 0.2 V with VP stepped by 50 mV either way. Times rscale it read 0.12 mS
+   at ss, 0.19 mS at tt and 0.23 mS at ff (1.9:1). Each 3 kOhm degeneration resistor sat in series with its source
+   and dropped 0.18 V at the design current, so at ss the NMOS pair's sources sat at 45 mV and the PMOS pair's
+   97 mV below VDD. Both tails ran in triode near 30 uA against 120 uA, and gm_P was set by the triode tails
+   rather than by the resistors. The ring's own share moved as well: with the control diode at 4 uA a fin, ctl sat
+   at 0.23 V at ss, the band legs and stage rails left saturation, and the frequency followed the control current
+   by only 0.75 to 0.83 of f / I at ss against 0.97 to 1.0 at ff.
+
+25.3 Fix: one resistor between the sources, rails at 1 uA a fin
+   The VP path is now one PMOS pair at 0.5 uA a fin, with a single resistor between its sources (36 kOhm times
+   rscale at first, 30 kOhm now) and a 32 uA tail on each side from its own 0.5 uA-a-fin diode, so no DC current
+   crosses the resistor. Its output is folded into ctl with a gain of 8. The NMOS pair was removed. The control
+   diode, the stage and latch rails and the footer reference run at about 1 uA a fin (1024, 224, 76 and 128 fins),
+   which lifts ctl to 0.38 V at every corner. The inverters went from 48 to 72 fins and the latch from 24 to 36,
+   so 4.8 GHz falls in band 7 near VMID at tt. On the stand-in the figure of 25.2 times rscale read 0.15 to
+   0.19 mS over bands 0, 7 and 15 and the whole VI range at tt, ss and ff, and the ring followed its current to
+   0.93 to 1.04 of f / I. 25.11 gives the figures on the rebuilt bias.
+
+25.4 Supply sensitivity of -5.7 GHz/V at tt
+   With the rails in saturation the ring's swing follows the supply, and VMID moves by half of a supply step
+   against VI, which is held to VSS. The ring bench read -5.68 GHz/V at tt and -4.54 GHz/V at ss. The fixed 16
+   units of band current are now a kit resistor from ctl (500 Ohm times rscale) behind a 160-fin switch gated by
+   IBV, so that the current rises with the supply. The bench then read -1.47 GHz/V at tt and -1.32 GHz/V at ss.
+
+25.5 Least Kvco_I at ss of 2.62 GHz/V
+   The lowest slope sat at the bottom of VI, where the PMOS pair works alone. The fold went from 28 to 36 fins
+   (gain 2.25), and the slope of band 12 at ss between the two lowest VI levels rose from 2.6 to 3.3 GHz/V.
+
+25.6 The latched state was not detected at ss
+   In a scratch run at ss the operating point of band 15 at VI = 0.2 V was the latched state, and det stood at
+   0.29 V against the detector inverter's threshold near vdd/2, because the 1-fin sense stacks carry only about
+   the bleeder's 10 uA when fully on. A weaker bleeder turned the kick half on at the operating point, which then
+   failed in most bands, as in 21.1. The sense stacks are now 2-fin stacks hung below a 4-fin PMOS diode, so they
+   need both gates within about two gate-source drops of VSS. At the symmetric point (both near vdd/2) they stay
+   off, and det stays at 5 to 60 mV in the running ring.
+
+25.7 Operating points lost with the rebuilt bias
+   On the bias cell of commit 2c16449 with SETTLE low, the ring bench's operating point failed on KLU in band 7 at
+   tt and in bands 3 and 8 at ss, and on the default solver in band 8 at ss ("Transient op failed", trouble at
+   vp). Scratch operating points of band 8 at ss converged with SETTLE high, with Rfilt at 100 kOhm, or with the
+   kickers' gates tied off. The ring bench now holds SETTLE high, so IBV sits at its diode. With SETTLE high KLU
+   still lost the operating point of band 7 at ss, which the default solver found, so the ring bench runs on
+   the default solver (about a third more run time).
+   The kick and its detector close a loop at DC, and every weaker kick tried to ease that loop failed. Driving the
+   NMOS kickers from det itself (second inverter removed), a 3- or 4-fin bleeder, and a PMOS kick mirrored from
+   det each left latched states at tt, ss and ff in band 15 that no longer started, or operating points with the
+   kick half on that held the ring in bands 8 to 15 of the ring bench. A detector inverter skewed to trip near
+   0.3 V, with or without larger sense stacks, lost more operating points (5 and 12 of 96). The cell keeps the two
+   4-fin inverters, and the loop at DC is not fixed, so a deck on KLU or with SETTLE low can still lose its
+   operating point.
+
+25.8 ff needs a 2 ps step
+   At ff the first edges after the operating point stopped bands 4 and 5 of the ring bench at 3 ps with "Timestep
+   too small" (0.45 to 0.54 ns into the run). The fastest nodes were div2's SENQ and HLDI at 0.155 V/ps and CKN at
+   0.12 V/ps. The same deck on the default solver at 3 ps stopped in one band, and on KLU at 2 ps ran every band
+   (214 CPU-s), so the ring and start-up decks take 2 ps above 0.72 V.
+
+25.9 Band 14 at ff falls into the latched state from the operating point
+   In the ring bench at ff the operating point of band 14 at VI = 0.2 V was the symmetric point, and within 0.2 ns
+   the ring fell into the latched state (p1 and n1 high, p2 to n4 low). det then hovered at 0.30 to 0.37 V, at the
+   detector inverter's threshold near vdd/2, so the kick came in short, partial pulses that raised p2 only to 0.17
+   to 0.31 V, and CKP and CKN stayed low through both windows. At -40 C the sense stack below its diode needs two
+   gate-source drops of the cold devices, so its latched current barely exceeds the bleeder's. In scratch copies
+   of that run, 4-fin sense stacks below an 8-fin diode with a detector skewed to trip near 0.3 V, and an 8-fin
+   diode alone, each left the latched state within 0.1 ns, but stage 3 then sat near the middle of the supply (p3
+   0.23 to 0.30 V, n3 0.41 to 0.47 V) with CKP and CKN static for about 1.6 ns. The operating points of the skewed
+   detector failed more often (25.7), and the 8-fin diode was not run over the bands. On the default solver the
+   same band left its operating point into the oscillation, so the ring bench at ff met its rows, but the
+   detector's margin at -40 C is not fixed.
+
+25.10 Start under mismatch
+   On the stand-in bias and the cell of 25.5, seeds 7001, 7004, 7005, 7008, 7012, 7018, 7021 and 7022 (the quad
+   bench's draws, 15 mV over the root of the fin count on every device of the bias, ring and div2) started from
+   the operating point in bands 0, 7 and 15 at VI = 0.2 V and vdd - 0.2 V at ss, 48 of 48 cases, within 0.9 ns. On
+   the rebuilt bias, with SETTLE high and the default solver as in the ring bench, the same 48 cases started
+   within 0.95 ns, det staying under 75 mV once the ring ran. On the rebuilt bias with SETTLE low and no mismatch,
+   the latched state forced at the start (an initial condition in a scratch deck) was left within 0.2 ns in bands
+   0 and 15 at both VI ends at tt, ss and ff, so the kick works where it trips (25.9).
+
+25.11 Figures of the committed cell
+   The cell of commit b5ee391 runs on the bias cell of commit 2c16449 and holds 159 devices and two resistors. The
+   ring bench of commit 801b6cb (default solver, SETTLE high, 2 ps at ff) gives the proportional gain (Kvco_P
+   times the control current over the frequency, times rscale) at VMID, with VP stepped by 0.1 V, in the band
+   nearest 4.8 GHz as below.
+
+   ======  ====  ==========  ==========  ==================
+   corner  band  gm_p (mS)   rscale      gm_p x rscale (mS)
+   ======  ====  ==========  ==========  ==================
+   tt      7     0.1885      1.0         0.189
+   ss      10    0.1657      1.2         0.199
+   ff      5     0.2403      0.8         0.192
+   ======  ====  ==========  ==========  ==================
+
+   Over every band at the three corners the figure lies between 0.178 and 0.210 mS (runs of 25.7 and 25.9, read
+   from their band files), and ICTL at 4.8 GHz is 23.4 uA at tt, 19.9 uA at ss and 28.9 uA at ff. At ss, -40 C
+   and 0.665 V the figure fell to 0.121 mS in band 13, so the pair loses its headroom cold at the slow supply.
+
+   The ring bench runs (CCM = 1 unless named) are listed below.
+
+   ====================  ==========================================================  =====
+   run                   figures                                                     CPU-s
+   ====================  ==========================================================  =====
+   tt                    band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        165
+                         least Kvco_I 4.29 GHz/V, supply -0.52 GHz/V
+   ss                    band_low 3.448, band_high 5.749 GHz, overlap 17.9 %,        162
+                         least Kvco_I 3.26 GHz/V, supply +0.68 GHz/V
+   ff, 2 ps              band_low 3.343, band_high 6.991 GHz, overlap 34.7 %,        232
+                         least Kvco_I 4.20 GHz/V, supply -1.04 GHz/V
+   tt, CCM = 0, KLU      band_low 3.364, band_high 6.442 GHz, overlap 27.3 %,        139
+                         least Kvco_I 4.28 GHz/V, supply -0.54 GHz/V
+   ss, -40 C, 0.665 V,   band_low 2.877, band_high 5.656 GHz, overlap 23.1 %,        142
+   KLU                   least Kvco_I 3.36 GHz/V, supply +3.53 GHz/V
+   ====================  ==========================================================  =====
+
+   CCM = 0 at ss and ff, the model and loop benches and the quad bench were not run on this cell.
+
+25.12 Start-up bench
+   With the rebuilt bias every case started, but the bench ran past its 10 minutes at tt, ss and ff, because the
+   bias takes about 9 to 14 ns to start (20.12) and every case missed the 3.5 ns first window and ran again to
+   21 ns. The first window is now 16 ns. The runs (CCM = 1) are given below.
+
+   ======  ===============================  ========  =======================================
+   corner  latest fifth CKP rise (ns)       CPU-s     note
+   ======  ===============================  ========  =======================================
+   tt      11.50 (ramp), 10.83 (PD)         428       met
+   ss      13.92 (ramp), 13.30 (PD)         371       met
+   ff      9.82 in the 21 cases run         590       past 10 minutes at 2 ps, 21 of 24
+   ======  ===============================  ========  =======================================
+
+   CCM = 0 was not run.
+
 26. div2, buffers and the quad bench, second build
 ==================================================
 
@@ -1289,3 +1573,186 @@ div2 and buffers are not in this release (26.8), and the quad bench's rework is.
    slow corner, but repair at the tree and after global routing chased 184 registers, and the run took 886
    CPU-s. The same slip on the feedback clock's period (2.0) touches only the fb domain, gives -0.474 ns at the
    slow corner and took 396 CPU-s, so that one is the fault.
+
+28. The second build put together
+=================================
+
+The bias of section 24 and the ring of section 25 were taken through the model bench and the loop bench's
+preset. The runs are ``signoff sim`` on schematics with CCM = 1 at the corner named, one ngspice process a run.
+None of these cells is in this release. The last state of the line (the ring of 28.5) is kept in the history
+at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
+
+28.1 Kvco_P read across a step at ss
+   The model bench at ss stopped because band 6's Kvco_P at VI = 0.4325 V read -0.16 GHz/V. Every window began
+   0.1 ns after its VI, VP or band step, but the ring needs about 0.3 ns to follow a step to within 0.1 %. After
+   VP came back from VMID - 0.33 V in band 6 its half periods read 4.634, 4.706 and 4.723 GHz, so the first
+   window at that VI point, which follows the sweep's largest step, read 4.687 GHz against about 4.72 GHz
+   settled. That point's Kvco_P read 0 to 0.27 GHz/V in every band against about 0.6 GHz/V at the others, and
+   the other points read up to a third low as well when the same run was read again with the windows started
+   0.1 ns later. Every window now starts 0.3 ns after its step, which takes the ring run from 125 to 164 ns. A
+   unit test with a ring that lags its control by 60 ps reads Kvco_P within 5 % on the new schedule and fails
+   on the old one.
+
+28.2 The VP path went flat at the top of its swing
+   At ff the model bench refused band 15's VP curve, which read 6.030 GHz at VMID + 0.15 V and 6.027 GHz at VDD.
+   A DC sweep of VP on the bias and the vco's control part alone (ring stages removed, band 10, VI at vdd/2)
+   gave an ICTL slope of 4.05 uA/V near VMID at ff, and above about 0.55 V (VMID + 0.18 V) ICTL moved by only
+   0.01 uA up to VDD. At ss the path flattened above about 0.6 V. The VP side of the pair sits a gate-source
+   drop above VP, so its tail stack runs out of headroom and the side cuts off, and after that no device in the
+   path sees VP. The pump takes VP to within 6 mV of either rail (0.729 V at ff), so the loop's proportional
+   path had no gain there. A PMOS pair can't follow VP up to VDD, so two 8-fin NMOS devices in series, one
+   gated by VP and one a diode, now sink current from ctl once VP passes about two thresholds. In the same
+   sweep the slope at VDD is 1.7 uA/V at ff and 1.1 uA/V at ss, about 0.4 of the slope at VMID, and the slope
+   at VMID rose by 1 % at ff and 8 % at ss, where the pair already conducts a little at 125 C. On the model
+   bench at ff the VP curve reads 0.24 to 0.29 V at VDD against 0.11 to 0.14 V at VMID + 0.15 V.
+
+   In band 15 at the top VI point at ff the ring still drifted by about 0.5 % for 0.5 ns after a dither step,
+   so Kvco_P there read 0.29 GHz/V against about 0.68 GHz/V in the other bands. That point lies near 6.9 GHz,
+   far from both targets, and was not looked at further.
+
+28.3 The loop deck's operating point at ss
+   The loop bench's preset at ss found band 10 with VI at 0.3252 V (VMID 0.3288 V less 3.6 mV, 3.78 GHz/V). One
+   of its runs found its operating point only on the default solver, which the bench's fallback then used.
+   The loop deck's first run, the reset probe, found no operating point on KLU, on the default solver or with
+   1e10 shunts ("Transient op failed"). Scratch copies of that deck at 1e9 converged with the kickers removed,
+   with 3e8 shunts, or with the ring's latch detector (det) held at 0 V by an initial condition. Holding SETTLE
+   high, removing the new VP devices or dropping the deck's other initial conditions did not help. As in 25.7,
+   the kick and its detector close a loop at DC. The loop bench now starts det at 0 V, its level in a running
+   ring, along with VI, VP, VMID and the detector's flip-flops.
+
+   With that start the loop bench at ss ran to its end on the cell of 28.2 and again on the cell of 28.5. On
+   the latter the preset found band 10 with VI at 0.3276 V (VMID 0.3288 V less 1.2 mV, 3.66 GHz/V) with every
+   operating point on KLU, and the loop deck's ring ran 14 ppm slow there (29 ppm on the cell of 28.2), so no
+   trim was needed. Both lock runs met every row, with the figures below.
+
+   ========================================  ============  ============
+   figure                                    cell of 28.2  cell of 28.5
+   ========================================  ============  ============
+   held edge error (ps)                      2.688         2.473
+   settling (ns)                             20.43         20.43
+   first edge error (ps)                     -50.11        -50.11
+   cycles without exactly one edge           0             0
+   start error removed in ten cycles (%)     97.58         98.32
+   model against transistors (% of 50 ps)    3.48          3.03
+   power in the loop (mW)                    2.352         2.354
+   CPU-s                                     938           904
+   ========================================  ============  ============
+
+28.4 Model bench figures
+   With the changes of 28.1 and 28.2 alone the model bench ran to its end at ss, tt and ff with CCM = 1 and met
+   every row that it judges there (bw_min 21.75, 21.77 and 20.48 MHz, bw_max 24.41, 22.93 and 24.08 MHz,
+   relock 183.3, 153.3 and 90.0 ns, rj_ps 2.59 ps at ss, 438, 358 and 345 CPU-s), and so did ss with CCM = 0
+   (bw_min 21.79 MHz, relock 183.3 ns, rj_ps 2.59 ps, 448 CPU-s). The table below gives the runs on the cell
+   of 28.5, with the power deck's start of 28.8 at ff. Jitter and spur are computed at ss alone, and rj_ps is
+   an estimate from simulated sensitivities and device noise through the model, not a noise simulation. With
+   CCM = 0 at ss that cell gave bw_min 21.90 MHz, bw_max 24.58 MHz, peaking 0.28 dB, relock 503.3 ns, rj_ps
+   2.51 ps, spur -71.4 dBc, 2.35 mW and a cold start of 2.35 us (437 CPU-s).
+
+   ======================  ============  ============  ============
+   figure                  ss            tt            ff
+   ======================  ============  ============  ============
+   bw_min (MHz)            21.89         21.93         21.66
+   bw_max (MHz)            24.56         23.02         23.89
+   peaking (dB)            0.28          0.48          0.89
+   relock (ns)             503.3         150.0         90.0
+   cold start (us)         2.35          1.69          2.20
+   power (mW)              2.37          3.09          4.22
+   rj_ps (ps)              2.50
+   spur (dBc)              -71.4
+   stored bands, 7 and 8   3, 11         1, 7          0, 5
+   CPU-s                   442           334           355
+   ======================  ============  ============  ============
+
+   Relock at ss misses its 400 ns limit (7 to 8 at 503.3 ns, 8 to 7 at 343.3 ns) where the run before the
+   sense change read 183.3 ns. The ring table moved by about 0.2 % (band 10 at the middle VI point from 4.795
+   to 4.787 GHz), and the search now stores band 11 for ratio 8 in place of band 10. With every band's
+   frequencies scaled in the model alone, relock reads 503.3 ns at 1.000, 180.0 ns at 1.001, 183.3 ns at 1.002
+   and 510.0 ns at 1.003, and 303.3 ns at 0.999 and 0.998, where ratio 7 stores band 4. The row therefore
+   hangs on which band the search stores, and a shift of 0.1 % in the ring moves it across the limit. Not
+   fixed.
+
+   Of the jitter estimate at ss the control mirrors give 1.84 ps, the ring stages 1.37 ps, the pump 0.72 ps, the
+   bias 0.60 ps and the filter 0.31 ps, so the bias is over its 0.5 ps share and over the 0.4 ps that 24.7
+   allowed for on this bench. The first build read bw_min 12.57 MHz at ss (23.1) on other cells, and the runs
+   here do not separate how much of the rise comes from the rebuilt VP path and how much from the corrected
+   windows.
+
+28.5 Band 12 of the ring bench at tt stayed stopped
+   With the devices of 28.2 the ring bench at tt failed because band 12 read 12.6, 8.4 and 7.5 GHz at the lower
+   VI levels, which the post-processing refused as a band that runs backwards over VI (168 CPU-s). CKP and CKN
+   sat low for 3.5 ns, toggled for about a nanosecond and then stayed latched with CKN high. A scratch copy of
+   that band (SETTLE high, default solver, 3 ps) started from the same operating point with the cell of 25.11
+   and with the changed cell. There stage 3 has both outputs high and stage 4 both low (p3 = n3 = 0.68 V,
+   p4 = n4 = 0.01 V), with p1 at 0.70 V, n1 at 0.32 V and stage 2 low on both sides (0.03 and 0.12 V). That
+   is the ring's even mode, in which each side's four inverters hold a static state against the stage
+   latches. Only stages 1 and 2 were sensed, and n2 at 0.12 V left their stack half on, so det sat at 0.337 V
+   on the detector's threshold and the kick was half on, as in 25.9. With the cell of 25.11 the kick's pulses
+   broke the state after about 0.8 ns, and with the changed cell they were still pulsing at 2 ns. The new VP
+   devices do not make this state, but they moved the transient enough to tip it.
+
+   In the even mode every other stage has both outputs low, so stages 3 and 4 now have sense stacks as well
+   (four 2-fin devices, which also load every stage alike). The scratch copy of band 12 then started within
+   0.3 ns, with det at 7 to 32 mV in the running ring. The operating point itself is unchanged (det again at
+   0.337 V), so the kick and its detector still close a loop at DC (25.7). The cell now holds 165 devices.
+
+28.6 Ring bench on the changed cell
+   The ring bench (CCM = 1) met its rows at tt, ss and ff on the cell with both changes, with the figures
+   below. The proportional gain is that of 25.11 (gm_p times rscale in the band nearest 4.8 GHz, VP stepped
+   by 0.1 V), which rose by 8 to 12 % because the upper step reaches the new VP devices. Kvco_I is the least
+   over the bands.
+
+   ======  ====  =========  =========  =======  =======  =======  ===========  =====
+   corner  band  band_low   band_high  overlap  Kvco_I   supply   gm_p x       CPU-s
+                 (GHz)      (GHz)      (%)      (GHz/V)  (GHz/V)  rscale (mS)
+   ======  ====  =========  =========  =======  =======  =======  ===========  =====
+   tt      7     3.360      6.433      27.3     4.29     -0.51    0.208        163
+   ss      10    3.446      5.742      17.9     3.26     +0.70    0.223        154
+   ff      5     3.338      6.978      34.7     4.19     -1.02    0.206        243
+   ======  ====  =========  =========  =======  =======  =======  ===========  =====
+
+   With the VP devices alone (before the sense change) the bench met its rows at ss and ff as well (band_high
+   5.753 and 6.989 GHz, least Kvco_I 3.25 and 4.20 GHz/V, 159 and 236 CPU-s).
+
+28.7 The loop bench's preset at ff did not converge
+   The loop bench at ff on the cell of 28.2 chose band 5 (4.834 GHz at VMID) and stopped after its five VI
+   steps. The last four read 4.79918, 4.80083, 4.79944 and 4.80094 GHz at VMID less 4.830, 4.718, 4.775 and
+   4.655 mV, each 116 to 196 ppm from 4.8 GHz against the preset's 100 ppm. Between neighbouring readings the
+   slope swings from 1.7 to 24 GHz/V around a band slope of about 7 GHz/V, so the preset's reading (eight ring
+   periods at a 3 ps step) scatters by about 100 ppm at ff. Not fixed. A reading over more periods, or the
+   2 ps step that the ring and start-up decks take at ff, would need a preset run at every corner to check.
+
+28.8 The model's power deck at ff
+   With every stage sensed, the model bench at ff stopped in its power run, whose operating point failed at
+   its 1e8 shunts and again at 1e9 ("Transient op failed", trouble at the bias cell's pdb), as in 21.9 and
+   24.9. A scratch copy with det held at 0 V by an initial condition converged at 1e9 and 3e8 and still
+   failed at 1e8. The power deck now starts det at 0 V as the loop deck does (28.3), and the bench's own
+   fallback to 1e9 shunts carries the run.
+
+28.9 Not run
+   The ring bench with CCM = 0, the start-up, settle, quad, divider and buffer benches, the model bench with
+   CCM = 0 at tt and ff, the loop bench at tt, the loop bench at ff on the cell of 28.5 and the model fault's
+   reruns were not run on these cells.
+
+28.10 The sign-off run of the second build
+   ``.ci/run`` on a clean clone of commit bb8c312 with an empty HOME ran the cells of 28.2 (before the sense
+   change of 28.5) with the drawable div2 and buffers, the loop deck's start of 28.3 and the model's windows of
+   28.1. It met jitter (2.59 ps with CCM = 1 and 2.59 ps with CCM = 0 at ss, an estimate from simulated
+   sensitivities and device noise), band_reach_fail (0 in both modes) and bias_band_settle (0.074, 0.087 and
+   0.110 % at tt, ss and ff), none of which this release meets. The quad bench ran all 30 seeds for the first
+   time and gave 3.99 ps with CCM = 1 and 3.79 ps with CCM = 0 against 3 ps, with every spacing's mean within
+   0.16 ps and its sigma 1.05 to 1.29 ps, against about 2 ps on this release's cells over the seeds that ran.
+   The loop locked at tt (5.96 ps, 92.0 % of the start removed, 6.58 % from the model) and at ss (2.69 ps,
+   97.6 %, 3.48 %), with 3.07 mW for the IP at tt. The model bench met every row at tt and ss in both modes and
+   at ff with CCM = 1 (bw_min 20.48 to 21.79 MHz, bw_max 22.93 to 24.41 MHz, peaking at most 0.92 dB, relock at
+   most 183.3 ns). ring_startup read 7.03, 9.63 and 5.18 ns at tt, ss and ff, and the ring bench met its rows at
+   ss and ff in both modes (band_high 5.75 GHz at ss). Every block bench met its rows, with pump_hold at
+   8.08 mV at ss against 4.34 mV on this release's bias (limit 10 mV).
+
+   Three runs failed, so the line does not meet rows that this release meets. The ring bench at tt refused
+   band 12 with CCM = 1 and band 15 with CCM = 0, the even mode of 28.5 on the cell before its sense change. The
+   loop bench at ff stopped in its preset (28.7). The model bench at ff with CCM = 0 stopped with "Timestep too
+   small" at the bias cell's pdb 0.425 ns into its ring run, which takes a 3 ps step at 0.735 V where the ring
+   and start-up decks take 2 ps (25.8).
+
+   The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
+   loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
