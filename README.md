@@ -96,11 +96,12 @@ and 28). The logic's flow is new in this release and meets its six rows.
 The model takes the ring's measured response to VP over the pump's whole range, and GEAR is held for 128 cycles
 after a ratio switch, which keeps relock at ss within 400 ns. At ss, -40 C and 0.665 V (`make crossings`) no band
 reaches 4.8 GHz. These and every other open row stand on the pending list (signoff/pending) with their reasons, and
-the sign-off ends `SIGNOFF OPEN`. The sign-off run took 31 minutes of wall time and 141 CPU-minutes on this 8-core
-machine. The last release took 31 minutes and 140 CPU-minutes on a machine of about this speed, and 62 minutes and
-287 CPU-minutes on one about half as fast. The flow bench and its planted fault add about 11 CPU-minutes, which the
-quad bench's shorter ring scan pays for only in part, so the budget stays on the pending list. The loop runs took
-14 to 15 CPU-minutes each. The ring, start-up, model and loop decks run at a 3 ps maximum
+the sign-off ends `SIGNOFF OPEN`. The sign-off run (commit 46520e1, whose figures equal those of commit a009450 in
+the table) took 25 minutes of wall time and 133 CPU-minutes on this 8-core machine, where a run of commit a009450
+that shared the machine with other runs took 31 minutes and 141 CPU-minutes. The last release took 31 minutes and
+140 CPU-minutes on a machine of about the speed of the first and 62 minutes and 287 CPU-minutes on one about half
+as fast, and it was not run on this machine, so the budget stays on the pending list. The flow bench and its
+planted fault add about 11 CPU-minutes, and the loop runs took 13 to 14 CPU-minutes each. The ring, start-up, model and loop decks run at a 3 ps maximum
 step, the coarsest that reads the ring within 0.1 % of a 1 ps run at every corner.
 
 ## 3. Set-up and use
