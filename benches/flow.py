@@ -25,13 +25,17 @@ class FlowError(RuntimeError):
 # ============================================================================================================
 # Slack
 # ============================================================================================================
-def read_slack(path, check):
-    """Worst slack in ns over the path groups of one report_checks json file, all of the given check."""
+def read_json(path, what):
     try:
         with open(path) as file:
-            report = json.load(file)
+            return json.load(file)
     except (OSError, ValueError) as error:
-        raise FlowError(f"no readable timing report {path}: {error}") from None
+        raise FlowError(f"no readable {what} {path}: {error}") from None
+
+
+def read_slack(path, check):
+    """Worst slack in ns over the path groups of one report_checks json file, all of the given check."""
+    report = read_json(path, "timing report")
     paths = report.get("checks") if isinstance(report, dict) else None
     if not isinstance(paths, list) or not paths:
         raise FlowError(f"{path} holds no timed path")
@@ -51,11 +55,7 @@ def read_slack(path, check):
 # ============================================================================================================
 def read_violations(metrics_path, drc_path):
     """Detailed-routing violations from the router's metrics, which must agree with its DRC report."""
-    try:
-        with open(metrics_path) as file:
-            metrics = json.load(file)
-    except (OSError, ValueError) as error:
-        raise FlowError(f"no readable routing metrics {metrics_path}: {error}") from None
+    metrics = read_json(metrics_path, "routing metrics")
     count = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
     if not isinstance(count, int) or isinstance(count, bool) or count < 0:
         raise FlowError(f"{metrics_path} gives no violation count")

@@ -120,11 +120,16 @@ def simulate(folder, name, body, ladder=fallbacks):
     return text
 
 
-def deck(title, parts, body, params, lines, control):
+def netlist(title, parts, body, params, lines):
+    """The deck's circuit: title, included parts, the bench body, its parameters and extra lines."""
     text = [f"* {title}", *(f".include {part}" for part in parts), (ROOT / "benches" / body).read_text()]
     text += [f".param {name}={value}" for name, value in params.items()]
-    text += list(lines)
+    return text + list(lines)
+
+
+def deck(title, parts, body, params, lines, control):
     # Batch ngspice runs the last analysis again after the control block unless told to quit.
+    text = netlist(title, parts, body, params, lines)
     text += [".control", "set wr_singlescale", *control, "quit", ".endc", ".end", ""]
     return "\n".join(text)
 

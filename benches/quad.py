@@ -27,7 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.model import FATAL, OP_FAILED, OPTION, ROOT, BenchError, corner_values
+from benches.model import FATAL, OP_FAILED, OPTION, BenchError, corner_values, netlist
 from benches.model import vi_for as model_vi_for
 
 SEEDS          = tuple(range(7001, 7031))
@@ -518,9 +518,7 @@ def started_run(folder, name, body, vectors, step, stop):
 
 
 def session_deck(title, parts, body, params, lines):
-    text = [f"* {title}", *(f".include {part}" for part in parts), (ROOT / "benches" / body).read_text()]
-    text += [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join([*text, *lines, ".end", ""])
+    return "\n".join([*netlist(title, parts, body, params, lines), ".end", ""])
 
 
 # ------------------------------------------------------------------------------------------------------------
