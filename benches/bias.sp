@@ -2,7 +2,10 @@ bias testbench
 * ------------------------------------------------------------------------------------------------------------
 * bias.sp  Bias start-up, power-down current and VMID
 * ------------------------------------------------------------------------------------------------------------
-.param tstep=50p tstop=130n tpd=5n vmeter=0.35
+.param tstep=10p tstop=130n tpd=5n vmeter=0.35
+* SETTLE falls 32 reference cycles of 300 MHz after PD, as the logic drives it
+.param tbias=106.67n
+.option rshunt=1e9
 
 * ------------------------------------------------------------------------------------------------------------
 * Supplies
@@ -12,6 +15,8 @@ bias testbench
 Vramp   vdd_r  0 pwl(0 0 1n {vdd})
 Vstep   vdd_s  0 {vdd}
 Vpd     pd_s   0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
+Vst_r   st_r   0 pwl(0 0 1n {vdd} {tbias} {vdd} {tbias+50p} 0)
+Vst_s   st_s   0 pwl(0 {vdd} {tpd+tbias} {vdd} {tpd+tbias+50p} 0)
 Vmeter  meter  0 {vmeter}
 Vtstep  ntstep 0 {tstep*1e12}
 Rtstep  ntstep 0 1k
@@ -21,21 +26,27 @@ Rtstop  ntstop 0 1k
 * ------------------------------------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------------------------------------
-Xramp   vdd_r 0 0 0  ibv_r ibp_r ibd_r ibb_r vmid_r bias
-Xstep   vdd_s 0 pd_s 0 ibv_s ibp_s ibd_s ibb_s vmid_s bias
+Xramp   vdd_r 0 0 st_r ibv_r ibp_r ibd_r ibb_r vmid_r bias
+Xstep   vdd_s 0 pd_s st_s ibv_s ibp_s ibd_s ibb_s vmid_s bias
 
 * ------------------------------------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------------------------------------
-* Each output carries a 2-fin copy of its diode, whose drain current is read at MV to MB, and the gates of the
-* mirrors it feeds: 46 fins in the vco, 1 in the pump, 8 in div2 and 6 x 20 in the phase buffers. VMID carries the
-* filter, with VI held so that its capacitor has a DC path.
+* Each output carries a two-high 2-fin copy of its diode, whose drain current is read at MV to MB, and the gates
+* of the mirrors it feeds: 1 fin in the pump, 8 in div2 and 6 x 20 in the phase buffers. The ring's IBV mirrors
+* stand in as two-high stacks of 600 fins in all. VMID carries the filter, with VI held so that its capacitor has
+* a DC path.
 .subckt biasload IBV IBP IBD IBB VMID METER VI MV MP MD MB
-Nmv   MV   IBV 0 0 nmos_lvt l=42n nfin=2
-Nmp   MP   IBP 0 0 nmos_lvt l=42n nfin=2
-Nmd   MD   IBD 0 0 nmos_lvt l=42n nfin=2
-Nmb   MB   IBB 0 0 nmos_lvt l=42n nfin=2
-Nlv   METER IBV 0 0 nmos_lvt l=42n nfin=46
+Nmv1  MV   IBV mvm 0 nmos_lvt l=21n nfin=2
+Nmv2  mvm  IBV 0   0 nmos_lvt l=21n nfin=2
+Nmp1  MP   IBP mpm 0 nmos_lvt l=21n nfin=2
+Nmp2  mpm  IBP 0   0 nmos_lvt l=21n nfin=2
+Nmd1  MD   IBD mdm 0 nmos_lvt l=21n nfin=2
+Nmd2  mdm  IBD 0   0 nmos_lvt l=21n nfin=2
+Nmb1  MB   IBB mbm 0 nmos_lvt l=21n nfin=2
+Nmb2  mbm  IBB 0   0 nmos_lvt l=21n nfin=2
+Nlv1  METER IBV lvm 0 nmos_lvt l=21n nfin=600
+Nlv2  lvm  IBV 0   0 nmos_lvt l=21n nfin=600
 Nlp   METER IBP 0 0 nmos_lvt l=42n nfin=1
 Nld   METER IBD 0 0 nmos_lvt l=42n nfin=8
 Nlb   METER IBB 0 0 nmos_lvt l=42n nfin=120

@@ -25,9 +25,11 @@ Rtstop  ntstop 0 1k
 Vtper   ntper  0 {tper*1e12}
 Rtper   ntper  0 1k
 Iref    vdd    ibd 10u
-Nref    ibd    ibd 0 0 nmos_lvt l=42n nfin=2    $ matched to the bias cell's IBD diode
+Nref1   ibd    ibd  ibds 0 nmos_lvt l=21n nfin=2  $ matched to the bias cell's IBD diode, two-high
+Nref2   ibds   ibd  0    0 nmos_lvt l=21n nfin=2  $ lower half of the stack
 Ibb     vddb   ibb 10u
-Nrefb   ibb    ibb 0 0 nmos_lvt l=42n nfin=2    $ matched to the bias cell's IBB diode
+Nrefb1  ibb    ibb  ibbs 0 nmos_lvt l=21n nfin=2  $ matched to the bias cell's IBB diode, two-high
+Nrefb2  ibbs   ibb  0    0 nmos_lvt l=21n nfin=2  $ lower half of the stack
 
 * ------------------------------------------------------------------------------------------------------------
 * Ring nodes and a copy of the vco output stage

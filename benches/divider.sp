@@ -25,9 +25,11 @@ Vccm    ccm     0 {ccm*vdd}
 Vsteps  nsteps  0 {steps}
 Rsteps  nsteps  0 1k
 Iref    vdd     ibd 10u
-Nref    ibd     ibd 0 0 nmos_lvt l=42n nfin=2    $ matched to the bias cell's IBD diode
+Nref1   ibd     ibd  ibds 0 nmos_lvt l=21n nfin=2  $ matched to the bias cell's IBD diode, two-high
+Nref2   ibds    ibd  0    0 nmos_lvt l=21n nfin=2  $ lower half of the stack
 Ibb     vddb    ibb 10u
-Nrefb   ibb     ibb 0 0 nmos_lvt l=42n nfin=2    $ matched to the bias cell's IBB diode
+Nrefb1  ibb     ibb  ibbs 0 nmos_lvt l=21n nfin=2  $ matched to the bias cell's IBB diode, two-high
+Nrefb2  ibbs    ibb  0    0 nmos_lvt l=21n nfin=2  $ lower half of the stack
 
 * ------------------------------------------------------------------------------------------------------------
 * Ring nodes p4 and n4

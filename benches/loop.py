@@ -30,6 +30,11 @@ TIME_STEP     = "3p"
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
 PRESET_PPM    = 100
+# At ff and a 3 ps step, eight-period readings of one preset deck scatter by about 150 ppm from window to window
+# (2 ps: about 30 ppm), more than PRESET_PPM, so the secant on VI wandered. The band search reads eight periods;
+# the VI steps read 32, which halves the scatter, on the loop's own 3 ps step.
+BAND_PERIODS  = 8
+VI_PERIODS    = 32
 RESET_RELEASE = 5e-9
 OFFSET_WINDOW = 1.5e-9
 RING_START    = 3e-9
@@ -71,23 +76,31 @@ def deck(title, parts, body, params, control, extra=()):
 # Preset: band code and VI from the ring at this corner
 # ------------------------------------------------------------------------------------------------------------
 
-def ring_runs(folder, name, parts, half, points):
-    """Ring frequency and VMID for each (code, VI offset from VMID) or (code, VI offset, supply), in one ngspice
-    run."""
+def ring_stop(periods):
+    """End of a preset run that reads the given number of ring periods from RING_START, with room for a ring
+    running 15 % under the target."""
+    return max(7e-9, RING_START + 1.15 * periods / TARGET_HZ + 0.3e-9)
+
+
+def ring_runs(folder, name, parts, half, points, periods=BAND_PERIODS):
+    """Ring frequency over the given number of periods from RING_START, and VMID, for each (code, VI offset from
+    VMID) or (code, VI offset, supply), in one ngspice run."""
+    stop = ring_stop(periods)
     control = ["set wr_singlescale"]
     for code, offset, *supply in points:
         control += [f"alterparam vdd={value:.5f}" for value in supply]
-        control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset", f"tran 1p 7n 0 {TIME_STEP}",
+        control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset",
+                    f"tran 1p {stop:.4e} 0 {TIME_STEP}",
                     "let t1 = 0", "let t2 = 0",
                     f"meas tran t1 when v(ckp)={half} rise=1 td={RING_START:.3e}",
-                    f"meas tran t2 when v(ckp)={half} rise=9 td={RING_START:.3e}",
-                    "meas tran vmid_v avg v(vmid) from=2n to=7n", "echo ring_point = $&t1 $&t2 $&vmid_v"]
+                    f"meas tran t2 when v(ckp)={half} rise={periods + 1} td={RING_START:.3e}",
+                    f"meas tran vmid_v avg v(vmid) from=2n to={stop:.4e}", "echo ring_point = $&t1 $&t2 $&vmid_v"]
     text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control))
     found = re.findall(r"(?m)^ring_point = (\S+) (\S+) (\S+)", text)
     if len(found) != len(points):
         raise BenchError(f"{name} gave {len(found)} ring frequencies for {len(points)} runs")
     try:
-        return [(8 / (float(last) - float(first)), float(vmid)) for first, last, vmid in found]
+        return [(periods / (float(last) - float(first)), float(vmid)) for first, last, vmid in found]
     except (ValueError, ZeroDivisionError):
         raise BenchError(f"{name} gave a ring period that is not a number") from None
 
@@ -119,7 +132,8 @@ def preset(folder, parts, half):
     points = [(0.0, bands[code])]
     offset = -0.03 if bands[code] > TARGET_HZ else 0.03
     for step in range(PRESET_STEPS):
-        (frequency, vmid), = ring_runs(folder, f"preset_vi{step}", parts, half, [(code, offset)])
+        (frequency, vmid), = ring_runs(folder, f"preset_vi{step}", parts, half, [(code, offset)],
+                                         VI_PERIODS)
         points.append((offset, frequency))
         (low, f_low), (high, f_high) = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
         if f_high == f_low:
@@ -246,8 +260,10 @@ def settle_start(folder, parts, top, vdd, start_error=START_ERROR):
     # error and the detector starts clear. Left to the operating point, a detector flip-flop can sit with UP or
     # DN on, which rails VP and pulls VMID by 10 mV for 20 ns. Both first stages therefore start cleared, as
     # after a reset, since FB can sit high at the operating point and a set first stage would then turn DN on.
+    # The ring's latch detector starts low, as in a running ring. Left free, the kick and its detector close a
+    # loop at DC, and the whole deck's operating point failed at ss with every solver and 1e10 shunts.
     def start_lines(vi):
-        return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
+        return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f} v(xpll.xvco.det)=0",
                 f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
 
     # The loop deck's ring runs up to about 200 ppm apart from the preset deck's, so VI is trimmed on this deck,

@@ -26,8 +26,9 @@ VP_DITHER    = 0.03
 # The VP sweep runs at the middle VI point out to both rails, where the pump's own range ends.
 VP_STEPS     = (0.15,)
 RING_START   = 1.0e-9
-SETTLE       = 0.1e-9
-VP_SETTLE    = 0.2e-9
+# The ring follows a VI, VP or band step to within a dither's resolution only after about 0.3 ns at ss. With
+# 0.1 ns every first window after a step read low, and Kvco_P came out up to a third low or negative.
+SETTLE       = 0.3e-9
 WINDOW       = 0.4e-9
 CLAMP_WINDOW = 1.0e-9
 BAND_SETTLE  = 0.3e-9
@@ -194,13 +195,12 @@ def ring_schedule(vi_points, sweep, codes):
                 if band:
                     vi_steps += [(time, vi_steps[-1][1]), (time + EDGE, vi)]
                     vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, offset)]
-                settle = SETTLE if abs(offset) == VP_DITHER else VP_SETTLE
-                band.append((index, offset, time + settle, time + settle + WINDOW))
-                time += settle + WINDOW
+                band.append((index, offset, time + SETTLE, time + SETTLE + WINDOW))
+                time += SETTLE + WINDOW
     clamp = None
     if codes[-1] == 15:
         vp_steps += [(time, vp_steps[-1][1]), (time + EDGE, max(sweep))]
-        clamp = (time + VP_SETTLE, time + VP_SETTLE + CLAMP_WINDOW)
+        clamp = (time + SETTLE, time + SETTLE + CLAMP_WINDOW)
         time = clamp[1]
     return vi_steps, vp_steps, code_steps, windows, clamp, time
 
@@ -301,6 +301,16 @@ def ictl_copy(netlist):
     if not diodes:
         raise BenchError(f"the vco has no diode on {gate}, the gate of its ICTL device")
 
+    def stack(top):
+        """The device and those stacked under it on the same gate, each drain on the last one's source."""
+        chain = [top]
+        while True:
+            below = [fields for fields in devices
+                     if fields[1] == chain[-1][3] and fields[2] == gate and fields not in chain]
+            if len(below) != 1:
+                return chain
+            chain.append(below[0])
+
     def fins(fields):
         for field in fields:
             if field.lower().startswith("nfin="):
@@ -308,7 +318,8 @@ def ictl_copy(netlist):
         raise BenchError(f"the vco device {fields[0]} gives no fin count")
 
     ratio = fins(outputs[0]) / sum(fins(fields) for fields in diodes)
-    body = [f".subckt ictlcopy VDD VSS ICTL {gate}", *(" ".join(fields) for fields in diodes + outputs), ".ends ictlcopy"]
+    kept = [fields for top in diodes + outputs for fields in stack(top)]
+    body = [f".subckt ictlcopy VDD VSS ICTL {gate}", *(" ".join(fields) for fields in kept), ".ends ictlcopy"]
     return "\n".join(body), ratio
 
 

@@ -38,6 +38,9 @@ xbias  vdd_bias 0 pd 0 ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 Vvi    vi 0 {vin}
 xvco   vdd_vco 0 vi vmid vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
+* The ring's latch detector starts low, as in a running ring, because with the kick free at DC the operating
+* point at ff and -40 C failed at 1e8 and 1e9 shunts.
+.ic v(xvco.det)=0
 xdiv2  vdd_div2 0 ckp ckn ccm ibd ip in qp qn div2
 
 * phase buffers

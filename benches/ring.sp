@@ -23,8 +23,9 @@
 .param t1={tlead+tlevel} t2={tlead+2*tlevel} t3={tlead+3*tlevel} t4={tlead+4*tlevel} t5={tlead+5*tlevel}
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
-* KLU gives the same edges within 0.3 ps as the default solver, at about three quarters of the run time.
-.option rshunt=1e9 klu
+* The default solver is used, because KLU lost the operating point of band 7 at ss. KLU gave the same edges
+* within 0.3 ps at about three quarters of the run time.
+.option rshunt=1e9
 
 * ------------------------------------------------------------------------------------------------------------
 * Supplies and control levels
@@ -43,7 +44,9 @@ Vvp   vp   vmid pwl(0 {clamp*vdd/2} {t5} {clamp*vdd/2} {t5+tedge} {vp5})
 * ------------------------------------------------------------------------------------------------------------
 * Oscillator with its real bias, and the pump's control current diode
 * ------------------------------------------------------------------------------------------------------------
-xbias  vdd 0 pd 0 ibv ibp ibd ibb vmid bias
+* SETTLE is held high, so IBV sits at its diode and the filter's leakage drop (about 1.75 mV at ss) is left
+* out, because with IBV behind the filter's 400 kOhm the operating point failed in more bands.
+xbias  vdd 0 pd vdd ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 Victl  ictl ictld 0
@@ -84,7 +87,8 @@ Cqn   qn    0 {3*cwire}
 
 * Maximum step 3 ps, as in the preset and loop decks. Against a 1 ps step the preset deck's ring reads at
 * most 0.087 % low at 3 ps over bands 0, 7, 15 and the loop's band at tt, ss and ff, and up to 0.161 % low at
-* 4 ps, where 0.1 % is allowed.
+* 4 ps, where 0.1 % is allowed. Above 0.72 V the runs take 2 ps, because at ff the first edges after the
+* operating point stop some bands at 3 ps with "Timestep too small", on KLU and on the default solver.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}
@@ -97,6 +101,10 @@ Cqn   qn    0 {3*cwire}
 set wr_singlescale
 * Vectors made before the first analysis are seen by every later plot.
 let tstop = tlead + 6 * tlevel
+let tstep = 3e-12
+if vsupply > 0.72
+  let tstep = 2e-12
+end
 let tsupply = tlead + tlevel
 echo ring_schedule vdd $&vsupply tlead $&tlead tlevel $&tlevel tsettle $&tsettle vpstep $&vpstep
 
@@ -110,7 +118,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $band
   alterparam clamp = 0
   reset
-  tran 3p $&tstop 0 3p
+  tran $&tstep $&tstop 0 $&tstep
   rusage time
   set file = ring_band{$band}.txt
   wrdata $file v(ckp) v(ckn) i(victl)
@@ -156,12 +164,12 @@ alterparam hold = 1
 alterparam vhold = $&vhold
 alterparam dsup = -0.01
 reset
-tran 3p $&tsupply 0 3p
+tran $&tstep $&tsupply 0 $&tstep
 rusage time
 wrdata ring_supply_lo.txt v(ckp) v(ckn)
 alterparam dsup = 0.01
 reset
-tran 3p $&tsupply 0 3p
+tran $&tstep $&tsupply 0 $&tstep
 rusage time
 wrdata ring_supply_hi.txt v(ckp) v(ckn)
 alterparam hold = 0
@@ -171,7 +179,7 @@ alterparam code = 15
 alterparam clamp = 1
 reset
 let tclamp = tlead + tlevel
-tran 3p $&tclamp 0 3p
+tran $&tstep $&tclamp 0 $&tstep
 rusage time
 wrdata ring_clamp.txt v(ckp) v(ckn) i(victl)
 

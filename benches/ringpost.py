@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------------------
 # ringpost.py  Ring bench figures from its staircase runs
 # ------------------------------------------------------------------------------------------------------------
+import math
 import os
 import re
 import sys
@@ -11,8 +12,8 @@ from benches import measure
 BANDS = range(16)
 TARGETS = (4.8, 4.2)
 
-# The ring copies an eighth of its control current to ICTL (4 of the ctl diode's 32 fins).
-ICTL_RATIO = 8
+# The ring copies 1/64 of its control current to ICTL (4 of the ctl diode's 256 fins).
+ICTL_RATIO = 64
 
 SUPPLY = re.compile(r"^ring_supply\s+band\s+(\S+)\s+vi\s+(\S+)\s+step\s+(\S+)\s*$", re.M)
 
@@ -38,6 +39,16 @@ def supply_sensitivity(low, high, step):
     return (high - low) / (2 * step), (high + low) / 2
 
 
+def proportional_gain(table, kvco_p, currents, target):
+    """Kvco_P times the control current over the frequency (S), at VMID in the band nearest the target (GHz),
+    with the band. The loop's beta_p follows this figure times R_P, so it must hold over the corners."""
+    band = min(table, key=lambda code: abs(table[code][2] - target))
+    freq, slope, current = table[band][2], kvco_p[band], currents[band]
+    if not freq > 0 or not current > 0 or not math.isfinite(slope):
+        raise measure.MeasureError(f"band {band} gives no frequency, current or Kvco_P at VMID")
+    return slope * current / (freq * 1e9), band
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text(errors="replace")
@@ -46,7 +57,7 @@ def main():
     windows = measure.ring_windows(schedule)
 
     # per band
-    table, bands, rows = {}, {}, []
+    table, bands, rows, slopes, controls = {}, {}, [], {}, {}
     for band in BANDS:
         data = measure.read_wrdata(folder / f"ring_band{band}.txt", 3)
         freqs = [value / 1e9 for value in measure.ring_frequencies(data[:, 0], data[:, 1] - data[:, 2], windows)]
@@ -54,6 +65,7 @@ def main():
         table[band] = freqs[:5]
         bands[band] = (freqs[0], freqs[4])
         kvco_p = (freqs[5] - freqs[2]) / schedule["vpstep"]
+        slopes[band], controls[band] = kvco_p * 1e9, currents[2] * 1e-6
         reach = [measure.kvco_at_target(volts, freqs[:5], target) for target in TARGETS]
         rows.append(f"band {band:2d} f_ghz " + " ".join(f"{value:.4f}" for value in freqs[:5])
                     + f" kvco_p {kvco_p:.3f} ictl_ua {currents[2]:.1f}"
@@ -73,6 +85,9 @@ def main():
     slope, band, target = measure.kvco_floor(table, volts, TARGETS)
     print(f"least Kvco_I in band {band} at {target:g} GHz")
     print(f"kvco_i_min_ghz_v = {slope:.4f}")
+    gain, band = proportional_gain(table, slopes, controls, TARGETS[0])
+    print(f"gm_p_band = {band}")
+    print(f"gm_p_ms = {gain * 1e3:.4f}")
 
     # supply sensitivity near 4.8 GHz, VI held against VSS
     band, vi, step = supply_run(log)

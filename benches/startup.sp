@@ -16,9 +16,11 @@
 * The supply has 1 ohm of source resistance, because an ideal ramp stopped the tt runs with "timestep too
 * small". The supply and VI rise from zero in 1 ns in every case. With ramp = 0, PD is held high through the
 * ramp and falls at tpd, because the operating point of the powered-down cell does not converge.
+* SETTLE is high, as the logic holds it for 32 reference cycles after reset, past every window here.
 Vdd   vsup 0 pwl(0 0 1n {vdd})
 Rsup  vsup vdd 1
 Vpd   pd   0 pwl(0 0 1n {vdd*(1-ramp)} {tpd} {vdd*(1-ramp)} {tpd+20p} 0)
+Vset  settle 0 pwl(0 0 1n {vdd})
 Vvi   vi   0 pwl(0 0 1n {vin})
 Vb0   b0   0 pwl(0 0 1n {vdd*(code-2*floor(code/2))})
 Vb1   b1   0 pwl(0 0 1n {vdd*(floor(code/2)-2*floor(code/4))})
@@ -29,7 +31,7 @@ Vccm  ccm  0 pwl(0 0 1n {vdd*ccm})
 * ------------------------------------------------------------------------------------------------------------
 * Bias, ring and the pump's control current diode
 * ------------------------------------------------------------------------------------------------------------
-xbias  vdd 0 pd 0 ibv ibp ibd ibb vmid bias
+xbias  vdd 0 pd settle ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 Vvp    vp vmid 0
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
@@ -70,8 +72,9 @@ Cqn   qn    0 {3*cwire}
 * ------------------------------------------------------------------------------------------------------------
 
 * Start time runs from the event (ramp start or PD edge) to the fifth CKP rise. Each case runs a short window
-* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap. The maximum
-* step is 3 ps, as in the ring bench.
+* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap. The short
+* window is 16 ns, because the bias takes about 9 to 14 ns to start and a shorter one made every case run twice.
+* The maximum step is 3 ps, and 2 ps above 0.72 V, as in the ring bench.
 .csparam vsupply={vdd}
 .tran 3p 5n 0 3p
 .meas tran t_fifth when v(ckp)='vdd/2' rise=5
@@ -80,6 +83,10 @@ Cqn   qn    0 {3*cwire}
 let half = vsupply / 2
 let vtop = vsupply - 0.2
 let tpd = 1.5e-9
+let tstep = 3e-12
+if vsupply > 0.72
+  let tstep = 2e-12
+end
 foreach band 0 7 8 15
   alterparam code = $band
   foreach level 1 2 3
@@ -101,17 +108,17 @@ foreach band 0 7 8 15
       if $ramp = 0
         let tevent = tpd
       end
-      let tshort = tevent + 3.5e-9
+      let tshort = tevent + 16e-9
       let tlong = tevent + 21e-9
       reset
-      tran 3p $&tshort 0 3p
+      tran $&tstep $&tshort 0 $&tstep
       rusage time
       let t5 = 0
       meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent
       let window = tshort - tevent
       if t5 = 0
         reset
-        tran 3p $&tlong 0 3p
+        tran $&tstep $&tlong 0 $&tstep
         rusage time
         let t5 = 0
         meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent

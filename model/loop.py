@@ -19,7 +19,7 @@ SETTLE_CYCLES     = 16
 END_SETTLE_CYCLES = 32
 COUNT_CYCLES      = 64
 RESULT_CYCLES     = 4      # marker and echo through the two synchronisers
-GEAR_CYCLES       = 128
+GEAR_CYCLES       = 192
 LOCK_LIMIT_S      = 4e-6
 
 # time-domain runs

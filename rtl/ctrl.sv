@@ -11,8 +11,10 @@ module ctrl #(
   parameter int LOCK_TIMEOUT     = 1200,    // 4 us of REF
   parameter int PARK_CYCLES      = 4,
   // With VP free over the pump's range the integral path still trails when a 96-cycle GEAR ends at ss, and the
-  // model's relock reads 403 ns there. 128 cycles brings it back inside 400 ns.
-  parameter int GEAR_CYCLES      = 128,
+  // model's relock reads 403 ns there. At ss the error then decays with GEAR's slow pole (about 110 ns), so a
+  // 128-cycle GEAR ends before it is within 10 ps when the two ratios' VI lie a band step apart, and the
+  // relock read 503 ns. 192 cycles keeps GEAR on until the error is inside 10 ps (343 ns at worst in the model).
+  parameter int GEAR_CYCLES      = 192,
   // 400 ns of REF, the relock time of the specification
   parameter int RELOCK_CYCLES    = 120
 ) (

@@ -1,95 +1,174 @@
 * ---------------------------------------------------------------------------
-* bias.sp  Self-biased PTAT current reference with VMID buffer
+* bias.sp  Resistor-set current reference with VMID buffer
 * ---------------------------------------------------------------------------
 .subckt bias VDD VSS PD SETTLE IBV IBP IBD IBB VMID
 
 
 * ---------------------------------------------------------------------------
-* Power-down control
+* Power-down and settle control
 * ---------------------------------------------------------------------------
-Npdn    pdb   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ static inverter
-Npdp    pdb   PD    VDD   VDD  pmos_lvt l=21n nfin=1   $ static inverter
+Npdn    pdb   PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ static inverter
+Npdp    pdb   PD     VDD   VDD  pmos_lvt l=21n nfin=1   $ static inverter
+Nstln   settleb SETTLE VSS VSS  nmos_lvt l=21n nfin=8   $ drives bypass and boost gates
+Nstlp   settleb SETTLE VDD VDD  pmos_lvt l=21n nfin=8   $ drives bypass and boost gates
 
 * ---------------------------------------------------------------------------
-* Beta multiplier core
+* Reference core
 * ---------------------------------------------------------------------------
-* Both NMOS run in weak inversion, so the 8:1 pair sets a PTAT drop across the
-* triode degeneration device and the branch current rises about 17 % from
-* -40 to 125 C. That slope also offsets the slow-hot, fast-cold corner pairing.
-Nmp     nbias pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 1:1 mirror, 10 uA
-Nmd     pbias pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ mirror diode, 10 uA
-Nref    nbias nbias VSS   VSS  nmos_lvt l=42n nfin=8   $ weak inversion
-Nbig    pbias nbias degen VSS  nmos_lvt l=42n nfin=64  $ 8x ratio, PTAT drop
-Ndegen  degen pdb   VSS   VSS  nmos_lvt l=42n nfin=1   $ triode resistor, sets 10 uA
+* Rref carries Nset's gate-source voltage, about 40 uA. Nset's drain is the
+* loop's high-gain node and holds the dominant pole (Ccomp). Namp turns that
+* node back into the rail diode's current, which closes a negative loop.
+Nrd1    rdm   pbias  VDD   VDD  pmos_lvt l=21n nfin=8   $ rail diode, 5 uA a fin
+Nrd2    pbias pbias  rdm   VDD  pmos_lvt l=21n nfin=8   $ rail diode, 5 uA a fin
+Namp1   pbias amp    ampm  VSS  nmos_lvt l=21n nfin=8   $ 40 uA, 5 uA a fin
+Namp2   ampm  amp    VSS   VSS  nmos_lvt l=21n nfin=8   $ 40 uA, 5 uA a fin
+Nra1    ram   pbias  VDD   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Nset
+Nra2    amp   pbias  ram   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Nset
+Nset    amp   vref   VSS   VSS  nmos_lvt l=21n nfin=10  $ 4 uA a fin, strong inversion
+Nrr1    rrm   pbias  VDD   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref
+Nrr2    vref  pbias  rrm   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref
+Rref    vref  VSS    {7.75k*rscale}              $ Nset's Vgs over about 40 uA
+Ccomp   amp   VSS    {0.5p*cscale}               $ dominant pole, a MOS gate is far too small
 
 * power-down clamps
-Nclp    pbias pdb   VDD   VDD  pmos_lvt l=21n nfin=1   $ mirror gate to VDD
-Ncln    nbias PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ core gate to VSS
+Nclp    pbias pdb    VDD   VDD  pmos_lvt l=21n nfin=2   $ rail gates to VDD
+Ncla    amp   PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ Namp off
 
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* The pull-up is starved by its gate at the divider midpoint, so the sense
-* device wins easily once the core runs and the injector stays off.
-Nsup    pullup PD   VDD   VDD  pmos_lvt l=21n nfin=1   $ PD gate
-Nsupw   start mid   pullup VDD pmos_lvt l=84n nfin=1   $ weak pull-up, about 1 uA
-Nsense  start nbias VSS   VSS  nmos_lvt l=21n nfin=4   $ wins once core runs
-Ninject pbias start VSS   VSS  nmos_lvt l=21n nfin=1   $ kicks mirror gate low
-Nsclr   start PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ holds injector off in PD
+* A starved pull-up raises start while the core is off, and the kick then
+* charges Ccomp directly, which is the loop's slow node. The sense device
+* reads vref, which rises with the rail current, so start falls and the kick
+* lets go once the core carries current.
+Nsup1   sup1  PD     VDD   VDD  pmos_lvt l=21n nfin=1   $ PD gate
+Nsup2   sup2  mid    sup1  VDD  pmos_lvt l=21n nfin=1   $ starved, about 1 uA
+Nsup3   start mid    sup2  VDD  pmos_lvt l=21n nfin=1   $ starved, about 1 uA
+Nsense  start vref   VSS   VSS  nmos_lvt l=21n nfin=4   $ wins once core runs
+Nsclr   start PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ holds kick off in PD
+Nskn    startb start VSS   VSS  nmos_lvt l=21n nfin=1   $ start inverter
+Nskp    startb start VDD   VDD  pmos_lvt l=21n nfin=1   $ start inverter
+Nkick   amp   startb VDD   VDD  pmos_lvt l=21n nfin=4   $ charges Ccomp in about 1 ns
 
 * ---------------------------------------------------------------------------
-* Output references
+* IBV reference and filter
 * ---------------------------------------------------------------------------
-Nsrcv   IBV   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
-Nsrcp   IBP   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
-Nsrcd   IBD   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
-Nsrcb   IBB   pbias VDD   VDD  pmos_lvt l=42n nfin=4   $ 10 uA copy
-Ndiov   IBV   IBV   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
-Ndiop   IBP   IBP   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
-Ndiod   IBD   IBD   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
-Ndiob   IBB   IBB   VSS   VSS  nmos_lvt l=42n nfin=2   $ shared reference
-Nofv    IBV   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
-Nofp    IBP   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
-Nofd    IBD   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
-Nofb    IBB   PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
+* The ring copies IBV at 8 uA a fin from two-high stacks, so the diode is the
+* same stack. SETTLE closes the bypass across Rfilt while the bias starts.
+Nsv1    svm   pbias  VDD   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
+Nsv2    ibvd  pbias  svm   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
+Ndv1    ibvd  ibvd   dvm   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
+Ndv2    dvm   ibvd   VSS   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
+Rfilt   ibvd  IBV    {100k*rscale}               $ leakage drop under 0.3 % of the band current
+Cfilt   IBV   VSS    {20p*cscale}                $ filter noise goes as 1/(R C^2)
+Nbyn    ibvd  SETTLE IBV   VSS  nmos_lvt l=21n nfin=24  $ bypass, low drop
+Nbyp    ibvd  settleb IBV  VDD  pmos_lvt l=21n nfin=24  $ bypass, low drop
+Nofvd   ibvd  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ diode off in PD
+Nofv1   IBV   PD     ofvm  VSS  nmos_lvt l=21n nfin=1   $ ring off in PD, stacked for leakage
+Nofv2   ofvm  PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ ring off in PD, stacked for leakage
+Nofvt   ofvm  PD     ibvd  VDD  pmos_lvt l=21n nfin=1   $ clamp midpoint at ibvd outside PD
+
+* ---------------------------------------------------------------------------
+* IBV start-up boost
+* ---------------------------------------------------------------------------
+* While SETTLE is high a pair eight times the main one, at the same density,
+* drives IBV through a wide switch, so Cfilt charges from a low impedance at
+* the diode's own voltage. The pair is switched at its gates, because a
+* series device would move its density against the main pair. Once SETTLE
+* falls, ibvb is tied to ibvd, so the open switch has no voltage across it
+* and the pair's leakage at 125 C goes to the diode, not through Rfilt.
+Nbs1    bsm   pbst   VDD   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
+Nbs2    ibvb  pbst   bsm   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
+Nbd1    ibvb  nbst   bdm   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
+Nbd2    bdm   nbst   VSS   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
+Nbwn    ibvb  SETTLE IBV   VSS  nmos_lvt l=21n nfin=64  $ boost switch, while IBV is low
+Nbwp    ibvb  settleb IBV  VDD  pmos_lvt l=21n nfin=256 $ boost switch, near IBV's final level
+Nbtn    ibvb  settleb ibvd VSS  nmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
+Nbtp    ibvb  SETTLE ibvd  VDD  pmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
+Ntpn    pbias SETTLE pbst  VSS  nmos_lvt l=21n nfin=8   $ passes rail gate
+Ntpp    pbias settleb pbst VDD  pmos_lvt l=21n nfin=8   $ passes rail gate
+Npbof   pbst  SETTLE VDD   VDD  pmos_lvt l=21n nfin=4   $ boost source off
+Ntnn    ibvb  SETTLE nbst  VSS  nmos_lvt l=21n nfin=8   $ closes boost diode
+Ntnp    ibvb  settleb nbst VDD  pmos_lvt l=21n nfin=8   $ closes boost diode
+Nnbof   nbst  settleb VSS  VSS  nmos_lvt l=21n nfin=4   $ boost diode off
+
+* The boost diode's midpoint is tied low while the boost is off, so that its
+* leakage out of ibvd at 125 C offsets the source stack's leakage into it.
+* A tie on the source stack's midpoint would double that leakage instead.
+Nbdmt   bdm   settleb VSS  VSS  nmos_lvt l=21n nfin=1   $ diode stack midpoint
+
+* ---------------------------------------------------------------------------
+* Unit references
+* ---------------------------------------------------------------------------
+Nsp1    spm   pbias  VDD   VDD  pmos_lvt l=21n nfin=2   $ 10 uA copy
+Nsp2    IBP   pbias  spm   VDD  pmos_lvt l=21n nfin=2   $ 10 uA copy
+Ndp1    IBP   IBP    dpm   VSS  nmos_lvt l=21n nfin=2   $ 5 uA a fin
+Ndp2    dpm   IBP    VSS   VSS  nmos_lvt l=21n nfin=2   $ 5 uA a fin
+Nsd1    sdm   pbias  VDD   VDD  pmos_lvt l=21n nfin=2   $ 10 uA copy
+Nsd2    IBD   pbias  sdm   VDD  pmos_lvt l=21n nfin=2   $ 10 uA copy
+Ndd1    IBD   IBD    ddm   VSS  nmos_lvt l=21n nfin=2   $ 5 uA a fin
+Ndd2    ddm   IBD    VSS   VSS  nmos_lvt l=21n nfin=2   $ 5 uA a fin
+Nsb1    sbm   pbias  VDD   VDD  pmos_lvt l=21n nfin=2   $ 10 uA copy
+Nsb2    IBB   pbias  sbm   VDD  pmos_lvt l=21n nfin=2   $ 10 uA copy
+Ndb1    IBB   IBB    dbm   VSS  nmos_lvt l=21n nfin=2   $ 5 uA a fin
+Ndb2    dbm   IBB    VSS   VSS  nmos_lvt l=21n nfin=2   $ 5 uA a fin
+Nofp    IBP   PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
+Nofd    IBD   PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
+Nofb    IBB   PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ consumers off in PD
 
 * ---------------------------------------------------------------------------
 * VMID divider
 * ---------------------------------------------------------------------------
-* Two equal diodes in series split the supply in half. The upper one takes
-* its gate from pdb rather than its drain, which turns it off in PD without a
-* series switch and its drop.
-Ndivh   VDD   pdb   mid   VSS  nmos_lvt l=42n nfin=2   $ upper half
-Ndivl   mid   mid   VSS   VSS  nmos_lvt l=42n nfin=2   $ lower half
+* Two equal stacks split the supply in half. The upper one takes its gates
+* from pdb rather than its drain, which turns it off in PD without a series
+* switch and its drop.
+Ndivh1  VDD   pdb    dhm   VSS  nmos_lvt l=21n nfin=8   $ upper half
+Ndivh2  dhm   pdb    mid   VSS  nmos_lvt l=21n nfin=8   $ upper half
+Ndivl1  mid   mid    dlm   VSS  nmos_lvt l=21n nfin=8   $ lower half
+Ndivl2  dlm   mid    VSS   VSS  nmos_lvt l=21n nfin=8   $ lower half
 
 * ---------------------------------------------------------------------------
 * VMID push-pull follower
 * ---------------------------------------------------------------------------
 * The level-shift diodes hang on the divider midpoint, and the output pair
-* copies them 12:1 for about 25 uA of class-AB quiescent current. That much is
-* needed to slew and settle the 10 pF filter capacitor within 50 ns.
-Npcs    shiftn pbias VDD  VDD  pmos_lvt l=42n nfin=1   $ 2.5 uA from core
-Nshn    shiftn shiftn mid VSS  nmos_lvt l=21n nfin=4   $ weak inversion, headroom
-Nshp    shiftp shiftp mid VDD  pmos_lvt l=21n nfin=4   $ weak inversion, headroom
-Nncs    shiftp nbias VSS  VSS  nmos_lvt l=42n nfin=2   $ 1/4 of core, 2.5 uA
-Nfoln   VDD   shiftn VMID VSS  nmos_lvt l=21n nfin=48  $ 12x source follower
-Nfolp   VSS   shiftp VMID VDD  pmos_lvt l=21n nfin=48  $ 12x source follower
+* copies them 6:1 for about 30 uA of class-AB quiescent current. That much is
+* needed to slew and settle the 10 pF filter capacitor within 50 ns. Both
+* shift currents come from pmos copies of the rail, because any difference
+* between them lands on mid and moves VMID.
+Npcs1   pcm   pbias  VDD   VDD  pmos_lvt l=21n nfin=1   $ 5 uA from core
+Npcs2   shiftn pbias pcm   VDD  pmos_lvt l=21n nfin=1   $ 5 uA from core
+Nshn    shiftn shiftn mid  VSS  nmos_lvt l=21n nfin=24  $ weak inversion, headroom
+Nshp    shiftp shiftp mid  VDD  pmos_lvt l=21n nfin=24  $ weak inversion, headroom
+Nnrs1   nrm   pbias  VDD   VDD  pmos_lvt l=21n nfin=1   $ 5 uA from core
+Nnrs2   nref  pbias  nrm   VDD  pmos_lvt l=21n nfin=1   $ 5 uA from core
+Nnrd1   nref  nref   ndm   VSS  nmos_lvt l=21n nfin=1   $ sink diode, 5 uA
+Nnrd2   ndm   nref   VSS   VSS  nmos_lvt l=21n nfin=1   $ sink diode, 5 uA
+Nncs1   shiftp nref  ncm   VSS  nmos_lvt l=21n nfin=1   $ 5 uA, matches Npcs
+Nncs2   ncm   nref   VSS   VSS  nmos_lvt l=21n nfin=1   $ 5 uA, matches Npcs
+Nfoln   VDD   shiftn VMID  VSS  nmos_lvt l=21n nfin=144 $ 6x source follower
+Nfolp   VSS   shiftp VMID  VDD  pmos_lvt l=21n nfin=144 $ 6x source follower
 
 * power-down clamps
-Nshnoff shiftn PD   VSS   VSS  nmos_lvt l=21n nfin=1   $ follower off
-Nshpoff shiftp pdb  VDD   VDD  pmos_lvt l=21n nfin=1   $ follower off
-Nvmoff  VMID  PD    VSS   VSS  nmos_lvt l=21n nfin=2   $ defined PD state
+Nshnoff shiftn PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ follower off
+Nshpoff shiftp pdb   VDD   VDD  pmos_lvt l=21n nfin=1   $ follower off
+Nvmoff  VMID  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ defined PD state
 
 * ---------------------------------------------------------------------------
 * Wire load
 * ---------------------------------------------------------------------------
-Cw_pdb    pdb    VSS {cwire}
-Cw_pbias  pbias  VSS {cwire}
-Cw_nbias  nbias  VSS {cwire}
-Cw_degen  degen  VSS {cwire}
-Cw_start  start  VSS {cwire}
-Cw_pullup pullup VSS {cwire}
-Cw_mid    mid    VSS {cwire}
-Cw_shiftn shiftn VSS {cwire}
-Cw_shiftp shiftp VSS {cwire}
+Cw_pdb     pdb     VSS {cwire}
+Cw_settleb settleb VSS {cwire}
+Cw_pbias   pbias   VSS {cwire}
+Cw_amp     amp     VSS {cwire}
+Cw_vref    vref    VSS {cwire}
+Cw_start   start   VSS {cwire}
+Cw_startb  startb  VSS {cwire}
+Cw_ibvd    ibvd    VSS {cwire}
+Cw_pbst    pbst    VSS {cwire}
+Cw_nbst    nbst    VSS {cwire}
+Cw_ibvb    ibvb    VSS {cwire}
+Cw_mid     mid     VSS {cwire}
+Cw_shiftn  shiftn  VSS {cwire}
+Cw_shiftp  shiftp  VSS {cwire}
+Cw_nref    nref    VSS {cwire}
 .ends bias

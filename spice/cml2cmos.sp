@@ -5,9 +5,11 @@
 
 
 * tail mirror
-* At 0.45 V input common mode the tail sits near 70 mV and leaves saturation,
-* so it carries about 60 uA instead of 100 uA. The pair still switches fully.
-Ntail     tail IBB  VSS  VSS nmos_lvt l=42n nfin=20 $ 10x the reference, 100 uA
+* At 0.45 V input common mode the stack's top sits near 80 mV and the stack
+* leaves saturation, so it carries about 65 uA at tt instead of 100 uA. The
+* pair still switches fully.
+Ntail1    tail  IBB  tailm VSS nmos_lvt l=21n nfin=20 $ 10x the IBB diode stack, 100 uA
+Ntail2    tailm IBB  VSS   VSS nmos_lvt l=21n nfin=20 $ lower half of the stack
 
 * input pair
 Ninp      mir  INP  tail VSS nmos_lvt l=21n nfin=4  $ light load on div2, steers fully on 0.1 V
@@ -24,7 +26,8 @@ Npinv2    OUT  mid  VDD  VDD pmos_lvt l=21n nfin=12 $ four samplers and 2 fF of 
 Ninv2     OUT  mid  VSS  VSS nmos_lvt l=21n nfin=12 $ four samplers and 2 fF of wire
 
 * local wire
-Cw_tail tail VSS {cwire}
+Cw_tail  tail  VSS {cwire}
+Cw_tailm tailm VSS {cwire}
 Cw_mir  mir  VSS {cwire}
 Cw_amp  amp  VSS {cwire}
 Cw_mid  mid  VSS {cwire}

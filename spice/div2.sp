@@ -9,8 +9,12 @@
 * ---------------------------------------------------------------------------
 * The loads' gate sits near VSS while the bias runs. When the bias cell is
 * powered down IBD falls, the weak pull-up lifts VBP and the latches stop.
-Nbiasdn VBP  IBD  VSS  VSS  nmos_lvt l=42n nfin=8  $ 40 uA capacity, VBP near 30 mV
-Nbiasup VBP  VSS  VDD  VDD  pmos_lvt l=84n nfin=1  $ weak pull-up for power-down
+Nbiasdn1 VBP  IBD  BDN  VSS  nmos_lvt l=21n nfin=8  $ 4x the IBD diode stack, VBP near 25 mV
+Nbiasdn2 BDN  IBD  VSS  VSS  nmos_lvt l=21n nfin=8  $ lower half of the stack
+Nbiasup1 VBP  VSS  BUP1 VDD  pmos_lvt l=21n nfin=1  $ four-high, weak pull-up for power-down
+Nbiasup2 BUP1 VSS  BUP2 VDD  pmos_lvt l=21n nfin=1  $ four-high, weak pull-up for power-down
+Nbiasup3 BUP2 VSS  BUP3 VDD  pmos_lvt l=21n nfin=1  $ four-high, weak pull-up for power-down
+Nbiasup4 BUP3 VSS  VDD  VDD  pmos_lvt l=21n nfin=1  $ four-high, weak pull-up for power-down
 
 * ---------------------------------------------------------------------------
 * Switch enable
@@ -59,6 +63,10 @@ Nswqn   QN   CKP  SWBQ VDD  pmos_lvt l=21n nfin=4  $ as the master
 * Local wire load
 * ---------------------------------------------------------------------------
 Cw_VBP  VBP  VSS {cwire}
+Cw_BDN  BDN  VSS {cwire}
+Cw_BUP1 BUP1 VSS {cwire}
+Cw_BUP2 BUP2 VSS {cwire}
+Cw_BUP3 BUP3 VSS {cwire}
 Cw_CCMB CCMB VSS {cwire}
 Cw_SENI SENI VSS {cwire}
 Cw_HLDI HLDI VSS {cwire}

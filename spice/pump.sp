@@ -259,13 +259,15 @@ Cw_bptp bptp VSS {cwire}
 * bias cell's PTAT current cancels most of the threshold drift (the low
 * diode sits at 0.382 to 0.390 V over the three corners). Resistor ratios
 * scale each drop to 0.2 V, and the ratio holds over the resistor spread.
-Nhref  hpb   IBP   VSS  VSS nmos_lvt l=42n nfin=2          $ 10 uA from IBP
+Nhref1 hpb   IBP   hrm  VSS nmos_lvt l=21n nfin=2          $ 10 uA from IBP, stacked as its diode
+Nhref2 hrm   IBP   VSS  VSS nmos_lvt l=21n nfin=2          $ 10 uA from IBP, stacked as its diode
 Nhrefp hpb   hpb   VDD  VDD pmos_lvt l=42n nfin=2          $ mirror diode
 Nlos   lod   hpb   VDD  VDD pmos_lvt l=42n nfin=6          $ 30 uA into the low diode
 Nlod   lod   lod   VSS  VSS nmos_lvt l=21n nfin=2          $ 10 uA a fin
 Rlo1   lod   tpl   {19.5k*rscale}
 Rlo2   tpl   VSS   {20.5k*rscale}
-Nhis   hid   IBP   VSS  VSS nmos_lvt l=42n nfin=6          $ 30 uA out of the high diode
+Nhis1  hid   IBP   him  VSS nmos_lvt l=21n nfin=6          $ 30 uA out of the high diode
+Nhis2  him   IBP   VSS  VSS nmos_lvt l=21n nfin=6          $ 30 uA out of the high diode
 Nhid   hid   hid   VDD  VDD pmos_lvt l=21n nfin=2          $ 10 uA a fin
 Rhi1   VDD   tph   {18.9k*rscale}
 Rhi2   tph   hid   {21.1k*rscale}

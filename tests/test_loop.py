@@ -126,3 +126,43 @@ def test_count_without_a_counted_edge_fails(monkeypatch):
     fake_probe(monkeypatch, [0.47e-9])
     with pytest.raises(loop.BenchError, match="no feedback edge"):
         count()
+
+
+# ------------------------------------------------------------------------------------------------------------
+# preset readings
+# ------------------------------------------------------------------------------------------------------------
+
+def _fake_ring(monkeypatch, text):
+    seen = {}
+
+    def fake(folder, name, deck_text):
+        seen["deck"] = deck_text
+        return text
+    monkeypatch.setattr(loop, "simulate", fake)
+    return seen
+
+
+def test_ring_runs_reads_the_periods_it_asks_for(monkeypatch):
+    # 32 periods of a 4.8 GHz ring from 3 ns; read as 8 periods the same times would give four times the frequency
+    first, last = 3.1e-9, 3.1e-9 + 32 / 4.8e9
+    seen = _fake_ring(monkeypatch, f"ring_point = {first:.6e} {last:.6e} 0.33\n")
+    (frequency, vmid), = loop.ring_runs("unused", "vi", [], 0.35, [(5, 0.001)], periods=32)
+    assert frequency == pytest.approx(4.8e9, rel=1e-5)
+    assert vmid == pytest.approx(0.33)
+    assert "rise=33" in seen["deck"] and "rise=1 " in seen["deck"]
+    assert f"tran 1p {loop.ring_stop(32):.4e}" in seen["deck"]
+    assert loop.ring_stop(32) > 3e-9 + 32 / 4.8e9 * 1.1
+
+
+def test_ring_runs_band_reading_keeps_eight_periods(monkeypatch):
+    seen = _fake_ring(monkeypatch, "ring_point = 3.0e-09 4.6667e-09 0.33\n")
+    (frequency, _), = loop.ring_runs("unused", "band", [], 0.35, [(5, 0.0)])
+    assert frequency == pytest.approx(8 / 1.6667e-9, rel=1e-4)
+    assert "rise=9 " in seen["deck"] and "tran 1p 7.0000e-09" in seen["deck"]
+
+
+@pytest.mark.parametrize("text", ["", "ring_point = 3.0e-09 nan_x 0.33\n", "ring_point = 3e-9 3e-9 0.33\n"])
+def test_ring_runs_missing_or_garbled_reading_fails(monkeypatch, text):
+    _fake_ring(monkeypatch, text)
+    with pytest.raises(loop.BenchError):
+        loop.ring_runs("unused", "vi", [], 0.35, [(5, 0.0)], periods=32)

@@ -270,6 +270,24 @@ def test_ictl_copy_takes_the_output_device_and_its_diode():
     assert "Nvbnsrc" not in text
 
 
+def test_ictl_copy_keeps_two_high_stacks():
+    stacked = """
+.subckt vco VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN ICTL
+Nctla ctlm ctl VDD VDD pmos_lvt l=21n nfin=1024
+Nctlb ctl ctl ctlm VDD pmos_lvt l=21n nfin=1024
+Nvbnsrca vbnm ctl VDD VDD pmos_lvt l=21n nfin=128
+Nvbnsrcb vbn ctl vbnm VDD pmos_lvt l=21n nfin=128
+Nictla ictlm ctl VDD VDD pmos_lvt l=21n nfin=16
+Nictlb ICTL ctl ictlm VDD pmos_lvt l=21n nfin=16
+.ends vco
+"""
+    text, ratio = model.ictl_copy(stacked)
+    assert ratio == pytest.approx(1 / 64)
+    for name in ("Nctla ctlm", "Nctlb ctl", "Nictla ictlm", "Nictlb ICTL"):
+        assert name in text
+    assert "Nvbnsrc" not in text
+
+
 def test_ictl_copy_fails_without_an_output():
     with pytest.raises(model.BenchError):
         model.ictl_copy(VCO.replace("Nictl ICTL", "Nictl other"))
@@ -399,6 +417,28 @@ def test_ring_bands_read_a_known_ring(tmp_path):
             assert value == pytest.approx(offset - bend * offset ** 3, abs=0.01)
     assert vmid == pytest.approx(0.35)
     assert all(divided for _, divided in verdicts)
+
+
+def test_ring_bands_wait_for_a_lagging_ring(tmp_path):
+    points = [0.2, 0.275, 0.35, 0.425, 0.5]
+    codes = [6]
+    vi_steps, vp_steps, code_steps, *_, stop = model.ring_schedule(points, model.vp_sweep(VDD), codes)
+    step = 0.5e-12
+    time = np.arange(0, stop + 2e-12, step)
+    vi, vp = np.interp(time, *zip(*vi_steps)), np.interp(time, *zip(*vp_steps))
+    target = 4.5e9 + 3e9 * (vi - 0.35) + 0.6e9 * vp
+    # The ring follows its control with a 60 ps lag, as the transistor ring does at ss.
+    frequency = np.empty_like(target)
+    frequency[0] = target[0]
+    decay = np.exp(-step / 60e-12)
+    for index in range(1, target.size):
+        frequency[index] = target[index] + (frequency[index - 1] - target[index]) * decay
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    ring, output = np.sin(phase), np.sin(phase / 2)
+    wave = np.column_stack([time, ring / 2, -ring / 2, output / 2, -output / 2, 1e-6 + 0 * time, 0.35 + 0 * time])
+    np.savetxt(tmp_path / "ring.txt", wave)
+    tables, *_ = model.ring_bands(tmp_path / "ring.txt", points, codes, VDD)
+    assert tables[0]["kvco_p_hz_per_v"] == pytest.approx([0.6e9] * len(points), rel=0.05)
 
 
 def fake_runs(tmp_path, answers):

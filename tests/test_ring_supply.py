@@ -32,3 +32,16 @@ def test_supply_sensitivity_sign_and_size():
     assert ringpost.supply_sensitivity(4.767e9, 4.833e9, 0.02)[0] == pytest.approx(1.65e9, rel=1e-9, abs=0)
     with pytest.raises(measure.MeasureError):
         ringpost.supply_sensitivity(0.0, 4.8e9, 0.01)
+
+
+def test_proportional_gain_in_the_band_nearest_the_target():
+    # band 1 meets 4.8 GHz at VMID: 0.6 GHz/V at 1.5 mA gives 0.1875 mS
+    table = {0: [4.1, 4.3, 4.5, 4.7, 4.9], 1: [4.4, 4.6, 4.8, 5.0, 5.2], 2: [4.7, 4.9, 5.1, 5.3, 5.5]}
+    kvco_p = {0: 0.5e9, 1: 0.6e9, 2: 0.7e9}
+    currents = {0: 1.4e-3, 1: 1.5e-3, 2: 1.6e-3}
+    gain, band = ringpost.proportional_gain(table, kvco_p, currents, 4.8)
+    assert band == 1
+    assert gain == pytest.approx(0.1875e-3, rel=1e-9, abs=0)
+    currents[1] = 0.0
+    with pytest.raises(measure.MeasureError):
+        ringpost.proportional_gain(table, kvco_p, currents, 4.8)

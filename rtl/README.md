@@ -99,7 +99,7 @@ While locked, any window that is not exact clears lock and sets the sticky lol b
 lock also parks VI and runs the band search again.
 
 A write of ratio8 that changes the ratio while the loop is closed loads the new ratio and its stored code with
-the loop kept closed (hold stays 00), and raises GEAR for 128 cycles. The modulus (mod), the band and GEAR change
+the loop kept closed (hold stays 00), and raises GEAR for 192 cycles. The modulus (mod), the band and GEAR change
 on the same REF edge, two cycles after the write is sampled. Lock is kept through the switch, and windows that
 overlap the first 400 ns (120 cycles) after it do not count as loss of lock. The windows run on without a
 break. The stored code is not parked first because its reach does not depend on where VI starts. The closed
@@ -132,7 +132,7 @@ The constants are parameters of `ctrl`, listed below.
 | LOCK_WINDOWS  | 8     | exact windows before lock |
 | LOCK_TIMEOUT  | 1200  | cycles from closing to cal_fail without lock |
 | PARK_CYCLES   | 4     | VI park before a search |
-| GEAR_CYCLES   | 128   | GEAR after a ratio switch, long enough for VI to reach the new band at ss |
+| GEAR_CYCLES   | 192   | GEAR after a ratio switch, long enough for the error to settle on GEAR's slow pole at ss |
 | RELOCK_CYCLES | 120   | loss-of-lock mask after a ratio switch |
 
 ## 6. Verification
@@ -153,7 +153,7 @@ outside the bands scale the frequency table of the tt set, and the divider's lim
 | unreachable                    | band 15 short of the target by 3 % at the top of VI: cal_fail set, no lock, no stored code |
 | end_band                       | band 15 reaches the target 1 % inside the top of VI: end count taken, lock, no flag |
 | end_band_low                   | band 0 reaches the target 1 % inside the bottom of VI: end count taken, lock, no flag |
-| ratio_switch                   | 8 to 7 and back with stored codes: loop never opened, edge error within 10 ps in 400 ns and within 10 cycles of the model's relock, lock held, lol clear, GEAR high for 128 cycles |
+| ratio_switch                   | 8 to 7 and back with stored codes: loop never opened, edge error within 10 ps in 400 ns and within 10 cycles of the model's relock, lock held, lol clear, GEAR high for 192 cycles |
 | slipping_loop                  | ring pinned 0.4 % slow: lock never declared, cal_fail set |
 | missing_ref_edge               | one REF edge dropped in lock: lock cleared, lol set and sticky, relock |
 | missing_ref_edge_recal         | the same with auto_recal: the search runs again before relock |
