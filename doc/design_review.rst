@@ -338,8 +338,9 @@ failure notes, section 23). Their runs are given as attempts.
    * - RR-20
      - Files the release carries but never runs, and an import circle between two benches.
      - style
-     - Left for the drawable-device work.
-     - Open.
+     - The two development decks that nothing ran are removed (note 33.1). The noise estimate's physics is in
+       the model already. The circle stays until the ngspice runner leaves the model bench (note 33.2).
+     - Reading and the unit tests. The circle is open.
    * - RR-21
      - The ring's supply sensitivity (3.1 GHz/V at tt near 4.8 GHz) is held by nothing, and the datasheet gave
        no phase excursion for a supply step.

@@ -1756,3 +1756,25 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
 
    The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
    loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
+
+33. Files run by nothing
+========================
+
+33.1 Two development decks
+   benches/loop_dev.sp (the loop on behavioural ring and dividers) and benches/vco_dev.sp (the ring's bands and
+   tuning) were run by no make target, bench or sign-off row, and included the TT model card by an absolute kit
+   path. No figure came from them. Both are removed.
+
+33.2 The model bench and the noise bench import each other
+   benches/noise.py takes BenchError, simulate and ictl_copy from benches/model.py, which imports
+   benches/noise.py for its runs at ss. signoff starts the model bench as ``python -m benches.model``, so the
+   noise bench loads a second copy of benches/model.py, and a BenchError from a noise deck is not the class
+   that the bench's main catches. Such a run stops with a traceback, still with a failing exit. The estimate's
+   physics (the sources, their spectra and the integration from 1 to 150 MHz) is in model/noise.py already.
+
+   Not fixed in this release. The fix moves BenchError, the ngspice runner with its fallbacks and ictl_copy
+   out of benches/model.py into a module of their own below both benches, and points the runner's unit tests
+   at it. A copy of the tree with that move passed the unit tests (438). The model bench's noise figures,
+   recomputed from two saved ss runs on the second build's cells (CCM = 1 and 0) with every deck written but
+   not run, came out equal to the last digit (rj_ps 2.498 and 2.507, an estimate from simulated sensitivities
+   and device noise, and spur_dbc -71.42 and -71.43), and each deck was byte-identical.
