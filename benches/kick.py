@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.model import BenchError, simulate
+from benches.spice import BenchError, simulate
 
 ROOT    = Path(__file__).resolve().parent.parent
 CELLS   = ["bias", "pfd", "pump", "filter", "vco", "div2", "cml2cmos"]

@@ -11,7 +11,7 @@ import numpy as np
 
 from benches import measure
 from benches import model as model_bench
-from benches.model import BenchError, simulate
+from benches.spice import BenchError, simulate, time_step
 from model import loop as model_loop
 from model.ring import Ring
 
@@ -25,8 +25,8 @@ HOLD_CYCLES   = 20
 RUN_CYCLES    = 50
 FIRST_CYCLES  = 10
 # Convergence check on the preset deck's ring against a 1 ps step (bands 0, 7, 15 and the loop's band at tt,
-# ss and ff): 3 ps reads at most 0.087 % low, and 4 ps up to 0.161 % low, past the 0.1 % allowed.
-TIME_STEP     = "3p"
+# ss and ff): 3 ps reads at most 0.087 % low, and 4 ps up to 0.161 % low, past the 0.1 % allowed. Above
+# 0.72 V every deck of this bench takes 2 ps (time_step), because the reset probe at ff stopped at 3 ps on KLU.
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
 PRESET_PPM    = 100
@@ -90,7 +90,7 @@ def ring_runs(folder, name, parts, half, points, periods=BAND_PERIODS):
     for code, offset, *supply in points:
         control += [f"alterparam vdd={value:.5f}" for value in supply]
         control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset",
-                    f"tran 1p {stop:.4e} 0 {TIME_STEP}",
+                    f"tran 1p {stop:.4e} 0 {time_step(supply[0] if supply else 2 * half)}",
                     "let t1 = 0", "let t2 = 0",
                     f"meas tran t1 when v(ckp)={half} rise=1 td={RING_START:.3e}",
                     f"meas tran t2 when v(ckp)={half} rise={periods + 1} td={RING_START:.3e}",
@@ -163,7 +163,7 @@ def reference(edges, vdd, edge=25e-12):
 def first_edges(folder, name, parts, params, start, edges, stop, vdd):
     """Feedback and ring rising edges of a short run of the loop deck, with the reference edges given so far,
     and the run's time points with VP - VMID."""
-    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {TIME_STEP}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {time_step(vdd)}",
                f"wrdata {name}.txt v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid)"]
     source = reference(edges, vdd) if edges else "Vref refsrc 0 0"
     simulate(folder, name, deck(name, parts, ROOT / "benches/loop.sp", params, control, start + [source]))
@@ -315,7 +315,7 @@ def main():
     while edges[-1] + TREF < stop:
         edges.append(edges[-1] + TREF)
     window = (stop - TREF / 2 - HOLD_CYCLES * TREF, stop - TREF / 2)
-    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {TIME_STEP}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {time_step(vdd)}",
                f"meas tran ivdd avg i(vdd) from={window[0]:.6e} to={window[1]:.6e}",
                "echo supply_current = $&ivdd",
                "wrdata edges.txt v(ref) v(fb)"]
@@ -413,7 +413,7 @@ def supply_step():
     step_edge = edges[first + STEP_BEFORE]
     when = step_edge + SUPPLY_AFTER
     stop = edges[-1] + TREF / 2
-    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {TIME_STEP}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {time_step(vdd)}",
                "wrdata step.txt v(ref) v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid) v(xpll.vi)"]
     simulate(folder, "step", deck("loop supply step", parts + [top], stepped_body(folder, vdd, when), params,
                                   control, start + [reference(edges, vdd)]))

@@ -4,15 +4,14 @@
 import json
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import measure
+from benches.spice import BenchError, ictl_copy, simulate
 
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
@@ -63,62 +62,6 @@ BLOCKS = ["bias", "pfd", "pump", "vco", "div2", "buffers", "div78", "samplers"]
 FAST_BLOCKS = ["bias", "vco", "div2", "buffers", "div78", "samplers"]
 SUPPLIES = {"bias": "vbias", "vco": "vvco", "div2": "vdiv2", "buffers": "vbuf", "div78": "vdiv78",
             "samplers": "vsamp", "pfd": "vpfd", "pump": "vpump"}
-
-FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|doAnalyses: .*")
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
-OPTION = re.compile(r"(?m)^\.option\s.*$")
-SHUNT = re.compile(r"(?m)^\.option\s+rshunt=(\S+)")
-KLU = re.compile(r"\s+klu\b")
-
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------------------------------------
-# ngspice runs
-# ------------------------------------------------------------------------------------------------------------
-
-def run_deck(folder, name, body):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(body)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    return done.returncode, log.read_text(errors="replace"), log
-
-
-def fallbacks(body):
-    """Each change that the operating point may need, in turn: the default solver in place of KLU, then shunts
-    ten times weaker. Yields (what changed, new body)."""
-    option = OPTION.search(body)
-    if option and KLU.search(option[0]):
-        body = body[:option.start()] + KLU.sub("", option[0]) + body[option.end():]
-        yield "the default solver in place of KLU", body
-    shunt = SHUNT.search(body)
-    if shunt:
-        weaker = f"{float(shunt[1]) * 10:g}"
-        yield f"rshunt={weaker} in place of {shunt[1]}", body[:shunt.start(1)] + weaker + body[shunt.end(1):]
-
-
-def simulate(folder, name, body, ladder=fallbacks):
-    # Runs go one at a time, since signoff already runs a bench a core and more runs only contend for it.
-    # The operating point hangs on numerical detail in the bias core and at the MOS capacitors' inner nodes: one
-    # deck converged with 1e7 and 1e9 shunts and failed with 1e8, and KLU fails on some decks where the default
-    # solver converges. A run whose operating point fails is run again with each of the ladder's changes in
-    # turn, and says so.
-    code, text, log = run_deck(folder, name, body)
-    for step, (change, changed) in enumerate(ladder(body)):
-        if not OP_FAILED.search(text):
-            break
-        print(f"note: the operating point of {name} failed, so it was run with {change}")
-        code, text, log = run_deck(folder, f"{name}_retry{step + 1}", changed)
-    found = FATAL.search(text)
-    if code != 0 or found:
-        reason = f", {found[0].strip()}" if found else ""
-        raise BenchError(f"ngspice failed in {name} (exit {code}{reason}); see {log}")
-    return text
 
 
 def netlist(title, parts, body, params, lines):
@@ -285,43 +228,6 @@ def vi_for(band, vi_points, target):
 # ------------------------------------------------------------------------------------------------------------
 # Pump and PFD: gains against ICTL, match, reset overlap
 # ------------------------------------------------------------------------------------------------------------
-
-def ictl_copy(netlist):
-    """A subcircuit holding the vco's ICTL output device and the control diode that feeds it, as netlisted."""
-    found = re.search(r"(?ims)^\s*\.subckt\s+vco\s+(.*?)$(.*?)^\s*\.ends\b", netlist)
-    if not found:
-        raise BenchError("the netlist holds no vco subcircuit")
-    devices = [line.split("$")[0].split() for line in found[2].splitlines()
-               if line.strip()[:1].lower() == "n"]
-    outputs = [fields for fields in devices if fields[1].lower() == "ictl"]
-    if len(outputs) != 1:
-        raise BenchError(f"the vco has {len(outputs)} devices driving ICTL, not one")
-    gate = outputs[0][2]
-    diodes = [fields for fields in devices if fields[1] == gate and fields[2] == gate]
-    if not diodes:
-        raise BenchError(f"the vco has no diode on {gate}, the gate of its ICTL device")
-
-    def stack(top):
-        """The device and those stacked under it on the same gate, each drain on the last one's source."""
-        chain = [top]
-        while True:
-            below = [fields for fields in devices
-                     if fields[1] == chain[-1][3] and fields[2] == gate and fields not in chain]
-            if len(below) != 1:
-                return chain
-            chain.append(below[0])
-
-    def fins(fields):
-        for field in fields:
-            if field.lower().startswith("nfin="):
-                return float(field.split("=")[1])
-        raise BenchError(f"the vco device {fields[0]} gives no fin count")
-
-    ratio = fins(outputs[0]) / sum(fins(fields) for fields in diodes)
-    kept = [fields for top in diodes + outputs for fields in stack(top)]
-    body = [f".subckt ictlcopy VDD VSS ICTL {gate}", *(" ".join(fields) for fields in kept), ".ends ictlcopy"]
-    return "\n".join(body), ratio
-
 
 def pump_schedule(vdd):
     """REF and FB edges cycle by cycle: aligned cycles, then each PULSE_ERRORS error with GEAR off and those up

@@ -2,12 +2,15 @@
 # noise.py  Model bench: ring sensitivity, device noise, pump ripple
 # ------------------------------------------------------------------------------------------------------------
 import re
+from pathlib import Path
 
 import numpy as np
 
 from benches import measure
-from benches.model import ROOT, BenchError, ictl_copy, simulate
+from benches.spice import BenchError, ictl_copy, simulate
 from model.noise import REFERENCE_FLOOR_DBC
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # nets of the vco brought out for kicks and forced bias points
 RING_NODES    = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")

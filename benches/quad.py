@@ -27,7 +27,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.model import FATAL, OP_FAILED, OPTION, BenchError, corner_values, netlist
+from benches.model import corner_values, netlist
+from benches.spice import FATAL, OP_FAILED, OPTION, BenchError
 from benches.model import vi_for as model_vi_for
 
 SEEDS          = tuple(range(7001, 7031))

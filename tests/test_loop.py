@@ -166,3 +166,11 @@ def test_ring_runs_missing_or_garbled_reading_fails(monkeypatch, text):
     _fake_ring(monkeypatch, text)
     with pytest.raises(loop.BenchError):
         loop.ring_runs("unused", "vi", [], 0.35, [(5, 0.0)], periods=32)
+
+
+@pytest.mark.parametrize("half, points, step", [(0.3325, [(5, 0.0)], "3p"), (0.3675, [(5, 0.0)], "2p"),
+                                                (0.3325, [(5, 0.0, 0.735)], "2p")])
+def test_ring_runs_take_the_finer_step_above_0v72(monkeypatch, half, points, step):
+    seen = _fake_ring(monkeypatch, "ring_point = 3.0e-09 4.6667e-09 0.33\n")
+    loop.ring_runs("unused", "band", [], half, points)
+    assert f"0 {step}" in seen["deck"].split("tran 1p ", 1)[1].splitlines()[0]

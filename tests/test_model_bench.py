@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import measure, model
+from benches import measure, model, spice
 
 VDD = 0.7
 
@@ -455,8 +455,8 @@ FAILED_OP = "Error: The operating point could not be simulated successfully."
 
 def test_failed_operating_point_is_run_with_weaker_shunts(tmp_path, monkeypatch, capsys):
     bodies, run = fake_runs(tmp_path, [FAILED_OP, "ok"])
-    monkeypatch.setattr(model, "run_deck", run)
-    assert model.simulate(tmp_path, "power", "* t\n.option rshunt=1e8 gmin=1e-9\n") == "ok"
+    monkeypatch.setattr(spice, "run_deck", run)
+    assert spice.simulate(tmp_path, "power", "* t\n.option rshunt=1e8 gmin=1e-9\n") == "ok"
     assert [name for name, _ in bodies] == ["power", "power_retry1"]
     assert ".option rshunt=1e+09 gmin=1e-9" in bodies[1][1]
     assert "rshunt=1e+09 in place of 1e8" in capsys.readouterr().out
@@ -464,8 +464,8 @@ def test_failed_operating_point_is_run_with_weaker_shunts(tmp_path, monkeypatch,
 
 def test_failed_operating_point_drops_klu_first(tmp_path, monkeypatch, capsys):
     bodies, run = fake_runs(tmp_path, [FAILED_OP, FAILED_OP, "ok"])
-    monkeypatch.setattr(model, "run_deck", run)
-    assert model.simulate(tmp_path, "lock", "* t\n.option rshunt=1e9 gmin=1e-9 klu\nR1 a 0 1k\n") == "ok"
+    monkeypatch.setattr(spice, "run_deck", run)
+    assert spice.simulate(tmp_path, "lock", "* t\n.option rshunt=1e9 gmin=1e-9 klu\nR1 a 0 1k\n") == "ok"
     assert [name for name, _ in bodies] == ["lock", "lock_retry1", "lock_retry2"]
     assert ".option rshunt=1e9 gmin=1e-9\n" in bodies[1][1]
     assert ".option rshunt=1e+10 gmin=1e-9\n" in bodies[2][1]
@@ -475,13 +475,27 @@ def test_failed_operating_point_drops_klu_first(tmp_path, monkeypatch, capsys):
 
 def test_converged_run_is_not_repeated(tmp_path, monkeypatch):
     bodies, run = fake_runs(tmp_path, ["ok"])
-    monkeypatch.setattr(model, "run_deck", run)
-    assert model.simulate(tmp_path, "ring", "* t\n.option rshunt=1e8 klu\n") == "ok"
+    monkeypatch.setattr(spice, "run_deck", run)
+    assert spice.simulate(tmp_path, "ring", "* t\n.option rshunt=1e8 klu\n") == "ok"
     assert len(bodies) == 1
+
+
+def test_failed_operating_point_tries_three_times_weaker_shunts_last(tmp_path, monkeypatch, capsys):
+    bodies, run = fake_runs(tmp_path, [FAILED_OP, FAILED_OP, "ok"])
+    monkeypatch.setattr(spice, "run_deck", run)
+    assert spice.simulate(tmp_path, "power", "* t\n.option rshunt=1e8 gmin=1e-9\n") == "ok"
+    assert ".option rshunt=1e+09 gmin=1e-9" in bodies[1][1]
+    assert ".option rshunt=3e+08 gmin=1e-9" in bodies[2][1]
+    assert "rshunt=3e+08 in place of 1e8" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("vdd, step", [(0.665, "3p"), (0.7, "3p"), (0.735, "2p")])
+def test_time_step_is_finer_only_above_0v72(vdd, step):
+    assert spice.time_step(vdd) == step
 
 
 def test_operating_point_failing_twice_fails(tmp_path, monkeypatch):
     failed = "Error: Transient op failed, timestep too small"
-    monkeypatch.setattr(model, "run_deck", lambda folder, name, body: (0, failed, tmp_path / f"{name}.log"))
+    monkeypatch.setattr(spice, "run_deck", lambda folder, name, body: (0, failed, tmp_path / f"{name}.log"))
     with pytest.raises(model.BenchError, match="power"):
-        model.simulate(tmp_path, "power", "* t\n.option rshunt=1e8\n")
+        spice.simulate(tmp_path, "power", "* t\n.option rshunt=1e8\n")

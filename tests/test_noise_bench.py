@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import noise
-from benches.model import BenchError
+from benches.spice import BenchError
 
 PERIOD = 1 / 4.8e9
 
