@@ -339,8 +339,8 @@ failure notes, section 23). Their runs are given as attempts.
      - Files the release carries but never runs, and an import circle between two benches.
      - style
      - The two development decks that nothing ran are removed (note 33.1). The noise estimate's physics is in
-       the model already. The circle stays until the ngspice runner leaves the model bench (note 33.2).
-     - Reading and the unit tests. The circle is open.
+       the model already, and the ngspice runner has left the model bench for a module of its own (note 33.2).
+     - Reading, the unit tests, and the noise figures recomputed from saved ss runs, equal to the last digit.
    * - RR-21
      - The ring's supply sensitivity (3.1 GHz/V at tt near 4.8 GHz) is held by nothing, and the datasheet gave
        no phase excursion for a supply step.

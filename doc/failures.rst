@@ -1772,9 +1772,9 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
    that the bench's main catches. Such a run stops with a traceback, still with a failing exit. The estimate's
    physics (the sources, their spectra and the integration from 1 to 150 MHz) is in model/noise.py already.
 
-   Not fixed in this release. The fix moves BenchError, the ngspice runner with its fallbacks and ictl_copy
-   out of benches/model.py into a module of their own below both benches, and points the runner's unit tests
-   at it. A copy of the tree with that move passed the unit tests (438). The model bench's noise figures,
-   recomputed from two saved ss runs on the second build's cells (CCM = 1 and 0) with every deck written but
-   not run, came out equal to the last digit (rj_ps 2.498 and 2.507, an estimate from simulated sensitivities
-   and device noise, and spur_dbc -71.42 and -71.43), and each deck was byte-identical.
+   BenchError, the ngspice runner with its fallbacks and ictl_copy now sit in a module of their own
+   (benches/spice.py) below both benches, and the runner's unit tests point at it. The unit tests pass. The
+   model bench's noise figures, recomputed from two saved ss runs on the second build's cells (CCM = 1 and 0)
+   with every deck written but not run, came out equal to the last digit (rj_ps 2.498 and 2.507, an estimate
+   from simulated sensitivities and device noise, and spur_dbc -71.42 and -71.43), and each deck was
+   byte-identical.
