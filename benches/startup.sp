@@ -71,10 +71,10 @@ Cqn   qn    0 {3*cwire}
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Start time runs from the event (ramp start or PD edge) to the fifth CKP rise. Each case runs a short window
-* first and reruns to its full window only when the fifth rise is missing, to keep 24 cases cheap. The short
-* window is 16 ns, because the bias takes about 9 to 14 ns to start and a shorter one made every case run twice.
-* The maximum step is 3 ps, and 2 ps above 0.72 V, as in the ring bench.
+* Start time runs from the event (ramp start or PD edge) to the fifth CKP rise. Each case pauses 4 ns after its
+* event and then every nanosecond, and ends at the first pause that finds the fifth rise, or 21 ns after the
+* event. The bias takes about 6 to 14 ns to start, so a fixed window cost twice the time of the start itself.
+* The maximum step is 3 ps, and 2 ps above 0.72 V, as in the ring bench. At 10 ps no ring started.
 .csparam vsupply={vdd}
 .tran 3p 5n 0 3p
 .meas tran t_fifth when v(ckp)='vdd/2' rise=5
@@ -108,22 +108,26 @@ foreach band 0 7 8 15
       if $ramp = 0
         let tevent = tpd
       end
-      let tshort = tevent + 16e-9
       let tlong = tevent + 21e-9
-      reset
-      tran $&tstep $&tshort 0 $&tstep
-      rusage time
+      let tnext = tevent + 4e-9
       let t5 = 0
+      reset
+      delete all
+      stop when time gt $&tnext
+      tran $&tstep $&tlong 0 $&tstep
       meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent
-      let window = tshort - tevent
-      if t5 = 0
-        reset
-        tran $&tstep $&tlong 0 $&tstep
-        rusage time
-        let t5 = 0
+      while t5 = 0
+        if tnext >= tlong
+          break
+        end
+        let tnext = tnext + 1e-9
+        delete all
+        stop when time gt $&tnext
+        resume
         meas tran t5 when v(ckp)=$&half rise=5 td=$&tevent
-        let window = tlong - tevent
       end
+      rusage time
+      let window = tnext - tevent
       let start = 0
       if t5 > 0
         let start = (t5 - tevent) * 1e9
