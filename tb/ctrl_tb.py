@@ -167,10 +167,10 @@ async def search_ratio7_ff(dut):
 # ============================================================================================================
 # Target between two bands
 # ============================================================================================================
-async def between_case(dut, band, fraction, expected):
+async def between_case(dut, band, fraction, expected, plant="tt"):
     """The typical set shifted so that the target lies a fraction of a step above a band at VMID."""
     failures = []
-    base = params_of("tt")
+    base = params_of(plant)
     params = expect.scaled(base, expect.between_factor(base, 8, band, fraction))
     loop = Loop(dut, params, ratio=8)
     good = expect.acceptable_bands(params, 8, loop.plant.band_reach)
@@ -185,7 +185,8 @@ async def between_case(dut, band, fraction, expected):
 
 
 # Each count can round either way, so the nearer band is certain only where the two bands' distances differ by
-# more than two counts. On the tt plant set that needs a step above 3.1 %, which only the lowest bands have.
+# more than two counts. For the upper neighbour that needs a step above 3.1 %. Today's bands step 1.9 to 2.6 % at
+# tt, so the upper case keeps the first build's tt set, whose lowest bands step more than that.
 @cocotb.test()
 async def between_bands_lower(dut):
     await between_case(dut, 8, 0.1, 8)
@@ -193,7 +194,7 @@ async def between_bands_lower(dut):
 
 @cocotb.test()
 async def between_bands_upper(dut):
-    await between_case(dut, 1, 0.98, 2)
+    await between_case(dut, 1, 0.98, 2, plant="tt_first_build")
 
 
 # ============================================================================================================
