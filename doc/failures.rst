@@ -1757,6 +1757,60 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
    The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
    loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
 
+29. The second build in the release line
+========================================
+
+The ring and bias at their budget (the cell of 28.5, commit 02344fc) are this release's cells. The runs below
+are ``signoff sim`` on schematics, one ngspice process a run, on the corner and divider mode named.
+
+29.1 Relock hung on the stored band
+   At ss the model's relock after a ratio switch decays on GEAR's slow pole, about 110 ns, once the proportional
+   path has taken up the frequency step. With the two ratios' VI a band step apart (band 3 at 0.338 V for ratio 7,
+   band 11 at 0.313 V for ratio 8) the error was still 5.6 ps when a 128-cycle GEAR ended at 427 ns, and it rose
+   to 11 ps as the proportional current fell back, so the relock read 503.3 ns. Parking VI at VMID for 2 to 8
+   cycles before the switch did not help (327 to 827 ns). With every band's frequencies scaled in the model from
+   0.985 to 1.015 in steps of 0.25 %, the worst relock was 503.3 ns at 128 cycles and 343.3 ns at 192 or 255
+   cycles at ss with either mode's parameters, 156.7 ns at tt and 93.3 ns at ff. GEAR is now held for 192 cycles
+   in the logic and the model, so it ends after the error has settled. The model bench at ss then read 343.3 ns
+   in both modes, against the 400 ns limit and the 250 ns target of the architecture, which a larger gear ratio
+   in the pump would need.
+
+29.2 The loop preset's VI readings at ff
+   In one preset deck at ff, eight-period readings of the ring from successive windows scattered by about
+   150 ppm at a 3 ps step and by about 30 ppm at 2 ps, so the secant on VI of 28.7 wandered. The VI steps now
+   read 32 periods, and the band search keeps eight. The preset at ff then ended in two VI steps.
+
+29.3 The loop deck at ff
+   The reset probe at ff stopped with "Timestep too small" 0.125 ns into its run on KLU at 3 ps, at node ref. It
+   ran on the default solver at 3 ps and on KLU at 2 ps (RR-19), so the failure is the solver's at that step, and
+   every deck of the loop bench now takes 2 ps above 0.72 V, as the ring and start-up benches do.
+
+29.4 The model's power deck at ff with CCM = 0
+   The power deck's operating point failed at 1e8 and 1e9 shunts on the default solver, with KLU, with 1e10
+   shunts, with more source steps and at a 2 ps step, and converged with 3e8 shunts. The runner's ladder now
+   tries shunts three times weaker after ten times weaker.
+
+29.5 The start-up detector's initial condition
+   The loop deck and the model's power deck start the ring's latch detector (det) at 0 V, its level in a running
+   ring (28.3, 28.8). The architecture allows no initial condition in any deck. A node set in its place
+   (.nodeset) left the reset probe at ss without an operating point, as with no start at all. The ring's own start
+   from a supply ramp and from PD, with no initial condition, is the start-up bench's row.
+
+29.6 The start-up bench's run time
+   Each of the 24 cases a corner and mode ran a 16 ns window, because the bias takes about 6 to 14 ns to start.
+   A case now pauses 4 ns after its event and then every nanosecond, and ends at the first pause that finds the
+   fifth rise (or 21 ns after the event). On eight cases at tt the start times moved by at most 0.1 ps and the CPU
+   time fell from 176 to 78 s. At a 10 ps step no ring started, so the step stays. The bench at ss with CCM = 1 read
+   10.25 ns in 299 CPU-s.
+
+29.7 The logic bench's plant
+   The logic's cocotb bench now takes its plant sets from the model bench on these cells at tt, ss and ff with
+   CCM = 1. Its bands step 1.9 to 2.6 % at tt, so for no pair of bands does a target 0.98 of a step above the
+   lower one leave the nearer band certain after two counts that can each round either way (a step above 3.1 %
+   is needed). The upper between-bands case keeps the first build's tt set, whose lowest bands step more than
+   that, and every case passed with GEAR held for 192 cycles.
+
+
 33. Files run by nothing
 ========================
 
