@@ -57,13 +57,19 @@ Cw_dnb  dnb    0 {cwire}
 * The switches steer mirrored copies of 40 and 10 uA, the proportional and integral currents at tt, between
 * VP or VI and the dummy nodes. Every drain is held at VMID, where the loop sits in lock.
 Ipref   pref   0    10u
-Npref   pref   pref vddp vddp pmos_lvt l=42n nfin=2
-Nsupe   supe   pref vddp vddp pmos_lvt l=42n nfin=8   $ 40 uA, proportional
-Nsuie   suie   pref vddp vddp pmos_lvt l=42n nfin=2   $ 10 uA, integral
+Nprefa  prefm  pref vddp  vddp pmos_lvt l=21n nfin=2   $ two-high as the pump's sources
+Nprefb  pref   pref prefm vddp pmos_lvt l=21n nfin=2   $ two-high as the pump's sources
+Nsupea  supem  pref vddp  vddp pmos_lvt l=21n nfin=8   $ 40 uA, proportional
+Nsupeb  supe   pref supem vddp pmos_lvt l=21n nfin=8   $ 40 uA, proportional
+Nsuiea  suiem  pref vddp  vddp pmos_lvt l=21n nfin=2   $ 10 uA, integral
+Nsuieb  suie   pref suiem vddp pmos_lvt l=21n nfin=2   $ 10 uA, integral
 Inref   vddp   nref 10u
-Nnref   nref   nref 0    0    nmos_lvt l=42n nfin=2
-Nsdpe   sdpe   nref 0    0    nmos_lvt l=42n nfin=8   $ 40 uA, proportional
-Nsdie   sdie   nref 0    0    nmos_lvt l=42n nfin=2   $ 10 uA, integral
+Nnrefa  nrefm  nref 0     0    nmos_lvt l=21n nfin=2   $ two-high as the pump's sources
+Nnrefb  nref   nref nrefm 0    nmos_lvt l=21n nfin=2   $ two-high as the pump's sources
+Nsdpea  sdpem  nref 0     0    nmos_lvt l=21n nfin=8   $ 40 uA, proportional
+Nsdpeb  sdpe   nref sdpem 0    nmos_lvt l=21n nfin=8   $ 40 uA, proportional
+Nsdiea  sdiem  nref 0     0    nmos_lvt l=21n nfin=2   $ 10 uA, integral
+Nsdieb  sdie   nref sdiem 0    nmos_lvt l=21n nfin=2   $ 10 uA, integral
 
 Npuo    vmid   upb  supe vddp pmos_lvt l=21n nfin=16  $ matched to the pump's Npuo
 Npud    vmid   up   supe vddp pmos_lvt l=21n nfin=16  $ matched to the pump's Npud
@@ -73,10 +79,16 @@ Niuo    vmid   upb  suie vddp pmos_lvt l=21n nfin=8   $ matched to the pump's Ni
 Niud    vmid   up   suie vddp pmos_lvt l=21n nfin=8   $ matched to the pump's Niud
 Nido    vmid   dn   sdie 0    nmos_lvt l=21n nfin=8   $ matched to the pump's Nido
 Nidd    vmid   dnb  sdie 0    nmos_lvt l=21n nfin=8   $ matched to the pump's Nidd
-Cw_supe supe   0 {cwire}
-Cw_suie suie   0 {cwire}
-Cw_sdpe sdpe   0 {cwire}
-Cw_sdie sdie   0 {cwire}
+Cw_prefm  prefm  0 {cwire}
+Cw_supem  supem  0 {cwire}
+Cw_suiem  suiem  0 {cwire}
+Cw_nrefm  nrefm  0 {cwire}
+Cw_sdpem  sdpem  0 {cwire}
+Cw_sdiem  sdiem  0 {cwire}
+Cw_supe   supe   0 {cwire}
+Cw_suie   suie   0 {cwire}
+Cw_sdpe   sdpe   0 {cwire}
+Cw_sdie   sdie   0 {cwire}
 
 .control
 set noaskquit

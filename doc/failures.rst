@@ -1756,3 +1756,120 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
 
    The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
    loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
+
+31. Drawable pump and PFD
+=========================
+
+Every device of the pump and the PFD is now drawn at l=21n (architecture rule 11, review items CR-6 and
+RR-17). In the pump, the sources, the references, the ICTL copies, the replicas' diodes and fixed parts, the
+tail copies of prefp and prefi, the followers' mirror loads and the hold-level mirror are two-high stacks of
+the old fin count (36 stacks). The trim mirrors of both replica loops and the two trim tails with their diodes are
+single l=21n devices (18), because each loop removes their copy error and only its gain moves. The six MOS
+capacitors are single l=21n devices. The pump holds 166 devices against 130, and the PFD 66 against 64. The
+pfd bench's copies of the pump sources are two-high stacks as well. The runs are
+``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` on schematics, one ngspice process a run, with
+``--at ccm=1`` for the model bench. The figures before the change are from the same commands on the
+unchanged cells.
+
+31.1 MOS capacitors scaled by length would hold too much
+   Scaling the fins by the length ratio (l=84n with 16 fins to l=21n with 64 fins) does not keep the gate
+   capacitance, because most of a short device's capacitance is fringe and overlap. An AC run at ss and
+   0.33 V read 1.71 fF for the l=84n 16-fin NMOS against 2.84 fF for 64 fins at l=21n (0.044 fF a fin), and
+   1.02 fF for the l=84n 8-fin PMOS at 0.35 V against 0.050 fF a fin at l=21n. The capacitors now have 40
+   fins (repp, rep, dumi), 80 fins (dump) and 20 fins (prefp, prefi), which keeps their capacitance within
+   10 % at those bias points at ss and tt. At 0.2 V the l=21n devices hold about half as much again, because
+   their capacitance depends less on the gate voltage.
+
+31.2 The PFD's reset pulse at 95 ps at ss
+   With both sides of the three l=42n delay inverters written as two-high stacks, pfd_reset read 94.9 ps at ss
+   against 80 ps, and 52.7 ps at ff. The unchanged cell gives 76.4 and 42.2 ps, so the pulse spreads 1.81:1
+   over the corners against the row's 2:1 and there is little room either way. Only three edges set the pulse
+   (the pull-down of the first stage, the pull-up of the second and the pull-down of the third), so stages
+   were tried with stacks on some sides only. The table below gives each attempt at ss and ff, with S for both
+   sides stacked, 1 for single l=21n devices, N for a stacked pull-down only and P for a stacked pull-up only.
+
+   ===========  ==========  ==========
+   stages       ss (ps)     ff (ps)
+   ===========  ==========  ==========
+   S S S        94.9        52.7
+   S 1 S        80.8        45.1
+   1 S 1        71.5        39.5
+   S S 1        83.6        46.4
+   1 S S        82.6        45.7
+   N P N        86.5        47.2
+   N 1 N        76.0        42.1
+   ===========  ==========  ==========
+
+   The cell now uses N 1 N. The first and third stages pull down through two-high stacks, and the edges that
+   end the reset are single devices.
+
+31.3 Pump bench
+   The pump bench met its rows at every corner, with the figures in the table below. pump_hold at ss moved
+   from 8.08 to 8.99 mV against its 10 mV limit. The two-high mirror diode of the hold levels needs 0.422 V
+   of source-gate voltage against 0.392 V for the old device, while its 30 uA copy into the low diode runs at
+   0.29 V, so the copy gives a few percent less current and the low diode sits 1.8 mV lower (operating point
+   of the bench deck with hold[1:0] = 10). The mismatch rows moved by less than 0.6 % of the current. Ip fell
+   by 1.6 to 2.7 %.
+
+   =====================  ==============  ==============  ==============
+   figure                 ss before/now   tt before/now   ff before/now
+   =====================  ==============  ==============  ==============
+   mismatch_off (%)       2.21 / 2.01     0.80 / 1.08     0.45 / 1.04
+   mismatch_gear (%)      8.19 / 8.52     1.86 / 1.71     0.79 / 1.11
+   gear_square_err (%)    4.44 / 3.59     6.93 / 7.56     9.29 / 8.76
+   hold_err (mV)          8.08 / 8.99     1.90 / 1.90     5.72 / 5.72
+   Ip (uA)                37.95 / 36.91   38.89 / 38.12   40.23 / 39.60
+   Ii (uA)                4.88 / 4.72     4.93 / 4.84     5.08 / 5.02
+   CPU-s                  53 / 66         58 / 72         58 / 68
+   =====================  ==============  ==============  ==============
+
+   The replica nodes were read over the bench's pulses at ss, VI at either end of its range, GEAR off and on.
+   repp swings 61 to 68 mV peak to peak (56 to 65 mV on the unchanged cell) and nbp 18 to 20 mV (20 to 22 mV),
+   so neither replica loop rings more than before.
+
+31.4 pfd bench
+   The pfd bench met its rows at every corner. The table below gives the figures before and after, where the
+   figures after include the bench's stacked copies of the pump sources.
+
+   =====================  ==============  ==============  ==============
+   figure                 ss before/now   tt before/now   ff before/now
+   =====================  ==============  ==============  ==============
+   reset (ps)             76.44 / 75.96   55.89 / 55.57   42.21 / 42.10
+   gain_late              1.009 / 1.012   1.021 / 1.023   0.999 / 0.999
+   gain_early             1.011 / 1.012   1.027 / 1.028   0.997 / 0.999
+   skew (ps)              1.37 / 1.43     0.47 / 0.47     0.38 / 0.35
+   CPU-s                  13 / 16         16 / 16         20 / 16
+   =====================  ==============  ==============  ==============
+
+31.5 Model bench at ss
+   The model bench at ss with CCM = 1 met every row it judges there, with the figures below. rj_ps is an
+   estimate from simulated sensitivities and device noise through the model, not a noise simulation. The
+   pump's share of it fell from 0.72 to 0.57 ps, and the runs do not show which devices account for that.
+   The search stored the same bands (3 for ratio 7, 11 for ratio 8).
+
+   ========================  ============  ============
+   figure                    before        now
+   ========================  ============  ============
+   kp, GEAR off and on       1.280, 2.310  1.292, 2.274
+   ki, GEAR off and on       0.213, 0.879  0.209, 0.866
+   Ip up/down mismatch (%)   -7.1          -3.9
+   bw_min (MHz)              21.89         22.12
+   bw_max (MHz)              24.56         24.83
+   peaking (dB)              0.28          0.27
+   relock (ns)               343.3         346.7
+   rj_ps (ps)                2.50          2.45
+   spur (dBc)                -71.4         -73.3
+   power (mW)                2.37          2.37
+   cold start (us)           2.35          2.38
+   CPU-s                     456           487
+   ========================  ============  ============
+
+31.6 Planted pump fault
+   The planted pump fault now sets both devices of the integral reference's gear stack to 2 fins. Applied to
+   a copy of the tree, the pump bench read gear_square_err 68.4, 72.9 and 73.4 % at ss, tt and ff
+   (integral gear ratio 1.20 to 1.24) against 10 %, so pump_gear_square catches it as the fault's row names.
+
+31.7 Not run
+   The loop bench, the model bench at tt and ff and with CCM = 0, and the model fault's reruns were not run on
+   these cells. The loop and model decks carry 38 more devices than before, which adds about 7 % to the model
+   bench at ss.

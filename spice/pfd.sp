@@ -112,24 +112,30 @@ Cw_yd   yd   VSS {cwire}
 * ---------------------------------------------------------------------------
 * The NOR fires when both active-low nodes are low. The inverters after it
 * stretch the overlap so the pumps switch fully on, which removes the dead zone.
-Nrsan  rsa  bu   VSS VSS nmos_lvt l=21n nfin=1    $ minimum, its delay is part of the reset
-Nrsbn  rsa  bd   VSS VSS nmos_lvt l=21n nfin=1    $ matched to Nrsan
-Nrsap  rsm  bu   VDD VDD pmos_lvt l=21n nfin=1    $ minimum, its delay is part of the reset
-Nrsbp  rsa  bd   rsm VDD pmos_lvt l=21n nfin=1    $ matched to Nrsap
-Nrs1n  rs1  rsa  VSS VSS nmos_lvt l=42n nfin=1    $ delay stage
-Nrs1p  rs1  rsa  VDD VDD pmos_lvt l=42n nfin=1    $ delay stage
-Nrs2n  rs2  rs1  VSS VSS nmos_lvt l=42n nfin=1    $ delay stage
-Nrs2p  rs2  rs1  VDD VDD pmos_lvt l=42n nfin=1    $ delay stage
-Nrsdn  rsd  rs2  VSS VSS nmos_lvt l=42n nfin=1    $ delay stage
-Nrsdp  rsd  rs2  VDD VDD pmos_lvt l=42n nfin=1    $ delay stage
-Nrstn  rst  rsd  VSS VSS nmos_lvt l=21n nfin=2    $ drives both clear paths
-Nrstp  rst  rsd  VDD VDD pmos_lvt l=21n nfin=2    $ matched to Nrstn
+* Only the two pull-downs on the rising edge of rst are slowed, by two-high
+* stacks. The release edges stay fast, so the flip-flops are ready early.
+Nrsan  rsa   bu   VSS   VSS nmos_lvt l=21n nfin=1  $ minimum, its delay is part of the reset
+Nrsbn  rsa   bd   VSS   VSS nmos_lvt l=21n nfin=1  $ matched to Nrsan
+Nrsap  rsm   bu   VDD   VDD pmos_lvt l=21n nfin=1  $ minimum, its delay is part of the reset
+Nrsbp  rsa   bd   rsm   VDD pmos_lvt l=21n nfin=1  $ matched to Nrsap
+Nrs1na rs1nm rsa  VSS   VSS nmos_lvt l=21n nfin=1  $ two-high, its weak pull-down times the reset
+Nrs1nb rs1   rsa  rs1nm VSS nmos_lvt l=21n nfin=1  $ two-high, its weak pull-down times the reset
+Nrs1p  rs1   rsa  VDD   VDD pmos_lvt l=21n nfin=1  $ minimum, releases the reset
+Nrs2n  rs2   rs1  VSS   VSS nmos_lvt l=21n nfin=1  $ minimum, releases the reset
+Nrs2p  rs2   rs1  VDD   VDD pmos_lvt l=21n nfin=1  $ minimum, its delay is part of the reset
+Nrsdna rsdnm rs2  VSS   VSS nmos_lvt l=21n nfin=1  $ two-high, its weak pull-down times the reset
+Nrsdnb rsd   rs2  rsdnm VSS nmos_lvt l=21n nfin=1  $ two-high, its weak pull-down times the reset
+Nrsdp  rsd   rs2  VDD   VDD pmos_lvt l=21n nfin=1  $ minimum, releases the reset
+Nrstn  rst   rsd  VSS   VSS nmos_lvt l=21n nfin=2  $ drives both clear paths
+Nrstp  rst   rsd  VDD   VDD pmos_lvt l=21n nfin=2  $ matched to Nrstn
 
-Cw_rsa  rsa  VSS {cwire}
-Cw_rsm  rsm  VSS {cwire}
-Cw_rs1  rs1  VSS {cwire}
-Cw_rs2  rs2  VSS {cwire}
-Cw_rsd  rsd  VSS {cwire}
-Cw_rst  rst  VSS {cwire}
+Cw_rsa   rsa   VSS {cwire}
+Cw_rsm   rsm   VSS {cwire}
+Cw_rs1nm rs1nm VSS {cwire}
+Cw_rs1   rs1   VSS {cwire}
+Cw_rs2   rs2   VSS {cwire}
+Cw_rsdnm rsdnm VSS {cwire}
+Cw_rsd   rsd   VSS {cwire}
+Cw_rst   rst   VSS {cwire}
 
 .ends pfd
