@@ -35,6 +35,7 @@ benches at the corner named, on schematics.
    bias cell first. Once the step has collapsed every free node fails, so the name does not locate the fault.
    The bias cell is unchanged (note 12.9 gives the cause).
 
+
 2. PFD and divide-by-7/8
 ========================
 
@@ -60,6 +61,7 @@ benches at the corner named, on schematics.
 
 2.6 Time step too small at a clock breakpoint
    A 2 ps maximum step aborted the ss divider run at 1 GHz. Both block benches use 1.9 ps.
+
 
 3. Charge pumps
 ===============
@@ -89,6 +91,7 @@ benches at the corner named, on schematics.
    Eight-fin proportional switches dropped 0.17 V at four times the current. They are sixteen fins now, and the
    gear ratio is still limited by headroom (3.27 at tt, 2.44 at ss). This stays open.
 
+
 4. Phase buffer and sampler
 ===========================
 
@@ -102,6 +105,7 @@ benches at the corner named, on schematics.
 
 4.3 Duty cycle at 50.5 %
    Rise and fall delays differed by about 2 ps. The first inverter's PMOS is one fin larger (4 against 3).
+
 
 5. Ring oscillator
 ==================
@@ -154,6 +158,7 @@ benches at the corner named, on schematics.
    crossings depending on the ring's phase, and at a 3 ps step it held two and the post script stopped. Each
    VI level now lasts 0.75 ns, and its 0.6 ns window holds three crossings down to 2.5 GHz.
 
+
 6. Divide-by-2
 ==============
 
@@ -169,6 +174,7 @@ benches at the corner named, on schematics.
 6.3 Operating point fails at ff and -40 C
    The latches' source nodes sit on off devices. The decks that hold div2 set ``rshunt``. A bleed transistor in
    the cell did not help.
+
 
 7. Loop and benches
 ===================
@@ -221,6 +227,7 @@ benches at the corner named, on schematics.
    specification's two-run form: a settling run with a behavioural ring and dividers fitted to their benches,
    and ten reference cycles on transistors alone.
 
+
 8. Ring and pump repairs
 ========================
 
@@ -262,6 +269,7 @@ benches at the corner named, on schematics.
    With 16 kOhm in the VP pairs, beta_p from the ring bench's Kvco_P and the pump bench's Ip/I_ctl ran from
    0.221 (ss, band 15 at 4.8 GHz) to 0.371 (ff), 25.3 % either side of its middle. gm_P times the resistor
    scale then moved 1.31:1 from ss to ff. The degeneration is now 24 kOhm (1.26:1), with R_P raised to match.
+
 
 9. Block benches
 ================
@@ -325,6 +333,7 @@ benches at the corner named, on schematics.
    20 GHz the tops depend on the step and on the sweep's grid, and only the quarter size, whose range ends near
    the rows, tells the two modes apart at equal current.
 
+
 10. Loop model
 ==============
 
@@ -340,6 +349,7 @@ benches at the corner named, on schematics.
    count, so its counts and cold start time did not follow the logic. The model now settles 16 cycles before
    each count (32 before an end count), waits 4 cycles for the result, keeps the nearer neighbour from the
    trial counts, and spends a fifth count only at code 0, as the logic does.
+
 
 11. Model bench
 ===============
@@ -385,6 +395,7 @@ benches at the corner named, on schematics.
    point was found only by the solver's fallback. The pump deck now carries the real filter on its outputs
    and rshunt at 1e9, and it converged in every run of the sign-off since. The cause inside the pump's MOS
    capacitors was not isolated further.
+
 
 12. Loop bench
 ==============
@@ -528,6 +539,7 @@ benches at the corner named, on schematics.
    9.45 %. The detector's input skew against a slow reference edge and the model's slower integral recovery stay
    as they are.
 
+
 13. Control logic
 =================
 
@@ -543,6 +555,7 @@ benches at the corner named, on schematics.
    by 1.72 on the model's tt test set. The model's divide-by-2 counts nothing above its own limit, so every
    trial read zero and the search ran to code 15. The scaled set now moves the divider's limit by the same
    factor.
+
 
 14. Relock
 ==========
@@ -575,6 +588,7 @@ benches at the corner named, on schematics.
    step against one count, 1.56 %). Each count can round either way, so the nearer band is certain only where
    the two bands' distances differ by more than two counts. The cases now place the target 0.1 of a step above
    band 8 and 0.98 of a step above band 1 (a 3.33 % step), and check that placement before the run.
+
 
 15. Sign-off run time
 =====================
@@ -613,6 +627,7 @@ benches at the corner named, on schematics.
    loop benches now run a deck whose operating point fails once more with shunts ten times weaker, and print a
    note line when they do. A second failure fails the bench.
 
+
 16. Random jitter and spur
 ==========================
 
@@ -638,6 +653,7 @@ benches at the corner named, on schematics.
    The power deck gained KLU with the other decks, and its operating point failed at ss (125 C) as well as at
    ff, so the model bench gave no figure at ss. It keeps the default solver (15.1).
 
+
 17. Corner crossings
 ====================
 
@@ -653,6 +669,7 @@ benches at the corner named, on schematics.
    signoff sim refused rscale on the ring, start-up and pump decks, whose resistors sit inside the vco and pump
    cells, with "the deck of bench ring never uses {rscale}". The crossings therefore cross the VMID capacitor on
    the ring and start-up decks, and the cells' resistors keep their corner's scale.
+
 
 18. Quadrature
 ==============
@@ -703,6 +720,7 @@ in 18.6, so quad_error and the bench stay on the pending list.
    With the attempt-4 cells three seeds reach only 4.15, 4.40 and 4.71 GHz in band 15 at the top of VI, because
    the bias mismatch alone spreads the ring's frequency by about 17 % either way. The bias and band current
    matching is not repaired yet.
+
 
 19. Quadrature bench on the release's cells
 ===========================================
@@ -793,6 +811,7 @@ the whole chain from its operating point gives the four spacings over three outp
    within the run. The doubled buffers are not kept. div2 at 0.95 ps sits just over its 0.9 ps share, and was
    not doubled because the ring's 7.04 ps, far over its own share, sets the figure until the ring is
    redesigned. The whole quad bench was not run with changed cells.
+
 
 20. Bias at its budget
 ======================
@@ -901,6 +920,7 @@ named, on schematics, unless a note says otherwise.
    diode's 1/gm, and the gate leakage of the ring's mirrors (about 0.1 nA at ss) drops about 48 uV across
    Rfilt, 0.03 % of the band current. The bias bench still meets its rows (bias_settle 48.25 ns at ss, 30.1 ns
    at tt, schematic). The model's figure waits for the ring at its budget.
+
 
 21. Ring at its budget
 ======================
@@ -1016,6 +1036,7 @@ bias cell. This cell is not in this release (23).
    0.809 GHz/V), but its lock run had not ended after 23 minutes of wall time on a shared machine and was
    stopped, so lock_tt, lock_count, lock_sign, step_agree and power_loop have no figure on this ring.
 
+
 22. The model's VP path
 =======================
 
@@ -1097,6 +1118,7 @@ bias cell. This cell is not in this release (23).
    in the datasheet. The loss-of-lock mask stays at 120 cycles. The logic bench's ratio_switch case, which
    checks that lock is held and lol stays clear through each switch, passes with the new count.
 
+
 23. The ring and bias at their budget, put together
 ===================================================
 
@@ -1143,6 +1165,7 @@ differential start-up kick from two 4-fin inverters into 16-fin kickers with a 3
    operating point at ss (23.2), the model's power deck at ff (21.9), ring_startup within the start-up bench's
    time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
    jitter row, met on these cells, stays on the pending list with this release's figure.
+
 
 24. Bias at its budget, second build
 ====================================
@@ -1280,6 +1303,7 @@ stacks of 600 fins, because the ring at this density was not available.
    settles last in bias_settle at ss. pump_hold rose from 4.3 to 8.08 mV at ss and from 1.8 to 5.72 mV at ff,
    because the hold diodes relied on the first reference's rise with temperature, and IBP now falls hot. A
    bias run takes about 20 CPU-s, a settle run about 30 CPU-s and a pump run 56 to 75 CPU-s.
+
 
 25. Ring at its budget, second build
 ====================================
@@ -1428,6 +1452,7 @@ scratch decks of the ring, the bias and div2 loaded as in the ring bench, at the
 
    CCM = 0 was not run.
 
+
 26. div2, buffers and the quad bench, second build
 ==================================================
 
@@ -1573,6 +1598,7 @@ div2 and buffers are not in this release (26.8), and the quad bench's rework is.
    slow corner, but repair at the tree and after global routing chased 184 registers, and the run took 886
    CPU-s. The same slip on the feedback clock's period (2.0) touches only the fb domain, gives -0.474 ns at the
    slow corner and took 396 CPU-s, so that one is the fault.
+
 
 28. The second build put together
 =================================
@@ -1757,6 +1783,7 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
    The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
    loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
 
+
 29. The second build in the release line
 ========================================
 
@@ -1809,6 +1836,124 @@ are ``signoff sim`` on schematics, one ngspice process a run, on the corner and 
    lower one leave the nearer band certain after two counts that can each round either way (a step above 3.1 %
    is needed). The upper between-bands case keeps the first build's tt set, whose lowest bands step more than
    that, and every case passed with GEAR held for 192 cycles.
+
+
+31. Drawable pump and PFD
+=========================
+
+Every device of the pump and the PFD is now drawn at l=21n (architecture rule 11, review items CR-6 and
+RR-17). In the pump, the sources, the references, the ICTL copies, the replicas' diodes and fixed parts, the
+tail copies of prefp and prefi, the followers' mirror loads and the hold-level mirror are two-high stacks of
+the old fin count (36 stacks). The trim mirrors of both replica loops and the two trim tails with their diodes are
+single l=21n devices (18), because each loop removes their copy error and only its gain moves. The six MOS
+capacitors are single l=21n devices. The pump holds 166 devices against 130, and the PFD 66 against 64. The
+pfd bench's copies of the pump sources are two-high stacks as well. The runs are
+``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` on schematics, one ngspice process a run, with
+``--at ccm=1`` for the model bench. The figures before the change are from the same commands on the
+unchanged cells.
+
+31.1 MOS capacitors scaled by length would hold too much
+   Scaling the fins by the length ratio (l=84n with 16 fins to l=21n with 64 fins) does not keep the gate
+   capacitance, because most of a short device's capacitance is fringe and overlap. An AC run at ss and
+   0.33 V read 1.71 fF for the l=84n 16-fin NMOS against 2.84 fF for 64 fins at l=21n (0.044 fF a fin), and
+   1.02 fF for the l=84n 8-fin PMOS at 0.35 V against 0.050 fF a fin at l=21n. The capacitors now have 40
+   fins (repp, rep, dumi), 80 fins (dump) and 20 fins (prefp, prefi), which keeps their capacitance within
+   10 % at those bias points at ss and tt. At 0.2 V the l=21n devices hold about half as much again, because
+   their capacitance depends less on the gate voltage.
+
+31.2 The PFD's reset pulse at 95 ps at ss
+   With both sides of the three l=42n delay inverters written as two-high stacks, pfd_reset read 94.9 ps at ss
+   against 80 ps, and 52.7 ps at ff. The unchanged cell gives 76.4 and 42.2 ps, so the pulse spreads 1.81:1
+   over the corners against the row's 2:1 and there is little room either way. Only three edges set the pulse
+   (the pull-down of the first stage, the pull-up of the second and the pull-down of the third), so stages
+   were tried with stacks on some sides only. The table below gives each attempt at ss and ff, with S for both
+   sides stacked, 1 for single l=21n devices, N for a stacked pull-down only and P for a stacked pull-up only.
+
+   ===========  ==========  ==========
+   stages       ss (ps)     ff (ps)
+   ===========  ==========  ==========
+   S S S        94.9        52.7
+   S 1 S        80.8        45.1
+   1 S 1        71.5        39.5
+   S S 1        83.6        46.4
+   1 S S        82.6        45.7
+   N P N        86.5        47.2
+   N 1 N        76.0        42.1
+   ===========  ==========  ==========
+
+   The cell now uses N 1 N. The first and third stages pull down through two-high stacks, and the edges that
+   end the reset are single devices.
+
+31.3 Pump bench
+   The pump bench met its rows at every corner, with the figures in the table below. pump_hold at ss moved
+   from 8.08 to 8.99 mV against its 10 mV limit. The two-high mirror diode of the hold levels needs 0.422 V
+   of source-gate voltage against 0.392 V for the old device, while its 30 uA copy into the low diode runs at
+   0.29 V, so the copy gives a few percent less current and the low diode sits 1.8 mV lower (operating point
+   of the bench deck with hold[1:0] = 10). The mismatch rows moved by less than 0.6 % of the current. Ip fell
+   by 1.6 to 2.7 %.
+
+   =====================  ==============  ==============  ==============
+   figure                 ss before/now   tt before/now   ff before/now
+   =====================  ==============  ==============  ==============
+   mismatch_off (%)       2.21 / 2.01     0.80 / 1.08     0.45 / 1.04
+   mismatch_gear (%)      8.19 / 8.52     1.86 / 1.71     0.79 / 1.11
+   gear_square_err (%)    4.44 / 3.59     6.93 / 7.56     9.29 / 8.76
+   hold_err (mV)          8.08 / 8.99     1.90 / 1.90     5.72 / 5.72
+   Ip (uA)                37.95 / 36.91   38.89 / 38.12   40.23 / 39.60
+   Ii (uA)                4.88 / 4.72     4.93 / 4.84     5.08 / 5.02
+   CPU-s                  53 / 66         58 / 72         58 / 68
+   =====================  ==============  ==============  ==============
+
+   The replica nodes were read over the bench's pulses at ss, VI at either end of its range, GEAR off and on.
+   repp swings 61 to 68 mV peak to peak (56 to 65 mV on the unchanged cell) and nbp 18 to 20 mV (20 to 22 mV),
+   so neither replica loop rings more than before.
+
+31.4 pfd bench
+   The pfd bench met its rows at every corner. The table below gives the figures before and after, where the
+   figures after include the bench's stacked copies of the pump sources.
+
+   =====================  ==============  ==============  ==============
+   figure                 ss before/now   tt before/now   ff before/now
+   =====================  ==============  ==============  ==============
+   reset (ps)             76.44 / 75.96   55.89 / 55.57   42.21 / 42.10
+   gain_late              1.009 / 1.012   1.021 / 1.023   0.999 / 0.999
+   gain_early             1.011 / 1.012   1.027 / 1.028   0.997 / 0.999
+   skew (ps)              1.37 / 1.43     0.47 / 0.47     0.38 / 0.35
+   CPU-s                  13 / 16         16 / 16         20 / 16
+   =====================  ==============  ==============  ==============
+
+31.5 Model bench at ss
+   The model bench at ss with CCM = 1 met every row it judges there, with the figures below. rj_ps is an
+   estimate from simulated sensitivities and device noise through the model, not a noise simulation. The
+   pump's share of it fell from 0.72 to 0.57 ps, and the runs do not show which devices account for that.
+   The search stored the same bands (3 for ratio 7, 11 for ratio 8).
+
+   ========================  ============  ============
+   figure                    before        now
+   ========================  ============  ============
+   kp, GEAR off and on       1.280, 2.310  1.292, 2.274
+   ki, GEAR off and on       0.213, 0.879  0.209, 0.866
+   Ip up/down mismatch (%)   -7.1          -3.9
+   bw_min (MHz)              21.89         22.12
+   bw_max (MHz)              24.56         24.83
+   peaking (dB)              0.28          0.27
+   relock (ns)               343.3         346.7
+   rj_ps (ps)                2.50          2.45
+   spur (dBc)                -71.4         -73.3
+   power (mW)                2.37          2.37
+   cold start (us)           2.35          2.38
+   CPU-s                     456           487
+   ========================  ============  ============
+
+31.6 Planted pump fault
+   The planted pump fault now sets both devices of the integral reference's gear stack to 2 fins. Applied to
+   a copy of the tree, the pump bench read gear_square_err 68.4, 72.9 and 73.4 % at ss, tt and ff
+   (integral gear ratio 1.20 to 1.24) against 10 %, so pump_gear_square catches it as the fault's row names.
+
+31.7 Not run
+   The loop bench, the model bench at tt and ff and with CCM = 0, and the model fault's reruns were not run on
+   these cells. The loop and model decks carry 38 more devices than before, which adds about 7 % to the model
+   bench at ss.
 
 
 33. Files run by nothing
