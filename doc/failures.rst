@@ -35,7 +35,6 @@ benches at the corner named, on schematics.
    bias cell first. Once the step has collapsed every free node fails, so the name does not locate the fault.
    The bias cell is unchanged (note 12.9 gives the cause).
 
-
 2. PFD and divide-by-7/8
 ========================
 
@@ -61,7 +60,6 @@ benches at the corner named, on schematics.
 
 2.6 Time step too small at a clock breakpoint
    A 2 ps maximum step aborted the ss divider run at 1 GHz. Both block benches use 1.9 ps.
-
 
 3. Charge pumps
 ===============
@@ -91,7 +89,6 @@ benches at the corner named, on schematics.
    Eight-fin proportional switches dropped 0.17 V at four times the current. They are sixteen fins now, and the
    gear ratio is still limited by headroom (3.27 at tt, 2.44 at ss). This stays open.
 
-
 4. Phase buffer and sampler
 ===========================
 
@@ -105,7 +102,6 @@ benches at the corner named, on schematics.
 
 4.3 Duty cycle at 50.5 %
    Rise and fall delays differed by about 2 ps. The first inverter's PMOS is one fin larger (4 against 3).
-
 
 5. Ring oscillator
 ==================
@@ -158,7 +154,6 @@ benches at the corner named, on schematics.
    crossings depending on the ring's phase, and at a 3 ps step it held two and the post script stopped. Each
    VI level now lasts 0.75 ns, and its 0.6 ns window holds three crossings down to 2.5 GHz.
 
-
 6. Divide-by-2
 ==============
 
@@ -174,7 +169,6 @@ benches at the corner named, on schematics.
 6.3 Operating point fails at ff and -40 C
    The latches' source nodes sit on off devices. The decks that hold div2 set ``rshunt``. A bleed transistor in
    the cell did not help.
-
 
 7. Loop and benches
 ===================
@@ -227,7 +221,6 @@ benches at the corner named, on schematics.
    specification's two-run form: a settling run with a behavioural ring and dividers fitted to their benches,
    and ten reference cycles on transistors alone.
 
-
 8. Ring and pump repairs
 ========================
 
@@ -269,7 +262,6 @@ benches at the corner named, on schematics.
    With 16 kOhm in the VP pairs, beta_p from the ring bench's Kvco_P and the pump bench's Ip/I_ctl ran from
    0.221 (ss, band 15 at 4.8 GHz) to 0.371 (ff), 25.3 % either side of its middle. gm_P times the resistor
    scale then moved 1.31:1 from ss to ff. The degeneration is now 24 kOhm (1.26:1), with R_P raised to match.
-
 
 9. Block benches
 ================
@@ -333,7 +325,6 @@ benches at the corner named, on schematics.
    20 GHz the tops depend on the step and on the sweep's grid, and only the quarter size, whose range ends near
    the rows, tells the two modes apart at equal current.
 
-
 10. Loop model
 ==============
 
@@ -349,7 +340,6 @@ benches at the corner named, on schematics.
    count, so its counts and cold start time did not follow the logic. The model now settles 16 cycles before
    each count (32 before an end count), waits 4 cycles for the result, keeps the nearer neighbour from the
    trial counts, and spends a fifth count only at code 0, as the logic does.
-
 
 11. Model bench
 ===============
@@ -395,7 +385,6 @@ benches at the corner named, on schematics.
    point was found only by the solver's fallback. The pump deck now carries the real filter on its outputs
    and rshunt at 1e9, and it converged in every run of the sign-off since. The cause inside the pump's MOS
    capacitors was not isolated further.
-
 
 12. Loop bench
 ==============
@@ -539,7 +528,6 @@ benches at the corner named, on schematics.
    9.45 %. The detector's input skew against a slow reference edge and the model's slower integral recovery stay
    as they are.
 
-
 13. Control logic
 =================
 
@@ -555,7 +543,6 @@ benches at the corner named, on schematics.
    by 1.72 on the model's tt test set. The model's divide-by-2 counts nothing above its own limit, so every
    trial read zero and the search ran to code 15. The scaled set now moves the divider's limit by the same
    factor.
-
 
 14. Relock
 ==========
@@ -588,7 +575,6 @@ benches at the corner named, on schematics.
    step against one count, 1.56 %). Each count can round either way, so the nearer band is certain only where
    the two bands' distances differ by more than two counts. The cases now place the target 0.1 of a step above
    band 8 and 0.98 of a step above band 1 (a 3.33 % step), and check that placement before the run.
-
 
 15. Sign-off run time
 =====================
@@ -627,7 +613,6 @@ benches at the corner named, on schematics.
    loop benches now run a deck whose operating point fails once more with shunts ten times weaker, and print a
    note line when they do. A second failure fails the bench.
 
-
 16. Random jitter and spur
 ==========================
 
@@ -653,7 +638,6 @@ benches at the corner named, on schematics.
    The power deck gained KLU with the other decks, and its operating point failed at ss (125 C) as well as at
    ff, so the model bench gave no figure at ss. It keeps the default solver (15.1).
 
-
 17. Corner crossings
 ====================
 
@@ -669,7 +653,6 @@ benches at the corner named, on schematics.
    signoff sim refused rscale on the ring, start-up and pump decks, whose resistors sit inside the vco and pump
    cells, with "the deck of bench ring never uses {rscale}". The crossings therefore cross the VMID capacitor on
    the ring and start-up decks, and the cells' resistors keep their corner's scale.
-
 
 18. Quadrature
 ==============
@@ -720,7 +703,6 @@ in 18.6, so quad_error and the bench stay on the pending list.
    With the attempt-4 cells three seeds reach only 4.15, 4.40 and 4.71 GHz in band 15 at the top of VI, because
    the bias mismatch alone spreads the ring's frequency by about 17 % either way. The bias and band current
    matching is not repaired yet.
-
 
 19. Quadrature bench on the release's cells
 ===========================================
@@ -811,7 +793,6 @@ the whole chain from its operating point gives the four spacings over three outp
    within the run. The doubled buffers are not kept. div2 at 0.95 ps sits just over its 0.9 ps share, and was
    not doubled because the ring's 7.04 ps, far over its own share, sets the figure until the ring is
    redesigned. The whole quad bench was not run with changed cells.
-
 
 20. Bias at its budget
 ======================
@@ -920,7 +901,6 @@ named, on schematics, unless a note says otherwise.
    diode's 1/gm, and the gate leakage of the ring's mirrors (about 0.1 nA at ss) drops about 48 uV across
    Rfilt, 0.03 % of the band current. The bias bench still meets its rows (bias_settle 48.25 ns at ss, 30.1 ns
    at tt, schematic). The model's figure waits for the ring at its budget.
-
 
 21. Ring at its budget
 ======================
@@ -1036,7 +1016,6 @@ bias cell. This cell is not in this release (23).
    0.809 GHz/V), but its lock run had not ended after 23 minutes of wall time on a shared machine and was
    stopped, so lock_tt, lock_count, lock_sign, step_agree and power_loop have no figure on this ring.
 
-
 22. The model's VP path
 =======================
 
@@ -1118,7 +1097,6 @@ bias cell. This cell is not in this release (23).
    in the datasheet. The loss-of-lock mask stays at 120 cycles. The logic bench's ratio_switch case, which
    checks that lock is held and lol stays clear through each switch, passes with the new count.
 
-
 23. The ring and bias at their budget, put together
 ===================================================
 
@@ -1165,7 +1143,6 @@ differential start-up kick from two 4-fin inverters into 16-fin kickers with a 3
    operating point at ss (23.2), the model's power deck at ff (21.9), ring_startup within the start-up bench's
    time limit (20.12, 21.8) and the loop's run time (23.3). The quad bench was not run on the new ring. The
    jitter row, met on these cells, stays on the pending list with this release's figure.
-
 
 24. Bias at its budget, second build
 ====================================
@@ -1303,7 +1280,6 @@ stacks of 600 fins, because the ring at this density was not available.
    settles last in bias_settle at ss. pump_hold rose from 4.3 to 8.08 mV at ss and from 1.8 to 5.72 mV at ff,
    because the hold diodes relied on the first reference's rise with temperature, and IBP now falls hot. A
    bias run takes about 20 CPU-s, a settle run about 30 CPU-s and a pump run 56 to 75 CPU-s.
-
 
 25. Ring at its budget, second build
 ====================================
@@ -1452,7 +1428,6 @@ scratch decks of the ring, the bias and div2 loaded as in the ring bench, at the
 
    CCM = 0 was not run.
 
-
 26. div2, buffers and the quad bench, second build
 ==================================================
 
@@ -1598,7 +1573,6 @@ div2 and buffers are not in this release (26.8), and the quad bench's rework is.
    slow corner, but repair at the tree and after global routing chased 184 registers, and the run took 886
    CPU-s. The same slip on the feedback clock's period (2.0) touches only the fb domain, gives -0.474 ns at the
    slow corner and took 396 CPU-s, so that one is the fault.
-
 
 28. The second build put together
 =================================
@@ -1782,7 +1756,6 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
 
    The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
    loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
-
 
 29. The second build in the release line
 ========================================
