@@ -22,7 +22,8 @@ Rsteps  nsteps 0 1k
 Vtstop  ntstop 0 {tstop*1e9}
 Rtstop  ntstop 0 1k
 Ibb     vddb   ibb 10u
-Nrefb   ibb    ibb 0 0 nmos_lvt l=42n nfin=2    $ matched to the bias cell's IBB diode
+Nrefba ibb ibb nrefbm 0 nmos_lvt l=21n nfin=2 $ matched to the bias cell's IBB diode
+Nrefbb nrefbm ibb 0 0 nmos_lvt l=21n nfin=2 $ lower half of the stack
 
 * MOD falls to 7 and rises back to 8 away from the clock edges, and RSTB releases the counter after six clocks.
 Vmod    mods   0 pwl(0 {vdd} {tto7} {vdd} {tto7+30p} 0 {tto8} 0 {tto8+30p} {vdd})

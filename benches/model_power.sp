@@ -59,7 +59,8 @@ Vss    vss 0 0
 Cw_fbb fbb 0 {cwire}
 
 * ICTL into the pump's diode
-Nictl  ictl ictl vss vss nmos_lvt l=42n nfin=8
+Nictla ictl ictl nictlm vss nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nictlb nictlm ictl vss vss nmos_lvt l=21n nfin=8 $ lower half of the stack
 
 * lane samplers, four on each phase
 xs0a   vdd_samp 0 ck0   datap datan s0ap   s0an   sampler

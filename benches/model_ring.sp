@@ -22,8 +22,10 @@ xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 * ICTL runs into a copy of the pump's input diode and mirror gate. The whole idle pump gives the same
 * frequencies and ICTL within 0.01 % at a third more run time.
 Victl  ictl ictlp 0
-Nctld  ictlp ictlp 0 0 nmos_lvt l=42n nfin=8
-Nctlm  vdd   ictlp 0 0 nmos_lvt l=42n nfin=8
+Nctlda ictlp ictlp nctldm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nctldb nctldm ictlp 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
+Nctlma vdd ictlp nctlmm 0 nmos_lvt l=21n nfin=8 $ stacked as the pump's copy
+Nctlmb nctlmm ictlp 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 
 * divider and its load
 * Each of the six buffers loads div2 with its input pair's gates (4 fins a side), placed here without the rest

@@ -251,7 +251,8 @@ def ring_noise_run(folder, parts, netlist, code, vi, isf):
              "xbias vdd 0 pd 0 ibv ibp ibd ibb vmid bias", "Cmid vmid 0 {10p*cscale}",
              f"Vvi vi 0 {vi:.6f}", "Vvp vp vmid 0",
              f"xvco vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl {' '.join(nets)} vcoprobe",
-             "Nctld ictl ictl 0 0 nmos_lvt l=42n nfin=8", "Nctlm vdd ictl 0 0 nmos_lvt l=42n nfin=8",
+             "Nctlda ictl ictl ctldm 0 nmos_lvt l=21n nfin=8", "Nctldb ctldm ictl 0 0 nmos_lvt l=21n nfin=8",
+             "Nctlma vdd ictl ctlmm 0 nmos_lvt l=21n nfin=8", "Nctlmb ctlmm ictl 0 0 nmos_lvt l=21n nfin=8",
              "Cw_ictl ictl 0 {cwire}", "Cw_vmid vmid 0 {3*cwire}"]
     first = isf["bias_points"][0]
     for net in PROBE_NETS:

@@ -22,7 +22,8 @@ Voff   vi vmid {dvi}
 Vvp    vp vmid 0
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 * pump's control current diode
-Nictl  ictl ictl 0 0 nmos_lvt l=42n nfin=8
+Nictla ictl ictl nictlm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nictlb nictlm ictl 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 Cictl  ictl 0 {cwire}
 xdiv2  vdd 0 ckp ckn ccm ibd ip in qp qn div2
 

@@ -32,7 +32,8 @@ xvco    vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco_xvco
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2_xdiv2
 
 * ICTL into the pump's input diode
-Nictl   ictl ictl 0 0 nmos_lvt l=42n nfin=8
+Nictla ictl ictl nictlm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nictlb nictlm ictl 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 
 * phase buffers
 xbuf0   vdd 0 ip in ibb ck0   cml2cmos_xbuf0

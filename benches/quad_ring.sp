@@ -21,7 +21,8 @@ Cm     vmid 0    {cm}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco_xvco
 
 * ICTL into the pump's input diode
-Nictl  ictl ictl 0 0 nmos_lvt l=42n nfin=8
+Nictla ictl ictl nictlm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nictlb nictlm ictl 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 
 * divider and its load
 * Each of the six buffers loads div2 with its input pair's gates (4 fins a side), as on the ring bench.

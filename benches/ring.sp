@@ -50,7 +50,8 @@ xbias  vdd 0 pd vdd ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 Victl  ictl ictld 0
-Nictl  ictld ictld 0 0 nmos_lvt l=42n nfin=8
+Nictla ictld ictld nictlm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nictlb nictlm ictld 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 Cictl  ictl 0 {cwire}
 
 * ------------------------------------------------------------------------------------------------------------

@@ -47,9 +47,12 @@ Nmb1  MB    IBV mbm 0 nmos_lvt l=21n nfin=8
 Nmb2  mbm   IBV 0   0 nmos_lvt l=21n nfin=8
 Nlv1  METER IBV lvm 0 nmos_lvt l=21n nfin=600
 Nlv2  lvm   IBV 0   0 nmos_lvt l=21n nfin=600
-Nlp   METER IBP 0   0 nmos_lvt l=42n nfin=1
-Nld   METER IBD 0   0 nmos_lvt l=42n nfin=8
-Nlb   METER IBB 0   0 nmos_lvt l=42n nfin=120
+Nlpa METER IBP nlpm 0 nmos_lvt l=21n nfin=1 $ stacked as the diode it stands for
+Nlpb nlpm IBP 0 0 nmos_lvt l=21n nfin=1 $ lower half of the stack
+Nlda METER IBD nldm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nldb nldm IBD 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
+Nlba METER IBB nlbm 0 nmos_lvt l=21n nfin=120 $ stacked as the diode it stands for
+Nlbb nlbm IBB 0 0 nmos_lvt l=21n nfin=120 $ lower half of the stack
 Cw_ibv  IBV  0 {cwire}
 Cw_ibp  IBP  0 {cwire}
 Cw_ibd  IBD  0 {cwire}

@@ -35,7 +35,8 @@ xbias  vdd 0 pd settle ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 Vvp    vp vmid 0
 xvco   vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
-Nictl  ictl ictl 0 0 nmos_lvt l=42n nfin=8
+Nictla ictl ictl nictlm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands for
+Nictlb nictlm ictl 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 Cictl  ictl 0 {cwire}
 
 * ------------------------------------------------------------------------------------------------------------
