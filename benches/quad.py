@@ -67,11 +67,16 @@ RING_TOLERANCE = 0.1
 
 # The operating point of some seeds fails with the deck's own options (seed 7008 at ss, in the bias core and
 # the ring's metastable state), so each of these is tried in turn and the run says which one it took. Only an
-# operating point that fails is retried. A ring that does not start from the one found fails the bench.
+# operating point that fails is retried. A ring that does not start from the one found fails the bench. The
+# last two start the ring's latch detector low, as the loop and power decks do, since the kick and its detector
+# close a loop at DC: seed 7015 at ss found an operating point only so.
+DETECTOR_START = ".ic v(xvco.det)=0"
 FALLBACK_OPTIONS = (
     ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu",
     ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50",
     ".option rshunt=1e7 klu",
+    f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu\n{DETECTOR_START}",
+    f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50\n{DETECTOR_START}",
 )
 
 CELLS = ("bias", "vco", "div2", "cml2cmos", "sampler")
@@ -381,7 +386,8 @@ def option_ladder(body):
     """The deck with its option line replaced by each of FALLBACK_OPTIONS in turn, as the model bench's
     simulate takes its ladder."""
     for option in FALLBACK_OPTIONS:
-        yield f"'{option}'", OPTION.sub(option, body, count=1)
+        change = " and ".join(f"'{line}'" for line in option.splitlines())
+        yield change, OPTION.sub(option, body, count=1)
 
 
 def filter_parts(netlist, corner):

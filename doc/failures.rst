@@ -1796,6 +1796,12 @@ are ``signoff sim`` on schematics, one ngspice process a run, on the corner and 
    (.nodeset) left the reset probe at ss without an operating point, as with no start at all. The ring's own start
    from a supply ramp and from PD, with no initial condition, is the start-up bench's row.
 
+   In the sign-off run of commit ded6065 the quad bench with CCM = 1 stopped at seed 7015, whose chain found no
+   operating point with its own options or any of the three fallbacks (trouble at the bias cell's pdb and rdm).
+   With det started at 0 V and the first fallback's options it converged, and its ring reached its fifth rise
+   1.14 ns into the run. The quad bench's fallbacks now end with those two option sets with det started low,
+   so a seed takes the detector's start only after every other fallback failed, and the run says so.
+
 29.6 The start-up bench's run time
    Each of the 24 cases a corner and mode ran a 16 ns window, because the bias takes about 6 to 14 ns to start.
    A case now pauses 4 ns after its event and then every nanosecond, and ends at the first pause that finds the
