@@ -20,14 +20,15 @@ REF ─► pfd ─UP/DN─► pump (P and I, copies of ICTL, GEAR) ─► VP, VI
         ▲                                                  │  filter: R_P‖C_P to VMID, C_I, C_M on VMID
         │                                                  ▼
         │           vco: 4-stage pseudo-differential current-starved ring, 4-bit band current,
-        │                own start-up, ICTL = 1/8 of its control current
+        │                own start-up, ICTL = 1/64 of its control current
         │                                                  │  CKP, CKN at 4.2 or 4.8 GHz
         │                                                  ▼
         │           div2: SCL latch pair, clock-controlled output transistors when CCM = 1
         │               IP IN QP QN ─► buf0 buf90 buf180 buf270 ─► 4 samplers each
         │                          ─► buffb (on I), bufdum (on Q, equal load)
         └── FB ◄── div78 (TSPC divide by 7 or 8) ◄── buffb
-bias with start-up ─► unit currents and VMID     ctrl (rtl/, on REF) ─► band, MOD, CCM, HOLD, GEAR, PD
+bias with start-up, filtered IBV ─► unit currents and VMID
+ctrl (rtl/, on REF) ─► band, MOD, CCM, HOLD, GEAR, PD, SETTLE
 ```
 
 Every analog block is one hand-written subcircuit in spice/, and spice/arkquadpll.sp connects them with their
@@ -36,73 +37,80 @@ The design is described in doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run of this release (`make test` in a clean clone with an empty
-HOME, commit a009450). Every figure comes from a schematic simulation in ngspice on the kit's lvt models, with
-0.15 fF on every local net, or from the sampled loop model fed by block simulations at the same corner, as the
-run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and
-C -20 %). Where a row is held in both divider modes, the worse of the two is given.
+The table below gives the figures of the sign-off run of commit ded6065 (`make test` in a clean clone with an
+empty HOME). That run carries this release's ring and bias at their budget, with the drawable div2 and buffers,
+but not yet the drawable pump and PFD (design failure notes, section 31). Every figure comes from a schematic
+simulation in ngspice on the kit's lvt models, with 0.15 fF on every local net, or from the sampled loop model fed
+by block simulations at the same corner, as the run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V,
+125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %). Where a row is held in both divider modes, the worse
+of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.39 ps | 2.79 ps | 7.14 ps | loop bench, transistors, CCM = 1, ratio 8 |
-| lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 90.9 % | 97.5 % | 84.2 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 7.52 % | 2.39 % | 9.17 % | loop bench, model and transistors |
-| power_loop, IP supply in lock, samplers apart | 26 mW | 1.03 mW | | | loop bench, transistors |
-| band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 2.84 GHz | 2.97 GHz | 2.63 GHz | ring bench |
-| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.02 GHz | 5.36 GHz | 6.34 GHz | ring bench |
-| band_overlap, least overlap of neighbours | 2 % min | 26.7 % | 15.9 % | 37.5 % | ring bench |
-| div_fmax_cc, CCM = 1 | 5.9 GHz min | | 27.1 GHz | | divider bench, driven by the ring's output stage |
-| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 21.7 GHz | | divider bench |
-| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | no figure (not met) | | quad bench, transistors with mismatch, stops at seed 7018 |
-| band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | no figure (not met) | | quad bench, as above |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.88 MHz | 15.74 MHz | 22.23 MHz | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 22.03 MHz | 18.48 MHz | 24.45 MHz | model bench |
-| peaking | 1.5 dB max | 0.52 dB | 0.39 dB | 0.83 dB | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 106.7 ns | 266.7 ns | 76.7 ns | model bench |
-| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 1.05 mW | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.75 us | 2.03 us | 1.57 us | model bench |
-| jitter, random jitter 1 to 150 MHz at the outputs | 4 ps | | 13.92 ps (not met) | | model bench, an estimate from simulated sensitivities and device noise |
-| spur, reference spur at the outputs | -35 dBc | | -74.0 dBc | | model bench, from the pumps' locked currents |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.01 ps {{CIB}} | 2.47 ps {{CIB}} | 7.96 ps {{CIB}} | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 {{CIB}} | 0 {{CIB}} | 0 {{CIB}} | loop bench, transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 92.2 % {{CIB}} | 98.3 % {{CIB}} | 79.7 % {{CIB}} | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 8.58 % {{CIB}} | 3.01 % {{CIB}} | 9.43 % {{CIB}} | loop bench, model and transistors |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 3.07 mW {{CIB}} | | | loop bench, transistors |
+| band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.36 GHz | 3.45 GHz | 3.34 GHz | ring bench |
+| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.43 GHz | 5.74 GHz | 6.98 GHz | ring bench |
+| band_overlap, least overlap of neighbours | 2 % min | 27.3 % | 17.9 % | 34.7 % | ring bench |
+| div_fmax_cc, CCM = 1 | 5.9 GHz min | | 31.2 GHz | | divider bench, driven by the ring's output stage |
+| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 27.4 GHz | | divider bench |
+| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | no figure (not met) {{CIB}} | | quad bench, transistors with mismatch, stopped at seed 7015 (CCM = 1) and 7003 (CCM = 0) |
+| band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | no figure {{CIB}} | | quad bench, as above |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 21.93 MHz {{CIB}} | 21.89 MHz {{CIB}} | 21.66 MHz {{CIB}} | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 23.02 MHz {{CIB}} | 24.58 MHz {{CIB}} | 24.23 MHz {{CIB}} | model bench |
+| peaking | 1.5 dB max | 0.48 dB {{CIB}} | 0.28 dB {{CIB}} | 0.92 dB {{CIB}} | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 150.0 ns {{CIB}} | 343.3 ns {{CIB}} | 90.0 ns {{CIB}} | model bench |
+| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.09 mW {{CIB}} | | | model bench, block runs |
+| cold_start (stretch) | 2.5 us | 1.69 us {{CIB}} | 2.35 us {{CIB}} | 2.20 us {{CIB}} | model bench |
+| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.51 ps {{CIB}} | | model bench, an estimate from simulated sensitivities and device noise |
+| spur, reference spur at the outputs | -35 dBc | | -71.4 dBc {{CIB}} | | model bench, from the pumps' locked currents |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
-| flow_setup_slow and flow_setup_fast, worst setup slack after routing, 5 % derate | 0 min | 1.036 ns (slow), 1.005 ns (fast) | | | flow bench, OpenROAD on the logic |
+| flow_setup_slow and flow_setup_fast, worst setup slack after routing, 5 % derate | 0 min | 1.026 ns (slow), 0.992 ns (fast) | | | flow bench, OpenROAD on the logic |
 | flow_hold_slow and flow_hold_fast, worst hold slack | 0 min | 0.064 ns (slow), 0.019 ns (fast) | | | flow bench |
 | flow_route, detailed-routing violations | 0 | 0 | | | flow bench |
 | flow_derate, early and late | 5 % min | 5 % | | | flow bench, from the final SDC |
 
-The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well: the
-ring starts within 2.05 ns of a supply ramp or PD falling (limit 20 ns), the least Kvco_I is 2.82 GHz/V at ss
-(limit 2.7), pump mismatch is at most 2.4 % (9.4 % with GEAR, ss; limit 10 %), the GEAR ratios follow G squared
-within 9.2 % and the VI hold levels lie within 4.3 mV of the range ends, the bias settles within 39.1 ns and
-draws 184 nA in power-down at ss, the PFD's reset pulse is 42.2 to 76.4 ps with a gain of 1.00 to 1.03 on both
-sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus with no lost edge, and the buffers' duty cycle is
-49.7 to 50.1 %. The datasheet gives each figure.
+The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well. The ring
+starts within 10.25 ns of a supply ramp or PD falling (limit 20 ns), later than before because it now waits for the
+bias. The least Kvco_I is 3.25 GHz/V at ss (limit 2.7). Pump mismatch is at most 2.2 % {{CIB}} (8.2 % with GEAR at
+ss {{CIB}}, limit 10 %), the GEAR ratios follow G squared within 9.3 % {{CIB}}, and the VI hold levels lie within
+8.1 mV {{CIB}} of the range ends (limit 10 mV). The bias settles within 32.8 ns and draws 1.49 uA in power-down at
+ss (limit 2 uA), and the band current is within 0.11 % of its final value at the first count (limit 0.5 %). The
+PFD's reset pulse is 42.2 to 76.4 ps {{CIB}} with a gain of 1.00 to 1.03 {{CIB}} on both sides, div78 divides by 8
+and by 7 at 3 GHz and switches modulus with no lost edge, and the buffers' duty cycle is 49.8 to 50.2 %. The
+datasheet gives each figure.
 
-The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss over 30 fixed
-mismatch seeds in both modes. On this release's cells it stops at seed 7018, whose ring does not leave its
-operating point, so quad_error and band_reach_fail have no figure. Over seeds 7001 to 7017 the worst spacing reads
-7.76 ps with CCM = 1 and 7.62 ps with CCM = 0, and the split by block puts most of it in the ring. Random jitter at
-ss is estimated at 13.92 ps, 85 % of it from the bias cell's current noise on the ring's control current.
+The following are not met, and stand on the pending list (signoff/pending) with their reasons:
 
-A second build of the ring and the bias at their budget (a resistor-set reference with a filtered IBV and a start-up
-boost, a ring at about eight times its stage current with its VP path degenerated by one resistor between its
-sources, and drawable div2 and buffers) was run through the whole sign-off outside this release. It estimated
-2.5 to 2.6 ps of random jitter at ss, found a band at 4.2 and 4.8 GHz for every mismatch seed, gave 3.99 ps
-(CCM = 1) and 3.79 ps (CCM = 0) of quadrature error over all 30 seeds, and locked the transistor loop at tt and ss.
-It is not in this release because the ring bench at tt lost the ring's start in one band, the loop's preset at ff
-did not converge, and relock at ss hangs on which band the search stores (design failure notes, sections 24, 25
-and 28). The logic's flow is new in this release and meets its six rows.
+- quad_error. The quad bench stopped in both modes on a seed whose chain found no operating point, so quad_error
+  and band_reach_fail have no figure from this run and the run ended `SIGNOFF FAIL` {{CIB}}. The bench's
+  fallbacks now end with the ring's latch detector started low (design failure notes, 29.5). The sign-off run of
+  these cells before every ring stage was sensed (commit bb8c312) gave 3.99 ps with CCM = 1 and 3.79 ps with
+  CCM = 0 over all 30 seeds, against 3 ps, with a band at 4.2 and 4.8 GHz for every seed (design failure notes,
+  28.10).
+- band_temperature_hold. At 0.665 V a band searched at -40 C for 4.2 GHz runs 12 to 16 % faster at 125 C, and
+  VI no longer brings it down to 4.2 GHz at tt and ff (margins of -0.08 % and -1.13 %). It holds at ss and at
+  0.735 V at every corner (temphold bench, design failure notes, section 32).
+- The CPU budget. This run took 57 minutes of wall time and 216 CPU-minutes {{CIB}} while other runs shared the
+  machine, so it is not a budget figure. The previous release took 25 minutes and 133 CPU-minutes on this
+  machine (commit 46520e1).
+- The `make wireload2x` and `make datasheet` targets, which are not built yet.
 
-The model takes the ring's measured response to VP over the pump's whole range, and GEAR is held for 128 cycles
-after a ratio switch, which keeps relock at ss within 400 ns. At ss, -40 C and 0.665 V (`make crossings`) no band
-reaches 4.8 GHz. These and every other open row stand on the pending list (signoff/pending) with their reasons, and
-the sign-off ends `SIGNOFF OPEN`. The sign-off run (commit 46520e1, whose figures equal those of commit a009450 in
-the table) took 25 minutes of wall time and 133 CPU-minutes on this 8-core machine, where a run of commit a009450
-that shared the machine with other runs took 31 minutes and 141 CPU-minutes. The last release took 31 minutes and
-140 CPU-minutes on a machine of about the speed of the first and 62 minutes and 287 CPU-minutes on one about half
-as fast, and it was not run on this machine, so the budget stays on the pending list. The flow bench and its
-planted fault add about 11 CPU-minutes, and the loop runs took 13 to 14 CPU-minutes each. The ring, start-up, model and loop decks run at a 3 ps maximum
-step, the coarsest that reads the ring within 0.1 % of a 1 ps run at every corner.
+The ring and bias at their budget bring the random jitter estimate at ss from 13.92 ps to 2.51 ps {{CIB}}. The ring
+runs at about eight times its former stage current, with its current sources stacked, and its transconductors and
+the ICTL copy ratio scale with that current. The bias sets its reference by a gate-source voltage across a resistor
+and filters IBV once, with a bypass closed by the logic's SETTLE output while the bias starts. At ss, -40 C and
+0.665 V band 15 now reaches 5.65 GHz at the top of VI (temphold bench, design failure notes, 32.6), where the
+previous ring reached 4.78 GHz. GEAR is held for 192 cycles after a ratio switch, so that it ends after the error at
+ss has settled on GEAR's slow pole (design failure notes, 29.1). The locked loop at tt moves its output clocks by
+124.8 ps for a 35 mV supply step, where the previous ring moved them by 289 ps (`make supply-step`, outside CI).
+Every device in spice/ is drawn at l=21n. The ring, start-up, model and loop decks run at a 3 ps maximum step, the
+coarsest that read the previous release's ring within 0.1 % of a 1 ps run at every corner. The ring, start-up and
+loop decks take 2 ps above 0.72 V, because at ff the first edges after the operating point stopped some runs at
+3 ps.
 
 ## 3. Set-up and use
 
