@@ -6,8 +6,9 @@ pump testbench
 .param tper=3.3333n tedge=25p rsrc=200 t0=0.5n
 .param vsel=0 vpsel=0 gear=0 hold0=0 hold1=0 rvi=1
 
-* The ring's control current at 4.8 GHz, tt, band 9 (ring bench). Every
-* figure here is a ratio or a level, so one value serves all corners.
+* ICTL of 21.4 uA through the 32:4 copy, between the ring's 19.7 uA at ss
+* and 23.3 uA at tt at 4.8 GHz (model bench). Every figure here is a ratio
+* or a level, so one value serves all corners.
 .param ictl=171u
 
 * Latch nodes float at DC, and the operating point at -40 C needs a path to ground.

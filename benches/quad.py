@@ -69,12 +69,12 @@ RING_TOLERANCE = 0.1
 # the ring's metastable state), so each of these is tried in turn and the run says which one it took. Only an
 # operating point that fails is retried. A ring that does not start from the one found fails the bench. The
 # last two start the ring's latch detector low, as the loop and power decks do, since the kick and its detector
-# close a loop at DC: seed 7015 at ss found an operating point only so.
+# close a loop at DC: seed 7015 at ss found an operating point only so. Shunts of 1e7 are not tried, because
+# through the IBV filter's resistor they ran three seeds' rings at 4.46 to 4.48 GHz in place of 4.8 GHz.
 DETECTOR_START = ".ic v(xvco.det)=0"
 FALLBACK_OPTIONS = (
     ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu",
     ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50",
-    ".option rshunt=1e7 klu",
     f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu\n{DETECTOR_START}",
     f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50\n{DETECTOR_START}",
 )

@@ -18,7 +18,7 @@
 * Control current copy
 * ---------------------------------------------------------------------------
 
-* ICTL is an eighth of the ring's control current, so both pumps follow the
+* ICTL is a 64th of the ring's control current, so both pumps follow the
 * ring's gain over bands, VI and corners.
 Nctlda   ctldm   ICTL    VSS     VSS     nmos_lvt l=21n nfin=8  $ sinks the ring's copy
 Nctldb   ICTL    ICTL    ctldm   VSS     nmos_lvt l=21n nfin=8  $ matched to Nctlda

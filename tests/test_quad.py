@@ -444,7 +444,8 @@ def test_option_ladder_ends_with_the_detector_started_low():
     steps = list(quad.option_ladder(body))
     assert len(steps) == len(quad.FALLBACK_OPTIONS)
     assert all(text.count(".option") == 1 and "rshunt=1e9" not in text for _, text in steps)
-    assert [quad.DETECTOR_START in text for _, text in steps] == [False, False, False, True, True]
+    assert [quad.DETECTOR_START in text for _, text in steps] == [False, False, True, True]
+    assert not any("rshunt=1e7" in text for _, text in steps)
     change, text = steps[-1]
     assert change == "'.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50' and '.ic v(xvco.det)=0'"
     assert "gminsteps=50\n.ic v(xvco.det)=0\nR1 a 0 1k" in text

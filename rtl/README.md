@@ -112,13 +112,15 @@ cal_fail. In the last case a valid stored code then closes the loop with GEAR ra
 runs.
 
 The model (model.loop.relock_ns) runs the same switch. On the plant sets at tt, ss and ff with CCM = 1 it
-relocks within 10 ps in the relock times listed below, which are flat for every GEAR count from 48 cycles up.
+relocks within 10 ps in the relock times listed below. At ss the error decays on GEAR's slow pole once the
+proportional path has taken up the step, so GEAR must stay on until it is inside 10 ps: with the ring's bands
+scaled from 0.985 to 1.015 the worst relock there was 503 ns at 128 cycles and 343 ns at 192 or more.
 
 | corner | stored bands (ratio 7, 8) | relock, model |
 |--------|---------------------------|---------------|
-| tt     | 5, 10                     | 87 ns         |
-| ss     | 7, 14                     | 87 ns         |
-| ff     | 5, 10                     | 0 ns          |
+| tt     | 1, 7                      | 150 ns        |
+| ss     | 3, 11                     | 343 ns        |
+| ff     | 0, 5                      | 90 ns         |
 
 The constants are parameters of `ctrl`, listed below.
 
