@@ -1832,3 +1832,90 @@ are ``signoff sim`` on schematics, one ngspice process a run, on the corner and 
    with every deck written but not run, came out equal to the last digit (rj_ps 2.498 and 2.507, an estimate
    from simulated sensitivities and device noise, and spur_dbc -71.42 and -71.43), and each deck was
    byte-identical.
+
+
+34. The ring's output stages for quadrature
+===========================================
+
+The two inverter stages from p4 and n4 to CKP and CKN, 2 and 4 fins with 1-fin cross coupling on the second
+build, now carry 8 and 16 fins, four times the fins of a fan-out-of-four chain, so the second stage drives
+div2's 32 fins of clock gates at a fan-out of one. This is a further attempt at quad_error after the sign-off run
+of the second build (28.10) and the buffers' attempt. The runs are ``signoff sim`` on schematics at ss, one
+ngspice process at a time, with CCM = 1 unless named. The phase buffers (cml2cmos) are those of the second
+build.
+
+34.1 Attempt: every device of the output stages at four times its fins
+   The cross coupling went to 4 fins with the stages. The ring bench (``signoff sim signoff/arkquadpll.toml ring
+   --corner ss --at ccm=1 -j 1``) met its rows, with the frequencies about 0.8 % below those of 28.6 because the
+   first stages load p4 and n4 with 12 more fins each. The table below compares the two runs.
+
+   =================  ===========  ==========
+   figure             28.6         this cell
+   =================  ===========  ==========
+   band_low (GHz)     3.446        3.418
+   band_high (GHz)    5.742        5.695
+   overlap (%)        17.9         17.9
+   Kvco_I (GHz/V)     3.26         3.23
+   supply (GHz/V)     +0.70        +0.67
+   gm_p (mS)          0.1857       0.1847
+   CPU-s              154          159
+   =================  ===========  ==========
+
+   The start-up bench read 10.27 ns (ring_startup, limit 20 ns, 259 CPU-s) against 10.25 ns in 29.6. The split
+   with mismatch on the vco alone (QUAD_SPLIT=1 QUAD_SPLIT_BLOCKS=vco, 30 seeds, 748 CPU-s) gave the ring a 3
+   sigma of 1.93 ps against 2.97 ps on the second build and its 0.8 ps share, and an abs(mean) + 3 sigma of 2.14
+   ps (270-0, mean +0.22 ps). Every spacing's 3 sigma lay between 1.92 and 1.93 ps.
+
+34.2 The chain's operating point failed at seed 7007
+   The full quad bench on this cell stopped at seed 7007 in both modes, whose chain (band 11, VI 0.3148 V with
+   CCM = 1) found no operating point with the deck's options or any of the three fallbacks (219 and 207 CPU-s
+   to the stop). Copies of that seed's deck that ran only the transient's operating point gave the results in
+   the table below, with every other offset of the seed kept and the changed devices' offsets scaled with
+   their fins.
+
+   ======================  ====================================================
+   output stages           first option set that converged, seed 7007
+   ======================  ====================================================
+   2, 4 fins, 1-fin pair   rshunt=1e7 (the last fallback)
+   8, 16 fins, 4-fin pair  none
+   8, 16 fins, 2-fin pair  the first fallback
+   8, 16 fins, 1-fin pair  the deck's own (rshunt=1e9, KLU)
+   ======================  ====================================================
+
+   At seed 7004, which had needed the last fallback in the stopped run, the 2-fin pair converged on the second
+   fallback and the 1-fin pair on the deck's own options. The cross-coupled pair sits at its metastable point at
+   DC, and a strong pair there leaves the solver without a solution. It is now 1 fin a device, as on the second
+   build, and the stages keep 8 and 16 fins. The pair is then an eighth of the first stage in place of a half,
+   so it does less to align the two crossings. The vco split of 34.1 was not repeated with the 1-fin pair.
+
+34.3 Quad bench with the 1-fin pair
+   The full quad bench ran all 30 seeds in both modes (``signoff sim signoff/arkquadpll.toml quad --corner ss
+   --at ccm=1 -j 1``, then ``--at ccm=0``) and met quad_error and band_reach_fail. The worst spacing is 90-180 in
+   both modes, against 3.99 and 3.79 ps in 28.10. Several seeds took the first or second fallback for the chain's
+   operating point (14 with CCM = 1, 12 with CCM = 0), and none needed the last. The table below gives the
+   figures.
+
+   =====================  ===============  ===============
+   figure                 CCM = 1          CCM = 0
+   =====================  ===============  ===============
+   err3s_ps               2.777            2.676
+   band_reach_fail        0                0
+   0-90 mean, sigma       +0.137, 0.755    +0.108, 0.732
+   90-180 mean, sigma     -0.263, 0.838    -0.229, 0.816
+   180-270 mean, sigma    +0.078, 0.868    +0.102, 0.822
+   270-0 mean, sigma      +0.048, 0.733    +0.020, 0.692
+   CPU-s                  865              878
+   =====================  ===============  ===============
+
+   Means and sigmas are in ps, against sigmas of 1.05 to 1.29 ps on the second build. The split was not run on
+   this cell, so how much of the fall is the ring's own part and how much comes from the steeper CKP and CKN at
+   div2's clock gates is not known.
+
+   With the 1-fin pair the ring bench met its rows again (band_low 3.416, band_high 5.694 GHz, overlap 17.9 %,
+   Kvco_I 3.21 GHz/V, supply +0.73 GHz/V, gm_p 0.1857 mS, 155 CPU-s), and the start-up bench read 9.89 ns
+   (293 CPU-s).
+
+34.4 Not run
+   The ring and start-up benches with CCM = 0, every bench at tt and ff, the loop and model benches and the
+   split by block were not run on the 1-fin pair. The ring bench prints no power, so the stages' extra power was
+   not measured. The buffers' resized cell was not combined with these stages.
