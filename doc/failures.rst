@@ -1756,3 +1756,45 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
 
    The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
    loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
+
+
+30. Quadrature, third attempt
+=============================
+
+The first attempt at quad_error on cells meant for a release is the rework of sections 18 and 19, and the second
+is the second build of sections 24 to 28, which read 3.99 ps with CCM = 1 and 3.79 ps with CCM = 0 (28.10). This
+third attempt splits the second build's cells by block and then reworks the phase buffers. The runs are
+``signoff sim`` on schematics at ss, one ngspice process at a time, and the ring and bias are those of commit
+9182ab9.
+
+30.1 Split by block, CCM = 1
+   The split (Quadrature split by block, section 1, QUAD_SPLIT_BLOCKS=buffers,div2,vco) ran all 30 seeds with no
+   stall and took 1788 CPU-s for the scans and three blocks. With mismatch on the vco alone the worst spacing's
+   3 sigma is 2.97 ps against a 0.8 ps share, the same on all four spacings, so Q moves against I, and its
+   abs(mean) + 3 sigma is 3.30 ps, over the 3 ps limit by itself. The buffers give 2.59 ps against 1.1 ps and
+   div2 0.91 ps against 0.9 ps. The ring's crossing is therefore the largest share, and no change to div2 or the
+   buffers can bring the row under 3 ps while it stands. The bias and the samplers were not run, and CCM = 0 was
+   not split.
+
+30.2 The benches' copy of the ring's output stage was not the ring's
+   The buffer and divider benches drove div2 from 1-fin and 2-fin inverters, while the vco's output stage has
+   2-fin and 4-fin inverters with 1-fin inverters cross-coupled between bp4 and bn4. Both benches now copy it.
+
+30.3 Sensitivities on the buffer bench
+   A scratch copy of the buffer bench at ss with CCM = 1 was run with 10 mV on one device at a time, as in 26.6,
+   and each shift of the 0-90 spacing was scaled to the device's own sigma. On the CK90 buffer one buffer's sigma
+   is 0.56 ps, or 2.38 ps of 3 sigma on a spacing against 2.59 ps from the split. It comes from the mirror's
+   output device (0.31 ps) and diode (0.21 ps), the input pair (0.23 and 0.22 ps) and the first inverter's
+   NMOS (0.25 ps).
+
+   Without mismatch the spacings read +0.005, -0.170, -0.004 and +0.170 ps, so CK180 and CK270 come 0.17 ps
+   early. The feedback and dummy buffers put a second INP gate on IP and QP and a second INN gate on IN and QN,
+   and an INN gate carries the Miller swing of the amplifier node while an INP gate sits on the mirror's diode.
+   At four times the front end (26.7) the same imbalance gave 0.5 ps.
+
+   The copy of the ring's output stage, with 10 mV on one device of the CKP side at a time, gives 0.54 ps of
+   sigma on the 0-90 spacing, or about 2.3 ps of 3 sigma with both sides against 2.97 ps for the whole vco in
+   the split. The first inverters (2 fins) give
+   0.30 and 0.38 ps of it, the cross-coupled inverters 0.15 and 0.13 ps and the second inverters, which drive
+   div2's clock gates, 0.08 and 0.11 ps. A lighter clock load in div2 would therefore remove little of the
+   ring's share, which is set by the ring node's edge into the first inverter.
