@@ -1790,7 +1790,8 @@ third attempt splits the second build's cells by block and then reworks the phas
    Without mismatch the spacings read +0.005, -0.170, -0.004 and +0.170 ps, so CK180 and CK270 come 0.17 ps
    early. The feedback and dummy buffers put a second INP gate on IP and QP and a second INN gate on IN and QN,
    and an INN gate carries the Miller swing of the amplifier node while an INP gate sits on the mirror's diode.
-   At four times the front end (26.7) the same imbalance gave 0.5 ps.
+   At four times the front end (26.7) the same imbalance gave 0.5 ps. The balanced cell of 30.4 removes the
+   skew, which bears this out.
 
    The copy of the ring's output stage, with 10 mV on one device of the CKP side at a time, gives 0.54 ps of
    sigma on the 0-90 spacing, or about 2.3 ps of 3 sigma with both sides against 2.97 ps for the whole vco in
@@ -1798,3 +1799,75 @@ third attempt splits the second build's cells by block and then reworks the phas
    0.30 and 0.38 ps of it, the cross-coupled inverters 0.15 and 0.13 ps and the second inverters, which drive
    div2's clock gates, 0.08 and 0.11 ps. A lighter clock load in div2 would therefore remove little of the
    ring's share, which is set by the ring node's edge into the first inverter.
+
+30.4 Attempt 3: a balanced buffer front end
+   Each buffer now has two input pairs on one tail and two mirrors. INP drives the diode side of one mirror and
+   the output side of the other, and INN the reverse, so both inputs load div2 alike however a buffer is wired.
+   Each amplifier node drives its own first inverter, the two inverters' outputs are tied by a weak cross-coupled
+   pair, and only the first side drives the output inverter. The table below gives the variants tried on the
+   scratch bench, with the predicted 3 sigma of two buffers and the power of one buffer at ss. Sizes are in
+   fins, PMOS then NMOS for the inverters.
+
+   =========================================================  ==========  ===========  ===========
+   variant                                                    3 sigma     nominal      power
+                                                              (ps)        skew (ps)    (uW)
+   =========================================================  ==========  ===========  ===========
+   second build's buffer                                      2.38        0.17         30.1
+   balanced, pairs 4, mirrors 6, inverters 4/3, cross 2/2     2.21        0.002        58.1
+   as above, cross 4/3 and a dummy output inverter            2.87        0.000        62.9
+   as above, mirrors 12, inverters 8/6, tail 80               2.24        0.000        78.8
+   balanced, mirrors 12, inverters 8/6, tail 80, cross 2/2    2.10        0.001        75.3
+   as above, mirrors as stacks of two 8-fin devices           2.50        0.003        61.2
+   =========================================================  ==========  ===========  ===========
+
+   The cross-coupled pair lets the second side carry only about a quarter of the edge, because its part reaches
+   the output node one inverter later, and a stronger pair slowed the node and raised every sensitivity. Stacked
+   mirrors took headroom from the amplifier node, so the pairs' part rose and the duty cycle fell to 49.2 %.
+   A version with 8-fin pairs and a 160-fin tail stack was stopped for time after nine of its devices, which
+   already gave about 0.44 ps of one buffer's sigma against 0.50 ps, for twice the load on div2 and 126 uW.
+   The fifth row is the cell of this attempt. It removes the skew and predicts 2.10 ps for the buffers, still about
+   twice their 1.1 ps share.
+
+30.5 Block benches on the attempt
+   The buffer and divider benches met their rows on the attempt, with the figures in the table below (the
+   divider's figure is its top reading).
+   Six buffers draw 0.65 mW at tt against 2.1 mW in the power budget and 0.25 mW before (26.1). Each input now
+   carries 8 fins of gate a buffer, twice the load on div2. The divider's top reading rose from 31.2 and
+   27.4 GHz (26.1), but the new copy of the ring's output stage changed the bench as well, and above about
+   20 GHz the reading hangs on numerical detail (9.9).
+
+   ======  ===  ==============  =================  ===================  =====  =============  =====
+   corner  CCM  least duty (%)  greatest duty (%)  power a buffer (uW)  CPU-s  divider (GHz)  CPU-s
+   ======  ===  ==============  =================  ===================  =====  =============  =====
+   ss      1    49.926          49.927             75.3                 13     38.4           172
+   ss      0    49.927          49.927             72.3                 12     35.4           232
+   tt      1    49.955          49.955             109.1                12
+   tt      0    49.956          49.957             103.0                12
+   ======  ===  ==============  =================  ===================  =====  =============  =====
+
+   The divider bench was not run at tt, and neither bench at ff.
+
+30.6 Quad bench on the attempt, CCM = 1
+   With CCM = 1 the bench stopped at seed 7014, whose chain found no operating point with any of its four option
+   sets (singular matrix at xbuf270.ampa, the vco's VBN and bias nodes with the deck's own options, the vco's
+   detector capacitor with the others), after about 8.5 minutes of wall time. So quad_error and band_reach_fail
+   have no figure on the attempt in this mode. In the split runs on the earlier buffers this seed's chain needed
+   no retry. A scratch operating point of the same deck with the cross-coupled inverters removed failed on the
+   deck's own options as well (about 60 CPU-s each).
+
+   Over seeds 7001 to 7013 the spacing means were +0.19, +0.05, -0.41 and +0.17 ps and the sigmas 0.77, 0.96,
+   0.79 and 0.72 ps, so the worst spacing (90-180) read 2.94 ps of abs(mean) + 3 sigma. This is not the row's
+   figure, which needs all 30 seeds. Over the same seeds the sum of each seed's three block spacings from the
+   split of 30.1, a first-order stand-in for the earlier buffers with mismatch everywhere, gives 3 sigma of
+   2.67 to 2.98 ps, against 2.14 to 2.89 ps on the attempt. The bias, vco and div2 draw their offsets ahead of
+   the buffers, so they carry the same offsets in both runs. Less their split parts, the attempt's seeds leave
+   1.46 to 2.19 ps of 3 sigma for the buffers, bias and samplers, where the split gave the earlier buffers 1.25
+   to 3.19 ps over those seeds.
+
+30.7 Quad bench on the attempt, CCM = 0
+   With CCM = 0 the bench stopped at seed 7003 the same way, after about 5 minutes of wall time. Seed 7002's
+   chain found its operating point only with the last option set (1e7 shunts), and its ring then ran at
+   4.481 GHz where the same seed ran at 4.816 GHz with CCM = 1, inside the bench's 10 % check against the scan.
+   The cause was not looked into. Seed 7003's deck with the cross-coupled inverters removed failed with all
+   four option sets as well, so those inverters alone do not cause the failures. The new cell also changes the
+   offsets that each seed draws for the buffers and for the samplers after them.
