@@ -1779,6 +1779,10 @@ third attempt splits the second build's cells by block and then reworks the phas
 30.2 The benches' copy of the ring's output stage was not the ring's
    The buffer and divider benches drove div2 from 1-fin and 2-fin inverters, while the vco's output stage has
    2-fin and 4-fin inverters with 1-fin inverters cross-coupled between bp4 and bn4. Both benches now copy it.
+   With the copy and the second build's buffers, the buffer bench (CCM = 1) reads duty cycles of 49.794 to
+   49.871 % at ss and 49.908 to 49.999 % at tt with 30.1 and 41.2 uW a buffer, as in 26.1 (11 and 10 CPU-s).
+   The divider bench reads 28.1 GHz with CCM = 0 against 27.4 GHz before, and 38.4 GHz with CCM = 1, the last
+   step under the sweep's 40 GHz cap, against 31.2 GHz (162 and 114 CPU-s).
 
 30.3 Sensitivities on the buffer bench
    A scratch copy of the buffer bench at ss with CCM = 1 was run with 10 mV on one device at a time, as in 26.6,
@@ -1795,18 +1799,18 @@ third attempt splits the second build's cells by block and then reworks the phas
 
    The copy of the ring's output stage, with 10 mV on one device of the CKP side at a time, gives 0.54 ps of
    sigma on the 0-90 spacing, or about 2.3 ps of 3 sigma with both sides against 2.97 ps for the whole vco in
-   the split. The first inverters (2 fins) give
-   0.30 and 0.38 ps of it, the cross-coupled inverters 0.15 and 0.13 ps and the second inverters, which drive
-   div2's clock gates, 0.08 and 0.11 ps. A lighter clock load in div2 would therefore remove little of the
-   ring's share, which is set by the ring node's edge into the first inverter.
+   the split. The first inverters (2 fins) give 0.30 and 0.38 ps of it, the cross-coupled inverters 0.15 and
+   0.13 ps and the second inverters, which drive div2's clock gates, 0.08 and 0.11 ps. A lighter clock load in
+   div2 would therefore remove little of the ring's share, which is set by the ring node's edge into the first
+   inverter.
 
 30.4 Attempt 3: a balanced buffer front end
-   Each buffer now has two input pairs on one tail and two mirrors. INP drives the diode side of one mirror and
-   the output side of the other, and INN the reverse, so both inputs load div2 alike however a buffer is wired.
-   Each amplifier node drives its own first inverter, the two inverters' outputs are tied by a weak cross-coupled
-   pair, and only the first side drives the output inverter. The table below gives the variants tried on the
-   scratch bench, with the predicted 3 sigma of two buffers and the power of one buffer at ss. Sizes are in
-   fins, PMOS then NMOS for the inverters.
+   The attempt gives each buffer two input pairs on one tail and two mirrors. INP drives the diode side of one
+   mirror and the output side of the other, and INN the reverse, so both inputs load div2 alike however a
+   buffer is wired. Each amplifier node drives its own first inverter, the two inverters' outputs are tied by a
+   weak cross-coupled pair, and only the first side drives the output inverter. The table below gives the
+   variants tried on the scratch bench, with the predicted 3 sigma of two buffers and the power of one buffer at
+   ss. Sizes are in fins, PMOS then NMOS for the inverters.
 
    =========================================================  ==========  ===========  ===========
    variant                                                    3 sigma     nominal      power
@@ -1825,16 +1829,18 @@ third attempt splits the second build's cells by block and then reworks the phas
    mirrors took headroom from the amplifier node, so the pairs' part rose and the duty cycle fell to 49.2 %.
    A version with 8-fin pairs and a 160-fin tail stack was stopped for time after nine of its devices, which
    already gave about 0.44 ps of one buffer's sigma against 0.50 ps, for twice the load on div2 and 126 uW.
-   The fifth row is the cell of this attempt. It removes the skew and predicts 2.10 ps for the buffers, still about
-   twice their 1.1 ps share.
+   The fifth row without its cross-coupled pair already gave 0.66 ps after nine devices, and its run stopped at
+   the tenth, because the mirror's slower node then sets the edge alone.
+   The fifth row is the cell of this attempt. It removes the skew and predicts 2.10 ps for the buffers, still
+   about twice their 1.1 ps share.
 
 30.5 Block benches on the attempt
-   The buffer and divider benches met their rows on the attempt, with the figures in the table below (the
-   divider's figure is its top reading).
-   Six buffers draw 0.65 mW at tt against 2.1 mW in the power budget and 0.25 mW before (26.1). Each input now
-   carries 8 fins of gate a buffer, twice the load on div2. The divider's top reading rose from 31.2 and
-   27.4 GHz (26.1), but the new copy of the ring's output stage changed the bench as well, and above about
-   20 GHz the reading hangs on numerical detail (9.9).
+   Six buffers of the attempt draw 0.65 mW at tt against 2.1 mW in the power budget and 0.25 mW before (26.1).
+   Each input carries 8 fins of gate a buffer, twice the load on div2. The divider bench reads 38.4 GHz with
+   CCM = 1, the last step under the sweep's cap as on the earlier buffers (30.2), and 35.4 GHz with CCM = 0
+   against 28.1 GHz, though above about 20 GHz that reading hangs on numerical detail (9.9). The buffer and
+   divider benches met their rows on the attempt, with the figures in the table below (the divider's figure is
+   its top reading).
 
    ======  ===  ==============  =================  ===================  =====  =============  =====
    corner  CCM  least duty (%)  greatest duty (%)  power a buffer (uW)  CPU-s  divider (GHz)  CPU-s
@@ -1871,3 +1877,12 @@ third attempt splits the second build's cells by block and then reworks the phas
    The cause was not looked into. Seed 7003's deck with the cross-coupled inverters removed failed with all
    four option sets as well, so those inverters alone do not cause the failures. The new cell also changes the
    offsets that each seed draws for the buffers and for the samplers after them.
+
+30.8 Outcome
+   The balanced buffer removes the CK180 and CK270 skew, and over the seeds that ran its spacing sigma reads
+   lower than the sum of the split's blocks. It loses the chain's operating point for seeds that the earlier
+   buffer carried, in both modes, so the quad bench cannot give the row's figure on it. It is not adopted, the
+   buffers keep the second build's cell, and the attempt's cell is kept in the history at commit d80d277. Even a
+   buffer at its share would leave the ring's 3.30 ps (30.1), so the row waits for the ring's crossing, which
+   was not changed here. div2 was not changed either, since its 0.91 ps is within 0.01 ps of its share. The
+   split was not repeated on the attempt, so how far its doubled input load moved div2's share is not known.
