@@ -1756,3 +1756,72 @@ at commit 02344fc, and the state of the sign-off run of 28.10 at commit bb8c312.
 
    The quad bench took 16.0 and 16.6 CPU-minutes a mode, the start-up bench 10 to 15 CPU-minutes a run, the
    loop runs at tt and ss 16.6 and 15.6 CPU-minutes and the model bench 5.4 to 7.6 CPU-minutes a run.
+
+32. Temperature hold and slow-cold crossing
+===========================================
+
+The temphold bench holds the bias, the ring and div2 with its buffer gate loads as the ring bench does (SETTLE
+high, default solver, 3 ps step and 2 ps above 0.72 V). In each run the band bits count through all 16 codes with
+VI at VMID, once at -40 C and once at 125 C, 0.75 ns a band. From each end's readings the bench finds every code
+that the search can store for 4.8 and 4.2 GHz, and runs each one at the other end with VI at 0.2 V and then at
+vdd - 0.2 V. Band 15 at VI = vdd - 0.2 V and -40 C is run last for the slow-cold crossing. The runs are
+``signoff sim signoff/arkquadpll.toml temphold --corner C -j 1`` on schematics with CCM = 1 at 0.665 and 0.735 V,
+on the cells of sections 24 to 28 as committed here.
+
+32.1 The VI step settles slower than a band step
+   With 0.25 ns from a step to its window, the upper VI level of the first runs read up to 0.1 % low. The ring
+   follows a 0.265 V step of VI to within 0.02 % only after about 0.5 ns, where a band step takes about 0.2 ns.
+   The window at the upper VI level now starts 0.5 ns after the step.
+
+32.2 ngspice's measure near its start time
+   The deck reads each band for the search from one period of CKP after the start of its window (meas with td).
+   A crossing within a time step after td was placed up to 1.2 ps early, which read band 12 at ff and 0.665 V
+   0.66 % high, and in other bands such a crossing was skipped. A period that starts within two time steps of
+   td is now read from the next crossing, and the post-processing checks every reading against the written
+   waveform (within 0.5 %).
+
+32.3 One count decides the band
+   With CCM = 0 at ss and 0.665 V, a reading 0.17 % low (32.2) on band 7 at -40 C turned the search for 4.2 GHz
+   from band 7 (4.149 GHz at VMID) to band 8 (4.253 GHz), and the margin at 125 C from 2.66 to 0.51 %. The
+   search counts divided edges over 64 reference cycles, so one count is 1.6 %, and a band within about a count
+   of the target can be stored in place of its neighbour. The bench now runs every code that some set of counts
+   (each either integer next to the exact count) leads to, and band_temperature_hold takes the least margin over
+   them. In each of the 24 searches of 32.4 the code that exact comparisons give is among them.
+
+32.4 Figures
+   The table below gives the least margin of the target inside the held band's reach over VI, in % of the
+   target, with the case that sets it, and band 15 at VI = vdd - 0.2 V and -40 C. A margin below zero means that
+   VI can't reach the target.
+
+   ======  =====  ==========  ==============================================  =========  =====
+   corner  vdd    margin (%)  case (ratio, band, searched at, reach held)     band 15    CPU-s
+                                                                              (GHz)
+   ======  =====  ==========  ==============================================  =========  =====
+   tt      0.665  -0.080      7, band 5, -40 C, 4.203 to 5.340 GHz at 125 C   6.092      87.8
+   tt      0.735  9.003       8, band 8, -40 C, 4.368 to 5.833 GHz at 125 C   6.540      110.5
+   ss      0.665  0.505       7, band 8, -40 C, 4.179 to 5.161 GHz at 125 C   5.647      86.9
+   ss      0.735  8.423       7, band 5, -40 C, 3.846 to 5.168 GHz at 125 C   6.144      119.3
+   ff      0.665  -1.132      7, band 2, -40 C, 4.248 to 5.512 GHz at 125 C   6.555      82.6
+   ff      0.735  7.342       7, band 0, -40 C, 3.892 to 5.516 GHz at 125 C   6.981      104.9
+   ======  =====  ==========  ==============================================  =========  =====
+
+   Searched at 125 C and held at -40 C, every corner and supply keeps 1.6 % or more. A run takes 83 to 119
+   CPU-s, so the row's six runs add about 10 CPU-minutes to the sign-off.
+
+32.5 The band hold misses at 0.665 V at tt and ff
+   A band that holds 4.2 GHz at -40 C runs faster at VMID at 125 C by 11.9 % at tt (band 5), 8.8 % at ss (band 8)
+   and 16.0 % at ff (band 2), while VI's reach below VMID at 125 C is 10 to 12 %. At tt and ff the band's
+   bottom at VI = 0.2 V therefore stays above 4.2 GHz (4.203 and 4.248 GHz), and a loop locked cold loses lock
+   once the die has warmed. At 0.735 V the drift from -40 to 125 C is 3 to 11 % and VI's range is 0.335 V
+   against 0.265 V, so every corner holds. These runs do not separate the ring's own rise from the bias cell's.
+   The cells were not changed. The architecture's section 4 gives the remedy, a temperature slope on IBV that
+   brings the drift inside VI's reach less one count. band_temperature_hold stands on the pending list.
+
+32.6 Slow-cold crossing
+   crossing_slow_cold is met: band 15 reaches 5.647 GHz at VI = vdd - 0.2 V at ss, -40 C and 0.665 V, against
+   4.9 GHz, where section 17.1 found 4.777 GHz on the first build.
+
+32.7 Not run
+   CCM = 0 was run once, at ss and 0.665 V on the bench before 32.2, where the held bands' ends read within
+   0.01 % of CCM = 1 and band 15 at -40 C 0.05 % higher. SETTLE low, which moves the band current by about 0.1 %
+   (24.6), and mismatch were not run on this bench.

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------------------------------------
 # test_crossings.py  Row lines of the crossing runs
 # ------------------------------------------------------------------------------------------------------------
+import subprocess
+
 import pytest
 
 from benches import crossings
@@ -29,9 +31,33 @@ def test_output_without_a_row_fails(text):
 
 def test_table_lists_every_row_with_its_crossing():
     found = crossings.rows(OUTPUT)
-    text = crossings.table([(crossings.CROSSINGS[0], "ring", found)])
+    text = crossings.table([(crossings.CROSSINGS[0], "ring", found)], "``make crossings`` on commit 1234abc")
     assert text.count("   * - ss, -40 C, 0.665 V") == 3
     assert "     - missed" in text and "     - not measured" in text
+    assert "The rows below come from ``make crossings`` on commit 1234abc." in text
+
+
+def fake_git(head, status, code=0):
+    def run(command, **_):
+        text = head if "rev-parse" in command else status
+        return subprocess.CompletedProcess(command, code, stdout=text, stderr="")
+    return run
+
+
+def test_run_name_gives_the_commit_and_the_jobs(monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "run", fake_git("1234abc\n", ""))
+    assert crossings.run_name(1) == ("benches/crossings.py (make crossings) on commit 1234abc, schematics, "
+                                     "1 signoff sim run at a time")
+    monkeypatch.setattr(crossings.subprocess, "run", fake_git("1234abc\n", " M spice/vco.sp\n"))
+    assert crossings.run_name(2) == ("benches/crossings.py (make crossings) on commit 1234abc with uncommitted "
+                                     "changes, schematics, 2 signoff sim runs at a time")
+
+
+@pytest.mark.parametrize("head, code", [("", 0), ("1234abc\n", 128)])
+def test_run_name_fails_without_a_commit(monkeypatch, head, code):
+    monkeypatch.setattr(crossings.subprocess, "run", fake_git(head, "", code))
+    with pytest.raises(crossings.CrossingError):
+        crossings.run_name(1)
 
 
 def test_settings_cross_only_what_a_deck_names():
