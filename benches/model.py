@@ -11,12 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.spice import BenchError, ictl_copy, simulate
+from benches.spice import BenchError, ictl_copy, simulate, time_step
 
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
-# Same maximum step as the preset and loop decks, where its convergence check is noted.
-TIME_STEP    = "3p"
+# Same maximum step as the preset and loop decks (time_step: 3 ps, and 2 ps above 0.72 V), where its
+# convergence check is noted.
 
 # ring schedule
 VI_POINTS    = 5
@@ -153,7 +153,7 @@ def ring_run(folder, parts, ccm, vdd, codes, vi_points):
     lines = [pwl("Vvi", "vi", "0", vi_steps), pwl("Vvp", "vp", "vmid", vp_steps)]
     for bit in range(4):
         lines.append(pwl(f"Vb{bit}", f"b{bit}", "0", [(time, vdd * ((code >> bit) & 1)) for time, code in code_steps]))
-    control = [f"tran 1p {stop:.7e} 0 {TIME_STEP}", "wrdata ring.txt v(ckp) v(ckn) v(ip) v(in) i(victl) v(vmid)"]
+    control = [f"tran 1p {stop:.7e} 0 {time_step(vdd)}", "wrdata ring.txt v(ckp) v(ckn) v(ip) v(in) i(victl) v(vmid)"]
     simulate(folder, "ring", deck("ring", parts, "model_ring.sp", {"ccm": ccm}, lines, control))
 
 
@@ -365,7 +365,7 @@ def pump_figures(wave, windows, vdd):
 def power_run(folder, parts, ccm, vdd, code, vi):
     stop = POWER_START + TREF
     names = " ".join(f"i({SUPPLIES[block]})" for block in FAST_BLOCKS)
-    control = [f"tran 1p {stop:.7e} 0 {TIME_STEP}", f"wrdata power.txt v(ckp) v(ckn) v(fb) {names}"]
+    control = [f"tran 1p {stop:.7e} 0 {time_step(vdd)}", f"wrdata power.txt v(ckp) v(ckn) v(fb) {names}"]
     simulate(folder, "power", deck("power", parts, "model_power.sp", {"ccm": ccm, "code": code, "vin": f"{vi:.5f}"},
                                    [], control))
     wave = measure.read_wrdata(folder / "power.txt", 3 + len(FAST_BLOCKS))

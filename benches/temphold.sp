@@ -77,8 +77,8 @@ Cqn    qn   0 {3*cwire}
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Maximum step 3 ps as on the ring bench, and 2 ps above 0.72 V, where the first edges after the operating
-* point stop some bands at 3 ps with "Timestep too small".
+* Maximum step 2 ps at every supply. With the ring's output stages at four times their fins, the ff runs at
+* 0.665 V stopped at 3 ps with "Timestep too small" (node vi) and ran through at 2 ps.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}
@@ -89,10 +89,7 @@ Cqn    qn   0 {3*cwire}
 
 .control
 set wr_singlescale
-let tstep = 3e-12
-if vsupply > 0.72
-  let tstep = 2e-12
-end
+let tstep = 2e-12
 let tsweep = tlead + 16 * tlevel
 let tcheck = tlead + 2 * tlevel + tvi - tsettle
 let vhalf = vsupply / 2
