@@ -1816,6 +1816,30 @@ are ``signoff sim`` on schematics, one ngspice process a run, on the corner and 
    is needed). The upper between-bands case keeps the first build's tt set, whose lowest bands step more than
    that, and every case passed with GEAR held for 192 cycles.
 
+29.8 Quad bench fallbacks that moved the ring
+   In the run of 29.5 three seeds with CCM = 1 (7007, 7012 and 7014) found their chain's operating point only
+   with the third fallback's 1e7 shunts, and their rings then ran at 4.46 to 4.48 GHz in the chain against
+   4.8 GHz in their scans, inside the bench's 10 % check. Through the IBV filter's 100 kOhm resistor such
+   shunts move the band current. In a quad run of the same cells with the drawable pump, stopped at seed 7024,
+   15 chains over both modes took the 1e7 step. Each of those decks, run to its first time points with the
+   detector started low and 1e8 shunts, found its operating point, nine on KLU and the other six on the default
+   solver, so the 1e7 step is gone from the ladder.
+
+29.9 Finer steps with the larger output stages
+   With the ring's output stages of section 34, the temperature-hold bench at ff and 0.665 V stopped five of its
+   runs at 3 ps with "Timestep too small" at node vi. The same deck ran through at 2 ps on the default solver
+   (111 CPU-s), so that bench now takes 2 ps at every supply. The model bench's ring and power runs now take
+   2 ps above 0.72 V, as every other ring deck does, which the model fault's reruns at ff pay for as well.
+
+29.10 The pump bench's control current
+   The pump bench copies 171 uA through a 32:4 mirror, so its ICTL is 21.4 uA, where the model bench reads
+   23.3 uA at tt, 19.7 uA at ss and 28.8 uA at ff at 4.8 GHz on these cells. A copy of the ring's own output
+   (1024-fin control diode and 16-fin ICTL stack, two high) at 1.5 mA, 23.4 uA of ICTL, raised the pump's
+   mismatch with GEAR at ss from 8.52 to 10.86 %, over its 10 % bar, on the drawable pump of section 31. At ss
+   the loop's own ICTL is 19.7 uA, below the bench's, so the bench keeps its copy, and its comment now gives the
+   three corners' figures. The gear mismatch at ss has little margin above the loop's current, and a pump that
+   must carry the tt current at ss would need its gear paths resized.
+
 
 30. Quadrature, third attempt
 =============================
