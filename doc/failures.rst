@@ -1819,9 +1819,25 @@ on the cells of sections 24 to 28 as committed here.
 
 32.6 Slow-cold crossing
    crossing_slow_cold is met: band 15 reaches 5.647 GHz at VI = vdd - 0.2 V at ss, -40 C and 0.665 V, against
-   4.9 GHz, where section 17.1 found 4.777 GHz on the first build.
+   4.9 GHz, where section 17.1 found 4.777 GHz on the first build. The ring bench at the same crossing (32.8)
+   read band_high 5.646 GHz.
 
 32.7 Not run
    CCM = 0 was run once, at ss and 0.665 V on the bench before 32.2, where the held bands' ends read within
    0.01 % of CCM = 1 and band 15 at -40 C 0.05 % higher. SETTLE low, which moves the band current by about 0.1 %
    (24.6), and mismatch were not run on this bench.
+
+32.8 Block benches at the crossings
+   ``build/venv/bin/python -m benches.crossings doc/crossings_table.rst 1``, the command of make crossings, ran
+   on commit 566f301 with one signoff sim run at a time and took 107 CPU-minutes. The ring bench now runs at
+   slow-cold and meets every ring row at all four crossings (band_high 5.646 GHz and least Kvco_I 3.33 GHz/V at
+   slow-cold, band_low 4.034 GHz at ff, 125 C and 0.665 V). Three blocks stop or miss there, and none was
+   changed:
+
+   * the bias bench at slow-cold stops with "Timestep too small" at the stepped copy's pdb 0.02 ns after PD
+     falls, so bias_settle, bias_pd_current and bias_vmid are not measured there;
+   * pump_hold reads 10.3 mV at slow-cold and 16.4 mV at ff, 125 C and 0.665 V (limit 10 mV), and
+     bias_pd_current 2578 nA at ff, 125 C and 0.665 V (limit 2000 nA);
+   * the start-up bench at ff with R and C +20 % runs past its 10 minutes in both modes.
+
+   On the first build's cells (the table of commit 2cf7948, which this run replaces) those rows held there.
