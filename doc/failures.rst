@@ -2283,3 +2283,14 @@ build.
    The ring and start-up benches with CCM = 0, every bench at tt and ff, the loop and model benches and the
    split by block were not run on the 1-fin pair. The ring bench prints no power, so the stages' extra power was
    not measured. The buffers' resized cell was not combined with these stages.
+
+34.5 The larger stages in the sign-off run
+   A sign-off run of commit a125bd2, which carried these stages with the drawable pump and the temperature-hold
+   bench, was stopped after 15 minutes because the loop bench failed at tt and ff in its preset decks with
+   "Timestep too small" (at 0.116 ns into band 11 at tt, 3 ps on KLU, and at 0.077 ns into band 5 at ff, 2 ps),
+   with trouble at the bias cell's pdb. The ring bench had also lost five bands at tt with CCM = 0 and four and
+   five at ff the same way, at node vp. A copy of the tt preset deck ran through on KLU at 2 ps and with gear
+   integration at 3 ps, failed on the default solver at 3 ps, and ran through at 3 ps on KLU with pdb's inverter
+   at 4 fins in place of 1 (13 CPU-s), as did the ff deck at 2 ps (21 CPU-s). The stages are therefore not in this
+   release, and the quad bench's figure here stays an attempt. The bias cell's pdb inverter was not changed in
+   this release, and the ring bench's failures at vp were not looked into.
