@@ -2292,5 +2292,6 @@ build.
    five at ff the same way, at node vp. A copy of the tt preset deck ran through on KLU at 2 ps and with gear
    integration at 3 ps, failed on the default solver at 3 ps, and ran through at 3 ps on KLU with pdb's inverter
    at 4 fins in place of 1 (13 CPU-s), as did the ff deck at 2 ps (21 CPU-s). The stages are therefore not in this
-   release, and the quad bench's figure here stays an attempt. The bias cell's pdb inverter was not changed in
-   this release, and the ring bench's failures at vp were not looked into.
+   release, and the quad bench's figure here stays an attempt. With pdb's inverter at 4 fins the ring bench at
+   tt with CCM = 0 still stopped ten runs the same way, so the stronger inverter is not in this release either,
+   and the ring bench's failures at vp were not looked into further.
