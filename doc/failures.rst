@@ -1840,6 +1840,19 @@ are ``signoff sim`` on schematics, one ngspice process a run, on the corner and 
    three corners' figures. The gear mismatch at ss has little margin above the loop's current, and a pump that
    must carry the tt current at ss would need its gear paths resized.
 
+29.11 The sign-off run of commit 042a723
+   ``.ci/run`` on a clean clone of commit 042a723 with an empty HOME ended ``SIGNOFF OPEN``: 49 of 51 spec items
+   met, the four planted faults caught, and quad_error and band_temperature_hold on the pending list. The loop
+   locked at every corner (held edge error 6.02, 2.43 and 7.89 ps at tt, ss and ff, 91.5 to 98.3 % of the start
+   removed in ten cycles, the model within 2.9 to 9.9 % of the transistors). The model bench gave bw_min 21.26 to
+   21.99 MHz, peaking at most 0.89 dB, relock at most 350.0 ns (ss), cold start at most 2.38 us and jitter of
+   2.49 ps (CCM = 1) and 2.47 ps (CCM = 0) at ss, an estimate from simulated sensitivities and device noise in
+   which the control mirrors give 1.83 ps, the ring stages 1.42 ps, the bias 0.59 ps, the pump 0.57 ps and the
+   filter 0.31 ps. The quad bench ran all 30 seeds in both modes, with 3.52 ps (CCM = 1) and 3.50 ps (CCM = 0)
+   and band_reach_fail 0. The run took 49 minutes of wall time and 262 CPU-minutes, against 133 CPU-minutes for
+   the previous release on this machine: the loop at ff took 1629 CPU-s, the loops at tt and ss about 1000 each,
+   the quad bench 1058 and 1113, the model bench 329 to 485 a run and the planted faults 21 minutes of wall time.
+
 
 30. Quadrature, third attempt
 =============================
