@@ -162,13 +162,13 @@ reset is released.
 The filter values were set for a proportional gain of 0.3 a reference cycle, R_P C_P of half a reference period and
 an integral zero at 0.07 of crossover, from the ring's gains and the pumps' short-pulse gains at tt on the previous
 release's ring. They are kept, because the ring's transconductors and its ICTL copy ratio scale together with its
-control current, which leaves the loop's gains where they were. The model reads beta_p between 0.315 and
-0.354 {{CIB}} over every band, ratio, corner and mode. The ideal resistors and capacitors scale with the corner's
+control current, which leaves the loop's gains where they were. The model reads beta_p between 0.320 and
+0.356 over every band, ratio, corner and mode. The ideal resistors and capacitors scale with the corner's
 rscale and cscale. Outside the filter these are the VP degeneration (30 kOhm), the fixed band leg (500 Ohm), the
 bias's Rref (7.75 kOhm), Rfilt (100 kOhm), Cfilt (20 pF) and compensation capacitor (0.5 pF), and the hold-level
 dividers.
 
-The loop's constants are given in the table below, from the sign-off run of commit ded6065 on schematics.
+The loop's constants are given in the table below, from the sign-off run of commit 042a723 on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -180,20 +180,20 @@ The loop's constants are given in the table below, from the sign-off run of comm
      - 85 kohm, 19.6 fF, 2.5 pF, 10 pF
      - spice/filter.sp
    * - ICTL
-     - 1/64 of the ring's control current, 23.4 uA at 4.8 GHz in band 7 (tt)
+     - 1/64 of the ring's control current, 23.3 uA at 4.8 GHz in band 7 (tt)
      - spice/vco.sp, ring bench
    * - Ip / ICTL, Ii / ICTL
-     - 1.25 and 0.212 {{CIB}} at tt, GEAR off, as charge per second of PFD error over 20 to 100 ps pulses
-       (static currents 1.82 and 0.231 {{CIB}}, nominal 64/36 and 8/36)
+     - 1.26 and 0.210 at tt, GEAR off, as charge per second of PFD error over 20 to 100 ps pulses
+       (static currents 1.78 and 0.226, nominal 64/36 and 8/36)
      - model bench at tt (short pulses), pump bench (static currents)
    * - Kvco_P, Kvco_I at 4.8 GHz
-     - 0.65 to 0.70 GHz/V over every band and 4.29 to 5.69 GHz/V over bands 0 to 13 (tt)
+     - 0.63 to 0.70 GHz/V over every band and 4.30 to 5.69 GHz/V over bands 0 to 13 (tt)
      - ring bench
    * - GEAR ratios Ip, Ii
-     - 2.12 and 4.19 (tt) {{CIB}}, 1.93 and 3.89 (ss) {{CIB}}, 2.18 and 4.29 (ff) {{CIB}}
+     - 2.13 and 4.20 (tt), 1.95 and 3.95 (ss), 2.16 and 4.24 (ff)
      - pump bench
    * - VI hold levels
-     - within 8.1 mV {{CIB}} of 0.2 V and vdd - 0.2 V at every corner
+     - within 9.0 mV of 0.2 V and vdd - 0.2 V at every corner
      - pump bench
 
 The static currents are the pump bench's Ip and Ii over the nominal 21.4 uA of ICTL that its 4:32 copy of 171 uA
@@ -241,10 +241,9 @@ The convergence check ran the loop bench's preset deck on the previous release's
 maximum steps in four bands at each corner. Against 1 ps, 3 ps read the ring within 0.087 % and 4 ps within
 0.161 %, and 4 ps stopped at ff in band 15. Because the loop trims VI on its own deck at its own step, the bar is
 0.1 %, so the ring, start-up, model and loop decks run at 3 ps (design failure notes, 12.10). The check was not
-repeated on this release's ring. Above 0.72 V the ring, start-up and loop decks take 2 ps, because at ff the
-first edges after the operating point stopped some runs at 3 ps with "Timestep too small", on KLU and on the
-default solver (25.8 and 29.3). The model bench's decks keep 3 ps at every corner, and the quad bench runs at
-2 ps.
+repeated on this release's ring. Above 0.72 V the ring, start-up, model and loop decks take 2 ps, because at ff
+the first edges after the operating point stopped some runs at 3 ps with "Timestep too small", on KLU and on the
+default solver (25.8, 29.3 and 29.9). The quad and temphold benches run at 2 ps at every corner and supply.
 
 The start-up, pump, buffer, preset, model pump, loop and quad decks use KLU, which gives the same edges within
 0.3 ps at about three quarters of the run time. The ring bench, the model's ring and power decks and the bias,
@@ -262,10 +261,9 @@ The ring's own start from a supply ramp and from PD, with no initial condition, 
 8. Results
 ==========
 
-The tables below give the figures of the sign-off run of commit ded6065 (``make test`` in a clean clone with an
+The tables below give the figures of the sign-off run of commit 042a723 (``make test`` in a clean clone with an
 empty HOME), on schematics or through the model as each row's run says. That run carries this release's ring and
-bias at their budget with the drawable div2 and buffers, but not yet the drawable pump and PFD (design failure
-notes, section 31), whose own bench runs are given in section 8.4. Where a row is held in both divider modes the
+bias at their budget with the drawable div2, buffers, pump and PFD. Where a row is held in both divider modes the
 worse is given.
 
 8.1 Loop on transistors
@@ -285,46 +283,45 @@ worse is given.
      - ff
    * - lock_tt, lock (last 20 cycles)
      - 10 ps
-     - 6.01 ps {{CIB}}
-     - 2.47 ps {{CIB}}
-     - 7.96 ps {{CIB}}
+     - 6.02 ps
+     - 2.43 ps
+     - 7.89 ps
    * - lock_count (first ten cycles)
      - 0
-     - 0 {{CIB}}
-     - 0 {{CIB}}
-     - 0 {{CIB}}
+     - 0
+     - 0
+     - 0
    * - lock_sign (first ten cycles)
      - 50 % min
-     - 92.2 % {{CIB}}
-     - 98.3 % {{CIB}}
-     - 79.7 % {{CIB}}
+     - 91.5 %
+     - 98.3 %
+     - 81.1 %
    * - step_agree
      - 20 %
-     - 8.58 % {{CIB}}
-     - 3.01 % {{CIB}}
-     - 9.43 % {{CIB}}
+     - 8.50 %
+     - 2.92 %
+     - 9.92 %
    * - power_loop (samplers apart)
      - 26 mW
-     - 3.07 mW {{CIB}}
+     - 3.07 mW
      -
      -
    * - preset band and VI
      -
-     - 7, 0.3435 V {{CIB}}
-     - 10, 0.3276 V {{CIB}}
-     - 5, 0.3629 V {{CIB}}
+     - 7, 0.3434 V
+     - 10, 0.3276 V
+     - 5, 0.3630 V
    * - bench CPU time
      -
-     - 1047 s {{CIB}}
-     - 977 s {{CIB}}
-     - 1692 s {{CIB}}
+     - 1018 s
+     - 969 s
+     - 1629 s
 
-At tt the error settles near +5.9 ps {{CIB}}, and at ss it creeps up to the figure of the table. At ff it overshoots
-to 11.3 ps {{CIB}} while the integral path takes back the start, and it is still falling through the last 20 cycles.
-At ff KLU's operating point failed on the probe and lock decks, so the bench ran them on the default solver, one
-probe with 3e9 shunts, and said so {{CIB}}. The lock transient at tt in doc/lock_tt.png and the model against the
-transistors in doc/step_tt.png were drawn from the sign-off run of commit ba19cbb, on the previous release's cells,
-and have not been redrawn on these.
+At tt the error settles near +6.0 ps, and at ss it creeps up to the figure of the table. At ff it overshoots to
+10.9 ps while the integral path takes back the start, and it falls to about 6.3 ps over the last 20 cycles. At ff
+KLU's operating point failed on one preset deck, one count probe and the lock deck, so the bench ran them on the
+default solver and said so. The lock transient at tt (doc/lock_tt.png) and the model against the transistors on
+the same start (doc/step_tt.png) are drawn from the sign-off run of commit 042a723.
 
 8.2 Model
    The model bench measures every block at the corner and mode and runs the model (section 6), with GEAR held
@@ -340,61 +337,61 @@ and have not been redrawn on these.
      - ff
    * - bw_min
      - 14 MHz min
-     - 21.93 MHz {{CIB}}
-     - 21.89 MHz {{CIB}}
-     - 21.66 MHz {{CIB}}
+     - 21.91 MHz
+     - 21.98 MHz
+     - 21.26 MHz
    * - bw_max
      - 28 MHz max
-     - 23.02 MHz {{CIB}}
-     - 24.58 MHz {{CIB}}
-     - 24.23 MHz {{CIB}}
+     - 23.29 MHz
+     - 24.72 MHz
+     - 23.04 MHz
    * - peaking
      - 1.5 dB max
-     - 0.48 dB {{CIB}}
-     - 0.28 dB {{CIB}}
-     - 0.92 dB {{CIB}}
+     - 0.47 dB
+     - 0.27 dB
+     - 0.89 dB
    * - relock
      - 400 ns
-     - 150.0 ns {{CIB}}
-     - 343.3 ns {{CIB}}
-     - 90.0 ns {{CIB}}
+     - 153.3 ns
+     - 350.0 ns
+     - 93.3 ns
    * - power (samplers included)
      - 26 mW
-     - 3.09 mW {{CIB}}
+     - 3.09 mW
      -
      -
    * - cold_start (stretch)
      - 2.5 us
-     - 1.69 us {{CIB}}
-     - 2.35 us {{CIB}}
-     - 2.20 us {{CIB}}
+     - 1.70 us
+     - 2.38 us
+     - 2.22 us
    * - jitter, 1 to 150 MHz (estimate, stretch 3.5 ps)
      - 4 ps
      -
-     - 2.51 ps {{CIB}}
+     - 2.49 ps
      -
    * - spur
      - -35 dBc
      -
-     - -71.4 dBc {{CIB}}
+     - -73.4 dBc
      -
    * - stored bands, ratio 7 and 8
      -
-     - 1, 7 {{CIB}}
-     - 3, 11 {{CIB}}
-     - 0, 5 {{CIB}}
+     - 1, 7
+     - 3, 11
+     - 0, 5
 
 At tt with CCM = 1 the blocks draw 2.071 mW (vco), 0.303 mW (bias), 0.281 mW (div2), 0.242 mW (six buffers),
-0.167 mW (pump), 0.022 mW (sixteen samplers), 0.003 mW (div78) and 0.002 mW (pfd) {{CIB}}, about half of the
-architecture's 6 mW target. The model bench took 335 to 456 s of CPU a corner and mode {{CIB}}, of which about 127 s
-at ss for the jitter and spur runs {{CIB}}.
+0.165 mW (pump), 0.022 mW (sixteen samplers), 0.003 mW (div78) and 0.002 mW (pfd), about half of the
+architecture's 6 mW target. The model bench took 329 to 485 s of CPU a corner and mode, of which 123 to 129 s at ss
+for the jitter and spur runs.
 
 At ss the error after a ratio switch decays on GEAR's slow pole, about 110 ns, once the proportional path has
 taken up the frequency step. GEAR is therefore held for 192 cycles, so it ends after the error has settled, and
 relock at ss lies between the 400 ns limit and the architecture's 250 ns target (design failure notes, 29.1).
 
-Random jitter is an estimate from simulated sensitivities and device noise. At ss it reads 2.50 ps with CCM = 1 and
-2.51 ps with CCM = 0 {{CIB}}, against 13.92 ps on the previous release's cells. The table below splits it by source
+Random jitter is an estimate from simulated sensitivities and device noise. At ss it reads 2.49 ps with CCM = 1 and
+2.47 ps with CCM = 0, against 13.92 ps on the previous release's cells. The table below splits it by source
 at ss with CCM = 1 (model bench log), against the shares of the jitter budget in the architecture (arkquadpll
 architecture, section 5).
 
@@ -406,47 +403,47 @@ architecture, section 5).
      - Share of the power
      - Budget (ps)
    * - vco control mirrors
-     - 1.84 {{CIB}}
-     - 54.4 % {{CIB}}
+     - 1.83
+     - 54.5 %
      - 1.2
    * - ring stages
-     - 1.37 {{CIB}}
-     - 29.9 % {{CIB}}
+     - 1.42
+     - 32.8 %
      - 1.5
    * - pump
-     - 0.72 {{CIB}}
-     - 8.2 % {{CIB}}
+     - 0.57
+     - 5.2 %
      - 0.6, with the PFD and the filter
    * - bias, through its filter
-     - 0.60 {{CIB}}
-     - 5.7 % {{CIB}}
+     - 0.59
+     - 5.6 %
      - 0.5
    * - filter
-     - 0.31 {{CIB}}
-     - 1.6 % {{CIB}}
+     - 0.31
+     - 1.6 %
      - with the pump
    * - reference, -150 dBc/Hz assumed
-     - 0.13 {{CIB}}
-     - 0.3 % {{CIB}}
+     - 0.13
+     - 0.3 %
      - 0.3
    * - PFD
-     - 0.03 {{CIB}}
-     - under 0.1 % {{CIB}}
+     - 0.03
+     - under 0.1 %
      - with the pump
    * - phase buffer
-     - 0.02 {{CIB}}
-     - under 0.1 % {{CIB}}
+     - 0.02
+     - under 0.1 %
      - 0.5, with div2
    * - total
-     - 2.50 {{CIB}}
+     - 2.49
      - 100 %
      - 2.5 target, 4 limit
 
-The control mirrors and the bias are over their shares, and the pump, PFD and filter together give 0.78 ps {{CIB}}
+The control mirrors and the bias are over their shares, and the pump, PFD and filter together give 0.65 ps
 against 0.6 ps. On the previous release the bias cell gave 84.6 % of the power. div2, the ring's clock buffers and
-the feedback path are not in the estimate (section 6). doc/noise_ss_cc.png still draws the previous release's phase
-noise by source (sign-off run of commit ba19cbb) and has not been redrawn on these cells. The spur comes from the
-pumps' locked mismatch, their leakage at 125 C and the reset overlap.
+the feedback path are not in the estimate (section 6). doc/noise_ss_cc.png draws the phase noise by source at ss
+with CCM = 1 from the sign-off run of commit 042a723. The spur comes from the pumps' locked mismatch, their
+leakage at 125 C and the reset overlap.
 
 8.3 Oscillator and divider
    The ring bench runs one transient a band, VI stepped through five levels from 0.2 V to vdd - 0.2 V and then
@@ -480,9 +477,9 @@ pumps' locked mismatch, their leakage at 125 C and the reset overlap.
      - 34.7 %
    * - ring_kvco_i (own row)
      - 2.7 GHz/V min
-     - 4.29 GHz/V
-     - 3.25 GHz/V
-     - 4.19 GHz/V
+     - 4.30 GHz/V
+     - 3.27 GHz/V
+     - 4.18 GHz/V
    * - ring_startup (own row)
      - 20 ns
      - 7.37 ns
@@ -491,17 +488,17 @@ pumps' locked mismatch, their leakage at 125 C and the reset overlap.
    * - div_fmax_cc
      - 5.9 GHz min
      -
-     - 31.2 GHz
+     - 38.4 GHz
      -
    * - div_fmax_fallback
      - 5.0 GHz min
      -
-     - 27.4 GHz
+     - 28.1 GHz
      -
 
 The ring starts later than the previous ring (2.05 ns at worst), because its currents now wait for the bias to start
-(design failure notes, 20.12). The ring bench took 243 to 357 s {{CIB}} of CPU a run and the start-up bench 314 to
-400 s {{CIB}}.
+(design failure notes, 20.12). The ring bench took 169 to 255 s of CPU a run and the start-up bench 219 to
+275 s.
 
 The ring bench also prints the ring's supply sensitivity near 4.8 GHz, with VI held against VSS: -0.51 GHz/V at
 tt, +0.70 GHz/V at ss and -1.02 GHz/V at ff (schematic, CCM = 1), against 3.10, 5.16 and 0.85 GHz/V on the
@@ -526,24 +523,24 @@ rj_ps.
      - ff
    * - pump_mismatch, gear off (VI 0.2 V to vdd - 0.2 V)
      - 10 %
-     - 0.80 % {{CIB}}
-     - 2.21 % {{CIB}}
-     - 0.45 % {{CIB}}
+     - 1.08 %
+     - 2.01 %
+     - 1.04 %
    * - pump_mismatch_gear
      - 10 %
-     - 1.86 % {{CIB}}
-     - 8.19 % {{CIB}}
-     - 0.79 % {{CIB}}
+     - 1.71 %
+     - 8.52 %
+     - 1.11 %
    * - pump_gear_square (Ii gear ratio against the square of Ip's)
      - 10 %
-     - 6.9 % {{CIB}}
-     - 4.4 % {{CIB}}
-     - 9.3 % {{CIB}}
+     - 7.6 %
+     - 3.6 %
+     - 8.8 %
    * - pump_hold (VI hold levels)
      - 10 mV
-     - 1.9 mV {{CIB}}
-     - 8.1 mV {{CIB}}
-     - 5.7 mV {{CIB}}
+     - 1.9 mV
+     - 9.0 mV
+     - 5.7 mV
    * - bias_settle
      - 50 ns
      - 16.96 ns
@@ -566,19 +563,19 @@ rj_ps.
      - 0.110 %
    * - pfd_reset
      - 40 to 80 ps
-     - 55.9 ps {{CIB}}
-     - 76.4 ps {{CIB}}
-     - 42.2 ps {{CIB}}
+     - 55.6 ps
+     - 76.0 ps
+     - 42.1 ps
    * - pfd_gain_late, pfd_gain_early
      - 0.9 to 1.1
-     - 1.02, 1.03 {{CIB}}
-     - 1.01, 1.01 {{CIB}}
-     - 1.00, 1.00 {{CIB}}
+     - 1.02, 1.03
+     - 1.01, 1.01
+     - 1.00, 1.00
    * - pfd_skew
      - 4 ps
-     - 0.47 ps {{CIB}}
-     - 1.37 ps {{CIB}}
-     - 0.38 ps {{CIB}}
+     - 0.47 ps
+     - 1.43 ps
+     - 0.35 ps
    * - div78_ratio8, div78_ratio7, div78_switch (3 GHz input)
      - 0 slips
      - 0
@@ -586,16 +583,14 @@ rj_ps.
      - 0
    * - buffer_duty_min, buffer_duty_max
      - 45 to 55 %
-     - 49.91 to 50.01 %
-     - 49.80 to 49.90 %
-     - 50.04 to 50.17 %
+     - 49.90 to 50.00 %
+     - 49.79 to 49.88 %
+     - 50.05 to 50.18 %
 
-The pump and pfd rows of this run come from the cells before every pump and PFD device was drawn at l=21n. On the
-drawable cells the same benches met every row at every corner, with pump_hold at ss rising from 8.08 to 8.99 mV
-against its 10 mV limit (design failure notes, 31.3 and 31.4). Of the bias's power-down current at ss, 0.79 uA is
-the boost source's leakage. With GEAR on and VP 0.1 V off VMID, the proportional pump's up and down currents differ
-by up to 31 % {{CIB}} at ss. That point is printed by the pump bench and not judged, because the loop holds VP near
-VMID.
+Drawing every pump and PFD device at l=21n raised pump_hold at ss from 8.08 to 8.99 mV against its 10 mV limit
+(design failure notes, 31.3 and 31.4). Of the bias's power-down current at ss, 0.79 uA is the boost source's
+leakage. With GEAR on and VP 0.1 V off VMID, the proportional pump's up and down currents differ by up to 31 % at
+ss. That point is printed by the pump bench and not judged, because the loop holds VP near VMID.
 
 8.5 Logic
    The cocotb bench on Icarus ran 17 cases against the model's plant with the parameter sets of tt, ss and ff
@@ -610,15 +605,14 @@ VMID.
    doc/flow_layout.png the routed logic.
 
 8.6 Sign-off cost
-   The sign-off run of commit ded6065 (``.ci/run`` in a clean clone with an empty HOME) took 57 minutes of wall time
-   and 216 CPU-minutes {{CIB}} on this 8-core machine while other runs shared it, so it is not a budget figure. The
-   benches' own CPU times add up to 187 CPU-minutes {{CIB}} without the quad bench, which stopped early, and the
-   planted faults. The three transistor loop runs took 16 to 28 CPU-minutes each {{CIB}}, the model bench 5.6 to
-   7.6 CPU-minutes a run {{CIB}}, and the four planted faults 19 minutes of wall time {{CIB}}. The quad bench took
-   16.0 and 16.6 CPU-minutes a mode on these cells before every ring stage was sensed (design failure notes, 28.10).
-   The previous release took 25 minutes and 133 CPU-minutes on this machine (commit 46520e1), with its loop runs at
-   13 to 14 CPU-minutes each, and the architecture keeps the whole sign-off under 200 CPU-minutes. The budget stays
-   on the pending list (signoff_cpu_budget).
+   The sign-off run of commit 042a723 (``.ci/run`` in a clean clone with an empty HOME) took 49 minutes of wall time
+   and 262 CPU-minutes (user and system) on this 8-core machine. The benches' own CPU times add up to 212
+   CPU-minutes without the planted faults. The three transistor loop runs took 16 to 27 CPU-minutes each, the quad
+   bench 17.6 and 18.6 CPU-minutes a mode, the model bench 5.5 to 8.1 CPU-minutes a run, the temphold bench 11
+   CPU-minutes over its six runs, and the four planted faults 21 minutes of wall time. The previous release took 25
+   minutes and 133 CPU-minutes on this machine (commit 46520e1), with its loop runs at 13 to 14 CPU-minutes each,
+   and the last release 140 CPU-minutes on a machine of about this speed. The architecture keeps the whole
+   sign-off under 200 CPU-minutes, so the budget stays on the pending list (signoff_cpu_budget).
 
 8.7 Quadrature
    The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss in both
@@ -627,21 +621,56 @@ VMID.
    is set for 4.8 GHz in the chosen band, and one run of the chain gives the four spacings from 1 ns after the
    ring's third full swing (schematic, 2 ps step).
 
-   In the sign-off run of commit ded6065 the bench stopped at seed 7015 with CCM = 1 and at seed 7003 with
-   CCM = 0 {{CIB}}, whose chains found no operating point with the deck's own options or any of three fallbacks.
-   quad_error and band_reach_fail therefore have no figure from that run {{CIB}}. The fallbacks now end with two
-   option sets that also start the ring's latch detector at 0 V (design failure notes, 29.5). With CCM = 1, seeds
-   7007, 7012 and 7014 ran only with the third fallback's 1e7 shunts, and their rings ran at 4.46 to
-   4.48 GHz {{CIB}} in place of 4.8 GHz. The shunts' pull on IBV through Rfilt (design failure notes, 24.5) would
-   explain that, so spacings read with that fallback are not at the row's frequency.
+   The sign-off run of commit 042a723 ran all 30 seeds in both modes, in 1058 CPU-s with CCM = 1 and 1113 CPU-s
+   with CCM = 0. quad_error reads 3.52 ps with CCM = 1 and 3.50 ps with CCM = 0 against 3 ps, so it stays on the
+   pending list, and band_reach_fail is 0 in both modes. The table below gives each spacing in ps.
 
-   quad_error stays on the pending list with the figure of the sign-off run of these cells before every ring stage
-   was sensed (commit bb8c312). That run gave 3.99 ps with CCM = 1 and 3.79 ps with CCM = 0 over all 30 seeds,
-   against 3 ps, with every spacing's mean within 0.16 ps and its sigma 1.05 to 1.29 ps, and it found a band at 4.2
-   and 4.8 GHz for every seed (design failure notes, 28.10). The split by block (``make quad-split``, outside CI, in
-   Quadrature split by block) was run on the drawable div2 and buffers with the previous release's ring and bias. It
-   puts div2's own 3 sigma at 0.96 ps against its 0.9 ps share and the buffers' at 2.60 ps against 1.1 ps (design
-   failure notes, 26.6).
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing
+     - CCM = 1 mean, sigma
+     - CCM = 1 abs(mean) + 3 sigma
+     - CCM = 0 mean, sigma
+     - CCM = 0 abs(mean) + 3 sigma
+   * - 0-90
+     - +0.063, 1.005
+     - 3.079
+     - +0.032, 1.016
+     - 3.079
+   * - 90-180
+     - -0.188, 1.112
+     - 3.523
+     - -0.153, 1.114
+     - 3.495
+   * - 180-270
+     - -0.019, 1.086
+     - 3.276
+     - -0.004, 1.066
+     - 3.202
+   * - 270-0
+     - +0.145, 0.930
+     - 2.935
+     - +0.125, 0.925
+     - 2.901
+
+Every mean lies within 0.19 ps, so the row is set by the spread from seed to seed. The chains of 20 seeds with
+CCM = 1 and 21 with CCM = 0 found their operating point only with a fallback, and 10 and 13 of them only with the
+ring's latch detector started at 0 V (design failure notes, 29.5). The fallbacks keep 1e8 shunts (29.8), and every
+chain's ring ran at 4.77 to 4.85 GHz.
+
+The split by block (``make quad-split``, outside CI, in Quadrature split by block) on the second build's cells with
+CCM = 1 puts the vco's own 3 sigma at 2.97 ps against its 0.8 ps share, with 3.30 ps of abs(mean) + 3 sigma, the
+buffers' at 2.59 ps against 1.1 ps and div2's at 0.91 ps against 0.9 ps (design failure notes, 30.1). Three attempts
+at the row are not in this release:
+
+- the second build before every ring stage was sensed, which read 3.99 ps with CCM = 1 and 3.79 ps with CCM = 0
+  in the sign-off run of commit bb8c312 (design failure notes, 28.10);
+- a balanced buffer front end, which removed the 0.17 ps skew of CK180 and CK270 but lost the chain's operating
+  point at seed 7014 with CCM = 1 and at seed 7003 with CCM = 0 (design failure notes, section 30);
+- the ring's output stages at four times their fins, which read 2.78 ps with CCM = 1 and 2.68 ps with CCM = 0 on
+  the quad bench but stopped the loop's preset decks and the ring bench with "Timestep too small" at tt and ff
+  (design failure notes, section 34).
 
 8.8 Supply step
    ``make supply-step`` (outside CI) runs the locked transistor loop at tt on commit d435da5 (band 7, ratio 8,
@@ -658,14 +687,79 @@ VMID.
    (slow and cold), ff at 125 C and 0.665 V (fast and hot at low supply), and ss and ff with the capacitors at
    the opposite extreme to the transistors. signoff sim sets a scale only on a deck that names it, so the ring
    and start-up decks cross their VMID capacitor, and the resistors inside the vco and pump cells keep their
-   corner's scale. The table below comes from the run on commit 2cf7948 (schematic), on the previous release's
-   cells. ``make crossings`` has not been run on this release's cells.
+   corner's scale. The table below comes from the run on commit 566f301 (schematic, one signoff sim run at a
+   time, 107 CPU-minutes), on this release's ring and bias with the pump and PFD before they were drawn at l=21n.
 
-   On the previous release's cells every block held at every crossing but one. At ss, -40 C and 0.665 V no band
-   reached 4.8 GHz, because band 15 ran 4.777 GHz at VI = vdd - 0.2 V in both modes, under band_high's 4.9 GHz.
-   On this release's ring band 15 reaches 5.65 GHz there (temphold bench, design failure notes, 32.6).
+   The ring bench meets every ring row at all four crossings, with band_high 5.646 GHz and the least Kvco_I
+   3.33 GHz/V at slow-cold and band_low 4.034 GHz at ff, 125 C and 0.665 V. Three blocks stop or miss, and stand
+   on the pending list (design failure notes, 32.8):
+
+   - the bias bench at slow-cold stops with "Timestep too small" at the stepped copy's pdb 0.02 ns after PD
+     falls, so bias_settle, bias_pd_current and bias_vmid have no figure there;
+   - pump_hold reads 10.3 mV at slow-cold and 16.4 mV at ff, 125 C and 0.665 V (limit 10 mV), and
+     bias_pd_current 2578 nA at ff, 125 C and 0.665 V (limit 2000 nA);
+   - the start-up bench at ff with R and C +20 % ran past its 10 minutes in both modes, on the bench before each
+     case stopped at its fifth rise, and was not run again.
+
+   On the previous release's cells (commit 2cf7948) those rows held at every crossing, and only the ring missed
+   at slow-cold, where band 15 ran 4.777 GHz at VI = vdd - 0.2 V. Section 8.10 gives crossing_slow_cold on this
+   release's ring.
 
 .. include:: crossings_table.rst
+
+8.10 Temperature hold
+   The temphold bench runs the bias, the ring and div2 with its buffer gate loads at -40 and 125 C on each corner's
+   models, at 0.665 and 0.735 V with CCM = 1 (2 ps step). At each end it reads all 16 bands with VI at VMID, finds
+   every code that the band search can store for 4.2 and 4.8 GHz, and runs those codes at the other end with VI at
+   0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the held band's reach,
+   in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and 0.665 V. The table
+   below gives the figures of the sign-off run of commit 042a723, with the case that sets each margin (band
+   searched at -40 C and its reach at 125 C). Every band searched at 125 C and held at -40 C keeps 1.6 % or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - band_temperature_hold (0 % min)
+     - Case
+     - Band 15 at -40 C
+     - CPU
+   * - tt, 0.665 V
+     - -0.09 % (not met)
+     - ratio 7, band 5, 4.204 to 5.341 GHz
+     - 6.090 GHz
+     - 116 s
+   * - tt, 0.735 V
+     - 9.00 %
+     - ratio 8, band 8, 4.368 to 5.833 GHz
+     - 6.540 GHz
+     - 110 s
+   * - ss, 0.665 V
+     - 0.49 %
+     - ratio 7, band 8, 4.179 to 5.163 GHz
+     - 5.648 GHz (crossing_slow_cold, 4.9 GHz min)
+     - 105 s
+   * - ss, 0.735 V
+     - 8.42 %
+     - ratio 7, band 5, 3.846 to 5.168 GHz
+     - 6.144 GHz
+     - 115 s
+   * - ff, 0.665 V
+     - -1.15 % (not met)
+     - ratio 7, band 2, 4.248 to 5.513 GHz
+     - 6.557 GHz
+     - 107 s
+   * - ff, 0.735 V
+     - 7.34 %
+     - ratio 7, band 0, 3.892 to 5.516 GHz
+     - 6.981 GHz
+     - 110 s
+
+At 0.665 V a band that holds 4.2 GHz at -40 C runs 12.0 % faster at VMID at 125 C at tt and 16.0 % faster at ff,
+while VI reaches 10 to 12 % below VMID, so the band's bottom stays above 4.2 GHz and a loop locked cold loses lock
+once the die has warmed. At 0.735 V VI's range is 0.335 V against 0.265 V, and every corner holds. The remedy is a
+temperature slope on IBV that brings the drift inside VI's reach less one count (design failure notes, 32.5).
+crossing_slow_cold is met with 5.65 GHz, where the previous release's ring reached 4.777 GHz.
 
 9. The clock-controlled divider
 ===============================
@@ -721,14 +815,18 @@ Every row of the specification that is not met yet, and every part not built yet
 (signoff/pending) with its reason. CI prints that list after the sign-off run. The design failure notes record
 each failure with its cause and fix. The open items of this release are the following:
 
-- quad_error, over its 3 ps limit on the sign-off run of commit bb8c312 (section 8.7). The sign-off run of commit
-  ded6065 gave no figure for it or for band_reach_fail {{CIB}}.
-- band_temperature_hold. At 0.665 V a band that the search picks at -40 C for 4.2 GHz runs 11.9 % faster at tt and
+- quad_error, 3.52 ps with CCM = 1 and 3.50 ps with CCM = 0 over all 30 seeds against its 3 ps limit, in the
+  sign-off run of commit 042a723 (section 8.7).
+- band_temperature_hold. At 0.665 V a band that the search picks at -40 C for 4.2 GHz runs 12.0 % faster at tt and
   16.0 % faster at ff at 125 C, while VI reaches 10 to 12 % below VMID, so the target lies outside the band's reach
-  by 0.08 % at tt and 1.13 % at ff. The band holds at ss (0.51 % inside) and at 0.735 V at every corner (7.3 % or
-  more). The remedy is a temperature slope on IBV that brings the drift inside VI's reach less one count (temphold
-  bench, design failure notes, section 32).
-- signoff_cpu_budget, because no run of this release has been timed on an idle machine (section 8.6).
+  by 0.09 % at tt and 1.15 % at ff. The band holds at ss (0.49 % inside) and at 0.735 V at every corner (7.34 % or
+  more). The remedy is a temperature slope on IBV that brings the drift inside VI's reach less one count (section
+  8.10, design failure notes, section 32).
+- The blocks that stop or miss at the corner crossings (section 8.9): the bias bench at slow-cold, pump_hold at
+  slow-cold and at ff, 125 C and 0.665 V, bias_pd_current at that fast and hot crossing, and the start-up bench at
+  ff with R and C +20 %.
+- signoff_cpu_budget. The sign-off run of commit 042a723 took 262 CPU-minutes against the architecture's 200
+  (section 8.6).
 - ``make wireload2x`` and ``make datasheet``, which are not built.
 
 The table below compares this release with the previous one, whose ring and bias were built far under their
@@ -742,19 +840,19 @@ device noise through the model.
    * - Row
      - Limit
      - Previous release (commit a009450)
-     - This release (commit ded6065)
+     - This release (commit 042a723)
    * - jitter at ss, CCM = 1 and 0
      - 4 ps
      - 13.92 and 13.91 ps
-     - 2.50 and 2.51 ps {{CIB}}
+     - 2.49 and 2.47 ps
    * - quad_error at ss
      - 3 ps
      - no figure (stops at seed 7018)
-     - no figure {{CIB}}
+     - 3.52 ps (not met)
    * - band_reach_fail at ss
      - 0
      - no figure
-     - no figure {{CIB}}
+     - 0
    * - band_high at ss
      - 4.9 GHz min
      - 5.36 GHz
@@ -762,11 +860,11 @@ device noise through the model.
    * - bw_min and bw_max over the corners
      - 14 and 28 MHz
      - 15.74 and 24.45 MHz
-     - 21.66 and 24.58 MHz {{CIB}}
+     - 21.26 and 24.72 MHz
    * - relock at ss
      - 400 ns
      - 266.7 ns
-     - 343.3 ns {{CIB}}
+     - 350.0 ns
    * - ring_startup, worst
      - 20 ns
      - 2.05 ns
@@ -774,7 +872,7 @@ device noise through the model.
    * - power of the blocks at tt
      - 26 mW
      - 1.05 mW
-     - 3.09 mW {{CIB}}
+     - 3.09 mW
    * - ring's supply sensitivity at tt and ss (printed, not a row)
      -
      - 3.10 and 5.16 GHz/V
@@ -782,4 +880,4 @@ device noise through the model.
 
 The previous release's quad bench stopped at seed 7018, whose ring did not leave its operating point, and its
 jitter was set by the bias cell's current noise. Section 8.8 compares the two rings under a supply step, and
-section 8.9 at slow-cold.
+sections 8.9 and 8.10 at slow-cold.

@@ -110,9 +110,10 @@ Two further cases were worked through the plan by reading it and the specificati
      - Fixed-code drift budget over temperature, IBV given a temperature slope in the bias cell, VI's reach
        sized to what is left.
      - band_temperature_hold on the temphold bench, still open and on the pending list. On the resistor-set
-       bias a band searched at -40 C for 4.2 GHz runs 11.9 % faster at tt and 16.0 % faster at ff at 125 C
-       and 0.665 V, so VI can't bring it down to the target (margins of -0.08 % and -1.13 %). It holds at ss
-       and at 0.735 V at every corner (design failure notes, section 32). The IBV slope is not built yet.
+       bias a band searched at -40 C for 4.2 GHz runs 12.0 % faster at tt and 16.0 % faster at ff at 125 C
+       and 0.665 V, so VI can't bring it down to the target (margins of -0.09 % and -1.15 % in the sign-off run
+       of commit 042a723). It holds at ss and at 0.735 V at every corner (design failure notes, section 32).
+       The IBV slope is not built yet.
    * - SR-2
      - Pump currents scaled by 1/N give beta_p = k c R_P / N, 14 % higher at ratio 7 than at 8, on top of the
        budgeted gain spread.
@@ -148,8 +149,8 @@ given only the specification and the changed plan worked cases through it with a
      - GEAR raises both pump currents by one factor, so the zero does not move and the 200 ns pole stays. Relock
        from 4 % takes about 740 ns at ss.
      - high
-     - GEAR raises Ip by G and Ii by G squared. Headroom at ss limits G to about 2 (Ip x1.93 and Ii x3.89 at
-       ss {{CIB}}), and GEAR is held for 192 cycles after a ratio switch (RR-22).
+     - GEAR raises Ip by G and Ii by G squared. Headroom at ss limits G to about 2 (Ip x1.95 and Ii x3.95 at
+       ss), and GEAR is held for 192 cycles after a ratio switch (RR-22).
      - Pump bench row pump_gear_square; relock on the model bench.
    * - CR-3
      - The selection error omits one count (1.56 %), so it is 3.2 % at code 15 and 4.7 % at code 0. The reach
@@ -158,7 +159,7 @@ given only the specification and the changed plan worked cases through it with a
      - Kvco_I floor of 2.7 GHz/V at the VI where each band meets its target. A park of VI at VMID on a ratio
        switch was built first and then dropped, because the stopped pumps let the phase run and relock took
        417 to 500 ns (section 14 of the design failure notes). The switch keeps the loop closed.
-     - Ring bench row ring_kvco_i (least 3.25 GHz/V at ss in the sign-off run of commit ded6065); relock;
+     - Ring bench row ring_kvco_i (least 3.27 GHz/V at ss in the sign-off run of commit 042a723); relock;
        logic bench case ratio_switch.
    * - CR-4
      - A temperature slope on IBV that holds frequency also shrinks VI's relative reach by the same 15 %.
@@ -237,7 +238,7 @@ and model. RR-9, RR-11 and RR-12 belong to the corners work and are on the pendi
      - GEAR raised both pumps by one factor, and the VI hold levels sat at vdd/3 and 2 vdd/3 inside VI's range.
      - high
      - GEAR raises Ip by about G and Ii by about G squared, and the hold levels are 0.2 V and vdd - 0.2 V within
-       8.1 mV {{CIB}} at every corner. A ratio switch keeps the loop closed with GEAR raised, now for 192
+       9.0 mV at every corner. A ratio switch keeps the loop closed with GEAR raised, now for 192
        cycles (RR-22).
      - pump_gear_square and pump_hold on the pump bench; relock on the model bench; logic bench ratio_switch.
    * - RR-6
@@ -284,7 +285,7 @@ from reading the landed files and runs. The first cells built for RR-13 to RR-16
 that the first loop met (design failure notes, section 23). Their second build is in this release: the bias of
 section 24, the ring of sections 25 and 28 with the fixes of section 29, the drawable div2 and buffers of section
 26 and the drawable pump and PFD of section 31. Each row names the run that covers it, most often the sign-off
-run of commit ded6065, which carries every one of these cells but the drawable pump and PFD.
+run of commit 042a723, which carries every one of these cells.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +304,7 @@ run of commit ded6065, which carries every one of these cells but the drawable p
        the logic's settle output from reset, and from every PD fall, until the 32 bias cycles end (design
        failure notes, section 24).
      - bias_band_settle on the settle bench (band current within 0.5 % of its final value at 107 ns): 0.074 %,
-       0.087 % and 0.110 % at tt, ss and ff in the sign-off run of commit ded6065. The logic bench's reset case
+       0.087 % and 0.110 % at tt, ss and ff in the sign-off run of commit 042a723. The logic bench's reset case
        checks that settle falls exactly 32 cycles after pd.
    * - RR-14
      - The ring's tails and pb copy IBV ahead of a filter at the band legs, a 1 MHz pole removes too little of
@@ -311,41 +312,40 @@ run of commit ded6065, which carries every one of these cells but the drawable p
      - high
      - IBV filtered once in the bias cell (100 kOhm and 20 pF), the core at 40 uA a branch in strong inversion,
        and the ring at about eight times its stage current with stacked current sources.
-     - jitter on the model bench at ss, sign-off run of commit ded6065: 2.50 ps with CCM = 1 and 2.51 ps with
-       CCM = 0 {{CIB}}, against 13.92 ps before. The control mirrors give 1.84 ps {{CIB}}, the ring stages
-       1.37 ps {{CIB}} and the bias 0.60 ps {{CIB}}, over its 0.5 ps share. The vco draws 2.07 mW {{CIB}} at
-       tt.
+     - jitter on the model bench at ss, sign-off run of commit 042a723: 2.49 ps with CCM = 1 and 2.47 ps with
+       CCM = 0, against 13.92 ps before. The control mirrors give 1.83 ps, the ring stages 1.42 ps and the bias
+       0.59 ps, over its 0.5 ps share. The vco draws 2.07 mW at tt.
    * - RR-15
      - More control current with fixed transconductors cuts Kvco_I and each band's reach below the band step.
      - high
      - Both transconductors scale with the control current and ICTL falls from 1/8 to 1/64 of it. The VP path
        is one PMOS pair with a resistor between its sources and two NMOS devices for the top of VP's swing
        (design failure notes, 25.3 and 28.2).
-     - Sign-off run of commit ded6065: ring_kvco_i (least 3.25 GHz/V at ss) and band_overlap (least 17.9 %) on
-       the ring bench, and bw_min and bw_max on the model bench (21.66 to 24.58 MHz {{CIB}}, beta_p 0.315 to
-       0.354 {{CIB}} over every band, ratio, corner and mode).
+     - Sign-off run of commit 042a723: ring_kvco_i (least 3.27 GHz/V at ss) and band_overlap (least 17.9 %) on
+       the ring bench, and bw_min and bw_max on the model bench (21.26 to 24.72 MHz, beta_p 0.320 to 0.356 over
+       every band, ratio, corner and mode).
    * - RR-16
      - The PTAT pair's 4 mV offset against 46 mV at -40 C moves every copied current 8.7 % at 1 sigma.
      - high
      - A reference set by Nset's gate-source voltage (0.31 V at tt) across a resistor.
-     - band_reach_fail on the quad bench, which has no figure from the sign-off run of commit ded6065 {{CIB}}
-       (RR-18). The second build's sign-off run (commit bb8c312) gave 0 seeds without a band in both modes, and a
-       30-seed run of the bias alone at tt gave 2.08 % (1 sigma) on the reference current (notes 24.8 and 28.10).
+     - band_reach_fail on the quad bench, 0 seeds without a band in both modes in the sign-off run of commit
+       042a723 (RR-18). A 30-seed run of the bias alone at tt gave 2.08 % (1 sigma) on the reference current
+       (note 24.8).
    * - RR-17
      - Stacks push the sign-off past its CPU budget.
      - medium
      - MOS capacitors as single devices with more fins, stacks only where length matters.
      - The vco holds 165 devices against 97 and the pump 166 against 130 (notes 28.5 and 31). The sign-off run of
-       commit ded6065 took 216 CPU-minutes {{CIB}} on a shared machine, with its loop runs at 16 to 28
-       CPU-minutes {{CIB}} against 13 to 14 before. The budget stays on the pending list (signoff_cpu_budget).
+       commit 042a723 took 262 CPU-minutes against the architecture's 200, with its loop runs at 16 to 27
+       CPU-minutes against 13 to 14 before. The budget stays on the pending list (signoff_cpu_budget).
    * - RR-18
      - No bench in the release measured quadrature, and the pending figure belonged to cells not in it.
      - medium
      - The quad bench runs in CI on the release's cells (30 seeds at ss, both modes).
-     - quad_error and band_reach_fail. In the sign-off run of commit ded6065 the bench stopped at seed 7015
-       (CCM = 1) and 7003 (CCM = 0) {{CIB}} on a chain's operating point, and its fallbacks now end with the
-       ring's latch detector started low (note 29.5). quad_error stays pending with the second build's 3.99 ps
-       and 3.79 ps (note 28.10).
+     - quad_error and band_reach_fail. In the sign-off run of commit 042a723 the bench ran all 30 seeds in both
+       modes and read 3.52 ps with CCM = 1 and 3.50 ps with CCM = 0, with band_reach_fail at 0. Its fallbacks
+       end with the ring's latch detector started low (note 29.5), which 10 and 13 seeds needed. quad_error
+       stays pending, and the attempts of notes 28.10, 30 and 34 are not in this release.
    * - RR-19
      - The cells of the quadrature attempts stopped the ring bench with "Timestep too small", cause unknown.
      - medium
@@ -354,7 +354,7 @@ run of commit ded6065, which carries every one of these cells but the drawable p
        The ring bench now runs on the default solver with SETTLE high, and the ring, start-up and loop decks
        take 2 ps above 0.72 V (notes 25.7, 25.8 and 29.3).
      - The ring bench at tt, ss and ff in both modes, and the loop bench at ff, in the sign-off run of commit
-       ded6065.
+       042a723.
    * - RR-20
      - Files the release carries but never runs, and an import circle between two benches.
      - style
@@ -370,7 +370,7 @@ run of commit ded6065, which carries every one of these cells but the drawable p
        (note 25.4).
      - make supply-step at tt on these cells: 124.8 ps on transistors against 289 ps before (datasheet, section
        8.8). The ring bench prints -0.51, +0.70 and -1.02 GHz/V at tt, ss and ff in the sign-off run of commit
-       ded6065.
+       042a723.
    * - RR-22
      - The model held VP within VMID +- 0.1 V by a constant of the model bench, while the transistor loop at tt,
        locked and with VDD stepped up by 35 mV in 100 ps, drove VP 339 mV below VMID. Given the same frequency
@@ -381,8 +381,8 @@ run of commit ded6065, which carries every one of these cells but the drawable p
        limited to those ends. With the whole range relock at ss read 403.3 ns, so GEAR was held for 128 cycles
        in place of 96 (notes 22.3 and 22.7). On this release's cells relock at ss hung on the stored band, and
        GEAR is held for 192 cycles (note 29.1).
-     - The model bench's VP curve and range at every corner and mode, and relock on the model bench (343.3 ns at
-       ss {{CIB}} in the sign-off run of commit ded6065). The model's unit tests, the logic bench's
+     - The model bench's VP curve and range at every corner and mode, and relock on the model bench (350.0 ns at
+       ss in the sign-off run of commit 042a723). The model's unit tests, the logic bench's
        ratio_switch case, and the supply step record (make supply-step at tt: transistors 124.8 ps, model
        72.7 ps, model with the old clamp 78.7 ps).
 
@@ -411,7 +411,7 @@ with 20 pF (design failure notes, section 24).
      - medium
      - The noise goes as 1/(R C^2), so C is raised with R. This release has 100 kOhm with 20 pF, which the
        bias cell's own .noise puts at about half the share of 400 kOhm with 5 pF (note 24.7).
-     - rj_bias_ps on the model bench at ss, sign-off run of commit ded6065: 0.60 ps {{CIB}}, over its 0.5 ps
+     - rj_bias_ps on the model bench at ss, sign-off run of commit 042a723: 0.59 ps, over its 0.5 ps
        share, with the jitter row met. Open.
    * - FR-2
      - A PD that stops the diode but leaves IBV on C keeps the ring running, and a PD fall without a reset that
@@ -419,7 +419,7 @@ with 20 pF (design failure notes, section 24).
      - high
      - The bias clamps IBV and the diode gate in PD, and the logic raises settle again whenever the bias is
        restarted from power-down.
-     - The logic bench's reset case, and in the sign-off run of commit ded6065 bias_band_settle after PD falls
+     - The logic bench's reset case, and in the sign-off run of commit 042a723 bias_band_settle after PD falls
        and ring_startup from PD falling, on the bias cell that clamps IBV.
    * - FR-3
      - Gate leakage of the ring's mirrors through a large R moves the band current after SETTLE opens.
@@ -427,7 +427,7 @@ with 20 pF (design failure notes, section 24).
      - Keep leakage times R under about 0.7 mV (0.5 % of band current). Rfilt is 100 kOhm, and the boost pair's
        leakage goes to the diode once SETTLE falls (notes 23.2, 24.3 and 24.6).
      - bias_band_settle, the band current with SETTLE low against its final value, at most 0.110 % in the
-       sign-off run of commit ded6065. A DC comparison put the step at SETTLE's fall at -0.11 % at ss and
+       sign-off run of commit 042a723. A DC comparison put the step at SETTLE's fall at -0.11 % at ss and
        -0.12 % at ff (note 24.6).
    * - FR-4
      - Band legs switched at their gates would dump charge onto C at each code change.

@@ -37,36 +37,38 @@ The design is described in doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run of commit ded6065 (`make test` in a clean clone with an
-empty HOME). That run carries this release's ring and bias at their budget, with the drawable div2 and buffers,
-but not yet the drawable pump and PFD (design failure notes, section 31). Every figure comes from a schematic
-simulation in ngspice on the kit's lvt models, with 0.15 fF on every local net, or from the sampled loop model fed
-by block simulations at the same corner, as the run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V,
+The table below gives the figures of the sign-off run of commit 042a723 (`make test` in a clean clone with an
+empty HOME). That run carries this release's ring and bias at their budget, with the drawable div2, buffers, pump
+and PFD (design failure notes, sections 26 and 31). Every figure comes from a schematic simulation in ngspice on
+the kit's lvt models, with 0.15 fF on every local net, or from the sampled loop model fed by block simulations at
+the same corner, as the run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V,
 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %). Where a row is held in both divider modes, the worse
 of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.01 ps {{CIB}} | 2.47 ps {{CIB}} | 7.96 ps {{CIB}} | loop bench, transistors, CCM = 1, ratio 8 |
-| lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 {{CIB}} | 0 {{CIB}} | 0 {{CIB}} | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 92.2 % {{CIB}} | 98.3 % {{CIB}} | 79.7 % {{CIB}} | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 8.58 % {{CIB}} | 3.01 % {{CIB}} | 9.43 % {{CIB}} | loop bench, model and transistors |
-| power_loop, IP supply in lock, samplers apart | 26 mW | 3.07 mW {{CIB}} | | | loop bench, transistors |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.02 ps | 2.43 ps | 7.89 ps | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 91.5 % | 98.3 % | 81.1 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 8.50 % | 2.92 % | 9.92 % | loop bench, model and transistors |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 3.07 mW | | | loop bench, transistors |
 | band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.36 GHz | 3.45 GHz | 3.34 GHz | ring bench |
 | band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.43 GHz | 5.74 GHz | 6.98 GHz | ring bench |
 | band_overlap, least overlap of neighbours | 2 % min | 27.3 % | 17.9 % | 34.7 % | ring bench |
-| div_fmax_cc, CCM = 1 | 5.9 GHz min | | 31.2 GHz | | divider bench, driven by the ring's output stage |
-| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 27.4 GHz | | divider bench |
-| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | no figure (not met) {{CIB}} | | quad bench, transistors with mismatch, stopped at seed 7015 (CCM = 1) and 7003 (CCM = 0) |
-| band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | no figure {{CIB}} | | quad bench, as above |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 21.93 MHz {{CIB}} | 21.89 MHz {{CIB}} | 21.66 MHz {{CIB}} | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 23.02 MHz {{CIB}} | 24.58 MHz {{CIB}} | 24.23 MHz {{CIB}} | model bench |
-| peaking | 1.5 dB max | 0.48 dB {{CIB}} | 0.28 dB {{CIB}} | 0.92 dB {{CIB}} | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 150.0 ns {{CIB}} | 343.3 ns {{CIB}} | 90.0 ns {{CIB}} | model bench |
-| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.09 mW {{CIB}} | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.69 us {{CIB}} | 2.35 us {{CIB}} | 2.20 us {{CIB}} | model bench |
-| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.51 ps {{CIB}} | | model bench, an estimate from simulated sensitivities and device noise |
-| spur, reference spur at the outputs | -35 dBc | | -71.4 dBc {{CIB}} | | model bench, from the pumps' locked currents |
+| band_temperature_hold, least margin of the target inside a band held from -40 to 125 C or back, 0.665 V | 0 % min | -0.09 % (not met) | 0.49 % | -1.15 % (not met) | temphold bench, CCM = 1 (7.34 % or more at 0.735 V) |
+| crossing_slow_cold, band 15 at VI = vdd - 0.2 V, -40 C, 0.665 V | 4.9 GHz min | | 5.65 GHz | | temphold bench, CCM = 1 |
+| div_fmax_cc, CCM = 1 | 5.9 GHz min | | 38.4 GHz | | divider bench, driven by a copy of the ring's output stage |
+| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 28.1 GHz | | divider bench |
+| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | 3.52 ps (not met) | | quad bench, transistors with mismatch, all 30 seeds in both modes |
+| band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | 0 | | quad bench, as above |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 21.91 MHz | 21.98 MHz | 21.26 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 23.29 MHz | 24.72 MHz | 23.04 MHz | model bench |
+| peaking | 1.5 dB max | 0.47 dB | 0.27 dB | 0.89 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 153.3 ns | 350.0 ns | 93.3 ns | model bench |
+| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.09 mW | | | model bench, block runs |
+| cold_start (stretch) | 2.5 us | 1.70 us | 2.38 us | 2.22 us | model bench |
+| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.49 ps | | model bench, an estimate from simulated sensitivities and device noise |
+| spur, reference spur at the outputs | -35 dBc | | -73.4 dBc | | model bench, from the pumps' locked currents |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
 | flow_setup_slow and flow_setup_fast, worst setup slack after routing, 5 % derate | 0 min | 1.026 ns (slow), 0.992 ns (fast) | | | flow bench, OpenROAD on the logic |
 | flow_hold_slow and flow_hold_fast, worst hold slack | 0 min | 0.064 ns (slow), 0.019 ns (fast) | | | flow bench |
@@ -75,31 +77,38 @@ of the two is given.
 
 The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well. The ring
 starts within 10.25 ns of a supply ramp or PD falling (limit 20 ns), later than before because it now waits for the
-bias. The least Kvco_I is 3.25 GHz/V at ss (limit 2.7). Pump mismatch is at most 2.2 % {{CIB}} (8.2 % with GEAR at
-ss {{CIB}}, limit 10 %), the GEAR ratios follow G squared within 9.3 % {{CIB}}, and the VI hold levels lie within
-8.1 mV {{CIB}} of the range ends (limit 10 mV). The bias settles within 32.8 ns and draws 1.49 uA in power-down at
-ss (limit 2 uA), and the band current is within 0.11 % of its final value at the first count (limit 0.5 %). The
-PFD's reset pulse is 42.2 to 76.4 ps {{CIB}} with a gain of 1.00 to 1.03 {{CIB}} on both sides, div78 divides by 8
-and by 7 at 3 GHz and switches modulus with no lost edge, and the buffers' duty cycle is 49.8 to 50.2 %. The
-datasheet gives each figure.
+bias. The least Kvco_I is 3.27 GHz/V at ss (limit 2.7). Pump mismatch is at most 2.0 % (8.5 % with GEAR at ss,
+limit 10 %), the GEAR ratios follow G squared within 8.8 %, and the VI hold levels lie within 9.0 mV of the range
+ends (limit 10 mV). The bias settles within 32.8 ns and draws 1.49 uA in power-down at ss (limit 2 uA), and the
+band current is within 0.11 % of its final value at the first count (limit 0.5 %). The PFD's reset pulse is 42.1
+to 76.0 ps with a gain of 1.00 to 1.03 on both sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus
+with no lost edge, and the buffers' duty cycle is 49.8 to 50.2 %. The datasheet gives each figure.
 
 The following are not met, and stand on the pending list (signoff/pending) with their reasons:
 
-- quad_error. The quad bench stopped in both modes on a seed whose chain found no operating point, so quad_error
-  and band_reach_fail have no figure from this run and the run ended `SIGNOFF FAIL` {{CIB}}. The bench's
-  fallbacks now end with the ring's latch detector started low (design failure notes, 29.5). The sign-off run of
-  these cells before every ring stage was sensed (commit bb8c312) gave 3.99 ps with CCM = 1 and 3.79 ps with
-  CCM = 0 over all 30 seeds, against 3 ps, with a band at 4.2 and 4.8 GHz for every seed (design failure notes,
-  28.10).
+- quad_error. The quad bench ran all 30 seeds in both modes and read 3.52 ps with CCM = 1 and 3.50 ps with
+  CCM = 0, against 3 ps. The worst spacing is 90-180 in both modes (mean -0.19 and -0.15 ps, sigma 1.11 ps), and
+  every seed found a band at 4.2 and 4.8 GHz. Of the 30 chains, 20 with CCM = 1 and 21 with CCM = 0 needed a
+  fallback for their operating point, and 10 and 13 of those found it only with the ring's latch detector
+  started low (design failure notes, 29.5 and 29.8). Three attempts are not in this release. The second build
+  before every ring stage was sensed read 3.99 and 3.79 ps (sign-off run of commit bb8c312), a balanced buffer
+  front end lost the chain's operating point on some seeds, and the ring's output stages at four times their fins
+  read 2.78 and 2.68 ps on the quad bench but stopped the loop's preset decks and the ring bench at tt and ff
+  (design failure notes, 28.10, 30 and 34).
 - band_temperature_hold. At 0.665 V a band searched at -40 C for 4.2 GHz runs 12 to 16 % faster at 125 C, and
-  VI no longer brings it down to 4.2 GHz at tt and ff (margins of -0.08 % and -1.13 %). It holds at ss and at
-  0.735 V at every corner (temphold bench, design failure notes, section 32).
-- The CPU budget. This run took 57 minutes of wall time and 216 CPU-minutes {{CIB}} while other runs shared the
-  machine, so it is not a budget figure. The previous release took 25 minutes and 133 CPU-minutes on this
-  machine (commit 46520e1).
+  VI no longer brings it down to 4.2 GHz at tt and ff (margins of -0.09 % and -1.15 %). It holds at ss (0.49 %)
+  and at 0.735 V at every corner (temphold bench, design failure notes, section 32).
+- Three blocks at the corner crossings (`make crossings` on commit 566f301, outside CI). The bias bench at ss,
+  -40 C and 0.665 V stops with "Timestep too small", pump_hold reads 10.3 mV there and 16.4 mV at ff, 125 C and
+  0.665 V (limit 10 mV), bias_pd_current reads 2578 nA at that fast-hot crossing (limit 2000 nA), and the start-up
+  bench at ff with R and C +20 % ran past its time limit (design failure notes, 32.8).
+- The CPU budget. This run took 49 minutes of wall time and 262 CPU-minutes (user and system) on this 8-core
+  machine, over the architecture's 200, against the previous release's 133 CPU-minutes on this machine (commit
+  46520e1) and the last release's 140 on a machine of about this speed. The quad bench's 30 seeds in both modes
+  took 36 CPU-minutes of it and the temphold bench 11.
 - The `make wireload2x` and `make datasheet` targets, which are not built yet.
 
-The ring and bias at their budget bring the random jitter estimate at ss from 13.92 ps to 2.51 ps {{CIB}}. The ring
+The ring and bias at their budget bring the random jitter estimate at ss from 13.92 ps to 2.49 ps. The ring
 runs at about eight times its former stage current, with its current sources stacked, and its transconductors and
 the ICTL copy ratio scale with that current. The bias sets its reference by a gate-source voltage across a resistor
 and filters IBV once, with a bypass closed by the logic's SETTLE output while the bias starts. At ss, -40 C and
@@ -108,9 +117,9 @@ previous ring reached 4.78 GHz. GEAR is held for 192 cycles after a ratio switch
 ss has settled on GEAR's slow pole (design failure notes, 29.1). The locked loop at tt moves its output clocks by
 124.8 ps for a 35 mV supply step, where the previous ring moved them by 289 ps (`make supply-step`, outside CI).
 Every device in spice/ is drawn at l=21n. The ring, start-up, model and loop decks run at a 3 ps maximum step, the
-coarsest that read the previous release's ring within 0.1 % of a 1 ps run at every corner. The ring, start-up and
-loop decks take 2 ps above 0.72 V, because at ff the first edges after the operating point stopped some runs at
-3 ps.
+coarsest that read the previous release's ring within 0.1 % of a 1 ps run at every corner. Above 0.72 V they take
+2 ps, because at ff the first edges after the operating point stopped some runs at 3 ps, and the temphold bench
+takes 2 ps at every supply.
 
 ## 3. Set-up and use
 
@@ -143,8 +152,9 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 Yosys with read_slang, OpenROAD-flow-scripts for asap7 under `$FLOW_HOME` with OpenROAD, the klayout Python module
 in `$PYTHON_EXE` for the routed picture, and `signoff`, the sign-off command. `make test` ends with `signoff run
 signoff/arkquadpll.toml` and prints signoff/pending, the list of rows and parts not yet met. Only `SIGNOFF PASS` on
-the last line of its output means signed off. This release ends `SIGNOFF OPEN`, because the rows on the pending
-list are not met yet. numpy, scipy, matplotlib, pytest and cocotb are installed from PyPI into build/venv.
+the last line of its output means signed off. This release ends `SIGNOFF OPEN` (sign-off run of commit 042a723),
+because the rows on the pending list are not met yet. numpy, scipy, matplotlib, pytest and cocotb are installed
+from PyPI into build/venv.
 
 ## 4. Files
 
