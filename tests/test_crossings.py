@@ -68,3 +68,9 @@ def test_settings_cross_only_what_a_deck_names():
     assert crossings.settings(rc_high, "startup") == ["cscale=1.2"]
     assert crossings.settings(rc_high, "pump") is None
     assert crossings.settings(rc_high, "pfd") is None
+
+
+def test_literal_escapes_only_underscores_that_end_a_word():
+    assert crossings.literal("spec/bias/ss_temp_-40.0/run.log") == "spec/bias/ss_temp\\_-40.0/run.log"
+    assert crossings.literal("ss_ccm_1 at end_") == "ss_ccm_1 at end\\_"
+    assert crossings.literal("no underscore") == "no underscore"
