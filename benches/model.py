@@ -15,8 +15,7 @@ from benches.spice import BenchError, ictl_copy, simulate, time_step
 
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
-# Same maximum step as the preset and loop decks (time_step: 3 ps, and 2 ps above 0.72 V), where its
-# convergence check is noted.
+# The ring and power runs take the loop bench's maximum step (time_step), whose convergence check is noted there.
 
 # ring schedule
 VI_POINTS    = 5
