@@ -35,6 +35,20 @@ def time_step(vdd):
     return "2p" if vdd > 0.72 else "3p"
 
 
+# Ring preset, one state of the running cycle: the p side alternates low and high from stage 1, the n side is
+# its complement, so the edge sits at the stage that swaps its sides. div2's slave starts with QP high and QN at
+# its low level, and the start-up's latch detector starts low.
+DIV2_LOW = 0.3
+
+
+def preset_lines(vdd, vco="xvco", qp="qp", qn="qn"):
+    """.ic lines that start the ring, div2 and the latch detector off their symmetric points (architecture,
+    section 2, rule 7). vco is the ring's instance path, qp and qn div2's slave outputs as the deck names them."""
+    ring = [f"v({vco}.p{stage})={vdd * (stage % 2 == 0):g}" for stage in range(1, 5)]
+    ring += [f"v({vco}.n{stage})={vdd * (stage % 2 == 1):g}" for stage in range(1, 5)]
+    return [".ic " + " ".join(ring), f".ic v({qp})={vdd:g} v({qn})={DIV2_LOW:g} v({vco}.det)=0"]
+
+
 def fallbacks(body):
     """Each change that the operating point may need, in turn: the default solver in place of KLU, then shunts
     ten and three times weaker. Yields (what changed, new body)."""

@@ -174,3 +174,18 @@ def test_ring_runs_take_the_finer_step_above_0v72(monkeypatch, half, points, ste
     seen = _fake_ring(monkeypatch, "ring_point = 3.0e-09 4.6667e-09 0.33\n")
     loop.ring_runs("unused", "band", [], half, points)
     assert f"0 {step}" in seen["deck"].split("tran 1p ", 1)[1].splitlines()[0]
+
+
+# ring and div2 preset
+
+def test_preset_puts_ring_in_a_running_state_and_div2_in_one_state():
+    from benches.spice import preset_lines
+    text = " ".join(preset_lines(0.7, vco="xpll.xvco", qp="xpll.qp", qn="xpll.qn"))
+    values = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
+    p_side = [float(values[f"xpll.xvco.p{stage}"]) for stage in range(1, 5)]
+    n_side = [float(values[f"xpll.xvco.n{stage}"]) for stage in range(1, 5)]
+    assert p_side == [0, 0.7, 0, 0.7]
+    assert n_side == [0.7 - value for value in p_side]
+    assert float(values["xpll.qp"]) == 0.7 and float(values["xpll.qn"]) == pytest.approx(0.3)
+    assert float(values["xpll.xvco.det"]) == 0
+    assert all(line.startswith(".ic ") for line in preset_lines(0.665))
