@@ -1,10 +1,16 @@
 # ------------------------------------------------------------------------------------------------------------
 # test_ring.py  Ring staircase and start-up measurements
 # ------------------------------------------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import measure
+from benches.spice import preset_lines
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 SCHEDULE = "ring_schedule vdd 0.7 tlead 1.5E-09 tlevel 7E-10 tsettle 1.5E-10 vpstep 0.05\n"
 
@@ -116,3 +122,24 @@ def test_start_cases_missing_or_garbled_fail():
         measure.start_cases(text + text.splitlines()[0] + "\n")
     with pytest.raises(measure.MeasureError):
         measure.start_cases(text.replace("window_ns 3.5", "window_ns nan", 1))
+
+
+# preset
+
+def deck_preset(deck, vdd):
+    """Node voltages of a plain deck's .ic lines with {vdd} put in, and the same from the benches' one preset."""
+    lines = [line for line in (BENCHES / deck).read_text().splitlines() if line.lower().startswith(".ic")]
+    written = dict(re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(lines).replace("{vdd}", f"{vdd:g}")))
+    expected = dict(re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(preset_lines(vdd))))
+    return {node: float(value) for node, value in written.items()}, {node: float(value) for node, value in expected.items()}
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.735])
+def test_ring_deck_carries_the_one_preset(vdd):
+    written, expected = deck_preset("ring.sp", vdd)
+    assert written == pytest.approx(expected)
+
+
+def test_startup_deck_has_no_preset():
+    written, _ = deck_preset("startup.sp", 0.7)
+    assert written == {}

@@ -1,11 +1,15 @@
 # ------------------------------------------------------------------------------------------------------------
 # test_temphold.py  Band hold over temperature measurements
 # ------------------------------------------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import measure
 from benches import tempholdpost as post
+from benches.spice import preset_lines
 
 VDD = 0.665
 SCHEDULE = "hold_schedule vdd 0.665 tlead 1.5E-09 tlevel 7.5E-10 tsettle 2.5E-10 tvi 5E-10\n"
@@ -295,3 +299,17 @@ def test_post_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         post.main()
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Preset
+# ------------------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd", [0.665, 0.735])
+def test_deck_carries_the_one_preset(vdd):
+    deck = Path(__file__).resolve().parent.parent / "benches" / "temphold.sp"
+    lines = [line for line in deck.read_text().splitlines() if line.lower().startswith(".ic")]
+    written = re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(lines).replace("{vdd}", f"{vdd:g}"))
+    expected = re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(preset_lines(vdd)))
+    assert {node: float(value) for node, value in written} == pytest.approx(
+        {node: float(value) for node, value in expected})
