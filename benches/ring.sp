@@ -98,26 +98,24 @@ Cqn   qn    0 {3*cwire}
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Maximum step 3 ps, as in the preset and loop decks. Against a 1 ps step the preset deck's ring reads at
-* most 0.087 % low at 3 ps over bands 0, 7, 15 and the loop's band at tt, ss and ff, and up to 0.161 % low at
-* 4 ps, where 0.1 % is allowed. Above 0.72 V the runs take 2 ps, because at ff the first edges after the
-* operating point stop some bands at 3 ps with "Timestep too small", on KLU and on the default solver.
+* Maximum step 2 ps at every supply. The output stages switch CKP and CKN in 2.7 ps (20 to 80 %) at ff, 3.4 ps
+* at tt and 4.7 ps at ss, and a 3 ps step crosses such an edge in one step. At 3 ps every band tried at ff and
+* band 13 at tt stopped with "Timestep too small" at the first clock edges (design failure notes, 35.2).
+* Step check: this deck's solver at 2 ps against the default solver at 1 ps, bands 0, 8 and 15 at the five VI
+* levels, CCM = 1, reads within 0.017 % at tt, 0.025 % at ss and 0.033 % at ff, where 0.1 % is allowed.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}
 .csparam tsettle={tsettle}
 .csparam vpstep={vpstep}
-.tran 3p 6n 0 3p
+.tran 2p 6n 0 2p
 .meas tran t_last when v(ckp)='vdd/2' rise=1 td=1.6n
 
 .control
 set wr_singlescale
 * Vectors made before the first analysis are seen by every later plot.
 let tstop = tlead + 6 * tlevel
-let tstep = 3e-12
-if vsupply > 0.72
-  let tstep = 2e-12
-end
+let tstep = 2e-12
 let tsupply = tlead + tlevel
 echo ring_schedule vdd $&vsupply tlead $&tlead tlevel $&tlevel tsettle $&tsettle vpstep $&vpstep
 

@@ -87,8 +87,10 @@ Cqn    qn   0 {3*cwire}
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Maximum step 2 ps at every supply. With the ring's output stages at four times their fins, the ff runs at
-* 0.665 V stopped at 3 ps with "Timestep too small" (node vi) and ran through at 2 ps.
+* Maximum step 2 ps at every supply, as on the ring bench, whose step check covers this ring and load at tt, ss
+* and ff (2 ps against 1 ps within 0.033 %). At 3 ps the output stages' first clock edges stop runs with
+* "Timestep too small" (design failure notes, 35.2). The check was not repeated at this bench's crossings of
+* temperature and supply.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}
