@@ -67,6 +67,11 @@ Cw_in   in     0 {3*cwire}
 Cw_qp   qp     0 {3*cwire}
 Cw_qn   qn     0 {3*cwire}
 
+* The benches' one preset of div2 (architecture, section 2, rule 7), QP high. CKN is high until the first
+* clock edge, so the slave is transparent and the master holds; the master is preset in the matching state
+* (IP high) so that the slave keeps QP high and div2 does not regenerate from its symmetric point.
+.ic v(qp)={vdd} v(qn)=0.3 v(ip)={vdd} v(in)=0.3
+
 * ------------------------------------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------------------------------------
