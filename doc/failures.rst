@@ -2308,3 +2308,120 @@ build.
    release, and the quad bench's figure here stays an attempt. With pdb's inverter at 4 fins the ring bench at
    tt with CCM = 0 still stopped ten runs the same way, so the stronger inverter is not in this release either,
    and the ring bench's failures at vp were not looked into further.
+
+
+35. Deck starts
+===============
+
+The ring and temperature-hold decks now start from the benches' one preset (architecture, section 2, rule 7):
+p1 to p4 at 0, vdd, 0, vdd with the n side the complement, so that stage 1 carries the running edge, div2's
+slave at QP = vdd and QN = 0.3 V, and the start-up's latch detector at 0 V. The decks write these as .ic lines
+with their own instance paths, and a unit test holds them equal to the preset of the Python-built decks. The
+runs are ``signoff sim signoff/arkquadpll.toml BENCH --corner C --at ccm=M -j 1`` on schematics with the output
+stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice processes at a time.
+
+35.1 The preset acts in every run of a control loop
+   Both decks ``reset`` after each ``alterparam``, which reloads the netlist with its .ic lines. In the ring
+   bench at tt, the initial transient solution of every run gives the preset's values, and the written CKP and
+   CKN at t = 0 read vdd and 0 V in band 0, band 15, the supply runs and the clamp run. Started from the
+   operating point alone they both sit low.
+
+35.2 Band 13 at tt still stopped at 3 ps
+   With the preset, the ring bench at tt stopped band 13 with "Timestep too small" at 0.115 ns, trouble with
+   node vp, in both modes (CCM = 1 and 0 stopped at the same time point, 199 CPU-s for the other 18 runs with
+   CCM = 0). The stop falls on the first falling edge of CKP. The output stages switch CKP and CKN in 2.7 ps
+   (20 to 80 %) at ff, 3.4 ps at tt and 4.7 ps at ss (1 ps runs, bands 0 and 15), so a 3 ps step takes an edge
+   in about one step. Newton failed at every step length after that point, also with itl4 = 60 in a
+   diagnostic copy, while 2, 2.5, 2.9 and 3.1 ps ran the same band through to 6 ns.
+
+   Runs of the first 0.4 ns of bands 0, 4, 8, 12 and 15 at ff (0.735 V, -40 C, R and C -20 %, CCM = 1) show
+   where the stop comes from. The table below gives the bands that stopped.
+
+   ==================================================  =============
+   deck                                                bands stopped
+   ==================================================  =============
+   as the ring bench, 3 ps                             5 of 5
+   div2 taken out, 3 ps                                3 of 5
+   start-up sense devices taken out, 3 ps              5 of 5
+   div2 and the sense devices taken out, 3 ps          5 of 5
+   output stages, cross pair and div2 taken out, 3 ps  0 of 5
+   as the ring bench, 2.5 ps                           2 of 5
+   as the ring bench, 2 ps                             0 of 5
+   ==================================================  =============
+
+   So the stop follows the output stages' edges against the step, and neither div2 nor the preset is its cause.
+   At the preset's operating point div2's switch nodes SWAQ and SWBQ and the sense stacks' sx1 to sx4 and sref
+   have no path but the deck's 1 GOhm shunts (SWBQ reads 0.4 mV with rshunt = 1e9 and 183 mV with 1e11), but
+   taking those devices out left the stops. The ring bench and the temperature-hold bench now take 2 ps at
+   every supply. The cells are unchanged.
+
+35.3 Step check
+   The ring bench's own solver (the default one, trapezoidal rule) at 2 ps was compared with the same deck at
+   1 ps on bands 0, 8 and 15 at the five VI levels, CCM = 1, at tt, ss and ff. The table below gives the
+   largest difference of the 2 ps reading from the 1 ps one.
+
+   ======  ===========================  ==============
+   corner  largest difference (%)       CKP edge (ps)
+   ======  ===========================  ==============
+   tt      0.017                        3.3 to 3.5
+   ss      0.025                        4.5 to 4.8
+   ff      0.033                        2.6 to 2.9
+   ======  ===========================  ==============
+
+   The 3 ps step was not kept. At ff, bands 0, 8 and 15 of the same check stopped at 3 ps at their first
+   clock edges (0.106 to 0.160 ns).
+
+35.4 Ring bench
+   With the preset and 2 ps, every run of the ring bench ran through at tt and ff in both modes and at ss with
+   CCM = 1. The frequencies sit about 1 % below the release's, because the larger output stages load p4 and n4
+   (34.1), and the two modes differ by at most 0.001 GHz/V in Kvco_I. The table below compares the worse of the
+   two modes with the sign-off run of commit 042a723 (rel.), whose supply figure is with CCM = 1.
+
+   ================  =====  ======  =====  ======  =====  ======
+   figure            tt     tt      ss     ss      ff     ff
+                     rel.   now     rel.   now     rel.   now
+   ================  =====  ======  =====  ======  =====  ======
+   band_low (GHz)    3.36   3.331   3.45   3.416   3.34   3.309
+   band_high (GHz)   6.43   6.379   5.74   5.696   6.98   6.919
+   overlap (%)       27.3   27.35   17.9   17.94   34.7   34.73
+   Kvco_I (GHz/V)    4.30   4.260   3.27   3.216   4.18   4.155
+   f_clamp (GHz)            6.815          6.175          7.263
+   supply (GHz/V)    -0.51  -0.453  +0.70  +0.721  -1.02  -0.983
+   CPU-s, CCM = 0           258.0                  267.2
+   CPU-s, CCM = 1           252.6          322.9          269.5
+   ================  =====  ======  =====  ======  =====  ======
+
+   At 3 ps the tt run with CCM = 0 had taken 199 CPU-s over the 18 runs beside the stopped one, so the finer
+   step costs about a quarter more on this bench at tt and ss, roughly 4 CPU-minutes over the sign-off's four
+   runs there.
+
+35.5 Temperature hold at ff
+   The temphold bench at ff, 0.665 V, CCM = 1 (``--at vdd=0.665 --at ccm=1``) ran through at 2 ps with the
+   preset, which its written CKP and CKN show at t = 0 in the runs after the sweeps as well. band_temperature_hold
+   reads -0.835 % (ratio 8, band 8 searched at -40 C, 4.840 to 6.069 GHz at 125 C), against -1.15 % in the
+   release's sign-off run, so it still misses at 0.665 V. Ratio 7 reads -0.252 % (band 2). crossing_slow_cold's
+   figure at this corner, band 15 at -40 C and vdd - 0.2 V, is 6.500 GHz. The run took 175.4 CPU-s.
+
+35.6 Start-up bench
+   The start-up bench keeps no preset. At tt with CCM = 1 on these stages it read ring_startup 7.02 ns (limit
+   20 ns, 6.41 ns from PD falling), against 7.37 ns in the release, with no stopped case (317.5 CPU-s).
+
+35.7 div2 in the buffer and divider benches
+   These benches drive div2 from a pulse on p4 and n4 that starts with CKN high, so the slave is transparent
+   and the master holds. From the operating point alone div2 sits exactly symmetric there (buffer bench at ss,
+   CCM = 1: IP = IN = 0.5009 V, QP = QN = 0.5009 V). Both now preset div2 in the state of the benches' one
+   preset, QP = vdd and QN = 0.3 V, and the master in the matching state, IP = vdd and IN = 0.3 V, because a
+   slave preset alone would follow the symmetric master until the first clock edge. At ss the buffer bench
+   read duty cycles of 49.771 to 49.845 % with CCM = 1 (14.9 CPU-s) and 49.773 to 49.831 % with CCM = 0
+   (16.9 CPU-s), and a copy without the preset gave the same figures to the last digit with CCM = 1. The
+   divider bench read 38.37 GHz in both modes, the sweep's cap (144 and 145 CPU-s), and copies without the
+   preset gave every figure the same. Only the fourteenth rise of I, which the bench times at 4.8 GHz, moved:
+   without the preset it came one output period earlier with CCM = 0, and with it both modes place it at
+   5.774 ns. The release's 28.1 GHz with CCM = 0 was read on the earlier output stages.
+
+35.8 Not run
+   The ring bench at ss with CCM = 0, the temphold bench at any other corner or supply, the start-up bench at
+   ss and ff or with CCM = 0, and the buffer and divider benches at tt and ff were not run with these decks. The
+   step check was run on the ring bench's corners, not at the temphold bench's crossings of temperature and
+   supply, nor on the crossings of section 32.8. The Python-built decks (preset, loop, model and quad) were not
+   touched here, and their 3 ps step at 0.72 V and below is coarser than the CKP edges at tt.
