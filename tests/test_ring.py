@@ -143,3 +143,10 @@ def test_ring_deck_carries_the_one_preset(vdd):
 def test_startup_deck_has_no_preset():
     written, _ = deck_preset("startup.sp", 0.7)
     assert written == {}
+
+
+@pytest.mark.parametrize("deck", ["divider.sp", "buffer.sp"])
+def test_divider_decks_preset_div2_as_the_one_preset(deck):
+    written, expected = deck_preset(deck, 0.7)
+    assert written["qp"] == pytest.approx(expected["qp"]) and written["qn"] == pytest.approx(expected["qn"])
+    assert written["ip"] == pytest.approx(expected["qp"]) and written["in"] == pytest.approx(expected["qn"])
