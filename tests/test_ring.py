@@ -131,7 +131,8 @@ def deck_preset(deck, vdd):
     lines = [line for line in (BENCHES / deck).read_text().splitlines() if line.lower().startswith(".ic")]
     written = dict(re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(lines).replace("{vdd}", f"{vdd:g}")))
     expected = dict(re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(preset_lines(vdd))))
-    return {node: float(value) for node, value in written.items()}, {node: float(value) for node, value in expected.items()}
+    return ({node: float(value) for node, value in written.items()},
+            {node: float(value) for node, value in expected.items()})
 
 
 @pytest.mark.parametrize("vdd", [0.665, 0.735])
