@@ -88,9 +88,9 @@ Cqn    qn   0 {3*cwire}
 * ------------------------------------------------------------------------------------------------------------
 
 * Maximum step 2 ps at every supply, as on the ring bench, whose step check covers this ring and load at tt, ss
-* and ff (2 ps against 1 ps within 0.033 %). At 3 ps the output stages' first clock edges stop runs with
-* "Timestep too small" (design failure notes, 35.2). The check was not repeated at this bench's crossings of
-* temperature and supply.
+* and ff (2 ps against 1 ps within 0.033 %) and at ff, 125 C and 0.665 V (within 0.013 %). At 3 ps the output
+* stages' first clock edges stop runs with "Timestep too small" (design failure notes, 35.2). The check was not
+* run at -40 C and 0.665 V.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}

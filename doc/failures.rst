@@ -2368,12 +2368,16 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    ff      0.033                        2.6 to 2.9
    ======  ===========================  ==============
 
+   The same check at ff, 125 C and 0.665 V with R and C +20 %, where a copy of the release's ring bench had
+   stopped band 5 at 3 ps with CCM = 0, read within 0.013 %, and band 15 reached 5.017 GHz at VI = vdd - 0.2 V
+   there with CCM = 1.
+
    The 3 ps step was not kept. At ff, bands 0, 8 and 15 of the same check stopped at 3 ps at their first
    clock edges (0.106 to 0.160 ns).
 
 35.4 Ring bench
-   With the preset and 2 ps, every run of the ring bench ran through at tt and ff in both modes and at ss with
-   CCM = 1. The frequencies sit about 1 % below the release's, because the larger output stages load p4 and n4
+   With the preset and 2 ps, every run of the ring bench ran through at tt, ss and ff in both modes. The
+   frequencies sit about 1 % below the release's, because the larger output stages load p4 and n4
    (34.1), and the two modes differ by at most 0.001 GHz/V in Kvco_I. The table below compares the worse of the
    two modes with the sign-off run of commit 042a723 (rel.), whose supply figure is with CCM = 1.
 
@@ -2387,7 +2391,7 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    Kvco_I (GHz/V)    4.30   4.260   3.27   3.216   4.18   4.155
    f_clamp (GHz)            6.815          6.175          7.263
    supply (GHz/V)    -0.51  -0.453  +0.70  +0.721  -1.02  -0.983
-   CPU-s, CCM = 0           258.0                  267.2
+   CPU-s, CCM = 0           258.0          242.9          267.2
    CPU-s, CCM = 1           252.6          322.9          269.5
    ================  =====  ======  =====  ======  =====  ======
 
@@ -2420,8 +2424,8 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    5.774 ns. The release's 28.1 GHz with CCM = 0 was read on the earlier output stages.
 
 35.8 Not run
-   The ring bench at ss with CCM = 0, the temphold bench at any other corner or supply, the start-up bench at
+   The temphold bench at any other corner or supply, the start-up bench at
    ss and ff or with CCM = 0, and the buffer and divider benches at tt and ff were not run with these decks. The
-   step check was run on the ring bench's corners, not at the temphold bench's crossings of temperature and
-   supply, nor on the crossings of section 32.8. The Python-built decks (preset, loop, model and quad) were not
+   step check was run on the ring bench's corners and at ff, 125 C and 0.665 V, not at the temphold bench's
+   other crossings of temperature and supply, and the ring bench was not run at the crossings of section 32.8. The Python-built decks (preset, loop, model and quad) were not
    touched here, and their 3 ps step at 0.72 V and below is coarser than the CKP edges at tt.
