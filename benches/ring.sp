@@ -99,10 +99,11 @@ Cqn   qn    0 {3*cwire}
 * ------------------------------------------------------------------------------------------------------------
 
 * Maximum step 2 ps at every supply. The output stages switch CKP and CKN in 2.7 ps (20 to 80 %) at ff, 3.4 ps
-* at tt and 4.7 ps at ss, and a 3 ps step crosses such an edge in one step. At 3 ps every band tried at ff and
-* band 13 at tt stopped with "Timestep too small" at the first clock edges (design failure notes, 35.2).
-* Step check: this deck's solver at 2 ps against the default solver at 1 ps, bands 0, 8 and 15 at the five VI
-* levels, CCM = 1, reads within 0.017 % at tt, 0.025 % at ss and 0.033 % at ff, where 0.1 % is allowed.
+* at tt and 4.7 ps at ss, and a 3 ps step crosses the ff and tt edges in about one step. At 3 ps every band
+* tried at ff and band 13 at tt stopped with "Timestep too small" at the first clock edges (design failure
+* notes, 35.2). Step check: this deck's solver at 2 ps against the default solver at 1 ps, bands 0, 8 and 15 at
+* the five VI levels, CCM = 1, reads within 0.017 % at tt, 0.025 % at ss and 0.033 % at ff, where 0.1 % is
+* allowed.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}

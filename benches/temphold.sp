@@ -87,10 +87,11 @@ Cqn    qn   0 {3*cwire}
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Maximum step 2 ps at every supply, as on the ring bench, whose step check covers this ring and load at tt, ss
-* and ff (2 ps against 1 ps within 0.033 %) and at ff, 125 C and 0.665 V (within 0.013 %). At 3 ps the output
-* stages' first clock edges stop runs with "Timestep too small" (design failure notes, 35.2). The check was not
-* run at -40 C and 0.665 V.
+* Maximum step 2 ps at every supply, as on the ring bench. At 3 ps the output stages' first clock edges stop
+* runs with "Timestep too small" (design failure notes, 35.2). Step check: the ring bench's deck, the same ring
+* and load, at 2 ps on this solver against 1 ps on the default solver, bands 0, 8 and 15 at five VI levels,
+* CCM = 1, reads within 0.033 % at tt, ss and ff, and at 0.665 V within 0.022 % at ff and -40 C, 0.013 % at ff
+* and 125 C (R and C +20 %) and 0.016 % at ss and -40 C.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}

@@ -2368,9 +2368,10 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    ff      0.033                        2.6 to 2.9
    ======  ===========================  ==============
 
-   The same check at ff, 125 C and 0.665 V with R and C +20 %, where a copy of the release's ring bench had
-   stopped band 5 at 3 ps with CCM = 0, read within 0.013 %, and band 15 reached 5.017 GHz at VI = vdd - 0.2 V
-   there with CCM = 1.
+   At 0.665 V, where the temphold bench runs, the same check read within 0.022 % at ff and -40 C, 0.016 % at ss
+   and -40 C, and 0.013 % at ff and 125 C with R and C +20 %. At that last crossing a copy of the release's ring
+   bench had stopped band 5 at 3 ps with CCM = 0, and band 15 now reaches 5.017 GHz at VI = vdd - 0.2 V with
+   CCM = 1.
 
    The 3 ps step was not kept. At ff, bands 0, 8 and 15 of the same check stopped at 3 ps at their first
    clock edges (0.106 to 0.160 ns).
@@ -2426,6 +2427,6 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
 35.8 Not run
    The temphold bench at any other corner or supply, the start-up bench at
    ss and ff or with CCM = 0, and the buffer and divider benches at tt and ff were not run with these decks. The
-   step check was run on the ring bench's corners and at ff, 125 C and 0.665 V, not at the temphold bench's
-   other crossings of temperature and supply, and the ring bench was not run at the crossings of section 32.8. The Python-built decks (preset, loop, model and quad) were not
+   step check was not run at 0.735 V away from the ring bench's ff corner, and the ring bench was not run at
+   the crossings of section 32.8. The Python-built decks (preset, loop, model and quad) were not
    touched here, and their 3 ps step at 0.72 V and below is coarser than the CKP edges at tt.
