@@ -2407,6 +2407,22 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    release's sign-off run, so it still misses at 0.665 V. Ratio 7 reads -0.252 % (band 2). crossing_slow_cold's
    figure at this corner, band 15 at -40 C and vdd - 0.2 V, is 6.500 GHz. The run took 175.4 CPU-s.
 
+   The same bench at tt and ss (0.665 V, CCM = 1) also ran through. The table below gives the three runs
+   against the release's sign-off run.
+
+   ======  ====================  ==================  =====================================  =====
+   corner  margin (%), release   margin (%), now     case                                   CPU-s
+   ======  ====================  ==================  =====================================  =====
+   tt      -0.09                 0.787               7, band 5, -40 C, 4.167 GHz at 125 C   115.2
+   ss      0.49                  1.355               7, band 8, -40 C, 4.143 GHz at 125 C   135.3
+   ff      -1.15                 -0.835              8, band 8, -40 C, 4.840 GHz at 125 C   175.4
+   ======  ====================  ==================  =====================================  =====
+
+   The case gives the ratio, the held band, where it was searched and the bottom of its reach at the other
+   end. The tt row now holds only because the larger output stages slow every band by about 1 %, which brings
+   band 5's bottom at 125 C from 4.203 to 4.167 GHz. No change aimed at the drift was made, and ff still misses.
+   crossing_slow_cold reads 5.600 GHz at ss (5.647 GHz in section 32.6).
+
 35.6 Start-up bench
    The start-up bench keeps no preset. At tt with CCM = 1 on these stages it read ring_startup 7.02 ns (limit
    20 ns, 6.41 ns from PD falling), against 7.37 ns in the release, with no stopped case (317.5 CPU-s).
@@ -2425,8 +2441,8 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    5.774 ns. The release's 28.1 GHz with CCM = 0 was read on the earlier output stages.
 
 35.8 Not run
-   The temphold bench at any other corner or supply, the start-up bench at
-   ss and ff or with CCM = 0, and the buffer and divider benches at tt and ff were not run with these decks. The
-   step check was not run at 0.735 V away from the ring bench's ff corner, and the ring bench was not run at
-   the crossings of section 32.8. The Python-built decks (preset, loop, model and quad) were not
-   touched here, and their 3 ps step at 0.72 V and below is coarser than the CKP edges at tt.
+   The temphold bench at 0.735 V, the start-up bench at ss and ff or with CCM = 0, and the buffer and divider
+   benches at tt and ff were not run with these decks. The step check was not run at 0.735 V away from the ring
+   bench's ff corner, and the ring bench was not run at the crossings of section 32.8. The Python-built decks
+   (preset, loop, model and quad) were not touched here, and their 3 ps step at 0.72 V and below is coarser
+   than the CKP edges at tt.
