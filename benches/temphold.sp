@@ -74,11 +74,24 @@ Cqp    qp   0 {3*cwire}
 Cqn    qn   0 {3*cwire}
 
 * ------------------------------------------------------------------------------------------------------------
+* Preset
+* ------------------------------------------------------------------------------------------------------------
+
+* The benches' one preset (architecture, section 2, rule 7), as on the ring bench: the ring in a state of its
+* running cycle, div2's slave with QP high, and the start-up's latch detector low.
+.ic v(xvco.p1)=0 v(xvco.p2)={vdd} v(xvco.p3)=0 v(xvco.p4)={vdd}
+.ic v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0
+.ic v(qp)={vdd} v(qn)=0.3 v(xvco.det)=0
+
+* ------------------------------------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------------------------------------
 
-* Maximum step 2 ps at every supply. With the ring's output stages at four times their fins, the ff runs at
-* 0.665 V stopped at 3 ps with "Timestep too small" (node vi) and ran through at 2 ps.
+* Maximum step 2 ps at every supply, as on the ring bench. At 3 ps the output stages' first clock edges stop
+* runs with "Timestep too small" (design failure notes, 35.2). Step check: the ring bench's deck, the same ring
+* and load, at 2 ps on this solver against 1 ps on the default solver, bands 0, 8 and 15 at five VI levels,
+* CCM = 1, reads within 0.033 % at tt, ss and ff, and at 0.665 V within 0.022 % at ff and -40 C, 0.013 % at ff
+* and 125 C (R and C +20 %) and 0.016 % at ss and -40 C.
 .csparam vsupply={vdd}
 .csparam tlead={tlead}
 .csparam tlevel={tlevel}
