@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.spice import BenchError, simulate
+from benches.spice import BenchError, preset_lines, simulate
 
 ROOT    = Path(__file__).resolve().parent.parent
 CELLS   = ["bias", "pfd", "pump", "filter", "vco", "div2", "cml2cmos"]
@@ -65,7 +65,7 @@ def kick_deck(header, code, vi, vmid, vdd, delay, step, edges=True):
     text += [f".include {ROOT / 'spice' / cell}.sp" for cell in CELLS]
     text += [(ROOT / "benches/kick.sp").read_text(), f".param code={code}",
              f".ic v(vi)={vi:.6f} v(vmid)={vmid:.6f} v(vp)={vmid:.6f}",
-             f".ic v(xpfd.au)=0 v(xpfd.bu)={vdd} v(xpfd.ad)=0 v(xpfd.bd)={vdd}",
+             f".ic v(xpfd.au)=0 v(xpfd.bu)={vdd} v(xpfd.ad)=0 v(xpfd.bd)={vdd}", *preset_lines(vdd),
              *([clock("Vref", "refsrc", reference, vdd, stop), clock("Vfb", "fbsrc", feedback, vdd, stop)]
                if edges else ["Vref refsrc 0 0", "Vfb fbsrc 0 0"]),
              ".control", "set wr_singlescale", f"tran 1p {stop:.6e} 0 {step}",

@@ -3,7 +3,7 @@
 * kick.sp  Ring phase after one reference phase error, loop open
 * ------------------------------------------------------------------------------------------------------------
 * benches/kick.py puts the corner's header and cells ahead of this body, and the band code, initial control
-* voltages, REF and FB sources and the analysis after it.
+* voltages, the preset of the ring, div2 and the latch detector, REF and FB sources and the analysis after it.
 
 .param code=8
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.spice import BenchError, ictl_copy, simulate, time_step
+from benches.spice import BenchError, ictl_copy, preset_lines, simulate, time_step
 
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
@@ -61,6 +61,15 @@ BLOCKS = ["bias", "pfd", "pump", "vco", "div2", "buffers", "div78", "samplers"]
 FAST_BLOCKS = ["bias", "vco", "div2", "buffers", "div78", "samplers"]
 SUPPLIES = {"bias": "vbias", "vco": "vvco", "div2": "vdiv2", "buffers": "vbuf", "div78": "vdiv78",
             "samplers": "vsamp", "pfd": "vpfd", "pump": "vpump"}
+
+
+# CPU seconds of each part's ngspice runs in this process
+PART_CPU_S = {}
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def netlist(title, parts, body, params, lines):
@@ -149,7 +158,7 @@ def ring_schedule(vi_points, sweep, codes):
 
 def ring_run(folder, parts, ccm, vdd, codes, vi_points):
     vi_steps, vp_steps, code_steps, _, _, stop = ring_schedule(vi_points, vp_sweep(vdd), codes)
-    lines = [pwl("Vvi", "vi", "0", vi_steps), pwl("Vvp", "vp", "vmid", vp_steps)]
+    lines = [pwl("Vvi", "vi", "0", vi_steps), pwl("Vvp", "vp", "vmid", vp_steps), *preset_lines(vdd)]
     for bit in range(4):
         lines.append(pwl(f"Vb{bit}", f"b{bit}", "0", [(time, vdd * ((code >> bit) & 1)) for time, code in code_steps]))
     control = [f"tran 1p {stop:.7e} 0 {time_step(vdd)}", "wrdata ring.txt v(ckp) v(ckn) v(ip) v(in) i(victl) v(vmid)"]
@@ -366,7 +375,7 @@ def power_run(folder, parts, ccm, vdd, code, vi):
     names = " ".join(f"i({SUPPLIES[block]})" for block in FAST_BLOCKS)
     control = [f"tran 1p {stop:.7e} 0 {time_step(vdd)}", f"wrdata power.txt v(ckp) v(ckn) v(fb) {names}"]
     simulate(folder, "power", deck("power", parts, "model_power.sp", {"ccm": ccm, "code": code, "vin": f"{vi:.5f}"},
-                                   [], control))
+                                   preset_lines(vdd), control))
     wave = measure.read_wrdata(folder / "power.txt", 3 + len(FAST_BLOCKS))
     time = wave[:, 0]
     ring = measure.window_frequency(time, wave[:, 1] - wave[:, 2], POWER_START, stop)
@@ -416,7 +425,9 @@ def block_parameters(folder, parts, corner_env, codes=None):
 
     # ring: every band, or the bands asked for, in one run
     measured = list(range(16)) if codes is None else sorted(set(codes))
+    start = children_cpu_s()
     ring_run(folder, parts, ccm, vdd, measured, vi_points)
+    PART_CPU_S["ring"] = children_cpu_s() - start
     bands, vp_points, verdicts, vmid = ring_bands(folder / "ring.txt", vi_points, measured, vdd)
 
     # band and VI at 4.8 GHz
@@ -429,7 +440,9 @@ def block_parameters(folder, parts, corner_env, codes=None):
     vi = vi_for(band, vi_points, POWER_HZ)
     ictl = float(np.interp(vi, vi_points, band["ictl_a"]))
 
+    start = children_cpu_s()
     pump, overlap, slow_power, vp_range = pump_run(folder, parts, netlist, vdd, ictl, vi, vmid)
+    PART_CPU_S["pump"] = children_cpu_s() - start
     ring_text = "ring runs of every band" if codes is None else f"ring runs of band {', '.join(map(str, measured))}"
     params = {
         "corner": corner["corner"], "ccm": ccm, "vdd_v": vdd, "temp_c": corner["temp"], "tref_s": TREF,
@@ -443,7 +456,9 @@ def block_parameters(folder, parts, corner_env, codes=None):
         "div2": {"fmax_hz": divider_reach(verdicts)},
     }
     if codes is None:
+        start = children_cpu_s()
         power, _ = power_run(folder, parts, ccm, vdd, code, vi)
+        PART_CPU_S["power"] = children_cpu_s() - start
         params["source"] += f", power at {POWER_HZ / 1e9} GHz"
         params["power_w"] = {block: {**power, **slow_power}[block] for block in BLOCKS}
     return params
@@ -505,6 +520,7 @@ def noise_figures(folder, parts, params):
     print(f"spur_offset_ps = {worst['offset_s'] * 1e12:.3f}")
     print(f"spur_overlap_ps = {ripple['overlap_s'] * 1e12:.2f}")
     print(f"noise_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
+    PART_CPU_S.update(bench.PART_CPU_S)
 
 
 def main():
@@ -583,9 +599,13 @@ def main():
     print(f"reset_overlap_ps = {params['pfd']['reset_overlap_s'] * 1e12:.2f}")
     print(f"div2_fmax_ghz = {params['div2']['fmax_hz'] / 1e9:.3f}")
     print(f"rp_kohm = {params['filter']['rp_ohm'] / 1e3:.3f}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # CPU time by part, the model's own last
+    for part, seconds in PART_CPU_S.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.0f}")
+    print(f"cpu_model_s = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {children_cpu_s() + own.ru_utime + own.ru_stime:.0f}")
 
 
 def write_case(source, target, command):

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * model_power.sp  Supply current of the 2.4 GHz blocks, ratio 8
 * ------------------------------------------------------------------------------------------------------------
-* benches/model.py puts the corner's header and cells ahead of this body, and the band code, VI and analysis
-* after it. Each block has its own supply so that its current is read alone. The PFD and pump are read on the
+* benches/model.py puts the corner's header and cells ahead of this body, and the band code, VI, the preset of
+* the ring, div2 and the latch detector and the analysis after it. Each block has its own supply so that its current is read alone. The PFD and pump are read on the
 * pump deck at 300 MHz, so div78 drives a copy of the PFD's input inverter here.
 
 .param code=8 vin=0.35
@@ -38,9 +38,6 @@ xbias  vdd_bias 0 pd 0 ibv ibp ibd ibb vmid bias
 Cmid   vmid 0 {10p*cscale}
 Vvi    vi 0 {vin}
 xvco   vdd_vco 0 vi vmid vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
-* The ring's latch detector starts low, as in a running ring, because with the kick free at DC the operating
-* point at ff and -40 C failed at 1e8 and 1e9 shunts.
-.ic v(xvco.det)=0
 xdiv2  vdd_div2 0 ckp ckn ccm ibd ip in qp qn div2
 
 * phase buffers

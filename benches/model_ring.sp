@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * model_ring.sp  Ring frequency, ICTL and the VP path over VI
 * ------------------------------------------------------------------------------------------------------------
-* benches/model.py puts the corner's header and cells ahead of this body, and the VI, VP and band code sources
-* and the analysis after it. One run steps through the bands.
+* benches/model.py puts the corner's header and cells ahead of this body, and the VI, VP and band code sources,
+* the preset of the ring, div2 and the latch detector and the analysis after it. One run steps through the bands.
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
 .option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50

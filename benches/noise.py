@@ -2,12 +2,13 @@
 # noise.py  Model bench: ring sensitivity, device noise, pump ripple
 # ------------------------------------------------------------------------------------------------------------
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
 
 from benches import measure
-from benches.spice import BenchError, ictl_copy, simulate
+from benches.spice import BenchError, ictl_copy, preset_lines, simulate
 from model.noise import REFERENCE_FLOOR_DBC
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +41,9 @@ PUMP_SHUNT     = 1e9
 
 # the ring's operating point, as in the power run
 TARGET_HZ      = 4.8e9
+
+# CPU seconds of each part's ngspice runs in this process
+PART_CPU_S = {}
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -121,13 +125,19 @@ def band_levels(code):
     return [(bit, "{vdd}" if (code >> bit) & 1 else "0") for bit in range(4)]
 
 
-def isf_run(folder, parts, netlist, ccm, code, vi, frequency):
+def probe_preset(vdd):
+    """The benches' preset, with the ring nets on the probe's ports, where the deck names them."""
+    ring = re.compile(r"v\(xvco\.(" + "|".join(RING_NODES) + r")\)")
+    return [ring.sub(r"v(pr_\1)", line) for line in preset_lines(vdd)]
+
+
+def isf_run(folder, parts, netlist, ccm, vdd, code, vi, frequency):
     """Kick the ring at VI and band code, and return the sensitivities and the bias points over one cycle."""
     period = 1 / frequency
     kicks, stop = kick_schedule(period)
     body = probe_instance((ROOT / "benches" / "model_ring.sp").read_text(), [f"pr_{net}" for net in PROBE_NETS])
     lines = [probe_vco(netlist), f"Vvi vi 0 {vi:.6f}", "Vvp vp vmid 0",
-             *(f"Vb{bit} b{bit} 0 {vdd_bit}" for bit, vdd_bit in band_levels(code))]
+             *(f"Vb{bit} b{bit} 0 {vdd_bit}" for bit, vdd_bit in band_levels(code)), *probe_preset(vdd)]
     for net in KICKS:
         lines.append(kick_source(net, [(time, charge) for name, time, charge in kicks if name == net]))
     step = period / ISF_STEPS
@@ -497,11 +507,19 @@ def noise_inputs(folder, parts, netlist, params):
     """
     band, vi, ictl = operating_band(params)
     vdd = params["vdd_v"]
-    isf = isf_run(folder, parts, netlist, params["ccm"], band, vi, TARGET_HZ)
-    ring = ring_noise_run(folder, parts, netlist, band, vi, isf)
-    pump = pump_point_run(folder, parts, netlist, vdd, ictl)
-    pfd = pfd_noise_run(folder, parts, netlist, vdd)
-    buffer = buffer_noise_run(folder, parts, vdd, isf["divider"]["common_v"])
+
+    def timed(part, run, *arguments):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = run(*arguments)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        PART_CPU_S[part] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        return result
+
+    isf = timed("kicks", isf_run, folder, parts, netlist, params["ccm"], vdd, band, vi, TARGET_HZ)
+    ring = timed("ring_noise", ring_noise_run, folder, parts, netlist, band, vi, isf)
+    pump = timed("pump_points", pump_point_run, folder, parts, netlist, vdd, ictl)
+    pfd = timed("pfd_noise", pfd_noise_run, folder, parts, netlist, vdd)
+    buffer = timed("buffer_noise", buffer_noise_run, folder, parts, vdd, isf["divider"]["common_v"])
     buffer["slew_v_per_s"] = isf["divider"]["slew_v_per_s"]
     buffer["edge_hz"] = TARGET_HZ / 2
     wave = measure.read_wrdata(folder / "pfdinput.txt", 1)

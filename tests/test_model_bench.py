@@ -499,3 +499,22 @@ def test_operating_point_failing_twice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_deck", lambda folder, name, body: (0, failed, tmp_path / f"{name}.log"))
     with pytest.raises(model.BenchError, match="power"):
         spice.simulate(tmp_path, "power", "* t\n.option rshunt=1e8\n")
+
+
+# ring, div2 and latch detector preset
+
+@pytest.mark.parametrize("run", ["ring", "power"])
+def test_ring_and_power_decks_carry_the_preset(tmp_path, monkeypatch, run):
+    decks = {}
+
+    def stop(folder, name, body):
+        decks[name] = body
+        raise model.BenchError("stopped after the deck")
+    monkeypatch.setattr(model, "simulate", stop)
+    with pytest.raises(model.BenchError, match="stopped"):
+        if run == "ring":
+            model.ring_run(tmp_path, [], 1, 0.665, [0, 15], [0.2, 0.3325, 0.465])
+        else:
+            model.power_run(tmp_path, [], 0, 0.665, 9, 0.33)
+    lines = [line for line in decks[run].splitlines() if line.startswith(".ic ")]
+    assert lines == spice.preset_lines(0.665)

@@ -50,3 +50,10 @@ def test_kick_parts_charges_less_the_base():
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(BenchError):
         kick.corner_files(tmp_path, "sf")
+
+
+def test_kick_deck_carries_the_preset(tmp_path):
+    from benches.spice import preset_lines
+    text = kick.kick_deck(tmp_path / "header.spice", 8, 0.35, 0.35, 0.7, 20e-12, "3p")
+    assert [line for line in text.splitlines() if line.startswith(".ic v(xvco")] == preset_lines(0.7)[:1]
+    assert preset_lines(0.7)[1] in text.splitlines()

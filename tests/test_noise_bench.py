@@ -121,6 +121,27 @@ def test_probe_instance_swaps_one_vco():
         noise.probe_instance("Vdd vdd 0 1\n", ["pr_a"])
 
 
+def test_probe_preset_moves_the_ring_nets_to_the_probe_ports():
+    text = " ".join(noise.probe_preset(0.665))
+    values = dict(__import__("re").findall(r"v\(([^)]+)\)=(\S+)", text))
+    assert [float(values[f"pr_p{stage}"]) for stage in range(1, 5)] == [0, 0.665, 0, 0.665]
+    assert [float(values[f"pr_n{stage}"]) for stage in range(1, 5)] == [0.665, 0, 0.665, 0]
+    assert float(values["qp"]) == 0.665 and float(values["xvco.det"]) == 0
+    assert not any(name.startswith("xvco.") and name != "xvco.det" for name in values)
+
+
+def test_isf_deck_carries_the_preset(tmp_path, monkeypatch):
+    decks = {}
+
+    def stop(folder, name, body):
+        decks[name] = body
+        raise BenchError("stopped after the deck")
+    monkeypatch.setattr(noise, "simulate", stop)
+    with pytest.raises(BenchError, match="stopped"):
+        noise.isf_run(tmp_path, [], VCO, 1, 0.735, 8, 0.35, 4.8e9)
+    assert "v(pr_p1)=0 v(pr_p2)=0.735" in decks["isf"] and "v(xvco.det)=0" in decks["isf"]
+
+
 def test_pfd_input_copy_keeps_the_clock_loads():
     text = noise.pfd_input_copy(PFD)
     assert "Nckrn ckr refb VSS VSS" in text
