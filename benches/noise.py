@@ -19,7 +19,9 @@ CONTROL_NODES = ("ctl", "vbn")
 PROBE_NETS    = RING_NODES + CONTROL_NODES
 
 # impulse sensitivity run
-ISF_STEPS     = 200
+# 100 steps a cycle in place of 200: at ss with CCM = 1 the kick run then moved rj_ps from 2.502 to 2.515 ps and
+# took 75 CPU-s in place of 91 (design failure notes, section 39.3).
+ISF_STEPS     = 100
 ISF_SETTLE    = 1.0e-9
 ISF_REFERENCE = 0.6e-9
 KICK_SPACING  = 3

@@ -2308,3 +2308,77 @@ build.
    release, and the quad bench's figure here stays an attempt. With pdb's inverter at 4 fins the ring bench at
    tt with CCM = 0 still stopped ten runs the same way, so the stronger inverter is not in this release either,
    and the ring bench's failures at vp were not looked into further.
+
+
+39. Model bench time
+====================
+
+The model bench runs six times in a sign-off and six more for its planted fault, at 329 to 485 CPU-s a run in
+the sign-off run of 29.11. The runs below are ``signoff sim signoff/arkquadpll.toml model --corner C --at ccm=1
+-j 1`` on this release's cells with the ring's output stages of 8 and 16 fins, one ngspice process at a time,
+and single parts of those runs rerun from their run folders with one setting changed.
+
+39.1 The model bench's decks started at the ring's symmetric point
+   The ring, power and impulse-sensitivity decks of the model bench started from the DC operating point, with
+   the ring at its metastable point and div2 exactly symmetric (architecture, section 2, rule 7), and only the
+   power deck started the latch detector low. Every deck of the bench that holds the ring now takes the benches'
+   shared preset (ring in a state of its running cycle, div2's slave with QP high, the detector low), and the
+   impulse-sensitivity deck gives it on the probe's nets. The open-loop kick deck (benches/kick.py) takes it as
+   well, and was not run. With the preset the ring run at ss printed the preset values at its operating point
+   and ran through at 3 ps, and at ff at 2 ps. The power deck at ff still found its operating point only with
+   3e8 shunts, after 1e8 and 1e9 failed (29.4).
+
+39.2 Figures and CPU time by part
+   The ss run (build/signoff/model-ss-cc) stopped after its block runs, because the impulse-sensitivity deck was
+   not given the supply, and its noise part was then run from the same run folder with the bench's own
+   functions. The ff run met every row that it judges. The table below gives the figures with CCM = 1 against
+   the release's, which are the worse of both modes. The ss run's ring, pump and power times are read from its
+   files' times, and the power run at ff holds the two failed operating points of 39.1.
+
+   ==========================  =============  =============  =============  =============
+   figure                      ss, release    ss, CCM = 1    ff, release    ff, CCM = 1
+   ==========================  =============  =============  =============  =============
+   bw_min (MHz)                21.98          22.256         21.26          20.323
+   bw_max (MHz)                24.72          25.328         23.04          23.007
+   peaking (dB)                0.27           0.266          0.89           0.918
+   relock (ns)                 350.0          160.0          93.3           90.0
+   rj_ps (ps)                  2.49           2.502
+   spur (dBc)                  -73.4          -73.17
+   power (mW)                                 2.394                         4.238
+   cold start (us)             2.38           2.367          2.22           1.767
+   ring run (CPU-s)                           293                           404.5
+   pump run (CPU-s)                           70                            65.3
+   power run (CPU-s)                          26                            54.5
+   kicks (CPU-s)                              91.2
+   ring noise (CPU-s)                         32.4
+   pump points (CPU-s)                        10.6
+   PFD and buffer (CPU-s)                     4.6
+   model (CPU-s)                              under 2                       1.2
+   whole run (CPU-s)                          530                           525
+   ==========================  =============  =============  =============  =============
+
+   The figures moved from the release's with the preset and the larger output stages together, and the runs do
+   not separate the two. The ring run is over half of the bench at ss and three quarters at ff, and it runs at
+   the loop decks' step (3 ps at ss, 2 ps at ff).
+
+39.3 Savings and their checks
+   The impulse-sensitivity run takes 100 steps a cycle in place of 200. Rerun from the ss folder of 39.2, it
+   moved rj_ps from 2.502 to 2.515 ps (the control mirrors from 1.871 to 1.885 ps, the bias from 0.606 to 0.619
+   ps, the ring stages by under 0.001 ps), and its time points fell from 21840 to 11309. It took 75.2 CPU-s
+   there and 57.7 CPU-s in the whole ss run below, against 91.2, because the machine's load moved every run's
+   time. The whole ss run with it (build/signoff/model-ss-cc2) met every row it judges there, with the block
+   figures of 39.2, rj_ps 2.515 ps and spur -73.17 dBc, in 519 CPU-s (ring 304, pump 76, power 27, kicks 58,
+   ring noise 35, pump points 12, PFD and buffer 6, model 1.4). The kick run is made at ss alone, four times in
+   a sign-off with the fault, so the change saves about 1 to 2 CPU-minutes there.
+
+   Three changes were checked and not taken. The ring run at ss at 4 ps stopped with "Timestep too small" 32 ns
+   in, at a band step (trouble at vb3's source). The ring run at ff at 3 ps with the preset stopped 0.16 ns in,
+   at the bias cell's pdb, as in 29.3, so the 2 ps above 0.72 V still stands for this bench. The pump run at 4
+   ps at ss moved bw_min and bw_max by +0.18 % and took 71.4 CPU-s against about 70 at 3 ps, because its steps
+   are set by the edges and not by the maximum step.
+
+39.4 Not run
+   The model bench at tt, with CCM = 0 and with the planted fault, and the impulse-sensitivity run's check at
+   100 steps with CCM = 0, were not run. The ring run's windows were not shortened, because the 0.4 ns window
+   holds two crossings only down to 2.5 GHz (11.5) and the 0.3 ns settling is what the ring needs at ss after a
+   step.
