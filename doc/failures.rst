@@ -2373,12 +2373,19 @@ and single parts of those runs rerun from their run folders with one setting cha
 
    Three changes were checked and not taken. The ring run at ss at 4 ps stopped with "Timestep too small" 32 ns
    in, at a band step (trouble at vb3's source). The ring run at ff at 3 ps with the preset stopped 0.16 ns in,
-   at the bias cell's pdb, as in 29.3, so the 2 ps above 0.72 V still stands for this bench. The pump run at 4
-   ps at ss moved bw_min and bw_max by +0.18 % and took 71.4 CPU-s against about 70 at 3 ps, because its steps
-   are set by the edges and not by the maximum step.
+   at the bias cell's pdb, as in 29.3, so the 2 ps above 0.72 V still stands for this bench. The pump run at
+   4 ps at ss moved bw_min and bw_max by +0.18 % and took 71.4 CPU-s against about 70 at 3 ps, because its
+   steps are set by the edges and not by the maximum step.
 
-39.4 Not run
-   The model bench at tt, with CCM = 0 and with the planted fault, and the impulse-sensitivity run's check at
-   100 steps with CCM = 0, were not run. The ring run's windows were not shortened, because the 0.4 ns window
-   holds two crossings only down to 2.5 GHz (11.5) and the 0.3 ns settling is what the ring needs at ss after a
-   step.
+39.4 The preset at tt with CCM = 0
+   The model bench at tt with CCM = 0 (build/signoff/model-tt-fb), the corner and mode where the ring bench
+   lost most runs before the preset, ran every deck through with no fallback and met every row it judges there:
+   bw_min 20.659 MHz, bw_max 25.341 MHz, peaking 0.488 dB, relock 156.7 ns, cold start 1.767 us and power
+   3.082 mW, against the release's 21.91, 23.29, 0.47, 153.3, 1.70 and 3.09. It took 407 CPU-s (ring 304.4,
+   pump 72.7, power 28.6, model 1.3).
+
+39.5 Not run
+   The model bench at tt with CCM = 1, at ss and ff with CCM = 0 and with the planted fault, and the
+   impulse-sensitivity run's check at 100 steps with CCM = 0, were not run. The ring run's windows were not
+   shortened, because the 0.4 ns window holds two crossings only down to 2.5 GHz (11.5) and the 0.3 ns settling
+   is what the ring needs at ss after a step.
