@@ -11,7 +11,7 @@ import numpy as np
 
 from benches import measure
 from benches import model as model_bench
-from benches.spice import BenchError, simulate, time_step
+from benches.spice import BenchError, preset_lines, simulate
 from model import loop as model_loop
 from model.ring import Ring
 
@@ -24,15 +24,15 @@ HOLD_CYCLES   = 20
 # run lasts 50 cycles to settle before its last 20.
 RUN_CYCLES    = 50
 FIRST_CYCLES  = 10
-# Convergence check on the preset deck's ring against a 1 ps step (bands 0, 7, 15 and the loop's band at tt,
-# ss and ff): 3 ps reads at most 0.087 % low, and 4 ps up to 0.161 % low, past the 0.1 % allowed. Above
-# 0.72 V every deck of this bench takes 2 ps (time_step), because the reset probe at ff stopped at 3 ps on KLU.
+# Every deck of this bench runs on KLU at 3 ps, once the ring, div2 and the latch detector start off their
+# symmetric points. CONVERGENCE_CHECK_PENDING
+STEP          = "2p"
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
 PRESET_PPM    = 100
 # At ff and a 3 ps step, eight-period readings of one preset deck scatter by about 150 ppm from window to window
-# (2 ps: about 30 ppm), more than PRESET_PPM, so the secant on VI wandered. The band search reads eight periods;
-# the VI steps read 32, which halves the scatter, on the loop's own 3 ps step.
+# (2 ps: about 30 ppm), more than PRESET_PPM, so the secant on VI wandered. The band search reads eight periods
+# and the VI steps read 32, which halves the scatter.
 BAND_PERIODS  = 8
 VI_PERIODS    = 32
 RESET_RELEASE = 5e-9
@@ -86,16 +86,20 @@ def ring_runs(folder, name, parts, half, points, periods=BAND_PERIODS):
     """Ring frequency over the given number of periods from RING_START, and VMID, for each (code, VI offset from
     VMID) or (code, VI offset, supply), in one ngspice run."""
     stop = ring_stop(periods)
+    supplies = {supply[0] for _, _, *supply in points if supply}
+    if len(supplies) > 1:
+        raise BenchError(f"{name} mixes supplies in one run, but its preset takes one")
+    vdd = supplies.pop() if supplies else 2 * half
     control = ["set wr_singlescale"]
     for code, offset, *supply in points:
         control += [f"alterparam vdd={value:.5f}" for value in supply]
         control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset",
-                    f"tran 1p {stop:.4e} 0 {time_step(supply[0] if supply else 2 * half)}",
+                    f"tran 1p {stop:.4e} 0 {STEP}",
                     "let t1 = 0", "let t2 = 0",
                     f"meas tran t1 when v(ckp)={half} rise=1 td={RING_START:.3e}",
                     f"meas tran t2 when v(ckp)={half} rise={periods + 1} td={RING_START:.3e}",
                     f"meas tran vmid_v avg v(vmid) from=2n to={stop:.4e}", "echo ring_point = $&t1 $&t2 $&vmid_v"]
-    text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control))
+    text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control, preset_lines(vdd)))
     found = re.findall(r"(?m)^ring_point = (\S+) (\S+) (\S+)", text)
     if len(found) != len(points):
         raise BenchError(f"{name} gave {len(found)} ring frequencies for {len(points)} runs")
@@ -163,7 +167,7 @@ def reference(edges, vdd, edge=25e-12):
 def first_edges(folder, name, parts, params, start, edges, stop, vdd):
     """Feedback and ring rising edges of a short run of the loop deck, with the reference edges given so far,
     and the run's time points with VP - VMID."""
-    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {time_step(vdd)}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {STEP}",
                f"wrdata {name}.txt v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid)"]
     source = reference(edges, vdd) if edges else "Vref refsrc 0 0"
     simulate(folder, name, deck(name, parts, ROOT / "benches/loop.sp", params, control, start + [source]))
@@ -209,6 +213,17 @@ def count_edges(folder, name, parts, params, start, early, vdd, kvco_p, start_er
     vp_mean = measure.window_mean(vp[:, 0], vp[:, 1], *window)
     offset = measure.frequency_offset(ring, TARGET_HZ, *window) - kvco_p * vp_mean / TARGET_HZ
     return edges, offset, vp_mean
+
+
+def loop_start(vi, vmid, vdd):
+    """Initial conditions of the loop deck: VI, VMID and VP, the phase detector's first stages cleared, and the
+    ring, div2 and the ring's latch detector off their symmetric points (architecture, section 2, rule 7)."""
+    # Left to the operating point, a detector flip-flop can sit with UP or DN on, which rails VP and pulls VMID by
+    # 10 mV for 20 ns. Both first stages therefore start cleared, as after a reset, since FB can sit high at the
+    # operating point and a set first stage would then turn DN on.
+    return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
+            f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}",
+            *preset_lines(vdd, vco="xpll.xvco", qp="xpll.qp", qn="xpll.qn")]
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -257,14 +272,9 @@ def settle_start(folder, parts, top, vdd, start_error=START_ERROR):
 
     # The ring starts by itself while the divide-by-7/8 is held in reset. The reset can make one feedback edge,
     # and the first count after its release makes the next, so the reference follows each of them by the start
-    # error and the detector starts clear. Left to the operating point, a detector flip-flop can sit with UP or
-    # DN on, which rails VP and pulls VMID by 10 mV for 20 ns. Both first stages therefore start cleared, as
-    # after a reset, since FB can sit high at the operating point and a set first stage would then turn DN on.
-    # The ring's latch detector starts low, as in a running ring. Left free, the kick and its detector close a
-    # loop at DC, and the whole deck's operating point failed at ss with every solver and 1e10 shunts.
+    # error.
     def start_lines(vi):
-        return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f} v(xpll.xvco.det)=0",
-                f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}"]
+        return loop_start(vi, vmid, vdd)
 
     # The loop deck's ring runs up to about 200 ppm apart from the preset deck's, so VI is trimmed on this deck,
     # by secant steps once two points are known. A trim can move the reset's feedback edge by a ring cycle,
@@ -315,7 +325,7 @@ def main():
     while edges[-1] + TREF < stop:
         edges.append(edges[-1] + TREF)
     window = (stop - TREF / 2 - HOLD_CYCLES * TREF, stop - TREF / 2)
-    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {time_step(vdd)}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {STEP}",
                f"meas tran ivdd avg i(vdd) from={window[0]:.6e} to={window[1]:.6e}",
                "echo supply_current = $&ivdd",
                "wrdata edges.txt v(ref) v(fb)"]
@@ -413,7 +423,7 @@ def supply_step():
     step_edge = edges[first + STEP_BEFORE]
     when = step_edge + SUPPLY_AFTER
     stop = edges[-1] + TREF / 2
-    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {time_step(vdd)}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {STEP}",
                "wrdata step.txt v(ref) v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid) v(xpll.vi)"]
     simulate(folder, "step", deck("loop supply step", parts + [top], stepped_body(folder, vdd, when), params,
                                   control, start + [reference(edges, vdd)]))

@@ -168,12 +168,43 @@ def test_ring_runs_missing_or_garbled_reading_fails(monkeypatch, text):
         loop.ring_runs("unused", "vi", [], 0.35, [(5, 0.0)], periods=32)
 
 
-@pytest.mark.parametrize("half, points, step", [(0.3325, [(5, 0.0)], "3p"), (0.3675, [(5, 0.0)], "2p"),
-                                                (0.3325, [(5, 0.0, 0.735)], "2p")])
-def test_ring_runs_take_the_finer_step_above_0v72(monkeypatch, half, points, step):
+@pytest.mark.parametrize("half, points", [(0.3325, [(5, 0.0)]), (0.3675, [(5, 0.0)]), (0.3325, [(5, 0.0, 0.735)])])
+def test_ring_runs_take_one_step_at_every_supply(monkeypatch, half, points):
     seen = _fake_ring(monkeypatch, "ring_point = 3.0e-09 4.6667e-09 0.33\n")
     loop.ring_runs("unused", "band", [], half, points)
-    assert f"0 {step}" in seen["deck"].split("tran 1p ", 1)[1].splitlines()[0]
+    assert f"0 {loop.STEP}" in seen["deck"].split("tran 1p ", 1)[1].splitlines()[0]
+
+
+@pytest.mark.parametrize("half, points, high", [(0.35, [(5, 0.0)], "0.7"), (0.3325, [(5, 0.0, 0.7)], "0.7"),
+                                                (0.35, [(5, 0.0, 0.735)], "0.735")])
+def test_preset_deck_starts_the_ring_and_div2_off_their_symmetric_points(monkeypatch, half, points, high):
+    seen = _fake_ring(monkeypatch, "ring_point = 3.0e-09 4.6667e-09 0.33\n")
+    loop.ring_runs("unused", "band", [], half, points)
+    deck = seen["deck"]
+    assert f"v(xvco.p2)={high} " in deck and "v(xvco.p1)=0 " in deck
+    assert f"v(qp)={high} " in deck and "v(xvco.det)=0" in deck
+    assert deck.index(".ic ") < deck.index(".control")
+
+
+def test_preset_deck_refuses_two_supplies_in_one_run(monkeypatch):
+    _fake_ring(monkeypatch, "ring_point = 3.0e-09 4.6667e-09 0.33\nring_point = 3.0e-09 4.6667e-09 0.33\n")
+    with pytest.raises(loop.BenchError, match="supplies"):
+        loop.ring_runs("unused", "band", [], 0.35, [(5, 0.0, 0.7), (5, 0.0, 0.735)])
+
+
+def test_loop_start_presets_the_loop_decks_ring_div2_and_detector():
+    lines = loop.loop_start(0.312345, 0.35, 0.735)
+    text = " ".join(lines)
+    values = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
+    assert float(values["xpll.vi"]) == pytest.approx(0.312345)
+    assert float(values["xpll.vmid"]) == float(values["xpll.vp"]) == pytest.approx(0.35)
+    assert float(values["xpll.xpfd.au"]) == 0 and float(values["xpll.xpfd.bd"]) == pytest.approx(0.735)
+    assert [float(values[f"xpll.xvco.p{stage}"]) for stage in range(1, 5)] == [0, 0.735, 0, 0.735]
+    assert [float(values[f"xpll.xvco.n{stage}"]) for stage in range(1, 5)] == [0.735, 0, 0.735, 0]
+    assert float(values["xpll.qp"]) == pytest.approx(0.735) and float(values["xpll.qp"]) > float(values["xpll.qn"])
+    assert float(values["xpll.xvco.det"]) == 0
+    assert "xvco.det" not in text.replace("xpll.xvco.det", "")
+    assert all(line.startswith(".ic ") for line in lines)
 
 
 # ring and div2 preset
