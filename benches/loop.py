@@ -24,8 +24,8 @@ HOLD_CYCLES   = 20
 # run lasts 50 cycles to settle before its last 20.
 RUN_CYCLES    = 50
 FIRST_CYCLES  = 10
-# Every deck of this bench runs on KLU at 3 ps, once the ring, div2 and the latch detector start off their
-# symmetric points. CONVERGENCE_CHECK_PENDING
+# Every deck of this bench runs on KLU at 2 ps. At 3 ps the preset deck at tt (band 7) stopped with "Timestep
+# too small" at the ring's first CKP edge, 0.113 ns in, on KLU and on the default solver alike.
 STEP          = "2p"
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
