@@ -25,7 +25,9 @@ HOLD_CYCLES   = 20
 RUN_CYCLES    = 50
 FIRST_CYCLES  = 10
 # Every deck of this bench runs on KLU at 2 ps. At 3 ps the preset deck at tt (band 7) stopped with "Timestep
-# too small" at the ring's first CKP edge, 0.113 ns in, on KLU and on the default solver alike.
+# too small" at the ring's first CKP edge, 0.113 ns in, on KLU and on the default solver alike, and so did ff.
+# Convergence check at each corner's band and VI over 32 periods, against the default solver at 1 ps: +0.003 %
+# at tt, -0.009 % at ss, +0.015 % at ff.
 STEP          = "2p"
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5

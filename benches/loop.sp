@@ -14,7 +14,8 @@
 * Keep rshunt at 1e9, the largest value at which the operating point converges at tt and ff. At 1e8 the
 * shunts' currents reach the pump outputs as about 18 nA out of VI at tt (3 nA at 1e9), which the loop
 * cancels with a static phase offset of about 12 ps (32 ps at ff).
-* KLU gives the same edges within 0.3 ps as the default solver, at about three quarters of the run time.
+* KLU at a 2 ps step, as the preset deck, whose ring reads within 0.015 % of the default solver at 1 ps at tt,
+* ss and ff (design failure notes, 36.2).
 .option rshunt=1e9 gmin=1e-9 itl1=1000 gminsteps=50 klu
 
 * supplies

@@ -4,9 +4,12 @@
 * ------------------------------------------------------------------------------------------------------------
 * benches/loop.py runs this body with the corner's header and cells to find the band code and VI that the
 * loop starts from. VI is set as an offset from the bias cell's own VMID, so the loop can preset it exactly.
+* benches/loop.py also starts the ring in a state of its running cycle, div2 in one of its two states and the
+* latch detector low (architecture, section 2, rule 7).
 
 .param code=8 dvi=0
-* KLU gives the same edges within 0.3 ps as the default solver, at about three quarters of the run time.
+* KLU at a 2 ps step (benches/loop.py). Checked at each corner's band and VI over 32 periods against the
+* default solver at 1 ps: +0.003 % at tt, -0.009 % at ss and +0.015 % at ff (design failure notes, 36.2).
 .option rshunt=1e9 klu
 
 Vdd   vdd  0 {vdd}

@@ -30,8 +30,9 @@ def run_deck(folder, name, body):
 
 
 def time_step(vdd):
-    """Maximum transient step of the ring decks at a supply. At ff the first edges after the operating point stop
-    some runs at 3 ps with "Timestep too small", on KLU and on the default solver."""
+    """Maximum transient step of the model bench's ring and power runs at a supply. At ff the first edges after the
+    operating point stop some runs at 3 ps with "Timestep too small", on KLU and on the default solver. The loop
+    bench no longer takes this step: its decks run at 2 ps at every corner (design failure notes, section 36)."""
     return "2p" if vdd > 0.72 else "3p"
 
 

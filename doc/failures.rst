@@ -2308,3 +2308,62 @@ build.
    release, and the quad bench's figure here stays an attempt. With pdb's inverter at 4 fins the ring bench at
    tt with CCM = 0 still stopped ten runs the same way, so the stronger inverter is not in this release either,
    and the ring bench's failures at vp were not looked into further.
+
+
+36. Loop decks
+==============
+
+The loop bench's decks on the ring's output stages of section 34 (8 and 16 fins, 1-fin cross pair) now start the
+ring in a state of its running cycle, div2's slave with QP high and QN low, and the ring's latch detector low
+(architecture, section 2, rule 7). The preset replaces the loop deck's own start of the detector and is written
+into the preset decks that find the band and VI, the reset and count probes and the lock run. The runs are
+``signoff sim`` on schematics, CCM = 1, ratio 8, one ngspice process a run.
+
+36.1 A 3 ps step stops at the first CKP edge
+   With the preset, the preset deck at tt (band 7, VI at VMID) stopped with "Timestep too small" 0.113 ns into
+   its run at 3 ps, on KLU and on the default solver alike, again naming xbias.pdb. The stop falls on the ring's
+   first CKP fall, which takes CKP from 0.69 to 0.42 V within one 3 ps step. div2 was still in its preset state
+   there, so this stop is not the symmetric start of 34.5. The same deck ran through at 2 ps on KLU (21 CPU-s).
+   The ff preset deck at its band and VI stopped the same way at 3 ps (0.110 ns), while the tt deck at its own
+   VI ran through. Every deck of the loop bench therefore runs on KLU at 2 ps at every corner, where it took
+   3 ps below 0.72 V before.
+
+36.2 Convergence check
+   The preset deck at each corner's band and VI, reading 32 ring periods, was run on KLU at 2 ps (the bench's
+   own run) and on the default solver at 1 ps. The table below gives the readings.
+
+   ======  ====  ===========  ==============  =================  ==========  =============
+   corner  band  VI - VMID    KLU, 2 ps       default, 1 ps      difference  1 ps CPU-s
+   ======  ====  ===========  ==============  =================  ==========  =============
+   tt      7     +3.2 mV      4.79977 GHz     4.79964 GHz        +0.003 %    61
+   ss      10    +9.4 mV      4.80000 GHz     4.80044 GHz        -0.009 %    58
+   ff      5     +2.3 mV      4.79995 GHz     4.79922 GHz        +0.015 %    62
+   ======  ====  ===========  ==============  =================  ==========  =============
+
+   Every reading lies within 0.1 % of the 1 ps run. On KLU at 3 ps the same decks read 4.79976 GHz at tt
+   (+0.002 %) and 4.79855 GHz at ss (-0.040 %) and stopped at ff (36.1).
+
+36.3 Loop bench
+   ``signoff sim signoff/arkquadpll.toml loop --corner C -j 1`` at tt and ff, run two at a time, met every row.
+   The table below compares them with the release's figures (29.11).
+
+   ========================  =============  =============  =============  =============
+   figure                    tt             release tt     ff             release ff
+   ========================  =============  =============  =============  =============
+   hold_err_ps               5.667          6.02           7.646          7.89
+   lock_count                0              0              0              0
+   lock_sign (%)             92.11          91.5           81.14          81.1
+   step_agree (%)            7.27           8.50           7.99           9.92
+   power_loop (mW)           3.095          3.07
+   preset band, VI (V)       7, 0.3510                     5, 0.3689
+   CPU-s                     1920           about 1000     2030           1629
+   ========================  =============  =============  =============  =============
+
+   The loop at tt draws 3.095 mW against the release's 3.07 mW, so the larger output stages add about
+   0.025 mW in lock at 4.8 GHz. The ff run on KLU at 2 ps took more CPU time than the release's run on the
+   default solver at 2 ps, and the tt run almost twice the release's at 3 ps, so the sign-off's CPU time rises.
+
+36.4 Not run
+   The loop bench at ss was started after the other two and had not ended when these notes were written. The
+   model bench's ring and power runs, which the loop bench also runs for its step parameters, keep their own
+   step (3 ps below 0.72 V) and were not checked on these stages apart from those runs at tt and ff.
