@@ -31,8 +31,12 @@ def run_deck(folder, name, body):
 
 def time_step(vdd):
     """Maximum transient step of the model bench's ring and power runs at a supply. At ff the first edges after the
-    operating point stop some runs at 3 ps with "Timestep too small", on KLU and on the default solver. The loop
-    bench no longer takes this step: its decks run at 2 ps at every corner (design failure notes, section 36)."""
+    operating point stop some runs at 3 ps with "Timestep too small", on KLU and on the default solver.
+
+    Convergence check, on the loop's preset deck with the previous release's ring against a 1 ps step (bands 0,
+    7, 15 and the loop's band at tt, ss and ff): 3 ps read at most 0.087 % low, and 4 ps up to 0.161 % low. It was
+    not repeated on the ring's larger output stages. The loop bench no longer takes this step: its decks run at
+    2 ps at every corner (design failure notes, section 36)."""
     return "2p" if vdd > 0.72 else "3p"
 
 
