@@ -2363,7 +2363,14 @@ into the preset decks that find the band and VI, the reset and count probes and 
    0.025 mW in lock at 4.8 GHz. The ff run on KLU at 2 ps took more CPU time than the release's run on the
    default solver at 2 ps, and the tt run almost twice the release's at 3 ps, so the sign-off's CPU time rises.
 
-36.4 Not run
-   The loop bench at ss was started after the other two and had not ended when these notes were written. The
-   model bench's ring and power runs, which the loop bench also runs for its step parameters, keep their own
-   step (3 ps below 0.72 V) and were not checked on these stages apart from those runs at tt and ff.
+36.4 The lock run at ss stopped
+   The loop bench at ss (``signoff sim signoff/arkquadpll.toml loop --corner ss -j 1``) found band 10 at
+   0.3382 V and ran its probes, but its lock run on KLU at 2 ps stopped with "Timestep too small" at
+   110.76 ns, naming vhold1#branch, after about 20 CPU-minutes. That is well after the start, so the preset
+   does not bear on it, and its cause was not looked into. The release's loop at ss ran on KLU at 3 ps, which
+   the ss preset deck also carries (36.2), but no lock run at ss was made at 3 ps on these stages.
+
+36.5 Not run
+   The model bench's ring and power runs, which the loop bench also runs for its step parameters, keep their
+   own step (3 ps below 0.72 V) and were checked on these stages only as far as those runs at tt, ss and ff
+   went through.
