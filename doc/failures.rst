@@ -2372,5 +2372,5 @@ into the preset decks that find the band and VI, the reset and count probes and 
 
 36.5 Not run
    The model bench's ring and power runs, which the loop bench also runs for its step parameters, keep their
-   own step (3 ps below 0.72 V) and were checked on these stages only as far as those runs at tt, ss and ff
-   went through.
+   own step (3 ps below 0.72 V). They have no convergence check on these stages, and their runs inside the
+   loop bench at tt, ss and ff went through.
