@@ -6,10 +6,9 @@ pump testbench
 .param tper=3.3333n tedge=25p rsrc=200 t0=0.5n
 .param vsel=0 vpsel=0 gear=0 hold0=0 hold1=0 rvi=1
 
-* ICTL of 21.4 uA through the 32:4 copy, between the ring's 19.7 uA at ss
-* and 23.3 uA at tt at 4.8 GHz (model bench). Every figure here is a ratio
-* or a level, so one value serves all corners.
-.param ictl=171u
+* The ring is in the first operating point alone, which sets vctl. Until
+* then vctl sits at vdd and the ICTL copy is off.
+.param ring=1 vctl={vdd}
 
 * Latch nodes float at DC, and the operating point at -40 C needs a path to ground.
 * KLU gives the same edges within 0.3 ps as the default solver, at about three quarters of the run time.
@@ -30,13 +29,24 @@ Vhold0 h0    0 {vdd*hold0}
 Vhold1 h1    0 {vdd*hold1}
 
 * ---------------------------------------------------------------------------
-* Control current from a copy of the ring's output stage
+* Control current from the ring
 * ---------------------------------------------------------------------------
-Ictl  ringctl 0       {ictl}
-Nctl  ringctl ringctl vdd vdd pmos_lvt l=21n nfin=32
-Nictl ictl    ringctl vdd vdd pmos_lvt l=21n nfin=4
-Cw_ringctl ringctl 0 {cwire}
-Cw_ictl    ictl    0 {cwire}
+* Band 7 holds 4.8 GHz nearest VMID at tt (model bench), and the ring runs
+* it with VI and VP at VMID at every corner.
+* For the current runs the ring's ICTL stack stays, its gate held at the
+* control voltage of the first operating point. The 2048-fin control diode
+* holds that node as stiffly, and the rest of the ring would double the
+* run time.
+.if (ring == 1)
+xvco   vdd 0 vmid vmid vmid vdd vdd vdd 0 ibv ckp ckn ictl vco
+.else
+Vctl   ctl   0     {vctl}
+Nictla ictlm ctl   vdd   vdd pmos_lvt l=21n nfin=16
+Nictlb ictl  ctl   ictlm vdd pmos_lvt l=21n nfin=16
+Cw_ictlm ictlm 0 {cwire}
+.endif
+Victl ictl ictlp 0
+Cw_ictl ictlp 0 {cwire}
 
 * ---------------------------------------------------------------------------
 * PFD output stages
@@ -80,7 +90,7 @@ Cw_dnb dnb 0 {cwire}
 * ---------------------------------------------------------------------------
 * VI and VP are held by sources for the current runs. For the hold levels
 * rvi opens VI's source, so the pump alone drives VI.
-xpump   vdd 0 up upb dn dnb gearn h0 h1 ictl ibp vmid vp vi pump
+xpump   vdd 0 up upb dn dnb gearn h0 h1 ictlp ibp vmid vp vi pump
 Vvi   vis 0    {vdd/2+vsel*(vdd/2-0.2)}
 Rvi   vis vi   {rvi}
 Vvp   vp  vmid {vpsel*0.1}
@@ -99,6 +109,22 @@ Cw_vp vp  0    {cwire}
 .meas tran vi_end find v(vi) at=5.4n
 
 .control
+* ring's ICTL, then the copy's
+op
+rusage time
+let ictlring = i(victl) * 1e6
+let vctlring = v(xvco.ctl)
+echo ictlcase ring ua $&ictlring vctl $&vctlring
+alterparam ring = 0
+alterparam vctl = $&vctlring
+reset
+op
+rusage time
+let ictlcopy = i(victl) * 1e6
+echo ictlcase copy ua $&ictlcopy vctl $&v(ctl)
+
+* the schedule goes where every later plot finds it
+setplot const
 let tp = 3.3333e-9
 let t0 = 0.5e-9
 let tu1 = t0 + 0.9e-9

@@ -1,9 +1,13 @@
 # ------------------------------------------------------------------------------------------------------------
 # test_pump.py  Pump bench mismatch, gear and hold measurements
 # ------------------------------------------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
-from benches import measure
+from benches import measure, pumppost, spice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def pump_log(currents=None, gear_p=2.0, gear_i=4.0):
@@ -71,3 +75,48 @@ def test_hold_levels_missing_or_garbled_fail():
         measure.hold_levels("holdcase hold0 0 vi 0.2 vdd 0.7\n")
     with pytest.raises(measure.MeasureError):
         measure.hold_levels("holdcase hold0 0 vi 0.2 vdd 0.7\nholdcase hold0 1 vi nan vdd 0.7\n")
+
+
+def ictl_log(ring="23.2368", copy="23.237", ring_gate="0.369522", copy_gate="0.369522"):
+    return (f"ictlcase ring ua {ring} vctl {ring_gate}\n"
+            f"ictlcase copy ua {copy} vctl {copy_gate}\n")
+
+
+def test_control_current_is_the_ring_s():
+    ictl, error = pumppost.control_current(ictl_log())
+    assert ictl == pytest.approx(23.2368)
+    assert error == pytest.approx(100 * (23.237 / 23.2368 - 1))
+
+
+@pytest.mark.parametrize("copy", ["23.36", "23.12", "46.47", "11.62"])
+def test_a_copy_off_the_ring_s_current_fails(copy):
+    with pytest.raises(measure.MeasureError):
+        pumppost.control_current(ictl_log(copy=copy))
+
+
+def test_a_copy_gate_left_at_its_default_fails():
+    with pytest.raises(measure.MeasureError):
+        pumppost.control_current(ictl_log(copy_gate="0.7"))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "ictlcase ring ua 23.2368 vctl 0.369522\n",
+    ictl_log() + "ictlcase copy ua 23.237 vctl 0.369522\n",
+    ictl_log(ring="nan", copy="nan"),
+    ictl_log(ring="-23.2368", copy="-23.237"),
+    ictl_log().replace("copy", "spare"),
+])
+def test_control_current_missing_or_garbled_fails(text):
+    with pytest.raises(measure.MeasureError):
+        pumppost.control_current(text)
+
+
+def test_the_bench_s_ictl_stack_is_the_ring_s():
+    cell, _ = spice.ictl_copy((ROOT / "spice" / "vco.sp").read_text())
+    ring = {line.split()[0].lower(): line.lower().split()[1:] for line in cell.splitlines()
+            if line.split()[0].lower().startswith("nictl")}
+    bench = {line.split()[0].lower(): line.split("$")[0].lower().split()[1:]
+             for line in (ROOT / "benches" / "pump.sp").read_text().splitlines()
+             if line.lower().startswith("nictl")}
+    assert ring and bench == ring
