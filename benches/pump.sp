@@ -11,7 +11,9 @@ pump testbench
 .param ring=1 vctl={vdd}
 
 * Latch nodes float at DC, and the operating point at -40 C needs a path to ground.
-* KLU gives the same edges within 0.3 ps as the default solver, at about three quarters of the run time.
+* KLU at 2 ps gives every figure within 0.001 % or mV of a 1 ps run on the
+* default solver at tt, ss and ff (design failure notes, 38.2). The default
+* solver's operating point with the ring fails at ff.
 .option rshunt=1e9 klu
 
 * ---------------------------------------------------------------------------
@@ -34,9 +36,9 @@ Vhold1 h1    0 {vdd*hold1}
 * Band 7 holds 4.8 GHz nearest VMID at tt (model bench), and the ring runs
 * it with VI and VP at VMID at every corner.
 * For the current runs the ring's ICTL stack stays, its gate held at the
-* control voltage of the first operating point. The 2048-fin control diode
-* holds that node as stiffly, and the rest of the ring would double the
-* run time.
+* control voltage of the first operating point, as the ring's large control
+* diode holds it. The whole ring took 2.4 times as long there, and its ICTL
+* followed VMID, which the proportional pump moves here without C_M.
 .if (ring == 1)
 xvco   vdd 0 vmid vmid vmid vdd vdd vdd 0 ibv ckp ckn ictl vco
 .else
