@@ -162,6 +162,10 @@ Cw_pbias   pbias   VSS {cwire}
 Cw_amp     amp     VSS {cwire}
 Cw_vref    vref    VSS {cwire}
 Cw_start   start   VSS {cwire}
+* The starved pull-up's inner nodes float in PD and switch with PD. Without
+* their wire the run stopped at slow-cold as PD fell (design failure notes, 38.3).
+Cw_sup1    sup1    VSS {cwire}
+Cw_sup2    sup2    VSS {cwire}
 Cw_startb  startb  VSS {cwire}
 Cw_ibvd    ibvd    VSS {cwire}
 Cw_pbst    pbst    VSS {cwire}
