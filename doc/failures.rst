@@ -2308,3 +2308,62 @@ build.
    release, and the quad bench's figure here stays an attempt. With pdb's inverter at 4 fins the ring bench at
    tt with CCM = 0 still stopped ten runs the same way, so the stronger inverter is not in this release either,
    and the ring bench's failures at vp were not looked into further.
+
+
+38. Pump bench control current and the bias at slow-cold
+========================================================
+
+The runs are ``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` on schematics, one ngspice process
+at a time, and copies of their decks under build/ where a note says so.
+
+38.1 The pump bench ran on a stand-in ICTL
+   The pump bench fed ICTL from a fixed 21.4 uA (29.10), so its rows at ss and ff never saw that corner's pump
+   currents. The deck now finds the operating point of the bias and the vco in band 7 with VI and VP at VMID,
+   then holds the gate of the vco's own ICTL stack at the ring's control voltage for the current runs. Band 7
+   holds 4.8 GHz nearest VMID at tt (model bench). The copy gives the ring's ICTL within 0.001 %, and the post
+   script fails beyond 0.5 %. The table below gives the figures against the release's (31.3).
+
+   =====================  ==============  ==============  ==============
+   figure                 ss release/now  tt release/now  ff release/now
+   =====================  ==============  ==============  ==============
+   ICTL (uA)              21.4 / 18.62    21.4 / 23.24    21.4 / 30.08
+   mismatch_off (%)       2.01 / 1.85     1.08 / 1.12     1.04 / 1.08
+   mismatch_gear (%)      8.52 / 6.89     1.71 / 2.00     1.11 / 1.22
+   gear_square_err (%)    3.59 / 0.39     7.56 / 6.94     8.76 / 8.31
+   hold_err (mV)          8.99 / 8.99     1.90 / 1.90     5.72 / 5.72
+   Ip (uA)                36.91 / 33.71   38.12 / 41.56   39.60 / 53.70
+   CPU-s                  66 / 73         72 / 74         68 / 77
+   =====================  ==============  ==============  ==============
+
+   At VMID band 7 carries 18.62 uA at ss, below the 19.7 uA of the loop's 4.8 GHz band there, and 30.08 uA at
+   ff, above its 28.8 uA. With the whole ring left in the current runs (a copy of the tt deck) the run took
+   187 CPU-s, and ICTL read 22.7 uA in the UP windows and 23.7 uA in the DN windows, because the bench drives
+   VMID with the proportional pump's whole current and no C_M. VMID then moves from 0.369 to 0.327 V at tt (0.388
+   to 0.309 V with GEAR), and the ring's control current follows it. The mismatch rows read 4.87 % and 8.62 %
+   there, so the deck holds the copy's gate instead.
+
+38.2 Solver check
+   Copies of the pump deck at a 1 ps step on the default solver gave every figure within 0.001 % or mV of the
+   deck's 2 ps on KLU at tt, ss and ff (193, 160 and 162 CPU-s). At ff the default solver found no operating
+   point with the ring in the deck, so that copy took the ring's operating point on KLU. With that operating
+   point failed, the deck leaves the copy's gate at vdd and the post script fails.
+
+38.3 The bias bench stopped at slow-cold
+   At ss, -40 C and 0.665 V the bias bench stopped with "Timestep too small" at 5.025 ns, halfway down the PD
+   edge, naming the stepped copy's pdb. The run's last points show sup1 and sup2, the inner nodes of the
+   start-up's starved pull-up, moving most. Both float in PD, carry no wire load (against architecture,
+   section 2, rule 6) and at -40 C almost no leakage, so the PD edge drives sup1 to -0.09 V and back to 0.22 V
+   within one step. With cwire on sup1 alone the stop moved to 5.035 ns, and on sup2 alone, on dhm and dlm or
+   with twice the wire on pdb it stayed where it was. With cwire on both the run went through. The cell now
+   carries both. The bias bench then met its rows at the crossing, with bias_settle 22.50 ns, bias_pd_current
+   26.8 nA and bias_vmid -1.66 mV (24 CPU-s), and at tt, ss and ff with 17.01, 32.81 and 9.00 ns, 78, 1487 and
+   32 nA and -2.30, -3.69 and -1.05 mV (24, 23 and 24 CPU-s).
+
+38.4 Planted pump fault
+   Applied to a copy of the tree, the planted pump fault read gear_square_err 69.7 % at ss (integral gear ratio
+   1.21, 76 CPU-s), so pump_gear_square still catches it.
+
+38.5 Not run
+   The pump bench was not rerun after the bias change, nor at the crossings, so the pending pump_hold figures
+   are still those of make crossings. The fault was run at ss alone. The bias cell's other stack midpoints carry
+   no wire load either, and were left as they are.
