@@ -2363,7 +2363,12 @@ at a time, and copies of their decks under build/ where a note says so.
    Applied to a copy of the tree, the planted pump fault read gear_square_err 69.7 % at ss (integral gear ratio
    1.21, 76 CPU-s), so pump_gear_square still catches it.
 
-38.5 Not run
-   The pump bench was not rerun after the bias change, nor at the crossings, so the pending pump_hold figures
-   are still those of make crossings. The fault was run at ss alone. The bias cell's other stack midpoints carry
-   no wire load either, and were left as they are.
+38.5 Pump bench after the bias change and at the crossings
+   After the bias change the pump bench read the figures of 38.1 to the last digit at tt, ss and ff (84, 82 and
+   86 CPU-s). At ss, -40 C and 0.665 V (ICTL 16.44 uA) pump_hold reads 10.30 mV, and at ff, 125 C and 0.665 V
+   (ICTL 28.36 uA) 16.78 mV, against 10 mV, with the other pump rows met (93 and 103 CPU-s). Both crossings
+   keep the corner's own R and C.
+
+38.6 Not run
+   The planted fault was run at ss alone. The model, loop and settle benches were not rerun after the bias
+   change. The bias cell's other stack midpoints carry no wire load either, and were left as they are.
