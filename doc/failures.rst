@@ -2370,5 +2370,5 @@ at a time, and copies of their decks under build/ where a note says so.
    keep the corner's own R and C.
 
 38.6 Not run
-   The planted fault was run at ss alone. The model, loop and settle benches were not rerun after the bias
-   change. The bias cell's other stack midpoints carry no wire load either, and were left as they are.
+   The planted fault was run at ss alone. After the bias change the settle bench ran at ss alone
+   (bias_band_settle 0.087 %, 36 CPU-s), and the model and loop benches were not rerun. The bias cell's other stack midpoints carry no wire load either, and were left as they are.
