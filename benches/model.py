@@ -15,7 +15,7 @@ from benches.spice import BenchError, ictl_copy, preset_lines, simulate, time_st
 
 ROOT         = Path(__file__).resolve().parent.parent
 TREF         = 1 / 300e6
-# The ring and power runs take the loop bench's maximum step (time_step), whose convergence check is noted there.
+# The ring and power runs take time_step, whose convergence check is noted there.
 
 # ring schedule
 VI_POINTS    = 5

@@ -25,9 +25,9 @@ Nenn    CCMB CCM  VSS  VSS  nmos_lvt l=21n nfin=1  $ static inverter
 * ---------------------------------------------------------------------------
 * Master latch, I phase, senses while CKP is high
 * ---------------------------------------------------------------------------
-* The operating point is the symmetric metastable state. The hold loop gain is
-* high enough that rounding in the solver starts division within one output
-* cycle, so no .ic is needed.
+* The operating point is the symmetric metastable state, with IP = IN and
+* QP = QN. Decks that don't judge start-up preset the slave off it, because
+* regeneration from that saddle with fast clock edges stops the solver.
 Nloadip IP   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ triode load, sets low level near 0.23 V
 Nloadin IN   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ matched to Nloadip
 Nsenip  IP   QP   SENI VSS  nmos_lvt l=21n nfin=8  $ pulls below the load for 0.4 V swing
