@@ -28,7 +28,7 @@ import numpy as np
 
 from benches import measure
 from benches.model import corner_values, netlist
-from benches.spice import FATAL, OP_FAILED, OPTION, BenchError
+from benches.spice import FATAL, OP_FAILED, BenchError, fallbacks, preset_lines
 from benches.model import vi_for as model_vi_for
 
 SEEDS          = tuple(range(7001, 7031))
@@ -64,20 +64,6 @@ QUAD_WINDOW    = (QUAD_CYCLES + 1.5) / (TARGET_HZ / 2 * 0.95)
 DIVIDE_TOLERANCE = 0.05
 # The quad run's ring against the scan's figure at the same band and VI, which reads from a few crossings.
 RING_TOLERANCE = 0.1
-
-# The operating point of some seeds fails with the deck's own options (seed 7008 at ss, in the bias core and
-# the ring's metastable state), so each of these is tried in turn and the run says which one it took. Only an
-# operating point that fails is retried. A ring that does not start from the one found fails the bench. The
-# last two start the ring's latch detector low, as the loop and power decks do, since the kick and its detector
-# close a loop at DC: seed 7015 at ss found an operating point only so. Shunts of 1e7 are not tried, because
-# through the IBV filter's resistor they ran three seeds' rings at 4.46 to 4.48 GHz in place of 4.8 GHz.
-DETECTOR_START = ".ic v(xvco.det)=0"
-FALLBACK_OPTIONS = (
-    ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu",
-    ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50",
-    f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu\n{DETECTOR_START}",
-    f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50\n{DETECTOR_START}",
-)
 
 CELLS = ("bias", "vco", "div2", "cml2cmos", "sampler")
 PHASES = ("0", "90", "180", "270")
@@ -382,14 +368,6 @@ def quad_spacings(path, vdd, start):
 # Runs
 # ------------------------------------------------------------------------------------------------------------
 
-def option_ladder(body):
-    """The deck with its option line replaced by each of FALLBACK_OPTIONS in turn, as the model bench's
-    simulate takes its ladder."""
-    for option in FALLBACK_OPTIONS:
-        change = " and ".join(f"'{line}'" for line in option.splitlines())
-        yield change, OPTION.sub(option, body, count=1)
-
-
 def filter_parts(netlist, corner):
     values = measure.filter_values(netlist, corner["rscale"], corner["cscale"])
     return {"rp": f"{values['rp_ohm']:.6e}", "cp": f"{values['cp_f']:.6e}", "cm": f"{values['cm_f']:.6e}"}
@@ -504,9 +482,10 @@ class Run:
 
 
 def started_run(folder, name, body, vectors, step, stop):
-    """A Run past its operating point and first stop. An operating point that fails is tried again with each of
-    FALLBACK_OPTIONS in turn, and the run says which one it took."""
-    attempts = [(None, body), *option_ladder(body)]
+    """A Run past its operating point and first stop, and the change that its operating point needed (None for
+    the deck's own options). An operating point that fails is tried again with each step of the benches' shared
+    ladder in turn."""
+    attempts = [(None, body), *fallbacks(body)]
     for index, (change, text) in enumerate(attempts):
         if change:
             print(f"note: the operating point of {name} failed, so it was run with {change}")
@@ -514,7 +493,7 @@ def started_run(folder, name, body, vectors, step, stop):
         try:
             run = Run(session, vectors, step, stop)
             run.advance(START_POLL)
-            return run
+            return run, change
         except OperatingPointFailed:
             session.close()
             if index + 1 == len(attempts):
@@ -572,13 +551,15 @@ class RingScan:
 
 def ring_run(folder, parts, corner, filter_values, seed, reach=True):
     """The seed's band and VI for the target from its own ring scan, the scan's frequency there, whether any
-    band holds 4.8 GHz and 4.2 GHz (None with reach False) and the bands read."""
+    band holds 4.8 GHz and 4.2 GHz (None with reach False), the bands read and the operating point's fallback
+    (None where the deck's own options held)."""
     vdd = corner["vdd"]
     volts = list(vi_levels(vdd))
-    lines = [f"Vvi vi 0 {volts[0]:.5f}", *(f"Vb{bit} b{bit} 0 0" for bit in range(4))]
+    lines = [f"Vvi vi 0 {volts[0]:.5f}", *(f"Vb{bit} b{bit} 0 0" for bit in range(4)), *preset_lines(vdd)]
     body = session_deck(f"quad ring, seed {seed}", parts, "quad_ring.sp", {"ccm": corner["ccm"], **filter_values},
                         lines)
-    run = started_run(folder, f"ring_{seed}", body, ("v(ckp)", "v(ckn)", "v(vmid)"), RING_STEP, scan_stop())
+    run, change = started_run(folder, f"ring_{seed}", body, ("v(ckp)", "v(ckn)", "v(vmid)"), RING_STEP,
+                              scan_stop())
     try:
         scan = RingScan(run, vdd)
         table = Bands(scan.band)
@@ -587,15 +568,17 @@ def ring_run(folder, parts, corner, filter_values, seed, reach=True):
         expected = frequency_at(volts, table[code], vi)
     finally:
         run.session.close()
-    return code, vi, expected, reach_high if reach else None, reach_low, dict(table.known)
+    return code, vi, expected, reach_high if reach else None, reach_low, dict(table.known), change
 
 
 def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expected=None):
     vdd = corner["vdd"]
     body = session_deck(f"quad chain, seed {seed}{tag}", parts, "quad.sp",
-                        {"ccm": corner["ccm"], "code": code, "vin": f"{vi:.6f}", **filter_values}, [])
+                        {"ccm": corner["ccm"], "code": code, "vin": f"{vi:.6f}", **filter_values},
+                        preset_lines(vdd))
     vectors = ("v(ckp)", "v(ckn)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
-    run = started_run(folder, f"quad_{seed}{tag}", body, vectors, QUAD_STEP, RING_START + QUAD_WINDOW + START_POLL)
+    run, change = started_run(folder, f"quad_{seed}{tag}", body, vectors, QUAD_STEP,
+                              RING_START + QUAD_WINDOW + START_POLL)
     try:
         start = run.wait_for_ring(vdd, QUAD_SETTLE)
         run.advance(start + QUAD_WINDOW)
@@ -605,7 +588,7 @@ def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expec
     if expected and abs(ring / expected - 1) > RING_TOLERANCE:
         raise BenchError(f"the ring of seed {seed}{tag} runs at {ring / 1e9:.3f} GHz in its quad run, where its "
                          f"scan gave {expected / 1e9:.3f} GHz")
-    return spacing, period, ring
+    return spacing, period, ring, change
 
 
 def seed_cells(folder, cells, seed, blocks=None, tag=""):
@@ -652,7 +635,7 @@ def search_bands(folder, header, cells, corner, filter_values):
     chosen = {}
     for seed in SEEDS:
         parts = [header, str(seed_cells(folder, cells, seed))]
-        code, vi, *_, read = ring_run(folder, parts, corner, filter_values, seed, reach=False)
+        code, vi, *_, read, change = ring_run(folder, parts, corner, filter_values, seed, reach=False)
         chosen[seed] = (code, vi)
         print(f"seed {seed}: band {code}, VI {vi:.4f} V, {len(read)} bands read")
     with open(folder / "quad_bands.csv", "w", newline="") as stream:
@@ -663,21 +646,26 @@ def search_bands(folder, header, cells, corner, filter_values):
 
 
 def full_run(folder, header, cells, corner, filter_values):
-    """Every seed's band search and quad run: the band and VI chosen, the spacings, and the seeds that miss."""
-    rows, spacings, chosen, misses = [], {}, {}, 0
+    """Every seed's band search and quad run: the band and VI chosen, the spacings, the seeds that miss a target
+    and the seeds whose scan or quad run needed a fallback for its operating point."""
+    rows, spacings, chosen, misses, fallen_back = [], {}, {}, 0, []
     for seed in SEEDS:
         parts = [header, str(seed_cells(folder, cells, seed))]
-        code, vi, expected, reach_high, reach_low, read = ring_run(folder, parts, corner, filter_values, seed)
+        code, vi, expected, reach_high, reach_low, read, scan_change = ring_run(folder, parts, corner,
+                                                                               filter_values, seed)
         if not (reach_high and reach_low):
             misses += 1
-        spacing, period, ring = quad_run(folder, parts, corner, filter_values, seed, code, vi, expected=expected)
+        spacing, period, ring, quad_change = quad_run(folder, parts, corner, filter_values, seed, code, vi,
+                                                      expected=expected)
+        if scan_change or quad_change:
+            fallen_back.append(seed)
         spacings[seed], chosen[seed] = spacing, (code, vi)
         rows.append([seed, code, f"{vi:.5f}", f"{ring / 1e9:.4f}", f"{1e-9 / period:.4f}", int(reach_low),
                      int(reach_high), *(f"{value * 1e12:.4f}" for value in spacing)])
         print(f"seed {seed}: band {code}, VI {vi:.4f} V, ring {ring / 1e9:.4f} GHz, {len(read)} bands read, "
               "spacings " + " ".join(f"{value * 1e12:+.3f}" for value in spacing) + " ps")
     write_table(folder / "quad_seeds.csv", rows)
-    return chosen, spacings, misses
+    return chosen, spacings, misses, fallen_back
 
 
 SPLIT_ORDER = ("buffers", "div2", "vco", "bias", "samplers")
@@ -694,7 +682,7 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
     if unknown:
         raise BenchError(f"QUAD_SPLIT_BLOCKS names {', '.join(unknown)}, not one of {', '.join(BLOCKS)}")
     for block in blocks:
-        alone, stalled = {}, []
+        alone, stalled, fallen_back = {}, [], []
         for seed in SEEDS:
             if chosen[seed] is None:
                 print(f"note: seed {seed} has no band, so its runs are left out of the split")
@@ -703,7 +691,11 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
             parts = [header, str(seed_cells(folder, cells, seed, blocks=[block], tag=f"_{block}"))]
             code, vi = chosen[seed]
             try:
-                alone[seed] = quad_run(folder, parts, corner, filter_values, seed, code, vi, tag=f"_{block}")[0]
+                spacing, _, _, change = quad_run(folder, parts, corner, filter_values, seed, code, vi,
+                                                 tag=f"_{block}")
+                alone[seed] = spacing
+                if change:
+                    fallen_back.append(seed)
             except (BenchError, measure.MeasureError) as error:
                 print(f"note: seed {seed} with {block} mismatch alone: {error}")
                 stalled.append(seed)
@@ -711,6 +703,7 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
         worst, name, each, mean, sigma = spread_figure(alone, kept)
         print(f"err3s_{block}_ps = {worst * 1e12:.3f}")
         print(f"sigma3_{block}_ps = {3 * sigma.max() * 1e12:.3f}")
+        print(f"op_fallback_{block}_seeds = {len(fallen_back)}")
         rows.append([block, f"{worst * 1e12:.3f}", name, *(f"{value * 1e12:.3f}" for value in 3 * sigma),
                      *(f"{value * 1e12:.3f}" for value in mean), len(kept), " ".join(map(str, stalled))])
         with open(folder / "quad_split.csv", "w", newline="") as stream:
@@ -752,9 +745,12 @@ def main():
             chosen = search_bands(folder, header, cells, corner, filter_values)
         split_run(folder, header, cells, corner, filter_values, chosen)
     else:
-        chosen, spacings, misses = full_run(folder, header, cells, corner, filter_values)
+        chosen, spacings, misses, fallen_back = full_run(folder, header, cells, corner, filter_values)
         print(f"err3s_ps = {report(spacings) * 1e12:.3f}")
         print(f"band_reach_fail = {misses}")
+        if fallen_back:
+            print(f"note: seeds {', '.join(map(str, fallen_back))} needed a fallback for an operating point")
+        print(f"op_fallback_seeds = {len(fallen_back)}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -439,13 +439,125 @@ def test_session_on_a_broken_deck_fails(tmp_path):
         session.close()
 
 
-def test_option_ladder_ends_with_the_detector_started_low():
-    body = "* deck\n.option rshunt=1e9 klu\nR1 a 0 1k\n.end\n"
-    steps = list(quad.option_ladder(body))
-    assert len(steps) == len(quad.FALLBACK_OPTIONS)
-    assert all(text.count(".option") == 1 and "rshunt=1e9" not in text for _, text in steps)
-    assert [quad.DETECTOR_START in text for _, text in steps] == [False, False, True, True]
-    assert not any("rshunt=1e7" in text for _, text in steps)
-    change, text = steps[-1]
-    assert change == "'.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50' and '.ic v(xvco.det)=0'"
-    assert "gminsteps=50\n.ic v(xvco.det)=0\nR1 a 0 1k" in text
+# operating point fallbacks and presets
+
+LADDER_DECK = "* deck\n.option rshunt=1e9 klu\nR1 a 0 1k\n.end\n"
+
+
+class FakeSession:
+    """A session whose operating point holds only for the option lines that pass converges(option)."""
+
+    converges = staticmethod(lambda option: True)
+    opened = []
+
+    def __init__(self, folder, name, body):
+        self.name, self.body = name, body
+        FakeSession.opened.append(self)
+
+    def close(self):
+        pass
+
+
+class FakeRun:
+    def __init__(self, session, vectors, step, stop):
+        self.session = session
+
+    def advance(self, when):
+        option = quad_option(self.session.body)
+        if not FakeSession.converges(option):
+            raise quad.OperatingPointFailed(f"no operating point for {option}")
+
+
+def quad_option(body):
+    return next(line for line in body.splitlines() if line.startswith(".option"))
+
+
+@pytest.fixture
+def fake_sessions(monkeypatch):
+    monkeypatch.setattr(quad, "Session", FakeSession)
+    monkeypatch.setattr(quad, "Run", FakeRun)
+    monkeypatch.setattr(FakeSession, "opened", [])
+    monkeypatch.setattr(FakeSession, "converges", staticmethod(lambda option: True))
+    return FakeSession
+
+
+def test_started_run_takes_its_own_options_first(fake_sessions):
+    run, change = quad.started_run("unused", "quad_7001", LADDER_DECK, (), "3p", 1e-9)
+    assert change is None
+    assert [session.name for session in fake_sessions.opened] == ["quad_7001"]
+
+
+def test_started_run_takes_only_the_shared_ladder(fake_sessions):
+    fake_sessions.converges = staticmethod(lambda option: "klu" not in option and "1e+10" in option)
+    run, change = quad.started_run("unused", "quad_7001", LADDER_DECK, (), "3p", 1e-9)
+    assert change == "rshunt=1e+10 in place of 1e9"
+    options = [quad_option(session.body) for session in fake_sessions.opened]
+    assert options == [".option rshunt=1e9 klu", ".option rshunt=1e9", ".option rshunt=1e+10"]
+    assert not any(".ic" in session.body or "gmin" in session.body for session in fake_sessions.opened)
+
+
+def test_started_run_fails_when_the_ladder_runs_out(fake_sessions):
+    fake_sessions.converges = staticmethod(lambda option: False)
+    with pytest.raises(quad.OperatingPointFailed):
+        quad.started_run("unused", "quad_7001", LADDER_DECK, (), "3p", 1e-9)
+    assert len(fake_sessions.opened) == 4
+
+
+def fake_chain(monkeypatch, scan_fallbacks, quad_fallbacks):
+    """full_run over fake ring scans and quad runs, with fallbacks on the named seeds."""
+    def ring_run(folder, parts, corner, filter_values, seed, reach=True):
+        change = "the default solver in place of KLU" if seed in scan_fallbacks else None
+        return 11, 0.33, 4.8e9, True, True, {11: [4.7e9, 4.8e9, 4.9e9]}, change
+
+    def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expected=None):
+        change = "rshunt=1e10 in place of 1e9" if seed in quad_fallbacks else None
+        return np.array([1e-13, -1e-13, 0, 0]) * (seed - 7000), 1 / 2.4e9, 4.8e9, change
+
+    monkeypatch.setattr(quad, "ring_run", ring_run)
+    monkeypatch.setattr(quad, "quad_run", quad_run)
+    monkeypatch.setattr(quad, "seed_cells", lambda folder, cells, seed: f"cells_{seed}.sp")
+
+
+def test_full_run_counts_each_seed_that_fell_back_once(monkeypatch, tmp_path):
+    fake_chain(monkeypatch, scan_fallbacks={7003, 7010}, quad_fallbacks={7010, 7030})
+    *_, misses, fallen_back = quad.full_run(tmp_path, "header", {}, {"vdd": VDD}, {})
+    assert fallen_back == [7003, 7010, 7030] and misses == 0
+    fake_chain(monkeypatch, scan_fallbacks=set(), quad_fallbacks=set())
+    assert quad.full_run(tmp_path, "header", {}, {"vdd": VDD}, {})[-1] == []
+
+
+def test_main_prints_the_fallback_count(monkeypatch, tmp_path, capsys):
+    fake_chain(monkeypatch, scan_fallbacks={7002}, quad_fallbacks={7005, 7006})
+    monkeypatch.setattr(quad, "parse_cells", lambda text: {cell: ([], []) for cell in quad.CELLS})
+    monkeypatch.setattr(quad, "filter_parts", lambda text, corner: {})
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    for name, value in {"DIR": str(tmp_path), "HEADER": "header.sp", "NETLIST": str(tmp_path / "cells.sp"),
+                        "CORNER": "ss", "VDD": "0.665", "TEMP": "125", "RSCALE": "1.2", "CSCALE": "1.2",
+                        "CCM": "1"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.delenv("QUAD_SPLIT", raising=False)
+    quad.main()
+    printed = capsys.readouterr().out
+    assert "op_fallback_seeds = 3\n" in printed
+    assert "7002, 7005, 7006" in printed
+
+
+def test_both_decks_carry_the_preset_and_no_own_fallbacks(monkeypatch):
+    decks = {}
+
+    def started_run(folder, name, body, vectors, step, stop):
+        decks[name] = body
+        raise quad.OperatingPointFailed("stop here")
+
+    monkeypatch.setattr(quad, "started_run", started_run)
+    corner = {"vdd": VDD, "ccm": 1}
+    with pytest.raises(quad.OperatingPointFailed):
+        quad.ring_run("unused", [], corner, {}, 7001)
+    with pytest.raises(quad.OperatingPointFailed):
+        quad.quad_run("unused", [], corner, {}, 7001, 11, 0.33)
+    assert set(decks) == {"ring_7001", "quad_7001"}
+    for body in decks.values():
+        assert "v(xvco.p1)=0 v(xvco.p2)=0.665" in body
+        assert "v(qp)=0.665 v(qn)=0.3 v(xvco.det)=0" in body
+        assert body.count(".option") == 1 and "rshunt=1e9 klu" in body
+    assert not hasattr(quad, "FALLBACK_OPTIONS") and not hasattr(quad, "DETECTOR_START")
