@@ -7,7 +7,8 @@
 
 .param code=8 vin=0.33 dp=0.40 dn=0.35
 
-* Latch and divider nodes float at DC.
+* Latch and divider nodes float at DC. KLU at the 2 ps step was checked against the default solver at 1 ps at
+* ss, the bench's only corner, on four seeds in both modes (design failure notes, 37.2).
 .option rshunt=1e9 klu
 
 * supplies and control levels

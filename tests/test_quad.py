@@ -561,3 +561,19 @@ def test_both_decks_carry_the_preset_and_no_own_fallbacks(monkeypatch):
         assert "v(qp)=0.665 v(qn)=0.3 v(xvco.det)=0" in body
         assert body.count(".option") == 1 and "rshunt=1e9 klu" in body
     assert not hasattr(quad, "FALLBACK_OPTIONS") and not hasattr(quad, "DETECTOR_START")
+
+
+def test_split_table_merges_one_mode_from_two_runs(tmp_path):
+    write_split(tmp_path / "first.csv", {"vco": 0.7, "div2": 1.2})
+    write_split(tmp_path / "second.csv", {"bias": 0.2, "buffers": 1.0, "samplers": 0.1})
+    quad.write_split_table([str(tmp_path / "split.rst"), f"cc={tmp_path / 'first.csv'}:run one",
+                            f"cc={tmp_path / 'second.csv'}:run two"])
+    text = (tmp_path / "split.rst").read_text()
+    assert "not run" not in text and "run one and run two" in text
+    rows = {row.split()[0]: row for row in text.split("   * - ")[2:]}
+    assert "- 0.700" in rows["vco"] and "- 0.200" in rows["bias"] and "(over)" in rows["div2"]
+    assert "(over)" not in rows["buffers"]
+    write_split(tmp_path / "again.csv", {"div2": 0.5})
+    with pytest.raises(BenchError, match="div2"):
+        quad.write_split_table([str(tmp_path / "split.rst"), f"cc={tmp_path / 'first.csv'}:run one",
+                                f"cc={tmp_path / 'again.csv'}:run three"])
