@@ -3,13 +3,15 @@
 # ------------------------------------------------------------------------------------------------------------
 """Quadrature spacing of the clock chain over fixed mismatch seeds, at one corner and divider mode.
 
-Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1`). Environment:
+Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1`). The full run prints
+err3s_ps, band_reach_fail and op_fallback_seeds, the seeds whose operating point needed the shared ladder.
+Environment:
 
     QUAD_SPLIT=1      in place of the full run, search each seed's band and VI as the full run does, then run
                       every seed once for each block (buffers, div2, vco, bias, samplers) with mismatch on that
-                      block alone, print err3s_BLOCK_ps and sigma3_BLOCK_ps and write quad_split.csv after each
-                      block (make quad-split). A seed whose chain stalls is named in the table with the reason,
-                      and the block's figures are over the other seeds.
+                      block alone, print err3s_BLOCK_ps, sigma3_BLOCK_ps and op_fallback_BLOCK_seeds and write
+                      quad_split.csv after each block (make quad-split). A seed whose chain stalls is named in
+                      the table with the reason, and the block's figures are over the other seeds.
     QUAD_BANDS=FILE   with QUAD_SPLIT=1, take each seed's band and VI from a quad_seeds.csv or quad_bands.csv
     QUAD_SPLIT_BLOCKS=LIST   with QUAD_SPLIT=1, the blocks to run, comma-separated, in place of all five
 

@@ -2308,3 +2308,66 @@ build.
    release, and the quad bench's figure here stays an attempt. With pdb's inverter at 4 fins the ring bench at
    tt with CCM = 0 still stopped ten runs the same way, so the stronger inverter is not in this release either,
    and the ring bench's failures at vp were not looked into further.
+
+
+37. Quadrature on the landed output stages
+==========================================
+
+The ring's output stages of section 34 (8 and 16 fins with the 1-fin cross pair) are now the vco cell's. The
+quad bench's ring scans and quad runs start from the benches' shared preset (architecture, section 2, rule 7),
+and the bench's own operating-point fallbacks are removed. The runs are ``signoff sim`` on schematics at ss, with
+at most two ngspice processes at a time.
+
+37.1 Fallbacks from the metastable point
+   With the operating point taken from DC, 14 seeds with CCM = 1 and 12 with CCM = 0 needed one of the bench's
+   own option sets (34.3). At DC the ring sits at its metastable point with CKP and CKN both low and div2 is
+   exactly symmetric, so the solver starts from a saddle. Both decks now carry ``preset_lines`` (the ring in
+   one state of its running cycle, div2's slave with QP high, the latch detector low). The bench's four option
+   sets with 1e8 shunts and the detector's start are gone, and a deck whose operating point fails takes only
+   the shared ladder (the default solver in place of KLU, then 1e10 and 3e9 shunts). The full run prints the
+   number of seeds that needed it as op_fallback_seeds.
+
+37.2 A 3 ps step for the quad run
+   A 3 ps step would save about a quarter of each quad run's CPU time (11 to 12 CPU-s against 14 to 16 CPU-s a
+   seed). Seeds 7001, 7006, 7013 and 7016 were scanned for their band and VI with the preset, and each quad run
+   was then repeated on KLU at 3 and 2 ps and on the default solver at 1 ps (25 to 28 CPU-s), at ss in both
+   modes, from a scratch script around the bench's own functions. The table below gives the largest change of
+   any spacing against the 1 ps run.
+
+   ======  =============  =============  =============  =============
+   seed    3 ps, CCM = 1  3 ps, CCM = 0  2 ps, CCM = 1  2 ps, CCM = 0
+   ======  =============  =============  =============  =============
+   7001    0.181          0.213          0.103          0.082
+   7006    0.103          0.100          0.012          0.006
+   7013    0.037          0.027          0.011          0.018
+   7016    0.048          0.052          0.008          0.022
+   ======  =============  =============  =============  =============
+
+   The changes are in ps, against a bar of 0.03 ps. The 3 ps step misses it on seven of the eight runs and is
+   not taken, so QUAD_STEP stays 2 ps. At 2 ps seed 7001 misses it as well. With CCM = 1 its spacings at 1 ps
+   hold within 0.01 ps from cycle to cycle, while at 2 ps the 0-90 spacing drifts from +0.27 to +0.42 ps over
+   seven cycles and at 3 ps the 180-270 spacing scatters over 0.32 ps, so the bench's three-cycle mean moves
+   with the step. The cause was not looked into.
+
+37.3 Full quad bench with the preset
+   The bench of commit 38e7bb9 (``signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1 -j 1``, then
+   ``--at ccm=0``) ran all 30 seeds in both modes and met quad_error and band_reach_fail. No seed needed a
+   fallback for its ring scan or its quad run, against 14 and 12 seeds in 34.3, and no log holds a stop. The
+   worst spacing is 90-180 in both modes, and the figures are within 0.01 ps of those of 34.3. The table below
+   gives them.
+
+   =====================  ===============  ===============
+   figure                 CCM = 1          CCM = 0
+   =====================  ===============  ===============
+   err3s_ps               2.783            2.684
+   band_reach_fail        0                0
+   op_fallback_seeds      0                0
+   0-90 mean, sigma       +0.137, 0.763    +0.116, 0.740
+   90-180 mean, sigma     -0.256, 0.842    -0.234, 0.817
+   180-270 mean, sigma    +0.076, 0.859    +0.095, 0.815
+   270-0 mean, sigma      +0.042, 0.728    +0.023, 0.689
+   CPU-s                  771              796
+   =====================  ===============  ===============
+
+   Means and sigmas are in ps. Both figures meet the 3 ps limit but not the architecture's 2.2 ps target, which
+   leaves room for the 0.5 ps by which the figure moves from one seed set to another.
