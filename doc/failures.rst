@@ -2371,3 +2371,43 @@ at most two ngspice processes at a time.
 
    Means and sigmas are in ps. Both figures meet the 3 ps limit but not the architecture's 2.2 ps target, which
    leaves room for the 0.5 ps by which the figure moves from one seed set to another.
+
+37.4 Split by block
+   The split ran with mismatch on one block at a time over the 30 seeds, in both modes, each seed at the band and
+   VI that the full run of its mode chose (QUAD_SPLIT=1, QUAD_BANDS set to that run's quad_seeds.csv). The vco,
+   div2 and buffers ran in one ``signoff sim`` run a mode (QUAD_SPLIT_BLOCKS=vco,div2,buffers, 1548 CPU-s with
+   CCM = 1 and 1541 CPU-s with CCM = 0) and the bias and samplers in another (QUAD_SPLIT_BLOCKS=bias,samplers, 1038
+   CPU-s with CCM = 1 and 975 CPU-s with CCM = 0), two runs at a time. No seed stalled and no seed needed a
+   fallback. The table below gives each block's worst spacing's 3 sigma and its abs(mean) + 3 sigma, in ps. The
+   table in the quadrature split document is generated from the same runs.
+
+   ========  =====  ===============  ===============  ===============  ===============
+   block     share  3 sigma,         abs(mean) + 3    3 sigma,         abs(mean) + 3
+                    CCM = 1          sigma, CCM = 1   CCM = 0          sigma, CCM = 0
+   ========  =====  ===============  ===============  ===============  ===============
+   vco       0.8    1.790            1.980            1.807            1.953
+   div2      0.9    0.828            1.042            0.854            1.043
+   buffers   1.1    2.516            2.703            2.256            2.442
+   bias      none   0.023            0.197            0.048            0.190
+   samplers  none   0.063            0.229            0.077            0.206
+   ========  =====  ===============  ===============  ===============  ===============
+
+   Every block carries the chain's own skew of -0.14 to -0.18 ps on 90-180 and +0.11 to +0.14 ps on 270-0, which
+   the bias run, with almost no spread of its own, shows alone. The vco's 3 sigma is alike on all four spacings
+   (1.78 to 1.81 ps), so Q moves against I, as in 30.1. Its 1.79 ps compares with 2.97 ps on the second build's
+   stages (30.1) and 1.93 ps with the 4-fin cross pair (34.1).
+
+37.5 Against the quadrature budget
+   The architecture's budget (section 5) leaves the worst spacing's own 3 sigma 1.6 ps, shared as 0.8 ps for the
+   ring's crossing, 0.9 ps for div2 and 1.1 ps for the two buffers, and gives the bias and the samplers no share.
+   In both modes the buffers (2.52 and 2.26 ps) and the vco (1.79 and 1.81 ps) are over their shares, the buffers
+   by about 2.3 and 2.1 times and the vco by about 2.2 and 2.3 times. div2 is within its share (0.83 and 0.85 ps).
+   The bias (at most 0.048 ps) and the samplers (at most 0.077 ps) take little, but any spread of theirs is outside
+   the budget. On every spacing the full run's 3 sigma lies 0.36 to 0.85 ps below the root sum of squares of the
+   blocks' 3 sigma (2.53 against 2.93 ps on 90-180 with CCM = 1), so the blocks' parts do not add independently on
+   these seeds. The cause was not looked into. No cell was resized.
+
+37.6 Not run
+   The full bench and the split ran at ss alone, the bench's only corner. The step check of 37.2 did not cover the
+   ring scan's 4 ps step. No other bench was run on the preset decks, and the cause of seed 7001's drift at 2 ps
+   was not looked into.
