@@ -3,17 +3,20 @@
 # ------------------------------------------------------------------------------------------------------------
 """Quadrature spacing of the clock chain over fixed mismatch seeds, at one corner and divider mode.
 
-Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1`). Environment:
+Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1`). The full run prints
+err3s_ps, band_reach_fail and op_fallback_seeds, the seeds whose operating point needed the shared ladder.
+Environment:
 
     QUAD_SPLIT=1      in place of the full run, search each seed's band and VI as the full run does, then run
                       every seed once for each block (buffers, div2, vco, bias, samplers) with mismatch on that
-                      block alone, print err3s_BLOCK_ps and sigma3_BLOCK_ps and write quad_split.csv after each
-                      block (make quad-split). A seed whose chain stalls is named in the table with the reason,
-                      and the block's figures are over the other seeds.
+                      block alone, print err3s_BLOCK_ps, sigma3_BLOCK_ps and op_fallback_BLOCK_seeds and write
+                      quad_split.csv after each block (make quad-split). A seed whose chain stalls is named in
+                      the table with the reason, and the block's figures are over the other seeds.
     QUAD_BANDS=FILE   with QUAD_SPLIT=1, take each seed's band and VI from a quad_seeds.csv or quad_bands.csv
     QUAD_SPLIT_BLOCKS=LIST   with QUAD_SPLIT=1, the blocks to run, comma-separated, in place of all five
 
-    python -m benches.quad --table OUT.rst cc=CSV:RUN [fallback=CSV:RUN]   writes the split table
+    python -m benches.quad --table OUT.rst cc=CSV:RUN [fallback=CSV:RUN ...]   writes the split table; a mode
+                      named again takes further blocks from that run
 """
 import csv
 import math
@@ -28,7 +31,7 @@ import numpy as np
 
 from benches import measure
 from benches.model import corner_values, netlist
-from benches.spice import FATAL, OP_FAILED, OPTION, BenchError
+from benches.spice import FATAL, OP_FAILED, BenchError, fallbacks, preset_lines
 from benches.model import vi_for as model_vi_for
 
 SEEDS          = tuple(range(7001, 7031))
@@ -52,8 +55,10 @@ LEVEL_SETTLE   = 0.08e-9
 LEVEL_WINDOWS  = (0.42e-9, 0.3e-9, 0.3e-9)
 
 # quad run, one ngspice session a seed
-# Against a 1 ps step, err3s_ps over seeds 7001, 7006, 7013 and 7016 (CCM = 1) read 9.577 ps at 2 ps and 9.594
-# ps at 1 ps, and no spacing moved by more than 0.029 ps.
+# Checked on seeds 7001, 7006, 7013 and 7016 at ss in both modes, on KLU against the default solver at 1 ps (design
+# failure notes, 37.2). At 3 ps the spacings moved by up to 0.213 ps, so 3 ps is not taken. At 2 ps they moved by
+# at most 0.022 ps on three seeds and by 0.103 ps (CCM = 1) and 0.082 ps (CCM = 0) on seed 7001, whose edges
+# scatter from cycle to cycle at 2 ps where at 1 ps they hold within 0.01 ps.
 QUAD_STEP      = "2p"
 # The spacings are read from QUAD_SETTLE after the ring's third full swing, or from RING_START where it has not
 # swung by then. Read from 1 ns on, seeds 7002 and 7003 gave spacings within 0.005 ps of those read from 2 ns
@@ -64,20 +69,6 @@ QUAD_WINDOW    = (QUAD_CYCLES + 1.5) / (TARGET_HZ / 2 * 0.95)
 DIVIDE_TOLERANCE = 0.05
 # The quad run's ring against the scan's figure at the same band and VI, which reads from a few crossings.
 RING_TOLERANCE = 0.1
-
-# The operating point of some seeds fails with the deck's own options (seed 7008 at ss, in the bias core and
-# the ring's metastable state), so each of these is tried in turn and the run says which one it took. Only an
-# operating point that fails is retried. A ring that does not start from the one found fails the bench. The
-# last two start the ring's latch detector low, as the loop and power decks do, since the kick and its detector
-# close a loop at DC: seed 7015 at ss found an operating point only so. Shunts of 1e7 are not tried, because
-# through the IBV filter's resistor they ran three seeds' rings at 4.46 to 4.48 GHz in place of 4.8 GHz.
-DETECTOR_START = ".ic v(xvco.det)=0"
-FALLBACK_OPTIONS = (
-    ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu",
-    ".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50",
-    f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50 klu\n{DETECTOR_START}",
-    f".option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50\n{DETECTOR_START}",
-)
 
 CELLS = ("bias", "vco", "div2", "cml2cmos", "sampler")
 PHASES = ("0", "90", "180", "270")
@@ -382,14 +373,6 @@ def quad_spacings(path, vdd, start):
 # Runs
 # ------------------------------------------------------------------------------------------------------------
 
-def option_ladder(body):
-    """The deck with its option line replaced by each of FALLBACK_OPTIONS in turn, as the model bench's
-    simulate takes its ladder."""
-    for option in FALLBACK_OPTIONS:
-        change = " and ".join(f"'{line}'" for line in option.splitlines())
-        yield change, OPTION.sub(option, body, count=1)
-
-
 def filter_parts(netlist, corner):
     values = measure.filter_values(netlist, corner["rscale"], corner["cscale"])
     return {"rp": f"{values['rp_ohm']:.6e}", "cp": f"{values['cp_f']:.6e}", "cm": f"{values['cm_f']:.6e}"}
@@ -504,9 +487,10 @@ class Run:
 
 
 def started_run(folder, name, body, vectors, step, stop):
-    """A Run past its operating point and first stop. An operating point that fails is tried again with each of
-    FALLBACK_OPTIONS in turn, and the run says which one it took."""
-    attempts = [(None, body), *option_ladder(body)]
+    """A Run past its operating point and first stop, and the change that its operating point needed (None for
+    the deck's own options). An operating point that fails is tried again with each step of the benches' shared
+    ladder in turn."""
+    attempts = [(None, body), *fallbacks(body)]
     for index, (change, text) in enumerate(attempts):
         if change:
             print(f"note: the operating point of {name} failed, so it was run with {change}")
@@ -514,7 +498,7 @@ def started_run(folder, name, body, vectors, step, stop):
         try:
             run = Run(session, vectors, step, stop)
             run.advance(START_POLL)
-            return run
+            return run, change
         except OperatingPointFailed:
             session.close()
             if index + 1 == len(attempts):
@@ -572,13 +556,15 @@ class RingScan:
 
 def ring_run(folder, parts, corner, filter_values, seed, reach=True):
     """The seed's band and VI for the target from its own ring scan, the scan's frequency there, whether any
-    band holds 4.8 GHz and 4.2 GHz (None with reach False) and the bands read."""
+    band holds 4.8 GHz and 4.2 GHz (None with reach False), the bands read and the operating point's fallback
+    (None where the deck's own options held)."""
     vdd = corner["vdd"]
     volts = list(vi_levels(vdd))
-    lines = [f"Vvi vi 0 {volts[0]:.5f}", *(f"Vb{bit} b{bit} 0 0" for bit in range(4))]
+    lines = [f"Vvi vi 0 {volts[0]:.5f}", *(f"Vb{bit} b{bit} 0 0" for bit in range(4)), *preset_lines(vdd)]
     body = session_deck(f"quad ring, seed {seed}", parts, "quad_ring.sp", {"ccm": corner["ccm"], **filter_values},
                         lines)
-    run = started_run(folder, f"ring_{seed}", body, ("v(ckp)", "v(ckn)", "v(vmid)"), RING_STEP, scan_stop())
+    run, change = started_run(folder, f"ring_{seed}", body, ("v(ckp)", "v(ckn)", "v(vmid)"), RING_STEP,
+                              scan_stop())
     try:
         scan = RingScan(run, vdd)
         table = Bands(scan.band)
@@ -587,15 +573,17 @@ def ring_run(folder, parts, corner, filter_values, seed, reach=True):
         expected = frequency_at(volts, table[code], vi)
     finally:
         run.session.close()
-    return code, vi, expected, reach_high if reach else None, reach_low, dict(table.known)
+    return code, vi, expected, reach_high if reach else None, reach_low, dict(table.known), change
 
 
 def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expected=None):
     vdd = corner["vdd"]
     body = session_deck(f"quad chain, seed {seed}{tag}", parts, "quad.sp",
-                        {"ccm": corner["ccm"], "code": code, "vin": f"{vi:.6f}", **filter_values}, [])
+                        {"ccm": corner["ccm"], "code": code, "vin": f"{vi:.6f}", **filter_values},
+                        preset_lines(vdd))
     vectors = ("v(ckp)", "v(ckn)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
-    run = started_run(folder, f"quad_{seed}{tag}", body, vectors, QUAD_STEP, RING_START + QUAD_WINDOW + START_POLL)
+    run, change = started_run(folder, f"quad_{seed}{tag}", body, vectors, QUAD_STEP,
+                              RING_START + QUAD_WINDOW + START_POLL)
     try:
         start = run.wait_for_ring(vdd, QUAD_SETTLE)
         run.advance(start + QUAD_WINDOW)
@@ -605,7 +593,7 @@ def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expec
     if expected and abs(ring / expected - 1) > RING_TOLERANCE:
         raise BenchError(f"the ring of seed {seed}{tag} runs at {ring / 1e9:.3f} GHz in its quad run, where its "
                          f"scan gave {expected / 1e9:.3f} GHz")
-    return spacing, period, ring
+    return spacing, period, ring, change
 
 
 def seed_cells(folder, cells, seed, blocks=None, tag=""):
@@ -652,7 +640,7 @@ def search_bands(folder, header, cells, corner, filter_values):
     chosen = {}
     for seed in SEEDS:
         parts = [header, str(seed_cells(folder, cells, seed))]
-        code, vi, *_, read = ring_run(folder, parts, corner, filter_values, seed, reach=False)
+        code, vi, *_, read, change = ring_run(folder, parts, corner, filter_values, seed, reach=False)
         chosen[seed] = (code, vi)
         print(f"seed {seed}: band {code}, VI {vi:.4f} V, {len(read)} bands read")
     with open(folder / "quad_bands.csv", "w", newline="") as stream:
@@ -663,21 +651,26 @@ def search_bands(folder, header, cells, corner, filter_values):
 
 
 def full_run(folder, header, cells, corner, filter_values):
-    """Every seed's band search and quad run: the band and VI chosen, the spacings, and the seeds that miss."""
-    rows, spacings, chosen, misses = [], {}, {}, 0
+    """Every seed's band search and quad run: the band and VI chosen, the spacings, the seeds that miss a target
+    and the seeds whose scan or quad run needed a fallback for its operating point."""
+    rows, spacings, chosen, misses, fallen_back = [], {}, {}, 0, []
     for seed in SEEDS:
         parts = [header, str(seed_cells(folder, cells, seed))]
-        code, vi, expected, reach_high, reach_low, read = ring_run(folder, parts, corner, filter_values, seed)
+        code, vi, expected, reach_high, reach_low, read, scan_change = ring_run(folder, parts, corner,
+                                                                               filter_values, seed)
         if not (reach_high and reach_low):
             misses += 1
-        spacing, period, ring = quad_run(folder, parts, corner, filter_values, seed, code, vi, expected=expected)
+        spacing, period, ring, quad_change = quad_run(folder, parts, corner, filter_values, seed, code, vi,
+                                                      expected=expected)
+        if scan_change or quad_change:
+            fallen_back.append(seed)
         spacings[seed], chosen[seed] = spacing, (code, vi)
         rows.append([seed, code, f"{vi:.5f}", f"{ring / 1e9:.4f}", f"{1e-9 / period:.4f}", int(reach_low),
                      int(reach_high), *(f"{value * 1e12:.4f}" for value in spacing)])
         print(f"seed {seed}: band {code}, VI {vi:.4f} V, ring {ring / 1e9:.4f} GHz, {len(read)} bands read, "
               "spacings " + " ".join(f"{value * 1e12:+.3f}" for value in spacing) + " ps")
     write_table(folder / "quad_seeds.csv", rows)
-    return chosen, spacings, misses
+    return chosen, spacings, misses, fallen_back
 
 
 SPLIT_ORDER = ("buffers", "div2", "vco", "bias", "samplers")
@@ -694,7 +687,7 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
     if unknown:
         raise BenchError(f"QUAD_SPLIT_BLOCKS names {', '.join(unknown)}, not one of {', '.join(BLOCKS)}")
     for block in blocks:
-        alone, stalled = {}, []
+        alone, stalled, fallen_back = {}, [], []
         for seed in SEEDS:
             if chosen[seed] is None:
                 print(f"note: seed {seed} has no band, so its runs are left out of the split")
@@ -703,7 +696,11 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
             parts = [header, str(seed_cells(folder, cells, seed, blocks=[block], tag=f"_{block}"))]
             code, vi = chosen[seed]
             try:
-                alone[seed] = quad_run(folder, parts, corner, filter_values, seed, code, vi, tag=f"_{block}")[0]
+                spacing, _, _, change = quad_run(folder, parts, corner, filter_values, seed, code, vi,
+                                                 tag=f"_{block}")
+                alone[seed] = spacing
+                if change:
+                    fallen_back.append(seed)
             except (BenchError, measure.MeasureError) as error:
                 print(f"note: seed {seed} with {block} mismatch alone: {error}")
                 stalled.append(seed)
@@ -711,6 +708,7 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
         worst, name, each, mean, sigma = spread_figure(alone, kept)
         print(f"err3s_{block}_ps = {worst * 1e12:.3f}")
         print(f"sigma3_{block}_ps = {3 * sigma.max() * 1e12:.3f}")
+        print(f"op_fallback_{block}_seeds = {len(fallen_back)}")
         rows.append([block, f"{worst * 1e12:.3f}", name, *(f"{value * 1e12:.3f}" for value in 3 * sigma),
                      *(f"{value * 1e12:.3f}" for value in mean), len(kept), " ".join(map(str, stalled))])
         with open(folder / "quad_split.csv", "w", newline="") as stream:
@@ -752,9 +750,12 @@ def main():
             chosen = search_bands(folder, header, cells, corner, filter_values)
         split_run(folder, header, cells, corner, filter_values, chosen)
     else:
-        chosen, spacings, misses = full_run(folder, header, cells, corner, filter_values)
+        chosen, spacings, misses, fallen_back = full_run(folder, header, cells, corner, filter_values)
         print(f"err3s_ps = {report(spacings) * 1e12:.3f}")
         print(f"band_reach_fail = {misses}")
+        if fallen_back:
+            print(f"note: seeds {', '.join(map(str, fallen_back))} needed a fallback for an operating point")
+        print(f"op_fallback_seeds = {len(fallen_back)}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -790,9 +791,24 @@ def read_split(path):
         raise BenchError(f"{path} holds a block row without its figures") from None
 
 
+def merged_split(paths):
+    """One mode's figures from the quad_split.csv of each of its runs. The runs may split the blocks between them,
+    but no block may come from two runs."""
+    merged = dict.fromkeys(BLOCKS)
+    for path in paths:
+        for block, figures in read_split(path).items():
+            if figures is None:
+                continue
+            if merged[block] is not None:
+                raise BenchError(f"{path} gives the {block} block again")
+            merged[block] = figures
+    return merged
+
+
 def split_table(runs, command):
-    """The split document from each mode's quad_split.csv (mode to (path, run description))."""
-    lines = [f".. Generated by {command} (benches/quad.py --table) from the quad bench's split runs. Do not edit.",
+    """The split document from each mode's quad_split.csv files (mode to a list of (path, run description)), or
+    one (path, run description) for a mode run once."""
+    lines = [f".. Generated by {command} from the quad bench's split runs. Do not edit.",
              "", "Quadrature split by block", "=========================", "",
              "The quad bench was run with threshold mismatch on one block at a time over its 30 seeds, each seed at "
              "the band and VI that its own ring scan and the band search give. Each block's worst spacing figure "
@@ -800,8 +816,11 @@ def split_table(runs, command):
              "and the worst spacing's own 3 sigma are given against that block's share of the 1.6 ps that the "
              "arkquadpll architecture (section 5) leaves for the spacing's own 3 sigma. The figures come from "
              "schematic runs at ss.", ""]
-    for number, (mode, (path, run)) in enumerate(sorted(runs.items()), start=1):
-        figures = read_split(path)
+    for number, (mode, parts) in enumerate(sorted(runs.items()), start=1):
+        if isinstance(parts, tuple):
+            parts = [parts]
+        figures = merged_split([path for path, _ in parts])
+        run = " and ".join(run for _, run in parts)
         title = f"{number}. {MODES[mode]}"
         lines += [title, "-" * len(title), "", f"The table below gives the split of {run}.", "",
                   ".. list-table::", "   :header-rows: 1", "",
@@ -821,6 +840,7 @@ def split_table(runs, command):
 
 
 def write_split_table(arguments):
+    """A mode named more than once takes its blocks from each of its runs."""
     target, *pairs = arguments
     runs = {}
     for pair in pairs:
@@ -828,10 +848,10 @@ def write_split_table(arguments):
         path, _, run = rest.partition(":")
         if mode not in MODES or not path:
             raise BenchError(f"'{pair}' is not MODE=CSV:RUN with MODE cc or fallback")
-        runs[mode] = (path, run or path)
+        runs.setdefault(mode, []).append((path, run or path))
     if not runs:
         raise BenchError("no split run given")
-    Path(target).write_text(split_table(runs, "make quad-split") + "\n")
+    Path(target).write_text(split_table(runs, "python -m benches.quad --table") + "\n")
 
 
 if __name__ == "__main__":

@@ -2342,7 +2342,9 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
 
 
    deck                                                bands stopped
-   ==================================================  =============
+   ==================================================  ======
+
+
    as the ring bench, 3 ps                             5 of 5
    div2 taken out, 3 ps                                3 of 5
    start-up sense devices taken out, 3 ps              5 of 5
@@ -2657,3 +2659,105 @@ at a time, and copies of their decks under build/ where a note says so.
 38.6 Not run
    The planted fault was run at ss alone. After the bias change the settle bench ran at ss alone
    (bias_band_settle 0.087 %, 36 CPU-s), and the model and loop benches were not rerun. The bias cell's other stack midpoints carry no wire load either, and were left as they are.
+=======
+37. Quadrature on the landed output stages
+==========================================
+
+The ring's output stages of section 34 (8 and 16 fins with the 1-fin cross pair) are now the vco cell's. The
+quad bench's ring scans and quad runs start from the benches' shared preset (architecture, section 2, rule 7),
+and the bench's own operating-point fallbacks are removed. The runs are ``signoff sim`` on schematics at ss, with
+at most two ngspice processes at a time.
+
+37.1 Fallbacks from the metastable point
+   With the operating point taken from DC, 14 seeds with CCM = 1 and 12 with CCM = 0 needed one of the bench's
+   own option sets (34.3). At DC the ring sits at its metastable point with CKP and CKN both low and div2 is
+   exactly symmetric, so the solver starts from a saddle. Both decks now carry ``preset_lines`` (the ring in
+   one state of its running cycle, div2's slave with QP high, the latch detector low). The bench's four option
+   sets with 1e8 shunts and the detector's start are gone, and a deck whose operating point fails takes only
+   the shared ladder (the default solver in place of KLU, then 1e10 and 3e9 shunts). The full run prints the
+   number of seeds that needed it as op_fallback_seeds.
+
+37.2 A 3 ps step for the quad run
+   A 3 ps step would save about a quarter of each quad run's CPU time (11 to 12 CPU-s against 14 to 16 CPU-s a
+   seed). Seeds 7001, 7006, 7013 and 7016 were scanned for their band and VI with the preset, and each quad run
+   was then repeated on KLU at 3 and 2 ps and on the default solver at 1 ps (25 to 28 CPU-s), at ss in both
+   modes, from a scratch script around the bench's own functions. The table below gives the largest change of
+   any spacing against the 1 ps run.
+
+   ======  =============  =============  =============  =============
+   seed    3 ps, CCM = 1  3 ps, CCM = 0  2 ps, CCM = 1  2 ps, CCM = 0
+   ======  =============  =============  =============  =============
+   7001    0.181          0.213          0.103          0.082
+   7006    0.103          0.100          0.012          0.006
+   7013    0.037          0.027          0.011          0.018
+   7016    0.048          0.052          0.008          0.022
+   ======  =============  =============  =============  =============
+
+   The changes are in ps, against a bar of 0.03 ps. The 3 ps step misses it on seven of the eight runs and is
+   not taken, so QUAD_STEP stays 2 ps. At 2 ps seed 7001 misses it as well. With CCM = 1 its spacings at 1 ps
+   hold within 0.01 ps from cycle to cycle, while at 2 ps the 0-90 spacing drifts from +0.27 to +0.42 ps over
+   seven cycles and at 3 ps the 180-270 spacing scatters over 0.32 ps, so the bench's three-cycle mean moves
+   with the step. The cause was not looked into.
+
+37.3 Full quad bench with the preset
+   The bench of commit 38e7bb9 (``signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1 -j 1``, then
+   ``--at ccm=0``) ran all 30 seeds in both modes and met quad_error and band_reach_fail. No seed needed a
+   fallback for its ring scan or its quad run, against 14 and 12 seeds in 34.3, and no log holds a stop. The
+   worst spacing is 90-180 in both modes, and the figures are within 0.01 ps of those of 34.3. The table below
+   gives them.
+
+   =====================  ===============  ===============
+   figure                 CCM = 1          CCM = 0
+   =====================  ===============  ===============
+   err3s_ps               2.783            2.684
+   band_reach_fail        0                0
+   op_fallback_seeds      0                0
+   0-90 mean, sigma       +0.137, 0.763    +0.116, 0.740
+   90-180 mean, sigma     -0.256, 0.842    -0.234, 0.817
+   180-270 mean, sigma    +0.076, 0.859    +0.095, 0.815
+   270-0 mean, sigma      +0.042, 0.728    +0.023, 0.689
+   CPU-s                  771              796
+   =====================  ===============  ===============
+
+   Means and sigmas are in ps. Both figures meet the 3 ps limit but not the architecture's 2.2 ps target, which
+   leaves room for the 0.5 ps by which the figure moves from one seed set to another.
+
+37.4 Split by block
+   The split ran with mismatch on one block at a time over the 30 seeds, in both modes, each seed at the band and
+   VI that the full run of its mode chose (QUAD_SPLIT=1, QUAD_BANDS set to that run's quad_seeds.csv). The vco,
+   div2 and buffers ran in one ``signoff sim`` run a mode (QUAD_SPLIT_BLOCKS=vco,div2,buffers, 1548 CPU-s with
+   CCM = 1 and 1541 CPU-s with CCM = 0) and the bias and samplers in another (QUAD_SPLIT_BLOCKS=bias,samplers, 1038
+   CPU-s with CCM = 1 and 975 CPU-s with CCM = 0), two runs at a time. No seed stalled and no seed needed a
+   fallback. The table below gives each block's worst spacing's 3 sigma and its abs(mean) + 3 sigma, in ps. The
+   table in the quadrature split document is generated from the same runs.
+
+   ========  =====  ===============  ===============  ===============  ===============
+   block     share  3 sigma,         abs(mean) + 3    3 sigma,         abs(mean) + 3
+                    CCM = 1          sigma, CCM = 1   CCM = 0          sigma, CCM = 0
+   ========  =====  ===============  ===============  ===============  ===============
+   vco       0.8    1.790            1.980            1.807            1.953
+   div2      0.9    0.828            1.042            0.854            1.043
+   buffers   1.1    2.516            2.703            2.256            2.442
+   bias      none   0.023            0.197            0.048            0.190
+   samplers  none   0.063            0.229            0.077            0.206
+   ========  =====  ===============  ===============  ===============  ===============
+
+   Every block carries the chain's own skew of -0.14 to -0.18 ps on 90-180 and +0.11 to +0.14 ps on 270-0, which
+   the bias run, with almost no spread of its own, shows alone. The vco's 3 sigma is alike on all four spacings
+   (1.78 to 1.81 ps), so Q moves against I, as in 30.1. Its 1.79 ps compares with 2.97 ps on the second build's
+   stages (30.1) and 1.93 ps with the 4-fin cross pair (34.1).
+
+37.5 Against the quadrature budget
+   The architecture's budget (section 5) leaves the worst spacing's own 3 sigma 1.6 ps, shared as 0.8 ps for the
+   ring's crossing, 0.9 ps for div2 and 1.1 ps for the two buffers, and gives the bias and the samplers no share.
+   In both modes the buffers (2.52 and 2.26 ps) and the vco (1.79 and 1.81 ps) are over their shares, the buffers
+   by about 2.3 and 2.1 times and the vco by about 2.2 and 2.3 times. div2 is within its share (0.83 and 0.85 ps).
+   The bias (at most 0.048 ps) and the samplers (at most 0.077 ps) take little, but any spread of theirs is outside
+   the budget. On every spacing the full run's 3 sigma lies 0.36 to 0.85 ps below the root sum of squares of the
+   blocks' 3 sigma (2.53 against 2.93 ps on 90-180 with CCM = 1), so the blocks' parts do not add independently on
+   these seeds. The cause was not looked into. No cell was resized.
+
+37.6 Not run
+   The full bench and the split ran at ss alone, the bench's only corner. The step check of 37.2 did not cover the
+   ring scan's 4 ps step. No other bench was run on the preset decks, and the cause of seed 7001's drift at 2 ps
+   was not looked into.
