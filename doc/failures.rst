@@ -2452,86 +2452,8 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    (preset, loop, model and quad) were not touched here, and their 3 ps step at 0.72 V and below is coarser
    than the CKP edges at tt.
 =======
-39. Model bench time
-====================
 
-The model bench runs six times in a sign-off and six more for its planted fault, at 329 to 485 CPU-s a run in
-the sign-off run of 29.11. The runs below are ``signoff sim signoff/arkquadpll.toml model --corner C --at ccm=1
--j 1`` on this release's cells with the ring's output stages of 8 and 16 fins, one ngspice process at a time,
-and single parts of those runs rerun from their run folders with one setting changed.
 
-39.1 The model bench's decks started at the ring's symmetric point
-   The ring, power and impulse-sensitivity decks of the model bench started from the DC operating point, with
-   the ring at its metastable point and div2 exactly symmetric (architecture, section 2, rule 7), and only the
-   power deck started the latch detector low. Every deck of the bench that holds the ring now takes the benches'
-   shared preset (ring in a state of its running cycle, div2's slave with QP high, the detector low), and the
-   impulse-sensitivity deck gives it on the probe's nets. The open-loop kick deck (benches/kick.py) takes it as
-   well, and was not run. With the preset the ring run at ss printed the preset values at its operating point
-   and ran through at 3 ps, and at ff at 2 ps. The power deck at ff still found its operating point only with
-   3e8 shunts, after 1e8 and 1e9 failed (29.4).
-
-39.2 Figures and CPU time by part
-   The ss run (build/signoff/model-ss-cc) stopped after its block runs, because the impulse-sensitivity deck was
-   not given the supply, and its noise part was then run from the same run folder with the bench's own
-   functions. The ff run met every row that it judges. The table below gives the figures with CCM = 1 against
-   the release's, which are the worse of both modes. The ss run's ring, pump and power times are read from its
-   files' times, and the power run at ff holds the two failed operating points of 39.1.
-
-   ==========================  =============  =============  =============  =============
-   figure                      ss, release    ss, CCM = 1    ff, release    ff, CCM = 1
-   ==========================  =============  =============  =============  =============
-   bw_min (MHz)                21.98          22.256         21.26          20.323
-   bw_max (MHz)                24.72          25.328         23.04          23.007
-   peaking (dB)                0.27           0.266          0.89           0.918
-   relock (ns)                 350.0          160.0          93.3           90.0
-   rj_ps (ps)                  2.49           2.502
-   spur (dBc)                  -73.4          -73.17
-   power (mW)                                 2.394                         4.238
-   cold start (us)             2.38           2.367          2.22           1.767
-   ring run (CPU-s)                           293                           404.5
-   pump run (CPU-s)                           70                            65.3
-   power run (CPU-s)                          26                            54.5
-   kicks (CPU-s)                              91.2
-   ring noise (CPU-s)                         32.4
-   pump points (CPU-s)                        10.6
-   PFD and buffer (CPU-s)                     4.6
-   model (CPU-s)                              under 2                       1.2
-   whole run (CPU-s)                          530                           525
-   ==========================  =============  =============  =============  =============
-
-   The figures moved from the release's with the preset and the larger output stages together, and the runs do
-   not separate the two. The ring run is over half of the bench at ss and three quarters at ff, and it runs at
-   the loop decks' step (3 ps at ss, 2 ps at ff).
-
-39.3 Savings and their checks
-   The impulse-sensitivity run takes 100 steps a cycle in place of 200. Rerun from the ss folder of 39.2, it
-   moved rj_ps from 2.502 to 2.515 ps (the control mirrors from 1.871 to 1.885 ps, the bias from 0.606 to 0.619
-   ps, the ring stages by under 0.001 ps), and its time points fell from 21840 to 11309. It took 75.2 CPU-s
-   there and 57.7 CPU-s in the whole ss run below, against 91.2, because the machine's load moved every run's
-   time. The whole ss run with it (build/signoff/model-ss-cc2) met every row it judges there, with the block
-   figures of 39.2, rj_ps 2.515 ps and spur -73.17 dBc, in 519 CPU-s (ring 304, pump 76, power 27, kicks 58,
-   ring noise 35, pump points 12, PFD and buffer 6, model 1.4). The kick run is made at ss alone, four times in
-   a sign-off with the fault, so the change saves about 1 to 2 CPU-minutes there.
-
-   Three changes were checked and not taken. The ring run at ss at 4 ps stopped with "Timestep too small" 32 ns
-   in, at a band step (trouble at vb3's source). The ring run at ff at 3 ps with the preset stopped 0.16 ns in,
-   at the bias cell's pdb, as in 29.3, so the 2 ps above 0.72 V still stands for this bench. The pump run at
-   4 ps at ss moved bw_min and bw_max by +0.18 % and took 71.4 CPU-s against about 70 at 3 ps, because its
-   steps are set by the edges and not by the maximum step.
-
-39.4 The preset at tt with CCM = 0
-   The model bench at tt with CCM = 0 (build/signoff/model-tt-fb), the corner and mode where the ring bench
-   lost most runs before the preset, ran every deck through with no fallback and met every row it judges there:
-   bw_min 20.659 MHz, bw_max 25.341 MHz, peaking 0.488 dB, relock 156.7 ns, cold start 1.767 us and power
-   3.082 mW, against the release's 21.91, 23.29, 0.47, 153.3, 1.70 and 3.09. It took 407 CPU-s (ring 304.4,
-   pump 72.7, power 28.6, model 1.3).
-
-39.5 Not run
-   The model bench at tt with CCM = 1, at ss and ff with CCM = 0 and with the planted fault, and the
-   impulse-sensitivity run's check at 100 steps with CCM = 0, were not run. The ring run's windows were not
-   shortened, because the 0.4 ns window holds two crossings only down to 2.5 GHz (11.5) and the 0.3 ns settling
-   is what the ring needs at ss after a step.
-=======
 36. Loop decks
 ==============
 
@@ -2597,69 +2519,8 @@ into the preset decks that find the band and VI, the reset and count probes and 
    own step (3 ps below 0.72 V). They have no convergence check on these stages, and their runs inside the
    loop bench at tt, ss and ff went through.
 =======
-38. Pump bench control current and the bias at slow-cold
-========================================================
 
-The runs are ``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` on schematics, one ngspice process
-at a time, and copies of their decks under build/ where a note says so.
 
-38.1 The pump bench ran on a stand-in ICTL
-   The pump bench fed ICTL from a fixed 21.4 uA (29.10), so its rows at ss and ff never saw that corner's pump
-   currents. The deck now finds the operating point of the bias and the vco in band 7 with VI and VP at VMID,
-   then holds the gate of the vco's own ICTL stack at the ring's control voltage for the current runs. Band 7
-   holds 4.8 GHz nearest VMID at tt (model bench). The copy gives the ring's ICTL within 0.001 %, and the post
-   script fails beyond 0.5 %. The table below gives the figures against the release's (31.3).
-
-   =====================  ==============  ==============  ==============
-   figure                 ss release/now  tt release/now  ff release/now
-   =====================  ==============  ==============  ==============
-   ICTL (uA)              21.4 / 18.62    21.4 / 23.24    21.4 / 30.08
-   mismatch_off (%)       2.01 / 1.85     1.08 / 1.12     1.04 / 1.08
-   mismatch_gear (%)      8.52 / 6.89     1.71 / 2.00     1.11 / 1.22
-   gear_square_err (%)    3.59 / 0.39     7.56 / 6.94     8.76 / 8.31
-   hold_err (mV)          8.99 / 8.99     1.90 / 1.90     5.72 / 5.72
-   Ip (uA)                36.91 / 33.71   38.12 / 41.56   39.60 / 53.70
-   CPU-s                  66 / 73         72 / 74         68 / 77
-   =====================  ==============  ==============  ==============
-
-   At VMID band 7 carries 18.62 uA at ss, below the 19.7 uA of the loop's 4.8 GHz band there, and 30.08 uA at
-   ff, above its 28.8 uA. With the whole ring left in the current runs (a copy of the tt deck) the run took
-   187 CPU-s, and ICTL read 22.7 uA in the UP windows and 23.7 uA in the DN windows, because the bench drives
-   VMID with the proportional pump's whole current and no C_M. VMID then moves from 0.369 to 0.327 V at tt (0.388
-   to 0.309 V with GEAR), and the ring's control current follows it. The mismatch rows read 4.87 % and 8.62 %
-   there, so the deck holds the copy's gate instead.
-
-38.2 Solver check
-   Copies of the pump deck at a 1 ps step on the default solver gave every figure within 0.001 % or mV of the
-   deck's 2 ps on KLU at tt, ss and ff (193, 160 and 162 CPU-s). At ff the default solver found no operating
-   point with the ring in the deck, so that copy took the ring's operating point on KLU. With that operating
-   point failed, the deck leaves the copy's gate at vdd and the post script fails.
-
-38.3 The bias bench stopped at slow-cold
-   At ss, -40 C and 0.665 V the bias bench stopped with "Timestep too small" at 5.025 ns, halfway down the PD
-   edge, naming the stepped copy's pdb. The run's last points show sup1 and sup2, the inner nodes of the
-   start-up's starved pull-up, moving most. Both float in PD, carry no wire load (against architecture,
-   section 2, rule 6) and at -40 C almost no leakage, so the PD edge drives sup1 to -0.09 V and back to 0.22 V
-   within one step. With cwire on sup1 alone the stop moved to 5.035 ns, and on sup2 alone, on dhm and dlm or
-   with twice the wire on pdb it stayed where it was. With cwire on both the run went through. The cell now
-   carries both. The bias bench then met its rows at the crossing, with bias_settle 22.50 ns, bias_pd_current
-   26.8 nA and bias_vmid -1.66 mV (24 CPU-s), and at tt, ss and ff with 17.01, 32.81 and 9.00 ns, 78, 1487 and
-   32 nA and -2.30, -3.69 and -1.05 mV (24, 23 and 24 CPU-s).
-
-38.4 Planted pump fault
-   Applied to a copy of the tree, the planted pump fault read gear_square_err 69.7 % at ss (integral gear ratio
-   1.21, 76 CPU-s), so pump_gear_square still catches it.
-
-38.5 Pump bench after the bias change and at the crossings
-   After the bias change the pump bench read the figures of 38.1 to the last digit at tt, ss and ff (84, 82 and
-   86 CPU-s). At ss, -40 C and 0.665 V (ICTL 16.44 uA) pump_hold reads 10.30 mV, and at ff, 125 C and 0.665 V
-   (ICTL 28.36 uA) 16.78 mV, against 10 mV, with the other pump rows met (93 and 103 CPU-s). Both crossings
-   keep the corner's own R and C.
-
-38.6 Not run
-   The planted fault was run at ss alone. After the bias change the settle bench ran at ss alone
-   (bias_band_settle 0.087 %, 36 CPU-s), and the model and loop benches were not rerun. The bias cell's other stack midpoints carry no wire load either, and were left as they are.
-=======
 37. Quadrature on the landed output stages
 ==========================================
 
@@ -2761,3 +2622,150 @@ at most two ngspice processes at a time.
    The full bench and the split ran at ss alone, the bench's only corner. The step check of 37.2 did not cover the
    ring scan's 4 ps step. No other bench was run on the preset decks, and the cause of seed 7001's drift at 2 ps
    was not looked into.
+
+
+38. Pump bench control current and the bias at slow-cold
+========================================================
+
+The runs are ``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` on schematics, one ngspice process
+at a time, and copies of their decks under build/ where a note says so.
+
+38.1 The pump bench ran on a stand-in ICTL
+   The pump bench fed ICTL from a fixed 21.4 uA (29.10), so its rows at ss and ff never saw that corner's pump
+   currents. The deck now finds the operating point of the bias and the vco in band 7 with VI and VP at VMID,
+   then holds the gate of the vco's own ICTL stack at the ring's control voltage for the current runs. Band 7
+   holds 4.8 GHz nearest VMID at tt (model bench). The copy gives the ring's ICTL within 0.001 %, and the post
+   script fails beyond 0.5 %. The table below gives the figures against the release's (31.3).
+
+   =====================  ==============  ==============  ==============
+   figure                 ss release/now  tt release/now  ff release/now
+   =====================  ==============  ==============  ==============
+   ICTL (uA)              21.4 / 18.62    21.4 / 23.24    21.4 / 30.08
+   mismatch_off (%)       2.01 / 1.85     1.08 / 1.12     1.04 / 1.08
+   mismatch_gear (%)      8.52 / 6.89     1.71 / 2.00     1.11 / 1.22
+   gear_square_err (%)    3.59 / 0.39     7.56 / 6.94     8.76 / 8.31
+   hold_err (mV)          8.99 / 8.99     1.90 / 1.90     5.72 / 5.72
+   Ip (uA)                36.91 / 33.71   38.12 / 41.56   39.60 / 53.70
+   CPU-s                  66 / 73         72 / 74         68 / 77
+   =====================  ==============  ==============  ==============
+
+   At VMID band 7 carries 18.62 uA at ss, below the 19.7 uA of the loop's 4.8 GHz band there, and 30.08 uA at
+   ff, above its 28.8 uA. With the whole ring left in the current runs (a copy of the tt deck) the run took
+   187 CPU-s, and ICTL read 22.7 uA in the UP windows and 23.7 uA in the DN windows, because the bench drives
+   VMID with the proportional pump's whole current and no C_M. VMID then moves from 0.369 to 0.327 V at tt (0.388
+   to 0.309 V with GEAR), and the ring's control current follows it. The mismatch rows read 4.87 % and 8.62 %
+   there, so the deck holds the copy's gate instead.
+
+38.2 Solver check
+   Copies of the pump deck at a 1 ps step on the default solver gave every figure within 0.001 % or mV of the
+   deck's 2 ps on KLU at tt, ss and ff (193, 160 and 162 CPU-s). At ff the default solver found no operating
+   point with the ring in the deck, so that copy took the ring's operating point on KLU. With that operating
+   point failed, the deck leaves the copy's gate at vdd and the post script fails.
+
+38.3 The bias bench stopped at slow-cold
+   At ss, -40 C and 0.665 V the bias bench stopped with "Timestep too small" at 5.025 ns, halfway down the PD
+   edge, naming the stepped copy's pdb. The run's last points show sup1 and sup2, the inner nodes of the
+   start-up's starved pull-up, moving most. Both float in PD, carry no wire load (against architecture,
+   section 2, rule 6) and at -40 C almost no leakage, so the PD edge drives sup1 to -0.09 V and back to 0.22 V
+   within one step. With cwire on sup1 alone the stop moved to 5.035 ns, and on sup2 alone, on dhm and dlm or
+   with twice the wire on pdb it stayed where it was. With cwire on both the run went through. The cell now
+   carries both. The bias bench then met its rows at the crossing, with bias_settle 22.50 ns, bias_pd_current
+   26.8 nA and bias_vmid -1.66 mV (24 CPU-s), and at tt, ss and ff with 17.01, 32.81 and 9.00 ns, 78, 1487 and
+   32 nA and -2.30, -3.69 and -1.05 mV (24, 23 and 24 CPU-s).
+
+38.4 Planted pump fault
+   Applied to a copy of the tree, the planted pump fault read gear_square_err 69.7 % at ss (integral gear ratio
+   1.21, 76 CPU-s), so pump_gear_square still catches it.
+
+38.5 Pump bench after the bias change and at the crossings
+   After the bias change the pump bench read the figures of 38.1 to the last digit at tt, ss and ff (84, 82 and
+   86 CPU-s). At ss, -40 C and 0.665 V (ICTL 16.44 uA) pump_hold reads 10.30 mV, and at ff, 125 C and 0.665 V
+   (ICTL 28.36 uA) 16.78 mV, against 10 mV, with the other pump rows met (93 and 103 CPU-s). Both crossings
+   keep the corner's own R and C.
+
+38.6 Not run
+   The planted fault was run at ss alone. After the bias change the settle bench ran at ss alone
+   (bias_band_settle 0.087 %, 36 CPU-s), and the model and loop benches were not rerun. The bias cell's other stack midpoints carry no wire load either, and were left as they are.
+=======
+
+
+39. Model bench time
+====================
+
+The model bench runs six times in a sign-off and six more for its planted fault, at 329 to 485 CPU-s a run in
+the sign-off run of 29.11. The runs below are ``signoff sim signoff/arkquadpll.toml model --corner C --at ccm=1
+-j 1`` on this release's cells with the ring's output stages of 8 and 16 fins, one ngspice process at a time,
+and single parts of those runs rerun from their run folders with one setting changed.
+
+39.1 The model bench's decks started at the ring's symmetric point
+   The ring, power and impulse-sensitivity decks of the model bench started from the DC operating point, with
+   the ring at its metastable point and div2 exactly symmetric (architecture, section 2, rule 7), and only the
+   power deck started the latch detector low. Every deck of the bench that holds the ring now takes the benches'
+   shared preset (ring in a state of its running cycle, div2's slave with QP high, the detector low), and the
+   impulse-sensitivity deck gives it on the probe's nets. The open-loop kick deck (benches/kick.py) takes it as
+   well, and was not run. With the preset the ring run at ss printed the preset values at its operating point
+   and ran through at 3 ps, and at ff at 2 ps. The power deck at ff still found its operating point only with
+   3e8 shunts, after 1e8 and 1e9 failed (29.4).
+
+39.2 Figures and CPU time by part
+   The ss run (build/signoff/model-ss-cc) stopped after its block runs, because the impulse-sensitivity deck was
+   not given the supply, and its noise part was then run from the same run folder with the bench's own
+   functions. The ff run met every row that it judges. The table below gives the figures with CCM = 1 against
+   the release's, which are the worse of both modes. The ss run's ring, pump and power times are read from its
+   files' times, and the power run at ff holds the two failed operating points of 39.1.
+
+   ==========================  =============  =============  =============  =============
+   figure                      ss, release    ss, CCM = 1    ff, release    ff, CCM = 1
+   ==========================  =============  =============  =============  =============
+   bw_min (MHz)                21.98          22.256         21.26          20.323
+   bw_max (MHz)                24.72          25.328         23.04          23.007
+   peaking (dB)                0.27           0.266          0.89           0.918
+   relock (ns)                 350.0          160.0          93.3           90.0
+   rj_ps (ps)                  2.49           2.502
+   spur (dBc)                  -73.4          -73.17
+   power (mW)                                 2.394                         4.238
+   cold start (us)             2.38           2.367          2.22           1.767
+   ring run (CPU-s)                           293                           404.5
+   pump run (CPU-s)                           70                            65.3
+   power run (CPU-s)                          26                            54.5
+   kicks (CPU-s)                              91.2
+   ring noise (CPU-s)                         32.4
+   pump points (CPU-s)                        10.6
+   PFD and buffer (CPU-s)                     4.6
+   model (CPU-s)                              under 2                       1.2
+   whole run (CPU-s)                          530                           525
+   ==========================  =============  =============  =============  =============
+
+   The figures moved from the release's with the preset and the larger output stages together, and the runs do
+   not separate the two. The ring run is over half of the bench at ss and three quarters at ff, and it runs at
+   the loop decks' step (3 ps at ss, 2 ps at ff).
+
+39.3 Savings and their checks
+   The impulse-sensitivity run takes 100 steps a cycle in place of 200. Rerun from the ss folder of 39.2, it
+   moved rj_ps from 2.502 to 2.515 ps (the control mirrors from 1.871 to 1.885 ps, the bias from 0.606 to 0.619
+   ps, the ring stages by under 0.001 ps), and its time points fell from 21840 to 11309. It took 75.2 CPU-s
+   there and 57.7 CPU-s in the whole ss run below, against 91.2, because the machine's load moved every run's
+   time. The whole ss run with it (build/signoff/model-ss-cc2) met every row it judges there, with the block
+   figures of 39.2, rj_ps 2.515 ps and spur -73.17 dBc, in 519 CPU-s (ring 304, pump 76, power 27, kicks 58,
+   ring noise 35, pump points 12, PFD and buffer 6, model 1.4). The kick run is made at ss alone, four times in
+   a sign-off with the fault, so the change saves about 1 to 2 CPU-minutes there.
+
+   Three changes were checked and not taken. The ring run at ss at 4 ps stopped with "Timestep too small" 32 ns
+   in, at a band step (trouble at vb3's source). The ring run at ff at 3 ps with the preset stopped 0.16 ns in,
+   at the bias cell's pdb, as in 29.3, so the 2 ps above 0.72 V still stands for this bench. The pump run at
+   4 ps at ss moved bw_min and bw_max by +0.18 % and took 71.4 CPU-s against about 70 at 3 ps, because its
+   steps are set by the edges and not by the maximum step.
+
+39.4 The preset at tt with CCM = 0
+   The model bench at tt with CCM = 0 (build/signoff/model-tt-fb), the corner and mode where the ring bench
+   lost most runs before the preset, ran every deck through with no fallback and met every row it judges there:
+   bw_min 20.659 MHz, bw_max 25.341 MHz, peaking 0.488 dB, relock 156.7 ns, cold start 1.767 us and power
+   3.082 mW, against the release's 21.91, 23.29, 0.47, 153.3, 1.70 and 3.09. It took 407 CPU-s (ring 304.4,
+   pump 72.7, power 28.6, model 1.3).
+
+39.5 Not run
+   The model bench at tt with CCM = 1, at ss and ff with CCM = 0 and with the planted fault, and the
+   impulse-sensitivity run's check at 100 steps with CCM = 0, were not run. The ring run's windows were not
+   shortened, because the 0.4 ns window holds two crossings only down to 2.5 GHz (11.5) and the 0.3 ns settling
+   is what the ring needs at ss after a step.
+=======
