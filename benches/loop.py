@@ -24,10 +24,11 @@ HOLD_CYCLES   = 20
 # run lasts 50 cycles to settle before its last 20.
 RUN_CYCLES    = 50
 FIRST_CYCLES  = 10
-# Every deck of this bench runs on KLU at 2 ps. At 3 ps the preset deck at tt (band 7) stopped with "Timestep
-# too small" at the ring's first CKP edge, 0.113 ns in, on KLU and on the default solver alike, and so did ff.
-# Convergence check at each corner's band and VI over 32 periods, against the default solver at 1 ps: +0.003 %
-# at tt, -0.009 % at ss, +0.015 % at ff.
+# Every deck of this bench runs on KLU with gear integration at 2 ps. At 3 ps the preset deck at tt (band 7)
+# stopped with "Timestep too small" at the ring's first CKP edge, 0.113 ns in, on KLU and on the default solver
+# alike, and so did ff, with gear as well. With the trapezoidal rule at 2 ps the lock run at ss stopped at a
+# reference edge. Convergence check at each corner's band and VI over 32 periods, against the default solver
+# with the trapezoidal rule at 1 ps: -0.033 % at tt, -0.067 % at ss, -0.014 % at ff.
 STEP          = "2p"
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5

@@ -8,9 +8,10 @@
 * latch detector low (architecture, section 2, rule 7).
 
 .param code=8 dvi=0
-* KLU at a 2 ps step (benches/loop.py). Checked at each corner's band and VI over 32 periods against the
-* default solver at 1 ps: +0.003 % at tt, -0.009 % at ss and +0.015 % at ff (design failure notes, 36.2).
-.option rshunt=1e9 klu
+* KLU and gear integration at a 2 ps step (benches/loop.py). Checked at each corner's band and VI over 32
+* periods against the default solver with the trapezoidal rule at 1 ps: -0.033 % at tt, -0.067 % at ss and
+* -0.014 % at ff (design failure notes, 36.5).
+.option rshunt=1e9 klu method=gear
 
 Vdd   vdd  0 {vdd}
 Vpd   pd   0 0

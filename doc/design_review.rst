@@ -434,3 +434,79 @@ with 20 pF (design failure notes, section 24).
      - low
      - The legs are switched at their drains, and every gate stays on IBV.
      - The vco netlist in this release (a switch in series with each leg).
+
+7. Review of the release with the ring and bias at their budget
+===============================================================
+
+The release with the ring and bias at their budget was read and run from a clean clone of commit 504ee1c: the
+bias, vco, div2 and cml2cmos cells, the ring, preset, loop and quad decks, the flow's constraints and the pending
+list. RR-23, RR-24 and RR-28 are mended in this release. RR-25 is mended in part, and RR-26, RR-27 and RR-29 are
+carried by the work on the bands over the whole envelope and on the wire loads, and are open. Each row names the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-23
+     - Decks stop with "Timestep too small" 0.05 to 0.5 ns after the operating point, because the ring starts at
+       its metastable point with CKP and CKN both low and div2 exactly symmetric, and div2's latches regenerate
+       from that saddle. 20 of 30 quad chains needed an operating-point fallback.
+     - high
+     - Every deck that does not judge start-up (ring, preset, loop, model ring and power, impulse sensitivity,
+       quad, temperature hold, and the divider and buffer benches) starts from one preset: the ring in a state
+       of its running cycle, div2's slave with QP high and QN low, the latch detector low (design failure notes,
+       35 to 37 and 39). The start-up bench keeps none. The remaining stops were not the preset's: the output
+       stages switch CKP and CKN in 2.6 to 4.8 ps, and a 3 ps step stopped on their first edges, so the ring,
+       temperature-hold and loop decks take 2 ps at every corner, each checked against a 1 ps default-solver run
+       (notes 35.2, 35.3, 36.1 and 36.2). The bias bench's stop at ss, -40 C and 0.665 V came from two floating
+       nodes of its start-up pull-up with no wire load (note 38.3).
+     - CI_RR23
+   * - RR-24
+     - quad_error was met only on output stages that were not in the release (3.52 and 3.50 ps in it), and the
+       split by block was never run on them.
+     - high
+     - The ring's output stages at 8 and 16 fins with the 1-fin cross pair are in the vco cell. The split by
+       block ran for all five blocks in both modes (note 37.4, quad split document). The buffers (2.52 and 2.26
+       ps) and the vco (1.79 and 1.81 ps) stay over their shares of the architecture's budget, so the figure is
+       above the 2.2 ps target (note 37.5).
+     - CI_RR24
+   * - RR-25
+     - Blocks stop or miss at the crossings: the bias at ss, -40 C and 0.665 V, bias_pd_current at ff, 125 C and
+       0.665 V, pump_hold, and the start-up at ff with R and C +20 %.
+     - medium
+     - The bias start-up pull-up's inner nodes carry their wire load, and the bias bench runs at ss, -40 C and
+       0.665 V and meets its rows there (note 38.3). The others are not mended yet.
+     - The bias bench at that crossing (``signoff sim`` on this release's bias cell). pump_hold reads 10.30 and
+       16.78 mV at the two crossings (note 38.5). Open, on the pending list.
+   * - RR-26
+     - The covering row of DR-4, the ring's clamped maximum against the divider's range, is not built and not
+       listed.
+     - low
+     - None yet.
+     - Open.
+   * - RR-27
+     - The logic's fb clock is timed at 500 MHz, below the ring's fastest state at ratio 7.
+     - medium
+     - None yet.
+     - Open.
+   * - RR-28
+     - The pump bench fed ICTL from a fixed 21.4 uA, so its rows at ss and ff did not see that corner's pump
+       currents.
+     - low
+     - The pump bench takes the ring's own ICTL at each corner: an operating point of the bias and vco in band 7
+       with VI and VP at VMID sets the gate of the vco's own ICTL stack, and the post script fails if the copy
+       is more than 0.5 % off the ring's current (note 38.1). ICTL reads 18.62, 23.24 and 30.08 uA at ss, tt and
+       ff.
+     - CI_RR28
+   * - RR-29
+     - The resistors' spread is never crossed with the ring's range, because the crossings move only C on the
+       ring and start-up decks.
+     - high
+     - None yet.
+     - Open.

@@ -2311,8 +2311,7 @@ build.
 
 
 35. Deck starts
-=
-
+===============
 
 The ring and temperature-hold decks now start from the benches' one preset (architecture, section 2, rule 7):
 p1 to p4 at 0, vdd, 0, vdd with the n side the complement, so that stage 1 carries the running edge, div2's
@@ -2451,7 +2450,6 @@ stages of section 34 (8 and 16 fins, 1-fin cross pair), at most two ngspice proc
    bench's ff corner, and the ring bench was not run at the crossings of section 32.8. The Python-built decks
    (preset, loop, model and quad) were not touched here, and their 3 ps step at 0.72 V and below is coarser
    than the CKP edges at tt.
-=======
 
 
 36. Loop decks
@@ -2507,18 +2505,26 @@ into the preset decks that find the band and VI, the reset and count probes and 
    0.025 mW in lock at 4.8 GHz. The ff run on KLU at 2 ps took more CPU time than the release's run on the
    default solver at 2 ps, and the tt run almost twice the release's at 3 ps, so the sign-off's CPU time rises.
 
-36.4 The lock run at ss stopped
+36.4 The lock run at ss stopped at a reference edge
    The loop bench at ss (``signoff sim signoff/arkquadpll.toml loop --corner ss -j 1``) found band 10 at
    0.3382 V and ran its probes, but its lock run on KLU at 2 ps stopped with "Timestep too small" at
-   110.76 ns, naming vhold1#branch, after about 20 CPU-minutes. That is well after the start, so the preset
-   does not bear on it, and its cause was not looked into. The release's loop at ss ran on KLU at 3 ps, which
-   the ss preset deck also carries (36.2), but no lock run at ss was made at 3 ps on these stages.
+   110.76 ns, naming vhold1#branch, after about 20 CPU-minutes. Copies of that lock run to 113 ns (ngspice -b,
+   one process each) stopped at the same time on the default solver at 2 ps, naming vrstb#branch, and ran
+   through on KLU at 1.9 ps and on KLU with gear integration at 2 ps. 110.763 ns is the end of a REF rising edge,
+   a breakpoint of its source, where the trapezoidal rule restarts at first order with a short step. The named
+   nodes are idle sources, as in 1.4, and the cause was not located further.
 
-36.5 Not run
+36.5 Gear integration and its check
+   Every deck of the loop bench now runs on KLU with gear integration at 2 ps. The preset deck at each corner's
+   band and VI (the decks of 36.2, ngspice -b copies) read, against the default solver with the trapezoidal
+   rule at 1 ps, -0.033 % at tt, -0.067 % at ss and -0.014 % at ff over 32 periods, within the 0.1 % bar. With
+   gear at 3 ps the ff deck stopped on its first edges as in 36.1, so the step stays 2 ps. The full loop bench
+   with gear was first run in the sign-off run of this release.
+
+36.6 Not run
    The model bench's ring and power runs, which the loop bench also runs for its step parameters, keep their
-   own step (3 ps below 0.72 V). They have no convergence check on these stages, and their runs inside the
-   loop bench at tt, ss and ff went through.
-=======
+   own step (3 ps below 0.72 V) and the trapezoidal rule. They have no convergence check on these stages, and
+   their runs inside the loop bench at tt, ss and ff went through.
 
 
 37. Quadrature on the landed output stages
@@ -2686,7 +2692,6 @@ at a time, and copies of their decks under build/ where a note says so.
 38.6 Not run
    The planted fault was run at ss alone. After the bias change the settle bench ran at ss alone
    (bias_band_settle 0.087 %, 36 CPU-s), and the model and loop benches were not rerun. The bias cell's other stack midpoints carry no wire load either, and were left as they are.
-=======
 
 
 39. Model bench time
@@ -2768,4 +2773,3 @@ and single parts of those runs rerun from their run folders with one setting cha
    impulse-sensitivity run's check at 100 steps with CCM = 0, were not run. The ring run's windows were not
    shortened, because the 0.4 ns window holds two crossings only down to 2.5 GHz (11.5) and the 0.3 ns settling
    is what the ring needs at ss after a step.
-=======
