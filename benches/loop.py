@@ -30,6 +30,11 @@ FIRST_CYCLES  = 10
 # reference edge. Convergence check at each corner's band and VI over 32 periods, against the default solver
 # with the trapezoidal rule at 1 ps: -0.033 % at tt, -0.067 % at ss, -0.014 % at ff.
 STEP          = "2p"
+# Integration methods, in turn. A stop with "Timestep too small" mid-run, at a reference edge, met gear at ff and
+# the trapezoidal rule at ss, each once (design failure notes, 36.4 and 36.6), so a bench that stops is run again
+# from its preset decks with the next method, and says so. Both are checked at 2 ps (36.2 and 36.5).
+METHODS       = ("gear", "trap")
+method        = [METHODS[0]]
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
 PRESET_PPM    = 100
@@ -67,7 +72,8 @@ def values(text, name):
 
 
 def deck(title, parts, body, params, control, extra=()):
-    lines = [f"* {title}", *(f".include {part}" for part in parts), Path(body).read_text()]
+    text = Path(body).read_text().replace(f"method={METHODS[0]}", f"method={method[0]}")
+    lines = [f"* {title}", *(f".include {part}" for part in parts), text]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += list(extra)
     # Batch ngspice runs the last analysis again after the control block unless told to quit.
@@ -315,15 +321,11 @@ def corner_parts():
     return parts, str(ROOT / "spice/arkquadpll.sp"), float(os.environ["SIGNOFF_VDD"])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    parts, top, vdd = corner_parts()
+def locked_run(folder, parts, top, vdd):
+    """The preset, the probes and the lock run with the present integration method. Returns the preset's
+    figures and the lock run's log."""
     begun = settle_start(folder, parts, top, vdd)
-    code, vi0, params, blocks = begun["code"], begun["vi"], begun["params"], begun["blocks"]
-    start, edges, ring_offset = begun["start"], begun["edges"], begun["ring_offset"]
-
-    # lock run
+    edges = begun["edges"]
     stop = edges[-1] + RUN_CYCLES * TREF + TREF / 2
     while edges[-1] + TREF < stop:
         edges.append(edges[-1] + TREF)
@@ -332,8 +334,29 @@ def main():
                f"meas tran ivdd avg i(vdd) from={window[0]:.6e} to={window[1]:.6e}",
                "echo supply_current = $&ivdd",
                "wrdata edges.txt v(ref) v(fb)"]
-    text = simulate(folder, "lock", deck("loop lock", parts + [top], ROOT / "benches/loop.sp",
-                                         params, control, start + [reference(edges, vdd)]))
+    text = simulate(folder, f"lock_{method[0]}", deck("loop lock", parts + [top], ROOT / "benches/loop.sp",
+                                                      begun["params"], control,
+                                                      begun["start"] + [reference(edges, vdd)]))
+    return begun, text
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parts, top, vdd = corner_parts()
+    for attempt, name in enumerate(METHODS):
+        method[0] = name
+        try:
+            begun, text = locked_run(folder, parts, top, vdd)
+            break
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or attempt + 1 == len(METHODS):
+                raise
+            print(f"note: {error}")
+            print(f"note: the loop bench is run again from its preset with method={METHODS[attempt + 1]}")
+    code, vi0, blocks = begun["code"], begun["vi"], begun["blocks"]
+    ring_offset = begun["ring_offset"]
+    print(f"loop_method = {METHODS.index(method[0])}")
 
     # transistor figures
     wave = measure.read_wrdata(folder / "edges.txt", 2)

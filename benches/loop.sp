@@ -16,7 +16,8 @@
 * cancels with a static phase offset of about 12 ps (32 ps at ff).
 * KLU and gear integration at a 2 ps step, as the preset deck, whose ring reads within 0.067 % of the default
 * solver with the trapezoidal rule at 1 ps at tt, ss and ff (design failure notes, 36.5). With the trapezoidal
-* rule at 2 ps the lock run at ss stopped at a reference edge, 110.76 ns in, on KLU and on the default solver.
+* rule at 2 ps the lock run at ss stopped at a reference edge, 110.76 ns in, on KLU and on the default solver,
+* and with gear the one at ff did, so benches/loop.py runs the bench again with the trapezoidal rule on a stop.
 .option rshunt=1e9 gmin=1e-9 itl1=1000 gminsteps=50 klu method=gear
 
 * supplies

@@ -2521,7 +2521,17 @@ into the preset decks that find the band and VI, the reset and count probes and 
    gear at 3 ps the ff deck stopped on its first edges as in 36.1, so the step stays 2 ps. The full loop bench
    with gear was first run in the sign-off run of this release.
 
-36.6 Not run
+36.6 Gear stopped the lock run at ff
+   The sign-off run of commit 33d9e7c, with every loop deck on gear at 2 ps, stopped the lock run at ff with
+   "Timestep too small" at 110.74 ns, again at the end of a REF rising edge, naming vgear#branch. The trapezoidal
+   rule had run the same deck through at ff (36.3). A stop mid-run at a reference edge has now met each method
+   once, at different corners, and the cause was not found. The loop bench therefore runs its preset decks,
+   probes and lock run with gear, and where a deck stops with "Timestep too small" it runs them all again from
+   the preset with the trapezoidal rule, prints a note, and gives the method it ended on as loop_method (0 for
+   gear, 1 for the trapezoidal rule). Both methods are checked at 2 ps (36.2 and 36.5), and a stop with both fails
+   the bench. A rerun costs up to about two thirds of a loop run in CPU time.
+
+36.7 Not run
    The model bench's ring and power runs, which the loop bench also runs for its step parameters, keep their
    own step (3 ps below 0.72 V) and the trapezoidal rule. They have no convergence check on these stages, and
    their runs inside the loop bench at tt, ss and ff went through.

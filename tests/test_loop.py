@@ -220,3 +220,66 @@ def test_preset_puts_ring_in_a_running_state_and_div2_in_one_state():
     assert float(values["xpll.qp"]) == 0.7 and float(values["xpll.qn"]) == pytest.approx(0.3)
     assert float(values["xpll.xvco.det"]) == 0
     assert all(line.startswith(".ic ") for line in preset_lines(0.665))
+
+
+# integration method ladder
+
+def test_deck_takes_the_present_method(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text(".option rshunt=1e9 klu method=gear\n")
+    loop.method[0] = "trap"
+    try:
+        text = loop.deck("t", [], body, {}, [])
+    finally:
+        loop.method[0] = loop.METHODS[0]
+    assert "method=trap" in text and "method=gear" not in text
+    assert "method=gear" in loop.deck("t", [], body, {}, [])
+
+
+class Stopped(Exception):
+    pass
+
+
+def ladder_run(monkeypatch, tmp_path, first_error):
+    calls = []
+
+    def locked_run(folder, parts, top, vdd):
+        calls.append(loop.method[0])
+        if len(calls) == 1:
+            raise first_error
+        raise Stopped
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "corner_parts", lambda: ([], "top", 0.7))
+    monkeypatch.setattr(loop, "locked_run", locked_run)
+    return calls
+
+
+def test_a_stopped_run_is_rerun_with_the_next_method(monkeypatch, tmp_path, capsys):
+    calls = ladder_run(monkeypatch, tmp_path, loop.BenchError("ngspice failed in lock (Timestep too small)"))
+    with pytest.raises(Stopped):
+        loop.main()
+    loop.method[0] = loop.METHODS[0]
+    assert calls == ["gear", "trap"]
+    assert "run again from its preset with method=trap" in capsys.readouterr().out
+
+
+def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
+    calls = ladder_run(monkeypatch, tmp_path, loop.BenchError("the run gave no supply current"))
+    with pytest.raises(loop.BenchError):
+        loop.main()
+    assert calls == ["gear"]
+
+
+def test_the_last_method_stopping_fails_the_bench(monkeypatch, tmp_path):
+    stopped = loop.BenchError("Timestep too small")
+
+    def locked_run(folder, parts, top, vdd):
+        raise stopped
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "corner_parts", lambda: ([], "top", 0.7))
+    monkeypatch.setattr(loop, "locked_run", locked_run)
+    with pytest.raises(loop.BenchError):
+        loop.main()
+    loop.method[0] = loop.METHODS[0]
