@@ -26,11 +26,14 @@ series keep the frequency rising with VP. GEAR raises Ip by about 2 and Ii by ab
 The ring's control diode and stage rails run at about 1 uA a fin, and its current sources are two-high stacks.
 The fixed part of the band current flows through a resistor from the control node, so it rises with the supply
 and offsets the ring's own fall of frequency with supply. The ring carries its own start-up, which senses the
-latched state on every stage and kicks stages 1 and 2 apart. The bias sets about 40 uA a branch by a device's
+latched state on every stage and kicks stages 1 and 2 apart. Its two output stages, from the last stage to CKP and
+CKN, carry 8 and 16 fins with a cross-coupled pair of 1 fin a device, so the second stage drives div2's 32 fins of
+clock gates at a fan-out of one. The bias sets about 40 uA a branch by a device's
 gate-source voltage across a resistor (Rref) and feeds IBV, which sets every current of the ring, through one
 low-pass (Rfilt and Cfilt). From reset, and from every PD fall, until the 32 bias cycles end, the logic's SETTLE
 output closes a bypass across Rfilt and switches in a boost pair, so the band current has settled before the
-first count. Every device is drawn at l=21n. Longer current sources and mirrors are stacks of l=21n devices, and
+first count. The inner nodes of the bias start-up's pull-up, sup1 and sup2, carry their wire load like every
+other local net. Every device is drawn at l=21n. Longer current sources and mirrors are stacks of l=21n devices, and
 MOS capacitors are single devices with more fins.
 
 A control logic block in SystemVerilog (rtl/), clocked by the reference, powers the loop up, searches the band,
@@ -196,8 +199,10 @@ The loop's constants are given in the table below, from the sign-off run of comm
      - within 9.0 mV of 0.2 V and vdd - 0.2 V at every corner
      - pump bench
 
-The static currents are the pump bench's Ip and Ii over the nominal 21.4 uA of ICTL that its 4:32 copy of 171 uA
-gives.
+The static currents are the pump bench's Ip and Ii over its ICTL. The pump bench now takes the ring's own ICTL at
+each corner. It finds the operating point of the bias and the vco in band 7 with VI and VP at VMID and holds the
+gate of the vco's own ICTL stack at the ring's control voltage, which gives 18.62, 23.24 and 30.08 uA at ss, tt and
+ff (design failure notes, 38.1). The run of commit 042a723 fed the bench a fixed 21.4 uA in its place.
 
 6. Model
 ========
@@ -225,7 +230,7 @@ pumps, the detector and the filter.
 
 At ss the model bench also estimates random jitter and the reference spur. Random jitter is an estimate from
 simulated sensitivities and device noise, not a noise simulation: the ring's delay per unit charge comes from
-32 small charge kicks in one transient at 200 steps a cycle, the ring's device noise from .noise at 16 bias
+32 small charge kicks in one transient at 100 steps a cycle, the ring's device noise from .noise at 16 bias
 points of its cycle, and the bias, pump, PFD and phase buffer from their own .noise runs. Each source goes
 through the model's sampled loop transfers and is integrated from 1 to 150 MHz at the 2.4 GHz outputs. div2,
 the ring's clock buffers and the feedback path are left out, and the reference, for which the specification
@@ -237,26 +242,49 @@ injection is not in the locked waveform. ``make noise-plot`` draws the phase noi
 7. Time step and solver
 =======================
 
-The convergence check ran the loop bench's preset deck on the previous release's ring at 4, 3, 2 and 1 ps
-maximum steps in four bands at each corner. Against 1 ps, 3 ps read the ring within 0.087 % and 4 ps within
-0.161 %, and 4 ps stopped at ff in band 15. Because the loop trims VI on its own deck at its own step, the bar is
-0.1 %, so the ring, start-up, model and loop decks run at 3 ps (design failure notes, 12.10). The check was not
-repeated on this release's ring. Above 0.72 V the ring, start-up, model and loop decks take 2 ps, because at ff
-the first edges after the operating point stopped some runs at 3 ps with "Timestep too small", on KLU and on the
-default solver (25.8, 29.3 and 29.9). The quad and temphold benches run at 2 ps at every corner and supply.
+The ring's output stages switch CKP and CKN in about 2.7 ps (20 to 80 %) at ff, 3.4 ps at tt and 4.7 ps at ss, and
+a 3 ps step stopped the ring, temperature-hold and loop decks on their first clock edges with "Timestep too small"
+(design failure notes, 35.2 and 36.1). The ring and temperature-hold benches therefore take 2 ps at every supply.
+Against the same deck at 1 ps, on bands 0, 8 and 15 at the five VI levels with CCM = 1, the ring bench at 2 ps read
+within 0.017 % at tt, 0.025 % at ss and 0.033 % at ff, and within 0.022 % at three crossings at 0.665 V (35.3).
+The check was not run at 0.735 V away from ff.
+
+The loop bench's decks run on KLU with gear integration at 2 ps at every corner. With the trapezoidal rule at 2 ps
+the lock run at ss stopped at the end of a reference edge, where that rule restarts at first order with a short
+step (36.4). Against the default solver with the trapezoidal rule at 1 ps, the preset deck at each corner's band
+and VI read -0.033 % at tt, -0.067 % at ss and -0.014 % at ff over 32 ring periods (36.5). The loop trims VI on
+its own deck at its own step, so the bar is 0.1 % (12.10).
+
+The model bench's ring and power runs keep 3 ps at 0.72 V and below and 2 ps above, with the trapezoidal rule.
+That step was checked against 1 ps on the previous release's ring, where 3 ps read within 0.087 % (12.10), and
+has no convergence check on this release's output stages (36.6). At ff its ring run at 3 ps stopped 0.16 ns in, so
+the 2 ps above 0.72 V stays (39.3). The model bench's impulse-sensitivity run takes 100 steps a cycle in place of
+200, which moved rj_ps at ss with CCM = 1 from 2.502 to 2.515 ps in a single run (39.3). The start-up bench keeps
+3 ps at 0.72 V and below and 2 ps above. The quad bench stays at 2 ps, because on four seeds 3 ps moved a spacing
+by up to 0.21 ps against 1 ps, over the 0.03 ps bar. At 2 ps one of those seeds moved by up to 0.10 ps as well,
+and the cause was not looked into (37.2).
 
 The start-up, pump, buffer, preset, model pump, loop and quad decks use KLU, which gives the same edges within
-0.3 ps at about three quarters of the run time. The ring bench, the model's ring and power decks and the bias,
-settle, pfd, divider and div78 decks keep the default solver, because KLU lost operating points in several of
-them (design failure notes, 15.1, 15.2 and 25.7). The ring bench holds SETTLE high, so IBV sits at its diode.
+0.3 ps at about three quarters of the run time. The ring and temperature-hold benches, the model's ring and power
+decks and the bias, settle, pfd, divider and div78 decks keep the default solver, because KLU lost operating points
+in several of them (design failure notes, 15.1, 15.2 and 25.7). The ring bench holds SETTLE high, so IBV sits at
+its diode.
 
-The operating point hangs on numerical detail in the bias core and in the ring's start-up, whose kick and detector
-close a loop at DC (design failure notes, 25.7). In the model and loop benches a run whose operating point fails is
-run again on the default solver in place of KLU and then with shunts ten and three times weaker, and says so (29.4).
-The loop deck, which starts VI, VP and VMID at their preset levels, and the model's power deck also start the ring's
-latch detector (det) at 0 V, its level in a running ring. Without that start the loop's reset probe at ss found no
-operating point on any solver or shunt (28.3). The quad bench's last two fallbacks start det in the same way (29.5).
-The ring's own start from a supply ramp and from PD, with no initial condition, is held by the start-up bench's row.
+Every deck that does not judge start-up starts from one preset (arkquadpll architecture, section 2, rule 7). The
+ring starts in a state of its running cycle, with stage 1 carrying the running edge, div2's slave starts with QP
+high and QN low, and the start-up's latch detector starts low. These decks are the ring, temperature-hold,
+preset, loop and quad decks and the model bench's ring, power and impulse-sensitivity decks (design failure notes,
+35 to 37 and 39). From the DC operating point alone the ring sits at its metastable point with CKP and CKN both
+low and div2 exactly symmetric, so the solver starts from a saddle (37.1). The divider and buffer benches, which
+drive div2 from a pulse, preset its master and its slave in the same state, because a slave preset alone follows
+the symmetric master until the first clock edge (35.7). The start-up bench keeps no preset, since its row judges
+the ring's own start from a supply ramp and from PD.
+
+The operating point still hangs on numerical detail in the bias core (design failure notes, 25.7). In the model,
+loop and quad benches a run whose operating point fails is run again on the default solver in place of KLU and then
+with shunts ten and three times weaker, and says so (29.4). The quad bench has no fallbacks of its own any more and
+prints the number of seeds that needed this ladder as op_fallback_seeds. The model's power deck at ff found its
+operating point only with 3e8 shunts, after 1e8 and 1e9 failed (39.1).
 
 8. Results
 ==========
@@ -264,11 +292,13 @@ The ring's own start from a supply ramp and from PD, with no initial condition, 
 The tables below give the figures of the sign-off run of commit 042a723 (``make test`` in a clean clone with an
 empty HOME), on schematics or through the model as each row's run says. That run carries this release's ring and
 bias at their budget with the drawable div2, buffers, pump and PFD. Where a row is held in both divider modes the
-worse is given.
+worse is given. The ring's larger output stages, the preset and the steps and solvers of section 7 came after that
+run. Where the text gives a figure for them, it comes from a single bench run and names the design failure note
+that records it.
 
 8.1 Loop on transistors
    The loop bench finds its own band and VI at each corner and holds the divider in reset for 5 ns while the
-   ring starts from its operating point. It then places the reference 50 ps against the first feedback edges
+   ring runs from the preset of section 7. It then places the reference 50 ps against the first feedback edges
    and runs 50 reference cycles with CCM = 1 at ratio 8. The model is then run from the same start and the
    run's own frequency offset, measured over the last 1.5 ns of the reset hold and taken back to VP at VMID
    through Kvco_P. The table below gives the figures.
@@ -447,7 +477,8 @@ leakage at 125 C and the reset overlap.
 
 8.3 Oscillator and divider
    The ring bench runs one transient a band, VI stepped through five levels from 0.2 V to vdd - 0.2 V and then
-   VP stepped by 0.1 V, with div2 and its buffers' input gates as load and SETTLE held high. The start-up bench
+   VP stepped by 0.1 V, with div2 and its buffers' input gates as load and SETTLE held high, from the preset at
+   2 ps (section 7). The start-up bench
    ramps the supply in 1 ns, or drops PD, in bands 0, 7, 8 and 15 at three VI levels, with no initial
    condition, and ends each case at the first pause that finds the fifth rise (design failure notes, 29.6). The
    table below gives the figures.
@@ -511,7 +542,8 @@ rj_ps.
 8.4 Block benches
    Each block bench drives its block from a copy of its real driver and loads it with its real next stage. The
    bars are the project's own, taken from the block budgets with margin, and the configuration gives the origin
-   of each beside its row. The table below gives the figures.
+   of each beside its row. The pump bench takes the ring's own ICTL at each corner (section 5), and the buffer
+   bench starts div2's master and slave from the preset (section 7). The table below gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -592,6 +624,10 @@ Drawing every pump and PFD device at l=21n raised pump_hold at ss from 8.08 to 8
 leakage. With GEAR on and VP 0.1 V off VMID, the proportional pump's up and down currents differ by up to 31 % at
 ss. That point is printed by the pump bench and not judged, because the loop holds VP near VMID.
 
+On the ring's own ICTL the pump bench read pump_mismatch 1.85 %, pump_mismatch_gear 6.89 % and pump_gear_square
+0.39 % at ss, with pump_hold unchanged, in single runs (design failure notes, 38.1). With sup1 and sup2 carrying
+their wire load, the bias bench read bias_settle within 0.05 ns of the table and its other rows unchanged (38.3).
+
 8.5 Logic
    The cocotb bench on Icarus ran 17 cases against the model's plant with the parameter sets of tt, ss and ff
    from the model bench on these cells with CCM = 1 (tests/cases/plant_*.json, written by ``make
@@ -612,18 +648,26 @@ ss. That point is printed by the pump bench and not judged, because the loop hol
    CPU-minutes over its six runs, and the four planted faults 21 minutes of wall time. The previous release took 25
    minutes and 133 CPU-minutes on this machine (commit 46520e1), with its loop runs at 13 to 14 CPU-minutes each,
    and the last release 140 CPU-minutes on a machine of about this speed. The architecture keeps the whole
-   sign-off under 200 CPU-minutes, so the budget stays on the pending list (signoff_cpu_budget).
+   sign-off under 200 CPU-minutes, so the budget stays on the pending list (signoff_cpu_budget). The steps of
+   section 7 raise the cost. In single runs the ring bench at 2 ps took about a quarter more CPU time than at
+   3 ps at tt and ss (design failure notes, 35.4), and the loop bench on KLU at 2 ps took 1920 CPU-s at tt against
+   1018 CPU-s in the run of commit 042a723 (36.3).
 
 8.7 Quadrature
    The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss in both
    modes over seeds 7001 to 7030, with a delvtrand of 15 mV over the root of the fin count on every device
    instance. For each seed the ring is read only in the bands that the architecture's band search asks for, VI
    is set for 4.8 GHz in the chosen band, and one run of the chain gives the four spacings from 1 ns after the
-   ring's third full swing (schematic, 2 ps step).
+   ring's third full swing (schematic, 2 ps step). The ring scans and the quad runs start from the preset of
+   section 7, and the bench has no operating-point fallbacks of its own. It prints op_fallback_seeds, the number
+   of seeds whose operating point needed the shared ladder of section 7.
 
    The sign-off run of commit 042a723 ran all 30 seeds in both modes, in 1058 CPU-s with CCM = 1 and 1113 CPU-s
-   with CCM = 0. quad_error reads 3.52 ps with CCM = 1 and 3.50 ps with CCM = 0 against 3 ps, so it stays on the
-   pending list, and band_reach_fail is 0 in both modes. The table below gives each spacing in ps.
+   with CCM = 0. quad_error reads 3.52 ps with CCM = 1 and 3.50 ps with CCM = 0 against 3 ps, so it stayed on the
+   pending list, and band_reach_fail is 0 in both modes. On this release's output stages and preset, the full
+   quad bench of commit 38e7bb9 read quad_error 2.783 ps with CCM = 1 and 2.684 ps with CCM = 0, with
+   band_reach_fail and op_fallback_seeds 0 in both modes (design failure notes, 37.3). The table below gives each
+   spacing in ps from the sign-off run of commit 042a723.
 
 .. list-table::
    :header-rows: 1
@@ -654,23 +698,55 @@ ss. That point is printed by the pump bench and not judged, because the loop hol
      - +0.125, 0.925
      - 2.901
 
-Every mean lies within 0.19 ps, so the row is set by the spread from seed to seed. The chains of 20 seeds with
-CCM = 1 and 21 with CCM = 0 found their operating point only with a fallback, and 10 and 13 of them only with the
-ring's latch detector started at 0 V (design failure notes, 29.5). The fallbacks keep 1e8 shunts (29.8), and every
-chain's ring ran at 4.77 to 4.85 GHz.
+Every mean lies within 0.19 ps, so the row is set by the spread from seed to seed. In that run the chains of 20
+seeds with CCM = 1 and 21 with CCM = 0 found their operating point only with one of the bench's own fallbacks,
+which this release removes, and every chain's ring ran at 4.77 to 4.85 GHz. In the run of commit 38e7bb9 no seed
+needed a fallback for its ring scan or its quad run.
 
-The split by block (``make quad-split``, outside CI, in Quadrature split by block) on the second build's cells with
-CCM = 1 puts the vco's own 3 sigma at 2.97 ps against its 0.8 ps share, with 3.30 ps of abs(mean) + 3 sigma, the
-buffers' at 2.59 ps against 1.1 ps and div2's at 0.91 ps against 0.9 ps (design failure notes, 30.1). Three attempts
-at the row are not in this release:
+The split by block (``make quad-split``, outside CI, in Quadrature split by block) ran on this release's output
+stages with mismatch on one block at a time over the 30 seeds, in both modes (design failure notes, 37.4). The
+table below gives each block's worst spacing's own 3 sigma against its share of the architecture's budget.
 
-- the second build before every ring stage was sensed, which read 3.99 ps with CCM = 1 and 3.79 ps with CCM = 0
-  in the sign-off run of commit bb8c312 (design failure notes, 28.10);
-- a balanced buffer front end, which removed the 0.17 ps skew of CK180 and CK270 but lost the chain's operating
-  point at seed 7014 with CCM = 1 and at seed 7003 with CCM = 0 (design failure notes, section 30);
-- the ring's output stages at four times their fins, which read 2.78 ps with CCM = 1 and 2.68 ps with CCM = 0 on
-  the quad bench but stopped the loop's preset decks and the ring bench with "Timestep too small" at tt and ff
-  (design failure notes, section 34).
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share (ps)
+     - 3 sigma, CCM = 1 (ps)
+     - 3 sigma, CCM = 0 (ps)
+   * - vco
+     - 0.8
+     - 1.790
+     - 1.807
+   * - div2
+     - 0.9
+     - 0.828
+     - 0.854
+   * - buffers
+     - 1.1
+     - 2.516
+     - 2.256
+   * - bias
+     - none
+     - 0.023
+     - 0.048
+   * - samplers
+     - none
+     - 0.063
+     - 0.077
+
+The buffers and the vco are over their shares in both modes, and div2 is within its share. quad_error therefore
+meets its 3 ps limit but not the architecture's 2.2 ps target (design failure notes, 37.5). The vco's 1.79 ps
+compares with 2.97 ps on the second build's output stages (30.1). Three attempts at the row are not in this
+release.
+
+- The second build before every ring stage was sensed read 3.99 ps with CCM = 1 and 3.79 ps with CCM = 0 in the
+  sign-off run of commit bb8c312 (design failure notes, 28.10).
+- A balanced buffer front end removed the 0.17 ps skew of CK180 and CK270 but lost the chain's operating point at
+  seed 7014 with CCM = 1 and at seed 7003 with CCM = 0 (design failure notes, section 30).
+- The output stages of this release with a cross-coupled pair of 4 fins a device found no operating point for
+  the chain at seed 7007, because a strong pair at its metastable point leaves the solver without a solution
+  (design failure notes, 34.2).
 
 8.8 Supply step
    ``make supply-step`` (outside CI) runs the locked transistor loop at tt on commit d435da5 (band 7, ratio 8,
@@ -705,11 +781,18 @@ at the row are not in this release:
    at slow-cold, where band 15 ran 4.777 GHz at VI = vdd - 0.2 V. Section 8.10 gives crossing_slow_cold on this
    release's ring.
 
+   The bias bench's stop at slow-cold came from sup1 and sup2, the inner nodes of the start-up's pull-up, which
+   floated in PD with no wire load. Both now carry their wire load, and in a single run the bias bench at ss,
+   -40 C and 0.665 V met its rows with bias_settle 22.50 ns, bias_pd_current 26.8 nA and bias_vmid -1.66 mV
+   (design failure notes, 38.3). That crossing is not yet kept as a row. On the ring's own ICTL pump_hold reads
+   10.30 mV at slow-cold and 16.78 mV at ff, 125 C and 0.665 V (38.5). The other blocks were not run again at the
+   crossings.
+
 .. include:: crossings_table.rst
 
 8.10 Temperature hold
    The temphold bench runs the bias, the ring and div2 with its buffer gate loads at -40 and 125 C on each corner's
-   models, at 0.665 and 0.735 V with CCM = 1 (2 ps step). At each end it reads all 16 bands with VI at VMID, finds
+   models, at 0.665 and 0.735 V with CCM = 1, from the preset at 2 ps (section 7). At each end it reads all 16 bands with VI at VMID, finds
    every code that the band search can store for 4.2 and 4.8 GHz, and runs those codes at the other end with VI at
    0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the held band's reach,
    in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and 0.665 V. The table
@@ -761,10 +844,16 @@ once the die has warmed. At 0.735 V VI's range is 0.335 V against 0.265 V, and e
 temperature slope on IBV that brings the drift inside VI's reach less one count (design failure notes, 32.5).
 crossing_slow_cold is met with 5.65 GHz, where the previous release's ring reached 4.777 GHz.
 
+On this release's output stages and preset, single runs at 0.665 V with CCM = 1 read band_temperature_hold
+0.787 % at tt, 1.355 % at ss and -0.835 % at ff, and crossing_slow_cold 5.600 GHz (design failure notes, 35.5).
+The tt margin holds only because the larger output stages slow every band by about 1 %. No change aimed at the
+drift was made, and ff still misses. The bench was not run at 0.735 V on these stages.
+
 9. The clock-controlled divider
 ===============================
 
-The divider bench drives div2 from a copy of the ring's output stage and loads it with its six buffers. At ss it
+The divider bench drives div2 from a copy of the ring's output stage and loads it with its six buffers, with
+div2's master and slave started from the preset (section 7). At ss it
 divides from 4.1 GHz up to the figures of section 8.3 in each mode (100 points an input cycle). Above about 20 GHz
 the top of the range depends on the time step and the sweep's grid, so the ratio of the two is not a measure of the
 technique. In this release the pull-down of div2's load gate bias is a two-high stack and its weak pull-up a
@@ -815,19 +904,26 @@ Every row of the specification that is not met yet, and every part not built yet
 (signoff/pending) with its reason. CI prints that list after the sign-off run. The design failure notes record
 each failure with its cause and fix. The open items of this release are the following:
 
-- quad_error, 3.52 ps with CCM = 1 and 3.50 ps with CCM = 0 over all 30 seeds against its 3 ps limit, in the
-  sign-off run of commit 042a723 (section 8.7).
 - band_temperature_hold. At 0.665 V a band that the search picks at -40 C for 4.2 GHz runs 12.0 % faster at tt and
   16.0 % faster at ff at 125 C, while VI reaches 10 to 12 % below VMID, so the target lies outside the band's reach
   by 0.09 % at tt and 1.15 % at ff. The band holds at ss (0.49 % inside) and at 0.735 V at every corner (7.34 % or
-  more). The remedy is a temperature slope on IBV that brings the drift inside VI's reach less one count (section
-  8.10, design failure notes, section 32).
-- The blocks that stop or miss at the corner crossings (section 8.9): the bias bench at slow-cold, pump_hold at
-  slow-cold and at ff, 125 C and 0.665 V, bias_pd_current at that fast and hot crossing, and the start-up bench at
-  ff with R and C +20 %.
+  more). On this release's output stages a single run at ff still misses by 0.835 % (design failure notes, 35.5).
+  The remedy is a temperature slope on IBV that brings the drift inside VI's reach less one count (section 8.10,
+  design failure notes, section 32).
+- The blocks that miss or are not kept at the corner crossings (section 8.9). pump_hold misses at slow-cold and at
+  ff, 125 C and 0.665 V, and bias_pd_current at that fast and hot crossing. The start-up bench at ff with R and C
+  +20 % ran past its time limit. The bias bench at slow-cold now meets its rows, but that crossing is not yet kept
+  as a row.
 - signoff_cpu_budget. The sign-off run of commit 042a723 took 262 CPU-minutes against the architecture's 200
   (section 8.6).
+- The row that holds the ring's clamped maximum below the dividers' ranges is not built, the flow times the
+  logic's fb clock at 500 MHz, below the ring's clamped maximum over 14 at ff, and the crossings do not cross the
+  resistors' spread with the ring's range (design review, section 7).
 - ``make wireload2x`` and ``make datasheet``, which are not built.
+
+quad_error is no longer on the list. It read 2.783 ps with CCM = 1 and 2.684 ps with CCM = 0 on the quad bench
+(design failure notes, 37.3), within its 3 ps limit but above the architecture's 2.2 ps target, because the buffers
+and the vco are over their shares (section 8.7).
 
 The table below compares this release with the previous one, whose ring and bias were built far under their
 budget, on the rows that the new cells were made for. Both columns come from ``.ci/run`` on a clean clone, on
