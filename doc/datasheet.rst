@@ -32,8 +32,8 @@ clock gates at a fan-out of one. The bias sets about 40 uA a branch by a device'
 gate-source voltage across a resistor (Rref) and feeds IBV, which sets every current of the ring, through one
 low-pass (Rfilt and Cfilt). From reset, and from every PD fall, until the 32 bias cycles end, the logic's SETTLE
 output closes a bypass across Rfilt and switches in a boost pair, so the band current has settled before the
-first count. The inner nodes of the bias start-up's pull-up, sup1 and sup2, carry their wire load like every
-other local net. Every device is drawn at l=21n. Longer current sources and mirrors are stacks of l=21n devices, and
+first count. The inner nodes of the bias start-up's pull-up, sup1 and sup2, carry their wire load, while
+the bias cell's other stack midpoints carry none yet (design failure notes, 38.6). Every device is drawn at l=21n. Longer current sources and mirrors are stacks of l=21n devices, and
 MOS capacitors are single devices with more fins.
 
 A control logic block in SystemVerilog (rtl/), clocked by the reference, powers the loop up, searches the band,
