@@ -23,18 +23,18 @@ transconductor is a PMOS pair with one resistor between its sources, of the same
 gm_P R_P holds over corners. Above about VMID + 0.15 V, where the pair runs out of headroom, two NMOS devices in
 series keep the frequency rising with VP. GEAR raises Ip by about 2 and Ii by about 4 for a ratio switch.
 
-The ring's control diode and stage rails run at about 1 uA a fin, and its current sources are two-high stacks.
-The fixed part of the band current flows through a resistor from the control node, so it rises with the supply
-and offsets the ring's own fall of frequency with supply. The ring carries its own start-up, which senses the
-latched state on every stage and kicks stages 1 and 2 apart. Its two output stages, from the last stage to CKP and
-CKN, carry 8 and 16 fins with a cross-coupled pair of 1 fin a device, so the second stage drives div2's 32 fins of
-clock gates at a fan-out of one. The bias sets about 40 uA a branch by a device's
-gate-source voltage across a resistor (Rref) and feeds IBV, which sets every current of the ring, through one
-low-pass (Rfilt and Cfilt). From reset, and from every PD fall, until the 32 bias cycles end, the logic's SETTLE
-output closes a bypass across Rfilt and switches in a boost pair, so the band current has settled before the
-first count. The inner nodes of the bias start-up's pull-up, sup1 and sup2, carry their wire load, while
-the bias cell's other stack midpoints carry none yet (design failure notes, 38.6). Every device is drawn at l=21n. Longer current sources and mirrors are stacks of l=21n devices, and
-MOS capacitors are single devices with more fins.
+The ring's control diode and stage rails run at about 1 uA a fin, and its current sources are two-high stacks. The
+fixed part of the band current flows through a resistor from the control node, so it rises with the supply and
+offsets the ring's own fall of frequency with supply. The ring carries its own start-up, which senses the latched
+state on every stage and kicks stages 1 and 2 apart. Its two output stages, from the last stage to CKP and CKN,
+carry 8 and 16 fins with a cross-coupled pair of 1 fin a device, so the second stage drives div2's 32 fins of clock
+gates at a fan-out of one. The bias sets about 40 uA a branch by a device's gate-source voltage across a resistor
+(Rref) and feeds IBV, which sets every current of the ring, through one low-pass (Rfilt and Cfilt). From reset, and
+from every PD fall, until the 32 bias cycles end, the logic's SETTLE output closes a bypass across Rfilt and
+switches in a boost pair, so the band current has settled before the first count. The inner nodes of the bias start-
+up's pull-up, sup1 and sup2, carry their wire load, while the bias cell's other stack midpoints carry none yet
+(design failure notes, 38.6). Every device is drawn at l=21n. Longer current sources and mirrors are stacks of l=21n
+devices, and MOS capacitors are single devices with more fins.
 
 A control logic block in SystemVerilog (rtl/), clocked by the reference, powers the loop up, searches the band,
 closes the loop, detects lock and switches the ratio. Its own datasheet is rtl/README.md.
