@@ -792,12 +792,13 @@ release.
 
 8.10 Temperature hold
    The temphold bench runs the bias, the ring and div2 with its buffer gate loads at -40 and 125 C on each corner's
-   models, at 0.665 and 0.735 V with CCM = 1, from the preset at 2 ps (section 7). At each end it reads all 16 bands with VI at VMID, finds
-   every code that the band search can store for 4.2 and 4.8 GHz, and runs those codes at the other end with VI at
-   0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the held band's reach,
-   in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and 0.665 V. The table
-   below gives the figures of the sign-off run of commit 042a723, with the case that sets each margin (band
-   searched at -40 C and its reach at 125 C). Every band searched at 125 C and held at -40 C keeps 1.6 % or more.
+   models, at 0.665 and 0.735 V with CCM = 1, from the preset at 2 ps (section 7). At each end it reads all 16 bands
+   with VI at VMID, finds every code that the band search can store for 4.2 and 4.8 GHz, and runs those codes at the
+   other end with VI at 0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the
+   held band's reach, in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and
+   0.665 V. The table below gives the figures of the sign-off run of commit 042a723, with the case that sets each
+   margin (band searched at -40 C and its reach at 125 C). Every band searched at 125 C and held at -40 C keeps 1.6
+   % or more.
 
 .. list-table::
    :header-rows: 1
