@@ -797,8 +797,8 @@ release.
    other end with VI at 0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the
    held band's reach, in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and
    0.665 V. The table below gives the figures of the sign-off run of commit 042a723, with the case that sets each
-   margin (band searched at -40 C and its reach at 125 C). Every band searched at 125 C and held at -40 C keeps 1.6
-   % or more.
+   margin (band searched at -40 C and its reach at 125 C). Every band searched at 125 C and held at -40 C keeps
+   1.6 % or more.
 
 .. list-table::
    :header-rows: 1
