@@ -352,8 +352,10 @@ def main():
         except BenchError as error:
             if "Timestep too small" not in str(error) or attempt + 1 == len(METHODS):
                 raise
-            print(f"note: {error}")
-            print(f"note: the loop bench is run again from its preset with method={METHODS[attempt + 1]}")
+            stopped = re.search(r"\btime = ([0-9.eE+-]+)", str(error))
+            when = f" at {float(stopped[1]) * 1e9:.3f} ns" if stopped else ""
+            print(f"note: a deck of the loop bench with method={name} stopped{when} (see its log in the run "
+                  f"folder), so the bench is run again from its preset with method={METHODS[attempt + 1]}")
     code, vi0, blocks = begun["code"], begun["vi"], begun["blocks"]
     ring_offset = begun["ring_offset"]
     print(f"loop_method = {METHODS.index(method[0])}")

@@ -2527,9 +2527,15 @@ into the preset decks that find the band and VI, the reset and count probes and 
    rule had run the same deck through at ff (36.3). A stop mid-run at a reference edge has now met each method
    once, at different corners, and the cause was not found. The loop bench therefore runs its preset decks,
    probes and lock run with gear, and where a deck stops with "Timestep too small" it runs them all again from
-   the preset with the trapezoidal rule, prints a note, and gives the method it ended on as loop_method (0 for
-   gear, 1 for the trapezoidal rule). Both methods are checked at 2 ps (36.2 and 36.5), and a stop with both fails
-   the bench. A rerun costs up to about two thirds of a loop run in CPU time.
+   the preset with the trapezoidal rule, prints a note with the time of the stop, and gives the method it ended
+   on as loop_method (0 for gear, 1 for the trapezoidal rule). Both methods are checked at 2 ps (36.2 and 36.5),
+   and a stop with both fails the bench.
+
+   In the sign-off run of commit cb21c4c the ff bench stopped with gear at 110.741 ns as before and ran through
+   with the trapezoidal rule (hold_err_ps 7.971, step_agree 10.16 %, 3335 CPU-s for both attempts), while tt and
+   ss ran through with gear (5.638 and 2.817 ps). signoff voided that ff run all the same, because the note
+   quoted ngspice's own message, which signoff reads as a failed simulation. The note now gives the method and
+   the time of the stop in its own words, and the stopped deck's log stays in the run folder.
 
 36.7 Not run
    The model bench's ring and power runs, which the loop bench also runs for its step parameters, keep their

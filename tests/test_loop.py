@@ -256,12 +256,17 @@ def ladder_run(monkeypatch, tmp_path, first_error):
 
 
 def test_a_stopped_run_is_rerun_with_the_next_method(monkeypatch, tmp_path, capsys):
-    calls = ladder_run(monkeypatch, tmp_path, loop.BenchError("ngspice failed in lock (Timestep too small)"))
+    calls = ladder_run(monkeypatch, tmp_path, loop.BenchError(
+        "ngspice failed in lock_gear (exit 0, doAnalyses: TRAN:  Timestep too small; time = 1.10741e-07, "
+        "timestep = 2.5e-24: trouble with node \"vgear#branch\")"))
     with pytest.raises(Stopped):
         loop.main()
     loop.method[0] = loop.METHODS[0]
     assert calls == ["gear", "trap"]
-    assert "run again from its preset with method=trap" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "method=gear stopped at 110.741 ns" in printed
+    assert "run again from its preset with method=trap" in printed
+    assert "ngspice failed" not in printed
 
 
 def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
