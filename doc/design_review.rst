@@ -464,9 +464,14 @@ run that covers it.
        35 to 37 and 39). The start-up bench keeps none. The remaining stops were not the preset's: the output
        stages switch CKP and CKN in 2.6 to 4.8 ps, and a 3 ps step stopped on their first edges, so the ring,
        temperature-hold and loop decks take 2 ps at every corner, each checked against a 1 ps default-solver run
-       (notes 35.2, 35.3, 36.1 and 36.2). The bias bench's stop at ss, -40 C and 0.665 V came from two floating
+       (notes 35.2, 35.3, 36.1 and 36.2). A stop mid-run at a reference edge met the trapezoidal rule at ss and
+       gear at ff once each, with its cause not found, so the loop bench runs with gear and runs again from its
+       preset with the trapezoidal rule where a deck stops (notes 36.4 to 36.6). The bias bench's stop at ss, -40 C and 0.665 V came from two floating
        nodes of its start-up pull-up with no wire load (note 38.3).
-     - CI_RR23
+     - The sign-off run of commit 537ffb6: every ring, quad, temperature-hold, model and start-up run at tt, ss and
+       ff ran through. The loop bench locked at every corner (5.64, 2.82 and 7.97 ps), tt and ss with gear and ff
+       with the trapezoidal rule after gear stopped (loop_method). The quad bench printed op_fallback_seeds 0 in
+       both modes, against 20 and 21 seeds needing a fallback before.
    * - RR-24
      - quad_error was met only on output stages that were not in the release (3.52 and 3.50 ps in it), and the
        split by block was never run on them.
@@ -475,7 +480,9 @@ run that covers it.
        block ran for all five blocks in both modes (note 37.4, quad split document). The buffers (2.52 and 2.26
        ps) and the vco (1.79 and 1.81 ps) stay over their shares of the architecture's budget, so the figure is
        above the 2.2 ps target (note 37.5).
-     - CI_RR24
+     - quad_error in the sign-off run of commit 537ffb6: 2.78 ps with CCM = 1 and 2.69 ps with CCM = 0, met.
+       The quad split document. The budget's 2.2 ps is not met, and the buffers and vco are the blocks to
+       resize next.
    * - RR-25
      - Blocks stop or miss at the crossings: the bias at ss, -40 C and 0.665 V, bias_pd_current at ff, 125 C and
        0.665 V, pump_hold, and the start-up at ff with R and C +20 %.
@@ -503,7 +510,8 @@ run that covers it.
        with VI and VP at VMID sets the gate of the vco's own ICTL stack, and the post script fails if the copy
        is more than 0.5 % off the ring's current (note 38.1). ICTL reads 18.62, 23.24 and 30.08 uA at ss, tt and
        ff.
-     - CI_RR28
+     - pump_mismatch, pump_mismatch_gear, pump_gear_square and pump_hold at tt, ss and ff in the sign-off run of
+       commit 537ffb6 (at most 1.85 %, 6.89 %, 8.31 % and 8.99 mV), and the planted pump fault.
    * - RR-29
      - The resistors' spread is never crossed with the ring's range, because the crossings move only C on the
        ring and start-up decks.

@@ -37,9 +37,10 @@ The design is described in doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run of commit 042a723 (`make test` in a clean clone with an
-empty HOME). That run carries this release's ring and bias at their budget, with the drawable div2, buffers, pump
-and PFD (design failure notes, sections 26 and 31). Every figure comes from a schematic simulation in ngspice on
+The table below gives the figures of the sign-off run of commit 537ffb6 (`make test` in a clean clone with an
+empty HOME). That run carries the ring and bias at their budget with the ring's output stages at 8 and 16 fins,
+the drawable div2, buffers, pump and PFD, and decks that start the ring and div2 off their symmetric points
+(design failure notes, sections 26, 31, 34 and 35 to 37). Every figure comes from a schematic simulation in ngspice on
 the kit's lvt models, with 0.15 fF on every local net, or from the sampled loop model fed by block simulations at
 the same corner, as the run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V,
 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %). Where a row is held in both divider modes, the worse
@@ -47,28 +48,28 @@ of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.02 ps | 2.43 ps | 7.89 ps | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 5.64 ps | 2.82 ps | 7.97 ps | loop bench, transistors, CCM = 1, ratio 8 |
 | lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 91.5 % | 98.3 % | 81.1 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 8.50 % | 2.92 % | 9.92 % | loop bench, model and transistors |
-| power_loop, IP supply in lock, samplers apart | 26 mW | 3.07 mW | | | loop bench, transistors |
-| band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.36 GHz | 3.45 GHz | 3.34 GHz | ring bench |
-| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.43 GHz | 5.74 GHz | 6.98 GHz | ring bench |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 91.1 % | 98.1 % | 80.4 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 7.32 % | 3.51 % | 10.16 % | loop bench, model and transistors |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 3.10 mW | | | loop bench, transistors |
+| band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.33 GHz | 3.42 GHz | 3.31 GHz | ring bench |
+| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.38 GHz | 5.70 GHz | 6.92 GHz | ring bench |
 | band_overlap, least overlap of neighbours | 2 % min | 27.3 % | 17.9 % | 34.7 % | ring bench |
-| band_temperature_hold, least margin of the target inside a band held from -40 to 125 C or back, 0.665 V | 0 % min | -0.09 % (not met) | 0.49 % | -1.15 % (not met) | temphold bench, CCM = 1 (7.34 % or more at 0.735 V) |
-| crossing_slow_cold, band 15 at VI = vdd - 0.2 V, -40 C, 0.665 V | 4.9 GHz min | | 5.65 GHz | | temphold bench, CCM = 1 |
+| band_temperature_hold, least margin of the target inside a band held from -40 to 125 C or back, 0.665 V | 0 % min | 0.79 % | 1.35 % | -0.83 % (not met) | temphold bench, CCM = 1 (8.20 % or more at 0.735 V) |
+| crossing_slow_cold, band 15 at VI = vdd - 0.2 V, -40 C, 0.665 V | 4.9 GHz min | | 5.60 GHz | | temphold bench, CCM = 1 |
 | div_fmax_cc, CCM = 1 | 5.9 GHz min | | 38.4 GHz | | divider bench, driven by a copy of the ring's output stage |
-| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 28.1 GHz | | divider bench |
-| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | 3.52 ps (not met) | | quad bench, transistors with mismatch, all 30 seeds in both modes |
+| div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 38.4 GHz | | divider bench, the top of its sweep in both modes |
+| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | 2.78 ps | | quad bench, transistors with mismatch, all 30 seeds in both modes, no operating-point fallback |
 | band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | 0 | | quad bench, as above |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 21.91 MHz | 21.98 MHz | 21.26 MHz | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 23.29 MHz | 24.72 MHz | 23.04 MHz | model bench |
-| peaking | 1.5 dB max | 0.47 dB | 0.27 dB | 0.89 dB | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 153.3 ns | 350.0 ns | 93.3 ns | model bench |
-| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.09 mW | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.70 us | 2.38 us | 2.22 us | model bench |
-| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.49 ps | | model bench, an estimate from simulated sensitivities and device noise |
-| spur, reference spur at the outputs | -35 dBc | | -73.4 dBc | | model bench, from the pumps' locked currents |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 20.48 MHz | 22.24 MHz | 20.10 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 25.45 MHz | 25.33 MHz | 23.09 MHz | model bench |
+| peaking | 1.5 dB max | 0.49 dB | 0.27 dB | 0.92 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 156.7 ns | 160.0 ns | 90.0 ns | model bench |
+| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.11 mW | | | model bench, block runs |
+| cold_start (stretch) | 2.5 us | 1.77 us | 2.37 us | 1.77 us | model bench |
+| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.51 ps | | model bench, an estimate from simulated sensitivities and device noise |
+| spur, reference spur at the outputs | -35 dBc | | -73.1 dBc | | model bench, from the pumps' locked currents |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
 | flow_setup_slow and flow_setup_fast, worst setup slack after routing, 5 % derate | 0 min | 1.026 ns (slow), 0.992 ns (fast) | | | flow bench, OpenROAD on the logic |
 | flow_hold_slow and flow_hold_fast, worst hold slack | 0 min | 0.064 ns (slow), 0.019 ns (fast) | | | flow bench |
@@ -76,50 +77,57 @@ of the two is given.
 | flow_derate, early and late | 5 % min | 5 % | | | flow bench, from the final SDC |
 
 The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well. The ring
-starts within 10.25 ns of a supply ramp or PD falling (limit 20 ns), later than before because it now waits for the
-bias. The least Kvco_I is 3.27 GHz/V at ss (limit 2.7). Pump mismatch is at most 2.0 % (8.5 % with GEAR at ss,
-limit 10 %), the GEAR ratios follow G squared within 8.8 %, and the VI hold levels lie within 9.0 mV of the range
-ends (limit 10 mV). The bias settles within 32.8 ns and draws 1.49 uA in power-down at ss (limit 2 uA), and the
+starts within 9.93 ns of a supply ramp or PD falling (limit 20 ns). The least Kvco_I is 3.22 GHz/V at ss (limit
+2.7). The pump bench now takes the ring's own ICTL at each corner (18.6, 23.2 and 30.1 uA at ss, tt and ff), and
+its mismatch is at most 1.9 % (6.9 % with GEAR at ss, limit 10 %), the GEAR ratios follow G squared within 8.3 %,
+and the VI hold levels lie within 9.0 mV of the range ends (limit 10 mV). The bias settles within 32.8 ns and draws 1.49 uA in power-down at ss (limit 2 uA), and the
 band current is within 0.11 % of its final value at the first count (limit 0.5 %). The PFD's reset pulse is 42.1
 to 76.0 ps with a gain of 1.00 to 1.03 on both sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus
-with no lost edge, and the buffers' duty cycle is 49.8 to 50.2 %. The datasheet gives each figure.
+with no lost edge, and the buffers' duty cycle is 49.8 to 50.1 %. The datasheet gives each figure.
 
 The following are not met, and stand on the pending list (signoff/pending) with their reasons:
 
-- quad_error. The quad bench ran all 30 seeds in both modes and read 3.52 ps with CCM = 1 and 3.50 ps with
-  CCM = 0, against 3 ps. The worst spacing is 90-180 in both modes (mean -0.19 and -0.15 ps, sigma 1.11 ps), and
-  every seed found a band at 4.2 and 4.8 GHz. Of the 30 chains, 20 with CCM = 1 and 21 with CCM = 0 needed a
-  fallback for their operating point, and 10 and 13 of those found it only with the ring's latch detector
-  started low (design failure notes, 29.5 and 29.8). Three attempts are not in this release. The second build
-  before every ring stage was sensed read 3.99 and 3.79 ps (sign-off run of commit bb8c312), a balanced buffer
-  front end lost the chain's operating point on some seeds, and the ring's output stages at four times their fins
-  read 2.78 and 2.68 ps on the quad bench but stopped the loop's preset decks and the ring bench at tt and ff
-  (design failure notes, 28.10, 30 and 34).
-- band_temperature_hold. At 0.665 V a band searched at -40 C for 4.2 GHz runs 12 to 16 % faster at 125 C, and
-  VI no longer brings it down to 4.2 GHz at tt and ff (margins of -0.09 % and -1.15 %). It holds at ss (0.49 %)
-  and at 0.735 V at every corner (temphold bench, design failure notes, section 32).
-- Three blocks at the corner crossings (`make crossings` on commit 566f301, outside CI). The bias bench at ss,
-  -40 C and 0.665 V stops with "Timestep too small", pump_hold reads 10.3 mV there and 16.4 mV at ff, 125 C and
-  0.665 V (limit 10 mV), bias_pd_current reads 2578 nA at that fast-hot crossing (limit 2000 nA), and the start-up
-  bench at ff with R and C +20 % ran past its time limit (design failure notes, 32.8).
-- The CPU budget. This run took 49 minutes of wall time and 262 CPU-minutes (user and system) on this 8-core
-  machine, over the architecture's 200, against the previous release's 133 CPU-minutes on this machine (commit
-  46520e1) and the last release's 140 on a machine of about this speed. The quad bench's 30 seeds in both modes
-  took 36 CPU-minutes of it and the temphold bench 11.
+- band_temperature_hold. At 0.665 V a band searched at -40 C for 4.2 GHz runs faster at 125 C, and VI no longer
+  brings it down to 4.2 GHz at ff (margin -0.83 %). It holds at tt (0.79 %), at ss (1.35 %) and at 0.735 V at every
+  corner (8.20 % or more). The tt margin turned positive because the larger output stages slow the ring by about
+  1 %, not by a change aimed at the drift (temphold bench, design failure notes, sections 32 and 35.5).
+- Blocks at the corner crossings (outside CI). pump_hold reads 10.30 mV at ss, -40 C and 0.665 V and 16.78 mV at
+  ff, 125 C and 0.665 V on this release's pump (limit 10 mV), bias_pd_current read 2578 nA at that fast-hot
+  crossing (limit 2000 nA, commit 566f301), and the start-up bench at ff with R and C +20 % ran past its time
+  limit. The bias bench now runs at ss, -40 C and 0.665 V, but that crossing is not yet kept as a row (design
+  failure notes, 32.8 and 38).
+- The CPU budget. This run took CPU_WALL minutes of wall time and CPU_MIN CPU-minutes (user and system) on this
+  8-core machine, over the architecture's 200. The ring, temperature-hold and loop decks now take 2 ps at every
+  corner, because the larger output stages switch in 2.6 to 4.8 ps and a 3 ps step stopped on their first edges,
+  and the ff loop runs twice when gear stops it (design failure notes, 35.2, 36.1 and 36.6). The quad bench fell
+  from 36 to 27 CPU-minutes without its fallbacks.
+- The row that holds the ring's clamped maximum below the dividers' ranges, the fb period in the flow's
+  constraints, and the crossing of the resistors' spread with the ring's range (design review, RR-26, RR-27 and
+  RR-29).
 - The `make wireload2x` and `make datasheet` targets, which are not built yet.
 
-The ring and bias at their budget bring the random jitter estimate at ss from 13.92 ps to 2.49 ps. The ring
-runs at about eight times its former stage current, with its current sources stacked, and its transconductors and
-the ICTL copy ratio scale with that current. The bias sets its reference by a gate-source voltage across a resistor
-and filters IBV once, with a bypass closed by the logic's SETTLE output while the bias starts. At ss, -40 C and
-0.665 V band 15 now reaches 5.65 GHz at the top of VI (temphold bench, design failure notes, 32.6), where the
-previous ring reached 4.78 GHz. GEAR is held for 192 cycles after a ratio switch, so that it ends after the error at
-ss has settled on GEAR's slow pole (design failure notes, 29.1). The locked loop at tt moves its output clocks by
-124.8 ps for a 35 mV supply step, where the previous ring moved them by 289 ps (`make supply-step`, outside CI).
-Every device in spice/ is drawn at l=21n. The ring, start-up, model and loop decks run at a 3 ps maximum step, the
-coarsest that read the previous release's ring within 0.1 % of a 1 ps run at every corner. Above 0.72 V they take
-2 ps, because at ff the first edges after the operating point stopped some runs at 3 ps, and the temphold bench
-takes 2 ps at every supply.
+quad_error is met in both modes: 2.78 ps with CCM = 1 and 2.69 ps with CCM = 0 over all 30 seeds, and no seed
+needed an operating-point fallback. It is above the architecture's 2.2 ps target, which leaves margin for the
+0.5 ps by which the figure moves from one seed set to another. The split by block (design failure notes, 37.4 and
+37.5) puts the buffers at 2.52 ps and the vco at 1.79 ps of 3 sigma, over their shares of 1.1 and 0.8 ps, while
+div2 is within its 0.9 ps. The larger output stages add about 0.025 mW to the loop's supply in lock at tt.
+
+The ring and bias at their budget bring the random jitter estimate at ss to 2.51 ps. The ring runs at about eight
+times its first stage current, with its current sources stacked, and its transconductors and the ICTL copy ratio
+scale with that current. The bias sets its reference by a gate-source voltage across a resistor and filters IBV
+once, with a bypass closed by the logic's SETTLE output while the bias starts. GEAR is held for 192 cycles after a
+ratio switch (design failure notes, 29.1). The locked loop at tt moved its output clocks by 124.8 ps for a 35 mV
+supply step on the previous output stages (`make supply-step`, outside CI, not rerun on these stages).
+
+Every deck that doesn't judge start-up starts the ring in a state of its running cycle, div2 in one of its two
+states and the ring's latch detector low, because from the DC operating point the ring sits at its metastable point
+and div2 exactly symmetric, and the regeneration from there stopped the solver (design review, RR-23). The
+start-up bench starts from no preset. Every device in spice/ is drawn at l=21n. The ring and temperature-hold
+benches run at a 2 ps maximum step at every supply, within 0.033 % of a 1 ps run. The loop bench runs on KLU with
+gear integration at 2 ps, within 0.067 % of the default solver with the trapezoidal rule at 1 ps, and where gear
+stops a deck mid-run it runs the bench again from its preset with the trapezoidal rule and prints loop_method
+(design failure notes, 36.5 and 36.6). The model bench's ring and power runs and the start-up bench take 3 ps,
+and 2 ps above 0.72 V, and the quad bench takes 2 ps.
 
 ## 3. Set-up and use
 
@@ -152,7 +160,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 Yosys with read_slang, OpenROAD-flow-scripts for asap7 under `$FLOW_HOME` with OpenROAD, the klayout Python module
 in `$PYTHON_EXE` for the routed picture, and `signoff`, the sign-off command. `make test` ends with `signoff run
 signoff/arkquadpll.toml` and prints signoff/pending, the list of rows and parts not yet met. Only `SIGNOFF PASS` on
-the last line of its output means signed off. This release ends `SIGNOFF OPEN` (sign-off run of commit 042a723),
+the last line of its output means signed off. This release ends `SIGNOFF OPEN` (sign-off run of commit 537ffb6),
 because the rows on the pending list are not met yet. numpy, scipy, matplotlib, pytest and cocotb are installed
 from PyPI into build/venv.
 
