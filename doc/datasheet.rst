@@ -171,7 +171,9 @@ rscale and cscale. Outside the filter these are the VP degeneration (30 kOhm), t
 bias's Rref (7.75 kOhm), Rfilt (100 kOhm), Cfilt (20 pF) and compensation capacitor (0.5 pF), and the hold-level
 dividers.
 
-The loop's constants are given in the table below, from the sign-off run of commit 042a723 on schematics.
+The loop's constants are given in the table below. The VI hold levels come from the sign-off run of commit
+537ffb6. The other measured figures come from the sign-off run of commit 042a723, on the earlier output stages
+and with the pump bench on a fixed ICTL.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +204,7 @@ The loop's constants are given in the table below, from the sign-off run of comm
 The static currents are the pump bench's Ip and Ii over its ICTL. The pump bench now takes the ring's own ICTL at
 each corner. It finds the operating point of the bias and the vco in band 7 with VI and VP at VMID and holds the
 gate of the vco's own ICTL stack at the ring's control voltage, which gives 18.62, 23.24 and 30.08 uA at ss, tt and
-ff (design failure notes, 38.1). The run of commit 042a723 fed the bench a fixed 21.4 uA in its place.
+ff (design failure notes, 38.1). The sign-off run of commit 042a723 fed the bench a fixed 21.4 uA in its place.
 
 6. Model
 ========
@@ -253,7 +255,10 @@ The loop bench's decks run on KLU with gear integration at 2 ps at every corner.
 the lock run at ss stopped at the end of a reference edge, where that rule restarts at first order with a short
 step (36.4). Against the default solver with the trapezoidal rule at 1 ps, the preset deck at each corner's band
 and VI read -0.033 % at tt, -0.067 % at ss and -0.014 % at ff over 32 ring periods (36.5). The loop trims VI on
-its own deck at its own step, so the bar is 0.1 % (12.10).
+its own deck at its own step, so the bar is 0.1 % (12.10). With gear the lock run at ff stopped at the end of a
+reference edge as well, so where a deck stops with gear the bench runs its decks again from the preset with the
+trapezoidal rule and prints the method it ended on as loop_method, 0 for gear and 1 for the trapezoidal rule
+(36.6). A stop with both methods fails the bench.
 
 The model bench's ring and power runs keep 3 ps at 0.72 V and below and 2 ps above, with the trapezoidal rule.
 That step was checked against 1 ps on the previous release's ring, where 3 ps read within 0.087 % (12.10), and
@@ -289,12 +294,12 @@ operating point only with 3e8 shunts, after 1e8 and 1e9 failed (39.1).
 8. Results
 ==========
 
-The tables below give the figures of the sign-off run of commit 042a723 (``make test`` in a clean clone with an
+The tables below give the figures of the sign-off run of commit 537ffb6 (``make test`` in a clean clone with an
 empty HOME), on schematics or through the model as each row's run says. That run carries this release's ring and
-bias at their budget with the drawable div2, buffers, pump and PFD. Where a row is held in both divider modes the
-worse is given. The ring's larger output stages, the preset and the steps and solvers of section 7 came after that
-run. Where the text gives a figure for them, it comes from a single bench run and names the design failure note
-that records it.
+bias at their budget with the ring's output stages at 8 and 16 fins, the drawable div2, buffers, pump and PFD, and
+the preset, steps and solvers of section 7. Where a row is held in both divider modes the worse is given. Where
+the text gives a figure from another run, it names that run, and a figure from a single bench run names the design
+failure note that records it.
 
 8.1 Loop on transistors
    The loop bench finds its own band and VI at each corner and holds the divider in reset for 5 ns while the
@@ -313,9 +318,9 @@ that records it.
      - ff
    * - lock_tt, lock (last 20 cycles)
      - 10 ps
-     - 6.02 ps
-     - 2.43 ps
-     - 7.89 ps
+     - 5.64 ps
+     - 2.82 ps
+     - 7.97 ps
    * - lock_count (first ten cycles)
      - 0
      - 0
@@ -323,35 +328,47 @@ that records it.
      - 0
    * - lock_sign (first ten cycles)
      - 50 % min
-     - 91.5 %
-     - 98.3 %
-     - 81.1 %
+     - 91.1 %
+     - 98.1 %
+     - 80.4 %
    * - step_agree
      - 20 %
-     - 8.50 %
-     - 2.92 %
-     - 9.92 %
+     - 7.32 %
+     - 3.51 %
+     - 10.16 %
    * - power_loop (samplers apart)
      - 26 mW
-     - 3.07 mW
+     - 3.10 mW
      -
      -
    * - preset band and VI
      -
-     - 7, 0.3434 V
-     - 10, 0.3276 V
-     - 5, 0.3630 V
+     - 7, 0.3512 V
+     - 10, 0.3389 V
+     - 5, 0.3688 V
+   * - frequency offset at the start
+     -
+     - -12.0 ppm
+     - -32.6 ppm
+     - +0.4 ppm
+   * - integration method (loop_method)
+     -
+     - gear (0)
+     - gear (0)
+     - trapezoidal (1)
    * - bench CPU time
      -
-     - 1018 s
-     - 969 s
-     - 1629 s
+     - 1866 s
+     - 1811 s
+     - 3335 s, both attempts
 
-At tt the error settles near +6.0 ps, and at ss it creeps up to the figure of the table. At ff it overshoots to
-10.9 ps while the integral path takes back the start, and it falls to about 6.3 ps over the last 20 cycles. At ff
-KLU's operating point failed on one preset deck, one count probe and the lock deck, so the bench ran them on the
-default solver and said so. The lock transient at tt (doc/lock_tt.png) and the model against the transistors on
-the same start (doc/step_tt.png) are drawn from the sign-off run of commit 042a723.
+At tt and ss the bench ran through with gear integration. At ff the lock run with gear stopped at the end of a
+reference edge at 110.741 ns, and the bench ran its decks again from the preset with the trapezoidal rule, which
+ran through (section 7, design failure notes, 36.6). The loop draws 3.10 mW
+at tt against 3.07 mW in the sign-off run of commit 042a723, so the larger output stages add about 0.025 mW in
+lock (design failure notes, 36.3). The lock transient at tt (doc/lock_tt.png) and the model against the
+transistors on the same start (doc/step_tt.png) are drawn from the sign-off run of commit 042a723, on the earlier
+output stages, and were not drawn again.
 
 8.2 Model
    The model bench measures every block at the corner and mode and runs the model (section 6), with GEAR held
@@ -367,62 +384,60 @@ the same start (doc/step_tt.png) are drawn from the sign-off run of commit 042a7
      - ff
    * - bw_min
      - 14 MHz min
-     - 21.91 MHz
-     - 21.98 MHz
-     - 21.26 MHz
+     - 20.48 MHz
+     - 22.24 MHz
+     - 20.10 MHz
    * - bw_max
      - 28 MHz max
-     - 23.29 MHz
-     - 24.72 MHz
-     - 23.04 MHz
+     - 25.45 MHz
+     - 25.33 MHz
+     - 23.09 MHz
    * - peaking
      - 1.5 dB max
-     - 0.47 dB
+     - 0.49 dB
      - 0.27 dB
-     - 0.89 dB
+     - 0.92 dB
    * - relock
      - 400 ns
-     - 153.3 ns
-     - 350.0 ns
-     - 93.3 ns
+     - 156.7 ns
+     - 160.0 ns
+     - 90.0 ns
    * - power (samplers included)
      - 26 mW
-     - 3.09 mW
+     - 3.11 mW
      -
      -
    * - cold_start (stretch)
      - 2.5 us
-     - 1.70 us
-     - 2.38 us
-     - 2.22 us
+     - 1.77 us
+     - 2.37 us
+     - 1.77 us
    * - jitter, 1 to 150 MHz (estimate, stretch 3.5 ps)
      - 4 ps
      -
-     - 2.49 ps
+     - 2.51 ps
      -
    * - spur
      - -35 dBc
      -
-     - -73.4 dBc
+     - -73.1 dBc
      -
-   * - stored bands, ratio 7 and 8
-     -
-     - 1, 7
-     - 3, 11
-     - 0, 5
 
-At tt with CCM = 1 the blocks draw 2.071 mW (vco), 0.303 mW (bias), 0.281 mW (div2), 0.242 mW (six buffers),
+The power by block is not given by this run. In the sign-off run of commit 042a723, on the earlier output stages,
+the blocks at tt with CCM = 1 drew 2.071 mW (vco), 0.303 mW (bias), 0.281 mW (div2), 0.242 mW (six buffers),
 0.165 mW (pump), 0.022 mW (sixteen samplers), 0.003 mW (div78) and 0.002 mW (pfd), about half of the
-architecture's 6 mW target. The model bench took 329 to 485 s of CPU a corner and mode, of which 123 to 129 s at ss
-for the jitter and spur runs.
+architecture's 6 mW target. The model bench took 409 to 558 s of CPU a corner and mode.
 
 At ss the error after a ratio switch decays on GEAR's slow pole, about 110 ns, once the proportional path has
-taken up the frequency step. GEAR is therefore held for 192 cycles, so it ends after the error has settled, and
-relock at ss lies between the 400 ns limit and the architecture's 250 ns target (design failure notes, 29.1).
+taken up the frequency step. GEAR is therefore held for 192 cycles, so it ends after the error has settled (design
+failure notes, 29.1). Relock at ss reads 160.0 ns, within the architecture's 250 ns target, against 350.0 ns in the
+sign-off run of commit 042a723. The preset and the larger output stages came in together, and the runs do not
+separate their parts (design failure notes, 39.2).
 
-Random jitter is an estimate from simulated sensitivities and device noise. At ss it reads 2.49 ps with CCM = 1 and
-2.47 ps with CCM = 0, against 13.92 ps on the previous release's cells. The table below splits it by source
-at ss with CCM = 1 (model bench log), against the shares of the jitter budget in the architecture (arkquadpll
+Random jitter is an estimate from simulated sensitivities and device noise. At ss it reads 2.51 ps in both modes,
+against 13.92 ps on the previous release's cells. This run gives no split by source. The table below gives the
+split at ss with CCM = 1 from the model bench log of the sign-off run of commit 042a723, on the earlier output
+stages, where the total read 2.49 ps, against the shares of the jitter budget in the architecture (arkquadpll
 architecture, section 5).
 
 .. list-table::
@@ -469,11 +484,13 @@ architecture, section 5).
      - 100 %
      - 2.5 target, 4 limit
 
-The control mirrors and the bias are over their shares, and the pump, PFD and filter together give 0.65 ps
-against 0.6 ps. On the previous release the bias cell gave 84.6 % of the power. div2, the ring's clock buffers and
-the feedback path are not in the estimate (section 6). doc/noise_ss_cc.png draws the phase noise by source at ss
-with CCM = 1 from the sign-off run of commit 042a723. The spur comes from the pumps' locked mismatch, their
-leakage at 125 C and the reset overlap.
+In that run the control mirrors and the bias are over their shares, and the pump, PFD and filter together give
+0.65 ps against 0.6 ps. A single model bench run on this release's output stages, at 100 steps a cycle, read
+1.885 ps for the control mirrors and 0.619 ps for the bias (design failure notes, 39.3). On the previous release
+the bias cell gave 84.6 % of the power. div2, the ring's clock buffers and the feedback path are not in the
+estimate (section 6). doc/noise_ss_cc.png draws the phase noise by source at ss with CCM = 1 from the sign-off run
+of commit 042a723, on the earlier output stages. The spur comes from the pumps' locked mismatch, their leakage at
+125 C and the reset overlap.
 
 8.3 Oscillator and divider
    The ring bench runs one transient a band, VI stepped through five levels from 0.2 V to vdd - 0.2 V and then
@@ -493,14 +510,14 @@ leakage at 125 C and the reset overlap.
      - ff
    * - band_low
      - 4.1 GHz max
-     - 3.36 GHz
-     - 3.45 GHz
-     - 3.34 GHz
+     - 3.33 GHz
+     - 3.42 GHz
+     - 3.31 GHz
    * - band_high
      - 4.9 GHz min
-     - 6.43 GHz
-     - 5.74 GHz
-     - 6.98 GHz
+     - 6.38 GHz
+     - 5.70 GHz
+     - 6.92 GHz
    * - band_overlap
      - 2 % min
      - 27.3 %
@@ -508,14 +525,14 @@ leakage at 125 C and the reset overlap.
      - 34.7 %
    * - ring_kvco_i (own row)
      - 2.7 GHz/V min
-     - 4.30 GHz/V
-     - 3.27 GHz/V
-     - 4.18 GHz/V
+     - 4.26 GHz/V
+     - 3.22 GHz/V
+     - 4.16 GHz/V
    * - ring_startup (own row)
      - 20 ns
-     - 7.37 ns
-     - 10.25 ns
-     - 5.18 ns
+     - 7.08 ns
+     - 9.93 ns
+     - 5.24 ns
    * - div_fmax_cc
      - 5.9 GHz min
      -
@@ -524,16 +541,19 @@ leakage at 125 C and the reset overlap.
    * - div_fmax_fallback
      - 5.0 GHz min
      -
-     - 28.1 GHz
+     - 38.4 GHz
      -
 
 The ring starts later than the previous ring (2.05 ns at worst), because its currents now wait for the bias to start
-(design failure notes, 20.12). The ring bench took 169 to 255 s of CPU a run and the start-up bench 219 to
-275 s.
+(design failure notes, 20.12). div2 reaches 38.4 GHz in both modes, the top of the divider bench's sweep, where
+the fallback mode read 28.1 GHz on the earlier output stages (design failure notes, 35.7). The ring bench took 287
+to 361 s of CPU a run and the start-up bench 263 to 348 s.
 
-The ring bench also prints the ring's supply sensitivity near 4.8 GHz, with VI held against VSS: -0.51 GHz/V at
-tt, +0.70 GHz/V at ss and -1.02 GHz/V at ff (schematic, CCM = 1), against 3.10, 5.16 and 0.85 GHz/V on the
-previous release's ring. The fixed part of the band current rises with the supply and cancels most of the ring's
+The ring bench also prints the ring's supply sensitivity near 4.8 GHz, with VI held against VSS, which is not a
+row. In the sign-off run of commit 042a723, on the earlier output stages, it read -0.51 GHz/V at tt, +0.70 GHz/V
+at ss and -1.02 GHz/V at ff (schematic, CCM = 1), against 3.10, 5.16 and 0.85 GHz/V on the previous release's
+ring. Single runs on this release's output stages read -0.453, +0.721 and -0.983 GHz/V (design failure notes,
+35.4). The fixed part of the band current rises with the supply and cancels most of the ring's
 own fall of frequency with supply (design failure notes, 25.4). At ss, 5 mV of supply ripple therefore shifts the
 ring by about 3.5 MHz. The ripple's phase response through the loop was not recomputed on these cells, and
 section 8.8 gives the response to a supply step on transistors. Supply ripple is deterministic and is not part of
@@ -555,19 +575,19 @@ rj_ps.
      - ff
    * - pump_mismatch, gear off (VI 0.2 V to vdd - 0.2 V)
      - 10 %
+     - 1.12 %
+     - 1.85 %
      - 1.08 %
-     - 2.01 %
-     - 1.04 %
    * - pump_mismatch_gear
      - 10 %
-     - 1.71 %
-     - 8.52 %
-     - 1.11 %
+     - 2.00 %
+     - 6.89 %
+     - 1.22 %
    * - pump_gear_square (Ii gear ratio against the square of Ip's)
      - 10 %
-     - 7.6 %
-     - 3.6 %
-     - 8.8 %
+     - 6.9 %
+     - 0.4 %
+     - 8.3 %
    * - pump_hold (VI hold levels)
      - 10 mV
      - 1.9 mV
@@ -575,9 +595,9 @@ rj_ps.
      - 5.7 mV
    * - bias_settle
      - 50 ns
-     - 16.96 ns
-     - 32.77 ns
-     - 8.95 ns
+     - 17.01 ns
+     - 32.81 ns
+     - 9.00 ns
    * - bias_pd_current
      - 2 uA
      - 78 nA
@@ -615,18 +635,18 @@ rj_ps.
      - 0
    * - buffer_duty_min, buffer_duty_max
      - 45 to 55 %
-     - 49.90 to 50.00 %
-     - 49.79 to 49.88 %
-     - 50.05 to 50.18 %
+     - 49.845 to 49.931 %
+     - 49.771 to 49.845 %
+     - 50.003 to 50.142 %
 
 Drawing every pump and PFD device at l=21n raised pump_hold at ss from 8.08 to 8.99 mV against its 10 mV limit
 (design failure notes, 31.3 and 31.4). Of the bias's power-down current at ss, 0.79 uA is the boost source's
 leakage. With GEAR on and VP 0.1 V off VMID, the proportional pump's up and down currents differ by up to 31 % at
 ss. That point is printed by the pump bench and not judged, because the loop holds VP near VMID.
 
-On the ring's own ICTL the pump bench read pump_mismatch 1.85 %, pump_mismatch_gear 6.89 % and pump_gear_square
-0.39 % at ss, with pump_hold unchanged, in single runs (design failure notes, 38.1). With sup1 and sup2 carrying
-their wire load, the bias bench read bias_settle within 0.05 ns of the table and its other rows unchanged (38.3).
+On the fixed 21.4 uA ICTL of the sign-off run of commit 042a723 the pump bench had read pump_mismatch_gear 8.52 %
+and pump_gear_square 3.6 % at ss, with pump_hold the same (design failure notes, 38.1). The bias bench's figures
+are those with sup1 and sup2 carrying their wire load (38.3).
 
 8.5 Logic
    The cocotb bench on Icarus ran 17 cases against the model's plant with the parameter sets of tt, ss and ff
@@ -641,17 +661,22 @@ their wire load, the bias bench read bias_settle within 0.05 ns of the table and
    doc/flow_layout.png the routed logic.
 
 8.6 Sign-off cost
-   The sign-off run of commit 042a723 (``.ci/run`` in a clean clone with an empty HOME) took 49 minutes of wall time
-   and 262 CPU-minutes (user and system) on this 8-core machine. The benches' own CPU times add up to 212
-   CPU-minutes without the planted faults. The three transistor loop runs took 16 to 27 CPU-minutes each, the quad
-   bench 17.6 and 18.6 CPU-minutes a mode, the model bench 5.5 to 8.1 CPU-minutes a run, the temphold bench 11
-   CPU-minutes over its six runs, and the four planted faults 21 minutes of wall time. The previous release took 25
-   minutes and 133 CPU-minutes on this machine (commit 46520e1), with its loop runs at 13 to 14 CPU-minutes each,
-   and the last release 140 CPU-minutes on a machine of about this speed. The architecture keeps the whole
-   sign-off under 200 CPU-minutes, so the budget stays on the pending list (signoff_cpu_budget). The steps of
-   section 7 raise the cost. In single runs the ring bench at 2 ps took about a quarter more CPU time than at
-   3 ps at tt and ss (design failure notes, 35.4), and the loop bench on KLU at 2 ps took 1920 CPU-s at tt against
-   1018 CPU-s in the run of commit 042a723 (36.3).
+   The sign-off run of commit 537ffb6 took CPU_WALL_MIN minutes of wall time and CPU_TOTAL_MIN CPU-minutes (user
+   and system) on this 8-core machine. The three transistor loop runs took 1866, 1811 and 3335 CPU-s at tt, ss
+   and ff, 117 CPU-minutes together, where the ff run holds the stopped attempt with gear and the run again with
+   the trapezoidal rule (section 8.1). The model bench took 48 CPU-minutes over its six runs, the ring bench 32,
+   the start-up bench 31 and the temphold bench 12. These benches alone add up to about 240 CPU-minutes, over the
+   architecture's 200 for the whole sign-off, so the budget stays on the pending list (signoff_cpu_budget). The
+   quad bench's CPU time in this run is not given in this datasheet. Its full run of commit 38e7bb9, with no
+   fallbacks, took 771 and 796 CPU-s a mode, against 1058 and 1113 CPU-s in the sign-off run of commit 042a723
+   (design failure notes, 37.3).
+
+   The sign-off run of commit 042a723, on the earlier output stages, took 49 minutes of wall time and 262
+   CPU-minutes on this machine, with its three loop runs at 16 to 27 CPU-minutes each. The previous release took 25
+   minutes and 133 CPU-minutes on this machine (commit 46520e1), and the last release 140 CPU-minutes on a machine
+   of about this speed. The steps of section 7 raise the cost. The ring, temperature-hold and loop decks take 2 ps
+   at every corner. In single runs the ring bench at 2 ps took about a quarter more CPU time than at 3 ps at tt and
+   ss (design failure notes, 35.4). The ff loop runs twice when gear stops it (36.6).
 
 8.7 Quadrature
    The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss in both
@@ -662,46 +687,35 @@ their wire load, the bias bench read bias_settle within 0.05 ns of the table and
    section 7, and the bench has no operating-point fallbacks of its own. It prints op_fallback_seeds, the number
    of seeds whose operating point needed the shared ladder of section 7.
 
-   The sign-off run of commit 042a723 ran all 30 seeds in both modes, in 1058 CPU-s with CCM = 1 and 1113 CPU-s
-   with CCM = 0. quad_error reads 3.52 ps with CCM = 1 and 3.50 ps with CCM = 0 against 3 ps, so it stayed on the
-   pending list, and band_reach_fail is 0 in both modes. On this release's output stages and preset, the full
-   quad bench of commit 38e7bb9 read quad_error 2.783 ps with CCM = 1 and 2.684 ps with CCM = 0, with
-   band_reach_fail and op_fallback_seeds 0 in both modes (design failure notes, 37.3). The table below gives each
-   spacing in ps from the sign-off run of commit 042a723.
+   In the sign-off run of commit 537ffb6 quad_error reads 2.783 ps with CCM = 1 and 2.690 ps with CCM = 0, within
+   its 3 ps limit. band_reach_fail and op_fallback_seeds are 0 in both modes. This run gives no figures by spacing.
+   The table below gives each spacing in ps from the full quad bench of commit 38e7bb9 on the same output stages
+   and preset, which read 2.783 ps with CCM = 1 and 2.684 ps with CCM = 0 (design failure notes, 37.3).
 
 .. list-table::
    :header-rows: 1
 
    * - Spacing
      - CCM = 1 mean, sigma
-     - CCM = 1 abs(mean) + 3 sigma
      - CCM = 0 mean, sigma
-     - CCM = 0 abs(mean) + 3 sigma
    * - 0-90
-     - +0.063, 1.005
-     - 3.079
-     - +0.032, 1.016
-     - 3.079
+     - +0.137, 0.763
+     - +0.116, 0.740
    * - 90-180
-     - -0.188, 1.112
-     - 3.523
-     - -0.153, 1.114
-     - 3.495
+     - -0.256, 0.842
+     - -0.234, 0.817
    * - 180-270
-     - -0.019, 1.086
-     - 3.276
-     - -0.004, 1.066
-     - 3.202
+     - +0.076, 0.859
+     - +0.095, 0.815
    * - 270-0
-     - +0.145, 0.930
-     - 2.935
-     - +0.125, 0.925
-     - 2.901
+     - +0.042, 0.728
+     - +0.023, 0.689
 
-Every mean lies within 0.19 ps, so the row is set by the spread from seed to seed. In that run the chains of 20
-seeds with CCM = 1 and 21 with CCM = 0 found their operating point only with one of the bench's own fallbacks,
-which this release removes, and every chain's ring ran at 4.77 to 4.85 GHz. In the run of commit 38e7bb9 no seed
-needed a fallback for its ring scan or its quad run.
+The worst spacing is 90-180 in both modes, and every mean lies within 0.26 ps of zero, so the row is set by the
+spread from seed to seed. In the sign-off run of commit 042a723, on the earlier output stages, quad_error read
+3.52 ps with CCM = 1 and 3.50 ps with CCM = 0, with sigmas of 0.925 to 1.114 ps, and the chains of 20 seeds with
+CCM = 1 and 21 with CCM = 0 found their operating point only with one of the bench's own fallbacks, which this
+release removes.
 
 The split by block (``make quad-split``, outside CI, in Quadrature split by block) ran on this release's output
 stages with mismatch on one block at a time over the 30 seeds, in both modes (design failure notes, 37.4). The
@@ -756,7 +770,8 @@ release.
    80.8 ps late 100 ns after it, with VP between 76 mV below and 237 mV above VMID (schematic, arkquadpll supply
    step, tt, and doc/supply_step_tt.png). The model with its measured VP path, given the settled frequency step,
    peaks at 72.7 ps, 0.58 of the transistors' peak. The previous release's ring ran up to 289 ps early for the same
-   step. This run is on the pump and PFD before they were drawn at l=21n.
+   step. This run is on the earlier output stages and on the pump and PFD before they were drawn at l=21n, and was
+   not run again on this release's cells.
 
 8.9 Crossings
    ``make crossings`` runs every block bench once, outside CI, at four crossings of the corners: ss at -40 C
@@ -764,17 +779,18 @@ release.
    the opposite extreme to the transistors. signoff sim sets a scale only on a deck that names it, so the ring
    and start-up decks cross their VMID capacitor, and the resistors inside the vco and pump cells keep their
    corner's scale. The table below comes from the run on commit 566f301 (schematic, one signoff sim run at a
-   time, 107 CPU-minutes), on this release's ring and bias with the pump and PFD before they were drawn at l=21n.
+   time, 107 CPU-minutes), on this release's ring and bias with the earlier output stages, and with the pump and PFD
+   before they were drawn at l=21n.
 
    The ring bench meets every ring row at all four crossings, with band_high 5.646 GHz and the least Kvco_I
-   3.33 GHz/V at slow-cold and band_low 4.034 GHz at ff, 125 C and 0.665 V. Three blocks stop or miss, and stand
-   on the pending list (design failure notes, 32.8):
+   3.33 GHz/V at slow-cold and band_low 4.034 GHz at ff, 125 C and 0.665 V. Three blocks stopped or missed in
+   that run, and stand on the pending list (design failure notes, 32.8).
 
-   - the bias bench at slow-cold stops with "Timestep too small" at the stepped copy's pdb 0.02 ns after PD
-     falls, so bias_settle, bias_pd_current and bias_vmid have no figure there;
-   - pump_hold reads 10.3 mV at slow-cold and 16.4 mV at ff, 125 C and 0.665 V (limit 10 mV), and
-     bias_pd_current 2578 nA at ff, 125 C and 0.665 V (limit 2000 nA);
-   - the start-up bench at ff with R and C +20 % ran past its 10 minutes in both modes, on the bench before each
+   - The bias bench at slow-cold stopped with "Timestep too small" at the stepped copy's pdb 0.02 ns after PD
+     fell, so bias_settle, bias_pd_current and bias_vmid have no figure there.
+   - pump_hold read 10.3 mV at slow-cold and 16.4 mV at ff, 125 C and 0.665 V (limit 10 mV), and
+     bias_pd_current 2578 nA at ff, 125 C and 0.665 V (limit 2000 nA).
+   - The start-up bench at ff with R and C +20 % ran past its 10 minutes in both modes, on the bench before each
      case stopped at its fifth rise, and was not run again.
 
    On the previous release's cells (commit 2cf7948) those rows held at every crossing, and only the ring missed
@@ -796,59 +812,46 @@ release.
    with VI at VMID, finds every code that the band search can store for 4.2 and 4.8 GHz, and runs those codes at the
    other end with VI at 0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the
    held band's reach, in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and
-   0.665 V. The table below gives the figures of the sign-off run of commit 042a723, with the case that sets each
-   margin (band searched at -40 C and its reach at 125 C). Every band searched at 125 C and held at -40 C keeps
-   1.6 % or more.
+   0.665 V. The table below gives the figures of the sign-off run of commit 537ffb6, with the bench's CPU time
+   for each run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, supply
      - band_temperature_hold (0 % min)
-     - Case
-     - Band 15 at -40 C
      - CPU
    * - tt, 0.665 V
-     - -0.09 % (not met)
-     - ratio 7, band 5, 4.204 to 5.341 GHz
-     - 6.090 GHz
-     - 116 s
+     - 0.79 %
+     - 113 s
    * - tt, 0.735 V
-     - 9.00 %
-     - ratio 8, band 8, 4.368 to 5.833 GHz
-     - 6.540 GHz
-     - 110 s
+     - 8.20 %
+     - 131 s
    * - ss, 0.665 V
-     - 0.49 %
-     - ratio 7, band 8, 4.179 to 5.163 GHz
-     - 5.648 GHz (crossing_slow_cold, 4.9 GHz min)
-     - 105 s
+     - 1.35 %
+     - 130 s
    * - ss, 0.735 V
-     - 8.42 %
-     - ratio 7, band 5, 3.846 to 5.168 GHz
-     - 6.144 GHz
-     - 115 s
+     - 9.23 %
+     - 121 s
    * - ff, 0.665 V
-     - -1.15 % (not met)
-     - ratio 7, band 2, 4.248 to 5.513 GHz
-     - 6.557 GHz
-     - 107 s
+     - -0.83 % (not met)
+     - 119 s
    * - ff, 0.735 V
-     - 7.34 %
-     - ratio 7, band 0, 3.892 to 5.516 GHz
-     - 6.981 GHz
-     - 110 s
+     - 8.20 %
+     - 107 s
 
-At 0.665 V a band that holds 4.2 GHz at -40 C runs 12.0 % faster at VMID at 125 C at tt and 16.0 % faster at ff,
-while VI reaches 10 to 12 % below VMID, so the band's bottom stays above 4.2 GHz and a loop locked cold loses lock
-once the die has warmed. At 0.735 V VI's range is 0.335 V against 0.265 V, and every corner holds. The remedy is a
-temperature slope on IBV that brings the drift inside VI's reach less one count (design failure notes, 32.5).
-crossing_slow_cold is met with 5.65 GHz, where the previous release's ring reached 4.777 GHz.
+crossing_slow_cold, band 15 at VI = vdd - 0.2 V at ss, -40 C and 0.665 V, is met with 5.60 GHz (limit 4.9 GHz),
+where the previous release's ring reached 4.777 GHz.
 
-On this release's output stages and preset, single runs at 0.665 V with CCM = 1 read band_temperature_hold
-0.787 % at tt, 1.355 % at ss and -0.835 % at ff, and crossing_slow_cold 5.600 GHz (design failure notes, 35.5).
-The tt margin holds only because the larger output stages slow every band by about 1 %. No change aimed at the
-drift was made, and ff still misses. The bench was not run at 0.735 V on these stages.
+At 0.665 V a band that holds 4.2 GHz at -40 C runs faster at 125 C, while VI reaches only 10 to 12 % below VMID,
+so at ff the band's bottom stays above 4.2 GHz and a loop locked cold loses lock once the die has warmed. In the
+sign-off run of commit 042a723, on the earlier output stages, such a band ran 12.0 % faster at VMID at tt and
+16.0 % faster at ff, and the margin read -0.09 % at tt, 0.49 % at ss and -1.15 % at ff. The larger output stages
+slow every band by about 1 %, which brings the tt margin inside. No change aimed at the drift was made, and ff
+still misses. In a single run on these stages the case that set the margin at ff was ratio 8 with band 8
+searched at -40 C, whose reach at 125 C started at 4.840 GHz (design failure notes, 35.5). At 0.735 V VI's range
+is 0.335 V against 0.265 V, and every corner holds with 8.20 % or more. The remedy is a temperature slope on IBV
+that brings the drift inside VI's reach less one count (design failure notes, 32.5).
 
 9. The clock-controlled divider
 ===============================
@@ -902,29 +905,30 @@ smallest size run, so its least current was not found.
 ==============
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in the pending list
-(signoff/pending) with its reason. CI prints that list after the sign-off run. The design failure notes record
-each failure with its cause and fix. The open items of this release are the following:
+with its reason. CI prints that list after the sign-off run. The design failure notes record each failure with its
+cause and fix. The open items of this release are the following.
 
-- band_temperature_hold. At 0.665 V a band that the search picks at -40 C for 4.2 GHz runs 12.0 % faster at tt and
-  16.0 % faster at ff at 125 C, while VI reaches 10 to 12 % below VMID, so the target lies outside the band's reach
-  by 0.09 % at tt and 1.15 % at ff. The band holds at ss (0.49 % inside) and at 0.735 V at every corner (7.34 % or
-  more). On this release's output stages a single run at ff still misses by 0.835 % (design failure notes, 35.5).
-  The remedy is a temperature slope on IBV that brings the drift inside VI's reach less one count (section 8.10,
-  design failure notes, section 32).
-- The blocks that miss or are not kept at the corner crossings (section 8.9). pump_hold misses at slow-cold and at
-  ff, 125 C and 0.665 V, and bias_pd_current at that fast and hot crossing. The start-up bench at ff with R and C
-  +20 % ran past its time limit. The bias bench at slow-cold now meets its rows, but that crossing is not yet kept
-  as a row.
-- signoff_cpu_budget. The sign-off run of commit 042a723 took 262 CPU-minutes against the architecture's 200
-  (section 8.6).
-- The row that holds the ring's clamped maximum below the dividers' ranges is not built, the flow times the
-  logic's fb clock at 500 MHz, below the ring's clamped maximum over 14 at ff, and the crossings do not cross the
-  resistors' spread with the ring's range (design review, section 7).
-- ``make wireload2x`` and ``make datasheet``, which are not built.
+- band_temperature_hold. At 0.665 V a band that the search picks at -40 C for 4.2 GHz runs faster at 125 C, and
+  at ff VI no longer brings it down to 4.2 GHz, with a margin of -0.83 % in the sign-off run of commit 537ffb6.
+  The band holds at tt (0.79 %), at ss (1.35 %) and at 0.735 V at every corner (8.20 % or more). The tt margin
+  turned positive only because the larger output stages slow the ring by about 1 %, with no attempt yet at the
+  reference's temperature slope, which is the remedy (section 8.10, design failure notes, sections 32 and 35.5).
+- The blocks at the corner crossings, outside CI (section 8.9). pump_hold reads 10.30 mV at ss, -40 C and
+  0.665 V and 16.78 mV at ff, 125 C and 0.665 V on this release's pump, over its 10 mV limit. bias_pd_current
+  read 2578 nA at that fast and hot crossing on commit 566f301, over its 2000 nA limit. The start-up bench at ff
+  with R and C +20 % ran past its time limit and was not run again. The bias bench at ss, -40 C and 0.665 V now
+  meets its rows, but that crossing is not yet kept as a row (design failure notes, section 38).
+- signoff_cpu_budget. The sign-off takes more than the architecture's 200 CPU-minutes (section 8.6).
+- The row that holds the ring's clamped maximum below the dividers' ranges is not built (RR-26). The flow times
+  the logic's fb clock at 500 MHz, below the ring's clamped maximum over 14 at ff (RR-27). The crossings do not
+  cross the resistors' spread with the ring's range, because the ring and start-up decks do not name rscale
+  (RR-29). All three are in the design review, section 7.
+- ``make wireload2x`` and ``make datasheet``, which are not built yet.
 
-quad_error is no longer on the list. It read 2.783 ps with CCM = 1 and 2.684 ps with CCM = 0 on the quad bench
-(design failure notes, 37.3), within its 3 ps limit but above the architecture's 2.2 ps target, because the buffers
-and the vco are over their shares (section 8.7).
+quad_error is met and is no longer on the list. It reads 2.783 ps with CCM = 1 and 2.690 ps with CCM = 0 in the
+sign-off run of commit 537ffb6, with no seed needing an operating-point fallback in either mode. That is within its
+3 ps limit but above the architecture's 2.2 ps target, because the buffers and the vco are over their shares
+(section 8.7).
 
 The table below compares this release with the previous one, whose ring and bias were built far under their
 budget, on the rows that the new cells were made for. Both columns come from ``.ci/run`` on a clean clone, on
@@ -937,15 +941,15 @@ device noise through the model.
    * - Row
      - Limit
      - Previous release (commit a009450)
-     - This release (commit 042a723)
+     - This release (commit 537ffb6)
    * - jitter at ss, CCM = 1 and 0
      - 4 ps
      - 13.92 and 13.91 ps
-     - 2.49 and 2.47 ps
-   * - quad_error at ss
+     - 2.51 and 2.51 ps
+   * - quad_error at ss, CCM = 1 and 0
      - 3 ps
      - no figure (stops at seed 7018)
-     - 3.52 ps (not met)
+     - 2.78 and 2.69 ps
    * - band_reach_fail at ss
      - 0
      - no figure
@@ -953,28 +957,25 @@ device noise through the model.
    * - band_high at ss
      - 4.9 GHz min
      - 5.36 GHz
-     - 5.74 GHz
+     - 5.70 GHz
    * - bw_min and bw_max over the corners
      - 14 and 28 MHz
      - 15.74 and 24.45 MHz
-     - 21.26 and 24.72 MHz
+     - 20.10 and 25.45 MHz
    * - relock at ss
      - 400 ns
      - 266.7 ns
-     - 350.0 ns
+     - 160.0 ns
    * - ring_startup, worst
      - 20 ns
      - 2.05 ns
-     - 10.25 ns
+     - 9.93 ns
    * - power of the blocks at tt
      - 26 mW
      - 1.05 mW
-     - 3.09 mW
-   * - ring's supply sensitivity at tt and ss (printed, not a row)
-     -
-     - 3.10 and 5.16 GHz/V
-     - -0.51 and +0.70 GHz/V
+     - 3.11 mW
 
 The previous release's quad bench stopped at seed 7018, whose ring did not leave its operating point, and its
-jitter was set by the bias cell's current noise. Section 8.8 compares the two rings under a supply step, and
-sections 8.9 and 8.10 at slow-cold.
+jitter was set by the bias cell's current noise. Section 8.3 compares the two rings' supply sensitivity, which the
+ring bench prints but does not judge. Section 8.8 compares the two rings under a supply step, and sections 8.9 and
+8.10 at slow-cold.
