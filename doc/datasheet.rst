@@ -667,9 +667,8 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    the trapezoidal rule (section 8.1). The model bench took 48 CPU-minutes over its six runs, the ring bench 32,
    the start-up bench 31 and the temphold bench 12. These benches alone add up to about 240 CPU-minutes, over the
    architecture's 200 for the whole sign-off, so the budget stays on the pending list (signoff_cpu_budget). The
-   quad bench's CPU time in this run is not given in this datasheet. Its full run of commit 38e7bb9, with no
-   fallbacks, took 771 and 796 CPU-s a mode, against 1058 and 1113 CPU-s in the sign-off run of commit 042a723
-   (design failure notes, 37.3).
+   quad bench took 807 and 810 CPU-s a mode with no fallbacks, against 1058 and 1113 CPU-s in the sign-off run of
+   commit 042a723.
 
    The sign-off run of commit 042a723, on the earlier output stages, took 49 minutes of wall time and 262
    CPU-minutes on this machine, with its three loop runs at 16 to 27 CPU-minutes each. The previous release took 25
@@ -850,7 +849,7 @@ sign-off run of commit 042a723, on the earlier output stages, such a band ran 12
 slow every band by about 1 %, which brings the tt margin inside. No change aimed at the drift was made, and ff
 still misses. In a single run on these stages the case that set the margin at ff was ratio 8 with band 8
 searched at -40 C, whose reach at 125 C started at 4.840 GHz (design failure notes, 35.5). At 0.735 V VI's range
-is 0.335 V against 0.265 V, and every corner holds with 8.20 % or more. The remedy is a temperature slope on IBV
+is 0.335 V against 0.265 V, and every corner holds with 8.19 % or more. The remedy is a temperature slope on IBV
 that brings the drift inside VI's reach less one count (design failure notes, 32.5).
 
 9. The clock-controlled divider
@@ -910,7 +909,7 @@ cause and fix. The open items of this release are the following.
 
 - band_temperature_hold. At 0.665 V a band that the search picks at -40 C for 4.2 GHz runs faster at 125 C, and
   at ff VI no longer brings it down to 4.2 GHz, with a margin of -0.83 % in the sign-off run of commit 537ffb6.
-  The band holds at tt (0.79 %), at ss (1.35 %) and at 0.735 V at every corner (8.20 % or more). The tt margin
+  The band holds at tt (0.79 %), at ss (1.35 %) and at 0.735 V at every corner (8.19 % or more). The tt margin
   turned positive only because the larger output stages slow the ring by about 1 %, with no attempt yet at the
   reference's temperature slope, which is the remedy (section 8.10, design failure notes, sections 32 and 35.5).
 - The blocks at the corner crossings, outside CI (section 8.9). pump_hold reads 10.30 mV at ss, -40 C and

@@ -56,7 +56,7 @@ of the two is given.
 | band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.33 GHz | 3.42 GHz | 3.31 GHz | ring bench |
 | band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.38 GHz | 5.70 GHz | 6.92 GHz | ring bench |
 | band_overlap, least overlap of neighbours | 2 % min | 27.3 % | 17.9 % | 34.7 % | ring bench |
-| band_temperature_hold, least margin of the target inside a band held from -40 to 125 C or back, 0.665 V | 0 % min | 0.79 % | 1.35 % | -0.83 % (not met) | temphold bench, CCM = 1 (8.20 % or more at 0.735 V) |
+| band_temperature_hold, least margin of the target inside a band held from -40 to 125 C or back, 0.665 V | 0 % min | 0.79 % | 1.35 % | -0.83 % (not met) | temphold bench, CCM = 1 (8.19 % or more at 0.735 V) |
 | crossing_slow_cold, band 15 at VI = vdd - 0.2 V, -40 C, 0.665 V | 4.9 GHz min | | 5.60 GHz | | temphold bench, CCM = 1 |
 | div_fmax_cc, CCM = 1 | 5.9 GHz min | | 38.4 GHz | | divider bench, driven by a copy of the ring's output stage |
 | div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 38.4 GHz | | divider bench, the top of its sweep in both modes |
@@ -89,7 +89,7 @@ The following are not met, and stand on the pending list (signoff/pending) with 
 
 - band_temperature_hold. At 0.665 V a band searched at -40 C for 4.2 GHz runs faster at 125 C, and VI no longer
   brings it down to 4.2 GHz at ff (margin -0.83 %). It holds at tt (0.79 %), at ss (1.35 %) and at 0.735 V at every
-  corner (8.20 % or more). The tt margin turned positive because the larger output stages slow the ring by about
+  corner (8.19 % or more). The tt margin turned positive because the larger output stages slow the ring by about
   1 %, not by a change aimed at the drift (temphold bench, design failure notes, sections 32 and 35.5).
 - Blocks at the corner crossings (outside CI). pump_hold reads 10.30 mV at ss, -40 C and 0.665 V and 16.78 mV at
   ff, 125 C and 0.665 V on this release's pump (limit 10 mV), bias_pd_current read 2578 nA at that fast-hot
