@@ -358,9 +358,9 @@ failure note that records it.
      - trapezoidal (1)
    * - bench CPU time
      -
-     - 1866 s
-     - 1811 s
-     - 3335 s, both attempts
+     - 2485 s
+     - 2442 s
+     - 4711 s, both attempts
 
 At tt and ss the bench ran through with gear integration. At ff the lock run with gear stopped at the end of a
 reference edge at 110.741 ns, and the bench ran its decks again from the preset with the trapezoidal rule, which
@@ -661,14 +661,17 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    doc/flow_layout.png the routed logic.
 
 8.6 Sign-off cost
-   The sign-off run of commit 537ffb6 took CPU_WALL_MIN minutes of wall time and CPU_TOTAL_MIN CPU-minutes (user
-   and system) on this 8-core machine. The three transistor loop runs took 1866, 1811 and 3335 CPU-s at tt, ss
-   and ff, 117 CPU-minutes together, where the ff run holds the stopped attempt with gear and the run again with
-   the trapezoidal rule (section 8.1). The model bench took 48 CPU-minutes over its six runs, the ring bench 32,
-   the start-up bench 31 and the temphold bench 12. These benches alone add up to about 240 CPU-minutes, over the
-   architecture's 200 for the whole sign-off, so the budget stays on the pending list (signoff_cpu_budget). The
-   quad bench took 807 and 810 CPU-s a mode with no fallbacks, against 1058 and 1113 CPU-s in the sign-off run of
-   commit 042a723.
+   The sign-off run of commit 537ffb6 took 106 minutes of wall time and 461 CPU-minutes (user and system) on this
+   8-core machine, with 79 minutes for the spec rows and 27 minutes for the planted faults. That is over the
+   architecture's 200 CPU-minutes and near CI's 120-minute stop, so the budget stays on the pending list
+   (signoff_cpu_budget). The three transistor loop runs took 2485, 2442 and 4711 CPU-s at tt, ss and ff, 161
+   CPU-minutes together, where the ff run holds the attempt that gear stopped and the run again with the
+   trapezoidal rule (section 8.1), and that run alone set the spec rows' wall time. The quad bench took 1157 and
+   1102 CPU-s a mode and the model bench 537 to 854 CPU-s a run. Every bench ran one job a core, so these per-run
+   figures are about a third above those of single runs on an idle machine (the same loops took 1866 and 1811
+   CPU-s at tt and ss, and the quad bench 807 and 810 CPU-s, in a sign-off run of commit cb21c4c that was stopped
+   before its faults). The 2 ps step of the ring, temperature-hold and loop decks, which the larger output stages
+   need, is the main cause of the rise over the 262 CPU-minutes of the run of commit 042a723.
 
    The sign-off run of commit 042a723, on the earlier output stages, took 49 minutes of wall time and 262
    CPU-minutes on this machine, with its three loop runs at 16 to 27 CPU-minutes each. The previous release took 25

@@ -96,11 +96,12 @@ The following are not met, and stand on the pending list (signoff/pending) with 
   crossing (limit 2000 nA, commit 566f301), and the start-up bench at ff with R and C +20 % ran past its time
   limit. The bias bench now runs at ss, -40 C and 0.665 V, but that crossing is not yet kept as a row (design
   failure notes, 32.8 and 38).
-- The CPU budget. This run took CPU_WALL minutes of wall time and CPU_MIN CPU-minutes (user and system) on this
-  8-core machine, over the architecture's 200. The ring, temperature-hold and loop decks now take 2 ps at every
-  corner, because the larger output stages switch in 2.6 to 4.8 ps and a 3 ps step stopped on their first edges,
-  and the ff loop runs twice when gear stops it (design failure notes, 35.2, 36.1 and 36.6). The quad bench fell
-  from 36 to 27 CPU-minutes without its fallbacks.
+- The CPU budget. This run took 106 minutes of wall time and 461 CPU-minutes (user and system) on this 8-core
+  machine, against the architecture's 200 and the 262 of the run of commit 042a723, and its wall time is near CI's
+  120-minute stop. The ring, temperature-hold and loop decks now take 2 ps at every corner, because the larger
+  output stages switch in 2.6 to 4.8 ps and a 3 ps step stopped on their first edges, and the ff loop runs twice
+  because gear stops it at a reference edge (design failure notes, 35.2, 36.1 and 36.6). The three loop runs took
+  161 CPU-minutes, and the ff run alone (4711 CPU-s) set the spec rows' 79 minutes of wall time.
 - The row that holds the ring's clamped maximum below the dividers' ranges, the fb period in the flow's
   constraints, and the crossing of the resistors' spread with the ring's range (design review, RR-26, RR-27 and
   RR-29).
