@@ -2789,3 +2789,21 @@ and single parts of those runs rerun from their run folders with one setting cha
    impulse-sensitivity run's check at 100 steps with CCM = 0, were not run. The ring run's windows were not
    shortened, because the 0.4 ns window holds two crossings only down to 2.5 GHz (11.5) and the 0.3 ns settling
    is what the ring needs at ss after a step.
+
+
+40. The sign-off run of commit 537ffb6
+======================================
+
+``.ci/run`` on a clean clone of commit 537ffb6 with an empty HOME ended ``SIGNOFF OPEN`` with exit 0: 547 unit
+tests passed, 50 of 51 spec items were met, and the four planted faults were caught. band_temperature_hold is the
+one row missed (-0.83 % at ff and 0.665 V). The loop locked at every corner (5.64, 2.82 and 7.97 ps), tt and ss
+with gear and ff with the trapezoidal rule after gear stopped its lock run at 110.741 ns (36.6). quad_error read
+2.78 ps with CCM = 1 and 2.69 ps with CCM = 0, and no quad seed needed an operating-point fallback. No other deck
+stopped. Every spec figure equals that of the run of commit cb21c4c, which was stopped before its faults.
+
+40.1 Time
+   The run took 106 minutes of wall time and 461 CPU-minutes (user 27518 s, system 117 s), against 262
+   CPU-minutes for commit 042a723 and the architecture's 200. The loops took 2485, 2442 and 4711 CPU-s at tt, ss
+   and ff, the quad bench 1157 and 1102 CPU-s a mode, the model bench 537 to 854 CPU-s a run, and the faults 27
+   minutes of wall time. With every core busy these per-run figures read about a third above those of the run
+   of commit cb21c4c. The budget stays on the pending list.
