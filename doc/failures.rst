@@ -2807,3 +2807,10 @@ stopped. Every spec figure equals that of the run of commit cb21c4c, which was s
    and ff, the quad bench 1157 and 1102 CPU-s a mode, the model bench 537 to 854 CPU-s a run, and the faults 27
    minutes of wall time. With every core busy these per-run figures read about a third above those of the run
    of commit cb21c4c. The budget stays on the pending list.
+
+40.2 A cheaper planted model fault did not fail its row
+   The planted model fault reruns the model bench at every corner and mode of bw_max, six runs. A slip aimed at
+   the spur row, which runs at ss alone, would take two. A copy with the PMOS of the VI hold gate driven by stop in
+   place of run (``signoff sim ... model --corner ss --at ccm=1``) did not fail spur: the bench stopped because a
+   pulse of the integral pump missed its fitted line by 26 %, and a stopped bench is no catch. The fault on bw_max
+   stays.
