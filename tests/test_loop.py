@@ -224,15 +224,13 @@ def test_preset_puts_ring_in_a_running_state_and_div2_in_one_state():
 
 # integration method ladder
 
-def test_deck_takes_the_present_method(tmp_path):
+def test_deck_takes_the_present_method(monkeypatch, tmp_path):
     body = tmp_path / "body.sp"
     body.write_text(".option rshunt=1e9 klu method=gear\n")
-    loop.method[0] = "trap"
-    try:
-        text = loop.deck("t", [], body, {}, [])
-    finally:
-        loop.method[0] = loop.METHODS[0]
+    monkeypatch.setattr(loop, "method", ["trap"])
+    text = loop.deck("t", [], body, {}, [])
     assert "method=trap" in text and "method=gear" not in text
+    monkeypatch.setattr(loop, "method", [loop.METHODS[0]])
     assert "method=gear" in loop.deck("t", [], body, {}, [])
 
 
@@ -250,6 +248,7 @@ def ladder_run(monkeypatch, tmp_path, first_error):
         raise Stopped
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "method", [loop.METHODS[0]])
     monkeypatch.setattr(loop, "corner_parts", lambda: ([], "top", 0.7))
     monkeypatch.setattr(loop, "locked_run", locked_run)
     return calls
@@ -261,7 +260,6 @@ def test_a_stopped_run_is_rerun_with_the_next_method(monkeypatch, tmp_path, caps
         "timestep = 2.5e-24: trouble with node \"vgear#branch\")"))
     with pytest.raises(Stopped):
         loop.main()
-    loop.method[0] = loop.METHODS[0]
     assert calls == ["gear", "trap"]
     printed = capsys.readouterr().out
     assert "method=gear stopped at 110.741 ns" in printed
@@ -283,8 +281,8 @@ def test_the_last_method_stopping_fails_the_bench(monkeypatch, tmp_path):
         raise stopped
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "method", [loop.METHODS[0]])
     monkeypatch.setattr(loop, "corner_parts", lambda: ([], "top", 0.7))
     monkeypatch.setattr(loop, "locked_run", locked_run)
     with pytest.raises(loop.BenchError):
         loop.main()
-    loop.method[0] = loop.METHODS[0]
