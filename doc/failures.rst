@@ -2799,7 +2799,8 @@ tests passed, 50 of 51 spec items were met, and the four planted faults were cau
 one row missed (-0.83 % at ff and 0.665 V). The loop locked at every corner (5.64, 2.82 and 7.97 ps), tt and ss
 with gear and ff with the trapezoidal rule after gear stopped its lock run at 110.741 ns (36.6). quad_error read
 2.78 ps with CCM = 1 and 2.69 ps with CCM = 0, and no quad seed needed an operating-point fallback. No other deck
-stopped. Every spec figure equals that of the run of commit cb21c4c, which was stopped before its faults.
+stopped. Every spec figure that the run of commit cb21c4c recorded, which was stopped before its faults, is
+the same here. That run voided the ff loop's rows (36.6), and the ff loop printed the same figures there.
 
 40.1 Time
    The run took 106 minutes of wall time and 461 CPU-minutes (user 27518 s, system 117 s), against 262
