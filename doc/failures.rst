@@ -2815,3 +2815,25 @@ the same here. That run voided the ff loop's rows (36.6), and the ff loop printe
    place of run (``signoff sim ... model --corner ss --at ccm=1``) did not fail spur: the bench stopped because a
    pulse of the integral pump missed its fitted line by 26 %, and a stopped bench is no catch. The fault on bw_max
    stays.
+
+
+42. Planted model fault on the jitter row
+=========================================
+
+The planted model fault of 40.2 had the proportional pump at 128 fins in place of 64, which the model bench
+caught on bw_max. bw_max runs at every corner and mode, so the fault reran the model bench six times, 3161 CPU-s
+in the sign-off run of commit 537ffb6. The jitter row runs at ss alone, in both modes, so a slip caught there
+costs two runs.
+
+42.1 The bias filter capacitor typed in fF
+   The new fault types the IBV filter's Cfilt as 20f in place of 20p, a unit slip. The filter's corner then
+   moves up a thousandfold and the reference current's noise reaches the ring's band legs. Applied to a copy
+   (``signoff sim signoff/arkquadpll.toml model --corner ss --at ccm=1 -j 1``), the bench ran through and
+   read rj_ps 5.552 ps against the limit of 4 ps, with the bias cell's share at 76.1 % (4.844 ps). Every other
+   row it judges there was met (bw_min 21.811 MHz, bw_max 25.437 MHz, spur -73.33 dBc, cold start 2.343 us),
+   so jitter and jitter_stretch are the only rows that moved. The run took 535 CPU-s with four other ngspice
+   runs on the machine. The mode CCM = 0 was not run with the fault here.
+
+42.2 Fault entry
+   fault_circuit_model now applies this patch and must fail spec:jitter. The pump fault on pump_gear_square
+   stays the second circuit fault, and the 128-fin patch is removed.
