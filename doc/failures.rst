@@ -2815,3 +2815,129 @@ the same here. That run voided the ff loop's rows (36.6), and the ff loop printe
    place of run (``signoff sim ... model --corner ss --at ccm=1``) did not fail spur: the bench stopped because a
    pulse of the integral pump missed its fitted line by 26 %, and a stopped bench is no catch. The fault on bw_max
    stays.
+
+
+41. Charge tolerance
+====================
+
+ngspice sizes each time step so that the estimated truncation error of every capacitor's charge stays below
+TRTOL (7) times RELTOL (1e-3) times the larger of that charge and CHGTOL. CHGTOL defaults to 1e-14 C, while a node
+of this kit holds about 1e-16 C (a fraction of a femtofarad at 0.7 V). The bound is then never reached, no step is
+rejected for its error, and every step is the maximum step. The lock runs of the sign-off run of commit 537ffb6
+wrote 88540, 88530 and 88510 points for 175.7 ns at tt, ss and ff, one every 2 ps. The runs below are copies of
+the benches' decks in folders under build/, each run with ``ngspice -b`` in a folder whose .spiceinit sets
+num_threads=1, with CCM = 1 and the preset of section 35. CPU-s is the user time of the ngspice process.
+
+41.1 The ring deck
+   The ring bench's deck for one band (bias, ring, div2 and its loads) was run with its header at ff (0.735 V,
+   -40 C, R and C -20 %) for its first 0.4 ns, ``tran 3p 0.4n 0 3p``, with the options named below on an
+   ``.option`` line. With the default tolerances bands 0, 4, 8, 12 and 15 all stopped with "Timestep too small" at
+   their first clock edges, 0.106 to 0.160 ns in (35.2), and ``trtol=1`` stopped band 0 at the same time. With
+   ``chgtol=1e-17`` all five bands ran through at 3 ps, and band 0 at 4 ps and band 15 at 5 ps ran as well. Band 8
+   over the whole 6 ns staircase stopped at 4 ps with ``chgtol=1e-16`` (0.59 ns) and ``chgtol=3e-17`` (1.89 ns),
+   and with ``chgtol=1e-17`` together with ``trtol=30`` or ``trtol=100`` at 2.5 to 5 ps (0.12 to 3.11 ns). At tt,
+   the default tolerances at 3 ps stopped band 13 alone of six, at 0.115 ns naming vp, as in 35.2, and
+   ``chgtol=1e-17`` ran it through. Bands 0, 4, 8, 12, 13 and 15 all ran at 3 ps with ``chgtol=1e-17`` at tt and
+   ss, and at ss with the default tolerances as well.
+
+   Band 8 was then run over the whole staircase (``tran STEP 6n 0 STEP``, the two clock outputs written), and the
+   frequency at each of the five VI levels was read with the ring bench's own windows and crossing count. The
+   table below gives each run's cost and its largest difference from the default solver at 1 ps at the same
+   corner.
+
+   ======  ===================================  =====  =======  ========================
+   corner  options, maximum step                CPU-s  points   largest difference
+   ======  ===================================  =====  =======  ========================
+   ff      default, 0.5 ps                      60.1   12038    -0.009 %
+   ff      default, 1 ps                        29.9   6038     (4.2418 to 6.1303 GHz)
+   ff      default, 2 ps                        24.1   3038     +0.031 %
+   ff      chgtol=1e-17, 1 ps                   35.6   6669     +0.017 %
+   ff      chgtol=1e-17, 2 ps                   30.8   4615     +0.097 %
+   ff      chgtol=1e-17, 3 ps                   32.0   4369     +0.127 %
+   ff      chgtol=1e-17, 4 ps                   34.9   4199     +0.174 %
+   ff      chgtol=1e-17, 5 ps                   40.3   4160     +0.176 %
+   ff      chgtol=1e-18, 4 ps                   42.8   5380     +0.143 %
+   ff      chgtol=1e-17 and gear, 4 ps          54.0   7309     +0.150 %
+   ff      chgtol=1e-17 and trtol=1, 2 ps       66.3   10426    +0.016 %
+   ff      chgtol=1e-17 and reltol=1e-4, 2 ps   82.0   11799    +0.010 %
+   tt      default, 1 ps                        27.3   6038     (4.1886 to 5.6679 GHz)
+   tt      default, 2 ps                        15.7   3038     +0.013 %
+   tt      default, 3 ps                        12.4   2038     -0.053 %
+   tt      chgtol=1e-17, 2 ps                   25.4   3981     +0.073 %
+   tt      chgtol=1e-17, 3 ps                   29.5   3551     +0.131 %
+   ss      default, 1 ps                        30.3   6038     (4.1431 to 5.1163 GHz)
+   ss      default, 2 ps                        15.5   3038     -0.015 %
+   ss      default, 3 ps                        15.9   2038     -0.061 %
+   ss      chgtol=1e-17, 2 ps                   20.2   3430     +0.007 %
+   ss      chgtol=1e-17, 3 ps                   18.1   2795     +0.016 %
+   ======  ===================================  =====  =======  ========================
+
+   With the charge tolerance in force the solver takes steps of 1.3 to 1.4 ps on average at ff and costs more than
+   the fixed 2 ps step. Its frequencies read high, by 0.10 to 0.18 % at ff and up to 0.13 % at tt, although no
+   step is longer than the fixed step's and every fixed step from 0.5 to 3 ps reads within 0.061 %. The cause of
+   that offset was not found. It falls within 0.02 % with a 1 ps maximum step, with ``trtol=1`` or with
+   ``reltol=1e-4``, all of which take steps shorter than 1 ps on average and cost more than the default solver at
+   1 ps.
+
+41.2 The lock run's stop at ff
+   The lock deck of the ff loop bench in the sign-off run of commit 537ffb6 (band 5, VI 0.36902 V, KLU, gear,
+   2 ps) was copied with its header and cells and run three times at once, writing v(ref) and v(fb) as the bench
+   does. Stopped at 112 ns and otherwise unchanged, it stopped with "Timestep too small" at 110.741 ns, trouble
+   with node vgear#branch, after 55791 points and with the same supply current up to the stop (-5.7291 mA) as the
+   sign-off run, so the stop repeats exactly. With ``.option chgtol=1e-17`` and the trapezoidal rule in place of
+   gear the deck ran to its end (175.73 ns). The same deck with ``chgtol=1e-17`` on gear was still running after
+   4500 CPU-s and was stopped unfinished. ngspice -b prints no progress, so it is not known whether it had passed
+   110.741 ns.
+
+   Two more copies ran the same deck to 45 ns at a 1 ps step for the start of the lock: the default solver with
+   the trapezoidal rule at the default tolerances, which is the reference of the solver check, and KLU with the
+   trapezoidal rule and ``chgtol=1e-17``. The figures below come from each run's edges with the bench's own
+   functions (rising edges at vdd/2, hold error over the last 20 of 50 cycles, correction after ten cycles), and
+   the gap is the largest difference of an edge error from the 1 ps run over cycles 1 to 12. The sign-off column
+   is its run with the trapezoidal rule at 2 ps, which started from its own preset (VI 0.36882 V, reference edges
+   0.14 ps earlier), the gear column is the copy stopped at 112 ns, and the chgtol columns are KLU with the
+   trapezoidal rule at the maximum step given.
+
+   ==========================  ==========  ==========  ==========  ==========  ==========
+   figure                      sign-off    gear        default     chgtol      chgtol
+                                                       1 ps        2 ps        1 ps
+   ==========================  ==========  ==========  ==========  ==========  ==========
+   first_err_ps                -50.05      -50.06      -51.52      -56.74      -51.99
+   tr_correction_pct           80.44       81.42       83.06       95.11       84.07
+   gap to the 1 ps run (ps)    1.68        1.46        0           6.93        0.59
+   hold_err_ps                 7.971                               6.865
+   settle_ns                   73.35                               23.35
+   tr_count_slips              0           0           0           0           0
+   end of run (ns)             175.73      110.74      45.00       175.73      45.00
+   points                      88510       55791       45184       149593      51126
+   mean step (ps)              1.99        1.98        1.00        1.17        0.88
+   CPU-s                                   978         669         2888        806
+   ==========================  ==========  ==========  ==========  ==========  ==========
+
+   Over the first twelve cycles the fixed 2 ps runs lie within 1.7 ps of the 1 ps run, and the charge tolerance at
+   a 1 ps maximum step within 0.6 ps. At a 2 ps maximum step the charge tolerance moves the start error by 5.2 ps
+   and every edge after it by up to 6.9 ps, which is about what a ring running 0.1 % fast (41.1) gains in the
+   7.4 ns before the first counted edge. Its lock then settles at 6 to 7 ps from cycle 17 on, while the fixed-step
+   run overshoots to 10.9 ps and is still drifting down through the hold window. At the last edge the two read
+   5.81 and 6.34 ps. The hold figure of 6.865 ps therefore comes from a start that the 1 ps run does not confirm,
+   and the step check of this deck fails at 2 ps with the charge tolerance.
+
+41.3 Cost
+   The sign-off run's logs give no time for the lock runs alone. Their files were written about 23 minutes (gear,
+   to the stop) and 33 minutes (the trapezoidal rule) of wall time apart with every core busy, and the whole ff
+   loop bench took 4711 CPU-s for both attempts. In the copies here, run three at once, the gear run took
+   8.8 CPU-s a simulated ns at 2 ps and the charge tolerance on the trapezoidal rule at 2 ps 16.4 CPU-s a ns
+   (2888 CPU-s for the whole lock run, 1.69 times the points). A fixed 2 ps lock run of 175.7 ns at the first rate
+   takes about 1550 CPU-s, so the charge tolerance costs about as much as the stopped gear run and the trapezoidal
+   rerun together, 978 and about 1550 CPU-s. The default solver at 1 ps took 14.9 CPU-s a ns and KLU with the
+   charge tolerance at 1 ps 17.9 CPU-s a ns.
+
+   The bench is left as it is. The charge tolerance removes the stop at 110.741 ns but fails the step check at
+   2 ps and costs almost twice the fixed step a ns, so it is no replacement for the rerun on the trapezoidal rule.
+   The cause of the stop with gear at the fixed step was not located further.
+
+41.4 Not run
+   The lock run with gear and the charge tolerance did not finish (41.2). The charge tolerance at a 1 ps maximum
+   step and the default solver at 1 ps were run only to 45 ns, so neither is known to pass the reference edge at
+   110.741 ns, and neither was run at tt or ss. The lock runs at tt and ss were not rerun with the charge
+   tolerance. The offset of the ring's frequency with the charge tolerance at 2 to 5 ps (41.1) was not explained.
