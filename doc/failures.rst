@@ -2884,10 +2884,8 @@ num_threads=1, with CCM = 1 and the preset of section 35. CPU-s is the user time
    2 ps) was copied with its header and cells and run three times at once, writing v(ref) and v(fb) as the bench
    does. Stopped at 112 ns and otherwise unchanged, it stopped with "Timestep too small" at 110.741 ns, trouble
    with node vgear#branch, after 55791 points and with the same supply current up to the stop (-5.7291 mA) as the
-   sign-off run, so the stop repeats exactly. With ``.option chgtol=1e-17`` and the trapezoidal rule in place of
-   gear the deck ran to its end (175.73 ns). The same deck with ``chgtol=1e-17`` on gear was still running after
-   4500 CPU-s and was stopped unfinished. ngspice -b prints no progress, so it is not known whether it had passed
-   110.741 ns.
+   sign-off run, so the stop repeats exactly. With ``.option chgtol=1e-17`` added the deck ran to its end
+   (175.73 ns), on gear and with the trapezoidal rule in place of gear alike, with no stop.
 
    Two more copies ran the same deck to 45 ns at a 1 ps step for the start of the lock: the default solver with
    the trapezoidal rule at the default tolerances, which is the reference of the solver check, and KLU with the
@@ -2896,31 +2894,32 @@ num_threads=1, with CCM = 1 and the preset of section 35. CPU-s is the user time
    the gap is the largest difference of an edge error from the 1 ps run over cycles 1 to 12. The sign-off column
    is its run with the trapezoidal rule at 2 ps, which started from its own preset (VI 0.36882 V, reference edges
    0.14 ps earlier), the gear column is the copy stopped at 112 ns, and the chgtol columns are KLU with the
-   trapezoidal rule at the maximum step given.
+   trapezoidal rule, or gear where named, at the maximum step given.
 
-   ==========================  ==========  ==========  ==========  ==========  ==========
-   figure                      sign-off    gear        default     chgtol      chgtol
-                                                       1 ps        2 ps        1 ps
-   ==========================  ==========  ==========  ==========  ==========  ==========
-   first_err_ps                -50.05      -50.06      -51.52      -56.74      -51.99
-   tr_correction_pct           80.44       81.42       83.06       95.11       84.07
-   gap to the 1 ps run (ps)    1.68        1.46        0           6.93        0.59
-   hold_err_ps                 7.971                               6.865
-   settle_ns                   73.35                               23.35
-   tr_count_slips              0           0           0           0           0
-   end of run (ns)             175.73      110.74      45.00       175.73      45.00
-   points                      88510       55791       45184       149593      51126
-   mean step (ps)              1.99        1.98        1.00        1.17        0.88
-   CPU-s                                   978         669         2888        806
-   ==========================  ==========  ==========  ==========  ==========  ==========
+   ==========================  ========  ========  ========  ==========  ========  ========
+   figure                      sign-off  gear      default   chgtol      chgtol    chgtol
+                                                   1 ps      gear, 2 ps  2 ps      1 ps
+   ==========================  ========  ========  ========  ==========  ========  ========
+   first_err_ps                -50.05    -50.06    -51.52    -58.16      -56.74    -51.99
+   tr_correction_pct           80.44     81.42     83.06     96.67       95.11     84.07
+   gap to the 1 ps run (ps)    1.68      1.46      0         8.70        6.93      0.59
+   hold_err_ps                 7.971                         6.201       6.865
+   settle_ns                   73.35                         26.68       23.35
+   tr_count_slips              0         0         0         0           0         0
+   end of run (ns)             175.73    110.74    45.00     175.73      175.73    45.00
+   points                      88510     55791     45184     241791      149593    51126
+   mean step (ps)              1.99      1.98      1.00      0.73        1.17      0.88
+   CPU-s                                 978       669       4733        2888      806
+   ==========================  ========  ========  ========  ==========  ========  ========
 
    Over the first twelve cycles the fixed 2 ps runs lie within 1.7 ps of the 1 ps run, and the charge tolerance at
    a 1 ps maximum step within 0.6 ps. At a 2 ps maximum step the charge tolerance moves the start error by 5.2 ps
-   and every edge after it by up to 6.9 ps, which is about what a ring running 0.1 % fast (41.1) gains in the
-   7.4 ns before the first counted edge. Its lock then settles at 6 to 7 ps from cycle 17 on, while the fixed-step
-   run overshoots to 10.9 ps and is still drifting down through the hold window. At the last edge the two read
-   5.81 and 6.34 ps. The hold figure of 6.865 ps therefore comes from a start that the 1 ps run does not confirm,
-   and the step check of this deck fails at 2 ps with the charge tolerance.
+   (6.6 ps on gear) and every edge after it by up to 6.9 ps (8.7 ps on gear), which is about what a ring running
+   0.1 % fast (41.1) gains in the 7.4 ns before the first counted edge. The lock then settles at 5 to 7 ps from
+   cycle 17 on, while the fixed-step run overshoots to 10.9 ps and is still drifting down through the hold window.
+   At the last edge they read 5.81 ps (trapezoidal rule), 6.13 ps (gear) and 6.34 ps. The hold figures of 6.865
+   and 6.201 ps therefore come from a start that the 1 ps run does not confirm, and the step check of this deck
+   fails at 2 ps with the charge tolerance.
 
 41.3 Cost
    The sign-off run's logs give no time for the lock runs alone. Their files were written about 23 minutes (gear,
@@ -2929,15 +2928,16 @@ num_threads=1, with CCM = 1 and the preset of section 35. CPU-s is the user time
    8.8 CPU-s a simulated ns at 2 ps and the charge tolerance on the trapezoidal rule at 2 ps 16.4 CPU-s a ns
    (2888 CPU-s for the whole lock run, 1.69 times the points). A fixed 2 ps lock run of 175.7 ns at the first rate
    takes about 1550 CPU-s, so the charge tolerance costs about as much as the stopped gear run and the trapezoidal
-   rerun together, 978 and about 1550 CPU-s. The default solver at 1 ps took 14.9 CPU-s a ns and KLU with the
-   charge tolerance at 1 ps 17.9 CPU-s a ns.
+   rerun together, 978 and about 1550 CPU-s. On gear the charge tolerance took 4733 CPU-s (26.9 CPU-s a ns,
+   0.73 ps steps on average), as much as the whole ff loop bench of the sign-off run. The default solver at 1 ps
+   took 14.9 CPU-s a ns and KLU with the charge tolerance at 1 ps 17.9 CPU-s a ns.
 
    The bench is left as it is. The charge tolerance removes the stop at 110.741 ns but fails the step check at
-   2 ps and costs almost twice the fixed step a ns, so it is no replacement for the rerun on the trapezoidal rule.
-   The cause of the stop with gear at the fixed step was not located further.
+   2 ps and costs 1.9 (trapezoidal rule) to 3 (gear) times the fixed step a ns, so it is no replacement for the
+   rerun on the trapezoidal rule. The cause of the stop with gear at the fixed step was not located further.
 
 41.4 Not run
-   The lock run with gear and the charge tolerance did not finish (41.2). The charge tolerance at a 1 ps maximum
-   step and the default solver at 1 ps were run only to 45 ns, so neither is known to pass the reference edge at
-   110.741 ns, and neither was run at tt or ss. The lock runs at tt and ss were not rerun with the charge
-   tolerance. The offset of the ring's frequency with the charge tolerance at 2 to 5 ps (41.1) was not explained.
+   The charge tolerance at a 1 ps maximum step and the default solver at 1 ps were run only to 45 ns, so neither
+   is known to pass the reference edge at 110.741 ns, and neither was run at tt or ss. The lock runs at tt and ss
+   were not rerun with the charge tolerance. The offset of the ring's frequency with the charge tolerance at 2 to
+   5 ps (41.1) was not explained.
