@@ -24,16 +24,17 @@ HOLD_CYCLES   = 20
 # run lasts 50 cycles to settle before its last 20.
 RUN_CYCLES    = 50
 FIRST_CYCLES  = 10
-# Every deck of this bench runs on KLU with gear integration at 2 ps. At 3 ps the preset deck at tt (band 7)
-# stopped with "Timestep too small" at the ring's first CKP edge, 0.113 ns in, on KLU and on the default solver
-# alike, and so did ff, with gear as well. With the trapezoidal rule at 2 ps the lock run at ss stopped at a
-# reference edge. Convergence check at each corner's band and VI over 32 periods, against the default solver
-# with the trapezoidal rule at 1 ps: -0.033 % at tt, -0.067 % at ss, -0.014 % at ff.
-STEP          = "2p"
-# Integration methods, in turn. A stop with "Timestep too small" mid-run, at a reference edge, met gear at ff and
-# the trapezoidal rule at ss, each once (design failure notes, 36.4 and 36.6), so a bench that stops is run again
-# from its preset decks with the next method, and says so. Both are checked at 2 ps (36.2 and 36.5).
-METHODS       = ("gear", "trap")
+# The preset decks run on KLU with gear integration at 2 ps. At 3 ps the preset deck at tt (band 7) stopped with
+# "Timestep too small" at the ring's first CKP edge, 0.113 ns in, on KLU and on the default solver alike, and so
+# did ff, with gear as well. Convergence check at each corner's band and VI over 32 periods, against the default
+# solver with the trapezoidal rule at 1 ps: -0.033 % at tt, -0.067 % at ss, -0.014 % at ff.
+PRESET_STEP   = "2p"
+# The probes and the lock run take KLU and the trapezoidal rule at 1 ps, the check's own step. On the fixed 2 ps
+# step the lock run stopped at a reference edge with either method, and the charge tolerance that carried it
+# through moved the lock's start by up to 6.9 ps (design failure notes, 36.4, 36.6 and 41). A bench whose loop
+# deck still stops is run again from its preset with gear at 2 ps, and says so.
+METHODS       = ("trap", "gear")
+STEPS         = {"trap": "1p", "gear": "2p"}
 method        = [METHODS[0]]
 START_ERROR   = 50e-12
 PRESET_STEPS  = 5
@@ -71,8 +72,12 @@ def values(text, name):
         raise BenchError(f"{name} has a value that is not a number") from None
 
 
-def deck(title, parts, body, params, control, extra=()):
-    text = Path(body).read_text().replace(f"method={METHODS[0]}", f"method={method[0]}")
+def deck(title, parts, body, params, control, extra=(), integration=True):
+    text = Path(body).read_text()
+    if integration:
+        if f"method={METHODS[0]}" not in text:
+            raise BenchError(f"{Path(body).name} does not set method={METHODS[0]}, so its integration can't be changed")
+        text = text.replace(f"method={METHODS[0]}", f"method={method[0]}")
     lines = [f"* {title}", *(f".include {part}" for part in parts), text]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += list(extra)
@@ -103,12 +108,13 @@ def ring_runs(folder, name, parts, half, points, periods=BAND_PERIODS):
     for code, offset, *supply in points:
         control += [f"alterparam vdd={value:.5f}" for value in supply]
         control += [f"alterparam code={code}", f"alterparam dvi={offset:.6f}", "reset",
-                    f"tran 1p {stop:.4e} 0 {STEP}",
+                    f"tran 1p {stop:.4e} 0 {PRESET_STEP}",
                     "let t1 = 0", "let t2 = 0",
                     f"meas tran t1 when v(ckp)={half} rise=1 td={RING_START:.3e}",
                     f"meas tran t2 when v(ckp)={half} rise={periods + 1} td={RING_START:.3e}",
                     f"meas tran vmid_v avg v(vmid) from=2n to={stop:.4e}", "echo ring_point = $&t1 $&t2 $&vmid_v"]
-    text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control, preset_lines(vdd)))
+    text = simulate(folder, name, deck(name, parts, ROOT / "benches/preset.sp", {}, control, preset_lines(vdd),
+                                      integration=False))
     found = re.findall(r"(?m)^ring_point = (\S+) (\S+) (\S+)", text)
     if len(found) != len(points):
         raise BenchError(f"{name} gave {len(found)} ring frequencies for {len(points)} runs")
@@ -176,7 +182,7 @@ def reference(edges, vdd, edge=25e-12):
 def first_edges(folder, name, parts, params, start, edges, stop, vdd):
     """Feedback and ring rising edges of a short run of the loop deck, with the reference edges given so far,
     and the run's time points with VP - VMID."""
-    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {STEP}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.4e} 0 {STEPS[method[0]]}",
                f"wrdata {name}.txt v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid)"]
     source = reference(edges, vdd) if edges else "Vref refsrc 0 0"
     simulate(folder, name, deck(name, parts, ROOT / "benches/loop.sp", params, control, start + [source]))
@@ -330,7 +336,7 @@ def locked_run(folder, parts, top, vdd):
     while edges[-1] + TREF < stop:
         edges.append(edges[-1] + TREF)
     window = (stop - TREF / 2 - HOLD_CYCLES * TREF, stop - TREF / 2)
-    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {STEP}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {STEPS[method[0]]}",
                f"meas tran ivdd avg i(vdd) from={window[0]:.6e} to={window[1]:.6e}",
                "echo supply_current = $&ivdd",
                "wrdata edges.txt v(ref) v(fb)"]
@@ -451,7 +457,7 @@ def supply_step():
     step_edge = edges[first + STEP_BEFORE]
     when = step_edge + SUPPLY_AFTER
     stop = edges[-1] + TREF / 2
-    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {STEP}",
+    control = ["set wr_singlescale", f"tran 1p {stop:.6e} 0 {STEPS[method[0]]}",
                "wrdata step.txt v(ref) v(fb) v(xpll.ckp) v(xpll.vp)-v(xpll.vmid) v(xpll.vi)"]
     simulate(folder, "step", deck("loop supply step", parts + [top], stepped_body(folder, vdd, when), params,
                                   control, start + [reference(edges, vdd)]))

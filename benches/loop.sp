@@ -14,11 +14,10 @@
 * Keep rshunt at 1e9, the largest value at which the operating point converges at tt and ff. At 1e8 the
 * shunts' currents reach the pump outputs as about 18 nA out of VI at tt (3 nA at 1e9), which the loop
 * cancels with a static phase offset of about 12 ps (32 ps at ff).
-* KLU and gear integration at a 2 ps step, as the preset deck, whose ring reads within 0.067 % of the default
-* solver with the trapezoidal rule at 1 ps at tt, ss and ff (design failure notes, 36.5). With the trapezoidal
-* rule at 2 ps the lock run at ss stopped at a reference edge, 110.76 ns in, on KLU and on the default solver,
-* and with gear the one at ff did, so benches/loop.py runs the bench again with the trapezoidal rule on a stop.
-.option rshunt=1e9 gmin=1e-9 itl1=1000 gminsteps=50 klu method=gear
+* KLU and the trapezoidal rule at a 1 ps step (benches/loop.py), the step of the solver check itself. On the
+* fixed 2 ps step the lock run stopped at a reference edge, at ss with the trapezoidal rule and at ff with gear
+* (design failure notes, 36.4, 36.6 and 41).
+.option rshunt=1e9 gmin=1e-9 itl1=1000 gminsteps=50 klu method=trap
 
 * supplies
 Vdd   vdd  0 {vdd}

@@ -251,14 +251,16 @@ Against the same deck at 1 ps, on bands 0, 8 and 15 at the five VI levels with C
 within 0.017 % at tt, 0.025 % at ss and 0.033 % at ff, and within 0.022 % at three crossings at 0.665 V (35.3).
 The check was not run at 0.735 V away from ff.
 
-The loop bench's decks run on KLU with gear integration at 2 ps at every corner. With the trapezoidal rule at 2 ps
-the lock run at ss stopped at the end of a reference edge, where that rule restarts at first order with a short
-step (36.4). Against the default solver with the trapezoidal rule at 1 ps, the preset deck at each corner's band
-and VI read -0.033 % at tt, -0.067 % at ss and -0.014 % at ff over 32 ring periods (36.5). The loop trims VI on
-its own deck at its own step, so the bar is 0.1 % (12.10). With gear the lock run at ff stopped at the end of a
-reference edge as well, so where a deck stops with gear the bench runs its decks again from the preset with the
-trapezoidal rule and prints the method it ended on as loop_method, 0 for gear and 1 for the trapezoidal rule
-(36.6). A stop with both methods fails the bench.
+The loop bench's preset decks run on KLU with gear integration at 2 ps at every corner. Against the default solver
+with the trapezoidal rule at 1 ps, the preset deck at each corner's band and VI read -0.033 % at tt, -0.067 % at ss
+and -0.014 % at ff over 32 ring periods (36.5). The loop trims VI on its own deck at its own step, so the bar is
+0.1 % (12.10). The probes and the lock run take KLU with the trapezoidal rule at 1 ps, the step of that check. On
+the fixed 2 ps step the lock run stopped at the end of a reference edge, at ss with the trapezoidal rule and at ff
+with gear (36.4 and 36.6). A charge tolerance (CHGTOL) of 1e-17 C in place of ngspice's 1e-14 C carried both
+through, but moved the lock's start by up to 6.9 ps against a 1 ps run and cost about 1.9 times the fixed step a
+nanosecond, so it was not taken (41). Where a loop deck still stops, the bench runs its decks again from the preset
+with gear at 2 ps and prints the method it ended on as loop_method, 0 for the trapezoidal rule at 1 ps and 1 for
+gear at 2 ps. A stop with both fails the bench.
 
 The model bench's ring and power runs keep 3 ps at 0.72 V and below and 2 ps above, with the trapezoidal rule.
 That step was checked against 1 ps on the previous release's ring, where 3 ps read within 0.087 % (12.10), and

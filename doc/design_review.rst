@@ -464,9 +464,9 @@ run that covers it.
        35 to 37 and 39). The start-up bench keeps none. The remaining stops were not the preset's: the output
        stages switch CKP and CKN in 2.6 to 4.8 ps, and a 3 ps step stopped on their first edges, so the ring,
        temperature-hold and loop decks take 2 ps at every corner, each checked against a 1 ps default-solver run
-       (notes 35.2, 35.3, 36.1 and 36.2). A stop mid-run at a reference edge met the trapezoidal rule at ss and
-       gear at ff once each, with its cause not found, so the loop bench runs with gear and runs again from its
-       preset with the trapezoidal rule where a deck stops (notes 36.4 to 36.6). The bias bench's stop at ss, -40 C and 0.665 V came from two floating
+       (notes 35.2, 35.3, 36.1 and 36.2). A stop mid-run at a reference edge met the fixed 2 ps step with the
+       trapezoidal rule at ss and with gear at ff, so the loop bench's probes and lock run take the trapezoidal
+       rule at 1 ps, with gear at 2 ps behind them where a deck stops (notes 36.4 to 36.6 and 41). The bias bench's stop at ss, -40 C and 0.665 V came from two floating
        nodes of its start-up pull-up with no wire load (note 38.3).
      - The sign-off run of commit 537ffb6: every ring, quad, temperature-hold, model and start-up run at tt, ss and
        ff ran through. The loop bench locked at every corner (5.64, 2.82 and 7.97 ps), tt and ss with gear and ff

@@ -2937,10 +2937,40 @@ num_threads=1, with CCM = 1 and the preset of section 35. CPU-s is the user time
    rerun on the trapezoidal rule. The cause of the stop with gear at the fixed step was not located further.
 
 41.4 Not run
-   The charge tolerance at a 1 ps maximum step and the default solver at 1 ps were run only to 45 ns, so neither
-   is known to pass the reference edge at 110.741 ns, and neither was run at tt or ss. The lock runs at tt and ss
-   were not rerun with the charge tolerance. The offset of the ring's frequency with the charge tolerance at 2 to
-   5 ps (41.1) was not explained.
+   The charge tolerance at a 1 ps maximum step and the default solver at 1 ps were run only to 45 ns. The whole
+   lock runs at tt and ss with the charge tolerance, and on KLU at 1 ps at every corner, are in 41.5 and 41.6. The
+   offset of the ring's frequency with the charge tolerance at 2 to 5 ps (41.1) was not explained.
+
+41.5 The charge tolerance at tt and ss, and on the preset deck
+   The tt and ss lock decks of the same sign-off run (bands 7 and 10, KLU, 2 ps) were run to their ends with the
+   trapezoidal rule and ``chgtol=1e-17``, two at a time beside the runs of 41.2. Both ran through, tt in 2331 CPU-s
+   (127049 points, hold_err_ps 4.137) and ss in 1845 CPU-s (105968 points, hold_err_ps 1.667), against 5.638 and
+   2.817 ps in the sign-off run on gear at the fixed step. Their first edge errors read -51.1 and -50.7 ps and
+   their second -55.5 and -54.6 ps, where the fixed step gave -50.1 and -50.0 ps, which is the start moved as in
+   41.2. The preset decks of that run at each corner's band and VI (32 periods, ``preset_vi1``) read +0.019 % at
+   tt, -0.012 % at ss and +0.026 % at ff with the trapezoidal rule and the charge tolerance at 2 ps against the
+   default solver at 1 ps, and +0.155 % at tt on gear with it, so on this deck the offset of 41.1 shows on gear
+   alone. A default-solver run of the tt deck at 0.5 ps read within 0.003 % of the one at 1 ps.
+
+41.6 The lock runs at 1 ps
+   The lock decks of the sign-off run at tt, ss and ff (its gear decks, stopped at ff) were run to their ends on
+   KLU with the trapezoidal rule at a fixed 1 ps step, three at a time. The table below compares them with the
+   sign-off run's 2 ps figures, where the gap is the largest difference of an edge error over cycles 1 to 12.
+
+   ======  ==========  ===================  ===================  ===========  =======
+   corner  CPU-s       hold_err_ps, 1 ps    hold_err_ps, 2 ps    gap (ps)     points
+   ======  ==========  ===================  ===================  ===========  =======
+   tt      2644        5.203                5.638                3.41         176467
+   ss      2578        2.204                2.817                6.74         176464
+   ff      2712        7.403                7.971                1.68         176451
+   ======  ==========  ===================  ===================  ===========  =======
+
+   None stopped, the ff deck passing the edge at 110.741 ns where gear at 2 ps stopped. The gaps at tt and ss
+   come mostly from the start, since those decks' VI was trimmed on the 2 ps deck, and a deck trimmed at its own
+   step starts within the probe's 100 ppm. The 1 ps step costs about 1.7 times the fixed 2 ps step a nanosecond.
+   The loop bench now runs its probes and lock run this way, with gear at 2 ps behind them if a deck still stops,
+   and its preset decks stay on gear at 2 ps. In a sign-off this adds about 1400 CPU-s a corner and takes away
+   the ff rerun, about as much as the planted model fault of section 42 saves.
 
 
 42. Planted model fault on the jitter row

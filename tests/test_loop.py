@@ -172,7 +172,7 @@ def test_ring_runs_missing_or_garbled_reading_fails(monkeypatch, text):
 def test_ring_runs_take_one_step_at_every_supply(monkeypatch, half, points):
     seen = _fake_ring(monkeypatch, "ring_point = 3.0e-09 4.6667e-09 0.33\n")
     loop.ring_runs("unused", "band", [], half, points)
-    assert f"0 {loop.STEP}" in seen["deck"].split("tran 1p ", 1)[1].splitlines()[0]
+    assert f"0 {loop.PRESET_STEP}" in seen["deck"].split("tran 1p ", 1)[1].splitlines()[0]
 
 
 @pytest.mark.parametrize("half, points, high", [(0.35, [(5, 0.0)], "0.7"), (0.3325, [(5, 0.0, 0.7)], "0.7"),
@@ -226,12 +226,26 @@ def test_preset_puts_ring_in_a_running_state_and_div2_in_one_state():
 
 def test_deck_takes_the_present_method(monkeypatch, tmp_path):
     body = tmp_path / "body.sp"
-    body.write_text(".option rshunt=1e9 klu method=gear\n")
-    monkeypatch.setattr(loop, "method", ["trap"])
+    body.write_text(".option rshunt=1e9 klu method=trap\n")
+    monkeypatch.setattr(loop, "method", ["gear"])
     text = loop.deck("t", [], body, {}, [])
-    assert "method=trap" in text and "method=gear" not in text
+    assert "method=gear" in text and "method=trap" not in text
     monkeypatch.setattr(loop, "method", [loop.METHODS[0]])
-    assert "method=gear" in loop.deck("t", [], body, {}, [])
+    assert "method=trap" in loop.deck("t", [], body, {}, [])
+
+
+def test_deck_without_the_first_method_fails(monkeypatch, tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text(".option rshunt=1e9 klu method=gear\n")
+    monkeypatch.setattr(loop, "method", ["gear"])
+    with pytest.raises(loop.BenchError):
+        loop.deck("t", [], body, {}, [])
+    assert "method=gear" in loop.deck("t", [], body, {}, [], integration=False)
+
+
+def test_loop_deck_sets_the_first_method_and_each_method_has_a_step():
+    assert f"method={loop.METHODS[0]}" in (loop.ROOT / "benches/loop.sp").read_text()
+    assert set(loop.STEPS) == set(loop.METHODS)
 
 
 class Stopped(Exception):
@@ -256,14 +270,14 @@ def ladder_run(monkeypatch, tmp_path, first_error):
 
 def test_a_stopped_run_is_rerun_with_the_next_method(monkeypatch, tmp_path, capsys):
     calls = ladder_run(monkeypatch, tmp_path, loop.BenchError(
-        "ngspice failed in lock_gear (exit 0, doAnalyses: TRAN:  Timestep too small; time = 1.10741e-07, "
+        "ngspice failed in lock_trap (exit 0, doAnalyses: TRAN:  Timestep too small; time = 1.10741e-07, "
         "timestep = 2.5e-24: trouble with node \"vgear#branch\")"))
     with pytest.raises(Stopped):
         loop.main()
-    assert calls == ["gear", "trap"]
+    assert calls == ["trap", "gear"]
     printed = capsys.readouterr().out
-    assert "method=gear stopped at 110.741 ns" in printed
-    assert "run again from its preset with method=trap" in printed
+    assert "method=trap stopped at 110.741 ns" in printed
+    assert "run again from its preset with method=gear" in printed
     assert "ngspice failed" not in printed
 
 
@@ -271,7 +285,7 @@ def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
     calls = ladder_run(monkeypatch, tmp_path, loop.BenchError("the run gave no supply current"))
     with pytest.raises(loop.BenchError):
         loop.main()
-    assert calls == ["gear"]
+    assert calls == ["trap"]
 
 
 def test_the_last_method_stopping_fails_the_bench(monkeypatch, tmp_path):

@@ -124,10 +124,11 @@ Every deck that doesn't judge start-up starts the ring in a state of its running
 states and the ring's latch detector low, because from the DC operating point the ring sits at its metastable point
 and div2 exactly symmetric, and the regeneration from there stopped the solver (design review, RR-23). The
 start-up bench starts from no preset. Every device in spice/ is drawn at l=21n. The ring and temperature-hold
-benches run at a 2 ps maximum step at every supply, within 0.033 % of a 1 ps run. The loop bench runs on KLU with
-gear integration at 2 ps, within 0.067 % of the default solver with the trapezoidal rule at 1 ps, and where gear
-stops a deck mid-run it runs the bench again from its preset with the trapezoidal rule and prints loop_method
-(design failure notes, 36.5 and 36.6). The model bench's ring and power runs and the start-up bench take 3 ps,
+benches run at a 2 ps maximum step at every supply, within 0.033 % of a 1 ps run. The loop bench finds its
+preset on KLU with gear integration at 2 ps, within 0.067 % of the default solver with the trapezoidal rule at
+1 ps, and runs its probes and lock run on KLU with the trapezoidal rule at 1 ps, because on the fixed 2 ps step the
+lock run stopped at reference edges. Where a loop deck still stops, the bench runs again from its preset with gear
+at 2 ps and prints loop_method (design failure notes, 36 and 41). The model bench's ring and power runs and the start-up bench take 3 ps,
 and 2 ps above 0.72 V, and the quad bench takes 2 ps.
 
 ## 3. Set-up and use
