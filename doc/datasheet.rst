@@ -296,7 +296,7 @@ operating point only with 3e8 shunts, after 1e8 and 1e9 failed (39.1).
 8. Results
 ==========
 
-The tables below give the figures of the sign-off run of commit 537ffb6 (``make test`` in a clean clone with an
+The tables below give the figures of the sign-off run of commit a4a7689 (``make test`` in a clean clone with an
 empty HOME), on schematics or through the model as each row's run says. That run carries this release's ring and
 bias at their budget with the ring's output stages at 8 and 16 fins, the drawable div2, buffers, pump and PFD, and
 the preset, steps and solvers of section 7. Where a row is held in both divider modes the worse is given. Where
@@ -320,9 +320,9 @@ failure note that records it.
      - ff
    * - lock_tt, lock (last 20 cycles)
      - 10 ps
-     - 5.64 ps
-     - 2.82 ps
-     - 7.97 ps
+     - 6.24 ps
+     - 2.22 ps
+     - 7.66 ps
    * - lock_count (first ten cycles)
      - 0
      - 0
@@ -330,47 +330,47 @@ failure note that records it.
      - 0
    * - lock_sign (first ten cycles)
      - 50 % min
-     - 91.1 %
-     - 98.1 %
-     - 80.4 %
+     - 90.1 %
+     - 99.7 %
+     - 80.9 %
    * - step_agree
      - 20 %
-     - 7.32 %
-     - 3.51 %
-     - 10.16 %
+     - 8.56 %
+     - 3.12 %
+     - 10.21 %
    * - power_loop (samplers apart)
      - 26 mW
-     - 3.10 mW
+     - 3.09 mW
      -
      -
    * - preset band and VI
      -
-     - 7, 0.3512 V
-     - 10, 0.3389 V
-     - 5, 0.3688 V
+     - 7, 0.3510 V
+     - 10, 0.3382 V
+     - 5, 0.3689 V
    * - frequency offset at the start
      -
-     - -12.0 ppm
-     - -32.6 ppm
-     - +0.4 ppm
+     - -20.5 ppm
+     - +50.2 ppm
+     - +28.2 ppm
    * - integration method (loop_method)
      -
-     - gear (0)
-     - gear (0)
-     - trapezoidal (1)
+     - trapezoidal, 1 ps (0)
+     - trapezoidal, 1 ps (0)
+     - trapezoidal, 1 ps (0)
    * - bench CPU time
      -
-     - 2485 s
-     - 2442 s
-     - 4711 s, both attempts
+     - 3138 s
+     - 3099 s
+     - 3191 s
 
-At tt and ss the bench ran through with gear integration. At ff the lock run with gear stopped at the end of a
-reference edge at 110.741 ns, and the bench ran its decks again from the preset with the trapezoidal rule, which
-ran through (section 7, design failure notes, 36.6). The loop draws 3.10 mW
-at tt against 3.07 mW in the sign-off run of commit 042a723, so the larger output stages add about 0.025 mW in
-lock (design failure notes, 36.3). The lock transient at tt (doc/lock_tt.png) and the model against the
-transistors on the same start (doc/step_tt.png) are drawn from the sign-off run of commit 042a723, on the earlier
-output stages, and were not drawn again.
+The bench ran through at every corner on its first setting, with no stop. In the sign-off run of commit 537ffb6,
+on the fixed 2 ps step, the lock run at ff stopped with gear at the end of a reference edge at 110.741 ns and ran
+again with the trapezoidal rule, and that run read 5.64, 2.82 and 7.97 ps (section 7, design failure notes, 36.6
+and 41.6). The loop draws 3.09 mW at tt against 3.07 mW in the sign-off run of commit 042a723, so the larger
+output stages add about 0.025 mW in lock (design failure notes, 36.3). The lock transient at tt (doc/lock_tt.png)
+and the model against the transistors on the same start (doc/step_tt.png) are drawn from the sign-off run of
+commit 042a723, on the earlier output stages, and were not drawn again.
 
 8.2 Model
    The model bench measures every block at the corner and mode and runs the model (section 6), with GEAR held
@@ -663,24 +663,21 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    doc/flow_layout.png the routed logic.
 
 8.6 Sign-off cost
-   The sign-off run of commit 537ffb6 took 106 minutes of wall time and 461 CPU-minutes (user and system) on this
-   8-core machine, with 79 minutes for the spec rows and 27 minutes for the planted faults. That is over the
-   architecture's 200 CPU-minutes and near CI's 120-minute stop, so the budget stays on the pending list
-   (signoff_cpu_budget). The three transistor loop runs took 2485, 2442 and 4711 CPU-s at tt, ss and ff, 161
-   CPU-minutes together, where the ff run holds the attempt that gear stopped and the run again with the
-   trapezoidal rule (section 8.1), and that run alone set the spec rows' wall time. The quad bench took 1157 and
-   1102 CPU-s a mode and the model bench 537 to 854 CPU-s a run. Every bench ran one job a core, so these per-run
-   figures are about a third above those of single runs on an idle machine (the same loops took 1866 and 1811
-   CPU-s at tt and ss, and the quad bench 807 and 810 CPU-s, in a sign-off run of commit cb21c4c that was stopped
-   before its faults). The 2 ps step of the ring, temperature-hold and loop decks, which the larger output stages
-   need, is the main cause of the rise over the 262 CPU-minutes of the run of commit 042a723.
+   The sign-off run of commit a4a7689 took 63 minutes of wall time and 356 CPU-minutes (user and system) on this
+   8-core machine, with 54 minutes for the spec rows and 9 minutes for the planted faults. That is over the
+   architecture's 200 CPU-minutes, so the budget stays on the pending list (signoff_cpu_budget). The three
+   transistor loop runs took 3138, 3099 and 3191 CPU-s at tt, ss and ff, 157 CPU-minutes together, with their
+   probes and lock runs at 1 ps. The model bench took 382 to 586 CPU-s a run and the quad bench 771 and 768 CPU-s
+   a mode. The planted model fault now reruns the model bench at ss alone (533 and 542 CPU-s). The design failure
+   notes, section 43, split the time by bench and give the three attempts at the budget.
 
-   The sign-off run of commit 042a723, on the earlier output stages, took 49 minutes of wall time and 262
-   CPU-minutes on this machine, with its three loop runs at 16 to 27 CPU-minutes each. The previous release took 25
-   minutes and 133 CPU-minutes on this machine (commit 46520e1), and the last release 140 CPU-minutes on a machine
-   of about this speed. The steps of section 7 raise the cost. The ring, temperature-hold and loop decks take 2 ps
-   at every corner. In single runs the ring bench at 2 ps took about a quarter more CPU time than at 3 ps at tt and
-   ss (design failure notes, 35.4). The ff loop runs twice when gear stops it (36.6).
+   The sign-off run of commit 537ffb6, with the loop on the fixed 2 ps step and the fault on bw_max, took 106
+   minutes and 461 CPU-minutes, and the run of commit 042a723, on the earlier output stages, 49 minutes and 262
+   CPU-minutes. The previous release took 25 minutes and 133 CPU-minutes on this machine (commit 46520e1), and the
+   last release 140 CPU-minutes on a machine of about this speed. The steps of section 7 raise the cost. The ring,
+   temperature-hold and preset decks take 2 ps at every corner and the loop's probes and lock run 1 ps. In single
+   runs the ring bench at 2 ps took about a quarter more CPU time than at 3 ps at tt and ss (design failure
+   notes, 35.4).
 
 8.7 Quadrature
    The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss in both
@@ -922,7 +919,12 @@ cause and fix. The open items of this release are the following.
   read 2578 nA at that fast and hot crossing on commit 566f301, over its 2000 nA limit. The start-up bench at ff
   with R and C +20 % ran past its time limit and was not run again. The bias bench at ss, -40 C and 0.665 V now
   meets its rows, but that crossing is not yet kept as a row (design failure notes, section 38).
-- signoff_cpu_budget. The sign-off takes more than the architecture's 200 CPU-minutes (section 8.6).
+- signoff_cpu_budget. The sign-off of commit a4a7689 took 356 CPU-minutes, more than the architecture's 200, and
+  three attempts and the analysis in the design failure notes, section 43, show the budget out of reach on this
+  design (section 8.6).
+- model_power_op_ff. The model bench's power deck at ff finds its operating point only with weaker shunts, after
+  its first attempt stops with "Timestep too small" at the initial time point, naming xbias.pdb (design failure
+  notes, 39.1 and 43.3).
 - The row that holds the ring's clamped maximum below the dividers' ranges is not built (RR-26). The flow times
   the logic's fb clock at 500 MHz, below the ring's clamped maximum over 14 at ff (RR-27). The crossings do not
   cross the resistors' spread with the ring's range, because the ring and start-up decks do not name rscale
@@ -930,7 +932,7 @@ cause and fix. The open items of this release are the following.
 - ``make wireload2x`` and ``make datasheet``, which are not built yet.
 
 quad_error is met and is no longer on the list. It reads 2.783 ps with CCM = 1 and 2.690 ps with CCM = 0 in the
-sign-off run of commit 537ffb6, with no seed needing an operating-point fallback in either mode. That is within its
+sign-off runs of commits 537ffb6 and a4a7689, with no seed needing an operating-point fallback in either mode. That is within its
 3 ps limit but above the architecture's 2.2 ps target, because the buffers and the vco are over their shares
 (section 8.7).
 
@@ -945,7 +947,7 @@ device noise through the model.
    * - Row
      - Limit
      - Previous release (commit a009450)
-     - This release (commit 537ffb6)
+     - This release (commit a4a7689)
    * - jitter at ss, CCM = 1 and 0
      - 4 ps
      - 13.92 and 13.91 ps

@@ -468,9 +468,9 @@ run that covers it.
        trapezoidal rule at ss and with gear at ff, so the loop bench's probes and lock run take the trapezoidal
        rule at 1 ps, with gear at 2 ps behind them where a deck stops (notes 36.4 to 36.6 and 41). The bias bench's stop at ss, -40 C and 0.665 V came from two floating
        nodes of its start-up pull-up with no wire load (note 38.3).
-     - The sign-off run of commit 537ffb6: every ring, quad, temperature-hold, model and start-up run at tt, ss and
-       ff ran through. The loop bench locked at every corner (5.64, 2.82 and 7.97 ps), tt and ss with gear and ff
-       with the trapezoidal rule after gear stopped (loop_method). The quad bench printed op_fallback_seeds 0 in
+     - The sign-off run of commit a4a7689: every ring, quad, temperature-hold, start-up and loop run at tt, ss and
+       ff ran through, and the model bench's except the power deck's first operating point at ff (note 43.3). The
+       loop bench locked at every corner on its first setting (6.24, 2.22 and 7.66 ps, loop_method 0). The quad bench printed op_fallback_seeds 0 in
        both modes, against 20 and 21 seeds needing a fallback before.
    * - RR-24
      - quad_error was met only on output stages that were not in the release (3.52 and 3.50 ps in it), and the

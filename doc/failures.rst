@@ -2993,3 +2993,68 @@ costs two runs.
 42.2 Fault entry
    fault_circuit_model now applies this patch and must fail spec:jitter. The pump fault on pump_gear_square
    stays the second circuit fault, and the 128-fin patch is removed.
+
+
+43. Sign-off time
+=================
+
+``.ci/run`` on a clean clone of commit a4a7689 with an empty HOME ended ``SIGNOFF OPEN`` with exit 0: 549 unit
+tests passed, 50 of 51 spec items were met, and the four planted faults were caught. band_temperature_hold is the
+one row missed (-0.83 % at ff and 0.665 V, as in 40). The run took 63 minutes of wall time (54 for the spec rows,
+9 for the faults) and 356 CPU-minutes (user 21256 s, system 99 s), against 106 minutes and 461 CPU-minutes for
+commit 537ffb6 and the architecture's 200.
+
+43.1 Time by bench
+   The table below splits both runs' CPU time by bench, from the run folders' file times and the cpu_s that the
+   loop, model and quad benches print. With every core busy a run reads about a third above the same run alone
+   (40.1), and the run of commit a4a7689 had fewer runs at once towards its end.
+
+   =====================  ====  =========  =========  ==================================================
+   bench                  runs  537ffb6    a4a7689    what sets it
+   =====================  ====  =========  =========  ==================================================
+   loop                   3     9713       9486       50 cycles of the whole loop a corner, 1 ps (was
+                                                      2 ps, with ff run twice)
+   model                  6     4197       2960       ring run of every band in both modes
+   model fault            6, 2  3161       1075       now at ss alone (42)
+   startup                6     2619       1808       24 starts a run
+   quad                   2     2270       1545       30 seeds a mode at ss, 2 ps
+   ring                   6     2083       1599       19 runs of 6 ns, 2 ps
+   temphold               6     1202       901        2 ps
+   flow, layout fault     2     685        618
+   the rest               20    1536       1180       divider, pump, pump fault, settle, buffer, bias, div78,
+                                                      pfd, logic
+   =====================  ====  =========  =========  ==================================================
+
+   The loops took 3138, 3099 and 3191 CPU-s at tt, ss and ff, each on its first setting (loop_method 0), with
+   hold_err_ps 6.237, 2.222 and 7.656, step_agree 8.56, 3.12 and 10.21 % and power_loop 3.0945 mW. Every other
+   spec figure equals that of the run of commit 537ffb6.
+
+43.2 Three attempts
+   a. A coarser step. 3 ps stopped the ring, temperature-hold, loop and model decks on the output stages' first
+      edges, and the quad bench at 3 ps missed its 0.03 ps check (35.2, 36.1, 37.2 and 39.3). With the charge
+      tolerance at the kit's node charges these decks run at 3 to 5 ps, but the truncation-error control then
+      takes about 1.4 ps steps at the edges, costs more than the fixed 2 ps step and reads the ring up to 0.18 %
+      fast (41.1). No coarser step passed its check.
+   b. A cheaper planted model fault. The slip aimed at spur stopped the model bench (40.2). The slip aimed at
+      jitter is caught and reruns the model bench twice in place of six times, 2086 CPU-s less (42).
+   c. One loop run a corner. On the fixed 2 ps step the ff loop ran twice, because its lock run stopped at a
+      reference edge. At 1 ps every lock run goes through (41.6), and the three loops took about 220 CPU-s less than
+      before, where the finer step costs about 1.7 times a nanosecond.
+
+   Together these took 105 CPU-minutes and 43 minutes of wall time off the sign-off. The budget still misses by
+   156 CPU-minutes.
+
+43.3 Why the budget is out of reach on this design
+   The locked lock and step_agree rows hold 50 cycles of the whole transistor loop (about 176 ns) at every
+   corner, which takes about 3100 CPU-s a corner at 1 ps and would take about 2450 at 2 ps if no run stopped. The
+   model bench's ring run covers every band in both modes at every corner, and the ring, temperature-hold,
+   start-up and quad decks take 2 ps because of the output stages' 2.6 to 4.8 ps edges. The loop, model, ring,
+   temperature-hold, start-up and quad benches alone took 305 CPU-minutes in this run. The 200 CPU-minutes were
+   set when these decks ran at 3 to 4 ps on smaller output stages. Meeting it would take the specification's
+   two-run form of the loop in place of the 50-cycle transistor run, which the locked lock and step_agree rows
+   do not allow, or slower output stages, which would give up the quadrature margin they were sized for (34 and
+   37). signoff_cpu_budget therefore stays on the pending list, as unmet with this run's 356 CPU-minutes.
+
+   The model bench's power deck at ff again found its operating point only with weaker shunts (1e9 with CCM = 1,
+   and 3e8 after 1e9 with CCM = 0). Its first attempt stops with "Timestep too small" at the initial time point, naming
+   xbias.pdb, as in 39.1, and it is listed on the pending list as model_power_op_ff.

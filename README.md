@@ -37,7 +37,7 @@ The design is described in doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run of commit 537ffb6 (`make test` in a clean clone with an
+The table below gives the figures of the sign-off run of commit a4a7689 (`make test` in a clean clone with an
 empty HOME). That run carries the ring and bias at their budget with the ring's output stages at 8 and 16 fins,
 the drawable div2, buffers, pump and PFD, and decks that start the ring and div2 off their symmetric points
 (design failure notes, sections 26, 31, 34 and 35 to 37). Every figure comes from a schematic simulation in ngspice on
@@ -48,11 +48,11 @@ of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 5.64 ps | 2.82 ps | 7.97 ps | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.24 ps | 2.22 ps | 7.66 ps | loop bench, transistors, CCM = 1, ratio 8 |
 | lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 91.1 % | 98.1 % | 80.4 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 7.32 % | 3.51 % | 10.16 % | loop bench, model and transistors |
-| power_loop, IP supply in lock, samplers apart | 26 mW | 3.10 mW | | | loop bench, transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 90.1 % | 99.7 % | 80.9 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 8.56 % | 3.12 % | 10.21 % | loop bench, model and transistors |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 3.09 mW | | | loop bench, transistors |
 | band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.33 GHz | 3.42 GHz | 3.31 GHz | ring bench |
 | band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.38 GHz | 5.70 GHz | 6.92 GHz | ring bench |
 | band_overlap, least overlap of neighbours | 2 % min | 27.3 % | 17.9 % | 34.7 % | ring bench |
@@ -96,12 +96,14 @@ The following are not met, and stand on the pending list (signoff/pending) with 
   crossing (limit 2000 nA, commit 566f301), and the start-up bench at ff with R and C +20 % ran past its time
   limit. The bias bench now runs at ss, -40 C and 0.665 V, but that crossing is not yet kept as a row (design
   failure notes, 32.8 and 38).
-- The CPU budget. This run took 106 minutes of wall time and 461 CPU-minutes (user and system) on this 8-core
-  machine, against the architecture's 200 and the 262 of the run of commit 042a723, and its wall time is near CI's
-  120-minute stop. The ring, temperature-hold and loop decks now take 2 ps at every corner, because the larger
-  output stages switch in 2.6 to 4.8 ps and a 3 ps step stopped on their first edges, and the ff loop runs twice
-  because gear stops it at a reference edge (design failure notes, 35.2, 36.1 and 36.6). The three loop runs took
-  161 CPU-minutes, and the ff run alone (4711 CPU-s) set the spec rows' 79 minutes of wall time.
+- The CPU budget. This run took 63 minutes of wall time and 356 CPU-minutes (user and system) on this 8-core
+  machine, against the architecture's 200 and the 461 of the run of commit 537ffb6. The three loop runs took 157
+  CPU-minutes with their lock runs at 1 ps, and the ring, temperature-hold, start-up, quad and model decks take
+  2 ps because the larger output stages switch in 2.6 to 4.8 ps. Three attempts at a coarser step, a cheaper
+  planted fault and one loop run a corner, with the analysis in the design failure notes (section 43), show the
+  budget out of reach on this design.
+- The model bench's power deck at ff, whose first operating point stops with "Timestep too small" and which runs
+  on weaker shunts (design failure notes, 39.1).
 - The row that holds the ring's clamped maximum below the dividers' ranges, the fb period in the flow's
   constraints, and the crossing of the resistors' spread with the ring's range (design review, RR-26, RR-27 and
   RR-29).
@@ -162,7 +164,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 Yosys with read_slang, OpenROAD-flow-scripts for asap7 under `$FLOW_HOME` with OpenROAD, the klayout Python module
 in `$PYTHON_EXE` for the routed picture, and `signoff`, the sign-off command. `make test` ends with `signoff run
 signoff/arkquadpll.toml` and prints signoff/pending, the list of rows and parts not yet met. Only `SIGNOFF PASS` on
-the last line of its output means signed off. This release ends `SIGNOFF OPEN` (sign-off run of commit 537ffb6),
+the last line of its output means signed off. This release ends `SIGNOFF OPEN` (sign-off run of commit a4a7689),
 because the rows on the pending list are not met yet. numpy, scipy, matplotlib, pytest and cocotb are installed
 from PyPI into build/venv.
 
