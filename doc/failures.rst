@@ -3057,4 +3057,10 @@ commit 537ffb6 and the architecture's 200.
 
    The model bench's power deck at ff again found its operating point only with weaker shunts (1e9 with CCM = 1,
    and 3e8 after 1e9 with CCM = 0). Its first attempt stops with "Timestep too small" at the initial time point, naming
-   xbias.pdb, as in 39.1, and it is listed on the pending list as model_power_op_ff.
+   xbias.pdb, as in 39.1, and it is listed on the pending list as model_power_op_ff. Copies of that run's
+   CCM = 0 power deck, run for their operating point alone with ``ngspice -b``, show two faults. With the
+   bench's 1e8 shunts the operating point fails with and without the preset, and source stepping reports a
+   singular matrix at qp and the internal node of div2's load device on qp. With 1e9 shunts a plain operating
+   point converges in 6.6 CPU-s, and the transient's operating point converges without the preset but fails
+   with the ring's preset alone (div2's and the detector's .ic lines taken out as well). So the forced ring
+   state of the preset is what moves the bias cell off its solution at 1e9. The fix was not made here.
