@@ -3062,5 +3062,5 @@ commit 537ffb6 and the architecture's 200.
    bench's 1e8 shunts the operating point fails with and without the preset, and source stepping reports a
    singular matrix at qp and the internal node of div2's load device on qp. With 1e9 shunts a plain operating
    point converges in 6.6 CPU-s, and the transient's operating point converges without the preset but fails
-   with the ring's preset alone (div2's and the detector's .ic lines taken out as well). So the forced ring
-   state of the preset is what moves the bias cell off its solution at 1e9. The fix was not made here.
+   with the ring's and the detector's preset and div2's .ic lines taken out. So the ring's
+   preset is what makes the difference at 1e9. The cause in the bias cell was not found, and no fix was made.
