@@ -76,7 +76,8 @@ def deck(title, parts, body, params, control, extra=(), integration=True):
     text = Path(body).read_text()
     if integration:
         if f"method={METHODS[0]}" not in text:
-            raise BenchError(f"{Path(body).name} does not set method={METHODS[0]}, so its integration can't be changed")
+            raise BenchError(f"{Path(body).name} does not set method={METHODS[0]}, so its integration can't be "
+                             f"changed")
         text = text.replace(f"method={METHODS[0]}", f"method={method[0]}")
     lines = [f"* {title}", *(f".include {part}" for part in parts), text]
     lines += [f".param {name}={value}" for name, value in params.items()]

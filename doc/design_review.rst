@@ -458,20 +458,20 @@ run that covers it.
        its metastable point with CKP and CKN both low and div2 exactly symmetric, and div2's latches regenerate
        from that saddle. 20 of 30 quad chains needed an operating-point fallback.
      - high
-     - Every deck that does not judge start-up (ring, preset, loop, model ring and power, impulse sensitivity,
-       quad, temperature hold, and the divider and buffer benches) starts from one preset: the ring in a state
-       of its running cycle, div2's slave with QP high and QN low, the latch detector low (design failure notes,
-       35 to 37 and 39). The start-up bench keeps none. The remaining stops were not the preset's: the output
-       stages switch CKP and CKN in 2.6 to 4.8 ps, and a 3 ps step stopped on their first edges, so the ring,
-       temperature-hold and loop decks take 2 ps at every corner, each checked against a 1 ps default-solver run
-       (notes 35.2, 35.3, 36.1 and 36.2). A stop mid-run at a reference edge met the fixed 2 ps step with the
-       trapezoidal rule at ss and with gear at ff, so the loop bench's probes and lock run take the trapezoidal
-       rule at 1 ps, with gear at 2 ps behind them where a deck stops (notes 36.4 to 36.6 and 41). The bias bench's stop at ss, -40 C and 0.665 V came from two floating
-       nodes of its start-up pull-up with no wire load (note 38.3).
-     - The sign-off run of commit a4a7689: every ring, quad, temperature-hold, start-up and loop run at tt, ss and
-       ff ran through, and the model bench's except the power deck's first operating point at ff (note 43.3). The
-       loop bench locked at every corner on its first setting (6.24, 2.22 and 7.66 ps, loop_method 0). The quad bench printed op_fallback_seeds 0 in
-       both modes, against 20 and 21 seeds needing a fallback before.
+     - Every deck that does not judge start-up (ring, preset, loop, model ring and power, impulse sensitivity, quad,
+       temperature hold, and the divider and buffer benches) starts from one preset: the ring in a state of its
+       running cycle, div2's slave with QP high and QN low, the latch detector low (design failure notes, 35 to 37
+       and 39). The start-up bench keeps none. The remaining stops were not the preset's: the output stages switch
+       CKP and CKN in 2.6 to 4.8 ps, and a 3 ps step stopped on their first edges, so the ring, temperature-hold and
+       loop decks take 2 ps at every corner, each checked against a 1 ps default-solver run (notes 35.2, 35.3, 36.1
+       and 36.2). A stop mid-run at a reference edge met the fixed 2 ps step with the trapezoidal rule at ss and with
+       gear at ff, so the loop bench's probes and lock run take the trapezoidal rule at 1 ps, with gear at 2 ps
+       behind them where a deck stops (notes 36.4 to 36.6 and 41). The bias bench's stop at ss, -40 C and 0.665 V
+       came from two floating nodes of its start-up pull-up with no wire load (note 38.3).
+     - The sign-off run of commit a4a7689: every ring, quad, temperature-hold, start-up and loop run at tt, ss and ff
+       ran through, and the model bench's except the power deck's first operating point at ff (note 43.3). The loop
+       bench locked at every corner on its first setting (6.24, 2.22 and 7.66 ps, loop_method 0). The quad bench
+       printed op_fallback_seeds 0 in both modes, against 20 and 21 seeds needing a fallback before.
    * - RR-24
      - quad_error was met only on output stages that were not in the release (3.52 and 3.50 ps in it), and the
        split by block was never run on them.

@@ -3055,12 +3055,12 @@ commit 537ffb6 and the architecture's 200.
    do not allow, or slower output stages, which would give up the quadrature margin they were sized for (34 and
    37). signoff_cpu_budget therefore stays on the pending list, as unmet with this run's 356 CPU-minutes.
 
-   The model bench's power deck at ff again found its operating point only with weaker shunts (1e9 with CCM = 1,
-   and 3e8 after 1e9 with CCM = 0). Its first attempt stops with "Timestep too small" at the initial time point, naming
-   xbias.pdb, as in 39.1, and it is listed on the pending list as model_power_op_ff. Copies of that run's
-   CCM = 0 power deck, run for their operating point alone with ``ngspice -b``, show two faults. With the
-   bench's 1e8 shunts the operating point fails with and without the preset, and source stepping reports a
-   singular matrix at qp and the internal node of div2's load device on qp. With 1e9 shunts a plain operating
-   point converges in 6.6 CPU-s, and the transient's operating point converges without the preset but fails
-   with the ring's and the detector's preset and div2's .ic lines taken out. So the ring's
-   preset is what makes the difference at 1e9. The cause in the bias cell was not found, and no fix was made.
+   The model bench's power deck at ff again found its operating point only with weaker shunts (1e9 with CCM = 1, and
+   3e8 after 1e9 with CCM = 0). Its first attempt stops with "Timestep too small" at the initial time point, naming
+   xbias.pdb, as in 39.1, and it is listed on the pending list as model_power_op_ff. Copies of that run's CCM = 0
+   power deck, run for their operating point alone with ``ngspice -b``, show two faults. With the bench's 1e8 shunts
+   the operating point fails with and without the preset, and source stepping reports a singular matrix at qp and the
+   internal node of div2's load device on qp. With 1e9 shunts a plain operating point converges in 6.6 CPU-s, and the
+   transient's operating point converges without the preset but fails with the ring's and the detector's preset and
+   div2's .ic lines taken out. So the ring's preset is what makes the difference at 1e9. The cause in the bias cell
+   was not found, and no fix was made.
