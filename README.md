@@ -103,7 +103,7 @@ The following are not met, and stand on the pending list (signoff/pending) with 
   planted fault and one loop run a corner, with the analysis in the design failure notes (section 43), show the
   budget out of reach on this design.
 - The model bench's power deck at ff, whose first operating point stops with "Timestep too small" and which runs
-  on weaker shunts (design failure notes, 39.1).
+  on weaker shunts (design failure notes, 39.1 and 43.3).
 - The row that holds the ring's clamped maximum below the dividers' ranges, the fb period in the flow's
   constraints, and the crossing of the resistors' spread with the ring's range (design review, RR-26, RR-27 and
   RR-29).
@@ -130,7 +130,8 @@ benches run at a 2 ps maximum step at every supply, within 0.033 % of a 1 ps run
 preset on KLU with gear integration at 2 ps, within 0.067 % of the default solver with the trapezoidal rule at
 1 ps, and runs its probes and lock run on KLU with the trapezoidal rule at 1 ps, because on the fixed 2 ps step the
 lock run stopped at reference edges. Where a loop deck still stops, the bench runs again from its preset with gear
-at 2 ps and prints loop_method (design failure notes, 36 and 41). The model bench's ring and power runs and the start-up bench take 3 ps,
+at 2 ps and prints loop_method (design failure notes, 36 and 41). The model bench's ring and power runs and the
+start-up bench take 3 ps,
 and 2 ps above 0.72 V, and the quad bench takes 2 ps.
 
 ## 3. Set-up and use
