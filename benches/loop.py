@@ -270,20 +270,22 @@ def block_params(folder, parts, code):
 # Bench
 # ------------------------------------------------------------------------------------------------------------
 
-def settle_start(folder, parts, top, vdd, start_error=START_ERROR):
-    """Preset band and VI, the model's block parameters, and the loop deck's reference edges for the reset's
-    feedback edge and the first count, with VI trimmed on the loop deck. Returns them as a dictionary."""
-
-    # preset band and VI
+def preset_blocks(folder, parts, vdd):
+    """Preset band and VI, and the model's block parameters in that band. Their decks run on gear at the preset
+    step whatever the loop deck's method, so a rerun with the next method takes them as they are."""
     code, offset, vmid, slope = preset(folder, parts, vdd / 2)
-    vi0 = vmid + offset
-    print(f"preset: band {code}, VI {vi0:.4f} V (VMID {vmid:.4f} V + {offset * 1e3:.1f} mV), "
+    print(f"preset: band {code}, VI {vmid + offset:.4f} V (VMID {vmid:.4f} V + {offset * 1e3:.1f} mV), "
           f"{slope / 1e9:.2f} GHz/V")
+    return {"code": code, "offset": offset, "vmid": vmid, "slope": slope,
+            "blocks": block_params(folder, parts, code)}
 
+
+def settle_start(folder, parts, top, vdd, fixed, start_error=START_ERROR):
+    """The loop deck's reference edges for the reset's feedback edge and the first count, with VI trimmed on the
+    loop deck, from the preset and block parameters of preset_blocks. Returns them as a dictionary."""
+    code, vmid, slope, blocks = fixed["code"], fixed["vmid"], fixed["slope"], fixed["blocks"]
+    vi0 = vmid + fixed["offset"]
     params = {"code": code, "trst": f"{RESET_RELEASE:.4e}"}
-
-    # block parameters for the model, and the ring's VP gain for the offset
-    blocks = block_params(folder, parts, code)
     ring_table = Ring(blocks)
 
     # The ring starts by itself while the divide-by-7/8 is held in reset. The reset can make one feedback edge,
@@ -328,10 +330,10 @@ def corner_parts():
     return parts, str(ROOT / "spice/arkquadpll.sp"), float(os.environ["SIGNOFF_VDD"])
 
 
-def locked_run(folder, parts, top, vdd):
-    """The preset, the probes and the lock run with the present integration method. Returns the preset's
+def locked_run(folder, parts, top, vdd, fixed):
+    """The probes and the lock run with the present integration method, from the preset. Returns the probes'
     figures and the lock run's log."""
-    begun = settle_start(folder, parts, top, vdd)
+    begun = settle_start(folder, parts, top, vdd, fixed)
     edges = begun["edges"]
     stop = edges[-1] + RUN_CYCLES * TREF + TREF / 2
     while edges[-1] + TREF < stop:
@@ -351,10 +353,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parts, top, vdd = corner_parts()
+    fixed = preset_blocks(folder, parts, vdd)
     for attempt, name in enumerate(METHODS):
         method[0] = name
         try:
-            begun, text = locked_run(folder, parts, top, vdd)
+            begun, text = locked_run(folder, parts, top, vdd, fixed)
             break
         except BenchError as error:
             if "Timestep too small" not in str(error) or attempt + 1 == len(METHODS):
@@ -362,7 +365,8 @@ def main():
             stopped = re.search(r"\btime = ([0-9.eE+-]+)", str(error))
             when = f" at {float(stopped[1]) * 1e9:.3f} ns" if stopped else ""
             print(f"note: a deck of the loop bench with method={name} stopped{when} (see its log in the run "
-                  f"folder), so the bench is run again from its preset with method={METHODS[attempt + 1]}")
+                  f"folder), so its probes and lock run are run again from the same preset with "
+                  f"method={METHODS[attempt + 1]}")
     code, vi0, blocks = begun["code"], begun["vi"], begun["blocks"]
     ring_offset = begun["ring_offset"]
     print(f"loop_method = {METHODS.index(method[0])}")
@@ -446,7 +450,7 @@ def supply_step():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/supply_step")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parts, top, vdd = corner_parts()
-    begun = settle_start(folder, parts, top, vdd, start_error=0.0)
+    begun = settle_start(folder, parts, top, vdd, preset_blocks(folder, parts, vdd), start_error=0.0)
     code, params, blocks = begun["code"], begun["params"], begun["blocks"]
     start, edges = begun["start"], begun["edges"]
     settled = supply_offset(folder, parts, vdd, code, begun["vi"], begun["vmid"])

@@ -9,8 +9,11 @@
 .param code=8 vin=0.35
 .param dp=0.40 dn=0.35
 
-.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
+.option rshunt=1e8 gmin=1e-9 itl1=1000
 * The default solver stays here, because KLU's operating point failed at ss (125 C) and at ff (-40 C).
+* gminsteps stays at ngspice's default, which steps gmin dynamically. gminsteps=50 selects spice3's stepping,
+* which starts at 50 decades above gmin and failed here at every corner, and at ff the source stepping after it
+* failed too (design failure notes, section 44).
 
 * supplies, one a block
 Vbias  vdd_bias  0 {vdd}

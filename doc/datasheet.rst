@@ -290,8 +290,9 @@ the ring's own start from a supply ramp and from PD.
 The operating point still hangs on numerical detail in the bias core (design failure notes, 25.7). In the model,
 loop and quad benches a run whose operating point fails is run again on the default solver in place of KLU and then
 with shunts ten and three times weaker, and says so (29.4). The quad bench has no fallbacks of its own any more and
-prints the number of seeds that needed this ladder as op_fallback_seeds. The model's power deck at ff found its
-operating point only with 3e8 shunts, after 1e8 and 1e9 failed (39.1).
+prints the number of seeds that needed this ladder as op_fallback_seeds. The model's power deck at ff failed its
+operating point at 1e8 and 1e9 shunts until it stopped asking for spice3's gmin stepping (``gminsteps=50``), whose
+first step sits fifty decades above gmin, and now finds it at 1e8 by ngspice's dynamic gmin stepping (44).
 
 8. Results
 ==========
@@ -922,9 +923,6 @@ cause and fix. The open items of this release are the following.
 - signoff_cpu_budget. The sign-off of commit a4a7689 took 356 CPU-minutes, more than the architecture's 200, and
   three attempts and the analysis in the design failure notes, section 43, show the budget out of reach on this
   design (section 8.6).
-- model_power_op_ff. The model bench's power deck at ff finds its operating point only with weaker shunts, after
-  its first attempt stops with "Timestep too small" at the initial time point, naming xbias.pdb (design failure
-  notes, 39.1 and 43.3).
 - The row that holds the ring's clamped maximum below the dividers' ranges is not built (RR-26). The flow times
   the logic's fb clock at 500 MHz, below the ring's clamped maximum over 14 at ff (RR-27). The crossings do not
   cross the resistors' spread with the ring's range, because the ring and start-up decks do not name rscale

@@ -3064,3 +3064,45 @@ commit 537ffb6 and the architecture's 200.
    transient's operating point converges without the preset but fails with the ring's and the detector's preset and
    div2's .ic lines taken out. So the ring's preset is what makes the difference at 1e9. The cause in the bias cell
    was not found, and no fix was made.
+
+
+44. The model power deck's operating point at ff
+================================================
+
+The model bench's power deck at ff found its operating point only after the bench's fallback ladder moved its
+shunts (15.5, 16.3, 28.8, 29.4, 39.1, 43.3). Each of those notes looked for the cause in the circuit, in the shunts,
+the solver or the preset.
+
+44.1 Cause
+   The deck set ``gminsteps=50``. Any value above one makes ngspice take spice3's gmin stepping, which starts its
+   diagonal conductance at the shunt conductance times ten to the power of gminsteps (about 1e42 S with 1e8 shunts)
+   and steps it down one decade at a time. On this circuit the first steps never converged, so the operating point
+   rested on source stepping, which at ff and -40 C ends on a singular matrix at div2's QP. Copies of the CCM = 0
+   power deck of the sign-off run of commit a4a7689, run with ``ngspice -b`` for their operating point alone:
+
+   ==============================================  ==============  =========================  ======
+   deck                                            shunts          operating point            CPU-s
+   ==============================================  ==============  =========================  ======
+   as in the sign-off, ``op``                      1e8             failed                     84.8
+   as in the sign-off, ``op``                      3e8             failed                     80.8
+   as in the sign-off, ``op``                      1e9             source stepping            5.6
+   bias nodes set from the 1e9 solution            1e8             failed                     88.1
+   every node set from the 1e9 solution            1e8             converged                  0.1
+   with its preset, transient to 4 ps              1e9             failed                     13.9
+   the same without ``gminsteps``                  1e9             dynamic gmin stepping      5.1
+   the same without ``gminsteps``                  1e8             dynamic gmin stepping      5.4
+   ==============================================  ==============  =========================  ======
+
+   So a solution exists at 1e8, near the 1e9 one, and the bias core was not what held it back.
+
+44.2 Fix
+   The power deck leaves gminsteps at ngspice's default, which steps gmin dynamically. All six power decks of that
+   sign-off run (tt, ss and ff, both modes), run the same way, found their operating point at 1e8 in 4.6 to 7.5
+   CPU-s. ``signoff sim signoff/arkquadpll.toml model --corner ff --at ccm=0 -j 1`` then ran the power deck on its
+   first attempt and read 4.175 mW, against 4.185 mW on 3e8 shunts in that sign-off run (630 CPU-s for the bench).
+   The model bench at ff with CCM = 1 and at tt and ss was not run with the change.
+
+44.3 Not changed
+   The loop, model ring, model pump and kick decks and the model's noise decks still set gminsteps=50. Their
+   operating points converge through source stepping at every corner in the sign-off run of commit a4a7689, and a
+   change to the loop deck would want its lock runs repeated at three corners, which were not run.

@@ -255,9 +255,10 @@ class Stopped(Exception):
 def ladder_run(monkeypatch, tmp_path, first_error):
     calls = []
 
-    def locked_run(folder, parts, top, vdd):
+    def locked_run(folder, parts, top, vdd, fixed):
+        assert fixed == {"code": 9}
         calls.append(loop.method[0])
-        if len(calls) == 1:
+        if calls.count(loop.method[0]) == 1 and loop.method[0] == loop.METHODS[0]:
             raise first_error
         raise Stopped
 
@@ -265,6 +266,7 @@ def ladder_run(monkeypatch, tmp_path, first_error):
     monkeypatch.setattr(loop, "method", [loop.METHODS[0]])
     monkeypatch.setattr(loop, "corner_parts", lambda: ([], "top", 0.7))
     monkeypatch.setattr(loop, "locked_run", locked_run)
+    monkeypatch.setattr(loop, "preset_blocks", lambda folder, parts, vdd: calls.append("preset") or {"code": 9})
     return calls
 
 
@@ -274,10 +276,10 @@ def test_a_stopped_run_is_rerun_with_the_next_method(monkeypatch, tmp_path, caps
         "timestep = 2.5e-24: trouble with node \"vgear#branch\")"))
     with pytest.raises(Stopped):
         loop.main()
-    assert calls == ["trap", "gear"]
+    assert calls == ["preset", "trap", "gear"]
     printed = capsys.readouterr().out
     assert "method=trap stopped at 110.741 ns" in printed
-    assert "run again from its preset with method=gear" in printed
+    assert "run again from the same preset with" in printed and "method=gear" in printed
     assert "ngspice failed" not in printed
 
 
@@ -285,18 +287,19 @@ def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
     calls = ladder_run(monkeypatch, tmp_path, loop.BenchError("the run gave no supply current"))
     with pytest.raises(loop.BenchError):
         loop.main()
-    assert calls == ["trap"]
+    assert calls == ["preset", "trap"]
 
 
 def test_the_last_method_stopping_fails_the_bench(monkeypatch, tmp_path):
     stopped = loop.BenchError("Timestep too small")
 
-    def locked_run(folder, parts, top, vdd):
+    def locked_run(folder, parts, top, vdd, fixed):
         raise stopped
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(loop, "method", [loop.METHODS[0]])
     monkeypatch.setattr(loop, "corner_parts", lambda: ([], "top", 0.7))
     monkeypatch.setattr(loop, "locked_run", locked_run)
+    monkeypatch.setattr(loop, "preset_blocks", lambda folder, parts, vdd: {})
     with pytest.raises(loop.BenchError):
         loop.main()

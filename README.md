@@ -102,8 +102,6 @@ The following are not met, and stand on the pending list (signoff/pending) with 
   2 ps because the larger output stages switch in 2.6 to 4.8 ps. Three attempts at a coarser step, a cheaper
   planted fault and one loop run a corner, with the analysis in the design failure notes (section 43), show the
   budget out of reach on this design.
-- The model bench's power deck at ff, whose first operating point stops with "Timestep too small" and which runs
-  on weaker shunts (design failure notes, 39.1 and 43.3).
 - The row that holds the ring's clamped maximum below the dividers' ranges, the fb period in the flow's
   constraints, and the crossing of the resistors' spread with the ring's range (design review, RR-26, RR-27 and
   RR-29).
