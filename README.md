@@ -127,10 +127,9 @@ start-up bench starts from no preset. Every device in spice/ is drawn at l=21n. 
 benches run at a 2 ps maximum step at every supply, within 0.033 % of a 1 ps run. The loop bench finds its
 preset on KLU with gear integration at 2 ps, within 0.067 % of the default solver with the trapezoidal rule at
 1 ps, and runs its probes and lock run on KLU with the trapezoidal rule at 1 ps, because on the fixed 2 ps step the
-lock run stopped at reference edges. Where a loop deck still stops, the bench runs again from its preset with gear
-at 2 ps and prints loop_method (design failure notes, 36 and 41). The model bench's ring and power runs and the
-start-up bench take 3 ps,
-and 2 ps above 0.72 V, and the quad bench takes 2 ps.
+lock run stopped at reference edges. Where a loop deck still stops, the bench runs its probes and lock run again
+from the same preset with gear at 2 ps and prints loop_method (design failure notes, 36 and 41). The model bench's
+ring and power runs and the start-up bench take 3 ps, and 2 ps above 0.72 V, and the quad bench takes 2 ps.
 
 ## 3. Set-up and use
 
