@@ -49,6 +49,16 @@ def proportional_gain(table, kvco_p, currents, target):
     return slope * current / (freq * 1e9), band
 
 
+def clamped_frequency(time, differential, window, top):
+    """The ring's clamped maximum (GHz) from the clamp run in its one window. Band 15 runs there with VI at
+    vdd and VP at VMID + vdd/2, both above the staircase's top, so a figure at or under band 15's top (GHz)
+    means the clamp run did not reach its clamp."""
+    clamp = measure.ring_frequencies(time, differential, [window])[0] / 1e9
+    if not clamp > top:
+        raise measure.MeasureError(f"the clamp run reads {clamp:.4f} GHz, not above band 15's top of {top:.4f} GHz")
+    return clamp
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text(errors="replace")
@@ -74,7 +84,7 @@ def main():
 
     # clamp
     data = measure.read_wrdata(folder / "ring_clamp.txt", 3)
-    clamp = measure.ring_frequencies(data[:, 0], data[:, 1] - data[:, 2], windows[:1])[0] / 1e9
+    clamp = clamped_frequency(data[:, 0], data[:, 1] - data[:, 2], windows[0], table[15][4])
 
     print("ring levels VI " + " ".join(f"{value:.4f}" for value in volts))
     for row in rows:

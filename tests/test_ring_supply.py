@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------------------
-# test_ring_supply.py  Known answers for the ring bench's supply sensitivity
+# test_ring_supply.py  Known answers for the ring bench's supply sensitivity and clamp
 # ------------------------------------------------------------------------------------------------------------
+import numpy as np
 import pytest
 
 from benches import measure, ringpost
@@ -45,3 +46,41 @@ def test_proportional_gain_in_the_band_nearest_the_target():
     currents[1] = 0.0
     with pytest.raises(measure.MeasureError):
         ringpost.proportional_gain(table, kvco_p, currents, 4.8)
+
+
+# ============================================================================================================
+# Clamped maximum
+# ============================================================================================================
+WINDOW = (1.65e-9, 2.25e-9)
+
+
+def clamp_run(frequency):
+    time = np.arange(0, 2.25e-9, 0.5e-12)
+    return time, np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def test_clamp_known_answer():
+    time, differential = clamp_run(8.36e9)
+    clamp = ringpost.clamped_frequency(time, differential, WINDOW, 7.84)
+    assert clamp == pytest.approx(8.36, rel=2e-3)
+
+
+def test_clamp_is_read_in_its_window_alone():
+    # the ring runs at half speed until 1.6 ns, before the window opens
+    time, _ = clamp_run(8.36e9)
+    phase = np.where(time < 1.6e-9, np.pi * 8.36e9 * time, 2 * np.pi * 8.36e9 * time - np.pi * 8.36e9 * 1.6e-9)
+    assert ringpost.clamped_frequency(time, np.sin(phase), WINDOW, 7.84) == pytest.approx(8.36, rel=2e-3)
+
+
+def test_clamp_at_or_under_band_15_top_fails():
+    time, differential = clamp_run(4.18e9)
+    with pytest.raises(measure.MeasureError):
+        ringpost.clamped_frequency(time, differential, WINDOW, 7.84)
+    with pytest.raises(measure.MeasureError):
+        ringpost.clamped_frequency(time, differential, WINDOW, 4.18)
+
+
+def test_clamp_with_a_stopped_ring_fails():
+    time = np.arange(0, 2.25e-9, 0.5e-12)
+    with pytest.raises(measure.MeasureError):
+        ringpost.clamped_frequency(time, np.full(time.size, 0.3), WINDOW, 7.84)
