@@ -1,6 +1,6 @@
 div78 testbench
 * ------------------------------------------------------------------------------------------------------------
-* div78.sp  Divide-by-7/8 edge count and modulus switch at 3 GHz
+* div78.sp  Divide-by-7/8 edge count and modulus switch
 * ------------------------------------------------------------------------------------------------------------
 .param fck=3g tck={1/fck} rsrc=200 steps=100
 .param vlow=0.25

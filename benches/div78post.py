@@ -5,7 +5,17 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from benches import measure
+
+
+def clock_rate(edges):
+    """Mean rate (GHz) of the divider's clock over its rising edges, as the buffer delivered it."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2 or not edges[-1] > edges[0]:
+        raise measure.MeasureError("the clock has fewer than two rising edges")
+    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
 
 
 def main():
@@ -29,6 +39,7 @@ def main():
     print(f"slips_mod1 = {slips_8}")
     print(f"slips_mod0 = {slips_7}")
     print(f"slips_switch = {slips_switch}")
+    print(f"fck_ghz = {clock_rate(clock_edges):.4f}")
     print(f"cpu_s = {measure.analysis_seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
 
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import measure
+from benches import div78post, measure
 
 VDD = 0.7
 HALF = VDD / 2
@@ -129,6 +129,22 @@ def test_modulus_slips_missing_input_fails():
         measure.modulus_slips(clock, output, switches_after(counts, [7, 9]), 8, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.modulus_slips(clock, output, switches, 9, 0.0)
+
+
+def test_clock_rate_known_answer():
+    time = np.arange(0, 40e-9, 0.5e-12)
+    edges = measure.rising_edges(time, np.sin(2 * np.pi * 4.6e9 * time + 0.7), 0.0)
+    assert div78post.clock_rate(edges) == pytest.approx(4.6, rel=1e-4)
+    assert div78post.clock_rate(edges[::2]) == pytest.approx(2.3, rel=1e-4)
+
+
+def test_clock_rate_without_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        div78post.clock_rate([])
+    with pytest.raises(measure.MeasureError):
+        div78post.clock_rate([1e-9])
+    with pytest.raises(measure.MeasureError):
+        div78post.clock_rate([1e-9, 1e-9])
 
 
 # settling
