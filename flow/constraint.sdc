@@ -9,14 +9,15 @@ current_design ctrl
 # Clocks
 # ==========================================================================================================
 set ref_period 3333
-set fb_period  1522
+set fb_period  1535
 set io_share   0.2
 
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 
 # fb is timed 10 % above the ring's clamped maximum over 14, because the edge counter runs on fb while the
-# loop acquires from a railed VI and VP. The highest f_clamp over the corners and crossings, 8.36 GHz (597 MHz
-# at fb), was read by the ring bench at ss, -40 C, 0.735 V with R and C -20 % (design review, RR-29).
+# loop acquires from a railed VI and VP. The highest f_clamp over the corners and crossings is 8.287 GHz
+# (592 MHz at fb), from the ring bench at ss, -40 C, 0.735 V with R and C -20 %, CCM = 1, on the cells of
+# commit 2af31a4 with the deck naming rscale and cscale (334.6 CPU-s).
 create_clock -name fb -period $fb_period [get_ports fb]
 
 # The fb domain meets the REF domain only through the two-flop synchronisers and the snapshot, which is static
