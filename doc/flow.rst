@@ -58,11 +58,13 @@ table below.
      - the reference, with registers on both edges
    * - fb
      - fb
-     - 2000 ps (500 MHz)
+     - 1535 ps (651 MHz)
      - the feedback from div78, asynchronous to clk_ref
 
-The fb period covers band 15 at the top of VI in the model's plant set at ff (6.35 GHz), divided by 2 and by
-7, which gives 454 MHz. The two clocks are declared asynchronous. The fb domain meets the reference domain only through the two-flop
+The fb period is 10 % under the ring's highest clamped maximum over 14, because the edge counter runs on fb
+while the loop acquires from a railed VI and VP. That maximum is 8.287 GHz (592 MHz at fb), from the ring bench at
+ss, -40 C, 0.735 V with R and C -20 % and CCM = 1, on the schematic of commit 2af31a4. The two clocks are declared
+asynchronous. The fb domain meets the reference domain only through the two-flop
 synchronisers and the count snapshot, which is static whenever the reference domain reads it (arkquadpll
 control logic, section 1). Every clock carries 20 ps of uncertainty. A derate of 5 % applies early (0.95) and
 late (1.05) to every cell and net delay, on clock and data paths alike. The register inputs and rst_n arrive,
@@ -86,12 +88,12 @@ writes at its end.
      - Fast corner
      - Limit
    * - setup slack
-     - 1.036 ns
-     - 1.005 ns
+     - 1.031 ns
+     - 0.997 ns
      - at least 0
    * - hold slack
-     - 0.0637 ns
-     - 0.0192 ns
+     - 0.0633 ns
+     - 0.0185 ns
      - at least 0
    * - detailed-routing violations
      - 0
@@ -102,8 +104,9 @@ writes at its end.
      -
      - at least 5 %
 
-The bench's run on the flow of commit 1d42919 took 372 CPU-s and 256 s of wall time on two cores, of which
-detailed routing took 221 CPU-s. The router left 292, 24 and 14 violations after its first three passes and
+The bench's run with the 1535 ps fb period (``signoff sim signoff/arkquadpll.toml flow -j 2``) took 457 CPU-s and
+5 minutes of wall time on two cores. On the flow of commit 1d42919, with fb at 2000 ps, the run took 372 CPU-s, of
+which detailed routing took 221 CPU-s, and the router left 292, 24 and 14 violations after its first three passes and
 none after the fourth. The routed netlist holds 184 registers, 930 gates and inverters, 105 buffers and
 inverters of the clock trees and timing repair, 184 tie cells and 148 taps.
 
@@ -116,10 +119,10 @@ time and gave the same figures.
 ===============
 
 The fault entry fault_layout patches a copy of the project so that the feedback clock's period is typed in ns
-(2.0) in place of ps, a slip that the kit's units invite. The flow then runs to the end and repairs what it can
-in the fb domain, and the row flow_setup_slow must fail. The bench run on a patched copy read -0.474 ns of setup
-slack at the slow corner and -0.232 ns at the fast one, with hold, routing and derate still met, in 301 CPU-s
-and 207 s of wall time.
+(1.535) in place of ps, a slip that the kit's units invite. The flow then runs to the end and repairs what it can
+in the fb domain, and the row flow_setup_slow must fail. The bench run on a patched copy read -0.481 ns of setup
+slack at the slow corner and -0.232 ns at the fast one, with hold, routing and derate still met, in 429 CPU-s
+and 288 s of wall time.
 
 5. Not run
 ==========
