@@ -10,18 +10,28 @@ from pathlib import Path
 CONFIG = "signoff/arkquadpll.toml"
 BENCHES = ["bias", "pfd", "pump", "div78", "buffer", "startup", "ring", "divider"]
 
-# signoff sim sets a parameter only on a deck that names it, so each bench crosses the scale that its own deck
-# holds. The vco's and the pump's resistors follow rscale inside their cells, which no block deck names.
-RC_SCALES = {"ring": ["cscale"], "startup": ["cscale"]}
+# signoff sets a parameter only on a deck that names it. The ring and start-up decks name rscale and cscale and
+# echo both, so the resistors of the bias and vco cells move with them. No other block deck names either.
+SCALED = ["startup", "ring"]
+ECHOED = {"ring": "ring_scales", "startup": "start_scales"}
+
+# The quad bench runs one mode at the crossings, and its seed scans come first because they take longest.
+BENCH_SETTINGS = {"quad": ["ccm=1"]}
+FIRST = ["quad", "startup", "ring"]
 
 CROSSINGS = [
-    ("slow-cold", "ss, -40 C, 0.665 V", "ss", ["temp=-40"], None),
-    ("fast-hot-low", "ff, 125 C, 0.665 V", "ff", ["temp=125", "vdd=0.665"], None),
-    ("slow-rc-low", "ss, R and C -20 %", "ss", [], 0.8),
-    ("fast-rc-high", "ff, R and C +20 %", "ff", [], 1.2),
+    ("slow-cold", "ss, -40 C, 0.665 V", "ss", ["temp=-40"], BENCHES),
+    ("fast-hot-low", "ff, 125 C, 0.665 V", "ff", ["temp=125", "vdd=0.665"], BENCHES),
+    ("slow-rc-low", "ss, R and C -20 %", "ss", ["rscale=0.8", "cscale=0.8"], SCALED),
+    ("fast-rc-high", "ff, R and C +20 %", "ff", ["rscale=1.2", "cscale=1.2"], SCALED),
+    ("fast-ring", "ss, -40 C, 0.735 V, R and C -20 %", "ss",
+     ["temp=-40", "vdd=0.735", "rscale=0.8", "cscale=0.8"], SCALED + ["quad"]),
+    ("slow-ring", "ff, 125 C, 0.665 V, R and C +20 %", "ff",
+     ["temp=125", "vdd=0.665", "rscale=1.2", "cscale=1.2"], SCALED + ["quad"]),
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
+SCALES = re.compile(r"^(\w+_scales) rscale (\S+) cscale (\S+)\s*$", re.M)
 
 
 class CrossingError(Exception):
@@ -37,17 +47,61 @@ def rows(text):
     return found
 
 
-def run(name, corner, settings, bench):
-    out = f"build/signoff/cross-{name}-{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out]
-    for setting in settings:
+def settings(crossing, bench):
+    """The --at settings of one bench at one crossing, or None where the crossing doesn't run that bench."""
+    _, _, _, moved, benches = crossing
+    if bench not in benches:
+        return None
+    return list(moved) + BENCH_SETTINGS.get(bench, [])
+
+
+def deck_scales(log, bench):
+    """The rscale and cscale that one run's deck echoed into its log."""
+    found = [(rscale, cscale) for name, rscale, cscale in SCALES.findall(log) if name == ECHOED[bench]]
+    if len(found) != 1:
+        raise CrossingError(f"the log holds {len(found)} {ECHOED[bench]} lines, not one")
+    try:
+        return tuple(float(value) for value in found[0])
+    except ValueError:
+        raise CrossingError(f"the {ECHOED[bench]} line holds {found[0]}, not two numbers") from None
+
+
+def scale_check(logs, bench, moved):
+    """The scales that every run of a scaled deck used, as text for the table. A run whose deck echoed another
+    value than the crossing set, or echoed none, fails."""
+    if not logs:
+        raise CrossingError(f"no run log of bench {bench}")
+    wanted = {name: float(value) for name, _, value in (item.partition("=") for item in moved)}
+    used = {deck_scales(log, bench) for log in logs}
+    if len(used) != 1:
+        raise CrossingError(f"the runs of bench {bench} used different scales: {sorted(used)}")
+    rscale, cscale = used.pop()
+    for name, value in (("rscale", rscale), ("cscale", cscale)):
+        if name in wanted and wanted[name] != value:
+            raise CrossingError(f"the deck ran with {name} {value:g}, where the crossing sets {wanted[name]:g}")
+    return f"deck ran with rscale {rscale:g} and cscale {cscale:g}"
+
+
+def run(crossing, bench):
+    name, _, corner, moved, _ = crossing
+    out = Path(f"build/signoff/cross-{name}-{bench}")
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for setting in settings(crossing, bench):
         command += ["--at", setting]
     done = subprocess.run(command, capture_output=True, text=True)
     try:
-        return rows(done.stdout)
+        found = rows(done.stdout)
     except CrossingError:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         return [(bench, "not measured", " ".join(tail) or f"signoff exited with {done.returncode}")]
+    if bench not in ECHOED:
+        return found
+    logs = [path.read_text(errors="replace") for path in sorted(out.glob(f"spec/{bench}/*/run.log"))]
+    try:
+        used = scale_check(logs, bench, moved)
+    except CrossingError as error:
+        return [(row, "not measured", f"{error}; {detail}") for row, _, detail in found]
+    return [(row, verdict, f"{detail}; {used}") for row, verdict, detail in found]
 
 
 def literal(text):
@@ -58,23 +112,28 @@ def literal(text):
 
 def table(results, run):
     lines = [".. Generated by benches/crossings.py (make crossings); edit the script, not this file.", "",
-             f"The rows below come from {run}.", "",
-             ".. list-table::", "   :header-rows: 1", "   :widths: 18 14 12 56", "",
-             "   * - Crossing", "     - Row", "     - Verdict", "     - Figure"]
-    for (name, label, *_), bench, found in results:
+             f"The rows below come from {run}. The settings column gives every parameter that the run set away "
+             "from its corner.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 16 16 12 10 46", "",
+             "   * - Crossing", "     - Settings", "     - Row", "     - Verdict", "     - Figure"]
+    for crossing, bench, found in results:
+        moved = ", ".join(settings(crossing, bench))
         for row, verdict, detail in found:
-            lines += [f"   * - {label}", f"     - {row}", f"     - {verdict}", f"     - {literal(detail)}"]
+            lines += [f"   * - {crossing[1]}", f"     - {moved}", f"     - {row}", f"     - {verdict}",
+                      f"     - {literal(detail)}"]
     return "\n".join(lines) + "\n"
 
 
-def settings(crossing, bench):
-    """The --at settings of one bench at one crossing, or None where the crossing doesn't reach its deck."""
-    _, _, _, fixed, scale = crossing
-    if scale is None:
-        return list(fixed)
-    if bench not in RC_SCALES:
-        return None
-    return list(fixed) + [f"{name}={scale}" for name in RC_SCALES[bench]]
+def all_runs():
+    """Every (crossing, bench) run, in the table's order."""
+    return [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES + ["quad"]
+            if settings(crossing, bench) is not None]
+
+
+def start_order(work):
+    """The runs with the slowest benches first, so that they don't end the pool alone."""
+    rank = {bench: index for index, bench in enumerate(FIRST)}
+    return sorted(work, key=lambda item: rank.get(item[1], len(FIRST)))
 
 
 def run_name(jobs):
@@ -91,12 +150,14 @@ def run_name(jobs):
 
 def main(target, jobs):
     name = run_name(jobs)
-    work = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES if settings(crossing, bench) is not None]
+    work = all_runs()
+    started = start_order(work)
     with ThreadPoolExecutor(jobs) as pool:
-        found = list(pool.map(lambda item: run(item[0][0], item[0][2], settings(*item), item[1]), work))
-    results = [(crossing, bench, rows_found) for (crossing, bench), rows_found in zip(work, found)]
+        found = list(pool.map(lambda item: run(*item), started))
+    results = sorted(((crossing, bench, rows_found) for (crossing, bench), rows_found in zip(started, found)),
+                     key=lambda result: work.index(result[:2]))
     Path(target).write_text(table(results, name))
-    missed = sum(verdict != "met" for rows_found in found for _, verdict, _ in rows_found)
+    missed = sum(verdict != "met" for _, _, rows_found in results for _, verdict, _ in rows_found)
     print(f"{len(work)} runs, {missed} rows not met; table in {target}")
 
 

@@ -109,6 +109,8 @@ Cqn   qn    0 {3*cwire}
 .csparam tlevel={tlevel}
 .csparam tsettle={tsettle}
 .csparam vpstep={vpstep}
+.csparam rscale={rscale}
+.csparam cscale={cscale}
 .tran 2p 6n 0 2p
 .meas tran t_last when v(ckp)='vdd/2' rise=1 td=1.6n
 
@@ -119,6 +121,7 @@ let tstop = tlead + 6 * tlevel
 let tstep = 2e-12
 let tsupply = tlead + tlevel
 echo ring_schedule vdd $&vsupply tlead $&tlead tlevel $&tlevel tsettle $&tsettle vpstep $&vpstep
+echo ring_scales rscale $&rscale cscale $&cscale
 
 * One period at each of the middle three levels gives each band's rough frequencies, from which the supply
 * runs below pick the band nearest the 4.8 GHz target and its VI.

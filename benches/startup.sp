@@ -77,10 +77,13 @@ Cqn   qn    0 {3*cwire}
 * event. The bias takes about 6 to 14 ns to start, so a fixed window cost twice the time of the start itself.
 * The maximum step is 3 ps, and 2 ps above 0.72 V, as in the ring bench. At 10 ps no ring started.
 .csparam vsupply={vdd}
+.csparam rscale={rscale}
+.csparam cscale={cscale}
 .tran 3p 5n 0 3p
 .meas tran t_fifth when v(ckp)='vdd/2' rise=5
 
 .control
+echo start_scales rscale $&rscale cscale $&cscale
 let half = vsupply / 2
 let vtop = vsupply - 0.2
 let tpd = 1.5e-9

@@ -29,10 +29,14 @@ def test_output_without_a_row_fails(text):
         crossings.rows(text)
 
 
-def test_table_lists_every_row_with_its_crossing():
+def test_table_lists_every_row_with_its_crossing_and_settings():
     found = crossings.rows(OUTPUT)
-    text = crossings.table([(crossings.CROSSINGS[0], "ring", found)], "``make crossings`` on commit 1234abc")
-    assert text.count("   * - ss, -40 C, 0.665 V") == 3
+    fast_ring = crossings.CROSSINGS[4]
+    text = crossings.table([(crossings.CROSSINGS[0], "ring", found), (fast_ring, "ring", found[:1])],
+                           "``make crossings`` on commit 1234abc")
+    assert text.count("   * - ss, -40 C, 0.665 V\n     - temp=-40\n") == 3
+    assert text.count("   * - ss, -40 C, 0.735 V, R and C -20 %\n"
+                      "     - temp=-40, vdd=0.735, rscale=0.8, cscale=0.8\n") == 1
     assert "     - missed" in text and "     - not measured" in text
     assert "The rows below come from ``make crossings`` on commit 1234abc." in text
 
@@ -61,13 +65,61 @@ def test_run_name_fails_without_a_commit(monkeypatch, head, code):
 
 
 def test_settings_cross_only_what_a_deck_names():
-    slow_cold, fast_hot, rc_low, rc_high = crossings.CROSSINGS
+    slow_cold, fast_hot, rc_low, rc_high, fast_ring, slow_ring = crossings.CROSSINGS
     assert crossings.settings(slow_cold, "pfd") == ["temp=-40"]
     assert crossings.settings(fast_hot, "ring") == ["temp=125", "vdd=0.665"]
-    assert crossings.settings(rc_low, "ring") == ["cscale=0.8"]
-    assert crossings.settings(rc_high, "startup") == ["cscale=1.2"]
+    assert crossings.settings(rc_low, "ring") == ["rscale=0.8", "cscale=0.8"]
+    assert crossings.settings(rc_high, "startup") == ["rscale=1.2", "cscale=1.2"]
     assert crossings.settings(rc_high, "pump") is None
     assert crossings.settings(rc_high, "pfd") is None
+    assert crossings.settings(fast_ring, "ring") == ["temp=-40", "vdd=0.735", "rscale=0.8", "cscale=0.8"]
+    assert crossings.settings(slow_ring, "quad") == ["temp=125", "vdd=0.665", "rscale=1.2", "cscale=1.2", "ccm=1"]
+    assert crossings.settings(slow_ring, "bias") is None
+    assert crossings.settings(slow_cold, "quad") is None
+
+
+def test_the_quad_runs_start_first_and_the_table_keeps_its_order():
+    work = crossings.all_runs()
+    started = crossings.start_order(work)
+    assert [bench for _, bench in started[:2]] == ["quad", "quad"]
+    assert sorted(map(id, started)) == sorted(map(id, work))
+    assert work[0][0][0] == "slow-cold" and work[-1][1] == "quad"
+
+
+LOG = """ring_schedule vdd 0.735 tlead 1.5e-09 tlevel 7.5e-10 tsettle 1.5e-10 vpstep 0.1
+ring_scales rscale 0.8 cscale 0.8
+"""
+
+
+def test_deck_scales_read_the_echoed_line():
+    assert crossings.deck_scales(LOG, "ring") == (0.8, 0.8)
+    assert crossings.deck_scales("start_scales rscale 1.2 cscale 0.8\n", "startup") == (1.2, 0.8)
+
+
+@pytest.mark.parametrize("log", ["", "ring_scales rscale 0.8\n", "ring_scales rscale x cscale 0.8\n",
+                                 "start_scales rscale 0.8 cscale 0.8\n", LOG + LOG])
+def test_deck_scales_fail_on_a_missing_or_garbled_line(log):
+    with pytest.raises(crossings.CrossingError):
+        crossings.deck_scales(log, "ring")
+
+
+def test_scale_check_passes_the_crossing_values():
+    assert crossings.scale_check([LOG, LOG], "ring", ["temp=-40", "rscale=0.8", "cscale=0.8"]) == \
+        "deck ran with rscale 0.8 and cscale 0.8"
+    assert crossings.scale_check([LOG], "ring", ["temp=-40"]) == "deck ran with rscale 0.8 and cscale 0.8"
+
+
+@pytest.mark.parametrize("moved", [["rscale=1.2", "cscale=0.8"], ["rscale=0.8", "cscale=1.2"]])
+def test_scale_check_fails_on_a_scale_that_did_not_reach_the_deck(moved):
+    with pytest.raises(crossings.CrossingError):
+        crossings.scale_check([LOG], "ring", moved)
+
+
+def test_scale_check_fails_without_logs_or_with_runs_that_differ():
+    with pytest.raises(crossings.CrossingError):
+        crossings.scale_check([], "ring", ["rscale=0.8"])
+    with pytest.raises(crossings.CrossingError):
+        crossings.scale_check([LOG, LOG.replace("cscale 0.8", "cscale 1.2")], "ring", ["rscale=0.8"])
 
 
 def test_literal_escapes_only_underscores_that_end_a_word():
