@@ -3064,3 +3064,86 @@ commit 537ffb6 and the architecture's 200.
    transient's operating point converges without the preset but fails with the ring's and the detector's preset and
    div2's .ic lines taken out. So the ring's preset is what makes the difference at 1e9. The cause in the bias cell
    was not found, and no fix was made.
+
+
+46. The crossings with the resistors moved
+==========================================
+
+The runs are ``signoff sim signoff/arkquadpll.toml BENCH --corner C --at temp=T --at vdd=V --at rscale=S --at
+cscale=S -j 1`` on schematics of commit 2af31a4 with the deck changes of 46.1, one ngspice process a run and at
+most three at a time. The fastest ring is taken at ss, -40 C, 0.735 V with R and C 20 % low, and the slowest at
+ff, 125 C, 0.665 V with R and C 20 % high.
+
+46.1 R never reached the ring and start-up decks
+   signoff sets a parameter only on a deck that names it, and neither deck named rscale, so the crossings "R and
+   C -20 %" and "+20 %" moved C alone and Rref, Rfix and Rvp kept their corner's scale (17.2). Both decks now
+   carry ``.csparam rscale={rscale}`` and ``.csparam cscale={cscale}`` and echo the two values into the log
+   (ring_scales, start_scales), and make crossings fails a run whose echoed values differ from the crossing's.
+   In the deck of the ring run at the fast crossing, ngspice's ``show`` read Rref at 6200 ohm (7.75k times 0.8),
+   Rfix at 400 ohm and Rvp at 24 kohm, and the log read rscale 0.8 and cscale 0.8.
+
+46.2 Ring at the four-way crossings
+   The table below gives the ring bench's figures. div2's mode moved none of them in the fourth digit, so
+   band_low_fast_crossing and band_high_slow_crossing run with CCM = 1 alone. The longest run took 334.6 CPU-s,
+   so the ring bench's 17 minutes stay above three times its CPU time (16.7 minutes).
+
+   ==========================  =====  ========  =========  ===========  =====
+   crossing                    CCM    band_low  band_high  f_clamp_ghz  CPU-s
+   ==========================  =====  ========  =========  ===========  =====
+   ss, -40 C, 0.735 V, -20 %   1      4.039     7.774      8.287        334.6
+   ss, -40 C, 0.735 V, -20 %   0      4.039     7.774      8.287        330.1
+   ff, 125 C, 0.665 V, +20 %   1      2.819     5.017      5.441        271.4
+   ff, 125 C, 0.665 V, +20 %   0      2.819     5.017      5.441        278.1
+   ==========================  =====  ========  =========  ===========  =====
+
+   band_low keeps 1.5 % to its 4.1 GHz bar and band_high 2.4 % to its 4.9 GHz bar, both without mismatch.
+
+46.3 The quad bench's ring scan stops at both crossings
+   With CCM = 1 the quad bench stopped in seed 7001's ring scan with a time step too small, naming xbias.pdb, at
+   0.133 ns at the fast crossing and at 5.61 ns at the slow one, right after the scan's first VI step. The scan
+   runs at a 4 ps maximum step, where the ring bench and the quad run take 2 ps for the output stages' edges. A
+   batch copy of the fast crossing's scan deck stopped at the same time at 4 ps on KLU and on the default
+   solver, and on KLU ran through its first nanosecond at 3, 2 and 1 ps. The quad bench was not changed here, so make
+   crossings reports its rows as not measured until the scan takes a finer step.
+
+46.4 Band reach over the seeds
+   The counts come from the quad bench's own ring scan and band search (ring_run), run outside signoff on the
+   header and cell netlist that signoff wrote for the runs of 46.3, with the scan's maximum step set to 2 ps
+   and nothing else changed. No seed stopped and none needed an operating-point fallback. The table below gives
+   the seeds that hold both targets with VI from 0.2 V to vdd - 0.2 V.
+
+   ==========================  ============  ===========================================  =====
+   crossing                    seeds         missed                                       CPU-s
+   ==========================  ============  ===========================================  =====
+   ss, -40 C, 0.735 V, -20 %   29 of 30      7020, band 0 at 4.219 GHz with VI = 0.2 V    708
+   ff, 125 C, 0.665 V, +20 %   27 of 30      7010, 7024 and 7025, band 15 at 4.799,       631
+                                             4.717 and 4.776 GHz with VI = vdd - 0.2 V
+   ==========================  ============  ===========================================  =====
+
+   At the fast crossing band 0 reads 3.955 to 4.219 GHz at VI = 0.2 V over the 29 seeds whose scan read it
+   (mean 4.065, sigma 0.071 GHz). At the slow crossing band 15 reads 4.717 to 5.316 GHz at VI = vdd - 0.2 V
+   (mean 5.031, sigma 0.169 GHz). The mean band ends lie 1.9 and 1.4 sigma inside the targets, so holding all 30
+   seeds needs more reach at both ends of the band range. The cells were not changed.
+
+46.5 pump_hold at the crossings
+   The pump bench read the hold levels below, with the corner's own R and C. Both levels move outward at the
+   fast-hot crossing and inward at slow-cold, by 24.5 mV (bottom) and 26.7 mV (top) from one crossing to the
+   other, more than the 20 mV that the 10 mV bar leaves. Each level is a resistor fraction of a diode's gate
+   voltage, so no change of the resistor ratios holds both crossings, and a level that follows the diode less
+   is more than a cheap fix. spice/pump.sp was not changed, and pump_hold at the crossings stays open.
+
+   ==========================  ===========  ==========  ==========  =====
+   crossing                    ICTL (uA)    VI at 10    VI at 11    CPU-s
+   ==========================  ===========  ==========  ==========  =====
+   ss, -40 C, 0.665 V          16.44        0.2077      0.4547      83.6
+   ff, 125 C, 0.665 V          28.36        0.1832      0.4814      83
+   ==========================  ===========  ==========  ==========  =====
+
+46.6 Start-up at ff with R and C 20 % high
+   With R moved as well, the start-up bench at ff with R and C +20 % ran all 24 cases in both modes and met
+   ring_startup with 8.469 ns (CCM = 1, 489.6 CPU-s) and 8.469 ns (CCM = 0, 463.1 CPU-s). The run of 32.8
+   that passed its 10 minutes was on the bench before each case stopped at its fifth rise.
+
+46.7 Bias at slow-cold
+   At ss, -40 C and 0.665 V the bias bench met its rows with bias_settle 22.50 ns, bias_pd_current 26.8 nA and
+   bias_vmid -1.66 mV (25.8 CPU-s), as in 38.3. The crossing is now kept as the row crossing_bias_slow_cold.
