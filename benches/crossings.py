@@ -31,6 +31,8 @@ CROSSINGS = [
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
+STOP = re.compile(r"(?:doAnalyses: )?(?:TRAN: +)?Timestep too small; time = (\S+), timestep = \S+: "
+                  r"trouble with node \"([^\"]+)\"(?:, tran simulation\(s\) aborted)?", re.I)
 SCALES = re.compile(r"^(\w+_scales) rscale (\S+) cscale (\S+)\s*$", re.M)
 
 
@@ -104,6 +106,13 @@ def run(crossing, bench):
     return [(row, verdict, f"{detail}; {used}") for row, verdict, detail in found]
 
 
+def plain(text):
+    """The solver's stop message in words of the table's own, with its time and node."""
+    text = STOP.sub(lambda match: f"the transient stopped on a time step too small at {match[1]} s, node {match[2]}",
+                    text)
+    return re.sub(r"timestep too small", "time step too small", text, flags=re.I)
+
+
 def literal(text):
     """Text for a table cell, with the underscores that end a word escaped, since the run folders' names
     (ss_temp_-40.0) would read as link targets."""
@@ -120,7 +129,7 @@ def table(results, run):
         moved = ", ".join(settings(crossing, bench))
         for row, verdict, detail in found:
             lines += [f"   * - {crossing[1]}", f"     - {moved}", f"     - {row}", f"     - {verdict}",
-                      f"     - {literal(detail)}"]
+                      f"     - {literal(plain(detail))}"]
     return "\n".join(lines) + "\n"
 
 

@@ -126,3 +126,21 @@ def test_literal_escapes_only_underscores_that_end_a_word():
     assert crossings.literal("spec/bias/ss_temp_-40.0/run.log") == "spec/bias/ss_temp\\_-40.0/run.log"
     assert crossings.literal("ss_ccm_1 at end_") == "ss_ccm_1 at end\\_"
     assert crossings.literal("no underscore") == "no underscore"
+
+
+STOPPED = ('1 of 1 runs gave no value: at ss temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; '
+           'time = 5.02475e-09, timestep = 1.2375e-23: trouble with node "xstep.pdb", tran simulation(s) aborted '
+           'and 1 more')
+
+
+def test_plain_words_the_solver_stop_with_its_time_and_node():
+    text = crossings.plain(STOPPED)
+    assert "Timestep" not in text and "doAnalyses" not in text
+    assert "the transient stopped on a time step too small at 5.02475e-09 s, node xstep.pdb and 1 more" in text
+    assert crossings.plain("stopped: Timestep too small") == "stopped: time step too small"
+    assert crossings.plain("2.97 GHz (at most 4.1)") == "2.97 GHz (at most 4.1)"
+
+
+def test_table_carries_no_verbatim_stop_message():
+    text = crossings.table([(crossings.CROSSINGS[0], "bias", [("bias_settle", "not measured", STOPPED)])], "a run")
+    assert "Timestep too small" not in text and "time step too small at 5.02475e-09 s" in text
