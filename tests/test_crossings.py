@@ -34,7 +34,7 @@ def test_table_lists_every_row_with_its_crossing_and_settings():
     fast_ring = crossings.CROSSINGS[4]
     text = crossings.table([(crossings.CROSSINGS[0], "ring", found), (fast_ring, "ring", found[:1])],
                            "``make crossings`` on commit 1234abc")
-    assert text.count("   * - ss, -40 C, 0.665 V\n     - temp=-40\n") == 3
+    assert text.count("   * - ss, -40 C, 0.665 V\n     - temp=-40, vdd=0.665, rscale=1.2, cscale=1.2\n") == 3
     assert text.count("   * - ss, -40 C, 0.735 V, R and C -20 %\n"
                       "     - temp=-40, vdd=0.735, rscale=0.8, cscale=0.8\n") == 1
     assert "     - missed" in text and "     - not measured" in text
@@ -66,16 +66,26 @@ def test_run_name_fails_without_a_commit(monkeypatch, head, code):
 
 def test_settings_cross_only_what_a_deck_names():
     slow_cold, fast_hot, rc_low, rc_high, fast_ring, slow_ring = crossings.CROSSINGS
-    assert crossings.settings(slow_cold, "pfd") == ["temp=-40"]
-    assert crossings.settings(fast_hot, "ring") == ["temp=125", "vdd=0.665"]
-    assert crossings.settings(rc_low, "ring") == ["rscale=0.8", "cscale=0.8"]
-    assert crossings.settings(rc_high, "startup") == ["rscale=1.2", "cscale=1.2"]
+    assert crossings.settings(slow_cold, "pfd") == ["temp=-40", "vdd=0.665"]
+    assert crossings.settings(fast_hot, "ring") == ["temp=125", "vdd=0.665", "rscale=0.8", "cscale=0.8"]
+    assert crossings.settings(rc_low, "ring") == ["temp=125", "vdd=0.665", "rscale=0.8", "cscale=0.8"]
+    assert crossings.settings(rc_high, "startup") == ["temp=-40", "vdd=0.735", "rscale=1.2", "cscale=1.2"]
     assert crossings.settings(rc_high, "pump") is None
     assert crossings.settings(rc_high, "pfd") is None
     assert crossings.settings(fast_ring, "ring") == ["temp=-40", "vdd=0.735", "rscale=0.8", "cscale=0.8"]
     assert crossings.settings(slow_ring, "quad") == ["temp=125", "vdd=0.665", "rscale=1.2", "cscale=1.2", "ccm=1"]
     assert crossings.settings(slow_ring, "bias") is None
     assert crossings.settings(slow_cold, "quad") is None
+
+
+def test_a_row_kept_for_one_crossing_is_left_out_of_the_others():
+    slow_cold, fast_hot, *_, fast_ring, slow_ring = crossings.CROSSINGS
+    found = [("band_low", "met", "4.0 GHz"), ("band_low_fast_crossing", "met", "4.0 GHz"),
+             ("band_high_slow_crossing", "met", "5.0 GHz"), ("crossing_bias_slow_cold", "met", "22 ns")]
+    assert [row for row, *_ in crossings.kept(fast_ring, found)] == ["band_low", "band_low_fast_crossing"]
+    assert [row for row, *_ in crossings.kept(slow_ring, found)] == ["band_low", "band_high_slow_crossing"]
+    assert [row for row, *_ in crossings.kept(slow_cold, found)] == ["band_low", "crossing_bias_slow_cold"]
+    assert [row for row, *_ in crossings.kept(fast_hot, found)] == ["band_low"]
 
 
 def test_the_quad_runs_start_first_and_the_table_keeps_its_order():
