@@ -3147,3 +3147,44 @@ ff, 125 C, 0.665 V with R and C 20 % high.
 46.7 Bias at slow-cold
    At ss, -40 C and 0.665 V the bias bench met its rows with bias_settle 22.50 ns, bias_pd_current 26.8 nA and
    bias_vmid -1.66 mV (25.8 CPU-s), as in 38.3. The crossing is now kept as the row crossing_bias_slow_cold.
+
+46.8 make crossings with R moved
+   ``build/venv/bin/python -m benches.crossings doc/crossings_table.rst 3``, the command of make crossings, ran
+   on commit 005fed7 with three signoff sim runs at a time and took 56 minutes. ``make crossings`` itself
+   stopped at the venv rule, because the shared build/venv holds no .done file. With R moved as well, the ring
+   at the two-way R and C crossings reads as follows.
+
+   * At ss with R and C -20 % (125 C, 0.665 V) band 0 reads 4.404 GHz at VI = 0.2 V in both modes, so no band
+     holds 4.2 GHz and the ring post stops (band_low is over its 4.1 GHz bar). With C alone it read 3.446 GHz.
+   * At ff with R and C +20 % (-40 C, 0.735 V) band 0 runs at about 2.3 GHz at VI = 0.2 V, below the 2.5 GHz
+     that the post's windows are sized for, so the ring rows are not measured there.
+   * The start-up bench meets ring_startup at all six crossings (5.28 to 10.17 ns).
+
+   pump_hold (46.5) and bias_pd_current at ff, 125 C and 0.665 V (2577.6 nA against 2000 nA) are missed, and the
+   quad rows are not measured (46.3). Single ring runs at CCM = 1 then looked for the ends beyond the named
+   crossings. The table below gives them.
+
+   ==========================  ========  =========  ===========  =====
+   crossing                    band_low  band_high  f_clamp_ghz  CPU-s
+   ==========================  ========  =========  ===========  =====
+   ss, 125 C, 0.735 V, -20 %   4.547     not read   not read     8.1
+   ff, -40 C, 0.665 V, +20 %   2.326     4.858      5.117        288.1
+   ==========================  ========  =========  ===========  =====
+
+   The first stops in the post like the ss run above, and 4.547 GHz is its band 0 at VI = 0.2 V. On these cells
+   the ring therefore runs fastest hot with R low and reaches least cold at 0.665 V with R high. Both ends lie
+   outside the rows band_low_fast_crossing and band_high_slow_crossing, which keep the crossings of the design
+   review (RR-29). The cells were not changed.
+
+46.9 Crossing rows ran at every crossing
+   In the run of 46.8 the ring rows at slow-cold and fast-hot-low read not measured, with their figures in the
+   table. A row with its own temp, vdd or scales in at runs at those values wherever the command line leaves
+   them unset, so each ring run there added band_low_fast_crossing's and band_high_slow_crossing's runs at their
+   own scales, and the scale check found two sets. Every crossing run now sets all four of temp, vdd, rscale and
+   cscale that its deck names, and a row kept for one crossing is left out of the others. The ring bench at
+   slow-cold through the script then ran two runs and met its four rows, with the deck at rscale 1.2 and cscale
+   1.2 (band_low 2.848 GHz, band_high 5.598 GHz).
+
+46.10 Not run
+   The quad runs (spacings) and CCM = 0 were not run at the four-way crossings, and no seed was run at the ends
+   of 46.8. The regenerated table predates 46.9, and make crossings was not run again after it.
