@@ -3167,14 +3167,14 @@ ff, 125 C, 0.665 V with R and C 20 % high.
    ==========================  ========  =========  ===========  =====
    crossing                    band_low  band_high  f_clamp_ghz  CPU-s
    ==========================  ========  =========  ===========  =====
-   ss, 125 C, 0.735 V, -20 %   4.547     not read   not read     8.1
+   ss, 125 C, 0.735 V, -20 %   4.547     not read   not read     290.5
    ff, -40 C, 0.665 V, +20 %   2.326     4.858      5.117        288.1
    ==========================  ========  =========  ===========  =====
 
-   The first stops in the post like the ss run above, and 4.547 GHz is its band 0 at VI = 0.2 V. On these cells
-   the ring therefore runs fastest hot with R low and reaches least cold at 0.665 V with R high. Both ends lie
-   outside the rows band_low_fast_crossing and band_high_slow_crossing, which keep the crossings of the design
-   review (RR-29). The cells were not changed.
+   The first stops in the post like the ss run above, and 4.547 GHz is its band 0 at VI = 0.2 V (its CPU-s are
+   the sum of the log's analysis times). On these cells the ring therefore runs fastest hot with R low and
+   reaches least cold at 0.665 V with R high. Both ends lie outside the rows band_low_fast_crossing and
+   band_high_slow_crossing, which keep the crossings of the design review (RR-29). The cells were not changed.
 
 46.9 Crossing rows ran at every crossing
    In the run of 46.8 the ring rows at slow-cold and fast-hot-low read not measured, with their figures in the
