@@ -27,6 +27,7 @@ VI_TOLERANCE = 2e-3
 
 SCHEDULE = re.compile(r"^hold_schedule\s+vdd\s+(\S+)\s+tlead\s+(\S+)\s+tlevel\s+(\S+)\s+tsettle\s+(\S+)"
                       r"\s+tvi\s+(\S+)\s*$", re.M)
+SCALES = re.compile(r"^hold_scales\s+rscale\s+(\S+)\s+cscale\s+(\S+)\s*$", re.M)
 BAND = re.compile(r"^hold_band\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 PICK = re.compile(r"^hold_pick\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
@@ -67,6 +68,17 @@ def schedule(text):
     if values["tvi"] < values["tsettle"]:
         raise measure.MeasureError("the VI step settles for less than a band step")
     return values
+
+
+def scales(text):
+    """rscale and cscale as the run used them, from the deck's line."""
+    found = SCALES.findall(text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the log gives {len(found)} scale lines, not one")
+    values = [number(value, "a scale") for value in found[0]]
+    if not all(value > 0 for value in values):
+        raise measure.MeasureError("a scale is not positive")
+    return tuple(values)
 
 
 def sweep_table(text):
@@ -223,6 +235,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text(errors="replace")
     timing = schedule(log)
+    rscale, cscale = scales(log)
+    print(f"run_rscale = {rscale:g}")
+    print(f"run_cscale = {cscale:g}")
     table = sweep_table(log)
     chosen = picks(log)
 

@@ -13,6 +13,7 @@ from benches.spice import preset_lines
 
 VDD = 0.665
 SCHEDULE = "hold_schedule vdd 0.665 tlead 1.5E-09 tlevel 7.5E-10 tsettle 2.5E-10 tvi 5E-10\n"
+SCALES = "hold_scales rscale 1.2 cscale 0.8\n"
 TIMING = {"vdd": VDD, "tlead": 1.5e-9, "tlevel": 0.75e-9, "tsettle": 0.25e-9, "tvi": 0.5e-9}
 
 # bands at VMID, GHz, from the slow models at 0.665 V
@@ -74,6 +75,18 @@ def test_schedule_reads_every_value():
 def test_schedule_missing_twice_or_garbled_fails(text):
     with pytest.raises(measure.MeasureError):
         post.schedule(text)
+
+
+def test_scales_read_in_order():
+    assert post.scales("x\n" + SCALES) == pytest.approx((1.2, 0.8))
+    assert post.scales(SCALES.replace("1.2", "0.8").replace("0.8\n", "1.2\n")) == pytest.approx((0.8, 1.2))
+
+
+@pytest.mark.parametrize("text", ["", SCALES + SCALES, SCALES.replace("1.2", "abc"), SCALES.replace("0.8", "nan"),
+                                  SCALES.replace("1.2", "-1.2"), SCALES.replace("cscale ", "")])
+def test_scales_missing_twice_or_garbled_fail(text):
+    with pytest.raises(measure.MeasureError):
+        post.scales(text)
 
 
 def test_sweep_table_reads_both_ends():
@@ -260,7 +273,7 @@ ENDS = {(-40, 7, 7): (4.09, 5.07), (-40, 7, 8): (4.18, 5.16), (-40, 8, 13): (4.6
 
 
 def run_folder(folder, picks=PICKS):
-    (folder / "run.log").write_text(SCHEDULE + band_lines() + pick_lines(picks)
+    (folder / "run.log").write_text(SCHEDULE + SCALES + band_lines() + pick_lines(picks)
                                     + "Total analysis time (seconds) = 20.5\nTotal analysis time (seconds) = 5.0\n")
     write(folder / "hold_sweep_-40.txt", sweep_wave(COLD))
     write(folder / "hold_sweep_125.txt", sweep_wave(HOT))
@@ -284,6 +297,7 @@ def test_post_gives_the_least_margin(tmp_path, monkeypatch, capsys):
     assert found["hold_margin_r7_pct"] == pytest.approx(found["hold_margin_pct"])
     assert found["f_top_cold_ghz"] == pytest.approx(5.65, rel=2e-3)
     assert found["cpu_s"] == pytest.approx(25.5)
+    assert (found["run_rscale"], found["run_cscale"]) == pytest.approx((1.2, 0.8))
 
 
 def test_post_fails_where_the_deck_searched_wrongly(tmp_path, monkeypatch):
