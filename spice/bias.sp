@@ -12,6 +12,22 @@ Npdp    pdb   PD     VDD   VDD  pmos_lvt l=21n nfin=1   $ static inverter
 Nstln   settleb SETTLE VSS VSS  nmos_lvt l=21n nfin=8   $ drives bypass and boost gates
 Nstlp   settleb SETTLE VDD VDD  pmos_lvt l=21n nfin=8   $ drives bypass and boost gates
 
+* The boost and its ties are both held off in PD, whatever SETTLE is, so that
+* ibvb floats. With either of them on, the boost source's 352-fin stack leaked
+* about 1.3 uA at ff and 125 C.
+Nenp1   enp   settleb VDD  VDD  pmos_lvt l=21n nfin=4   $ en = SETTLE and not PD
+Nenp2   en    PD     enp   VDD  pmos_lvt l=21n nfin=4
+Nenn1   en    settleb VSS  VSS  nmos_lvt l=21n nfin=2
+Nenn2   en    PD     VSS   VSS  nmos_lvt l=21n nfin=2
+Nenbn   enb   en     VSS   VSS  nmos_lvt l=21n nfin=8
+Nenbp   enb   en     VDD   VDD  pmos_lvt l=21n nfin=8
+Ntip1   tip   SETTLE VDD   VDD  pmos_lvt l=21n nfin=1   $ tie = neither SETTLE nor PD
+Ntip2   tie   PD     tip   VDD  pmos_lvt l=21n nfin=1
+Ntin1   tie   SETTLE VSS   VSS  nmos_lvt l=21n nfin=1
+Ntin2   tie   PD     VSS   VSS  nmos_lvt l=21n nfin=1
+Ntibn   tieb  tie    VSS   VSS  nmos_lvt l=21n nfin=1
+Ntibp   tieb  tie    VDD   VDD  pmos_lvt l=21n nfin=1
+
 * ---------------------------------------------------------------------------
 * Reference core
 * ---------------------------------------------------------------------------
@@ -35,28 +51,55 @@ Nclp    pbias pdb    VDD   VDD  pmos_lvt l=21n nfin=2   $ rail gates to VDD
 Ncla    amp   PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ Namp off
 
 * ---------------------------------------------------------------------------
+* IBV reference core
+* ---------------------------------------------------------------------------
+* A second core of the same form sets IBV alone, so that IBP, IBD and IBB keep
+* the first core's slope. Its degeneration is Rref2 with a triode stack in
+* series, about 40 % of vrefv. The stack's resistance rises hot and at ss, so
+* IBV falls about 20 % from -40 to 125 C against the ring's rise, and follows R
+* at about half the kit resistor's spread. Nset2 at 2 uA a fin adds to the
+* slope.
+Nrd3    rdvm  pbiasv VDD   VDD  pmos_lvt l=21n nfin=8   $ rail diode, 5 uA a fin
+Nrd4    pbiasv pbiasv rdvm VDD  pmos_lvt l=21n nfin=8   $ rail diode, 5 uA a fin
+Namp3   pbiasv ampv  ampvm VSS  nmos_lvt l=21n nfin=8   $ 40 uA, 5 uA a fin
+Namp4   ampvm ampv   VSS   VSS  nmos_lvt l=21n nfin=8   $ 40 uA, 5 uA a fin
+Nra3    ravm  pbiasv VDD   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Nset2
+Nra4    ampv  pbiasv ravm  VDD  pmos_lvt l=21n nfin=8   $ rail copy into Nset2
+Nset2   ampv  vrefv  VSS   VSS  nmos_lvt l=21n nfin=20  $ 2 uA a fin
+Nrr3    rrvm  pbiasv VDD   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref2
+Nrr4    vrefv pbiasv rrvm  VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref2
+Rref2   vrefv rtm    {4k*rscale}                 $ about 165 mV at tt
+Ntr1    rtm   VDD    trm   VSS  nmos_lvt l=21n nfin=4   $ triode, about 3 kOhm at tt
+Ntr2    trm   VDD    VSS   VSS  nmos_lvt l=21n nfin=4   $ triode, about 3 kOhm at tt
+Ccomp2  ampv  VSS    {0.5p*cscale}               $ dominant pole
+Nclp2   pbiasv pdb   VDD   VDD  pmos_lvt l=21n nfin=2   $ rail gates to VDD
+Ncla2   ampv  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ Namp3 off
+
+* ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* A starved pull-up raises start while the core is off, and the kick then
-* charges Ccomp directly, which is the loop's slow node. The sense device
-* reads vref, which rises with the rail current, so start falls and the kick
-* lets go once the core carries current.
+* A starved pull-up raises start while a core is off, and the kicks then
+* charge Ccomp and Ccomp2 directly, which are the loops' slow nodes. The sense
+* devices read vref and vrefv in series, which rise with the rail currents, so
+* start falls and the kicks let go once both cores carry current.
 Nsup1   sup1  PD     VDD   VDD  pmos_lvt l=21n nfin=1   $ PD gate
 Nsup2   sup2  mid    sup1  VDD  pmos_lvt l=21n nfin=1   $ starved, about 1 uA
 Nsup3   start mid    sup2  VDD  pmos_lvt l=21n nfin=1   $ starved, about 1 uA
-Nsense  start vref   VSS   VSS  nmos_lvt l=21n nfin=4   $ wins once core runs
+Nsense  start vref   snsm  VSS  nmos_lvt l=21n nfin=8   $ wins once both cores run
+Nsense2 snsm  vrefv  VSS   VSS  nmos_lvt l=21n nfin=8   $ wins once both cores run
 Nsclr   start PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ holds kick off in PD
 Nskn    startb start VSS   VSS  nmos_lvt l=21n nfin=1   $ start inverter
 Nskp    startb start VDD   VDD  pmos_lvt l=21n nfin=1   $ start inverter
 Nkick   amp   startb VDD   VDD  pmos_lvt l=21n nfin=4   $ charges Ccomp in about 1 ns
+Nkick2  ampv  startb VDD   VDD  pmos_lvt l=21n nfin=4   $ charges Ccomp2 in about 1 ns
 
 * ---------------------------------------------------------------------------
 * IBV reference and filter
 * ---------------------------------------------------------------------------
 * The ring copies IBV at 8 uA a fin from two-high stacks, so the diode is the
 * same stack. SETTLE closes the bypass across Rfilt while the bias starts.
-Nsv1    svm   pbias  VDD   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
-Nsv2    ibvd  pbias  svm   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
+Nsv1    svm   pbiasv VDD   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
+Nsv2    ibvd  pbiasv svm   VDD  pmos_lvt l=21n nfin=44  $ 220 uA, 5 uA a fin
 Ndv1    ibvd  ibvd   dvm   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
 Ndv2    dvm   ibvd   VSS   VSS  nmos_lvt l=21n nfin=28  $ 8 uA a fin, as the ring
 Rfilt   ibvd  IBV    {100k*rscale}               $ leakage drop under 0.3 % of the band current
@@ -81,21 +124,21 @@ Nbs1    bsm   pbst   VDD   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
 Nbs2    ibvb  pbst   bsm   VDD  pmos_lvt l=21n nfin=352 $ 8 x main source
 Nbd1    ibvb  nbst   bdm   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
 Nbd2    bdm   nbst   VSS   VSS  nmos_lvt l=21n nfin=224 $ 8 x main diode
-Nbwn    ibvb  SETTLE IBV   VSS  nmos_lvt l=21n nfin=64  $ boost switch, while IBV is low
-Nbwp    ibvb  settleb IBV  VDD  pmos_lvt l=21n nfin=256 $ boost switch, near IBV's final level
-Nbtn    ibvb  settleb ibvd VSS  nmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
-Nbtp    ibvb  SETTLE ibvd  VDD  pmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
-Ntpn    pbias SETTLE pbst  VSS  nmos_lvt l=21n nfin=8   $ passes rail gate
-Ntpp    pbias settleb pbst VDD  pmos_lvt l=21n nfin=8   $ passes rail gate
-Npbof   pbst  SETTLE VDD   VDD  pmos_lvt l=21n nfin=4   $ boost source off
-Ntnn    ibvb  SETTLE nbst  VSS  nmos_lvt l=21n nfin=8   $ closes boost diode
-Ntnp    ibvb  settleb nbst VDD  pmos_lvt l=21n nfin=8   $ closes boost diode
-Nnbof   nbst  settleb VSS  VSS  nmos_lvt l=21n nfin=4   $ boost diode off
+Nbwn    ibvb  en     IBV   VSS  nmos_lvt l=21n nfin=64  $ boost switch, while IBV is low
+Nbwp    ibvb  enb    IBV   VDD  pmos_lvt l=21n nfin=256 $ boost switch, near IBV's final level
+Nbtn    ibvb  tie    ibvd  VSS  nmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
+Nbtp    ibvb  tieb   ibvd  VDD  pmos_lvt l=21n nfin=2   $ ties off the boost, leakage only
+Ntpn    pbiasv en    pbst  VSS  nmos_lvt l=21n nfin=8   $ passes rail gate
+Ntpp    pbiasv enb   pbst  VDD  pmos_lvt l=21n nfin=8   $ passes rail gate
+Npbof   pbst  en     VDD   VDD  pmos_lvt l=21n nfin=4   $ boost source off
+Ntnn    ibvb  en     nbst  VSS  nmos_lvt l=21n nfin=8   $ closes boost diode
+Ntnp    ibvb  enb    nbst  VDD  pmos_lvt l=21n nfin=8   $ closes boost diode
+Nnbof   nbst  enb    VSS   VSS  nmos_lvt l=21n nfin=4   $ boost diode off
 
-* The boost diode's midpoint is tied low while the boost is off, so that its
+* The boost diode's midpoint is tied low once SETTLE falls, so that its
 * leakage out of ibvd at 125 C offsets the source stack's leakage into it.
 * A tie on the source stack's midpoint would double that leakage instead.
-Nbdmt   bdm   settleb VSS  VSS  nmos_lvt l=21n nfin=1   $ diode stack midpoint
+Nbdmt   bdm   tie    VSS   VSS  nmos_lvt l=21n nfin=1   $ diode stack midpoint
 
 * ---------------------------------------------------------------------------
 * Unit references
@@ -145,12 +188,19 @@ Nnrd1   nref  nref   ndm   VSS  nmos_lvt l=21n nfin=1   $ sink diode, 5 uA
 Nnrd2   ndm   nref   VSS   VSS  nmos_lvt l=21n nfin=1   $ sink diode, 5 uA
 Nncs1   shiftp nref  ncm   VSS  nmos_lvt l=21n nfin=1   $ 5 uA, matches Npcs
 Nncs2   ncm   nref   VSS   VSS  nmos_lvt l=21n nfin=1   $ 5 uA, matches Npcs
-Nfoln   VDD   shiftn VMID  VSS  nmos_lvt l=21n nfin=144 $ 6x source follower
+Nfoln   fold  shiftn VMID  VSS  nmos_lvt l=21n nfin=144 $ 6x source follower
 Nfolp   VSS   shiftp VMID  VDD  pmos_lvt l=21n nfin=144 $ 6x source follower
 
 * power-down clamps
+* The header stacks the follower's 144 fins in PD, and shiftp is pulled low
+* rather than high, which leaves the pmos shift diode no voltage to leak across.
+* The header's gate follows pdb through an inverter, because driven from PD
+* itself its edge stopped the bias bench at ff as PD fell.
+Npln    pdlate pdb   VSS   VSS  nmos_lvt l=21n nfin=1   $ header gate
+Nplp    pdlate pdb   VDD   VDD  pmos_lvt l=21n nfin=1   $ header gate
+Nfolh   fold  pdlate VDD   VDD  pmos_lvt l=21n nfin=32  $ follower header
 Nshnoff shiftn PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ follower off
-Nshpoff shiftp pdb   VDD   VDD  pmos_lvt l=21n nfin=1   $ follower off
+Nshpoff shiftp PD    VSS   VSS  nmos_lvt l=21n nfin=1   $ follower off
 Nvmoff  VMID  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ defined PD state
 
 * ---------------------------------------------------------------------------
@@ -158,9 +208,21 @@ Nvmoff  VMID  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ defined PD state
 * ---------------------------------------------------------------------------
 Cw_pdb     pdb     VSS {cwire}
 Cw_settleb settleb VSS {cwire}
+Cw_enp     enp     VSS {cwire}
+Cw_en      en      VSS {cwire}
+Cw_enb     enb     VSS {cwire}
+Cw_tip     tip     VSS {cwire}
+Cw_tie     tie     VSS {cwire}
+Cw_tieb    tieb    VSS {cwire}
 Cw_pbias   pbias   VSS {cwire}
 Cw_amp     amp     VSS {cwire}
 Cw_vref    vref    VSS {cwire}
+Cw_pbiasv  pbiasv  VSS {cwire}
+Cw_ampv    ampv    VSS {cwire}
+Cw_vrefv   vrefv   VSS {cwire}
+Cw_rtm     rtm     VSS {cwire}
+Cw_trm     trm     VSS {cwire}
+Cw_snsm    snsm    VSS {cwire}
 Cw_start   start   VSS {cwire}
 * The starved pull-up's inner nodes float in PD and switch with PD. Without
 * their wire the run stopped at slow-cold as PD fell (design failure notes, 38.3).
@@ -174,5 +236,7 @@ Cw_ibvb    ibvb    VSS {cwire}
 Cw_mid     mid     VSS {cwire}
 Cw_shiftn  shiftn  VSS {cwire}
 Cw_shiftp  shiftp  VSS {cwire}
+Cw_fold    fold    VSS {cwire}
+Cw_pdlate  pdlate  VSS {cwire}
 Cw_nref    nref    VSS {cwire}
 .ends bias
