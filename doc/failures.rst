@@ -3064,3 +3064,176 @@ commit 537ffb6 and the architecture's 200.
    transient's operating point converges without the preset but fails with the ring's and the detector's preset and
    div2's .ic lines taken out. So the ring's preset is what makes the difference at 1e9. The cause in the bias cell
    was not found, and no fix was made.
+
+
+45. The reference's temperature slope
+=====================================
+
+At 0.665 V a band held at a fixed code ran 9 to 11 % faster at 125 C than at -40 C (band 8 at VMID, R and C at
+the corner's scale), although IBV already fell about 15 % over that range. A band searched cold for 4.2 GHz
+then stayed above the target at VI = 0.2 V, and band_temperature_hold read -0.835 % at ff, 0.787 % at tt and
+1.355 % at ss (35.5). The runs below are ``signoff sim signoff/arkquadpll.toml BENCH --corner C -j 1`` on
+schematics, with ``--at vdd=V --at ccm=1`` on the temphold bench, at most three ngspice processes at a time.
+The ring deck does not name rscale, so its crossings are copies of that deck under build/ with the header's
+rscale, cscale, temperature and supply edited, run with ``ngspice -b`` and read by the ring bench's own post
+script, and so are the temphold runs of attempts 1 and 2. Scratch runs of band 8 at VMID, and of band 0 at VI
+= 0.2 V and band 15 at vdd - 0.2 V (bias, vco, div2 and its gate loads, 2.4 ns at a 2 ps step, about 7 CPU-s
+each) compared the cells over the corners, -40 and 125 C, both supply ends and R and C at +-20 %. Their band 0
+and band 15 readings agree with the ring deck's band_low and band_high within 0.05 %.
+
+45.1 The crossings on the cells of section 43
+   Copies of the ring deck with CCM = 1 read band_low 4.039 GHz at ss, -40 C, 0.735 V with R and C -20 %
+   (345 CPU-s) and band_high 5.017 GHz at ff, 125 C, 0.665 V with R and C +20 % (289 CPU-s), the crossings of
+   design review RR-29. Those crossings follow the kit's inverter ring, which is slower hot, but this ring at
+   a fixed current is faster hot, so its extremes lie at the other temperature. At ss, 125 C, 0.735 V with R
+   and C -20 % band_low reads 4.547 GHz and no band reaches 4.2 GHz with VI inside its range, so the post
+   script stops (305 CPU-s). At ff, -40 C, 0.665 V with R and C +20 % band_high reads 4.858 GHz (310 CPU-s).
+   Both miss their bars (4.1 GHz at most, 4.9 GHz at least), and neither is a row yet. A steeper fall of IBV
+   with temperature narrows both, since the fast extreme is hot and the slow one cold.
+
+45.2 Attempt 1: Nset at 2 uA a fin
+   Nset went from 10 to 20 fins and Rref from 7.75 to 6.75 kOhm, which keeps band 8 at VMID at tt near its
+   old frequency (4.899 GHz against 4.891 GHz). Nset's gate-source voltage then falls faster with temperature,
+   and IBV's copy at tt and 0.665 V falls about 21 % from -40 to 125 C in place of 15 %. The same slope
+   reaches IBP, IBD and IBB, because every output copies the one core. The table below gives the figures.
+
+   ======  =====  ==========  ===================================================  =====
+   corner  vdd    margin (%)  case (ratio, band, searched at, reach held)          CPU-s
+   ======  =====  ==========  ===================================================  =====
+   tt      0.665  1.926       7, band 5, -40 C, 4.119 to 5.239 GHz at 125 C        169
+   ss      0.665  2.383       7, band 8, -40 C, 4.100 to 5.072 GHz at 125 C        170
+   ff      0.665  0.919       7, band 2, -40 C, 4.161 to 5.407 GHz at 125 C        161
+   tt      0.735  11.141      8, band 8, -40 C                                     151
+   ss      0.735  10.262      7, band 5, -40 C                                     170
+   ff      0.735  9.301       7, band 0, -40 C                                     170
+   ======  =====  ==========  ===================================================  =====
+
+   In the band 8 runs the drift at VMID fell to 7.7, 7.0 and 9.0 % at tt, ss and ff (0.665 V), and the ratio
+   of the fastest to the slowest of 24 crossings to 1.643. The slope comes only from the loop's gain on Nset's
+   voltage, and the spread with R grows with it (at 7.75 kOhm the copy moves 1.48:1 for R from 0.8 to 1.2,
+   against 1.46:1). The margin at ff and 0.665 V stays under one count of the search (1.6 %), and a copy of
+   the pump deck at ss read pump_hold 10.88 mV against 10 mV (84 CPU-s). Copies of the ring deck read
+   band_low 4.041 GHz at ss, -40 C, 0.735 V with R and C -20 % (388 CPU-s) and band_high 4.948 GHz at ff,
+   125 C, 0.665 V with R and C +20 % (314 CPU-s), so the slow crossing of RR-29 loses most of its margin. Not
+   kept.
+
+45.3 Attempt 2: a triode stack in the degeneration
+   Rref became 4 kOhm in series with a two-high stack of 4-fin devices whose gates sit at VDD, and Nset stayed
+   at 20 fins. Band 8 at VMID at tt reads 4.869 GHz. The stack carries about 40 % of vref (0.285 V at tt). Its
+   resistance rises hot and with the slow models, so IBV's copy falls 25 to 28 % from -40 to 125 C and moves
+   1.22:1 for R from 0.8 to 1.2, about half the kit resistor's spread in logarithm. At a fixed current this
+   ring runs faster at ss than at ff, so the stack's larger current at ff also narrows the ring's spread over
+   process. In the band 8 runs the drift at VMID fell from 9.9, 8.8 and 11.3 % to 4.4, 4.0 and 5.3 % at tt, ss
+   and ff (0.665 V), and the ratio of the fastest to the slowest of 24 crossings fell from 1.685 to 1.471. The
+   table below gives the figures.
+
+   ======  =====  ==========  ===================================================  =====
+   corner  vdd    margin (%)  case (ratio, band, searched at, reach held)          CPU-s
+   ======  =====  ==========  ===================================================  =====
+   tt      0.665  4.863       7, band 5, -40 C, 3.996 to 5.098 GHz at 125 C        167
+   ss      0.665  5.450       7, band 8, -40 C, 3.971 to 4.931 GHz at 125 C        149
+   ff      0.665  4.231       7, band 2, -40 C, 4.022 to 5.238 GHz at 125 C        120
+   tt      0.735  12.793      8, band 6, -40 C                                     168
+   ss      0.735  10.262      8, band 9, -40 C                                     148
+   ff      0.735  11.633      7, band 0, -40 C                                     139
+   ======  =====  ==========  ===================================================  =====
+
+   The scratch runs of band 0 and band 15 read band_low 3.936 GHz at ss, -40 C, 0.735 V with R and C -20 % and
+   band_high 5.143 GHz at ff, 125 C, 0.665 V with R and C +20 %, as attempt 3 does (45.4). The pump bench at
+   ss read pump_hold 17.92 mV against 10 mV (84 CPU-s), because IBP falls with IBV and the pump's hold levels
+   were set on IBP's old slope (24.11). Not kept.
+
+45.4 Attempt 3: a second core for IBV alone
+   The core of attempt 2 now sits beside the first one and sets IBV alone (Nset2, Rref2, Ntr1 and Ntr2), and
+   the first core keeps its 10-fin Nset and 7.75 kOhm and sets IBP, IBD, IBB and the VMID follower. One
+   start-up serves both cores. Its kick charges both compensation capacitors, and two sense devices in series
+   release it only once vref and vrefv have both risen. The cell gains 15 devices for the core and 15 for the
+   power-down changes of 45.5, and draws 387 uW at tt against 303 uW (the architecture's block table gives
+   the bias 0.3 mW). The table below gives the figures, with the least-margin case at 0.665 V.
+
+   ======  =====  ==========  ===================================================  ==============  =====
+   corner  vdd    margin (%)  case (ratio, band, searched at, reach held)          band 15 at      CPU-s
+                                                                                   -40 C (GHz)
+   ======  =====  ==========  ===================================================  ==============  =====
+   tt      0.665  4.835       7, band 5, -40 C, 3.997 to 5.099 GHz at 125 C        6.104           150
+   ss      0.665  5.406       7, band 8, -40 C, 3.973 to 4.933 GHz at 125 C        5.646           142
+   ff      0.665  4.221       7, band 2, -40 C, 4.023 to 5.240 GHz at 125 C        6.531           123
+   tt      0.735  12.816      8, band 6, -40 C                                     6.670           147
+   ss      0.735  10.291      8, band 9, -40 C                                     6.260           149
+   ff      0.735  11.603      7, band 0, -40 C                                     7.050           136
+   ======  =====  ==========  ===================================================  ==============  =====
+
+   band_temperature_hold is met at every corner and both supply ends, and crossing_slow_cold reads 5.646 GHz
+   at ss. Copies of the ring deck read band_low 3.935 GHz at ss, -40 C, 0.735 V with R and C -20 % (380 CPU-s)
+   and band_high 5.141 GHz at ff, 125 C, 0.665 V with R and C +20 % (306 CPU-s), against 4.039 and 5.017 GHz
+   on the cells of section 43. In the scratch runs band 15 at vdd - 0.2 V at ff, -40 C, 0.665 V with R and C
+   +20 % now reads 5.329 GHz against 4.858 GHz, and the slow extreme is back at 125 C. At ss, 125 C, 0.735 V
+   with R and C -20 % band 0 at VI = 0.2 V reads 4.279 GHz against 4.547 GHz, so band_low still misses there
+   and no band reaches 4.2 GHz at that crossing. Kept.
+
+   The kit resistor alone carries 135 to 185 mV at tt from 125 to -40 C, where the architecture asks for at
+   least 150 mV across a kit resistor (section 2, rule 10). The whole degeneration carries 0.24 to 0.31 V, and
+   an offset of 5 mV on Nset2 moves the reference by 1.96 % in an operating point at tt, so Nset2's 3.4 mV
+   (1 sigma) moves it about 1.3 %, and the triode stack's own offsets add an estimated 0.8 %. No mismatch run
+   was made.
+
+45.5 Power-down current at ff, 125 C and 0.665 V
+   bias_pd_current read 2578 nA at this crossing against 2000 nA (32.8). An operating point of the cell in PD
+   with SETTLE high, as in the bias bench's stepped copy, reproduced 2578 nA and gave the devices' currents
+   in the table below.
+
+   ====================================  ====  =====================================================
+   devices                               nA    path
+   ====================================  ====  =====================================================
+   Nbs1, Nbs2 (boost source, 352 fins)   1257  through Nbwn to IBV, then Nbyn and Nofvd to VSS
+   Nfoln (follower, 144 fins)            663   into VMID, which Nvmoff holds low
+   Nshp (pmos shift diode, 24 fins)      217   from shiftp at VDD into mid and the divider
+   Nsv1, Nsv2 (IBV source, 44 fins)      158   into ibvd, which Nofvd holds low
+   ====================================  ====  =====================================================
+
+   Three changes give these devices an off state. The boost and its ties now take en (SETTLE and not PD) and
+   tie (neither SETTLE nor PD), so ibvb floats in PD. The follower's drain has a 32-fin header that opens in
+   PD, and shiftp is pulled low in PD rather than high. With the header's gate on PD itself the bias bench at
+   ff stopped on a time step too small as PD fell, naming the stepped copy's pdb, so the gate now follows pdb
+   through an inverter. In PD ibvb floats at 0.57 V, where the boost source still leaks 0.93 uA, and the
+   header halves the follower's leakage. The bias bench with ``--corner ff --at temp=125 --at vdd=0.665``
+   reads 1900.2 nA (bias_settle 14.89 ns, bias_vmid -2.99 mV, 34 CPU-s), of which the second core gives about
+   120 nA. A header on the boost source with a copy on the main source (176 and 22 fins) took the operating
+   point's figure from 1.77 to 1.31 uA on the cell before the second core, but it puts a drop in series with a
+   pair whose density must match the main one's, and it was left out.
+
+45.6 Rows on the landed cell
+   The benches below ran on the cell of attempt 3 with the power-down changes. Where a row is held in both
+   modes the two readings agreed to the digits given. The table gives the figures.
+
+   ====================================  =====================  =====================  =====================
+   row                                   tt                     ss                     ff
+   ====================================  =====================  =====================  =====================
+   band_low (GHz)                        3.320                  3.315                  3.344
+   band_high (GHz)                       6.346                  5.463                  7.050
+   band_overlap (%)                      27.45                  18.80                  34.45
+   ring_kvco_i (GHz/V)                   4.257                  3.303                  4.222
+   ring CPU-s, CCM = 1 and 0             297, 302               250, 248               327, 341
+   bias_settle (ns)                      17.63                  33.50                  9.23
+   bias_pd_current (nA)                  82                     1145                   45
+   bias_vmid (mV)                        -2.36                  -3.81                  -1.09
+   bias_band_settle (%)                  0.088                  0.115                  0.135
+   pump_mismatch, gear (%)               1.12, 1.99             1.80, 6.35             1.09, 1.23
+   pump_gear_square (%)                  6.97                   0.62                   8.27
+   pump_hold (mV)                        1.90                   8.99                   5.72
+   ring_startup (ns), CCM = 1 and 0      7.14, 7.14             10.45, 10.45           5.19, 5.19
+   ====================================  =====================  =====================  =====================
+
+   The bias runs took 30 to 40 CPU-s, the settle runs 60 to 68, the pump runs 98 to 111 and the start-up runs
+   322 to 383. The model bench at ss with CCM = 1 met every row: bw_min 21.43 MHz, bw_max 26.16 MHz, peaking
+   0.26 dB, relock 220 ns, jitter 2.621 ps (bias share 0.61 ps), spur -73.2 dBc and cold_start 2.33 us (543
+   CPU-s), against 22.24 MHz, 25.33 MHz, 0.27 dB, 160 ns, 2.51 ps and 2.37 us in the release's sign-off run,
+   so relock rose by 60 ns. The ring moved most at ss, where band_high fell 4.2 % (5.70 to 5.463 GHz), and the
+   loop bench ran there: lock 1.563 ps, lock_count 0, lock_sign 98.33 %, step_agree 1.04 % (2953 CPU-s),
+   against 2.22 ps, 99.7 % and 3.12 %.
+
+45.7 Not run
+   The loop bench ran at ss alone and the model bench at ss with CCM = 1 alone. The quad, divider, buffer,
+   pfd and div78 benches were not run, nor were the planted faults, the other crossings or the temphold bench
+   with CCM = 0. The planted bias filter fault still applies to the cell, 43 lines further down. No mismatch
+   run was made on the new core.

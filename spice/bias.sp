@@ -54,11 +54,12 @@ Ncla    amp   PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ Namp off
 * IBV reference core
 * ---------------------------------------------------------------------------
 * A second core of the same form sets IBV alone, so that IBP, IBD and IBB keep
-* the first core's slope. Its degeneration is Rref2 with a triode stack in
-* series, about 40 % of vrefv. The stack's resistance rises hot and at ss, so
-* IBV falls about 20 % from -40 to 125 C against the ring's rise, and follows R
-* at about half the kit resistor's spread. Nset2 at 2 uA a fin adds to the
-* slope.
+* the first core's slope, which the pump's hold levels rely on. Its
+* degeneration is Rref2 with a triode stack in series, about 40 % of vrefv.
+* The stack's resistance rises hot and at ss, so IBV falls about 26 % from -40
+* to 125 C, which offsets most of the ring's own rise at a fixed current, and
+* follows R at about half the kit resistor's spread. Nset2 at 2 uA a fin adds
+* to the slope.
 Nrd3    rdvm  pbiasv VDD   VDD  pmos_lvt l=21n nfin=8   $ rail diode, 5 uA a fin
 Nrd4    pbiasv pbiasv rdvm VDD  pmos_lvt l=21n nfin=8   $ rail diode, 5 uA a fin
 Namp3   pbiasv ampv  ampvm VSS  nmos_lvt l=21n nfin=8   $ 40 uA, 5 uA a fin
