@@ -98,8 +98,8 @@ Cqn    qn   0 {3*cwire}
 .csparam tsettle={tsettle}
 .csparam tvi={tvi}
 * The cells' resistors follow rscale, so the deck names it and --at can cross it with the range.
-.csparam resistor_scale={rscale}
-.csparam capacitor_scale={cscale}
+.csparam rscale={rscale}
+.csparam cscale={cscale}
 .tran 3p 3n 0 3p
 .meas tran t_first when v(ckp)='vdd/2' rise=1 td=1.6n
 
@@ -110,7 +110,7 @@ let tsweep = tlead + 16 * tlevel
 let tcheck = tlead + 2 * tlevel + tvi - tsettle
 let vhalf = vsupply / 2
 echo hold_schedule vdd $&vsupply tlead $&tlead tlevel $&tlevel tsettle $&tsettle tvi $&tvi
-echo hold_scales rscale $&resistor_scale cscale $&capacitor_scale
+echo hold_scales rscale $&rscale cscale $&cscale
 
 * sweeps
 * Each band's frequency at VMID, from the first full period in its level's window, feeds the search below.
