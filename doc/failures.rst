@@ -3239,11 +3239,11 @@ and band 15 readings agree with the ring deck's band_low and band_high within 0.
    run was made on the new core.
 
 45.8 The temphold deck names rscale
-   The ring deck's run with ``--at rscale=0.8`` was refused because that deck never uses {rscale}. The temphold
-   deck now names rscale and cscale and prints both in its log and among its figures. ``signoff sim
+   The ring deck's run with ``--at rscale=0.8`` was refused because that deck never uses {rscale}. The
+   temphold deck now names rscale and cscale and prints both in its log and among its figures. ``signoff sim
    signoff/arkquadpll.toml temphold --corner ff --at vdd=0.665 --at ccm=1 --at rscale=1.2 --at cscale=1.2``
    printed run_rscale 1.2 and read band 15 at -40 C and vdd - 0.2 V at 5.328 GHz, against 6.531 GHz at ff's
    own 0.8 and 5.329 GHz in the scratch run at the same crossing, so the scale reaches the cells. Its hold
-   margin is 7.155 % (149 CPU-s). At tt, 0.665 V with R and C -20 % the hold margin is 0.178 % (ratio 7,
-   band 1 searched at -40 C, 4.193 GHz at 125 C and VI = 0.2 V, 161 CPU-s), so the row holds there with little
-   to spare. The row itself runs at the corners' own R and C.
+   margin is 7.155 % (149 CPU-s). At tt, 0.665 V with R and C -20 % the hold margin is 0.178 % (ratio 7, band
+   1 searched at -40 C, 4.193 GHz at 125 C and VI = 0.2 V, 161 CPU-s), so the row holds there with little to
+   spare. The row itself runs at the corners' own R and C.
