@@ -46,7 +46,8 @@ gives the fix and the test or run that now covers each fault, or says that the c
      - At ss in fallback mode the ring can outrun the divider during acquisition and stay there.
      - high
      - VP and VI effects clamped in the ring, clamped maximum held below the divider's maximum.
-     - Ring bench prints f_clamp_ghz. The row that compares it with the divider is not built yet.
+     - Row ring_clamp_below_div2 holds f_clamp_ghz under 28 GHz at every corner and mode, set from div2's
+       measured range (RR-26), and rows div78_clamp_ratio8 and div78_clamp_ratio7 clock div78 at 4.6 GHz.
    * - DR-5
      - A lock detector of two exact windows declares lock on a loop railed 0.4 % slow.
      - high
@@ -440,9 +441,8 @@ with 20 pF (design failure notes, section 24).
 
 The release with the ring and bias at their budget was read and run from a clean clone of commit 504ee1c: the
 bias, vco, div2 and cml2cmos cells, the ring, preset, loop and quad decks, the flow's constraints and the pending
-list. RR-23, RR-24 and RR-28 are mended in this release. RR-25 is mended in part, and RR-26, RR-27 and RR-29 are
-carried by the work on the bands over the whole envelope and on the wire loads, and are open. Each row names the
-run that covers it.
+list. RR-23, RR-24, RR-26, RR-27 and RR-28 are mended in this release. RR-25 and RR-29 are mended in part, and
+what is left of them stands on the pending list. Each row names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -489,21 +489,34 @@ run that covers it.
      - Blocks stop or miss at the crossings: the bias at ss, -40 C and 0.665 V, bias_pd_current at ff, 125 C and
        0.665 V, pump_hold, and the start-up at ff with R and C +20 %.
      - medium
-     - The bias start-up pull-up's inner nodes carry their wire load, and the bias bench runs at ss, -40 C and
-       0.665 V and meets its rows there (note 38.3). The others are not mended yet.
-     - The bias bench at that crossing (``signoff sim`` on this release's bias cell). pump_hold reads 10.30 and
-       16.78 mV at the two crossings (note 38.5). Open, on the pending list.
+     - The bias start-up pull-up's inner nodes carry their wire load, so the bias runs at ss, -40 C and 0.665 V
+       (note 38.3). The boost, its ties and the VMID follower have an off state in PD, which brings the
+       power-down current at ff, 125 C and 0.665 V from 2578 to 1900 nA (note 45). The start-up with R and C
+       +20 % at ff, with R now moved, meets ring_startup at 8.469 ns in both modes (note 46.6). pump_hold is not
+       mended: each hold level is a resistor fraction of a diode's gate voltage, which moves by about 25 mV
+       between the two crossings (note 46.5).
+     - Rows crossing_bias_slow_cold (22.50 ns) and crossing_bias_pd_current (1900 nA, ``signoff sim`` at ff,
+       125 C and 0.665 V). make crossings on commit 005fed7 (note 46.8) and its table. pump_hold at 10.30 and
+       16.78 mV is open, on the pending list.
    * - RR-26
      - The covering row of DR-4, the ring's clamped maximum against the divider's range, is not built and not
        listed.
      - low
-     - None yet.
-     - Open.
+     - Row ring_clamp_below_div2: f_clamp_ghz at most 28 GHz at every corner and mode. div2 divides right up to
+       the divider bench's 38.37 GHz cap at every corner and mode, and the bar sits below it by the cap's
+       sensitivity to the step (18 %) and the sweep's 15 % steps. div78 counts right up to 24 GHz at ss. Rows
+       div78_clamp_ratio8 and div78_clamp_ratio7 clock div78 at 4.6 GHz, 11 % above half the highest clamp
+       (8.287 GHz at ss, -40 C, 0.735 V with R and C -20 %).
+     - The three rows at tt, ss and ff (``signoff sim`` on the cells of commit 2af31a4: f_clamp 6.81, 6.17 and
+       7.26 GHz; div78 no wrong period at 4.6 GHz).
    * - RR-27
      - The logic's fb clock is timed at 500 MHz, below the ring's fastest state at ratio 7.
      - medium
-     - None yet.
-     - Open.
+     - fb is timed at 1535 ps, 10 % under 14 periods of the highest f_clamp over the corners and crossings
+       (8.287 GHz from the ring bench at ss, -40 C, 0.735 V with R and C -20 %, CCM = 1).
+     - The flow rows with that constraint (flow bench: setup 1.031 and 0.997 ns, hold 0.0633 and 0.0185 ns),
+       and the planted layout fault, which now types the period as 1.535 and fails flow_setup_slow at
+       -0.481 ns.
    * - RR-28
      - The pump bench fed ICTL from a fixed 21.4 uA, so its rows at ss and ff did not see that corner's pump
        currents.
@@ -518,5 +531,13 @@ run that covers it.
      - The resistors' spread is never crossed with the ring's range, because the crossings move only C on the
        ring and start-up decks.
      - high
-     - None yet.
-     - Open.
+     - The ring, start-up and temperature-hold decks name rscale and cscale and echo them, and make crossings
+       moves R with C and fails a run whose echoed scales differ (note 46.1). A second reference core sets IBV
+       with a degeneration that is part kit resistor and part triode stack, so that IBV follows R at about half
+       its spread and falls with temperature against the ring's rise (note 45). On it band_low reads 3.935 GHz
+       at ss, -40 C, 0.735 V with R and C -20 % (4.039 before) and band_high 5.141 GHz at ff, 125 C, 0.665 V
+       with R and C +20 % (5.017 before).
+     - Rows band_low_fast_crossing and band_high_slow_crossing. Still open: 29 and 27 of the quad bench's 30 seeds
+       hold both targets at the two crossings on the cells before the second core (note 46.4), and at ss,
+       125 C, 0.735 V with R and C -20 % no band reaches 4.2 GHz (4.279 GHz at VI = 0.2 V, note 46.8), on the
+       pending list.
