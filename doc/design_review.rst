@@ -541,3 +541,82 @@ what is left of them stands on the pending list. Each row names the run that cov
        hold both targets at the two crossings on the cells before the second core (note 46.4), and at ss,
        125 C, 0.735 V with R and C -20 % no band reaches 4.2 GHz (4.279 GHz at VI = 0.2 V, note 46.8), on the
        pending list.
+
+8. Review of the second reference core
+======================================
+
+The bias cell gained a second reference core that sets IBV alone, with a degeneration of part kit resistor and
+part triode stack, so that IBV falls with temperature against the ring's rise and follows R at about half its
+spread (design failure notes, section 45). The change was given to a reviewer who had no part in it, with the
+specification, the plan with the changed bias row and rule 10, and the cell. The reviewer ran DC operating points
+of a copy of the cell at the 24 crossings of process, temperature, supply and R, Vt-sensitivity, noise and
+power-down points, and start-up cases with one core held off. The ring, pump and model were not run in the
+review. Start-up showed no fault: with either core held off both kicks stay on, and with both running the start
+node sits at 4 to 33 mV at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - At ss, 125 C, 0.735 V with R and C -20 % band 0 reads 4.279 GHz at VI = 0.2 V, so no band reaches
+       4.2 GHz and ratio 7 can't be calibrated there. IBV falls 26 % from -40 to 125 C there, and the ring's
+       own rise at a fixed current is larger at this supply. The crossings of the plan's section 10 are no longer
+       the ring's ends, and ss, 125 C, 0.665 V with R +20 % holds the envelope's lowest IBV (142 uA).
+     - high
+     - Lower band 0's base current or reduce the slope, then re-centre the bands. Not made.
+     - crossing_ring_fast_hot on the pending list, from the ring bench at that crossing (design failure notes,
+       46.8). Open.
+   * - BR-2
+     - band_temperature_hold judged only at 0.665 V, while the high supply drifts more.
+     - medium
+     - None needed: the row runs at 0.665 and 0.735 V at every corner, and reads 12.82, 10.29 and 11.60 % at
+       0.735 V at tt, ss and ff on the second core.
+     - band_temperature_hold at both supplies (temperature-hold bench, design failure notes, 45).
+   * - BR-3
+     - IBV's rail copy into the filter (Nrr3 and Nrr4 of 8 fins, into Nsv1 and Nsv2) gives an estimated 3.5 %
+       (1 sigma) at tt and 4.3 % at ff, 125 C, over rule 10's 3 % and 1 % a mirror. The core alone is at 1.3 to
+       1.9 %. The first core's IBV path had the same branch.
+     - medium
+     - About ten times the fins in the copy, degeneration in both rail copies, or IBV from a diode in the Rref2
+       branch. Not made.
+     - band_reach_fail on the quad bench's 30 seeds at ss, which carry the bias's mismatch as well. bias_ibv_copy_matching
+       on the pending list.
+   * - BR-4
+     - IBV rises 7.6 % from 0.665 to 0.735 V at tt and 11 % at ss, against 4.1 and 8.4 to 10.8 % from the first
+       core, because the triode stack is gated at VDD and Nsv has 0.22 to 0.25 V across it.
+     - medium
+     - Gate the stack from a supply-independent level and give Nsv headroom. Not made.
+     - bias_ibv_supply on the pending list, and the supply step outside CI.
+   * - BR-5
+     - The power-down current at ff and 125 C was judged at 0.665 V only, and the high supply leaks more.
+     - medium
+     - The row crossing_bias_pd_current runs at both supply ends.
+     - crossing_bias_pd_current: 1900.2 nA at 0.665 V and 1960.6 nA at 0.735 V (``signoff sim`` bias at ff,
+       125 C), against 2000 nA.
+   * - BR-6
+     - The bias cell draws 0.386 mW at tt against its 0.3 mW budget, and 0.549 mW at ff, -40 C, 0.735 V with R
+       -20 %.
+     - low
+     - Run the second core's rail diode and amplifier branches lower, or restate the budget. Not made.
+     - bias_power_budget on the pending list. The power rows are met.
+   * - BR-7
+     - The change's noise into the jitter budget was not split out. The rise of rj_ps at ss from 2.51 to 2.62 ps
+       would put 0.75 ps on the bias if it all came from there.
+     - low
+     - None needed for the split: the model bench's split at ss with CCM = 1 puts rj_bias_ps at 0.610 ps on the
+       second core against 0.619 ps before, and the rise is in the ring's share (1.387 to 1.592 ps). The bias
+       share stays over its 0.5 ps as in FR-1.
+     - rj_bias_ps on the model bench at ss (``signoff sim``, design failure notes, 45).
+   * - BR-8
+     - The triode stack is about 1.5 and 1.4 kOhm a device, not 3 kOhm each, and over the envelope the kit
+       resistor carries 113 to 202 mV, under rule 10's 150 mV hot.
+     - low
+     - The cell's comments give the stack's resistance. The rule's voltage is not met, and the whole degeneration
+       carries 0.22 to 0.33 V.
+     - bias_ibv_resistor_voltage on the pending list.

@@ -70,8 +70,8 @@ Nset2   ampv  vrefv  VSS   VSS  nmos_lvt l=21n nfin=20  $ 2 uA a fin
 Nrr3    rrvm  pbiasv VDD   VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref2
 Nrr4    vrefv pbiasv rrvm  VDD  pmos_lvt l=21n nfin=8   $ rail copy into Rref2
 Rref2   vrefv rtm    {4k*rscale}                 $ about 165 mV at tt
-Ntr1    rtm   VDD    trm   VSS  nmos_lvt l=21n nfin=4   $ triode, about 3 kOhm at tt
-Ntr2    trm   VDD    VSS   VSS  nmos_lvt l=21n nfin=4   $ triode, about 3 kOhm at tt
+Ntr1    rtm   VDD    trm   VSS  nmos_lvt l=21n nfin=4   $ triode, about 1.5 kOhm at tt
+Ntr2    trm   VDD    VSS   VSS  nmos_lvt l=21n nfin=4   $ triode, about 1.4 kOhm at tt
 Ccomp2  ampv  VSS    {0.5p*cscale}               $ dominant pole
 Nclp2   pbiasv pdb   VDD   VDD  pmos_lvt l=21n nfin=2   $ rail gates to VDD
 Ncla2   ampv  PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ Namp3 off
