@@ -6,8 +6,9 @@
 * the preset of the ring, div2 and the latch detector and the analysis after it. One run steps through the bands.
 
 * Latch and divider nodes float at DC, and the operating point at -40 C needs a path to ground.
-.option rshunt=1e8 gmin=1e-9 itl1=1000 gminsteps=50
+.option rshunt=1e8 gmin=1e-9 itl1=1000
 * The default solver stays here, because KLU's operating point failed at tt (CCM = 0) and, band by band, at -40 C.
+* gminsteps stays at ngspice's default, as on the power deck (design failure notes, section 44).
 
 * supplies and control levels
 Vdd    vdd   0 {vdd}

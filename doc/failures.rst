@@ -3102,10 +3102,18 @@ the solver or the preset.
    first attempt and read 4.175 mW, against 4.185 mW on 3e8 shunts in that sign-off run (630 CPU-s for the bench).
    The model bench at ff with CCM = 1 and at tt and ss was not run with the change.
 
-44.3 Not changed
-   The loop, model ring, model pump and kick decks and the model's noise decks still set gminsteps=50. Their
-   operating points converge through source stepping at every corner in the sign-off run of commit a4a7689, and a
-   change to the loop deck would want its lock runs repeated at three corners, which were not run.
+44.3 The model ring deck
+   With the second reference core of section 45, ``signoff sim signoff/arkquadpll.toml model --corner ff --at
+   ccm=1 -j 1`` found the ring deck's operating point only on the fallback to 1e9 shunts: spice3's gmin stepping
+   and then source stepping failed at 1e8, with the same singular matrix at div2's QP. A copy of that run's ring
+   deck without gminsteps found it at 1e8 by dynamic gmin stepping in 3.2 CPU-s, and so did the ring, pump and
+   power decks of the tt run with CCM = 0 and of the ss run with CCM = 1. The ring deck now leaves gminsteps at
+   the default too. The model bench was not rerun with that change.
+
+44.4 Not changed
+   The loop, model pump and kick decks and the model's noise decks still set gminsteps=50. Their operating points
+   converge through source stepping at every corner in the sign-off run of commit a4a7689, and a change to the
+   loop deck would want its lock runs repeated at three corners, which were not run.
 
 
 45. The reference's temperature slope
