@@ -87,24 +87,22 @@ with no lost edge, and the buffers' duty cycle is 49.8 to 50.1 %. The datasheet 
 
 The following are not met, and stand on the pending list (signoff/pending) with their reasons:
 
-- band_temperature_hold. At 0.665 V a band searched at -40 C for 4.2 GHz runs faster at 125 C, and VI no longer
-  brings it down to 4.2 GHz at ff (margin -0.83 %). It holds at tt (0.79 %), at ss (1.35 %) and at 0.735 V at every
-  corner (8.19 % or more). The tt margin turned positive because the larger output stages slow the ring by about
-  1 %, not by a change aimed at the drift (temphold bench, design failure notes, sections 32 and 35.5).
-- Blocks at the corner crossings (outside CI). pump_hold reads 10.30 mV at ss, -40 C and 0.665 V and 16.78 mV at
-  ff, 125 C and 0.665 V on this release's pump (limit 10 mV), bias_pd_current read 2578 nA at that fast-hot
-  crossing (limit 2000 nA, commit 566f301), and the start-up bench at ff with R and C +20 % ran past its time
-  limit. The bias bench now runs at ss, -40 C and 0.665 V, but that crossing is not yet kept as a row (design
-  failure notes, 32.8 and 38).
+- The ring's ends over the whole envelope (outside CI). With the resistors' spread crossed with the process, the
+  ring runs fastest at ss, 125 C and 0.735 V with R and C -20 %, where band 0 reads 4.279 GHz at VI = 0.2 V and no
+  band reaches 4.2 GHz. At the two crossings that the rows band_low_fast_crossing and band_high_slow_crossing keep,
+  29 and 27 of the quad bench's 30 seeds hold both targets on the cells before the second reference core (design
+  failure notes, 45, 46.4 and 46.8).
+- pump_hold at the crossings (outside CI): 10.30 mV at ss, -40 C and 0.665 V and 16.78 mV at ff, 125 C and
+  0.665 V (limit 10 mV), because each hold level follows a diode's gate voltage (design failure notes, 46.5).
+- The bias cell's second reference core: its power (0.387 mW at tt against the architecture's 0.3 mW), its kit
+  resistor's voltage (partly under rule 10's 150 mV), the matching of IBV's rail copy and IBV's rise with the
+  supply (design review, BR-3, BR-4, BR-6 and BR-8), and the wire loads of the bias cell's stack midpoints.
 - The CPU budget. This run took 63 minutes of wall time and 356 CPU-minutes (user and system) on this 8-core
   machine, against the architecture's 200 and the 461 of the run of commit 537ffb6. The three loop runs took 157
   CPU-minutes with their lock runs at 1 ps, and the ring, temperature-hold, start-up, quad and model decks take
   2 ps because the larger output stages switch in 2.6 to 4.8 ps. Three attempts at a coarser step, a cheaper
   planted fault and one loop run a corner, with the analysis in the design failure notes (section 43), show the
   budget out of reach on this design.
-- The row that holds the ring's clamped maximum below the dividers' ranges, the fb period in the flow's
-  constraints, and the crossing of the resistors' spread with the ring's range (design review, RR-26, RR-27 and
-  RR-29).
 - The `make wireload2x` and `make datasheet` targets, which are not built yet.
 
 quad_error is met in both modes: 2.78 ps with CCM = 1 and 2.69 ps with CCM = 0 over all 30 seeds, and no seed
@@ -115,8 +113,10 @@ div2 is within its 0.9 ps. The larger output stages add about 0.025 mW to the lo
 
 The ring and bias at their budget bring the random jitter estimate at ss to 2.51 ps. The ring runs at about eight
 times its first stage current, with its current sources stacked, and its transconductors and the ICTL copy ratio
-scale with that current. The bias sets its reference by a gate-source voltage across a resistor and filters IBV
-once, with a bypass closed by the logic's SETTLE output while the bias starts. GEAR is held for 192 cycles after a
+scale with that current. The bias sets its reference by a gate-source voltage across a resistor, and a second
+core of the same form sets IBV alone through a resistor and a triode stack in series, so that the band current
+falls with temperature against the ring's rise and follows R at about half its spread (design failure notes, 45).
+IBV is filtered once, with a bypass closed by the logic's SETTLE output while the bias starts. GEAR is held for 192 cycles after a
 ratio switch (design failure notes, 29.1). The locked loop at tt moved its output clocks by 124.8 ps for a 35 mV
 supply step on the previous output stages (`make supply-step`, outside CI, not rerun on these stages).
 
