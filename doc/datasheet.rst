@@ -776,35 +776,35 @@ release.
    not run again on this release's cells.
 
 8.9 Crossings
-   ``make crossings`` runs every block bench once, outside CI, at four crossings of the corners: ss at -40 C
-   (slow and cold), ff at 125 C and 0.665 V (fast and hot at low supply), and ss and ff with the capacitors at
-   the opposite extreme to the transistors. signoff sim sets a scale only on a deck that names it, so the ring
-   and start-up decks cross their VMID capacitor, and the resistors inside the vco and pump cells keep their
-   corner's scale. The table below comes from the run on commit 566f301 (schematic, one signoff sim run at a
-   time, 107 CPU-minutes), on this release's ring and bias with the earlier output stages, and with the pump and PFD
-   before they were drawn at l=21n.
+   ``make crossings`` runs every block bench once, outside CI, at the crossings of the corners: ss at -40 C (slow
+   and cold), ff at 125 C and 0.665 V (fast and hot at low supply), ss and ff with R and C at the opposite
+   extreme to the transistors, and the two four-way crossings of the design review's RR-29 (ss, -40 C, 0.735 V
+   with R and C -20 %, and ff, 125 C, 0.665 V with R and C +20 %). The ring, start-up and temperature-hold decks
+   name rscale and cscale and echo them, and the script fails a run whose echoed scales differ from its
+   crossing's, so R now moves with C (design failure notes, 46.1). The table below comes from the run on commit
+   005fed7 (schematic, three signoff sim runs at a time, 56 minutes), before the second reference core.
 
-   The ring bench meets every ring row at all four crossings, with band_high 5.646 GHz and the least Kvco_I
-   3.33 GHz/V at slow-cold and band_low 4.034 GHz at ff, 125 C and 0.665 V. Three blocks stopped or missed in
-   that run, and stand on the pending list (design failure notes, 32.8).
+   With R moved, the ring's range follows the reference current. At ss with R and C -20 % (125 C, 0.665 V) band 0
+   read 4.404 GHz at VI = 0.2 V, so no band held 4.2 GHz, and at ff with R and C +20 % (-40 C, 0.735 V) band 0
+   ran at about 2.3 GHz, below the 2.5 GHz that the ring bench's windows hold. pump_hold missed at both
+   temperature crossings and bias_pd_current at ff, 125 C and 0.665 V (2577.6 nA). The start-up bench met
+   ring_startup at every crossing (5.28 to 10.17 ns), and the bias at slow-cold met its rows (design failure
+   notes, 46.6 to 46.8).
 
-   - The bias bench at slow-cold stopped with "Timestep too small" at the stepped copy's pdb 0.02 ns after PD
-     fell, so bias_settle, bias_pd_current and bias_vmid have no figure there.
-   - pump_hold read 10.3 mV at slow-cold and 16.4 mV at ff, 125 C and 0.665 V (limit 10 mV), and
-     bias_pd_current 2578 nA at ff, 125 C and 0.665 V (limit 2000 nA).
-   - The start-up bench at ff with R and C +20 % ran past its 10 minutes in both modes, on the bench before each
-     case stopped at its fifth rise, and was not run again.
+   Three crossings are rows of the sign-off. band_low_fast_crossing and band_high_slow_crossing hold the ring's
+   range at the two four-way crossings, and crossing_bias_slow_cold and crossing_bias_pd_current hold the bias at
+   slow-cold and at ff and 125 C. On the second reference core (design failure notes, 45) band_low reads 3.935 GHz
+   at the first four-way crossing and band_high 5.141 GHz at the second, against 4.039 and 5.017 GHz before, and
+   the power-down current at ff and 125 C reads 1900.2 nA at 0.665 V and 1960.6 nA at 0.735 V (single signoff sim
+   runs). Those two crossings are not the ring's ends. On the second core band 0 reads 4.279 GHz at VI = 0.2 V at
+   ss, 125 C, 0.735 V with R and C -20 %, so no band reaches 4.2 GHz there, and band_high reads 5.329 GHz at ff,
+   -40 C, 0.665 V with R and C +20 %.
 
-   On the previous release's cells (commit 2cf7948) those rows held at every crossing, and only the ring missed
-   at slow-cold, where band 15 ran 4.777 GHz at VI = vdd - 0.2 V. Section 8.10 gives crossing_slow_cold on this
-   release's ring.
-
-   The bias bench's stop at slow-cold came from sup1 and sup2, the inner nodes of the start-up's pull-up, which
-   floated in PD with no wire load. Both now carry their wire load, and in a single run the bias bench at ss,
-   -40 C and 0.665 V met its rows with bias_settle 22.50 ns, bias_pd_current 26.8 nA and bias_vmid -1.66 mV
-   (design failure notes, 38.3). That crossing is not yet kept as a row. On the ring's own ICTL pump_hold reads
-   10.30 mV at slow-cold and 16.78 mV at ff, 125 C and 0.665 V (38.5). The other blocks were not run again at the
-   crossings.
+   The quad bench's ring scan stops at both four-way crossings at its 4 ps step. Run outside signoff at 2 ps on
+   the cells before the second core, 29 of its 30 seeds hold both targets with VI inside its range at the first
+   four-way crossing and 27 at the second (design failure notes, 46.3 and 46.4). pump_hold reads 10.30 mV at
+   slow-cold and 16.78 mV at ff, 125 C and 0.665 V, because each hold level is a resistor fraction of a diode's
+   gate voltage, which moves by about 25 mV between the two (46.5).
 
 .. include:: crossings_table.rst
 
@@ -814,8 +814,8 @@ release.
    with VI at VMID, finds every code that the band search can store for 4.2 and 4.8 GHz, and runs those codes at the
    other end with VI at 0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the
    held band's reach, in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and
-   0.665 V. The table below gives the figures of the sign-off run of commit 537ffb6, with the bench's CPU time
-   for each run.
+   0.665 V. The table below gives the figures of single signoff sim runs on the second reference core (design
+   failure notes, 45), with the bench's CPU time for each run.
 
 .. list-table::
    :header-rows: 1
@@ -824,36 +824,34 @@ release.
      - band_temperature_hold (0 % min)
      - CPU
    * - tt, 0.665 V
-     - 0.79 %
-     - 113 s
+     - 4.83 %
+     - 120 to 171 s
    * - tt, 0.735 V
-     - 8.20 %
-     - 131 s
+     - 12.82 %
+     - 120 to 171 s
    * - ss, 0.665 V
-     - 1.35 %
-     - 130 s
+     - 5.41 %
+     - 120 to 171 s
    * - ss, 0.735 V
-     - 9.23 %
-     - 121 s
+     - 10.29 %
+     - 120 to 171 s
    * - ff, 0.665 V
-     - -0.83 % (not met)
-     - 119 s
+     - 4.22 %
+     - 120 to 171 s
    * - ff, 0.735 V
-     - 8.20 %
-     - 107 s
+     - 11.60 %
+     - 120 to 171 s
 
-crossing_slow_cold, band 15 at VI = vdd - 0.2 V at ss, -40 C and 0.665 V, is met with 5.60 GHz (limit 4.9 GHz),
+crossing_slow_cold, band 15 at VI = vdd - 0.2 V at ss, -40 C and 0.665 V, is met with 5.646 GHz (limit 4.9 GHz),
 where the previous release's ring reached 4.777 GHz.
 
-At 0.665 V a band that holds 4.2 GHz at -40 C runs faster at 125 C, while VI reaches only 10 to 12 % below VMID,
-so at ff the band's bottom stays above 4.2 GHz and a loop locked cold loses lock once the die has warmed. In the
-sign-off run of commit 042a723, on the earlier output stages, such a band ran 12.0 % faster at VMID at tt and
-16.0 % faster at ff, and the margin read -0.09 % at tt, 0.49 % at ss and -1.15 % at ff. The larger output stages
-slow every band by about 1 %, which brings the tt margin inside. No change aimed at the drift was made, and ff
-still misses. In a single run on these stages the case that set the margin at ff was ratio 8 with band 8
-searched at -40 C, whose reach at 125 C started at 4.840 GHz (design failure notes, 35.5). At 0.735 V VI's range
-is 0.335 V against 0.265 V, and every corner holds with 8.19 % or more. The remedy is a temperature slope on IBV
-that brings the drift inside VI's reach less one count (design failure notes, 32.5).
+At 0.665 V a band that holds 4.2 GHz at -40 C runs faster at 125 C, while VI reaches only 10 to 12 % below VMID.
+With IBV from the first reference core the margin read 0.79 % at tt, 1.35 % at ss and -0.83 % at ff. IBV now
+comes from a second core whose degeneration is a kit resistor and a triode stack in series, and the stack's
+resistance rises hot, so IBV falls about 26 % from -40 to 125 C and offsets most of the ring's own rise. Two
+earlier attempts put the slope on the first core and held the band, but moved the pump's hold levels, which
+follow IBP, past their limit at ss (10.88 and 17.92 mV). The second core adds about 0.09 mW to the bias at tt
+(design failure notes, 45).
 
 9. The clock-controlled divider
 ===============================
@@ -910,23 +908,20 @@ Every row of the specification that is not met yet, and every part not built yet
 with its reason. CI prints that list after the sign-off run. The design failure notes record each failure with its
 cause and fix. The open items of this release are the following.
 
-- band_temperature_hold. At 0.665 V a band that the search picks at -40 C for 4.2 GHz runs faster at 125 C, and
-  at ff VI no longer brings it down to 4.2 GHz, with a margin of -0.83 % in the sign-off run of commit 537ffb6.
-  The band holds at tt (0.79 %), at ss (1.35 %) and at 0.735 V at every corner (8.19 % or more). The tt margin
-  turned positive only because the larger output stages slow the ring by about 1 %, with no attempt yet at the
-  reference's temperature slope, which is the remedy (section 8.10, design failure notes, sections 32 and 35.5).
-- The blocks at the corner crossings, outside CI (section 8.9). pump_hold reads 10.30 mV at ss, -40 C and
-  0.665 V and 16.78 mV at ff, 125 C and 0.665 V on this release's pump, over its 10 mV limit. bias_pd_current
-  read 2578 nA at that fast and hot crossing on commit 566f301, over its 2000 nA limit. The start-up bench at ff
-  with R and C +20 % ran past its time limit and was not run again. The bias bench at ss, -40 C and 0.665 V now
-  meets its rows, but that crossing is not yet kept as a row (design failure notes, section 38).
+- The ring's ends over the whole envelope, outside CI (section 8.9). At ss, 125 C, 0.735 V with R and C -20 %
+  band 0 reads 4.279 GHz at VI = 0.2 V, so no band reaches 4.2 GHz. At the two four-way crossings of the rows
+  band_low_fast_crossing and band_high_slow_crossing, 29 and 27 of the quad bench's 30 seeds hold both targets
+  on the cells before the second reference core. The quad bench's ring scan stops at both at its 4 ps step, and
+  at ff, -40 C, 0.665 V with R and C +20 % band 0 runs below the ring bench's windows.
+- pump_hold at the crossings, outside CI: 10.30 mV at ss, -40 C and 0.665 V and 16.78 mV at ff, 125 C and
+  0.665 V, over its 10 mV limit (design failure notes, 46.5).
+- The second reference core (design review, section 8): the bias draws 0.387 mW at tt against its 0.3 mW, the
+  kit resistor carries 113 to 202 mV over the envelope against rule 10's 150 mV, IBV's rail copy is estimated at
+  3.5 to 4.3 % (1 sigma) against rule 10's 3 %, and IBV rises 7.6 to 11 % from 0.665 to 0.735 V. The bias
+  cell's stack midpoints carry no wire load.
 - signoff_cpu_budget. The sign-off of commit a4a7689 took 356 CPU-minutes, more than the architecture's 200, and
   three attempts and the analysis in the design failure notes, section 43, show the budget out of reach on this
   design (section 8.6).
-- The row that holds the ring's clamped maximum below the dividers' ranges is not built (RR-26). The flow times
-  the logic's fb clock at 500 MHz, below the ring's clamped maximum over 14 at ff (RR-27). The crossings do not
-  cross the resistors' spread with the ring's range, because the ring and start-up decks do not name rscale
-  (RR-29). All three are in the design review, section 7.
 - ``make wireload2x`` and ``make datasheet``, which are not built yet.
 
 quad_error is met and is no longer on the list. It reads 2.783 ps with CCM = 1 and 2.690 ps with CCM = 0 in the
