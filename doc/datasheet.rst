@@ -29,7 +29,9 @@ offsets the ring's own fall of frequency with supply. The ring carries its own s
 state on every stage and kicks stages 1 and 2 apart. Its two output stages, from the last stage to CKP and CKN,
 carry 8 and 16 fins with a cross-coupled pair of 1 fin a device, so the second stage drives div2's 32 fins of clock
 gates at a fan-out of one. The bias sets about 40 uA a branch by a device's gate-source voltage across a resistor
-(Rref) and feeds IBV, which sets every current of the ring, through one low-pass (Rfilt and Cfilt). From reset, and
+(Rref) for IBP, IBD and IBB. A second core of the same form sets IBV, which sets every current of the ring, across
+a resistor (Rref2) and a triode stack in series, so that IBV falls about 26 % from -40 to 125 C against the ring's
+rise with temperature, and feeds it through one low-pass (Rfilt and Cfilt). From reset, and
 from every PD fall, until the 32 bias cycles end, the logic's SETTLE output closes a bypass across Rfilt and
 switches in a boost pair, so the band current has settled before the first count. The inner nodes of the bias start-
 up's pull-up, sup1 and sup2, carry their wire load, while the bias cell's other stack midpoints carry none yet
@@ -168,8 +170,8 @@ release's ring. They are kept, because the ring's transconductors and its ICTL c
 control current, which leaves the loop's gains where they were. The model reads beta_p between 0.320 and
 0.356 over every band, ratio, corner and mode. The ideal resistors and capacitors scale with the corner's
 rscale and cscale. Outside the filter these are the VP degeneration (30 kOhm), the fixed band leg (500 Ohm), the
-bias's Rref (7.75 kOhm), Rfilt (100 kOhm), Cfilt (20 pF) and compensation capacitor (0.5 pF), and the hold-level
-dividers.
+bias's Rref (7.75 kOhm), Rref2 (4 kOhm), Rfilt (100 kOhm), Cfilt (20 pF) and compensation capacitors (0.5 pF), and
+the hold-level dividers.
 
 The loop's constants are given in the table below. The VI hold levels come from the sign-off run of commit
 537ffb6. The other measured figures come from the sign-off run of commit 042a723, on the earlier output stages
@@ -632,6 +634,11 @@ rj_ps.
      - 1.43 ps
      - 0.35 ps
    * - div78_ratio8, div78_ratio7, div78_switch (3 GHz input)
+     - 0 slips
+     - 0
+     - 0
+     - 0
+   * - div78_clamp_ratio8, div78_clamp_ratio7 (4.6 GHz input, above half the ring's highest clamp)
      - 0 slips
      - 0
      - 0
