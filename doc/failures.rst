@@ -3421,3 +3421,13 @@ ff, 125 C, 0.665 V with R and C 20 % high.
 46.10 Not run
    The quad runs (spacings) and CCM = 0 were not run at the four-way crossings, and no seed was run at the ends
    of 46.8. The regenerated table predates 46.9, and make crossings was not run again after it.
+
+
+47. Bench time limits
+=====================
+
+Three benches' minutes had fallen under three times their CPU time. The ring bench's run at ss, -40 C, 0.735 V with
+R and C -20 % took 377.3 CPU-s on the second reference core (``signoff sim`` with CCM = 1), 18.9 minutes at three
+times, against its 17. The model bench at ff took 630 CPU-s with CCM = 0 (44.2), 31.5 minutes at three times,
+against its 30. The loop bench took up to 3191 CPU-s a corner in the sign-off run of commit a4a7689, 159.6 minutes
+at three times, against its 150. The ring bench now has 20 minutes, the model bench 36 and the loop bench 165.
