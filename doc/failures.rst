@@ -3431,3 +3431,42 @@ R and C -20 % took 377.3 CPU-s on the second reference core (``signoff sim`` wit
 times, against its 17. The model bench at ff took 630 CPU-s with CCM = 0 (44.2), 31.5 minutes at three times,
 against its 30. The loop bench took up to 3191 CPU-s a corner in the sign-off run of commit a4a7689, 159.6 minutes
 at three times, against its 150. The ring bench now has 20 minutes, the model bench 36 and the loop bench 165.
+
+
+48. The sign-off run of commit 36f820f
+======================================
+
+``.ci/run`` on a clean clone of commit 36f820f with an empty HOME ended ``SIGNOFF PASS`` with exit 0: 576 unit
+tests passed, all 58 spec items were met and the four planted faults were caught. band_temperature_hold read
+4.83, 5.41 and 4.22 % at tt, ss and ff at 0.665 V (45), band_low_fast_crossing 3.935 GHz, band_high_slow_crossing
+5.141 GHz, ring_clamp_below_div2 at most 7.414 GHz, crossing_bias_pd_current 1900.2 and 1960.6 nA, and the loop
+locked at every corner on its first setting (5.69, 2.77 and 7.57 ps). No model deck printed an operating-point
+fallback.
+
+48.1 Time
+   The run took 70 minutes of wall time (61 for the spec items, 9 for the faults) and 439 CPU-minutes (26215 s
+   user, 123 s system), against 63 minutes and 356 CPU-minutes for commit a4a7689. The table below gives the
+   benches that moved, from the CPU time that each run prints.
+
+   ===========  =========  =========  ==================================================
+   bench        a4a7689    36f820f    note
+   ===========  =========  =========  ==================================================
+   loop         9486       10670      3628, 3466 and 3576 CPU-s at ff, ss and tt
+   model        2960       3893       515 to 786 CPU-s a run
+   ring         1599       2645       two runs for the crossing rows (394 and 317 CPU-s)
+   startup      1808       2460
+   temphold     901        1165
+   quad         1545       1805
+   ===========  =========  =========  ==================================================
+
+   The two crossing rows account for 12 CPU-minutes. The rest follows the bias cell: the temperature-hold bench at
+   tt and 0.665 V took 150.2 CPU-s with the second reference core and 109.4 CPU-s with the bias cell of commit
+   2af31a4, both run at once on an otherwise idle machine (``signoff sim signoff/arkquadpll.toml temphold --corner
+   tt --at vdd=0.665 -j 1``). Why the second core costs about a third more time steps was not found. Its own loop's
+   stability (Ccomp2 against the triode stack) was not checked in a transient, and no deck was rerun with the
+   core's compensation changed. signoff_cpu_budget stays on the pending list with this run's 439 CPU-minutes.
+
+48.2 Bench minutes under load
+   The loop runs took up to 3628 CPU-s with every core busy, 181 minutes at three times, against the loop bench's
+   165 minutes. Alone the loop at ss took 2953 CPU-s (45), so the 165 minutes stay above three times the CPU time
+   on an idle machine.

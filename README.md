@@ -37,10 +37,10 @@ The design is described in doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run of commit a4a7689 (`make test` in a clean clone with an
+The table below gives the figures of the sign-off run of commit 36f820f (`make test` in a clean clone with an
 empty HOME). That run carries the ring and bias at their budget with the ring's output stages at 8 and 16 fins,
-the drawable div2, buffers, pump and PFD, and decks that start the ring and div2 off their symmetric points
-(design failure notes, sections 26, 31, 34 and 35 to 37). Every figure comes from a schematic simulation in ngspice on
+the drawable div2, buffers, pump and PFD, decks that start the ring and div2 off their symmetric points, and the
+bias's second reference core for IBV (design failure notes, sections 26, 31, 34, 35 to 37 and 45). Every figure comes from a schematic simulation in ngspice on
 the kit's lvt models, with 0.15 fF on every local net, or from the sampled loop model fed by block simulations at
 the same corner, as the run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V,
 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %). Where a row is held in both divider modes, the worse
@@ -48,42 +48,47 @@ of the two is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 6.24 ps | 2.22 ps | 7.66 ps | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 5.69 ps | 2.77 ps | 7.57 ps | loop bench, transistors, CCM = 1, ratio 8 |
 | lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 90.1 % | 99.7 % | 80.9 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 8.56 % | 3.12 % | 10.21 % | loop bench, model and transistors |
-| power_loop, IP supply in lock, samplers apart | 26 mW | 3.09 mW | | | loop bench, transistors |
-| band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.33 GHz | 3.42 GHz | 3.31 GHz | ring bench |
-| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.38 GHz | 5.70 GHz | 6.92 GHz | ring bench |
-| band_overlap, least overlap of neighbours | 2 % min | 27.3 % | 17.9 % | 34.7 % | ring bench |
-| band_temperature_hold, least margin of the target inside a band held from -40 to 125 C or back, 0.665 V | 0 % min | 0.79 % | 1.35 % | -0.83 % (not met) | temphold bench, CCM = 1 (8.19 % or more at 0.735 V) |
-| crossing_slow_cold, band 15 at VI = vdd - 0.2 V, -40 C, 0.665 V | 4.9 GHz min | | 5.60 GHz | | temphold bench, CCM = 1 |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 92.2 % | 97.7 % | 80.7 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 5.93 % | 4.62 % | 10.14 % | loop bench, model and transistors |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 3.17 mW | | | loop bench, transistors |
+| band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.32 GHz | 3.32 GHz | 3.34 GHz | ring bench |
+| band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.35 GHz | 5.46 GHz | 7.05 GHz | ring bench |
+| band_overlap, least overlap of neighbours | 2 % min | 27.4 % | 18.8 % | 34.4 % | ring bench |
+| band_low_fast_crossing, band_low at ss, -40 C, 0.735 V, R and C -20 % | 4.1 GHz max | | 3.94 GHz | | ring bench, CCM = 1 |
+| band_high_slow_crossing, band_high at ff, 125 C, 0.665 V, R and C +20 % | 4.9 GHz min | | | 5.14 GHz | ring bench, CCM = 1 |
+| ring_clamp_below_div2, band 15 with VI and VP at their clamps | 28 GHz max | 6.78 GHz | 5.91 GHz | 7.41 GHz | ring bench, under div2's measured range |
+| band_temperature_hold, least margin of the target inside a band held from -40 to 125 C or back, 0.665 V | 0 % min | 4.83 % | 5.41 % | 4.22 % | temphold bench, CCM = 1 (10.29 % or more at 0.735 V) |
+| crossing_slow_cold, band 15 at VI = vdd - 0.2 V, -40 C, 0.665 V | 4.9 GHz min | | 5.65 GHz | | temphold bench, CCM = 1 |
 | div_fmax_cc, CCM = 1 | 5.9 GHz min | | 38.4 GHz | | divider bench, driven by a copy of the ring's output stage |
 | div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 38.4 GHz | | divider bench, the top of its sweep in both modes |
 | quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | 2.78 ps | | quad bench, transistors with mismatch, all 30 seeds in both modes, no operating-point fallback |
 | band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | 0 | | quad bench, as above |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 20.48 MHz | 22.24 MHz | 20.10 MHz | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 25.45 MHz | 25.33 MHz | 23.09 MHz | model bench |
-| peaking | 1.5 dB max | 0.49 dB | 0.27 dB | 0.92 dB | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 156.7 ns | 160.0 ns | 90.0 ns | model bench |
-| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.11 mW | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.77 us | 2.37 us | 1.77 us | model bench |
-| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.51 ps | | model bench, an estimate from simulated sensitivities and device noise |
-| spur, reference spur at the outputs | -35 dBc | | -73.1 dBc | | model bench, from the pumps' locked currents |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.29 MHz | 21.16 MHz | 20.80 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 25.65 MHz | 24.58 MHz | 24.24 MHz | model bench |
+| peaking | 1.5 dB max | 0.55 dB | 0.27 dB | 0.94 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 143.3 ns | 266.7 ns | 90.0 ns | model bench |
+| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.20 mW | | | model bench, block runs |
+| cold_start (stretch) | 2.5 us | 1.78 us | 2.25 us | 2.28 us | model bench |
+| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.62 ps | | model bench, an estimate from simulated sensitivities and device noise |
+| spur, reference spur at the outputs | -35 dBc | | -73.2 dBc | | model bench, from the pumps' locked currents |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
-| flow_setup_slow and flow_setup_fast, worst setup slack after routing, 5 % derate | 0 min | 1.026 ns (slow), 0.992 ns (fast) | | | flow bench, OpenROAD on the logic |
-| flow_hold_slow and flow_hold_fast, worst hold slack | 0 min | 0.064 ns (slow), 0.019 ns (fast) | | | flow bench |
+| flow_setup_slow and flow_setup_fast, worst setup slack after routing, 5 % derate | 0 min | 1.031 ns (slow), 0.997 ns (fast) | | | flow bench, OpenROAD on the logic |
+| flow_hold_slow and flow_hold_fast, worst hold slack | 0 min | 0.063 ns (slow), 0.019 ns (fast) | | | flow bench |
 | flow_route, detailed-routing violations | 0 | 0 | | | flow bench |
 | flow_derate, early and late | 5 % min | 5 % | | | flow bench, from the final SDC |
 
 The project's own rows, held at every corner (and both modes where the block sees CCM), are met as well. The ring
-starts within 9.93 ns of a supply ramp or PD falling (limit 20 ns). The least Kvco_I is 3.22 GHz/V at ss (limit
-2.7). The pump bench now takes the ring's own ICTL at each corner (18.6, 23.2 and 30.1 uA at ss, tt and ff), and
-its mismatch is at most 1.9 % (6.9 % with GEAR at ss, limit 10 %), the GEAR ratios follow G squared within 8.3 %,
-and the VI hold levels lie within 9.0 mV of the range ends (limit 10 mV). The bias settles within 32.8 ns and draws 1.49 uA in power-down at ss (limit 2 uA), and the
-band current is within 0.11 % of its final value at the first count (limit 0.5 %). The PFD's reset pulse is 42.1
-to 76.0 ps with a gain of 1.00 to 1.03 on both sides, div78 divides by 8 and by 7 at 3 GHz and switches modulus
-with no lost edge, and the buffers' duty cycle is 49.8 to 50.1 %. The datasheet gives each figure.
+starts within 10.45 ns of a supply ramp or PD falling (limit 20 ns). The least Kvco_I is 3.30 GHz/V at ss (limit
+2.7). The pump bench takes the ring's own ICTL at each corner (17.9, 23.1 and 30.5 uA at ss, tt and ff), and its
+mismatch is at most 1.8 % (6.3 % with GEAR at ss, limit 10 %), the GEAR ratios follow G squared within 8.3 %, and
+the VI hold levels lie within 9.0 mV of the range ends (limit 10 mV). The bias settles within 33.5 ns (23.6 ns at
+ss and -40 C) and draws 1.15 uA in power-down at ss, and 1.90 and 1.96 uA at ff and 125 C at the two supply ends
+(limit 2 uA). The band current is within 0.14 % of its final value at the first count (limit 0.5 %). The PFD's
+reset pulse is 42.1 to 76.0 ps with a gain of 1.00 to 1.03 on both sides, div78 divides by 8 and by 7 at 3 GHz
+and at 4.6 GHz, above half the ring's highest clamp, and switches modulus with no lost edge, and the buffers'
+duty cycle is 49.8 to 50.1 %. The datasheet gives each figure.
 
 The following are not met, and stand on the pending list (signoff/pending) with their reasons:
 
@@ -97,21 +102,23 @@ The following are not met, and stand on the pending list (signoff/pending) with 
 - The bias cell's second reference core: its power (0.387 mW at tt against the architecture's 0.3 mW), its kit
   resistor's voltage (partly under rule 10's 150 mV), the matching of IBV's rail copy and IBV's rise with the
   supply (design review, BR-3, BR-4, BR-6 and BR-8), and the wire loads of the bias cell's stack midpoints.
-- The CPU budget. This run took 63 minutes of wall time and 356 CPU-minutes (user and system) on this 8-core
-  machine, against the architecture's 200 and the 461 of the run of commit 537ffb6. The three loop runs took 157
+- The CPU budget. This run took 70 minutes of wall time and 439 CPU-minutes (user and system) on this 8-core
+  machine, against the architecture's 200 and the 356 of the run of commit a4a7689. The three loop runs took 178
   CPU-minutes with their lock runs at 1 ps, and the ring, temperature-hold, start-up, quad and model decks take
-  2 ps because the larger output stages switch in 2.6 to 4.8 ps. Three attempts at a coarser step, a cheaper
-  planted fault and one loop run a corner, with the analysis in the design failure notes (section 43), show the
-  budget out of reach on this design.
+  2 ps because the larger output stages switch in 2.6 to 4.8 ps. Three attempts, with the analysis in the design
+  failure notes (section 43), show the 200 out of reach on this design. The bias's second reference core made
+  every deck that holds the bias slower, by about a third on the temperature-hold deck, for a cause not yet found,
+  and the two ring rows at the crossings add 12 CPU-minutes (section 48).
 - The `make wireload2x` and `make datasheet` targets, which are not built yet.
 
-quad_error is met in both modes: 2.78 ps with CCM = 1 and 2.69 ps with CCM = 0 over all 30 seeds, and no seed
+quad_error is met in both modes: 2.78 ps with CCM = 1 and 2.52 ps with CCM = 0 over all 30 seeds, and no seed
 needed an operating-point fallback. It is above the architecture's 2.2 ps target, which leaves margin for the
 0.5 ps by which the figure moves from one seed set to another. The split by block (design failure notes, 37.4 and
 37.5) puts the buffers at 2.52 ps and the vco at 1.79 ps of 3 sigma, over their shares of 1.1 and 0.8 ps, while
 div2 is within its 0.9 ps. The larger output stages add about 0.025 mW to the loop's supply in lock at tt.
 
-The ring and bias at their budget bring the random jitter estimate at ss to 2.51 ps. The ring runs at about eight
+The ring and bias at their budget bring the random jitter estimate at ss to 2.62 ps (2.51 ps with IBV from the
+first reference core). The ring runs at about eight
 times its first stage current, with its current sources stacked, and its transconductors and the ICTL copy ratio
 scale with that current. The bias sets its reference by a gate-source voltage across a resistor, and a second
 core of the same form sets IBV alone through a resistor and a triode stack in series, so that the band current
@@ -162,8 +169,10 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 Yosys with read_slang, OpenROAD-flow-scripts for asap7 under `$FLOW_HOME` with OpenROAD, the klayout Python module
 in `$PYTHON_EXE` for the routed picture, and `signoff`, the sign-off command. `make test` ends with `signoff run
 signoff/arkquadpll.toml` and prints signoff/pending, the list of rows and parts not yet met. Only `SIGNOFF PASS` on
-the last line of its output means signed off. This release ends `SIGNOFF OPEN` (sign-off run of commit a4a7689),
-because the rows on the pending list are not met yet. numpy, scipy, matplotlib, pytest and cocotb are installed
+the last line of its output means signed off. The sign-off run of commit 36f820f ends `SIGNOFF PASS`, because
+every row that signoff judges is met. The pending list still holds the project's own open items, which signoff
+does not judge: the wire-load table and the `make datasheet` target, which are not built yet, the CPU budget, and
+the figures outside CI listed in section 2. numpy, scipy, matplotlib, pytest and cocotb are installed
 from PyPI into build/venv.
 
 ## 4. Files
