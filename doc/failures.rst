@@ -3468,5 +3468,5 @@ fallback.
 
 48.2 Bench minutes under load
    The loop runs took up to 3628 CPU-s with every core busy, 181 minutes at three times, against the loop bench's
-   165 minutes. Alone the loop at ss took 2953 CPU-s (45), so the 165 minutes stay above three times the CPU time
-   on an idle machine.
+   165 minutes. With fewer runs at once the loop at ss took 2953 CPU-s (45), 148 minutes at three times. No loop
+   run was made on an idle machine, so the loop bench's minutes were not raised again.
