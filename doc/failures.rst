@@ -3468,5 +3468,7 @@ fallback.
 
 48.2 Bench minutes under load
    The loop runs took up to 3628 CPU-s with every core busy, 181 minutes at three times, against the loop bench's
-   165 minutes. With fewer runs at once the loop at ss took 2953 CPU-s (45), 148 minutes at three times. No loop
-   run was made on an idle machine, so the loop bench's minutes were not raised again.
+   165 minutes, and the model runs up to 786 CPU-s, 39.3 minutes at three times, against its 36. With fewer runs
+   at once the loop at ss took 2953 CPU-s (45), 148 minutes at three times, but no loop run was made on an idle
+   machine. After this run the loop bench's minutes were raised to 185 and the model bench's to 40, which changes
+   no figure and was not run through CI again.
