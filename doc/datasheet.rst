@@ -299,10 +299,12 @@ first step sits fifty decades above gmin, and now finds it at 1e8 by ngspice's d
 8. Results
 ==========
 
-The tables below give the figures of the sign-off run of commit a4a7689 (``make test`` in a clean clone with an
-empty HOME), on schematics or through the model as each row's run says. That run carries this release's ring and
-bias at their budget with the ring's output stages at 8 and 16 fins, the drawable div2, buffers, pump and PFD, and
-the preset, steps and solvers of section 7. Where a row is held in both divider modes the worse is given. Where
+The loop table of section 8.1 and the tables of sections 8.9 and 8.10 give the figures of the sign-off run of
+commit 36f820f (``make test`` in a clean clone with an empty HOME), on this release's cells with the bias's second
+reference core. The other tables give those of the sign-off run of commit a4a7689, on the same cells with IBV from
+the first reference core, and were not redrawn. Both runs met every row they judged, and the README's results
+table gives the figures of commit 36f820f for every row. Each figure is on schematics or through the model as its
+row's run says, with the preset, steps and solvers of section 7. Where a row is held in both divider modes the worse is given. Where
 the text gives a figure from another run, it names that run, and a figure from a single bench run names the design
 failure note that records it.
 
@@ -323,9 +325,9 @@ failure note that records it.
      - ff
    * - lock_tt, lock (last 20 cycles)
      - 10 ps
-     - 6.24 ps
-     - 2.22 ps
-     - 7.66 ps
+     - 5.69 ps
+     - 2.77 ps
+     - 7.57 ps
    * - lock_count (first ten cycles)
      - 0
      - 0
@@ -333,29 +335,29 @@ failure note that records it.
      - 0
    * - lock_sign (first ten cycles)
      - 50 % min
-     - 90.1 %
-     - 99.7 %
-     - 80.9 %
+     - 92.2 %
+     - 97.7 %
+     - 80.7 %
    * - step_agree
      - 20 %
-     - 8.56 %
-     - 3.12 %
-     - 10.21 %
+     - 5.93 %
+     - 4.62 %
+     - 10.14 %
    * - power_loop (samplers apart)
      - 26 mW
-     - 3.09 mW
+     - 3.17 mW
      -
      -
    * - preset band and VI
      -
-     - 7, 0.3510 V
-     - 10, 0.3382 V
-     - 5, 0.3689 V
+     - 7, 0.3546 V
+     - 13, 0.3249 V
+     - 5, 0.3597 V
    * - frequency offset at the start
      -
-     - -20.5 ppm
-     - +50.2 ppm
-     - +28.2 ppm
+     - -14 ppm
+     - +13 ppm
+     - +12 ppm
    * - integration method (loop_method)
      -
      - trapezoidal, 1 ps (0)
@@ -363,15 +365,16 @@ failure note that records it.
      - trapezoidal, 1 ps (0)
    * - bench CPU time
      -
-     - 3138 s
-     - 3099 s
-     - 3191 s
+     - 3576 s
+     - 3466 s
+     - 3628 s
 
 The bench ran through at every corner on its first setting, with no stop. In the sign-off run of commit 537ffb6,
 on the fixed 2 ps step, the lock run at ff stopped with gear at the end of a reference edge at 110.741 ns and ran
 again with the trapezoidal rule, and that run read 5.64, 2.82 and 7.97 ps (section 7, design failure notes, 36.6
-and 41.6). The loop draws 3.09 mW at tt against 3.07 mW in the sign-off run of commit 042a723, so the larger
-output stages add about 0.025 mW in lock (design failure notes, 36.3). The lock transient at tt (doc/lock_tt.png)
+and 41.6). The loop draws 3.17 mW at tt, against 3.09 mW on the first reference core alone in the sign-off run of
+commit a4a7689 and 3.07 mW in that of commit 042a723, so the larger output stages add about 0.025 mW in lock
+(design failure notes, 36.3) and the second reference core about 0.08 mW. The lock transient at tt (doc/lock_tt.png)
 and the model against the transistors on the same start (doc/step_tt.png) are drawn from the sign-off run of
 commit 042a723, on the earlier output stages, and were not drawn again.
 
@@ -666,18 +669,20 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    band certain after two counts, so the upper between-bands case keeps the previous release's tt set (design
    failure notes, 29.7). The cases are listed in rtl/README.md.
    The logic goes through the kit's OpenROAD flow at its slow and fast Liberty corners with a 5 % derate (flow
-   bench). Setup slack after routing is 1.026 ns at the slow corner and 0.992 ns at the fast one, hold slack
-   0.064 and 0.019 ns, with no routing violation. The control logic layout document gives the flow, and
+   bench, fb timed at 1535 ps from the ring's clamp). Setup slack after routing is 1.031 ns at the slow corner
+   and 0.997 ns at the fast one, hold slack 0.063 and 0.019 ns, with no routing violation. The control logic layout document gives the flow, and
    doc/flow_layout.png the routed logic.
 
 8.6 Sign-off cost
-   The sign-off run of commit a4a7689 took 63 minutes of wall time and 356 CPU-minutes (user and system) on this
-   8-core machine, with 54 minutes for the spec rows and 9 minutes for the planted faults. That is over the
-   architecture's 200 CPU-minutes, so the budget stays on the pending list (signoff_cpu_budget). The three
-   transistor loop runs took 3138, 3099 and 3191 CPU-s at tt, ss and ff, 157 CPU-minutes together, with their
-   probes and lock runs at 1 ps. The model bench took 382 to 586 CPU-s a run and the quad bench 771 and 768 CPU-s
-   a mode. The planted model fault now reruns the model bench at ss alone (533 and 542 CPU-s). The design failure
-   notes, section 43, split the time by bench and give the three attempts at the budget.
+   The sign-off run of commit 36f820f took 70 minutes of wall time and 439 CPU-minutes (user and system) on this
+   8-core machine, with 61 minutes for the spec rows and 9 minutes for the planted faults. That is over the
+   architecture's 200 CPU-minutes and over the 356 of commit a4a7689, so the budget stays on the pending list
+   (signoff_cpu_budget). The three transistor loop runs took 3576, 3466 and 3628 CPU-s at tt, ss and ff, 178
+   CPU-minutes together, with their probes and lock runs at 1 ps. The model bench took 515 to 786 CPU-s a run and
+   the quad bench 897 and 908 CPU-s a mode. The two ring rows at the crossings took 394 and 317 CPU-s. Every deck
+   that holds the bias runs slower on the second reference core, the temperature-hold deck at tt by about a third,
+   for a cause not yet found (design failure notes, 48). The design failure notes, section 43, split the time of
+   commit a4a7689 by bench and give the three attempts at the budget.
 
    The sign-off run of commit 537ffb6, with the loop on the fixed 2 ps step and the fault on bw_max, took 106
    minutes and 461 CPU-minutes, and the run of commit 042a723, on the earlier output stages, 49 minutes and 262
@@ -926,13 +931,13 @@ cause and fix. The open items of this release are the following.
   kit resistor carries 113 to 202 mV over the envelope against rule 10's 150 mV, IBV's rail copy is estimated at
   3.5 to 4.3 % (1 sigma) against rule 10's 3 %, and IBV rises 7.6 to 11 % from 0.665 to 0.735 V. The bias
   cell's stack midpoints carry no wire load.
-- signoff_cpu_budget. The sign-off of commit a4a7689 took 356 CPU-minutes, more than the architecture's 200, and
-  three attempts and the analysis in the design failure notes, section 43, show the budget out of reach on this
-  design (section 8.6).
+- signoff_cpu_budget. The sign-off of commit 36f820f took 439 CPU-minutes, more than the architecture's 200 and
+  the 356 of commit a4a7689, and three attempts and the analysis in the design failure notes, section 43, show the
+  200 out of reach on this design (sections 8.6 and 48).
 - ``make wireload2x`` and ``make datasheet``, which are not built yet.
 
-quad_error is met and is no longer on the list. It reads 2.783 ps with CCM = 1 and 2.690 ps with CCM = 0 in the
-sign-off runs of commits 537ffb6 and a4a7689, with no seed needing an operating-point fallback in either mode. That is within its
+quad_error is met and is no longer on the list. It reads 2.777 ps with CCM = 1 and 2.515 ps with CCM = 0 in the
+sign-off run of commit 36f820f, with no seed needing an operating-point fallback in either mode. That is within its
 3 ps limit but above the architecture's 2.2 ps target, because the buffers and the vco are over their shares
 (section 8.7).
 
@@ -947,15 +952,15 @@ device noise through the model.
    * - Row
      - Limit
      - Previous release (commit a009450)
-     - This release (commit a4a7689)
+     - This release (commit 36f820f)
    * - jitter at ss, CCM = 1 and 0
      - 4 ps
      - 13.92 and 13.91 ps
-     - 2.51 and 2.51 ps
+     - 2.62 and 2.51 ps
    * - quad_error at ss, CCM = 1 and 0
      - 3 ps
      - no figure (stops at seed 7018)
-     - 2.78 and 2.69 ps
+     - 2.78 and 2.52 ps
    * - band_reach_fail at ss
      - 0
      - no figure
@@ -963,23 +968,23 @@ device noise through the model.
    * - band_high at ss
      - 4.9 GHz min
      - 5.36 GHz
-     - 5.70 GHz
+     - 5.46 GHz
    * - bw_min and bw_max over the corners
      - 14 and 28 MHz
      - 15.74 and 24.45 MHz
-     - 20.10 and 25.45 MHz
+     - 19.29 and 25.65 MHz
    * - relock at ss
      - 400 ns
      - 266.7 ns
-     - 160.0 ns
+     - 266.7 ns
    * - ring_startup, worst
      - 20 ns
      - 2.05 ns
-     - 9.93 ns
+     - 10.45 ns
    * - power of the blocks at tt
      - 26 mW
      - 1.05 mW
-     - 3.11 mW
+     - 3.20 mW
 
 The previous release's quad bench stopped at seed 7018, whose ring did not leave its operating point, and its
 jitter was set by the bias cell's current noise. Section 8.3 compares the two rings' supply sensitivity, which the
