@@ -473,7 +473,9 @@ what is left of them stands on the pending list. Each row names the run that cov
        bench locked at every corner on its first setting (6.24, 2.22 and 7.66 ps, loop_method 0). The quad bench
        printed op_fallback_seeds 0 in both modes, against 20 and 21 seeds needing a fallback before. The power
        deck's failed operating point at ff came from its gminsteps=50, which selects spice3's gmin stepping, and
-       with ngspice's default it converged at 1e8 at every corner and mode (note 44).
+       with ngspice's default it converged at 1e8 at every corner and mode (note 44). In the sign-off run of
+       commit 36f820f every deck ran through, no model deck printed an operating-point fallback, and the loop
+       locked at every corner on its first setting (note 48).
    * - RR-24
      - quad_error was met only on output stages that were not in the release (3.52 and 3.50 ps in it), and the
        split by block was never run on them.
