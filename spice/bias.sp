@@ -16,17 +16,17 @@ Nstlp   settleb SETTLE VDD VDD  pmos_lvt l=21n nfin=8   $ drives bypass and boos
 * ibvb floats. With either of them on, the boost source's 352-fin stack leaked
 * about 1.3 uA at ff and 125 C.
 Nenp1   enp   settleb VDD  VDD  pmos_lvt l=21n nfin=4   $ en = SETTLE and not PD
-Nenp2   en    PD     enp   VDD  pmos_lvt l=21n nfin=4
-Nenn1   en    settleb VSS  VSS  nmos_lvt l=21n nfin=2
-Nenn2   en    PD     VSS   VSS  nmos_lvt l=21n nfin=2
-Nenbn   enb   en     VSS   VSS  nmos_lvt l=21n nfin=8
-Nenbp   enb   en     VDD   VDD  pmos_lvt l=21n nfin=8
+Nenp2   en    PD     enp   VDD  pmos_lvt l=21n nfin=4   $ series pair, as wide as Nenp1
+Nenn1   en    settleb VSS  VSS  nmos_lvt l=21n nfin=2   $ parallel pull-down, half the series pmos
+Nenn2   en    PD     VSS   VSS  nmos_lvt l=21n nfin=2   $ matched to Nenn1
+Nenbn   enb   en     VSS   VSS  nmos_lvt l=21n nfin=8   $ drives the boost's pmos gates, as Nstln
+Nenbp   enb   en     VDD   VDD  pmos_lvt l=21n nfin=8   $ matched to Nenbn
 Ntip1   tip   SETTLE VDD   VDD  pmos_lvt l=21n nfin=1   $ tie = neither SETTLE nor PD
-Ntip2   tie   PD     tip   VDD  pmos_lvt l=21n nfin=1
-Ntin1   tie   SETTLE VSS   VSS  nmos_lvt l=21n nfin=1
-Ntin2   tie   PD     VSS   VSS  nmos_lvt l=21n nfin=1
-Ntibn   tieb  tie    VSS   VSS  nmos_lvt l=21n nfin=1
-Ntibp   tieb  tie    VDD   VDD  pmos_lvt l=21n nfin=1
+Ntip2   tie   PD     tip   VDD  pmos_lvt l=21n nfin=1   $ ties are leakage paths, so minimum size
+Ntin1   tie   SETTLE VSS   VSS  nmos_lvt l=21n nfin=1   $ minimum size, as Ntip1
+Ntin2   tie   PD     VSS   VSS  nmos_lvt l=21n nfin=1   $ minimum size, as Ntip1
+Ntibn   tieb  tie    VSS   VSS  nmos_lvt l=21n nfin=1   $ drives two 2-fin tie gates
+Ntibp   tieb  tie    VDD   VDD  pmos_lvt l=21n nfin=1   $ matched to Ntibn
 
 * ---------------------------------------------------------------------------
 * Reference core
