@@ -3472,3 +3472,13 @@ fallback.
    at once the loop at ss took 2953 CPU-s (45), 148 minutes at three times, but no loop run was made on an idle
    machine. After this run the loop bench's minutes were raised to 185 and the model bench's to 40, which changes
    no figure and was not run through CI again.
+
+
+49. The pump bench at the crossings on the second reference core
+================================================================
+
+``signoff sim signoff/arkquadpll.toml pump --corner ff --at temp=125 --at vdd=0.665 -j 1`` on commit e932ec3
+read pump_hold 16.773 mV with ICTL 27.0 uA (73.9 CPU-s), as before the second core. The same bench at ss with
+``--at temp=-40`` failed its operating point: dynamic gmin stepping, true gmin stepping and source stepping all
+failed on KLU, with singular matrices at the vco's ndet_cap and vbn. It read 10.30 mV on the cells before the
+second core (46.5). The cause was not looked for, and crossing_pump_hold on the pending list carries both.
