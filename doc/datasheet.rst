@@ -925,8 +925,9 @@ cause and fix. The open items of this release are the following.
   band_low_fast_crossing and band_high_slow_crossing, 29 and 27 of the quad bench's 30 seeds hold both targets
   on the cells before the second reference core. The quad bench's ring scan stops at both at its 4 ps step, and
   at ff, -40 C, 0.665 V with R and C +20 % band 0 runs below the ring bench's windows.
-- pump_hold at the crossings, outside CI: 10.30 mV at ss, -40 C and 0.665 V and 16.78 mV at ff, 125 C and
-  0.665 V, over its 10 mV limit (design failure notes, 46.5).
+- pump_hold at the crossings, outside CI: 16.77 mV at ff, 125 C and 0.665 V, over its 10 mV limit, and at ss,
+  -40 C and 0.665 V the pump bench's operating point fails on the second reference core, where it read 10.30 mV
+  before (design failure notes, 46.5 and 49).
 - The second reference core (design review, section 8): the bias draws 0.387 mW at tt against its 0.3 mW, the
   kit resistor carries 113 to 202 mV over the envelope against rule 10's 150 mV, IBV's rail copy is estimated at
   3.5 to 4.3 % (1 sigma) against rule 10's 3 %, and IBV rises 7.6 to 11 % from 0.665 to 0.735 V. The bias

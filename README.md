@@ -97,8 +97,9 @@ The following are not met, and stand on the pending list (signoff/pending) with 
   band reaches 4.2 GHz. At the two crossings that the rows band_low_fast_crossing and band_high_slow_crossing keep,
   29 and 27 of the quad bench's 30 seeds hold both targets on the cells before the second reference core (design
   failure notes, 45, 46.4 and 46.8).
-- pump_hold at the crossings (outside CI): 10.30 mV at ss, -40 C and 0.665 V and 16.78 mV at ff, 125 C and
-  0.665 V (limit 10 mV), because each hold level follows a diode's gate voltage (design failure notes, 46.5).
+- pump_hold at the crossings (outside CI): 16.77 mV at ff, 125 C and 0.665 V (limit 10 mV), because each hold
+  level follows a diode's gate voltage, and at ss, -40 C and 0.665 V the pump bench's operating point fails on the
+  second reference core, where it read 10.30 mV before (design failure notes, 46.5 and 49).
 - The bias cell's second reference core: its power (0.387 mW at tt against the architecture's 0.3 mW), its kit
   resistor's voltage (partly under rule 10's 150 mV), the matching of IBV's rail copy and IBV's rise with the
   supply (design review, BR-3, BR-4, BR-6 and BR-8), and the wire loads of the bias cell's stack midpoints.
