@@ -80,9 +80,10 @@ The analog top level, spice/arkquadpll.sp, has the ports below. The control leve
    * - CCM
      - in
      - 1 enables the clock-controlled output transistors of the divide-by-2
-   * - HOLD0, HOLD1
+   * - HOLD1 HOLD0
      - in
-     - 00 closed loop, 01 pumps stopped and VI at VMID, 10 VI at 0.2 V, 11 VI at vdd - 0.2 V
+     - 00 closed loop, 01 pumps stopped and VI at VMID, 10 VI at 0.2 V, 11 VI at vdd - 0.2 V. The logic's hold[1]
+       drives HOLD1 and hold[0] drives HOLD0, so 01 (HOLD0 high alone) parks VI at VMID.
    * - GEAR
      - in
      - raises Ip by about 2 and Ii by about 4

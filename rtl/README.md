@@ -43,7 +43,7 @@ The ports of `ctrl` are listed below.
 | band[3:0]      | out       | ring band code |
 | mod            | out       | div78 modulus, 1 divides by 8 and 0 by 7 |
 | ccm            | out       | div2 clock-controlled mode |
-| hold[1:0]      | out       | 00 closed, 01 pumps stopped and VI at VMID, 10 VI at its bottom, 11 VI at its top |
+| hold[1:0]      | out       | 00 closed, 01 pumps stopped and VI at VMID, 10 VI at its bottom, 11 VI at its top. hold[1] drives HOLD1 and hold[0] drives HOLD0, so 01 is HOLD0 high alone |
 | gear           | out       | raised pump currents for relock |
 | pd             | out       | power-down of the analog blocks |
 | settle         | out       | closes the bypass of the bias cell's IBV filter, high from reset to the end of the bias wait |
