@@ -4,7 +4,8 @@
 """Quadrature spacing of the clock chain over fixed mismatch seeds, at one corner and divider mode.
 
 Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1`). The full run prints
-err3s_ps, band_reach_fail and op_fallback_seeds, the seeds whose operating point needed the shared ladder.
+err3s_ps and band_reach_fail over the first 30 seeds, err3s_100_ps over all 100, and op_fallback_seeds, the seeds
+whose operating point needed the shared ladder.
 Environment:
 
     QUAD_SPLIT=1      in place of the full run, search each seed's band and VI as the full run does, then run
@@ -25,6 +26,7 @@ import re
 import resource
 import subprocess
 import sys
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +36,10 @@ from benches.model import corner_values, netlist
 from benches.spice import FATAL, OP_FAILED, BenchError, fallbacks, preset_lines
 from benches.model import vi_for as model_vi_for
 
-SEEDS          = tuple(range(7001, 7031))
+# The first 30 seeds are quad_error's and band_reach_fail's. The spacing figure over 30 seeds moves by 0.6 to
+# 1.1 ps from one seed set to another, so the full set of 100 is held to the same 3 ps as well.
+SEEDS          = tuple(range(7001, 7101))
+ROW_SEEDS      = SEEDS[:30]
 SIGMA_ONE_FIN  = 15e-3
 TARGET_HZ      = 4.8e9
 LOW_TARGET_HZ  = 4.2e9
@@ -132,12 +137,18 @@ def device_fins(line):
     raise BenchError(f"the device line '{line.strip()}' gives no fin count")
 
 
+def instance_stream(seed, instance):
+    """The instance's own random stream for a seed, keyed by its name, so that a device added to one cell
+    redraws no other instance."""
+    return np.random.default_rng([seed, zlib.crc32(instance.encode())])
+
+
 def draw_offsets(cells, seed, instances=INSTANCES):
-    """Each instance's own threshold offsets (V), one a device in netlist order, drawn in instance order from
-    numpy's default_rng(seed) with sigma 15 mV over the root of the device's fin count."""
-    generator = np.random.default_rng(seed)
+    """Each instance's own threshold offsets (V), one a device in netlist order, from the instance's own stream
+    with sigma 15 mV over the root of the device's fin count."""
     offsets = {}
     for instance, cell in instances:
+        generator = instance_stream(seed, instance)
         if cell not in cells:
             raise BenchError(f"the netlist holds no {cell} subcircuit for {instance}")
         devices = [line for line in cells[cell][1] if is_device(line)]
@@ -651,22 +662,24 @@ def search_bands(folder, header, cells, corner, filter_values):
 
 
 def full_run(folder, header, cells, corner, filter_values):
-    """Every seed's band search and quad run: the band and VI chosen, the spacings, the seeds that miss a target
-    and the seeds whose scan or quad run needed a fallback for its operating point."""
+    """Every seed's band search and quad run: the band and VI chosen, the spacings, the seeds of ROW_SEEDS that
+    miss a target and the seeds whose scan or quad run needed a fallback for its operating point."""
     rows, spacings, chosen, misses, fallen_back = [], {}, {}, 0, []
     for seed in SEEDS:
         parts = [header, str(seed_cells(folder, cells, seed))]
+        counted = seed in ROW_SEEDS
         code, vi, expected, reach_high, reach_low, read, scan_change = ring_run(folder, parts, corner,
-                                                                               filter_values, seed)
-        if not (reach_high and reach_low):
+                                                                               filter_values, seed, counted)
+        if counted and not (reach_high and reach_low):
             misses += 1
         spacing, period, ring, quad_change = quad_run(folder, parts, corner, filter_values, seed, code, vi,
                                                       expected=expected)
         if scan_change or quad_change:
             fallen_back.append(seed)
         spacings[seed], chosen[seed] = spacing, (code, vi)
-        rows.append([seed, code, f"{vi:.5f}", f"{ring / 1e9:.4f}", f"{1e-9 / period:.4f}", int(reach_low),
-                     int(reach_high), *(f"{value * 1e12:.4f}" for value in spacing)])
+        reached = [int(reach_low), int(reach_high)] if counted else ["", ""]
+        rows.append([seed, code, f"{vi:.5f}", f"{ring / 1e9:.4f}", f"{1e-9 / period:.4f}", *reached,
+                     *(f"{value * 1e12:.4f}" for value in spacing)])
         print(f"seed {seed}: band {code}, VI {vi:.4f} V, ring {ring / 1e9:.4f} GHz, {len(read)} bands read, "
               "spacings " + " ".join(f"{value * 1e12:+.3f}" for value in spacing) + " ps")
     write_table(folder / "quad_seeds.csv", rows)
@@ -717,11 +730,11 @@ def split_run(folder, header, cells, corner, filter_values, chosen):
             writer.writerows(rows)
 
 
-def report(spacings):
-    worst, name, each, mean, sigma = spread_figure(spacings)
+def report(spacings, seeds):
+    worst, name, each, mean, sigma = spread_figure(spacings, seeds)
     for index, spacing in enumerate(SPACINGS):
-        print(f"spacing {spacing}: mean {mean[index] * 1e12:+.3f} ps, sigma {sigma[index] * 1e12:.3f} ps, "
-              f"|mean| + 3 sigma {each[index] * 1e12:.3f} ps")
+        print(f"seeds {seeds[0]} to {seeds[-1]}, spacing {spacing}: mean {mean[index] * 1e12:+.3f} ps, sigma "
+              f"{sigma[index] * 1e12:.3f} ps, |mean| + 3 sigma {each[index] * 1e12:.3f} ps")
     return worst
 
 
@@ -751,7 +764,8 @@ def main():
         split_run(folder, header, cells, corner, filter_values, chosen)
     else:
         chosen, spacings, misses, fallen_back = full_run(folder, header, cells, corner, filter_values)
-        print(f"err3s_ps = {report(spacings) * 1e12:.3f}")
+        print(f"err3s_ps = {report(spacings, ROW_SEEDS) * 1e12:.3f}")
+        print(f"err3s_100_ps = {report(spacings, SEEDS) * 1e12:.3f}")
         print(f"band_reach_fail = {misses}")
         if fallen_back:
             print(f"note: seeds {', '.join(map(str, fallen_back))} needed a fallback for an operating point")
@@ -810,7 +824,7 @@ def split_table(runs, command):
     one (path, run description) for a mode run once."""
     lines = [f".. Generated by {command} from the quad bench's split runs. Do not edit.",
              "", "Quadrature split by block", "=========================", "",
-             "The quad bench was run with threshold mismatch on one block at a time over its 30 seeds, each seed at "
+             "The quad bench was run with threshold mismatch on one block at a time over its 100 seeds, each seed at "
              "the band and VI that its own ring scan and the band search give. Each block's worst spacing figure "
              "(abs(mean) + 3 sigma over the seeds) "
              "and the worst spacing's own 3 sigma are given against that block's share of the 1.6 ps that the "

@@ -180,6 +180,19 @@ def test_offsets_differ_by_instance_and_repeat_by_seed():
     assert not np.allclose(first["xa"], other["xa"])
 
 
+def test_a_device_added_to_one_cell_redraws_no_other_instance():
+    cells = quad.parse_cells(CELL_TEXT + ".subckt load A\nNl A A 0 0 nmos_lvt l=21n nfin=3\n.ends load\n")
+    instances = [("xl", "load"), ("xa", "pair"), ("xb", "pair")]
+    before = quad.draw_offsets(cells, 7001, instances)
+    ports, body = cells["load"]
+    cells["load"] = (ports, ["Nm A A 0 0 nmos_lvt l=21n nfin=1", *body])
+    after = quad.draw_offsets(cells, 7001, instances)
+    assert len(after["xl"]) == 2
+    assert all(np.array_equal(before[name], after[name]) for name in ("xa", "xb"))
+    reordered = quad.draw_offsets(cells, 7001, list(reversed(instances)))
+    assert all(np.array_equal(after[name], reordered[name]) for name in after)
+
+
 def test_offset_netlist_gives_each_instance_its_own_copy():
     cells = quad.parse_cells(CELL_TEXT)
     instances = [("xa", "pair"), ("xb", "pair")]
@@ -503,11 +516,13 @@ def test_started_run_fails_when_the_ladder_runs_out(fake_sessions):
     assert len(fake_sessions.opened) == 4
 
 
-def fake_chain(monkeypatch, scan_fallbacks, quad_fallbacks):
-    """full_run over fake ring scans and quad runs, with fallbacks on the named seeds."""
+def fake_chain(monkeypatch, scan_fallbacks, quad_fallbacks, short_seeds=()):
+    """full_run over fake ring scans and quad runs, with fallbacks on the named seeds and no band at 4.2 GHz
+    on short_seeds. Seed 7000 + k has spacings of k times (0.1, -0.1, 0, 0) ps."""
     def ring_run(folder, parts, corner, filter_values, seed, reach=True):
         change = "the default solver in place of KLU" if seed in scan_fallbacks else None
-        return 11, 0.33, 4.8e9, True, True, {11: [4.7e9, 4.8e9, 4.9e9]}, change
+        low = (seed not in short_seeds) if reach else None
+        return 11, 0.33, 4.8e9, True if reach else None, low, {11: [4.7e9, 4.8e9, 4.9e9]}, change
 
     def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expected=None):
         change = "rshunt=1e10 in place of 1e9" if seed in quad_fallbacks else None
@@ -524,6 +539,30 @@ def test_full_run_counts_each_seed_that_fell_back_once(monkeypatch, tmp_path):
     assert fallen_back == [7003, 7010, 7030] and misses == 0
     fake_chain(monkeypatch, scan_fallbacks=set(), quad_fallbacks=set())
     assert quad.full_run(tmp_path, "header", {}, {"vdd": VDD}, {})[-1] == []
+
+
+def test_full_run_counts_band_misses_on_the_row_seeds_alone(monkeypatch, tmp_path):
+    fake_chain(monkeypatch, set(), set(), short_seeds={7004, 7030, 7031, 7090})
+    chosen, spacings, misses, _ = quad.full_run(tmp_path, "header", {}, {"vdd": VDD}, {})
+    assert misses == 2
+    assert sorted(spacings) == list(range(7001, 7101)) and len(chosen) == 100
+
+
+def test_main_prints_the_figure_over_the_row_seeds_and_over_all(monkeypatch, tmp_path, capsys):
+    fake_chain(monkeypatch, set(), set())
+    monkeypatch.setattr(quad, "parse_cells", lambda text: {cell: ([], []) for cell in quad.CELLS})
+    monkeypatch.setattr(quad, "filter_parts", lambda text, corner: {})
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    for name, value in {"DIR": str(tmp_path), "HEADER": "header.sp", "NETLIST": str(tmp_path / "cells.sp"),
+                        "CORNER": "ss", "VDD": "0.665", "TEMP": "125", "RSCALE": "1.2", "CSCALE": "1.2",
+                        "CCM": "1"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.delenv("QUAD_SPLIT", raising=False)
+    quad.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # 0.1 ps times 1 to n: mean (n + 1) / 20 ps, sample sigma 0.1 ps times the root of n (n + 1) / 12
+    assert float(printed["err3s_ps"]) == pytest.approx(1.55 + 0.3 * (30 * 31 / 12) ** 0.5, abs=1e-3)
+    assert float(printed["err3s_100_ps"]) == pytest.approx(5.05 + 0.3 * (100 * 101 / 12) ** 0.5, abs=1e-3)
 
 
 def test_main_prints_the_fallback_count(monkeypatch, tmp_path, capsys):
