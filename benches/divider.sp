@@ -47,12 +47,12 @@ Cw_n4   n4      0 {cwire}
 * The stage runs from its own supply, so i(vdd) is the divider's alone.
 Nbufp1_p4 bp4   p4  vddr vddr pmos_lvt l=21n nfin=8   $ matched to the vco's Nbufp1_p4
 Nbufn1_p4 bp4   p4  0    0    nmos_lvt l=21n nfin=8   $ matched to the vco's Nbufn1_p4
-Nbufp2_p4 ckp   bp4 vddr vddr pmos_lvt l=21n nfin=16  $ matched to the vco's Nbufp2_p4
-Nbufn2_p4 ckp   bp4 0    0    nmos_lvt l=21n nfin=16  $ matched to the vco's Nbufn2_p4
+Nbufp2_p4 ckp   bp4 vddr vddr pmos_lvt l=21n nfin=32  $ matched to the vco's Nbufp2_p4
+Nbufn2_p4 ckp   bp4 0    0    nmos_lvt l=21n nfin=32  $ matched to the vco's Nbufn2_p4
 Nbufp1_n4 bn4   n4  vddr vddr pmos_lvt l=21n nfin=8   $ matched to the vco's Nbufp1_n4
 Nbufn1_n4 bn4   n4  0    0    nmos_lvt l=21n nfin=8   $ matched to the vco's Nbufn1_n4
-Nbufp2_n4 ckn   bn4 vddr vddr pmos_lvt l=21n nfin=16  $ matched to the vco's Nbufp2_n4
-Nbufn2_n4 ckn   bn4 0    0    nmos_lvt l=21n nfin=16  $ matched to the vco's Nbufn2_n4
+Nbufp2_n4 ckn   bn4 vddr vddr pmos_lvt l=21n nfin=32  $ matched to the vco's Nbufp2_n4
+Nbufn2_n4 ckn   bn4 0    0    nmos_lvt l=21n nfin=32  $ matched to the vco's Nbufn2_n4
 Nxcp_p4   bn4   bp4 vddr vddr pmos_lvt l=21n nfin=1  $ matched to the vco's Nxcp_p4
 Nxcn_p4   bn4   bp4 0    0    nmos_lvt l=21n nfin=1  $ matched to the vco's Nxcn_p4
 Nxcp_n4   bp4   bn4 vddr vddr pmos_lvt l=21n nfin=1  $ matched to the vco's Nxcp_n4
@@ -66,10 +66,10 @@ Cw_ckn  ckn     0 {cwire}
 * Device under test
 * ------------------------------------------------------------------------------------------------------------
 Xdiv    vdd 0 ckp ckn ccm ibd ip in qp qn div2
-Cw_ip   ip      0 {3*cwire}
-Cw_in   in      0 {3*cwire}
-Cw_qp   qp      0 {3*cwire}
-Cw_qn   qn      0 {3*cwire}
+Cw_ip   ip      0 {4*cwire}
+Cw_in   in      0 {4*cwire}
+Cw_qp   qp      0 {4*cwire}
+Cw_qn   qn      0 {4*cwire}
 
 * The benches' one preset of div2 (architecture, section 2, rule 7), QP high. CKN is high until the first
 * clock edge, so the slave is transparent and the master holds; the master is preset in the matching state
@@ -86,12 +86,16 @@ Xbuf90  vddb 0 qp qn ibb ck90  cml2cmos
 Xbuf270 vddb 0 qn qp ibb ck270 cml2cmos
 Xbuffb  vddb 0 ip in ibb ckfb  cml2cmos
 Xbufdum vddb 0 qp qn ibb ckdum cml2cmos
+Xbufdi  vddb 0 in ip ibb ckdi  cml2cmos
+Xbufdq  vddb 0 qn qp ibb ckdq  cml2cmos
 Cw_ck0    ck0   0 {10*cwire}
 Cw_ck180  ck180 0 {10*cwire}
 Cw_ck90   ck90  0 {10*cwire}
 Cw_ck270  ck270 0 {10*cwire}
 Cw_ckfb   ckfb  0 {cwire+1.1f}
 Cw_ckdum  ckdum 0 {cwire+1.1f}
+Cw_ckdi   ckdi  0 {cwire+1.1f}
+Cw_ckdq   ckdq  0 {cwire+1.1f}
 
 .control
 set noaskquit

@@ -36,7 +36,7 @@ Vmp     vpo vp 0
 Vmi     vio vi 0
 xfilter vp vi vmid 0 filter
 
-* ring, divide-by-2 and its six buffers as the ring's load
+* ring, divide-by-2 and its eight buffers as the ring's load
 xvco    vdd 0 vi vp vmid b0 b1 b2 b3 ibv ckp ckn ictl vco
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
 xbuf0   vdd 0 ip in ibb ck0   cml2cmos
@@ -45,6 +45,8 @@ xbuf90  vdd 0 qp qn ibb ck90  cml2cmos
 xbuf270 vdd 0 qn qp ibb ck270 cml2cmos
 xbuffb  vdd 0 ip in ibb ckfb  cml2cmos
 xbufdum vdd 0 qp qn ibb ckdum cml2cmos
+xbufdi  vdd 0 in ip ibb ckdi  cml2cmos
+xbufdq  vdd 0 qn qp ibb ckdq  cml2cmos
 
 * wire loads as in the top level
 Cw_ibv  ibv   0 {cwire}
@@ -61,10 +63,10 @@ Cw_vi   vi    0 {cwire}
 Cw_ictl ictl  0 {cwire}
 Cw_ckp  ckp   0 {cwire}
 Cw_ckn  ckn   0 {cwire}
-Cw_ip   ip    0 {3*cwire}
-Cw_in   in    0 {3*cwire}
-Cw_qp   qp    0 {3*cwire}
-Cw_qn   qn    0 {3*cwire}
+Cw_ip   ip    0 {4*cwire}
+Cw_in   in    0 {4*cwire}
+Cw_qp   qp    0 {4*cwire}
+Cw_qn   qn    0 {4*cwire}
 Cw_fb   fb    0 {cwire}
 Cw_ref  ref   0 {cwire}
 Cl0     ck0   0 {10*cwire}
@@ -73,3 +75,5 @@ Cl180   ck180 0 {10*cwire}
 Cl270   ck270 0 {10*cwire}
 Clfb    ckfb  0 {cwire+1.1f}
 Cldum   ckdum 0 {cwire+1.1f}
+Cldi    ckdi  0 {cwire+1.1f}
+Cldq    ckdq  0 {cwire+1.1f}

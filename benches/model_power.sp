@@ -50,6 +50,8 @@ xbuf90  vdd_buf 0 qp qn ibb ck90  cml2cmos
 xbuf270 vdd_buf 0 qn qp ibb ck270 cml2cmos
 xbuffb  vdd_buf 0 ip in ibb ckfb  cml2cmos
 xbufdum vdd_buf 0 qp qn ibb ckdum cml2cmos
+xbufdi  vdd_buf 0 in ip ibb ckdi  cml2cmos
+xbufdq  vdd_buf 0 qn qp ibb ckdq  cml2cmos
 
 * feedback divider into the PFD's input inverter
 xdiv78 vdd_div78 0 ckfb mod rstb fb div78
@@ -89,10 +91,10 @@ Cw_vmid vmid  0 {3*cwire}
 Cw_ictl ictl  0 {cwire}
 Cw_ckp  ckp   0 {cwire}
 Cw_ckn  ckn   0 {cwire}
-Cw_ip   ip    0 {3*cwire}
-Cw_in   in    0 {3*cwire}
-Cw_qp   qp    0 {3*cwire}
-Cw_qn   qn    0 {3*cwire}
+Cw_ip   ip    0 {4*cwire}
+Cw_in   in    0 {4*cwire}
+Cw_qp   qp    0 {4*cwire}
+Cw_qn   qn    0 {4*cwire}
 Cw_ckfb ckfb  0 {cwire}
 Cw_fb   fb    0 {cwire}
 Cw_ck0   ck0   0 {10*cwire}
@@ -100,6 +102,8 @@ Cw_ck90  ck90  0 {10*cwire}
 Cw_ck180 ck180 0 {10*cwire}
 Cw_ck270 ck270 0 {10*cwire}
 Cw_ckdum ckdum 0 {cwire+1.1f}
+Cw_ckdi  ckdi  0 {cwire+1.1f}
+Cw_ckdq  ckdq  0 {cwire+1.1f}
 
 * sampler outputs
 Cw_s0ap    s0ap    0 {cwire}

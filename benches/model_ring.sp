@@ -29,28 +29,32 @@ Nctlma vdd ictlp nctlmm 0 nmos_lvt l=21n nfin=8 $ stacked as the pump's copy
 Nctlmb nctlmm ictlp 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 
 * divider and its load
-* Each of the six buffers loads div2 with its input pair's gates (4 fins a side), placed here without the rest
+* Each of the eight buffers loads div2 with its input pair's gates (16 fins a side), placed here without the rest
 * of the buffer, as on the ring bench. The whole buffers and their loads cost about a third of the run time and
 * add nothing to the ring's own load. Their power is measured in the power run.
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
-Nlip1   0 ip 0 0 nmos_lvt l=21n nfin=4  $ buf0 input gate
-Nlip2   0 ip 0 0 nmos_lvt l=21n nfin=4  $ buf180 input gate
-Nlip3   0 ip 0 0 nmos_lvt l=21n nfin=4  $ buffb input gate
-Nlin1   0 in 0 0 nmos_lvt l=21n nfin=4  $ buf0 input gate
-Nlin2   0 in 0 0 nmos_lvt l=21n nfin=4  $ buf180 input gate
-Nlin3   0 in 0 0 nmos_lvt l=21n nfin=4  $ buffb input gate
-Nlqp1   0 qp 0 0 nmos_lvt l=21n nfin=4  $ buf90 input gate
-Nlqp2   0 qp 0 0 nmos_lvt l=21n nfin=4  $ buf270 input gate
-Nlqp3   0 qp 0 0 nmos_lvt l=21n nfin=4  $ bufdum input gate
-Nlqn1   0 qn 0 0 nmos_lvt l=21n nfin=4  $ buf90 input gate
-Nlqn2   0 qn 0 0 nmos_lvt l=21n nfin=4  $ buf270 input gate
-Nlqn3   0 qn 0 0 nmos_lvt l=21n nfin=4  $ bufdum input gate
+Nlip1   0 ip 0 0 nmos_lvt l=21n nfin=16  $ buf0 input gate
+Nlip2   0 ip 0 0 nmos_lvt l=21n nfin=16  $ buf180 input gate
+Nlip3   0 ip 0 0 nmos_lvt l=21n nfin=16  $ buffb input gate
+Nlip4   0 ip 0 0 nmos_lvt l=21n nfin=16  $ bufdi input gate
+Nlin1   0 in 0 0 nmos_lvt l=21n nfin=16  $ buf0 input gate
+Nlin2   0 in 0 0 nmos_lvt l=21n nfin=16  $ buf180 input gate
+Nlin3   0 in 0 0 nmos_lvt l=21n nfin=16  $ buffb input gate
+Nlin4   0 in 0 0 nmos_lvt l=21n nfin=16  $ bufdi input gate
+Nlqp1   0 qp 0 0 nmos_lvt l=21n nfin=16  $ buf90 input gate
+Nlqp2   0 qp 0 0 nmos_lvt l=21n nfin=16  $ buf270 input gate
+Nlqp3   0 qp 0 0 nmos_lvt l=21n nfin=16  $ bufdum input gate
+Nlqp4   0 qp 0 0 nmos_lvt l=21n nfin=16  $ bufdq input gate
+Nlqn1   0 qn 0 0 nmos_lvt l=21n nfin=16  $ buf90 input gate
+Nlqn2   0 qn 0 0 nmos_lvt l=21n nfin=16  $ buf270 input gate
+Nlqn3   0 qn 0 0 nmos_lvt l=21n nfin=16  $ bufdum input gate
+Nlqn4   0 qn 0 0 nmos_lvt l=21n nfin=16  $ bufdq input gate
 
 * wire loads as in the top level
 Cw_ckp  ckp   0 {cwire}
 Cw_ckn  ckn   0 {cwire}
-Cw_ip   ip    0 {3*cwire}
-Cw_in   in    0 {3*cwire}
-Cw_qp   qp    0 {3*cwire}
-Cw_qn   qn    0 {3*cwire}
+Cw_ip   ip    0 {4*cwire}
+Cw_in   in    0 {4*cwire}
+Cw_qp   qp    0 {4*cwire}
+Cw_qn   qn    0 {4*cwire}
 Cw_ictl ictlp 0 {cwire}

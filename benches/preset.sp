@@ -31,13 +31,15 @@ Nictlb nictlm ictl 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 Cictl  ictl 0 {cwire}
 xdiv2  vdd 0 ckp ckn ccm ibd ip in qp qn div2
 
-* the loop's six buffers on the divider
+* the loop's eight buffers on the divider
 xbuf0   vdd 0 ip in ibb ck0   cml2cmos
 xbuf180 vdd 0 in ip ibb ck180 cml2cmos
 xbuf90  vdd 0 qp qn ibb ck90  cml2cmos
 xbuf270 vdd 0 qn qp ibb ck270 cml2cmos
 xbuffb  vdd 0 ip in ibb ckfb  cml2cmos
 xbufdum vdd 0 qp qn ibb ckdum cml2cmos
+xbufdi  vdd 0 in ip ibb ckdi  cml2cmos
+xbufdq  vdd 0 qn qp ibb ckdq  cml2cmos
 
 * Each buffer drives its next stage's clock gates, as in the loop. A buffer output left with wire alone
 * switches within a fraction of a picosecond, and trapezoidal integration at a 4 ps step rings on it until a
@@ -58,4 +60,6 @@ Cl180 ck180 0 {10*cwire}
 Cl270 ck270 0 {10*cwire}
 Clfb  ckfb  0 {cwire}
 Cldum ckdum 0 {cwire+1.1f}
+Cldi  ckdi  0 {cwire+1.1f}
+Cldq  ckdq  0 {cwire+1.1f}
 Cmid  vmid  0 {10p*cscale}

@@ -80,14 +80,15 @@ PHASES = ("0", "90", "180", "270")
 LANES = "abcd"
 INSTANCES = (
     ("xbias", "bias"), ("xvco", "vco"), ("xdiv2", "div2"),
-    *((name, "cml2cmos") for name in ("xbuf0", "xbuf180", "xbuf90", "xbuf270", "xbuffb", "xbufdum")),
+    *((name, "cml2cmos") for name in ("xbuf0", "xbuf180", "xbuf90", "xbuf270", "xbuffb", "xbufdum", "xbufdi",
+                                       "xbufdq")),
     *((f"xs{phase}{lane}", "sampler") for phase in PHASES for lane in LANES),
 )
 BLOCKS = {
     "bias": ("xbias",),
     "vco": ("xvco",),
     "div2": ("xdiv2",),
-    "buffers": ("xbuf0", "xbuf180", "xbuf90", "xbuf270", "xbuffb", "xbufdum"),
+    "buffers": ("xbuf0", "xbuf180", "xbuf90", "xbuf270", "xbuffb", "xbufdum", "xbufdi", "xbufdq"),
     "samplers": tuple(f"xs{phase}{lane}" for phase in PHASES for lane in LANES),
 }
 SPACINGS = ("0-90", "90-180", "180-270", "270-0")

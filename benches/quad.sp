@@ -43,6 +43,8 @@ xbuf90  vdd 0 qp qn ibb ck90  cml2cmos_xbuf90
 xbuf270 vdd 0 qn qp ibb ck270 cml2cmos_xbuf270
 xbuffb  vdd 0 ip in ibb ckfb  cml2cmos_xbuffb
 xbufdum vdd 0 qp qn ibb ckdum cml2cmos_xbufdum
+xbufdi  vdd 0 in ip ibb ckdi  cml2cmos_xbufdi
+xbufdq  vdd 0 qn qp ibb ckdq  cml2cmos_xbufdq
 
 * lane samplers, four on each phase
 xs0a     vdds 0 ck0   datap datan s0ap    s0an    sampler_xs0a
@@ -73,15 +75,17 @@ Cw_vi    vi    0 {cwire}
 Cw_ictl  ictl  0 {cwire}
 Cw_ckp   ckp   0 {cwire}
 Cw_ckn   ckn   0 {cwire}
-Cw_ip    ip    0 {3*cwire}
-Cw_in    in    0 {3*cwire}
-Cw_qp    qp    0 {3*cwire}
-Cw_qn    qn    0 {3*cwire}
+Cw_ip    ip    0 {4*cwire}
+Cw_in    in    0 {4*cwire}
+Cw_qp    qp    0 {4*cwire}
+Cw_qn    qn    0 {4*cwire}
 Cw_ck0   ck0   0 {10*cwire}
 Cw_ck90  ck90  0 {10*cwire}
 Cw_ck180 ck180 0 {10*cwire}
 Cw_ck270 ck270 0 {10*cwire}
 Cw_ckdum ckdum 0 {cwire+1.1f}
+Cw_ckdi  ckdi  0 {cwire+1.1f}
+Cw_ckdq  ckdq  0 {cwire+1.1f}
 
 * CKFB carries the top level's own equivalent of the divide-by-7/8 clock input, as CKDUM does.
 Cw_ckfb  ckfb  0 {cwire+1.1f}

@@ -25,20 +25,24 @@ Nictla ictl ictl nictlm 0 nmos_lvt l=21n nfin=8 $ stacked as the diode it stands
 Nictlb nictlm ictl 0 0 nmos_lvt l=21n nfin=8 $ lower half of the stack
 
 * divider and its load
-* Each of the six buffers loads div2 with its input pair's gates (4 fins a side), as on the ring bench.
+* Each of the eight buffers loads div2 with its input pair's gates (16 fins a side), as on the ring bench.
 xdiv2  vdd 0 ckp ckn ccm ibd ip in qp qn div2_xdiv2
-Nlip1  0 ip 0 0 nmos_lvt l=21n nfin=4
-Nlip2  0 ip 0 0 nmos_lvt l=21n nfin=4
-Nlip3  0 ip 0 0 nmos_lvt l=21n nfin=4
-Nlin1  0 in 0 0 nmos_lvt l=21n nfin=4
-Nlin2  0 in 0 0 nmos_lvt l=21n nfin=4
-Nlin3  0 in 0 0 nmos_lvt l=21n nfin=4
-Nlqp1  0 qp 0 0 nmos_lvt l=21n nfin=4
-Nlqp2  0 qp 0 0 nmos_lvt l=21n nfin=4
-Nlqp3  0 qp 0 0 nmos_lvt l=21n nfin=4
-Nlqn1  0 qn 0 0 nmos_lvt l=21n nfin=4
-Nlqn2  0 qn 0 0 nmos_lvt l=21n nfin=4
-Nlqn3  0 qn 0 0 nmos_lvt l=21n nfin=4
+Nlip1  0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlip2  0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlip3  0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlip4  0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlin1  0 in 0 0 nmos_lvt l=21n nfin=16
+Nlin2  0 in 0 0 nmos_lvt l=21n nfin=16
+Nlin3  0 in 0 0 nmos_lvt l=21n nfin=16
+Nlin4  0 in 0 0 nmos_lvt l=21n nfin=16
+Nlqp1  0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqp2  0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqp3  0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqp4  0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqn1  0 qn 0 0 nmos_lvt l=21n nfin=16
+Nlqn2  0 qn 0 0 nmos_lvt l=21n nfin=16
+Nlqn3  0 qn 0 0 nmos_lvt l=21n nfin=16
+Nlqn4  0 qn 0 0 nmos_lvt l=21n nfin=16
 
 * wire loads as in the top level
 Cw_ibv  ibv  0 {cwire}
@@ -49,7 +53,7 @@ Cw_vi   vi   0 {cwire}
 Cw_ictl ictl 0 {cwire}
 Cw_ckp  ckp  0 {cwire}
 Cw_ckn  ckn  0 {cwire}
-Cw_ip   ip   0 {3*cwire}
-Cw_in   in   0 {3*cwire}
-Cw_qp   qp   0 {3*cwire}
-Cw_qn   qn   0 {3*cwire}
+Cw_ip   ip   0 {4*cwire}
+Cw_in   in   0 {4*cwire}
+Cw_qp   qp   0 {4*cwire}
+Cw_qn   qn   0 {4*cwire}

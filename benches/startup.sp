@@ -43,22 +43,26 @@ Cictl  ictl 0 {cwire}
 * Divider and its load
 * ------------------------------------------------------------------------------------------------------------
 
-* Each of the six buffers loads div2 with its input pair's gates (4 fins a side), placed here without the rest
+* Each of the eight buffers loads div2 with its input pair's gates (16 fins a side), placed here without the rest
 * of the buffer. With the whole buffers in the deck, ngspice aborts a random half of the start-up cases with
 * "timestep too small" at every corner, with either integration method and at a 1 ps step.
 xdiv2   vdd 0 ckp ckn ccm ibd ip in qp qn div2
-Nlip1 0 ip 0 0 nmos_lvt l=21n nfin=4
-Nlip2 0 ip 0 0 nmos_lvt l=21n nfin=4
-Nlip3 0 ip 0 0 nmos_lvt l=21n nfin=4
-Nlin1 0 in 0 0 nmos_lvt l=21n nfin=4
-Nlin2 0 in 0 0 nmos_lvt l=21n nfin=4
-Nlin3 0 in 0 0 nmos_lvt l=21n nfin=4
-Nlqp1 0 qp 0 0 nmos_lvt l=21n nfin=4
-Nlqp2 0 qp 0 0 nmos_lvt l=21n nfin=4
-Nlqp3 0 qp 0 0 nmos_lvt l=21n nfin=4
-Nlqn1 0 qn 0 0 nmos_lvt l=21n nfin=4
-Nlqn2 0 qn 0 0 nmos_lvt l=21n nfin=4
-Nlqn3 0 qn 0 0 nmos_lvt l=21n nfin=4
+Nlip1 0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlip2 0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlip3 0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlip4 0 ip 0 0 nmos_lvt l=21n nfin=16
+Nlin1 0 in 0 0 nmos_lvt l=21n nfin=16
+Nlin2 0 in 0 0 nmos_lvt l=21n nfin=16
+Nlin3 0 in 0 0 nmos_lvt l=21n nfin=16
+Nlin4 0 in 0 0 nmos_lvt l=21n nfin=16
+Nlqp1 0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqp2 0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqp3 0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqp4 0 qp 0 0 nmos_lvt l=21n nfin=16
+Nlqn1 0 qn 0 0 nmos_lvt l=21n nfin=16
+Nlqn2 0 qn 0 0 nmos_lvt l=21n nfin=16
+Nlqn3 0 qn 0 0 nmos_lvt l=21n nfin=16
+Nlqn4 0 qn 0 0 nmos_lvt l=21n nfin=16
 
 * wire as in the top level
 Cckp  ckp   0 {cwire}

@@ -49,20 +49,24 @@ Nictlb ictl  ictl  ictlm 0 nmos_lvt l=21n nfin=8   $ upper half, twice the least
 * Divider and its load
 * ------------------------------------------------------------------------------------------------------------
 
-* Each of the six buffers loads div2 with its input pair's gates, placed here without the rest of the buffer.
+* Each of the eight buffers loads div2 with its input pair's gates, placed here without the rest of the buffer.
 xdiv2  vdd 0 ckp ckn ccm ibd ip in qp qn div2
-Nlip1  0 ip 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlip2  0 ip 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlip3  0 ip 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlin1  0 in 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlin2  0 in 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlin3  0 in 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlqp1  0 qp 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlqp2  0 qp 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlqp3  0 qp 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlqn1  0 qn 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlqn2  0 qn 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
-Nlqn3  0 qn 0 0 nmos_lvt l=21n nfin=4   $ buffer input gate, 4 fins a side
+Nlip1  0 ip 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlip2  0 ip 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlip3  0 ip 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlip4  0 ip 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlin1  0 in 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlin2  0 in 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlin3  0 in 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlin4  0 in 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqp1  0 qp 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqp2  0 qp 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqp3  0 qp 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqp4  0 qp 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqn1  0 qn 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqn2  0 qn 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqn3  0 qn 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
+Nlqn4  0 qn 0 0 nmos_lvt l=21n nfin=16   $ buffer input gate, 16 fins a side
 
 * wire as in the top level
 Cictl  ictl 0 {cwire}

@@ -3482,3 +3482,41 @@ read pump_hold 16.773 mV with ICTL 27.0 uA (73.9 CPU-s), as before the second co
 ``--at temp=-40`` failed its operating point: dynamic gmin stepping, true gmin stepping and source stepping all
 failed on KLU, with singular matrices at the vco's ndet_cap and vbn. It read 10.30 mV on the cells before the
 second core (46.5). The cause was not looked for, and crossing_pump_hold on the pending list carries both.
+
+
+50. Quadrature over 100 seeds
+=============================
+
+quad_error read 2.78 ps (CCM = 1) and 2.52 ps (CCM = 0) on the bench's 30 seeds, near the low end of what a set of
+30 gives. Every figure below comes from schematic runs at ss (0.665 V, 125 C, R and C +20 %) of the quad bench's
+own quad run (``quad_run`` of benches/quad.py, 2 ps step, KLU), eight seeds at once on this machine, with each
+seed's band fixed at 14 and VI at 0.33 V in place of the bench's ring scan. Each instance draws its offsets from its
+own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 sigma of the worst spacing.
+
+50.1 Cause
+   On the landed cells seeds 7001 to 7040 read 3.13 ps with CCM = 1 (sigma 0.88 to 0.99 ps a spacing). With
+   mismatch on one block at a time over seeds 7001 to 7030 the buffers read 2.97 ps (sigma 0.66 to 0.86 ps), the
+   vco 1.47 ps (0.42 ps) and div2 0.87 ps (0.21 to 0.28 ps). Within the vco the ring's current sources alone read
+   0.39 ps of sigma and the two output stages alone 0.25 ps. A chain with no mismatch read spacings of +0.02,
+   -0.18, +0.02 and +0.14 ps, from buffb and bufdum putting their INP gates on IP and QP (design review, RR-35).
+
+50.2 Attempt 1: larger buffer front ends
+   Buffer pair 16 fins, mirror 24, first inverter 16 and 12, output inverter 16 and 16, tail 80 (four times the
+   current) read 2.91 ps with sigmas of 0.64 to 0.85 ps, but the fixed error grew to -0.63 and +0.60 ps on
+   90-180 and 270-0 with no mismatch. Two more dummies with swapped inputs (bufdi and bufdq) took the fixed error
+   to within 0.02 ps, and swapping bufdum's inputs alone only moved it to 0-90 and 180-270. With the dummies the
+   figure rose to 3.11 ps (sigma 0.73 to 0.95 ps), because each larger pair loads and kicks div2's outputs, which
+   every buffer on the net reads. A pair of 32 fins read 3.83 ps, a pair of 8 fins 2.86 ps without the dummies,
+   and the landed 4-fin pair with a larger mirror and inverter 4.55 ps, the inverter's gates slowing the mirror's
+   output. Feeding div78 from CK0 in place of buffb and bufdum, with equal gate loads on every phase, read 3.28 ps.
+
+50.3 Attempt 2: div2 at twice its fins
+   div2 at twice the fins of every latch device, the ring's second output stage at 32 fins to drive its clock
+   gates, the buffers of 50.2 and the two swapped dummies read 2.28 ps with CCM = 1 (sigma 0.57 to 0.72 ps) and
+   2.20 ps with CCM = 0 (0.53 to 0.69 ps). With the 8-fin pair in place of the 16-fin one it read 2.69 ps. This is
+   the landed change.
+
+50.4 Not taken
+   The ring's first output stage at 16 fins and second at 48 read 2.19 ps with CCM = 1, 0.1 ps better, but it
+   loads the ring's last stage and moves every band. The ring's current sources still give 0.39 ps of sigma, and
+   only a duty-cycle corrector on CKP and CKN would take that out. None was built.

@@ -17,12 +17,18 @@ xvco    VDD VSS VI VP VMID B0 B1 B2 B3 IBV CKP CKN ICTL                   vco
 xdiv2   VDD VSS CKP CKN CCM IBD IP IN QP QN                               div2
 
 * phase buffers
+* buffb and bufdum put their INP gates on IP and QP, so bufdi and bufdq take
+* their inputs swapped and each of IP, IN, QP and QN carries two INP and two
+* INN gates. With three gates a side the pairs' Miller charge gives the
+* spacings a fixed error.
 xbuf0   VDD VSS IP IN IBB CK0                                             cml2cmos
 xbuf180 VDD VSS IN IP IBB CK180                                           cml2cmos
 xbuf90  VDD VSS QP QN IBB CK90                                            cml2cmos
 xbuf270 VDD VSS QN QP IBB CK270                                           cml2cmos
 xbuffb  VDD VSS IP IN IBB CKFB                                            cml2cmos
 xbufdum VDD VSS QP QN IBB CKDUM                                           cml2cmos
+xbufdi  VDD VSS IN IP IBB CKDI                                            cml2cmos
+xbufdq  VDD VSS QN QP IBB CKDQ                                            cml2cmos
 
 * feedback divider
 xdiv78  VDD VSS CKFB MOD RSTB FB                                          div78
@@ -60,10 +66,10 @@ Cw_vi    VI    VSS {cwire}
 Cw_ictl  ICTL  VSS {cwire}
 Cw_ckp   CKP   VSS {cwire}
 Cw_ckn   CKN   VSS {cwire}
-Cw_ip    IP    VSS {3*cwire}
-Cw_in    IN    VSS {3*cwire}
-Cw_qp    QP    VSS {3*cwire}
-Cw_qn    QN    VSS {3*cwire}
+Cw_ip    IP    VSS {4*cwire}
+Cw_in    IN    VSS {4*cwire}
+Cw_qp    QP    VSS {4*cwire}
+Cw_qn    QN    VSS {4*cwire}
 Cw_ckfb  CKFB  VSS {cwire}
 Cw_fb    FB    VSS {cwire}
 Cw_ref   REF   VSS {cwire}
@@ -74,8 +80,10 @@ Cw_ck90  CK90  VSS {10*cwire}
 Cw_ck180 CK180 VSS {10*cwire}
 Cw_ck270 CK270 VSS {10*cwire}
 
-* The dummy buffer gets the divide-by-7/8 clock input's load (about 1.1 fF at tt), so Q sees what I sees.
+* The dummy buffers get the divide-by-7/8 clock input's load (about 1.1 fF at tt), so each sees what buffb sees.
 Cw_ckdum CKDUM VSS {cwire+1.1f}
+Cw_ckdi  CKDI  VSS {cwire+1.1f}
+Cw_ckdq  CKDQ  VSS {cwire+1.1f}
 
 * control levels and lane data
 Cw_pd     PD     VSS {cwire}

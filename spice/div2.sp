@@ -28,36 +28,36 @@ Nenn    CCMB CCM  VSS  VSS  nmos_lvt l=21n nfin=1  $ static inverter
 * The operating point is the symmetric metastable state, with IP = IN and
 * QP = QN. Decks that don't judge start-up preset the slave off it, because
 * regeneration from that saddle with fast clock edges stops the solver.
-Nloadip IP   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ triode load, sets low level near 0.23 V
-Nloadin IN   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ matched to Nloadip
-Nsenip  IP   QP   SENI VSS  nmos_lvt l=21n nfin=8  $ pulls below the load for 0.4 V swing
-Nsenin  IN   QN   SENI VSS  nmos_lvt l=21n nfin=8  $ matched to Nsenip
-Nholdip IP   IN   HLDI VSS  nmos_lvt l=21n nfin=8  $ loop gain well above one in hold
-Nholdin IN   IP   HLDI VSS  nmos_lvt l=21n nfin=8  $ matched to Nholdip
-Nclksi  SENI CKP  VSS  VSS  nmos_lvt l=21n nfin=12 $ clock switch, no tail below
-Nclkhi  HLDI CKN  VSS  VSS  nmos_lvt l=21n nfin=12 $ clock switch, no tail below
+Nloadip IP   VBP  VDD  VDD  pmos_lvt l=21n nfin=12  $ triode load, sets low level near 0.23 V, 2x for the buffers' load
+Nloadin IN   VBP  VDD  VDD  pmos_lvt l=21n nfin=12  $ matched to Nloadip
+Nsenip  IP   QP   SENI VSS  nmos_lvt l=21n nfin=16  $ pulls below the load for 0.4 V swing, slope against the buffers' offsets
+Nsenin  IN   QN   SENI VSS  nmos_lvt l=21n nfin=16  $ matched to Nsenip
+Nholdip IP   IN   HLDI VSS  nmos_lvt l=21n nfin=16  $ loop gain well above one in hold
+Nholdin IN   IP   HLDI VSS  nmos_lvt l=21n nfin=16  $ matched to Nholdip
+Nclksi  SENI CKP  VSS  VSS  nmos_lvt l=21n nfin=24 $ clock switch, no tail below, scaled with the latch
+Nclkhi  HLDI CKN  VSS  VSS  nmos_lvt l=21n nfin=24 $ clock switch, no tail below, scaled with the latch
 
 * output switch, on while the latch senses
-Nswip   IP   CKN  SWAI VDD  pmos_lvt l=21n nfin=4  $ most of the gain in speed, light clock load
-Nswei   SWAI CCMB SWBI VDD  pmos_lvt l=21n nfin=4  $ CCM enable, between the clocked pair
-Nswin   IN   CKN  SWBI VDD  pmos_lvt l=21n nfin=4  $ matched to Nswip
+Nswip   IP   CKN  SWAI VDD  pmos_lvt l=21n nfin=8  $ most of the gain in speed, a third of the clock load
+Nswei   SWAI CCMB SWBI VDD  pmos_lvt l=21n nfin=8  $ CCM enable, between the clocked pair
+Nswin   IN   CKN  SWBI VDD  pmos_lvt l=21n nfin=8  $ matched to Nswip
 
 * ---------------------------------------------------------------------------
 * Slave latch, Q phase, senses while CKN is high
 * ---------------------------------------------------------------------------
-Nloadqp QP   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ as the master
-Nloadqn QN   VBP  VDD  VDD  pmos_lvt l=21n nfin=6  $ as the master
-Nsenqp  QP   IN   SENQ VSS  nmos_lvt l=21n nfin=8  $ as the master
-Nsenqn  QN   IP   SENQ VSS  nmos_lvt l=21n nfin=8  $ as the master
-Nholdqp QP   QN   HLDQ VSS  nmos_lvt l=21n nfin=8  $ as the master
-Nholdqn QN   QP   HLDQ VSS  nmos_lvt l=21n nfin=8  $ as the master
-Nclksq  SENQ CKN  VSS  VSS  nmos_lvt l=21n nfin=12 $ as the master
-Nclkhq  HLDQ CKP  VSS  VSS  nmos_lvt l=21n nfin=12 $ as the master
+Nloadqp QP   VBP  VDD  VDD  pmos_lvt l=21n nfin=12  $ as the master
+Nloadqn QN   VBP  VDD  VDD  pmos_lvt l=21n nfin=12  $ as the master
+Nsenqp  QP   IN   SENQ VSS  nmos_lvt l=21n nfin=16  $ as the master
+Nsenqn  QN   IP   SENQ VSS  nmos_lvt l=21n nfin=16  $ as the master
+Nholdqp QP   QN   HLDQ VSS  nmos_lvt l=21n nfin=16  $ as the master
+Nholdqn QN   QP   HLDQ VSS  nmos_lvt l=21n nfin=16  $ as the master
+Nclksq  SENQ CKN  VSS  VSS  nmos_lvt l=21n nfin=24 $ as the master
+Nclkhq  HLDQ CKP  VSS  VSS  nmos_lvt l=21n nfin=24 $ as the master
 
 * output switch, on while the latch senses
-Nswqp   QP   CKP  SWAQ VDD  pmos_lvt l=21n nfin=4  $ as the master
-Nsweq   SWAQ CCMB SWBQ VDD  pmos_lvt l=21n nfin=4  $ as the master
-Nswqn   QN   CKP  SWBQ VDD  pmos_lvt l=21n nfin=4  $ as the master
+Nswqp   QP   CKP  SWAQ VDD  pmos_lvt l=21n nfin=8  $ as the master
+Nsweq   SWAQ CCMB SWBQ VDD  pmos_lvt l=21n nfin=8  $ as the master
+Nswqn   QN   CKP  SWBQ VDD  pmos_lvt l=21n nfin=8  $ as the master
 
 * ---------------------------------------------------------------------------
 * Local wire load
