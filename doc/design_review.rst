@@ -622,3 +622,25 @@ node sits at 4 to 33 mV at every crossing.
      - The cell's comments give the stack's resistance. The rule's voltage is not met, and the whole degeneration
        carries 0.22 to 0.33 V.
      - bias_ibv_resistor_voltage on the pending list.
+
+9. Review of the quadrature repair
+==================================
+
+The larger buffers, div2 at twice its fins and the two swapped dummy buffers were given to a reviewer who had no
+part in them, with the specification and the changed plan. The reviewer worked by hand and ran nothing. Its
+findings and the runs that answer them are in the design failure notes (50.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - QR-1
+     - quad_error passed only on its own 30 seeds. Seeds 7001 to 7040 read 3.13 ps.
+     - high
+     - Buffer front ends at four times their fins, div2 at twice, two swapped dummy buffers.
+     - quad_error_100_seeds over seeds 7001 to 7100.
