@@ -47,12 +47,12 @@ Cw_n4   n4      0 {cwire}
 * The stage runs from its own supply, so i(vdd) is the divider's alone.
 Nbufp1_p4 bp4   p4  vddr vddr pmos_lvt l=21n nfin=8   $ matched to the vco's Nbufp1_p4
 Nbufn1_p4 bp4   p4  0    0    nmos_lvt l=21n nfin=8   $ matched to the vco's Nbufn1_p4
-Nbufp2_p4 ckp   bp4 vddr vddr pmos_lvt l=21n nfin=32  $ matched to the vco's Nbufp2_p4
-Nbufn2_p4 ckp   bp4 0    0    nmos_lvt l=21n nfin=32  $ matched to the vco's Nbufn2_p4
+Nbufp2_p4 ckp   bp4 vddr vddr pmos_lvt l=21n nfin=16  $ matched to the vco's Nbufp2_p4
+Nbufn2_p4 ckp   bp4 0    0    nmos_lvt l=21n nfin=16  $ matched to the vco's Nbufn2_p4
 Nbufp1_n4 bn4   n4  vddr vddr pmos_lvt l=21n nfin=8   $ matched to the vco's Nbufp1_n4
 Nbufn1_n4 bn4   n4  0    0    nmos_lvt l=21n nfin=8   $ matched to the vco's Nbufn1_n4
-Nbufp2_n4 ckn   bn4 vddr vddr pmos_lvt l=21n nfin=32  $ matched to the vco's Nbufp2_n4
-Nbufn2_n4 ckn   bn4 0    0    nmos_lvt l=21n nfin=32  $ matched to the vco's Nbufn2_n4
+Nbufp2_n4 ckn   bn4 vddr vddr pmos_lvt l=21n nfin=16  $ matched to the vco's Nbufp2_n4
+Nbufn2_n4 ckn   bn4 0    0    nmos_lvt l=21n nfin=16  $ matched to the vco's Nbufn2_n4
 Nxcp_p4   bn4   bp4 vddr vddr pmos_lvt l=21n nfin=1  $ matched to the vco's Nxcp_p4
 Nxcn_p4   bn4   bp4 0    0    nmos_lvt l=21n nfin=1  $ matched to the vco's Nxcn_p4
 Nxcp_n4   bp4   bn4 vddr vddr pmos_lvt l=21n nfin=1  $ matched to the vco's Nxcp_n4

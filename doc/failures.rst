@@ -3514,7 +3514,7 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    div2 at twice the fins of every latch device, the ring's second output stage at 32 fins to drive its clock
    gates, the buffers of 50.2 and the two swapped dummies read 2.28 ps with CCM = 1 (sigma 0.57 to 0.72 ps) and
    2.20 ps with CCM = 0 (0.53 to 0.69 ps). With the 8-fin pair in place of the 16-fin one it read 2.69 ps. This is
-   the landed change. Over seeds 7001 to 7100 it reads 2.14 ps with CCM = 1 (sigma 0.58 to 0.69 ps, means within
+   the change first landed. Over seeds 7001 to 7100 it reads 2.14 ps with CCM = 1 (sigma 0.58 to 0.69 ps, means within
    0.08 ps) and 2.03 ps with CCM = 0 (0.55 to 0.66 ps), and 2.30 and 2.22 ps on the first 30. Three of the 200
    quad runs (7029 with CCM = 1, 7008 and 7091 with CCM = 0) found their operating point on the default solver in
    place of KLU. ``signoff sim`` buffer and divider at ss met their rows in both modes (duty 49.8 %, div2 up to
@@ -3532,7 +3532,8 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    - div2 would slow by about 1.25 times under the larger load, taking the fallback mode under 5.0 GHz (high).
      The divider bench at ss divides up to the sweep's 38.37 GHz cap in both modes.
    - The ring's first output stage, still 8 fins, drives twice the load, so its skew would grow (medium). The
-     tapered stages of 50.4 read only 0.1 ps better on the same seeds.
+     tapered stages of 50.4 read only 0.1 ps better on the same seeds, and 50.6 keeps the second stage at 16
+     fins, so the first stage's load is as before.
    - A figure of 3.0 ps passes 100 seeds only half the time (medium). The landed chain reads 2.14 and 2.03 ps.
    - 100 seeds cost about 70 more CPU-minutes in the sign-off (medium). This stays under signoff_cpu_budget on
      the pending list, with the run's own figures.
@@ -3541,3 +3542,12 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    - With every div2 output loaded alike, div2 leaves its symmetric point only by rounding (low). Every deck
      that does not judge start-up presets div2 (arkquadpll architecture, section 2, rule 7), and the start-up
      bench's load-only decks were symmetric before this change as well.
+
+50.6 The second output stage at 32 fins stopped the 3 ps decks
+   In the clean-clone CI run of commit 9c18d1a the loop bench stopped at tt in the model's ring deck (3 ps step,
+   "Timestep too small" at 0.137 ns, node xbias.pdb) and at ff in the preset deck of band 7 (2 ps, gear, at
+   0.109 ns). Both decks, copied out of that run and run alone, stop the same way on those cells, and run through
+   with the ring's second output stage at 16 fins, as on the cells before this change. The faster CKP and CKN
+   edges of the 32-fin stage caused it. With the stage at 16 fins, driving div2's doubled clock gates, seeds 7001
+   to 7030 read 2.22 ps with CCM = 1 (sigma 0.54 to 0.69 ps) against 2.28 ps at 32 fins, so the stage stays at 16
+   fins. The sign-off run of the landed cells gives their figures over all 100 seeds.

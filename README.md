@@ -25,7 +25,7 @@ REF ─► pfd ─UP/DN─► pump (P and I, copies of ICTL, GEAR) ─► VP, VI
         │                                                  ▼
         │           div2: SCL latch pair, clock-controlled output transistors when CCM = 1
         │               IP IN QP QN ─► buf0 buf90 buf180 buf270 ─► 4 samplers each
-        │                          ─► buffb (on I), bufdum (on Q, equal load)
+        │                          ─► buffb (on I), bufdum, bufdi, bufdq (equal loads)
         └── FB ◄── div78 (TSPC divide by 7 or 8) ◄── buffb
 bias with start-up, filtered IBV ─► unit currents and VMID
 ctrl (rtl/, on REF) ─► band, MOD, CCM, HOLD, GEAR, PD, SETTLE
