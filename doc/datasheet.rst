@@ -27,7 +27,7 @@ The ring's control diode and stage rails run at about 1 uA a fin, and its curren
 fixed part of the band current flows through a resistor from the control node, so it rises with the supply and
 offsets the ring's own fall of frequency with supply. The ring carries its own start-up, which senses the latched
 state on every stage and kicks stages 1 and 2 apart. Its two output stages, from the last stage to CKP and CKN,
-carry 8 and 16 fins with a cross-coupled pair of 1 fin a device, and the second stage drives div2's 56 fins of clock
+carry 8 and 16 fins with a cross-coupled pair of 1 fin a device, and the second stage drives div2's 52 fins of clock
 gates. Each phase buffer is an NMOS pair of 16 fins a side with a PMOS mirror load and two
 inverters, and div2 drives eight of them: buf0, buf90, buf180 and buf270, buffb for div78, and three dummies
 (bufdum, bufdi and bufdq) with their inputs wired so that each of IP, IN, QP and QN carries two INP and two INN
@@ -877,8 +877,9 @@ div2's master and slave started from the preset (section 7). At ss it
 divides from 4.1 GHz up to the figures of section 8.3 in each mode (100 points an input cycle). Above about 20 GHz
 the top of the range depends on the time step and the sweep's grid, so the ratio of the two is not a measure of the
 technique. In this release the pull-down of div2's load gate bias is a two-high stack and its weak pull-up a
-four-high stack of l=21n devices. Its latch devices carry 12, 16, 16, 24 and 8 fins (load, sense, hold, clock,
-switch), twice size 1 of the study below, so that its outputs keep their slope under the buffers' larger pairs.
+four-high stack of l=21n devices. Its latch devices carry 12, 16, 16, 24 and 4 fins (load, sense, hold, clock,
+switch), twice size 1 of the study below but for the switches, so that its outputs keep their slope under the
+buffers' larger pairs.
 
 A size study at ss (benches/divider_sizes.py, not part of CI) scaled the devices of the previous release's div2,
 whose load gate bias was set by single l=42n and l=84n devices. The table below gives the top of the unbroken range

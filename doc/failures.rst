@@ -3550,4 +3550,15 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    with the ring's second output stage at 16 fins, as on the cells before this change. The faster CKP and CKN
    edges of the 32-fin stage caused it. With the stage at 16 fins, driving div2's doubled clock gates, seeds 7001
    to 7030 read 2.22 ps with CCM = 1 (sigma 0.54 to 0.69 ps) against 2.28 ps at 32 fins, so the stage stays at 16
-   fins. The sign-off run of the landed cells gives their figures over all 100 seeds.
+   fins.
+
+50.7 div2's clock-controlled switches at 8 fins stopped the ring bench at ff
+   In the clean-clone CI run of commit b122d2a the ring bench at ff with CCM = 1 stopped in band 14 at 0.109 ns,
+   at the first CKP edge into div2 ("Timestep too small", node xbias.pdb). That band's run alone stops the same
+   way, and runs through with div2 at its first sizes, with the buffers' input gates as before, with gear
+   integration, with div2 at 1.5 times its first sizes, with its clock switches at 12 fins or with its
+   clock-controlled switches at 4 fins. Over seeds 7001 to 7030 with CCM = 1 the clock switches at 12 fins read
+   4.01 ps, div2 at 1.5 times 2.49 ps (and the whole ring bench at ff with CCM = 1 stopped once more), and the
+   clock-controlled switches at 4 fins 2.15 ps (sigma 0.52 to 0.67 ps). The switches stay at 4 fins. With them
+   ``signoff sim`` ring ran through at tt, ss and ff in both modes, and the model's ring deck at tt and the
+   loop's band 7 preset deck at ff, copied from the first CI run, ran through.

@@ -38,9 +38,9 @@ Nclksi  SENI CKP  VSS  VSS  nmos_lvt l=21n nfin=24 $ clock switch, no tail below
 Nclkhi  HLDI CKN  VSS  VSS  nmos_lvt l=21n nfin=24 $ clock switch, no tail below, scaled with the latch
 
 * output switch, on while the latch senses
-Nswip   IP   CKN  SWAI VDD  pmos_lvt l=21n nfin=8  $ most of the gain in speed, a third of the clock load
-Nswei   SWAI CCMB SWBI VDD  pmos_lvt l=21n nfin=8  $ CCM enable, between the clocked pair
-Nswin   IN   CKN  SWBI VDD  pmos_lvt l=21n nfin=8  $ matched to Nswip
+Nswip   IP   CKN  SWAI VDD  pmos_lvt l=21n nfin=4  $ light clock load, 8 fins stopped the ring deck at ff
+Nswei   SWAI CCMB SWBI VDD  pmos_lvt l=21n nfin=4  $ CCM enable, between the clocked pair
+Nswin   IN   CKN  SWBI VDD  pmos_lvt l=21n nfin=4  $ matched to Nswip
 
 * ---------------------------------------------------------------------------
 * Slave latch, Q phase, senses while CKN is high
@@ -55,9 +55,9 @@ Nclksq  SENQ CKN  VSS  VSS  nmos_lvt l=21n nfin=24 $ as the master
 Nclkhq  HLDQ CKP  VSS  VSS  nmos_lvt l=21n nfin=24 $ as the master
 
 * output switch, on while the latch senses
-Nswqp   QP   CKP  SWAQ VDD  pmos_lvt l=21n nfin=8  $ as the master
-Nsweq   SWAQ CCMB SWBQ VDD  pmos_lvt l=21n nfin=8  $ as the master
-Nswqn   QN   CKP  SWBQ VDD  pmos_lvt l=21n nfin=8  $ as the master
+Nswqp   QP   CKP  SWAQ VDD  pmos_lvt l=21n nfin=4  $ as the master
+Nsweq   SWAQ CCMB SWBQ VDD  pmos_lvt l=21n nfin=4  $ as the master
+Nswqn   QN   CKP  SWBQ VDD  pmos_lvt l=21n nfin=4  $ as the master
 
 * ---------------------------------------------------------------------------
 * Local wire load
