@@ -239,7 +239,7 @@ def loop_start(vi, vmid, vdd):
     # operating point and a set first stage would then turn DN on.
     return [f".ic v(xpll.vi)={vi:.6f} v(xpll.vmid)={vmid:.6f} v(xpll.vp)={vmid:.6f}",
             f".ic v(xpll.xpfd.au)=0 v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.ad)=0 v(xpll.xpfd.bd)={vdd}",
-            *preset_lines(vdd, vco="xpll.xvco", qp="xpll.qp", qn="xpll.qn")]
+            *preset_lines(vdd, vco="xpll.xvco", qp="xpll.qp", qn="xpll.qn", ip="xpll.ip", in_="xpll.in")]
 
 
 # ------------------------------------------------------------------------------------------------------------

@@ -91,12 +91,12 @@ Cqn   qn    0 {3*cwire}
 * ------------------------------------------------------------------------------------------------------------
 
 * The benches' one preset (architecture, section 2, rule 7): the ring in a state of its running cycle with the
-* edge at stage 1, div2's slave with QP high, and the start-up's latch detector low. From the DC operating point
+* edge at stage 1, div2 with QP high and IP low, and the start-up's latch detector low. From the DC operating point
 * alone the ring sits at its metastable point and div2 exactly symmetric, and the latches' regeneration from
 * there stopped runs with "Timestep too small".
 .ic v(xvco.p1)=0 v(xvco.p2)={vdd} v(xvco.p3)=0 v(xvco.p4)={vdd}
 .ic v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0
-.ic v(qp)={vdd} v(qn)=0.3 v(xvco.det)=0
+.ic v(qp)={vdd} v(qn)=0.3 v(ip)=0.3 v(in)={vdd} v(xvco.det)=0
 
 * ------------------------------------------------------------------------------------------------------------
 * Runs

@@ -46,12 +46,15 @@ def time_step(vdd):
 DIV2_LOW = 0.3
 
 
-def preset_lines(vdd, vco="xvco", qp="qp", qn="qn"):
+def preset_lines(vdd, vco="xvco", qp="qp", qn="qn", ip="ip", in_="in"):
     """.ic lines that start the ring, div2 and the latch detector off their symmetric points (architecture,
-    section 2, rule 7). vco is the ring's instance path, qp and qn div2's slave outputs as the deck names them."""
+    section 2, rule 7). vco is the ring's instance path, qp, qn, ip and in div2's outputs as the deck names them."""
+    # The ring's state puts CKP high, so the master senses and holds IP low under QP high. Left free, the master's
+    # outputs failed the operating point of single ring bench bands at ss and tt once div2 drove 16-fin pairs.
     ring = [f"v({vco}.p{stage})={vdd * (stage % 2 == 0):g}" for stage in range(1, 5)]
     ring += [f"v({vco}.n{stage})={vdd * (stage % 2 == 1):g}" for stage in range(1, 5)]
-    return [".ic " + " ".join(ring), f".ic v({qp})={vdd:g} v({qn})={DIV2_LOW:g} v({vco}.det)=0"]
+    return [".ic " + " ".join(ring),
+            f".ic v({qp})={vdd:g} v({qn})={DIV2_LOW:g} v({ip})={DIV2_LOW:g} v({in_})={vdd:g} v({vco}.det)=0"]
 
 
 def fallbacks(body):

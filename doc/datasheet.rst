@@ -697,18 +697,17 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    notes, 35.4).
 
 8.7 Quadrature
-   The quad bench runs the bias, the ring, div2, the six phase buffers and the sixteen samplers at ss in both
-   modes over seeds 7001 to 7030, with a delvtrand of 15 mV over the root of the fin count on every device
-   instance. For each seed the ring is read only in the bands that the architecture's band search asks for, VI
-   is set for 4.8 GHz in the chosen band, and one run of the chain gives the four spacings from 1 ns after the
-   ring's third full swing (schematic, 2 ps step). The ring scans and the quad runs start from the preset of
-   section 7, and the bench has no operating-point fallbacks of its own. It prints op_fallback_seeds, the number
-   of seeds whose operating point needed the shared ladder of section 7.
+   The quad bench runs the bias, the ring, div2, the eight buffers on div2 and the sixteen samplers at ss in both
+   modes over seeds 7001 to 7100, with a delvtrand of 15 mV over the root of the fin count on every device
+   instance. Each instance draws its offsets from its own random stream, keyed by the seed and its name, so a
+   change to one cell redraws no other. For each seed the ring is read only in the bands that the architecture's
+   band search asks for, VI is set for 4.8 GHz in the chosen band, and one run of the chain gives the four
+   spacings from 1 ns after the ring's third full swing (schematic, 2 ps step). The ring scans and the quad runs
+   start from the preset of section 7. quad_error and band_reach_fail take the first 30 seeds, and
+   quad_error_100_seeds takes all 100. The bench prints op_fallback_seeds, the number of seeds whose operating
+   point needed the shared ladder of section 7.
 
-   In the sign-off run of commit 537ffb6 quad_error reads 2.783 ps with CCM = 1 and 2.690 ps with CCM = 0, within
-   its 3 ps limit. band_reach_fail and op_fallback_seeds are 0 in both modes. This run gives no figures by spacing.
-   The table below gives each spacing in ps from the full quad bench of commit 38e7bb9 on the same output stages
-   and preset, which read 2.783 ps with CCM = 1 and 2.684 ps with CCM = 0 (design failure notes, 37.3).
+   @@QUADRUN@@
 
 .. list-table::
    :header-rows: 1
@@ -716,69 +715,9 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    * - Spacing
      - CCM = 1 mean, sigma
      - CCM = 0 mean, sigma
-   * - 0-90
-     - +0.137, 0.763
-     - +0.116, 0.740
-   * - 90-180
-     - -0.256, 0.842
-     - -0.234, 0.817
-   * - 180-270
-     - +0.076, 0.859
-     - +0.095, 0.815
-   * - 270-0
-     - +0.042, 0.728
-     - +0.023, 0.689
+@@QUADTABLE@@
 
-The worst spacing is 90-180 in both modes, and every mean lies within 0.26 ps of zero, so the row is set by the
-spread from seed to seed. In the sign-off run of commit 042a723, on the earlier output stages, quad_error read
-3.52 ps with CCM = 1 and 3.50 ps with CCM = 0, with sigmas of 0.925 to 1.114 ps, and the chains of 20 seeds with
-CCM = 1 and 21 with CCM = 0 found their operating point only with one of the bench's own fallbacks, which this
-release removes.
-
-The split by block (``make quad-split``, outside CI, in Quadrature split by block) ran on this release's output
-stages with mismatch on one block at a time over the 30 seeds, in both modes (design failure notes, 37.4). The
-table below gives each block's worst spacing's own 3 sigma against its share of the architecture's budget.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Share (ps)
-     - 3 sigma, CCM = 1 (ps)
-     - 3 sigma, CCM = 0 (ps)
-   * - vco
-     - 0.8
-     - 1.790
-     - 1.807
-   * - div2
-     - 0.9
-     - 0.828
-     - 0.854
-   * - buffers
-     - 1.1
-     - 2.516
-     - 2.256
-   * - bias
-     - none
-     - 0.023
-     - 0.048
-   * - samplers
-     - none
-     - 0.063
-     - 0.077
-
-The buffers and the vco are over their shares in both modes, and div2 is within its share. quad_error therefore
-meets its 3 ps limit but not the architecture's 2.2 ps target (design failure notes, 37.5). The vco's 1.79 ps
-compares with 2.97 ps on the second build's output stages (30.1). Three attempts at the row are not in this
-release.
-
-- The second build before every ring stage was sensed read 3.99 ps with CCM = 1 and 3.79 ps with CCM = 0 in the
-  sign-off run of commit bb8c312 (design failure notes, 28.10).
-- A balanced buffer front end removed the 0.17 ps skew of CK180 and CK270 but lost the chain's operating point at
-  seed 7014 with CCM = 1 and at seed 7003 with CCM = 0 (design failure notes, section 30).
-- The output stages of this release with a cross-coupled pair of 4 fins a device found no operating point for
-  the chain at seed 7007, because a strong pair at its metastable point leaves the solver without a solution
-  (design failure notes, 34.2).
+@@QUADAFTER@@
 
 8.8 Supply step
    ``make supply-step`` (outside CI) runs the locked transistor loop at tt on commit d435da5 (band 7, ratio 8,

@@ -3562,3 +3562,16 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    clock-controlled switches at 4 fins 2.15 ps (sigma 0.52 to 0.67 ps). The switches stay at 4 fins. With them
    ``signoff sim`` ring ran through at tt, ss and ff in both modes, and the model's ring deck at tt and the
    loop's band 7 preset deck at ff, copied from the first CI run, ran through.
+
+50.8 The master's outputs left free failed single operating points
+   The clean-clone CI run of commit 48316ab met every row it judged but two: band_temperature_hold at tt and
+   0.665 V and band_low_fast_crossing (ss, -40 C, 0.735 V, R and C -20 %), where one band's operating point failed
+   dynamic gmin, true gmin and source stepping, with singular matrices at div2's load devices and the buffers'
+   input gates. That band's operating point alone fails the same way, and converges with the 16-fin input gates
+   as eight 8-fin devices a net, with capacitors in their place, or with div2 at its first sizes, which shows how
+   narrow the margin is. The benches' one preset set div2's slave alone. The ring's preset puts CKP high, so the
+   master senses and holds IP low under QP high, and the preset now sets IP and IN in that state as well. With it
+   both failing runs, the ring bench at ff with CCM = 1, its crossing at ff, 125 C, 0.665 V with R and C +20 % and
+   the temperature-hold run at ff and 0.665 V ran through with no stop (the decks of that CI run, run alone). In
+   that CI run the quad bench read quad_error 2.185 and 2.162 ps and quad_error_100_seeds 1.988 and 1.952 ps with
+   CCM = 1 and 0, on the preset before this one.

@@ -597,7 +597,7 @@ def test_both_decks_carry_the_preset_and_no_own_fallbacks(monkeypatch):
     assert set(decks) == {"ring_7001", "quad_7001"}
     for body in decks.values():
         assert "v(xvco.p1)=0 v(xvco.p2)=0.665" in body
-        assert "v(qp)=0.665 v(qn)=0.3 v(xvco.det)=0" in body
+        assert "v(qp)=0.665 v(qn)=0.3 v(ip)=0.3 v(in)=0.665 v(xvco.det)=0" in body
         assert body.count(".option") == 1 and "rshunt=1e9 klu" in body
     assert not hasattr(quad, "FALLBACK_OPTIONS") and not hasattr(quad, "DETECTOR_START")
 
