@@ -5,7 +5,7 @@
 
 Run through signoff (`signoff sim signoff/arkquadpll.toml quad --corner ss --at ccm=1`). The full run prints
 err3s_ps and band_reach_fail over the first 30 seeds, err3s_100_ps over all 100, and op_fallback_seeds, the seeds
-whose operating point needed the shared ladder.
+whose operating point needed the shared ladder. The seeds run on WORKERS threads, one ngspice run each at a time.
 Environment:
 
     QUAD_SPLIT=1      in place of the full run, search each seed's band and VI as the full run does, then run
@@ -27,6 +27,7 @@ import resource
 import subprocess
 import sys
 import zlib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,9 @@ from benches.model import vi_for as model_vi_for
 # 1.1 ps from one seed set to another, so the full set of 100 is held to the same 3 ps as well.
 SEEDS          = tuple(range(7001, 7101))
 ROW_SEEDS      = SEEDS[:30]
+# Seeds run on this many worker threads, each with its own folder and one ngspice run at a time. The figures do
+# not depend on the count: each seed's runs are its own.
+WORKERS        = 2
 SIGMA_ONE_FIN  = 15e-3
 TARGET_HZ      = 4.8e9
 LOW_TARGET_HZ  = 4.2e9
@@ -66,9 +70,11 @@ LEVEL_WINDOWS  = (0.42e-9, 0.3e-9, 0.3e-9)
 # scatter from cycle to cycle at 2 ps where at 1 ps they hold within 0.01 ps.
 QUAD_STEP      = "2p"
 # The spacings are read from QUAD_SETTLE after the ring's third full swing, or from RING_START where it has not
-# swung by then. Read from 1 ns on, seeds 7002 and 7003 gave spacings within 0.005 ps of those read from 2 ns
-# after the operating point, where their rings had started at 0.45 and 0.69 ns.
-QUAD_SETTLE    = 1.0e-9
+# swung by then. In the sign-off run of commit 8a57be6 (seeds 7001 to 7026 with CCM = 1 and 7001 to 7027 with
+# CCM = 0, every ring swinging by 0.32 ns) the spacings read from 0.5 ns in place of 1 ns moved by at most
+# 0.053 ps, no more than the 2 ps step's own scatter from cycle to cycle (up to 0.046 ps between three cycles
+# and two read from 1 ns).
+QUAD_SETTLE    = 0.5e-9
 QUAD_CYCLES    = 3
 QUAD_WINDOW    = (QUAD_CYCLES + 1.5) / (TARGET_HZ / 2 * 0.95)
 DIVIDE_TOLERANCE = 0.05
@@ -263,8 +269,22 @@ def reaches(table, volts, target, vmid):
     return any(holds(code) for code in sorted(range(16), key=lambda code: (abs(code - nearest), code)))
 
 
-def band_choice(table, volts, vmid, target):
-    """The searched band, its VI for the target (clamped to the range ends) and whether any band reaches it."""
+def shared_band(chosen):
+    """The band that most of the row seeds' searches chose (the lower code on a tie)."""
+    if not chosen:
+        raise BenchError("no row seed has chosen a band")
+    codes = [code for code, _ in chosen.values()]
+    return min(set(codes), key=lambda code: (-codes.count(code), code))
+
+
+def band_choice(table, volts, vmid, target, first=None):
+    """The searched band, its VI for the target (clamped to the range ends) and whether any band reaches it. With
+    first given, that band is taken where it holds the target with VI inside its range, and only otherwise the
+    search runs; the reach verdict then reads None."""
+    if first is not None:
+        vi = vi_for(volts, table[first], target)
+        if vi is not None:
+            return first, vi, None
     code = band_search(AtVmid(table, volts, vmid), target)
     vi = vi_for(volts, table[code], target)
     if vi is None:
@@ -566,10 +586,11 @@ class RingScan:
         return [window_rate(time, ring, *window, self.vdd / 4) for window in windows]
 
 
-def ring_run(folder, parts, corner, filter_values, seed, reach=True):
+def ring_run(folder, parts, corner, filter_values, seed, reach=True, first=None):
     """The seed's band and VI for the target from its own ring scan, the scan's frequency there, whether any
     band holds 4.8 GHz and 4.2 GHz (None with reach False), the bands read and the operating point's fallback
-    (None where the deck's own options held)."""
+    (None where the deck's own options held). With first given (and reach False), the scan reads that band
+    first and searches only where it misses the target (band_choice)."""
     vdd = corner["vdd"]
     volts = list(vi_levels(vdd))
     lines = [f"Vvi vi 0 {volts[0]:.5f}", *(f"Vb{bit} b{bit} 0 0" for bit in range(4)), *preset_lines(vdd)]
@@ -580,7 +601,7 @@ def ring_run(folder, parts, corner, filter_values, seed, reach=True):
     try:
         scan = RingScan(run, vdd)
         table = Bands(scan.band)
-        code, vi, reach_high = band_choice(table, volts, scan.vmid, TARGET_HZ)
+        code, vi, reach_high = band_choice(table, volts, scan.vmid, TARGET_HZ, None if reach else first)
         reach_low = reaches(table, volts, LOW_TARGET_HZ, scan.vmid) if reach else None
         expected = frequency_at(volts, table[code], vi)
     finally:
@@ -662,27 +683,62 @@ def search_bands(folder, header, cells, corner, filter_values):
     return chosen
 
 
-def full_run(folder, header, cells, corner, filter_values):
+def seed_run(folder, header, cells, corner, filter_values, seed, first=None):
+    """One seed's ring scan and quad run: its table row, spacings, band and VI, whether it misses a target
+    (ROW_SEEDS alone) and whether either run needed a fallback for its operating point."""
+    parts = [header, str(seed_cells(folder, cells, seed))]
+    counted = seed in ROW_SEEDS
+    code, vi, expected, reach_high, reach_low, read, scan_change = ring_run(folder, parts, corner, filter_values,
+                                                                           seed, counted, first)
+    missed = counted and not (reach_high and reach_low)
+    spacing, period, ring, quad_change = quad_run(folder, parts, corner, filter_values, seed, code, vi,
+                                                  expected=expected)
+    reached = [int(reach_low), int(reach_high)] if counted else ["", ""]
+    row = [seed, code, f"{vi:.5f}", f"{ring / 1e9:.4f}", f"{1e-9 / period:.4f}", *reached,
+           *(f"{value * 1e12:.4f}" for value in spacing)]
+    line = (f"seed {seed}: band {code}, VI {vi:.4f} V, ring {ring / 1e9:.4f} GHz, {len(read)} bands read, "
+            "spacings " + " ".join(f"{value * 1e12:+.3f}" for value in spacing) + " ps")
+    return row, line, spacing, (code, vi), missed, bool(scan_change or quad_change)
+
+
+def on_workers(folder, seeds, task, workers=WORKERS):
+    """task(worker folder, seed) for each seed, the seeds dealt in turn to the workers, each worker with its own
+    folder and one seed at a time. The results come back in the seeds' order; the first error is raised."""
+    lots = [seeds[index::workers] for index in range(workers)]
+    folders = [folder / f"worker{index + 1}" for index in range(workers)]
+    for place in folders:
+        place.mkdir(parents=True, exist_ok=True)
+
+    def work(index):
+        return {seed: task(folders[index], seed) for seed in lots[index]}
+
+    done = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for results in pool.map(work, range(workers)):
+            done.update(results)
+    return [done[seed] for seed in seeds]
+
+
+def full_run(folder, header, cells, corner, filter_values, workers=WORKERS):
     """Every seed's band search and quad run: the band and VI chosen, the spacings, the seeds of ROW_SEEDS that
-    miss a target and the seeds whose scan or quad run needed a fallback for its operating point."""
+    miss a target and the seeds whose scan or quad run needed a fallback for its operating point. The row seeds
+    run first. Each later seed's scan reads first the band that most row seeds chose, and searches only where that
+    band misses the target with VI inside its range."""
+    results = on_workers(folder, list(ROW_SEEDS),
+                         lambda place, seed: seed_run(place, header, cells, corner, filter_values, seed), workers)
+    first = shared_band({seed: result[3] for seed, result in zip(ROW_SEEDS, results)})
+    later = [seed for seed in SEEDS if seed not in ROW_SEEDS]
+    results += on_workers(folder, later,
+                          lambda place, seed: seed_run(place, header, cells, corner, filter_values, seed, first),
+                          workers)
     rows, spacings, chosen, misses, fallen_back = [], {}, {}, 0, []
-    for seed in SEEDS:
-        parts = [header, str(seed_cells(folder, cells, seed))]
-        counted = seed in ROW_SEEDS
-        code, vi, expected, reach_high, reach_low, read, scan_change = ring_run(folder, parts, corner,
-                                                                               filter_values, seed, counted)
-        if counted and not (reach_high and reach_low):
-            misses += 1
-        spacing, period, ring, quad_change = quad_run(folder, parts, corner, filter_values, seed, code, vi,
-                                                      expected=expected)
-        if scan_change or quad_change:
+    for seed, (row, line, spacing, choice, missed, fell_back) in zip([*ROW_SEEDS, *later], results):
+        rows.append(row)
+        print(line)
+        spacings[seed], chosen[seed] = spacing, choice
+        misses += missed
+        if fell_back:
             fallen_back.append(seed)
-        spacings[seed], chosen[seed] = spacing, (code, vi)
-        reached = [int(reach_low), int(reach_high)] if counted else ["", ""]
-        rows.append([seed, code, f"{vi:.5f}", f"{ring / 1e9:.4f}", f"{1e-9 / period:.4f}", *reached,
-                     *(f"{value * 1e12:.4f}" for value in spacing)])
-        print(f"seed {seed}: band {code}, VI {vi:.4f} V, ring {ring / 1e9:.4f} GHz, {len(read)} bands read, "
-              "spacings " + " ".join(f"{value * 1e12:+.3f}" for value in spacing) + " ps")
     write_table(folder / "quad_seeds.csv", rows)
     return chosen, spacings, misses, fallen_back
 

@@ -700,12 +700,15 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    The quad bench runs the bias, the ring, div2, the eight buffers on div2 and the sixteen samplers at ss in both
    modes over seeds 7001 to 7100, with a delvtrand of 15 mV over the root of the fin count on every device
    instance. Each instance draws its offsets from its own random stream, keyed by the seed and its name, so a
-   change to one cell redraws no other. For each seed the ring is read only in the bands that the architecture's
-   band search asks for, VI is set for 4.8 GHz in the chosen band, and one run of the chain gives the four
-   spacings from 1 ns after the ring's third full swing (schematic, 2 ps step). The ring scans and the quad runs
-   start from the preset of section 7. quad_error and band_reach_fail take the first 30 seeds, and
-   quad_error_100_seeds takes all 100. The bench prints op_fallback_seeds, the number of seeds whose operating
-   point needed the shared ladder of section 7.
+   change to one cell redraws no other. For each of the first 30 seeds the ring is read only in the bands that
+   the architecture's band search asks for and in those that the reach verdicts need. Each later seed's ring is
+   read first in the band that most of the first 30 chose, and the search runs only where that band misses
+   4.8 GHz with VI inside its range. VI is set for 4.8 GHz in the chosen band, and one run of the chain gives the
+   four spacings from 0.5 ns after the ring's third full swing (schematic, 2 ps step). The ring scans and the
+   quad runs start from the preset of section 7. quad_error and band_reach_fail take the first 30 seeds, and
+   quad_error_100_seeds takes all 100. The bench runs two seeds at a time, each on its own ngspice run and
+   folder, and prints op_fallback_seeds, the number of seeds whose operating point needed the shared ladder of
+   section 7.
 
    @@QUADRUN@@
 
@@ -717,7 +720,9 @@ are those with sup1 and sup2 carrying their wire load (38.3).
      - CCM = 0 mean, sigma
 @@QUADTABLE@@
 
-@@QUADAFTER@@
+The means lie within @@MEANMAX@@ ps of zero, so the rows are set by the spread from seed to seed. No split by block
+has been run on these cells. Quadrature split by block (doc/quad_split.rst) holds the split of the cells before
+them, whose buffers and vco were over their shares of the architecture's budget.
 
 8.8 Supply step
    ``make supply-step`` (outside CI) runs the locked transistor loop at tt on commit d435da5 (band 7, ratio 8,
@@ -882,13 +887,11 @@ cause and fix. The open items of this release are the following.
   200 out of reach on this design (sections 8.6 and 48).
 - ``make wireload2x`` and ``make datasheet``, which are not built yet.
 
-quad_error is met and is no longer on the list. It reads 2.777 ps with CCM = 1 and 2.515 ps with CCM = 0 in the
-sign-off run of commit 36f820f, with no seed needing an operating-point fallback in either mode. That is within its
-3 ps limit but above the architecture's 2.2 ps target, because the buffers and the vco are over their shares
-(section 8.7).
+quad_error and quad_error_100_seeds are met in both modes (section 8.7).
 
-The table below compares this release with the previous one, whose ring and bias were built far under their
-budget, on the rows that the new cells were made for. Both columns come from ``.ci/run`` on a clean clone, on
+The table below compares the release of commit 36f820f, the first with the ring and bias at their budget, with
+the release before it, whose ring and bias were built far under their budget, on the rows that those cells were
+made for. This release's figures are in section 8. Both columns come from ``.ci/run`` on a clean clone, on
 schematics or through the model as in section 8, and jitter is an estimate from simulated sensitivities and
 device noise through the model.
 
@@ -898,7 +901,7 @@ device noise through the model.
    * - Row
      - Limit
      - Previous release (commit a009450)
-     - This release (commit 36f820f)
+     - Commit 36f820f
    * - jitter at ss, CCM = 1 and 0
      - 4 ps
      - 13.92 and 13.91 ps

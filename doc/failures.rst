@@ -3575,3 +3575,24 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    the temperature-hold run at ff and 0.665 V ran through with no stop (the decks of that CI run, run alone). In
    that CI run the quad bench read quad_error 2.185 and 2.162 ps and quad_error_100_seeds 1.988 and 1.952 ps with
    CCM = 1 and 0, on the preset before this one.
+
+50.9 The 100 seeds ran past CI's two hours
+   The clean-clone CI run of commit 8a57be6 was stopped at CI's 120 minutes, inside the sign-off. The quad bench
+   ran its 100 seeds one at a time, each with a ring scan of four to eight bands and a 3.3 ns quad run at 2 ps. In
+   the clean-clone run of commit 48316ab (110 minutes on this machine) each mode ran about 100 minutes from ten
+   minutes in, the run's longest path, and the loop bench took 5781 to 5924 CPU-s a corner.
+
+   The repair's cells did not cause the loop's time. The loop's 20 ns deck at tt took 447 CPU-s on the repaired
+   cells and 436 on those before (65723 and 65636 iterations, 20032 time points each, the two run at once on an
+   otherwise idle machine). The temperature-hold run at tt and 0.665 V of commit 36f820f took 254 CPU-s here on
+   its own, against 150.2 when that release was signed off, so this machine ran at about 0.6 of that speed.
+
+   The bench now runs two seeds at a time, each worker with its own folder. Each seed past the first 30 reads
+   first the band that most of the first 30 chose, and searches only where that band misses 4.8 GHz. The spacings
+   are read from 0.5 ns after the ring's third swing in place of 1 ns: on the quad runs of the stopped CI run
+   (seeds 7001 to 7026 with CCM = 1, 7001 to 7027 with CCM = 0) they moved by at most 0.053 ps, against up to
+   0.046 ps between three cycles and two read from 1 ns. ``signoff sim signoff/arkquadpll.toml quad --corner ss
+   --at ccm=1``, with three seeds at a time, took 19 minutes and 3247 CPU-s and read quad_error 2.181 ps,
+   quad_error_100_seeds 1.999 ps and band_reach_fail 0 (2.185 and 1.988 ps in the run of commit 48316ab). All 70
+   later seeds held 4.8 GHz in band 13, the band most of the first 30 chose, with one band read. Seeds 7064
+   and 7077 took the default solver for their quad run's operating point.

@@ -258,6 +258,53 @@ def lazy(table):
     return quad.Bands(lambda code: table[code])
 
 
+def test_shared_band_takes_the_most_chosen_and_the_lower_on_a_tie():
+    assert quad.shared_band({1: (12, 0.3), 2: (13, 0.3), 3: (13, 0.4), 4: (12, 0.2), 5: (13, 0.35)}) == 13
+    assert quad.shared_band({1: (13, 0.3), 2: (12, 0.3)}) == 12
+    assert quad.shared_band({2: (12, 0.3), 1: (13, 0.3)}) == 12
+    with pytest.raises(BenchError):
+        quad.shared_band({})
+
+
+def test_a_first_band_that_holds_the_target_is_read_alone():
+    volts = [0.2, 0.3325, 0.465]
+    table = ramp_table()
+    bands = lazy(table)
+    code, vi, reach = quad.band_choice(bands, volts, 0.3325, 4.8e9, first=7)
+    assert code == 7 and reach is None and sorted(bands.known) == [7]
+    assert quad.frequency_at(volts, table[7], vi) == pytest.approx(4.8e9, rel=1e-9)
+    # band 6 is the search's answer; band 1 tops out at 4.75 GHz, so the search runs and gives band 6
+    bands = lazy(table)
+    code, vi, reach = quad.band_choice(bands, volts, 0.3325, 4.8e9, first=1)
+    assert code == 6 and reach and 1 in bands.known
+    assert quad.band_choice(lazy(table), volts, 0.3325, 4.8e9, first=None) == (6, *quad.band_choice(
+        table, volts, 0.3325, 4.8e9)[1:])
+
+
+def test_workers_each_take_their_own_folder_and_give_the_seeds_in_order(tmp_path):
+    seen = []
+
+    def task(place, seed):
+        seen.append((place.name, seed))
+        return seed * 10
+
+    seeds = [7005, 7001, 7003, 7002, 7004]
+    assert quad.on_workers(tmp_path, seeds, task, workers=2) == [70050, 70010, 70030, 70020, 70040]
+    assert sorted(seen) == [("worker1", 7003), ("worker1", 7004), ("worker1", 7005), ("worker2", 7001),
+                            ("worker2", 7002)]
+    assert quad.on_workers(tmp_path, seeds, task, workers=1) == [70050, 70010, 70030, 70020, 70040]
+
+
+def test_a_failing_seed_fails_the_workers(tmp_path):
+    def task(place, seed):
+        if seed == 7002:
+            raise BenchError("seed 7002 stalled")
+        return seed
+
+    with pytest.raises(BenchError, match="7002"):
+        quad.on_workers(tmp_path, [7001, 7002, 7003], task, workers=2)
+
+
 def test_lazy_search_gives_the_full_answer_from_fewer_bands():
     volts = [0.2, 0.3325, 0.465]
     table = ramp_table()
@@ -518,11 +565,15 @@ def test_started_run_fails_when_the_ladder_runs_out(fake_sessions):
 
 def fake_chain(monkeypatch, scan_fallbacks, quad_fallbacks, short_seeds=()):
     """full_run over fake ring scans and quad runs, with fallbacks on the named seeds and no band at 4.2 GHz
-    on short_seeds. Seed 7000 + k has spacings of k times (0.1, -0.1, 0, 0) ps."""
-    def ring_run(folder, parts, corner, filter_values, seed, reach=True):
+    on short_seeds. Seed 7000 + k has spacings of k times (0.1, -0.1, 0, 0) ps. Row seeds 7002 to 7004 choose
+    band 12 and the other row seeds band 11. Gives each seed's first band as its scan was asked."""
+    firsts = {}
+    def ring_run(folder, parts, corner, filter_values, seed, reach=True, first=None):
         change = "the default solver in place of KLU" if seed in scan_fallbacks else None
         low = (seed not in short_seeds) if reach else None
-        return 11, 0.33, 4.8e9, True if reach else None, low, {11: [4.7e9, 4.8e9, 4.9e9]}, change
+        firsts[seed] = first
+        code = first if first is not None else 11 + (seed in (7002, 7003, 7004))
+        return code, 0.33, 4.8e9, True if reach else None, low, {code: [4.7e9, 4.8e9, 4.9e9]}, change
 
     def quad_run(folder, parts, corner, filter_values, seed, code, vi, tag="", expected=None):
         change = "rshunt=1e10 in place of 1e9" if seed in quad_fallbacks else None
@@ -531,6 +582,7 @@ def fake_chain(monkeypatch, scan_fallbacks, quad_fallbacks, short_seeds=()):
     monkeypatch.setattr(quad, "ring_run", ring_run)
     monkeypatch.setattr(quad, "quad_run", quad_run)
     monkeypatch.setattr(quad, "seed_cells", lambda folder, cells, seed: f"cells_{seed}.sp")
+    return firsts
 
 
 def test_full_run_counts_each_seed_that_fell_back_once(monkeypatch, tmp_path):
@@ -539,6 +591,16 @@ def test_full_run_counts_each_seed_that_fell_back_once(monkeypatch, tmp_path):
     assert fallen_back == [7003, 7010, 7030] and misses == 0
     fake_chain(monkeypatch, scan_fallbacks=set(), quad_fallbacks=set())
     assert quad.full_run(tmp_path, "header", {}, {"vdd": VDD}, {})[-1] == []
+
+
+def test_full_run_scans_later_seeds_from_the_row_seeds_band(monkeypatch, tmp_path):
+    firsts = fake_chain(monkeypatch, set(), set())
+    chosen, *_ = quad.full_run(tmp_path, "header", {}, {"vdd": VDD}, {})
+    assert all(firsts[seed] is None for seed in quad.ROW_SEEDS)
+    assert all(firsts[seed] == 11 for seed in quad.SEEDS[30:])
+    assert chosen[7002] == (12, 0.33) and chosen[7031] == (11, 0.33)
+    lines = (tmp_path / "quad_seeds.csv").read_text().splitlines()
+    assert [line.split(",")[0] for line in lines[1:]] == [str(seed) for seed in quad.SEEDS]
 
 
 def test_full_run_counts_band_misses_on_the_row_seeds_alone(monkeypatch, tmp_path):
