@@ -706,11 +706,17 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    4.8 GHz with VI inside its range. VI is set for 4.8 GHz in the chosen band, and one run of the chain gives the
    four spacings from 0.5 ns after the ring's third full swing (schematic, 2 ps step). The ring scans and the
    quad runs start from the preset of section 7. quad_error and band_reach_fail take the first 30 seeds, and
-   quad_error_100_seeds takes all 100. The bench runs two seeds at a time, each on its own ngspice run and
-   folder, and prints op_fallback_seeds, the number of seeds whose operating point needed the shared ladder of
-   section 7.
+   quad_error_100_seeds takes all 100. The bench runs one seed at a time within the sign-off (it can run more,
+   each on its own ngspice run and folder), and prints op_fallback_seeds, the number of seeds whose operating
+   point needed the shared ladder of section 7.
 
-   @@QUADRUN@@
+   In the sign-off run of commit 6907e0b quad_error read 2.181 ps with CCM = 1 and 2.168 ps with CCM = 0 over
+   the first 30 seeds, and quad_error_100_seeds 1.999 and 1.953 ps over all 100, each on the 270-0 spacing
+   (schematic, ss). band_reach_fail read 0 in both modes. All 70 later seeds held 4.8 GHz in band 13, the band
+   that most of the first 30 chose, and the outputs ran at 2.387 to 2.428 GHz. Seeds 7064 and 7077 with CCM = 1
+   found their quad run's operating point on the default solver in place of KLU (op_fallback_seeds 2, and 0 with
+   CCM = 0). The bench took 3899 and 3881 CPU-s. The table below gives each spacing's mean and sigma over the 100
+   seeds.
 
 .. list-table::
    :header-rows: 1
@@ -718,9 +724,20 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    * - Spacing
      - CCM = 1 mean, sigma
      - CCM = 0 mean, sigma
-@@QUADTABLE@@
+   * - 0-90
+     - +0.040, 0.540 ps
+     - +0.037, 0.535 ps
+   * - 90-180
+     - -0.056, 0.581 ps
+     - -0.049, 0.569 ps
+   * - 180-270
+     - +0.058, 0.635 ps
+     - +0.054, 0.619 ps
+   * - 270-0
+     - -0.042, 0.652 ps
+     - -0.041, 0.637 ps
 
-The means lie within @@MEANMAX@@ ps of zero, so the rows are set by the spread from seed to seed. No split by block
+The means lie within 0.06 ps of zero, so the rows are set by the spread from seed to seed. No split by block
 has been run on these cells. Quadrature split by block (doc/quad_split.rst) holds the split of the cells before
 them, whose buffers and vco were over their shares of the architecture's budget.
 

@@ -3596,3 +3596,11 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    quad_error_100_seeds 1.999 ps and band_reach_fail 0 (2.185 and 1.988 ps in the run of commit 48316ab). All 70
    later seeds held 4.8 GHz in band 13, the band most of the first 30 chose, with one band read. Seeds 7064
    and 7077 took the default solver for their quad run's operating point.
+
+   The clean-clone CI run of commit 6907e0b, with two seeds at a time, ended SIGNOFF PASS with all 59 spec items
+   and the four planted faults after 116 minutes (101 for the spec items, 15 for the faults). The quad bench
+   took 3899 and 3881 CPU-s and ended 53 minutes in, and the three loop runs (5309, 5202 and 5537 CPU-s) set
+   the run's length: their lock runs started 19 minutes in and ended 101 minutes in. While the quad bench ran,
+   ten ngspice runs shared the eight cores, and the lock runs had taken 60 CPU-minutes in their first 67 minutes.
+   The bench now runs one seed at a time within the sign-off, which changes no figure, since each seed's runs
+   are its own, and should leave the loop runs a core each.

@@ -112,11 +112,12 @@ The following are not met, and stand on the pending list (signoff/pending) with 
   and the two ring rows at the crossings add 12 CPU-minutes (section 48).
 - The `make wireload2x` and `make datasheet` targets, which are not built yet.
 
-quad_error is met in both modes: 2.78 ps with CCM = 1 and 2.52 ps with CCM = 0 over all 30 seeds, and no seed
-needed an operating-point fallback. It is above the architecture's 2.2 ps target, which leaves margin for the
-0.5 ps by which the figure moves from one seed set to another. The split by block (design failure notes, 37.4 and
-37.5) puts the buffers at 2.52 ps and the vco at 1.79 ps of 3 sigma, over their shares of 1.1 and 0.8 ps, while
-div2 is within its 0.9 ps. The larger output stages add about 0.025 mW to the loop's supply in lock at tt.
+quad_error and quad_error_100_seeds are met in both modes: 2.18 ps with CCM = 1 and 2.17 ps with CCM = 0 over
+the first 30 seeds, and 2.00 and 1.95 ps over all 100 (seeds 7001 to 7100), within the architecture's 2.2 ps
+target. Each buffer's front end has a 16-fin input pair, a 24-fin mirror and an 80-fin tail, div2 carries twice
+its first fins but for its 4-fin clock-controlled switches, and two dummy buffers with swapped inputs give IP, IN,
+QP and QN equal gate loads (design failure notes, 50). The larger buffers and div2 raise the loop's supply in lock
+at tt to @@POWERLOOP@@ mW, from 3.17 mW.
 
 The ring and bias at their budget bring the random jitter estimate at ss to 2.62 ps (2.51 ps with IBV from the
 first reference core). The ring runs at about eight
