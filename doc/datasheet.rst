@@ -303,11 +303,10 @@ first step sits fifty decades above gmin, and now finds it at 1e8 by ngspice's d
 8. Results
 ==========
 
-The loop table of section 8.1 and the tables of sections 8.9 and 8.10 give the figures of the sign-off run of
-commit 36f820f (``make test`` in a clean clone with an empty HOME), on this release's cells with the bias's second
-reference core. The other tables give those of the sign-off run of commit a4a7689, on the same cells with IBV from
-the first reference core, and were not redrawn. Both runs met every row they judged, and the README's results
-table gives the figures of commit 36f820f for every row. Each figure is on schematics or through the model as its
+The tables of sections 8.1 to 8.4, 8.7 and 8.10 give the figures of the sign-off run of commit 6907e0b (``make
+test`` in a clean clone with an empty HOME), on this release's cells: the bias's second reference core, and the
+buffers, div2 and dummy buffers of the quadrature repair (section 9). That run met every row it judged and caught
+the four planted faults, and the README's results table gives its figures for every row. Each figure is on schematics or through the model as its
 row's run says, with the preset, steps and solvers of section 7. Where a row is held in both divider modes the worse is given. Where
 the text gives a figure from another run, it names that run, and a figure from a single bench run names the design
 failure note that records it.
@@ -329,9 +328,9 @@ failure note that records it.
      - ff
    * - lock_tt, lock (last 20 cycles)
      - 10 ps
-     - 5.69 ps
-     - 2.77 ps
-     - 7.57 ps
+     - 5.72 ps
+     - 2.17 ps
+     - 7.50 ps
    * - lock_count (first ten cycles)
      - 0
      - 0
@@ -339,29 +338,29 @@ failure note that records it.
      - 0
    * - lock_sign (first ten cycles)
      - 50 % min
-     - 92.2 %
-     - 97.7 %
-     - 80.7 %
+     - 92.3 %
+     - 99.6 %
+     - 81.0 %
    * - step_agree
      - 20 %
-     - 5.93 %
-     - 4.62 %
-     - 10.14 %
+     - 7.00 %
+     - 2.65 %
+     - 9.40 %
    * - power_loop (samplers apart)
      - 26 mW
-     - 3.17 mW
+     - 4.31 mW
      -
      -
    * - preset band and VI
      -
      - 7, 0.3546 V
-     - 13, 0.3249 V
+     - 13, 0.3250 V
      - 5, 0.3597 V
    * - frequency offset at the start
      -
-     - -14 ppm
-     - +13 ppm
-     - +12 ppm
+     - +37 ppm
+     - +4 ppm
+     - +8 ppm
    * - integration method (loop_method)
      -
      - trapezoidal, 1 ps (0)
@@ -369,16 +368,17 @@ failure note that records it.
      - trapezoidal, 1 ps (0)
    * - bench CPU time
      -
-     - 3576 s
-     - 3466 s
-     - 3628 s
+     - 5309 s
+     - 5202 s
+     - 5537 s
 
-The bench ran through at every corner on its first setting, with no stop. In the sign-off run of commit 537ffb6,
+The bench ran through at every corner on its first setting, with no stop, and its lock runs took 82 minutes of
+wall time, the longest path of the sign-off (section 8.6). In the sign-off run of commit 537ffb6,
 on the fixed 2 ps step, the lock run at ff stopped with gear at the end of a reference edge at 110.741 ns and ran
 again with the trapezoidal rule, and that run read 5.64, 2.82 and 7.97 ps (section 7, design failure notes, 36.6
-and 41.6). The loop draws 3.17 mW at tt, against 3.09 mW on the first reference core alone in the sign-off run of
-commit a4a7689 and 3.07 mW in that of commit 042a723, so the larger output stages add about 0.025 mW in lock
-(design failure notes, 36.3) and the second reference core about 0.08 mW. The lock transient at tt (doc/lock_tt.png)
+and 41.6). The loop draws 4.31 mW at tt, against 3.17 mW in the sign-off run of commit 36f820f, before the
+buffers' larger front ends, div2 at twice its fins and the two dummy buffers (design failure notes, 50). That run
+gave 3.09 mW with the first reference core alone (commit a4a7689), so the second core adds about 0.08 mW. The lock transient at tt (doc/lock_tt.png)
 and the model against the transistors on the same start (doc/step_tt.png) are drawn from the sign-off run of
 commit 042a723, on the earlier output stages, and were not drawn again.
 
@@ -396,57 +396,57 @@ commit 042a723, on the earlier output stages, and were not drawn again.
      - ff
    * - bw_min
      - 14 MHz min
-     - 20.48 MHz
-     - 22.24 MHz
-     - 20.10 MHz
+     - 20.50 MHz
+     - 20.82 MHz
+     - 21.28 MHz
    * - bw_max
      - 28 MHz max
-     - 25.45 MHz
-     - 25.33 MHz
-     - 23.09 MHz
+     - 23.39 MHz
+     - 24.72 MHz
+     - 22.91 MHz
    * - peaking
      - 1.5 dB max
-     - 0.49 dB
+     - 0.52 dB
      - 0.27 dB
-     - 0.92 dB
+     - 0.91 dB
    * - relock
      - 400 ns
-     - 156.7 ns
-     - 160.0 ns
+     - 143.3 ns
+     - 263.3 ns
      - 90.0 ns
    * - power (samplers included)
      - 26 mW
-     - 3.11 mW
+     - 4.34 mW
      -
      -
    * - cold_start (stretch)
      - 2.5 us
      - 1.77 us
-     - 2.37 us
-     - 1.77 us
+     - 2.28 us
+     - 2.27 us
    * - jitter, 1 to 150 MHz (estimate, stretch 3.5 ps)
      - 4 ps
      -
-     - 2.51 ps
+     - 2.60 ps
      -
    * - spur
      - -35 dBc
      -
-     - -73.1 dBc
+     - -73.3 dBc
      -
 
-The power by block is not given by this run. In the sign-off run of commit 042a723, on the earlier output stages,
-the blocks at tt with CCM = 1 drew 2.071 mW (vco), 0.303 mW (bias), 0.281 mW (div2), 0.242 mW (six buffers),
-0.165 mW (pump), 0.022 mW (sixteen samplers), 0.003 mW (div78) and 0.002 mW (pfd), about half of the
-architecture's 6 mW target. The model bench took 409 to 558 s of CPU a corner and mode.
+In the sign-off run of commit 6907e0b the blocks at tt with CCM = 1 drew 2.105 mW (vco), 1.105 mW (eight
+buffers), 0.547 mW (div2), 0.387 mW (bias), 0.166 mW (pump), 0.022 mW (sixteen samplers), 0.003 mW (div78) and
+0.002 mW (pfd), 4.337 mW in all against the architecture's 6 mW target. The buffers and div2 drew 0.242 and
+0.281 mW in the sign-off run of commit 042a723, before the quadrature repair. The model bench took 847 to 1102 s
+of CPU a corner and mode with every core busy.
 
 At ss the error after a ratio switch decays on GEAR's slow pole, about 110 ns, once the proportional path has
 taken up the frequency step. GEAR is therefore held for 192 cycles, so it ends after the error has settled (design
-failure notes, 29.1). Relock at ss reads 160.0 ns, within the architecture's 250 ns target, against 350.0 ns in the
-sign-off run of commit 042a723. The preset and the larger output stages came in together, and the runs do not
-separate their parts (design failure notes, 39.2).
+failure notes, 29.1). Relock at ss reads 263.3 ns, within the 400 ns limit but over the architecture's 250 ns
+target.
 
-Random jitter is an estimate from simulated sensitivities and device noise. At ss it reads 2.51 ps in both modes,
+Random jitter is an estimate from simulated sensitivities and device noise. At ss it reads 2.59 ps with CCM = 1 and 2.60 ps with CCM = 0,
 against 13.92 ps on the previous release's cells. This run gives no split by source. The table below gives the
 split at ss with CCM = 1 from the model bench log of the sign-off run of commit 042a723, on the earlier output
 stages, where the total read 2.49 ps, against the shares of the jitter budget in the architecture (arkquadpll
@@ -522,29 +522,29 @@ of commit 042a723, on the earlier output stages. The spur comes from the pumps' 
      - ff
    * - band_low
      - 4.1 GHz max
-     - 3.33 GHz
-     - 3.42 GHz
-     - 3.31 GHz
+     - 3.32 GHz
+     - 3.32 GHz
+     - 3.34 GHz
    * - band_high
      - 4.9 GHz min
-     - 6.38 GHz
-     - 5.70 GHz
-     - 6.92 GHz
+     - 6.35 GHz
+     - 5.46 GHz
+     - 7.05 GHz
    * - band_overlap
      - 2 % min
-     - 27.3 %
-     - 17.9 %
-     - 34.7 %
+     - 27.5 %
+     - 18.8 %
+     - 34.4 %
    * - ring_kvco_i (own row)
      - 2.7 GHz/V min
-     - 4.26 GHz/V
-     - 3.22 GHz/V
-     - 4.16 GHz/V
+     - 4.24 GHz/V
+     - 3.30 GHz/V
+     - 4.22 GHz/V
    * - ring_startup (own row)
      - 20 ns
-     - 7.08 ns
-     - 9.93 ns
-     - 5.24 ns
+     - 7.14 ns
+     - 10.45 ns
+     - 5.20 ns
    * - div_fmax_cc
      - 5.9 GHz min
      -
@@ -558,8 +558,8 @@ of commit 042a723, on the earlier output stages. The spur comes from the pumps' 
 
 The ring starts later than the previous ring (2.05 ns at worst), because its currents now wait for the bias to start
 (design failure notes, 20.12). div2 reaches 38.4 GHz in both modes, the top of the divider bench's sweep, where
-the fallback mode read 28.1 GHz on the earlier output stages (design failure notes, 35.7). The ring bench took 287
-to 361 s of CPU a run and the start-up bench 263 to 348 s.
+the fallback mode read 28.1 GHz on the earlier output stages (design failure notes, 35.7). The ring bench took 438
+to 703 s of CPU a run and the start-up bench 482 to 632 s, with every core busy.
 
 The ring bench also prints the ring's supply sensitivity near 4.8 GHz, with VI held against VSS, which is not a
 row. In the sign-off run of commit 042a723, on the earlier output stages, it read -0.51 GHz/V at tt, +0.70 GHz/V
@@ -588,17 +588,17 @@ rj_ps.
    * - pump_mismatch, gear off (VI 0.2 V to vdd - 0.2 V)
      - 10 %
      - 1.12 %
-     - 1.85 %
-     - 1.08 %
+     - 1.80 %
+     - 1.09 %
    * - pump_mismatch_gear
      - 10 %
-     - 2.00 %
-     - 6.89 %
-     - 1.22 %
+     - 1.99 %
+     - 6.35 %
+     - 1.23 %
    * - pump_gear_square (Ii gear ratio against the square of Ip's)
      - 10 %
-     - 6.9 %
-     - 0.4 %
+     - 7.0 %
+     - 0.6 %
      - 8.3 %
    * - pump_hold (VI hold levels)
      - 10 mV
@@ -607,24 +607,24 @@ rj_ps.
      - 5.7 mV
    * - bias_settle
      - 50 ns
-     - 17.01 ns
-     - 32.81 ns
-     - 9.00 ns
+     - 17.63 ns
+     - 33.50 ns
+     - 9.23 ns
    * - bias_pd_current
      - 2 uA
-     - 78 nA
-     - 1487 nA
-     - 32 nA
+     - 82 nA
+     - 1145 nA
+     - 45 nA
    * - bias_vmid (from the middle of VI's range)
      - +-10 mV
-     - -2.30 mV
-     - -3.69 mV
-     - -1.05 mV
+     - -2.36 mV
+     - -3.81 mV
+     - -1.09 mV
    * - bias_band_settle (band current at the first count, from its final value)
      - 0.5 %
-     - 0.074 %
-     - 0.087 %
-     - 0.110 %
+     - 0.088 %
+     - 0.115 %
+     - 0.135 %
    * - pfd_reset
      - 40 to 80 ps
      - 55.6 ps
@@ -652,9 +652,9 @@ rj_ps.
      - 0
    * - buffer_duty_min, buffer_duty_max
      - 45 to 55 %
-     - 49.845 to 49.931 %
-     - 49.771 to 49.845 %
-     - 50.003 to 50.142 %
+     - 49.931 to 49.943 %
+     - 49.807 to 49.818 %
+     - 50.147 to 50.161 %
 
 Drawing every pump and PFD device at l=21n raised pump_hold at ss from 8.08 to 8.99 mV against its 10 mV limit
 (design failure notes, 31.3 and 31.4). Of the bias's power-down current at ss, 0.79 uA is the boost source's
@@ -678,15 +678,19 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    doc/flow_layout.png the routed logic.
 
 8.6 Sign-off cost
-   The sign-off run of commit 36f820f took 70 minutes of wall time and 439 CPU-minutes (user and system) on this
-   8-core machine, with 61 minutes for the spec rows and 9 minutes for the planted faults. That is over the
-   architecture's 200 CPU-minutes and over the 356 of commit a4a7689, so the budget stays on the pending list
-   (signoff_cpu_budget). The three transistor loop runs took 3576, 3466 and 3628 CPU-s at tt, ss and ff, 178
-   CPU-minutes together, with their probes and lock runs at 1 ps. The model bench took 515 to 786 CPU-s a run and
-   the quad bench 897 and 908 CPU-s a mode. The two ring rows at the crossings took 394 and 317 CPU-s. Every deck
-   that holds the bias runs slower on the second reference core, the temperature-hold deck at tt by about a third,
-   for a cause not yet found (design failure notes, 48). The design failure notes, section 43, split the time of
-   commit a4a7689 by bench and give the three attempts at the budget.
+   The sign-off run of commit 6907e0b took 116 minutes of wall time on this 8-core machine, 101 for the spec rows
+   and 15 for the planted faults, against CI's limit of 120 minutes. Its benches printed about 745 CPU-minutes,
+   every core busy for most of the run, over the architecture's 200, so the budget stays on the pending list
+   (signoff_cpu_budget). The three transistor loop runs took 5309, 5202 and 5537 CPU-s at tt, ss and ff with
+   their probes and lock runs at 1 ps. Their lock runs started 19 minutes in and ended 101 minutes in, and set the
+   run's length. The quad bench took 3899 and 3881 CPU-s a mode for its 100 seeds, the model bench 847 to 1102
+   CPU-s a run, the ring bench 438 to 703 CPU-s a run and the planted fault on the jitter row two model bench
+   runs of 870 and 881 CPU-s, the last 15 minutes of the run. The temperature-hold run at tt and 0.665 V of
+   commit 36f820f took 254 CPU-s on this machine on its own, against 150.2 when that release was signed off in 70
+   minutes and 439 CPU-minutes, so this machine ran at about 0.6 of that speed (design failure notes, 50.9). The
+   quad bench then ran its seeds two at a time, and runs them one at a time now, so that the loop runs keep a
+   core each. The design failure notes, sections 43 and 48, give the earlier runs by bench and the three attempts
+   at the budget.
 
    The sign-off run of commit 537ffb6, with the loop on the fixed 2 ps step and the fault on bw_max, took 106
    minutes and 461 CPU-minutes, and the run of commit 042a723, on the earlier output stages, 49 minutes and 262
@@ -791,8 +795,8 @@ them, whose buffers and vco were over their shares of the architecture's budget.
    with VI at VMID, finds every code that the band search can store for 4.2 and 4.8 GHz, and runs those codes at the
    other end with VI at 0.2 V and at vdd - 0.2 V. band_temperature_hold is the least margin of the target inside the
    held band's reach, in % of the target, and crossing_slow_cold is band 15 at VI = vdd - 0.2 V at ss, -40 C and
-   0.665 V. The table below gives the figures of single signoff sim runs on the second reference core (design
-   failure notes, 45), with the bench's CPU time for each run.
+   0.665 V. The table below gives the figures of the sign-off run of commit 6907e0b, with the bench's CPU time
+   for each run, taken with every core busy.
 
 .. list-table::
    :header-rows: 1
@@ -802,22 +806,22 @@ them, whose buffers and vco were over their shares of the architecture's budget.
      - CPU
    * - tt, 0.665 V
      - 4.83 %
-     - 120 to 171 s
+     - 273 to 381 s
    * - tt, 0.735 V
      - 12.82 %
-     - 120 to 171 s
+     - 273 to 381 s
    * - ss, 0.665 V
      - 5.41 %
-     - 120 to 171 s
+     - 273 to 381 s
    * - ss, 0.735 V
      - 10.29 %
-     - 120 to 171 s
+     - 273 to 381 s
    * - ff, 0.665 V
      - 4.22 %
-     - 120 to 171 s
+     - 273 to 381 s
    * - ff, 0.735 V
      - 11.60 %
-     - 120 to 171 s
+     - 273 to 381 s
 
 crossing_slow_cold, band 15 at VI = vdd - 0.2 V at ss, -40 C and 0.665 V, is met with 5.646 GHz (limit 4.9 GHz),
 where the previous release's ring reached 4.777 GHz.
@@ -899,9 +903,10 @@ cause and fix. The open items of this release are the following.
   kit resistor carries 113 to 202 mV over the envelope against rule 10's 150 mV, IBV's rail copy is estimated at
   3.5 to 4.3 % (1 sigma) against rule 10's 3 %, and IBV rises 7.6 to 11 % from 0.665 to 0.735 V. The bias
   cell's stack midpoints carry no wire load.
-- signoff_cpu_budget. The sign-off of commit 36f820f took 439 CPU-minutes, more than the architecture's 200 and
-  the 356 of commit a4a7689, and three attempts and the analysis in the design failure notes, section 43, show the
-  200 out of reach on this design (sections 8.6 and 48).
+- signoff_cpu_budget. The sign-off of commit 6907e0b took 116 minutes on this machine, near CI's 120, and its
+  benches printed about 745 CPU-minutes, more than the architecture's 200. The three loop runs at 1 ps set its
+  length. Three attempts and the analysis in the design failure notes, section 43, show the 200 out of reach on
+  this design (sections 8.6, 48 and 50.9).
 - ``make wireload2x`` and ``make datasheet``, which are not built yet.
 
 quad_error and quad_error_100_seeds are met in both modes (section 8.7).

@@ -37,25 +37,26 @@ The design is described in doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run of commit 36f820f (`make test` in a clean clone with an
+The table below gives the figures of the sign-off run of commit 6907e0b (`make test` in a clean clone with an
 empty HOME). That run carries the ring and bias at their budget with the ring's output stages at 8 and 16 fins,
-the drawable div2, buffers, pump and PFD, decks that start the ring and div2 off their symmetric points, and the
-bias's second reference core for IBV (design failure notes, sections 26, 31, 34, 35 to 37 and 45). Every figure comes from a schematic simulation in ngspice on
-the kit's lvt models, with 0.15 fF on every local net, or from the sampled loop model fed by block simulations at
-the same corner, as the run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V,
-125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %). Where a row is held in both divider modes, the worse
-of the two is given.
+the buffers' larger front ends, div2 at twice its first fins and the two dummy buffers of the quadrature repair,
+decks that start the ring and div2 off their symmetric points, and the bias's second reference core for IBV
+(design failure notes, sections 26, 31, 34 to 37, 45 and 50). Every figure comes from a schematic simulation in
+ngspice on the kit's lvt models, with 0.15 fF on every local net, or from the sampled loop model fed by block
+simulations at the same corner, as the run column says. Corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and
+C +20 %) and ff (0.735 V, -40 C, R and C -20 %). Where a row is held in both divider modes, the worse of the two
+is given.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 5.69 ps | 2.77 ps | 7.57 ps | loop bench, transistors, CCM = 1, ratio 8 |
+| lock_tt and lock, largest edge error over the last 20 of 50 cycles | 10 ps | 5.72 ps | 2.17 ps | 7.50 ps | loop bench, transistors, CCM = 1, ratio 8 |
 | lock_count, cycles without exactly one feedback edge in the first ten | 0 | 0 | 0 | 0 | loop bench, transistors |
-| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 92.2 % | 97.7 % | 80.7 % | loop bench, transistors |
-| step_agree, model against transistors on the 50 ps start | 20 % | 5.93 % | 4.62 % | 10.14 % | loop bench, model and transistors |
-| power_loop, IP supply in lock, samplers apart | 26 mW | 3.17 mW | | | loop bench, transistors |
+| lock_sign, share of the 50 ps start removed after ten cycles | 50 % min | 92.3 % | 99.6 % | 81.0 % | loop bench, transistors |
+| step_agree, model against transistors on the 50 ps start | 20 % | 7.00 % | 2.65 % | 9.40 % | loop bench, model and transistors |
+| power_loop, IP supply in lock, samplers apart | 26 mW | 4.31 mW | | | loop bench, transistors |
 | band_low, lowest band at VI = 0.2 V | 4.1 GHz max | 3.32 GHz | 3.32 GHz | 3.34 GHz | ring bench |
 | band_high, highest band at VI = vdd - 0.2 V | 4.9 GHz min | 6.35 GHz | 5.46 GHz | 7.05 GHz | ring bench |
-| band_overlap, least overlap of neighbours | 2 % min | 27.4 % | 18.8 % | 34.4 % | ring bench |
+| band_overlap, least overlap of neighbours | 2 % min | 27.5 % | 18.8 % | 34.4 % | ring bench |
 | band_low_fast_crossing, band_low at ss, -40 C, 0.735 V, R and C -20 % | 4.1 GHz max | | 3.94 GHz | | ring bench, CCM = 1 |
 | band_high_slow_crossing, band_high at ff, 125 C, 0.665 V, R and C +20 % | 4.9 GHz min | | | 5.14 GHz | ring bench, CCM = 1 |
 | ring_clamp_below_div2, band 15 with VI and VP at their clamps | 28 GHz max | 6.78 GHz | 5.91 GHz | 7.41 GHz | ring bench, under div2's measured range |
@@ -63,16 +64,17 @@ of the two is given.
 | crossing_slow_cold, band 15 at VI = vdd - 0.2 V, -40 C, 0.665 V | 4.9 GHz min | | 5.65 GHz | | temphold bench, CCM = 1 |
 | div_fmax_cc, CCM = 1 | 5.9 GHz min | | 38.4 GHz | | divider bench, driven by a copy of the ring's output stage |
 | div_fmax_fallback, CCM = 0 | 5.0 GHz min | | 38.4 GHz | | divider bench, the top of its sweep in both modes |
-| quad_error, worst spacing's abs(mean) + 3 sigma over 30 seeds | 3 ps | | 2.78 ps | | quad bench, transistors with mismatch, all 30 seeds in both modes, no operating-point fallback |
+| quad_error, worst spacing's abs(mean) + 3 sigma over the first 30 seeds | 3 ps | | 2.18 ps | | quad bench, transistors with mismatch, both modes |
+| quad_error_100_seeds, the same over all 100 seeds | 3 ps | | 2.00 ps | | quad bench, as above; two seeds' quad runs found their operating point on the default solver |
 | band_reach_fail, seeds with no band at 4.2 or 4.8 GHz | 0 | | 0 | | quad bench, as above |
-| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 19.29 MHz | 21.16 MHz | 20.80 MHz | model bench |
-| bw_max, greatest bandwidth | 28 MHz max | 25.65 MHz | 24.58 MHz | 24.24 MHz | model bench |
-| peaking | 1.5 dB max | 0.55 dB | 0.27 dB | 0.94 dB | model bench |
-| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 143.3 ns | 266.7 ns | 90.0 ns | model bench |
-| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 3.20 mW | | | model bench, block runs |
-| cold_start (stretch) | 2.5 us | 1.78 us | 2.25 us | 2.28 us | model bench |
-| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.62 ps | | model bench, an estimate from simulated sensitivities and device noise |
-| spur, reference spur at the outputs | -35 dBc | | -73.2 dBc | | model bench, from the pumps' locked currents |
+| bw_min, least bandwidth over every band and both ratios | 14 MHz min | 20.50 MHz | 20.82 MHz | 21.28 MHz | model bench |
+| bw_max, greatest bandwidth | 28 MHz max | 23.39 MHz | 24.72 MHz | 22.91 MHz | model bench |
+| peaking | 1.5 dB max | 0.52 dB | 0.27 dB | 0.91 dB | model bench |
+| relock, worst of 7 to 8 and 8 to 7 to within 10 ps | 400 ns | 143.3 ns | 263.3 ns | 90.0 ns | model bench |
+| power, every block on its bench at 2.4 GHz, samplers included | 26 mW | 4.34 mW | | | model bench, block runs |
+| cold_start (stretch) | 2.5 us | 1.77 us | 2.28 us | 2.27 us | model bench |
+| jitter, random jitter 1 to 150 MHz at the outputs (stretch 3.5 ps) | 4 ps | | 2.60 ps | | model bench, an estimate from simulated sensitivities and device noise |
+| spur, reference spur at the outputs | -35 dBc | | -73.3 dBc | | model bench, from the pumps' locked currents |
 | logic_bench, logic_cases, logic_unreachable, logic_reset | 0, 6 min, 1 min, 0 | 0 failures of 17 cases, flagged, 0 unknown bits | | | cocotb on Icarus around the model |
 | flow_setup_slow and flow_setup_fast, worst setup slack after routing, 5 % derate | 0 min | 1.031 ns (slow), 0.997 ns (fast) | | | flow bench, OpenROAD on the logic |
 | flow_hold_slow and flow_hold_fast, worst hold slack | 0 min | 0.063 ns (slow), 0.019 ns (fast) | | | flow bench |
@@ -88,7 +90,7 @@ ss and -40 C) and draws 1.15 uA in power-down at ss, and 1.90 and 1.96 uA at ff 
 (limit 2 uA). The band current is within 0.14 % of its final value at the first count (limit 0.5 %). The PFD's
 reset pulse is 42.1 to 76.0 ps with a gain of 1.00 to 1.03 on both sides, div78 divides by 8 and by 7 at 3 GHz
 and at 4.6 GHz, above half the ring's highest clamp, and switches modulus with no lost edge, and the buffers'
-duty cycle is 49.8 to 50.1 %. The datasheet gives each figure.
+duty cycle is 49.8 to 50.2 %. The datasheet gives each figure.
 
 The following are not met, and stand on the pending list (signoff/pending) with their reasons:
 
@@ -103,13 +105,13 @@ The following are not met, and stand on the pending list (signoff/pending) with 
 - The bias cell's second reference core: its power (0.387 mW at tt against the architecture's 0.3 mW), its kit
   resistor's voltage (partly under rule 10's 150 mV), the matching of IBV's rail copy and IBV's rise with the
   supply (design review, BR-3, BR-4, BR-6 and BR-8), and the wire loads of the bias cell's stack midpoints.
-- The CPU budget. This run took 70 minutes of wall time and 439 CPU-minutes (user and system) on this 8-core
-  machine, against the architecture's 200 and the 356 of the run of commit a4a7689. The three loop runs took 178
-  CPU-minutes with their lock runs at 1 ps, and the ring, temperature-hold, start-up, quad and model decks take
-  2 ps because the larger output stages switch in 2.6 to 4.8 ps. Three attempts, with the analysis in the design
-  failure notes (section 43), show the 200 out of reach on this design. The bias's second reference core made
-  every deck that holds the bias slower, by about a third on the temperature-hold deck, for a cause not yet found,
-  and the two ring rows at the crossings add 12 CPU-minutes (section 48).
+- The CPU budget. This run took 116 minutes of wall time on this 8-core machine (101 for the spec items and 15
+  for the planted faults), against CI's limit of 120, and its benches printed about 745 CPU-minutes, against the
+  architecture's 200. The three loop runs took 5309, 5202 and 5537 CPU-s with their lock runs at 1 ps, and their
+  lock runs, 19 to 101 minutes in, set the run's length. The quad bench's 100 seeds took 3899 and 3881 CPU-s a
+  mode. Three attempts, with the analysis in the design failure notes (sections 43, 48 and 50.9), show the 200
+  out of reach on this design. The temperature-hold run of commit 36f820f took 254 CPU-s on this machine on its
+  own against 150 when that release was signed off, so the machine ran at about 0.6 of that speed.
 - The `make wireload2x` and `make datasheet` targets, which are not built yet.
 
 quad_error and quad_error_100_seeds are met in both modes: 2.18 ps with CCM = 1 and 2.17 ps with CCM = 0 over
@@ -117,9 +119,9 @@ the first 30 seeds, and 2.00 and 1.95 ps over all 100 (seeds 7001 to 7100), with
 target. Each buffer's front end has a 16-fin input pair, a 24-fin mirror and an 80-fin tail, div2 carries twice
 its first fins but for its 4-fin clock-controlled switches, and two dummy buffers with swapped inputs give IP, IN,
 QP and QN equal gate loads (design failure notes, 50). The larger buffers and div2 raise the loop's supply in lock
-at tt to @@POWERLOOP@@ mW, from 3.17 mW.
+at tt to 4.31 mW, from 3.17 mW.
 
-The ring and bias at their budget bring the random jitter estimate at ss to 2.62 ps (2.51 ps with IBV from the
+The ring and bias at their budget bring the random jitter estimate at ss to 2.60 ps (2.51 ps with IBV from the
 first reference core). The ring runs at about eight
 times its first stage current, with its current sources stacked, and its transconductors and the ICTL copy ratio
 scale with that current. The bias sets its reference by a gate-source voltage across a resistor, and a second
@@ -171,7 +173,7 @@ The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG
 Yosys with read_slang, OpenROAD-flow-scripts for asap7 under `$FLOW_HOME` with OpenROAD, the klayout Python module
 in `$PYTHON_EXE` for the routed picture, and `signoff`, the sign-off command. `make test` ends with `signoff run
 signoff/arkquadpll.toml` and prints signoff/pending, the list of rows and parts not yet met. Only `SIGNOFF PASS` on
-the last line of its output means signed off. The sign-off run of commit 36f820f ends `SIGNOFF PASS`, because
+the last line of its output means signed off. The sign-off run of commit 6907e0b ends `SIGNOFF PASS`, because
 every row that signoff judges is met. The pending list still holds the project's own open items, which signoff
 does not judge: the wire-load table and the `make datasheet` target, which are not built yet, the CPU budget, and
 the figures outside CI listed in section 2. numpy, scipy, matplotlib, pytest and cocotb are installed
