@@ -3604,3 +3604,8 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    ten ngspice runs shared the eight cores, and the lock runs had taken 60 CPU-minutes in their first 67 minutes.
    The bench now runs one seed at a time within the sign-off, which changes no figure, since each seed's runs
    are its own, and should leave the loop runs a core each.
+
+   After that run each bench's minutes were set to at least three times the most CPU time that one of its runs
+   took there (ring 36, temperature-hold 20, pump 10, loop 280, model 56 and quad 200 minutes), because the
+   ring, temperature-hold, pump, loop, model and quad runs had come within three times of their minutes. No
+   figure depends on them.
