@@ -688,8 +688,8 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    runs of 870 and 881 CPU-s, the last 15 minutes of the run. The temperature-hold run at tt and 0.665 V of
    commit 36f820f took 254 CPU-s on this machine on its own, against 150.2 when that release was signed off in 70
    minutes and 439 CPU-minutes, so this machine ran at about 0.6 of that speed (design failure notes, 50.9). The
-   quad bench then ran its seeds two at a time, and runs them one at a time now, so that the loop runs keep a
-   core each. The design failure notes, sections 43 and 48, give the earlier runs by bench and the three attempts
+   quad bench runs its seeds two at a time: with one at a time the sign-off ran longer (design failure notes,
+   50.9). The design failure notes, sections 43 and 48, give the earlier runs by bench and the three attempts
    at the budget.
 
    The sign-off run of commit 537ffb6, with the loop on the fixed 2 ps step and the fault on bw_max, took 106
@@ -710,8 +710,8 @@ are those with sup1 and sup2 carrying their wire load (38.3).
    4.8 GHz with VI inside its range. VI is set for 4.8 GHz in the chosen band, and one run of the chain gives the
    four spacings from 0.5 ns after the ring's third full swing (schematic, 2 ps step). The ring scans and the
    quad runs start from the preset of section 7. quad_error and band_reach_fail take the first 30 seeds, and
-   quad_error_100_seeds takes all 100. The bench runs one seed at a time within the sign-off (it can run more,
-   each on its own ngspice run and folder), and prints op_fallback_seeds, the number of seeds whose operating
+   quad_error_100_seeds takes all 100. The bench runs two seeds at a time, each on its own ngspice run and
+   folder, and prints op_fallback_seeds, the number of seeds whose operating
    point needed the shared ladder of section 7.
 
    In the sign-off run of commit 6907e0b quad_error read 2.181 ps with CCM = 1 and 2.168 ps with CCM = 0 over

@@ -3602,8 +3602,10 @@ own stream, so the runs below are paired seed for seed. Figures are |mean| + 3 s
    took 3899 and 3881 CPU-s and ended 53 minutes in, and the three loop runs (5309, 5202 and 5537 CPU-s) set
    the run's length: their lock runs started 19 minutes in and ended 101 minutes in. While the quad bench ran,
    ten ngspice runs shared the eight cores, and the lock runs had taken 60 CPU-minutes in their first 67 minutes.
-   The bench now runs one seed at a time within the sign-off, which changes no figure, since each seed's runs
-   are its own, and should leave the loop runs a core each.
+   A clean-clone CI run of commit b4fadf8, with one seed at a time, gave the loop runs a core each (79 CPU-minutes
+   in their lock runs' first 79 minutes), but the quad bench then held two cores until 88 minutes in, the ring
+   rows at the crossings and the pump bench ran after it, and the spec items had not ended 100 minutes in, later
+   than in the run of commit 6907e0b. The bench runs two seeds at a time again.
 
    After that run each bench's minutes were set to at least three times the most CPU time that one of its runs
    took there (ring 36, temperature-hold 20, pump 10, loop 280, model 56 and quad 200 minutes), because the
