@@ -42,8 +42,9 @@ from benches.model import vi_for as model_vi_for
 SEEDS          = tuple(range(7001, 7101))
 ROW_SEEDS      = SEEDS[:30]
 # Seeds run on this many worker threads, each with its own folder and one ngspice run at a time. The figures do
-# not depend on the count: each seed's runs are its own. With one worker a mode the sign-off ran about 5 minutes
-# longer than with two, because the quad bench then held its cores until the loop's lock runs ended.
+# not depend on the count: each seed's runs are its own. With one worker a mode the bench held two cores of the
+# sign-off until 88 minutes in, against 53 with two, and other benches waited behind it (design failure notes,
+# 50.9).
 WORKERS        = 2
 SIGMA_ONE_FIN  = 15e-3
 TARGET_HZ      = 4.8e9
